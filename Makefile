@@ -1,0 +1,22 @@
+CONFIG := signoff/jelra.toml
+CORNER ?= tt
+PYTHON ?= python3
+SIM_DIR := build/signoff/jelra.sim.loop/spec/loop/$(CORNER)
+
+.PHONY: test lock bench pending clean
+
+test:
+	$(PYTHON) -m pytest -q tests
+	@echo "open items (signoff/pending):"
+	@sed -e '/^#/d' -e '/^$$/d' -e 's/^/  /' signoff/pending
+	signoff run $(CONFIG)
+
+lock:
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+	$(PYTHON) -m jelra.plot_lock $(SIM_DIR) doc/lock_transient_$(CORNER).png
+
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,19 @@
+* jelra_divider
+.subckt jelra_divider vdd vss ck p0 p1 p2 p3 fb
+
+* chain, fastest cell first
+xcell1 vdd vss ck clock1 modulus2 modulus1 p0 jelra_div23
+xcell2 vdd vss clock1 clock2 modulus3 modulus2 p1 jelra_div23
+xcell3 vdd vss clock2 clock3 modulus4 modulus3 p2 jelra_div23
+xcell4 vdd vss clock3 clock4 vdd modulus4 p3 jelra_div23
+
+* feedback buffer
+* modulus2 feeds the detector because its pulse lasts two input cycles, while modulus1 lasts one and would be narrowed by the detector buffer.
+xfp1 feedbackb modulus2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small load on modulus2
+xfn1 feedbackb modulus2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small load on modulus2
+xfp2 fb feedbackb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives the route and the detector buffer
+xfn2 fb feedbackb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the route and the detector buffer
+
+* wire loads
+cwfb fb vss 30f $ route to the detector, about 150 um
+.ends jelra_divider

@@ -1,0 +1,258 @@
+"""Bench div23: speed of the first jelra_div23 cell, division by 30 and 31, power and feedback edge."""
+
+import sys
+
+import numpy as np
+
+from jelra.measure.edges import crossings, positive, waveform, whole
+from jelra.spice import Corner, SimulationError, measures, read_wrdata, run
+
+LOCK_FREQUENCY = 4.96e9
+POWER_FREQUENCY = 4.8e9
+COARSE_GRID = [3.0, 4.0, 5.0, 5.5, 6.0, 6.5, 7.0, 8.0]
+FINE_STEP = 0.1
+SETTLE_CYCLES = 10
+SWEEP_PERIODS = 6
+CHAIN_PERIODS = 8
+
+# input drive, standing in for the jelra_ckbuf output stage
+DRIVER = """
+.subckt ckdrive vdd vss in out
+xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=0.87 pd=7.16 ps=7.16
+.ends ckdrive
+"""
+
+# first cell with the second as its load; the second divides by 2 with modin high
+PAIR = """
+.subckt pair vdd vss ck p0 out
+x1 vdd vss ck clock1 out modulus1 p0 jelra_div23
+x2 vdd vss clock1 clock2 vdd out vss jelra_div23
+x3 vdd vss clock2 clock3 vss modulus3 vss jelra_div23
+.ends pair
+"""
+
+
+def rising_edges(time, voltage, vdd):
+    """Mid-supply rising crossings of a logic signal; a pulse must reach both 20% and 80% of vdd to count."""
+    time, voltage = waveform(time, voltage)
+    vdd = positive("vdd", vdd)
+    low, high = 0.2 * vdd, 0.8 * vdd
+
+    # hysteresis: arm below 20%, fire at 80%, report the 50% crossing just before
+    middle = crossings(time, voltage, 0.5 * vdd)
+    edges = []
+    armed = voltage[0] < low
+    for index in range(voltage.size):
+        if voltage[index] < low:
+            armed = True
+        elif armed and voltage[index] > high:
+            armed = False
+            earlier = middle[middle <= time[index]]
+            if earlier.size:
+                edges.append(earlier[-1])
+    return np.asarray(edges)
+
+
+def cycle_counts(clock_edges, output_edges):
+    """Clock edges in each interval between consecutive output edges, the first edge of the interval included."""
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    output_edges = np.asarray(output_edges, dtype=float)
+    if output_edges.size < 2:
+        raise ValueError(f"{output_edges.size} output edges, at least 2 needed")
+    if np.any(np.diff(output_edges) <= 0) or np.any(np.diff(clock_edges) <= 0):
+        raise ValueError("edges are not strictly increasing")
+    if clock_edges.size < 2 or clock_edges[0] > output_edges[0]:
+        raise ValueError("the clock record does not start before the output edges")
+
+    # an output edge follows its clock edge by a delay, so the clock may stop less than a period before it
+    if clock_edges[-1] < output_edges[-1] - 1.5 * np.median(np.diff(clock_edges)):
+        raise ValueError("the clock record ends before the output edges")
+    positions = np.searchsorted(clock_edges, output_edges, side="left")
+    return np.diff(positions)
+
+
+def divides_by(counts, ratio, periods):
+    """True when the last `periods` output periods each hold exactly `ratio` clock edges."""
+    ratio = whole("ratio", ratio)
+    periods = whole("periods", periods)
+    counts = np.asarray(counts)
+    if counts.size < periods:
+        return False
+    return bool(np.all(counts[-periods:] == ratio))
+
+
+def rise_time(time, voltage, vdd):
+    """Mean 10% to 90% rise time of the complete rising edges in the record."""
+    time, voltage = waveform(time, voltage)
+    vdd = positive("vdd", vdd)
+    starts = crossings(time, voltage, 0.1 * vdd)
+    ends = crossings(time, voltage, 0.9 * vdd)
+    widths = []
+    for start in starts:
+        later = ends[ends > start]
+        if later.size:
+            widths.append(later[0] - start)
+    if not widths:
+        raise ValueError("no complete rising edge")
+    return float(np.mean(widths))
+
+
+def highest_pass(results):
+    """Highest frequency below the first failing one, scanning upwards; 0 when the lowest fails."""
+    if not results:
+        raise ValueError("no sweep points")
+    best = 0.0
+    for frequency in sorted(results):
+        if not results[frequency]:
+            break
+        best = frequency
+    return best
+
+
+def sweep_deck(corner, frequencies):
+    points = " ".join(f"{frequency:.2f}e9" for frequency in frequencies)
+    return f"""* div23 sweep
+{corner.preamble()}
+.param f=5e9
+{DRIVER}
+{PAIR}
+vdd supply 0 {corner.vdd}
+vs sine 0 sin({corner.vdd / 2} {corner.vdd / 2} {{f}})
+xda supply 0 sine clocka ckdrive
+xdb supply 0 sine clockb ckdrive
+xa supply 0 clocka 0 outa pair
+xb supply 0 clockb supply outb pair
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+foreach frequency {points}
+  alterparam f=$frequency
+  reset
+  let period = 1/$frequency
+  let stop = {SETTLE_CYCLES + 5 * SWEEP_PERIODS + 9}*period
+  let step = period/40
+  tran $&step $&stop
+  wrdata sweep_$frequency v(clocka) v(outa) v(clockb) v(outb)
+end
+.endc
+"""
+
+
+def sweep(corner, frequencies, name):
+    text, seconds = run(sweep_deck(corner, frequencies), corner.folder, name)
+    results = {}
+    for frequency in frequencies:
+        data = read_wrdata(corner.folder / f"sweep_{frequency:.2f}e9", ["time", "v(clocka)", "v(outa)",
+                                                                       "v(clockb)", "v(outb)"])
+        good = True
+        for clock, output, ratio in (("v(clocka)", "v(outa)", 4), ("v(clockb)", "v(outb)", 5)):
+            clock_edges = rising_edges(data["time"], data[clock], corner.vdd)
+            output_edges = rising_edges(data["time"], data[output], corner.vdd)
+
+            # edges from the start-up state are not counted
+            if clock_edges.size > SETTLE_CYCLES:
+                output_edges = output_edges[output_edges > clock_edges[SETTLE_CYCLES]]
+            try:
+                counts = cycle_counts(clock_edges, output_edges)
+            except ValueError:
+                good = False
+                continue
+            good = good and divides_by(counts, ratio, SWEEP_PERIODS)
+        results[frequency] = good
+    return results, seconds
+
+
+def chain_deck(corner):
+    stop = (CHAIN_PERIODS + 2.3) * 31 / LOCK_FREQUENCY
+    power_stop = 3.3 * 30 / POWER_FREQUENCY
+    return f"""* div23 chain
+{corner.preamble("jelra_divider.spice")}
+.param f={LOCK_FREQUENCY}
+{DRIVER}
+vdr drive 0 {corner.vdd}
+vda supplya 0 {corner.vdd}
+vdb supplyb 0 {corner.vdd}
+vs sine 0 sin({corner.vdd / 2} {corner.vdd / 2} {{f}})
+xda drive 0 sine clocka ckdrive
+xdb drive 0 sine clockb ckdrive
+xa supplya 0 clocka 0 drive drive drive fba jelra_divider
+xb supplyb 0 clockb drive drive drive drive fbb jelra_divider
+
+* detector input buffers
+xla loada fba drive drive sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xna loada fba 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlb loadb fbb drive drive sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnb loadb fbb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 5p {stop:.4e}
+wrdata chain v(clocka) v(fba) v(clockb) v(fbb)
+alterparam f={POWER_FREQUENCY}
+reset
+tran 5p {power_stop:.4e}
+meas tran start when v(fba)={corner.vdd / 2} rise=2
+meas tran finish when v(fba)={corner.vdd / 2} rise=3
+meas tran supply_current avg i(vda) from=start to=finish
+let divider_power = -supply_current*{corner.vdd}*1000
+print divider_power
+.endc
+"""
+
+
+def main():
+    corner = Corner()
+    log = open(corner.folder / "div23.txt", "w")
+    cpu = 0.0
+
+    # coarse sweep, then fine steps above the last coarse pass
+    coarse, seconds = sweep(corner, COARSE_GRID, "sweep_coarse")
+    cpu += seconds
+    passed = highest_pass(coarse)
+    results = dict(coarse)
+    above = [frequency for frequency in COARSE_GRID if frequency > passed]
+    if passed and above:
+        fine = list(np.round(np.arange(passed + FINE_STEP, above[0] - FINE_STEP / 2, FINE_STEP), 2))
+        if fine:
+            found, seconds = sweep(corner, fine, "sweep_fine")
+            cpu += seconds
+            results.update(found)
+    for frequency in sorted(results):
+        print(f"{frequency:.2f} GHz divides {int(results[frequency])}", file=log)
+    f_max = highest_pass(results)
+
+    # whole chain at the lock frequency, then power
+    text, seconds = run(chain_deck(corner), corner.folder, "chain")
+    cpu += seconds
+    power = measures(text, ["divider_power"])["divider_power"]
+    data = read_wrdata(corner.folder / "chain", ["time", "v(clocka)", "v(fba)", "v(clockb)", "v(fbb)"])
+    verdicts = {}
+    for label, clock, output, ratio in (("n30_ok", "v(clocka)", "v(fba)", 30), ("n31_ok", "v(clockb)", "v(fbb)", 31)):
+        counts = cycle_counts(rising_edges(data["time"], data[clock], corner.vdd),
+                              rising_edges(data["time"], data[output], corner.vdd))
+        print(f"{label} counts {' '.join(str(count) for count in counts)}", file=log)
+        verdicts[label] = int(divides_by(counts, ratio, CHAIN_PERIODS))
+    fb_rise = rise_time(data["time"], data["v(fba)"], corner.vdd)
+    print(f"ngspice cpu seconds {cpu:.1f}", file=log)
+    log.close()
+
+    print(f"f_max_ghz = {f_max:.2f}")
+    print(f"n30_ok = {verdicts['n30_ok']}")
+    print(f"n31_ok = {verdicts['n31_ok']}")
+    print(f"power_mw = {power:.3f}")
+    print(f"fb_rise_ps = {fb_rise * 1e12:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, ValueError) as failure:
+        print(failure, file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,95 @@
+"""ngspice runs for the project's command benches."""
+
+import os
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCKS = ROOT / "blocks"
+
+# lines that make a run worthless; a failed measure is caught by the caller
+_FAULT = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
+                    r"no such command|Unable to open input file|could not find a valid modelname|"
+                    r"^Too (few|many) parameters for subcircuit|Undefined parameter|singular matrix", re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Corner:
+    """The conditions that signoff hands a command bench through its environment."""
+
+    def __init__(self, environ=None):
+        environ = os.environ if environ is None else environ
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not environ.get(name)]
+        if missing:
+            raise SimulationError(f"run this bench through signoff sim or signoff run: {', '.join(missing)} not set")
+        self.header = Path(environ["SIGNOFF_HEADER"])
+        self.netlist = Path(environ["SIGNOFF_NETLIST"])
+        self.folder = Path(environ["SIGNOFF_DIR"])
+        self.name = environ.get("SIGNOFF_CORNER", "")
+        self.vdd = float(environ["SIGNOFF_VDD"])
+        self.temp = float(environ["SIGNOFF_TEMP"])
+        self.seed = environ.get("SIGNOFF_SEED", "")
+
+    def preamble(self, *parents):
+        """Models, corner, the configured cells, then the parents that sit above them."""
+        lines = [f'.include "{self.header}"', f'.include "{self.netlist}"']
+        lines += [f'.include "{BLOCKS / parent}"' for parent in parents]
+        return "\n".join(lines) + "\n"
+
+
+def run(deck, folder, name, timeout_steps=None):
+    """Run one deck in batch mode. Returns (log text, CPU seconds). Any error raises SimulationError."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path, log = folder / f"{name}.sp", folder / f"{name}.log"
+    if not deck.lstrip().startswith("*"):
+        deck = f"* {name}\n" + deck
+    if not re.search(r"(?im)^\.end\s*$", deck):
+        deck += "\n.end\n"
+    path.write_text(deck)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                              stdin=subprocess.DEVNULL)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = log.read_text(errors="replace")
+    faults = [line.strip() for line in text.split("\n") if _FAULT.search(line)]
+    if done.returncode != 0 or faults:
+        first = faults[0] if faults else f"exit code {done.returncode}"
+        raise SimulationError(f"ngspice {name}: {first}; see {log}")
+    return text, after.ru_utime - before.ru_utime
+
+
+def measures(text, names):
+    """The values of named .meas results; a missing or failed one raises SimulationError."""
+    found = {}
+    for name in names:
+        match = re.search(rf"(?im)^{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text)
+        if not match or re.search(rf"(?im)^\s*\.?meas\w*\s+\w+\s+{re.escape(name)}\b.*failed", text):
+            raise SimulationError(f"measure {name} found nothing")
+        found[name] = float(match[1])
+    return found
+
+
+def read_wrdata(path, names):
+    """Columns of a file written by wrdata with wr_singlescale and wr_vecnames set."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} was not written")
+    with open(path) as stream:
+        header = stream.readline().split()
+    table = np.loadtxt(path, skiprows=1, ndmin=2)
+    if table.shape[1] != len(header):
+        raise SimulationError(f"{path}: {len(header)} names for {table.shape[1]} columns")
+    columns = {key.lower(): table[:, index] for index, key in enumerate(header)}
+    wanted = [name.lower() for name in names]
+    if lost := [name for name in wanted if name not in columns]:
+        raise SimulationError(f"{path} has no column {', '.join(lost)}")
+    return {name: columns[name] for name in wanted}

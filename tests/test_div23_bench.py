@@ -1,0 +1,102 @@
+import numpy as np
+import pytest
+
+from jelra.benches.div23 import cycle_counts, divides_by, highest_pass, rise_time, rising_edges
+
+VDD = 1.8
+PERIOD = 200e-12
+
+
+def square(cycles, period=PERIOD, high=0.5, samples=40, rise=20e-12):
+    """Trapezoidal clock starting low, `high` the fraction of the period spent high."""
+    time = np.linspace(0, cycles * period, cycles * samples + 1)
+    phase = (time % period) / period
+    up = np.clip(phase / (rise / period), 0, 1)
+    down = np.clip((phase - high) / (rise / period), 0, 1)
+    return time, VDD * (up - down)
+
+
+def pulses(time, starts, width, rise=20e-12):
+    voltage = np.zeros_like(time)
+    for start in starts:
+        voltage += np.clip((time - start) / rise, 0, 1) - np.clip((time - start - width) / rise, 0, 1)
+    return VDD * voltage
+
+
+def test_edges_of_a_clock():
+    time, voltage = square(10)
+    edges = rising_edges(time, voltage, VDD)
+    assert edges == pytest.approx(np.arange(10) * PERIOD + 10e-12, abs=1e-15)
+
+
+def test_a_dip_that_does_not_reach_low_is_not_an_edge():
+    time = np.linspace(0, 1e-9, 1001)
+    voltage = pulses(time, [100e-12, 600e-12], 300e-12)
+    voltage[(time > 200e-12) & (time < 300e-12)] = 1.0
+    assert rising_edges(time, voltage, VDD).size == 2
+
+
+def test_division_by_30_and_31():
+    time, clock = square(320)
+    edges = rising_edges(time, clock, VDD)
+    for ratio in (30, 31):
+        starts = np.arange(10) * ratio * PERIOD + 40e-12
+        output = rising_edges(time, pulses(time, starts, 2 * PERIOD), VDD)
+        counts = cycle_counts(edges, output)
+        assert list(counts) == [ratio] * 9
+        assert divides_by(counts, ratio, 8)
+        assert not divides_by(counts, 61 - ratio, 8)
+
+
+def test_a_miscount_by_one_fails():
+    time, clock = square(320)
+    edges = rising_edges(time, clock, VDD)
+    starts = list(np.arange(10) * 30 * PERIOD + 40e-12)
+    starts[5] += PERIOD
+    counts = cycle_counts(edges, rising_edges(time, pulses(time, starts, 2 * PERIOD), VDD))
+    assert sorted(set(counts)) == [29, 30, 31]
+    assert not divides_by(counts, 30, 8)
+
+
+def test_too_few_output_periods_fail():
+    assert not divides_by([30] * 7, 30, 8)
+    assert divides_by([17] + [30] * 8, 30, 8)
+
+
+def test_garbled_records_raise():
+    time, clock = square(20)
+    with pytest.raises(ValueError):
+        rising_edges(time[::-1], clock, VDD)
+    with pytest.raises(ValueError):
+        rising_edges(time, clock[:-1], VDD)
+    broken = clock.copy()
+    broken[7] = np.nan
+    with pytest.raises(ValueError):
+        rising_edges(time, broken, VDD)
+    edges = rising_edges(time, clock, VDD)
+    with pytest.raises(ValueError):
+        cycle_counts(edges, [1e-9])
+    with pytest.raises(ValueError):
+        cycle_counts(edges, [2e-9, 1e-9])
+    with pytest.raises(ValueError):
+        cycle_counts(edges[5:], [0.5e-9, 2e-9])
+    with pytest.raises(ValueError):
+        cycle_counts(edges[:5], [0.5e-9, 3.5e-9])
+    with pytest.raises(ValueError):
+        divides_by([30] * 8, 30.5, 8)
+
+
+def test_rise_time_of_a_ramp():
+    time = np.linspace(0, 1e-9, 2001)
+    voltage = VDD * np.clip((time - 200e-12) / 100e-12, 0, 1)
+    assert rise_time(time, voltage, VDD) == pytest.approx(80e-12, rel=1e-3)
+    with pytest.raises(ValueError):
+        rise_time(time, np.zeros_like(time), VDD)
+
+
+def test_highest_pass_stops_at_the_first_failure():
+    assert highest_pass({3.0: True, 5.0: True, 5.5: False, 6.0: True}) == 5.0
+    assert highest_pass({6.0: True, 5.5: False, 5.0: True, 3.0: True}) == 5.0
+    assert highest_pass({3.0: False, 4.0: True}) == 0.0
+    with pytest.raises(ValueError):
+        highest_pass({})
