@@ -15,5 +15,11 @@ xfp2 fb feedbackb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=
 xfn2 fb feedbackb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the route and the detector buffer
 
 * wire loads
+cwclock1 clock1 vss 2f $ abutted cells, about 10 um
+cwclock2 clock2 vss 2f $ abutted cells, about 10 um
+cwclock3 clock3 vss 2f $ abutted cells, about 10 um
+cwmodulus2 modulus2 vss 2f $ abutted cells, about 10 um
+cwmodulus3 modulus3 vss 2f $ abutted cells, about 10 um
+cwmodulus4 modulus4 vss 2f $ abutted cells, about 10 um
 cwfb fb vss 30f $ route to the detector, about 150 um
 .ends jelra_divider

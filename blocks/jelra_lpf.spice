@@ -13,7 +13,7 @@ xc1g nz vss sky130_fd_pr__cap_mim_m3_1 w=43.2 l=43.2 $ c1 unit
 xc1h nz vss sky130_fd_pr__cap_mim_m3_1 w=43.2 l=43.2 $ c1 unit
 
 * c2, less what the varactors, pump drains and wires add on vctrl
-xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3 $ 1.2 pf drawn, about 1.5 pf with the loads on vctrl
+xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3 $ 1.2 pf drawn, 1.5 to 2.1 pf with the vtune input over corners
 
 * wire loads
 cwz nz vss 15f

@@ -1,7 +1,7 @@
 Oscillator, tank and clock buffer
 =================================
 
-``jelra_vco`` is a complementary cross-coupled LC oscillator with a PMOS tail. Its tank is the coil model ``jelra_coil``, connected outside the cell between ``outp`` and ``outn``, together with a fixed MIM capacitor, a 4-bit binary MIM bank and three pairs of accumulation varactors tuned by ``vtune``. ``jelra_ckbuf`` turns one tank node into the full-swing clock of the divider and loads the other node with an identical dummy.
+``jelra_vco`` is a complementary cross-coupled LC oscillator with a PMOS tail. Its tank is the coil model ``jelra_coil``, connected outside the cell between ``outp`` and ``outn``, together with a fixed MIM capacitor, a 4-bit binary MIM bank and four pairs of accumulation varactors tuned by ``vtune``. ``jelra_ckbuf`` turns one tank node into the full-swing clock of the divider and loads the other node with an identical dummy.
 
 .. list-table:: Ports of ``jelra_vco``
    :header-rows: 1
@@ -52,7 +52,7 @@ Tank
 
 The coil is an ideal pi model of 1.0 nH with 3.07 Ω in series (Q = 10 at 4.88 GHz) and 40 fF from each end to ground. With 1.0 nH, the band from 4.50 to 5.25 GHz needs 1.25 to 0.92 pF of differential capacitance. The active devices, the varactors, the bank switches when off, the coil ends and the loads supply about two thirds of the top-band value, and the fixed MIM capacitor ``xcfix`` (11.4 × 11.4 µm, about 0.27 pF across the tank) sets the rest. The bank adds about 0.33 pF differential from code 0 to code 15.
 
-At mid-tune the bands run from 5.298 GHz (code 0) to 4.540 GHz (code 15) at tt, and the window widens this to 4.49 to 5.38 GHz. The range keeps 4.80 and 4.96 GHz inside it when the total capacitance moves by 8% over corners, which moves the frequency by 4%. 4.96 GHz needs 5.16 GHz at tt for the slow corner and 4.80 GHz needs 4.62 GHz for the fast one.
+At mid-tune the bands run from 5.298 GHz (code 0) to 4.540 GHz (code 15) at tt, and the window widens this to 4.49 to 5.38 GHz. The range keeps 4.80 and 4.96 GHz inside it when the total capacitance moves by 8% over corners, which moves the frequency by 4%. The slow corner needs 5.16 GHz at tt to reach 4.96 GHz, and the fast corner needs 4.62 GHz at tt to reach 4.80 GHz.
 
 Active core
 -----------
@@ -91,7 +91,7 @@ Clock buffer
 Testbench
 ---------
 
-``jelra/benches/vco.py`` (bench ``vco``) runs ``jelra_bias``, ``jelra_vco`` with ``jelra_coil``, ``jelra_ckbuf`` and ``jelra_cml`` into ``converter_clock_load``, each on its own supply source. Until ``blocks/jelra_div23.spice`` exists, ``ck`` is loaded by 15 fF and an inverter of 2/0.15 and 1/0.15 µm, and the bench uses the first ``jelra_div23`` cell in its place once the cell is in the netlist. A 200 µA, 100 ps current pulse into ``outp`` starts the oscillator. At ss the coupling networks of the clock buffer settle until about 11 ns after the start, and ``ck`` misses edges until then.
+``jelra/benches/vco.py`` (bench ``vco``) runs ``jelra_bias``, ``jelra_vco`` with ``jelra_coil``, ``jelra_ckbuf`` and ``jelra_cml`` into ``converter_clock_load``, each on its own supply source. The first ``jelra_div23`` cell loads ``ck``, with ``p`` and ``modin`` low so that it divides by 2. Without that cell in the netlist the bench loads ``ck`` with 15 fF and an inverter of 2/0.15 and 1/0.15 µm instead. A 200 µA, 100 ps current pulse into ``outp`` starts the oscillator. At ss the coupling networks of the clock buffer settle until about 11 ns after the start, and ``ck`` misses edges until then.
 
 For each of the 16 codes, in one ngspice process, ``vtune`` rests at 0.15 V for 2.5 ns and then ramps to 1.58 V in 27.5 ns, with a 4 ps step cap. At tt the oscillator reaches 90% of its amplitude within 1.8 ns at code 0 and 2.9 ns at code 15, before ``vtune`` enters the window at 6.35 ns. Frequency is taken from the rising zero crossings of ``outp − outn`` in blocks of three cycles, with ``vtune`` at the middle of each block.
 
@@ -130,7 +130,7 @@ The tuning table goes to ``vco_tuning.csv`` in the run folder (code, ``vtune``, 
 Results
 -------
 
-Every figure below is from the schematic (transistor netlist with junction areas and the ``cw*`` wire loads). ``signoff sim signoff/jelra.toml vco`` refuses to run while ``blocks/jelra_div23.spice`` is missing, so these runs used the same bench module, ``python3 -m jelra.benches.vco``, with the kit's corner files as signoff lists them, a netlist of ``jelra_bias``, ``jelra_vco``, ``jelra_ckbuf`` and ``jelra_cml``, and the stand-in divider load. They must be repeated through signoff once the divider cell exists.
+Every figure below is from the schematic (transistor netlist with junction areas and the ``cw*`` wire loads), with the first ``jelra_div23`` cell as the load of ``ck``. The tt and ss columns were run with ``signoff sim signoff/jelra.toml vco --corner tt`` (and ``--corner ss``). The ff column was run with the same bench module, ``python3 -m jelra.benches.vco``, on the kit's corner files as signoff lists them (ff process, 1.89 V, -40 °C, res and cap low). Run that way at tt and ss, the module repeated the signoff figures to the last digit.
 
 .. list-table:: Bench ``vco``, schematic, ``python3 -m jelra.benches.vco`` at each corner
    :header-rows: 1
@@ -212,9 +212,9 @@ Every figure below is from the schematic (transistor netlist with junction areas
      - 0.844
    * - ``ck_missed``
      - count
-     - 1.000
-     - 14.0
-     - 1.000
+     - 1
+     - 14
+     - 1
    * - ``ck_swing_pct``
      - %
      - 102.7
@@ -399,5 +399,5 @@ Design failures
      - The kit moves the varactor step by +0.11 V at ss and the taps fall with ``vdd``, so the segment biased at 0.94 ``vdd`` was past its step at the top of the window.
      - Four segments of 22 units in place of three of 26, the top one biased from ``vdd`` and the ladder taps at 0.43, 0.63 and 0.82 ``vdd``.
    * - ``ck`` swung to 1.64 V at code 0 and missed edges.
-     - The driver of 2 and 4 µm was too weak for the stand-in load at 5.3 GHz. Most missed edges were counted while the tank was still starting.
+     - The driver of 2 and 4 µm was too weak for the divider input at 5.3 GHz. Most missed edges were counted while the tank was still starting.
      - Second stage and driver widened by 1.5 times, and edges counted only inside the window.

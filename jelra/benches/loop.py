@@ -6,6 +6,7 @@ import sys
 import numpy as np
 
 from jelra import spice
+from jelra.benches import pump, vco
 from jelra.measure import edges
 
 FREF = 160e6
@@ -19,6 +20,9 @@ MAX_STEP = 4e-12
 PRERUN = 60e-9
 LOCK_CYCLES = 32
 LOCK_SPREAD = 10e-12
+
+# corners where the whole loop runs on transistors within the 30 CPU minutes a corner allows
+TRANSISTOR_CORNERS = ("tt",)
 
 CONTROLS = {"p3": 1, "p2": 1, "p1": 1, "p0": 0, "trim2": 1, "trim1": 0, "trim0": 0, "hold": 0, "en": 1}
 
@@ -100,7 +104,9 @@ def preset(corner, folder, table, band, vtune):
 def main():
     corner = spice.Corner()
     folder = corner.folder
-    from jelra.benches import pump, vco
+    if corner.name not in TRANSISTOR_CORNERS:
+        raise spice.SimulationError(f"at {corner.name} the loop needs the two-run form (behavioural oscillator and "
+                                    "dividers fitted at the corner, then ten cycles on transistors), which is not built yet")
 
     table = vco.tuning(corner, folder / "vco")
     band, vtune = vco.lock_point(table, DIVIDE * FREF)

@@ -5,6 +5,7 @@ import sys
 import numpy as np
 
 from jelra import spice
+from jelra.measure.edges import crossings
 
 PERIOD = 1 / 160e6
 START = 1e-9
@@ -21,22 +22,7 @@ NOMINAL_CODE = 4
 
 def edges(time, signal, level):
     """Interpolated rising and falling crossings of level."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape or time.size < 3:
-        raise ValueError("time and signal must be one-dimensional and of equal length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise ValueError("time or signal holds a value that is not finite")
-    if np.any(np.diff(time) < 0):
-        raise ValueError("time runs backwards")
-    keep = np.concatenate(([True], np.diff(time) > 0))
-    time, above = time[keep], signal[keep] - level
-    found = []
-    for index in (np.nonzero((above[:-1] < 0) & (above[1:] >= 0))[0],
-                  np.nonzero((above[:-1] >= 0) & (above[1:] < 0))[0]):
-        before, after = above[index], above[index + 1]
-        found.append(time[index] - before * (time[index + 1] - time[index]) / (after - before))
-    return found[0], found[1]
+    return crossings(time, signal, level), crossings(time, signal, level, rising=False)
 
 
 def pulse(time, signal, level, after):

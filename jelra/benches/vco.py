@@ -6,6 +6,7 @@ import sys
 import numpy as np
 
 from jelra import spice
+from jelra.measure.edges import crossings
 
 VMIN, VMID, VMAX = 0.35, 0.9, 1.45
 RAMP_START, RAMP_STOP = 0.15, 1.58
@@ -23,19 +24,9 @@ VERIFY_VOLTAGES = (0.7, 1.1)
 
 def rising_crossings(time, signal):
     """Interpolated times at which signal rises through zero."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape or time.size < 3:
-        raise ValueError("time and signal must be one-dimensional and of equal length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise ValueError("time or signal holds a value that is not finite")
-    if np.any(np.diff(time) < 0):
-        raise ValueError("time runs backwards")
-    keep = np.concatenate(([True], np.diff(time) > 0))
-    time, signal = time[keep], signal[keep]
-    index = np.nonzero((signal[:-1] < 0) & (signal[1:] >= 0))[0]
-    before, after = signal[index], signal[index + 1]
-    return time[index] - before * (time[index + 1] - time[index]) / (after - before)
+    if np.size(time) < 3:
+        raise ValueError("a tank waveform needs at least three samples")
+    return crossings(time, signal, 0.0)
 
 
 def frequency_trace(time, signal, control, cycles=CYCLES):

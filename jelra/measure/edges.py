@@ -43,10 +43,18 @@ def increasing(name, values, minimum=1):
 
 def waveform(time, values, minimum=2, names=("time", "voltage")):
     """A sampled waveform as two arrays of equal length, time strictly increasing."""
-    time = increasing(names[0], time, minimum)
+    time = series(names[0], time, minimum)
     values = series(names[1], values, minimum)
     if time.size != values.size:
         raise ValueError(f"{names[0]} has {time.size} samples and {names[1]} has {values.size}")
+    if np.any(np.diff(time) < 0):
+        raise ValueError(f"{names[0]} is not increasing")
+
+    # ngspice can write a breakpoint twice, so a repeated time keeps its last sample
+    keep = np.append(np.diff(time) > 0, True)
+    time, values = time[keep], values[keep]
+    if time.size < minimum:
+        raise ValueError(f"{names[0]} has {time.size} distinct samples, at least {minimum} needed")
     return time, values
 
 
