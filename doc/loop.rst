@@ -11,7 +11,7 @@ The bench measures what it needs at the corner before the closed-loop run.
 1. The oscillator bench's tuning sweep (``jelra.benches.vco.tuning``) gives the band whose curve reaches 4.80 GHz nearest mid-tune and the vtune there.
 2. The pump bench's charge-balance run (``jelra.benches.pump.static_offset``) gives the static phase offset, positive when the feedback lags.
 3. A free run of 60 ns feeds the detector its own feedback edge, so that UP and DN stay balanced and vtune holds while the oscillator starts. The feedback period at the end of it corrects vtune once by the local Kvco of the tuning table, and a second free run at the corrected vtune gives the feedback edges that the reference then follows.
-4. The closed-loop run starts from the same state. The reference (50 ps edges, 50 ohm and 100 fF at the detector input) repeats the free run's feedback edges less the static offset, then continues at 160 MHz. Six cycles later every reference edge comes 200 ps earlier, and the run goes on for 1.45 us.
+4. The closed-loop run starts from the same state. The reference (50 ps edges, 50 ohm and 100 fF at the detector input) repeats the free run's feedback edges less the static offset, then continues at 160 MHz. Six cycles later every reference edge comes 200 ps earlier, and the run goes on for 1.3 us.
 
 locked is 1 when each of the last 32 reference cycles holds exactly one feedback edge and the phase error spreads less than 10 ps over them (``jelra.measure.edges.lock_state``). power_mw is the supply power averaged over the same 32 cycles. The run folder keeps the phase error of every cycle (``phase_error.csv``), a decimated vctrl trace and a summary, and ``make lock`` turns them into ``doc/lock_transient_tt.png``.
 

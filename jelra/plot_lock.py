@@ -23,7 +23,7 @@ def plot(folder, output):
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.4), dpi=100)
     top.plot(errors["time_s"] * 1e6, errors["phase_error_s"] * 1e12, ".-", markersize=2, linewidth=0.8)
-    top.axvline(float(summary["step_time_s"]) * 1e6, color="grey", linestyle=":", linewidth=0.8)
+    top.axvline(float(summary["step_time_us"]), color="grey", linestyle=":", linewidth=0.8)
     top.set_ylabel("fb - ref (ps)")
     top.set_title(f"JELRA lock transient, transistors, {summary['corner']}, 200 ps reference step", fontsize=10)
     top.grid(alpha=0.3)

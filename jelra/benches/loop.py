@@ -14,10 +14,11 @@ PERIOD = 1 / FREF
 DIVIDE = 30
 STEP = 200e-12
 EDGE = 50e-12
+SOURCE_DELAY = 50 * 100e-15
 STEP_CYCLE = 6
-SETTLE = 1.45e-6
+SETTLE = 1.2e-6
 MAX_STEP = 4e-12
-PRERUN = 60e-9
+PRERUN = 150e-9
 LOCK_CYCLES = 32
 LOCK_SPREAD = 10e-12
 
@@ -50,8 +51,9 @@ def deck(corner, band, vtune, reference, stop, save_all):
     """reference is a PWL list, or None to feed the detector its own feedback edges."""
     bits = {f"b{index}": (band >> index) & 1 for index in range(4)} | CONTROLS
     sources = "\n".join(f"v{name} {name} 0 {{{'vdd' if level else 0}}}" for name, level in bits.items())
-    probes = "v(ref) v(fb) v(vctrl) v(refo) v(wide) i(vsupply)" if save_all else "v(fb) v(xpll.tankp)"
-    source = f"vrefsource refsource 0 pwl({reference})" if reference else "rrefsource fb refsource 1"
+    probes = "v(ref) v(fb) v(vctrl) v(refo) v(wide) i(vsupply)" if save_all else "v(ref) v(fb) v(vctrl)"
+    # the free run feeds the detector its own feedback; the closed run keeps the same load on fb
+    source = f"vrefsource refsource 0 pwl({reference})\nrfbcopy fb fbcopy 51\ncfbcopy fbcopy 0 100f" if reference else "rrefsource fb refsource 1"
     return f"""* jelra loop at {corner.name}
 {corner.preamble('jelra_divider.spice', 'jelra_coil.spice', 'converter_clock_load.spice', 'jelra_pll.spice')}
 vsupply vdd 0 {{vdd}}
@@ -82,10 +84,10 @@ wrdata loop.dat {probes}
 
 
 def free_run(corner, folder, band, vtune, name):
-    """Feedback edges with the detector fed its own feedback, so the pump stays balanced and vtune holds."""
+    """Reference-pin edges with the detector fed its own feedback, so the pump stays balanced and vtune holds."""
     spice.run(deck(corner, band, vtune, None, PRERUN, False), folder, name)
-    data = spice.read_wrdata(folder / "loop.dat", ["time", "v(fb)"])
-    rising = edges.crossings(data["time"], data["v(fb)"], corner.vdd / 2)
+    data = spice.read_wrdata(folder / "loop.dat", ["time", "v(ref)"])
+    rising = edges.crossings(data["time"], data["v(ref)"], corner.vdd / 2)
     if len(rising) < 4:
         raise spice.SimulationError(f"the divider gave {len(rising)} edges in {PRERUN * 1e9:.0f} ns of free run")
     return rising
@@ -101,26 +103,14 @@ def preset(corner, folder, table, band, vtune):
     return vtune, free_run(corner, folder, band, vtune, "prerun2"), frequency
 
 
-def main():
-    corner = spice.Corner()
-    folder = corner.folder
-    if corner.name not in TRANSISTOR_CORNERS:
-        raise spice.SimulationError(f"at {corner.name} the loop needs the two-run form (behavioural oscillator and "
-                                    "dividers fitted at the corner, then ten cycles on transistors), which is not built yet")
-
-    table = vco.tuning(corner, folder / "vco")
-    band, vtune = vco.lock_point(table, DIVIDE * FREF)
-    offset = pump.static_offset(corner, folder / "pump")
-
-    vtune_table = vtune
-    vtune, lead_in, free_frequency = preset(corner, folder / "prerun", table, band, vtune)
-    cycles = STEP_CYCLE + int(SETTLE / PERIOD) + 2
+def closed_loop(corner, folder, band, vtune, offset, lead_in, settle=SETTLE):
+    """The closed-loop run with the step, judged by the lock criterion. Returns the figures and writes the traces."""
+    cycles = STEP_CYCLE + int(settle / PERIOD) + 2
     rising = reference_edges(lead_in - offset, cycles, STEP_CYCLE, STEP)
-    reference = reference_pwl(rising, corner.vdd)
     step_time = rising[len(lead_in) + STEP_CYCLE]
-    stop = step_time + SETTLE
+    ramps = rising - (EDGE / 2 + SOURCE_DELAY)
+    _, cpu = spice.run(deck(corner, band, vtune, reference_pwl(ramps, corner.vdd), step_time + settle, True), folder, "loop")
 
-    log, cpu = spice.run(deck(corner, band, vtune, reference, stop, True), folder, "loop")
     data = spice.read_wrdata(folder / "loop.dat", ["time", "v(ref)", "v(fb)", "v(vctrl)", "i(vsupply)"])
     time = data["time"]
     ref_edges = edges.crossings(time, data["v(ref)"], corner.vdd / 2)
@@ -134,26 +124,43 @@ def main():
     power = corner.vdd * np.trapezoid(supply, time[window]) / (time[window][-1] - time[window][0])
 
     with open(folder / "phase_error.csv", "w", newline="") as stream:
-        table_out = csv.writer(stream)
-        table_out.writerow(["time_s", "phase_error_s", "count"])
-        table_out.writerows(zip(errors.ref, errors.error, errors.count))
+        table = csv.writer(stream)
+        table.writerow(["time_s", "phase_error_s", "count"])
+        table.writerows(zip(errors.ref, errors.error, errors.count))
     keep = slice(None, None, max(1, len(time) // 4000))
     np.savetxt(folder / "vctrl.csv", np.column_stack([time[keep], data["v(vctrl)"][keep]]), delimiter=",",
                header="time_s,vctrl_v", comments="")
-    with open(folder / "summary.txt", "w") as stream:
-        stream.write(f"corner {corner.name}\nband {band}\nvtune_table_v {vtune_table:.4f}\n"
-                     f"free_run_ghz {free_frequency / 1e9:.5f}\nvtune_preset_v {vtune:.4f}\nstatic_offset_ps {offset * 1e12:.2f}\n"
-                     f"step_time_s {step_time:.6e}\ncpu_s {cpu:.1f}\n")
+    return {
+        "locked": int(state.locked),
+        "power_mw": power * 1e3,
+        "lock_spread_ps": state.spread * 1e12,
+        "lock_offset_ps": state.offset * 1e12,
+        "vctrl_final_v": data["v(vctrl)"][-1],
+        "step_time_us": step_time * 1e6,
+        "cpu_s": cpu,
+    }
 
-    print(f"locked = {int(state.locked)}")
-    print(f"power_mw = {power * 1e3:.3f}")
-    print(f"band_code = {band}")
-    print(f"vtune_preset_v = {vtune:.4f}")
-    print(f"static_offset_ps = {offset * 1e12:.2f}")
-    print(f"lock_spread_ps = {state.spread * 1e12:.3f}")
-    print(f"lock_offset_ps = {state.offset * 1e12:.3f}")
-    print(f"vctrl_final_v = {data['v(vctrl)'][-1]:.4f}")
-    print(f"cpu_s = {cpu:.1f}")
+
+def main():
+    corner = spice.Corner()
+    folder = corner.folder
+    if corner.name not in TRANSISTOR_CORNERS:
+        raise spice.SimulationError(f"at {corner.name} the loop needs the two-run form (behavioural oscillator and "
+                                    "dividers fitted at the corner, then ten cycles on transistors), which is not built yet")
+
+    table = vco.tuning(corner, folder / "vco")
+    band, vtune_table = vco.lock_point(table, DIVIDE * FREF)
+    offset = pump.static_offset(corner, folder / "pump")
+    vtune, lead_in, free_frequency = preset(corner, folder / "prerun", table, band, vtune_table)
+    figures = closed_loop(corner, folder, band, vtune, offset, lead_in)
+
+    presets = {"band_code": band, "vtune_table_v": vtune_table, "free_run_ghz": free_frequency / 1e9,
+               "vtune_preset_v": vtune, "static_offset_ps": offset * 1e12}
+    with open(folder / "summary.txt", "w") as stream:
+        stream.write(f"corner {corner.name}\n")
+        stream.writelines(f"{name} {value:.6g}\n" for name, value in (presets | figures).items())
+    for name, value in (figures | presets).items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
