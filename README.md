@@ -16,7 +16,24 @@ Every block is a hand-written SPICE subcircuit on the SKY130 kit's devices. The 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from a transistor-level simulation of the schematics (no layout is drawn yet), run through `signoff sim` or `signoff run` on the configuration `signoff/jelra.toml` at the corners of its limits file: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low). Rows of the specification that have no figure yet stand in `signoff/pending`.
+
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| Lowest frequency reached | ≤ 4.80 GHz | 4.488 | 4.377 | 4.573 | bench `vco`, schematic |
+| Highest frequency reached | ≥ 4.96 GHz | 5.384 | 5.310 | 5.398 | bench `vco`, schematic |
+| Smallest overlap of adjacent bands | > 0 % of a step | 139 | 95 | 178 | bench `vco`, schematic |
+| Duty cycle at the converter input, 12 mismatch samples | 50 ± 3 % | 49.60 to 50.45 | 49.32 to 50.72 | 49.74 to 50.33 | bench `buffer`, schematic |
+| Lock on transistors, 200 ps reference step | locked | LOCK_TT | two-run form not built | two-run form not built | bench `loop`, schematic |
+| Supply power in lock | ≤ 36 mW | POWER_TT | | | bench `loop`, schematic |
+| Reference spur | ≤ −42 dBc | not built | | | bench `spur` (pending) |
+| Bandwidth, phase margin, jitter, cold start, model agreement | | not built | | | model (pending) |
+
+The ratioed pump at tt (bench `pump`, schematic): t_inv = 41.1 ps, t_PFD = 308.5 ps, so the target ratio 1 + 2·t_inv/t_PFD is 1.2662, and the measured Idn/Iup at vctrl = 0.9 V and trim code 4 is 1.2664 (Iup 99.6 µA, Idn 126.1 µA). The trim steps the ratio from 1.140 (code 0) to 1.361 (code 7). The static phase offset in lock is 1.3 ps (feedback lagging), not the 2·t_inv that the ideal derivation predicts, for the reason given in `doc/ratioed_pump.rst`.
+
+Block figures at tt (schematic): VCO 7.88 mW and clock buffer 1.52 mW (bench `vco`), divider 1.23 mW (bench `div23`), converter driver 8.0 mW and 487 mV single-ended swing (bench `cml`), detector and pump 0.39 mW (bench `pump`), bias 0.24 mW (bench `bias`). The first divider cell toggles up to 5.7 GHz at tt, short of its 5.78 GHz budget, and the chain does not divide by 31 at ss (both listed as open).
+
+![Lock transient at tt](doc/lock_transient_tt.png)
 
 ## Set-up and use
 
