@@ -3,15 +3,18 @@ CORNER ?= tt
 PYTHON ?= python3
 SIM_DIR := build/signoff/jelra.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: test lock bench pending clean
+.PHONY: setup test lock bench clean
 
-test:
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+test: setup
 	$(PYTHON) -m pytest -q tests
 	@echo "open items (signoff/pending):"
 	@sed -e '/^#/d' -e '/^$$/d' -e 's/^/  /' signoff/pending
 	signoff run $(CONFIG)
 
-lock:
+lock: setup
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 	$(PYTHON) -m jelra.plot_lock $(SIM_DIR) doc/lock_transient_$(CORNER).png
 

@@ -36,7 +36,7 @@ The plan was read against the specification before design work, by readers who h
      - With Idn > Iup the feedback edge lags the reference by t_PFD (Idn/Iup - 1), about 80 ps; a preset on the wrong side starts 160 ps from equilibrium.
      - medium
      - The sign is corrected. Presets and the sign check use the offset that the pump bench measures.
-     - Bench ``pump`` prints static_offset_ps. Bench ``loop`` presets the reference from it.
+     - Bench ``pump`` prints static_offset_ps (1.3 ps at tt, feedback lagging). Bench ``loop`` presets the reference from it. The transistor loop settles at 262 ps instead, which is listed as open (``doc/loop.rst``).
    * - 6
      - Lock by count agreement races with the Gray count, asserts before a 200 ps error has settled, and reads locked on a railed loop.
      - medium
@@ -51,7 +51,7 @@ The plan was read against the specification before design work, by readers who h
      - C2 left out the varactors, pump drains and wires on vctrl, which moves the pole from 4.8 to 3.9 MHz and the phase margin at ss to 54.4 degrees.
      - medium
      - C2 is the total on vctrl. The filter draws 1.2 pF of MIM, and the rest is the measured tuning input and the pump.
-     - Bench ``vco`` prints ctune_pf. The model will include it.
+     - Bench ``vco`` prints ctune_pf (0.31 to 0.92 pF over corners), so C2 is 1.5 to 2.1 pF in total, and the loop equations give at least 60.7 degrees there. The model will include it.
    * - 9
      - In hold, vctrl is tied to an unbuffered vmid while the pump keeps pumping, so the band search counts frequencies that the pump has already pulled toward the target.
      - high
@@ -66,4 +66,4 @@ The plan was read against the specification before design work, by readers who h
      - In the two-run fallback the model would be compared with itself, and no transistor pump would be seen settling.
      - medium
      - In the fallback the detector, pump, filter and bias stay on transistors and only the oscillator and dividers become behavioural. agreement_pct compares that run with the full model.
-     - The typical loop runs whole on transistors (bench ``loop``). The rule stands in the pending row of the fallback run.
+     - The typical loop runs whole on transistors (bench ``loop``), in 37 CPU minutes, so ss and ff need the two-run form. The rule stands in the pending row of the fallback run.

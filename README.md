@@ -2,7 +2,7 @@
 
 JELRA is a clock IP for the sampling clock of a high-speed data converter on a SKY130 1.8 V mixed-signal chip. It is an integer-N charge-pump PLL with an LC oscillator that multiplies a 160 MHz reference by N = 30 or 31 to 4.80 or 4.96 GHz, and drives the converter's differential clock input. Its pump is ratioed: the down current is set above the up current by Idn/Iup = 1 + 2·t_inv/t_PFD, where t_inv is the delay of the inverting gate in the UP switch path and t_PFD the detector's reset pulse, so that the tuning-voltage ripple above and below its mean balances and the reference spur falls. A 3-bit trim on the down mirror takes up the spread over corners.
 
-Every block is a hand-written SPICE subcircuit on the SKY130 kit's devices. The loop locks on transistors at the typical corner.
+Every block is a hand-written SPICE subcircuit on the SKY130 kit's devices. The loop locks on transistors at the typical corner after a 200 ps reference step (bench `loop`, schematic). The closed-loop run takes 37 CPU minutes, so the other corners wait for the two-run form, and the loop settles with the feedback 262 ps late, which is not understood yet (`doc/loop.rst`).
 
 ```
             ┌──────── logic (not built yet): sequencer, band search, lock detect, registers ────────┐
@@ -24,8 +24,8 @@ Every figure below comes from a transistor-level simulation of the schematics (n
 | Highest frequency reached | ≥ 4.96 GHz | 5.384 | 5.310 | 5.398 | bench `vco`, schematic |
 | Smallest overlap of adjacent bands | > 0 % of a step | 139 | 95 | 178 | bench `vco`, schematic |
 | Duty cycle at the converter input, 12 mismatch samples | 50 ± 3 % | 49.60 to 50.45 | 49.32 to 50.72 | 49.74 to 50.33 | bench `buffer`, schematic |
-| Lock on transistors, 200 ps reference step | locked | LOCK_TT | two-run form not built | two-run form not built | bench `loop`, schematic |
-| Supply power in lock | ≤ 36 mW | POWER_TT | | | bench `loop`, schematic |
+| Lock on transistors, 200 ps reference step | locked | locked: 1 feedback edge a cycle, spread 4.6 ps over the last 32 cycles | two-run form not built | two-run form not built | bench `loop`, schematic |
+| Supply power in lock | ≤ 36 mW | 19.3 | | | bench `loop`, schematic |
 | Reference spur | ≤ −42 dBc | not built | | | bench `spur` (pending) |
 | Bandwidth, phase margin, jitter, cold start, model agreement | | not built | | | model (pending) |
 
@@ -37,7 +37,7 @@ Block figures at tt (schematic): VCO 7.88 mW and clock buffer 1.52 mW (bench `vc
 
 ## Set-up and use
 
-The tools are those of this machine kind: ngspice 45, the sky130A kit under `$PDK_ROOT`, Python 3.11 with numpy, scipy, matplotlib and pytest (`python3 -m pip install -r requirements.txt`), and `signoff`, the project's sign-off tool. Only a run of `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every unmet row and every part of the specification that is not built yet.
+The tools are those of this machine kind: ngspice 45, the sky130A kit under `$PDK_ROOT`, Python 3.11, and `signoff`, the project's sign-off tool, which the project needs for its sign-off. Both commands below install the Python packages (numpy, scipy, matplotlib, pytest) first. Only a run of `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every unmet row and every part of the specification that is not built yet.
 
 | Command | What it does |
 |---|---|
