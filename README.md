@@ -29,7 +29,7 @@ Every figure below comes from a transistor-level simulation of the schematics (n
 | Reference spur | ≤ −42 dBc | not built | | | bench `spur` (pending) |
 | Bandwidth, phase margin, jitter, cold start, model agreement | | not built | | | model (pending) |
 
-The ratioed pump at tt (bench `pump`, schematic): t_inv = 41.1 ps, t_PFD = 308.5 ps, so the target ratio 1 + 2·t_inv/t_PFD is 1.2662, and the measured Idn/Iup at vctrl = 0.9 V and trim code 4 is 1.2664 (Iup 99.6 µA, Idn 126.1 µA). The trim steps the ratio from 1.140 (code 0) to 1.361 (code 7). The static phase offset in lock is 1.3 ps (feedback lagging), not the 2·t_inv that the ideal derivation predicts, for the reason given in `doc/ratioed_pump.rst`.
+The ratioed pump at tt (bench `pump`, schematic): t_inv = 41.1 ps, t_PFD = 308.5 ps, so the target ratio 1 + 2·t_inv/t_PFD is 1.2662, and the measured Idn/Iup at vctrl = 0.9 V and trim code 4 is 1.2664 (Iup 99.6 µA, Idn 126.1 µA). The trim steps the ratio from 1.140 (code 0) to 1.361 (code 7). The pump bench puts the charge balance at a static offset of 1.3 ps (feedback lagging), not the 2·t_inv that the ideal derivation predicts, for the reason given in `doc/ratioed_pump.rst`. The closed transistor loop settles at 262 ps instead, which is an open item (`doc/loop.rst`).
 
 Block figures at tt (schematic): VCO 7.88 mW and clock buffer 1.52 mW (bench `vco`), divider 1.23 mW (bench `div23`), converter driver 8.0 mW and 487 mV single-ended swing (bench `cml`), detector and pump 0.39 mW (bench `pump`), bias 0.24 mW (bench `bias`). The first divider cell toggles up to 5.7 GHz at tt, short of its 5.78 GHz budget, and the chain does not divide by 31 at ss (both listed as open).
 
