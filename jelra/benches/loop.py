@@ -22,7 +22,8 @@ PRERUN = 150e-9
 LOCK_CYCLES = 32
 LOCK_SPREAD = 10e-12
 
-# corners where the whole loop runs on transistors within the 30 CPU minutes a corner allows
+# the closed-loop run takes about 37 cpu minutes at tt, over the 30 a corner allows, so only the
+# first loop at tt runs whole on transistors and the other corners wait for the two-run form
 TRANSISTOR_CORNERS = ("tt",)
 
 CONTROLS = {"p3": 1, "p2": 1, "p1": 1, "p0": 0, "trim2": 1, "trim1": 0, "trim0": 0, "hold": 0, "en": 1}
