@@ -42,7 +42,7 @@ def increasing(name, values, minimum=1):
 
 
 def waveform(time, values, minimum=2, names=("time", "voltage")):
-    """A sampled waveform as two arrays of equal length, time strictly increasing."""
+    """A sampled waveform as two arrays of equal length, time increasing, repeated times merged."""
     time = series(names[0], time, minimum)
     values = series(names[1], values, minimum)
     if time.size != values.size:
