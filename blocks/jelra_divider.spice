@@ -1,5 +1,5 @@
 * jelra_divider
-.subckt jelra_divider vdd vss ck p0 p1 p2 p3 fb
+.subckt jelra_divider vdd vss ck p0 p1 p2 p3 fb fbclk
 
 * chain, fastest cell first
 xcell1 vdd vss ck clock1 modulus2 modulus1 p0 jelra_div23
@@ -14,6 +14,13 @@ xfn1 feedbackb modulus2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 xfp2 fb feedbackb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives the route and the detector buffer
 xfn2 fb feedbackb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the route and the detector buffer
 
+* counter clock for the logic
+* the last cell's output has the feedback period and a high phase of over 1.6 ns, so it can clock kit flops
+xkp1 fbclkb clock4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on clock4
+xkn1 fbclkb clock4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light load on clock4
+xkp2 fbclk fbclkb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the route to the logic
+xkn2 fbclk fbclkb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives the route to the logic
+
 * wire loads
 cwclock1 clock1 vss 2f $ abutted cells, about 10 um
 cwclock2 clock2 vss 2f $ abutted cells, about 10 um
@@ -22,4 +29,5 @@ cwmodulus2 modulus2 vss 2f $ abutted cells, about 10 um
 cwmodulus3 modulus3 vss 2f $ abutted cells, about 10 um
 cwmodulus4 modulus4 vss 2f $ abutted cells, about 10 um
 cwfb fb vss 30f $ route to the detector, about 150 um
+cwfbclk fbclk vss 20f $ route to the logic, about 100 um
 .ends jelra_divider

@@ -180,8 +180,8 @@ vdb supplyb 0 {corner.vdd}
 vs sine 0 sin({corner.vdd / 2} {corner.vdd / 2} {{f}})
 xda drive 0 sine clocka ckdrive
 xdb drive 0 sine clockb ckdrive
-xa supplya 0 clocka 0 drive drive drive fba jelra_divider
-xb supplyb 0 clockb drive drive drive drive fbb jelra_divider
+xa supplya 0 clocka 0 drive drive drive fba fbclka jelra_divider
+xb supplyb 0 clockb drive drive drive drive fbb fbclkb jelra_divider
 
 * detector input buffers
 xla loada fba drive drive sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

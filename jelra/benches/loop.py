@@ -65,13 +65,13 @@ vsupply vdd 0 {{vdd}}
 rref refsource ref 50
 cref ref 0 100f
 
-xpll vdd 0 ref en hold b0 b1 b2 b3 p0 p1 p2 p3 trim0 trim1 trim2 clkp clkn refo wide vctrl fb jelra_pll
+xpll vdd 0 ref en hold b0 b1 b2 b3 p0 p1 p2 p3 trim0 trim1 trim2 clkp clkn refo wide vctrl fb fbclk jelra_pll
+cfbclk fbclk 0 5f
 xload clkp clkn 0 converter_clock_load
 cfb fb 0 5f
 
 .ic v(vctrl)={vtune:.4f} v(xpll.xlpf.nz)={vtune:.4f} v(xpll.tankp)={{vdd/2+0.1}} v(xpll.tankn)={{vdd/2-0.1}}
-* bypass and the looser newton tolerances halve the cpu time of this run; the step cap still sets the accuracy
-.options method=trap klu bypass=1 reltol=2e-3 vntol=1e-5
+.options method=trap klu
 .control
 set num_threads=1
 set wr_singlescale
