@@ -1,4 +1,5 @@
 CONFIG := signoff/jelra.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 PYTHON ?= python3
 SIM_DIR := build/signoff/jelra.sim.loop/spec/loop/$(CORNER)
@@ -12,7 +13,7 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 	@echo "open items (signoff/pending):"
 	@sed -e '/^#/d' -e '/^$$/d' -e 's/^/  /' signoff/pending
-	signoff run $(CONFIG)
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 lock: setup
 	signoff sim $(CONFIG) loop --corner $(CORNER)
