@@ -1,0 +1,387 @@
+`timescale 1ns / 1ps
+
+module jelra_logic #(
+    parameter int BIAS_CYCLES = 160,
+    parameter int START_CYCLES = 80,
+    parameter int SETTLE_CYCLES = 32,
+    parameter int TIMEOUT_CYCLES = 640
+) (
+    input  logic       refo,
+    input  logic       fbclk,
+    input  logic       wide,
+    input  logic       rst_n,
+    input  logic       we,
+    input  logic [1:0] addr,
+    input  logic [7:0] wdata,
+    output logic       en,
+    output logic       hold,
+    output logic [3:0] band,
+    output logic [3:0] p,
+    output logic [2:0] trim,
+    output logic       lock,
+    output logic       error,
+    output logic       busy,
+    output logic [7:0] rdata
+);
+
+  // lock and loss rules
+  localparam int LOCK_CYCLES = 64;
+  localparam int LOSS_CYCLES = 160;
+  localparam int SLIP_COUNTS = 2;
+
+  // count windows, in reference cycles; a count of the window length means f = N fref
+  localparam int COARSE_WINDOW = 128;
+  localparam int FINE_WINDOW = 256;
+  localparam int MONITOR_WINDOW = 128;
+
+  // a search that ends on the top or bottom band with the count this far beyond the target
+  // cannot be pulled in by the loop, so it is an error at once
+  localparam int EDGE_COUNTS = 4;
+
+  localparam int COUNT_BITS = 11;
+
+  typedef enum logic [2:0] {
+    IDLE,
+    BIAS,
+    START,
+    SEARCH,
+    RETRY,
+    TRACK,
+    LOCKED,
+    FAULT
+  } state_t;
+
+  // reset release
+  logic [1:0] release_sync;
+  logic       reset_n;
+
+  always_ff @(posedge refo or negedge rst_n)
+    if (!rst_n) release_sync <= '0;
+    else release_sync <= {release_sync[0], 1'b1};
+
+  assign reset_n = release_sync[1];
+
+  // feedback edge counter, gray coded at its own register
+  logic [COUNT_BITS-1:0] fb_binary, fb_next, fb_gray;
+
+  assign fb_next = fb_binary + 1'b1;
+
+  always_ff @(posedge fbclk or negedge rst_n)
+    if (!rst_n) begin
+      fb_binary <= '0;
+      fb_gray   <= '0;
+    end else begin
+      fb_binary <= fb_next;
+      fb_gray   <= fb_next ^ (fb_next >> 1);
+    end
+
+  // crossing into refo
+  // The feedback edge, and with it the gray count, moves a few hundred ps after the rising edge
+  // of refo in lock, so both stages sample on the falling edge, half a period away from it.
+  logic [COUNT_BITS-1:0] gray_meta, gray_sync;
+  logic [1:0] wide_sync;
+
+  always_ff @(negedge refo or negedge reset_n)
+    if (!reset_n) begin
+      gray_meta <= '0;
+      gray_sync <= '0;
+      wide_sync <= '0;
+    end else begin
+      gray_meta <= fb_gray;
+      gray_sync <= gray_meta;
+      wide_sync <= {wide_sync[0], wide};
+    end
+
+  logic [COUNT_BITS-1:0] fb_count;
+
+  for (genvar i = 0; i < COUNT_BITS; i++) begin : gray_decode
+    assign fb_count[i] = ^gray_sync[COUNT_BITS-1:i];
+  end
+
+  logic wide_seen;
+  assign wide_seen = wide_sync[1];
+
+  // registers
+  logic [3:0] p_reg;
+  logic       override_reg, start_reg;
+  logic [3:0] band_force;
+  logic [2:0] trim_reg;
+  logic       p_written;
+
+  always_ff @(posedge refo or negedge reset_n)
+    if (!reset_n) begin
+      p_reg        <= 4'b1110;
+      override_reg <= 1'b0;
+      start_reg    <= 1'b1;
+      band_force   <= 4'd8;
+      trim_reg     <= 3'd4;
+    end else if (we) begin
+      case (addr)
+        2'd0: begin
+          p_reg        <= wdata[3:0];
+          override_reg <= wdata[4];
+          start_reg    <= wdata[5];
+        end
+        2'd1: band_force <= wdata[3:0];
+        2'd2: trim_reg <= wdata[2:0];
+        default: ;
+      endcase
+    end
+
+  assign p_written = we && addr == 2'd0 && wdata[3:0] != p_reg;
+
+  // sequencer
+  state_t state;
+  logic [9:0] timer;
+  logic [3:0] code;
+
+  logic [3:0] sar;
+  logic [1:0] sar_bit;
+  logic       fine, counting;
+  logic [1:0] fine_step;
+  logic [COUNT_BITS-1:0] window_start;
+  logic [COUNT_BITS-1:0] best_distance;
+  logic [3:0] best_code;
+  logic [COUNT_BITS-1:0] best_count;
+
+  logic       retried;
+  logic [COUNT_BITS-1:0] track_start;
+  logic [6:0] quiet;
+  logic [7:0] wide_run;
+  logic [6:0] monitor_timer;
+  logic [COUNT_BITS-1:0] monitor_start;
+
+  logic [COUNT_BITS-1:0] window_edges, track_edges, monitor_edges;
+  logic [9:0] window_length;
+  logic       window_done;
+  logic [COUNT_BITS-1:0] fine_distance, chosen_count;
+  logic [3:0] coarse_next, chosen_code;
+  logic       fine_better, beyond_top, beyond_bottom;
+  logic       monitor_slip;
+
+  assign window_edges  = fb_count - window_start;
+  assign track_edges   = fb_count - track_start;
+  assign monitor_edges = fb_count - monitor_start;
+  assign window_length = fine ? 10'(FINE_WINDOW - 1) : 10'(COARSE_WINDOW - 1);
+  assign window_done   = counting && timer == window_length;
+
+  assign coarse_next = window_edges >= COUNT_BITS'(COARSE_WINDOW) ? code : sar;
+
+  // the chosen code is counted first, so that it wins a tie
+  assign fine_distance = window_edges >= COUNT_BITS'(FINE_WINDOW) ? window_edges - COUNT_BITS'(FINE_WINDOW)
+                                                                  : COUNT_BITS'(FINE_WINDOW) - window_edges;
+  assign fine_better   = fine_step == 2'd0 || fine_distance < best_distance;
+  assign chosen_code   = fine_better ? code : best_code;
+  assign chosen_count  = fine_better ? window_edges : best_count;
+  assign beyond_top    = chosen_code == 4'd0 && chosen_count < COUNT_BITS'(FINE_WINDOW - EDGE_COUNTS);
+  assign beyond_bottom = chosen_code == 4'd15 && chosen_count > COUNT_BITS'(FINE_WINDOW + EDGE_COUNTS);
+
+  assign monitor_slip = monitor_timer == 7'(MONITOR_WINDOW - 1) &&
+      (monitor_edges >= COUNT_BITS'(MONITOR_WINDOW + SLIP_COUNTS) ||
+       monitor_edges <= COUNT_BITS'(MONITOR_WINDOW - SLIP_COUNTS));
+
+  always_ff @(posedge refo or negedge reset_n)
+    if (!reset_n) begin
+      state         <= IDLE;
+      timer         <= '0;
+      code          <= 4'd8;
+      sar           <= '0;
+      sar_bit       <= 2'd3;
+      fine          <= 1'b0;
+      counting      <= 1'b0;
+      fine_step     <= '0;
+      window_start  <= '0;
+      best_distance <= '0;
+      best_code     <= '0;
+      best_count    <= '0;
+      retried       <= 1'b0;
+      track_start   <= '0;
+      quiet         <= '0;
+      wide_run      <= '0;
+      monitor_timer <= '0;
+      monitor_start <= '0;
+    end else begin
+      timer <= timer + 1'b1;
+
+      // wide filters
+      quiet    <= state != TRACK || wide_seen ? '0 : (quiet == 7'(LOCK_CYCLES) ? quiet : quiet + 1'b1);
+      wide_run <= !wide_seen ? '0 : (wide_run == 8'hff ? wide_run : wide_run + 1'b1);
+
+      monitor_timer <= monitor_timer + 1'b1;
+      if (monitor_timer == 7'(MONITOR_WINDOW - 1)) monitor_start <= fb_count;
+
+      if (we && addr == 2'd0 && !wdata[5]) begin
+        state <= IDLE;
+      end else if (p_written && state != IDLE && state != BIAS && state != START) begin
+        state <= SEARCH;
+        timer <= '0;
+        sar <= '0;
+        sar_bit <= 2'd3;
+        fine <= 1'b0;
+        counting <= 1'b0;
+        code <= 4'd8;
+        retried <= 1'b0;
+      end else begin
+        case (state)
+          IDLE:
+          if (start_reg) begin
+            state <= BIAS;
+            timer <= '0;
+          end
+
+          BIAS:
+          if (timer == 10'(BIAS_CYCLES - 1)) begin
+            state <= START;
+            timer <= '0;
+          end
+
+          START:
+          if (timer == 10'(START_CYCLES - 1)) begin
+            state    <= SEARCH;
+            timer    <= '0;
+            sar      <= '0;
+            sar_bit  <= 2'd3;
+            fine     <= 1'b0;
+            counting <= 1'b0;
+            code     <= 4'd8;
+            retried  <= 1'b0;
+          end
+
+          SEARCH:
+          if (override_reg) begin
+            code          <= band_force;
+            state         <= TRACK;
+            timer         <= '0;
+            track_start   <= fb_count;
+            monitor_timer <= '0;
+            monitor_start <= fb_count;
+          end else if (!counting) begin
+            // band settle before each window
+            if (timer == 10'(SETTLE_CYCLES - 1)) begin
+              counting     <= 1'b1;
+              timer        <= '0;
+              window_start <= fb_count;
+            end
+          end else if (window_done) begin
+            counting <= 1'b0;
+            timer    <= '0;
+            if (!fine) begin
+              // coarse: keep a bit while the band is at or above the target
+              sar <= coarse_next;
+              if (sar_bit == 2'd0) begin
+                fine      <= 1'b1;
+                fine_step <= 2'd0;
+                code      <= coarse_next;
+              end else begin
+                sar_bit <= sar_bit - 1'b1;
+                code    <= coarse_next | (4'd1 << (sar_bit - 1'b1));
+              end
+            end else begin
+              // fine: keep the code nearest the target
+              if (fine_better) begin
+                best_distance <= fine_distance;
+                best_code     <= code;
+                best_count    <= window_edges;
+              end
+
+              if (fine_step == 2'd0 && sar != 4'd0) begin
+                fine_step <= 2'd1;
+                code      <= sar - 1'b1;
+              end else if (fine_step != 2'd2 && sar != 4'd15) begin
+                fine_step <= 2'd2;
+                code      <= sar + 1'b1;
+              end else begin
+                code <= chosen_code;
+                if (beyond_top || beyond_bottom) state <= FAULT;
+                else begin
+                  state         <= TRACK;
+                  track_start   <= fb_count;
+                  monitor_timer <= '0;
+                  monitor_start <= fb_count;
+                end
+              end
+            end
+          end
+
+          RETRY:
+          if (timer == 10'(SETTLE_CYCLES - 1)) begin
+            state         <= TRACK;
+            timer         <= '0;
+            track_start   <= fb_count;
+            monitor_timer <= '0;
+            monitor_start <= fb_count;
+          end
+
+          TRACK: begin
+            if (override_reg) code <= band_force;
+            if (quiet == 7'(LOCK_CYCLES)) begin
+              state         <= LOCKED;
+              monitor_timer <= '0;
+              monitor_start <= fb_count;
+            end else if (timer == 10'(TIMEOUT_CYCLES - 1)) begin
+              // one step towards the counts, then error
+              timer <= '0;
+              if (retried || override_reg) state <= FAULT;
+              else if (track_edges > COUNT_BITS'(TIMEOUT_CYCLES)) begin
+                if (code == 4'd15) state <= FAULT;
+                else begin
+                  code    <= code + 1'b1;
+                  retried <= 1'b1;
+                  state   <= RETRY;
+                end
+              end else if (track_edges < COUNT_BITS'(TIMEOUT_CYCLES)) begin
+                if (code == 4'd0) state <= FAULT;
+                else begin
+                  code    <= code - 1'b1;
+                  retried <= 1'b1;
+                  state   <= RETRY;
+                end
+              end else begin
+                retried <= 1'b1;
+                state   <= RETRY;
+              end
+            end
+          end
+
+          LOCKED: begin
+            if (override_reg) code <= band_force;
+            if (wide_run > 8'(LOSS_CYCLES) || monitor_slip) begin
+              state    <= SEARCH;
+              timer    <= '0;
+              sar      <= '0;
+              sar_bit  <= 2'd3;
+              fine     <= 1'b0;
+              counting <= 1'b0;
+              code     <= 4'd8;
+              retried  <= 1'b0;
+            end
+          end
+
+          FAULT: ;
+
+          default: state <= IDLE;
+        endcase
+      end
+    end
+
+  // outputs
+  assign en    = state != IDLE;
+  assign hold  = !(state == TRACK || state == LOCKED);
+  assign band  = code;
+  assign p     = p_reg;
+  assign trim  = trim_reg;
+  assign lock  = state == LOCKED;
+  assign error = state == FAULT;
+  assign busy  = state == BIAS || state == START || state == SEARCH || state == RETRY || state == TRACK;
+
+  always_ff @(posedge refo or negedge reset_n)
+    if (!reset_n) rdata <= '0;
+    else
+      case (addr)
+        2'd0: rdata <= {2'b00, start_reg, override_reg, p_reg};
+        2'd1: rdata <= {4'b0000, code};
+        2'd2: rdata <= {5'b00000, trim_reg};
+        default: rdata <= {5'b00000, busy, error, lock};
+      endcase
+
+endmodule

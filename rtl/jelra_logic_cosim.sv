@@ -1,0 +1,38 @@
+`timescale 1ns / 1ps
+
+// one input and one output vector, because vlnggen orders the ports of its model itself
+module jelra_logic_cosim #(
+    parameter int BIAS_CYCLES = 160,
+    parameter int START_CYCLES = 80,
+    parameter int SETTLE_CYCLES = 32,
+    parameter int TIMEOUT_CYCLES = 640
+) (
+    input  logic [14:0] in,
+    output logic [23:0] out
+);
+
+  jelra_logic #(
+      .BIAS_CYCLES(BIAS_CYCLES),
+      .START_CYCLES(START_CYCLES),
+      .SETTLE_CYCLES(SETTLE_CYCLES),
+      .TIMEOUT_CYCLES(TIMEOUT_CYCLES)
+  ) logic_core (
+      .refo (in[0]),
+      .fbclk(in[1]),
+      .wide (in[2]),
+      .rst_n(in[3]),
+      .we   (in[4]),
+      .addr (in[6:5]),
+      .wdata(in[14:7]),
+      .en   (out[0]),
+      .hold (out[1]),
+      .band (out[5:2]),
+      .p    (out[9:6]),
+      .trim (out[12:10]),
+      .lock (out[13]),
+      .error(out[14]),
+      .busy (out[15]),
+      .rdata(out[23:16])
+  );
+
+endmodule
