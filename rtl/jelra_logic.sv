@@ -79,18 +79,22 @@ module jelra_logic #(
   // The feedback edge, and with it the gray count, moves a few hundred ps after the rising edge
   // of refo in lock, so both stages sample on the falling edge, half a period away from it.
   logic [COUNT_BITS-1:0] gray_meta, gray_sync;
-  logic [1:0] wide_sync;
 
   always_ff @(negedge refo or negedge reset_n)
     if (!reset_n) begin
       gray_meta <= '0;
       gray_sync <= '0;
-      wide_sync <= '0;
     end else begin
       gray_meta <= fb_gray;
       gray_sync <= gray_meta;
-      wide_sync <= {wide_sync[0], wide};
     end
+
+  // wide changes on the falling edge of refo, so it is taken on the rising edge
+  logic [1:0] wide_sync;
+
+  always_ff @(posedge refo or negedge reset_n)
+    if (!reset_n) wide_sync <= '0;
+    else wide_sync <= {wide_sync[0], wide};
 
   logic [COUNT_BITS-1:0] fb_count;
 
