@@ -375,7 +375,7 @@ def bus_value(digital, prefix, width, time):
     return sum(int(level) << index for index, level in enumerate(levels))
 
 
-def carrier_edges(time, cycles, feedback, delay=FEEDBACK_DELAY):
+def carrier_edges(time, cycles, feedback, delay=FEEDBACK_DELAY, late=50e-12):
     """Feedback edges rebuilt from the oscillator phase, free of the time step's quantization of the bridge.
 
     A digital feedback edge follows the carrier crossing of a whole cycle count m by the gate delays plus up
@@ -390,6 +390,8 @@ def carrier_edges(time, cycles, feedback, delay=FEEDBACK_DELAY):
     rebuilt = crossing + delay
     if np.any(feedback - rebuilt < -1e-15) or np.any(np.diff(rebuilt) <= 0):
         raise ValueError("a feedback edge comes before the carrier crossing that should have caused it")
+    if np.any(feedback - rebuilt > late):
+        raise ValueError(f"a feedback edge comes {1e12 * np.max(feedback - rebuilt):.0f} ps after its carrier crossing")
     return rebuilt
 
 
