@@ -67,3 +67,73 @@ The plan was read against the specification before design work, by readers who h
      - medium
      - In the fallback the detector, pump, filter and bias stay on transistors and only the oscillator and dividers become behavioural. agreement_pct compares that run with the full model.
      - The typical loop runs whole on transistors (bench ``loop``), in 37 CPU minutes, so ss and ff need the two-run form. The rule stands in the pending row of the fallback run.
+
+Review of the first loop
+------------------------
+
+The first transistor loop was read again as a whole: every block netlist, the block notes and benches, the lock transient and a whole sign-off run on a clean clone. Short runs outside the project traced the settling error, and a reader with no part in the plan worked the updated plan for the logic, the model and the two-run form through limits, errors and mode changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 12
+     - The loop settled with the feedback 262 ps late. Device bypass caused it: opened at the feedback with fb 250 ps late, the loop draws +3.80 uA of net pump current at default settings and with reltol 2e-3 and vntol 10 uV, but -1.66 uA with bypass and -4.44 uA with the loop deck's three options together.
+     - high
+     - No run uses device bypass. Any other option that speeds a run is shown harmless by a paired run at default settings first.
+     - ``make lock`` (the whole transistor loop at tt, ``doc/loop.rst``) and the settling run of bench ``loop``, whose settled error against the pump bench's offset is the project row ``loop_settle_error`` at every corner.
+   * - 13
+     - The first TSPC cell toggled only to 4.4 GHz at ss, so the chain divided 4.96 GHz by 30 at N = 31. The modulus path between the first two cells set the limit, and sizing alone did not close it.
+     - high
+     - The first cell was redesigned at the level of its modulus path (``doc/divider.rst``), with a full-swing clock into it at ss.
+     - Bench ``div23``, rows ``divider_ratio_30``, ``divider_ratio_31`` and ``divider_speed`` at every corner.
+   * - 14
+     - Kvco over the reach fell to 81 MHz/V at ss, which gives a -3 dB bandwidth of 1.11 to 1.23 MHz there, and rose to 158 MHz/V at ff (2.35 MHz against 2.4).
+     - high
+     - The Kvco spread at the lock points was narrowed (``doc/vco.rst``).
+     - Bench ``vco``, rows ``vco_kvco_low`` and ``vco_kvco_high``. Bench ``model`` prints the bandwidth at the lock point of each N at every corner.
+   * - 15
+     - ``locked`` read 1 at 262 ps, where UP outlasts t_PFD by more than the wide threshold, so the logic would never declare lock and would end in error.
+     - high
+     - ``locked`` also needs wide low over the last 64 cycles and the mean error within 20 ps of the pump bench's offset. ``agreement_pct`` compares absolute phase errors.
+     - Bench ``loop`` at every corner.
+   * - 16
+     - At ss the chain divided by 30 at N = 31, yet the two-run form passed, because the behavioural divider divides exactly and every reference edge still had one feedback edge in ten cycles.
+     - high
+     - The ten-cycle transistor runs count clock edges between feedback edges and require exactly N.
+     - Bench ``loop``, runs at N = 30 and 31 at every corner.
+   * - 17
+     - In the ten-cycle run the start-up decides the sign check, because the divider caught tank cycles 210 ps apart in two runs of one stimulus while a 20 ps offset moves the feedback by about 1 ps a cycle.
+     - medium
+     - Each N runs from one initial state with the reference moved by +delta and by -delta, and the difference is judged.
+     - Bench ``loop``.
+   * - 18
+     - With the oscillator model at the carrier, the settling run needed a 4 ps step and about 40 CPU minutes a corner.
+     - medium
+     - In the settling run the behavioural oscillator and divider give the feedback from the phase divided by N, so the time steps follow the detector's edges.
+     - Bench ``loop`` prints the CPU time of each run, and ``.ci/run`` prints its wall time.
+   * - 19
+     - The feedback pulse is about 350 ps wide, t_PFD is 430 ps at ss, and the kit flop needs 375 ps of clock high at the slow library, so a counter clocked by the pulse misses edges.
+     - medium
+     - The counter is clocked by the last divider cell's output (``fbclk``), never by the feedback pulse. The detector is shown to work with the divider's pulse at every corner.
+     - Bench ``pfd`` fed the divider's pulse at every corner, and bench ``div23`` prints the high time of ``fbclk``.
+   * - 20
+     - The pump bench read the charge balance on the third cycle, while with the divider-shaped feedback it moves from 2.0 ps at cycle 2 to 7.3 ps at cycle 12.
+     - medium
+     - The offset is read in periodic steady state with the feedback shaped as the divider gives it.
+     - Bench ``pump`` (``doc/ratioed_pump.rst``).
+   * - 21
+     - The behavioural model's pump was rectangular and settled at 87 ps, against a few picoseconds on transistors.
+     - medium
+     - The model's pump is fitted to the pump bench's net charge per cycle against feedback delay and vctrl.
+     - Row ``model_agreement`` at every corner.
+   * - 22
+     - A whole CI run of the first loop ended in a failure after 95 minutes, because the transistor loop bench at tt passed its time-out.
+     - high
+     - The whole transistor loop is the make target ``lock`` with recorded results, and CI uses the two-run form at every corner.
+     - ``.ci/run`` prints its wall time.
