@@ -2,7 +2,8 @@ CONFIG := signoff/jelra.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 PYTHON ?= python3
-SIM_DIR := build/signoff/jelra.sim.loop/spec/loop/$(CORNER)
+LOCK_OUT := build/signoff/lock
+LOCK_DIR := $(LOCK_OUT)/spec/lock/tt
 
 .PHONY: setup test lock bench clean
 
@@ -16,8 +17,8 @@ test: setup
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 lock: setup
-	signoff sim $(CONFIG) loop --corner $(CORNER)
-	$(PYTHON) -m jelra.plot_lock $(SIM_DIR) doc/lock_transient_$(CORNER).png
+	signoff sim make/lock.toml lock --corner tt -j 1 --out $(LOCK_OUT)
+	$(PYTHON) -m jelra.plot_lock $(LOCK_DIR) doc/lock_transient_tt.png
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

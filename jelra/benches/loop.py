@@ -1,7 +1,10 @@
-"""Closed loop on transistors: preset at lock, 200 ps reference phase step, settle, judge lock."""
+"""Loop bench in the two-run form: a settling run with the oscillator and dividers behavioural, then ten
+reference cycles of the whole loop on transistors at N = 30 and 31."""
 
 import csv
+import subprocess
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -15,18 +18,42 @@ DIVIDE = 30
 STEP = 200e-12
 EDGE = 50e-12
 SOURCE_DELAY = 50 * 100e-15
-STEP_CYCLE = 6
+LOCK_CYCLES = 32
+LOCK_SPREAD = 10e-12
+QUIET_CYCLES = 64
+OFFSET_BAND = 20e-12
+MODEL = spice.ROOT / "model" / "jelra_phase_feedback.va"
+
+# whole transistor loop (make lock)
 SETTLE = 1.2e-6
 MAX_STEP = 4e-12
 PRERUN = 150e-9
-LOCK_CYCLES = 32
-LOCK_SPREAD = 10e-12
-
-# the closed-loop run takes about 37 cpu minutes at tt, over the 30 a corner allows, so only the
-# first loop at tt runs whole on transistors and the other corners wait for the two-run form
-TRANSISTOR_CORNERS = ("tt",)
-
+STEP_CYCLE = 6
 CONTROLS = {"p3": 1, "p2": 1, "p1": 1, "p0": 0, "trim2": 1, "trim1": 0, "trim0": 0, "hold": 0, "en": 1}
+
+# settling run
+SETTLE_START = 2e-9
+SETTLE_STEP_CYCLE = 120
+SETTLE_AFTER_STEP = 1.2e-6
+SETTLE_MAX_STEP = 20e-12
+FIT_SPAN = 0.3
+FEEDBACK_PULSE = 350e-12
+FEEDBACK_EDGE = 30e-12
+CLOCK_LAG = 0.3
+STAGE_DELAY = 35e-12
+LOGIC_OVERRIDES = {"BIAS_CYCLES": 8, "START_CYCLES": 8}
+BAND_WRITE_CYCLE, CTRL_WRITE_CYCLE = 6, 7
+RESET_CYCLES = 2
+
+# ten-cycle runs
+TEN_CYCLES = 10
+TEN_LEAD = 30e-9
+TEN_DELTA = 50e-12
+TEN_MAX_STEP = 4e-12
+DIVIDER_CODES = {30: (1, 1, 1, 0), 31: (1, 1, 1, 1)}
+
+# lock codes of bench vco for 4.80 and 4.96 GHz; the sweep covers each and its neighbours and confirms it
+BAND_GUESS = {"tt": {30: 9, 31: 6}, "ss": {30: 8, 31: 5}, "ff": {30: 10, 31: 7}}
 
 
 def reference_edges(lead_in, cycles, step_cycle, step):
@@ -48,7 +75,74 @@ def reference_pwl(rising, vdd):
     return " ".join(f"{time:.6e} {level:g}" for time, level in points)
 
 
-def deck(corner, band, vtune, reference, stop, save_all):
+def bit_pwl(changes, vdd, edge=EDGE):
+    """A logic level as a PWL from (time, level) changes, starting low."""
+    points, level = [(0.0, 0.0)], 0
+    for time, value in changes:
+        if value != level:
+            points += [(time, level * vdd), (time + edge, value * vdd)]
+            level = value
+    return " ".join(f"{time:.6e} {value:g}" for time, value in points)
+
+
+# band and tuning curve
+
+@dataclass
+class Tuning:
+    band: int
+    vtune: float
+    f0: float
+    vfit: float
+    k1: float
+    k2: float
+    k3: float
+    ctune: float
+    cpu_s: float
+
+    def frequency(self, voltage):
+        x = voltage - self.vfit
+        return self.f0 + x * (self.k1 + x * (self.k2 + x * self.k3))
+
+
+def fit_band(control, frequency, target, centre, span=FIT_SPAN):
+    """vtune at which a band reaches the target, and a cubic of frequency about that vtune over span volts."""
+    control = np.asarray(control, dtype=float)
+    frequency = np.asarray(frequency, dtype=float)
+    for _ in range(2):
+        near = np.abs(control - centre) <= span
+        if np.count_nonzero(near) < 6:
+            raise ValueError(f"only {np.count_nonzero(near)} tuning points within {span} V of {centre:.3f} V")
+        k3, k2, k1, f0 = np.polyfit(control[near] - centre, frequency[near], 3)
+        roots = np.roots([k3, k2, k1, f0 - target])
+        real = roots[np.abs(roots.imag) < 1e-9].real
+        inside = real[np.abs(real) <= span]
+        if inside.size == 0:
+            raise ValueError(f"the fitted curve does not reach {target / 1e9:.4f} GHz within {span} V")
+        centre += float(inside[np.argmin(np.abs(inside))])
+    k3, k2, k1, f0 = np.polyfit(control[near] - centre, frequency[near], 3)
+    return centre, (f0, k1, k2, k3)
+
+
+def tunings(corner, folder):
+    """Lock band, vtune and fitted curve for N = 30 and 31, from a sweep of the two lock bands and their neighbours."""
+    guess = BAND_GUESS.get(corner.name, BAND_GUESS["tt"])
+    codes = list(range(min(guess.values()) - 1, max(guess.values()) + 2))
+    details = {}
+    table = vco.tuning(corner, folder, codes, details)
+    found = {}
+    for divide in (30, 31):
+        target = divide * FREF
+        near = {code: table[code] for code in (guess[divide] - 1, guess[divide], guess[divide] + 1)}
+        band, vtune = vco.lock_point(near, target)
+        vtune, (f0, k1, k2, k3) = fit_band(*table[band], target, vtune)
+        found[divide] = Tuning(band=band, vtune=vtune, f0=f0, vfit=vtune, k1=k1, k2=k2, k3=k3,
+                               ctune=vco.tune_capacitance(details[band]), cpu_s=details["cpu_seconds"])
+    return found
+
+
+# whole loop on transistors
+
+def whole_deck(corner, band, vtune, reference, stop, save_all):
     """reference is a PWL list, or None to feed the detector its own feedback edges."""
     bits = {f"b{index}": (band >> index) & 1 for index in range(4)} | CONTROLS
     sources = "\n".join(f"v{name} {name} 0 {{{'vdd' if level else 0}}}" for name, level in bits.items())
@@ -86,7 +180,7 @@ wrdata loop.dat {probes}
 
 def free_run(corner, folder, band, vtune, name):
     """Reference-pin edges with the detector fed its own feedback, so the pump stays balanced and vtune holds."""
-    spice.run(deck(corner, band, vtune, None, PRERUN, False), folder, name)
+    spice.run(whole_deck(corner, band, vtune, None, PRERUN, False), folder, name)
     data = spice.read_wrdata(folder / "loop.dat", ["time", "v(ref)"])
     rising = edges.crossings(data["time"], data["v(ref)"], corner.vdd / 2)
     if len(rising) < 4:
@@ -110,7 +204,7 @@ def closed_loop(corner, folder, band, vtune, offset, lead_in, settle=SETTLE):
     rising = reference_edges(lead_in - offset, cycles, STEP_CYCLE, STEP)
     step_time = rising[len(lead_in) + STEP_CYCLE]
     ramps = rising - (EDGE / 2 + SOURCE_DELAY)
-    _, cpu = spice.run(deck(corner, band, vtune, reference_pwl(ramps, corner.vdd), step_time + settle, True), folder, "loop")
+    _, cpu = spice.run(whole_deck(corner, band, vtune, reference_pwl(ramps, corner.vdd), step_time + settle, True), folder, "loop")
 
     data = spice.read_wrdata(folder / "loop.dat", ["time", "v(ref)", "v(fb)", "v(vctrl)", "i(vsupply)"])
     time = data["time"]
@@ -142,26 +236,350 @@ def closed_loop(corner, folder, band, vtune, offset, lead_in, settle=SETTLE):
     }
 
 
+# ten cycles on transistors
+
+def ten_cycle_deck(corner, divide, band, vtune, offset, shift, options=""):
+    """Whole loop from a lead-in with the detector fed its own feedback, then a periodic reference.
+
+    The reference edges follow the next feedback edge less the offset plus shift. Every deck of one N is
+    identical up to that switch, so the runs at +shift and -shift start from one state.
+    """
+    bits = {f"b{index}": (band >> index) & 1 for index in range(4)}
+    bits |= dict(zip(("p3", "p2", "p1", "p0"), DIVIDER_CODES[divide]))
+    bits |= {"trim2": 1, "trim1": 0, "trim0": 0, "hold": 0, "en": 1}
+    sources = "\n".join(f"v{name} {name} 0 {{{'vdd' if level else 0}}}" for name, level in bits.items())
+    probes = "v(ref) v(fb) v(xpll.ck) v(vctrl) v(xpll.xlpf.nz) i(vsupply)"
+    lead = TEN_LEAD
+    stop = lead + (TEN_CYCLES + 3) * PERIOD
+    placement = PERIOD - offset + shift - EDGE / 2 - SOURCE_DELAY
+    return f"""* jelra ten reference cycles at {corner.name}, N = {divide}
+{corner.preamble('jelra_divider.spice', 'jelra_coil.spice', 'converter_clock_load.spice', 'jelra_pll.spice')}
+vsupply vdd 0 {{vdd}}
+{sources}
+
+* reference: the feedback itself during the lead-in, then the pulse source
+vrefpulse refpulse 0 pulse(0 {{vdd}} 1 {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})
+rrefpulse refpulse refsource 1e9
+rrefsource fb refsource 1
+rref refsource ref 50
+cref ref 0 100f
+
+* after the switch fb drives a copy of the reference input, so its edges keep their timing
+rfbcopy fb fbcopy 1e9
+cfbcopy fbcopy 0 100f
+
+xpll vdd 0 ref en hold b0 b1 b2 b3 p0 p1 p2 p3 trim0 trim1 trim2 clkp clkn refo wide vctrl fb fbclk jelra_pll
+cfbclk fbclk 0 5f
+xload clkp clkn 0 converter_clock_load
+xrefo refo 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xwide wide 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
+.ic v(vctrl)={vtune:.4f} v(xpll.xlpf.nz)={vtune:.4f} v(xpll.tankp)={{vdd/2+0.1}} v(xpll.tankn)={{vdd/2-0.1}}
+.options method=trap {options}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save {probes}
+stop when time > {lead:.4e}
+tran 1p {stop:.4e} 0 {TEN_MAX_STEP:.1e}
+meas tran lastedge when v(fb)={corner.vdd / 2} rise=last
+let switchtime = lastedge + {1.25 * PERIOD:.6e}
+delete all
+stop when time > $&switchtime
+resume
+meas tran nextedge when v(fb)={corner.vdd / 2} rise=last
+let start = nextedge + {placement:.6e}
+echo switch_edge $&nextedge
+alter rrefsource r=1e9
+alter rrefpulse r=1
+alter rfbcopy r=51
+alter @vrefpulse[pulse] = [ 0 {corner.vdd} $&start {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e} ]
+delete all
+resume
+rusage totcputime
+wrdata ten.dat {probes}
+.endc
+"""
+
+
+def ten_cycle_run(corner, folder, divide, band, vtune, offset, shift, options=""):
+    name = f"ten_n{divide}_{'plus' if shift > 0 else 'minus'}"
+    deck = ten_cycle_deck(corner, divide, band, vtune, offset, shift, options)
+    log, cpu = spice.run(deck, folder / name, name)
+    switch = [line.split()[1] for line in log.splitlines() if line.startswith("switch_edge")]
+    if len(switch) != 1:
+        raise spice.SimulationError(f"{name}: the feedback edge at the reference switch was not found")
+    data = spice.read_wrdata(folder / name / "ten.dat",
+                             ["time", "v(ref)", "v(fb)", "v(xpll.ck)", "v(xpll.xlpf.nz)", "i(vsupply)"])
+    level = corner.vdd / 2
+    time = data["time"]
+    start = float(switch[0])
+    ref = edges.crossings(time, data["v(ref)"], level)
+    ref = ref[ref > start + PERIOD / 2]
+    fb = edges.crossings(time, data["v(fb)"], level)
+    fb = fb[fb >= start - PERIOD / 4]
+    clock = edges.crossings(time, data["v(xpll.ck)"], level)
+    if ref.size < TEN_CYCLES:
+        raise spice.SimulationError(f"{name}: {ref.size} reference edges after the switch, {TEN_CYCLES} needed")
+    window = ref[TEN_CYCLES - 1]
+    counts = edges.clock_counts(fb[fb <= window + PERIOD / 2], clock)
+    nz = data["v(xpll.xlpf.nz)"]
+    span = (time >= start) & (time <= window)
+    power = corner.vdd * np.trapezoid(-data["i(vsupply)"][span], time[span]) / (time[span][-1] - time[span][0])
+    return {"switch": start, "counts": counts, "charge_v": float(np.interp(window, time, nz) - np.interp(start, time, nz)),
+            "power": float(power), "cpu": cpu, "first_error": float(fb[fb > ref[0] - PERIOD / 2][0] - ref[0])}
+
+
+def ten_cycles(corner, folder, tuning, offset):
+    """Both N, each at +delta and -delta from one lead-in: counts, correction sign, power."""
+    figures, runs = {}, {}
+    for divide in (30, 31):
+        plus = ten_cycle_run(corner, folder, divide, tuning[divide].band, tuning[divide].vtune, offset, TEN_DELTA)
+        minus = ten_cycle_run(corner, folder, divide, tuning[divide].band, tuning[divide].vtune, offset, -TEN_DELTA)
+        if abs(plus["switch"] - minus["switch"]) > 1e-15:
+            raise spice.SimulationError(f"N = {divide}: the two lead-ins differ by "
+                                        f"{(plus['switch'] - minus['switch']) * 1e12:.4f} ps")
+        difference, right = edges.correction(plus["charge_v"], minus["charge_v"])
+        counted = np.concatenate([plus["counts"], minus["counts"]])
+        tag = f"n{divide}"
+        figures[f"{tag}_counts_min"] = int(counted.min())
+        figures[f"{tag}_counts_max"] = int(counted.max())
+        figures[f"{tag}_count_ok"] = int(edges.divides_by(plus["counts"], divide) and edges.divides_by(minus["counts"], divide))
+        figures[f"{tag}_correction_mv"] = difference * 1e3
+        figures[f"{tag}_sign_ok"] = int(right)
+        figures[f"{tag}_power_mw"] = max(plus["power"], minus["power"]) * 1e3
+        figures[f"{tag}_plus_cpu_s"] = plus["cpu"]
+        figures[f"{tag}_minus_cpu_s"] = minus["cpu"]
+        figures[f"{tag}_start_error_ps"] = plus["first_error"] * 1e12
+        runs[divide] = (plus, minus)
+    figures["ten_ok"] = int(all(figures[f"n{divide}_count_ok"] and figures[f"n{divide}_sign_ok"] for divide in (30, 31)))
+    figures["power_mw"] = max(figures["n30_power_mw"], figures["n31_power_mw"])
+    return figures
+
+
+# settling run
+
+def compile_model(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / "jelra_phase_feedback.osdi"
+    done = subprocess.run(["openvaf", str(MODEL), "-o", str(target)], capture_output=True, text=True)
+    if done.returncode != 0 or not target.is_file():
+        raise spice.SimulationError(f"openvaf failed on {MODEL.name}: {done.stderr.strip() or done.stdout.strip()}")
+    return target
+
+
+def logic_lines(folder, band, reference, vdd):
+    """The logic through d_cosim, fed the detector's refo and wide and the behavioural fbclk, with its register
+    writes: band forced with override, N = 30, start."""
+    from jelra import logic
+
+    library = logic.build(folder, LOGIC_OVERRIDES)
+    inputs = ["drefo", "dfbclk", "dwide", "drstn", "dwe", "daddr0", "daddr1"] + [f"dwdata{bit}" for bit in range(8)]
+    outputs = ["den", "dhold"] + [f"dband{bit}" for bit in range(4)] + [f"dp{bit}" for bit in range(4)]
+    outputs += [f"dtrim{bit}" for bit in range(3)] + ["dlock", "derror", "dbusy"] + [f"drdata{bit}" for bit in range(8)]
+
+    # register port levels change half a reference cycle before and after the refo edge that takes them
+    half = PERIOD / 2
+    ctrl = 0b110000 | 0b1110
+    writes = [(reference[BAND_WRITE_CYCLE], 1, band), (reference[CTRL_WRITE_CYCLE], 0, ctrl)]
+    levels = {"rstn": [(reference[RESET_CYCLES] + half, 1)], "we": [], "addr0": [], "addr1": []}
+    levels |= {f"wdata{bit}": [] for bit in range(8)}
+    for edge, address, data in writes:
+        levels["we"] += [(edge - half, 1), (edge + half, 0)]
+        for bit in range(2):
+            levels[f"addr{bit}"] += [(edge - half, (address >> bit) & 1), (edge + half, 0)]
+        for bit in range(8):
+            levels[f"wdata{bit}"] += [(edge - half, (data >> bit) & 1), (edge + half, 0)]
+    stimulus = [f"v{name} {name} 0 pwl({bit_pwl(changes, vdd)})" for name, changes in levels.items()]
+
+    analog_in = ["refo", "fbclk", "wide"] + list(levels)
+    return "\n".join(stimulus + [
+        f"aadc [{' '.join(analog_in)}] [{' '.join(inputs)}] logicin",
+        f".model logicin adc_bridge(in_low={0.45 * vdd:.4f} in_high={0.55 * vdd:.4f} rise_delay=1e-12 fall_delay=1e-12)",
+        "adac [dhold dtrim0 dtrim1 dtrim2 dlock] [hold trim0 trim1 trim2 lock] logicout",
+        f".model logicout dac_bridge(out_low=0 out_high={vdd} t_rise=50e-12 t_fall=50e-12)",
+        logic.instance("alogic", library, inputs, outputs),
+    ])
+
+
+def settle_deck(corner, tuning, osdi, reference, phase0, stop, max_step, logic_text, options=""):
+    vdd = corner.vdd
+    pulse = FEEDBACK_PULSE / PERIOD
+    slope = 2 * np.pi * np.sin(np.pi * pulse) * FREF
+    model = (f"f0={tuning.f0:.6e} vfit={tuning.vfit:.5f} k1={tuning.k1:.6e} k2={tuning.k2:.6e} k3={tuning.k3:.6e} "
+             f"divide={DIVIDE} fref={FREF:.6e} cin={tuning.ctune:.4e} vdd={vdd} pulse={pulse:.5f} "
+             f"sharpness={2.2 / (slope * FEEDBACK_EDGE):.1f} clock_lag={CLOCK_LAG} phase0={phase0:.6f}")
+    probes = "v(ref) v(fb) v(vctrl) v(wide) v(lock) v(hold) i(vsupply)"
+    return f"""* jelra settling run at {corner.name}
+{corner.preamble()}
+vsupply vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+
+* bias, detector, pump and filter on transistors
+xbias vdd 0 en ibcp ibvco ibbuf ibcml vmid jelra_bias
+vibvco ibvco vdd 0
+vibbuf ibbuf vdd 0
+vibcml ibcml vdd 0
+xpfd vdd 0 ref fb refo up dn wide jelra_pfd
+xcp vdd 0 ibcp up dn hold vmid trim0 trim1 trim2 vctrl jelra_cp
+xlpf vctrl 0 jelra_lpf
+xrefo refo 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xwide wide 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
+* oscillator and dividers, behavioural, fitted at the corner
+nosc vctrl 0 fbdrive clkdrive excess phasefeedback
+.model phasefeedback jelra_phase_feedback {model}
+
+* output stages of the divider
+xfp1 feedbackb fbdrive vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfn1 feedbackb fbdrive 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfp2 fb feedbackb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xfn2 fb feedbackb 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xkp1 fbclkb clkdrive vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkn1 fbclkb clkdrive 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xkp2 fbclk fbclkb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xkn2 fbclk fbclkb 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+cwfb fb 0 30f
+cwfbclk fbclk 0 20f
+
+* reference through its source impedance
+vrefsource refsource 0 pwl({reference})
+rref refsource ref 50
+cref ref 0 100f
+
+* logic
+{logic_text}
+
+.ic v(vctrl)={tuning.vtune:.4f} v(xlpf.nz)={tuning.vtune:.4f}
+.options method=trap {options}
+.control
+pre_osdi {osdi}
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save {probes}
+tran 1p {stop:.4e} 0 {max_step:.1e}
+rusage totcputime
+wrdata settle.dat {probes}
+.endc
+"""
+
+
+def settle(corner, folder, tuning, offset, logic_text=None, max_step=SETTLE_MAX_STEP, options="", name="settle"):
+    """The settling run through the 200 ps step. Returns figures, the phase errors and the CPU seconds."""
+    osdi = compile_model(folder)
+    cycles = SETTLE_STEP_CYCLE + int(SETTLE_AFTER_STEP / PERIOD) + 2
+    pins = reference_edges(np.array([SETTLE_START]), cycles, SETTLE_STEP_CYCLE + 1, STEP)
+    step_time = pins[SETTLE_STEP_CYCLE + 1]
+    stop = step_time + SETTLE_AFTER_STEP
+
+    # feedback pin edges placed at the reference pins plus the offset, less the two output stages
+    phase0 = -((SETTLE_START + offset - 2 * STAGE_DELAY) * FREF) % 1.0
+    if logic_text is None:
+        logic_text = logic_lines(folder, tuning.band, pins, corner.vdd)
+    deck = settle_deck(corner, tuning, osdi, reference_pwl(pins - (EDGE / 2 + SOURCE_DELAY), corner.vdd),
+                       phase0, stop, max_step, logic_text, options)
+    _, cpu = spice.run(deck, folder, name)
+
+    data = spice.read_wrdata(folder / "settle.dat", ["time", "v(ref)", "v(fb)", "v(vctrl)", "v(wide)", "v(lock)"])
+    time = data["time"]
+    level = corner.vdd / 2
+    ref = edges.crossings(time, data["v(ref)"], level)
+    ref = ref[ref < time[-1] - PERIOD / 2]
+    fb = edges.crossings(time, data["v(fb)"], level)
+    state = edges.lock_state(ref, fb, PERIOD, LOCK_CYCLES, LOCK_SPREAD)
+    errors = edges.phase_errors(ref, fb, PERIOD)
+
+    quiet_from = ref[-QUIET_CYCLES - 1]
+    wide_high = bool(np.any(data["v(wide)"][time >= quiet_from] > level))
+    held = time >= step_time
+    lock_kept = bool(np.all(data["v(lock)"][held] > level))
+    lock_rise = edges.crossings(time, data["v(lock)"], level)
+
+    with open(folder / "phase_error.csv", "w", newline="") as stream:
+        table = csv.writer(stream)
+        table.writerow(["time_s", "phase_error_s", "count"])
+        table.writerows(zip(errors.ref, errors.error, errors.count))
+    keep = slice(None, None, max(1, len(time) // 4000))
+    np.savetxt(folder / "vctrl.csv", np.column_stack([time[keep], data["v(vctrl)"][keep]]), delimiter=",",
+               header="time_s,vctrl_v", comments="")
+    settled = state.offset - offset
+    figures = {
+        "settle_locked": int(state.locked and not wide_high and abs(settled) <= OFFSET_BAND and lock_kept),
+        "settle_spread_ps": state.spread * 1e12,
+        "settle_bad_cycles": state.bad_cycles,
+        "settle_mean_error_ps": state.offset * 1e12,
+        "settle_error_ps": settled * 1e12,
+        "settle_wide_quiet": int(not wide_high),
+        "settle_lock_kept": int(lock_kept),
+        "settle_lock_declared_us": (lock_rise[0] * 1e6) if lock_rise.size else -1.0,
+        "settle_step_time_us": step_time * 1e6,
+        "settle_cpu_s": cpu,
+    }
+    return figures, errors, step_time
+
+
+# model through the same step
+
+def model_agreement(corner, folder, errors):
+    from jelra import model
+
+    fit = model.fit(corner, folder)
+    times, error = model.phase_step(fit, folder, DIVIDE, step=STEP)
+    return edges.agreement_pct(errors.ref, errors.error, times, error, STEP)
+
+
+RUNS = {
+    "settle": "settling run: bias, detector, pump and filter on transistors, oscillator and dividers behavioural",
+    "ten": "ten reference cycles of the whole loop on transistors, N = 30 and 31, reference at +-50 ps",
+    "model": "behavioural model through the same step",
+    "vco": "tuning sweep of the lock bands and their neighbours, transistors",
+    "pump": "static offset of the pump bench, transistors",
+}
+
+
 def main():
     corner = spice.Corner()
     folder = corner.folder
-    if corner.name not in TRANSISTOR_CORNERS:
-        raise spice.SimulationError(f"at {corner.name} the loop needs the two-run form (behavioural oscillator and "
-                                    "dividers fitted at the corner, then ten cycles on transistors), which is not built yet")
+    figures, named, failures = {}, [], []
 
-    table = vco.tuning(corner, folder / "vco")
-    band, vtune_table = vco.lock_point(table, DIVIDE * FREF)
+    def record(run, values):
+        figures.update(values)
+        named.extend((name, value, run) for name, value in values.items())
+
+    tuning = tunings(corner, folder / "vco")
     offset = pump.static_offset(corner, folder / "pump")
-    vtune, lead_in, free_frequency = preset(corner, folder / "prerun", table, band, vtune_table)
-    figures = closed_loop(corner, folder, band, vtune, offset, lead_in)
+    record("vco", {"band_n30": tuning[30].band, "vtune_n30_v": tuning[30].vtune, "band_n31": tuning[31].band,
+                   "vtune_n31_v": tuning[31].vtune, "kvco_n30_mhz_v": tuning[30].k1 / 1e6,
+                   "ctune_pf": tuning[30].ctune * 1e12, "vco_cpu_s": tuning[30].cpu_s})
+    record("pump", {"static_offset_ps": offset * 1e12})
 
-    presets = {"band_code": band, "vtune_table_v": vtune_table, "free_run_ghz": free_frequency / 1e9,
-               "vtune_preset_v": vtune, "static_offset_ps": offset * 1e12}
+    settled, errors, _ = settle(corner, folder / "settle", tuning[30], offset)
+    record("settle", settled)
+
+    try:
+        record("model", {"agreement_pct": model_agreement(corner, folder / "model", errors)})
+    except (ImportError, AttributeError, spice.SimulationError, ValueError) as fault:
+        failures.append(f"model: {fault}")
+
+    try:
+        record("ten", ten_cycles(corner, folder / "ten", tuning, offset))
+    except (spice.SimulationError, ValueError) as fault:
+        failures.append(f"ten-cycle runs: {fault}")
+
+    if "ten_ok" in figures:
+        record("settle and ten", {"locked": int(figures["settle_locked"] and figures["ten_ok"])})
+
     with open(folder / "summary.txt", "w") as stream:
         stream.write(f"corner {corner.name}\n")
-        stream.writelines(f"{name} {value:.6g}\n" for name, value in (presets | figures).items())
-    for name, value in (figures | presets).items():
+        stream.writelines(f"run {run}: {text}\n" for run, text in RUNS.items())
+        stream.writelines(f"{name} {value:.6g} ({run})\n" for name, value, run in named)
+        stream.writelines(f"failed {failure}\n" for failure in failures)
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if failures:
+        raise spice.SimulationError("; ".join(failures))
 
 
 if __name__ == "__main__":

@@ -176,3 +176,54 @@ def step_difference(t_a, error_a, t_b, error_b, step):
     grid = np.union1d(grid[(grid > start) & (grid < stop)], [start, stop])
     difference = np.interp(grid, t_a, error_a) - np.interp(grid, t_b, error_b)
     return float(100 * np.max(np.abs(difference)) / abs(step))
+
+
+def clock_counts(fb_edges, clock_edges):
+    """Clock edges after each feedback edge up to and including the next one."""
+    fb_edges = increasing("feedback edges", fb_edges, 2)
+    clock_edges = increasing("clock edges", clock_edges, 2)
+    if clock_edges[0] >= fb_edges[0] or clock_edges[-1] < fb_edges[-1]:
+        raise ValueError("the clock edges do not span the feedback edges")
+    index = np.searchsorted(clock_edges, fb_edges, side="right")
+    return np.diff(index)
+
+
+def divides_by(counts, n):
+    """True when every interval between feedback edges holds exactly n clock edges."""
+    n = whole("n", n)
+    counts = series("counts", counts)
+    if np.any(counts != np.round(counts)):
+        raise ValueError("counts must be whole numbers")
+    return bool(np.all(counts == n))
+
+
+def correction(late, early):
+    """Filter voltage change of the run with the reference moved later, less that of the run moved earlier.
+
+    A later reference leaves the feedback leading, so the pump must lower vctrl more than in the other run.
+    Returns the difference and whether its sign corrects the error.
+    """
+    late = finite("late reference run", late)
+    early = finite("early reference run", early)
+    difference = late - early
+    return difference, difference < 0
+
+
+def step_index(error, step):
+    """Index of the first sample that jumps by more than half the step in the step's direction."""
+    error = series("phase error", error, 2)
+    step = finite("step", step)
+    if step == 0:
+        raise ValueError("step must not be zero")
+    jumps = np.flatnonzero(np.sign(step) * np.diff(error) > abs(step) / 2)
+    if jumps.size == 0:
+        raise ValueError("no step found in the phase error")
+    return int(jumps[0] + 1)
+
+
+def agreement_pct(t_a, error_a, t_b, error_b, step):
+    """step_difference of two step responses, their times counted from the sample where each takes the step."""
+    t_a, error_a = waveform(t_a, error_a, names=("first time", "first phase error"))
+    t_b, error_b = waveform(t_b, error_b, names=("second time", "second phase error"))
+    start_a, start_b = t_a[step_index(error_a, step)], t_b[step_index(error_b, step)]
+    return step_difference(t_a - start_a, error_a, t_b - start_b, error_b, step)
