@@ -1,9 +1,9 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module jelra_vco(vtune, en, b0, b1, b2, b3, outp, outn, cycles);
-    inout vtune, en, b0, b1, b2, b3, outp, outn, cycles;
-    electrical vtune, en, b0, b1, b2, b3, outp, outn, cycles;
+module jelra_vco(vtune, en, fine, b0, b1, b2, b3, outp, outn, cycles);
+    inout vtune, en, fine, b0, b1, b2, b3, outp, outn, cycles;
+    electrical vtune, en, fine, b0, b1, b2, b3, outp, outn, cycles;
 
     // tank: 1/(2 pi f)^2 = l (c0 + code cstep + cvar(vtune))
     parameter real l = 1e-9 from (0:inf);
@@ -24,6 +24,10 @@ module jelra_vco(vtune, en, b0, b1, b2, b3, outp, outn, cycles);
 
     // the phase node carries this current per hertz, so its currents stay near milliamperes
     parameter real scale = 1e-12 from (0:inf);
+
+    // time step while fine is high (the detector's edges matter) and while it is low (edges are only counted)
+    parameter real fine_step = 4e-12 from (0:inf);
+    parameter real coarse_step = 20e-12 from (0:inf);
 
     real x, inside, cvar, slope, code, enable, total, frequency, wave;
 
@@ -54,5 +58,9 @@ module jelra_vco(vtune, en, b0, b1, b2, b3, outp, outn, cycles);
         wave = tanh(sharpness * sin(2 * `M_PI * V(cycles)));
         V(outp) <+ 0.5 * vdd * (1 + wave);
         V(outn) <+ 0.5 * vdd * (1 - wave);
+
+        // the divider's input bridge posts an edge at the first time point past the crossing, so the step
+        // sets the feedback edge's timing error
+        $bound_step(V(fine) > 0.5 * vdd ? fine_step : coarse_step);
     end
 endmodule

@@ -80,7 +80,8 @@ class Run:
     """One model transient. Either presets or registers (d_source lines over REGISTER_BITS, with the logic)."""
     reference: Reference
     stop: float
-    max_step: float
+    fine_step: float
+    coarse_step: float
     vctrl: float
     presets: Presets | None = None
     registers: str | None = None
@@ -173,12 +174,13 @@ aswitch [dupswitch ddngated] [su sd] unit_bridge
 """
 
 
-def models(fit):
+def models(fit, run):
     vdd = fit.vdd
     tank = fit.tank
     coefficients = " ".join(f"a{index + 1}={value:.6e}" for index, value in enumerate(tank.cvar))
     return f""".model jelra_vco_fit jelra_vco l={tank.inductance:.6e} c0={tank.c0:.6e} cstep={tank.cstep:.6e} {coefficients}
 + vmid={tank.vmid} span={tank.span} cin={fit.ctune:.4e} vdd={vdd}
++ fine_step={run.fine_step:.3e} coarse_step={run.coarse_step:.3e}
 .model bridge_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay={BRIDGE:.1e} fall_delay={BRIDGE:.1e})
 .model gate_and d_and(rise_delay={GATE:.1e} fall_delay={GATE:.1e})
 .model gate_nand d_nand(rise_delay={GATE:.1e} fall_delay={GATE:.1e})
@@ -193,7 +195,6 @@ def models(fit):
 .model up_inverter d_buffer(rise_delay={fit.t_inv:.4e} fall_delay={fit.t_inv:.4e})
 .model unit_bridge dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise={EDGE:.1e} t_fall={EDGE:.1e})
 .model level_bridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise={EDGE:.1e} t_fall={EDGE:.1e})
-.model probe_bridge dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=1e-12 t_fall=1e-12)
 .model pullup d_pullup(load=1e-15)
 .model pulldown d_pulldown(load=1e-15)
 """
@@ -220,7 +221,6 @@ def build(fit, run, folder, header, netlist):
     if run.presets is not None:
         controls = "\n".join(f"a{name}tie d{name} {'pullup' if level else 'pulldown'}"
                              for name, level in run.presets.bits().items())
-        controls += "\nawidesink [dwide] [widesink] probe_bridge\nrwidesink widesink 0 1meg"
     else:
         from jelra import logic
         if run.registers is None:
@@ -235,7 +235,6 @@ def build(fit, run, folder, header, netlist):
                     f"aregisters [{' '.join(f'd{name}' for name in REGISTER_BITS)}] register_source\n"
                     + logic.instance("logic", run.library, inputs, [f"d{name}" for name in PROBES]))
 
-    probes = "\n".join(f"aprobe{name} [d{name}] [q{name}] probe_bridge" for name in ["fb"]) + "\n"
     return f"""* jelra behavioural loop, {fit.corner}
 .include "{header}"
 .include "{netlist}"
@@ -248,8 +247,8 @@ apullup one pullup
 {controls}
 
 * oscillator
-abands [dband0 dband1 dband2 dband3 den] [b0 b1 b2 b3 enable] level_bridge
-nvco vctrl enable b0 b1 b2 b3 outp outn cycles jelra_vco_fit
+abands [dband0 dband1 dband2 dband3 den dholdn] [b0 b1 b2 b3 enable fine] level_bridge
+nvco vctrl enable fine b0 b1 b2 b3 outp outn cycles jelra_vco_fit
 acarrier [outp] [dck] bridge_in
 
 * divider
@@ -264,18 +263,18 @@ acontrols [dhold den dtrim0 dtrim1 dtrim2] [holdlevel enlevel t0 t1 t2] unit_bri
 * filter
 xlpf vctrl 0 jelra_lpf
 
-{probes}{chr(10).join(run.extra)}
-{models(fit)}
+{chr(10).join(run.extra)}
+{models(fit, run)}
 .ic v(cycles)={run.cycles:.6f} v(vctrl)={run.vctrl:.5f} v(xlpf.nz)={run.vctrl:.5f}
 
 .control
 set num_threads=1
 set filetype=binary
 pre_osdi jelra_vco.osdi
-save v(cycles) v(vctrl) v(qfb)
-tran {run.max_step:.3e} {run.stop:.6e} 0 {run.max_step:.3e}
+save v(cycles) v(vctrl)
+tran {run.fine_step:.3e} {run.stop:.6e} 0 {max(run.fine_step, run.coarse_step):.3e}
 rusage totcputime
-write {run.name}.raw v(cycles) v(vctrl) v(qfb)
+write {run.name}.raw v(cycles) v(vctrl)
 eprvcd {' '.join(['dfb', 'dref', 'dwide', 'dhold', 'den'] + ([f'd{name}' for name in PROBES if name not in ('hold', 'en')] if run.library else []))} > {run.name}.vcd
 .endc
 .end

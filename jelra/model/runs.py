@@ -11,9 +11,11 @@ from jelra.model import deck
 LOCK_CYCLES = 32
 LOCK_SPREAD = 10e-12
 
-# time steps, each shown by a paired run at half the step (doc/model.rst)
-PHASE_STEP_MAX_STEP = 4e-12
-COLD_START_MAX_STEP = 10e-12
+# time steps, each shown by a paired run at half the step (doc/model.rst): the phase step, and the cold start
+# while the loop tracks and while the search only counts edges
+PHASE_STEP = 4e-12
+FINE_STEP = 10e-12
+COARSE_STEP = 40e-12
 
 START_PHASE = -0.25
 RELEASE = 20e-9
@@ -44,7 +46,7 @@ def phase_errors(analog, digital, reference):
     return edges.phase_errors(reference, rebuilt, deck.PERIOD), rebuilt
 
 
-def phase_step(fit, folder, n, step=200e-12, settle=2e-6, lead=1e-6, max_step=PHASE_STEP_MAX_STEP, header=None,
+def phase_step(fit, folder, n, step=200e-12, settle=2e-6, lead=1e-6, fine_step=PHASE_STEP, header=None,
                netlist=None, details=None):
     """Model response to a reference step of `step` seconds (reference edges earlier, so the feedback lags more),
     preset at the lock point of N with the feedback lagging by the pump bench's static offset.
@@ -57,7 +59,7 @@ def phase_step(fit, folder, n, step=200e-12, settle=2e-6, lead=1e-6, max_step=PH
     start = first_feedback(fit, code, vtune, n) - fit.offset
     step_time = start + round(lead / deck.PERIOD) * deck.PERIOD
     reference = deck.Reference(start=start, step=step, step_time=step_time - deck.PERIOD / 4)
-    run = deck.Run(reference=reference, stop=step_time + settle, max_step=max_step, vctrl=vtune,
+    run = deck.Run(reference=reference, stop=step_time + settle, fine_step=fine_step, coarse_step=fine_step, vctrl=vtune,
                    presets=deck.Presets(band=code, n=n, trim=fit.trim_code), cycles=START_PHASE, name="phase_step")
     analog, digital, cpu = deck.simulate(fit, run, folder, header, netlist)
     errors, _ = phase_errors(analog, digital, reference.edges(run.stop))
@@ -97,15 +99,16 @@ class ColdStart:
     cpu: float
 
 
-def cold_start(fit, folder, n, library, stop=COLD_START_RUN, max_step=COLD_START_MAX_STEP, header=None,
-               netlist=None):
+def cold_start(fit, folder, n, library, stop=COLD_START_RUN, fine_step=FINE_STEP, coarse_step=COARSE_STEP,
+               header=None, netlist=None):
     """Reset released at RELEASE with the filter discharged, the logic's own sequence and band search, and for N
     other than the reset value a write of the divider program during the bias wait."""
     header, netlist = files(header, netlist)
     writes = [] if n == 30 else [(RELEASE + 4 * deck.PERIOD + deck.PERIOD / 2, 0, 0x20 | (n - 16))]
     registers = deck.register_vectors(writes, RELEASE + stop, release=RELEASE)
     reference = deck.Reference(start=2e-9)
-    run = deck.Run(reference=reference, stop=RELEASE + stop, max_step=max_step, vctrl=0.0, registers=registers,
+    run = deck.Run(reference=reference, stop=RELEASE + stop, fine_step=fine_step, coarse_step=coarse_step, vctrl=0.0,
+                   registers=registers,
                    library=library, cycles=START_PHASE, name=f"cold_start_{n}")
     analog, digital, cpu = deck.simulate(fit, run, folder, header, netlist)
 

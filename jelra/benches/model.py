@@ -1,0 +1,94 @@
+"""Model bench: the loop model fitted at the corner, its bandwidth and margin at each lock point, cold start."""
+
+import sys
+
+from jelra import spice
+from jelra.model import fitting, runs
+
+FREF = 160e6
+DIVIDES = (30, 31)
+
+
+def loop_figures(loop):
+    """Closed-loop -3 dB frequency of the phase transfer (MHz) and phase margin (deg)."""
+    return loop.bandwidth_hz() / 1e6, loop.phase_margin_deg()
+
+
+def fit_figures(fit):
+    return {
+        "tank_error_mhz": fit.tank.error_hz / 1e6,
+        "ctune_pf": fit.ctune * 1e12,
+        "cpump_pf": fit.cpump * 1e12,
+        "r1_kohm": fit.r1 / 1e3,
+        "c1_pf": fit.c1 * 1e12,
+        "c2_pf": fit.c2 * 1e12,
+        "icp_ua": fit.icp * 1e6,
+        "t_pfd_ps": fit.t_pfd * 1e12,
+        "t_inv_ps": fit.t_inv * 1e12,
+        "static_offset_ps": fit.offset * 1e12,
+        "pump_fit_error_fc": fit.pump_error * 1e15,
+        "vmid_v": fit.vmid,
+    }
+
+
+def main():
+    corner = spice.Corner()
+    folder = corner.folder
+    from jelra import logic
+
+    fit = fitting.fit(corner, folder / "fit")
+    (folder / "fit.json").write_text(fit.to_json())
+    figures = fit_figures(fit)
+    cpu = {f"cpu_fit_{part}_s": seconds for part, seconds in fit.cpu.items()}
+
+    library = logic.build(folder / "logic")
+    loops, missing = {}, []
+    cpu["cpu_cold_start_s"] = 0.0
+    for n in DIVIDES:
+        started = runs.cold_start(fit, folder / f"cold_start_{n}", n, library)
+        cpu["cpu_cold_start_s"] += started.cpu
+        target = n * FREF
+        vtune = fit.tank.lock_vtune(started.band, target)
+        loop = fit.loop(started.band, vtune, n)
+        loops[n] = loop
+        bandwidth, margin = loop_figures(loop)
+        print(f"bandwidth_mhz = {bandwidth:.4f}")
+        print(f"phase_margin_deg = {margin:.3f}")
+        if started.lock_time is None:
+            missing.append(f"N = {n}: the cold start did not meet the lock criterion within "
+                           f"{runs.COLD_START_RUN * 1e6:.0f} us (band {started.band}, lock flag {started.locked_flag}, "
+                           f"error flag {started.error_flag})")
+        else:
+            print(f"cold_start_us = {started.lock_time * 1e6:.4f}")
+        figures |= {f"band_n{n}": started.band, f"vtune_lock_n{n}_v": vtune, f"vctrl_end_n{n}_v": started.vtune,
+                    f"kvco_n{n}_mhz_per_v": loop.kvco / 1e6, f"lock_flag_n{n}": int(started.locked_flag),
+                    f"error_flag_n{n}": int(started.error_flag), f"search_band_n{n}": fit.tank.band_search(target)}
+
+    if corner.name == "tt":
+        from jelra import noise
+        for n in DIVIDES:
+            budget = noise.budget(corner, folder / f"noise_{n}", loops[n])
+            for name, value in budget.items():
+                if name == "cpu_s":
+                    cpu["cpu_noise_s"] = cpu.get("cpu_noise_s", 0.0) + value
+                elif name == "jitter_ps":
+                    print(f"jitter_ps = {value:.4f}")
+                else:
+                    figures[f"n{n}_{name}"] = value
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for name, value in cpu.items():
+        print(f"{name} = {value:.1f}")
+    print(f"cpu_s = {sum(cpu.values()):.1f}")
+    for reason in missing:
+        print(f"model bench: {reason}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, ValueError, RuntimeError, ImportError, OSError) as fault:
+        print(f"model bench failed: {type(fault).__name__}: {fault}", file=sys.stderr)
+        sys.exit(1)
