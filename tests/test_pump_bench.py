@@ -4,8 +4,11 @@ import numpy as np
 import pytest
 
 from jelra import spice
-from jelra.benches.pump import (charge, edges, inverter_delay, overlap, pulse, ratio_error_steps, ratio_target,
-                                spread_pct, zero_crossing)
+from jelra.measure.edges import crossings
+from jelra.benches.pump import (PERIOD, START, charge, charge_gain, cycle_charges, edge_times, edges, feedback_pulse,
+                                inverter_delay, overlap, pss_step, pulse, pulse_width, ratio_error_steps, ratio_target,
+                                realised_delays, schedule, simplify, source_resistance, spread_pct, table_points,
+                                zero_crossing)
 
 CASES = Path(__file__).parent / "cases"
 NAMES = ["time", "v(up)", "v(dn)", "v(xcp.upb)", "i(vout)"]
@@ -187,3 +190,183 @@ def test_ratio_target_rejects_bad_delays():
         ratio_target(-40e-12, 300e-12)
     with pytest.raises(ValueError):
         ratio_target(40e-12, 0.0)
+
+
+# periodic steady state
+
+def pulse_train(time, rises, width, rise=77e-12, fall=56e-12, high=VDD):
+    """Pulses with linear 0-100% edges, each rise centred on its 50% crossing."""
+    signal = np.zeros_like(time)
+    for start in rises:
+        up = np.clip((time - start) / rise + 0.5, 0, 1)
+        down = np.clip((start + width - time) / fall + 0.5, 0, 1)
+        signal = np.maximum(signal, high * np.minimum(up, down))
+    return signal
+
+
+def test_cycle_charges_of_a_pulse_each_cycle():
+    time = np.linspace(0, START + 4 * PERIOD, 40001)
+    sizes = [10e-15, 20e-15, -5e-15]
+    current = np.zeros_like(time)
+    for cycle, size in enumerate(sizes, start=1):
+        current += size / 300e-12 * trapezoid(time, START + cycle * PERIOD, START + cycle * PERIOD + 300e-12,
+                                                edge=5e-12, high=1.0)
+    assert cycle_charges(time, current, 1, 3) == pytest.approx(sizes, abs=0.01e-15)
+    assert cycle_charges(time, current, 2, 1) == pytest.approx([20e-15], abs=0.01e-15)
+
+
+def test_cycle_charges_reject_cycle_zero_and_a_short_record():
+    time = np.linspace(0, START + 2 * PERIOD, 2001)
+    with pytest.raises(ValueError):
+        cycle_charges(time, np.zeros_like(time), 0, 1)
+    with pytest.raises(ValueError):
+        cycle_charges(time, np.zeros_like(time), 1, 3)
+
+
+def test_pss_step_is_the_last_change_either_way():
+    assert pss_step([5e-15, 1.2e-15, 1.0e-15]) == pytest.approx(0.2e-15, rel=1e-9)
+    assert pss_step([5e-15, 1.0e-15, 1.2e-15]) == pytest.approx(0.2e-15, rel=1e-9)
+
+
+def test_pss_step_needs_two_finite_cycles():
+    with pytest.raises(ValueError):
+        pss_step([1e-15])
+    with pytest.raises(ValueError):
+        pss_step([1e-15, np.nan])
+
+
+def test_charge_gain_takes_the_segment_of_the_crossing():
+    delays = [-40e-12, 0.0, 40e-12]
+    charges = [-126e-6 * 40e-12 - 0.5e-15, -0.5e-15, 100e-6 * 40e-12 - 0.5e-15]
+    assert charge_gain(delays, charges, 5e-12) == pytest.approx(100e-6, rel=1e-9)
+    assert charge_gain(delays, charges, -5e-12) == pytest.approx(126e-6, rel=1e-9)
+    assert charge_gain(delays, charges, 40e-12) == pytest.approx(100e-6, rel=1e-9)
+
+
+def test_charge_gain_keeps_a_falling_sign():
+    assert charge_gain([0.0, 10e-12], [1e-15, 0.0], 5e-12) == pytest.approx(-100e-6, rel=1e-9)
+
+
+def test_charge_gain_rejects_bad_input():
+    with pytest.raises(ValueError):
+        charge_gain([0.0, 10e-12], [0.0, 1e-15], 20e-12)
+    with pytest.raises(ValueError):
+        charge_gain([10e-12, 0.0], [0.0, 1e-15], 5e-12)
+    with pytest.raises(ValueError):
+        charge_gain([0.0, 10e-12], [0.0, np.nan], 5e-12)
+
+
+def test_source_resistance_of_a_divider():
+    currents = [-0.5e-6, 0.5e-6]
+    assert source_resistance(currents, [0.9 - 7.5e-3, 0.9 + 7.5e-3]) == pytest.approx(15e3, rel=1e-9)
+    assert source_resistance(currents[::-1], [0.9 + 7.5e-3, 0.9 - 7.5e-3]) == pytest.approx(15e3, rel=1e-9)
+
+
+def test_source_resistance_rejects_a_swapped_sign_or_garbled_input():
+    with pytest.raises(ValueError):
+        source_resistance([-0.5e-6, 0.5e-6], [0.9075, 0.8925])
+    with pytest.raises(ValueError):
+        source_resistance([0.5e-6, 0.5e-6], [0.9, 0.91])
+    with pytest.raises(ValueError):
+        source_resistance([0.5e-6], [0.9])
+    with pytest.raises(ValueError):
+        source_resistance([-0.5e-6, np.inf], [0.9, 0.91])
+
+
+def test_simplify_keeps_the_corners_of_a_trapezoid():
+    time = np.linspace(0, 1e-9, 1001)
+    values = trapezoid(time, 0.3e-9, 0.7e-9, edge=100e-12)
+    kept_time, kept_values = simplify(time, values, 1e-3)
+    assert kept_time.size == 6
+    assert kept_time[[0, -1]] == pytest.approx([0, 1e-9])
+    assert np.interp(time, kept_time, kept_values) == pytest.approx(values, abs=1e-3)
+
+
+def test_feedback_pulse_recovers_width_and_edges():
+    time = np.linspace(0, 16e-9, 32001)
+    voltage = pulse_train(time, [2.7e-9, 2.7e-9 + PERIOD, 2.7e-9 + 2 * PERIOD], 380e-12)
+    shape = feedback_pulse(time, voltage, VDD, PERIOD)
+    assert pulse_width(shape, VDD) == pytest.approx(380e-12, abs=0.5e-12)
+    assert edge_times(shape, VDD) == pytest.approx((0.8 * 77e-12, 0.8 * 56e-12), abs=1e-12)
+
+
+def test_edge_times_keep_rise_and_fall_apart():
+    time = np.linspace(-0.2e-9, 0.8e-9, 10001)
+    slow_rise = pulse_train(time, [0.0], 380e-12, rise=100e-12, fall=40e-12)
+    fast_rise = pulse_train(time, [0.0], 380e-12, rise=40e-12, fall=100e-12)
+    assert edge_times((time, slow_rise), VDD) == pytest.approx((80e-12, 32e-12), abs=0.5e-12)
+    assert edge_times((time, fast_rise), VDD) == pytest.approx((32e-12, 80e-12), abs=0.5e-12)
+
+
+def test_edge_times_reject_a_shape_without_a_whole_edge():
+    time = np.linspace(0, 1e-9, 1001)
+    with pytest.raises(ValueError):
+        edge_times((time, np.full_like(time, VDD)), VDD)
+    with pytest.raises(ValueError):
+        edge_times((time, VDD * np.clip(time / 0.5e-9, 0, 0.8)), VDD)
+
+
+def test_feedback_pulse_rejects_an_inverted_train():
+    time = np.linspace(0, 16e-9, 32001)
+    voltage = VDD - pulse_train(time, [2.7e-9, 2.7e-9 + PERIOD, 2.7e-9 + 2 * PERIOD], 380e-12)
+    with pytest.raises(ValueError):
+        feedback_pulse(time, voltage, VDD, PERIOD)
+
+
+def test_feedback_pulse_rejects_a_changing_or_missing_pulse():
+    time = np.linspace(0, 16e-9, 32001)
+    growing = np.maximum(pulse_train(time, [2.7e-9], 340e-12), pulse_train(time, [2.7e-9 + PERIOD], 380e-12))
+    with pytest.raises(ValueError):
+        feedback_pulse(time, growing, VDD, PERIOD)
+    with pytest.raises(ValueError):
+        feedback_pulse(time, pulse_train(time, [2.7e-9], 380e-12), VDD, PERIOD)
+    with pytest.raises(ValueError):
+        feedback_pulse(time, pulse_train(time, [2.7e-9, 2.7e-9 + 0.9 * PERIOD], 380e-12), VDD, PERIOD)
+    garbled = pulse_train(time, [2.7e-9, 2.7e-9 + PERIOD], 380e-12)
+    garbled[5000] = np.nan
+    with pytest.raises(ValueError):
+        feedback_pulse(time, garbled, VDD, PERIOD)
+
+
+def test_pulse_width_needs_one_falling_edge():
+    with pytest.raises(ValueError):
+        pulse_width((np.array([0.0, 1e-10]), np.array([VDD, VDD])), VDD)
+
+
+def test_table_starts_aligned_and_runs_back_and_forth():
+    points = table_points([-50e-12, 0.0, 50e-12], [0.5, 0.9, 1.3])
+    assert points[0] == (0.9, 0.0)
+    assert [vctrl for vctrl, _ in points] == [0.9] * 3 + [0.5] * 3 + [1.3] * 3
+    assert [delay for _, delay in points[1:3]] == [-50e-12, 50e-12]
+    assert [delay for _, delay in points[3:6]] == [50e-12, 0.0, -50e-12]
+    assert table_points([-50e-12, 50e-12], [0.9])[0] == (0.9, 0.0)
+    assert len(table_points([-50e-12, 50e-12], [0.9])) == 3
+
+
+def test_schedule_gives_a_new_vctrl_longer():
+    points = [(0.9, 0.0), (0.9, 50e-12), (0.5, 50e-12), (0.5, 0.0)]
+    delays, levels, spans = schedule(points, settle=5, each=2, change=4)
+    assert spans == [(0, 5), (5, 2), (7, 4), (11, 2)]
+    assert delays == [0.0] * 5 + [50e-12] * 6 + [0.0] * 2
+    assert levels == [0.9] * 7 + [0.5] * 6
+
+
+def periodic_record(lags):
+    time = np.linspace(0, START + (len(lags) + 0.5) * PERIOD, 200001)
+    rises = [START + 30e-12 + cycle * PERIOD for cycle in range(len(lags) + 1)]
+    ref = pulse_train(time, rises, PERIOD / 2, 50e-12, 50e-12)
+    fb = pulse_train(time, [rise + lag for rise, lag in zip(rises, lags + [lags[-1]])], 380e-12)
+    return {"time": time, "v(ref)": ref, "v(fb)": fb}
+
+
+def test_realised_delays_read_the_last_cycle_of_each_point():
+    lags = [0.0, 0.0, 0.0, -40e-12, -40e-12, 25e-12, 25e-12]
+    lags_found = realised_delays(periodic_record(lags), [(0, 3), (3, 2), (5, 2)], VDD / 2)
+    assert lags_found == pytest.approx([0.0, -40e-12, 25e-12], abs=0.05e-12)
+
+
+def test_realised_delays_fail_without_a_feedback_edge():
+    data = periodic_record([0.0, 0.0, 0.0])
+    data["v(fb)"] = np.zeros_like(data["time"])
+    with pytest.raises(ValueError):
+        realised_delays(data, [(0, 3)], VDD / 2)
