@@ -1,4 +1,4 @@
-"""Bench div23: speed of the first jelra_div23 cell, division by 30 and 31, power and feedback edge."""
+"""Bench div23: speed of the first jelra_div23 cell, division by 30 and 31, power, feedback edge and counter clock."""
 
 import sys
 
@@ -9,21 +9,23 @@ from jelra.spice import Corner, SimulationError, measures, read_wrdata, run
 
 LOCK_FREQUENCY = 4.96e9
 POWER_FREQUENCY = 4.8e9
-COARSE_GRID = [3.0, 4.0, 5.0, 5.5, 6.0, 6.5, 7.0, 8.0]
+COARSE_GRID = [3.0, 4.0, 5.0, 5.5, 5.8, 6.0, 6.5, 7.0, 8.0]
 FINE_STEP = 0.1
 SETTLE_CYCLES = 10
 SWEEP_PERIODS = 6
 CHAIN_PERIODS = 8
 
-# input drive, standing in for the jelra_ckbuf output stage
-DRIVER = """
-.subckt ckdrive vdd vss in out
-xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=0.87 pd=7.16 ps=7.16
-.ends ckdrive
-"""
+# input clock: trapezoid edges behind the output resistance and route of the jelra_ckbuf driver
+EDGE = 25e-12
+SOURCE_OHMS = 50
+ROUTE_FF = 10
+
+
+def clock_source(vdd, frequency):
+    return (f"vs raw 0 pulse(0 {vdd} 0 {EDGE:.3e} {EDGE:.3e} {{0.5/{frequency}-{EDGE:.3e}}} {{1/{frequency}}})\n"
+            f"ra raw clocka {SOURCE_OHMS}\nrb raw clockb {SOURCE_OHMS}\n"
+            f"cwa clocka 0 {ROUTE_FF}f\ncwb clockb 0 {ROUTE_FF}f")
+
 
 # first cell with the second as its load; the second divides by 2 with modin high
 PAIR = """
@@ -100,6 +102,22 @@ def rise_time(time, voltage, vdd):
     return float(np.mean(widths))
 
 
+def high_times(time, voltage, vdd):
+    """Durations at or above half the supply of each complete high pulse in the record."""
+    time, voltage = waveform(time, voltage)
+    vdd = positive("vdd", vdd)
+    rises = crossings(time, voltage, 0.5 * vdd)
+    falls = crossings(time, voltage, 0.5 * vdd, rising=False)
+    widths = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            widths.append(later[0] - rise)
+    if not widths:
+        raise ValueError("no complete high pulse")
+    return np.asarray(widths)
+
+
 def highest_pass(results):
     """Highest frequency below the first failing one, scanning upwards; 0 when the lowest fails."""
     if not results:
@@ -117,12 +135,9 @@ def sweep_deck(corner, frequencies):
     return f"""* div23 sweep
 {corner.preamble()}
 .param f=5e9
-{DRIVER}
 {PAIR}
 vdd supply 0 {corner.vdd}
-vs sine 0 sin({corner.vdd / 2} {corner.vdd / 2} {{f}})
-xda supply 0 sine clocka ckdrive
-xdb supply 0 sine clockb ckdrive
+{clock_source(corner.vdd, "f")}
 xa supply 0 clocka 0 outa pair
 xb supply 0 clockb supply outb pair
 .options method=trap
@@ -173,13 +188,10 @@ def chain_deck(corner):
     return f"""* div23 chain
 {corner.preamble("jelra_divider.spice")}
 .param f={LOCK_FREQUENCY}
-{DRIVER}
 vdr drive 0 {corner.vdd}
 vda supplya 0 {corner.vdd}
 vdb supplyb 0 {corner.vdd}
-vs sine 0 sin({corner.vdd / 2} {corner.vdd / 2} {{f}})
-xda drive 0 sine clocka ckdrive
-xdb drive 0 sine clockb ckdrive
+{clock_source(corner.vdd, "f")}
 xa supplya 0 clocka 0 drive drive drive fba fbclka jelra_divider
 xb supplyb 0 clockb drive drive drive drive fbb fbclkb jelra_divider
 
@@ -188,13 +200,17 @@ xla loada fba drive drive sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xna loada fba 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xlb loadb fbb drive drive sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnb loadb fbb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* counter clock pins of the logic
+ckca fbclka 0 5f
+ckcb fbclkb 0 5f
 .options method=trap
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 5p {stop:.4e}
-wrdata chain v(clocka) v(fba) v(clockb) v(fbb)
+wrdata chain v(clocka) v(fba) v(clockb) v(fbb) v(fbclka) v(fbclkb)
 alterparam f={POWER_FREQUENCY}
 reset
 tran 5p {power_stop:.4e}
@@ -232,7 +248,8 @@ def main():
     text, seconds = run(chain_deck(corner), corner.folder, "chain")
     cpu += seconds
     power = measures(text, ["divider_power"])["divider_power"]
-    data = read_wrdata(corner.folder / "chain", ["time", "v(clocka)", "v(fba)", "v(clockb)", "v(fbb)"])
+    data = read_wrdata(corner.folder / "chain", ["time", "v(clocka)", "v(fba)", "v(clockb)", "v(fbb)",
+                                                 "v(fbclka)", "v(fbclkb)"])
     verdicts = {}
     for label, clock, output, ratio in (("n30_ok", "v(clocka)", "v(fba)", 30), ("n31_ok", "v(clockb)", "v(fbb)", 31)):
         counts = cycle_counts(rising_edges(data["time"], data[clock], corner.vdd),
@@ -240,7 +257,15 @@ def main():
         print(f"{label} counts {' '.join(str(count) for count in counts)}", file=log)
         verdicts[label] = int(divides_by(counts, ratio, CHAIN_PERIODS))
     fb_rise = rise_time(data["time"], data["v(fba)"], corner.vdd)
-    print(f"ngspice cpu seconds {cpu:.1f}", file=log)
+
+    # counter clock high time, first fb period dropped
+    start = rising_edges(data["time"], data["v(fba)"], corner.vdd)[0]
+    highs = []
+    for label in ("v(fbclka)", "v(fbclkb)"):
+        late = data["time"] > start
+        widths = high_times(data["time"][late], data[label][late], corner.vdd)
+        print(f"{label} high ns {' '.join(f'{width * 1e9:.3f}' for width in widths)}", file=log)
+        highs.append(widths.min())
     log.close()
 
     print(f"f_max_ghz = {f_max:.2f}")
@@ -248,6 +273,8 @@ def main():
     print(f"n31_ok = {verdicts['n31_ok']}")
     print(f"power_mw = {power:.3f}")
     print(f"fb_rise_ps = {fb_rise * 1e12:.1f}")
+    print(f"fbclk_high_ns = {min(highs) * 1e9:.3f}")
+    print(f"cpu_s = {cpu:.1f}")
 
 
 if __name__ == "__main__":
