@@ -15,42 +15,57 @@ xmn1 outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.3 nf=12 ad=20.9 as=2
 xmn2 outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.3 nf=12 ad=20.9 as=20.9 pd=144.6 ps=144.6 $ matches xmn1
 
 * fixed tank capacitance
-xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4 $ sets the top band
+xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6 $ sets the top band
 
 * varactor bias ladder
 * The ladder is stiff, about 8.5 kohm in all, because every tap carries the varactor charge when vtune moves and a soft tap would drag the segment bias along.
-xrl1 vdd t3 vss sky130_fd_pr__res_high_po w=1.41 l=6.7 $ 1.5 kohm, t3 at 0.82 vdd
-xrl2 t3 t2 vss sky130_fd_pr__res_high_po w=1.41 l=7.5 $ 1.7 kohm, t2 at 0.63 vdd
-xrl3 t2 t1 vss sky130_fd_pr__res_high_po w=1.41 l=7.5 $ 1.7 kohm, t1 at 0.43 vdd
-xrl4 t1 vss vss sky130_fd_pr__res_high_po w=1.41 l=17.8 $ 4 kohm, 200 uA down the ladder
+xrl1 vdd t5 vss sky130_fd_pr__res_high_po w=1.41 l=3.9 $ 1.2 kohm, t5 at 0.86 vdd
+xrl2 t5 t4 vss sky130_fd_pr__res_high_po w=1.41 l=3.9 $ 1.2 kohm, t4 at 0.72 vdd
+xrl3 t4 t3 vss sky130_fd_pr__res_high_po w=1.41 l=3.9 $ 1.2 kohm, t3 at 0.58 vdd
+xrl4 t3 t2 vss sky130_fd_pr__res_high_po w=1.41 l=3.9 $ 1.2 kohm, t2 at 0.45 vdd
+xrl5 t2 t1 vss sky130_fd_pr__res_high_po w=1.41 l=3.9 $ 1.2 kohm, t1 at 0.31 vdd
+xrl6 t1 vss vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ 2.6 kohm, 210 uA down the ladder
 
 * varactor segments
 * Each varactor is the kit's 2 x 0.18 um gate repeated with vm. A wider or longer gate adds series resistance that pulls the varactor q below 3 at 5 GHz.
-* Four segments spread over more than the window, because the kit moves the varactor step by 0.11 V at ss and ff and the taps move with vdd the same way.
-xccp1 outp gp1 sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 600 fF, six times the varactor
-xccn1 outn gn1 sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ matches xccp1
-xvp1 gp1 vtune vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=22 $ 37 to 90 fF, shortest gate for q
-xvn1 gn1 vtune vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=22 $ matches xvp1
-xrp1 gp1 t1 vss sky130_fd_pr__res_high_po w=0.35 l=5.2 $ 5 kohm, light load on the tank
-xrn1 gn1 t1 vss sky130_fd_pr__res_high_po w=0.35 l=5.2 $ matches xrp1
-xccp2 outp gp2 sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 600 fF, six times the varactor
-xccn2 outn gn2 sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ matches xccp2
-xvp2 gp2 vtune vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=22 $ 37 to 90 fF, shortest gate for q
-xvn2 gn2 vtune vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=22 $ matches xvp2
-xrp2 gp2 t2 vss sky130_fd_pr__res_high_po w=0.35 l=5.2 $ 5 kohm, light load on the tank
-xrn2 gn2 t2 vss sky130_fd_pr__res_high_po w=0.35 l=5.2 $ matches xrp2
-xccp3 outp gp3 sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 600 fF, six times the varactor
-xccn3 outn gn3 sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ matches xccp3
-xvp3 gp3 vtune vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=22 $ 37 to 90 fF, shortest gate for q
-xvn3 gn3 vtune vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=22 $ matches xvp3
-xrp3 gp3 t3 vss sky130_fd_pr__res_high_po w=0.35 l=5.2 $ 5 kohm, light load on the tank
-xrn3 gn3 t3 vss sky130_fd_pr__res_high_po w=0.35 l=5.2 $ matches xrp3
-xccp4 outp gp4 sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 600 fF, six times the varactor
-xccn4 outn gn4 sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ matches xccp4
-xvp4 gp4 vtune vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=22 $ 37 to 90 fF, shortest gate for q
-xvn4 gn4 vtune vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=22 $ matches xvp4
-xrp4 gp4 vdd vss sky130_fd_pr__res_high_po w=0.35 l=5.2 $ 5 kohm, light load on the tank
-xrn4 gn4 vdd vss sky130_fd_pr__res_high_po w=0.35 l=5.2 $ matches xrp4
+* The 200 fF coupling capacitors are only two to five times the varactor, so that the MIM corner offsets the varactor's own area corner in the tuning capacitance.
+* The end segments carry twice the varactor to hold Kvco up where the taps run out.
+xccp1 outp gp1 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 $ 200 fF
+xccn1 outn gn1 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 $ matches xccp1
+xvp1 gp1 vtune vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=40 $ 62 to 162 fF, twice the unit, end of the ladder
+xvn1 gn1 vtune vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=40 $ matches xvp1
+xrp1 gp1 t1 vss sky130_fd_pr__res_high_po w=0.35 l=10.4 $ 10 kohm from t1, 0.31 vdd
+xrn1 gn1 t1 vss sky130_fd_pr__res_high_po w=0.35 l=10.4 $ matches xrp1
+xccp2 outp gp2 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 $ 200 fF
+xccn2 outn gn2 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 $ matches xccp2
+xvp2 gp2 vtune vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=20 $ 31 to 81 fF, unit segment
+xvn2 gn2 vtune vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=20 $ matches xvp2
+xrp2 gp2 t2 vss sky130_fd_pr__res_high_po w=0.35 l=10.4 $ 10 kohm from t2, 0.45 vdd
+xrn2 gn2 t2 vss sky130_fd_pr__res_high_po w=0.35 l=10.4 $ matches xrp2
+xccp3 outp gp3 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 $ 200 fF
+xccn3 outn gn3 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 $ matches xccp3
+xvp3 gp3 vtune vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=20 $ 31 to 81 fF, unit segment
+xvn3 gn3 vtune vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=20 $ matches xvp3
+xrp3 gp3 t3 vss sky130_fd_pr__res_high_po w=0.35 l=10.4 $ 10 kohm from t3, 0.58 vdd
+xrn3 gn3 t3 vss sky130_fd_pr__res_high_po w=0.35 l=10.4 $ matches xrp3
+xccp4 outp gp4 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 $ 200 fF
+xccn4 outn gn4 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 $ matches xccp4
+xvp4 gp4 vtune vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=20 $ 31 to 81 fF, unit segment
+xvn4 gn4 vtune vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=20 $ matches xvp4
+xrp4 gp4 t4 vss sky130_fd_pr__res_high_po w=0.35 l=10.4 $ 10 kohm from t4, 0.72 vdd
+xrn4 gn4 t4 vss sky130_fd_pr__res_high_po w=0.35 l=10.4 $ matches xrp4
+xccp5 outp gp5 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 $ 200 fF
+xccn5 outn gn5 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 $ matches xccp5
+xvp5 gp5 vtune vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=20 $ 31 to 81 fF, unit segment
+xvn5 gn5 vtune vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=20 $ matches xvp5
+xrp5 gp5 t5 vss sky130_fd_pr__res_high_po w=0.35 l=10.4 $ 10 kohm from t5, 0.86 vdd
+xrn5 gn5 t5 vss sky130_fd_pr__res_high_po w=0.35 l=10.4 $ matches xrp5
+xccp6 outp gp6 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 $ 200 fF
+xccn6 outn gn6 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 $ matches xccp6
+xvp6 gp6 vtune vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=40 $ 62 to 162 fF, twice the unit, end of the ladder
+xvn6 gn6 vtune vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=40 $ matches xvp6
+xrp6 gp6 vdd vss sky130_fd_pr__res_high_po w=0.35 l=10.4 $ 10 kohm from vdd
+xrn6 gn6 vdd vss sky130_fd_pr__res_high_po w=0.35 l=10.4 $ matches xrp6
 
 * bank drivers
 xi0n b0n b0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from jelra.benches.vco import (band_figures, curve, frequency_trace, lag_offsets, lock_point, remove_lag,
+from jelra.benches.vco import (band_figures, curve, frequency_trace, lag_offsets, lock_gain, lock_point, remove_lag,
                                rising_crossings, slope, tune_capacitance)
 
 STEP = 4e-12
@@ -109,6 +109,28 @@ def test_lock_point_prefers_mid_tune():
     assert lock_point(table, 4.86e9) == (1, pytest.approx(1.0))
     reversed_table = {code: table[code] for code in (2, 1, 0)}
     assert lock_point(reversed_table, 4.86e9) == (1, pytest.approx(1.0))
+
+
+@pytest.mark.parametrize("gains", [[150e6, 100e6, 120e6], [100e6, 150e6, 120e6]])
+def test_lock_gain_is_the_slope_of_the_chosen_code(gains):
+    table = linear_table(gains, [50e6, 50e6], top=4.9e9)
+    code, voltage, gain = lock_gain(table, 4.86e9)
+    assert code == 1
+    assert voltage == pytest.approx(0.9 + 0.01e9 / gains[1])
+    assert gain == pytest.approx(gains[1])
+
+
+def test_lock_gain_of_a_bent_curve_is_taken_at_the_lock_point():
+    control = np.linspace(0.35, 1.45, 111)
+    table = {0: (control, 4.8e9 + 100e6 * (control - 0.9) + 50e6 * (control - 0.9) ** 2)}
+    code, voltage, gain = lock_gain(table, 4.8e9 + 100e6 * 0.3 + 50e6 * 0.09)
+    assert voltage == pytest.approx(1.2, abs=1e-3)
+    assert gain == pytest.approx(100e6 + 100e6 * 0.3, rel=1e-2)
+
+
+def test_lock_gain_of_an_unreachable_frequency_is_refused():
+    with pytest.raises(ValueError):
+        lock_gain(linear_table([100e6] * 2, [50e6]), 4.0e9)
 
 
 def test_tune_capacitance_from_a_steady_charge():

@@ -1,6 +1,7 @@
 """Oscillator bench: tuning curves of every bank code with the real tank loads."""
 
 import csv
+import resource
 import sys
 
 import numpy as np
@@ -157,6 +158,19 @@ def lock_point(table, frequency, vmid=VMID):
     if best is None:
         raise ValueError(f"no code reaches {frequency / 1e9:.4f} GHz")
     return best
+
+
+def lock_gain(table, frequency, vmid=VMID):
+    """Lock code, control voltage and local gain in Hz/V where the bank reaches frequency."""
+    code, voltage = lock_point(table, frequency, vmid)
+    control, values = table[code]
+    return code, voltage, float(np.interp(voltage, control, slope(control, values)))
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def netlist_has(corner, cell):
@@ -352,6 +366,13 @@ def main():
             swing.append(np.percentile(columns["v(ck)"][running], 99.5) - np.percentile(columns["v(ck)"][running], 0.5))
         figures["ck_missed"] = max(missed)
         figures["ck_swing_pct"] = 100 * min(swing) / corner.vdd
+
+        for target in TARGETS:
+            code, voltage, gain = lock_gain(table, target)
+            label = f"{round(target / 1e7):d}"
+            figures[f"lock_code_{label}"] = code
+            figures[f"lock_vtune_{label}"] = voltage
+            figures[f"kvco_lock_{label}"] = gain / 1e6
     except (spice.SimulationError, ValueError) as fault:
         print(f"vco bench failed: {fault}", file=sys.stderr)
         return 1
@@ -372,13 +393,11 @@ def main():
         for voltage, lag in details["lags"].items():
             stream.write(f"lag at {voltage} V {lag * 1e3:.1f} mV\n")
         for target in TARGETS:
-            try:
-                code, voltage = lock_point(table, target)
-                stream.write(f"lock {target / 1e9:.2f} GHz code {code} vtune {voltage:.3f} V\n")
-            except ValueError:
-                stream.write(f"lock {target / 1e9:.2f} GHz not reached\n")
+            code, voltage, gain = lock_gain(table, target)
+            stream.write(f"lock {target / 1e9:.2f} GHz code {code} vtune {voltage:.3f} V kvco {gain / 1e6:.1f} MHz/V\n")
         stream.write(f"cpu seconds of the sweep {details['cpu_seconds']:.1f}\n")
 
+    figures["cpu_s"] = cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
