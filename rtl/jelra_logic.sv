@@ -169,6 +169,10 @@ module jelra_logic #(
   assign window_length = fine ? 10'(FINE_WINDOW - 1) : 10'(COARSE_WINDOW - 1);
   assign window_done   = counting && timer == window_length;
 
+  // a search starts on the top bit, or on the forced code, so the band never glitches under override
+  logic [3:0] first_code;
+  assign first_code = override_reg ? band_force : 4'd8;
+
   assign coarse_next = window_edges >= COUNT_BITS'(COARSE_WINDOW) ? code : sar;
 
   // the chosen code is counted first, so that it wins a tie
@@ -223,7 +227,7 @@ module jelra_logic #(
         sar_bit <= 2'd3;
         fine <= 1'b0;
         counting <= 1'b0;
-        code <= 4'd8;
+        code <= first_code;
         retried <= 1'b0;
       end else begin
         case (state)
@@ -247,7 +251,7 @@ module jelra_logic #(
             sar_bit  <= 2'd3;
             fine     <= 1'b0;
             counting <= 1'b0;
-            code     <= 4'd8;
+            code     <= first_code;
             retried  <= 1'b0;
           end
 
@@ -356,7 +360,7 @@ module jelra_logic #(
               sar_bit  <= 2'd3;
               fine     <= 1'b0;
               counting <= 1'b0;
-              code     <= 4'd8;
+              code     <= first_code;
               retried  <= 1'b0;
             end
           end

@@ -19,7 +19,6 @@ LOCK_DEADLINE = 20e-6
 WRITE_SETTLE = 0.2e-6
 LOSS_DEADLINE = 2e-6
 STEP = 200e-12
-MAX_STEP = 20e-12
 FINE_WINDOW = 256
 
 # bias settle, oscillator start, four coarse and three fine windows, each after a 32-cycle band settle
@@ -295,7 +294,7 @@ def write_times(edges, wanted):
 
 
 def simulate(fit, plan, library, folder, corner):
-    from jelra.model import deck
+    from jelra.model import deck, runs
 
     reference = deck.Reference(frequency=plan.frequency, step=STEP if plan.step_time else 0.0,
                                step_time=plan.step_time, new_frequency=plan.new_frequency,
@@ -303,18 +302,19 @@ def simulate(fit, plan, library, folder, corner):
     edges = reference.edges(plan.stop)
     times = write_times(edges, [write[0] for write in plan.writes])
     writes = [(time, addr, data) for time, (_, addr, data) in zip(times, plan.writes)]
-    run = deck.Run(reference=reference, stop=plan.stop, max_step=MAX_STEP, vctrl=fit.vmid,
-                   registers=deck.register_vectors(writes, plan.stop), library=library, name=plan.name,
-                   extra=[f'.include "{spice.BLOCKS / "jelra_lpf.spice"}"'])
+    # the filter starts discharged, as on a cold start, and this bench lists no cells, so it brings its own
+    run = deck.Run(reference=reference, stop=plan.stop, fine_step=runs.FINE_STEP, coarse_step=runs.COARSE_STEP,
+                   vctrl=0.0, registers=deck.register_vectors(writes, plan.stop, release=RELEASE), library=library,
+                   cycles=runs.START_PHASE, name=plan.name, extra=[f'.include "{spice.BLOCKS / "jelra_lpf.spice"}"'])
     _, digital, cpu = deck.simulate(fit, run, folder / plan.name, corner.header, corner.netlist)
     print(f"{plan.name}_cpu_s = {cpu:.1f}")
     return Trace(digital, prefix="d"), dict(zip([write[0] for write in plan.writes], times))
 
 
 def loop_cases(corner, folder):
-    from jelra.model import fit as model_fit
+    from jelra import model
 
-    fit = model_fit.typical_fit()
+    fit = model.typical_fit()
     tank = fit.tank
     library = logic.build(folder / "logic")
     cases = []
@@ -433,6 +433,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, spice.SimulationError, logic.BuildError, ValueError) as problem:
+    except (BenchError, spice.SimulationError, logic.BuildError, ValueError, OSError) as problem:
         print(f"logic bench failed: {problem}", file=sys.stderr)
         sys.exit(1)

@@ -1,0 +1,247 @@
+Control logic
+=============
+
+The control logic (``rtl/jelra_logic.sv``, module ``jelra_logic``) starts the PLL, chooses the oscillator band,
+closes the loop and watches it for loss of lock. It runs on ``refo``, the squared 160 MHz reference from the
+detector, and holds the registers through which the chip sets N, forces a band and trims the pump. It is
+synthesisable SystemVerilog with one asynchronous reset input, no latches and no initial blocks.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ``refo``
+     - input
+     - reference clock of the logic, from ``jelra_pfd``
+   * - ``fbclk``
+     - input
+     - output of the last ``jelra_div23`` cell, the feedback period and over 1.6 ns high
+   * - ``wide``
+     - input
+     - detector flag, high for a cycle after UP or DN outlasted t_PFD + 200 ps
+   * - ``rst_n``
+     - input
+     - reset, active low, asserted asynchronously and released through two flops on ``refo``
+   * - ``we``, ``addr[1:0]``, ``wdata[7:0]``
+     - input
+     - register write port, sampled on the rising edge of ``refo``
+   * - ``rdata[7:0]``
+     - output
+     - register read data, registered, one cycle after ``addr``
+   * - ``en``
+     - output
+     - enable of bias and oscillator
+   * - ``hold``
+     - output
+     - ties vctrl to vmid and switches the pump off
+   * - ``band[3:0]``
+     - output
+     - bank code in use, 0 the highest band and 15 the lowest
+   * - ``p[3:0]``
+     - output
+     - divider program, N = 16 + p
+   * - ``trim[2:0]``
+     - output
+     - pump trim code
+   * - ``lock``, ``error``, ``busy``
+     - output
+     - status flags, also in the status register
+
+For ngspice the wrapper ``jelra_logic_cosim`` (``rtl/jelra_logic_cosim.sv``) gathers the inputs into one vector
+``in[14:0]`` and the outputs into ``out[23:0]``, because vlnggen orders the ports of its model itself.
+
+.. list-table:: Vectors of ``jelra_logic_cosim``
+   :header-rows: 1
+
+   * - Bits
+     - Signal
+   * - ``in[0]``, ``in[1]``, ``in[2]``, ``in[3]``, ``in[4]``
+     - ``refo``, ``fbclk``, ``wide``, ``rst_n``, ``we``
+   * - ``in[6:5]``, ``in[14:7]``
+     - ``addr``, ``wdata``
+   * - ``out[0]``, ``out[1]``, ``out[5:2]``, ``out[9:6]``, ``out[12:10]``
+     - ``en``, ``hold``, ``band``, ``p``, ``trim``
+   * - ``out[13]``, ``out[14]``, ``out[15]``, ``out[23:16]``
+     - ``lock``, ``error``, ``busy``, ``rdata``
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Bits
+     - Reset
+     - Function
+   * - 0
+     - ctrl
+     - 3:0 ``p``, 4 ``override``, 5 ``start``
+     - p = 1110, override 0, start 1
+     - divider program (N = 16 + p), band override, sequence enable
+   * - 1
+     - band
+     - 3:0
+     - 8
+     - code forced while ``override`` is set; reads back the code in use
+   * - 2
+     - trim
+     - 2:0
+     - 4
+     - pump trim code
+   * - 3
+     - status
+     - 0 ``lock``, 1 ``error``, 2 ``busy``
+     - 0
+     - read only
+
+Because ``start`` resets to 1, the sequence runs by itself after reset release. Writing ``start`` = 0 stops it
+and takes ``en`` low, and writing 1 again starts it from the bias wait. A write to ctrl that changes ``p`` returns
+a running sequence to hold and band search. A write during the bias and start waits only sets the program that
+the search then uses. Writes to the status register are ignored.
+
+Sequence
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Cycles of refo
+     - en
+     - hold
+     - busy
+     - Leaves when
+   * - idle
+     - any
+     - 0
+     - 1
+     - 0
+     - ``start`` is 1
+   * - bias settle
+     - 160 (1 µs)
+     - 1
+     - 1
+     - 1
+     - the wait ends
+   * - oscillator start
+     - 80 (0.5 µs), band 8
+     - 1
+     - 1
+     - 1
+     - the wait ends
+   * - band search
+     - 4 × (32 + 128), then 3 × (32 + 256)
+     - 1
+     - 1
+     - 1
+     - a code is chosen, or the target lies beyond the top or bottom band
+   * - track
+     - up to 640 (4 µs)
+     - 1
+     - 0
+     - 1
+     - 64 cycles without ``wide`` (lock), or the time-out
+   * - retry
+     - 32
+     - 1
+     - 1
+     - 1
+     - the wait ends, back to track
+   * - locked
+     - any
+     - 1
+     - 0
+     - 0
+     - loss of lock or a new ``p``
+   * - error
+     - any
+     - 1
+     - 1
+     - 0
+     - a new ``p`` or ``start`` = 0
+
+The search counts the rising edges of ``fbclk`` in a window of reference cycles. At f = N·fref the count equals
+the window length, so the target is 128 in a coarse window and 256 in a fine one. Each window follows a 32-cycle
+settle after the band changes. The coarse search is binary over the four band bits, from the top bit. A bit is
+kept when the count is at least 128, since a higher code is a lower band. It ends on the lowest band whose
+frequency is still at or above the target. The chosen code and its two neighbours are then counted over 256
+cycles, the chosen code first so that it wins a tie, and the code whose count lies nearest 256 is kept. This
+takes 1504 cycles (9.4 µs), so hold is released 1744 cycles (10.9 µs) after reset release on a cold start.
+
+When the search ends on code 0 with a count more than 4 below 256, or on code 15 with a count more than 4 above
+it, the target lies beyond the top or bottom band and no band can be tuned to it. The error state is then entered
+at once, and the loop stays in hold. A target closer than 4 counts to the end bands is tried in track, because a
+band tunes at least half a step and one count either side of its mid-tune frequency.
+
+In track the loop is closed. If lock is not declared within 640 cycles (4 µs), the fbclk edges counted since the
+release are compared with the reference cycles, the band moves by one code towards the target (up when the
+feedback ran fast), and the loop is held for 32 cycles and released again. A second time-out, a step beyond code 0
+or 15, or a time-out with ``override`` set enters the error state. With ``override`` set, the search is skipped
+and track starts on the forced code at once.
+
+The bias settle, oscillator start, band settle and time-out waits are parameters of ``jelra_logic``
+(``BIAS_CYCLES``, ``START_CYCLES``, ``SETTLE_CYCLES``, ``TIMEOUT_CYCLES``) whose defaults are the product values
+above. ``jelra.logic.build`` can only shorten them. The window lengths and the lock and loss rules are local
+parameters and cannot be changed at build time.
+
+Lock and loss of lock
+---------------------
+
+Lock is declared after 64 consecutive reference cycles without ``wide`` in track. It is lost, and the sequence
+returns to hold and band search, when either of the following occurs:
+
+- ``wide`` is seen in more than 160 consecutive cycles (1 µs). This is longer than the slowest recovery from a
+  200 ps reference step, so a step does not drop a healthy lock.
+- the fbclk edges in a 128-cycle window differ from 128 by 2 or more. A window starts when lock is declared, so
+  the pull-in before lock never counts against it.
+
+Clock-domain crossing
+---------------------
+
+The feedback pulse (about 350 ps) is shorter than the clock pulse that the kit flip-flops need at the slow
+corner, so it clocks nothing. The edge counter is clocked by ``fbclk`` instead, which has the same period and
+stays high for over 1.6 ns. The 11-bit count is converted to Gray code into its own register in the fbclk domain,
+so that exactly one flop output changes at each fbclk edge and no combinational glitch reaches the crossing. Two
+flops clocked on the falling edge of ``refo`` take it into the reference domain, and it is converted back to
+binary there.
+
+In lock the feedback edge, and with it the Gray count, moves within a few hundred picoseconds of the rising edge
+of ``refo``. Sampling on the falling edge puts the capture half a period (3.1 ns) away from that change, so the
+difference of two samples does not chatter between 0 and 1 from cycle to cycle. At any other phase, a sample
+taken while one Gray bit changes resolves to the count before or after that edge, never to another value, and
+the second flop gives the first a full period to settle. The falling-edge stage leaves the rising-edge logic half
+a period for the Gray decode and the subtraction. Eleven bits hold the 1312 edges that the fastest feedback (N =
+16 on the top band) gives in the 640-cycle time-out window, so the differences never wrap.
+
+``wide`` is made by the detector on the falling edge of ``refo``, so the logic takes it through two flops on the
+rising edge.
+
+Reset
+-----
+
+``rst_n`` clears every flop at once. The reference-domain logic leaves reset through a two-flop release
+synchroniser on ``refo``, and the counter leaves it directly, since the sequence does not use a count until 240
+cycles later. In reset ``en`` is low, ``hold`` high, the band 8, the program 1110 and the trim 4, and no output
+is unknown.
+
+The reset testbench ``rtl/jelra_logic_reset_tb.sv`` runs the wrapper in Icarus Verilog (``iverilog -g2012``),
+holds ``rst_n`` low for four ``refo`` cycles and releases it between edges. It checks all 24 output bits for X
+or Z one nanosecond into reset, after four clocked cycles in reset, and four cycles after release, and prints
+``unknown_outputs``, the number of bits that were unknown at any of these points.
+
+Co-simulation build
+-------------------
+
+``jelra.logic.build(folder, overrides)`` compiles the two RTL files with ``ngspice vlnggen`` into
+``jelra_logic_cosim.so`` in ``folder``. Any Verilator error, or a library that is not written, raises
+``BuildError``. ``jelra.logic.instance(name, library, inputs, outputs)`` returns the ``d_cosim`` model line and
+the instance for 15 input and 24 output node names in the order of ``jelra.logic.INPUTS`` and
+``jelra.logic.OUTPUTS`` (bit 0 first). d_cosim gives the first node of a list to the top bit of a vector, so the
+instance lists the nodes from the top bit down. The model's output delay is 10 ps.
