@@ -217,8 +217,8 @@ of ``refo``. Sampling on the falling edge puts the capture half a period (3.1 ns
 difference of two samples does not chatter between 0 and 1 from cycle to cycle. At any other phase, a sample
 taken while one Gray bit changes resolves to the count before or after that edge, never to another value, and
 the second flop gives the first a full period to settle. The falling-edge stage leaves the rising-edge logic half
-a period for the Gray decode and the subtraction. Eleven bits hold the 1312 edges that the fastest feedback (N =
-16 on the top band) gives in the 640-cycle time-out window, so the differences never wrap.
+a period for the Gray decode and the subtraction. Eleven bits hold the fewer than 1400 edges that the fastest feedback (N
+= 16 on the top band) gives in the 640-cycle time-out window, so the differences never wrap.
 
 ``wide`` is made by the detector on the falling edge of ``refo``, so the logic takes it through two flops on the
 rising edge.
@@ -245,3 +245,66 @@ Co-simulation build
 the instance for 15 input and 24 output node names in the order of ``jelra.logic.INPUTS`` and
 ``jelra.logic.OUTPUTS`` (bit 0 first). d_cosim gives the first node of a list to the top bit of a vector, so the
 instance lists the nodes from the top bit down. The model's output delay is 10 ps.
+
+Testbench
+---------
+
+The logic bench (``jelra/benches/logic.py``, bench ``logic``, no corners) first runs the reset test in Icarus,
+then builds the d_cosim library and closes the loop around it on the behavioural model at typical
+(``jelra.model.typical_fit``, the tt fit in ``model/typical_fit.json``): the fitted oscillator over all 16 bands,
+the model divider, detector with ``wide``, fitted pump and hold path, and the kit netlist of the filter. Every
+wait has its product value. The model's own time steps are used (4 ps while hold is low, 20 ps during the search).
+Each run starts with the filter discharged and releases reset at 20 ns. Register writes are placed a quarter
+period after a reference edge.
+
+Three runs carry ten cases. Each case is a group of checks on the logic's outputs, and the bench prints every
+check, ``failures`` (the number of failed checks, a case with no check counting as one) and ``unknown_outputs``
+(from the reset test). A failure of the reset test to compile or run, or of any simulation, fails the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Case
+     - Stimulus
+     - Checks
+   * - ``retarget``
+     - ``cold_start_30``
+     - reset release, N = 30
+     - lock within 20 µs of release on a band whose mid-tune frequency lies within half a step and one count
+       of the target, held to the next event with hold low and error low; hold high through the search
+   * - ``retarget``
+     - ``phase_step_200ps``
+     - reference edges 200 ps earlier at 14 µs
+     - lock and band unchanged from 13.5 to 17 µs
+   * - ``retarget``
+     - ``retarget_31``, ``retarget_30``
+     - p written to 1111 at 17 µs and back to 1110 at 29 µs
+     - lock dropped and hold raised within 0.2 µs of each write, the new program in use, lock declared again on
+       an acceptable band
+   * - ``retarget``
+     - ``override_trim``
+     - band written to the neighbour on the target's side and override set at 41 µs, trim 6 written at 45 µs
+     - forced band in use and read back without a glitch, locked before the trim write, trim in use and lock
+       kept through it
+   * - ``unreachable``
+     - ``cold_start_31``
+     - p written to 1111 during the bias wait
+     - as ``cold_start_30``, for N = 31
+   * - ``unreachable``
+     - ``unreachable_16``
+     - p written to 0000 (N = 16) at 14 µs
+     - error set, lock never declared, hold high, busy low and status reading 010 at the end
+   * - ``edges``
+     - ``between_bands``
+     - reference set so that 30·fref lies midway between the mid-tune frequencies of the band nearest 4.80 GHz
+       and the next lower band
+     - lock on one of the two
+   * - ``edges``
+     - ``loss_of_lock``
+     - reference moved at 14 µs so that 30·fref lies half a step and one count above the top band
+     - lock lost within 2 µs, then declared again
+   * - ``edges``
+     - ``band_edge``
+     - as above
+     - the new lock on band 0, status reading 001 at the end

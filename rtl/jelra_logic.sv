@@ -235,6 +235,7 @@ module jelra_logic #(
           if (start_reg) begin
             state <= BIAS;
             timer <= '0;
+            code  <= first_code;
           end
 
           BIAS:
