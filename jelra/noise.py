@@ -285,7 +285,8 @@ def sensitivity(plus, minus, kicks, charge=KICK_CHARGE):
         raise NoiseError(f"the kicked runs have {plus.size} and {minus.size} edges")
     plus, minus = plus[:count], minus[:count]
     middle = 0.5 * (plus + minus)
-    period = float(np.median(np.diff(middle[middle < kicks[0]])[-8:]))
+    # the mean of the two runs carries no kick to first order, and the start-up has settled by the kicks
+    period = float(np.median(np.diff(middle[middle > kicks[0]])))
     steps = phase_steps(middle, 0.5 * (plus - minus), kicks, period)
     return kick_phases(middle, kicks, period), steps / charge, period
 
@@ -315,12 +316,14 @@ def frozen_spectra(folder, count, frequency):
     return spectra
 
 
-def oscillator_noise(coefficients, phases, spectra, white_index):
+def oscillator_noise(coefficients, phases, spectra, white_index, coherent=False):
     """Phase rate PSD (rad^2/s^2/Hz) of the free-running oscillator at each frequency of spectra.
 
     White noise adds in power over the cycle, each point weighted by the square of its sensitivity. The
     slow excess above the white level keeps its sign over the cycle, so it is weighted by the sensitivity
-    itself (Gamma times the noise modulation) before it is squared.
+    itself (Gamma times the noise modulation) before it is squared. The slow noise of the two nodes is
+    correlated as the frozen points show, or fully when coherent is set, which bounds a source such as the
+    tail that feeds each node in turn.
     """
     positive = fourier_value(coefficients, phases)
     negative = fourier_value(coefficients, phases + np.pi)
@@ -336,7 +339,10 @@ def oscillator_noise(coefficients, phases, spectra, white_index):
                                np.clip(excess_pn / (amplitude_p * amplitude_n), -1, 1), 0.0)
     slow_p = np.mean(positive[:, None] * amplitude_p, axis=0)
     slow_n = np.mean(negative[:, None] * amplitude_n, axis=0)
-    slow = slow_p ** 2 + slow_n ** 2 + 2 * np.mean(correlation, axis=0) * slow_p * slow_n
+    if coherent:
+        slow = (np.abs(slow_p) + np.abs(slow_n)) ** 2
+    else:
+        slow = slow_p ** 2 + slow_n ** 2 + 2 * np.mean(correlation, axis=0) * slow_p * slow_n
     return white + slow, white
 
 
@@ -496,7 +502,8 @@ def falling_slew(time, signal, level, after):
 # budget
 
 def lock_band(corner, folder, frequency, first=(8, 9, 10)):
-    """Tuning curves of three neighbouring codes, moved along the bank until one reaches the frequency."""
+    """Tuning curves of three neighbouring codes, moved along the bank until one reaches the frequency.
+    Returns the code, vtune and oscillator gain there, and the CPU seconds."""
     codes, cpu = list(first), 0.0
     for attempt in range(5):
         details = {}
@@ -504,7 +511,8 @@ def lock_band(corner, folder, frequency, first=(8, 9, 10)):
         cpu += details["cpu_seconds"]
         try:
             code, vtune = vco.lock_point(table, frequency)
-            return code, vtune, cpu
+            gain = np.interp(vtune, table[code][0], vco.slope(*table[code]))
+            return code, vtune, float(gain), cpu
         except ValueError:
             lowest = min(values.min() for _, values in table.values())
             step = 3 if lowest > frequency else -3
@@ -526,7 +534,7 @@ def budget(corner, folder, loop):
     cpu = {}
 
     # oscillator
-    code, vtune, cpu["tuning"] = lock_band(corner, folder / "tuning", carrier)
+    code, vtune, kvco, cpu["tuning"] = lock_band(corner, folder / "tuning", carrier)
     period = 1 / carrier
     kicks = kick_times(ISF_SETTLE, period)
     stop = kicks[-1] + (KICK_SPACING + 2) * period
@@ -538,7 +546,9 @@ def budget(corner, folder, loop):
     grid = np.append(frequency, 1 / period)
     spectra = frozen_spectra(folder / "frozen", len(points), grid)
     rate, white = oscillator_noise(coefficients, points_phase, spectra, grid.size - 1)
+    bound, _ = oscillator_noise(coefficients, points_phase, spectra, grid.size - 1, coherent=True)
     free_running = rate[:-1] / (2 * (2 * np.pi * frequency) ** 2)
+    bound = bound[:-1] / (2 * (2 * np.pi * frequency) ** 2) * oscillator_transfer(loop, frequency)
 
     # pump, bias and filter
     _, cpu["pump"] = spice.run(pump_deck(corner, BAND, ALIASES), folder / "pump", "pump")
@@ -575,6 +585,7 @@ def budget(corner, folder, loop):
     figures = {"jitter_ps": integrated_jitter(frequency, total, carrier) * 1e12} | figures
     at_1mhz = np.argmin(np.abs(frequency - 1e6))
     figures |= {
+        "jitter_vco_coherent_ps": integrated_jitter(frequency, bound, carrier) * 1e12,
         "vco_free_dbc_1mhz": 10 * math.log10(free_running[at_1mhz]),
         "vco_white_dbc_1mhz": 10 * math.log10(white / (2 * (2 * np.pi * 1e6) ** 2)),
         "total_dbc_1mhz": 10 * math.log10(total[at_1mhz]),
@@ -583,6 +594,7 @@ def budget(corner, folder, loop):
         "isf_mean_per_pc": float(coefficients[0]) * 1e-12,
         "lock_code": code,
         "lock_vtune": vtune,
+        "kvco_lock_mhz": kvco / 1e6,
         "vco_period_ps": period * 1e12,
         "t_pfd_ps": overlap * 1e12,
         "pump_duty": duty,
@@ -594,7 +606,7 @@ def budget(corner, folder, loop):
             raise NoiseError(f"{name} came out as {value!r}")
 
     write_table(folder / "phase_noise.csv", frequency, ssb, total)
-    plot(folder / "phase_noise.png", frequency, ssb, total, f"phase noise by source at {corner.name}, estimate")
+    plot(folder / "phase_noise.png", frequency, ssb, total, f"jelra phase noise at {corner.name}: schematic blocks, loop model, estimate")
     with open(folder / "isf.csv", "w", newline="") as stream:
         writer = csv.writer(stream)
         writer.writerow(["phase_rad", "sensitivity_rad_per_pc"])
@@ -634,9 +646,13 @@ def plot(path, frequency, ssb, total, title):
     pyplot.close(figure)
 
 
+DESIGN_LOOP = Loop(icp=100e-6, kvco=125e6, n=30, r1=19e3, c1=30e-12, c2=1.8e-12)
+
+
 def main():
+    # the model bench passes the loop fitted at the corner; run alone, the budget takes the design values
     corner = spice.Corner()
-    loop = Loop(icp=100e-6, kvco=125e6, n=30, r1=19e3, c1=30e-12, c2=1.8e-12)
+    loop = DESIGN_LOOP
     try:
         figures = budget(corner, corner.folder / "noise", loop)
     except (spice.SimulationError, ValueError) as failure:

@@ -215,3 +215,24 @@ def test_a_spectrum_that_stops_short_fails():
 def test_budget_needs_a_loop():
     with pytest.raises(noise.NoiseError):
         noise.budget(None, "/nonexistent", {"icp": 100e-6})
+
+
+def test_coherent_bound_lies_above_the_estimate():
+    phases = 2 * np.pi * np.arange(12) / 12
+    coefficients = np.array([0.2e12, 1e12, 0.0])
+    spectra = flat_spectra(12, 3, 1e-22, 1e-20)
+    rate, white = noise.oscillator_noise(coefficients, phases, spectra, 2)
+    bound, _ = noise.oscillator_noise(coefficients, phases, spectra, 2, coherent=True)
+    assert bound[0] - white == pytest.approx(2 * (rate[0] - white), rel=1e-6)
+
+
+def test_table_and_plot_are_written(tmp_path):
+    frequency = noise.band_frequencies(points=11)
+    ssb = {name: np.full(frequency.size, 1e-12 * (index + 1)) for index, name in enumerate(noise.SOURCES)}
+    total = sum(ssb.values())
+    noise.write_table(tmp_path / "phase_noise.csv", frequency, ssb, total)
+    noise.plot(tmp_path / "phase_noise.png", frequency, ssb, total, "test")
+    rows = (tmp_path / "phase_noise.csv").read_text().splitlines()
+    assert rows[0].split(",")[-1] == "total_dbc_hz"
+    assert float(rows[1].split(",")[-1]) == pytest.approx(10 * math.log10(21e-12), abs=0.01)
+    assert (tmp_path / "phase_noise.png").stat().st_size > 1000
