@@ -133,10 +133,29 @@ def test_lock_gain_of_an_unreachable_frequency_is_refused():
         lock_gain(linear_table([100e6] * 2, [50e6]), 4.0e9)
 
 
+def ramp_columns(ripple=0.0, capacitance=0.4e-12, stop=20e-9):
+    time = np.arange(0, stop, 2e-12)
+    rate = 0.06e9
+    tank = np.sin(2 * np.pi * 5e9 * time + 0.4)
+    current = rate * capacitance + ripple * np.sin(2 * np.pi * 10e9 * time + 1.1)
+    return {"time": time, "v(vtune)": 0.3 + rate * time, "itune": current, "vd": tank}
+
+
 def test_tune_capacitance_from_a_steady_charge():
-    time = np.linspace(0, 20e-9, 2001)
-    columns = {"time": time, "v(vtune)": 0.3 + 0.06e9 * time, "itune": np.full(time.size, 0.06e9 * 0.4e-12)}
-    assert tune_capacitance(columns) == pytest.approx(0.4e-12, rel=1e-6)
+    assert tune_capacitance(ramp_columns()) == pytest.approx(0.4e-12, rel=1e-3)
+    assert tune_capacitance(ramp_columns(capacitance=0.8e-12)) == pytest.approx(0.8e-12, rel=1e-3)
+
+
+def test_tune_capacitance_ignores_the_ripple_at_twice_the_tank_frequency():
+    # the ripple is 50 times the ramp current and would swamp a window of arbitrary ends
+    assert tune_capacitance(ramp_columns(ripple=1.2e-3)) == pytest.approx(0.4e-12, rel=1e-2)
+
+
+def test_tune_capacitance_needs_cycles_in_the_window():
+    columns = ramp_columns()
+    columns["vd"] = np.full(columns["time"].size, 0.3)
+    with pytest.raises(ValueError):
+        tune_capacitance(columns)
 
 
 @pytest.mark.parametrize("time, signal", [

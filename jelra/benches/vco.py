@@ -303,15 +303,24 @@ def fixed_points(corner, folder, points):
     return found, seconds
 
 
-def tune_capacitance(columns):
-    """Charge drawn by vtune per volt of ramp, averaged over 0.1 V about mid-tune, in farads."""
-    control = columns["v(vtune)"]
-    near = (np.abs(control - VMID) <= 0.05) & (columns["time"] >= SETTLE)
-    if np.count_nonzero(near) < 10:
-        raise ValueError("too few samples near mid-tune")
-    time = columns["time"][near]
-    charge = np.trapezoid(columns["itune"][near], time)
-    return charge / (control[near][-1] - control[near][0])
+def tune_capacitance(columns, low=VMID - 0.05, high=VMID + 0.05):
+    """Charge drawn by vtune per volt of ramp between low and high, in farads.
+
+    The charge is taken over whole tank cycles, because the varactors return a ripple current at twice the
+    tank frequency that is larger than the charge of the ramp.
+    """
+    time, control, current = columns["time"], columns["v(vtune)"], columns["itune"]
+    after = time >= SETTLE
+    edges = rising_crossings(time[after], columns["vd"][after])
+    level = np.interp(edges, time, control)
+    inside = edges[(level >= low) & (level <= high)]
+    if inside.size < 5:
+        raise ValueError(f"only {inside.size} tank cycles start between {low} and {high} V")
+    start, stop = inside[0], inside[-1]
+    between = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[between], [stop]))
+    charge = np.trapezoid(np.interp(points, time, current), points)
+    return charge / (np.interp(stop, time, control) - np.interp(start, time, control))
 
 
 def plot(table, path, title):
