@@ -1,5 +1,6 @@
 """Model bench: the loop model fitted at the corner, its bandwidth and margin at each lock point, cold start."""
 
+import resource
 import sys
 
 from jelra import spice
@@ -7,6 +8,7 @@ from jelra.model import fitting, runs
 
 FREF = 160e6
 DIVIDES = (30, 31)
+NOISE_DIVIDE = 30
 
 
 def loop_figures(loop):
@@ -41,7 +43,10 @@ def main():
     figures = fit_figures(fit)
     cpu = {f"cpu_fit_{part}_s": seconds for part, seconds in fit.cpu.items()}
 
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     library = logic.build(folder / "logic")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu["cpu_logic_build_s"] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     loops, missing = {}, []
     cpu["cpu_cold_start_s"] = 0.0
     for n in DIVIDES:
@@ -64,17 +69,13 @@ def main():
                     f"kvco_n{n}_mhz_per_v": loop.kvco / 1e6, f"lock_flag_n{n}": int(started.locked_flag),
                     f"error_flag_n{n}": int(started.error_flag), f"search_band_n{n}": fit.tank.band_search(target)}
 
+    # the noise budget runs its own oscillator and pump benches, so it is taken at 4.80 GHz alone
     if corner.name == "tt":
         from jelra import noise
-        for n in DIVIDES:
-            budget = noise.budget(corner, folder / f"noise_{n}", loops[n])
-            for name, value in budget.items():
-                if name == "cpu_s":
-                    cpu["cpu_noise_s"] = cpu.get("cpu_noise_s", 0.0) + value
-                elif name == "jitter_ps":
-                    print(f"jitter_ps = {value:.4f}")
-                else:
-                    figures[f"n{n}_{name}"] = value
+        budget = noise.budget(corner, folder / "noise", loops[NOISE_DIVIDE])
+        cpu["cpu_noise_s"] = budget.pop("noise_cpu_s")
+        print(f"jitter_ps = {budget.pop('jitter_ps'):.4f}")
+        figures |= {f"noise_{name}": value for name, value in budget.items()}
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -17,8 +17,6 @@ HALF_SPAN = 0.55
 DEGREE = 5
 TANK_CODES = (0, 5, 10, 15)
 TRIM_CODE = 4
-PUMP_DELAYS = (-120e-12, -60e-12, 0.0, 30e-12, 60e-12, 120e-12)
-PUMP_VCTRLS = (0.4, 0.65, 0.9, 1.15, 1.4)
 
 
 @dataclass
@@ -276,7 +274,7 @@ def fit(corner, folder):
     middle = TANK_CODES[len(TANK_CODES) // 2]
     ctune = vco.tune_capacitance(details[middle])
 
-    pumped = pump.characterise(corner, folder / "pump", PUMP_DELAYS, PUMP_VCTRLS, (TRIM_CODE,))
+    pumped = pump.characterise(corner, folder / "pump", codes=(TRIM_CODE,))
     cpu["pump"] = pumped.cpu_s
     up, down, both, errors = [], [], [], []
     charges = np.asarray(pumped.charge[TRIM_CODE], dtype=float)
