@@ -46,27 +46,48 @@ The feedback divider is a chain of four ``jelra_div23`` cells, the modular 2/3 p
    * - ``fb``
      - output
      - one rising edge every N input cycles, to the detector
+   * - ``fbclk``
+     - output
+     - buffered output of the last cell, the counter clock of the logic
 
 Cell
 ----
 
-Each cell holds two positive-edge TSPC flip-flops. The toggle flip-flop stores ``q`` and its first stage computes ``ta`` = NAND(``q``, ``sb``), so ``q`` toggles on every rising ``ck`` edge while ``sb`` is high. The swallow gate makes ``sb`` = NAND(``modout``, ``p``). When ``modout`` and ``p`` are both high, ``q`` stays high for a second cycle and the cell divides by 3 in that output cycle.
+Each cell holds two positive-edge TSPC flip-flops. The toggle flip-flop stores ``q``, and its first stage computes ``ta`` = NAND(``q``, ``sb``), so ``q`` toggles on every rising ``ck`` edge while ``sb`` is high. The swallow gate makes ``sb`` = NAND(``modout``, ``p``). When ``modout`` and ``p`` are both high, ``q`` stays high for a second cycle and the cell divides by 3 in that output cycle.
 
-The modulus flip-flop computes ``ma`` = NOR(``modinb``, ``q``), so ``modout`` goes high for exactly one ``ck`` cycle when ``modin`` is high and ``q`` is low at a rising edge. ``q`` is low for one cycle in every output cycle in both modes, which makes the request a single cycle wide. ``modout`` never stays high for two cycles in a row, so its output stage never has to hold a high level through an evaluation, where a 9-transistor TSPC stage would glitch. ``q`` does hold high through an evaluation in the swallowed cycle, and the two-inverter buffer to ``cko`` keeps the small dip there away from the next cell.
+The first stage of the toggle flip-flop has two pull-up paths. The clocked one (``ck`` and ``q`` in series) charges ``ta`` in the low phase as in any TSPC stage. The swallow device ``xtp3`` (gate ``sb``) goes straight to ``vdd``, without the clock device. ``modout`` rises one clock-to-output delay after the edge that starts the swallowed cycle, and ``ta`` can then be pulled high during the high phase already, so the swallow has the whole input cycle to take effect instead of the low half. If ``ta`` rises during a high phase, ``tb`` discharges and ``q`` goes or stays high, which is what the swallowed cycle needs.
 
-``cko`` has the polarity of ``q``, so the next cell switches on the rising edge of ``q``. The request from the next cell then arrives one delay after a rising ``q`` and is sampled when ``q`` is low, at least two input cycles later. This gives the modulus path between cells two input cycles instead of one.
+The modulus flip-flop samples ``ma`` = NOT ``q`` in its first stage, and its evaluation stack (``ma``, ``modin``, ``ck`` in series) discharges ``mb`` at a rising edge only if the request ``modin`` is high. ``modout`` therefore goes high for exactly one ``ck`` cycle when ``q`` was low in the cycle before and ``modin`` is high at the edge. ``modin`` drives an NMOS of the stack directly, with no inverter and no setup into a dynamic node, so it must only be high when ``ck`` rises. ``ma`` sits next to ``mb``, because it is low in the precharge that follows a request and ``mb`` then shares no charge with the stack.
 
-The logic was checked, outside the repository, with a cycle-level event model for N = 16, 19, 21, 30 and 31 and delays of up to 1.2 input periods on the modulus path.
+``cko`` has the polarity of ``q``, so the next cell switches on the rising edge of ``q``. The request from the next cell then starts one clock-to-output delay, two inverters and the next cell's clock-to-output delay after a rising ``q``, and it is needed at the edge two input cycles after that rising ``q``.
+
+.. list-table:: Timing budget of the first cell, in input cycles
+   :header-rows: 1
+
+   * - Path
+     - Stages
+     - Time allowed
+   * - toggle: edge, ``q``, ``ta`` through two PMOS in series
+     - 3
+     - one cycle, of which the ``ta`` charge has the low half
+   * - swallow: edge, ``mb``, ``modout``, ``sb``, ``ta`` through ``xtp3``
+     - 4
+     - one cycle
+   * - request: edge, ``q``, ``cko`` (two inverters), second cell ``mb`` and ``modout``, route
+     - 6
+     - two cycles
 
 Chain and feedback
 ------------------
 
-The first cell runs at the oscillator frequency and the fourth has ``modin`` tied to ``vdd``. ``fb`` is taken from ``modulus2``, the request of the second cell, through an inverter pair. That pulse lasts two input cycles (about 400 ps at 4.96 GHz), while ``modulus1`` lasts one and would be narrowed by the detector's input buffer. Its rising edge is set by ``cko`` of the first cell. The wire estimate ``cwfb`` (30 fF) stands for about 150 µm of route to the detector.
+The first cell runs at the oscillator frequency and the fourth has ``modin`` tied to ``vdd``. ``fb`` is taken from ``modulus2``, the request of the second cell, through an inverter pair. That pulse lasts two input cycles (about 400 ps at 4.96 GHz, 307 to 330 ps at the detector pin), while ``modulus1`` lasts one and would be narrowed by the detector's input buffer. Its rising edge is set by ``cko`` of the first cell. The wire estimate ``cwfb`` (30 fF) stands for about 150 µm of route to the detector.
+
+``fbclk`` is ``clock4``, the output of the last cell, through an inverter pair (1/0.5 µm, then 3/1.5 µm). It has the period of ``fb`` and stays high for over 4 ns, so it can clock the logic's edge counter, whose kit flops need 375 ps of clock high at the slow library. The wire estimate ``cwfbclk`` (20 fF) stands for about 100 µm of route to the logic.
 
 Sizes
 -----
 
-All devices are at the minimum length of 0.15 µm. NMOS on the clocked evaluation and output paths are nfet_01v8_lvt. Every PMOS is pfet_01v8, because pfet_01v8_lvt is not allowed below 0.35 µm and is slower there than the standard device at 0.15 µm. The four cells are identical, so the later cells carry the sizes that the first cell needs. The chain stays at 1.2 mW at tt, well under the 4 mW budget, so a second, smaller cell was not drawn.
+All devices are at the minimum length of 0.15 µm. NMOS on the clocked evaluation and output paths are nfet_01v8_lvt. Every PMOS is pfet_01v8, because pfet_01v8_lvt is not allowed below 0.35 µm and is slower there than the standard device at 0.15 µm. The four cells are identical, so the later cells carry the sizes that the first cell needs. The chain takes 1.55 mW at tt, well under the 4 mW budget, so a second, smaller cell was not drawn.
 
 .. list-table:: Device sizes in jelra_div23 (w in µm)
    :header-rows: 1
@@ -75,29 +96,29 @@ All devices are at the minimum length of 0.15 µm. NMOS on the clocked evaluatio
      - Devices
      - Reason
    * - toggle first stage
-     - PMOS 3 (``ck``, ``q``), 1.5 (``sb``), NMOS lvt 2 and 2
-     - two PMOS in series must charge ``ta`` in half a cycle
+     - PMOS 3 (``ck``), 3 (``q``), 2 (``sb``, unclocked), NMOS lvt 2 and 2
+     - two PMOS in series charge ``ta`` in half a cycle
    * - toggle evaluation
      - PMOS 3, NMOS lvt 3 and 3
      - full precharge of ``tb`` in the low phase, fast discharge in the high phase
    * - toggle output
      - PMOS 4, NMOS lvt 2.5 and 2.5
-     - drives ``q`` into three gates, NMOS kept smaller to limit the dip in the swallowed cycle
+     - drives ``q`` into three gates
    * - swallow gate
-     - PMOS 1 and 1, NMOS 1 and 1
-     - half a cycle to settle
+     - PMOS 1 and 1, NMOS lvt 1.5 and 1.5
+     - falls within the cycle after ``modout`` rises
    * - modulus first stage
-     - PMOS 3, 3 and 3, NMOS 0.6 and 0.6
-     - three PMOS in series charge ``ma`` after ``q`` falls
-   * - modulus evaluation and output
-     - PMOS 1.5 and 2, NMOS lvt 2, 2, 1.5 and 1.5
-     - drives the wire to the cell before
+     - PMOS 2 and 2, NMOS lvt 1
+     - ``ma`` follows NOT ``q`` in the low phase
+   * - modulus evaluation
+     - PMOS 3, NMOS lvt 2.5, 2.5 and 2.5
+     - full precharge of ``mb`` in a short low phase
+   * - modulus output
+     - PMOS 2, NMOS lvt 2 and 2
+     - ends the request within the half cycle after the swallowed edge
    * - output buffer
-     - 1.5/0.75 then 4/2
-     - light load on ``q``, drives the next cell's clock
-   * - ``modin`` inverter
-     - 0.84/0.42
-     - one gate load
+     - 2.5/1.25 then 7/3.5
+     - passes a one-cycle ``q`` pulse into the next cell's clock load
    * - ``fb`` buffer (parent)
      - 2/1 then 6/3
      - small load on ``modulus2``, drives 30 fF of route and the detector buffer
@@ -105,11 +126,11 @@ All devices are at the minimum length of 0.15 µm. NMOS on the clocked evaluatio
 Bench
 -----
 
-The command bench ``div23`` (``jelra/benches/div23.py``) runs the schematic of ``jelra_div23`` from ``$SIGNOFF_NETLIST`` and includes ``blocks/jelra_divider.spice``. The input comes from a sine source through a kit inverter pair (4/2 µm into 12/6 µm), which gives edges of about 38 ps at 5.8 GHz.
+The command bench ``div23`` (``jelra/benches/div23.py``) runs the schematic of ``jelra_div23`` from ``$SIGNOFF_NETLIST`` and includes ``blocks/jelra_divider.spice``. The input clock comes from a trapezoid source with 25 ps edges behind 50 Ω and 10 fF of route, one source resistor for each circuit under test.
 
-``f_max_ghz`` comes from two cells of the chain, the second loading the first and driving a third as its own load. With ``modin`` of the second cell high, the pair divides by 4 with p0 low and by 5 with p0 high, and both are simulated together. A coarse sweep (3.0, 4.0, 5.0, 5.5, 6.0, 6.5, 7.0 and 8.0 GHz) is followed by 0.1 GHz steps above the last pass. A point passes when six output periods after the first ten input cycles hold exactly 4 and 5 input edges, and ``f_max_ghz`` is the highest point below the first failure.
+``f_max_ghz`` comes from two cells of the chain, the second loading the first and driving a third as its own load. The request of the first cell comes from the second cell, whose ``modin`` is high, so the pair divides by 4 with p0 low and by 5 with p0 high, and both are simulated together. A coarse sweep (3.0, 4.0, 5.0, 5.5, 5.8, 6.0, 6.5, 7.0 and 8.0 GHz) is followed by 0.1 GHz steps above the last pass. A point passes when six output periods after the first ten input cycles hold exactly 4 and 5 input edges, and ``f_max_ghz`` is the highest point below the first failure.
 
-``n30_ok`` and ``n31_ok`` come from two whole dividers at 4.96 GHz with p = 1110 and 1111, each ``fb`` loaded by a 1/0.5 µm inverter as the detector's input buffer. A figure is 1 when the last eight ``fb`` periods each hold exactly 30 or 31 input edges. ``power_mw`` is the supply power of the divider with p = 1110 at 4.8 GHz, averaged over one ``fb`` period after the first, and ``fb_rise_ps`` is the mean 10% to 90% rise time of ``fb`` at 4.96 GHz. The edge counts of each run are written to ``div23.txt`` in the run folder.
+``n30_ok`` and ``n31_ok`` come from two whole dividers at 4.96 GHz with p = 1110 and 1111, each ``fb`` loaded by a 1/0.5 µm inverter as the detector's input buffer and each ``fbclk`` by 5 fF. A figure is 1 when the last eight ``fb`` periods each hold exactly 30 or 31 input edges. ``power_mw`` is the supply power of the divider with p = 1110 at 4.8 GHz, averaged over one ``fb`` period after the first, and ``fb_rise_ps`` is the mean 10% to 90% rise time of ``fb`` at 4.96 GHz. ``fbclk_high_ns`` is the shortest time at or above half the supply of any complete ``fbclk`` pulse at N = 30 or 31, after the first ``fb`` edge. ``cpu_s`` is the ngspice CPU time of the bench. The edge counts and ``fbclk`` pulses of each run are written to ``div23.txt`` in the run folder.
 
 Edges are counted at half the supply with hysteresis, so a pulse must pass both 20% and 80% of the supply to count.
 
@@ -122,37 +143,79 @@ The table gives the figures of ``signoff sim signoff/jelra.toml div23 --corner C
    :header-rows: 1
 
    * - Figure
+     - Limit
      - tt
      - ss
      - ff
    * - ``f_max_ghz``
-     - 5.7
-     - 4.4
-     - 7.2
+     - ≥ 5.78
+     - 8.0 (top of the sweep)
+     - 6.0
+     - 8.0 (top of the sweep)
    * - ``n30_ok``
+     - 1
      - 1
      - 1
      - 1
    * - ``n31_ok``
      - 1
-     - 0
+     - 1
+     - 1
      - 1
    * - ``power_mw``
-     - 1.207
-     - 1.099
-     - 1.313
+     - budget 4
+     - 1.549
+     - 1.431
+     - 1.674
    * - ``fb_rise_ps``
-     - 77.5
-     - 94.0
-     - 63.6
-   * - ngspice CPU time (s)
-     - 181
-     - 210
-     - 224
+     -
+     - 78.0
+     - 95.9
+     - 64.1
+   * - ``fbclk_high_ns``
+     - > 1.6
+     - 4.404
+     - 4.390
+     - 4.416
+   * - ``cpu_s``
+     -
+     - 148.9
+     - 200.6
+     - 170.8
 
-The divider meets the budget of 1.1 times the top band (5.78 GHz) only at ff, and misses the 5.8 GHz aim at tt by 0.1 GHz. At ss it fails to divide by 31 at 4.96 GHz, so it is not yet fit for the loop at that corner. At tt, at 5.8 and 6.0 GHz, the divide-by-2 mode still counts correctly while the divide-by-3 mode loses the swallowed cycle, which places the limit in the modulus and swallow path of the first cell.
+At ss the pair divides correctly up to 6.0 GHz and fails from 6.1 GHz, first in the divide-by-4 mode, so the toggle loop now sets the limit and the modulus path has margin. The bench takes 2.5 to 3.5 CPU minutes a corner. Mismatch, supply noise, jitter and layout have not been simulated.
 
-At ff the sweep does not tell the cell from the bench driver above 7.2 GHz, because the driver was only checked up to 5.8 GHz. The bench takes 3 to 4 CPU minutes a corner. Mismatch, supply noise, jitter and layout have not been simulated.
+Clock from jelra_ckbuf
+----------------------
+
+The speed figure assumes a full-swing clock with 25 ps edges. In the ``vco`` bench, where ``jelra_ckbuf`` is driven by the tank and loaded by one ``jelra_div23``, ``ck`` swings 93.9% of the supply at ss over every band (up to 5.31 GHz, see the oscillator note). Runs outside signoff (schematic, ss) drove ``jelra_ckbuf`` from a sine of 0.35 to 0.45 V on each tank node into the present cell and the second cell as its load. There ``ck`` kept a low level of 0.29 to 0.74 V from 5.0 to 6.0 GHz, so the buffer has little margin at ss when the tank swing is low. A third self-biased stage, a stronger first driver stage and self-biased driver stages were tried in the same set-up and none restored the swing, so ``jelra_ckbuf`` was left unchanged. Its swing at ss above 5 GHz stays an open item.
+
+Redesign of the first cell
+--------------------------
+
+The first cut divided 4.96 GHz by 30 at N = 31 at ss, and the pair reached 4.4 GHz there (5.7 GHz at tt). Runs outside the project had placed the limit in the modulus path between the first two cells. In the first cut the request passed an inverter and then had to charge ``ma`` through three PMOS in series within the low phase of the second input cycle, and the swallow decision had only the low half of one input cycle to charge ``ta`` through two PMOS in series. The redesign gives each of them more time instead of wider devices. The attempts were simulated on the pair at ss, outside signoff, from a 50 Ω trapezoid source unless noted.
+
+.. list-table:: Attempts on the first cell, pair at ss, schematic
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1
+     - swallow moved into the toggle evaluation stage: ``modout`` blocks the precharge of ``tb`` and pulls it low, the request enters the modulus evaluation stack
+     - divides by 5 at 4.4 GHz, by 6 at 5.0 GHz, and the toggle alone fails at 5.0 GHz
+   * - 2
+     - attempt 1 with a stronger ``mb`` precharge and modulus output
+     - divide-by-4 fails at 5.0 GHz
+   * - 3
+     - first-cut toggle with the swallow pull-up taken off the clock device, request in the modulus evaluation stack, 30 Ω source
+     - both modes to 5.9 GHz
+   * - 4
+     - attempt 3 with ``ma`` next to ``mb`` and a stronger ``mb`` precharge
+     - divides by 5 at 4.96 GHz behind a slow inverter driver, where attempt 3 divided by 6, but ``cko`` reached only 1.2 V at 5.8 GHz
+   * - 5
+     - attempt 4 with the output buffer raised to 2.5/1.25 and 7/3.5 µm
+     - both modes to 5.9 GHz, signed-off run 6.0 GHz
 
 Design failures
 ---------------
@@ -166,15 +229,27 @@ Design failures
    * - The first cell divided the chain correctly at 4.96 GHz but lost the divide-by-3 mode at 6.0 GHz at tt, and ``ma`` reached only 0.85 V.
      - The first version swallowed by holding ``q`` low, with ``ta`` = NOR(``q``, ``modout``·``p``) behind three PMOS in series, and the modulus flip-flop saw ``q`` through the ``cko`` inverter, which left it a few tens of picoseconds of the low phase.
      - The swallow now holds ``q`` high, so the toggle first stage is a NAND with two PMOS in series, and the modulus flip-flop samples ``q`` low directly.
+   * - The chain divided 4.96 GHz by 30 at N = 31 at ss, and the pair stopped at 4.4 GHz there.
+     - The request from the second cell had to pass an inverter and charge ``ma`` through three PMOS in series within a low phase, and the swallow had to charge ``ta`` within the low half of one cycle.
+     - The request enters the modulus evaluation stack and is needed only at the edge, and the swallow pull-up on ``ta`` is unclocked, so it has the whole cycle.
+   * - With the swallow in the toggle evaluation stage, the toggle alone failed at 5.0 GHz at ss.
+     - Two PMOS in series precharged ``tb`` too slowly.
+     - The swallow went back to the first stage, with an unclocked pull-up.
+   * - Behind a slow inverter driver the cell divided by 6 where it should divide by 5.
+     - ``mb`` recovered only to 0.9 V in the precharge after a request, because it shared charge with the stack through the ``modin`` device, so ``modout`` stayed high over two edges.
+     - ``ma``, which is low in that precharge, is next to ``mb``, and the precharge device is 3 µm.
+   * - The pair lost the second cell at 5.8 GHz at ss while the first cell still toggled.
+     - The 1.5/0.75 and 4/2 µm output buffer could not pass a one-cycle ``q`` pulse, and ``cko`` reached 1.2 V.
+     - 2.5/1.25 and 7/3.5 µm.
+   * - The sweep at ss failed above 4.9 GHz and the chain did not divide at all.
+     - The bench's own driver, a sine into a taper of inverters, lost its high level at ss, and before that a 4/2 and 12/6 µm pair lost its low level.
+     - The bench drives the cell from a trapezoid source behind 50 Ω, and the ckbuf swing is followed separately.
    * - The first sweep reported every point above 5.5 GHz as failing.
      - A 6/3 µm driver could not swing the cell's clock load, and ``ck`` stopped 0.26 V above ground at 5.5 GHz and 0.53 V at 6.0 GHz.
-     - The bench driver grew to 12/6 µm. Its low level at 5.8 GHz is 0.02 V.
+     - The bench driver grew, and later gave way to the trapezoid source.
    * - The first bench run reported a failure at 3.0 GHz.
      - An ``fb`` edge from the start-up state came before the first clock edge, and the edge counter rejected the record.
      - Output edges in the first ten input cycles are dropped, and the counter accepts a last output edge up to 1.5 periods after the last clock edge.
    * - ``fb_rise_ps`` was 142 ps at tt.
      - A 3/1.5 µm output inverter drove the 30 fF route and the detector buffer.
      - The ``fb`` buffer doubled to 2/1 and 6/3 µm, giving 77.5 ps.
-   * - Wider swallow-gate and modulus first-stage devices did not raise the speed at 5.8 GHz in a run outside signoff.
-     - The extra clock load also pulled the driver's low level up to 0.55 V, so the run could not separate the two effects.
-     - The sizes of the signed-off run were kept.

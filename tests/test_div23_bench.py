@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from jelra.benches.div23 import cycle_counts, divides_by, highest_pass, rise_time, rising_edges
+from jelra.benches.div23 import cycle_counts, divides_by, high_times, highest_pass, rise_time, rising_edges
 
 VDD = 1.8
 PERIOD = 200e-12
@@ -100,3 +100,40 @@ def test_highest_pass_stops_at_the_first_failure():
     assert highest_pass({3.0: False, 4.0: True}) == 0.0
     with pytest.raises(ValueError):
         highest_pass({})
+
+
+def test_high_time_of_a_clock():
+    time, voltage = square(12, period=6.25e-9, high=0.7, samples=400, rise=50e-12)
+    widths = high_times(time, voltage, VDD)
+    assert widths.size == 12
+    assert widths == pytest.approx(0.7 * 6.25e-9, abs=2e-12)
+
+
+def test_high_time_picks_each_pulse_in_either_order():
+    time = np.linspace(0, 10e-9, 20001)
+    voltage = pulses(time, [1e-9], 1.0e-9) + pulses(time, [5e-9], 2.0e-9)
+    widths = high_times(time, voltage, VDD)
+    assert widths == pytest.approx([1.0e-9, 2.0e-9], abs=2e-12)
+    assert widths.min() == pytest.approx(1.0e-9, abs=2e-12)
+    voltage = pulses(time, [1e-9], 2.0e-9) + pulses(time, [5e-9], 1.0e-9)
+    assert high_times(time, voltage, VDD).min() == pytest.approx(1.0e-9, abs=2e-12)
+
+
+def test_a_pulse_cut_by_the_record_end_is_left_out():
+    time = np.linspace(0, 4e-9, 8001)
+    voltage = pulses(time, [0.5e-9, 3e-9], 1.5e-9)
+    assert high_times(time, voltage, VDD) == pytest.approx([1.5e-9], abs=2e-12)
+
+
+def test_high_time_of_a_garbled_record_fails():
+    time = np.linspace(0, 4e-9, 8001)
+    with pytest.raises(ValueError):
+        high_times(time, np.zeros_like(time), VDD)
+    with pytest.raises(ValueError):
+        high_times(time, pulses(time, [1e-9], 1e-9)[:-1], VDD)
+    broken = pulses(time, [1e-9], 1e-9)
+    broken[100] = np.nan
+    with pytest.raises(ValueError):
+        high_times(time, broken, VDD)
+    with pytest.raises(ValueError):
+        high_times(time, pulses(time, [1e-9], 1e-9), 0)
