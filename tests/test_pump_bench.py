@@ -333,14 +333,12 @@ def test_pulse_width_needs_one_falling_edge():
         pulse_width((np.array([0.0, 1e-10]), np.array([VDD, VDD])), VDD)
 
 
-def test_table_starts_aligned_and_runs_back_and_forth():
+def test_table_starts_at_mid_tune_and_runs_back_and_forth():
     points = table_points([-50e-12, 0.0, 50e-12], [0.5, 0.9, 1.3])
-    assert points[0] == (0.9, 0.0)
     assert [vctrl for vctrl, _ in points] == [0.9] * 3 + [0.5] * 3 + [1.3] * 3
-    assert [delay for _, delay in points[1:3]] == [-50e-12, 50e-12]
+    assert [delay for _, delay in points[0:3]] == [-50e-12, 0.0, 50e-12]
     assert [delay for _, delay in points[3:6]] == [50e-12, 0.0, -50e-12]
-    assert table_points([-50e-12, 50e-12], [0.9])[0] == (0.9, 0.0)
-    assert len(table_points([-50e-12, 50e-12], [0.9])) == 3
+    assert [delay for _, delay in points[6:9]] == [-50e-12, 0.0, 50e-12]
 
 
 def test_schedule_gives_a_new_vctrl_longer():

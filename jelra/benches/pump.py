@@ -31,6 +31,7 @@ POINT_CYCLES = 4
 CHANGE_CYCLES = 10
 PSS_BOUND = 0.02e-15
 MAX_STEP = 20e-12
+CHARGE_TOLERANCE = 1e-16
 VCTRL_RAMP = 0.2e-9
 
 # the reference source reaches vdd/2 half an edge after its start, and its 50 ohm and 100 fF add about 5 ps
@@ -38,8 +39,9 @@ REFERENCE_LAG = EDGE / 2 + 5e-12
 
 DELAYS = (-100e-12, -50e-12, 0.0, 50e-12, 150e-12)
 VCTRLS = (0.5, 0.9, 1.3)
-LOCK_DELAYS = (-30e-12, -15e-12, 15e-12, 30e-12, 45e-12)
-REPORTED_CYCLES = (2, 3, 6, 12, SETTLE_CYCLES - 1)
+LOCK_DELAYS = (-30e-12, -15e-12, 0.0, 15e-12, 30e-12, 45e-12)
+LOCK_SETTLE_CYCLES = 32
+REPORTED_CYCLES = (2, 3, 6, 12, 20, LOCK_SETTLE_CYCLES - 1)
 HOLD_DELAY = 1e-9
 HOLD_CYCLES = 3
 
@@ -422,7 +424,7 @@ def periodic_deck(corner, shape, delays, levels, codes):
     """One transient a trim code over the whole schedule, vmid from the bias cell as in the loop."""
     vdd = corner.vdd
     stop = START + (len(delays) - 0.5) * PERIOD + 0.1e-9
-    lines = [corner.preamble(), bias_lines(corner), ".options method=trap\n",
+    lines = [corner.preamble(), bias_lines(corner), f".options method=trap chgtol={CHARGE_TOLERANCE:.0e}\n",
              reference_source(vdd), feedback_source(shape, delays), vctrl_source(levels),
              "vhold hold 0 0\nvtrim0 trim0 0 0\nvtrim1 trim1 0 0\nvtrim2 trim2 0 0\n",
              f"vcore core 0 {vdd}\n",
@@ -448,7 +450,7 @@ def hold_deck(corner, shape):
     stop = START + (cycles - 0.5) * PERIOD + 0.1e-9
 
     # the source on the vmid pin keeps the vmid error out, so the figure is the pump's own leakage
-    lines = [corner.preamble(), bias_lines(corner), ".options method=trap\n",
+    lines = [corner.preamble(), bias_lines(corner), f".options method=trap chgtol={CHARGE_TOLERANCE:.0e}\n",
              reference_source(vdd), feedback_source(shape, [HOLD_DELAY] * cycles),
              f"vout out 0 {VMID}\nvheld held 0 {VMID}\nvcore core 0 {vdd}\nvhold hold 0 {vdd}\n",
              "xpfd core 0 ref fb refo up dn wide jelra_pfd\n",
@@ -478,21 +480,21 @@ def realised_delays(data, spans, level):
     return np.array(lags)
 
 
-def periodic(corner, folder, shape, points, codes):
-    """Net charge per cycle in periodic steady state at each (vctrl, delay) point and code, the first point
-    aligned at 0.9 V."""
-    delays, levels, spans = schedule(points)
+def periodic(corner, folder, shape, points, codes, settle=SETTLE_CYCLES):
+    """Net charge per cycle in periodic steady state at each (vctrl, delay) point and code, after a settling
+    run aligned at 0.9 V on which the detector timing and the power are read."""
+    delays, levels, spans = schedule([(VMID, 0.0)] + list(points), settle)
     _, cpu = spice.run(periodic_deck(corner, shape, delays, levels, codes), folder, "periodic")
     level = corner.vdd / 2
-    result = {"cpu": cpu, "charge": {}, "history": {}, "step": {}, "lag": None}
+    result = {"cpu": cpu, "charge": {}, "settle": {}, "step": {}, "lag": None}
     for code in codes:
         data = spice.read_wrdata(folder / f"code{code}.dat", NAMES)
         history = cycle_charges(data["time"], data["i(vout)"], 1, len(delays) - 1)
         per_point = [history[max(first - 1, 0):first + cycles - 1] for first, cycles in spans]
-        result["history"][code] = history
-        result["charge"][code] = np.array([cycles[-1] for cycles in per_point])
-        result["step"][code] = np.array([pss_step(cycles) for cycles in per_point])
-        lags = realised_delays(data, spans, level)
+        result["settle"][code] = per_point[0]
+        result["charge"][code] = np.array([cycles[-1] for cycles in per_point[1:]])
+        result["step"][code] = max(pss_step(cycles) for cycles in per_point)
+        lags = realised_delays(data, spans[1:], level)
         if result["lag"] is None:
             result["lag"] = lags
         elif np.max(np.abs(lags - result["lag"])) > 0.1e-12:
@@ -507,16 +509,17 @@ def periodic(corner, folder, shape, points, codes):
     skew = result["lag"] - np.array([delay for _, delay in points])
     if np.ptp(skew) > 0.2e-12 or np.max(np.abs(skew)) > 2e-12:
         raise ValueError("the feedback edges at the detector pin are not where the schedule put them")
+    result["skew"] = float(np.mean(skew))
     return result
 
 
 def table_points(delays, vctrls):
-    """Aligned at 0.9 V first, then the table with the delays run back and forth at each vctrl."""
+    """The table's points, 0.9 V first, the delays run back and forth at each vctrl."""
     order = sorted(vctrls, key=lambda vctrl: (abs(vctrl - VMID), vctrl))
-    points = [(VMID, 0.0)]
+    points = []
     for index, vctrl in enumerate(order):
         run = list(delays) if index % 2 == 0 else list(delays)[::-1]
-        points += [(vctrl, delay) for delay in run if (vctrl, delay) != (VMID, 0.0)]
+        points += [(vctrl, delay) for delay in run]
     return points
 
 
@@ -540,19 +543,17 @@ def characterise(corner, folder, delays=DELAYS, vctrls=VCTRLS, codes=(NOMINAL_CO
     points = table_points(delays, vctrls)
     result = periodic(corner, folder / "periodic", shape, points, codes)
 
-    step = float(max(np.max(steps) for steps in result["step"].values()))
+    step = max(result["step"].values())
     if step > PSS_BOUND:
         raise ValueError(f"the net charge still changes by {step * 1e15:.3f} fC a cycle")
 
     # delays as placed at the detector pins, the same for every point within 0.2 ps
-    skew = float(np.mean(result["lag"] - np.array([delay for _, delay in points])))
+    skew = result["skew"]
     table = {}
     for code in codes:
         grid = np.full((vctrls.size, delays.size), np.nan)
         for (vctrl, delay), value in zip(points, result["charge"][code]):
-            column = np.flatnonzero(delays == delay)
-            if column.size:
-                grid[int(np.flatnonzero(vctrls == vctrl)[0]), column[0]] = value
+            grid[int(np.flatnonzero(vctrls == vctrl)[0]), int(np.flatnonzero(delays == delay)[0])] = value
         table[code] = grid
     row = int(np.argmin(np.abs(vctrls - VMID)))
     offset = zero_crossing(delays + skew, table[NOMINAL_CODE][row])
@@ -577,21 +578,19 @@ def main():
         up = spice.read_wrdata(folder / "static" / "sweep_up.dat", ["v-sweep", "iup"])
         shape, divider_cpu = feedback_shape(corner, folder / "divider")
 
-        # settle aligned, then the delays around lock
-        points = [(VMID, 0.0)] + [(VMID, delay) for delay in LOCK_DELAYS]
-        result = periodic(corner, folder / "periodic", shape, points, (NOMINAL_CODE,))
+        points = [(VMID, delay) for delay in LOCK_DELAYS]
+        result = periodic(corner, folder / "periodic", shape, points, (NOMINAL_CODE,), LOCK_SETTLE_CYCLES)
         _, hold_cpu = spice.run(hold_deck(corner, shape), folder / "hold", "hold")
         held = spice.read_wrdata(folder / "hold" / "hold.dat", NAMES)
         hold_leak = cycle_charges(held["time"], held["i(vout)"], HOLD_CYCLES, 1)[0] / PERIOD
 
-        order = np.argsort(result["lag"])
-        lags = result["lag"][order]
-        charges = result["charge"][NOMINAL_CODE][order]
+        lags = result["lag"]
+        charges = result["charge"][NOMINAL_CODE]
         offset = zero_crossing(lags, charges)
         gain = charge_gain(lags, charges, offset)
-        history = result["history"][NOMINAL_CODE][:SETTLE_CYCLES - 1]
-        aligned = result["lag"][0]
-        step = float(np.max(result["step"][NOMINAL_CODE]))
+        history = result["settle"][NOMINAL_CODE]
+        aligned = result["skew"]
+        step = result["step"][NOMINAL_CODE]
         spreads = spread_pct(up["v-sweep"], up["iup"]), spread_pct(down["v-sweep"], down["idn"])
         target = ratio_target(result["t_inv"], result["t_pfd"])
     except (spice.SimulationError, ValueError) as failure:
