@@ -5,10 +5,10 @@ import pytest
 
 from jelra import spice
 from jelra.measure.edges import crossings
-from jelra.benches.pump import (PERIOD, START, charge, charge_gain, cycle_charges, edge_times, edges, feedback_pulse,
-                                inverter_delay, overlap, pss_step, pulse, pulse_width, ratio_error_steps, ratio_target,
-                                realised_delays, schedule, simplify, source_resistance, spread_pct, table_points,
-                                zero_crossing)
+from jelra.benches.pump import (PERIOD, REFERENCE_LAG, START, charge, charge_gain, cycle_charges, edge_times, edges,
+                                feedback_pulse, feedback_source, inverter_delay, overlap, pss_step, pulse, pulse_width,
+                                ratio_error_steps, ratio_target, realised_delays, schedule, simplify, source_resistance,
+                                spread_pct, table_points, vctrl_source, zero_crossing)
 
 CASES = Path(__file__).parent / "cases"
 NAMES = ["time", "v(up)", "v(dn)", "v(xcp.upb)", "i(vout)"]
@@ -368,3 +368,26 @@ def test_realised_delays_fail_without_a_feedback_edge():
     data["v(fb)"] = np.zeros_like(data["time"])
     with pytest.raises(ValueError):
         realised_delays(data, [(0, 3)], VDD / 2)
+
+
+def pwl_points(line):
+    text = line[line.index("pwl(") + 4:line.index(")")].split()
+    return np.array(text[0::2], dtype=float), np.array(text[1::2], dtype=float)
+
+
+def test_feedback_source_places_each_pulse_at_its_lag():
+    time = np.linspace(-0.2e-9, 0.6e-9, 801)
+    shape = simplify(time, pulse_train(time, [0.0], 350e-12), 5e-3)
+    lags = [0.0, -40e-12, 25e-12]
+    pwl_time, pwl_value = pwl_points(feedback_source(shape, lags))
+    rising = crossings(pwl_time, pwl_value, VDD / 2)
+    expected = [START + cycle * PERIOD + REFERENCE_LAG + lag for cycle, lag in enumerate(lags)]
+    assert rising == pytest.approx(expected, abs=0.01e-12)
+
+
+def test_vctrl_source_steps_between_cycles():
+    assert vctrl_source([0.9, 0.9]).split() == ["vout", "out", "0", "0.9"]
+    pwl_time, pwl_value = pwl_points(vctrl_source([0.9, 0.9, 0.5, 0.5]))
+    assert pwl_value[-1] == pytest.approx(0.5)
+    assert np.interp(START + 1.4 * PERIOD, pwl_time, pwl_value) == pytest.approx(0.9)
+    assert np.interp(START + 1.6 * PERIOD, pwl_time, pwl_value) == pytest.approx(0.5)
