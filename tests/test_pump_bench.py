@@ -4,11 +4,11 @@ import numpy as np
 import pytest
 
 from jelra import spice
-from jelra.measure.edges import crossings
 from jelra.benches.pump import (PERIOD, REFERENCE_LAG, START, charge, charge_gain, cycle_charges, edge_times, edges,
                                 feedback_pulse, feedback_source, inverter_delay, overlap, pss_step, pulse, pulse_width,
                                 ratio_error_steps, ratio_target, realised_delays, schedule, simplify, source_resistance,
                                 spread_pct, table_points, vctrl_source, zero_crossing)
+from jelra.measure.edges import crossings
 
 CASES = Path(__file__).parent / "cases"
 NAMES = ["time", "v(up)", "v(dn)", "v(xcp.upb)", "i(vout)"]
@@ -391,3 +391,9 @@ def test_vctrl_source_steps_between_cycles():
     assert pwl_value[-1] == pytest.approx(0.5)
     assert np.interp(START + 1.4 * PERIOD, pwl_time, pwl_value) == pytest.approx(0.9)
     assert np.interp(START + 1.6 * PERIOD, pwl_time, pwl_value) == pytest.approx(0.5)
+
+
+def test_periodic_record_with_time_running_back_fails():
+    data = spice.read_wrdata(CASES / "pump_periodic_garbled.dat", ["time", "v(ref)", "v(fb)", "i(vout)"])
+    with pytest.raises(ValueError):
+        cycle_charges(data["time"], data["i(vout)"], 1, 1)
