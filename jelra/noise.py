@@ -2,6 +2,7 @@
 
 import csv
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -226,16 +227,6 @@ def fourier_value(coefficients, phase):
     return value
 
 
-def shifted(coefficients, offset):
-    """Coefficients of value(phase + offset)."""
-    result = np.array(coefficients, dtype=float)
-    for k in range(1, (len(result) - 1) // 2 + 1):
-        a, b = result[2 * k - 1], result[2 * k]
-        result[2 * k - 1] = a * math.cos(k * offset) + b * math.sin(k * offset)
-        result[2 * k] = b * math.cos(k * offset) - a * math.sin(k * offset)
-    return result
-
-
 # oscillator runs
 
 def oscillator_deck(corner, code, vtune, kicks, stop, charge=KICK_CHARGE, step=ISF_STEP):
@@ -260,7 +251,27 @@ def frozen_deck(corner, code, vtune, points, start=FLICKER_START, stop=20e9):
         for name, output in (("p", "v(sensep)"), ("n", "v(sensen)"), ("d", "v(sensep,sensen)")):
             lines += [f"noise {output} vtune dec 5 {start:.3e} {stop:.3e}",
                       "setplot noise1", f"wrdata frozen{index}{name}.txt onoise_spectrum", "destroy all"]
+
+    # every device's share at 1 MHz, with outp at its peak
+    positive, negative = max(points)
+    lines += [f"alter vforcep dc = {positive:.6f}", f"alter vforcen dc = {negative:.6f}",
+              "noise v(sensep) vtune dec 1 1e6 1e6 1", "setplot noise1", "print all", "destroy all"]
     return "\n".join(lines) + "\n.endc\n"
+
+
+SUMMARY = re.compile(r"(?im)^onoise[._][a-z]\.(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
+GENERATOR = re.compile(r"(\.(1overf|id|ig[bds]|rb[a-z]{2}|r[dgs])|_(1overf|thermal))$")
+
+
+def device_shares(text, groups):
+    """Share of the noise power that the devices under each instance path give, from a .noise summary."""
+    devices = {name.lower(): float(value) ** 2 for name, value in SUMMARY.findall(text)
+               if not GENERATOR.search(name.lower())}
+    total = sum(devices.values())
+    if not devices or not total > 0:
+        raise NoiseError("the noise summary lists no device")
+    return {group: sum(value for name, value in devices.items() if name.startswith(group)) / total
+            for group in groups}
 
 
 def oscillator_edges(corner, folder, code, vtune, kicks, stop, charge=KICK_CHARGE):
@@ -522,9 +533,13 @@ def lock_band(corner, folder, frequency, first=(8, 9, 10)):
     raise NoiseError(f"no bank code reaches {frequency / 1e9:.3f} GHz")
 
 
-def budget(corner, folder, loop):
+def budget(corner, folder, loop, lock=None):
     """Phase noise by source and integrated jitter over the band, all estimates. Writes phase_noise.csv and
-    phase_noise.png into folder and returns the figures."""
+    phase_noise.png into folder and returns the figures.
+
+    lock is the (code, vtune) of N x 160 MHz where the caller has the tuning curves already at this corner,
+    which saves their sweep. Without it the budget sweeps three codes itself.
+    """
     if not isinstance(loop, Loop):
         raise NoiseError("budget needs a Loop of the fitted values")
     folder = Path(folder)
@@ -534,7 +549,13 @@ def budget(corner, folder, loop):
     cpu = {}
 
     # oscillator
-    code, vtune, kvco, cpu["tuning"] = lock_band(corner, folder / "tuning", carrier)
+    if lock is None:
+        code, vtune, kvco, cpu["tuning"] = lock_band(corner, folder / "tuning", carrier)
+    else:
+        code, vtune = int(lock[0]), float(lock[1])
+        kvco = math.nan
+        if not 0 <= code <= 15 or not vco.VMIN <= vtune <= vco.VMAX:
+            raise NoiseError(f"the lock point {lock!r} lies outside the bank or the tuning window")
     period = 1 / carrier
     kicks = kick_times(ISF_SETTLE, period)
     stop = kicks[-1] + (KICK_SPACING + 2) * period
@@ -542,7 +563,8 @@ def budget(corner, folder, loop):
     phases, values, period = sensitivity(plus, minus, kicks)
     coefficients = fourier_fit(phases, values)
     points_phase, points = frozen_points(waveform, plus)
-    _, cpu["frozen"] = spice.run(frozen_deck(corner, code, vtune, points), folder / "frozen", "frozen")
+    text, cpu["frozen"] = spice.run(frozen_deck(corner, code, vtune, points), folder / "frozen", "frozen")
+    shares = device_shares(text, ("xbias.", "xvco."))
     grid = np.append(frequency, 1 / period)
     spectra = frozen_spectra(folder / "frozen", len(points), grid)
     rate, white = oscillator_noise(coefficients, points_phase, spectra, grid.size - 1)
@@ -594,13 +616,16 @@ def budget(corner, folder, loop):
         "isf_mean_per_pc": float(coefficients[0]) * 1e-12,
         "lock_code": code,
         "lock_vtune": vtune,
-        "kvco_lock_mhz": kvco / 1e6,
+        "kvco_lock_mhz": kvco / 1e6 if lock is None else None,
+        "vco_node_noise_bias_pct": 100 * shares["xbias."],
+        "vco_node_noise_core_pct": 100 * shares["xvco."],
         "vco_period_ps": period * 1e12,
         "t_pfd_ps": overlap * 1e12,
         "pump_duty": duty,
         "stage_jitter_fs": stage * 1e15,
         "noise_cpu_s": sum(cpu.values()),
     } | {f"cpu_{name}_s": seconds for name, seconds in cpu.items()}
+    figures = {name: value for name, value in figures.items() if value is not None}
     for name, value in figures.items():
         if not math.isfinite(value) or (name.startswith("jitter") and value <= 0):
             raise NoiseError(f"{name} came out as {value!r}")
@@ -639,7 +664,7 @@ def plot(path, frequency, ssb, total, title):
     axes.set_ylim(-170, -70)
     axes.set_xlim(frequency[0], frequency[-1])
     axes.grid(True, which="major", linewidth=0.3)
-    axes.legend(fontsize=6, loc="upper right")
+    axes.legend(fontsize=6, loc="lower left")
     axes.set_title(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(path)

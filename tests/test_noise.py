@@ -137,13 +137,6 @@ def test_a_late_edge_reads_as_a_phase_lag():
     assert np.all(noise.phase_steps(edges, -shift, kicks, period) < 0)
 
 
-def test_shifted_coefficients_move_the_function():
-    coefficients = np.array([0.1, 0.5, -0.2, 0.05, 0.03])
-    phase = np.linspace(0, 2 * np.pi, 17)
-    moved = noise.fourier_value(noise.shifted(coefficients, np.pi), phase)
-    assert moved == pytest.approx(noise.fourier_value(coefficients, phase + np.pi), abs=1e-12)
-
-
 def test_garbled_phase_record_fails():
     edges, shift, kicks, _, period = synthetic_record(lambda phase: np.cos(phase) * 1e12)
     broken = shift.copy()
@@ -236,3 +229,23 @@ def test_table_and_plot_are_written(tmp_path):
     assert rows[0].split(",")[-1] == "total_dbc_hz"
     assert float(rows[1].split(",")[-1]) == pytest.approx(10 * math.log10(21e-12), abs=0.01)
     assert (tmp_path / "phase_noise.png").stat().st_size > 1000
+
+
+def test_device_shares_add_device_totals_only():
+    shares = noise.device_shares((CASES / "noise_summary.log").read_text(), ("xbias.", "xvco.", "xcoil."))
+    assert shares["xbias."] == pytest.approx(10 / 12, rel=1e-9)
+    assert shares["xvco."] == pytest.approx(1 / 12, rel=1e-9)
+    assert shares["xcoil."] == pytest.approx(1 / 12, rel=1e-9)
+
+
+def test_a_summary_without_devices_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.device_shares((CASES / "noise_summary_garbled.log").read_text(), ("xbias.",))
+
+
+@pytest.mark.parametrize("lock", [(16, 0.9), (9, 1.6), (-1, 0.9)])
+def test_a_lock_point_outside_the_bank_fails(lock, tmp_path):
+    corner = spice.Corner({"SIGNOFF_HEADER": "/nonexistent/header", "SIGNOFF_NETLIST": "/nonexistent/cells",
+                           "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"})
+    with pytest.raises(noise.NoiseError):
+        noise.budget(corner, tmp_path, LOOP, lock=lock)
