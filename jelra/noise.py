@@ -13,7 +13,6 @@ from jelra.benches import pump, vco
 from jelra.loop_equations import Loop
 from jelra.measure.edges import crossings
 
-BOLTZMANN = 1.380649e-23
 FREF = 160e6
 BAND = (10e3, 40e6)
 POINTS = 121
@@ -27,7 +26,6 @@ KICK_SETTLE = 2
 ISF_SETTLE = 3e-9
 ISF_STEP = 1e-12
 HARMONICS = 4
-BASELINE_ORDER = 3
 
 # frozen cycle
 FROZEN = 12
@@ -404,7 +402,7 @@ def read_spectrum(path):
 
 def detector_deck(corner, steps=14):
     """The input stage of the detector's reference buffer held at its trip point, found by bisection, with
-    its output noise integrated from 1 MHz up."""
+    its output noise from 1 MHz up."""
     half = corner.vdd / 2
     return "\n".join([
         f"* jelra detector input stage noise at {corner.name}", corner.preamble(),
@@ -422,7 +420,6 @@ def detector_deck(corner, steps=14):
         "setplot const", "let trip = middle", "print trip", "alter vref dc = $&middle",
         "noise v(xpfd.rn1) vref dec 10 1e6 1e11",
         "setplot noise1", "set wr_singlescale", "set wr_vecnames", "wrdata detector_noise.txt onoise_spectrum",
-        "setplot noise2", "print onoise_total",
         ".endc"]) + "\n"
 
 
@@ -516,7 +513,7 @@ def lock_band(corner, folder, frequency, first=(8, 9, 10)):
     """Tuning curves of three neighbouring codes, moved along the bank until one reaches the frequency.
     Returns the code, vtune and oscillator gain there, and the CPU seconds."""
     codes, cpu = list(first), 0.0
-    for attempt in range(5):
+    for _ in range(5):
         details = {}
         table = vco.tuning(corner, folder, codes, details)
         cpu += details["cpu_seconds"]
@@ -581,7 +578,7 @@ def budget(corner, folder, loop, lock=None):
     _, alone_harmonics = read_spectrum(pump_folder / "sensealone_harmonics.txt")
     if harmonic_frequency.size != ALIASES:
         raise NoiseError(f"{harmonic_frequency.size} pump harmonics read, {ALIASES} asked for")
-    filter_frequency, filter_current = read_spectrum(pump_folder / "filter.txt")
+    _, filter_current = read_spectrum(pump_folder / "filter.txt")
     overlap, slew, cpu["detector_timing"] = detector_timing(corner, folder / "detector")
     duty = overlap / (1 / FREF)
     pump_band = _loglog(frequency, known, alone)
@@ -591,13 +588,12 @@ def budget(corner, folder, loop, lock=None):
     reference = reference_transfer(loop, frequency)
     ssb = {"vco": free_running * oscillator_transfer(loop, frequency),
            "pump": switched_noise(duty, pump_band, alone_harmonics) * current_to_phase * reference / 2,
-           "bias": (duty ** 2 * bias_band + switched_noise(duty, np.zeros(1), bias_harmonics)[0])
-           * current_to_phase * reference / 2}
+           "bias": switched_noise(duty, bias_band, bias_harmonics) * current_to_phase * reference / 2}
     resistor_voltage = filter_current[-1] * loop.r1 ** 2
     ssb["r1"] = resistor_voltage * resistor_transfer(loop, frequency) / 2
 
     # detector and divider edges
-    text, cpu["detector_noise"] = spice.run(detector_deck(corner), folder / "detector", "detector_noise")
+    _, cpu["detector_noise"] = spice.run(detector_deck(corner), folder / "detector", "detector_noise")
     stage = stage_jitter(*read_spectrum(folder / "detector" / "detector_noise.txt"), slew, corner.vdd)
     ssb["pfd"] = edge_phase_noise(math.sqrt(2 * DETECTOR_STAGES) * stage) * reference / 2
     ssb["divider"] = edge_phase_noise(math.sqrt(DIVIDER_STAGES) * stage) * reference / 2
@@ -631,7 +627,8 @@ def budget(corner, folder, loop, lock=None):
             raise NoiseError(f"{name} came out as {value!r}")
 
     write_table(folder / "phase_noise.csv", frequency, ssb, total)
-    plot(folder / "phase_noise.png", frequency, ssb, total, f"jelra phase noise at {corner.name}: schematic blocks, loop model, estimate")
+    plot(folder / "phase_noise.png", frequency, ssb, total,
+         f"jelra phase noise at {corner.name}: schematic blocks, loop model, estimate")
     with open(folder / "isf.csv", "w", newline="") as stream:
         writer = csv.writer(stream)
         writer.writerow(["phase_rad", "sensitivity_rad_per_pc"])

@@ -249,3 +249,58 @@ def test_a_lock_point_outside_the_bank_fails(lock, tmp_path):
                            "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"})
     with pytest.raises(noise.NoiseError):
         noise.budget(corner, tmp_path, LOOP, lock=lock)
+
+
+# detector timing and edges
+
+def test_stage_jitter_of_a_known_node():
+    frequency = np.geomspace(1e6, 1e11, 51)
+    current = 4e5
+    density = current / (2 * np.pi * frequency) ** 2
+    slew, swing = 40e9, 1.8
+    expected = math.sqrt(current * swing / slew / 2) / slew
+    assert noise.stage_jitter(frequency, density, slew, swing) == pytest.approx(expected, rel=1e-9)
+    assert noise.stage_jitter(frequency, 4 * density, slew, swing) == pytest.approx(2 * expected, rel=1e-9)
+
+
+def test_stage_jitter_needs_the_high_band():
+    frequency = np.geomspace(1e6, 1e9, 31)
+    with pytest.raises(noise.NoiseError):
+        noise.stage_jitter(frequency, np.full(31, 1e-14), 40e9, 1.8)
+
+
+def pulses(first_rise, first_fall, second_rise, second_fall):
+    time = np.arange(0, 2e-9, 1e-12)
+
+    def pulse(rise, fall):
+        return np.clip((time - rise) / 20e-12, 0, 1) * np.clip((fall - time) / 20e-12, 0, 1) * 1.8
+
+    return time, pulse(first_rise, first_fall), pulse(second_rise, second_fall)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_overlap_of_up_and_down_in_either_order(order):
+    time, early, late = pulses(0.50e-9, 0.85e-9, 0.53e-9, 0.84e-9)
+    up, down = (early, late) if order == 0 else (late, early)
+    # the crossings of 0.9 V lie 10 ps into each rising ramp and 10 ps before each fall ends
+    assert noise.pulse_overlap(time, up, down, 0.9, 0.2e-9) == pytest.approx(0.84e-9 - 0.01e-9 - 0.54e-9, abs=0.2e-12)
+
+
+def test_pulses_that_do_not_overlap_fail():
+    time, early, late = pulses(0.30e-9, 0.50e-9, 0.80e-9, 1.00e-9)
+    with pytest.raises(noise.NoiseError):
+        noise.pulse_overlap(time, early, late, 0.9, 0.2e-9)
+
+
+def test_falling_slew_of_a_ramp():
+    time = np.arange(0, 1e-9, 2e-12)
+    signal = np.clip(1.8 - (time - 0.4e-9) * 45e9, 0, 1.8)
+    assert noise.falling_slew(time, signal, 0.9, 0.1e-9) == pytest.approx(45e9, rel=1e-6)
+    with pytest.raises(noise.NoiseError):
+        noise.falling_slew(time, 1.8 - signal, 0.9, 0.1e-9)
+
+
+def test_kicked_runs_with_different_edge_counts_fail():
+    edges, shift, kicks, _, period = synthetic_record(lambda phase: np.cos(phase) * 1e12)
+    with pytest.raises(noise.NoiseError):
+        noise.sensitivity(edges, edges[:-5], kicks)
