@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from jelra.model.fitting import (Fit, Tank, charge_zero, durations, filter_admittance, fit_filter, fit_pump_curve,
-                                 fit_tank)
+                                 fit_tank, merge)
 
 # tank: L 1 nH, C0 0.9 pF, Cstep 21.7 fF, Cvar = -30 fF x + 2 fF x^3, x = (vtune - 0.9) / 0.55
 KNOWN = Tank(inductance=1e-9, c0=0.9e-12, cstep=21.7e-15, cvar=[-30e-15, 0.0, 2e-15, 0.0, 0.0])
@@ -154,3 +154,10 @@ def test_fit_round_trip_through_json():
     again = Fit.from_json(fit.to_json())
     assert again == fit
     assert math.isclose(again.tank.frequency(4, 0.9), KNOWN.frequency(4, 0.9))
+
+
+def test_merged_charge_tables_prefer_the_points_near_lock():
+    delays, charges = merge([-50e-12, 0.0, 50e-12], [-5e-15, 0.2e-15, 5e-15], [-15e-12, 0.5e-12, 15e-12],
+                            [-1.5e-15, 0.1e-15, 1.5e-15])
+    assert delays == pytest.approx([-50e-12, -15e-12, 0.5e-12, 15e-12, 50e-12])
+    assert charges == pytest.approx([-5e-15, -1.5e-15, 0.1e-15, 1.5e-15, 5e-15])

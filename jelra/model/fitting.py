@@ -17,6 +17,7 @@ HALF_SPAN = 0.55
 DEGREE = 5
 TANK_CODES = (0, 5, 10, 15)
 TRIM_CODE = 4
+LOCK_DELAYS = (-30e-12, -15e-12, 0.0, 15e-12, 30e-12, 45e-12)
 
 
 @dataclass
@@ -180,6 +181,16 @@ def fit_filter(frequency, impedance):
     return r1, c1, c2
 
 
+def merge(delays, charges, more_delays, more_charges, apart=2e-12):
+    """Two charge tables over delay as one, a point of the second replacing any of the first within `apart`."""
+    more_delays = np.asarray(more_delays, dtype=float)
+    keep = [index for index, delay in enumerate(delays) if np.min(np.abs(more_delays - delay)) > apart]
+    joined = np.concatenate([np.asarray(delays, dtype=float)[keep], more_delays])
+    values = np.concatenate([np.asarray(charges, dtype=float)[keep], np.asarray(more_charges, dtype=float)])
+    order = np.argsort(joined)
+    return joined[order], values[order]
+
+
 @dataclass
 class Fit:
     corner: str
@@ -275,24 +286,30 @@ def fit(corner, folder):
     ctune = vco.tune_capacitance(details[middle])
 
     pumped = pump.characterise(corner, folder / "pump", codes=(TRIM_CODE,))
-    cpu["pump"] = pumped.cpu_s
+    near = pump.characterise(corner, folder / "pump_lock", delays=LOCK_DELAYS, vctrls=(VMID,), codes=(TRIM_CODE,))
+    currents = pump.static(corner, folder / "trim", sweeps=False)
+    cpu["pump"] = pumped.cpu_s + near.cpu_s + currents["cpu"]
+
+    # the 0.9 V row takes the points near lock as well, which set the offset and Icp
     up, down, both, errors = [], [], [], []
     charges = np.asarray(pumped.charge[TRIM_CODE], dtype=float)
-    for index, _ in enumerate(pumped.vctrls):
-        values = fit_pump_curve(pumped.delays, charges[index], pumped.t_pfd, pumped.t_inv)
-        up.append(values[0])
-        down.append(values[1])
-        both.append(values[2])
-        errors.append(values[3])
-    middle_row = int(np.argmin(np.abs(np.asarray(pumped.vctrls) - VMID)))
-    _, icp = charge_zero(pumped.delays, charges[middle_row])
+    for index, vctrl in enumerate(pumped.vctrls):
+        delays, values = np.asarray(pumped.delays, dtype=float), charges[index]
+        if abs(vctrl - VMID) < 1e-6:
+            delays, values = merge(delays, values, near.delays, np.asarray(near.charge[TRIM_CODE])[0])
+        fitted = fit_pump_curve(delays, values, pumped.t_pfd, pumped.t_inv)
+        up.append(fitted[0])
+        down.append(fitted[1])
+        both.append(fitted[2])
+        errors.append(fitted[3])
+    offset, icp = charge_zero(near.delays, np.asarray(near.charge[TRIM_CODE])[0])
 
     (r1, c1, c2), cpump, vmid, cpu["filter"] = read_filter(folder / "filter", corner, ctune)
 
     return Fit(corner=corner.name, vdd=corner.vdd, temp=corner.temp, tank=tank, ctune=float(ctune),
                t_pfd=float(pumped.t_pfd), t_inv=float(pumped.t_inv), vctrls=[float(v) for v in pumped.vctrls],
                up=up, down=down, both=both, trim_code=TRIM_CODE,
-               idn={int(code): float(value) for code, value in pumped.idn.items()}, iup=float(pumped.iup),
-               offset=float(pumped.offset), icp=icp, vmid=float(vmid), vmid_ohm=float(pumped.vmid_ohm),
+               idn={code: float(currents[f"idn_code{code}"]) for code in range(8)}, iup=float(pumped.iup),
+               offset=offset, icp=icp, vmid=float(vmid), vmid_ohm=float(pumped.vmid_ohm),
                r1=r1, c1=c1, c2=c2, cpump=cpump, pump_error=max(errors), cpu=cpu,
                source=f"vco and pump benches at {corner.name}, schematic")
