@@ -65,7 +65,7 @@ G is the open-loop gain of ``Loop.open_loop``. The jitter of each source and of 
 Budget at tt
 ------------
 
-Run ``noise`` at tt through ``signoff sim`` with the design loop values above, schematic blocks, loop model. Kvco at the lock point (code 9, vtune 0.930 V, 4.805 GHz) came out at 122.9 MHz/V. The run took 253 CPU seconds: 115 for the three tuning curves, 112 for the two kicked runs, and 26 for the rest.
+The figures below come from one run of ``python3 -m jelra.noise`` as a command bench at tt through ``signoff sim``, with every leaf block as schematic and the design loop values above in the loop model. Kvco at the lock point (code 9, vtune 0.930 V, 4.805 GHz) came out at 122.9 MHz/V. The run took 266 CPU seconds: 111 for the three tuning curves, 125 for the two kicked runs, and 30 for the rest. A caller that already has the tuning curves at the corner can pass the lock band and vtune (``lock=(code, vtune)``), which saves the sweep.
 
 .. list-table:: Integrated jitter, 10 kHz to 40 MHz, estimates
    :header-rows: 1
@@ -99,7 +99,7 @@ The specification's limit is 1.5 ps rms at typical (stretch 1.2 ps). The estimat
 
 .. figure:: phase_noise_tt.png
 
-   Phase noise by source at tt (run ``noise``, schematic blocks, loop model, estimate). ``budget`` writes it as ``phase_noise.png`` with ``phase_noise.csv`` and ``isf.csv`` into its folder.
+   Phase noise by source at tt (run of ``jelra.noise`` at tt, schematic blocks, loop model, estimate), drawn by ``jelra.noise.plot`` from the run's ``phase_noise.csv``. ``budget`` writes the same plot as ``phase_noise.png``, with ``phase_noise.csv`` and ``isf.csv``, into its folder.
 
 Not modelled
 ------------

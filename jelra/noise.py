@@ -618,6 +618,7 @@ def budget(corner, folder, loop, lock=None):
         "vco_period_ps": period * 1e12,
         "t_pfd_ps": overlap * 1e12,
         "pump_duty": duty,
+        "buffer_slew_v_per_ns": slew * 1e-9,
         "stage_jitter_fs": stage * 1e15,
         "noise_cpu_s": sum(cpu.values()),
     } | {f"cpu_{name}_s": seconds for name, seconds in cpu.items()}
@@ -655,7 +656,7 @@ def plot(path, frequency, ssb, total, title):
     figure, axes = pyplot.subplots(figsize=(5, 3.6), dpi=100)
     for name in SOURCES:
         axes.semilogx(frequency, 10 * np.log10(np.maximum(ssb[name], 1e-300)), linewidth=0.9, label=LABELS[name])
-    axes.semilogx(frequency, 10 * np.log10(total), color="black", linewidth=1.4, label="total")
+    axes.semilogx(frequency, 10 * np.log10(total), color="black", linewidth=1.2, linestyle="--", label="total")
     axes.set_xlabel("offset from the carrier (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_ylim(-170, -70)
