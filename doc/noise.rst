@@ -13,7 +13,7 @@ The tuning curves of three neighbouring codes (``jelra.benches.vco.tuning``, cod
 Impulse sensitivity
 ~~~~~~~~~~~~~~~~~~~
 
-A current source puts 20 charge kicks of 10 fC (2 ps trapezoids) into ``outp``, the first at 3 ns and each following one 4 + 1/20 cycles later, so the kicks walk once through the cycle. The same run is made with −10 fC, and half the difference of the rising zero crossings of ``outp − outn`` in the two runs is the edge shift. Any drift of the free-running oscillator is common to both runs and cancels, and so does the even-order part of the response. After each kick the shift settles as the amplitude recovers. Each kick is fitted as a step plus a decaying transient, with one decay ratio a cycle for all kicks and the first two edges after a kick left out. The phase step per unit charge at the kick's phase is the impulse sensitivity of ``outp`` (rad/C). A Fourier series of four harmonics is fitted to the 20 points. ``outn`` has the same sensitivity half a cycle later.
+A current source puts 20 charge kicks of 10 fC (2 ps trapezoids) into ``outp``, the first at 3 ns and each following one 4 + 1/20 cycles later, so the kicks walk once through the cycle. The same run is made with −10 fC, and half the difference of the rising zero crossings of ``outp − outn`` in the two runs is the edge shift. Any drift of the free-running oscillator is common to both runs and cancels, and so does the even-order part of the response. After each kick the shift settles as the amplitude recovers. Each kick is fitted as a step plus a decaying transient, with one decay ratio a cycle for all kicks and the first two edges after a kick left out. The phase step per unit charge at the kick's phase is the impulse sensitivity of ``outp`` (rad/C). A Fourier series of four harmonics is fitted to the 20 points. ``outn`` has the same sensitivity half a cycle later. The kicked runs use the trapezoidal method with a 1 ps step cap, about 208 steps a cycle. A pair of six-kick runs at a 2 ps cap moved the sensitivity by up to 0.03 rad/pC and the period by 0.05 ps, so the coarser step is not used.
 
 At tt the sensitivity has an rms of 0.341 rad/pC and a mean of −0.119 rad/pC. The large mean is a frequency shift of the tank under a constant current into one node. It was checked outside the bench by a pair of runs of the same circuit at the lock point with a constant +20 µA and −20 µA into ``outp``, which lowered the frequency by 377.7 kHz for +20 µA, or −0.1186 rad/pC.
 
@@ -111,3 +111,8 @@ Not modelled
 - Impulse sensitivity of ``outn`` measured on its own (it is taken from ``outp`` half a cycle later), and kicks on the tail or the varactor nodes.
 - Noise of the divider cells by simulation, and flicker noise of the detector gates below 1 MHz.
 - Corners other than tt. ``budget`` runs at any corner, but only tt was run.
+
+Tests
+-----
+
+``tests/test_noise.py`` checks the parts of the budget against known answers: the jitter of a flat and of a 1/f² phase noise, and √2 for twice the noise; the loop transfers in their limits (N² in band for the reference, the oscillator's high-pass rising 40 dB a decade far below the zero, the resistor through the C1, C2 divider above the loop); the folding of switched noise (d for white, d² for slow noise); the impulse sensitivity recovered with its sign and scale from a synthetic record of steps and transients; the cancellation of slow noise on a symmetric sensitivity; the gate jitter of a node with a known noise current; the UP and DN overlap in either order. Garbled, short, reversed or missing inputs must fail.
