@@ -185,3 +185,10 @@ def test_register_levels_change_at_the_given_times():
     time, voltage = pwl_waveform(bit_pwl([(10e-9, 1), (20e-9, 1), (30e-9, 0)], VDD))
     assert crossings(time, voltage, VDD / 2) == pytest.approx([10e-9 + EDGE / 2])
     assert crossings(time, voltage, VDD / 2, rising=False) == pytest.approx([30e-9 + EDGE / 2])
+
+
+def test_back_to_back_writes_keep_the_level_high():
+    time, voltage = pwl_waveform(bit_pwl([(10e-9, 1), (20e-9, 0), (20e-9, 1), (30e-9, 0)], VDD))
+    assert np.all(np.diff(time) > 0)
+    assert crossings(time, voltage, VDD / 2) == pytest.approx([10e-9 + EDGE / 2])
+    assert crossings(time, voltage, VDD / 2, rising=False) == pytest.approx([30e-9 + EDGE / 2])

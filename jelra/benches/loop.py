@@ -50,6 +50,7 @@ TEN_CYCLES = 10
 TEN_LEAD = 30e-9
 TEN_DELTA = 50e-12
 TEN_MAX_STEP = 4e-12
+TEN_OPTIONS = "klu"
 DIVIDER_CODES = {30: (1, 1, 1, 0), 31: (1, 1, 1, 1)}
 
 # lock codes of bench vco for 4.80 and 4.96 GHz; the sweep covers each and its neighbours and confirms it
@@ -76,9 +77,12 @@ def reference_pwl(rising, vdd):
 
 
 def bit_pwl(changes, vdd, edge=EDGE):
-    """A logic level as a PWL from (time, level) changes, starting low."""
-    points, level = [(0.0, 0.0)], 0
+    """A logic level as a PWL from (time, level) changes, starting low; of changes at one time the last holds."""
+    merged = {}
     for time, value in changes:
+        merged[time] = value
+    points, level = [(0.0, 0.0)], 0
+    for time, value in sorted(merged.items()):
         if value != level:
             points += [(time, level * vdd), (time + edge, value * vdd)]
             level = value
@@ -274,7 +278,8 @@ xload clkp clkn 0 converter_clock_load
 xrefo refo 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xwide wide 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
-.ic v(vctrl)={vtune:.4f} v(xpll.xlpf.nz)={vtune:.4f} v(xpll.tankp)={{vdd/2+0.1}} v(xpll.tankn)={{vdd/2-0.1}}
+* the copy load starts empty, because fb may sit high at the operating point
+.ic v(vctrl)={vtune:.4f} v(xpll.xlpf.nz)={vtune:.4f} v(xpll.tankp)={{vdd/2+0.1}} v(xpll.tankn)={{vdd/2-0.1}} v(fbcopy)=0
 .options method=trap {options}
 .control
 set num_threads=1
@@ -335,8 +340,9 @@ def ten_cycles(corner, folder, tuning, offset):
     """Both N, each at +delta and -delta from one lead-in: counts, correction sign, power."""
     figures, runs = {}, {}
     for divide in (30, 31):
-        plus = ten_cycle_run(corner, folder, divide, tuning[divide].band, tuning[divide].vtune, offset, TEN_DELTA)
-        minus = ten_cycle_run(corner, folder, divide, tuning[divide].band, tuning[divide].vtune, offset, -TEN_DELTA)
+        band, vtune = tuning[divide].band, tuning[divide].vtune
+        plus = ten_cycle_run(corner, folder, divide, band, vtune, offset, TEN_DELTA, TEN_OPTIONS)
+        minus = ten_cycle_run(corner, folder, divide, band, vtune, offset, -TEN_DELTA, TEN_OPTIONS)
         if abs(plus["switch"] - minus["switch"]) > 1e-15:
             raise spice.SimulationError(f"N = {divide}: the two lead-ins differ by "
                                         f"{(plus['switch'] - minus['switch']) * 1e12:.4f} ps")
@@ -470,8 +476,8 @@ def settle(corner, folder, tuning, offset, logic_text=None, max_step=SETTLE_MAX_
     """The settling run through the 200 ps step. Returns figures, the phase errors and the CPU seconds."""
     osdi = compile_model(folder)
     cycles = SETTLE_STEP_CYCLE + int(SETTLE_AFTER_STEP / PERIOD) + 2
-    pins = reference_edges(np.array([SETTLE_START]), cycles, SETTLE_STEP_CYCLE + 1, STEP)
-    step_time = pins[SETTLE_STEP_CYCLE + 1]
+    pins = reference_edges(np.array([SETTLE_START]), cycles, SETTLE_STEP_CYCLE, STEP)
+    step_time = pins[1 + SETTLE_STEP_CYCLE]
     stop = step_time + SETTLE_AFTER_STEP
 
     # feedback pin edges placed at the reference pins plus the offset, less the two output stages
@@ -526,7 +532,7 @@ def model_agreement(corner, folder, errors):
     from jelra import model
 
     fit = model.fit(corner, folder)
-    times, error = model.phase_step(fit, folder, DIVIDE, step=STEP)
+    times, error = model.phase_step(fit, folder, DIVIDE, step=STEP, settle=SETTLE_AFTER_STEP)
     return edges.agreement_pct(errors.ref, errors.error, times, error, STEP)
 
 
@@ -560,8 +566,8 @@ def main():
 
     try:
         record("model", {"agreement_pct": model_agreement(corner, folder / "model", errors)})
-    except (ImportError, AttributeError, spice.SimulationError, ValueError) as fault:
-        failures.append(f"model: {fault}")
+    except Exception as fault:  # noqa: BLE001, a fault in the model must not hide the ten-cycle runs
+        failures.append(f"model: {type(fault).__name__}: {fault}")
 
     try:
         record("ten", ten_cycles(corner, folder / "ten", tuning, offset))
