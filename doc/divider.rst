@@ -217,6 +217,11 @@ The first cut divided 4.96 GHz by 30 at N = 31 at ss, and the pair reached 4.4 G
      - attempt 4 with the output buffer raised to 2.5/1.25 and 7/3.5 µm
      - both modes to 5.9 GHz, signed-off run 6.0 GHz
 
+Planted fault
+-------------
+
+The deliberate test bug ``tests/faults/divider_swallow_clocked.patch`` wires the swallow pull-up ``xtp3`` below the clock device again, as in the first cut. In a run outside signoff at ss (pair, 50 Ω trapezoid source, schematic) the pair then divided by 4 where it should divide by 5 at 5.8 GHz, while it still divided correctly at 5.5 GHz and at tt, so the fault is caught by ``divider_speed`` at ss.
+
 Design failures
 ---------------
 
