@@ -604,6 +604,8 @@ def budget(corner, folder, loop, lock=None):
     at_1mhz = np.argmin(np.abs(frequency - 1e6))
     figures |= {
         "jitter_vco_coherent_ps": integrated_jitter(frequency, bound, carrier) * 1e12,
+        "jitter_vco_white_ps": integrated_jitter(frequency, white / (2 * (2 * np.pi * frequency) ** 2)
+                                                 * oscillator_transfer(loop, frequency), carrier) * 1e12,
         "vco_free_dbc_1mhz": 10 * math.log10(free_running[at_1mhz]),
         "vco_white_dbc_1mhz": 10 * math.log10(white / (2 * (2 * np.pi * 1e6) ** 2)),
         "total_dbc_1mhz": 10 * math.log10(total[at_1mhz]),
