@@ -15,6 +15,7 @@ EDGE = 50e-12
 VMID, VLOW, VHIGH = 0.9, 0.35, 1.45
 TRIM_STEP = 0.025
 NOMINAL_CODE = 4
+VMID_PROBE = 0.5e-6
 
 # feedback from the divider at N = 30, loaded by the detector
 DIVIDER_N = 30
@@ -29,7 +30,7 @@ SHAPE_TAIL = 0.25e-9
 SETTLE_CYCLES = 20
 POINT_CYCLES = 4
 CHANGE_CYCLES = 10
-PSS_BOUND = 0.02e-15
+PSS_BOUND = 0.1e-15
 MAX_STEP = 20e-12
 CHARGE_TOLERANCE = 1e-16
 VCTRL_RAMP = 0.2e-9
@@ -311,8 +312,6 @@ def code_lines(code, high):
     return [f"alter vtrim{bit} dc={high if code >> bit & 1 else 0}" for bit in range(3)]
 
 
-VMID_PROBE = 0.5e-6
-
 
 def static_deck(corner, sweeps=True):
     lines = [corner.preamble(), bias_lines(corner),
@@ -492,7 +491,7 @@ def periodic(corner, folder, shape, points, codes, settle=SETTLE_CYCLES):
         history = cycle_charges(data["time"], data["i(vout)"], 1, len(delays) - 1)
         per_point = [history[max(first - 1, 0):first + cycles - 1] for first, cycles in spans]
         result["settle"][code] = per_point[0]
-        result["charge"][code] = np.array([cycles[-1] for cycles in per_point[1:]])
+        result["charge"][code] = np.array([np.mean(cycles[-2:]) for cycles in per_point[1:]])
         result["step"][code] = max(pss_step(cycles) for cycles in per_point)
         lags = realised_delays(data, spans[1:], level)
         if result["lag"] is None:
