@@ -75,7 +75,7 @@ The figures below come from one run of ``python3 -m jelra.noise`` as a command b
      - Estimate at tt (fs)
    * - oscillator (with its own bias)
      - 150
-     - 2491 (2861 with full correlation of the nodes' slow noise)
+     - 2491 (2861 with full correlation of the nodes' slow noise, 71 from its white noise alone in a second run given the same lock point)
    * - pump
      - 300 with the bias
      - 273
@@ -95,7 +95,7 @@ The figures below come from one run of ``python3 -m jelra.noise`` as a command b
      - 420
      - 2508
 
-The specification's limit is 1.5 ps rms at typical (stretch 1.2 ps). The estimate misses it by the oscillator alone, whose slow noise from the bias through the tail mirror is far above what the budget allowed. The other sources are within their budgets.
+The specification's limit is 1.5 ps rms at typical (stretch 1.2 ps). The estimate misses it by the oscillator alone, whose slow noise from the bias through the tail mirror is far above what the budget allowed. Its white noise alone would stay within the oscillator's budget, and the other sources are within theirs.
 
 .. figure:: phase_noise_tt.png
 
