@@ -6,8 +6,8 @@ import pytest
 from jelra import spice
 from jelra.benches.pump import (PERIOD, REFERENCE_LAG, START, charge, charge_gain, cycle_charges, edge_times, edges,
                                 feedback_pulse, feedback_source, inverter_delay, overlap, pss_step, pulse, pulse_width,
-                                ratio_error_steps, ratio_target, realised_delays, schedule, simplify, source_resistance,
-                                spread_pct, table_points, vctrl_source, zero_crossing)
+                                ratio_error_steps, ratio_target, realised_delays, schedule, settling_residual, simplify,
+                                source_resistance, spread_pct, table_points, vctrl_source, zero_crossing)
 from jelra.measure.edges import crossings
 
 CASES = Path(__file__).parent / "cases"
@@ -397,3 +397,23 @@ def test_periodic_record_with_time_running_back_fails():
     data = spice.read_wrdata(CASES / "pump_periodic_garbled.dat", ["time", "v(ref)", "v(fb)", "i(vout)"])
     with pytest.raises(ValueError):
         cycle_charges(data["time"], data["i(vout)"], 1, 1)
+
+
+def test_settling_residual_of_a_geometric_decay():
+    cycles = np.arange(20)
+    rising = 0.5e-15 - 1e-15 * 0.8 ** cycles
+    assert settling_residual(rising) == pytest.approx(0.5e-15 - rising[-1], rel=1e-9)
+    assert settling_residual(-rising) == pytest.approx(rising[-1] - 0.5e-15, rel=1e-9)
+
+
+def test_settling_residual_without_decay_is_the_last_change():
+    ramp = 1e-17 * np.arange(12)
+    assert settling_residual(ramp) == pytest.approx(4e-17, rel=1e-9)
+    assert settling_residual(np.full(12, 1e-15)) == 0
+
+
+def test_settling_residual_rejects_a_short_or_garbled_record():
+    with pytest.raises(ValueError):
+        settling_residual(np.zeros(8))
+    with pytest.raises(ValueError):
+        settling_residual([0.0] * 8 + [np.nan])

@@ -141,6 +141,22 @@ def pss_step(charges):
     return float(abs(charges[-1] - charges[-2]))
 
 
+def settling_residual(charges, span=4):
+    """Charge still to come at the end of a settling record, from the geometric decay of its last changes over
+    `span` cycles; the last change itself when the record shows no decay."""
+    charges = np.asarray(charges, dtype=float)
+    if charges.ndim != 1 or charges.size < 2 * span + 1 or span < 1:
+        raise ValueError(f"at least {2 * span + 1} cycles are needed")
+    if not np.all(np.isfinite(charges)):
+        raise ValueError("a cycle charge is not finite")
+    earlier = charges[-1 - span] - charges[-1 - 2 * span]
+    later = charges[-1] - charges[-1 - span]
+    ratio = later / earlier if earlier else 0.0
+    if 0 < ratio < 1:
+        return float(later * ratio / (1 - ratio))
+    return float(later)
+
+
 def zero_crossing(delays, charges):
     """Delay at which the net charge per cycle crosses zero, interpolated between the bracketing runs."""
     delays = np.asarray(delays, dtype=float)
@@ -590,6 +606,7 @@ def main():
         history = result["settle"][NOMINAL_CODE]
         aligned = result["skew"]
         step = result["step"][NOMINAL_CODE]
+        residual = settling_residual(history)
         spreads = spread_pct(up["v-sweep"], up["iup"]), spread_pct(down["v-sweep"], down["idn"])
         target = ratio_target(result["t_inv"], result["t_pfd"])
     except (spice.SimulationError, ValueError) as failure:
@@ -612,6 +629,7 @@ def main():
     print(f"charge_gain_fc_per_ps = {gain * 1e3:.4f}")
     print(f"pss_step_fc = {step * 1e15:.4f}")
     print(f"pss_bound_fc = {PSS_BOUND * 1e15:.4f}")
+    print(f"pss_residual_ps = {-residual / gain * 1e12:.2f}")
     with open(folder / "convergence.txt", "w") as log:
         print("cycle  charge_fc  offset_ps", file=log)
         for cycle, value in enumerate(history, start=1):
