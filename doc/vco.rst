@@ -1,7 +1,7 @@
 Oscillator, tank and clock buffer
 =================================
 
-``jelra_vco`` is a complementary cross-coupled LC oscillator with a PMOS tail. Its tank is the coil model ``jelra_coil``, connected outside the cell between ``outp`` and ``outn``, together with a fixed MIM capacitor, a 4-bit binary MIM bank and four pairs of accumulation varactors tuned by ``vtune``. ``jelra_ckbuf`` turns one tank node into the full-swing clock of the divider and loads the other node with an identical dummy.
+``jelra_vco`` is a complementary cross-coupled LC oscillator with a PMOS tail. Its tank is the coil model ``jelra_coil``, connected outside the cell between ``outp`` and ``outn``, together with a fixed MIM capacitor, a 4-bit binary MIM bank and six pairs of accumulation varactors tuned by ``vtune``. ``jelra_ckbuf`` turns one tank node into the full-swing clock of the divider and loads the other node with an identical dummy.
 
 .. list-table:: Ports of ``jelra_vco``
    :header-rows: 1
@@ -50,9 +50,9 @@ Oscillator, tank and clock buffer
 Tank
 ----
 
-The coil is an ideal pi model of 1.0 nH with 3.07 Ω in series (Q = 10 at 4.88 GHz) and 40 fF from each end to ground. With 1.0 nH, the band from 4.50 to 5.25 GHz needs 1.25 to 0.92 pF of differential capacitance. The active devices, the varactors, the bank switches when off, the coil ends and the loads supply about two thirds of the top-band value, and the fixed MIM capacitor ``xcfix`` (11.4 × 11.4 µm, about 0.27 pF across the tank) sets the rest. The bank adds about 0.33 pF differential from code 0 to code 15.
+The coil is an ideal pi model of 1.0 nH with 3.07 Ω in series (Q = 10 at 4.88 GHz) and 40 fF from each end to ground. With 1.0 nH, the band from 4.50 to 5.25 GHz needs 1.25 to 0.92 pF of differential capacitance. The active devices, the varactors, the bank switches when off, the coil ends and the loads supply about two thirds of the top-band value, and the fixed MIM capacitor ``xcfix`` (10.6 × 10.6 µm, about 0.23 pF across the tank) sets the rest. The bank adds about 0.33 pF differential from code 0 to code 15.
 
-At mid-tune the bands run from 5.298 GHz (code 0) to 4.540 GHz (code 15) at tt, and the window widens this to 4.49 to 5.38 GHz. The range keeps 4.80 and 4.96 GHz inside it when the total capacitance moves by 8% over corners, which moves the frequency by 4%. The slow corner needs 5.16 GHz at tt to reach 4.96 GHz, and the fast corner needs 4.62 GHz at tt to reach 4.80 GHz.
+At mid-tune the bands run from 5.284 GHz (code 0) to 4.532 GHz (code 15) at tt, and the window widens this to 4.48 to 5.37 GHz. The range keeps 4.80 and 4.96 GHz inside it when the total capacitance moves by 8% over corners, which moves the frequency by 4%. The slow corner needs 5.16 GHz at tt to reach 4.96 GHz, and the fast corner needs 4.62 GHz at tt to reach 4.80 GHz.
 
 Active core
 -----------
@@ -61,41 +61,62 @@ The NMOS pair (``nfet_01v8_lvt``, 72/0.3 µm) is at twice the minimum length to 
 
 The widths were set by start-up in the lowest band at ss (1.71 V, 125 °C), where the bank switches are on and the tank loss is highest. There the oscillator reaches 0.7 V of differential amplitude within about 6 ns.
 
-The tail ``xmt`` (``pfet_01v8_lvt``, 200/0.5 µm) is 50 units of the diode ``xmd`` (4/0.5 µm) that takes the 100 µA from ``ib``. The stack of the two pairs leaves the tail little headroom, so it runs in triode, and its current is set by the supply and the pairs as much as by the mirror. The cell then draws 7.88 mW at tt with its reference and ladder, within the 8 mW budget. An 800 fF MIM capacitor from ``ib`` to ``vdd`` filters the mirror. ``en`` low turns on ``xme``, which pulls ``ib`` to ``vdd``.
+The tail ``xmt`` (``pfet_01v8_lvt``, 200/0.5 µm) is 50 units of the diode ``xmd`` (4/0.5 µm) that takes the 100 µA from ``ib``. The stack of the two pairs leaves the tail little headroom, so it runs in triode, and its current is set by the supply and the pairs as much as by the mirror. The cell then draws 7.86 mW at tt with its reference and ladder, within the 8 mW budget. An 800 fF MIM capacitor from ``ib`` to ``vdd`` filters the mirror. ``en`` low turns on ``xme``, which pulls ``ib`` to ``vdd``.
 
 Band bank
 ---------
 
 Each bit is a MIM capacitor from each tank node to its own switch node, with an NMOS switch between the two switch nodes. The least significant bit has 5 × 5 µm capacitors and an 8/0.15 µm switch, and the higher bits scale the capacitor area and the switch width by 2, 4 and 8. Two inverters per bit make the switch gate and its complement. The complement feeds 48 kΩ ``res_high_po`` resistors on both switch nodes, so that an off switch has its drains at ``vdd`` (junctions reverse biased, gate 1.8 V below them) and an on switch has them at ground with the full gate drive. The switch on-resistance against the unit gives a Q near 25, which costs little because the bank holds at most a quarter of the tank capacitance.
 
-Binary weights give equal steps of capacitance and so unequal steps of frequency, from 62 MHz at the top of the range to 43 MHz at the bottom, with a mean of 50.5 MHz at tt.
+Binary weights give equal steps of capacitance and so unequal steps of frequency, from 62 MHz at the top of the range to 42 MHz at the bottom, with a mean of 50.1 MHz at tt.
 
 Varactors
 ---------
 
-Each side of the tank carries four varactor segments. A segment is a 600 fF MIM coupling capacitor from the tank node to the gate of a ``cap_var_lvt`` varactor, whose well is on ``vtune``. A 5 kΩ ``res_high_po`` biases each gate from one tap of a ladder at 0.43, 0.63 and 0.82 of ``vdd``, or from ``vdd`` itself (0.77, 1.13, 1.48 and 1.8 V at tt). The varactor capacitance rises with gate-to-well voltage through a step about 0.4 V wide, centred near 0.3 V at tt. The taps place the steps of the segments at about 0.47, 0.83, 1.18 and 1.5 V of ``vtune``, and the tank swing of about 0.5 V peak on each gate widens each step further, so the sum is close to linear over the window. A rising ``vtune`` lowers the capacitance and raises the frequency.
+Each side of the tank carries six varactor segments. A segment is a 200 fF MIM coupling capacitor (9.8 × 9.8 µm) from the tank node to the gate of a ``cap_var_lvt`` varactor, whose well is on ``vtune``. A 10 kΩ ``res_high_po`` biases each gate from one tap of a ladder at 0.31, 0.45, 0.58, 0.72 and 0.86 of ``vdd``, or from ``vdd`` itself (0.55, 0.80, 1.05, 1.30, 1.55 and 1.8 V at tt). The varactor capacitance rises with gate-to-well voltage through a step about 0.4 V wide, centred near 0.3 V at tt, so the segments step at about 0.25, 0.5, 0.75, 1.0, 1.25 and 1.5 V of ``vtune``. The tank swing on each gate widens every step to more than the 0.25 V spacing, so the sum is close to linear. A rising ``vtune`` lowers the capacitance and raises the frequency. The four inner segments hold 20 varactor units and the two end segments 40, which keeps Kvco up where the row of steps ends.
 
-The segments span more than the window because the whole characteristic moves with the corner. The kit shifts the varactor step by +0.11 V at ss and by -0.11 V at ff, and the taps follow ``vdd`` by -5% and +5%, so the curve moves about 0.2 V down in ``vtune`` at ss and 0.2 V up at ff. The top segment is already biased from ``vdd``, so at ss Kvco still falls above about 1.2 V.
+.. list-table:: Corner shifts that move Kvco, ss and ff against tt (kit corner files)
+   :header-rows: 1
 
-The varactor unit is the kit's 2 × 0.18 µm gate, repeated 22 times with its ``vm`` multiplier (37 to 90 fF a segment at 5 GHz). The kit model puts a series resistance of poly, contacts and well in front of the capacitance, and it grows with both gate width and length. At 5 GHz in accumulation the Q is 13 for 2 × 0.18 µm, 2.8 for 5 × 0.5 µm and 0.7 for 24 × 0.5 µm.
+   * - Quantity
+     - ss
+     - ff
+   * - varactor C-V step (``cnwvc_vt1``, ``cnwvc_vt2``)
+     - +0.112 V
+     - −0.112 V
+   * - ladder taps, which follow ``vdd``
+     - −5%
+     - +5%
+   * - varactor swing (Cmax − Cmin) of the 2 × 0.18 µm unit, from its gate size, oxide and depletion terms
+     - −18%
+     - +15%
+   * - MIM capacitance
+     - +11.5%
+     - −11.5%
 
-The ladder is about 8.5 kΩ in all (210 µA). When ``vtune`` moves, the charge of every segment flows through its tap, and the taps of a ladder of 90 kΩ moved with ``vtune`` during the bench ramp. The 5 kΩ gate resistors load the tank less than the varactors' own loss. The ladder keeps drawing its current while ``en`` is low. With ``en`` low and the 100 µA sink still on, the cell draws 0.28 mA at tt and the tail is off.
+The first two rows move every step down in ``vtune`` by 0.15 to 0.2 V at ss and up by as much at ff. The third scales the gain. The coupling capacitors counter it, because a segment adds Cc·Cv/(Cc + Cv) to the tank and, with Cc only two to five times Cv, that sum depends on Cc almost as much as on Cv. The MIM corner runs opposite to the varactor's (MIM high where the varactor is small at ss, low where it is large at ff), so the two cancel to a few percent in the tuning capacitance. Six segments 0.25 V apart then cover the window with the steps moved by 0.2 V either way, so no lock point sits where the row of steps ends. What is left is the cube of the frequency at a fixed capacitance slope. The bands that hold 4.80 and 4.96 GHz reach from about 4.72 to 5.00 GHz, which spreads Kvco by 1.19 at any one corner.
 
-The ``vtune`` input capacitance at mid-tune is 0.54 pF at tt (``ctune_pf``), above the 0.3 pF that the loop filter's C2 allows for. The filter's drawn C2 must drop by about 0.25 pF to keep the total at 1.5 pF, and the corner values below set how far.
+A reference that follows the varactor step was tried first, at DC on the schematic. It did not track. The kit moves the step with the process corner only and gives the varactor's C-V no temperature term, while a diode-connected ``nfet_01v8_lvt`` (2/1 µm) moves with temperature too. At 20 µA (0.76 V at tt) its gate voltage moves +24 mV at ss and −21 mV at ff, and it reaches +136 and −93 mV only at 100 µA (1.15 V), so no single diode gives the same shift at a 0.55 V tap and at a 1.55 V tap. A PMOS mirror of ``ib`` into a ``res_high_po`` string, with a resistor from ``vdd`` to its top, did no better. The mirror current fell to 87 µA at ss and rose to 120 µA at ff while the resistors rose by 19% and fell by 16%, so the top tap moved −34 mV at ss and +2 mV at ff.
+
+The varactor unit is the kit's 2 × 0.18 µm gate, repeated with its ``vm`` multiplier (31 to 81 fF for 20 units at 5 GHz). The kit model puts a series resistance of poly, contacts and well in front of the capacitance, and it grows with both gate width and length. At 5 GHz in accumulation the Q is 13 for 2 × 0.18 µm, 2.8 for 5 × 0.5 µm and 0.7 for 24 × 0.5 µm.
+
+The ladder is about 8.5 kΩ in all (210 µA). When ``vtune`` moves, the charge of every segment flows through its tap, and the taps of a ladder of 90 kΩ moved with ``vtune`` during the bench ramp. The gate resistors are 10 kΩ, so that the twelve of them load the tank less than eight of 5 kΩ would. The ladder keeps drawing its current while ``en`` is low. With ``en`` low and the 100 µA sink still on, the cell draws 0.28 mA at tt and the tail is off.
+
+The ``vtune`` input capacitance at mid-tune (``ctune_pf``) is 0.91 pF at tt, 0.73 pF at ss and 1.12 pF at ff (bench ``vco``, schematic). It is larger than with four segments (0.54 pF at tt, as the earlier form of the bench measured it), because the coupling ratio needs about twice the varactor area for the same gain, and it follows the varactor's area and the position of its steps over corners. The loop filter's C2 counts it. With the drawn C2 reduced to 0.6 pF (0.53 to 0.67 pF over the MIM corners), the total lies between 1.40 and 1.65 pF before the pump and the wires. By the loop equations, C2 from 1.4 to 2.1 pF with Kvco from 111.9 to 141.5 MHz/V gives 1.49 to 2.11 MHz and a phase margin of at least 60.8 degrees.
 
 Clock buffer
 ------------
 
-``jelra_ckbuf`` couples ``inp`` through a 60 fF MIM capacitor into an inverter (1.5/0.15 µm NMOS, 3/0.15 µm PMOS) biased at its own trip point by a 95 kΩ ``res_high_po`` from output to input. A second inverter of the same size is coupled and self-biased in the same way, through 40 fF and 95 kΩ. Two DC-coupled inverters (2 and 4 µm, then 4 and 8 µm) drive ``ck``, so ``ck`` is in phase with ``inp``. ``inn`` drives an exact copy of the first two stages, so both tank nodes see the same load. The 20 µA on ``ib`` ends in a diode-connected PMOS, because the self-biased inverters need no reference. The buffer draws 1.52 mW at tt, within its 2 mW budget.
+``jelra_ckbuf`` couples ``inp`` through a 60 fF MIM capacitor into an inverter (1.5/0.15 µm NMOS, 3/0.15 µm PMOS) biased at its own trip point by a 95 kΩ ``res_high_po`` from output to input. A second inverter of the same size is coupled and self-biased in the same way, through 40 fF and 95 kΩ. Two DC-coupled inverters (2 and 4 µm, then 4 and 8 µm) drive ``ck``, so ``ck`` is in phase with ``inp``. ``inn`` drives an exact copy of the first two stages, so both tank nodes see the same load. The 20 µA on ``ib`` ends in a diode-connected PMOS, because the self-biased inverters need no reference. The buffer draws 1.57 mW at tt, within its 2 mW budget.
 
 Testbench
 ---------
 
 ``jelra/benches/vco.py`` (bench ``vco``) runs ``jelra_bias``, ``jelra_vco`` with ``jelra_coil``, ``jelra_ckbuf`` and ``jelra_cml`` into ``converter_clock_load``, each on its own supply source. The first ``jelra_div23`` cell loads ``ck``, with ``p`` and ``modin`` low so that it divides by 2. Without that cell in the netlist the bench loads ``ck`` with 15 fF and an inverter of 2/0.15 and 1/0.15 µm instead. A 200 µA, 100 ps current pulse into ``outp`` starts the oscillator. At ss the coupling networks of the clock buffer settle until about 11 ns after the start, and ``ck`` misses edges until then.
 
-For each of the 16 codes, in one ngspice process, ``vtune`` rests at 0.15 V for 2.5 ns and then ramps to 1.58 V in 27.5 ns, with a 4 ps step cap. At tt the oscillator reaches 90% of its amplitude within 1.8 ns at code 0 and 2.9 ns at code 15, before ``vtune`` enters the window at 6.35 ns. Frequency is taken from the rising zero crossings of ``outp − outn`` in blocks of three cycles, with ``vtune`` at the middle of each block.
+For each of the 16 codes, in one ngspice process, ``vtune`` rests at 0.15 V for 2.5 ns and then ramps to 1.58 V in 27.5 ns, with a 4 ps step cap. At tt the oscillator reaches 90% of its amplitude within 1.6 ns at code 0 and 2.7 ns at code 15, before ``vtune`` enters the window at 6.35 ns. Frequency is taken from the rising zero crossings of ``outp − outn`` in blocks of three cycles, with ``vtune`` at the middle of each block.
 
-The ramp runs ahead of the static curve, because the varactor gates follow ``vtune`` through their bias resistors. The bench therefore measures the middle code at fixed ``vtune`` of 0.55, 0.9 and 1.25 V (14 ns each, counted after 6 ns) and subtracts the lag that it finds, interpolated in ``vtune``, from every curve. The lag is 41 to 59 mV at tt. Two more fixed points (code 2 at 0.7 V, code 13 at 1.1 V) check the correction, and their largest difference from the corrected curves is printed as ``ramp_error_mhz``.
+The ramp runs ahead of the static curve, because the varactor gates follow ``vtune`` through their bias resistors. The bench therefore measures the middle code at fixed ``vtune`` of 0.55, 0.9 and 1.25 V (14 ns each, counted after 6 ns) and subtracts the lag that it finds, interpolated in ``vtune``, from every curve. The lag is 76 to 82 mV at tt. Two more fixed points (code 2 at 0.7 V, code 13 at 1.1 V) check the correction, and their largest difference from the corrected curves is printed as ``ramp_error_mhz``.
 
 The figures follow from the corrected curves over the window 0.35 to 1.45 V.
 
@@ -116,23 +137,27 @@ The figures follow from the corrected curves over the window 0.35 to 1.45 V.
      - gain in MHz/V over each band's reach used by the loop, ±(half the local step + f/256) about its mid-tune frequency, over all 16 codes. The gain is a straight-line fit over 0.12 V
    * - ``kvco_lock_min``, ``kvco_lock_max``
      - the same, over the codes whose mid-tune frequency lies within that reach of 4.80 or 4.96 GHz
+   * - ``lock_code_480``, ``lock_vtune_480``, ``kvco_lock_480``
+     - the code that reaches 4.80 GHz nearest to mid-tune, the ``vtune`` there and the gain there, in MHz/V. The same for 4.96 GHz ends in ``_496``
    * - ``ctune_pf``
-     - ``vtune`` input capacitance, the charge drawn per volt of ramp over 0.85 to 0.95 V at the band nearest 4.88 GHz, with the oscillator running
+     - ``vtune`` input capacitance, the charge drawn per volt of ramp at the band nearest 4.88 GHz, with the oscillator running. It is taken over the whole tank cycles that start between 0.85 and 0.95 V, because the varactors return a current at twice the tank frequency that is larger than the charge of the ramp
    * - ``power_mw``, ``ckbuf_power_mw``
      - supply power of ``jelra_vco`` (with its 100 µA reference) and of ``jelra_ckbuf`` over the ramp, at the band nearest 4.88 GHz
    * - ``ramp_lag_mv``, ``ramp_error_mhz``
      - largest lag removed, and largest error left at the two check points
    * - ``ck_missed``, ``ck_swing_pct``
      - largest difference between the counts of tank and ``ck`` edges inside the window, and the smallest ``ck`` swing (0.5 to 99.5 percentile) as a share of ``vdd``, over all codes
+   * - ``cpu_s``
+     - CPU seconds of the bench, ngspice and Python together
 
-The tuning table goes to ``vco_tuning.csv`` in the run folder (code, ``vtune``, frequency) with a plot, and the lock points of 4.80 and 4.96 GHz to ``vco_points.log``. ``tuning(corner, folder, codes)`` returns the corrected curves for the loop bench, and ``lock_point(table, frequency)`` picks the code that reaches the frequency nearest to mid-tune and the ``vtune`` there. ``tests/test_vco_bench.py`` covers the measurement code.
+The tuning table goes to ``vco_tuning.csv`` in the run folder (code, ``vtune``, frequency) with a plot, and the lock points of 4.80 and 4.96 GHz to ``vco_points.log``. ``tuning(corner, folder, codes)`` returns the corrected curves for the loop bench, and ``lock_point(table, frequency)`` picks the code that reaches the frequency nearest to mid-tune and the ``vtune`` there. ``lock_gain(table, frequency)`` adds the gain at that point. ``tests/test_vco_bench.py`` covers the measurement code.
 
 Results
 -------
 
-Every figure below is from the schematic (transistor netlist with junction areas and the ``cw*`` wire loads), with the first ``jelra_div23`` cell as the load of ``ck``. The tt and ss columns were run with ``signoff sim signoff/jelra.toml vco --corner tt`` (and ``--corner ss``). The ff column was run with the same bench module, ``python3 -m jelra.benches.vco``, on the kit's corner files as signoff lists them (ff process, 1.89 V, -40 °C, res and cap low). Run that way at tt and ss, the module repeated the signoff figures to the last digit.
+Every figure below is from the schematic (transistor netlist with junction areas and the ``cw*`` wire loads), with the first ``jelra_div23`` cell as the load of ``ck``. Each column was run with ``signoff sim signoff/jelra.toml vco --corner tt`` (``ss``, ``ff``) on the kit's corner files as signoff lists them.
 
-.. list-table:: Bench ``vco``, schematic, ``python3 -m jelra.benches.vco`` at each corner
+.. list-table:: Bench ``vco``, schematic, ``signoff sim`` at each corner
    :header-rows: 1
 
    * - Figure
@@ -142,96 +167,106 @@ Every figure below is from the schematic (transistor netlist with junction areas
      - ff
    * - ``f_low_ghz``
      - GHz
-     - 4.488
-     - 4.377
-     - 4.573
+     - 4.475
+     - 4.375
+     - 4.558
    * - ``f_high_ghz``
      - GHz
-     - 5.384
-     - 5.310
-     - 5.398
+     - 5.371
+     - 5.315
+     - 5.373
    * - ``step_mhz``
      - MHz
-     - 50.5
-     - 54.7
-     - 45.1
+     - 50.1
+     - 54.4
+     - 44.8
    * - ``overlap_min_pct``
      - %
-     - 139.4
-     - 95.1
-     - 177.7
+     - 148.9
+     - 109.0
+     - 178.7
    * - ``reach_min_mhz``
      - MHz
-     - 51.8
-     - 47.8
-     - 47.7
+     - 56.4
+     - 52.2
+     - 55.8
    * - ``kvco_min``
      - MHz/V
-     - 91.4
-     - 72.8
-     - 76.0
+     - 103.6
+     - 92.1
+     - 101.1
    * - ``kvco_max``
      - MHz/V
-     - 168.5
-     - 145.5
-     - 184.0
+     - 162.7
+     - 150.3
+     - 164.8
    * - ``kvco_lock_min``
      - MHz/V
-     - 103.8
-     - 80.8
-     - 88.3
+     - 119.4
+     - 113.4
+     - 111.9
    * - ``kvco_lock_max``
      - MHz/V
-     - 142.8
-     - 130.4
-     - 158.4
+     - 141.5
+     - 135.6
+     - 141.0
+   * - ``kvco_lock_480``
+     - MHz/V
+     - 123.0
+     - 120.7
+     - 121.9
+   * - ``kvco_lock_496``
+     - MHz/V
+     - 133.0
+     - 130.8
+     - 133.3
    * - ``ctune_pf``
      - pF
-     - 0.541
-     - 0.310
-     - 0.916
+     - 0.907
+     - 0.730
+     - 1.123
    * - ``power_mw``
      - mW
-     - 7.875
-     - 6.400
-     - 9.132
+     - 7.861
+     - 6.423
+     - 9.122
    * - ``ckbuf_power_mw``
      - mW
-     - 1.520
-     - 1.110
-     - 1.724
+     - 1.569
+     - 1.134
+     - 1.786
    * - ``ramp_lag_mv``
      - mV
-     - 58.5
-     - 47.3
-     - 64.7
+     - 82.2
+     - 76.9
+     - 88.4
    * - ``ramp_error_mhz``
      - MHz
-     - 0.593
-     - 0.780
-     - 0.844
+     - 0.254
+     - 0.502
+     - 0.541
    * - ``ck_missed``
      - count
      - 1
-     - 14
+     - 15
      - 1
    * - ``ck_swing_pct``
      - %
-     - 102.7
-     - 93.9
-     - 106.1
+     - 100.4
+     - 91.3
+     - 105.1
    * - lock codes, 4.80 and 4.96 GHz
      - code, V
-     - 9 at 0.84 V and 6 at 0.93 V
-     - 8 at 1.10 V and 5 at 1.06 V
-     - 10 at 0.76 V and 7 at 0.98 V
-   * - ngspice CPU
+     - 9 at 0.93 V and 6 at 1.02 V
+     - 7 at 0.73 V and 5 at 1.10 V
+     - 10 at 0.83 V and 7 at 1.06 V
+   * - ``cpu_s``
      - s
-     - 367
-     - 333
+     - 469
      - 407
+     - 434
 
-Every band reaches more than its ±(half step + one count) at all three corners, adjacent bands overlap by at least 95% of a step, and 4.80 and 4.96 GHz lie inside the range at each corner. Kvco is not held to 100 to 150 MHz/V over the whole reach. In the bands that the loop uses it falls to 81 MHz/V at the top of the reach at ss, where the varactor steps have moved below the window, and rises to 158 MHz/V at ff. The ``vtune`` capacitance moves from 0.31 pF at ss to 0.92 pF at ff, with the varactor corner parameters. The missed ``ck`` edges at ss all fall in the first 11 ns after the start, while the buffer's coupling networks settle. The runs took 333 to 407 CPU seconds of ngspice a corner, above the 3 minutes planned for the bench.
+Every row of bench ``vco`` is met at tt, ss and ff. Every band reaches more than its ±(half step + one count), adjacent bands overlap by at least 109% of a step, and 4.80 and 4.96 GHz lie inside the range at each corner. Over the reach of the bands that hold 4.80 and 4.96 GHz, Kvco stays within 111.9 to 141.5 MHz/V. Over all 16 bands it spans 92 to 165 MHz/V, because at a fixed capacitance slope it follows the cube of the frequency. The missed ``ck`` edges at ss all fall in the first 11 ns after the start, while the buffer's coupling networks settle. The runs took 407 to 469 CPU seconds a corner on a shared machine.
 
 .. figure:: tuning_curves.png
 
@@ -248,119 +283,158 @@ Every band reaches more than its ±(half step + one count) at all three corners,
      - Reach needed (MHz)
      - Kvco over the reach (MHz/V)
    * - 0
-     - 5.222
-     - 5.298
-     - 5.384
-     - 77, 86
+     - 5.200
+     - 5.284
+     - 5.371
+     - 84, 87
      - 52
-     - 135 to 168
+     - 152 to 163
    * - 1
-     - 5.162
-     - 5.236
-     - 5.319
-     - 74, 84
+     - 5.140
+     - 5.222
+     - 5.307
+     - 82, 85
      - 51
-     - 132 to 165
+     - 149 to 158
    * - 2
-     - 5.104
-     - 5.176
-     - 5.257
-     - 72, 81
+     - 5.083
+     - 5.162
+     - 5.245
+     - 79, 82
      - 50
-     - 126 to 158
+     - 143 to 154
    * - 3
-     - 5.047
-     - 5.117
-     - 5.197
-     - 70, 79
+     - 5.027
+     - 5.104
+     - 5.184
+     - 77, 80
      - 48
-     - 123 to 155
+     - 140 to 149
    * - 4
-     - 4.996
-     - 5.065
-     - 5.142
-     - 68, 78
-     - 47
-     - 119 to 151
-   * - 5
-     - 4.943
-     - 5.010
-     - 5.085
-     - 67, 75
-     - 47
-     - 117 to 147
-   * - 6
-     - 4.891
-     - 4.956
-     - 5.030
-     - 65, 74
+     - 4.977
+     - 5.052
+     - 5.130
+     - 75, 78
      - 46
-     - 114 to 143
+     - 136 to 145
+   * - 5
+     - 4.924
+     - 4.997
+     - 5.073
+     - 73, 76
+     - 46
+     - 132 to 141
+   * - 6
+     - 4.873
+     - 4.944
+     - 5.018
+     - 71, 74
+     - 45
+     - 128 to 138
    * - 7
-     - 4.841
-     - 4.904
-     - 4.976
-     - 63, 72
+     - 4.824
+     - 4.892
+     - 4.964
+     - 69, 72
      - 44
-     - 114 to 139
+     - 124 to 134
    * - 8
-     - 4.795
-     - 4.857
-     - 4.927
-     - 62, 70
-     - 43
-     - 108 to 136
-   * - 9
-     - 4.747
-     - 4.807
-     - 4.876
-     - 60, 69
-     - 43
-     - 106 to 133
-   * - 10
-     - 4.701
-     - 4.759
-     - 4.826
-     - 58, 67
-     - 42
-     - 104 to 130
-   * - 11
-     - 4.655
-     - 4.712
      - 4.778
-     - 57, 65
-     - 41
-     - 101 to 126
+     - 4.845
+     - 4.916
+     - 67, 70
+     - 43
+     - 122 to 130
+   * - 9
+     - 4.731
+     - 4.796
+     - 4.865
+     - 65, 68
+     - 43
+     - 119 to 126
+   * - 10
+     - 4.685
+     - 4.749
+     - 4.816
+     - 64, 67
+     - 42
+     - 116 to 123
+   * - 11
+     - 4.640
+     - 4.703
+     - 4.767
+     - 62, 65
+     - 40
+     - 113 to 119
    * - 12
-     - 4.615
-     - 4.670
-     - 4.734
-     - 56, 64
-     - 40
-     - 99 to 124
-   * - 13
-     - 4.571
-     - 4.626
-     - 4.688
-     - 54, 63
-     - 40
-     - 94 to 120
-   * - 14
-     - 4.530
-     - 4.583
-     - 4.644
-     - 53, 61
-     - 39
-     - 93 to 118
-   * - 15
-     - 4.488
-     - 4.540
      - 4.600
-     - 52, 60
+     - 4.661
+     - 4.724
+     - 61, 63
+     - 40
+     - 112 to 116
+   * - 13
+     - 4.557
+     - 4.616
+     - 4.678
+     - 59, 62
+     - 40
+     - 108 to 114
+   * - 14
+     - 4.516
+     - 4.574
+     - 4.634
+     - 58, 60
      - 39
-     - 91 to 116
+     - 106 to 111
+   * - 15
+     - 4.475
+     - 4.532
+     - 4.591
+     - 56, 59
+     - 39
+     - 104 to 109
 
-At tt the lock points are code 9 at 0.84 V for 4.80 GHz and code 6 at 0.93 V for 4.96 GHz, and every band reaches more than its ±(half step + one count). At a fixed varactor slope Kvco follows the cube of the frequency, so it spans 91 to 169 MHz/V over all 16 bands. In the bands that the loop uses at tt it spans 104 to 143 MHz/V.
+At tt the lock points are code 9 at 0.93 V for 4.80 GHz and code 6 at 1.02 V for 4.96 GHz.
+
+Kvco at the lock points
+-----------------------
+
+The table compares the present six-segment design with the four-segment design that it replaced (600 fF coupling capacitors, 22 units a segment, taps at 0.43, 0.63 and 0.82 of ``vdd`` and ``vdd`` itself). Every figure is from the schematic. The "over the reach" rows are ``kvco_lock_min`` and ``kvco_lock_max`` of bench ``vco`` at each corner. The lock-point gains of the present design are ``kvco_lock_480`` and ``kvco_lock_496`` of the same runs. Those of the earlier design come from its bench ``vco`` run at tt and, at ss and ff, from ``jelra.benches.vco.tuning`` and ``lock_gain`` run on its netlist for the six codes around the lock points (codes 4 to 9 at ss, 6 to 11 at ff), which repeated its signoff ``kvco_lock_min`` and ``kvco_lock_max`` at ss to within 0.2 MHz/V.
+
+.. list-table:: Kvco in MHz/V, schematic, before and after
+   :header-rows: 1
+
+   * - Design, figure
+     - tt
+     - ss
+     - ff
+   * - four segments, at the 4.80 GHz lock point
+     - 127.5 (code 9, 0.84 V)
+     - 107.2 (code 8, 1.11 V)
+     - 117.1 (code 10, 0.75 V)
+   * - four segments, at the 4.96 GHz lock point
+     - 135.5 (code 6, 0.93 V)
+     - 116.1 (code 5, 1.07 V)
+     - 141.9 (code 7, 0.98 V)
+   * - four segments, over the reach of the lock bands
+     - 103.8 to 142.8
+     - 80.8 to 130.4
+     - 88.3 to 158.4
+   * - six segments, at the 4.80 GHz lock point
+     - 123.0 (code 9, 0.93 V)
+     - 120.7 (code 7, 0.73 V)
+     - 121.9 (code 10, 0.83 V)
+   * - six segments, at the 4.96 GHz lock point
+     - 133.0 (code 6, 1.02 V)
+     - 130.8 (code 5, 1.10 V)
+     - 133.3 (code 7, 1.06 V)
+   * - six segments, over the reach of the lock bands
+     - 119.4 to 141.5
+     - 113.4 to 135.6
+     - 111.9 to 141.0
+
+Over the reach of the lock bands, the gain now stays within 111.9 to 141.5 MHz/V at all three corners, against 80.8 to 158.4 before. Inside one band it moves by less than 10% (code 9 at tt, 119 to 126 MHz/V), and most of what is left between bands is the cube of the frequency. With the loop equations (``jelra/loop_equations.py``, Icp·R1 ±3%, C2 1.5 to 2.1 pF, N 30 and 31) this range gives a −3 dB bandwidth of 1.50 to 2.11 MHz, against the 1.2 to 2.4 MHz of the specification. The four-segment design gave 1.11 MHz at ss and 2.35 MHz at ff. These bandwidths come from the equations with the Kvco of the schematic, not from the loop model.
 
 Design failures
 ---------------
@@ -401,3 +475,9 @@ Design failures
    * - ``ck`` swung to 1.64 V at code 0 and missed edges.
      - The driver of 2 and 4 µm was too weak for the divider input at 5.3 GHz. Most missed edges were counted while the tank was still starting.
      - Second stage and driver widened by 1.5 times, and edges counted only inside the window.
+   * - Kvco over the reach of the lock bands fell to 80.8 MHz/V at ss and rose to 158.4 MHz/V at ff (bench ``vco``, schematic). By the loop equations that put the −3 dB bandwidth at 1.11 to 1.23 MHz at ss, under the 1.2 MHz limit, and at 2.35 MHz at ff, at the edge of 2.4 MHz.
+     - The taps followed ``vdd`` while the kit moved the varactor step the other way, so at ss the steps sank by about 0.2 V in ``vtune`` and the top of the reach had only the tail of the segment biased from ``vdd``. The 600 fF coupling capacitors, ten times the varactor, passed the varactor's own area corner (−18% at ss, +15% at ff) straight into the gain.
+     - Six segments 0.25 V apart with doubled end segments, so the window stays inside the row of steps at every corner, and 200 fF coupling capacitors, so the MIM corner offsets the varactor's area corner. Kvco over the reach of the lock bands is now 111.9 to 141.5 MHz/V at tt, ss and ff. A tap reference that follows the varactor step did not track at DC and was not used (section Varactors).
+   * - ``ctune_pf`` scattered by ±12% between neighbouring codes at tt (0.80 to 1.02 pF for codes 5 to 10).
+     - The varactors return a current at twice the tank frequency that is larger than the charge of the ramp, and the charge was integrated between arbitrary times 0.1 V of ramp apart.
+     - The charge is taken over whole tank cycles. Codes 5 to 10 at tt then agree within 0.3% (0.905 to 0.907 pF).
