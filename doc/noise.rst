@@ -97,6 +97,8 @@ The figures below come from one run of ``python3 -m jelra.noise`` as a command b
 
 The specification's limit is 1.5 ps rms at typical (stretch 1.2 ps). The estimate misses it by the oscillator alone, whose slow noise from the bias through the tail mirror is far above what the budget allowed. Its white noise alone would stay within the oscillator's budget, and the other sources are within theirs.
 
+One run of the same command at ss, with the same design loop values rather than the loop fitted there, gave 1.31 ps in all and 1.26 ps from the oscillator (lock at code 8, vtune 1.133 V, sensitivity mean −0.074 rad/pC, 98.7% of the node noise from ``jelra_bias``). It took 256 CPU seconds. ff was not run.
+
 .. figure:: phase_noise_tt.png
 
    Phase noise by source at tt (run of ``jelra.noise`` at tt, schematic blocks, loop model, estimate), drawn by ``jelra.noise.plot`` from the run's ``phase_noise.csv``. ``budget`` writes the same plot as ``phase_noise.png``, with ``phase_noise.csv`` and ``isf.csv``, into its folder.
@@ -110,7 +112,7 @@ Not modelled
 - The state of the AC-coupled and internal nodes at the frozen points, which sit at their DC operating point with the tank nodes held. The tail node's swing at twice the carrier is not reproduced there.
 - Impulse sensitivity of ``outn`` measured on its own (it is taken from ``outp`` half a cycle later), and kicks on the tail or the varactor nodes.
 - Noise of the divider cells by simulation, and flicker noise of the detector gates below 1 MHz.
-- Corners other than tt. ``budget`` runs at any corner, but only tt was run.
+- Corners other than tt with the fitted loop. ``budget`` runs at any corner, but only the runs named above were made.
 
 Tests
 -----
