@@ -59,7 +59,7 @@ Active core
 
 The NMOS pair (``nfet_01v8_lvt``, 72/0.3 µm) is at twice the minimum length to lower flicker noise, and the PMOS pair (``pfet_01v8_lvt``, 160/0.35 µm) is at the minimum length of the lvt PMOS. A standard ``pfet_01v8`` at 0.3 µm carries about a seventh of the current of the lvt device at the same source-gate voltage (89 against 620 µA for 10 µm at 1.2 V), which leaves the tail no headroom in a 1.8 V stack.
 
-The widths were set by start-up in the lowest band at ss (1.71 V, 125 °C), where the bank switches are on and the tank loss is highest. There the oscillator reaches 0.7 V of differential amplitude within about 6 ns.
+The widths were set by start-up in the lowest band at ss (1.71 V, 125 °C), where the bank switches are on and the tank loss is highest. There the oscillator reaches 0.6 V of differential amplitude 6 ns after the start and 0.7 V after 8 ns (bench ``vco`` at ss, code 15, schematic), so the lowest band at ss enters the window at 0.35 V with its amplitude still growing by about 15%.
 
 The tail ``xmt`` (``pfet_01v8_lvt``, 200/0.5 µm) is 50 units of the diode ``xmd`` (4/0.5 µm) that takes the 100 µA from ``ib``. The stack of the two pairs leaves the tail little headroom, so it runs in triode, and its current is set by the supply and the pairs as much as by the mirror. The cell then draws 7.86 mW at tt with its reference and ladder, within the 8 mW budget. An 800 fF MIM capacitor from ``ib`` to ``vdd`` filters the mirror. ``en`` low turns on ``xme``, which pulls ``ib`` to ``vdd``.
 
