@@ -102,7 +102,7 @@ The varactor unit is the kit's 2 × 0.18 µm gate, repeated with its ``vm`` mult
 
 The ladder is about 8.5 kΩ in all (210 µA). When ``vtune`` moves, the charge of every segment flows through its tap, and the taps of a ladder of 90 kΩ moved with ``vtune`` during the bench ramp. The gate resistors are 10 kΩ, so that the twelve of them load the tank less than eight of 5 kΩ would. The ladder keeps drawing its current while ``en`` is low. With ``en`` low and the 100 µA sink still on, the cell draws 0.28 mA at tt and the tail is off.
 
-The ``vtune`` input capacitance at mid-tune (``ctune_pf``) is 0.91 pF at tt, 0.73 pF at ss and 1.12 pF at ff (bench ``vco``, schematic). It is larger than with four segments (0.54 pF at tt, as the earlier form of the bench measured it), because the coupling ratio needs about twice the varactor area for the same gain, and it follows the varactor's area and the position of its steps over corners. The loop filter's C2 counts it. With the drawn C2 reduced to 0.6 pF (0.53 to 0.67 pF over the MIM corners), the total lies between 1.40 and 1.65 pF before the pump and the wires. By the loop equations, C2 from 1.4 to 2.1 pF with Kvco from 111.9 to 141.5 MHz/V gives 1.49 to 2.11 MHz and a phase margin of at least 60.8 degrees.
+The ``vtune`` input capacitance at mid-tune (``ctune_pf``) is 0.91 pF at tt, 0.73 pF at ss and 1.12 pF at ff (bench ``vco``, schematic). It is larger than with four segments (0.54 pF at tt, as the earlier form of the bench measured it), because the coupling ratio needs about twice the varactor area for the same gain, and it follows the varactor's area and the position of its steps over corners. The loop filter's C2 counts it. With the 1.2 pF drawn in ``jelra_lpf``, C2 on ``vctrl`` comes to 2.07 pF at ss, 2.11 pF at tt and 2.18 pF at ff before the pump drains and wires. By the loop equations (Icp·R1 ±3%, N 30 and 31, Kvco from 111.9 to 141.5 MHz/V), C2 from 1.8 to 2.4 pF gives a −3 dB bandwidth of 1.52 to 2.11 MHz and a phase margin of 58.8 to 63.2 degrees. A drawn C2 of 0.9 pF would bring the total back to 1.73 to 1.92 pF.
 
 Clock buffer
 ------------
