@@ -161,3 +161,15 @@ def test_merged_charge_tables_prefer_the_points_near_lock():
                             [-1.5e-15, 0.1e-15, 1.5e-15])
     assert delays == pytest.approx([-50e-12, -15e-12, 0.5e-12, 15e-12, 50e-12])
     assert charges == pytest.approx([-5e-15, -1.5e-15, 0.1e-15, 1.5e-15, 5e-15])
+
+
+def test_committed_typical_fit_reads_back(tmp_path):
+    from jelra.model import typical_fit
+    fit = typical_fit()
+    assert fit.corner == "tt"
+    assert 4.0e9 < float(fit.tank.frequency(*fit.lock_point(30))) < 5.6e9
+    (tmp_path / "bare.json").write_text(fit.to_json())
+    with pytest.raises(ValueError):
+        typical_fit(tmp_path / "bare.json")
+    with pytest.raises(FileNotFoundError):
+        typical_fit(tmp_path / "missing.json")
