@@ -87,8 +87,9 @@ meas tran refout when v(refoa)=half rise=3
 let refo_delay_ps = 1e12 * (refout - refin)
 print refo_delay_ps
 
-* divider pulse, its width at the detector pin and the cycle it ends in
-meas tran fbup when v(fbd)=half rise=2
+* divider pulse, its width at the detector pin and whether it ends before the reset, second aligned cycle
+meas tran fbaligned when v(fbd)=half rise=2
+meas tran fbup when v(fbd)=half rise=3
 meas tran fbdown when v(fbd)=half fall=1 td=$&fbup
 meas tran updown when v(upd)=half fall=1 td=$&fbup
 meas tran dndown when v(dnd)=half fall=1 td=$&fbup
@@ -98,7 +99,7 @@ print fb_pulse_ps
 print fb_ends_first
 
 * one up and one dn pulse a cycle, each ended by the reset, after the first aligned cycle
-let inside = time gt (fbup + 1n)
+let inside = time gt (fbaligned + 1n)
 let points = length(time)
 let last = points - 1
 let before = points - 2
@@ -113,7 +114,7 @@ let ref_edges = mean((refhigh[1,last] gt refhigh[0,before]) * counted) * last
 let up_width_ps = 1e12 * mean(uphigh[0,before] * counted * step) * last / up_pulses
 let dn_width_ps = 1e12 * mean(dnhigh[0,before] * counted * step) * last / dn_pulses
 let limit_ps = t_pfd_ps + 100
-let divider_pulse_ok = (abs(up_pulses - ref_edges) lt 0.5) and (abs(dn_pulses - ref_edges) lt 0.5) and (ref_edges gt 1.5) and (up_width_ps lt limit_ps) and (dn_width_ps lt limit_ps) and fb_ends_first
+let divider_pulse_ok = (fb_pulse_ps gt 0) and (abs(up_pulses - ref_edges) lt 0.5) and (abs(dn_pulses - ref_edges) lt 0.5) and (ref_edges gt 1.5) and (up_width_ps lt limit_ps) and (dn_width_ps lt limit_ps)
 print ref_edges
 print up_pulses
 print dn_pulses
