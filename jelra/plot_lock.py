@@ -25,7 +25,7 @@ def plot(folder, output):
     top.plot(errors["time_s"] * 1e6, errors["phase_error_s"] * 1e12, ".-", markersize=2, linewidth=0.8)
     top.axvline(float(summary["step_time_us"]), color="grey", linestyle=":", linewidth=0.8)
     top.set_ylabel("fb - ref (ps)")
-    top.set_title(f"JELRA lock transient, transistors, {summary['corner']}, 200 ps reference step", fontsize=10)
+    top.set_title(f"JELRA whole loop on transistors (schematic), {summary['corner']}, 200 ps reference step", fontsize=10)
     top.grid(alpha=0.3)
     bottom.plot(vctrl["time_s"] * 1e6, vctrl["vctrl_v"], linewidth=0.8)
     bottom.set_ylabel("vctrl (V)")

@@ -545,14 +545,24 @@ RUNS = {
 }
 
 
+def write_summary(path, corner, named, failures):
+    with open(path, "w") as stream:
+        stream.write(f"corner {corner.name}\n")
+        stream.writelines(f"run {run}: {text}\n" for run, text in RUNS.items())
+        stream.writelines(f"{name} {value:.6g} ({run})\n" for name, value, run in named)
+        stream.writelines(f"failed {failure}\n" for failure in failures)
+
+
 def main():
     corner = spice.Corner()
     folder = corner.folder
     figures, named, failures = {}, [], []
 
+    # the summary is rewritten after every run, so a stopped bench still shows what it measured
     def record(run, values):
         figures.update(values)
         named.extend((name, value, run) for name, value in values.items())
+        write_summary(folder / "summary.txt", corner, named, failures)
 
     tuning = tunings(corner, folder / "vco")
     offset = pump.static_offset(corner, folder / "pump")
@@ -576,12 +586,7 @@ def main():
 
     if "ten_ok" in figures:
         record("settle and ten", {"locked": int(figures["settle_locked"] and figures["ten_ok"])})
-
-    with open(folder / "summary.txt", "w") as stream:
-        stream.write(f"corner {corner.name}\n")
-        stream.writelines(f"run {run}: {text}\n" for run, text in RUNS.items())
-        stream.writelines(f"{name} {value:.6g} ({run})\n" for name, value, run in named)
-        stream.writelines(f"failed {failure}\n" for failure in failures)
+    write_summary(folder / "summary.txt", corner, named, failures)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if failures:
