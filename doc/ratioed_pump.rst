@@ -93,21 +93,215 @@ The legs add 1, 2 and 4 units, each 2.5% of Idn at code 4. A leg is switched by 
 Measurement
 -----------
 
-The pump bench (``python3 -m jelra.benches.pump``) runs the detector, the pump and ``jelra_bias`` together. ``ref`` and ``fb`` come from 160 MHz pulse sources with 50 ps edges behind 50 Ω and 100 fF, and ``out`` is held at 0.9 V by a source, whose current is the pump output. Four transients are run with ``fb`` delayed by −60, 0, 60 and 120 ps, and every figure is taken on the third reference edge because the bias lines are still settling after the first.
+The pump bench (``python3 -m jelra.benches.pump``, bench ``pump``) runs the detector, the pump and ``jelra_bias`` together, with ``out`` held by a source whose current is the pump output. ``ref`` comes from a 160 MHz square wave with 50 ps edges behind 50 Ω and 100 fF. ``fb`` is the pulse that the divider gives at the same corner. A short run of ``jelra_divider`` at N = 30, clocked at 4.8 GHz through 50 Ω with 40 ps edges and with a ``jelra_pfd`` on its ``fb`` output, is run first. The last of its pulses that follows the previous one by exactly a reference period is taken as the shape, reduced to the samples that keep it within 5 mV, and replayed once a reference cycle through 50 Ω into the detector's ``fb`` pin. The shape therefore follows the divider's design at every run. At tt the pulse is 346 ps wide at vdd/2, with a 78 ps rise and a 56 ps fall (10 to 90%).
 
-* t_PFD is the overlap of the UP and DN pulses at the detector outputs with aligned inputs, between their crossings of vdd/2.
-* t_inv is the mean of the two delays from ``up`` crossing vdd/2 to ``xcp.upb`` crossing vdd/2, on the internal gate node of the PMOS switch.
+Each lag is placed on the 50% crossings at the two detector pins and is read back from the run. The pump's ``vmid`` pin is connected to the bias cell's ``vmid`` as in the loop.
+
+* t_PFD is the overlap of the UP and DN pulses at the detector outputs with aligned inputs, between their crossings of vdd/2, on the last cycle of the settling run.
+* t_inv is the mean of the two delays from ``up`` crossing vdd/2 to ``xcp.upb`` crossing vdd/2, on the internal gate node of the PMOS switch, on the same cycle.
 * Iup and Idn come from operating points with ``up`` or ``dn`` held high, at each trim code.
-* The static offset is the feedback delay at which the charge into ``out`` over one reference cycle is zero, interpolated between the two runs that bracket it. It is positive when ``fb`` lags ``ref``.
-* The hold leakage is the mean current into ``out`` over one cycle with ``hold`` high and ``fb`` 1 ns late. In that run the pump's ``vmid`` pin is fed from a source at the voltage of ``out``, so the figure is the pump's own leakage and not the error of ``vmid``.
+* The net charge of a cycle is the charge into ``out`` over one reference period centred on the reference edge. It is positive when it raises vctrl.
+* The static offset is the feedback lag at which the net charge in periodic steady state is zero, interpolated between the two lags that bracket it. It is positive when ``fb`` lags ``ref``.
+* The charge gain is the slope of the net charge against lag on that bracketing segment.
+* The source resistance of ``vmid`` is the change of ``vmid`` between two operating points with ±0.5 µA pushed into it, divided by 1 µA. The hold path connects vctrl to this source.
+* The hold leakage is the mean current into ``out`` over the fourth cycle with ``hold`` high and ``fb`` 1 ns late. In that run the pump's ``vmid`` pin is fed from a source at the voltage of ``out``, so the figure is the pump's own leakage and not the error of ``vmid``.
 * The spread of each current is its largest change over ``out`` = 0.35 to 1.45 V at code 4, in percent of its value at 0.9 V.
 
-The function ``static_offset(corner, folder)`` of the same module runs the four transients alone and returns the offset in seconds, for the loop bench to place the reference edge.
+Periodic steady state
+---------------------
+
+The bias lines of the pump (``ib``, the mirror gates ``vbp`` and ``vbn``, the cascode gate ``vbnc``) start from the operating point with both switches off. Every pulse kicks them through the gate capacitance of the switched mirrors, and their mean moves to a new level over about five reference cycles at tt and ff and about eight at ss (``vbnc`` rises by 14 mV at tt). The net charge a cycle follows them, so a reading on an early cycle is not the loop's.
+
+The bench therefore runs one transient. It first holds the aligned point (lag 0, vctrl 0.9 V) for 32 cycles, and then steps the lag from cycle to cycle of the same run, four cycles at each lag. The value of a point is the mean net charge of its last two cycles. A point counts as settled when its net charge changes by less than 0.1 fC between those two cycles, and the figure ``pss_step_fc`` is the largest such change over all points of the run. The bench fails when it exceeds the bound. The bound sits above the scatter that the time steps leave on single cycles (up to about 0.07 fC, seen once in 100 cycles at tt) and is 0.8 ps of lag near lock. The slow drift is judged on the settling run. Its change over the last four cycles, against the change over the four before, gives the decay a cycle, and the geometric sum of what is still to come is printed as ``pss_residual_ps``, the part of the offset that the run has not reached.
+
+.. list-table:: Convergence of the offset with the settling run (bench ``pump``, schematic)
+   :header-rows: 1
+
+   * - Cycle
+     - tt (ps)
+     - ss (ps)
+     - ff (ps)
+   * - 2
+     - −9.08
+     - 18.06
+     - −10.98
+   * - 3
+     - −9.33
+     - 17.54
+     - −10.86
+   * - 6
+     - −8.59
+     - 16.93
+     - −8.37
+   * - 12
+     - −4.60
+     - 19.93
+     - −5.41
+   * - 20
+     - −2.86
+     - 23.71
+     - −5.01
+   * - 31
+     - −2.61
+     - 25.27
+     - −5.00
+   * - Periodic steady state
+     - −2.59
+     - 25.62
+     - −5.01
+   * - Still to come after cycle 32 (``pss_residual_ps``)
+     - 0.01
+     - 0.32
+     - 0.00
+
+The offset of each cycle is the lag at which the line through that cycle's net charge at lag 0 with the steady-state charge gain crosses zero. The whole record, cycle by cycle, is written to ``convergence.txt`` in the bench's run folder. The offset moves by 6.7 ps at tt and 8.1 ps at ss between the third cycle, which the earlier bench read, and the steady state. The residuals were computed from each run's convergence record with the bench's ``settling_residual``, which the bench runs of this table predate.
+
+Simulator settings
+------------------
+
+The periodic runs cap the time step at 20 ps and set the charge tolerance ``chgtol`` to 0.1 fC, with the other tolerances at their defaults and ``method=trap``. Device bypass is never used. The default ``chgtol`` of 10 fC is larger than the whole charge that a switch edge moves on the small internal nodes, so it leaves the steps at the edges to the other tolerances. The settings were chosen from paired runs against the 5 ps cap and default tolerances that the bench used before. The first set held the aligned point at tt for 30 cycles.
+
+.. list-table:: Net charge on the 30th cycle at lag 0 (tt, schematic, earlier settling deck of the same circuit)
+   :header-rows: 1
+
+   * - Maximum step
+     - Net charge (fC)
+     - Change from 5 ps (fC)
+     - ngspice CPU (s)
+   * - 5 ps
+     - 0.333
+     - 0
+     - 142
+   * - 20 ps
+     - 0.315
+     - −0.018
+     - 60
+   * - 50 ps
+     - 0.148
+     - −0.185
+     - 41
+   * - none
+     - 0.160
+     - −0.173
+     - 34
+   * - none, ``trtol=1``
+     - 0.262
+     - −0.071
+     - 39
+
+The second set ran the bench's own periodic deck at tt (32 settling cycles, then lags −30 to 45 ps at 0.9 V), which shows the error of each point rather than of one. With the 20 ps cap alone the points scatter by up to 0.13 fC, which moves the offset by 0.7 ps and the charge gain by 12%. The tighter charge tolerance brings every point within 0.04 fC of the 5 ps run at under half its CPU time.
+
+.. list-table:: Paired runs of the bench's periodic deck (bench ``pump`` deck, tt, schematic)
+   :header-rows: 1
+
+   * - Settings
+     - Offset (ps)
+     - Charge gain (fC/ps)
+     - Net charge at lag 0 after settling (fC)
+     - t_PFD (ps)
+     - Time points
+     - ngspice CPU (s)
+   * - 5 ps cap, default tolerances
+     - −2.49
+     - 0.1215
+     - 0.310
+     - 309.55
+     - 77978
+     - 307
+   * - 20 ps cap, default tolerances
+     - −3.17
+     - 0.1362
+     - 0.438
+     - 311.23
+     - 27752
+     - not recorded alone
+   * - 20 ps cap, ``chgtol=1e-16``
+     - −2.60
+     - 0.1251
+     - 0.333
+     - 310.05
+     - 31507
+     - 142
+
+The divider run uses a 4 ps cap, about 50 steps a cycle of the 4.8 GHz clock.
+
+Charge table for the model
+--------------------------
+
+``characterise(corner, folder, delays, vctrls, codes)`` in the same module runs the static operating points, the divider and one periodic transient for each trim code, and returns a ``PumpFit``. The behavioural model's pump is fitted to its table, and the loop bench takes ``static_offset(corner, folder)`` from it (lags −30 to 45 ps at 0.9 V and code 4). Each code starts with the settling run of 20 cycles at lag 0 and 0.9 V. The table's points follow, vctrl 0.9 V first, the lags run back and forth, four cycles at a new lag and ten at a new vctrl, because a vctrl step kicks the cascode gates through the drains. Every point must meet the same 0.1 fC bound, or the call fails.
+
+.. list-table:: PumpFit
+   :header-rows: 1
+
+   * - Field
+     - Unit
+     - Contents
+   * - ``t_pfd``, ``t_inv``
+     - s
+     - detector timing on the settling run of the first code
+   * - ``iup``
+     - A
+     - up current at vctrl 0.9 V
+   * - ``idn``
+     - A
+     - down current at vctrl 0.9 V for each code
+   * - ``delays``
+     - s
+     - feedback lags as placed at the detector pins
+   * - ``vctrls``
+     - V
+     - vctrl of each row
+   * - ``charge``
+     - C
+     - for each code, an array of net charge per reference cycle into vctrl in periodic steady state, one row a vctrl and one column a lag, positive raising vctrl
+   * - ``offset``
+     - s
+     - zero of the charge at code 4 and 0.9 V, feedback lag positive
+   * - ``vmid_ohm``
+     - Ω
+     - source resistance of the bias cell's ``vmid`` output
+   * - ``cpu_s``
+     - s
+     - ngspice CPU time of the call
+   * - ``pss_step``
+     - C
+     - largest change of the net charge between the last two cycles of any point
+
+.. list-table:: Net charge per reference cycle at code 4 in fC (``characterise`` with its default points, tt, schematic)
+   :header-rows: 1
+
+   * - vctrl
+     - −100 ps
+     - −50 ps
+     - 0
+     - 50 ps
+     - 150 ps
+   * - 0.5 V
+     - −11.97
+     - −5.88
+     - 0.38
+     - 6.03
+     - 15.63
+   * - 0.9 V
+     - −12.03
+     - −5.95
+     - 0.33
+     - 5.94
+     - 15.56
+   * - 1.3 V
+     - −12.08
+     - −5.98
+     - 0.28
+     - 5.89
+     - 15.49
+
+The default call (lags −100, −50, 0, 50 and 150 ps, vctrl 0.5, 0.9 and 1.3 V, code 4) returns an offset of −2.55 ps at tt and 26.0 ps at ss, within 0.4 ps of the pump bench's finer lags. Its largest change between the last two cycles of a point is 0.067 fC at tt (one cycle at 0.5 V and 50 ps) and 0.033 fC at ss. It takes 297 s of ngspice CPU at tt and 255 s at ss, of which the divider run is about 30 s, so it exceeds the three minutes aimed at. FF_CHARACTERISE
+
 
 Results
 -------
 
-All figures come from ``signoff sim signoff/jelra.toml pump`` at each corner, on the schematic (transistor netlists of ``jelra_bias``, ``jelra_pfd`` and ``jelra_cp``). The target ratio and the error are computed at each corner from that corner's t_inv and t_PFD.
+All figures come from ``signoff sim`` of bench ``pump`` at each corner, on the schematic (transistor netlists of ``jelra_bias``, ``jelra_pfd``, ``jelra_cp`` and ``jelra_div23``). The target ratio and the error are computed at each corner from that corner's t_inv and t_PFD.
 
 .. list-table:: Pump bench, schematic
    :header-rows: 1
@@ -117,64 +311,98 @@ All figures come from ``signoff sim signoff/jelra.toml pump`` at each corner, on
      - ss
      - ff
    * - t_PFD (ps)
-     - 308.5
-     - 429.8
-     - 238.2
+     - 310.05
+     - 430.78
+     - 240.31
    * - t_inv (ps)
-     - 41.06
-     - 54.44
-     - 28.53
+     - 41.24
+     - 54.73
+     - 28.57
    * - Iup (µA)
-     - 99.58
-     - 79.12
-     - 124.6
+     - 99.582
+     - 79.117
+     - 124.617
    * - Idn at code 4 (µA)
-     - 126.1
-     - 100.6
-     - 157.4
+     - 126.107
+     - 100.556
+     - 157.350
    * - Idn/Iup at code 4
      - 1.2664
      - 1.2710
      - 1.2627
    * - Target 1 + 2·t_inv/t_PFD
-     - 1.2662
-     - 1.2533
-     - 1.2396
+     - 1.2660
+     - 1.2541
+     - 1.2378
    * - Error (trim steps)
-     - 0.006
-     - 0.555
-     - 0.732
-   * - Static offset (ps)
-     - 1.32
-     - 35.03
-     - −5.33
+     - 0.011
+     - 0.531
+     - 0.788
+   * - Static offset, periodic steady state (ps)
+     - −2.59
+     - 25.62
+     - −5.01
+   * - Charge gain at the offset (fC/ps)
+     - 0.1254
+     - 0.0936
+     - 0.1552
+   * - Largest change between the last two cycles of a point (fC)
+     - 0.0171
+     - 0.0052
+     - 0.0057
+   * - Offset from cycle 3 (ps)
+     - −9.33
+     - 17.54
+     - −10.86
+   * - Offset from cycle 12 (ps)
+     - −4.60
+     - 19.93
+     - −5.41
+   * - Feedback pulse width (ps)
+     - 345.8
+     - 324.1
+     - 363.9
+   * - Feedback rise, 10 to 90% (ps)
+     - 78.0
+     - 94.6
+     - 64.2
+   * - Feedback fall, 90 to 10% (ps)
+     - 56.3
+     - 76.5
+     - 44.9
+   * - vmid source resistance (kΩ)
+     - 14.88
+     - 17.83
+     - 12.42
    * - Hold leakage (nA)
-     - 0.36
-     - 8.58
-     - 0.36
+     - 0.4106
+     - 8.4470
+     - 0.3346
    * - Iup spread, 0.35 to 1.45 V (%)
-     - 0.39
-     - 2.06
-     - 0.21
+     - 0.389
+     - 2.063
+     - 0.208
    * - Idn spread, 0.35 to 1.45 V (%)
-     - 1.40
-     - 2.19
-     - 0.98
+     - 1.397
+     - 2.192
+     - 0.984
    * - Detector and pump supply power (µW)
-     - 391
-     - 352
-     - 428
+     - 388.4
+     - 354.2
+     - 431.5
    * - ngspice CPU time (s)
-     - 114
-     - 86
-     - 117
+     - 265.3
+     - 198.0
+     - 232.9
 
-The specification's row for the ratio holds the error within ±0.5 steps at tt only. At ss and ff the nearest code is 3, which leaves −0.46 and −0.28 steps. The currents follow ``ib_cp``, which the bias block sets to vmid/Rb, so Iup moves with the resistor corner while Icp·R1 stays fixed. The ss spread is at 1.71 V, where the up source loses about 2% as ``out`` approaches 1.45 V. The detector and the pump draw 391 µW together at tt, well inside the 1.5 mW budget that they share with the bias block.
+The specification's row for the ratio holds the error within ±0.5 steps at tt only. The currents follow ``ib_cp``, which the bias block sets to vmid/Rb, so Iup moves with the resistor corner while Icp·R1 stays fixed. The ss spread is at 1.71 V, where the up source loses about 2% as ``out`` approaches 1.45 V.
 
 Static offset
 -------------
 
-With ideal rectangular currents the offset in lock would be t_PFD·(Idn/Iup − 1) = 2·t_inv, about 82 ps at tt. The bench measures 1.3 ps. When a source-switched mirror turns off, the charge on its internal nodes (the switch drain, the source of the mirror device and the cascode source) keeps flowing through the cascode into ``out`` until the device cuts off, and when it turns on that charge is restored from the supply. The up side stores more of this charge than the down side. With aligned inputs an ideal pump at this ratio would deliver a net −8.2 fC a cycle, and the bench measures about zero, so the tails add about +8 fC a cycle to the up side. The loop therefore settles with ``fb`` almost aligned to ``ref``, and the loop bench takes the offset from ``static_offset`` rather than from 2·t_inv. Whether the ratio still balances the ripple is decided by the spur bench, which searches the trim code.
+With ideal rectangular currents the offset in lock would be t_PFD·(Idn/Iup − 1) = 2·t_inv, about 82 ps at tt. The bench measures a few ps instead. When a source-switched mirror turns off, the charge on its internal nodes (the switch drain, the source of the mirror device and the cascode source) keeps flowing through the cascode into ``out`` until the device cuts off, and when it turns on that charge is restored from the supply. The up side stores more of this charge than the down side. With aligned inputs an ideal pump at this ratio would deliver a net −8.2 fC a cycle, and the bench measures +0.33 fC in periodic steady state at tt, so the tails add about +8.5 fC a cycle to the up side. The offset is −2.6 ps at tt, 25.6 ps at ss and −5.0 ps at ff. The loop therefore settles with ``fb`` almost aligned to ``ref``, and the loop bench takes the offset from ``static_offset`` rather than from 2·t_inv. Whether the ratio still balances the ripple is decided by the spur bench, which searches the trim code.
+
+The charge gain at the offset is the slope of the segment that holds it. At tt and ff the offset lies on the lead side, where the DN pulse grows with the lead, and the gain is close to Idn (0.125 fC/ps against 0.126 at tt, 0.155 against 0.157 at ff). On the lag side the slope falls towards Iup but stays above it (0.111 fC/ps at 30 to 45 ps at tt, against Iup 0.100). At ss the offset lies on the lag side, and the gain of 0.094 fC/ps is 18% above Iup (0.079). A linear pump model with Iup as its gain would therefore place the loop's small-signal gain too low by 10 to 25%, and the behavioural model takes its pump from the charge table instead.
 
 Departures from the letter
 --------------------------
@@ -184,13 +412,13 @@ The letter sizes the down mirror from square-law currents with channel-length mo
 * The width ratio is not computed from equation 8. The kit devices at 0.5 µm length are far from square law at these overdrives, so the unit width was set against the simulated Idn/Iup at 0.9 V instead.
 * Both mirrors are cascoded, which removes the λ·V_DS terms of equations 5 to 7. Only the width ratio is left to set, and the currents hold within 2.2% over the tuning window at every corner, where the letter's simple mirrors would not.
 * The ratio is set in the unit width of arrays of whole devices, not in the finger count, because the kit model does not scale fingers linearly.
-* The ratio is set at typical only, and a 3-bit trim on the down mirror takes up the spread of t_inv/t_PFD over corners, which moves the target between 1.240 (ff) and 1.266 (tt).
+* The ratio is set at typical only, and a 3-bit trim on the down mirror takes up the spread of t_inv/t_PFD over corners, which moves the target between 1.238 (ff) and 1.266 (tt).
 * The letter takes t_inv and t_PFD from a transistor simulation as fixed numbers. Here they are measured at every corner with the bias block and the mirrors in place, and the loop uses the measured static offset because the current tails above move it far from 2·t_inv.
 
 Hold
 ----
 
-With ``hold`` high the transmission gate ``xthold`` (2 µm NMOS and 4 µm PMOS) connects ``out`` to ``vmid``, the NAND holds ``upb`` high and the series hold switches open every sink path, so the pump stops driving vctrl during the band search. C1 of the filter still settles through R1 with a time constant of about 0.57 µs. The pump's leakage into ``out`` is 0.36 nA at tt and 8.6 nA at ss (125 °C).
+With ``hold`` high the transmission gate ``xthold`` (2 µm NMOS and 4 µm PMOS) connects ``out`` to ``vmid``, the NAND holds ``upb`` high and the series hold switches open every sink path, so the pump stops driving vctrl during the band search. C1 of the filter still settles through R1 with a time constant of about 0.57 µs. The pump's leakage into ``out`` is 0.41 nA at tt and 8.45 nA at ss (125 °C). The hold path ends on the bias cell's ``vmid``, whose source resistance is 14.9 kΩ at tt (17.8 kΩ at ss, 12.4 kΩ at ff), the two 30 kΩ resistors of its divider in parallel.
 
 Design failures
 ---------------
@@ -209,7 +437,10 @@ Design failures
      - Each sink unit has its own switch and hold unit, and the reference has replicas at the same current density.
    * - The static offset moved from 15 to 62 ps when only the bias decoupling changed.
      - The first pulses kicked ``vbp`` and ``vbn`` through the gate capacitance of the source-switched devices, and the bench measured the second cycle while the bias lines were still recovering.
-     - 3.2 pF on ``vbp`` and ``vbn``, and the figures are taken on the third cycle. In a ten-cycle hand run with 2.45 pF the third and later cycles differed by less than 0.4 fC (about 4 ps of offset).
+     - 3.2 pF on ``vbp`` and ``vbn``. The figures were then read on the third cycle, which the next failure shows to be too early.
+   * - With the divider's feedback pulse, the offset read on the third cycle was −9.3 ps at tt against −2.6 ps in periodic steady state, and at ss it was 17.5 ps against 25.6 ps.
+     - The mirror and cascode gate lines take about five reference cycles to settle to their new mean under the switching kicks, and a three-cycle run ends long before. A 50% square wave on ``fb`` also differs from the divider's short pulse.
+     - Every figure is read in periodic steady state after a 32-cycle settling run, each point is held until its net charge changes by less than 0.1 fC a cycle, and ``fb`` carries the divider's own pulse.
    * - Wider PMOS units (8 µm) gave 1.9% spread at ss, but the net charge with aligned inputs was +4.8 fC, so the offset fell well below zero.
      - Larger internal nodes stored more tail charge on the up side.
      - 6 µm units, with 2.1% spread at ss.
