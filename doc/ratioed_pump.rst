@@ -161,7 +161,7 @@ Simulator settings
 
 The periodic runs cap the time step at 20 ps and set the charge tolerance ``chgtol`` to 0.1 fC, with the other tolerances at their defaults and ``method=trap``. Device bypass is never used. The default ``chgtol`` of 10 fC is larger than the whole charge that a switch edge moves on the small internal nodes, so it leaves the steps at the edges to the other tolerances. The settings were chosen from paired runs against the 5 ps cap and default tolerances that the bench used before. The first set held the aligned point at tt for 30 cycles.
 
-.. list-table:: Net charge on the 30th cycle at lag 0 (tt, schematic, earlier settling deck of the same circuit)
+.. list-table:: Net charge on the 30th cycle at lag 0 (tt, schematic, an earlier settling deck of the same circuit with a 380 ps feedback pulse)
    :header-rows: 1
 
    * - Maximum step
@@ -295,7 +295,7 @@ Charge table for the model
      - 5.89
      - 15.49
 
-The default call (lags −100, −50, 0, 50 and 150 ps, vctrl 0.5, 0.9 and 1.3 V, code 4) returns an offset of −2.55 ps at tt and 26.0 ps at ss, within 0.4 ps of the pump bench's finer lags. Its largest change between the last two cycles of a point is 0.067 fC at tt (one cycle at 0.5 V and 50 ps) and 0.033 fC at ss. It takes 297 s of ngspice CPU at tt and 255 s at ss, of which the divider run is about 30 s, so it exceeds the three minutes aimed at. FF_CHARACTERISE
+The default call (lags −100, −50, 0, 50 and 150 ps, vctrl 0.5, 0.9 and 1.3 V, code 4) returns an offset of −2.55 ps at tt, 26.0 ps at ss and −4.98 ps at ff, within 0.4 ps of the pump bench's finer lags. Its largest change between the last two cycles of a point is 0.067 fC at tt (one cycle at 0.5 V and 50 ps), 0.033 fC at ss and 0.012 fC at ff. It takes 297 s of ngspice CPU at tt, 255 s at ss and 294 s at ff, of which the divider run is about 30 s, so it exceeds the three minutes aimed at.
 
 
 Results
@@ -395,7 +395,7 @@ All figures come from ``signoff sim`` of bench ``pump`` at each corner, on the s
      - 198.0
      - 232.9
 
-The specification's row for the ratio holds the error within ±0.5 steps at tt only. The currents follow ``ib_cp``, which the bias block sets to vmid/Rb, so Iup moves with the resistor corner while Icp·R1 stays fixed. The ss spread is at 1.71 V, where the up source loses about 2% as ``out`` approaches 1.45 V.
+The specification's row for the ratio holds the error within ±0.5 steps at tt only. At ss and ff the nearest code is 3, which leaves −0.48 and −0.22 steps. The currents follow ``ib_cp``, which the bias block sets to vmid/Rb, so Iup moves with the resistor corner while Icp·R1 stays fixed. The ss spread is at 1.71 V, where the up source loses about 2% as ``out`` approaches 1.45 V.
 
 Static offset
 -------------
