@@ -188,7 +188,38 @@ At ss the pair divides correctly up to 6.0 GHz and fails from 6.1 GHz, first in 
 Clock from jelra_ckbuf
 ----------------------
 
-The speed figure assumes a full-swing clock with 25 ps edges. In the ``vco`` bench, where ``jelra_ckbuf`` is driven by the tank and loaded by one ``jelra_div23``, ``ck`` swings 93.9% of the supply at ss over every band (up to 5.31 GHz, see the oscillator note). Runs outside signoff (schematic, ss) drove ``jelra_ckbuf`` from a sine of 0.35 to 0.45 V on each tank node into the present cell and the second cell as its load. There ``ck`` kept a low level of 0.29 to 0.74 V from 5.0 to 6.0 GHz, so the buffer has little margin at ss when the tank swing is low. A third self-biased stage, a stronger first driver stage and self-biased driver stages were tried in the same set-up and none restored the swing, so ``jelra_ckbuf`` was left unchanged. Its swing at ss above 5 GHz stays an open item.
+The speed figure assumes a full-swing clock with 25 ps edges, which ``jelra_ckbuf`` gives only in part at ss. In the ``vco`` bench at ss (schematic), with the present cell as the load, the tank swings 0.75 to 1.16 V differential peak from the lowest to the highest band, and ``ck`` spans 0.16 to 1.52 V in the highest band (5.2 to 5.3 GHz). Runs outside signoff at ss (schematic) drove ``jelra_ckbuf`` from a sine on each tank node into the cells:
+
+.. list-table:: jelra_ckbuf into the divider at ss, runs outside signoff, schematic
+   :header-rows: 1
+
+   * - Tank swing on each node
+     - Frequency
+     - Load
+     - ``ck`` low and high
+     - Result
+   * - 0.53 V
+     - 4.96 GHz
+     - whole ``jelra_divider``, p = 1111
+     - 0.08 and 1.57 V
+     - 11 periods of exactly 31 input edges
+   * - 0.53 V
+     - 4.96 GHz
+     - pair
+     - 0.09 and 1.56 V
+     - divides by 4 and 5
+   * - 0.53 V
+     - 5.3 GHz
+     - pair
+     - 0.23 and 1.53 V
+     - divides by 4, and only four whole divide-by-5 periods were counted out of six needed
+   * - 0.35 to 0.45 V
+     - 5.0 to 6.0 GHz
+     - pair
+     - low level 0.29 to 0.74 V
+     - not full swing
+
+The loop at ss therefore gets a clock that the divider counts correctly at 4.96 GHz, but the buffer has little margin above 5.3 GHz or when the tank swing is low. A third self-biased stage, a stronger first driver stage and self-biased driver stages were tried with the 0.35 to 0.45 V sine, and none restored the swing, so ``jelra_ckbuf`` was left unchanged. Its swing at ss above 5 GHz stays an open item, and the ``div23`` bench keeps the trapezoid source so that its figures belong to the divider alone.
 
 Redesign of the first cell
 --------------------------
