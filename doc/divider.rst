@@ -183,7 +183,7 @@ The table gives the figures of ``signoff sim signoff/jelra.toml div23 --corner C
      - 200.6
      - 170.8
 
-At ss the pair divides correctly up to 6.0 GHz and fails from 6.1 GHz. In a run outside signoff with the same source, the divide-by-4 mode failed first, at 6.0 GHz, while divide-by-5 still held, so the toggle loop now sets the limit and the modulus path has margin. At tt and ff every point of the sweep passes, up to 8.0 GHz. The bench takes 2.5 to 3.5 CPU minutes a corner. Mismatch, supply noise, jitter and layout have not been simulated.
+At ss the pair divides correctly up to 6.0 GHz and fails from 6.1 GHz. In runs outside signoff with the same source, the divide-by-4 mode was the first to fail near 6.0 GHz while divide-by-5 still held, so the toggle loop now sets the limit and the modulus path has margin. At tt and ff every point of the sweep passes, up to 8.0 GHz. The bench takes 2.5 to 3.5 CPU minutes a corner. Mismatch, supply noise, jitter and layout have not been simulated.
 
 Clock from jelra_ckbuf
 ----------------------
