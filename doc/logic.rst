@@ -257,7 +257,8 @@ wait has its product value. The model's own time steps are used (4 ps while hold
 Each run starts with the filter discharged and releases reset at 20 ns. Register writes are placed a quarter
 period after a reference edge.
 
-Three runs carry ten cases. Each case is a group of checks on the logic's outputs, and the bench prints every
+The case ``reset_values`` checks the outputs at the three points of the reset test against their reset values
+(and ``en`` and ``busy`` high after release). Three loop runs carry the other eleven cases. Each case is a group of checks on the logic's outputs, and the bench prints every
 check, ``failures`` (the number of failed checks, a case with no check counting as one) and ``unknown_outputs``
 (from the reset test). A failure of the reset test to compile or run, or of any simulation, fails the bench.
 
@@ -292,8 +293,13 @@ check, ``failures`` (the number of failed checks, a case with no check counting 
      - p written to 1111 during the bias wait
      - as ``cold_start_30``, for N = 31
    * - ``unreachable``
+     - ``phase_step_1500ps``
+     - reference edges 1.5 ns earlier at 13 µs
+     - a burst of ``wide`` of 20 to 140 cycles, so that the loss filter is exercised, and lock and band unchanged
+       from 12.5 to 15 µs
+   * - ``unreachable``
      - ``unreachable_16``
-     - p written to 0000 (N = 16) at 14 µs
+     - p written to 0000 (N = 16) at 15 µs
      - error set, lock never declared, hold high, busy low and status reading 010 at the end
    * - ``edges``
      - ``between_bands``

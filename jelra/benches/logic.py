@@ -19,6 +19,10 @@ LOCK_DEADLINE = 20e-6
 WRITE_SETTLE = 0.2e-6
 LOSS_DEADLINE = 2e-6
 STEP = 200e-12
+LARGE_STEP = 1.5e-9
+
+# a burst of wide in this range must not drop lock, and a loss filter of a tenth of its length would
+WIDE_BURST = (20, 140)
 FINE_WINDOW = 256
 
 # bias settle, oscillator start, four coarse and three fine windows, each after a 32-cycle band settle
@@ -164,6 +168,34 @@ def check_held(case, trace, start, stop, label):
         trace.steady(f"band{index}", band >> index & 1, start, stop) for index in range(4)), f"band {band}")
 
 
+def longest_run(trace, name, start, stop):
+    """Longest time the signal stays high in (start, stop], in reference periods."""
+    times, levels = trace.signal(name)
+    longest, since = 0.0, None
+    if trace.level(name, start) == 1:
+        since = start
+    for time, level in zip(times, levels):
+        if not start < time <= stop:
+            continue
+        if np.isnan(level):
+            raise BenchError(f"{name} is unknown at {microseconds(time)}")
+        if level == 1 and since is None:
+            since = time
+        elif level == 0 and since is not None:
+            longest, since = max(longest, time - since), None
+    if since is not None:
+        longest = max(longest, stop - since)
+    return longest / PERIOD
+
+
+def check_wide_burst(case, trace, start, stop):
+    """A step that keeps wide high for a burst shorter than the loss filter: lock and band kept."""
+    burst = longest_run(trace, "wide", start, stop)
+    case.add("wide burst", WIDE_BURST[0] <= burst <= WIDE_BURST[1],
+             f"{burst:.0f} cycles, {WIDE_BURST[0]} to {WIDE_BURST[1]} exercise the loss filter")
+    check_held(case, trace, start, stop, "the burst")
+
+
 def check_unreachable(case, trace, write, stop):
     """A program that no band reaches: error set, lock never declared, the loop left in hold."""
     settle = write + WRITE_SETTLE
@@ -273,6 +305,7 @@ class Plan:
     frequency: float
     stop: float
     writes: list = field(default_factory=list)
+    step: float = STEP
     step_time: float | None = None
     new_frequency: float | None = None
     change_time: float | None = None
@@ -296,7 +329,7 @@ def write_times(edges, wanted):
 def simulate(fit, plan, library, folder, corner):
     from jelra.model import deck, runs
 
-    reference = deck.Reference(frequency=plan.frequency, step=STEP if plan.step_time else 0.0,
+    reference = deck.Reference(frequency=plan.frequency, step=plan.step if plan.step_time else 0.0,
                                step_time=plan.step_time, new_frequency=plan.new_frequency,
                                change_time=plan.change_time)
     edges = reference.edges(plan.stop)
@@ -354,13 +387,18 @@ def loop_cases(corner, folder):
     check_override(case, trace, placed[force + 0.05e-6], placed[trim], stop - 2 * PERIOD, forced)
     cases.append(case)
 
-    # cold start at N = 31, then N = 16, which no band reaches
-    to16, stop = 14e-6, 25e-6
-    plan = Plan("unreachable", FREF, stop, writes=[(0.3e-6, 0, ctrl(31)), (to16, 0, ctrl(16)), (stop - 0.5e-6, 3, 0)])
+    # cold start at N = 31, a 1.5 ns step in lock, then N = 16, which no band reaches
+    large, to16, stop = 13e-6, 15e-6, 26e-6
+    plan = Plan("unreachable", FREF, stop, step=LARGE_STEP, step_time=large,
+                writes=[(0.3e-6, 0, ctrl(31)), (to16, 0, ctrl(16)), (stop - 0.5e-6, 3, 0)])
     trace, placed = simulate(fit, plan, library, folder, corner)
 
     case = Case("cold_start_31")
-    check_cold_start(case, trace, to16, codes_for(31), 31)
+    check_cold_start(case, trace, large, codes_for(31), 31)
+    cases.append(case)
+
+    case = Case("phase_step_1500ps")
+    check_wide_burst(case, trace, large - 0.5e-6, to16 - 2 * PERIOD)
     cases.append(case)
 
     case = Case("unreachable_16")
