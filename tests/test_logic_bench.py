@@ -4,7 +4,7 @@ import pytest
 from jelra import logic
 from jelra.benches import logic as bench
 
-WIDTHS = {"en": 1, "hold": 1, "band": 4, "p": 4, "trim": 3, "lock": 1, "error": 1, "busy": 1, "rdata": 8}
+WIDTHS = {"wide": 1, "en": 1, "hold": 1, "band": 4, "p": 4, "trim": 3, "lock": 1, "error": 1, "busy": 1, "rdata": 8}
 
 
 def trace(events, prefix="d"):
@@ -23,7 +23,7 @@ def trace(events, prefix="d"):
     return bench.Trace(changes, prefix=prefix)
 
 
-START = {"en": 0, "hold": 1, "band": 8, "p": 14, "trim": 4, "lock": 0, "error": 0, "busy": 0, "rdata": 0}
+START = {"wide": 0, "en": 0, "hold": 1, "band": 8, "p": 14, "trim": 4, "lock": 0, "error": 0, "busy": 0, "rdata": 0}
 
 
 def cold_start(lock_at, band=9, drop=None):
@@ -213,3 +213,30 @@ def test_report_counts_failed_checks(capsys):
     assert bench.report([good, bad, empty]) == 3
     text = capsys.readouterr().out
     assert "case good: pass" in text and "case bad: FAIL" in text and "case empty: FAIL" in text
+
+
+@pytest.mark.parametrize("first, second", [(5, 30), (30, 5)])
+def test_longest_wide_run_in_both_orders(first, second):
+    period = bench.PERIOD
+    start = 13e-6
+    data = trace([(0.0, START), (start + 10 * period, {"wide": 1}), (start + (10 + first) * period, {"wide": 0}),
+                  (start + 50 * period, {"wide": 1}), (start + (50 + second) * period, {"wide": 0})])
+    assert bench.longest_run(data, "wide", start - 1e-6, start + 2e-6) == pytest.approx(30)
+    # a run still high at the end is cut at the end
+    assert bench.longest_run(data, "wide", start - 1e-6, start + 52 * period) == pytest.approx(max(first, 2))
+
+
+def test_wide_burst_case():
+    period = bench.PERIOD
+    locked = {"lock": 1, "hold": 0, "band": 5}
+    burst = trace([(0.0, START), (12e-6, locked), (13.01e-6, {"wide": 1}), (13.01e-6 + 30 * period, {"wide": 0})])
+    case = bench.Case("burst")
+    bench.check_wide_burst(case, burst, 12.5e-6, 15e-6)
+    assert case.passed, case.checks
+    short = trace([(0.0, START), (12e-6, locked), (13.01e-6, {"wide": 1}), (13.01e-6 + 3 * period, {"wide": 0})])
+    case = bench.Case("short")
+    bench.check_wide_burst(case, short, 12.5e-6, 15e-6)
+    assert [check.name for check in case.checks if not check.passed] == ["wide burst"]
+    unknown = trace([(0.0, START), (12e-6, locked), (13.01e-6, {"wide": None})])
+    with pytest.raises(bench.BenchError):
+        bench.check_wide_burst(bench.Case("unknown"), unknown, 12.5e-6, 15e-6)
