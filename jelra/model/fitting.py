@@ -19,6 +19,10 @@ TANK_CODES = (0, 5, 10, 15)
 TRIM_CODE = 4
 LOCK_DELAYS = (-30e-12, -15e-12, 0.0, 15e-12, 30e-12, 45e-12)
 
+# the fit keeps to the loop's band: at ss the pump leaks about 80 nS into vctrl, which shows below 100 kHz, and
+# its inner nodes load vctrl above some 50 MHz
+FILTER_BAND = (1e5, 2e7)
+
 
 @dataclass
 class Tank:
@@ -266,7 +270,8 @@ def read_filter(folder, corner, ctune):
         text, seconds = spice.run(filter_deck(corner, ctune, pump), place, "filter")
         cpu += seconds
         columns = spice.read_wrdata(place / "impedance.dat", ["frequency", "zr", "zi"])
-        found[pump] = fit_filter(columns["frequency"], columns["zr"] + 1j * columns["zi"])
+        band = (columns["frequency"] >= FILTER_BAND[0]) & (columns["frequency"] <= FILTER_BAND[1])
+        found[pump] = fit_filter(columns["frequency"][band], (columns["zr"] + 1j * columns["zi"])[band])
     vmid = spice.measures(text, ["v(vmid)"])["v(vmid)"]
     return found[True], found[True][2] - found[False][2], vmid, cpu
 
