@@ -154,7 +154,7 @@ The bench therefore runs one transient. It first holds the aligned point (lag 0,
      - 0.32
      - 0.00
 
-The offset of each cycle is the lag at which the line through that cycle's net charge at lag 0 with the steady-state charge gain crosses zero. The whole record, cycle by cycle, is written to ``convergence.txt`` in the bench's run folder. The offset moves by 6.7 ps at tt and 8.1 ps at ss between the third cycle, which the earlier bench read, and the steady state. The residuals were computed from each run's convergence record with the bench's ``settling_residual``, which the bench runs of this table predate.
+The offset of each cycle is the lag at which the line through that cycle's net charge at lag 0 with the steady-state charge gain crosses zero. The whole record, cycle by cycle, is written to ``convergence.txt`` in the bench's run folder. The offset moves by 6.7 ps at tt and 8.1 ps at ss between the third cycle, which the earlier bench read, and the steady state. A rerun of the bench at tt printed ``pss_residual_ps`` = 0.01 with the same figures otherwise. The ss and ff residuals were computed from those runs' convergence records with the bench's ``settling_residual``, which those runs predate.
 
 Simulator settings
 ------------------
