@@ -2,10 +2,15 @@
 .subckt jelra_vco vdd vss ib en vtune b0 b1 b2 b3 outp outn
 
 * tail mirror
+* The tail gate is fed from the diode through a low-pass of about 230 kHz, so the bias noise stays out of the band
+* where the loop no longer suppresses the oscillator's own. The full tail current follows en by up to 4.6 us (ss).
 xmd ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 100 uA diode, unit of the tail
-xmt top ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 nf=20 ad=58 as=58 pd=400.6 ps=400.6 $ 50 units, runs in triode, wide for the ss headroom
 xme ib en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lifts ib to vdd against the 100 uA sink
-xcpb ib vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 800 fF, filters mirror noise
+xrf ib tg vss sky130_fd_pr__res_high_po w=0.35 l=160 $ 150 kohm, its noise stays below the diode's at the gate
+xcf1 tg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, pole with xrf and the tail gate
+xcf2 tg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ matches xcf1
+xmef tg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts the filtered gate with ib, carries no dc current
+xmt top tg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 nf=20 ad=58 as=58 pd=400.6 ps=400.6 $ 50 units, runs in triode, wide for the ss headroom
 
 * cross-coupled pairs
 * The PMOS pair is lvt at its minimum length of 0.35 um. A standard pfet_01v8 at 0.3 um carries about a seventh of the current at the same source-gate voltage and leaves the tail no room.
@@ -111,4 +116,5 @@ xrun3 an3 b3n vss sky130_fd_pr__res_high_po w=0.35 l=50 $ matches xrup3
 cwp outp vss 20f $ route to the coil, ckbuf and cml
 cwn outn vss 20f $ route to the coil, ckbuf and cml
 cwt vtune vss 10f $ route from the loop filter
+cwg tg vss 10f $ route from the filter to the tail
 .ends jelra_vco

@@ -24,7 +24,7 @@ Twelve points of the last cycle of the +10 fC run are frozen. At each point, sou
 
 The white part is the PSD at the carrier. It adds in power over the cycle, each point weighted by the square of its sensitivity. The excess over the white level at each offset is slow noise. Its amplitude keeps its sign over the cycle, so it is weighted by the sensitivity itself (Γ_eff = Γ · noise modulation) and averaged before it is squared. The slow noise of the two nodes is taken as correlated as the frozen points show. A source that feeds each node in turn, such as the tail, is correlated between the nodes at different points of the cycle, so the budget also reports the bound with full correlation (``jitter_vco_coherent_ps``). The free-running phase noise is L(f) = S(f)/(2 (2πf)²), with S the PSD of the phase rate.
 
-A ``.noise`` summary at 1 MHz with ``outp`` at its peak gives each device's share of the noise current into ``outp``. At tt, 99.1% comes from ``jelra_bias`` (the beta-multiplier core, its degeneration resistor and the 100 µA output to the oscillator), which the tail mirror multiplies by 50 into the 5 mA tail. With the large mean sensitivity, this slow tail noise sets the oscillator's phase noise from the band's lower edge to a few MHz, about 30 dB above the white level at 1 MHz.
+A ``.noise`` summary at 1 MHz with ``outp`` at its peak gives each device's share of the noise current into ``outp``. At tt, 85.7% comes from ``jelra_bias`` (the beta-multiplier core, its degeneration resistor and the 100 µA output to the oscillator), which the tail mirror multiplies by 50 into the 5 mA tail, and 9.3% from the resistor of the tail filter (``doc/vco.rst``, section Tail filter). With the large mean sensitivity, this slow tail noise sets the oscillator's phase noise from the band's lower edge to a few MHz, about 17 dB above the white level at 1 MHz. Before the tail filter, ``jelra_bias`` gave 99.1% and the slow noise stood about 31 dB above the white level.
 
 Pump, bias and filter
 ---------------------
@@ -65,39 +65,47 @@ G is the open-loop gain of ``Loop.open_loop``. The jitter of each source and of 
 Budget at tt
 ------------
 
-The figures below come from one run of ``python3 -m jelra.noise`` as a command bench at tt through ``signoff sim``, with every leaf block as schematic and the design loop values above in the loop model. Kvco at the lock point (code 9, vtune 0.930 V, 4.805 GHz) came out at 122.9 MHz/V. The run took 266 CPU seconds: 111 for the three tuning curves, 125 for the two kicked runs, and 30 for the rest. A caller that already has the tuning curves at the corner can pass the lock band and vtune (``lock=(code, vtune)``), which saves the sweep.
+The figures below come from one run of ``python3 -m jelra.noise`` as a command bench at tt through ``signoff sim``, with every leaf block as schematic and the design loop values above in the loop model. Kvco at the lock point (code 9, vtune 0.931 V, 4.805 GHz) came out at 122.8 MHz/V. The run took 290 CPU seconds: 134 for the three tuning curves, 128 for the two kicked runs, and 28 for the rest. The column before the tail filter comes from a run of the same budget on the earlier ``jelra_vco``, given the lock point (code 9, vtune 0.930 V) instead of the sweep. A caller that already has the tuning curves at the corner can pass the lock band and vtune (``lock=(code, vtune)``), which saves the sweep.
 
 .. list-table:: Integrated jitter, 10 kHz to 40 MHz, estimates
    :header-rows: 1
 
    * - Source
      - Budget (fs)
+     - Before the tail filter, tt (fs)
      - Estimate at tt (fs)
    * - oscillator (with its own bias)
      - 150
-     - 2491 (2861 with full correlation of the nodes' slow noise, 71 from its white noise alone in a second run given the same lock point)
+     - 2491 (2861 with full correlation of the nodes' slow noise, 71 from its white noise alone)
+     - 875 (1053 with full correlation of the nodes' slow noise, 71 from its white noise alone)
    * - pump
      - 300 with the bias
+     - 273
      - 273
    * - pump bias (``jelra_bias`` into ``ib``)
      -
      - 42
+     - 42
    * - R1
      - 150
+     - 82
      - 82
    * - detector and reference buffer
      - 200
      - 33
+     - 33
    * - divider
      - 100
+     - 37
      - 37
    * - total
      - 420
      - 2508
+     - 922
 
-The specification's limit is 1.5 ps rms at typical (stretch 1.2 ps). The estimate misses it by the oscillator alone, whose slow noise from the bias through the tail mirror is far above what the budget allowed. Its white noise alone would stay within the oscillator's budget, and the other sources are within theirs.
+The specification's limit is 1.5 ps rms at typical (stretch 1.2 ps), and the estimate meets both. The oscillator still leads, through the slow noise of ``jelra_bias`` that passes the tail filter, and it stays above its own budget of 150 fs. Its white noise alone would stay within that budget, and the other sources are within theirs. Before the tail filter the oscillator alone gave 2.49 ps, and the total of 2.51 ps missed the limit.
 
-One run of the same command at ss, with the same design loop values rather than the loop fitted there, gave 1.31 ps in all and 1.26 ps from the oscillator (lock at code 8, vtune 1.133 V, sensitivity mean −0.074 rad/pC, 98.7% of the node noise from ``jelra_bias``). It took 256 CPU seconds. ff was not run.
+One run of the same command at ss before the tail filter, with the same design loop values rather than the loop fitted there, gave 1.31 ps in all and 1.26 ps from the oscillator (lock at code 8, vtune 1.133 V, sensitivity mean −0.074 rad/pC, 98.7% of the node noise from ``jelra_bias``). It took 256 CPU seconds. ff was not run.
 
 .. figure:: phase_noise_tt.png
 

@@ -17,7 +17,7 @@ Oscillator, tank and clock buffer
      - reference current, 100 µA sunk by ``jelra_bias`` (``ib_vco``)
    * - ``en``
      - input
-     - high to run. Low pulls ``ib`` to ``vdd`` and turns the tail off
+     - high to run. Low pulls ``ib`` and the tail gate to ``vdd`` and turns the tail off
    * - ``vtune``
      - input
      - tuning voltage, window 0.35 to 1.45 V, 0.9 V at mid-tune. Frequency rises with ``vtune``
@@ -61,7 +61,121 @@ The NMOS pair (``nfet_01v8_lvt``, 72/0.3 µm) is at twice the minimum length to 
 
 The widths were set by start-up in the lowest band at ss (1.71 V, 125 °C), where the bank switches are on and the tank loss is highest. There the oscillator reaches 0.6 V of differential amplitude 6 ns after the start and 0.7 V after 8 ns (bench ``vco`` at ss, code 15, schematic), so the lowest band at ss enters the window at 0.35 V with its amplitude still growing by about 15%.
 
-The tail ``xmt`` (``pfet_01v8_lvt``, 200/0.5 µm) is 50 units of the diode ``xmd`` (4/0.5 µm) that takes the 100 µA from ``ib``. The stack of the two pairs leaves the tail little headroom, so it runs in triode, and its current is set by the supply and the pairs as much as by the mirror. The cell then draws 7.86 mW at tt with its reference and ladder, within the 8 mW budget. An 800 fF MIM capacitor from ``ib`` to ``vdd`` filters the mirror. ``en`` low turns on ``xme``, which pulls ``ib`` to ``vdd``.
+The tail ``xmt`` (``pfet_01v8_lvt``, 200/0.5 µm) is 50 units of the diode ``xmd`` (4/0.5 µm) that takes the 100 µA from ``ib``. The stack of the two pairs leaves the tail little headroom, so it runs in triode, and its current is set by the supply and the pairs as much as by the mirror. The cell then draws 7.87 mW at tt with its reference and ladder, within the 8 mW budget. The tail gate is driven from the diode through a low-pass filter (section Tail filter). ``en`` low turns on ``xme`` and ``xmef``, which pull ``ib`` and the tail gate to ``vdd``.
+
+Tail filter
+-----------
+
+The gate of the tail ``xmt`` (node ``tg``) is separated from the diode ``xmd``. A 150 kΩ ``res_high_po`` (``xrf``, 0.35 × 160 µm) runs from ``ib`` to ``tg``, and two 1.8 pF MIM capacitors (``xcf1`` and ``xcf2``, 30 × 30 µm) hold ``tg`` to ``vdd``. With the gate capacitance of the tail, the pole from ``ib`` to ``tg`` lies at 230 kHz at tt, 176 kHz at ss and 300 kHz at ff (AC run of ``jelra_bias`` and ``jelra_vco`` with the tank nodes held at 0.77 V, schematic). ``xmef`` pulls ``tg`` to ``vdd`` together with ``ib`` when ``en`` is low, and the tail then carries 6 nA at tt and 0.24 µA at ss, as it did without the filter. The filter carries no DC current, so ``tg`` sits within 0.5 mV of ``ib`` at ss (125 °C) and within 0.1 mV at tt and ff.
+
+The filter keeps the noise of ``jelra_bias`` out of the oscillator. The 100 µA reference carries the noise of the beta-multiplier core (its NMOS pair, its degeneration resistor and the output mirror), and the tail mirror multiplies it by 50. The oscillator's mean impulse sensitivity (−0.119 rad/pC at tt) turns this slow tail noise into frequency noise, and the loop suppresses the oscillator's noise only below its bandwidth of 1.5 to 2 MHz. Without the filter, 80% of the oscillator's integrated jitter came from 0.3 to 2 MHz. There the 800 fF that sat on ``ib`` filtered nothing, because with the diode's 1/gm it made a pole of tens of MHz. The resistor's own thermal noise (50 nV/√Hz) stays below the bias noise at the diode's gate, because the 4/0.5 µm diode has a low transconductance. At 1 MHz ``xrf`` gives 9.3% of the noise current into the tank and ``jelra_bias`` 85.7%, against 99.1% before.
+
+.. list-table:: Tail filter, before and after, tt, schematic
+   :header-rows: 1
+
+   * - Figure
+     - Without the filter
+     - With the filter
+     - Run
+   * - tail current noise at 100 kHz, 1 MHz, 2 MHz (pA/√Hz)
+     - 2112, 995, 852
+     - 1954, 231, 104
+     - ``.noise`` of ``jelra_bias`` and ``jelra_vco``, tank held at 0.77 V
+   * - free-running phase noise at 1 MHz (dBc/Hz)
+     - −87.9
+     - −102.0
+     - noise budget, estimate
+   * - oscillator jitter, 10 kHz to 40 MHz (fs rms)
+     - 2491
+     - 875
+     - noise budget, estimate
+   * - total jitter, 10 kHz to 40 MHz (fs rms)
+     - 2508
+     - 922
+     - noise budget, estimate
+   * - tail current within 1% after ``en``
+     - 0.12 µs
+     - 3.75 µs
+     - transient of ``jelra_bias`` and ``jelra_vco``, tank held at 0.77 V
+
+The noise budget figures come from ``python3 -m jelra.noise`` as a command bench at tt, with the design loop values of the noise note and every leaf block as schematic (``doc/noise.rst``).
+
+Choice of the pole
+~~~~~~~~~~~~~~~~~~
+
+A lower pole removes more of the bias noise but delays the tail current after ``en``. Several sizes were compared at tt before the budget was run on one of them. For each, a ``.noise`` run of ``jelra_bias`` and ``jelra_vco`` with the tank held at 0.77 V gave the tail current noise. The budget's oscillator phase noise without the filter, scaled at each offset by the ratio of the tail noise PSDs, then gave a jitter estimate. The scaled estimate of the chosen size was 0.97 ps in total, and the budget itself gave 0.92 ps.
+
+.. list-table:: Filter sizes at tt, schematic, estimates from the scaled phase noise
+   :header-rows: 1
+
+   * - R (kΩ)
+     - MIM on ``tg`` (pF)
+     - Tail noise at 1 MHz (pA/√Hz)
+     - Tail within 1% after ``en`` (µs)
+     - Total jitter, scaled (ps rms)
+   * - 150
+     - 3.6
+     - 231
+     - 3.75
+     - 0.97
+   * - 150
+     - 5.4
+     - 165
+     - 5.35
+     - 0.79
+   * - 150
+     - 7.2
+     - 128
+     - 6.94
+     - 0.68
+   * - 298
+     - 3.6
+     - 126
+     - not run
+     - 0.66
+   * - 52
+     - 14.4
+     - 178
+     - not run
+     - 0.83
+   * - 150
+     - 14.4
+     - 69
+     - not run
+     - 0.47
+
+Doubling the resistor at a fixed capacitance gave the same noise as doubling the capacitance at a fixed resistor, so the resistor's noise does not limit the filter at these values. The smallest size was kept. It meets the specification's 1.5 ps and its stretch of 1.2 ps, and it costs the least delay after ``en`` and the least area (3.6 pF of MIM against the 0.8 pF it replaced).
+
+Start-up
+~~~~~~~~
+
+``en`` starts ``jelra_bias`` and the oscillator at the same time. The reference settles within about 0.1 µs, and ``tg`` then follows ``ib`` with the filter's time constant. The tail current reaches 1% of its final value at the times below (transient of ``jelra_bias`` and ``jelra_vco`` from ``en`` rising in 100 ps, tank held at 0.77 V, 5 ns step cap, schematic).
+
+.. list-table:: Tail current after ``en``, schematic
+   :header-rows: 1
+
+   * - Corner
+     - Within 10%
+     - Within 3%
+     - Within 1%
+     - Refo cycles to 1%
+   * - tt
+     - 2.16 µs
+     - 2.98 µs
+     - 3.75 µs
+     - 601
+   * - ss
+     - 2.49 µs
+     - 3.56 µs
+     - 4.56 µs
+     - 729
+   * - ff
+     - 1.83 µs
+     - 2.48 µs
+     - 3.07 µs
+     - 492
+
+The sequencer waits 160 refo cycles for the bias and 80 more for the oscillator, 1.5 µs after ``en`` in all. To start the band search with the tail within 1% at every corner, the oscillator's wait must grow from 80 to at least 569 cycles (729 from ``en`` at ss). The architecture's cold-start budget then grows from 14.3 to about 17.4 µs, inside the specification's 20 µs. The times were taken with the tank held rather than oscillating, because ``tg`` settles through the filter whatever the tank does. The 1% figure is taken from the held tail's own current.
 
 Band bank
 ---------
@@ -182,42 +296,42 @@ Every figure below is from the schematic (transistor netlist with junction areas
      - 44.8
    * - ``overlap_min_pct``
      - %
-     - 148.9
+     - 148.4
      - 109.0
      - 178.7
    * - ``reach_min_mhz``
      - MHz
-     - 56.4
+     - 56.2
      - 52.2
      - 55.8
    * - ``kvco_min``
      - MHz/V
-     - 103.6
+     - 103.2
      - 92.1
      - 101.1
    * - ``kvco_max``
      - MHz/V
-     - 162.7
+     - 162.9
      - 150.3
      - 164.8
    * - ``kvco_lock_min``
      - MHz/V
-     - 119.4
+     - 119.6
      - 113.4
      - 111.9
    * - ``kvco_lock_max``
      - MHz/V
-     - 141.5
+     - 141.6
      - 135.6
      - 141.0
    * - ``kvco_lock_480``
      - MHz/V
-     - 123.0
+     - 122.9
      - 120.7
      - 121.9
    * - ``kvco_lock_496``
      - MHz/V
-     - 133.0
+     - 132.9
      - 130.8
      - 133.3
    * - ``ctune_pf``
@@ -227,7 +341,7 @@ Every figure below is from the schematic (transistor netlist with junction areas
      - 1.123
    * - ``power_mw``
      - mW
-     - 7.861
+     - 7.866
      - 6.423
      - 9.122
    * - ``ckbuf_power_mw``
@@ -237,12 +351,12 @@ Every figure below is from the schematic (transistor netlist with junction areas
      - 1.786
    * - ``ramp_lag_mv``
      - mV
-     - 82.2
+     - 83.2
      - 76.9
      - 88.4
    * - ``ramp_error_mhz``
      - MHz
-     - 0.254
+     - 0.225
      - 0.502
      - 0.541
    * - ``ck_missed``
@@ -262,7 +376,7 @@ Every figure below is from the schematic (transistor netlist with junction areas
      - 10 at 0.83 V and 7 at 1.06 V
    * - ``cpu_s``
      - s
-     - 469
+     - 468
      - 407
      - 434
 
@@ -481,3 +595,6 @@ Design failures
    * - ``ctune_pf`` scattered by ±12% between neighbouring codes at tt (0.80 to 1.02 pF for codes 5 to 10).
      - The varactors return a current at twice the tank frequency that is larger than the charge of the ramp, and the charge was integrated between arbitrary times 0.1 V of ramp apart.
      - The charge is taken over whole tank cycles. Codes 5 to 10 at tt then agree within 0.3% (0.905 to 0.907 pF).
+   * - The bias noise reaching the tail set the oscillator's jitter at 2.49 ps at tt, and the total estimate of 2.51 ps missed the specification's 1.5 ps (noise budget at tt, estimate).
+     - The tail gate sat on ``ib`` with 800 fF, a pole of tens of MHz, so the 50 times mirrored noise of ``jelra_bias`` reached the tail unfiltered around the loop bandwidth, where the large mean impulse sensitivity turns it into phase noise.
+     - A 150 kΩ and 3.6 pF low-pass (230 kHz at tt) between the diode and the tail gate, with ``xmef`` to pull the filtered gate up with ``en``. The estimate is now 0.92 ps in total and 0.87 ps from the oscillator. The tail current settles 3.75 µs (tt) to 4.56 µs (ss) after ``en``.
