@@ -257,10 +257,11 @@ wait has its product value. The model's own time steps are used (4 ps while hold
 Each run starts with the filter discharged and releases reset at 20 ns. Register writes are placed a quarter
 period after a reference edge.
 
-The case ``reset_values`` checks the outputs at the three points of the reset test against their reset values
-(and ``en`` and ``busy`` high after release). Three loop runs carry the other eleven cases. Each case is a group of checks on the logic's outputs, and the bench prints every
-check, ``failures`` (the number of failed checks, a case with no check counting as one) and ``unknown_outputs``
-(from the reset test). A failure of the reset test to compile or run, or of any simulation, fails the bench.
+The case ``reset_values`` compares the outputs at the three points of the reset test with their reset values,
+with ``en`` and ``busy`` high after release. Three loop runs carry the other eleven cases. Each case is a group
+of checks on the logic's outputs. The bench prints every check, ``failures`` (the number of failed checks, where a
+case with no check counts as one) and ``unknown_outputs`` from the reset test. A failure of the reset test to
+compile or run, or of any simulation, fails the bench.
 
 .. list-table::
    :header-rows: 1
@@ -272,8 +273,8 @@ check, ``failures`` (the number of failed checks, a case with no check counting 
    * - ``retarget``
      - ``cold_start_30``
      - reset release, N = 30
-     - lock within 20 µs of release on a band whose mid-tune frequency lies within half a step and one count
-       of the target, held to the next event with hold low and error low; hold high through the search
+     - hold high through the search, then lock within 20 µs of release on a band whose mid-tune frequency lies
+       within half a step and one count of the target, held to the next event with hold and error low
    * - ``retarget``
      - ``phase_step_200ps``
      - reference edges 200 ps earlier at 14 µs
@@ -294,12 +295,12 @@ check, ``failures`` (the number of failed checks, a case with no check counting 
      - as ``cold_start_30``, for N = 31
    * - ``unreachable``
      - ``phase_step_1500ps``
-     - reference edges 1.5 ns earlier at 13 µs
+     - reference edges 1.5 ns earlier at 13.5 µs
      - a burst of ``wide`` of 20 to 140 cycles, so that the loss filter is exercised, and lock and band unchanged
-       from 12.5 to 15 µs
+       from 13 to 15.5 µs
    * - ``unreachable``
      - ``unreachable_16``
-     - p written to 0000 (N = 16) at 15 µs
+     - p written to 0000 (N = 16) at 15.5 µs
      - error set, lock never declared, hold high, busy low and status reading 010 at the end
    * - ``edges``
      - ``between_bands``

@@ -388,7 +388,7 @@ def loop_cases(corner, folder):
     cases.append(case)
 
     # cold start at N = 31, a 1.5 ns step in lock, then N = 16, which no band reaches
-    large, to16, stop = 13e-6, 15e-6, 26e-6
+    large, to16, stop = 13.5e-6, 15.5e-6, 26.5e-6
     plan = Plan("unreachable", FREF, stop, step=LARGE_STEP, step_time=large,
                 writes=[(0.3e-6, 0, ctrl(31)), (to16, 0, ctrl(16)), (stop - 0.5e-6, 3, 0)])
     trace, placed = simulate(fit, plan, library, folder, corner)
