@@ -315,3 +315,74 @@ compile or run, or of any simulation, fails the bench.
      - ``band_edge``
      - as above
      - the new lock on band 0, status reading 001 at the end
+
+Results
+-------
+
+Every figure below comes from one run of ``signoff sim signoff/jelra.toml logic`` on commit 29e5a0f: the RTL in
+Icarus and in Verilator, closed around the behavioural model with the tt fit of ``model/typical_fit.json`` (vco
+and pump benches at tt, schematic). No figure comes from transistors or an extracted layout. The run printed
+``failures`` = 0 and ``unknown_outputs`` = 0 and took 397 CPU seconds, of which the loop runs took 166
+(``retarget``), 75 (``unreachable``) and 99 (``edges``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Result
+     - Outcome in the model
+   * - ``reset_values``
+     - pass
+     - no output unknown at any of the three points, every reset value as listed above
+   * - ``cold_start_30``
+     - pass
+     - lock 11.58 µs after release on band 9 (4.794 GHz at mid-tune)
+   * - ``phase_step_200ps``
+     - pass
+     - ``wide`` high for one cycle, lock and band 9 kept
+   * - ``retarget_31``
+     - pass
+     - lock dropped on the write, declared again 10.5 µs later on band 6
+   * - ``retarget_30``
+     - pass
+     - declared again 9.8 µs after the write on band 9
+   * - ``override_trim``
+     - pass
+     - band 8 forced and read back, lock held through the trim write
+   * - ``cold_start_31``
+     - pass
+     - lock 12.46 µs after release on band 5
+   * - ``phase_step_1500ps``
+     - pass
+     - ``wide`` high for bursts of 30 and 33 cycles, lock and band 5 kept
+   * - ``unreachable_16``
+     - pass
+     - error 7.6 µs after the write, lock never declared
+   * - ``between_bands``
+     - pass
+     - lock 12.53 µs after release on band 9, with the target midway between bands 9 and 10
+   * - ``loss_of_lock``
+     - pass
+     - loss 0.14 µs after the reference moved, lock again 7.9 µs after the loss
+   * - ``band_edge``
+     - pass
+     - the new lock on band 0
+
+At N = 31 the target lies 35 MHz below band 5 and 18 MHz above band 6. Both fine counts lie within one count of
+256, so the search may keep either, and this run kept band 5. A band reaches half a step and one count either
+side of its mid-tune frequency, which is why the bench accepts every band within that distance.
+
+In the model a 200 ps step raises ``wide`` for one cycle only, because the model's static offset is −2.6 ps and a
+200 ps step leaves the UP pulse within a few picoseconds of t_PFD + 200 ps. The 1.5 ns step is the case that
+keeps ``wide`` high for tens of cycles, well short of the 160-cycle loss filter.
+
+The planted fault ``tests/faults/logic_short_loss_filter.patch`` bypasses the loss filter. A copy of the RTL with
+it applied, run through the same loop cases by hand on the same fit, gave 6 failed checks: lock dropped in
+``phase_step_200ps`` and in the large-step case, and ``retarget_31`` then found no lock to drop.
+
+Not run
+-------
+
+The bench runs at typical only, since the RTL has no corner, and the model's fit at ss and ff is not exercised
+with the logic. The logic is not yet in the transistor loop, whose bench holds its outputs with sources. The
+stock OpenROAD flow of the logic is a separate bench (``flow``).
