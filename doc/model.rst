@@ -2,9 +2,9 @@ Behavioural loop model
 ======================
 
 The behavioural loop closes the PLL in ngspice on models of the oscillator, divider, detector and pump, around
-the kit netlist of the loop filter. It is the form that the fitted model will take, and it currently carries
-first-cut values rather than values fitted from the block benches. Every figure on this page comes from the model,
-not from the schematic.
+the kit netlist of the loop filter, with the logic co-simulated from its RTL. Every part is fitted at the corner
+being judged, from block simulations that the model bench itself runs at that corner on the schematic netlists.
+Figures on this page come from the model unless a row says otherwise.
 
 Parts
 -----
@@ -13,155 +13,306 @@ Parts
    :header-rows: 1
 
    * - Part
-     - File
-     - Form and values
-   * - Oscillator
-     - ``model/jelra_vco.va``
-     - Verilog-A, compiled by OpenVAF. The phase in cycles is integrated on the ``cycles`` node from
-       f = f0 + k1·x + k2·x² + k3·x³ with x = vtune − 0.9 V (f0 = 4.80 GHz, k1 = 125 MHz/V, k2 = 0,
-       k3 = −40 MHz/V³, so Kvco is 125 MHz/V at mid-tune and 118 MHz/V at ±0.25 V). The clock is
-       vdd/2·(1 ± tanh(4·sin 2πφ)). The vtune input capacitance is 0.2 pF.
+     - Form
+     - Fitted from
+   * - Oscillator (``model/jelra_vco.va``)
+     - Verilog-A, compiled by OpenVAF into the run folder and loaded with ``pre_osdi``. The phase in cycles is
+       integrated on the ``cycles`` node and the clock is vdd/2·(1 ± tanh(4·sin 2πφ)). Inputs: vtune, the four
+       bank bits b0 to b3 and en at 0/vdd levels, and ``fine``, which bounds the time step (see below). The
+       vtune input carries the measured input capacitance.
+     - tuning curves of bank codes 0, 5, 10 and 15 (``jelra.benches.vco.tuning``), the vtune input capacitance
+       (``tune_capacitance``)
    * - Divider
-     - ``model/loop_behavioural.sp``
-     - XSPICE ``d_fdiv``, N = 30, fed by an ``adc_bridge`` at vdd/2.
+     - Four XSPICE 2/3 cells of ``d_dff`` and gates, fastest first, N = 16 + 8·p3 + 4·p2 + 2·p1 + p0. The last
+       cell's output is both the feedback edge and the counter clock fbclk.
+     - none
    * - Detector
-     - ``model/loop_behavioural.sp``
-     - Two ``d_dff`` with data tied high and a reset through ``d_and``, giving t_PFD = 300 ps.
+     - Two ``d_dff`` with data high and a reset through ``d_and``, so UP and DN overlap for t_PFD. UP reaches
+       the pump t_inv late. ``wide`` is set when UP or DN stays high longer than t_PFD + 200 ps and is
+       registered on the falling edge of the reference, as in ``jelra_pfd``.
+     - t_PFD and t_inv of the pump bench
    * - Pump
-     - ``model/jelra_pump_table.inc``
-     - Iup and Idn from tables against vctrl (100 µA and 127 µA inside 0.35 to 1.45 V, falling to zero at the
-       rails), switched through a ``dac_bridge`` with 20 ps edges. UP is delayed 40 ps to stand for the UP
-       inverter. 0.1 pF of drain capacitance on vctrl.
+     - B-source into vctrl: one current while UP alone is on, one while DN alone is on, one while both are on,
+       each tabulated against vctrl. The DN side is scaled by Idn(code)/Idn(4) for the trim code. The pump's
+       output capacitance sits on vctrl.
+     - the net charge per reference cycle against feedback delay and vctrl at trim code 4, in periodic steady
+       state (``jelra.benches.pump.characterise``), and Idn of each code
+   * - Hold path
+     - While hold is high, the pump is off and vctrl is tied to vmid through the vmid source resistance. While
+       en is low, vmid is at ground as in the bias block's power-down.
+     - vmid from an operating point of ``jelra_bias``, its source resistance from the pump bench
    * - Filter
-     - ``blocks/jelra_lpf.spice``
-     - Kit netlist. An AC run of it at tt fits R1 = 19.05 kΩ, C1 = 30.09 pF and C2 = 1.222 pF, so the total on
-       vctrl is 1.52 pF with the varactors and pump.
+     - Kit netlist ``jelra_lpf`` from the corner's netlist
+     - none
+   * - Logic
+     - ``rtl/`` through Verilator ``d_cosim`` (``jelra.logic``), on refo (the reference), fbclk and wide. The
+       register port (rst_n, we, addr, wdata) is driven by a ``d_source`` file of timed vectors.
+     - none
 
-Every XSPICE gate and bridge delay is set in the deck, because the defaults are 1 ns. The flip-flops switch
-10 ps after their clock and reset, and the reset gate rises 290 ps after both outputs are high.
+Every XSPICE gate and flop has 5 ps of clock or gate delay and 1 ps of output delay, because the defaults of
+1 ns would swamp the detector. The reference is a ``d_source`` file of exact edge times, so it adds no time-step
+error.
 
-Running
--------
+Equations
+---------
 
-``model/run_loop.sh`` compiles the oscillator into ``build/model/``, runs the deck there at tt (27 °C) and prints
-the figures. The deck uses trap integration with a 4 ps time step cap (52 steps per oscillator cycle). It runs two
-cases in one ngspice process:
+Oscillator
+   The bank capacitance is linear in the code, so the tank obeys
+   1/(2πf)² = L·(C0 + code·Cstep + Cvar(vtune)), with L = 1 nH from ``jelra_coil`` and
+   Cvar = a1·x + a2·x² + … + a5·x⁵, x = (vtune − 0.9 V)/0.55 V. Outside the window of 0.35 to 1.45 V Cvar
+   follows its tangent at the window's edge. C0, Cstep and a1 to a5 come from one linear least-squares fit of
+   1/(2πf)²/L over all points of the four measured curves, which gives all 16 bands. Kvco is df/dvtune of
+   this expression at the lock point.
 
-``phase``
-   vctrl and the C1 node are preset to 0.9 V. The first feedback edge arrives about 140 ps after the first
-   reference edge, 55 ps beyond the lock offset. At reference edge 400 (2.5 µs) the reference is delayed
-   by 200 ps.
+Pump
+   For a feedback delay d (positive when the feedback lags), UP is on at the pump from t_inv to
+   max(0, d) + t_PFD + t_inv and DN from d to max(0, d) + t_PFD. With t_up, t_dn and t_both the times that
+   UP alone, DN alone and both are on, the net charge per cycle is Q = Iu·t_up − Id·t_dn + Ib·t_both. At each
+   vctrl of the table, Iu, Id and Ib are fitted to the measured Q(d) by least squares weighted by
+   1/(1 + |d − d0|/50 ps) and held to Q(d0) = 0 at the measured zero crossing d0. The model therefore settles
+   at the pump bench's static offset and has its gain near lock. Icp for the loop equations is the slope of the
+   measured Q(d) at its zero crossing at 0.9 V.
 
-``frequency``
-   vctrl and the C1 node are preset to 0.739 V, which starts the oscillator 19.96 MHz below 4.80 GHz.
+Filter
+   An AC run of ``jelra_lpf`` with the idle pump (hold low, switches off, trim code 4) and the vtune input
+   capacitance on vctrl gives Z(f) from 1 kHz to 1 GHz. R1, C1 and C2 of the R1–C1 ‖ C2 network are fitted to
+   it, so C2 is the total on vctrl. A second run without the pump gives the pump's share of C2.
 
-The phase error is the reference phase minus the oscillator phase divided by N, in seconds, positive when the
-feedback lags. It is read from the ``cycles`` node, so it is free of the time-step quantization of the digital
-edges. Settling is the last time that the error leaves a band of ±5 ps about its mean over the last 32 reference
-cycles. The loop counts as locked when those 32 cycles hold 32 feedback edges and the error spread is below 10 ps.
+Loop
+   ``jelra/loop_equations.py`` gives G(s) = (Icp/2π)·Z(s)·(2π·Kvco/s)/N, its phase margin at the crossover and
+   the −3 dB frequency of G/(1 + G), with Icp, R1, C1 and C2 from the fit and Kvco at the lock point of each N.
+
+Runs
+----
+
+``jelra.model`` provides:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Call
+     - Use
+   * - ``fit(corner, folder)``
+     - runs the vco and pump benches' code, the filter AC runs and the bias operating point at the corner and
+       returns a ``Fit``
+   * - ``typical_fit()``
+     - the tt fit committed in ``model/typical_fit.json``, for the logic bench
+   * - ``phase_step(fit, folder, n, step=200e-12)``
+     - presets at the lock point of N (the band the search keeps, vtune where f = N·fref), the reference placed
+       so that the feedback lags by the pump bench's static offset, 1 µs of lead-in, then every reference edge
+       moved ``step`` earlier and 2 µs of settling. Returns the reference edge times from the moved edge and the
+       phase error (feedback minus reference, positive when the feedback lags).
+   * - ``cold_start(fit, folder, n, library)``
+     - vctrl and the filter discharged, the logic's reset released at 20 ns, and for N = 31 a write of
+       ctrl = 0x3F during the bias wait; 21 µs from release
+   * - ``deck.build`` and ``deck.simulate``
+     - a run with fixed presets (band, N, trim, hold, enable) or with the logic and caller-supplied register
+       vectors, a reference with a phase step and a frequency change at given times; the logic's outputs are
+       read from a VCD of the digital nodes
+
+The phase error is measured on feedback edges rebuilt from the oscillator phase. The divider's input bridge
+posts an edge at the first time point past the carrier crossing, so a digital edge can be late by up to one time
+step. The rebuilt edge is the time at which the phase reaches the crossing that caused the digital edge, plus the
+fixed gate delays, so it carries the loop's real timing without that error. The loop itself still acts on the
+digital edges.
+
+cold_start_us runs from the reset release to the first reference edge from which every window of the last
+32 cycles, to the end of the run, shows one feedback edge for each reference edge and a phase-error spread below
+10 ps (the loop bench's lock criterion).
+
+Time steps
+----------
+
+The oscillator bounds the time step with ``$bound_step``: a fine step while hold is low, when the detector's
+edge timing matters, and a coarse step while hold is high, when the search only counts edges. Each step was
+checked by a paired run at half the step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Step
+     - Figure
+     - At half the step
+     - CPU (s), step and half
+   * - Cold start, N = 30
+     - 40 ps coarse, 10 ps fine
+     - lock at 12.970 µs
+     - 12.963 µs (one reference cycle earlier)
+     - 54 and 108
+   * - Phase step, N = 30
+     - 4 ps
+     - final error −3.0 ps
+     - −0.7 ps; trajectories within 1.6 % of the step
+     - 32 and 57
+
+A cold start at 20 ps throughout locked 0.40 µs later than at 10 ps and at 5 ps, which agreed to the reference
+edge. Its phase error settled 6.5 ps further from the static offset, because the digital feedback edge is late
+by half a step on average and the loop balances the digital edge. The fine step of 10 ps is the largest that
+kept the lock time.
 
 Results
 -------
 
-Model, ``model/run_loop.sh`` at tt, 4 ps steps:
+Model bench (``python3 -m jelra.benches.model`` through ``signoff sim``), every block fitted at the corner from the
+schematic netlists. Bandwidth and phase margin are the loop equations at the lock point that the logic's band
+search reached in the cold start of each N.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Phase step
-     - Frequency step
-   * - Settling to ±5 ps
-     - 1.39 µs after the step
-     - 2.22 µs after the first reference edge
-   * - Error after the step or the first edge
-     - −113 ps
-     - 177 ps
-   * - Largest error
-     - −113 ps, then 118 ps (31 ps beyond the final value)
-     - 540 ps, no cycle slip
-   * - Lock offset (feedback lags)
-     - 86.9 ps
-     - 87.0 ps
-   * - Error spread, last 32 cycles
-     - 0.40 ps
-     - 0.08 ps
-   * - Feedback edges, last 32 cycles
-     - 32
-     - 32
-   * - Final frequency, vctrl
-     - 4.800 GHz, 0.900 V
-     - 4.800 GHz, 0.900 V
-   * - DN pulse width in lock (t_PFD)
-     - 301 ps
-     - 301 ps
-   * - ngspice analysis time
-     - 46 s
-     - 49 s
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - Bandwidth, N = 30 and 31 (MHz)
+     - 1.2 to 2.4
+     - 2.182, 2.293
+     - 1.857, 1.979
+     - FF_BW
+   * - Phase margin, N = 30 and 31 (deg)
+     - ≥ 55
+     - 59.60, 59.29
+     - 55.27, 54.55
+     - FF_PM
+   * - Cold start to lock, N = 30 and 31 (µs)
+     - ≤ 20
+     - 12.39, 12.18
+     - 13.01, 13.01
+     - FF_CS
+   * - Band kept by the search, N = 30 and 31
+     -
+     - 9, 6
+     - 7, 4
+     - FF_BAND
+   * - Kvco at the lock point, N = 30 and 31 (MHz/V)
+     -
+     - 121.2, 131.8
+     - 118.8, 132.1
+     - FF_KVCO
+   * - Integrated jitter, 10 kHz to 40 MHz, N = 30 (ps rms, estimate)
+     - ≤ 1.5
+     - 2.33
+     - not run
+     - not run
 
-The preset transient of the phase case settles to ±5 ps in 0.95 µs. The lock offset matches
-t_PFD·(Idn/Iup − 1) = 81 ps plus about 4 ps of gate and bridge delay in the reference path of the deck.
+At ss the phase margin at N = 31 is 54.55°, under the specification's 55°, and the row stays open. C2 is
+3.07 pF there against 2.26 pF at tt: the AC run shows the idle pump adding 0.97 pF on vctrl at ss (0.14 pF at tt),
+on top of the 0.73 pF vtune input. With the larger C2 the pole of the filter moves towards the crossover. The
+static offset is also larger at ss (25.5 ps, feedback lagging), which the model carries.
 
-The same phase case with a 1 ps step cap settles in 1.29 µs with a lock offset of 85.3 ps, at 160 s of analysis
-time. The loop equations with the fitted filter give 1.36 µs. After the first 300 ns, the simulated error follows
-the equations within 3.4 ps at 4 ps steps and within 2.5 ps at 1 ps steps. In the first 300 ns the difference
-reaches 13 ps (6.4% of the step), because the detector acts once a reference cycle.
+The tt figures of the table come from the run before the filter fit was narrowed to 100 kHz to 20 MHz. Fitting
+the same AC data over the narrowed band moves C1 by 0.16 % and the margin by 0.03°.
 
-Loop equations
---------------
+The jitter is an estimate of ``jelra.noise`` from simulated sensitivities and device noise, taken at tt only.
+Its largest share comes from the oscillator (2.32 ps alone), so the row is missed at tt.
 
-``jelra/loop_equations.py`` gives the open-loop gain G(s) = (Icp/2π)·Z(s)·(2π·Kvco/s)/N of the pump, the
-R1-C1 ‖ C2 filter and the oscillator, with its crossover, phase margin, closed-loop −3 dB frequency of the phase
-transfer (bandwidth_mhz) and phase-error step response. For the kit filter at tt with 0.3 pF added it gives a
-crossover of 1.21 MHz, a phase margin of 65.2° and a −3 dB frequency of 1.78 MHz.
-
-Over Kvco 100 to 150 MHz/V, N 30 and 31, Icp·R1 ±5% and 0 to 0.3 pF on top of C2 = 1.5 pF (R1 = 19 kΩ,
-C1 = 30 pF, Iup = 100 µA), the equations give:
+Fitted values:
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Lowest
-     - Highest
-     - Budget
-   * - Crossover
-     - 0.90 MHz
-     - 1.49 MHz
-     - about 1.1 MHz
-   * - Phase margin
-     - 62.4°
-     - 65.4°
-     - ≥ 62°
-   * - −3 dB frequency
-     - 1.32 MHz
-     - 2.27 MHz
-     - 1.3 to 2.3 MHz
+   * - Value
+     - tt
+     - ss
+     - ff
+   * - Largest error of the tank fit over the four measured curves (MHz)
+     - 6.1
+     - 14.2
+     - FF_TANK
+   * - vtune input capacitance (pF)
+     - 0.905
+     - 0.729
+     - FF_CTUNE
+   * - R1 (kΩ), C1 (pF), C2 with the vtune input and pump (pF)
+     - 18.93, 30.18, 2.263
+     - 22.57, 33.75, 3.072
+     - FF_FILTER
+   * - Icp, the charge slope at the zero crossing (µA)
+     - 124.8
+     - 93.1
+     - FF_ICP
+   * - Static offset, feedback lagging (ps)
+     - −2.6
+     - 25.5
+     - FF_OFFSET
+   * - t_PFD, t_inv (ps)
+     - 310.0, 41.2
+     - 430.8, 54.7
+     - FF_TIMING
+   * - Largest error of the pump fit over the table (fC)
+     - 0.48
+     - 0.14
+     - FF_PUMP
 
-The lowest −3 dB frequency and phase margin both come at Kvco 100 MHz/V, N = 31 and Icp·R1 −5%, and the highest
-−3 dB frequency at Kvco 150 MHz/V, N = 30, Icp·R1 +5% and 0.3 pF. The nominal crossover is 1.21 MHz, above the
-1.1 MHz that the budget names, while the −3 dB window and margin hold. ``python3 -m jelra.loop_equations`` prints
-the whole table.
+In every cold start the band that the logic kept equals the code whose fitted frequency at mid-tune lies nearest
+the target, and vctrl at the end of the run lies within 1 mV of the lock point that the tank equation gives.
+
+The ss and ff runs leave out the noise budget, which is judged at tt alone.
+
+CPU
+---
+
+CPU seconds of the model bench at tt (``cpu_s`` and its parts):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - tt
+     - ss
+     - ff
+   * - Tuning curves of four codes (fit)
+     - 145
+     - 141
+     - FF_CPU_VCO
+   * - Pump charge tables and static currents (fit)
+     - 435
+     - 406
+     - FF_CPU_PUMP
+   * - Filter AC runs (fit)
+     - 1.4
+     - 1.3
+     - FF_CPU_FILTER
+   * - Logic build (vlnggen)
+     - 20
+     - 19
+     - FF_CPU_LOGIC
+   * - Two cold starts, 21 µs each
+     - 130
+     - 160
+     - FF_CPU_COLD
+   * - Noise budget
+     - 292
+     - not run
+     - not run
+   * - Total
+     - 1023
+     - 728
+     - FF_CPU
+
+The bench's own runs (cold starts and logic build) take about 2.5 minutes a corner. The block fits dominate.
 
 Limits of the model
 -------------------
 
-``adc_bridge`` posts an edge at the first time point after its input crosses, so the feedback edge is late by up
-to one time step. In lock this acts as a dead band of up to 4 ps in the detector, and the error can rest a few
-picoseconds from its final value for a microsecond. The settling band of ±5 ps is set just above the step cap for
-this reason. A tighter band needs a finer step.
+The tank equation holds the bank linear in the code. The four measured curves depart from it by up to 6 MHz at
+tt, mostly at the ends of the window of codes 0 and 15, so a band's frequency at mid-tune can be off by about a
+tenth of a band step. The model's band search is therefore checked against the fit itself, not against the
+transistors.
 
-The ``cycles`` node of the oscillator has no DC path, so the deck must set it with ``.ic``. Its voltage grows to
-about 24000 over 5 µs, which stays far inside double precision.
+The pump is fitted with three currents and the t_inv delay of UP. Between the measured delays it is piecewise
+linear, while the transistors' charge curve is smooth. Icp is the local slope at the zero crossing, taken from
+the pump bench's points 15 ps apart near lock. Because the transistor loop settles with the feedback a few
+picoseconds ahead, on the DN side of the curve, this slope lies between Iup and Idn, well above the 100 µA of
+the design.
 
-Still to come
--------------
+The oscillator starts at once on en, with no amplitude build-up, and vmid steps to its value on en with no bias
+settling. The logic's own bias and start waits (1.5 µs) cover both.
 
-The model will be fitted at each corner from the block benches: the oscillator's frequency against vtune for each
-band and its vtune capacitance from the vco bench, the pump tables for the trim code from the pump bench, and
-t_PFD and t_inv from the detector and pump benches. The logic will enter through Verilator d_cosim, and the loop
-bench will run this model through the same step as the transistor loop to give agreement_pct. Nothing has been
-run at ss or ff yet.
+The ``cycles`` node has no DC path, so every deck sets it with ``.ic``. It grows to about 10⁵ over a cold start,
+far inside double precision.
 
 Design failures
 ---------------
@@ -172,10 +323,19 @@ Design failures
    * - Failure
      - Cause
      - Fix
-   * - The first run began with the feedback 0.9 ns ahead of the reference.
-     - ``d_fdiv`` raises its output on the first input edge, before the first reference edge at 1 ns.
-     - The divider starts at count 1, the oscillator phase at −0.5 cycles and the reference at 6 ns, so the first
-       feedback edge follows the first reference edge by about 140 ps.
-   * - The phase error stayed about 4 ps from its final value between 1.5 and 2 µs after the step.
-     - The feedback edge is quantized to the 4 ps time step.
-     - The settling band is ±5 ps, and the 1 ps run above shows the tail gone.
+   * - The first run of the bench at tt stopped with a missing trim code.
+     - The pump bench's charge table carries Idn only for the codes it characterised, and the model's trim
+       scaling needs all eight.
+     - The fit takes Idn of every code from the pump's static run at the corner.
+   * - A first fit gave Icp = 131 µA and a bandwidth of 2.41 MHz at N = 31 at tt, over the 2.4 MHz limit.
+     - Icp was the slope of the 50 ps segment of the pump table that holds the zero crossing, which spans the
+       bend of the charge curve near lock.
+     - Icp and the static offset come from the pump bench's points 15 ps apart near lock (124.8 µA at tt).
+   * - The filter fit failed at ss, missing the impedance by 31 %.
+     - At 125 °C the idle pump leaks about 80 nS into vctrl, and above some 50 MHz its inner nodes load vctrl.
+       The R1–C1 ‖ C2 form holds neither.
+     - The fit keeps to 100 kHz to 20 MHz, the band that sets the loop's margin and bandwidth.
+   * - A cold start at a 20 ps step throughout locked 0.4 µs late.
+     - The digital feedback edge is late by up to one step, so the loop balanced it about 10 ps off the
+       oscillator's phase.
+     - The step follows hold: 10 ps while the loop tracks, 40 ps while the search counts edges.
