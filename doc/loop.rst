@@ -57,6 +57,105 @@ Figures
 
 Each figure carries its run in ``summary.txt`` in the run folder, together with the CPU time of every run.
 
+Results
+-------
+
+The figures below come from bench ``loop`` at tt through ``signoff sim`` (schematic for every transistor part, behavioural for the oscillator and dividers of the settling run). The bench has not been run at ss and ff yet, so ``lock_every_corner`` and the settled error there have no figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run
+     - tt
+     - ss
+     - ff
+   * - lock bands and preset vtune, N = 30 and 31
+     - tuning sweep, schematic
+     - 9 at 0.929 V, 6 at 1.017 V
+     - not run
+     - not run
+   * - Kvco at the N = 30 lock point, vtune input capacitance
+     - tuning sweep, schematic
+     - 123.5 MHz/V, 0.90 pF
+     -
+     -
+   * - static offset (feedback lagging when positive)
+     - pump bench, schematic
+     - −2.6 ps
+     -
+     -
+   * - lock declared by the logic, step applied
+     - settling
+     - 0.546 µs, 0.758 µs
+     -
+     -
+   * - spread and mean error over the last 32 cycles
+     - settling
+     - 1.9 ps, −8.5 ps
+     -
+     -
+   * - ``settle_error_ps``
+     - settling
+     - −5.9
+     -
+     -
+   * - ``wide`` over the last 64 cycles, lock kept through the step
+     - settling
+     - low, kept
+     -
+     -
+   * - ``agreement_pct``
+     - settling and model
+     - 15.8
+     -
+     -
+   * - ``ck`` edges between feedback edges, N = 30 and 31
+     - ten cycles, schematic
+     - 30 and 31 in every interval of all four runs
+     -
+     -
+   * - C1 change of the +δ run less the −δ run, N = 30 and 31
+     - ten cycles, schematic
+     - −1.46 mV and −1.47 mV (right sign)
+     -
+     -
+   * - first phase error after the switch, +δ run
+     - ten cycles, schematic
+     - −52.6 ps
+     -
+     -
+   * - ``power_mw``
+     - ten cycles, schematic
+     - 19.65 (19.63 at N = 31)
+     -
+     -
+   * - ``locked``
+     - settling and ten cycles
+     - 1
+     -
+     -
+
+The settling run took the step with the lock flag held, undershot to −35 ps and came back to within 9 ps of its pre-step error (−4.8 ps) in 1.2 µs. The model reproduces that trajectory within 15.8% of the step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run at tt
+     - ngspice CPU
+   * - tuning sweep of codes 5 to 10 with its fixed points
+     - 186 s
+   * - settling run (1.96 µs simulated, 20 ps step cap)
+     - 645 s
+   * - ten cycles, N = 30, +δ and −δ (111 ns each)
+     - 425 s and 393 s
+   * - ten cycles, N = 31, +δ and −δ
+     - 381 s and 394 s
+   * - the whole bench with the pump bench, the model fit and its phase step
+     - 54 min
+
+At 54 CPU minutes the bench is far above the 20 minutes a corner that was planned, and the ten-cycle runs take half of it. The lead-in and the whole-loop time point (about 10 ms at a 4 ps cap) set their cost.
+
 Simulation settings
 -------------------
 
@@ -102,3 +201,34 @@ Design failures
    * - ngspice's ``snload`` in batch mode resumed a saved state but left no vectors of the resumed run, so the two runs of one N could not share one saved lead-in.
      - Behaviour of ``snsave``/``snload`` in ngspice 45 batch mode.
      - Both runs repeat the same deterministic lead-in, stop at the same time, and only then take their own reference.
+
+Whole loop at tt (make lock)
+----------------------------
+
+``make lock`` runs ``jelra/benches/lock.py`` through ``signoff sim`` on ``make/lock.toml`` and draws ``doc/lock_transient_tt.png`` from its run folder. It keeps the first loop's procedure and shares its code with the loop bench (``whole_deck``, ``free_run``, ``preset`` and ``closed_loop`` in ``loop.py``): the full tuning sweep and the pump bench's offset, two free runs of 150 ns with the detector fed its own feedback to correct vtune, then the closed run with the step six cycles after the free run's edges and 1.2 µs after it. Every block is on transistors, the logic's outputs are held by sources, and the run uses trap, KLU, a 4 ps step cap and default tolerances, without device bypass. Besides the lock window it judges ``wide`` over the last 64 cycles and the mean error against the offset, as the loop bench does.
+
+The record below comes from one such run at tt (bench ``loop`` of the configuration at the time, which ran the same procedure and code, schematic). The plot is drawn from it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - band code, table vtune, free-run frequency, corrected preset
+     - 9, 0.843 V, 4.797 GHz, 0.870 V
+   * - static offset from the pump bench
+     - 1.3 ps
+   * - one feedback edge a cycle and spread over the last 32 cycles
+     - yes, 3.8 ps
+   * - ``wide`` over the last 64 cycles
+     - low
+   * - mean phase error over the last 32 cycles
+     - −46.2 ps (feedback leading), −47.5 ps from the offset
+   * - supply power over the last 32 cycles
+     - 19.3 mW
+   * - ngspice CPU time of the closed run (1.39 µs simulated)
+     - 3984 s (66 min)
+   * - locked with the offset criterion
+     - 0
+
+Without bypass the 262 ps offset is gone. The loop had not settled, though. The lead-in left it drifting from −5 to −50 ps before the step, because the free-run correction of vtune was not exact, and after the step it undershot to −78 ps and was still moving towards the offset at about 1.3 ps every 60 ns at the end of the run. The mean error therefore misses the 20 ps band, and the whole loop at tt stays an open item. A longer closed run or a start from the settling run's vtune would show the final value.
