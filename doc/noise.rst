@@ -65,7 +65,7 @@ G is the open-loop gain of ``Loop.open_loop``. The jitter of each source and of 
 Budget at tt
 ------------
 
-The figures below come from one run of ``python3 -m jelra.noise`` as a command bench at tt through ``signoff sim``, with every leaf block as schematic and the design loop values above in the loop model. Kvco at the lock point (code 9, vtune 0.931 V, 4.805 GHz) came out at 122.8 MHz/V. The run took 290 CPU seconds: 134 for the three tuning curves, 128 for the two kicked runs, and 28 for the rest. The column before the tail filter comes from a run of the same budget on the earlier ``jelra_vco``, given the lock point (code 9, vtune 0.930 V) instead of the sweep. A caller that already has the tuning curves at the corner can pass the lock band and vtune (``lock=(code, vtune)``), which saves the sweep.
+The figures below come from one run of ``budget`` as ``python3 -m jelra.noise`` runs it, a command bench at tt through ``signoff sim``, with every leaf block as schematic and the design loop values above in the loop model. Kvco at the lock point (code 9, vtune 0.931 V, 4.805 GHz) came out at 122.8 MHz/V. The run took 290 CPU seconds: 134 for the three tuning curves, 128 for the two kicked runs, and 28 for the rest. The column before the tail filter comes from a run of the same budget on the earlier ``jelra_vco``, given the lock point (code 9, vtune 0.930 V) instead of the sweep. A caller that already has the tuning curves at the corner can pass the lock band and vtune (``lock=(code, vtune)``), which saves the sweep.
 
 .. list-table:: Integrated jitter, 10 kHz to 40 MHz, estimates
    :header-rows: 1
