@@ -105,7 +105,7 @@ The figures below come from one run of ``budget`` as ``python3 -m jelra.noise`` 
 
 The specification's limit is 1.5 ps rms at typical (stretch 1.2 ps), and the estimate meets both. The oscillator still leads, through the slow noise of ``jelra_bias`` that passes the tail filter, and it stays above its own budget of 150 fs. Its white noise alone would stay within that budget, and the other sources are within theirs. Before the tail filter the oscillator alone gave 2.49 ps, and the total of 2.51 ps missed the limit.
 
-One run of the same command at ss before the tail filter, with the same design loop values rather than the loop fitted there, gave 1.31 ps in all and 1.26 ps from the oscillator (lock at code 8, vtune 1.133 V, sensitivity mean −0.074 rad/pC, 98.7% of the node noise from ``jelra_bias``). It took 256 CPU seconds. ff was not run.
+One run of the same command at ss, with the same design loop values rather than the loop fitted there, gave 0.50 ps in all and 0.35 ps from the oscillator (lock at code 8, vtune 1.132 V, sensitivity mean −0.074 rad/pC, 71.2% of the node noise from ``jelra_bias``). It took 247 CPU seconds. Before the tail filter the same run gave 1.31 ps in all and 1.26 ps from the oscillator, with 98.7% of the node noise from ``jelra_bias``. ff was not run.
 
 .. figure:: phase_noise_tt.png
 

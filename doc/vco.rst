@@ -66,7 +66,7 @@ The tail ``xmt`` (``pfet_01v8_lvt``, 200/0.5 µm) is 50 units of the diode ``xmd
 Tail filter
 -----------
 
-The gate of the tail ``xmt`` (node ``tg``) is separated from the diode ``xmd``. A 150 kΩ ``res_high_po`` (``xrf``, 0.35 × 160 µm) runs from ``ib`` to ``tg``, and two 1.8 pF MIM capacitors (``xcf1`` and ``xcf2``, 30 × 30 µm) hold ``tg`` to ``vdd``. With the gate capacitance of the tail, the pole from ``ib`` to ``tg`` lies at 230 kHz at tt, 176 kHz at ss and 300 kHz at ff (AC run of ``jelra_bias`` and ``jelra_vco`` with the tank nodes held at 0.77 V, schematic). ``xmef`` pulls ``tg`` to ``vdd`` together with ``ib`` when ``en`` is low, and the tail then carries 6 nA at tt and 0.24 µA at ss, as it did without the filter. The filter carries no DC current, so ``tg`` sits within 0.5 mV of ``ib`` at ss (125 °C) and within 0.1 mV at tt and ff.
+The gate of the tail ``xmt`` (node ``tg``) is separated from the diode ``xmd``. A 150 kΩ ``res_high_po`` (``xrf``, 0.35 × 160 µm) runs from ``ib`` to ``tg``, and two 1.8 pF MIM capacitors (``xcf1`` and ``xcf2``, 30 × 30 µm) hold ``tg`` to ``vdd``. With the gate capacitance of the tail, the pole from ``ib`` to ``tg`` lies at 230 kHz at tt, 176 kHz at ss and 300 kHz at ff (AC run of ``jelra_bias`` and ``jelra_vco`` at the DC operating point, tank nodes at rest at 0.77 V, schematic). ``xmef`` pulls ``tg`` to ``vdd`` together with ``ib`` when ``en`` is low, and the tail then carries 6 nA at tt and 0.24 µA at ss, as it did without the filter. The filter carries no DC current, so ``tg`` sits within 0.5 mV of ``ib`` at ss (125 °C) and within 0.1 mV at tt and ff.
 
 The filter keeps the noise of ``jelra_bias`` out of the oscillator. The 100 µA reference carries the noise of the beta-multiplier core (its NMOS pair, its degeneration resistor and the output mirror), and the tail mirror multiplies it by 50. The oscillator's mean impulse sensitivity (−0.119 rad/pC at tt) turns this slow tail noise into frequency noise, and the loop suppresses the oscillator's noise only below its bandwidth of 1.5 to 2 MHz. Without the filter, 70% of the oscillator's integrated jitter power came from 0.3 to 2 MHz. There the 800 fF that sat on ``ib`` filtered nothing, because with the diode's 1/gm it made a pole of tens of MHz. The resistor's own thermal noise (50 nV/√Hz) stays below the bias noise at the diode's gate, because the 4/0.5 µm diode has a low transconductance. At 1 MHz ``xrf`` gives 9.3% of the noise current into the tank and ``jelra_bias`` 85.7%, against 99.1% before.
 
@@ -80,7 +80,7 @@ The filter keeps the noise of ``jelra_bias`` out of the oscillator. The 100 µA 
    * - tail current noise at 100 kHz, 1 MHz, 2 MHz (pA/√Hz)
      - 2112, 995, 852
      - 1954, 231, 104
-     - ``.noise`` of ``jelra_bias`` and ``jelra_vco``, tank held at 0.77 V
+     - ``.noise`` of ``jelra_bias`` and ``jelra_vco``, tank at rest (0.77 V)
    * - free-running phase noise at 1 MHz (dBc/Hz)
      - −87.9
      - −102.0
@@ -98,12 +98,12 @@ The filter keeps the noise of ``jelra_bias`` out of the oscillator. The 100 µA 
      - 3.75 µs
      - transient of ``jelra_bias`` and ``jelra_vco``, tank held at 0.77 V
 
-The noise budget figures come from ``jelra.noise.budget`` run as ``python3 -m jelra.noise`` runs it, a command bench at tt with the design loop values and every leaf block as schematic (``doc/noise.rst``). The column without the filter was given the lock point instead of its own sweep.
+The noise budget figures come from ``jelra.noise.budget`` run as ``python3 -m jelra.noise`` runs it, a command bench at tt with the design loop values and every leaf block as schematic (``doc/noise.rst``). The column without the filter was given the lock point instead of its own sweep. At ss the same budget gives 0.50 ps in all and 0.35 ps from the oscillator, against 1.31 and 1.26 ps without the filter.
 
 Choice of the pole
 ~~~~~~~~~~~~~~~~~~
 
-A lower pole removes more of the bias noise but delays the tail current after ``en``. Several sizes were compared at tt before the budget was run on one of them. For each, a ``.noise`` run of ``jelra_bias`` and ``jelra_vco`` with the tank held at 0.77 V gave the tail current noise. The budget's oscillator phase noise without the filter, scaled at each offset by the ratio of the tail noise PSDs, then gave a jitter estimate. The scaled estimate of the chosen size was 0.97 ps in total, and the budget itself gave 0.92 ps.
+A lower pole removes more of the bias noise but delays the tail current after ``en``. Several sizes were compared at tt before the budget was run on one of them. For each, a ``.noise`` run of ``jelra_bias`` and ``jelra_vco`` with the tank at rest (0.77 V) gave the tail current noise. The budget's oscillator phase noise without the filter, scaled at each offset by the ratio of the tail noise PSDs, then gave a jitter estimate. The scaled estimate of the chosen size was 0.97 ps in total, and the budget itself gave 0.92 ps.
 
 .. list-table:: Filter sizes at tt, schematic, estimates from the scaled phase noise
    :header-rows: 1
