@@ -66,7 +66,7 @@ The tail ``xmt`` (``pfet_01v8_lvt``, 200/0.5 µm) is 50 units of the diode ``xmd
 Tail filter
 -----------
 
-The gate of the tail ``xmt`` (node ``tg``) is separated from the diode ``xmd``. A 150 kΩ ``res_high_po`` (``xrf``, 0.35 × 160 µm) runs from ``ib`` to ``tg``, and two 1.8 pF MIM capacitors (``xcf1`` and ``xcf2``, 30 × 30 µm) hold ``tg`` to ``vdd``. With the gate capacitance of the tail, the pole from ``ib`` to ``tg`` lies at 230 kHz at tt, 176 kHz at ss and 300 kHz at ff (AC run of ``jelra_bias`` and ``jelra_vco`` at the DC operating point, tank nodes at rest at 0.77 V, schematic). ``xmef`` pulls ``tg`` to ``vdd`` together with ``ib`` when ``en`` is low, and the tail then carries 6 nA at tt and 0.24 µA at ss, as it did without the filter. The filter carries no DC current, so ``tg`` sits within 0.5 mV of ``ib`` at ss (125 °C) and within 0.1 mV at tt and ff.
+The gate of the tail ``xmt`` (node ``tg``) is separated from the diode ``xmd``. A 150 kΩ ``res_high_po`` (``xrf``, 0.35 × 160 µm) runs from ``ib`` to ``tg``, and two 1.8 pF MIM capacitors (``xcf1`` and ``xcf2``, 30 × 30 µm) hold ``tg`` to ``vdd``. With the gate capacitance of the tail, the pole from ``ib`` to ``tg`` lies at 230 kHz at tt, 176 kHz at ss and 300 kHz at ff (AC run of ``jelra_bias`` and ``jelra_vco`` at the DC operating point, tank nodes at rest at 0.77 V, schematic). ``xmef`` pulls ``tg`` to ``vdd`` together with ``ib`` when ``en`` is low, and the tail then carries 6 nA at tt and 0.24 µA at ss, as it did without the filter. Only the leakage of ``xmef`` flows through ``xrf``, so ``tg`` sits within 0.5 mV of ``ib`` at ss (125 °C) and within 0.1 mV at tt and ff.
 
 The filter keeps the noise of ``jelra_bias`` out of the oscillator. The 100 µA reference carries the noise of the beta-multiplier core (its NMOS pair, its degeneration resistor and the output mirror), and the tail mirror multiplies it by 50. The oscillator's mean impulse sensitivity (−0.119 rad/pC at tt) turns this slow tail noise into frequency noise, and the loop suppresses the oscillator's noise only below its bandwidth of 1.5 to 2 MHz. Without the filter, 70% of the oscillator's integrated jitter power came from 0.3 to 2 MHz. There the 800 fF that sat on ``ib`` filtered nothing, because with the diode's 1/gm it made a pole of tens of MHz. The resistor's own thermal noise (50 nV/√Hz) stays below the bias noise at the diode's gate, because the 4/0.5 µm diode has a low transconductance. At 1 MHz ``xrf`` gives 9.3% of the noise current into the tank and ``jelra_bias`` 85.7%, against 99.1% before.
 
