@@ -131,7 +131,7 @@ Sequence
      - 1
      - the wait ends
    * - oscillator start
-     - 80 (0.5 µs), band 8
+     - 640 (4.0 µs), band 8
      - 1
      - 1
      - 1

@@ -15,7 +15,7 @@ OUTPUTS = (["en", "hold"] + [f"band{index}" for index in range(4)] + [f"p{index}
            + [f"trim{index}" for index in range(3)] + ["lock", "error", "busy"] + [f"rdata{index}" for index in range(8)])
 
 # waits that a bench may shorten; the lock and loss rules are fixed in the RTL
-WAITS = {"BIAS_CYCLES": 160, "START_CYCLES": 80, "SETTLE_CYCLES": 32, "TIMEOUT_CYCLES": 640}
+WAITS = {"BIAS_CYCLES": 160, "START_CYCLES": 640, "SETTLE_CYCLES": 32, "TIMEOUT_CYCLES": 640}
 
 OUTPUT_DELAY = 10e-12
 

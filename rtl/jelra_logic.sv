@@ -2,7 +2,7 @@
 
 module jelra_logic #(
     parameter int BIAS_CYCLES = 160,
-    parameter int START_CYCLES = 80,
+    parameter int START_CYCLES = 640,
     parameter int SETTLE_CYCLES = 32,
     parameter int TIMEOUT_CYCLES = 640
 ) (

@@ -3,7 +3,7 @@
 // one input and one output vector, because vlnggen orders the ports of its model itself
 module jelra_logic_cosim #(
     parameter int BIAS_CYCLES = 160,
-    parameter int START_CYCLES = 80,
+    parameter int START_CYCLES = 640,
     parameter int SETTLE_CYCLES = 32,
     parameter int TIMEOUT_CYCLES = 640
 ) (

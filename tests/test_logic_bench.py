@@ -28,7 +28,7 @@ START = {"wide": 0, "en": 0, "hold": 1, "band": 8, "p": 14, "trim": 4, "lock": 0
 
 def cold_start(lock_at, band=9, drop=None):
     events = [(0.0, START), (bench.RELEASE + 20e-9, {"en": 1, "busy": 1}), (3e-6, {"band": 12}),
-              (10e-6, {"band": band}), (11e-6, {"hold": 0}), (lock_at, {"lock": 1, "busy": 0})]
+              (13.5e-6, {"band": band}), (14.6e-6, {"hold": 0}), (lock_at, {"lock": 1, "busy": 0})]
     if drop is not None:
         events.append((drop, {"lock": 0, "hold": 1}))
     return trace(events)
@@ -36,23 +36,23 @@ def cold_start(lock_at, band=9, drop=None):
 
 def test_lock_found_at_its_time():
     case = bench.Case("cold")
-    first = bench.check_cold_start(case, cold_start(11.8e-6), 14e-6, {9}, 30)
-    assert first == pytest.approx(11.8e-6)
+    first = bench.check_cold_start(case, cold_start(15.3e-6), 18e-6, {9}, 30)
+    assert first == pytest.approx(15.3e-6)
     assert case.passed, case.checks
 
 
 @pytest.mark.parametrize("band, codes", [(10, {9}), (9, {8, 10})])
 def test_wrong_band_fails(band, codes):
     case = bench.Case("cold")
-    bench.check_cold_start(case, cold_start(11.8e-6, band=band), 14e-6, codes, 30)
+    bench.check_cold_start(case, cold_start(15.3e-6, band=band), 18e-6, codes, 30)
     assert not case.passed
     assert [check.name for check in case.checks if not check.passed] == ["lock band"]
 
 
 def test_early_release_of_hold_fails():
-    data = trace([(0.0, START), (5e-6, {"hold": 0}), (11.8e-6, {"lock": 1})])
+    data = trace([(0.0, START), (5e-6, {"hold": 0}), (15.3e-6, {"lock": 1})])
     case = bench.Case("early")
-    bench.check_cold_start(case, data, 14e-6, {8}, 30)
+    bench.check_cold_start(case, data, 18e-6, {8}, 30)
     assert [check.name for check in case.checks if not check.passed] == ["hold during the search"]
 
 
@@ -67,14 +67,14 @@ def test_late_or_missing_lock_fails():
 
 def test_step_drop_is_caught_and_clean_step_passes():
     clean = bench.Case("clean")
-    bench.check_held(clean, cold_start(11.8e-6), 13.5e-6, 16.9e-6, "the step")
+    bench.check_held(clean, cold_start(15.3e-6), 17.5e-6, 20.9e-6, "the step")
     assert clean.passed
     dropped = bench.Case("dropped")
-    bench.check_held(dropped, cold_start(11.8e-6, drop=14.2e-6), 13.5e-6, 16.9e-6, "the step")
+    bench.check_held(dropped, cold_start(15.3e-6, drop=18.2e-6), 17.5e-6, 20.9e-6, "the step")
     assert [check.name for check in dropped.checks if not check.passed] == ["lock kept through the step"]
     # a drop after the window is not the step's
     late = bench.Case("late")
-    bench.check_held(late, cold_start(11.8e-6, drop=17.5e-6), 13.5e-6, 16.9e-6, "the step")
+    bench.check_held(late, cold_start(15.3e-6, drop=21.5e-6), 17.5e-6, 20.9e-6, "the step")
     assert late.passed
 
 

@@ -26,7 +26,7 @@ WIDE_BURST = (20, 140)
 FINE_WINDOW = 256
 
 # bias settle, oscillator start, four coarse and three fine windows, each after a 32-cycle band settle
-SEARCH_CYCLES = 160 + 80 + 4 * (32 + 128) + 3 * (32 + FINE_WINDOW)
+SEARCH_CYCLES = logic.WAITS["BIAS_CYCLES"] + logic.WAITS["START_CYCLES"] + 4 * (32 + 128) + 3 * (32 + FINE_WINDOW)
 
 OUTPUT_NAMES = logic.OUTPUTS
 RESET_BENCH = logic.RTL / "jelra_logic_reset_tb.sv"
@@ -356,8 +356,8 @@ def loop_cases(corner, folder):
         return acceptable_codes(tank, n * frequency)
 
     # cold start at N = 30, a phase step in lock, N to 31 and back, then the band forced and the trim written
-    step, to31, to30, force, trim = 14e-6, 17e-6, 29e-6, 41e-6, 45e-6
-    stop = 47e-6
+    step, to31, to30, force, trim = 18e-6, 21e-6, 33e-6, 45e-6, 49e-6
+    stop = 51e-6
     chosen = tank.band_search(30 * FREF)
     target = 30 * FREF
     forced = chosen - 1 if float(tank.frequency(chosen, tank.vmid)) < target else chosen + 1
@@ -388,7 +388,7 @@ def loop_cases(corner, folder):
     cases.append(case)
 
     # cold start at N = 31, a 1.5 ns step in lock, then N = 16, which no band reaches
-    large, to16, stop = 13.5e-6, 15.5e-6, 26.5e-6
+    large, to16, stop = 17.5e-6, 19.5e-6, 30.5e-6
     plan = Plan("unreachable", FREF, stop, step=LARGE_STEP, step_time=large,
                 writes=[(0.3e-6, 0, ctrl(31)), (to16, 0, ctrl(16)), (stop - 0.5e-6, 3, 0)])
     trace, placed = simulate(fit, plan, library, folder, corner)
@@ -412,7 +412,7 @@ def loop_cases(corner, folder):
     between = 0.5 * (float(tank.frequency(middle, tank.vmid)) + float(tank.frequency(middle + 1, tank.vmid))) / 30
     top = float(tank.frequency(0, tank.vmid))
     edge = (top + 0.5 * band_step(tank, 0) + top / FINE_WINDOW) / 30
-    change, stop = 14e-6, 28e-6
+    change, stop = 18e-6, 32e-6
     plan = Plan("edges", between, stop, new_frequency=edge, change_time=change, writes=[(stop - 0.5e-6, 3, 0)])
     trace, placed = simulate(fit, plan, library, folder, corner)
 
