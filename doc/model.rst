@@ -125,7 +125,7 @@ Time steps
 
 The oscillator bounds the time step with ``$bound_step``: a fine step while hold is low, when the detector's
 edge timing matters, and a coarse step while hold is high, when the search only counts edges. Each step was
-checked by a paired run at half the step.
+checked by a paired run at half the step, with the tt fit of ``model/typical_fit.json`` on the tt netlists.
 
 .. list-table::
    :header-rows: 1
@@ -137,19 +137,19 @@ checked by a paired run at half the step.
      - CPU (s), step and half
    * - Cold start, N = 30
      - 40 ps coarse, 10 ps fine
-     - lock at 12.970 µs
-     - 12.963 µs (one reference cycle earlier)
-     - 54 and 108
+     - lock at 16.113 µs
+     - 16.120 µs (one reference cycle later)
+     - 70 and 105
    * - Phase step, N = 30
      - 4 ps
-     - final error −3.0 ps
-     - −0.7 ps; trajectories within 1.6 % of the step
-     - 32 and 57
+     - error over the last 32 cycles −6.68 ps
+     - −5.66 ps; trajectories within 1.03 % of the step
+     - 32 and 68
 
-A cold start at 20 ps throughout locked 0.40 µs later than at 10 ps and at 5 ps, which agreed to the reference
-edge. Its phase error settled 6.5 ps further from the static offset, because the digital feedback edge is late
-by half a step on average and the loop balances the digital edge. The fine step of 10 ps is the largest that
-kept the lock time.
+An earlier fit at tt (the same tank form, a pump without the fine points near lock) gave the same picture: a cold
+start at 20 ps throughout locked 0.40 µs later than at 10 ps and at 5 ps, which agreed to the reference edge,
+and its phase error settled about 6.5 ps further from the static offset. The digital feedback edge is late by half
+a step on average and the loop balances the digital edge, so a coarse step in tracking shifts the lock point.
 
 Results
 -------
@@ -170,27 +170,27 @@ search reached in the cold start of each N.
      - 1.2 to 2.4
      - 2.182, 2.293
      - 1.857, 1.979
-     - FF_BW
+     - 2.307, 2.428
    * - Phase margin, N = 30 and 31 (deg)
      - ≥ 55
      - 59.60, 59.29
      - 55.27, 54.55
-     - FF_PM
+     - 57.24, 57.08
    * - Cold start to lock, N = 30 and 31 (µs)
      - ≤ 20
      - 12.39, 12.18
      - 13.01, 13.01
-     - FF_CS
+     - 12.60, 12.58
    * - Band kept by the search, N = 30 and 31
      -
      - 9, 6
      - 7, 4
-     - FF_BAND
+     - 10, 7
    * - Kvco at the lock point, N = 30 and 31 (MHz/V)
      -
      - 121.2, 131.8
      - 118.8, 132.1
-     - FF_KVCO
+     - 122.4, 133.6
    * - Integrated jitter, 10 kHz to 40 MHz, N = 30 (ps rms, estimate)
      - ≤ 1.5
      - 2.33
@@ -201,6 +201,14 @@ At ss the phase margin at N = 31 is 54.55°, under the specification's 55°, and
 3.07 pF there against 2.26 pF at tt: the AC run shows the idle pump adding 0.97 pF on vctrl at ss (0.14 pF at tt),
 on top of the 0.73 pF vtune input. With the larger C2 the pole of the filter moves towards the crossover. The
 static offset is also larger at ss (25.5 ps, feedback lagging), which the model carries.
+
+At ff the bandwidth at N = 31 is 2.428 MHz, over the specification's 2.4 MHz, and that row stays open too. Icp
+is 155 µA there (125 µA at tt), because the loop settles with the feedback 5 ps ahead, on the DN side of the
+charge curve, and R1 is low (15.8 kΩ).
+
+The cold starts of the table ran with the logic's oscillator-start wait of 80 reference cycles. The logic now
+waits 640 cycles (4 µs) for the filtered tail bias, and with it the cold start at tt, N = 30, locks at 16.11 µs
+(the paired run above). ss and ff have not been run again with that logic.
 
 The tt figures of the table come from the run before the filter fit was narrowed to 100 kHz to 20 MHz. Fitting
 the same AC data over the narrowed band moves C1 by 0.16 % and the margin by 0.03°.
@@ -220,31 +228,31 @@ Fitted values:
    * - Largest error of the tank fit over the four measured curves (MHz)
      - 6.1
      - 14.2
-     - FF_TANK
+     - 3.1
    * - vtune input capacitance (pF)
      - 0.905
      - 0.729
-     - FF_CTUNE
+     - 1.122
    * - R1 (kΩ), C1 (pF), C2 with the vtune input and pump (pF)
      - 18.93, 30.18, 2.263
      - 22.57, 33.75, 3.072
-     - FF_FILTER
+     - 15.79, 26.67, 2.499
    * - Icp, the charge slope at the zero crossing (µA)
      - 124.8
      - 93.1
-     - FF_ICP
+     - 155.1
    * - Static offset, feedback lagging (ps)
      - −2.6
      - 25.5
-     - FF_OFFSET
+     - −5.0
    * - t_PFD, t_inv (ps)
      - 310.0, 41.2
      - 430.8, 54.7
-     - FF_TIMING
+     - 240.3, 28.6
    * - Largest error of the pump fit over the table (fC)
      - 0.48
      - 0.14
-     - FF_PUMP
+     - 0.29
 
 In every cold start the band that the logic kept equals the code whose fitted frequency at mid-tune lies nearest
 the target, and vctrl at the end of the run lies within 1 mV of the lock point that the tank equation gives.
@@ -254,7 +262,7 @@ The ss and ff runs leave out the noise budget, which is judged at tt alone.
 CPU
 ---
 
-CPU seconds of the model bench at tt (``cpu_s`` and its parts):
+CPU seconds of the model bench (``cpu_s`` and its parts):
 
 .. list-table::
    :header-rows: 1
@@ -266,23 +274,23 @@ CPU seconds of the model bench at tt (``cpu_s`` and its parts):
    * - Tuning curves of four codes (fit)
      - 145
      - 141
-     - FF_CPU_VCO
+     - 154
    * - Pump charge tables and static currents (fit)
      - 435
      - 406
-     - FF_CPU_PUMP
+     - 461
    * - Filter AC runs (fit)
      - 1.4
      - 1.3
-     - FF_CPU_FILTER
+     - 1.4
    * - Logic build (vlnggen)
      - 20
      - 19
-     - FF_CPU_LOGIC
+     - 19
    * - Two cold starts, 21 µs each
      - 130
      - 160
-     - FF_CPU_COLD
+     - 150
    * - Noise budget
      - 292
      - not run
@@ -290,9 +298,17 @@ CPU seconds of the model bench at tt (``cpu_s`` and its parts):
    * - Total
      - 1023
      - 728
-     - FF_CPU
+     - 785
 
 The bench's own runs (cold starts and logic build) take about 2.5 minutes a corner. The block fits dominate.
+
+Planted fault
+-------------
+
+``tests/faults/model_filter_c1.patch`` draws the eight C1 units of ``jelra_lpf`` with half their side. At tt the
+filter AC run of the patched netlist fits C1 = 7.66 pF, and with the tt fit's Icp and Kvco at the two lock points
+the loop equations give a phase margin of 35.8° (N = 30) and 36.3° (N = 31), far under 55°. The check was made
+from the fit and the AC run, not by a whole bench run under the patch.
 
 Limits of the model
 -------------------
