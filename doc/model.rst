@@ -49,8 +49,8 @@ Parts
        register port (rst_n, we, addr, wdata) is driven by a ``d_source`` file of timed vectors.
      - none
 
-Every XSPICE gate and flop has 5 ps of clock or gate delay and 1 ps of output delay, because the defaults of
-1 ns would swamp the detector. The reference is a ``d_source`` file of exact edge times, so it adds no time-step
+The divider's gates and flops switch in 5 ps plus 1 ps of output delay, and the detector's flops 1 ps after
+their clock and 10 ps after reset, because the XSPICE defaults of 1 ns would swamp the detector. The reference is a ``d_source`` file of exact edge times, so it adds no time-step
 error.
 
 Equations
