@@ -26,7 +26,7 @@ iprobe 0 vmid dc 0 ac 1
 
 * loop filter r1 forced with 25 uA
 ir1 0 r1_top 25u
-xr1 r1_top 0 0 sky130_fd_pr__res_high_po w=1.41 l=81.5
+xr1 r1_top 0 0 sky130_fd_pr__res_high_po w=1.41 l=75
 
 .tran 2n 16u 0 2n
 
@@ -55,7 +55,7 @@ let power_uw = 1e6 * supply_current * vdd_v
 * icp times the kit r1 at this corner
 let r1_kohm = v(r1_top)[settled_end] / 25e-6 / 1e3
 let icp_r1_v = icp_ua * r1_kohm * 1e-3
-let icp_r1_error_pct = 100 * (icp_r1_v / (25e-6 * 19e3 * vdd_v / 1.8) - 1)
+let icp_r1_error_pct = 100 * (icp_r1_v / (25e-6 * 17.5e3 * vdd_v / 1.8) - 1)
 
 * start-up after the supply ramp and after en rises
 let ramp_ok = (1e6 * i(vicp)[ramp_done] ge 0.9 * icp_ua) & (1e6 * i(vivco)[ramp_done] ge 0.9 * ivco_ua) & (1e6 * i(vibuf)[ramp_done] ge 0.9 * ibuf_ua) & (1e6 * i(vicml)[ramp_done] ge 0.9 * icml_ua)

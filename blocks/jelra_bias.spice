@@ -52,7 +52,7 @@ xotalm cp_gate ota_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as
 
 * rb servo
 xrb1 vdd rb_mid vss sky130_fd_pr__res_high_po w=1.41 l=77.4 $ half of rb, same width as r1
-xrb2 rb_mid cp_foot vss sky130_fd_pr__res_high_po w=1.41 l=77.4 $ rb = 1.9 r1, 25 uA with vmid across it
+xrb2 rb_mid cp_foot vss sky130_fd_pr__res_high_po w=1.41 l=77.4 $ rb = 2.1 r1, 25 uA with vmid across it
 xmncpc cp_foot vcas cp_mid vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 nf=5 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ five units
 xmncp cp_mid cp_gate vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 nf=5 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ five units
 
