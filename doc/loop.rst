@@ -60,7 +60,7 @@ Each figure carries its run in ``summary.txt`` in the run folder, together with 
 Results
 -------
 
-The figures below come from bench ``loop`` at tt through ``signoff sim`` (schematic for every transistor part, behavioural for the oscillator and dividers of the settling run). The bench has not been run at ss and ff yet, so ``lock_every_corner`` and the settled error there have no figure.
+The figures below come from bench ``loop`` at tt through ``signoff sim`` (schematic for every transistor part, behavioural for the oscillator and dividers of the settling run). At ss the bench was stopped after its settling run, before the model and the ten-cycle runs, so ss has no ``locked`` or ``agreement_pct``. The bench has not been run at ff.
 
 .. list-table::
    :header-rows: 1
@@ -73,37 +73,37 @@ The figures below come from bench ``loop`` at tt through ``signoff sim`` (schema
    * - lock bands and preset vtune, N = 30 and 31
      - tuning sweep, schematic
      - 9 at 0.929 V, 6 at 1.017 V
-     - not run
+     - 7 at 0.727 V, 5 at 1.101 V
      - not run
    * - Kvco at the N = 30 lock point, vtune input capacitance
      - tuning sweep, schematic
      - 123.5 MHz/V, 0.90 pF
-     -
+     - 121.4 MHz/V, 0.73 pF
      -
    * - static offset (feedback lagging when positive)
      - pump bench, schematic
      - −2.6 ps
-     -
+     - 25.5 ps
      -
    * - lock declared by the logic, step applied
      - settling
      - 0.546 µs, 0.758 µs
-     -
+     - 0.546 µs, 0.758 µs
      -
    * - spread and mean error over the last 32 cycles
      - settling
      - 1.9 ps, −8.5 ps
-     -
+     - 4.4 ps, 16.4 ps
      -
    * - ``settle_error_ps``
      - settling
      - −5.9
-     -
+     - −9.1
      -
    * - ``wide`` over the last 64 cycles, lock kept through the step
      - settling
      - low, kept
-     -
+     - low, kept
      -
    * - ``agreement_pct``
      - settling and model
@@ -146,7 +146,7 @@ The settling run took the step with the lock flag held, undershot to −35 ps an
    * - tuning sweep of codes 5 to 10 with its fixed points
      - 186 s
    * - settling run (1.96 µs simulated, 20 ps step cap)
-     - 645 s
+     - 645 s (568 s at ss)
    * - ten cycles, N = 30, +δ and −δ (111 ns each)
      - 425 s and 393 s
    * - ten cycles, N = 31, +δ and −δ
