@@ -4,6 +4,7 @@ reference cycles of the whole loop on transistors at N = 30 and 31."""
 import csv
 import subprocess
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
@@ -336,13 +337,19 @@ def ten_cycle_run(corner, folder, divide, band, vtune, offset, shift, options=""
             "power": float(power), "cpu": cpu, "first_error": float(fb[fb > ref[0] - PERIOD / 2][0] - ref[0])}
 
 
-def ten_cycles(corner, folder, tuning, offset):
-    """Both N, each at +delta and -delta from one lead-in: counts, correction sign, power."""
+def start_ten_cycles(pool, corner, folder, tuning, offset):
+    """Both N, each at +delta and -delta, as four jobs of the pool."""
+    return {(divide, shift): pool.submit(ten_cycle_run, corner, folder, divide, tuning[divide].band, tuning[divide].vtune,
+                                         offset, shift, TEN_OPTIONS)
+            for divide in (30, 31) for shift in (TEN_DELTA, -TEN_DELTA)}
+
+
+def ten_cycles(jobs):
+    """Counts, correction sign and power of the four runs, each pair from one lead-in."""
     figures, runs = {}, {}
     for divide in (30, 31):
-        band, vtune = tuning[divide].band, tuning[divide].vtune
-        plus = ten_cycle_run(corner, folder, divide, band, vtune, offset, TEN_DELTA, TEN_OPTIONS)
-        minus = ten_cycle_run(corner, folder, divide, band, vtune, offset, -TEN_DELTA, TEN_OPTIONS)
+        plus = jobs[divide, TEN_DELTA].result()
+        minus = jobs[divide, -TEN_DELTA].result()
         if abs(plus["switch"] - minus["switch"]) > 1e-15:
             raise spice.SimulationError(f"N = {divide}: the two lead-ins differ by "
                                         f"{(plus['switch'] - minus['switch']) * 1e12:.4f} ps")
@@ -528,12 +535,12 @@ def settle(corner, folder, tuning, offset, logic_text=None, max_step=SETTLE_MAX_
 
 # model through the same step
 
-def model_agreement(corner, folder, errors):
+def model_step(corner, folder):
+    """The fitted model through the same step: reference edge times and phase errors."""
     from jelra import model
 
     fit = model.fit(corner, folder)
-    times, error = model.phase_step(fit, folder, DIVIDE, step=STEP, settle=SETTLE_AFTER_STEP)
-    return edges.agreement_pct(errors.ref, errors.error, times, error, STEP)
+    return model.phase_step(fit, folder, DIVIDE, step=STEP, settle=SETTLE_AFTER_STEP)
 
 
 RUNS = {
@@ -571,18 +578,24 @@ def main():
                    "ctune_pf": tuning[30].ctune * 1e12, "vco_cpu_s": tuning[30].cpu_s})
     record("pump", {"static_offset_ps": offset * 1e12})
 
-    settled, errors, _ = settle(corner, folder / "settle", tuning[30], offset)
-    record("settle", settled)
+    # the model and the four ten-cycle runs need only the tuning and the offset, so they run beside the
+    # settling run, one ngspice process each, and every process counts its own children's cpu time
+    with ProcessPoolExecutor(max_workers=5) as pool:
+        stepped = pool.submit(model_step, corner, folder / "model")
+        ten = start_ten_cycles(pool, corner, folder / "ten", tuning, offset)
+        settled, errors, _ = settle(corner, folder / "settle", tuning[30], offset)
+        record("settle", settled)
 
-    try:
-        record("model", {"agreement_pct": model_agreement(corner, folder / "model", errors)})
-    except Exception as fault:  # noqa: BLE001, a fault in the model must not hide the ten-cycle runs
-        failures.append(f"model: {type(fault).__name__}: {fault}")
+        try:
+            times, error = stepped.result()
+            record("model", {"agreement_pct": edges.agreement_pct(errors.ref, errors.error, times, error, STEP)})
+        except Exception as fault:  # noqa: BLE001, a fault in the model must not hide the ten-cycle runs
+            failures.append(f"model: {type(fault).__name__}: {fault}")
 
-    try:
-        record("ten", ten_cycles(corner, folder / "ten", tuning, offset))
-    except (spice.SimulationError, ValueError) as fault:
-        failures.append(f"ten-cycle runs: {fault}")
+        try:
+            record("ten", ten_cycles(ten))
+        except (spice.SimulationError, ValueError) as fault:
+            failures.append(f"ten-cycle runs: {fault}")
 
     if "ten_ok" in figures:
         record("settle and ten", {"locked": int(figures["settle_locked"] and figures["ten_ok"])})
