@@ -124,6 +124,13 @@ def test_agreement_known_answer_in_either_order():
     assert agreement_pct(time_b, error_b, time_a, error_a, 200e-12) == pytest.approx(20.0, rel=1e-6)
 
 
+def test_agreement_leaves_out_the_lead_in():
+    time_a, error_a = response(0.0)
+    time_b, error_b = response(0.0, scale=0.9)
+    error_b[:10] = 60e-12
+    assert agreement_pct(time_a, error_a, time_b, error_b, 200e-12) == pytest.approx(10.0, rel=1e-6)
+
+
 def test_agreement_counts_an_offset_in_full():
     time_a, error_a = response(0.0)
     time_b, error_b = response(0.0, offset=30e-12)

@@ -222,8 +222,11 @@ def step_index(error, step):
 
 
 def agreement_pct(t_a, error_a, t_b, error_b, step):
-    """step_difference of two step responses, their times counted from the sample where each takes the step."""
+    """step_difference of two step responses from the sample where each takes the step, with their times counted
+    from there. The lead-ins differ (the settling run acquires lock first, the model starts in lock), so only the
+    response to the step is compared."""
     t_a, error_a = waveform(t_a, error_a, names=("first time", "first phase error"))
     t_b, error_b = waveform(t_b, error_b, names=("second time", "second phase error"))
-    start_a, start_b = t_a[step_index(error_a, step)], t_b[step_index(error_b, step)]
-    return step_difference(t_a - start_a, error_a, t_b - start_b, error_b, step)
+    first_a, first_b = step_index(error_a, step), step_index(error_b, step)
+    return step_difference(t_a[first_a:] - t_a[first_a], error_a[first_a:], t_b[first_b:] - t_b[first_b],
+                           error_b[first_b:], step)
