@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before design work, by readers who had no part in it, each working concrete cases by arithmetic and kit data. A second reading of the plan added three cases. Each finding below has the fix that the plan now carries and the test or run that covers it. Where the part that carries a fix is not built yet, the row names that part, and the part stands in ``signoff/pending``.
+The plan was read against the specification before design work, by readers who had no part in it, each working concrete cases by arithmetic and kit data. A second reading of the plan added three cases. Each finding below has the fix that the plan now carries and the test or run that covers it. 
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was read against the specification before design work, by readers who h
      - The bandwidth row is the closed-loop -3 dB point of the phase transfer, but the first plan put the open-loop crossover at 1.7 MHz, which gives 2.45 MHz at -3 dB at tt (above 2.4 MHz).
      - high
      - Crossover about 1.1 MHz (R1 19 kohm, C1 30 pF, C2 1.5 pF in total, Icp 100 uA). bandwidth_mhz is the -3 dB point.
-     - ``tests/test_loop_equations.py`` checks the loop equations against a hand-computed loop. The model bench, which will print the -3 dB point and the crossover at each corner, is not built yet.
+     - ``tests/test_loop_equations.py`` checks the loop equations against a hand-computed loop. Bench ``model`` prints the -3 dB point at the lock point of each N at every corner (row ``bandwidth``).
    * - 2
      - A pump current mirrored from the beta multiplier makes Icp R1 proportional to 1/(mobility x sheet resistance), which moves the crossover from 0.98 to 3.1 MHz over corners and crossings.
      - high
@@ -26,27 +26,27 @@ The plan was read against the specification before design work, by readers who h
      - The binary band search can stop 1 step + 1 count above the target, and a band that tunes 1.5 steps then rails vtune without an error flag.
      - high
      - Coarse search, then a fine count of the chosen code and both neighbours. Range 4.50 to 5.25 GHz in 50 MHz steps, each band reaching +-(0.5 step + 1 count). A lock time-out steps one band before error.
-     - Bench ``vco`` prints reach_min_mhz and overlap_min_pct at every corner. The logic bench cases (target between bands, target at a band edge) come with the logic.
+     - Bench ``vco`` prints reach_min_mhz and overlap_min_pct at every corner. Bench ``logic`` runs the cases ``between_bands`` and ``band_edge`` around the model.
    * - 4
      - Kvco was budgeted at mid-tune, but the loop locks wherever the search leaves vtune, and the S-shaped C-V of cap_var_lvt drops Kvco to 54 to 83 MHz/V there.
      - high
      - Kvco 100 to 150 MHz/V over the whole reach of each band, flattened by varactor segments on staggered bias. The model takes Kvco at the lock point.
-     - Bench ``vco`` prints kvco_min and kvco_max over the reach. The model bench evaluates the bandwidth at the lock point when it is built.
+     - Bench ``vco`` prints kvco_lock_min and kvco_lock_max over the reach of the lock bands (rows ``vco_kvco_low`` and ``vco_kvco_high``). Bench ``model`` evaluates the bandwidth at the lock point that its band search reaches.
    * - 5
      - With Idn > Iup the feedback edge lags the reference by t_PFD (Idn/Iup - 1), about 80 ps; a preset on the wrong side starts 160 ps from equilibrium.
      - medium
      - The sign is corrected. Presets and the sign check use the offset that the pump bench measures.
-     - Bench ``pump`` prints static_offset_ps (1.3 ps at tt, feedback lagging). Bench ``loop`` presets the reference from it. The transistor loop settles at 262 ps instead, which is listed as open (``doc/loop.rst``).
+     - Bench ``pump`` prints static_offset_ps in periodic steady state (-2.6 ps at tt, 25.6 ps at ss, -5.0 ps at ff). Bench ``loop`` presets the settling run from it and checks the sign of the correction in the ten-cycle runs.
    * - 6
      - Lock by count agreement races with the Gray count, asserts before a 200 ps error has settled, and reads locked on a railed loop.
      - medium
      - The detector gives wide when UP or DN outlasts t_PFD + 200 ps. Lock is 64 cycles without wide, the count is sampled on the falling edge of refo.
-     - Bench ``pfd`` prints wide_on_wide and wide_on_clean. The logic bench cases come with the logic.
+     - Bench ``pfd`` prints wide_on_wide and wide_on_clean. Bench ``logic`` runs the cases ``phase_step_200ps`` and ``phase_step_1500ps``, and the logic samples the Gray count on the falling edge of refo (``doc/logic.rst``).
    * - 7
      - A write of nsel after lock moves the target about 3 bands, and a sequencer that runs once leaves the IP unlocked with no flag.
      - medium
      - A write to nsel, or a loss of lock, returns the sequencer to hold and band search.
-     - The logic bench cases N 30 to 31 to 30 and a forced loss of lock come with the logic.
+     - Bench ``logic``, cases ``retarget_31``, ``retarget_30`` and ``loss_of_lock``.
    * - 8
      - C2 left out the varactors, pump drains and wires on vctrl, which moves the pole from 4.8 to 3.9 MHz and the phase margin at ss to 54.4 degrees.
      - medium
@@ -56,17 +56,17 @@ The plan was read against the specification before design work, by readers who h
      - In hold, vctrl is tied to an unbuffered vmid while the pump keeps pumping, so the band search counts frequencies that the pump has already pulled toward the target.
      - high
      - Hold turns both pump switches off as well as tying vctrl to vmid, and vmid is sized for the hold load. The cold-start model must carry the real hold path.
-     - Bench ``pump`` prints hold_leak_na with the detector running 1 ns apart. The cold-start model comes with the model.
+     - Bench ``pump`` prints hold_leak_na with the detector running 1 ns apart and vmid_ohm, which the model's hold path carries. Bench ``model`` runs the cold start through the logic's band search (row ``cold_start``).
    * - 10
      - After a 200 ps reference step, wide stays high for more than 4 cycles, so loss of lock would fire on a healthy loop and restart the band search.
      - medium
      - Loss of lock on wide must persist longer than the slowest recovery from the step, with the count difference for fast detection, and the phase-step run must include the lock logic.
-     - Not built yet: the rule stands in the pending row of the logic.
+     - The loss filter waits 160 cycles of wide. Bench ``logic``, case ``phase_step_200ps`` and the fault ``logic_short_loss_filter``, and the settling run of bench ``loop``, in which the logic keeps lock through the step.
    * - 11
      - In the two-run fallback the model would be compared with itself, and no transistor pump would be seen settling.
      - medium
      - In the fallback the detector, pump, filter and bias stay on transistors and only the oscillator and dividers become behavioural. agreement_pct compares that run with the full model.
-     - The typical loop runs whole on transistors (bench ``loop``), in 37 CPU minutes, so ss and ff need the two-run form. The rule stands in the pending row of the fallback run.
+     - Bench ``loop`` at every corner, whose settling run keeps bias, detector, pump and filter on transistors, and row ``model_agreement``.
 
 Review of the first loop
 ------------------------
