@@ -22,7 +22,7 @@ A run passes its count when every interval between successive feedback edges hol
 Figures
 -------
 
-``locked`` is 1 when the settling run shows one feedback edge for each reference edge over the last 32 cycles with a spread under 10 ps, ``wide`` stays low over the last 64 cycles, the mean error lies within 20 ps of the pump bench's offset, the logic declares lock before the step and keeps it to the end, and all four ten-cycle runs pass. ``agreement_pct`` is the largest difference between the absolute phase-error trajectories of the settling run and the model (``jelra.model.phase_step``) through the same step, in percent of the step, with the two aligned at the reference edge that takes the step.
+``locked`` is 1 when the settling run shows one feedback edge for each reference edge over the last 32 cycles with a spread under 10 ps, ``wide`` stays low over the last 64 cycles, the mean error lies within 20 ps of the pump bench's offset, the logic declares lock before the step and keeps it to the end, and all four ten-cycle runs pass. ``agreement_pct`` is the largest difference between the absolute phase-error trajectories of the settling run and the model (``jelra.model.phase_step``) through the same step, in percent of the step, with the two aligned at the reference edge that takes the step and compared from there on.
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +60,7 @@ Each figure carries its run in ``summary.txt`` in the run folder, together with 
 Results
 -------
 
-The figures below come from bench ``loop`` at tt through ``signoff sim`` (schematic for every transistor part, behavioural for the oscillator and dividers of the settling run). At ss the bench was stopped after its settling run, before the model and the ten-cycle runs, so ss has no ``locked`` or ``agreement_pct``. The bench has not been run at ff.
+The figures below come from bench ``loop`` run at tt, ss and ff through ``signoff sim`` on the loop filter with R1 = 17.5 kΩ and 0.5 pF of drawn C2 (schematic for every transistor part, behavioural for the oscillator and dividers of the settling run). ``agreement_pct`` was taken again from the same runs' saved trajectories with the measurement that compares the two responses from the step on. Before that change the measurement also compared the lead-ins, where the settling run is still acquiring lock and the model starts in lock, and it read 16.4 % at tt and 100 % and 115 % at ss and ff. The whole sign-off run prints the same figures, since the runs are deterministic.
 
 .. list-table::
    :header-rows: 1
@@ -72,89 +72,80 @@ The figures below come from bench ``loop`` at tt through ``signoff sim`` (schema
      - ff
    * - lock bands and preset vtune, N = 30 and 31
      - tuning sweep, schematic
-     - 9 at 0.929 V, 6 at 1.017 V
+     - 9 at 0.930 V, 6 at 1.018 V
      - 7 at 0.727 V, 5 at 1.101 V
-     - not run
+     - 10 at 0.830 V, 7 at 1.057 V
    * - Kvco at the N = 30 lock point, vtune input capacitance
      - tuning sweep, schematic
      - 123.5 MHz/V, 0.90 pF
      - 121.4 MHz/V, 0.73 pF
-     -
+     - 123.5 MHz/V, 1.12 pF
    * - static offset (feedback lagging when positive)
      - pump bench, schematic
      - −2.6 ps
      - 25.5 ps
-     -
+     - −5.0 ps
    * - lock declared by the logic, step applied
      - settling
      - 0.546 µs, 0.758 µs
      - 0.546 µs, 0.758 µs
-     -
+     - 0.608 µs, 0.758 µs
    * - spread and mean error over the last 32 cycles
      - settling
-     - 1.9 ps, −8.5 ps
-     - 4.4 ps, 16.4 ps
-     -
-   * - ``settle_error_ps``
+     - 3.5 ps, −8.8 ps
+     - 5.0 ps, 15.3 ps
+     - 3.0 ps, −8.2 ps
+   * - ``settle_error_ps`` (row ``loop_settle_error``, ±20 ps)
      - settling
-     - −5.9
-     - −9.1
-     -
+     - −6.2
+     - −10.2
+     - −3.2
    * - ``wide`` over the last 64 cycles, lock kept through the step
      - settling
      - low, kept
      - low, kept
-     -
-   * - ``agreement_pct``
+     - low, kept
+   * - ``agreement_pct`` (row ``model_agreement``, at most 20 %)
      - settling and model
-     - 15.8
-     -
-     -
+     - 2.7
+     - 5.4
+     - 7.8
    * - ``ck`` edges between feedback edges, N = 30 and 31
      - ten cycles, schematic
-     - 30 and 31 in every interval of all four runs
-     -
-     -
+     - exactly 30 and 31 in every interval of all four runs
+     - exactly 30 and 31
+     - exactly 30 and 31
    * - C1 change of the +δ run less the −δ run, N = 30 and 31
      - ten cycles, schematic
-     - −1.46 mV and −1.47 mV (right sign)
-     -
-     -
-   * - first phase error after the switch, +δ run
+     - −1.86 mV and −1.87 mV (right sign)
+     - −1.13 mV and −1.19 mV (right sign)
+     - −2.78 mV and −2.82 mV (right sign)
+   * - ``power_mw``, larger of N = 30 and 31
      - ten cycles, schematic
-     - −52.6 ps
-     -
-     -
-   * - ``power_mw``
-     - ten cycles, schematic
-     - 19.65 (19.63 at N = 31)
-     -
-     -
+     - 19.68
+     - 17.15
+     - 22.00
    * - ``locked``
      - settling and ten cycles
      - 1
-     -
-     -
-
-The settling run took the step with the lock flag held, undershot to −35 ps and came back to within 9 ps of its pre-step error (−4.8 ps) in 1.2 µs. The model reproduces that trajectory within 15.8% of the step.
+     - 1
+     - 1
 
 .. list-table::
    :header-rows: 1
 
-   * - Run at tt
-     - ngspice CPU
-   * - tuning sweep of codes 5 to 10 with its fixed points
-     - 186 s
+   * - Run
+     - ngspice CPU at tt (ss, ff)
+   * - tuning sweep of the lock bands and their neighbours
+     - 195 s (179 s, 207 s)
    * - settling run (1.96 µs simulated, 20 ps step cap)
-     - 645 s (568 s at ss)
+     - 700 s (645 s, 765 s)
    * - ten cycles, N = 30, +δ and −δ (111 ns each)
-     - 425 s and 393 s
+     - 423 s and 420 s (386 s and 387 s, 436 s and 431 s)
    * - ten cycles, N = 31, +δ and −δ
-     - 381 s and 394 s
-   * - the whole bench with the pump bench, the model fit and its phase step
-     - 54 min
+     - 430 s and 439 s (395 s and 385 s, 437 s and 435 s)
 
-At 54 CPU minutes the bench is far above the 20 minutes a corner that was planned, and the ten-cycle runs take half of it. The lead-in and the whole-loop time point (about 10 ms at a 4 ps cap) set their cost.
+The pump bench's offset, the model fit (tuning of four codes, the pump table, the filter) and the model's phase step add about 14 minutes, so the bench spends about 50 CPU minutes a corner. The model, the four ten-cycle runs and the settling run go side by side after the tuning and the pump bench, one ngspice process each, which brings the bench's wall time near 25 minutes on an idle machine. The lead-in and the whole-loop time point (about 10 ms at a 4 ps cap) set the cost of the ten-cycle runs.
 
 Simulation settings
 -------------------
@@ -198,6 +189,9 @@ Design failures
    * - A whole-loop run of 154 ns took 8.3 CPU minutes, so two lead-ins of 80 ns for each N would have taken 33 minutes.
      - About 410 devices at 12 ms a time point at a 4 ps step cap without bypass.
      - A 30 ns lead-in, which the divider and tank need at tt (its feedback period settles within 10 ns), and KLU after its pair.
+   * - ``agreement_pct`` read 100 % at ss and 115 % at ff while the two step responses lay within 16 ps of each other.
+     - The measurement compared the whole records. Before the step the settling run is still acquiring lock from its preset (its error swings by up to 200 ps), while the model starts in lock.
+     - Both trajectories are compared from the reference edge that takes the step on (``edges.agreement_pct``), with a test whose lead-ins differ.
    * - ngspice's ``snload`` in batch mode resumed a saved state but left no vectors of the resumed run, so the two runs of one N could not share one saved lead-in.
      - Behaviour of ``snsave``/``snload`` in ngspice 45 batch mode.
      - Both runs repeat the same deterministic lead-in, stop at the same time, and only then take their own reference.
