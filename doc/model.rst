@@ -155,8 +155,9 @@ Results
 -------
 
 Model bench (``python3 -m jelra.benches.model`` through ``signoff sim``), every block fitted at the corner from the
-schematic netlists. Bandwidth and phase margin are the loop equations at the lock point that the logic's band
-search reached in the cold start of each N.
+schematic netlists, with the loop filter of R1 = 17.5 kΩ and 0.5 pF of drawn C2, the oscillator's filtered tail
+bias and the logic's oscillator-start wait of 640 reference cycles. Bandwidth and phase margin are the loop
+equations at the lock point that the logic's band search reached in the cold start of each N.
 
 .. list-table::
    :header-rows: 1
@@ -168,53 +169,49 @@ search reached in the cold start of each N.
      - ff
    * - Bandwidth, N = 30 and 31 (MHz)
      - 1.2 to 2.4
-     - 2.182, 2.293
-     - 1.857, 1.979
-     - 2.307, 2.428
+     - 1.975, 2.081
+     - 1.751, 1.881
+     - 2.095, 2.241
    * - Phase margin, N = 30 and 31 (deg)
      - ≥ 55
-     - 59.60, 59.29
-     - 55.27, 54.55
-     - 57.24, 57.08
+     - 64.90, 64.90
+     - 61.17, 60.79
+     - 61.10, 60.92
    * - Cold start to lock, N = 30 and 31 (µs)
      - ≤ 20
-     - 12.39, 12.18
-     - 13.01, 13.01
-     - 12.60, 12.58
-   * - Band kept by the search, N = 30 and 31
+     - 16.14, 16.21
+     - 16.26, 17.08
+     - 15.80, 15.93
+   * - Band kept by the logic, N = 30 and 31
      -
      - 9, 6
      - 7, 4
-     - 10, 7
+     - 11, 7
    * - Kvco at the lock point, N = 30 and 31 (MHz/V)
      -
-     - 121.2, 131.8
+     - 121.1, 131.8
      - 118.8, 132.1
-     - 122.4, 133.6
+     - 120.5, 133.6
    * - Integrated jitter, 10 kHz to 40 MHz, N = 30 (ps rms, estimate)
      - ≤ 1.5
-     - 2.33
+     - 0.79
      - not run
      - not run
 
-At ss the phase margin at N = 31 is 54.55°, under the specification's 55°, and the row stays open. C2 is
-3.07 pF there against 2.26 pF at tt: the AC run shows the idle pump adding 0.97 pF on vctrl at ss (0.14 pF at tt),
-on top of the 0.73 pF vtune input. With the larger C2 the pole of the filter moves towards the crossover. The
-static offset is also larger at ss (25.5 ps, feedback lagging), which the model carries.
+The first run of the bench, on the earlier filter (R1 = 19 kΩ, 1.2 pF of drawn C2), missed two rows: the phase
+margin at ss, N = 31 (54.55°), because the idle pump adds 0.97 pF on vctrl at ss on top of the 0.73 pF vtune input,
+and the bandwidth at ff, N = 31 (2.428 MHz), because the loop settles on the DN side of the charge curve there, so
+the charge slope is 155 µA. The filter was changed to R1 = 17.5 kΩ and 0.5 pF of drawn C2 after the loop equations
+placed every corner inside both limits with that change, and the rows above are met with it. The same first run gave
+2.33 ps of jitter at tt, almost all from the oscillator, before the oscillator's tail bias was filtered
+(``doc/vco.rst``).
 
-At ff the bandwidth at N = 31 is 2.428 MHz, over the specification's 2.4 MHz, and that row stays open too. Icp
-is 155 µA there (125 µA at tt), because the loop settles with the feedback 5 ps ahead, on the DN side of the
-charge curve, and R1 is low (15.8 kΩ).
+At ff, N = 30, the logic kept band 11 (vtune 1.17 V at lock), one band below the code whose fitted frequency at
+mid-tune lies nearest the target (10). Both lie within half a band step and one count of the target, which the
+search allows.
 
-The cold starts of the table ran with the logic's oscillator-start wait of 80 reference cycles. The logic now
-waits 640 cycles (4 µs) for the filtered tail bias, and with it the cold start at tt, N = 30, locks at 16.11 µs
-(the paired run above). ss and ff have not been run again with that logic.
-
-The tt figures of the table come from the run before the filter fit was narrowed to 100 kHz to 20 MHz. Fitting
-the same AC data over the narrowed band moves C1 by 0.16 % and the margin by 0.03°.
-
-The jitter is an estimate of ``jelra.noise`` from simulated sensitivities and device noise, taken at tt only.
-Its largest share comes from the oscillator (2.32 ps alone), so the row is missed at tt.
+The jitter is an estimate of ``jelra.noise`` from simulated sensitivities and device noise, taken at tt only. Of
+its 0.79 ps, the oscillator gives 0.75 ps and the pump 0.23 ps.
 
 Fitted values:
 
@@ -226,7 +223,7 @@ Fitted values:
      - ss
      - ff
    * - Largest error of the tank fit over the four measured curves (MHz)
-     - 6.1
+     - 6.0
      - 14.2
      - 3.1
    * - vtune input capacitance (pF)
@@ -234,9 +231,9 @@ Fitted values:
      - 0.729
      - 1.122
    * - R1 (kΩ), C1 (pF), C2 with the vtune input and pump (pF)
-     - 18.93, 30.18, 2.263
-     - 22.57, 33.75, 3.072
-     - 15.79, 26.67, 2.499
+     - 17.45, 30.13, 1.570
+     - 20.76, 33.74, 2.291
+     - 14.53, 26.67, 1.883
    * - Icp, the charge slope at the zero crossing (µA)
      - 124.8
      - 93.1
@@ -254,8 +251,8 @@ Fitted values:
      - 0.14
      - 0.29
 
-In every cold start the band that the logic kept equals the code whose fitted frequency at mid-tune lies nearest
-the target, and vctrl at the end of the run lies within 1 mV of the lock point that the tank equation gives.
+In every other cold start the band that the logic kept equals the code whose fitted frequency at mid-tune lies
+nearest the target, and vctrl at the end of the run lies within 1 mV of the lock point that the tank equation gives.
 
 The ss and ff runs leave out the noise budget, which is judged at tt alone.
 
