@@ -203,6 +203,17 @@ def preset(corner, folder, table, band, vtune):
     return vtune, free_run(corner, folder, band, vtune, "prerun2"), frequency
 
 
+def write_traces(folder, errors, time, vctrl):
+    """Phase error at each reference edge and a thinned vctrl record, for the plots."""
+    with open(folder / "phase_error.csv", "w", newline="") as stream:
+        table = csv.writer(stream)
+        table.writerow(["time_s", "phase_error_s", "count"])
+        table.writerows(zip(errors.ref, errors.error, errors.count))
+    keep = slice(None, None, max(1, len(time) // 4000))
+    np.savetxt(folder / "vctrl.csv", np.column_stack([time[keep], vctrl[keep]]), delimiter=",",
+               header="time_s,vctrl_v", comments="")
+
+
 def closed_loop(corner, folder, band, vtune, offset, lead_in, settle=SETTLE):
     """The closed-loop run with the step, judged by the lock criterion. Returns the figures and writes the traces."""
     cycles = STEP_CYCLE + int(settle / PERIOD) + 2
@@ -223,13 +234,7 @@ def closed_loop(corner, folder, band, vtune, offset, lead_in, settle=SETTLE):
     supply = -data["i(vsupply)"][window]
     power = corner.vdd * np.trapezoid(supply, time[window]) / (time[window][-1] - time[window][0])
 
-    with open(folder / "phase_error.csv", "w", newline="") as stream:
-        table = csv.writer(stream)
-        table.writerow(["time_s", "phase_error_s", "count"])
-        table.writerows(zip(errors.ref, errors.error, errors.count))
-    keep = slice(None, None, max(1, len(time) // 4000))
-    np.savetxt(folder / "vctrl.csv", np.column_stack([time[keep], data["v(vctrl)"][keep]]), delimiter=",",
-               header="time_s,vctrl_v", comments="")
+    write_traces(folder, errors, time, data["v(vctrl)"])
     return {
         "locked": int(state.locked),
         "power_mw": power * 1e3,
@@ -510,13 +515,7 @@ def settle(corner, folder, tuning, offset, logic_text=None, max_step=SETTLE_MAX_
     lock_kept = bool(np.all(data["v(lock)"][held] > level))
     lock_rise = edges.crossings(time, data["v(lock)"], level)
 
-    with open(folder / "phase_error.csv", "w", newline="") as stream:
-        table = csv.writer(stream)
-        table.writerow(["time_s", "phase_error_s", "count"])
-        table.writerows(zip(errors.ref, errors.error, errors.count))
-    keep = slice(None, None, max(1, len(time) // 4000))
-    np.savetxt(folder / "vctrl.csv", np.column_stack([time[keep], data["v(vctrl)"][keep]]), delimiter=",",
-               header="time_s,vctrl_v", comments="")
+    write_traces(folder, errors, time, data["v(vctrl)"])
     settled = state.offset - offset
     figures = {
         "settle_locked": int(state.locked and not wide_high and abs(settled) <= OFFSET_BAND and lock_kept),
