@@ -24,7 +24,7 @@ Every figure below comes from `signoff sim` runs of the configuration `signoff/j
 | Highest frequency reached | ≥ 4.96 GHz | 5.371 | 5.315 | 5.373 | bench `vco`, schematic |
 | Smallest overlap of adjacent bands | > 0 % of a step | 148 | 109 | 179 | bench `vco`, schematic |
 | Kvco over the reach of the lock bands | 100 to 150 MHz/V (project row) | 119.6 to 141.6 | 112.8 to 136.7 | 111.7 to 139.7 | bench `vco`, schematic |
-| Duty cycle at the converter input, 12 mismatch samples | 50 ± 3 % | 49.56 to 50.78 | 49.36 to 50.87 | 49.67 to 50.46 | bench `buffer`, schematic |
+| Duty cycle at the converter input, 12 mismatch samples | 50 ± 3 % | 49.56 to 50.61 | 49.36 to 50.87 | 49.67 to 50.46 | bench `buffer`, schematic |
 | Lock on transistors, 200 ps reference step | locked | locked | locked | locked | bench `loop`, settling run and ten-cycle runs, schematic |
 | Settled error less the pump's static offset | ±20 ps (project row) | −6.2 | −10.2 | −3.2 | bench `loop`, settling run |
 | Model against transistors on the step | ≤ 20 % | 2.7 | 5.4 | 7.8 | bench `loop`, settling run and model |
