@@ -16,7 +16,7 @@ Every analog block is a hand-written SPICE subcircuit on the SKY130 kit's device
 
 ## Results
 
-Every figure below comes from `signoff sim` runs of the configuration `signoff/jelra.toml` at the corners of its limits file: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low). No layout is drawn yet, so transistor figures come from the schematics. Model figures come from the behavioural loop fitted at that corner by the same bench, and the jitter is an estimate. Rows that have no figure yet stand in `signoff/pending`.
+Every figure below comes from one whole `signoff run` of the configuration `signoff/jelra.toml` on a clean clone, except the jitter estimate, which comes from a `signoff sim` run of bench `model` at tt on the same design, because the whole run's model bench at tt passed its time-out of 30 minutes of wall time while it shared the machine. The corners are those of the limits file: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low). No layout is drawn yet, so transistor figures come from the schematics. Model figures come from the behavioural loop fitted at that corner by the same bench, and the jitter is an estimate. Rows that have no figure yet stand in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
