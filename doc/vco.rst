@@ -175,7 +175,7 @@ Start-up
      - 3.07 µs
      - 492
 
-The sequencer waits 160 refo cycles for the bias and 80 more for the oscillator, 1.5 µs after ``en`` in all. To start the band search with the tail within 1% at every corner, the oscillator's wait must grow from 80 to at least 569 cycles (729 from ``en`` at ss). The architecture's cold-start budget then grows from 14.3 to about 17.4 µs, inside the specification's 20 µs. The times were taken with the tank held rather than oscillating, because ``tg`` settles through the filter whatever the tank does. At the 1% point ``tg`` lies 4.9 mV (tt) and 7.2 mV (ss) from its final voltage. Two runs of the oscillating circuit of bench ``vco`` at code 9, with the tail gate forced at its final voltage and then at that distance, moved the mean tail current by 0.92% at tt and 0.90% at ss, so the held figures hold for the running oscillator.
+The sequencer waits 160 refo cycles for the bias and then 640 for the oscillator, 5 µs after ``en`` in all. The band search needs the tail within 1% at every corner, which takes at least 569 cycles after the bias wait (729 from ``en`` at ss), so the oscillator's wait was raised from 80 to 640 cycles. The model's cold start is then 15.8 to 17.1 µs over the corners (bench ``model``), inside the specification's 20 µs. The times were taken with the tank held rather than oscillating, because ``tg`` settles through the filter whatever the tank does. At the 1% point ``tg`` lies 4.9 mV (tt) and 7.2 mV (ss) from its final voltage. Two runs of the oscillating circuit of bench ``vco`` at code 9, with the tail gate forced at its final voltage and then at that distance, moved the mean tail current by 0.92% at tt and 0.90% at ss, so the held figures hold for the running oscillator.
 
 Band bank
 ---------
