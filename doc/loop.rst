@@ -201,7 +201,7 @@ Whole loop at tt (make lock)
 
 ``make lock`` runs ``jelra/benches/lock.py`` through ``signoff sim`` on ``make/lock.toml`` and draws ``doc/lock_transient_tt.png`` from its run folder. It keeps the first loop's procedure and shares its code with the loop bench (``whole_deck``, ``free_run``, ``preset`` and ``closed_loop`` in ``loop.py``): the full tuning sweep and the pump bench's offset, two free runs of 150 ns with the detector fed its own feedback to correct vtune, then the closed run with the step six cycles after the free run's edges and 1.2 µs after it. Every block is on transistors, the logic's outputs are held by sources, and the run uses trap, KLU, a 4 ps step cap and default tolerances, without device bypass. Besides the lock window it judges ``wide`` over the last 64 cycles and the mean error against the offset, as the loop bench does.
 
-The record below comes from one such run at tt (bench ``loop`` of the configuration at the time, which ran the same procedure and code, schematic). The plot is drawn from it. That run used the first loop's divider, oscillator and loop filter, before the first-cell redesign (``doc/divider.rst``), the six-segment varactors and the filtered tail (``doc/vco.rst``) and the filter of 17.5 kΩ and 0.5 pF. ``make lock`` has not yet been run to its end on the present blocks, so its agreement with the model is not given either.
+The record below comes from one such run at tt (bench ``loop`` of the configuration at the time, which ran the same procedure and code, schematic). The plot is drawn from it. That run used the first loop's divider, oscillator and loop filter, before the first-cell redesign (``doc/divider.rst``), the six-segment varactors and the filtered tail (``doc/vco.rst``) and the filter of 17.5 kΩ and 0.5 pF. A second run of ``make lock`` on the present blocks (commit 0af89eb) kept the lock window (one feedback edge a cycle, spread 6.7 ps over the last 32 cycles) and ``wide`` low, and drew 19.6 mW, but ended at −54.4 ps mean error, −51.8 ps from the pump bench's −2.6 ps offset, so it also reads ``locked`` 0 on the offset criterion. Its closed run took 4302 CPU seconds (72 min). The settling run of the same blocks ends within 6.2 ps of the offset, so the gap lies in what the whole loop adds (the real oscillator and divider, the lead-in) and is not traced yet. Its agreement with the model was not computed.
 
 .. list-table::
    :header-rows: 1
