@@ -40,7 +40,7 @@ The ratioed pump at tt (bench `pump`, schematic): t_inv = 41.2 ps and t_PFD = 31
 
 The divider divides 4.96 GHz by exactly 30 and 31 at every corner, and its first cell divides correctly up to 6.0 GHz at ss and to the top of the 8 GHz sweep at tt and ff (bench `div23`, schematic). The detector works with the divider's feedback pulse, which ends before the reset, at every corner (bench `pfd`). Of the jitter estimate at tt, the oscillator gives 0.75 ps and the pump 0.23 ps (`doc/noise.rst`). Block figures at tt (schematic): VCO 7.87 mW (bench `vco`), divider 1.55 mW (bench `div23`), converter driver 8.0 mW and 487 mV single-ended swing (bench `cml`), detector and pump 0.39 mW (bench `pump`), bias 0.24 mW (bench `bias`).
 
-The whole loop on transistors at tt (`make lock`, outside CI) is recorded in `doc/loop.rst`. Its run without device bypass, on the first loop's blocks, locked with a 3.8 ps spread but ended 47 ps from the pump's offset while still settling, which stays an open item.
+The whole loop on transistors at tt (`make lock`, outside CI) is recorded in `doc/loop.rst`. Without device bypass it keeps the lock window and `wide` low on the present blocks (spread 6.7 ps, 72 CPU minutes), but ends 52 ps from the pump's offset where the settling run ends within 6.2 ps, which stays an open item.
 
 ![Lock transient at tt](doc/lock_transient_tt.png)
 
