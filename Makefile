@@ -4,21 +4,32 @@ CORNER ?= tt
 PYTHON ?= python3
 LOCK_OUT := build/signoff/lock
 LOCK_DIR := $(LOCK_OUT)/spec/lock/tt
+LAYOUTS := $(patsubst layout/%.py,build/layout/%.gds,$(wildcard layout/jelra_*.py))
 
-.PHONY: setup test lock bench clean
+.PHONY: setup layout test lock spur-matched bench clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-test: setup
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.py blocks/%.spice
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set"; exit 1; }
+	@mkdir -p build/layout
+	$(PYTHON_EXE) $< $@
+
+test: setup layout
 	$(PYTHON) -m pytest -q tests
 	@echo "open items (signoff/pending):"
 	@sed -e '/^#/d' -e '/^$$/d' -e 's/^/  /' signoff/pending
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@status=0; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
-lock: setup
+lock: setup layout
 	signoff sim make/lock.toml lock --corner tt -j 1 --out $(LOCK_OUT)
 	$(PYTHON) -m jelra.plot_lock $(LOCK_DIR) doc/lock_transient_tt.png
+
+spur-matched: setup layout
+	for corner in tt ss ff; do signoff sim make/spur_matched.toml spur_matched --corner $$corner -j 1 --out build/signoff/spur_matched_$$corner || exit 1; done
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

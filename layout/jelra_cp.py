@@ -1,0 +1,384 @@
+import sys
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20), "polyres": (66, 13),
+    "met2.label": (69, 5), "met2.pin": (69, 16),
+}
+PORTS = "vdd vss ib up dn hold vmid trim0 trim1 trim2 out".split()
+
+PITCH = 0.5      # met1 track pitch inside a row
+GAP = 0.9        # diffusion gap between columns, room for the gate contact
+BUS = 0.6        # met2 spine pitch east of the rows
+UNIT = 1.05      # sink unit width
+SOURCE = 0.29    # diffusion beyond a gate: contact and its enclosures
+SWITCHED = ["dn", "up"]   # detector outputs: a free track either side, spines last in the bus
+
+# sink columns west to east: D dummy, C sink unit, R reference unit, 0 1 2 trim leg units.
+# each column stacks hold, switch, mirror and cascode units. the order is mirrored about the
+# one leg 0 unit, so the sink, reference and every leg share one centroid.
+SINK_ORDER = "DCCCCCRCC2CCRCC1CCRCC2CCRC0CRCC2CCRCC1CCRCC2CCRCCCCCD"
+
+# up mirror in two tiers, each column a source unit under its cascode: C output, R up
+# reference, M sink reference feed. the second tier swaps R and M to cross-couple them.
+UP_ORDER = ("DCCCCRMMRCCCCD", "DCCCCMRRMCCCCD")
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("jelra_cp")
+index = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+
+def grid(value):
+    return int(round(value * 200)) * 5
+
+
+def snap(value):
+    return grid(value) / 1000
+
+
+def rect(layer, x0, y0, x1, y1):
+    top.shapes(index[layer]).insert(db.Box(grid(min(x0, x1)), grid(min(y0, y1)), grid(max(x0, x1)), grid(max(y0, y1))))
+
+
+def square(layer, x, y, size):
+    x, y = snap(x), snap(y)
+    rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def centred(layer, centre, width, y0, y1):
+    left = snap(centre - width / 2)
+    rect(layer, left, y0, left + width, y1)
+
+
+# cut, its size, and the pad drawn on the layers below and above
+CUTS = {
+    "mcon": (0.17, ("li", 0.33), ("met1", 0.29)),
+    "via": (0.15, ("met1", 0.32), ("met2", 0.32)),
+    "via2": (0.2, ("met2", 0.37), ("met3", 0.5)),
+    "via3": (0.2, ("met3", 0.5), ("met4", 0.5)),
+}
+LEVELS = ["li", "met1", "met2", "met3", "met4"]
+CUT_ABOVE = {"li": "mcon", "met1": "via", "met2": "via2", "met3": "via3"}
+
+
+def stack(x, y, low, high):
+    for level in LEVELS[LEVELS.index(low):LEVELS.index(high)]:
+        cut, size, below, above = CUT_ABOVE[level], *CUTS[CUT_ABOVE[level]]
+        square(cut, x, y, size)
+        square(below[0], x, y, below[1])
+        square(above[0], x, y, above[1])
+
+
+def licons(x0, y0, x1, y1, margin_x, margin_y):
+    def positions(a, b, margin):
+        count = max(1, int((b - a - 2 * margin - 0.17) / 0.34 + 1e-6) + 1)
+        start = snap((a + b) / 2 - (0.17 + 0.34 * (count - 1)) / 2)
+        return [start + 0.085 + 0.34 * i for i in range(count)]
+    xs = positions(x0, x1, margin_x)
+    ys = positions(y0, y1, margin_y)
+    for x in xs:
+        for y in ys:
+            square("licon", x, y, 0.17)
+    rect("li", xs[0] - 0.165, ys[0] - 0.085, xs[-1] + 0.165, ys[-1] + 0.085)
+
+
+def band(x0, x1, y, kind, tracks):
+    rect("tap", x0, y - 0.25, x1, y + 0.25)
+    rect("nsdm" if kind == "p" else "psdm", x0 - 0.125, y - 0.375, x1 + 0.125, y + 0.375)
+    licons(x0, y - 0.25, x1, y + 0.25, 0.12, 0.06)
+    x = x0 + 0.4
+    while x < x1 - 0.3:
+        square("mcon", x, y, 0.17)
+        x += 0.68
+    tracks.append(("vdd" if kind == "p" else "vss", y, x0, x1, "band"))
+
+
+class Column:
+    def __init__(self, code, kind, widths, nodes, gates):
+        self.code, self.kind, self.widths, self.nodes, self.gates = code, kind, widths, nodes, gates
+        self.width = max(widths) if widths else 0.5
+
+
+def tap(net, kind):
+    return Column("T", kind, [], [net], [])
+
+
+# a row is columns of stacked devices. every diffusion node and gate meets its net on a met1
+# track that runs over the diffusion region it belongs to (gates: the region above them).
+class Row:
+    def __init__(self, y, lengths, groups):
+        self.contacts = {}
+        self.lengths = lengths
+        self.groups = groups
+        levels = len(lengths)
+        self.nets = [[] for _ in range(levels + 1)]
+        for group in groups:
+            for column in group:
+                if column.code == "T":
+                    continue
+                for level, net in enumerate(column.gates):
+                    self.add(level + 1, net)
+                for level, net in enumerate(column.nodes):
+                    self.add(level, net)
+        for group in groups:
+            for column in group:
+                if column.code == "T":
+                    self.add(0, column.nodes[0])
+
+        # region and gate heights, south to north
+        self.track_y = []
+        self.gate_y = []
+        cursor = y
+        self.y0 = y
+        for level, nets in enumerate(self.nets):
+            cursor += 0.35 - PITCH
+            self.track_y.append({})
+            for index, net in enumerate(nets):
+                cursor += PITCH * (2 if net in SWITCHED or index and nets[index - 1] in SWITCHED else 1)
+                self.track_y[-1][net] = cursor
+            cursor += 0.5 if level < levels else 0.35
+            if level < levels:
+                self.gate_y.append(cursor)
+                cursor += lengths[level]
+        self.y1 = cursor
+
+    def add(self, level, net):
+        if net not in self.nets[level]:
+            self.nets[level].append(net)
+
+    def region(self, level):
+        bottom = self.gate_y[level - 1] + self.lengths[level - 1] if level else self.y0
+        ceiling = self.gate_y[level] if level < len(self.gate_y) else self.y1
+        return bottom, ceiling
+
+    def place(self, x):
+        self.x0 = x
+        for group in self.groups:
+            for column in group:
+                column.x = x
+                x += column.width + GAP
+            x += 0.8
+        self.x1 = x - GAP - 0.8
+        return self.x1
+
+    def draw(self, tracks):
+        for group in self.groups:
+            kind = group[-1].kind
+            reach = 1.5 if kind == "p" and len(self.groups) > 1 else 0.8
+            implant = "nsdm" if kind == "n" else "psdm"
+            columns = [c for c in group if c.code != "T"]
+            left, right = columns[0].x - 0.125, columns[-1].x + columns[-1].width + 0.125
+            rect(implant, left, self.y0 - 0.125, right, self.y1 + 0.125)
+            x0, x1 = group[0].x, group[-1].x + group[-1].width
+            if kind == "p":
+                rect("nwell", x0 - 0.3, self.y0 - reach - 0.55, x1 + 0.3, self.y1 + reach + 0.55)
+            for y in (self.y0 - reach, self.y1 + reach):
+                band(x0, x1, y, kind, tracks)
+            for column in group:
+                if column.code == "T":
+                    self.draw_tap(column, reach)
+                else:
+                    self.draw_column(column, tracks)
+        for (level, net), xs in self.contacts.items():
+            tracks.append((net, self.track_y[level][net], min(xs) - 0.3, max(xs) + 0.3, self))
+
+    def draw_tap(self, column, reach):
+        x0, x1 = column.x, column.x + column.width
+        rect("tap", x0, self.y0, x1, self.y1)
+        rect("nsdm" if column.kind == "p" else "psdm", x0 - 0.125, self.y0 - reach, x1 + 0.125, self.y1 + reach)
+        licons(x0, self.y0, x1, self.y1, 0.06, 0.06)
+        net = column.nodes[0]
+        for level, ys in enumerate(self.track_y):
+            if net in ys:
+                square("mcon", (x0 + x1) / 2, ys[net], 0.17)
+                self.contacts.setdefault((level, net), []).append((x0 + x1) / 2)
+
+    def draw_column(self, column, tracks):
+        centre = snap(column.x + column.width / 2)
+        head = column.x + column.width + 0.36
+        gates = len(column.gates)
+
+        # gates and their contacts, each taken up to its track in the region above
+        for level, net in enumerate(column.gates):
+            y0, length, width = self.gate_y[level], self.lengths[level], column.widths[level]
+            centred("diff", centre, width, y0, y0 + length)
+            rect("poly", snap(centre - width / 2) - 0.13, y0, head, y0 + length)
+            middle = y0 + length / 2
+            rect("poly", head - 0.165, middle - 0.135, head + 0.165, middle + 0.135)
+            square("licon", head, middle, 0.17)
+            square("npc", head, middle, 0.37)
+            square("li", head, middle, 0.33)
+            track = self.track_y[level + 1][net]
+            rect("li", head - 0.085, middle, head + 0.085, track + 0.085)
+            square("mcon", head, track, 0.17)
+            self.contacts.setdefault((level + 1, net), []).append(head)
+
+        # diffusion nodes: one contact row beside each gate, so the junctions stay as small as in the
+        # schematic, and li from there to the node's track
+        for level, net in enumerate(column.nodes):
+            bottom, ceiling = self.region(level)
+            parts = []
+            if level:
+                parts.append((bottom, bottom + SOURCE, column.widths[level - 1]))
+            if level < gates:
+                parts.append((ceiling - SOURCE, ceiling, column.widths[level]))
+            if len(parts) == 2 and parts[1][0] - parts[0][1] < 0.3:
+                split = (bottom + ceiling) / 2
+                parts = [(bottom, split, parts[0][2]), (split, ceiling, parts[1][2])]
+            for y0, y1, width in parts:
+                centred("diff", centre, width, y0, y1)
+                licons(snap(centre - width / 2), y0, snap(centre - width / 2) + width, y1, 0.06, 0.06)
+            rect("li", centre - 0.165, bottom + 0.06, centre + 0.165, ceiling - 0.06)
+            square("mcon", centre, self.track_y[level][net], 0.17)
+            self.contacts.setdefault((level, net), []).append(centre)
+
+
+def sink(code):
+    w = [0.5, 0.5, UNIT, UNIT]
+    if code == "D":
+        return Column(code, "n", w, ["vss"] * 5, ["vss"] * 4)
+    if code == "C":
+        return Column(code, "n", w, ["vss", "nh", "ns", "nt", "out"], ["holdb", "dn", "vbn", "vbnc"])
+    if code == "R":
+        # the reference units are 1 um wide against 1.05 um in the sink, on the same pitch
+        column = Column(code, "n", [0.5, 0.5, 1.0, 1.0], ["vss", "nc", "nb", "na", "vbn"], ["vdd", "vdd", "vbn", "vbnc"])
+        column.width = UNIT
+        return column
+    return Column(code, "n", w, ["vss", f"lh{code}", f"ls{code}", f"lt{code}", "out"], ["holdb", "dn", "vbn", f"gate{code}"])
+
+
+def source(code):
+    w = [6, 6]
+    nodes = {"D": ["vdd"] * 3, "C": ["ps", "pt", "out"], "R": ["pa", "pb", "vbp"], "M": ["pc", "pd", "vbnc"]}[code]
+    return Column(code, "p", w, nodes, ["vdd"] * 2 if code == "D" else ["vbp", "ib"])
+
+
+def single(kind, width, low, gate, high):
+    return Column("S", kind, [width], [low, high], [gate])
+
+
+MISC_N = [tap("vss", "n"), single("n", 0.5, "vss", "hold", "holdb")]
+MISC_N += [single("n", 0.5, "vss", f"trim{k}", f"trimb{k}") for k in range(3)]
+MISC_N += [single("n", 0.5, "vbnc", f"trim{k}", f"gate{k}") for k in range(3)]
+MISC_N += [single("n", 0.5, "vss", f"trimb{k}", f"gate{k}") for k in range(3)]
+MISC_N += [single("n", 2, "vmid", "hold", "out")]
+MISC_P = [tap("vdd", "p"), single("p", 1, "vdd", "hold", "holdb")]
+MISC_P += [single("p", 1, "vdd", f"trim{k}", f"trimb{k}") for k in range(3)]
+MISC_P += [single("p", 1, "vbnc", f"trimb{k}", f"gate{k}") for k in range(3)]
+MISC_P += [single("p", 4, "vmid", "holdb", "out"), single("p", 4, "vdd", "vss", "pa"), single("p", 4, "vdd", "vss", "pc")]
+
+# the up switch and its nand sit at the east end, next to each other and close to the up spine
+MISC_P += [Column("S", "p", [5.335] * 3, ["vdd", "ps", "vdd", "ps"], ["upb"] * 3)]
+MISC_P += [Column("S", "p", [17, 1], ["vdd", "upb", "vdd"], ["up", "holdb"])]
+MISC_UP = [Column("S", "n", [14, 8], ["vss", "gups0", "upb"], ["holdb", "up"]), tap("vss", "n")]
+
+
+def resistor(x, y, length, west, east, tracks):
+    rect("poly", x - 2.08, y - 0.345, x + length + 2.08, y + 0.345)
+    rect("polyres", x, y - 0.345, x + length, y + 0.345)
+    rect("psdm", x - 2.19, y - 0.455, x + length + 2.19, y + 0.455)
+    rect("npc", x - 2.175, y - 0.44, x + length + 2.175, y + 0.44)
+    rect("rpm", x - 2.28, y - 0.635, x + length + 2.28, y + 0.635)
+    for end, net in ((x - 2.0, west), (x + length, east)):
+        rect("licon", end, y - 0.095, end + 2.0, y + 0.095)
+        rect("li", end - 0.08, y - 0.345, end + 2.08, y + 0.345)
+        stub = end + 1.0
+        rect("li", stub - 0.085, y, stub + 0.085, tracks[net])
+        stack(stub, tracks[net], "li", "met1")
+
+
+def main(path):
+    tracks = []
+
+    # bias resistors
+    resistor_y = 0.8
+    res_tracks = {net: resistor_y + 1.4 + PITCH * i for i, net in enumerate(["vbp", "ib", "vbnc", "vbn"])}
+    resistor(2.3, resistor_y, 20, "ib", "vbp", res_tracks)
+    resistor(29.0, resistor_y, 12, "vbn", "vbnc", res_tracks)
+    for net, y in res_tracks.items():
+        tracks.append((net, y, 0.0, 45.0, "resistors"))
+
+    # sink array, switches and logic, source tiers
+    sink_row = Row(res_tracks["vbn"] + 2.0, [0.15, 0.15, 0.5, 0.5], [[tap("vss", "n")] + [sink(c) for c in SINK_ORDER] + [tap("vss", "n")]])
+    misc = Row(sink_row.y1 + 3.9, [0.15] * 3, [MISC_N, MISC_P, MISC_UP])
+    tiers = []
+    y = misc.y1 + 3.9
+    for order in UP_ORDER:
+        tiers.append(Row(y, [0.5, 0.5], [[tap("vdd", "p")] + [source(c) for c in order] + [tap("vdd", "p")]]))
+        y = tiers[-1].y1 + 3.2
+    rows = [sink_row, misc] + tiers
+    right = max(row.place(0.0) for row in rows)
+    for row in rows:
+        row.draw(tracks)
+    rect("nwell", -0.3, tiers[0].y0 - 1.35, tiers[-1].x1 + 0.3, tiers[-1].y1 + 1.35)
+    rect("nwell", MISC_P[0].x - 0.3, misc.y1, MISC_P[-1].x + MISC_P[-1].width + 0.3, tiers[0].y0)
+    height = tiers[-1].y1 + 1.35
+
+    # met2 spines east of the rows for nets that leave their row, a jumper for one that only changes track
+    owners = {}
+    for net, y, x0, x1, owner in tracks:
+        owners.setdefault(net, []).append(owner)
+    # top plate, bottom plate, side, south-west corner, via3 row (default: along the north edge)
+    mims = [("vbn", "vss", 40, 0.0, 0.0, 23.4), ("vbp", "vdd", 40, 43.1, 23.1, None),
+            ("vbnc", "vss", 20, 43.1, 0.0, None), ("ib", "vdd", 20, 0.0, 43.1, 44.3)]
+    spine_nets = sorted(n for n in owners if n not in PORTS and (len(set(owners[n])) > 1 or n in [m[0] for m in mims]))
+    spine_nets = [n for n in PORTS if n not in SWITCHED] + spine_nets + SWITCHED
+    jumper_x = {}
+    for net, y, x0, x1, owner in tracks:
+        if net not in spine_nets and len(owners[net]) > 1:
+            jumper_x[net] = max(jumper_x.get(net, x1), x1)
+    bus = right + 1.5
+    spine_x = {net: bus + BUS * i for i, net in enumerate(spine_nets)}
+    reach = {net: [] for net in spine_nets}
+    jumps = {}
+    for net, y, x0, x1, owner in tracks:
+        if net in spine_x:
+            x1 = spine_x[net]
+            reach[net].append(y)
+        elif net in jumper_x:
+            x1 = jumper_x[net]
+            jumps.setdefault(net, []).append(y)
+        if net in spine_x or net in jumper_x:
+            stack(x1, y, "met1", "met2")
+            rect("met1", x0, y - 0.16, x1 + 0.16, y + 0.16)
+        else:
+            rect("met1", x0, y - 0.115, x1, y + 0.115)
+    for net, ys in jumps.items():
+        rect("met2", jumper_x[net] - 0.16, min(ys) - 0.16, jumper_x[net] + 0.16, max(ys) + 0.16)
+
+    # decoupling over the arrays. the bottom plate drops to its rail tracks from a skirt outside the
+    # capm, since via2 may not sit under it, and the top plate runs east on met4 to its spine.
+    for plate, rail, size, x0, y0, bar in mims:
+        cx0, cy0 = x0 + 0.9, y0 + 0.9
+        rect("met3", x0, y0, cx0 + size + 0.9, cy0 + size + 0.9)
+        rect("capm", cx0, cy0, cx0 + size, cy0 + size)
+        bar = cy0 + size - 0.5 if bar is None else bar
+        for i in range(int((size - 0.5) / 0.5)):
+            square("via3", cx0 + 0.45 + 0.5 * i, bar, 0.2)
+        rect("met4", cx0 + 0.2, bar - 0.25, spine_x[plate] + 0.25, bar + 0.25)
+        stack(spine_x[plate], bar, "met2", "met4")
+        reach[plate].append(bar)
+        for x in (x0 + 0.45, cx0 + size + 0.45):
+            for net, y, t0, t1, owner in tracks:
+                if net == rail and t0 < x < t1 and cy0 + 0.3 < y < cy0 + size - 0.3:
+                    stack(x, y, "met1", "met3")
+
+    for net, x in spine_x.items():
+        low, high = min(reach[net]), max(reach[net])
+        if net in PORTS:
+            high = height
+        rect("met2", x - 0.16, low - 0.16, x + 0.16, high + 0.16)
+        if net in PORTS:
+            rect("met2.pin", x - 0.16, high - 0.5, x + 0.16, high + 0.16)
+            top.shapes(index["met2.label"]).insert(db.Text(net, db.Trans(grid(x), grid(high - 0.2))))
+
+    layout.write(path)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1])
