@@ -67,16 +67,17 @@ run
 let half = mean(v(vdd)) / 2
 
 * overlap pulse with aligned inputs, third cycle
-meas tran uprise when v(upa)=half rise=3
-meas tran upfall when v(upa)=half fall=3
-meas tran dnrise when v(dna)=half rise=3
-meas tran dnfall when v(dna)=half fall=3
+* the drawn detector powers up with up high, so the pulse is found by time and not by edge count
+meas tran uprise when v(upa)=half rise=1 td=13n
+meas tran upfall when v(upa)=half fall=1 td=13n
+meas tran dnrise when v(dna)=half rise=1 td=13n
+meas tran dnfall when v(dna)=half fall=1 td=13n
 let t_pfd_ps = 1e12 * (min(upfall, dnfall) - max(uprise, dnrise))
 print t_pfd_ps
 
-* wide register, after the first full sampling cycle
-meas tran widelow min v(widew) from=11n to=26n
-meas tran cleanhigh max v(widec) from=11n to=26n
+* wide register, after the second sampling edge, which clears the flag set at power-up
+meas tran widelow min v(widew) from=12.5n to=26n
+meas tran cleanhigh max v(widec) from=12.5n to=26n
 let wide_on_wide = widelow gt half
 let wide_on_clean = cleanhigh gt half
 print wide_on_wide
