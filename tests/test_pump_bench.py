@@ -6,7 +6,7 @@ import pytest
 from jelra import spice
 from jelra.benches.pump import (PERIOD, REFERENCE_LAG, START, charge, charge_gain, cycle_charges, edge_times, edges,
                                 feedback_pulse, feedback_source, inverter_delay, overlap, pss_step, pulse, pulse_width,
-                                ratio_error_steps, ratio_target, realised_delays, schedule, settling_residual, simplify,
+                                ratio_error_steps, ratio_target, best_trim, realised_delays, schedule, settling_residual, simplify,
                                 source_resistance, spread_pct, table_points, vctrl_source, zero_crossing)
 from jelra.measure.edges import crossings
 
@@ -417,3 +417,27 @@ def test_settling_residual_rejects_a_short_or_garbled_record():
         settling_residual(np.zeros(8))
     with pytest.raises(ValueError):
         settling_residual([0.0] * 8 + [np.nan])
+
+
+def test_best_trim_picks_the_nearest_code_in_either_order():
+    ratios = {3: 1.2392, 4: 1.2710, 5: 1.3028}
+    code, error = best_trim(ratios, 1.2541)
+    assert code == 3
+    assert error == pytest.approx((1.2392 - 1.2541) / (0.025 * 1.2392), rel=1e-9)
+    assert best_trim(dict(reversed(list(ratios.items()))), 1.2541)[0] == 3
+    assert best_trim(ratios, 1.2660)[0] == 4
+    assert best_trim(ratios, 1.2980)[0] == 5
+
+
+def test_best_trim_keeps_the_sign_of_the_error():
+    assert best_trim({0: 1.10, 1: 1.20}, 1.22)[1] < 0
+    assert best_trim({0: 1.25, 1: 1.35}, 1.22)[1] > 0
+
+
+def test_best_trim_rejects_missing_or_garbled_ratios():
+    with pytest.raises(ValueError):
+        best_trim({}, 1.25)
+    with pytest.raises(ValueError):
+        best_trim({4: float("nan"), 5: 1.30}, 1.25)
+    with pytest.raises(ValueError):
+        best_trim({4: -1.0}, 1.25)

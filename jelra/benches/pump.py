@@ -29,7 +29,7 @@ SHAPE_TAIL = 0.25e-9
 # periodic steady state
 SETTLE_CYCLES = 20
 POINT_CYCLES = 4
-CHANGE_CYCLES = 10
+CHANGE_CYCLES = 20
 PSS_BOUND = 0.1e-15
 MAX_STEP = 20e-12
 CHARGE_TOLERANCE = 1e-16
@@ -40,7 +40,8 @@ REFERENCE_LAG = EDGE / 2 + 5e-12
 
 DELAYS = (-100e-12, -50e-12, 0.0, 50e-12, 150e-12)
 VCTRLS = (0.5, 0.9, 1.3)
-LOCK_DELAYS = (-30e-12, -15e-12, 0.0, 15e-12, 30e-12, 45e-12)
+# the drawn pump balances 60 ps late at ss, so the lags near lock reach 90 ps
+LOCK_DELAYS = (-30e-12, -15e-12, 0.0, 15e-12, 30e-12, 45e-12, 60e-12, 75e-12, 90e-12)
 LOCK_SETTLE_CYCLES = 32
 REPORTED_CYCLES = (2, 3, 6, 12, 20, LOCK_SETTLE_CYCLES - 1)
 HOLD_DELAY = 1e-9
@@ -293,6 +294,17 @@ def ratio_error_steps(ratio, target, step=TRIM_STEP):
     if ratio <= 0 or target <= 0:
         raise ValueError("ratios must be positive")
     return (ratio - target) / (step * ratio)
+
+
+def best_trim(ratios, target, step=TRIM_STEP):
+    """Trim code whose ratio lies nearest the target, and its error in trim steps."""
+    if not ratios:
+        raise ValueError("no trim codes measured")
+    errors = {code: ratio_error_steps(ratio, target, step) for code, ratio in ratios.items()}
+    if any(not np.isfinite(error) for error in errors.values()):
+        raise ValueError("a trim ratio is not a number")
+    code = min(errors, key=lambda key: abs(errors[key]))
+    return code, errors[code]
 
 
 def spread_pct(voltage, current, low=VLOW, high=VHIGH, nominal=VMID):
@@ -580,8 +592,7 @@ def characterise(corner, folder, delays=DELAYS, vctrls=VCTRLS, codes=(NOMINAL_CO
 
 def static_offset(corner, folder):
     """Feedback lag in seconds at which the pump's net charge per cycle is zero in periodic steady state."""
-    return characterise(corner, folder, delays=(-30e-12, -15e-12, 0.0, 15e-12, 30e-12, 45e-12),
-                        vctrls=(VMID,), codes=(NOMINAL_CODE,)).offset
+    return characterise(corner, folder, delays=LOCK_DELAYS, vctrls=(VMID,), codes=(NOMINAL_CODE,)).offset
 
 
 def main():
@@ -625,6 +636,9 @@ def main():
         print(f"ratio_code{code} = {currents[f'idn_code{code}'] / iup:.4f}")
     print(f"ratio_target = {target:.4f}")
     print(f"ratio_error_steps = {ratio_error_steps(ratio, target):.3f}")
+    trim_code, trim_error = best_trim({code: currents[f"idn_code{code}"] / iup for code in range(8)}, target)
+    print(f"trim_code = {trim_code}")
+    print(f"trim_error_steps = {trim_error:.3f}")
     print(f"static_offset_ps = {offset * 1e12:.2f}")
     print(f"charge_gain_fc_per_ps = {gain * 1e3:.4f}")
     print(f"pss_step_fc = {step * 1e15:.4f}")

@@ -17,11 +17,10 @@ HALF_SPAN = 0.55
 DEGREE = 5
 TANK_CODES = (0, 5, 10, 15)
 TRIM_CODE = 4
-LOCK_DELAYS = (-30e-12, -15e-12, 0.0, 15e-12, 30e-12, 45e-12)
 
 # the fit keeps to the loop's band: at ss the pump leaks about 80 nS into vctrl, which shows below 100 kHz, and
-# its inner nodes load vctrl above some 50 MHz
-FILTER_BAND = (1e5, 2e7)
+# the drawn pump's inner nodes load vctrl enough to show between 10 and 20 MHz at ff
+FILTER_BAND = (1e5, 1e7)
 
 
 @dataclass
@@ -291,7 +290,7 @@ def fit(corner, folder):
     ctune = vco.tune_capacitance(details[middle])
 
     pumped = pump.characterise(corner, folder / "pump", codes=(TRIM_CODE,))
-    near = pump.characterise(corner, folder / "pump_lock", delays=LOCK_DELAYS, vctrls=(VMID,), codes=(TRIM_CODE,))
+    near = pump.characterise(corner, folder / "pump_lock", delays=pump.LOCK_DELAYS, vctrls=(VMID,), codes=(TRIM_CODE,))
     currents = pump.static(corner, folder / "trim", sweeps=False)
     cpu["pump"] = pumped.cpu_s + near.cpu_s + currents["cpu"]
 
