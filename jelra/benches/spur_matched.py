@@ -1,0 +1,197 @@
+"""Spur of the same loop with a matched pump, for the comparison with the ratioed pump (make spur-matched).
+
+The run folder gets a copy of the configured netlist in which the down mirror's output units, the cascode and
+source devices between the pump output and the down switches, are narrowed until Idn = Iup at the nominal trim
+code. The sink reference is left as drawn. The devices are found by their connections, so the same code serves
+the schematic and the extracted pump. The spur is then measured as in bench spur, at the nominal code only.
+"""
+
+import os
+import re
+import sys
+from concurrent.futures import ProcessPoolExecutor
+
+from jelra import spice
+from jelra.benches import pump, spur
+
+CELL = "jelra_cp"
+OUT_PORT, DOWN_PORT = 10, 4
+MATCH_TOLERANCE = 2e-3
+MATCH_ROUNDS = 4
+
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(.*)$")
+
+
+def logical_lines(text):
+    """Netlist lines with their continuations joined, and the physical lines each one came from."""
+    lines, spans = [], []
+    for number, line in enumerate(text.splitlines()):
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+            spans[-1].append(number)
+        else:
+            lines.append(line)
+            spans.append([number])
+    return lines, spans
+
+
+def transistor(line):
+    """(name, drain, gate, source, model, parameters) of a kit MOS instance, None for any other line."""
+    tokens = line.split("$")[0].split()
+    models = [index for index, token in enumerate(tokens) if token.lower().startswith("sky130_fd_pr__") and "fet" in token.lower()]
+    if not tokens or tokens[0][0].lower() not in "xm" or not models:
+        return None
+    index = models[0]
+    if index != 5:
+        raise ValueError(f"{tokens[0]}: a MOS device needs four nodes before its model")
+    parameters = dict(token.lower().split("=", 1) for token in tokens[index + 1:] if "=" in token)
+    return tokens[0], tokens[1], tokens[2], tokens[3], tokens[index].lower(), parameters
+
+
+def subcircuit(lines, name):
+    """Index range and ports of one subcircuit among logical lines."""
+    start = [index for index, line in enumerate(lines)
+             if line.split()[:2] and line.split()[0].lower() == ".subckt" and line.split()[1].lower() == name]
+    if len(start) != 1:
+        raise ValueError(f"the netlist holds {len(start)} definitions of {name}")
+    begin = start[0]
+    for end in range(begin + 1, len(lines)):
+        if lines[end].split()[:1] and lines[end].split()[0].lower() == ".ends":
+            break
+    else:
+        raise ValueError(f"{name} has no .ends")
+    ports = [token.lower() for token in lines[begin].split()[2:] if "=" not in token]
+    return begin, end, ports
+
+
+def down_mirror(devices, ports):
+    """Names of the down mirror's output units: the nfets chained from the output to the down switches whose gates
+    are inner nets (cascodes, then sources). Raises when the chain is not found whole."""
+    output, down = ports[OUT_PORT], ports[DOWN_PORT]
+    nfets = {name: device for name, device in devices.items() if "nfet" in device[4]}
+
+    def touching(nets, exclude=()):
+        return {name for name, (_, drain, gate, source, _, _) in nfets.items()
+                if name not in exclude and gate.lower() not in ports and {drain.lower(), source.lower()} & nets}
+
+    def other_ends(names, nets):
+        return {terminal.lower() for name in names for terminal in (nfets[name][1], nfets[name][3])} - nets
+
+    cascodes = touching({output})
+    middles = other_ends(cascodes, {output})
+    sources = touching(middles, cascodes)
+    bottoms = other_ends(sources, middles)
+    switched = {terminal.lower() for name, (_, drain, gate, source, _, _) in nfets.items() if gate.lower() == down
+                for terminal in (drain, source)}
+    if not cascodes or not sources:
+        raise ValueError("no down mirror output chain found on the pump output")
+    if not bottoms or not bottoms <= switched:
+        raise ValueError("the down mirror's sources do not all end on a down switch")
+    chosen = cascodes | sources
+    lengths = {nfets[name][5].get("l") for name in chosen}
+    if len(lengths) != 1 or any("w" not in nfets[name][5] for name in chosen):
+        raise ValueError(f"the down mirror units are not of one length with a width each: {sorted(map(str, lengths))}")
+    return chosen
+
+
+def scaled(value, factor, add=None):
+    """A parameter value times factor (or plus add), its unit suffix kept."""
+    match = NUMBER.match(value)
+    if not match:
+        raise ValueError(f"the parameter value {value!r} is not a number")
+    number = float(match[1])
+    return f"{number * factor if add is None else number + add:.6g}{match[2]}"
+
+
+def narrowed(text, factor):
+    """The netlist with the down mirror's units narrowed by factor, junctions following the width."""
+    lines, spans = logical_lines(text)
+    begin, end, ports = subcircuit(lines, CELL)
+    devices = {}
+    for index in range(begin + 1, end):
+        device = transistor(lines[index])
+        if device:
+            devices[device[0]] = device + (index,)
+    chosen = down_mirror({name: device[:6] for name, device in devices.items()}, ports)
+
+    physical = text.splitlines()
+    for name in chosen:
+        parameters, index = devices[name][5], devices[name][6]
+        change = float(scaled(parameters["w"], factor - 1))
+        line = lines[index]
+        for key in ("w", "ad", "as"):
+            if key in parameters:
+                line = re.sub(rf"(?i)(\s{key}=)(\S+)", lambda found: found[1] + scaled(found[2], factor), line, count=1)
+        for key in ("pd", "ps"):
+            if key in parameters:
+                line = re.sub(rf"(?i)(\s{key}=)(\S+)", lambda found: found[1] + scaled(found[2], 1, 2 * change), line,
+                              count=1)
+        first, *rest = spans[index]
+        physical[first] = line
+        for number in rest:
+            physical[number] = None
+    return "\n".join(line for line in physical if line is not None) + "\n", sorted(chosen)
+
+
+def matched_corner(corner, folder):
+    """A corner whose netlist has Idn = Iup at the nominal code, found by rescaling the units until the op points
+    agree. Returns the corner, the ratio reached, the devices changed, the factor and the CPU seconds."""
+    folder.mkdir(parents=True, exist_ok=True)
+    original = corner.netlist.read_text()
+    currents = pump.static(corner, folder / "ratioed", sweeps=False)
+    cpu = currents["cpu"]
+    ratio = currents[f"idn_code{pump.NOMINAL_CODE}"] / currents["iup"]
+    factor = 1.0
+    for round_ in range(MATCH_ROUNDS):
+        factor /= ratio
+        text, devices = narrowed(original, factor)
+        path = folder / "cells_matched.spice"
+        path.write_text(text)
+        variant = spice.Corner(dict(os.environ, SIGNOFF_NETLIST=str(path), SIGNOFF_DIR=str(folder)))
+        currents = pump.static(variant, folder / f"match{round_}", sweeps=False)
+        cpu += currents["cpu"]
+        ratio = currents[f"idn_code{pump.NOMINAL_CODE}"] / currents["iup"]
+        if abs(ratio - 1) <= MATCH_TOLERANCE:
+            return variant, ratio, devices, factor, cpu
+    raise ValueError(f"Idn/Iup is {ratio:.4f} after {MATCH_ROUNDS} rescalings of the down mirror")
+
+
+def main():
+    corner = spice.Corner()
+    folder = corner.folder
+    variant, ratio, devices, factor, match_cpu = matched_corner(corner, folder / "matched")
+    with ProcessPoolExecutor(max_workers=spur.workers()) as pool:
+        tuned = pool.submit(spur.lock_tuning, variant, folder / "vco")
+        offsets = spur.pump_offsets(variant, folder / "pump")
+        tuning = tuned.result()
+        osdi = spur.loop.compile_model(folder)
+        results, code_cpu = spur.search(variant, folder, tuning, osdi, offsets, tuning.k1,
+                                        first=(pump.NOMINAL_CODE,), codes=(pump.NOMINAL_CODE,), pool=pool)
+
+    result = results[pump.NOMINAL_CODE]
+    figures = {
+        "spur_dbc": result.spur_dbc,
+        "ripple_mv": result.amplitude * 1e3,
+        "ratio": ratio,
+        "width_factor": factor,
+        "units_changed": len(devices),
+        "kvco_mhz_per_v": tuning.k1 / 1e6,
+        "static_offset_ps": offsets.nominal * 1e12,
+        "mean_error_ps": result.mean_error * 1e12,
+        "pss_ripple_change_pct": result.change_pct,
+        "pss_phase_change_ps": result.phase_change * 1e12,
+        "cpu_s": match_cpu + tuning.cpu_s + offsets.cpu_s + code_cpu,
+    }
+    (folder / "matched" / "devices.txt").write_text("\n".join(devices) + "\n")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    if not result.reached:
+        raise spice.SimulationError("the matched pump did not reach periodic steady state")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as fault:
+        print(f"matched spur bench failed: {fault}", file=sys.stderr)
+        sys.exit(1)
