@@ -137,3 +137,43 @@ The first transistor loop was read again as a whole: every block netlist, the bl
      - high
      - The whole transistor loop is the make target ``lock`` with recorded results, and CI uses the two-run form at every corner.
      - ``.ci/run`` prints its wall time.
+
+Drawn detector and pump
+-----------------------
+
+These findings came from the layout checks and from runs of the pump, detector, spur and loop benches on the extracted netlists of the drawn detector and pump.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 23
+     - The detector's sizes and delay MIMs were chosen on bare gates, and its drawing put 5 to 13 fF of wiring on every internal node, so the extracted t_PFD was 535 ps at tt, ``wide`` rose in lock and at ss DN never fired.
+     - high
+     - The reset loop, the output gates and the ``dn`` inverter are sized for the drawn wiring, and the delay MIMs are removed.
+     - Bench ``pfd`` at every corner on the extracted detector and pump, rows ``pfd_wide_quiet`` and ``divider_pulse``.
+   * - 24
+     - On the drawn pump t_inv grew from 41 to 53 ps and the static offset moved past the pump bench's lag range, so the ratio set on the schematic no longer matched 1 + 2·t_inv/t_PFD.
+     - high
+     - The t_inv NAND is sized for its drawn load and the sink unit is recentred on the drawn detector (1.05 µm).
+     - Row ``pump_ratio`` at tt and ``pump_trim_reach`` at every corner on the extracted cells.
+   * - 25
+     - A slip in the order of the trim ports in the pump's subcircuit line keeps LVS clean, because the ports match by name, while every instance then wires the trim bits in reverse.
+     - medium
+     - The extracted netlist takes the schematic's port order, so the pump bench sees the slip.
+     - Fault ``cp_trim_port_order`` (``tests/faults``) must fail row ``pump_ratio``.
+   * - 26
+     - A missing contact in one unit of a trim leg leaves the leg short of a unit while every other check of the drawn pump passes.
+     - medium
+     - Every unit of a leg is drawn by the same lines of the layout script.
+     - Fault ``layout_trim_leg_via`` in ``signoff/jelra_pump.toml`` must fail ``lvs``.
+   * - 27
+     - The spur bench held the pump at the start to keep the detector's power-up state off vctrl, but hold ties vctrl to vmid and so moved the lock point, and the loop's slow mode (about 59 reference cycles) outlasted the run.
+     - medium
+     - The detector starts idle by initial conditions on its latch nets, vctrl keeps its preset, and an 88-cycle lead-in precedes the two measured blocks.
+     - Bench ``spur`` fails unless two successive blocks agree within 2 % in ripple and 2 ps in phase.

@@ -1,7 +1,7 @@
 Phase-frequency detector
 ========================
 
-``jelra_pfd`` buffers the reference and the divided clock, compares their rising edges in a nine-NAND tri-state detector, and drives the pump's UP and DN inputs. It also gives the logic a squared copy of the reference (``refo``) and the flag ``wide``, which is high for one reference cycle after a cycle in which UP or DN lasted longer than t_PFD + 200 ps.
+``jelra_pfd`` buffers the reference and the divided clock, compares their rising edges in a nine-NAND tri-state detector, and drives the pump's UP and DN inputs. It also gives the logic a squared copy of the reference (``refo``) and the flag ``wide``, which is high for one reference cycle after a cycle in which UP or DN lasted longer than a threshold between t_PFD + 240 and t_PFD + 460 ps.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -33,29 +33,35 @@ Circuit
 
 Each input passes through three inverters. The reference chain branches after its second inverter into the two-stage ``refo`` driver and into a local clock for the ``wide`` register, and the feedback chain carries dummy inverters of the same sizes at the same node, so both paths to the detector see the same load. The first inverter of each chain is small (0.5 µm NMOS, 1 µm PMOS) to keep the load on the 50 Ω source low.
 
-The detector is the classic nine-NAND circuit: on each side an input gate, a two-gate latch and a three-input output gate, and a four-input reset gate shared by both sides. It acts on falling inputs, so it takes the inverted buffer outputs ``refb`` and ``fbb``. Output inverters give active-high ``up`` and ``dn``. The ``dn`` inverter (3 µm and 6 µm) drives the 22 µm of sink switch gate in the pump directly, and the ``up`` inverter drives the pump's UP gate.
+The detector is the classic nine-NAND circuit: on each side an input gate, a two-gate latch and a three-input output gate, and a four-input reset gate shared by both sides. It acts on falling inputs, so it takes the inverted buffer outputs ``refb`` and ``fbb``. Output inverters give active-high ``up`` and ``dn``. The ``dn`` inverter (4 µm and 8 µm) drives the 22 µm of sink switch gate in the pump directly, together with about 44 fF of the pump's wiring, which is about twice the load of ``up`` (the pump's UP NAND and 21 fF of wiring). The up inverter is 3 µm and 6 µm. The dn side's output gate is wider to match, with 2.5 µm series NMOS and a 4 µm reset PMOS against 2.1 µm and 3 µm on the up side, so UP and DN rise together after their inputs and end together on reset. The input gates' PMOS on ``refb`` and ``fbb`` (2 µm) and the series NMOS of the output gates are sized so that the latch sets well within the divider's short feedback pulse (see Feedback pulse from the divider).
 
 Reset delay
 -----------
 
-The reset gate output passes through four inverters before it reaches the latches and output gates. The first three drive small MIM loads (1.2 µm by 1.2 µm) and the last drives the six gate inputs. The delay sets the overlap pulse that both UP and DN give with aligned inputs, t_PFD = 308.5 ps at tt, which keeps both pump switches fully on for every phase error and so removes the dead zone.
+The reset gate output passes through four inverters before it reaches the latches and output gates. The first two are 0.75 µm and 1.5 µm, the third is 1 µm and 2 µm, and the last (2 µm and 4 µm) drives the four reset inputs and their wiring. No MIM load is used, because the wiring of the drawn cell gives the delay. The delay sets the overlap pulse that both UP and DN give with aligned inputs, t_PFD, near 300 ps at tt (see Detector wiring), which keeps both pump switches fully on for every phase error and so removes the dead zone.
 
 Wide flag
 ---------
 
-A NAND of the inverted outputs gives a pulse that lasts as long as the longer of UP and DN. Six inverters with 1.8 µm MIM loads delay that pulse, and a NAND of the pulse and its delayed copy goes low only if the pulse outlasts the delay. That sets a NAND latch (``flag``). A master-slave register of transmission gates samples ``flag`` on the falling edge of the reference, half a cycle after the detector edges, and holds ``wide`` for one full cycle. A clear pulse, made from the local clock two stages after the sampling edge and three stages long, resets the latch after the register has taken it.
+A NAND of the inverted outputs gives a pulse that lasts as long as the longer of UP and DN. Six minimum inverters, loaded by their own wiring, delay that pulse, and a NAND of the pulse and its delayed copy goes low only if the pulse outlasts the delay. That sets a NAND latch (``flag``). A master-slave register of transmission gates samples ``flag`` on the falling edge of the reference, half a cycle after the detector edges, and holds ``wide`` for one full cycle. A clear pulse, made from the local clock two stages after the sampling edge and three stages long, resets the latch after the register has taken it.
 
-In a hand run at tt with ``fb`` late by 150, 250 and 350 ps, no long pulse appeared at 150 ps, a marginal one appeared at 250 ps and ``wide`` was held high at 350 ps. The threshold on the pulse width is therefore between t_PFD + 150 and t_PFD + 250 ps. A loop in lock with ``fb`` 80 ps late stays more than 70 ps below it, and a 500 ps error is 250 ps above it.
+The flag sets only when ``longb`` stays low long enough for the latch to flip, about 200 ps at tt, so the threshold on the pulse width is the chain delay plus that time. In a scratch run at tt on the extracted layout, with the reset stages at an earlier sizing (t_PFD = 305 ps) and the present threshold chain, ``fb`` late by 80 and 200 ps left the flag clear, 300 ps late pulled ``longb`` only to 0.79 V, and 500 ps late set the flag every cycle. The threshold is therefore between t_PFD + 240 and t_PFD + 460 ps of pulse width, above the t_PFD + 200 ps first aimed at. This has not been repeated with the final reset stages, whose chain delay is 374 ps at tt against 337 ps of pulse in lock.
+
+The whole CI run of commit 0fffc39 ran bench ``pfd`` on the extracted detector and pump at every corner: t_PFD = 298.3, 385.4 and 231.8 ps at tt, ss and ff, ``wide_on_wide`` = 1 and ``wide_on_clean`` = 0 at each, ``divider_pulse_ok`` = 1 at each, and ``refo`` 265.4, 351.2 and 204.8 ps after ``ref``.
 
 Feedback pulse from the divider
 -------------------------------
 
-The divider gives ``fb`` as a pulse of two oscillator cycles, about 310 to 350 ps wide at the detector pin, while t_PFD reaches 430 ps at ss. The feedback input then returns low before the reset ends. In the nine-NAND detector this is harmless: the DN input gate stays high while ``dnb`` is low, whatever ``fbb`` does, and it returns low only when the reset releases ``dnb`` with ``fbb`` already high, so the short input can neither end DN early nor set it a second time. The pulse is therefore kept as the divider gives it, and the bench shows the behaviour at each corner.
+The divider gives ``fb`` as a pulse of two oscillator cycles, about 310 to 350 ps wide at the detector pin, while t_PFD reaches 384 ps at ss on the extracted layout. The feedback input then returns low before the reset ends. In the nine-NAND detector this is harmless: the DN input gate stays high while ``dnb`` is low, whatever ``fbb`` does, and it returns low only when the reset releases ``dnb`` with ``fbb`` already high, so the short input can neither end DN early nor set it a second time. The pulse is therefore kept as the divider gives it, and the bench shows the behaviour at each corner.
+
+This holds only once ``dnb`` is low. From the rising edge of ``fb``, the buffer, the DN input gate and the DN output gate must pull ``dnb`` low before the end of the pulse returns ``fbb`` high, or the input gate lets ``da`` fall again while ``dnb`` is still on its way down. ``dnb`` then falls slowly and DN rises late and short. The ``da`` and ``dnb`` stages must therefore together take well under the pulse width at every corner, and the input gate PMOS (2 µm) and the output gate NMOS (2.5 µm, 2.1 µm on the up side) are sized for that with the drawn wiring. With the final sizes the two stages take 197 ps at tt and 257 ps at ss (extracted layout, scratch runs).
 
 Results
 -------
 
-All figures come from ``signoff sim signoff/jelra.toml pfd`` (``benches/pfd.sp``) at each corner, on the schematic (transistor netlists of ``jelra_pfd``, ``jelra_cp`` and ``jelra_div23``). The bench drives four copies of the detector, each loaded by ``jelra_cp`` at code 4 with a 25 µA source on ``ib`` and a 5 pF MIM capacitor on ``out``. The first three take 160 MHz pulse sources with 50 ps edges behind 50 Ω and 100 fF on both inputs. ``fb`` is aligned in the first copy, 80 ps late in the second and 500 ps late in the third. ``t_pfd_ps`` is the overlap of UP and DN on the third edge with aligned inputs. ``wide_on_wide`` is 1 if ``wide`` stays high from 11 to 26 ns with the 500 ps error, ``wide_on_clean`` is 1 if ``wide`` is high at any time in that window with the 80 ps error, and ``refo_delay_ps`` runs from ``ref`` to ``refo`` at vdd/2.
+The figures in this section were taken on the schematic at the earlier sizes, before the detector was drawn and resized for its wiring, and have not been rerun. The extracted figures are under Detector wiring.
+
+All figures come from ``signoff sim signoff/jelra.toml pfd`` (``benches/pfd.sp``) at each corner, on the schematic (transistor netlists of ``jelra_pfd``, ``jelra_cp`` and ``jelra_div23``). The bench drives four copies of the detector, each loaded by ``jelra_cp`` at code 4 with a 25 µA source on ``ib`` and a 5 pF MIM capacitor on ``out``. The first three take 160 MHz pulse sources with 50 ps edges behind 50 Ω and 100 fF on both inputs. ``fb`` is aligned in the first copy, 80 ps late in the second and 500 ps late in the third. ``t_pfd_ps`` is the overlap of UP and DN on the third edge with aligned inputs, found as the first pulse after 13 ns because the drawn detector powers up with UP high. ``wide_on_wide`` is 1 if ``wide`` stays high from 12.5 to 26 ns with the 500 ps error, ``wide_on_clean`` is 1 if ``wide`` is high at any time in that window with the 80 ps error. The window starts after the second sampling edge, which clears the flag that the drawn detector sets at power-up, and ``refo_delay_ps`` runs from ``ref`` to ``refo`` at vdd/2.
 
 The fourth copy takes ``fb`` from a whole ``jelra_divider`` (``blocks/jelra_divider.spice``) at N = 31, clocked at 4.96 GHz by a trapezoid source with 25 ps edges behind 50 Ω and 10 fF, so the pulse has the shape and the drive of the divider's output stage. A first run of 14 ns finds the divider's second ``fb`` edge (``fbpin``) and the first reference edge (``refpin``), and the reference source is then delayed so that its edges cross half the supply together with ``fb`` at the detector pins. The 26 ns run that follows gives the figures below. ``fb_pulse_ps`` is the width of ``fb`` at half the supply at the detector pin in the second aligned cycle, and ``fb_ends_first`` is 1 when ``fb`` falls there before both UP and DN do. From 1 ns after the first aligned edge to the end of the run, ``ref_edges``, ``up_pulses`` and ``dn_pulses`` count the rising edges of the reference, UP and DN, and ``up_width_ps`` and ``dn_width_ps`` are the mean widths of the UP and DN pulses. ``divider_pulse_ok`` is 1 when UP and DN each give exactly one pulse for every reference edge (at least two), each mean width stays under t_PFD + 100 ps, so every pulse is ended by the reset, and the ``fb`` pulse was measured. The counting lines are tested against hand-made waveforms in ``tests/test_pfd_bench.py``.
 
@@ -105,6 +111,45 @@ The fourth copy takes ``fb`` from a whole ``jelra_divider`` (``blocks/jelra_divi
 
 The divider's pulse ends before UP and DN at every corner, by 357 ps at tt, 616 ps at ss and 189 ps at ff, and UP and DN give one pulse a cycle, 9 to 22 ps longer than t_PFD. The bench takes about 5 CPU minutes a corner (``time`` of the ``signoff sim`` command, 4.8 to 5.0 minutes at tt and ss), most of it in the divider, against 75 s before the fourth copy was added. The supply power of the detector and the pump together, 391 µW at tt, is measured by the pump bench (see the ratioed pump note).
 
+Detector wiring
+---------------
+
+The detector is drawn as one row (``layout/jelra_pfd.py``), 109.5 µm by 19.3 µm (2112 µm²), with 322 fF of extracted wiring capacitance in all, from the drawn checks (``signoff run signoff/jelra_pump.toml --only drc,lvs,pex``), which pass DRC and LVS. Extraction puts 3 to 13 fF of wiring on every internal node, about as much as the gate loads that the first sizes were chosen for, and about 44 fF on the pump's dn net against 21 fF on its up net. The sizes above were set on the extracted netlists of both ``jelra_pfd`` and ``jelra_cp``.
+
+Scratch runs use the bench's stage (detector, pump at code 4, 25 µA, 5 pF) in two copies, one fed by 50 ps pulse sources behind 50 Ω and 100 fF with aligned edges, the other with the reference source of the pump bench and the divider's pulse shape taken from a pump bench run at tt. Delays run from each input pin to its output at half the supply. They are estimates from the extracted layout, outside signoff.
+
+.. list-table:: Extracted detector, scratch runs
+   :header-rows: 1
+
+   * - Figure
+     - first sizes, tt
+     - final, tt
+     - final, ss
+   * - t_PFD, aligned pulses (ps)
+     - 535.7
+     - 295.2
+     - 383.6
+   * - ref to up, fb to dn, aligned pulses (ps)
+     - 610.5, 631.9
+     - 466.7, 471.1
+     - 609.2, 611.3
+   * - ref to up, fb to dn, divider pulse (ps)
+     - 609.9, 647.7
+     - 466.7, 485.3
+     - 609.4, 628.4
+   * - t_PFD, divider pulse (ps)
+     - 532.6
+     - 298.2
+     - 387.8
+
+The 14 ps by which DN trails UP with the divider's pulse, against 4 ps with equal pulses, comes from the slower rising edge of the divider's pulse (82 ps, 10 to 90%) in the feedback buffer. ff was not run with the final sizes.
+
+The pump bench (``signoff sim signoff/jelra.toml pump --corner tt``) on both extracted cells, at the intermediate sizes (commit "wide-threshold MIMs dropped"), gave t_pfd_ps = 288.71, t_inv_ps = 48.52, ratio 1.3362 against a target of 1.3361 (ratio_error_steps = 0.001, trim_code = 4), static_offset_ps = 32.87, in 785 CPU seconds. At ss the same sizes lost the race described under Feedback pulse from the divider (DN 139 ps behind UP and 193 ps wide in a scratch run), which led to the final sizes.
+
+The same bench with the final sizes gave t_pfd_ps = 308.36, t_inv_ps = 47.94, a target of 1.311 against the ratio of 1.3362 at code 4 (ratio_error_steps = 0.754, so the row pump_ratio is missed at tt), trim_code = 3 with trim_error_steps = −0.252, and static_offset_ps = 36.28. Code 4 meets the target when t_PFD is near 285 ps with this t_inv, so the reset delay must come down by about 20 ps to bring code 4 back onto it. ss and ff have not been run on the bench.
+
+The detector bench at tt with the intermediate sizes gave wide_on_wide = 1, 3 reference edges with 3 UP and 3 DN pulses of 302 and 287 ps from the divider, and refo_delay_ps = 265.6, in 906 CPU seconds. Its t_pfd_ps (−5965.6), wide_on_clean (1) and so divider_pulse_ok (0) were wrong because the operating point of that deck starts every copy with UP high and the flag set. The bench counts the overlap from the third rising edge of UP and looks at ``wide`` from 11 ns, and with the drawn wiring the flag from power-up is cleared only at 11.3 ns at tt.
+
 Design failures
 ---------------
 
@@ -129,3 +174,9 @@ Design failures
    * - ``wide_on_wide`` and ``wide_on_clean`` came out as waveforms, not figures.
      - The threshold was taken from ``v(vdd)``, a vector, so each comparison gave a vector.
      - The threshold is now the mean of ``v(vdd)`` over the run, a single number.
+   * - With the drawn wiring, t_PFD was 535.5 ps at tt (detector bench), ``wide`` rose in lock with the feedback 80 ps late, and at ss the bench stopped on wrong UP and DN pulse counts.
+     - Extraction adds 3 to 13 fF on every internal node, as much as the gate loads, and the reset delay still had its 1.2 µm MIMs.
+     - Reset MIMs and threshold MIMs dropped, the reset delay and resetd driver upsized (0.75/1.5, 0.75/1.5, 1/2 and 2/4 µm), the reset PMOS of the output gates upsized (3 and 4 µm).
+   * - In a pump bench run on an earlier drawing of both cells, DN rose 143 ps later after ``fb`` than UP after ``ref``, and at ss with the resized detector 139 ps later and only 193 ps wide.
+     - The divider's pulse (345 ps) ended before ``dnb`` had fallen, so the DN input gate released ``da`` during the latch's transition.
+     - Input gate PMOS at 2 µm and output gate NMOS at 2.1 µm (up) and 2.5 µm (dn), the dn inverter at 4 and 8 µm for its larger load. DN now trails UP by 4 ps with equal pulses.

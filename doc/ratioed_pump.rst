@@ -52,14 +52,14 @@ Every mirror array is built from identical unit devices repeated with ``m``. A s
 Width ratio
 -----------
 
-The sink reference holds 8 units of 1 µm by 0.5 µm. The output sink holds 36 units of 1.0152 µm by 0.5 µm, and the trim legs hold 1, 2 and 4 more units of the same size. At code 4 (main array and the 4-unit leg) the output carries 40 units, so the geometric ratio is Idn/Iup = 40 × 1.0152 / (8 × 4) = 1.269. The unit width was chosen from the pump bench so that the measured ratio at ``out`` = 0.9 V at tt equals the target computed from the measured t_inv and t_PFD. Every sink unit has its own switch unit and hold unit (0.5 µm by 0.15 µm), so the drop across the switches, and with it the step size, does not change with the code.
+The sink reference holds 8 units of 1 µm by 0.5 µm. The output sink holds 36 units of 1.05 µm by 0.5 µm, and the trim legs hold 1, 2 and 4 more units of the same size. At code 4 (main array and the 4-unit leg) the output carries 40 units, so the geometric ratio is Idn/Iup = 40 × 1.05 / (8 × 4) = 1.3125. The unit width was chosen from the pump bench so that the measured ratio at ``out`` = 0.9 V at tt equals the target computed from the measured t_inv and t_PFD of the drawn detector and pump (see Drawn pump). Every sink unit has its own switch unit and hold unit (0.5 µm by 0.15 µm), so the drop across the switches, and with it the step size, does not change with the code.
 
 Trim
 ----
 
 The legs add 1, 2 and 4 units, each 2.5% of Idn at code 4. A leg is switched by its cascode gate, which a transmission gate connects to ``vbnc`` when the bit is high and an NMOS grounds when the bit is low. The gate lines are static, so the switching of the legs adds nothing to the charge of a pulse.
 
-.. list-table:: Ratio against trim code (pump bench, schematic, tt)
+.. list-table:: Ratio against trim code (bench ``pump``, tt, detector and pump extracted)
    :header-rows: 1
 
    * - Code
@@ -72,18 +72,18 @@ The legs add 1, 2 and 4 units, each 2.5% of Idn at code 4. A leg is switched by 
      - 6
      - 7
    * - Idn/Iup
-     - 1.1397
-     - 1.1714
-     - 1.2030
-     - 1.2347
-     - 1.2664
-     - 1.2980
-     - 1.3297
-     - 1.3613
+     - 1.2025
+     - 1.2359
+     - 1.2693
+     - 1.3027
+     - 1.3362
+     - 1.3696
+     - 1.4030
+     - 1.4364
    * - Change from code 4
      - −10.0%
      - −7.5%
-     - −4.9%
+     - −5.0%
      - −2.5%
      - 0
      - +2.5%
@@ -301,7 +301,7 @@ The default call (lags −100, −50, 0, 50 and 150 ps, vctrl 0.5, 0.9 and 1.3 V
 Results
 -------
 
-All figures come from ``signoff sim`` of bench ``pump`` at each corner, on the schematic (transistor netlists of ``jelra_bias``, ``jelra_pfd``, ``jelra_cp`` and ``jelra_div23``). The target ratio and the error are computed at each corner from that corner's t_inv and t_PFD.
+All figures in this section come from ``signoff sim`` of bench ``pump`` at each corner, on the schematic (transistor netlists of ``jelra_bias``, ``jelra_pfd``, ``jelra_cp`` and ``jelra_div23``), before the cells were drawn, with the earlier NAND and 1.0152 µm sink units. The figures of the drawn cells are in Drawn pump. The target ratio and the error are computed at each corner from that corner's t_inv and t_PFD.
 
 .. list-table:: Pump bench, schematic
    :header-rows: 1
@@ -420,6 +420,183 @@ Hold
 
 With ``hold`` high the transmission gate ``xthold`` (2 µm NMOS and 4 µm PMOS) connects ``out`` to ``vmid``, the NAND holds ``upb`` high and the series hold switches open every sink path, so the pump stops driving vctrl during the band search. C1 of the filter still settles through R1 with a time constant of about 0.57 µs. The pump's leakage into ``out`` is 0.41 nA at tt and 8.45 nA at ss (125 °C). The hold path ends on the bias cell's ``vmid``, whose source resistance is 14.9 kΩ at tt (17.8 kΩ at ss, 12.4 kΩ at ff), the two 30 kΩ resistors of its divider in parallel.
 
+Reference spur
+--------------
+
+The spur bench (``python3 -m jelra.benches.spur``, bench ``spur``) holds the loop in lock at N = 30 (4.80 GHz) with the detector, the pump and its trim, the filter and ``jelra_bias`` on transistors. The oscillator and the dividers are the behavioural ones of the loop bench's settling run (``model/jelra_phase_feedback.va`` and its two output stages), fitted at the corner to a tuning sweep of the lock band and its two neighbours, so the detector sees a feedback pulse of the divider's width. Kvco is the slope of that fit at the lock voltage. Band, N and trim are fixed sources, and the logic is not in the run.
+
+Each trim code gets one transient that starts in lock. The filter zero and vctrl start at the lock voltage, and the feedback edges are placed at the code's expected offset. For the first three codes that offset is the pump bench's static offset at code 4 (``characterise`` over lags of −120 to 180 ps at 0.9 V), moved by (Idn(code) − Idn(4))·t_PFD/Iup. Every later code starts on the line through the settled mean phase errors of the two nearest codes already run, because the loop settles further apart from code to code than that estimate gives. A one-cycle run before each transient measures how late the first feedback edge lands at the detector pin against its intended time (the output stages are slower than the nominal 35 ps each that the settling run assumes), and the transient places its edges by that lag.
+
+The detector's operating point can have UP asserted with both inputs low, which pumped vctrl up by 170 mV in the first run. Its latch nets (``upb``, ``dnb``, ``ua`` to ``uc``, ``da`` to ``dc``, ``reset``, ``resetd``, ``up`` and ``dn``) are therefore given initial conditions of the idle state, and the extracted netlist keeps those names. The bench fails when the configured detector lacks any of them. ``hold`` stays low. An earlier version held the pump over the first pair of edges instead, but ``hold`` ties vctrl to ``vmid`` through about 1 kΩ and pulled it off the lock voltage.
+
+The loop's slow mode, the closed-loop pole next to the filter zero, sets the lead-in. A fit of a + b·exp(−k/τ) to the mean phase error of cycles 12 to 40 of a code 4 run (extracted cells, tt) gave τ = 59 reference cycles, and the phase change between two 8-cycle blocks after a 24-cycle lead-in was 4.1 ps. Most of that tail comes from the first cycles and not from the start values. After the first detector pulse vctrl recovers much more slowly than in steady state, and its mean stays up to 20 mV below the lock voltage for five cycles. Presetting vctrl 6.3 mV above the filter zero, its offset before a pulse in steady state, only cut the block change from 4.1 to 3.4 ps. The lead-in is therefore 88 cycles, which brings a 4 ps change down to about 1.2 ps.
+
+After 88 reference cycles the bench reads two blocks of 8 cycles. The spur comes from the later block through ``jelra.measure.spur.reference_spur``, the Hamming-window FFT of vctrl over whole reference cycles, as 20·log10(Kvco·A1/(2·fref)) with A1 the fundamental of the ripple. The loop counts as in periodic steady state when the two blocks' fundamentals differ by at most 2% of the later one (or 20 µV, a spur near −100 dBc) and their mean phase errors by at most 2 ps. ``pss_ripple_change_pct`` and ``pss_phase_change_ps`` print the largest changes over the codes run, and the bench fails when any code misses a bound.
+
+The search runs codes 3, 4 and 5, then the best code's missing neighbour, until the best code has both neighbours or sits at code 0 or 7. When only one side is missing, up to three codes on that side run side by side in one round. That brackets the minimum when the spur has a single minimum over the codes, which the runs so far show. The bench prints ``trim_code``, ``spur_dbc`` and ``ripple_mv`` (A1) at the best code, ``spur_dbc_code{K}`` and ``mean_error_ps_code{K}`` for every code run, ``kvco_mhz_per_v`` and ``cpu_s``, the ngspice CPU of every run.
+
+.. list-table:: Spur bench at tt (bench ``spur``, tt, detector and pump extracted from the drawn cells, the other blocks schematic, 88 + 2 × 8 cycles a code)
+   :header-rows: 1
+
+   * - Code
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - Spur (dBc)
+     - −50.92
+     - −51.19
+     - −51.30
+     - −51.38
+     - −51.45
+   * - Mean phase error, last block (ps)
+     - 9.7
+     - 32.4
+     - 51.5
+     - 64.4
+     - 80.8
+
+That run used lock band 10 at vtune 1.003 V, Kvco 121.6 MHz/V and a pump-bench offset of 33.7 ps at code 4. Every code met the steady-state bounds, with at most 0.05% change of the fundamental and 0.18 ps change of the mean phase error between the blocks. The best code was 7, at the end of the range, with A1 = 7.04 mV and a spur of −51.45 dBc. The run took 2487 s of ngspice CPU and about 24 minutes on three processors, most of it in the five codes. That is well above the 15 CPU minutes a corner aimed at. The phase error of every code had settled to 0.5 ps by about the 56th cycle in this run, so a 56-cycle lead-in would cut the cost by a quarter on these cells, but the earlier cells needed longer and ss and ff have not been run.
+
+KLU was checked against the default solver on one code 4 transient of 40 cycles (extracted cells of the earlier run, tt). Both gave a spur of −50.185 dBc, A1 = 8.146 mV, a mean phase error of 113.52 ps in the last block and a block change of 4.11 ps, the spurs within 0.0001 dB. Both took 190 s of CPU, so KLU brings no speed here. The bench keeps it, since the pair shows it harmless.
+
+The trim moves the spur by only 0.5 dB from code 3 to code 7, and it still falls at code 7, while each code moves the lock phase by about 13 to 23 ps. The ripple is not a pair of balanced current pulses. vctrl drops by about 25 mV at each detector pulse and rises again over the rest of the cycle to above its mean, and its fundamental depends little on the ratio of the two currents. The cause of the rise is not traced yet.
+
+Records of the runs so far:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Result
+   * - tt, schematic detector and pump, 24 + 2 × 12 cycles a code, lags of the pump offset −30 to 45 ps
+     - Spur −51.48 dBc (code 3) to −51.91 dBc (code 7), best code 7, A1 6.68 mV, Kvco 121.6 MHz/V. Codes 3 to 6 met the bounds, code 7 missed the phase bound with 2.2 ps. 665 s of CPU.
+   * - tt, extracted detector and pump of the time, same settings
+     - Stopped by the sign-off's 30-minute limit after four codes, because each code took about 220 s of CPU on one processor.
+   * - tt, extracted, 12 + 2 × 8 cycles, lags −30 to 45 ps
+     - Failed before the codes: the drawn cells had moved the offset above 45 ps, out of the lags run.
+   * - tt, extracted, 12 + 2 × 8 cycles, lags −120 to 180 ps, hold over the first edges
+     - Spur −49.92 dBc (code 3) to −50.64 dBc (code 7), best code 7, offset 107.4 ps. No code in periodic steady state (3.5% and 9.8 ps at worst). 1396 s of CPU.
+   * - tt, extracted, detector started idle, 88 + 2 × 8 cycles, KLU
+     - The table above. Every code in periodic steady state. 2487 s of CPU.
+
+Not run yet: ss and ff, and N = 31. The matched pump (``python3 -m jelra.benches.spur_matched``, ``make spur-matched`` through ``make/spur_matched.toml``) writes a copy of the configured netlist into its run folder in which the down mirror's output units, the cascode and source devices chained from ``out`` to the down switches, are narrowed until Idn = Iup at code 4 (the sink reference stays as drawn), and measures the spur in the same way at code 4. It finds the 86 units of the extracted pump by their connections. The letter reports −66.7 dBc for its ratioed pump against −62.8 dBc for a matched one.
+
+The matched run at tt (``signoff sim make/spur_matched.toml spur_matched --corner tt``) used the detector and pump extracted from the drawn cells, as the ratioed run above. The units were narrowed to 0.6884 of their width, which gave Idn/Iup = 1.0015 at code 4, and the pump bench's offset became −94.8 ps. The run met the steady-state bounds (0.03% and 0.13 ps) and took 1014 s of CPU.
+
+.. list-table:: Ratioed against matched pump at tt (benches ``spur`` and ``spur_matched``, tt, detector and pump extracted from the drawn cells)
+   :header-rows: 1
+
+   * - Pump
+     - Code
+     - Spur (dBc)
+     - Letter (dBc)
+   * - Ratioed, best code
+     - 7
+     - −51.45
+     - −66.7
+   * - Ratioed, nominal code
+     - 4
+     - −51.19
+     -
+   * - Matched
+     - 4
+     - −49.89
+     - −62.8
+
+Here the ratioed pump's best code lies 1.56 dB below the matched pump, where the letter finds the ratioed pump 3.9 dB better. ss and ff were not run.
+
+Drawn pump
+----------
+
+The extracted pump (capacitance only) carries wiring that the schematic did not estimate. ``upb`` has 18.7 fF, ``up`` 20.8 fF and ``dn`` 43.8 fF, the up source's internal nodes ``ps`` and ``pt`` 88 and 75 fF, and the sink's ``ns``, ``nt`` and ``nh`` about 43 fF each. With the first drawn pump and the detector of that time (t_PFD 314 ps), t_inv rose from 37.5 to 52.7 ps. The target ratio rose with it to 1.336, 2.2 trim steps above the ratio at code 4, and the net charge per cycle stayed negative from −30 to 45 ps of lag (−8.91 to −0.15 fC), so the offset lay near 46 ps, past the bench's lags, and the bench failed.
+
+The NAND was resized for its drawn load, and it stays beside the switch at the east end of the logic row. ``xgupp0`` went from 9 to 17 µm and ``xgupn0`` from 6 to 8 µm. The devices on ``holdb``, which is static in operation, were sized so they do not load ``up``: ``xgupn1`` went from 6 to 14 µm so that the series stack is set by ``xgupn0``, and ``xgupp1`` from 9 to 1 µm, because it only holds the switch off during hold and its drain loaded ``upb``. ``up`` now drives 25 µm of gate against 21.5 µm on ``dn``.
+
+.. list-table:: t_inv against the NAND sizes (tt, code 4, extracted pump with the NAND devices resized in the netlist, the detector of ``blocks/jelra_pfd.spice`` without wiring, 3 settling cycles of the bench's periodic deck)
+   :header-rows: 1
+
+   * - ``xgupn0``, ``xgupn1``, ``xgupp0``, ``xgupp1`` (µm)
+     - t_inv (ps)
+     - ``upb`` fall, rise delay (ps)
+     - ``up`` rise, 10 to 90% (ps)
+   * - 6, 6, 9, 9 (first drawn)
+     - 52.4
+     - 48.8, 56.0
+     - 107
+   * - 9, 9, 13.5, 13.5
+     - 47.3
+     - 43.9, 50.7
+     - 129
+   * - 6, 12, 9, 1
+     - 47.5
+     - 41.3, 53.6
+     - 111
+   * - 8, 12, 11, 1
+     - 44.9
+     - 38.6, 51.2
+     - 122
+   * - 7, 12, 14, 1
+     - 44.0
+     - 42.4, 45.6
+     - 123
+   * - 8, 14, 17, 1
+     - 42.4
+     - 41.3, 43.5
+     - 134
+
+Every step of the gate on ``up`` also slows the detector's UP edge, so t_inv levels off. With the drawn detector before its latch was widened, whose UP edge is slower, the chosen NAND gives 48.5 ps, and t_inv can't come back to about 40 ps by sizing the NAND. The ratio was therefore recentred on the drawn cells instead. The sink unit width went from 1.0152 to 1.07 µm in the 36 sink units and the 7 trim units (the reference stays at 1 µm), which moved Idn/Iup at code 4 from 1.2660 to 1.3362. The drawn sink row grew by 3 µm, and the cell is now 122.1 by 73.1 µm with 1769 fF of extracted wiring (1719 fF before).
+
+With the resized NAND and the 1.0152 µm units, a short run of the bench's periodic deck with the drawn detector (20 settling cycles, lags −15 to 50 ps) balanced at 11.0 ps, with t_inv 48.3 ps and t_PFD 288.9 ps. The 5% larger down current moves the offset to 32.9 ps at tt. The wiring of the internal nodes (``ps``, ``pt``, ``ns``, ``nt``, ``nh``) was not reduced, and its share of the offset was not separated from that of the detector's timing.
+
+.. list-table:: Pump bench on the drawn detector and pump (bench ``pump``, extracted, the other blocks schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt, detector before its latch was widened
+     - ff, detector with the wider latch
+   * - t_PFD (ps)
+     - 288.71
+     - 237.24
+   * - t_inv (ps)
+     - 48.52
+     - 34.07
+   * - Idn/Iup at code 4
+     - 1.3362
+     - 1.3216
+   * - Target 1 + 2·t_inv/t_PFD
+     - 1.3361
+     - 1.2872
+   * - Error at code 4 (trim steps)
+     - 0.001
+     - 1.040
+   * - Best code, its error (trim steps)
+     - 4, 0.001
+     - 3, 0.041
+   * - Static offset (ps)
+     - 32.87
+     - 18.06
+   * - Charge gain at the offset (fC/ps)
+     - 0.1166
+     - 0.1342
+   * - Largest change between the last two cycles of a point (fC)
+     - 0.0079
+     - 0.0021
+   * - Hold leakage (nA)
+     - 2.68
+     - 3.79
+   * - Detector and pump supply power (µW)
+     - 530.5
+     - 605.8
+   * - ngspice CPU time (s)
+     - 805.6
+     - 661.4
+
+A tt run on the detector with the wider latch (bench ``pump``, 791 s of CPU) gave t_PFD 308.36 ps, t_inv 47.94 ps, target 1.3110 and an offset of 36.28 ps, so the 1.07 µm units missed ``pump_ratio`` by 0.754 steps. The unit was then set to 1.05 µm, which gives Idn/Iup = 1.3108 at code 4 in the bench's static operating points on the extracted pump (code 0 to 7: 1.1797 to 1.4091), 0.006 steps from that target. The bench's periodic run was not repeated on the 1.05 µm units, and the trim table under Width ratio is of the 1.07 µm units.
+
+The ss run, with the detector before its latch was widened, failed: DN never rose above 46 mV, so the bench found no pulse to time. The detector's later change widens its input and output gates so the latch sets within the divider's short feedback pulse. The ss run was not repeated on it, and ``pump_trim_reach`` at ss is not confirmed. At ff the best code is 3, 0.04 steps from the target, and the offset lies inside the bench's lags at both corners run.
+
 Design failures
 ---------------
 
@@ -444,3 +621,6 @@ Design failures
    * - Wider PMOS units (8 µm) gave 1.9% spread at ss, but the net charge with aligned inputs was +4.8 fC, so the offset fell well below zero.
      - Larger internal nodes stored more tail charge on the up side.
      - 6 µm units, with 2.1% spread at ss.
+   * - The drawn pump balanced near 46 ps, past the pump bench's lags, and its target ratio lay 2.2 trim steps above the ratio at code 4.
+     - The drawn wiring on ``upb`` and ``up`` raised t_inv from 37.5 to 52.7 ps, and the wiring of the switched nodes and the drawn detector moved the balance of charge.
+     - The NAND was resized for its drawn load, and the sink unit was widened to 1.07 µm to centre the ratio on the drawn cells (Drawn pump).

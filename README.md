@@ -16,7 +16,29 @@ Every analog block is a hand-written SPICE subcircuit on the SKY130 kit's device
 
 ## Results
 
-Every figure below comes from one whole `signoff run` of the configuration `signoff/jelra.toml` on a clean clone, except the jitter estimate, which comes from a `signoff sim` run of bench `model` at tt on the same design, because the whole run's model bench at tt passed its time-out of 30 minutes of wall time while it shared the machine. The corners are those of the limits file: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low). No layout is drawn yet, so transistor figures come from the schematics. Model figures come from the behavioural loop fitted at that corner by the same bench, and the jitter is an estimate. Rows that have no figure yet stand in `signoff/pending`.
+The detector (`jelra_pfd`) and the pump with its trim (`jelra_cp`) are drawn (`layout/`, `doc/layout.rst`), and every bench that uses them now simulates their extracted netlists (capacitance only). Both cells pass DRC in the kit's KLayout deck and in Magic's full rules and match their schematics in LVS (`signoff run signoff/jelra_pump.toml --only drc,lvs,pex`). The detector is 109.5 × 19.3 µm (2112 µm², 322 fF of wiring) and the pump 121.0 × 73.1 µm (8847 µm², 1760 fF of wiring, most of it on the supplies and the decoupling plates). Both were resized for their drawn wiring (`doc/pfd.rst`, `doc/ratioed_pump.rst`).
+
+The corners are those of the limits file: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low). Model figures come from the behavioural loop fitted at that corner by the same bench, and the jitter is an estimate. Rows that have no figure yet stand in `signoff/pending`.
+
+Figures on the drawn detector and pump come from the whole `signoff run` of commit 0fffc39 on a clean clone, read from its bench logs before the run had ended:
+
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| Reference spur, best trim code | ≤ −42 dBc (−45 dBc at tt, stretch) | −51.19 (code 7) | −51.68 (code 7) | −52.19 (code 7) | bench `spur`, detector and pump extracted |
+| Spur at the nominal code 4 | | −50.94 | −51.30 | −51.94 | bench `spur`, extracted |
+| Detector overlap pulse t_PFD | | 298.3 ps | 385.4 ps | 231.8 ps | bench `pfd`, extracted |
+| `wide` with feedback 500 ps late, 80 ps late | 1, 0 | 1, 0 | 1, 0 | 1, 0 | bench `pfd`, extracted |
+| One UP and one DN pulse a cycle with the divider's pulse | 1 | 1 | 1 | 1 | bench `pfd`, extracted |
+| Idn/Iup at code 4 against 1 + 2·t_inv/t_PFD, in trim steps | ±0.5 at tt (project row) and for the best code at every corner (`jelra_pump`) | 0.006 (best code 4) | 0.37 (best code 4, run of the present tree) | 0.409 (best code 4) | bench `pump`, extracted |
+| Pump static offset at code 4 | | +26.6 ps | +61.5 ps (run of the present tree) | +11.8 ps | bench `pump`, extracted |
+| Bandwidth (−3 dB), N = 30 and 31 | 1.2 to 2.4 MHz | 1.66 to 1.75 | failed | failed | bench `model` |
+| Phase margin, N = 30 and 31 | ≥ 55° | 63.8 to 63.9 | failed | failed | bench `model` |
+| Cold start to lock, N = 30 and 31 | ≤ 20 µs | 16.2 | failed | failed | bench `model`, with the logic |
+| Integrated jitter, 10 kHz to 40 MHz | ≤ 1.5 ps at tt | 0.95 (estimate) | | | bench `model`, noise budget |
+
+In that run the model bench failed at ss because the pump table had not settled after a vctrl step (0.150 fC a cycle against 0.1), and at ff because its filter fit up to 20 MHz missed the impedance by 2.3 %. The loop bench failed at ss because the drawn pump balances about 62 ps late there, outside the lags of −30 to 45 ps that the pump characterisation searched. Later commits give the vctrl steps 20 cycles, widen the lags to 90 ps and fit the filter up to 10 MHz. Those fixes have not had a whole run yet.
+
+Before the cells were drawn, a whole run on the schematics (commit e83441e) gave the following. The rows that depend on the detector and the pump (lock, agreement, power, bandwidth, margin, cold start, jitter) have changed since.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -34,7 +56,6 @@ Every figure below comes from one whole `signoff run` of the configuration `sign
 | Cold start to lock, N = 30 and 31 | ≤ 20 µs | 16.1 to 16.2 | 16.3 to 17.1 | 15.8 to 15.9 | bench `model`, with the logic |
 | Integrated jitter, 10 kHz to 40 MHz | ≤ 1.5 ps at tt | 0.79 (estimate) | | | bench `model`, noise budget |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | bench `logic` (model, Icarus) |
-| Reference spur | ≤ −42 dBc | not built | | | pending |
 
 The ratioed pump at tt (bench `pump`, schematic): t_inv = 41.2 ps and t_PFD = 310.1 ps, so the target ratio 1 + 2·t_inv/t_PFD is 1.266, and the measured Idn/Iup at vctrl = 0.9 V and trim code 4 lies 0.011 trim steps from it. In periodic steady state, with the divider's own feedback pulse on the detector, the pump balances at a static offset of −2.6 ps at tt, 25.6 ps at ss and −5.0 ps at ff (positive when the feedback lags), not at the 2·t_inv of the ideal derivation, for the reason given in `doc/ratioed_pump.rst`.
 
@@ -51,7 +72,9 @@ The tools are those of this machine kind: ngspice 45, OpenVAF, Verilator and Ica
 | Command | What it does |
 |---|---|
 | `make lock` | the whole transistor loop at tt (`make/lock.toml`, about 70 CPU minutes) and its lock-transient plot, `doc/lock_transient_tt.png` |
-| `make test` | the project's tests (pytest) and `signoff run` on every configuration in `signoff/`; `.ci/run` calls it |
+| `make layout` | the GDS of the drawn cells into `build/layout/`, from `layout/jelra_pfd.py` and `layout/jelra_cp.py` with `$PYTHON_EXE` |
+| `make test` | the layouts, the project's tests (pytest) and `signoff run` on every configuration in `signoff/` (`jelra.toml`, and `jelra_pump.toml` for the drawn cells); `.ci/run` calls it |
+| `make spur-matched` | the spur bench with the down mirror at Idn = Iup, at tt, ss and ff (`make/spur_matched.toml`), recorded in `doc/ratioed_pump.rst` |
 | `make bench BENCH=vco CORNER=ss` | one bench at one corner, through `signoff sim` |
 
 ## Layout of the repository
@@ -63,7 +86,8 @@ The tools are those of this machine kind: ngspice 45, OpenVAF, Verilator and Ica
 | `rtl/` | the control logic, its d_cosim wrapper and its reset testbench |
 | `jelra/` | Python: the command benches (`jelra/benches`), waveform measurements (`jelra/measure`), the fitted model (`jelra/model`), the noise budget, the logic build, the loop equations, the ngspice runner |
 | `model/` | the Verilog-A oscillators of the model and of the settling run, and the typical fit that the logic bench uses |
-| `make/` | the configuration of `make lock` |
-| `signoff/` | the sign-off configuration, the locked limits copy and the pending list |
+| `make/` | the configurations of `make lock` and `make spur-matched` |
+| `layout/` | the klayout.db scripts of the drawn cells and the script that draws their pictures |
+| `signoff/` | the sign-off configurations (`jelra.toml`, and `jelra_pump.toml` for the drawn cells), the locked limits copies and the pending list |
 | `tests/` | pytest cases of the measurements, the model, the logic build and the loop equations, and the planted faults (`tests/faults`) |
 | `doc/` | the design notes of each block, the ratioed pump note, the design review table and the plots |
