@@ -11,6 +11,8 @@ import re
 import sys
 from concurrent.futures import ProcessPoolExecutor
 
+import numpy as np
+
 from jelra import spice
 from jelra.benches import pump, spur
 
@@ -133,6 +135,24 @@ def narrowed(text, factor):
     return "\n".join(line for line in physical if line is not None) + "\n", sorted(chosen)
 
 
+def next_factor(tried):
+    """Width factor to try next from the (factor, Idn/Iup) pairs so far: scaled by the ratio after the first, then
+    by the secant through the last two, because the trim legs that are not narrowed make the ratio fall slower
+    than the width."""
+    if not tried or any(not (np.isfinite(factor) and np.isfinite(ratio) and factor > 0 and ratio > 0)
+                        for factor, ratio in tried):
+        raise ValueError("the width factors and ratios must be positive numbers")
+    if len(tried) == 1:
+        return tried[0][0] / tried[0][1]
+    (first, early), (second, late) = tried[-2:]
+    if late == early:
+        raise ValueError("the ratio did not move between the last two widths")
+    factor = second + (1 - late) * (second - first) / (late - early)
+    if not 0 < factor <= 1:
+        raise ValueError(f"the secant asks for a width factor of {factor:.4f}")
+    return factor
+
+
 def matched_corner(corner, folder):
     """A corner whose netlist has Idn = Iup at the nominal code, found by rescaling the units until the op points
     agree. Returns the corner, the ratio reached, the devices changed, the factor and the CPU seconds."""
@@ -141,9 +161,9 @@ def matched_corner(corner, folder):
     currents = pump.static(corner, folder / "ratioed", sweeps=False)
     cpu = currents["cpu"]
     ratio = currents[f"idn_code{pump.NOMINAL_CODE}"] / currents["iup"]
-    factor = 1.0
+    tried = [(1.0, ratio)]
     for round_ in range(MATCH_ROUNDS):
-        factor /= ratio
+        factor = next_factor(tried)
         text, devices = narrowed(original, factor)
         path = folder / "cells_matched.spice"
         path.write_text(text)
@@ -151,6 +171,7 @@ def matched_corner(corner, folder):
         currents = pump.static(variant, folder / f"match{round_}", sweeps=False)
         cpu += currents["cpu"]
         ratio = currents[f"idn_code{pump.NOMINAL_CODE}"] / currents["iup"]
+        tried.append((factor, ratio))
         if abs(ratio - 1) <= MATCH_TOLERANCE:
             return variant, ratio, devices, factor, cpu
     raise ValueError(f"Idn/Iup is {ratio:.4f} after {MATCH_ROUNDS} rescalings of the down mirror")
