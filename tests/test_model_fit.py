@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from jelra.model.fitting import (Fit, Tank, charge_zero, durations, filter_admittance, fit_filter, fit_pump_curve,
+from jelra.model.fitting import (Fit, Tank, charge_zero, check_near, durations, filter_admittance, fit_filter, fit_pump_curve,
                                  fit_tank, merge)
 
 # tank: L 1 nH, C0 0.9 pF, Cstep 21.7 fF, Cvar = -30 fF x + 2 fF x^3, x = (vtune - 0.9) / 0.55
@@ -173,3 +173,23 @@ def test_committed_typical_fit_reads_back(tmp_path):
         typical_fit(tmp_path / "bare.json")
     with pytest.raises(FileNotFoundError):
         typical_fit(tmp_path / "missing.json")
+
+
+def near_table(code=4, vctrls=(0.9,), count=9):
+    from jelra.benches.pump import PumpFit
+    delays = np.linspace(-30e-12, 90e-12, count)
+    return PumpFit(t_pfd=300e-12, t_inv=45e-12, iup=1e-4, idn={code: 1.3e-4}, delays=delays,
+                   vctrls=np.asarray(vctrls), charge={code: np.zeros((len(vctrls), count))}, offset=0.0,
+                   vmid_ohm=1e4, cpu_s=0.0)
+
+
+def test_check_near_takes_the_lock_table():
+    from jelra.benches import pump
+    check_near(near_table(), pump.LOCK_DELAYS)
+
+
+def test_check_near_refuses_another_code_vctrl_or_grid():
+    from jelra.benches import pump
+    for table in (near_table(code=3), near_table(vctrls=(0.5,)), near_table(vctrls=(0.9, 1.3)), near_table(count=5)):
+        with pytest.raises(ValueError):
+            check_near(table, pump.LOCK_DELAYS)

@@ -534,11 +534,11 @@ def settle(corner, folder, tuning, offset, logic_text=None, max_step=SETTLE_MAX_
 
 # model through the same step
 
-def model_step(corner, folder):
+def model_step(corner, folder, near=None):
     """The fitted model through the same step: reference edge times and phase errors."""
     from jelra import model
 
-    fit = model.fit(corner, folder)
+    fit = model.fit(corner, folder, near)
     return model.phase_step(fit, folder, DIVIDE, step=STEP, settle=SETTLE_AFTER_STEP)
 
 
@@ -570,8 +570,13 @@ def main():
         named.extend((name, value, run) for name, value in values.items())
         write_summary(folder / "summary.txt", corner, named, failures)
 
-    tuning = tunings(corner, folder / "vco")
-    offset = pump.static_offset(corner, folder / "pump")
+    # the pump table near lock gives the static offset here and the model fit's 0.9 V row below
+    with ProcessPoolExecutor(max_workers=1) as pool:
+        tuned = pool.submit(tunings, corner, folder / "vco")
+        near = pump.characterise(corner, folder / "pump", delays=pump.LOCK_DELAYS, vctrls=(pump.VMID,),
+                                 codes=(pump.NOMINAL_CODE,))
+        tuning = tuned.result()
+    offset = near.offset
     record("vco", {"band_n30": tuning[30].band, "vtune_n30_v": tuning[30].vtune, "band_n31": tuning[31].band,
                    "vtune_n31_v": tuning[31].vtune, "kvco_n30_mhz_v": tuning[30].k1 / 1e6,
                    "ctune_pf": tuning[30].ctune * 1e12, "vco_cpu_s": tuning[30].cpu_s})
@@ -580,7 +585,7 @@ def main():
     # the model and the four ten-cycle runs need only the tuning and the offset, so they run beside the
     # settling run, one ngspice process each, and every process counts its own children's cpu time
     with ProcessPoolExecutor(max_workers=5) as pool:
-        stepped = pool.submit(model_step, corner, folder / "model")
+        stepped = pool.submit(model_step, corner, folder / "model", near)
         ten = start_ten_cycles(pool, corner, folder / "ten", tuning, offset)
         settled, errors, _ = settle(corner, folder / "settle", tuning[30], offset)
         record("settle", settled)

@@ -550,8 +550,12 @@ def table_points(delays, vctrls):
     return points
 
 
-def characterise(corner, folder, delays=DELAYS, vctrls=VCTRLS, codes=(NOMINAL_CODE,)):
-    """Net charge per reference cycle into vctrl in periodic steady state, over feedback delay, vctrl and code."""
+def characterise(corner, folder, delays=DELAYS, vctrls=VCTRLS, codes=(NOMINAL_CODE,), currents=None, shaped=None):
+    """Net charge per reference cycle into vctrl in periodic steady state, over feedback delay, vctrl and code.
+
+    currents and shaped take the static run and the feedback shape with its cpu time where the caller has them
+    from the same corner, so that a fit with several tables runs them once.
+    """
     folder = Path(folder)
     delays = np.asarray(delays, dtype=float)
     vctrls = np.asarray(vctrls, dtype=float)
@@ -565,8 +569,14 @@ def characterise(corner, folder, delays=DELAYS, vctrls=VCTRLS, codes=(NOMINAL_CO
     if NOMINAL_CODE not in codes or not np.any(np.isclose(vctrls, VMID)):
         raise ValueError(f"the offset needs code {NOMINAL_CODE} and vctrl {VMID} V")
 
-    currents = static(corner, folder / "static", sweeps=False)
-    shape, divider_cpu = feedback_shape(corner, folder / "divider")
+    static_cpu, divider_cpu = 0.0, 0.0
+    if currents is None:
+        currents = static(corner, folder / "static", sweeps=False)
+        static_cpu = currents["cpu"]
+    if shaped is None:
+        shape, divider_cpu = feedback_shape(corner, folder / "divider")
+    else:
+        shape = shaped[0]
     points = table_points(delays, vctrls)
     result = periodic(corner, folder / "periodic", shape, points, codes)
 
@@ -587,7 +597,7 @@ def characterise(corner, folder, delays=DELAYS, vctrls=VCTRLS, codes=(NOMINAL_CO
     return PumpFit(t_pfd=result["t_pfd"], t_inv=result["t_inv"], iup=currents["iup"],
                    idn={code: currents[f"idn_code{code}"] for code in codes}, delays=delays + skew, vctrls=vctrls,
                    charge=table, offset=offset, vmid_ohm=currents["vmid_ohm"],
-                   cpu_s=currents["cpu"] + divider_cpu + result["cpu"], pss_step=step)
+                   cpu_s=static_cpu + divider_cpu + result["cpu"], pss_step=step)
 
 
 def static_offset(corner, folder):

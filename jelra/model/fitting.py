@@ -275,8 +275,19 @@ def read_filter(folder, corner, ctune):
     return found[True], found[True][2] - found[False][2], vmid, cpu
 
 
-def fit(corner, folder):
-    """The model's parameters at the corner, from the vco and pump benches' code run here."""
+def check_near(near, delays):
+    """Raise unless a pump table handed in holds the lock delays at vmid and the trim code alone."""
+    if TRIM_CODE not in near.charge or len(near.vctrls) != 1 or abs(near.vctrls[0] - VMID) > 1e-9:
+        raise ValueError(f"the pump table near lock must hold code {TRIM_CODE} at {VMID} V alone")
+    if len(near.delays) != len(delays):
+        raise ValueError(f"the pump table near lock holds {len(near.delays)} delays, not {len(delays)}")
+
+
+def fit(corner, folder, near=None):
+    """The model's parameters at the corner, from the vco and pump benches' code run here.
+
+    near is the pump table at vmid over pump.LOCK_DELAYS at the trim code, where the caller has run it already.
+    """
     from jelra.benches import pump
 
     folder = Path(folder)
@@ -289,10 +300,17 @@ def fit(corner, folder):
     middle = TANK_CODES[len(TANK_CODES) // 2]
     ctune = vco.tune_capacitance(details[middle])
 
-    pumped = pump.characterise(corner, folder / "pump", codes=(TRIM_CODE,))
-    near = pump.characterise(corner, folder / "pump_lock", delays=pump.LOCK_DELAYS, vctrls=(VMID,), codes=(TRIM_CODE,))
     currents = pump.static(corner, folder / "trim", sweeps=False)
-    cpu["pump"] = pumped.cpu_s + near.cpu_s + currents["cpu"]
+    shaped = pump.feedback_shape(corner, folder / "divider")
+    pumped = pump.characterise(corner, folder / "pump", codes=(TRIM_CODE,), currents=currents, shaped=shaped)
+    if near is None:
+        near = pump.characterise(corner, folder / "pump_lock", delays=pump.LOCK_DELAYS, vctrls=(VMID,),
+                                 codes=(TRIM_CODE,), currents=currents, shaped=shaped)
+        cpu["pump"] = near.cpu_s
+    else:
+        check_near(near, pump.LOCK_DELAYS)
+        cpu["pump"] = 0.0
+    cpu["pump"] += pumped.cpu_s + currents["cpu"] + shaped[1]
 
     # the 0.9 V row takes the points near lock as well, which set the offset and Icp
     up, down, both, errors = [], [], [], []
