@@ -44,6 +44,31 @@ class Corner:
         return "\n".join(lines) + "\n"
 
 
+def cell_sources(text):
+    """Each subcircuit of a signoff netlist with 'extracted' or 'schematic', from the comment line above it."""
+    sources, comment = {}, ""
+    for line in text.splitlines():
+        tokens = line.split()
+        if line.startswith("*"):
+            comment = line
+        elif tokens[:1] and tokens[0].lower() == ".subckt":
+            if len(tokens) < 2:
+                raise ValueError(f"a .subckt line without a name: {line!r}")
+            sources[tokens[1].lower()] = "extracted" if "extracted by" in comment.lower() else "schematic"
+    if not sources:
+        raise ValueError("the netlist holds no subcircuit")
+    return sources
+
+
+def describe_cells(text):
+    """'schematic', or which cells are extracted and which are schematic."""
+    sources = cell_sources(text)
+    drawn = sorted(cell for cell, source in sources.items() if source == "extracted")
+    if not drawn:
+        return "schematic"
+    return f"{', '.join(drawn)} extracted, other cells schematic"
+
+
 def run(deck, folder, name, timeout_steps=None):
     """Run one deck in batch mode. Returns (log text, CPU seconds). Any error raises SimulationError."""
     folder = Path(folder)

@@ -334,4 +334,5 @@ def fit(corner, folder, near=None):
                idn={code: float(currents[f"idn_code{code}"]) for code in range(8)}, iup=float(pumped.iup),
                offset=offset, icp=icp, vmid=float(vmid), vmid_ohm=float(pumped.vmid_ohm),
                r1=r1, c1=c1, c2=c2, cpump=cpump, pump_error=max(errors), cpu=cpu,
-               source=f"vco and pump benches at {corner.name}, schematic")
+               source=f"vco and pump benches at {corner.name}, "
+                      f"{spice.describe_cells(corner.netlist.read_text())}")
