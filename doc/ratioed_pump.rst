@@ -595,12 +595,12 @@ With the resized NAND and the 1.0152 µm units, a short run of the bench's perio
 
 A tt run on the detector with the wider latch (bench ``pump``, 791 s of CPU) gave t_PFD 308.36 ps, t_inv 47.94 ps, target 1.3110 and an offset of 36.28 ps, so the 1.07 µm units missed ``pump_ratio`` by 0.754 steps. The unit was then set to 1.05 µm, which gives Idn/Iup = 1.3108 at code 4 in the bench's static operating points on the extracted pump (code 0 to 7: 1.1797 to 1.4091), 0.006 steps from that target. The bench's periodic run was not repeated on the 1.05 µm units, and the trim table under Width ratio is of the 1.07 µm units.
 
-The ss run, with the detector before its latch was widened, failed: DN never rose above 46 mV, so the bench found no pulse to time. The detector's later change widens its input and output gates so the latch sets within the divider's short feedback pulse. ``pump_trim_reach`` at every corner, ss included, is given under Trim reach of the drawn cells. At ff the best code is 3, 0.04 steps from the target, and the offset lies inside the bench's lags at both corners run.
+The ss run, with the detector before its latch was widened, failed: DN never rose above 46 mV, so the bench found no pulse to time. The detector's later change widens its input and output gates so the latch sets within the divider's short feedback pulse. ``pump_trim_reach`` at every corner, ss included, is given under Trim reach of the drawn cells. The offset lies inside the bench's lags at both corners run.
 
 Trim reach of the drawn cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The row ``pump_trim_reach`` of ``signoff/jelra_pump.toml`` is judged by that configuration's bench ``pump``, which runs the trim bench (``python3 -m jelra.benches.trim``) on the extracted detector and pump alone. An ideal source sinks 25 µA from ``ib`` and another holds ``vmid`` at vdd/2. These are the design values of ``jelra_bias`` (``ib_cp`` = vmid/Rb) and are used at every corner. ``ref`` is the pump bench's 160 MHz source behind 50 Ω and 100 fF. ``fb`` is an ideal trapezoid through 50 Ω with the width at vdd/2 and the 10 to 90% edges of the divider's pulse at the corner, placed so that its rising crossing of vdd/2 lands on the reference's at the pins.
+The row ``pump_trim_reach`` of ``signoff/jelra_pump.toml`` is judged by that configuration's bench ``pump``, which runs the trim bench (``python3 -m jelra.benches.trim``) on the extracted detector and pump alone. In place of ``jelra_bias`` an ideal source holds ``vmid`` at vdd/2, and ``ib`` is sunk by a current-controlled source that copies the current of vdd/2 across two kit resistors of Rb's size (``res_high_po``, 1.41 × 77.4 µm each). That is the bias block's law, ``ib_cp`` = vmid/Rb, so the reference follows the supply, the resistor corner and the temperature as the block's does: 24.86, 19.71 and 31.25 µA at tt, ss and ff, against 19.77 and 31.41 µA from the bias bench (schematic) at ss and ff. ``ref`` is the pump bench's 160 MHz source behind 50 Ω and 100 fF. ``fb`` is an ideal trapezoid through 50 Ω with the width at vdd/2 and the 10 to 90% edges of the divider's pulse at the corner, placed so that its rising crossing of vdd/2 lands on the reference's at the pins.
 
 .. list-table:: Feedback pulse of the trim bench (``pump.feedback_shape``, schematic ``jelra_div23`` at N = 30 into the extracted detector, commit ecd7cc2, runs outside the sign-off)
    :header-rows: 1
@@ -624,55 +624,57 @@ The row ``pump_trim_reach`` of ``signoff/jelra_pump.toml`` is judged by that con
 
 Iup and the down current of every code come from operating points with ``out`` at 0.9 V, as in the pump bench. t_PFD and t_inv are read with the pump bench's definitions on the fourth cycle of a transient at code 4, with ``out`` held at 0.9 V. The bench fails when ``fb`` and ``ref`` cross vdd/2 more than 1 ps apart at the pins, when the timing changes by more than 0.5 ps from the third to the fourth cycle, or when the down current does not rise with the code.
 
-.. list-table:: Trim reach (bench ``pump`` of ``signoff/jelra_pump.toml``, ``signoff run`` at commit 5134e84, detector and pump extracted, ideal bias and edges)
+.. list-table:: Trim reach (bench ``pump`` of ``signoff/jelra_pump.toml``, ``signoff sim`` of each corner, detector and pump extracted, ideal sources with the bias block's reference law)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss
      - ff
+   * - Reference current (µA)
+     - 24.86
+     - 19.71
+     - 31.25
    * - t_PFD (ps)
      - 308.92
-     - 401.60
-     - 237.51
+     - 401.58
+     - 237.53
    * - t_inv (ps)
      - 47.80
      - 61.78
-     - 33.95
+     - 33.96
    * - Iup (µA)
-     - 100.38
-     - 100.36
-     - 100.35
+     - 99.80
+     - 79.07
+     - 125.53
    * - Idn/Iup at code 4
-     - 1.3107
-     - 1.3156
-     - 1.3028
+     - 1.3108
+     - 1.3211
+     - 1.2999
    * - Target 1 + 2·t_inv/t_PFD
      - 1.3095
      - 1.3077
      - 1.2859
-   * - Error at code 4 (trim steps)
-     - 0.036
-     - 0.243
-     - 0.520
    * - Best code
      - 4
      - 4
-     - 3
+     - 4
    * - Error at the best code (trim steps)
-     - 0.036
-     - 0.243
-     - −0.492
+     - 0.039
+     - 0.405
+     - 0.431
    * - ngspice CPU time (s)
-     - 66.7
-     - 69.8
-     - 69.8
+     - 75.8
+     - 69.4
+     - 69.5
 
-The row is met at every corner. At ff the target lies almost midway between codes 3 and 4, so the margin there is only 0.008 steps. The CPU times are those of the three corners run side by side, and ``signoff sim`` of one corner at a time took 44.8, 53.8 and 57.0 s.
+The row is met at every corner with code 4. At ss and ff the error lies near +0.4 steps, so the margin there is about 0.07 to 0.1 steps, which is the quantisation of a 2.5% step rather than a shortfall of the trim's reach. The CPU times are those of the three corners run side by side.
+
+An earlier form of the bench sank a fixed 25 µA at every corner (commit 5134e84). It gave 0.036, 0.243 and −0.492 steps, the last at code 3, because the ratio moves with the reference current, as the next paragraph shows.
 
 At tt the pump bench, with ``jelra_bias`` and the divider's own pulse on the same cells (bench ``pump`` of ``signoff/jelra_pump.toml`` at commit ecd7cc2, which ran ``python3 -m jelra.benches.pump``, 968 s of CPU), gave t_PFD 308.40 ps, t_inv 47.89 ps, Idn/Iup 1.3108 at code 4 and an error of 0.006 steps. The trim bench's figure differs by 0.03 steps.
 
-The ratio moves little with the reference current. Runs of the trim bench at tt with 20 and 30 µA (``--reference-ua``, outside the sign-off, same extracted cells) gave Idn/Iup 1.3147 and 1.3075 at code 4 against 1.3107, an error of 0.160 and −0.061 steps against 0.036, and t_PFD and t_inv within 0.04 ps. The bias block gives 19.77 µA at ss and 31.41 µA at ff (bias bench, schematic), so with its current the error at code 4 would be about 0.13 steps higher at ss and 0.12 steps lower at ff, an estimate from those two runs. At ff code 4 would then be the best code, at about +0.40 steps.
+The ratio moves little with the reference current. Runs of the trim bench at tt with 20 and 30 µA (``--reference-ua``, outside the sign-off, same extracted cells) gave Idn/Iup 1.3147 and 1.3075 at code 4 against 1.3107, an error of 0.160 and −0.061 steps against 0.036, and t_PFD and t_inv within 0.04 ps. This is why the bench follows the bias block's law rather than a fixed current.
 
 The shape of ``fb`` matters more. With a 50% square wave on ``fb``, the same source as ``ref``, t_PFD read 298.27 ps at tt, 10.6 ps shorter, which would lower the error by about 0.35 steps, because the detector resets later on the divider's short pulse. A pulse of the divider's width with 50 ps edges gave 305.37 ps (scratch runs, tt, extracted cells). The transient caps the step at 5 ps with ``method=trap`` and default tolerances. A 2 ps cap aborted at the second reference edge with a time step too small. With ``fb`` moved 0.1 ps later it ran, and gave t_PFD and t_inv within 0.04 ps of the 5 ps run (square wave on ``fb``, tt).
 

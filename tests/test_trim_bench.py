@@ -159,6 +159,21 @@ def test_static_deck_holds_ideal_bias_and_every_code(corner):
         assert f"print idn_code{code}" in deck
     assert "alter vtrim0 dc=1.71\nalter vtrim1 dc=1.71\nalter vtrim2 dc=1.71\nop\nlet idn_code7 = -i(vout)" in deck
     assert "let iup = i(vout)" in deck
+    assert "let iref = 2.500000e-05\nprint iref" in deck
+
+
+def test_bias_law_reference_is_half_the_supply_across_rb():
+    bias = trim.ideal_bias(1.71)
+    assert "vrb rbtop 0 0.855000\n" in bias
+    assert bias.count(trim.RB_UNIT) == 2
+    assert "vrbsense rbfoot 0 0\nfref ib 0 vrbsense 1\n" in bias
+    assert "iref" not in bias
+    assert "vvmid vmid 0 0.855000\n" in bias
+
+
+def test_static_deck_reads_the_bias_law_reference(corner):
+    deck = trim.static_deck(corner, None)
+    assert "let iref = i(vrbsense)\nprint iref" in deck
 
 
 def test_timing_deck_holds_ideal_sources_at_code_four(corner):
@@ -229,7 +244,7 @@ def test_main_fails_on_a_failed_simulation(monkeypatch, capsys, corner):
 
 def test_main_fails_on_a_missing_measure(monkeypatch, capsys, corner):
     monkeypatch.setattr(trim.spice, "Corner", lambda: corner)
-    monkeypatch.setattr(trim.spice, "run", lambda deck, folder, name: ("iup = 1.0e-04\nidn_code0 = 1.2e-04\n", 1.0))
+    monkeypatch.setattr(trim.spice, "run", lambda deck, folder, name: ("iref = 2.5e-05\niup = 1.0e-04\nidn_code0 = 1.2e-04\n", 1.0))
     with pytest.raises(SystemExit) as stop:
         trim.main([])
     assert stop.value.code == 1

@@ -13,8 +13,10 @@ from jelra.benches.pump import (NOMINAL_CODE, PERIOD, REFERENCE_LAG, START, VMID
                                 overlap, ratio_error_steps, ratio_target, reference_source)
 from jelra.measure.edges import crossings
 
-# ib_cp of jelra_bias is vmid/Rb, 25 uA at tt, and its vmid is vdd/2 (doc/bias.rst)
-REFERENCE_CURRENT = 25e-6
+# ib_cp of jelra_bias is vmid/Rb and its vmid is vdd/2 (doc/bias.rst), so the reference is vdd/2 across a kit
+# resistor of rb's size at the corner, copied into ib; 25 uA at tt
+RB_UNIT = "sky130_fd_pr__res_high_po w=1.41 l=77.4"
+REFERENCE_CURRENT = None
 
 # the divider's pulse at N = 30 on the extracted detector's fb pin, as pump.feedback_shape reads it (schematic
 # jelra_div23): width at vdd/2, 10-90% rise and fall. The detector resets later on this pulse than on a square wave.
@@ -32,9 +34,14 @@ CODES = tuple(range(8))
 NAMES = ["time", "v(ref)", "v(fb)", "v(up)", "v(dn)", "v(xcp.upb)"]
 
 
-def ideal_bias(vdd, reference):
-    """Supply, the pump reference current sunk from ib, and vmid."""
-    return f"vcore core 0 {vdd}\niref ib 0 dc {reference:.6e}\nvvmid vmid 0 {vdd / 2:.6f}\n"
+def ideal_bias(vdd, reference=None):
+    """Supply, the pump reference current sunk from ib (the bias's vmid/Rb, or a fixed current), and vmid."""
+    if reference is None:
+        sink = (f"vrb rbtop 0 {vdd / 2:.6f}\nxrb1 rbtop rbmid 0 {RB_UNIT}\nxrb2 rbmid rbfoot 0 {RB_UNIT}\n"
+                "vrbsense rbfoot 0 0\nfref ib 0 vrbsense 1\n")
+    else:
+        sink = f"iref ib 0 dc {reference:.6e}\n"
+    return f"vcore core 0 {vdd}\n{sink}vvmid vmid 0 {vdd / 2:.6f}\n"
 
 
 def feedback_pulse(corner_name):
@@ -64,7 +71,9 @@ def static_deck(corner, reference):
              f"vout out 0 {VMID}\n",
              "xcp core 0 ib up dn hold vmid trim0 trim1 trim2 out jelra_cp\n",
              ".control\nset num_threads=1\n"]
-    control = [f"alter vup dc={high}", "op", "let iup = i(vout)", "print iup", "alter vup dc=0", f"alter vdn dc={high}"]
+    control = [f"alter vup dc={high}", "op", "let iup = i(vout)", "print iup",
+               f"let iref = {'i(vrbsense)' if reference is None else f'{reference:.6e}'}", "print iref",
+               "alter vup dc=0", f"alter vdn dc={high}"]
     for code in CODES:
         control += code_lines(code, high) + ["op", f"let idn_code{code} = -i(vout)", f"print idn_code{code}"]
     lines.append("\n".join(control) + "\n.endc\n")
@@ -140,31 +149,33 @@ def trim_figures(iup, idn, t_pfd, t_inv):
 def measure(corner, folder, reference=REFERENCE_CURRENT):
     pulse = feedback_pulse(corner.name)
     text, static_cpu = spice.run(static_deck(corner, reference), folder / "static", "static")
-    currents = spice.measures(text, ["iup"] + [f"idn_code{code}" for code in CODES])
+    currents = spice.measures(text, ["iref", "iup"] + [f"idn_code{code}" for code in CODES])
+    if not currents["iref"] > 0:
+        raise ValueError(f"the pump reference current is {currents['iref']:.3e} A")
     _, timing_cpu = spice.run(timing_deck(corner, reference, pulse), folder / "timing", "timing")
     data = spice.read_wrdata(folder / "timing" / "timing.dat", NAMES)
     timing = settled_timing(data, corner.vdd / 2)
     idn = {code: currents[f"idn_code{code}"] for code in CODES}
     figures = trim_figures(currents["iup"], idn, timing["t_pfd"], timing["t_inv"])
-    return {**timing, **figures, "iup": currents["iup"], "idn": idn[NOMINAL_CODE], "pulse": pulse,
+    return {**timing, **figures, "iref": currents["iref"], "iup": currents["iup"], "idn": idn[NOMINAL_CODE], "pulse": pulse,
             "cpu": static_cpu + timing_cpu}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--reference-ua", type=float, default=REFERENCE_CURRENT * 1e6,
-                        help="ideal pump reference current in uA")
+    parser.add_argument("--reference-ua", type=float, default=None,
+                        help="a fixed pump reference current in uA in place of the bias's vmid/Rb")
     args = parser.parse_args(argv)
     try:
-        if not args.reference_ua > 0:
+        if args.reference_ua is not None and not args.reference_ua > 0:
             raise ValueError("the reference current must be positive")
         corner = spice.Corner()
-        result = measure(corner, corner.folder, args.reference_ua * 1e-6)
+        result = measure(corner, corner.folder, None if args.reference_ua is None else args.reference_ua * 1e-6)
     except (spice.SimulationError, ValueError) as failure:
         print(f"trim bench failed: {failure}", file=sys.stderr)
         sys.exit(1)
 
-    print(f"reference_ua = {args.reference_ua:.3f}")
+    print(f"reference_ua = {result['iref'] * 1e6:.3f}")
     print(f"t_pfd_ps = {result['t_pfd'] * 1e12:.2f}")
     print(f"t_inv_ps = {result['t_inv'] * 1e12:.2f}")
     print(f"timing_change_ps = {result['change'] * 1e12:.3f}")
