@@ -481,31 +481,40 @@ Records of the runs so far:
    * - tt, extracted, detector started idle, 88 + 2 × 8 cycles, KLU
      - The table above. Every code in periodic steady state. 2487 s of CPU.
 
-Not run yet: ss and ff, and N = 31. The matched pump (``python3 -m jelra.benches.spur_matched``, ``make spur-matched`` through ``make/spur_matched.toml``) writes a copy of the configured netlist into its run folder in which the down mirror's output units, the cascode and source devices chained from ``out`` to the down switches, are narrowed until Idn = Iup at code 4 (the sink reference stays as drawn), and measures the spur in the same way at code 4. It finds the 86 units of the extracted pump by their connections. The letter reports −66.7 dBc for its ratioed pump against −62.8 dBc for a matched one.
+N = 31 was not run. The matched pump (``python3 -m jelra.benches.spur_matched``, ``make spur-matched`` through ``make/spur_matched.toml``) writes a copy of the configured netlist into its run folder in which the down mirror's output units, the cascode and source devices chained from ``out`` to the down switches, are narrowed until Idn = Iup at code 4 (the sink reference stays as drawn), and measures the spur in the same way at code 4. It finds the 86 units of the extracted pump by their connections. The letter reports −66.7 dBc for its ratioed pump against −62.8 dBc for a matched one.
 
-The matched run at tt (``signoff sim make/spur_matched.toml spur_matched --corner tt``) used the detector and pump extracted from the drawn cells, as the ratioed run above. The units were narrowed to 0.6884 of their width, which gave Idn/Iup = 1.0015 at code 4, and the pump bench's offset became −94.8 ps. The run met the steady-state bounds (0.03% and 0.13 ps) and took 1014 s of CPU.
+The matched runs (``make spur-matched``, here ``signoff sim make/spur_matched.toml spur_matched --corner X`` one corner at a time at commits 3172c25 to 618040b, outside the sign-off) used the detector and pump extracted from the drawn cells, as the ratioed runs. The units were narrowed to 0.7001, 0.7108 and 0.6732 of their width at tt, ss and ff, which gave Idn/Iup = 0.99998, 1.0017 and 0.99994 at code 4, and the static offset became −95.9, −98.7 and −83.8 ps. Every run met the steady-state bounds (0.05, 0.007 and 0.19% of ripple change, 0.20, 0.04 and 0.55 ps of phase change) and took 1125, 1049 and 1122 s of CPU. The width is found by a secant on the ratio, because the trim legs, which are not narrowed, make the ratio fall slower than the width. A plain rescaling by the ratio left ff at 1.0059 after four rounds.
 
-.. list-table:: Ratioed against matched pump at tt (benches ``spur`` and ``spur_matched``, tt, detector and pump extracted from the drawn cells)
+.. list-table:: Ratioed against matched pump (benches ``spur`` of the whole ``signoff run`` of commit 0fffc39 and ``spur_matched``, detector and pump extracted from the drawn cells, spur in dBc)
    :header-rows: 1
 
    * - Pump
-     - Code
-     - Spur (dBc)
-     - Letter (dBc)
-   * - Ratioed, best code
-     - 7
-     - −51.45
-     - −66.7
-   * - Ratioed, nominal code
-     - 4
+     - tt
+     - ss
+     - ff
+     - Letter
+   * - Ratioed, best code (7 at every corner)
      - −51.19
+     - −51.68
+     - −52.19
+     - −66.7
+   * - Ratioed, nominal code 4
+     - −50.94
+     - −51.30
+     - −51.94
      -
-   * - Matched
-     - 4
-     - −49.89
+   * - Matched, code 4
+     - −49.88
+     - −50.08
+     - −50.75
      - −62.8
+   * - Ratio's gain at the best code
+     - 1.31
+     - 1.60
+     - 1.44
+     - 3.9
 
-Here the ratioed pump's best code lies 1.56 dB below the matched pump, where the letter finds the ratioed pump 3.9 dB better. ss and ff were not run.
+On this layout the ratio lowers the spur by 1.3 to 1.6 dB, where the letter finds 3.9 dB. Why the gain is smaller here is not traced (pending item spur-trim).
 
 Drawn pump
 ----------
