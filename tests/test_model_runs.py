@@ -120,6 +120,18 @@ def test_feedback_rebuilt_from_the_phase():
         deck.carrier_edges(time, cycles[::-1], late)
 
 
+def test_feedback_read_a_vcd_unit_early_keeps_its_crossing():
+    # an edge on its crossing plus the gate delay, written up to 1 fs early by the vcd's time unit
+    time = np.linspace(0, 100e-9, 50001)
+    cycles = -0.25 + 4.8e9 * time
+    counts = np.arange(9, 400, 30)
+    true = (counts + 0.25) / 4.8e9 + deck.FEEDBACK_DELAY
+    early = true - np.where(counts % 60 == 9, 0.6e-15, 0.0)
+    assert deck.carrier_edges(time, cycles, early) == pytest.approx(true, abs=1e-16)
+    with pytest.raises(ValueError):
+        deck.carrier_edges(time, cycles, true - 3e-15)
+
+
 def test_events_read_from_a_vcd_file():
     digital = deck.read_vcd(CASES / "model_events.vcd")
     assert deck.rising(digital, "dfb") == pytest.approx([1e-9, 4e-9])

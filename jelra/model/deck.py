@@ -25,6 +25,9 @@ CLEAR_PULSE = 100e-12
 # the feedback edge follows the carrier crossing by the bridge, one flop in each of the four cells and a buffer
 FEEDBACK_DELAY = BRIDGE + 4 * (GATE + BRIDGE) + BRIDGE
 
+# time unit of the vcd that the digital side writes
+VCD_RESOLUTION = 1e-15
+
 REGISTER_BITS = ["rst_n", "we", "addr0", "addr1"] + [f"wdata{index}" for index in range(8)]
 PROBES = (["en", "hold"] + [f"band{index}" for index in range(4)] + [f"p{index}" for index in range(4)]
           + [f"trim{index}" for index in range(3)] + ["lock", "error", "busy"] + [f"rdata{index}" for index in range(8)])
@@ -374,7 +377,7 @@ def bus_value(digital, prefix, width, time):
     return sum(int(level) << index for index, level in enumerate(levels))
 
 
-def carrier_edges(time, cycles, feedback, delay=FEEDBACK_DELAY, late=50e-12):
+def carrier_edges(time, cycles, feedback, delay=FEEDBACK_DELAY, late=50e-12, resolution=VCD_RESOLUTION):
     """Feedback edges rebuilt from the oscillator phase, free of the time step's quantization of the bridge.
 
     A digital feedback edge follows the carrier crossing of a whole cycle count m by the gate delays plus up
@@ -384,10 +387,12 @@ def carrier_edges(time, cycles, feedback, delay=FEEDBACK_DELAY, late=50e-12):
     feedback = edges.increasing("feedback edges", feedback)
     if np.any(np.diff(cycles) < 0):
         raise ValueError("the oscillator phase runs backwards")
-    counts = np.floor(np.interp(feedback - delay, time, cycles) + 1e-6)
+
+    # an edge that lands on its crossing can read up to one vcd time unit early
+    counts = np.floor(np.interp(feedback - delay + resolution, time, cycles))
     crossing = np.interp(counts, cycles, time)
     rebuilt = crossing + delay
-    if np.any(feedback - rebuilt < -1e-15) or np.any(np.diff(rebuilt) <= 0):
+    if np.any(feedback - rebuilt < -resolution) or np.any(np.diff(rebuilt) <= 0):
         raise ValueError("a feedback edge comes before the carrier crossing that should have caused it")
     if np.any(feedback - rebuilt > late):
         raise ValueError(f"a feedback edge comes {1e12 * np.max(feedback - rebuilt):.0f} ps after its carrier crossing")
