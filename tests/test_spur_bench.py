@@ -1,12 +1,13 @@
 import re
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from jelra.benches import spur_matched
-from jelra.benches.spur import (FREF, PERIOD, Offsets, best_code, block_means, codes_to_run, controls, feedback_lag,
-                                idle_nets, start_offset, steady_state)
+from jelra.benches import spur, spur_matched
+from jelra.benches.spur import (FREF, PERIOD, Offsets, Steady, best_code, block_means, codes_to_run, controls,
+                                feedback_lag, idle_nets, lead_cycles, search, start_offset, steady_state)
 from jelra.measure.spur import spur_dbc
 
 BLOCKS = Path(__file__).resolve().parent.parent / "blocks"
@@ -151,6 +152,105 @@ def test_start_offset_needs_numbers():
     offsets = Offsets(nominal=0.0, t_pfd=300e-12, iup=100e-6, idn={code: 126e-6 for code in range(8)}, cpu_s=0.0)
     with pytest.raises(ValueError):
         start_offset(offsets, {4: float("nan"), 5: 31e-12}, 6)
+
+
+def test_lead_in_is_shorter_on_the_line():
+    assert lead_cycles({}, first=72, later=64) == 72
+    assert lead_cycles({4: 27e-12}, first=72, later=64) == 72
+    assert lead_cycles({4: 27e-12, 5: 47e-12}, first=72, later=64) == 64
+    assert lead_cycles({4: 27e-12, 5: 47e-12, 3: 1e-12}, first=64, later=72) == 72
+    assert lead_cycles({}) == spur.LEAD_CYCLES
+    assert lead_cycles({3: 1e-12, 4: 27e-12}) == spur.LINE_LEAD_CYCLES
+
+
+class InlinePool:
+    class Done:
+        def __init__(self, value):
+            self.value = value
+
+        def result(self):
+            return self.value
+
+    def submit(self, function, *args):
+        return self.Done(function(*args))
+
+
+def fake_search(monkeypatch, spurs, errors, first=spur.FIRST_CODES, codes=spur.CODES):
+    """search over a table of spurs and settled errors; returns the results, the CPU and each code's start and
+    lead-in."""
+    runs = {}
+
+    def measure(corner, folder, tuning, osdi, code, offset, kvco, lead):
+        runs[code] = (offset, lead)
+        return Steady(spur_dbc=spurs[code], amplitude=7e-3, earlier=7e-3, change=0.0, phase_change=0.0,
+                      mean_error=errors[code], reached=True), 400.0
+
+    monkeypatch.setattr(spur, "measure_code", measure)
+    offsets = Offsets(nominal=27e-12, t_pfd=400e-12, iup=100e-6,
+                      idn={code: 126e-6 + 2.5e-6 * (code - 4) for code in range(8)}, cpu_s=0.0)
+    results, cpu = search(None, None, None, None, offsets, 121e6, first=first, codes=codes, pool=InlinePool(),
+                          width=3)
+    return results, cpu, runs
+
+
+SETTLED = {code: (20 * code - 55) * 1e-12 for code in range(8)}
+FIRST, LINE = spur.LEAD_CYCLES, spur.LINE_LEAD_CYCLES
+
+
+def test_search_climbs_to_the_top_code(monkeypatch):
+    spurs = {3: -50.65, 4: -50.94, 5: -51.05, 6: -51.11, 7: -51.19}
+    results, cpu, runs = fake_search(monkeypatch, spurs, SETTLED)
+    assert sorted(results) == [3, 4, 5, 6, 7]
+    assert best_code({code: result.spur_dbc for code, result in results.items()}) == 7
+    assert cpu == pytest.approx(5 * 400.0)
+    assert runs[3] == (pytest.approx(27e-12 - 10e-12), FIRST)
+    assert runs[5] == (pytest.approx(27e-12 + 10e-12), FIRST)
+    assert runs[6] == (pytest.approx(SETTLED[6]), LINE)
+    assert runs[7] == (pytest.approx(SETTLED[7]), LINE)
+
+
+def test_search_stops_at_a_bracketed_minimum(monkeypatch):
+    spurs = {3: -50.0, 4: -52.0, 5: -51.5}
+    results, cpu, runs = fake_search(monkeypatch, spurs, SETTLED)
+    assert sorted(results) == [3, 4, 5]
+    assert cpu == pytest.approx(3 * 400.0)
+    assert all(lead == FIRST for _, lead in runs.values())
+
+
+def test_search_walks_down_to_a_low_minimum(monkeypatch):
+    spurs = {0: -50.0, 1: -53.0, 2: -52.5, 3: -52.0, 4: -51.5, 5: -51.2}
+    results, _, runs = fake_search(monkeypatch, spurs, SETTLED)
+    assert sorted(results) == [0, 1, 2, 3, 4, 5]
+    assert best_code({code: result.spur_dbc for code, result in results.items()}) == 1
+    assert runs[0] == (pytest.approx(SETTLED[0]), LINE)
+    assert runs[2] == (pytest.approx(SETTLED[2]), LINE)
+
+
+def test_search_of_one_code(monkeypatch):
+    results, _, runs = fake_search(monkeypatch, {4: -49.9}, SETTLED, first=(4,), codes=(4,))
+    assert sorted(results) == [4]
+    assert runs[4] == (pytest.approx(27e-12), FIRST)
+
+
+def test_pump_offsets_runs_the_static_run_once(monkeypatch, tmp_path):
+    calls = []
+    currents = {"iup": 100e-6, "cpu": 9.0, **{f"idn_code{code}": 120e-6 + 2.5e-6 * code for code in range(8)}}
+
+    def static(corner, folder, sweeps=True):
+        calls.append(("static", sweeps))
+        return currents
+
+    def characterise(corner, folder, delays, vctrls, codes, currents=None):
+        calls.append(("characterise", currents is None))
+        return SimpleNamespace(offset=27e-12, t_pfd=400e-12, cpu_s=460.0)
+
+    monkeypatch.setattr(spur.pump, "static", static)
+    monkeypatch.setattr(spur.pump, "characterise", characterise)
+    offsets = spur.pump_offsets(None, tmp_path)
+    assert calls == [("static", False), ("characterise", False)]
+    assert offsets.cpu_s == pytest.approx(469.0)
+    assert offsets.idn[7] - offsets.idn[4] == pytest.approx(7.5e-6)
+    assert offsets.expected(6) == pytest.approx(27e-12 + 5e-6 * 400e-12 / 100e-6)
 
 
 def test_trim_bits_of_a_code():

@@ -2,15 +2,24 @@
 behavioural oscillator and divider, with the reference spur taken from the vctrl ripple at each trim code.
 
 Each code's run starts in lock: vctrl and the filter zero at the lock voltage, the feedback at that code's
-expected offset and the detector's latches idle. It runs LEAD_CYCLES reference cycles and then two blocks of
-BLOCK_CYCLES. The lead-in is set by the loop's slow mode, the pole near the filter zero, which decays by e in
-about 60 reference cycles and carries whatever the start disturbed. The loop counts as in periodic steady state when the ripple fundamental of the two
-blocks differs by at most RIPPLE_BOUND of the later one (or by AMPLITUDE_FLOOR) and their mean phase errors by
-at most PHASE_BOUND. A code that misses either bound fails the bench. The spur is read from the later block.
+expected offset and the detector's latches idle. It runs a lead-in and then two blocks of BLOCK_CYCLES. The
+lead-in is set by the loop's slow mode, the pole near the filter zero, which decays by e in about 60 reference
+cycles and carries whatever the start disturbed. The first round starts from the pump bench's offset and gets
+LEAD_CYCLES. Later codes start on the line through the settled errors of the codes already run, closer to their
+lock point, and get LINE_LEAD_CYCLES. The loop counts as in periodic steady state when the ripple fundamental of
+the two blocks differs by at most RIPPLE_BOUND of the later one (or by AMPLITUDE_FLOOR) and their mean phase
+errors by at most PHASE_BOUND. A code that misses either bound fails the bench. The spur is read from the later
+block.
 
-The trim search starts at the nominal code and its neighbours and then adds the best code's missing neighbour
+The trim search starts at the nominal code and its neighbours and then adds the best code's missing neighbours
 until the best code has both neighbours run or sits at an end of the range, which brackets the minimum of a
-spur that has one minimum over the codes.
+spur that has one minimum over the codes. Starting at codes 4, 6 and 7 would save two runs where code 7 is best,
+but the pump bench's estimate then starts codes 6 and 7 about 20 ps short of their lock point, and after 88 cycles
+they still read the spur up to 0.08 dB low.
+
+At tt on the extracted detector and pump, lead-ins of 72 and 64 cycles against 88 from the same start moved no
+code's spur by more than 0.02 dB nor its mean phase error by more than 0.8 ps, and the bench's ngspice CPU fell
+from 2737 s to 2241 s.
 """
 
 import os
@@ -33,7 +42,8 @@ CODES = tuple(range(8))
 FIRST_CODES = (NOMINAL_CODE - 1, NOMINAL_CODE, NOMINAL_CODE + 1)
 WORKERS = 3
 
-LEAD_CYCLES = 88
+LEAD_CYCLES = 72
+LINE_LEAD_CYCLES = 64
 BLOCK_CYCLES = 8
 RIPPLE_BOUND = 0.02
 AMPLITUDE_FLOOR = 20e-6
@@ -80,9 +90,9 @@ class Offsets:
 
 def pump_offsets(corner, folder, delays=OFFSET_DELAYS):
     """Static offset at the nominal code in periodic steady state, and the static currents of every code."""
-    fit = pump.characterise(corner, folder / "periodic", delays=delays, vctrls=(pump.VMID,),
-                            codes=(NOMINAL_CODE,))
     currents = pump.static(corner, folder / "static", sweeps=False)
+    fit = pump.characterise(corner, folder / "periodic", delays=delays, vctrls=(pump.VMID,),
+                            codes=(NOMINAL_CODE,), currents=currents)
     return Offsets(nominal=fit.offset, t_pfd=fit.t_pfd, iup=currents["iup"],
                    idn={code: currents[f"idn_code{code}"] for code in CODES}, cpu_s=fit.cpu_s + currents["cpu"])
 
@@ -257,8 +267,8 @@ def codes_to_run(spurs, codes=CODES, width=1):
     return chosen
 
 
-def measure_code(corner, folder, tuning, osdi, code, offset, kvco):
-    time, vctrl, ref, error, cpu = run_code(corner, folder, tuning, osdi, code, offset)
+def measure_code(corner, folder, tuning, osdi, code, offset, kvco, lead=LEAD_CYCLES):
+    time, vctrl, ref, error, cpu = run_code(corner, folder, tuning, osdi, code, offset, lead)
     return steady_state(time, vctrl, ref, error, kvco), cpu
 
 
@@ -273,6 +283,11 @@ def start_offset(offsets, settled, code):
     return early + (code - first) * (late - early) / (second - first)
 
 
+def lead_cycles(settled, first=LEAD_CYCLES, later=LINE_LEAD_CYCLES):
+    """Lead-in of a code: the longer one while its start comes from the pump bench, the shorter on the line."""
+    return first if len(settled) < 2 else later
+
+
 def search(corner, folder, tuning, osdi, offsets, kvco, first=FIRST_CODES, codes=CODES, pool=None, width=1):
     """Spur at each code run: first the codes given, then the best code's missing neighbours until both are in."""
     results, cpu = {}, 0.0
@@ -280,7 +295,7 @@ def search(corner, folder, tuning, osdi, offsets, kvco, first=FIRST_CODES, codes
     while pending:
         settled = {code: result.mean_error for code, result in results.items()}
         jobs = {code: pool.submit(measure_code, corner, folder, tuning, osdi, code,
-                                  start_offset(offsets, settled, code), kvco)
+                                  start_offset(offsets, settled, code), kvco, lead_cycles(settled))
                 for code in pending}
         for code, job in jobs.items():
             results[code], seconds = job.result()
