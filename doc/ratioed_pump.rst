@@ -425,13 +425,13 @@ Reference spur
 
 The spur bench (``python3 -m jelra.benches.spur``, bench ``spur``) holds the loop in lock at N = 30 (4.80 GHz) with the detector, the pump and its trim, the filter and ``jelra_bias`` on transistors. The oscillator and the dividers are the behavioural ones of the loop bench's settling run (``model/jelra_phase_feedback.va`` and its two output stages), fitted at the corner to a tuning sweep of the lock band and its two neighbours, so the detector sees a feedback pulse of the divider's width. Kvco is the slope of that fit at the lock voltage. Band, N and trim are fixed sources, and the logic is not in the run.
 
-Each trim code gets one transient that starts in lock. The filter zero and vctrl start at the lock voltage, and the feedback edges are placed at the code's expected offset. For the first three codes that offset is the pump bench's static offset at code 4 (``characterise`` over lags of −120 to 180 ps at 0.9 V), moved by (Idn(code) − Idn(4))·t_PFD/Iup. Every later code starts on the line through the settled mean phase errors of the two nearest codes already run, because the loop settles further apart from code to code than that estimate gives. A one-cycle run before each transient measures how late the first feedback edge lands at the detector pin against its intended time (the output stages are slower than the nominal 35 ps each that the settling run assumes), and the transient places its edges by that lag.
+Each trim code gets one transient that starts in lock. The filter zero and vctrl start at the lock voltage, and the feedback edges are placed at the code's expected offset. For the codes of the first round that offset is the pump bench's static offset at code 4 (``characterise`` over lags of −120 to 180 ps at 0.9 V), moved by (Idn(code) − Idn(4))·t_PFD/Iup. Every later code starts on the line through the settled mean phase errors of the two nearest codes already run, because the loop settles further apart from code to code than that estimate gives. A one-cycle run before each transient measures how late the first feedback edge lands at the detector pin against its intended time (the output stages are slower than the nominal 35 ps each that the settling run assumes), and the transient places its edges by that lag.
 
 The detector's operating point can have UP asserted with both inputs low, which pumped vctrl up by 170 mV in the first run. Its latch nets (``upb``, ``dnb``, ``ua`` to ``uc``, ``da`` to ``dc``, ``reset``, ``resetd``, ``up`` and ``dn``) are therefore given initial conditions of the idle state, and the extracted netlist keeps those names. The bench fails when the configured detector lacks any of them. ``hold`` stays low. An earlier version held the pump over the first pair of edges instead, but ``hold`` ties vctrl to ``vmid`` through about 1 kΩ and pulled it off the lock voltage.
 
-The loop's slow mode, the closed-loop pole next to the filter zero, sets the lead-in. A fit of a + b·exp(−k/τ) to the mean phase error of cycles 12 to 40 of a code 4 run (extracted cells, tt) gave τ = 59 reference cycles, and the phase change between two 8-cycle blocks after a 24-cycle lead-in was 4.1 ps. Most of that tail comes from the first cycles and not from the start values. After the first detector pulse vctrl recovers much more slowly than in steady state, and its mean stays up to 20 mV below the lock voltage for five cycles. Presetting vctrl 6.3 mV above the filter zero, its offset before a pulse in steady state, only cut the block change from 4.1 to 3.4 ps. The lead-in is therefore 88 cycles, which brings a 4 ps change down to about 1.2 ps.
+The loop's slow mode, the closed-loop pole next to the filter zero, sets the lead-in. A fit of a + b·exp(−k/τ) to the mean phase error of cycles 12 to 40 of a code 4 run (extracted cells, tt) gave τ = 59 reference cycles, and the phase change between two 8-cycle blocks after a 24-cycle lead-in was 4.1 ps. Most of that tail comes from the first cycles and not from the start values. After the first detector pulse vctrl recovers much more slowly than in steady state, and its mean stays up to 20 mV below the lock voltage for five cycles. Presetting vctrl 6.3 mV above the filter zero, its offset before a pulse in steady state, only cut the block change from 4.1 to 3.4 ps. The lead-in was therefore set to 88 cycles, which brings a 4 ps change down to about 1.2 ps. It is now 72 cycles for the first round and 64 cycles for the codes started on the line, for the reasons given after the results below.
 
-After 88 reference cycles the bench reads two blocks of 8 cycles. The spur comes from the later block through ``jelra.measure.spur.reference_spur``, the Hamming-window FFT of vctrl over whole reference cycles, as 20·log10(Kvco·A1/(2·fref)) with A1 the fundamental of the ripple. The loop counts as in periodic steady state when the two blocks' fundamentals differ by at most 2% of the later one (or 20 µV, a spur near −100 dBc) and their mean phase errors by at most 2 ps. ``pss_ripple_change_pct`` and ``pss_phase_change_ps`` print the largest changes over the codes run, and the bench fails when any code misses a bound.
+After the lead-in the bench reads two blocks of 8 cycles. The spur comes from the later block through ``jelra.measure.spur.reference_spur``, the Hamming-window FFT of vctrl over whole reference cycles, as 20·log10(Kvco·A1/(2·fref)) with A1 the fundamental of the ripple. The loop counts as in periodic steady state when the two blocks' fundamentals differ by at most 2% of the later one (or 20 µV, a spur near −100 dBc) and their mean phase errors by at most 2 ps. ``pss_ripple_change_pct`` and ``pss_phase_change_ps`` print the largest changes over the codes run, and the bench fails when any code misses a bound.
 
 The search runs codes 3, 4 and 5, then the best code's missing neighbour, until the best code has both neighbours or sits at code 0 or 7. When only one side is missing, up to three codes on that side run side by side in one round. That brackets the minimum when the spur has a single minimum over the codes, which the runs so far show. The bench prints ``trim_code``, ``spur_dbc`` and ``ripple_mv`` (A1) at the best code, ``spur_dbc_code{K}`` and ``mean_error_ps_code{K}`` for every code run, ``kvco_mhz_per_v`` and ``cpu_s``, the ngspice CPU of every run.
 
@@ -457,9 +457,74 @@ The search runs codes 3, 4 and 5, then the best code's missing neighbour, until 
      - 64.4
      - 80.8
 
-That run used lock band 10 at vtune 1.003 V, Kvco 121.6 MHz/V and a pump-bench offset of 33.7 ps at code 4. Every code met the steady-state bounds, with at most 0.05% change of the fundamental and 0.18 ps change of the mean phase error between the blocks. The best code was 7, at the end of the range, with A1 = 7.04 mV and a spur of −51.45 dBc. The run took 2487 s of ngspice CPU and about 24 minutes on three processors, most of it in the five codes. That is well above the 15 CPU minutes a corner aimed at. The phase error of every code had settled to 0.5 ps by about the 56th cycle in this run, so a 56-cycle lead-in would cut the cost by a quarter on these cells, but the earlier cells needed longer and ss and ff have not been run.
+That run used lock band 10 at vtune 1.003 V, Kvco 121.6 MHz/V and a pump-bench offset of 33.7 ps at code 4. Every code met the steady-state bounds, with at most 0.05% change of the fundamental and 0.18 ps change of the mean phase error between the blocks. The best code was 7, at the end of the range, with A1 = 7.04 mV and a spur of −51.45 dBc. The run took 2487 s of ngspice CPU and about 24 minutes on three processors, most of it in the five codes. That is well above the 15 CPU minutes a corner aimed at. The phase error of every code had settled to 0.5 ps by about the 56th cycle in this run.
 
 KLU was checked against the default solver on one code 4 transient of 40 cycles (extracted cells of the earlier run, tt). Both gave a spur of −50.185 dBc, A1 = 8.146 mV, a mean phase error of 113.52 ps in the last block and a block change of 4.11 ps, the spurs within 0.0001 dB. Both took 190 s of CPU, so KLU brings no speed here. The bench keeps it, since the pair shows it harmless.
+
+Most of the bench's CPU goes into the transient of each code, about 4 s a reference cycle on the extracted cells at tt. The codes of the first round get a 72-cycle lead-in. The codes started on the line get 64 cycles, because they start within about 7 ps of their lock point, where the first round's code 3 starts 17 ps away. The pump's static run, which ``characterise`` used to repeat, runs once. The shorter lead-ins were compared with 88 cycles at tt on the same cells and from the same start offsets. Codes 3 to 5 come from the full runs before and after the change (bench ``spur``, tt, commits ecd7cc2 and 610c480). Codes 6 and 7 at 64 cycles are copies of the earlier run's 88-cycle decks with the stop moved. Every code met the steady-state bounds.
+
+.. list-table:: Lead-in against 88 cycles (bench ``spur``, tt, detector and pump extracted, same start offsets)
+   :header-rows: 1
+
+   * - Code
+     - Start offset (ps)
+     - Lead-in (cycles)
+     - Spur at 88 / shorter (dBc)
+     - Mean phase error at 88 / shorter (ps)
+   * - 3
+     - 17.6
+     - 72
+     - −50.647 / −50.655
+     - 0.86 / 1.27
+   * - 4
+     - 27.7
+     - 72
+     - −50.939 / −50.943
+     - 27.09 / 27.31
+   * - 5
+     - 37.8
+     - 72
+     - −51.046 / −51.055
+     - 47.43 / 48.03
+   * - 6
+     - 67.8
+     - 64
+     - −51.108 / −51.108
+     - 64.86 / 64.87
+   * - 7
+     - 88.1
+     - 64
+     - −51.187 / −51.202
+     - 82.13 / 82.86
+
+The code 4 start comes within 0.6 ps of its lock point, and still its mean phase error rises by about 15 ps over the first ten cycles and takes some 60 cycles to come back. That excursion, and not the start offset, sets the shortest lead-in. In the full run after the change, codes 6 and 7 started on the line through the 72-cycle results and gave −51.105 and −51.205 dBc, within 0.02 dB and 0.6 ps of the 88-cycle run, and the best code stayed 7.
+
+.. list-table:: ngspice CPU of the spur bench at tt, in seconds (extracted detector and pump, commits ecd7cc2 and 610c480)
+   :header-rows: 1
+
+   * - Part
+     - Before
+     - After
+   * - Oscillator tuning sweep and divider shape
+     - 219
+     - 183
+   * - Pump static run
+     - 19 (two runs)
+     - 14
+   * - Pump periodic run at six lags
+     - 453
+     - 501
+   * - One-cycle start runs
+     - 26
+     - 32
+   * - Code transients
+     - 2020 (5 × 104 cycles)
+     - 1512 (3 × 88 + 2 × 80 cycles)
+   * - Total (``cpu_s``)
+     - 2737
+     - 2241
+
+The parts were read from the ngspice processes while they ran. The earlier run's first static run was not read and is taken equal to its second (9.5 s), and its first row is the remainder of ``cpu_s``. The same deck took 453 s in one run and 501 s in the other, so the CPU of a run moves by about 10% with the load on the machine. A search that starts at codes 4, 6 and 7 finds code 7 in three runs (1901 s, a variant with 88 cycles that was not committed), but codes 6 and 7 then start 17 and 24 ps short of their lock point, because the settled phase moves about 20 ps a code against the 10 ps that the pump-bench estimate gives. After 88 cycles they were still 2.2 and 4.7 ps from the earlier run's mean phase error and read the spur 0.05 and 0.08 dB lower, so the search keeps codes 3, 4 and 5 first. ss and ff were not rerun with the shorter lead-ins.
 
 The trim moves the spur by only 0.5 dB from code 3 to code 7, and it still falls at code 7, while each code moves the lock phase by about 13 to 23 ps. The ripple is not a pair of balanced current pulses. vctrl drops by about 25 mV at each detector pulse and rises again over the rest of the cycle to above its mean, and its fundamental depends little on the ratio of the two currents. The cause of the rise is not traced yet.
 
@@ -480,6 +545,10 @@ Records of the runs so far:
      - Spur −49.92 dBc (code 3) to −50.64 dBc (code 7), best code 7, offset 107.4 ps. No code in periodic steady state (3.5% and 9.8 ps at worst). 1396 s of CPU.
    * - tt, extracted, detector started idle, 88 + 2 × 8 cycles, KLU
      - The table above. Every code in periodic steady state. 2487 s of CPU.
+   * - tt, extracted cells as drawn now, 88 + 2 × 8 cycles (commit ecd7cc2)
+     - Spur −50.65 dBc (code 3) to −51.19 dBc (code 7), best code 7, A1 7.26 mV, offset 27.7 ps. Every code in periodic steady state. 2737 s of CPU.
+   * - tt, same cells, 72 + 2 × 8 cycles in the first round and 64 + 2 × 8 on the line (commit 610c480)
+     - Spur −50.66 dBc (code 3) to −51.20 dBc (code 7), best code 7, A1 7.24 mV. Every code in periodic steady state, at most 0.16% and 0.73 ps. 2241 s of CPU.
 
 N = 31 was not run. The matched pump (``python3 -m jelra.benches.spur_matched``, ``make spur-matched`` through ``make/spur_matched.toml``) writes a copy of the configured netlist into its run folder in which the down mirror's output units, the cascode and source devices chained from ``out`` to the down switches, are narrowed until Idn = Iup at code 4 (the sink reference stays as drawn), and measures the spur in the same way at code 4. It finds the 86 units of the extracted pump by their connections. The letter reports −66.7 dBc for its ratioed pump against −62.8 dBc for a matched one.
 
