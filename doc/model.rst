@@ -348,6 +348,17 @@ Design failures
      - At 125 °C the idle pump leaks about 80 nS into vctrl, and above some 50 MHz its inner nodes load vctrl.
        The R1–C1 ‖ C2 form holds neither.
      - The fit keeps to 100 kHz to 20 MHz, the band that sets the loop's margin and bandwidth.
+   * - With the extracted pump, the filter fit at ff missed the impedance by 2.3 % up to 20 MHz
+       (whole CI run of commit 0fffc39).
+     - The drawn pump's wiring on ``out`` and its inner nodes adds a pole near 20 MHz that the R1–C1 ‖ C2
+       form does not hold.
+     - The fit keeps to 100 kHz to 10 MHz, still a decade above the loop's bandwidth.
+   * - The model bench at tt stopped in the N = 31 cold start with a feedback edge 202 ps after its carrier
+       crossing (model bench, commit 9c5a890).
+     - The edge landed on its crossing plus the gate delays and was written 0.24 fs early by the VCD's 1 fs
+       time unit, so the rebuilt edge took the carrier cycle before.
+     - The rebuilt edge takes the crossing one VCD time unit later, and an edge counts as early only beyond
+       that unit.
    * - A cold start at a 20 ps step throughout locked 0.4 µs late.
      - The digital feedback edge is late by up to one step, so the loop balanced it about 10 ps off the
        oscillator's phase.
