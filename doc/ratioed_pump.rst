@@ -784,5 +784,5 @@ Design failures
      - The drawn wiring on ``upb`` and ``up`` raised t_inv from 37.5 to 52.7 ps, and the wiring of the switched nodes and the drawn detector moved the balance of charge.
      - The NAND was resized for its drawn load, and the sink unit was widened to 1.07 µm to centre the ratio on the drawn cells (Drawn pump).
    * - In the whole CI run of commit 0fffc39 the model bench's pump table at ss still changed by 0.150 fC a cycle after a vctrl step, over the 0.1 fC bound, and the offset at ss (+61.5 ps) lay beyond the lags of −30 to 45 ps.
-     - The extracted pump's bias lines settle more slowly after a step of vctrl than the schematic's, and the drawn cells moved the balance point later at ss.
+     - Ten cycles a point were too few for the drawn cells at ss, whose slow settling was not traced further, and the drawn cells moved the balance point later at ss.
      - Each point of the periodic table is held for 20 cycles in place of 10, and the lags near lock run from −30 to 90 ps.
