@@ -347,12 +347,15 @@ Design failures
    * - The filter fit failed at ss, missing the impedance by 31 %.
      - At 125 °C the idle pump leaks about 80 nS into vctrl, and above some 50 MHz its inner nodes load vctrl.
        The R1–C1 ‖ C2 form holds neither.
-     - The fit keeps to 100 kHz to 20 MHz, the band that sets the loop's margin and bandwidth.
+     - The fit kept to 100 kHz to 20 MHz, the band that sets the loop's margin and bandwidth.
    * - With the extracted pump, the filter fit at ff missed the impedance by 2.3 % up to 20 MHz
        (whole CI run of commit 0fffc39).
      - The drawn pump's wiring on ``out`` and its inner nodes adds a pole near 20 MHz that the R1–C1 ‖ C2
        form does not hold.
-     - The fit keeps to 100 kHz to 10 MHz, still a decade above the loop's bandwidth.
+     - The fit kept to 100 kHz to 10 MHz. In the whole CI run of commit 72c1ad6 it still missed by 2.2 % at ss,
+       where the idle pump at 125 °C adds 1.3 pF and a rising conductance on vctrl above some 5 MHz. The fit
+       now keeps to 100 kHz to 5 MHz, more than twice the loop's bandwidth at every corner. Against the
+       10 MHz band it moves R1 by 0.3 % at ff and less at tt (filter decks of that run's netlists).
    * - The model bench at tt stopped in the N = 31 cold start with a feedback edge 202 ps after its carrier
        crossing (model bench, commit 9c5a890).
      - The edge landed on its crossing plus the gate delays and was written 0.24 fs early by the VCD's 1 fs
