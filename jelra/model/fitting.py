@@ -19,7 +19,7 @@ TANK_CODES = (0, 5, 10, 15)
 TRIM_CODE = 4
 
 # the fit keeps to the loop's band: at ss the pump leaks about 80 nS into vctrl, which shows below 100 kHz, and
-# the drawn pump's inner nodes load vctrl enough to show between 10 and 20 MHz at ff
+# the drawn pump's inner nodes load vctrl above some 5 MHz at ss
 FILTER_BAND = (1e5, 5e6)
 
 
