@@ -192,6 +192,9 @@ Design failures
    * - ``agreement_pct`` read 100 % at ss and 115 % at ff while the two step responses lay within 16 ps of each other.
      - The measurement compared the whole records. Before the step the settling run is still acquiring lock from its preset (its error swings by up to 200 ps), while the model starts in lock.
      - Both trajectories are compared from the reference edge that takes the step on (``edges.agreement_pct``), with a test whose lead-ins differ.
+   * - At ss, with the drawn detector and pump, both ten-cycle runs of each N lost lock after the reference switch: vctrl ran from 0.73 V (N = 30) and 1.10 V (N = 31) to about 1.65 V within 30 ns, the feedback slipped about 500 ps in ten cycles, and the N = 31 correction read 0.0005 mV, so ``lock_every_corner`` failed at ss (whole CI run of commit 15e53d5; tt and ff locked, and the settling run at ss locked at −12.5 ps).
+     - A rerun of the N = 30, +50 ps deck with the detector outputs saved showed that DN never rose at ss, neither in the lead-in (ref driven by fb) nor after the switch, and UP rose 0.63 ns after each reference edge and then stayed high from the fourth cycle on. The detector's feedback latch does not set on the divider's short pulse (324 ps at vdd/2, 100 ps rise at ss) when fb also carries the reference input's load in the lead-in and its copy after the switch. The pfd and pump benches, where fb drives the detector alone, work at ss. The same failure had been mended once before by widening the detector's input and output gates (``doc/pfd.rst``).
+     - Not mended yet, and the row stands in ``signoff/pending``. The repairs to try are a wider feedback pulse from the divider's last cell and a feedback input of the detector that sets its latch on the edge.
    * - ngspice's ``snload`` in batch mode resumed a saved state but left no vectors of the resumed run, so the two runs of one N could not share one saved lead-in.
      - Behaviour of ``snsave``/``snload`` in ngspice 45 batch mode.
      - Both runs repeat the same deterministic lead-in, stop at the same time, and only then take their own reference.

@@ -20,23 +20,30 @@ The detector (`jelra_pfd`) and the pump with its trim (`jelra_cp`) are drawn (`l
 
 The corners are those of the limits file: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low). Model figures come from the behavioural loop fitted at that corner by the same bench, and the jitter is an estimate. Rows that have no figure yet stand in `signoff/pending`.
 
-Figures on the drawn detector and pump come from the whole `signoff run` of commit 0fffc39 on a clean clone, read from its bench logs before the run had ended:
+Figures on the drawn detector and pump come from the whole `signoff run` of commit 15e53d5 on a clean clone (`.ci/run`), read from its bench logs, and the trim reach from `signoff sim` of bench `pump` of `signoff/jelra_pump.toml` at each corner (commit e6d11e8, the same cells):
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Reference spur, best trim code | ≤ −42 dBc (−45 dBc at tt, stretch) | −51.19 (code 7) | −51.68 (code 7) | −52.19 (code 7) | bench `spur`, detector and pump extracted |
-| Spur at the nominal code 4 | | −50.94 | −51.30 | −51.94 | bench `spur`, extracted |
+| Reference spur, best trim code | ≤ −42 dBc (−45 dBc at tt, stretch) | −51.20 (code 7) | −51.67 (code 7) | −52.18 (code 7) | bench `spur`, detector and pump extracted |
+| Spur at the nominal code 4 | | −50.94 | −51.30 | −51.96 | bench `spur`, extracted |
+| Spur with a matched pump (Idn = Iup), code 4 | | −49.88 | −50.08 | −50.75 | `make spur-matched`, extracted, outside CI |
+| Trim reach: best code and its error in trim steps | ±0.5 | 4, 0.039 | 4, 0.405 | 4, 0.431 | `jelra_pump` bench `pump` (trim bench), extracted cells alone |
+| Idn/Iup at code 4 against 1 + 2·t_inv/t_PFD, in trim steps | ±0.5 at tt (project row) | 0.006 | | | bench `pump`, extracted |
+| Pump t_PFD, t_inv | | 308.4, 47.9 ps | 401.3, 62.0 ps | 237.3, 34.0 ps | bench `pump`, extracted |
+| Pump static offset at code 4 | | +26.6 ps | +61.5 ps | +11.8 ps | bench `pump`, extracted |
 | Detector overlap pulse t_PFD | | 298.3 ps | 385.4 ps | 231.8 ps | bench `pfd`, extracted |
 | `wide` with feedback 500 ps late, 80 ps late | 1, 0 | 1, 0 | 1, 0 | 1, 0 | bench `pfd`, extracted |
 | One UP and one DN pulse a cycle with the divider's pulse | 1 | 1 | 1 | 1 | bench `pfd`, extracted |
-| Idn/Iup at code 4 against 1 + 2·t_inv/t_PFD, in trim steps | ±0.5 at tt (project row) and for the best code at every corner (`jelra_pump`) | 0.006 (best code 4) | 0.37 (best code 4, run of the present tree) | 0.409 (best code 4) | bench `pump`, extracted |
-| Pump static offset at code 4 | | +26.6 ps | +61.5 ps (run of the present tree) | +11.8 ps | bench `pump`, extracted |
-| Bandwidth (−3 dB), N = 30 and 31 | 1.2 to 2.4 MHz | 1.66 to 1.75 | failed | failed | bench `model` |
-| Phase margin, N = 30 and 31 | ≥ 55° | 63.8 to 63.9 | failed | failed | bench `model` |
-| Cold start to lock, N = 30 and 31 | ≤ 20 µs | 16.2 | failed | failed | bench `model`, with the logic |
+| Bandwidth (−3 dB), N = 30 and 31 | 1.2 to 2.4 MHz | 1.66 to 1.75 | 1.60 to 1.72 | 1.85 to 1.98 | bench `model` (model fitted on the extracted cells) |
+| Phase margin, N = 30 and 31 | ≥ 55° | 63.7 to 63.9 | 59.4 to 59.7 | 59.3 to 59.6 | bench `model` |
+| Cold start to lock, N = 30 and 31 | ≤ 20 µs | 16.1 to 16.2 | 16.4 to 17.2 | 15.8 to 15.9 | bench `model`, with the logic |
 | Integrated jitter, 10 kHz to 40 MHz | ≤ 1.5 ps at tt | 0.95 (estimate) | | | bench `model`, noise budget |
+| Lock on transistors, 200 ps reference step | locked | locked | not locked | locked | bench `loop`, settling run and ten-cycle runs, extracted |
+| Settled error less the pump's static offset | ±20 ps (project row) | −7.2 | −12.5 | −3.0 | bench `loop`, settling run |
+| Model against transistors on the step | ≤ 20 % | 2.5 | 5.1 | 8.7 | bench `loop`, settling run and model |
+| Supply power in lock | ≤ 36 mW at tt | 19.8 | 17.1 | 22.2 | bench `loop`, ten-cycle runs, extracted |
 
-In that run the model bench failed at ss because the pump table had not settled after a vctrl step (0.150 fC a cycle against 0.1), and at ff because its filter fit up to 20 MHz missed the impedance by 2.3 %. The loop bench failed at ss because the drawn pump balances about 62 ps late there, outside the lags of −30 to 45 ps that the pump characterisation searched. Later commits give the vctrl steps 20 cycles, widen the lags to 90 ps and fit the filter up to 10 MHz. Those fixes have not had a whole run yet.
+At ss the settling run locks, but in the ten-cycle runs of the whole transistor loop vctrl runs from its preset to about 1.65 V within 30 ns of the reference switch in both the +50 ps and −50 ps runs, so the feedback slips by some 500 ps in ten cycles and the correction at N = 31 shows no sign. `lock_every_corner` is therefore not met at ss and stands in `signoff/pending` (`doc/loop.rst`).
 
 Before the cells were drawn, a whole run on the schematics (commit e83441e) gave the following. The rows that depend on the detector and the pump (lock, agreement, power, bandwidth, margin, cold start, jitter) have changed since.
 
