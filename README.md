@@ -2,7 +2,7 @@
 
 JELRA is a clock IP for the sampling clock of a high-speed data converter on a SKY130 1.8 V mixed-signal chip. It is an integer-N charge-pump PLL with an LC oscillator that multiplies a 160 MHz reference by N = 30 or 31 to 4.80 or 4.96 GHz, and drives the converter's differential clock input. Its pump is ratioed: the down current is set above the up current by Idn/Iup = 1 + 2·t_inv/t_PFD, where t_inv is the delay of the inverting gate in the UP switch path and t_PFD the detector's reset pulse, so that the tuning-voltage ripple above and below its mean balances and the reference spur falls. A 3-bit trim on the down mirror takes up the spread over corners.
 
-Every analog block is a hand-written SPICE subcircuit on the SKY130 kit's devices, and the control logic is synthesisable SystemVerilog in `rtl/`. The loop locks on transistors at tt, ss and ff in the specification's two-run form (bench `loop`), and a fitted behavioural model of the whole loop, with the logic co-simulated through Verilator, gives the bandwidth, phase margin, cold start and jitter estimate (bench `model`).
+Every analog block is a hand-written SPICE subcircuit on the SKY130 kit's devices, and the control logic is synthesisable SystemVerilog in `rtl/`. With the drawn detector and pump the loop locks on transistors at tt and ff in the specification's two-run form (bench `loop`), but not at ss, where the detector misses the divider's short feedback pulse in the whole-loop runs (`doc/loop.rst`). A fitted behavioural model of the whole loop, with the logic co-simulated through Verilator, gives the bandwidth, phase margin, cold start and jitter estimate (bench `model`).
 
 ```
             ┌──── logic on refo (rtl/): sequencer, band search, lock detect; registers ctrl, band, trim, status ────┐
@@ -43,7 +43,7 @@ Figures on the drawn detector and pump come from the whole `signoff run` of comm
 | Model against transistors on the step | ≤ 20 % | 2.5 | 5.1 | 8.7 | bench `loop`, settling run and model |
 | Supply power in lock | ≤ 36 mW at tt | 19.8 | 17.1 | 22.2 | bench `loop`, ten-cycle runs, extracted |
 
-At ss the settling run locks, but in the ten-cycle runs of the whole transistor loop vctrl runs from its preset to about 1.65 V within 30 ns of the reference switch in both the +50 ps and −50 ps runs, so the feedback slips by some 500 ps in ten cycles and the correction at N = 31 shows no sign. `lock_every_corner` is therefore not met at ss and stands in `signoff/pending` (`doc/loop.rst`).
+At ss the settling run locks, but in the ten-cycle runs of the whole transistor loop vctrl runs from its preset to about 1.65 V within 30 ns of the reference switch in both the +50 ps and −50 ps runs, so the feedback slips by some 500 ps in ten cycles and the correction at N = 31 shows no sign. DN never rises there: the detector's feedback latch does not set on the divider's short pulse when fb also drives the reference input's load. `lock_every_corner` is therefore not met at ss and stands in `signoff/pending` (`doc/loop.rst`).
 
 Before the cells were drawn, a whole run on the schematics (commit e83441e) gave the following. The rows that depend on the detector and the pump (lock, agreement, power, bandwidth, margin, cold start, jitter) have changed since.
 
