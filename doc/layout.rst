@@ -129,7 +129,7 @@ The detector's internal nodes carry 5 to 13 fF of wiring, most of it coupling be
      - about 14 minutes of wall time, failed before its CPU figure
      - 1069 CPU s
 
-The schematic column is the whole CI run on the schematics (commit e83441e), the first-drawing column the bench run on the first drawings of both cells at tt, and the last column the whole CI run of commit 0fffc39, in which the ratio at code 4 lies 0.006 trim steps from its target. At ss a bench run of commit eeac8b2 gave t_PFD = 401.3 ps, t_inv = 62.0 ps, a ratio of 1.321 against a target of 1.309 (0.37 trim steps, so code 4 is also the best code there) and a static offset of +61.5 ps, which the lags of −30 to 45 ps that 0fffc39 searched did not reach.
+The schematic column is the whole CI run on the schematics (commit e83441e), the first-drawing column the bench run on the first drawings of both cells at tt, and the last column the whole CI run of commit 0fffc39, in which the ratio at code 4 lies 0.006 trim steps from its target. At ss a bench run of commit eeac8b2 gave t_PFD = 401.3 ps, t_inv = 62.0 ps, a ratio of 1.321 against a target of 1.309 (0.37 trim steps, so code 4 is also the best code there) and a static offset of +61.5 ps, which the lags of −30 to 45 ps that 0fffc39 searched did not reach. With the lags widened to 90 ps, the whole CI run of commit 15e53d5 gave t_PFD = 401.3 ps, t_inv = 62.0 ps and an offset of +61.5 ps at ss, and 237.3 ps, 34.0 ps and +11.8 ps at ff, against +25.6 and −5.0 ps on the schematics (commit e83441e).
 
 Design failures
 ---------------
