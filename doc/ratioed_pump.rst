@@ -746,7 +746,7 @@ Iup and the down current of every code come from operating points with ``out`` a
      - 69.4
      - 69.5
 
-The row is met at every corner with code 4. At ss and ff the error lies near +0.4 steps, so the margin there is about 0.07 to 0.1 steps, which is the quantisation of a 2.5% step rather than a shortfall of the trim's reach. The CPU times are those of the three corners run side by side.
+The row is met at every corner with code 4. A second row of that configuration, ``pump_trim_rising``, asks that Idn rise from code 0 to code 7, so that each trim bit reaches its own leg. The planted fault ``cp_trim_port_order_drawn`` lists the trim ports of the pump in the wrong order, and that row catches it on the extracted cells. In ``signoff/jelra.toml`` the same patch aimed at ``pump_ratio`` is no catch, because the pump bench stops when the pump no longer balances within its lags, and it stands in ``signoff/pending``. At ss and ff the error lies near +0.4 steps, so the margin there is about 0.07 to 0.1 steps, which is the quantisation of a 2.5% step rather than a shortfall of the trim's reach. The CPU times are those of the three corners run side by side.
 
 An earlier form of the bench sank a fixed 25 µA at every corner (commit 5134e84). It gave 0.036, 0.243 and −0.492 steps, the last at code 3, because the ratio moves with the reference current, as the next paragraph shows.
 

@@ -126,11 +126,14 @@ def test_figures_reject_a_current_of_the_wrong_sign():
         trim.trim_figures(iup, {code: -value for code, value in idn.items()}, 300e-12, 45e-12)
 
 
-def test_figures_reject_swapped_trim_bits():
+def test_figures_flag_swapped_trim_bits():
     iup, idn = figures_input()
+    assert trim.trim_figures(iup, idn, 300e-12, 45e-12)["rising"] == 1
     idn[1], idn[4] = idn[4], idn[1]
-    with pytest.raises(ValueError, match="rise with the trim code"):
-        trim.trim_figures(iup, idn, 300e-12, 45e-12)
+    assert trim.trim_figures(iup, idn, 300e-12, 45e-12)["rising"] == 0
+    iup, idn = figures_input()
+    idn[6], idn[7] = idn[7], idn[6]
+    assert trim.trim_figures(iup, idn, 300e-12, 45e-12)["rising"] == 0
 
 
 def test_figures_reject_a_missing_or_garbled_code():

@@ -138,12 +138,11 @@ def trim_figures(iup, idn, t_pfd, t_inv):
     if not all(np.isfinite(current) and current > 0 for current in currents):
         raise ValueError("the pump currents must be positive, up into out and down out of it")
     ratios = {code: idn[code] / iup for code in CODES}
-    if np.any(np.diff([ratios[code] for code in CODES]) <= 0):
-        raise ValueError("the down current does not rise with the trim code")
+    rising = int(np.all(np.diff([ratios[code] for code in CODES]) > 0))
     target = ratio_target(t_inv, t_pfd)
     code, error = best_trim(ratios, target)
     return {"ratios": ratios, "target": target, "nominal_error": ratio_error_steps(ratios[NOMINAL_CODE], target),
-            "trim_code": code, "trim_error": error}
+            "trim_code": code, "trim_error": error, "rising": rising}
 
 
 def measure(corner, folder, reference=REFERENCE_CURRENT):
@@ -189,6 +188,7 @@ def main(argv=None):
     print(f"ratio_error_steps = {result['nominal_error']:.3f}")
     print(f"trim_code = {result['trim_code']}")
     print(f"trim_error_steps = {result['trim_error']:.3f}")
+    print(f"trim_rising = {result['rising']}")
     print(f"cpu_s = {result['cpu']:.1f}")
 
 
