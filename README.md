@@ -20,7 +20,7 @@ The detector (`jelra_pfd`) and the pump with its trim (`jelra_cp`) are drawn (`l
 
 The corners are those of the limits file: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low). Model figures come from the behavioural loop fitted at that corner by the same bench, and the jitter is an estimate. Rows that have no figure yet stand in `signoff/pending`.
 
-Figures on the drawn detector and pump come from the whole `signoff run` of commit 15e53d5 on a clean clone (`.ci/run`), read from its bench logs, and the trim reach from `signoff sim` of bench `pump` of `signoff/jelra_pump.toml` at each corner (commit e6d11e8, the same cells):
+Figures on the drawn detector and pump come from the whole `signoff run` of commit 15e53d5 on a clean clone (`.ci/run`), read from its bench logs, and the trim reach from `signoff sim` of bench `pump` of `signoff/jelra_pump.toml` at each corner (commit e6d11e8, the same cells). That run took 122 minutes and ended SIGNOFF FAIL for `jelra`, because `lock_every_corner` was not met at ss and the trim-order fault stopped the pump bench instead of failing `pump_ratio`; both now stand in `signoff/pending`, and the run has not been repeated since. `jelra_pump` ended SIGNOFF PASS, and with its row `pump_trim_rising` and the trim-order fault aimed at it, a later `signoff run` of that configuration alone (commit a7f9019) passed with both faults caught:
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
