@@ -16,7 +16,6 @@ from jelra.measure.edges import crossings
 # ib_cp of jelra_bias is vmid/Rb and its vmid is vdd/2 (doc/bias.rst), so the reference is vdd/2 across a kit
 # resistor of rb's size at the corner, copied into ib; 25 uA at tt
 RB_UNIT = "sky130_fd_pr__res_high_po w=1.41 l=77.4"
-REFERENCE_CURRENT = None
 
 # the divider's pulse at N = 30 on the extracted detector's fb pin, as pump.feedback_shape reads it (schematic
 # jelra_div23): width at vdd/2, 10-90% rise and fall. The detector resets later on this pulse than on a square wave.
@@ -145,7 +144,7 @@ def trim_figures(iup, idn, t_pfd, t_inv):
             "trim_code": code, "trim_error": error, "rising": rising}
 
 
-def measure(corner, folder, reference=REFERENCE_CURRENT):
+def measure(corner, folder, reference=None):
     pulse = feedback_pulse(corner.name)
     text, static_cpu = spice.run(static_deck(corner, reference), folder / "static", "static")
     currents = spice.measures(text, ["iref", "iup"] + [f"idn_code{code}" for code in CODES])
