@@ -7,7 +7,7 @@ from jelra import spice
 from jelra.benches.pump import (PERIOD, REFERENCE_LAG, START, charge, charge_gain, cycle_charges, edge_times, edges,
                                 feedback_pulse, feedback_source, inverter_delay, overlap, pss_step, pulse, pulse_width,
                                 ratio_error_steps, ratio_target, best_trim, realised_delays, schedule, settling_residual, simplify,
-                                source_resistance, spread_pct, table_points, vctrl_source, zero_crossing)
+                                source_resistance, spread_pct, table_points, vctrl_source, wider_delays, zero_crossing)
 from jelra.measure.edges import crossings
 
 CASES = Path(__file__).parent / "cases"
@@ -441,3 +441,32 @@ def test_best_trim_rejects_missing_or_garbled_ratios():
         best_trim({4: float("nan"), 5: 1.30}, 1.25)
     with pytest.raises(ValueError):
         best_trim({4: -1.0}, 1.25)
+
+
+def test_wider_delays_below_when_every_charge_is_positive():
+    wider = wider_delays([-30e-12, 0.0, 30e-12], [2e-15, 3e-15, 4e-15], step=50e-12, points=3)
+    assert wider == pytest.approx([-180e-12, -130e-12, -80e-12], abs=1e-18)
+
+
+def test_wider_delays_above_when_every_charge_is_negative():
+    wider = wider_delays([0.0, 30e-12, -30e-12], [-3e-15, -2e-15, -4e-15], step=50e-12, points=2)
+    assert wider == pytest.approx([80e-12, 130e-12], abs=1e-18)
+
+
+def test_wider_delays_none_when_the_charge_changes_sign():
+    assert wider_delays([-30e-12, 0.0, 30e-12], [-1e-15, 1e-15, 3e-15]) == []
+
+
+def test_wider_delays_with_the_found_points_give_the_crossing():
+    delays = np.array([-30e-12, 0.0, 30e-12])
+    line = lambda lag: 0.05 * (lag + 100e-12) / 1e-12 * 1e-15
+    wider = np.array(wider_delays(delays, line(delays), step=50e-12, points=3))
+    both = np.concatenate([wider, delays])
+    assert zero_crossing(both, line(both)) == pytest.approx(-100e-12, abs=1e-16)
+
+
+def test_wider_delays_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        wider_delays([0.0, np.nan], [1e-15, 2e-15])
+    with pytest.raises(ValueError):
+        wider_delays([0.0, 30e-12], [1e-15])

@@ -42,6 +42,9 @@ DELAYS = (-100e-12, -50e-12, 0.0, 50e-12, 150e-12)
 VCTRLS = (0.5, 0.9, 1.3)
 # the drawn pump balances 60 ps late at ss, so the lags near lock reach 90 ps
 LOCK_DELAYS = (-30e-12, -15e-12, 0.0, 15e-12, 30e-12, 45e-12, 60e-12, 75e-12, 90e-12)
+# where the charge keeps one sign over the lock delays, the lag is stepped beyond them on the side of the crossing
+WIDER_STEP = 50e-12
+WIDER_POINTS = 6
 LOCK_SETTLE_CYCLES = 32
 REPORTED_CYCLES = (2, 3, 6, 12, 20, LOCK_SETTLE_CYCLES - 1)
 HOLD_DELAY = 1e-9
@@ -175,6 +178,25 @@ def zero_crossing(delays, charges):
     if charges[k + 1] < charges[k]:
         raise ValueError("the charge falls as the feedback lags more")
     return float(delays[k] - charges[k] * (delays[k + 1] - delays[k]) / (charges[k + 1] - charges[k]))
+
+
+def wider_delays(delays, charges, step=WIDER_STEP, points=WIDER_POINTS):
+    """Delays beyond those run, on the side where the charge must cross zero, when every charge has one sign.
+
+    The charge rises as the feedback lags more, so charges all above zero put the crossing before the first delay
+    and charges all below zero after the last. An empty list means the delays run already hold a sign change.
+    """
+    delays = np.asarray(delays, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if delays.ndim != 1 or delays.shape != charges.shape or delays.size < 2:
+        raise ValueError("delays and charges must be one-dimensional, of equal length, two or more")
+    if not (np.all(np.isfinite(delays)) and np.all(np.isfinite(charges))):
+        raise ValueError("a delay or a charge is not finite")
+    if np.all(charges > 0):
+        return [float(delays.min() - step * k) for k in range(points, 0, -1)]
+    if np.all(charges < 0):
+        return [float(delays.max() + step * k) for k in range(1, points + 1)]
+    return []
 
 
 def charge_gain(delays, charges, at):
@@ -622,6 +644,18 @@ def main():
 
         lags = result["lag"]
         charges = result["charge"][NOMINAL_CODE]
+        wider_cpu = 0.0
+        wider = wider_delays(LOCK_DELAYS, charges)
+        if wider:
+            beyond = periodic(corner, folder / "wider", shape, [(VMID, delay) for delay in wider], (NOMINAL_CODE,),
+                              LOCK_SETTLE_CYCLES)
+            wider_cpu = beyond["cpu"]
+            lags = np.concatenate([lags, beyond["lag"]])
+            charges = np.concatenate([charges, beyond["charge"][NOMINAL_CODE]])
+            order = np.argsort(lags)
+            lags, charges = lags[order], charges[order]
+            print(f"note: the charge kept one sign over the lock delays; lags from {wider[0] * 1e12:.0f} "
+                  f"to {wider[-1] * 1e12:.0f} ps were added")
         offset = zero_crossing(lags, charges)
         gain = charge_gain(lags, charges, offset)
         history = result["settle"][NOMINAL_CODE]
@@ -669,7 +703,7 @@ def main():
     print(f"pfd_cp_power_uw = {result['power'] * 1e6:.1f}")
     print(f"iup_spread_pct = {spreads[0]:.3f}")
     print(f"idn_spread_pct = {spreads[1]:.3f}")
-    print(f"cpu_s = {currents['cpu'] + divider_cpu + result['cpu'] + hold_cpu:.1f}")
+    print(f"cpu_s = {currents['cpu'] + divider_cpu + result['cpu'] + wider_cpu + hold_cpu:.1f}")
     if step > PSS_BOUND:
         print(f"pump bench failed: the charge still changes by {step * 1e15:.3f} fC a cycle", file=sys.stderr)
         sys.exit(1)
