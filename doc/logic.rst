@@ -321,10 +321,12 @@ Results
 
 Every figure below comes from one run of ``signoff sim signoff/jelra.toml logic`` with the oscillator-start wait of
 640 cycles: the RTL in Icarus and in Verilator, closed around the behavioural model with the tt fit of
-``model/typical_fit.json`` (vco and pump benches at tt, schematic). No figure comes from transistors or an extracted
-layout. The run printed ``failures`` = 0 and ``unknown_outputs`` = 0 and took 412 CPU seconds, of which the loop
-runs took 176 (``retarget``), 74 (``unreachable``) and 106 (``edges``). An earlier run with a wait of 80 cycles
-also passed every case, with each cold start 3.5 to 4 µs shorter.
+``model/typical_fit.json``. That fit was written from the tt model bench of the whole sign-off run of commit
+15e53d5 (vco and pump benches at tt, with ``jelra_pfd`` and ``jelra_cp`` extracted and the other cells on their
+schematics). No figure comes from transistors directly. The run printed ``failures`` = 0 and ``unknown_outputs`` = 0
+and took 288 CPU seconds, of which the loop runs took 126 (``retarget``), 52 (``unreachable``) and 66 (``edges``).
+The run before it, on the fit from the schematic netlists, also passed every case (412 CPU seconds), and an earlier
+run with a wait of 80 cycles passed every case, with each cold start 3.5 to 4 µs shorter.
 
 .. list-table::
    :header-rows: 1
