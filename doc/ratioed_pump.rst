@@ -101,7 +101,7 @@ Each lag is placed on the 50% crossings at the two detector pins and is read bac
 * t_inv is the mean of the two delays from ``up`` crossing vdd/2 to ``xcp.upb`` crossing vdd/2, on the internal gate node of the PMOS switch, on the same cycle.
 * Iup and Idn come from operating points with ``up`` or ``dn`` held high, at each trim code.
 * The net charge of a cycle is the charge into ``out`` over one reference period centred on the reference edge. It is positive when it raises vctrl.
-* The static offset is the feedback lag at which the net charge in periodic steady state is zero, interpolated between the two lags that bracket it. It is positive when ``fb`` lags ``ref``.
+* The static offset is the feedback lag at which the net charge in periodic steady state is zero, interpolated between the two lags that bracket it. It is positive when ``fb`` lags ``ref``. The bench runs lags of −30 to 90 ps; where the charge keeps one sign over them, a second periodic run steps the lag 50 to 300 ps beyond them on the side where the charge must cross zero (``wider_delays``), and the bench fails if it still finds no crossing.
 * The charge gain is the slope of the net charge against lag on that bracketing segment.
 * The source resistance of ``vmid`` is the change of ``vmid`` between two operating points with ±0.5 µA pushed into it, divided by 1 µA. The hold path connects vctrl to this source.
 * The hold leakage is the mean current into ``out`` over the fourth cycle with ``hold`` high and ``fb`` 1 ns late. In that run the pump's ``vmid`` pin is fed from a source at the voltage of ``out``, so the figure is the pump's own leakage and not the error of ``vmid``.
@@ -746,7 +746,7 @@ Iup and the down current of every code come from operating points with ``out`` a
      - 69.4
      - 69.5
 
-The row is met at every corner with code 4. A second row of that configuration, ``pump_trim_rising``, asks that Idn rise from code 0 to code 7, so that each trim bit reaches its own leg. The planted fault ``cp_trim_port_order_drawn`` lists the trim ports of the pump in the wrong order, and that row catches it on the extracted cells. In ``signoff/jelra.toml`` the same patch aimed at ``pump_ratio`` is no catch, because the pump bench stops when the pump no longer balances within its lags, and it stands in ``signoff/pending``. At ss and ff the error lies near +0.4 steps, so the margin there is about 0.07 to 0.1 steps, which is the quantisation of a 2.5% step rather than a shortfall of the trim's reach. The CPU times are those of the three corners run side by side.
+The row is met at every corner with code 4. A second row of that configuration, ``pump_trim_rising``, asks that Idn rise from code 0 to code 7, so that each trim bit reaches its own leg. The planted fault ``cp_trim_port_order_drawn`` lists the trim ports of the pump in the wrong order, and that row catches it on the extracted cells. In ``signoff/jelra.toml`` the same patch is aimed at ``pump_ratio``. It was first no catch, because the pump bench stopped when the pump no longer balanced within its lags. The bench now steps the lag up to 300 ps beyond them on the side of the balance, and a run of bench ``pump`` at tt with the patch applied to a copy (``signoff sim``, outside the sign-off) read ``ratio_error_steps`` = −3.239 at code 4 (Idn/Iup 1.2125, the one-unit leg) with the balance found at −39.3 ps, so the row fails as it should. At ss and ff the error lies near +0.4 steps, so the margin there is about 0.07 to 0.1 steps, which is the quantisation of a 2.5% step rather than a shortfall of the trim's reach. The CPU times are those of the three corners run side by side.
 
 An earlier form of the bench sank a fixed 25 µA at every corner (commit 5134e84). It gave 0.036, 0.243 and −0.492 steps, the last at code 3, because the ratio moves with the reference current, as the next paragraph shows.
 
