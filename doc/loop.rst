@@ -15,7 +15,7 @@ The logic runs through d_cosim (``jelra.logic``), compiled by Verilator with the
 Ten cycles on transistors
 -------------------------
 
-Each N (30 and 31) starts from the lock band and vtune of the tuning table. During a 30 ns lead-in the detector is fed its own feedback, so the pump stays balanced while the oscillator and the divider start. At the next feedback edge after the lead-in the bench measures that edge and switches the detector input to a 160 MHz reference whose first edge comes one period later, less the offset, plus or minus δ = 50 ps. The two runs of one N are identical up to the switch (the bench checks that their switch edges agree to 1 fs), so they start from one state. From the switch on, fb drives a copy of the reference input load, so its edges keep their timing. The logic's outputs are held by constant levels, which is what the logic gives in lock.
+Each N (30 and 31) starts from the lock band and vtune of the tuning table. During a 30 ns lead-in the detector is fed its own feedback, so the pump stays balanced while the oscillator and the divider start. At the next feedback edge after the lead-in the bench measures that edge and switches the detector input to a 160 MHz reference whose first edge comes one period later, less the offset, plus or minus δ = 50 ps. The two runs of one N are identical up to the switch (the bench checks that their switch edges agree to 1 fs), so they start from one state. During the lead-in the reference source is a voltage copy of fb (a unity-gain voltage-controlled source behind the reference's 50 Ω and 100 fF), which draws no current from fb, so fb carries only the product's load (the detector input and the 30 fF route) before and after the switch and its edges keep their timing. The logic's outputs are held by constant levels, which is what the logic gives in lock.
 
 A run passes its count when every interval between successive feedback edges holds exactly N rising edges of ``ck``, the divider's clock (``jelra.measure.edges.clock_counts``). A chain that divides by 30 at N = 31 fails it, where a count of reference and feedback edges alone would not. The correction is judged on the difference of the two runs: the filter's C1 node must end lower in the run with the reference moved later (feedback leading) than in the run with it moved earlier (``edges.correction``). Power is the supply power over the ten cycles, the larger of N = 30 and 31.
 
@@ -182,7 +182,7 @@ Design failures
      - No run uses device bypass. Any option that speeds a run (looser tolerances, a coarser step cap, KLU, gear) is first shown harmless by a paired run at default settings, recorded under Simulation settings.
    * - The ten-cycle run's first feedback interval after the reference switch came 87 ps short and held 29 clock edges at N = 30.
      - During the lead-in fb also drove the reference input. Its load fell when the reference source took over, so its edges moved earlier.
-     - After the switch fb drives a copy of the reference input load (51 Ω and 100 fF).
+     - After the switch fb drove a copy of the reference input load (51 Ω and 100 fF). That copy was later replaced by a voltage copy of fb that loads it with nothing (the ss row below).
    * - With that copy load switched in, fb rose to 1.19 V at the switch and the detector took it as a feedback edge.
      - The copy capacitor had charged to the high fb level of the operating point through its 1 GΩ isolation and kept it.
      - The copy node starts at 0 V (``.ic``).
@@ -193,8 +193,8 @@ Design failures
      - The measurement compared the whole records. Before the step the settling run is still acquiring lock from its preset (its error swings by up to 200 ps), while the model starts in lock.
      - Both trajectories are compared from the reference edge that takes the step on (``edges.agreement_pct``), with a test whose lead-ins differ.
    * - At ss, with the drawn detector and pump, both ten-cycle runs of each N lost lock after the reference switch: vctrl ran from 0.73 V (N = 30) and 1.10 V (N = 31) to about 1.65 V within 30 ns, the feedback slipped about 500 ps in ten cycles, and the N = 31 correction read 0.0005 mV, so ``lock_every_corner`` failed at ss (whole CI run of commit 15e53d5; tt and ff locked, and the settling run at ss locked at −12.5 ps).
-     - A rerun of the N = 30, +50 ps deck with the detector outputs saved showed that DN never rose at ss, neither in the lead-in (ref driven by fb) nor after the switch, and UP rose 0.63 ns after each reference edge and then stayed high from the fourth cycle on. The detector's feedback latch does not set on the divider's short pulse (324 ps at vdd/2, 100 ps rise at ss) when fb also carries the reference input's load in the lead-in and its copy after the switch. The pfd and pump benches, where fb drives the detector alone, work at ss. The same failure had been mended once before by widening the detector's input and output gates (``doc/pfd.rst``).
-     - Not mended yet, and the row stands in ``signoff/pending``. The repairs to try are a wider feedback pulse from the divider's last cell and a feedback input of the detector that sets its latch on the edge.
+     - A rerun of the N = 30, +50 ps deck with the detector outputs saved showed that DN never rose at ss, neither in the lead-in (ref driven by fb) nor after the switch, and UP rose 0.63 ns after each reference edge and then stayed high from the fourth cycle on. The cause was the bench: fb drove the reference input's 50 Ω and 100 fF in the lead-in and the same copy load after the switch, about four times the product's load on fb (the detector input and the 30 fF route). Under it the divider's output pulse peaked at only 1.35 to 1.42 V of 1.71 V at ss, and the detector's feedback latch did not set on it. The pfd and pump benches, where fb drives the detector alone, work at ss.
+     - The reference source in the lead-in is a voltage copy of fb (a unity-gain controlled source), which loads fb with nothing, and the copy load is gone, so fb carries the product's load before and after the switch. The same N = 30, +50 ps deck at ss then gave full-swing feedback pulses (1.76 V) with DN on every cycle and vctrl within 0.71 to 0.72 V. The loop bench at ss (``signoff sim signoff/jelra.toml loop --corner ss``, extracted detector and pump) then locked: counts 30 and 31 in every interval, corrections −1.056 mV (N = 30) and −1.108 mV (N = 31), 17.25 mW, settling run −12.45 ps as before, agreement 5.14 %. The divider's output stage therefore has less than 100 fF of margin on fb at ss, against the 30 fF estimated for the route.
    * - ngspice's ``snload`` in batch mode resumed a saved state but left no vectors of the resumed run, so the two runs of one N could not share one saved lead-in.
      - Behaviour of ``snsave``/``snload`` in ngspice 45 batch mode.
      - Both runs repeat the same deterministic lead-in, stop at the same time, and only then take their own reference.

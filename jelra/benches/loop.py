@@ -152,8 +152,9 @@ def whole_deck(corner, band, vtune, reference, stop, save_all):
     bits = {f"b{index}": (band >> index) & 1 for index in range(4)} | CONTROLS
     sources = "\n".join(f"v{name} {name} 0 {{{'vdd' if level else 0}}}" for name, level in bits.items())
     probes = "v(ref) v(fb) v(vctrl) v(refo) v(wide) i(vsupply)" if save_all else "v(ref) v(fb) v(vctrl)"
-    # the free run feeds the detector its own feedback; the closed run keeps the same load on fb
-    source = f"vrefsource refsource 0 pwl({reference})\nrfbcopy fb fbcopy 51\ncfbcopy fbcopy 0 100f" if reference else "rrefsource fb refsource 1"
+    # the free run feeds the detector a voltage copy of its own feedback, which draws no current from fb,
+    # so fb carries the same load in the free and the closed run
+    source = f"vrefsource refsource 0 pwl({reference})" if reference else "efbcopy fbcopy 0 fb 0 1\nrrefsource fbcopy refsource 1"
     return f"""* jelra loop at {corner.name}
 {corner.preamble('jelra_divider.spice', 'jelra_coil.spice', 'converter_clock_load.spice', 'jelra_pll.spice')}
 vsupply vdd 0 {{vdd}}
@@ -270,13 +271,12 @@ vsupply vdd 0 {{vdd}}
 * reference: the feedback itself during the lead-in, then the pulse source
 vrefpulse refpulse 0 pulse(0 {{vdd}} 1 {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})
 rrefpulse refpulse refsource 1e9
-rrefsource fb refsource 1
+efbcopy fbcopy 0 fb 0 1
+rrefsource fbcopy refsource 1
 rref refsource ref 50
 cref ref 0 100f
 
-* after the switch fb drives a copy of the reference input, so its edges keep their timing
-rfbcopy fb fbcopy 1e9
-cfbcopy fbcopy 0 100f
+* the copy of fb is a voltage source, so fb carries only the product's load before and after the switch
 
 xpll vdd 0 ref en hold b0 b1 b2 b3 p0 p1 p2 p3 trim0 trim1 trim2 clkp clkn refo wide vctrl fb fbclk jelra_pll
 cfbclk fbclk 0 5f
@@ -284,8 +284,7 @@ xload clkp clkn 0 converter_clock_load
 xrefo refo 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xwide wide 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
-* the copy load starts empty, because fb may sit high at the operating point
-.ic v(vctrl)={vtune:.4f} v(xpll.xlpf.nz)={vtune:.4f} v(xpll.tankp)={{vdd/2+0.1}} v(xpll.tankn)={{vdd/2-0.1}} v(fbcopy)=0
+.ic v(vctrl)={vtune:.4f} v(xpll.xlpf.nz)={vtune:.4f} v(xpll.tankp)={{vdd/2+0.1}} v(xpll.tankn)={{vdd/2-0.1}}
 .options method=trap {options}
 .control
 set num_threads=1
@@ -304,7 +303,6 @@ let start = nextedge + {placement:.6e}
 echo switch_edge $&nextedge
 alter rrefsource r=1e9
 alter rrefpulse r=1
-alter rfbcopy r=51
 alter @vrefpulse[pulse] = [ 0 {corner.vdd} $&start {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e} ]
 delete all
 resume

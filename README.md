@@ -2,7 +2,7 @@
 
 JELRA is a clock IP for the sampling clock of a high-speed data converter on a SKY130 1.8 V mixed-signal chip. It is an integer-N charge-pump PLL with an LC oscillator that multiplies a 160 MHz reference by N = 30 or 31 to 4.80 or 4.96 GHz, and drives the converter's differential clock input. Its pump is ratioed: the down current is set above the up current by Idn/Iup = 1 + 2·t_inv/t_PFD, where t_inv is the delay of the inverting gate in the UP switch path and t_PFD the detector's reset pulse, so that the tuning-voltage ripple above and below its mean balances and the reference spur falls. A 3-bit trim on the down mirror takes up the spread over corners.
 
-Every analog block is a hand-written SPICE subcircuit on the SKY130 kit's devices, and the control logic is synthesisable SystemVerilog in `rtl/`. With the drawn detector and pump the loop locks on transistors at tt and ff in the specification's two-run form (bench `loop`), but not at ss, where the detector misses the divider's short feedback pulse in the whole-loop runs (`doc/loop.rst`). A fitted behavioural model of the whole loop, with the logic co-simulated through Verilator, gives the bandwidth, phase margin, cold start and jitter estimate (bench `model`).
+Every analog block is a hand-written SPICE subcircuit on the SKY130 kit's devices, and the control logic is synthesisable SystemVerilog in `rtl/`. With the drawn detector and pump the loop locks on transistors at tt, ss and ff in the specification's two-run form (bench `loop`, `doc/loop.rst`). A fitted behavioural model of the whole loop, with the logic co-simulated through Verilator, gives the bandwidth, phase margin, cold start and jitter estimate (bench `model`).
 
 ```
             ┌──── logic on refo (rtl/): sequencer, band search, lock detect; registers ctrl, band, trim, status ────┐
