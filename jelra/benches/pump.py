@@ -161,14 +161,20 @@ def settling_residual(charges, span=4):
     return float(later)
 
 
-def zero_crossing(delays, charges):
-    """Delay at which the net charge per cycle crosses zero, interpolated between the bracketing runs."""
+def delays_and_charges(delays, charges):
+    """Both as float arrays, one-dimensional, finite, of equal length, two or more."""
     delays = np.asarray(delays, dtype=float)
     charges = np.asarray(charges, dtype=float)
     if delays.ndim != 1 or delays.shape != charges.shape or delays.size < 2:
         raise ValueError("delays and charges must be one-dimensional, of equal length, two or more")
     if not (np.all(np.isfinite(delays)) and np.all(np.isfinite(charges))):
         raise ValueError("a delay or a charge is not finite")
+    return delays, charges
+
+
+def zero_crossing(delays, charges):
+    """Delay at which the net charge per cycle crosses zero, interpolated between the bracketing runs."""
+    delays, charges = delays_and_charges(delays, charges)
     if np.any(np.diff(delays) <= 0):
         raise ValueError("delays must increase")
     change = np.nonzero(np.sign(charges[:-1]) != np.sign(charges[1:]))[0]
@@ -186,12 +192,7 @@ def wider_delays(delays, charges, step=WIDER_STEP, points=WIDER_POINTS):
     The charge rises as the feedback lags more, so charges all above zero put the crossing before the first delay
     and charges all below zero after the last. An empty list means the delays run already hold a sign change.
     """
-    delays = np.asarray(delays, dtype=float)
-    charges = np.asarray(charges, dtype=float)
-    if delays.ndim != 1 or delays.shape != charges.shape or delays.size < 2:
-        raise ValueError("delays and charges must be one-dimensional, of equal length, two or more")
-    if not (np.all(np.isfinite(delays)) and np.all(np.isfinite(charges))):
-        raise ValueError("a delay or a charge is not finite")
+    delays, charges = delays_and_charges(delays, charges)
     if np.all(charges > 0):
         return [float(delays.min() - step * k) for k in range(points, 0, -1)]
     if np.all(charges < 0):
