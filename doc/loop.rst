@@ -131,6 +131,58 @@ The figures below come from bench ``loop`` run at tt, ss and ff through ``signof
      - 1
      - 1
 
+With the drawn detector and pump (extracted, capacitance only; the other blocks on their schematics), the whole sign-off run of commit 17d3eb1 on a clean clone (``.ci/run``) printed the following from bench ``loop``. It is the first run with the lead-in reference as a voltage copy of fb (see Design failures).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - static offset of the pump at code 4 (pump table near lock)
+     - 26.6 ps
+     - 61.6 ps
+     - 11.8 ps
+   * - spread and mean error over the last 32 cycles of the settling run
+     - 4.3 ps, 19.4 ps
+     - 6.0 ps, 49.1 ps
+     - 6.1 ps, 8.9 ps
+   * - ``settle_error_ps`` (±20 ps)
+     - −7.2
+     - −12.5
+     - −3.0
+   * - lock declared by the logic
+     - 0.546 µs
+     - 0.546 µs
+     - 0.546 µs
+   * - ``agreement_pct`` (at most 20 %)
+     - 2.5
+     - 5.1
+     - 8.7
+   * - ``ck`` edges between feedback edges, N = 30 and 31
+     - exactly 30 and 31
+     - exactly 30 and 31
+     - exactly 30 and 31
+   * - C1 change of the +δ run less the −δ run, N = 30 and 31
+     - −1.69 mV and −1.70 mV
+     - −1.06 mV and −1.11 mV
+     - −2.50 mV and −2.55 mV
+   * - ``power_mw``, larger of N = 30 and 31
+     - 19.79
+     - 17.25
+     - 22.12
+   * - ``locked``
+     - 1
+     - 1
+     - 1
+   * - ngspice CPU of the settling run and of each ten-cycle run, with the whole sign-off running beside them
+     - 1713 s, 541 to 565 s
+     - 1569 s, 499 to 522 s
+     - 1645 s, 542 to 571 s
+
+The runs on the schematics, each corner run alone through ``signoff sim``, took:
+
 .. list-table::
    :header-rows: 1
 
@@ -145,7 +197,7 @@ The figures below come from bench ``loop`` run at tt, ss and ff through ``signof
    * - ten cycles, N = 31, +δ and −δ
      - 430 s and 439 s (395 s and 385 s, 437 s and 435 s)
 
-The pump bench's offset, the model fit (tuning of four codes, the pump table, the filter) and the model's phase step add about 14 minutes, so the bench spends about 50 CPU minutes a corner. The model, the four ten-cycle runs and the settling run go side by side after the tuning and the pump bench, one ngspice process each, which brings the bench's wall time near 25 minutes on an idle machine. The lead-in and the whole-loop time point (about 10 ms at a 4 ps cap) set the cost of the ten-cycle runs.
+The pump bench's offset, the model fit (tuning of four codes, the pump table, the filter) and the model's phase step add about 14 minutes, so the bench spent about 50 CPU minutes a corner on the schematics. On the extracted detector and pump the settling run alone took 1135 s at ss (``signoff sim``, nothing beside it) and the ten-cycle runs 450 to 468 s, and within the whole sign-off run the times in the table above. The model, the four ten-cycle runs and the settling run go side by side after the tuning and the pump bench, one ngspice process each, which brings the bench's wall time near 25 minutes on an idle machine. The lead-in and the whole-loop time point (about 10 ms at a 4 ps cap) set the cost of the ten-cycle runs.
 
 Simulation settings
 -------------------

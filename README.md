@@ -20,7 +20,7 @@ The detector (`jelra_pfd`) and the pump with its trim (`jelra_cp`) are drawn (`l
 
 The corners are those of the limits file: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low). Model figures come from the behavioural loop fitted at that corner by the same bench, and the jitter is an estimate. Rows that have no figure yet stand in `signoff/pending`.
 
-Figures on the drawn detector and pump come from the whole `signoff run` of commit 15e53d5 on a clean clone (`.ci/run`), read from its bench logs, and the trim reach from `signoff sim` of bench `pump` of `signoff/jelra_pump.toml` at each corner (commit e6d11e8, the same cells). That run took 122 minutes and ended SIGNOFF FAIL for `jelra`, because `lock_every_corner` was not met at ss and the trim-order fault stopped the pump bench instead of failing `pump_ratio`; both now stand in `signoff/pending`, and the run has not been repeated since. `jelra_pump` ended SIGNOFF PASS, and with its row `pump_trim_rising` and the trim-order fault aimed at it, a later `signoff run` of that configuration alone (commit a7f9019) passed with both faults caught:
+Figures on the drawn detector and pump come from the whole `signoff run` of commit 17d3eb1 on a clean clone (`.ci/run`), read from its bench logs, and the trim reach from `signoff sim` of bench `pump` of `signoff/jelra_pump.toml` at each corner (commit e6d11e8, the same cells). That run took 7175 s (120 minutes) on 8 cores and ended SIGNOFF OPEN for `jelra`, whose only failed items are the three flow rows (the flow script is not written yet), with all four faults caught, and SIGNOFF PASS for `jelra_pump`. Every row met before it stays met, and the rows still open stand in `signoff/pending`. The spur, model and pump figures are the same as in the whole run of commit 15e53d5, to the digits given here.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -38,12 +38,12 @@ Figures on the drawn detector and pump come from the whole `signoff run` of comm
 | Phase margin, N = 30 and 31 | ≥ 55° | 63.7 to 63.9 | 59.4 to 59.7 | 59.3 to 59.6 | bench `model` |
 | Cold start to lock, N = 30 and 31 | ≤ 20 µs | 16.1 to 16.2 | 16.4 to 17.2 | 15.8 to 15.9 | bench `model`, with the logic |
 | Integrated jitter, 10 kHz to 40 MHz | ≤ 1.5 ps at tt | 0.95 (estimate) | | | bench `model`, noise budget |
-| Lock on transistors, 200 ps reference step | locked | locked | not locked | locked | bench `loop`, settling run and ten-cycle runs, extracted |
+| Lock on transistors, 200 ps reference step | locked | locked | locked | locked | bench `loop`, settling run and ten-cycle runs, extracted |
 | Settled error less the pump's static offset | ±20 ps (project row) | −7.2 | −12.5 | −3.0 | bench `loop`, settling run |
 | Model against transistors on the step | ≤ 20 % | 2.5 | 5.1 | 8.7 | bench `loop`, settling run and model |
-| Supply power in lock | ≤ 36 mW at tt | 19.8 | 17.1 | 22.2 | bench `loop`, ten-cycle runs, extracted |
+| Supply power in lock | ≤ 36 mW at tt | 19.8 | 17.3 | 22.1 | bench `loop`, ten-cycle runs, extracted |
 
-At ss the settling run locks, but in the ten-cycle runs of the whole transistor loop vctrl runs from its preset to about 1.65 V within 30 ns of the reference switch in both the +50 ps and −50 ps runs, so the feedback slips by some 500 ps in ten cycles and the correction at N = 31 shows no sign. DN never rises there: the detector's feedback latch does not set on the divider's short pulse when fb also drives the reference input's load. `lock_every_corner` is therefore not met at ss and stands in `signoff/pending` (`doc/loop.rst`).
+In the whole run of commit 15e53d5 the ten-cycle runs at ss lost lock: during the lead-in fb drove the reference input's 50 Ω and 100 fF, and after the switch a copy of that load, about four times the product's load on fb, and under it the divider's short output pulse at ss did not set the detector's feedback latch. The lead-in reference is now a voltage copy of fb that loads it with nothing, and the loop locks at every corner, with corrections of −1.69 / −1.06 / −2.50 mV at N = 30 and −1.70 / −1.11 / −2.55 mV at N = 31 (tt / ss / ff). The drive margin on fb at ss is therefore below 100 fF against the 30 fF route estimate, which stays an open item (`fb-drive`, `doc/loop.rst`).
 
 Before the cells were drawn, a whole run on the schematics (commit e83441e) gave the following. The rows that depend on the detector and the pump (lock, agreement, power, bandwidth, margin, cold start, jitter) have changed since.
 
