@@ -1,7 +1,7 @@
-* pfd bench: detector loaded by the pump, aligned, 80 ps late and 500 ps late feedback, and the divider's own pulse
+* pfd bench: detector loaded by the pump, aligned, 80 ps late and 500 ps late feedback
 
 .options method=trap
-.param period=6.25n edge=50p start=1n fvco=4.96g refdelay=0
+.param period=6.25n edge=50p start=1n
 
 vdd vdd 0 {vdd}
 vmid vmid 0 {vdd/2}
@@ -38,31 +38,11 @@ xrw refw source
 xfw fbw source delay=500p
 xw vdd refw fbw refow upw dnw widew outw vmid stage
 
-* divider pulse, the whole divider at N = 31 from a 50 ohm clock source
-.include "$ROOT/blocks/jelra_divider.spice"
-vck rawck 0 pulse(0 {vdd} 0 25p 25p {0.5/fvco-25p} {1/fvco})
-rck rawck ck 50
-cwck ck 0 10f
-xdiv vdd 0 ck vdd vdd vdd vdd fbd fbclkd jelra_divider
-ckd fbclkd 0 5f
-xrd refd source delay={refdelay}
-xd vdd refd fbd refod upd dnd wided outd vmid stage
-
-.ic v(outa)={vdd/2} v(outc)={vdd/2} v(outw)={vdd/2} v(outd)={vdd/2}
+.ic v(outa)={vdd/2} v(outc)={vdd/2} v(outw)={vdd/2}
 .tran 1p 26n 0 5p
 
 .control
 set num_threads=1
-
-* short run to place the reference on the divider's second edge
-tran 1p 14n 0 5p
-let half = mean(v(vdd)) / 2
-meas tran refpin when v(refd)=half rise=1
-meas tran fbpin when v(fbd)=half rise=2
-let lag = fbpin - refpin
-let shift = lag - 6.25n * floor(lag / 6.25n)
-alterparam refdelay = $&shift
-reset
 run
 let half = mean(v(vdd)) / 2
 
@@ -87,40 +67,5 @@ meas tran refin when v(refa)=half rise=3
 meas tran refout when v(refoa)=half rise=3
 let refo_delay_ps = 1e12 * (refout - refin)
 print refo_delay_ps
-
-* divider pulse, its width at the detector pin and whether it ends before the reset, second aligned cycle
-meas tran fbaligned when v(fbd)=half rise=2
-meas tran fbup when v(fbd)=half rise=3
-meas tran fbdown when v(fbd)=half fall=1 td=$&fbup
-meas tran updown when v(upd)=half fall=1 td=$&fbup
-meas tran dndown when v(dnd)=half fall=1 td=$&fbup
-let fb_pulse_ps = 1e12 * (fbdown - fbup)
-let fb_ends_first = (fbdown lt updown) and (fbdown lt dndown)
-print fb_pulse_ps
-print fb_ends_first
-
-* one up and one dn pulse a cycle, each ended by the reset, after the first aligned cycle
-let inside = time gt (fbaligned + 1n)
-let points = length(time)
-let last = points - 1
-let before = points - 2
-let step = time[1,last] - time[0,before]
-let uphigh = v(upd) gt half
-let dnhigh = v(dnd) gt half
-let refhigh = v(refd) gt half
-let counted = inside[0,before]
-let up_pulses = mean((uphigh[1,last] gt uphigh[0,before]) * counted) * last
-let dn_pulses = mean((dnhigh[1,last] gt dnhigh[0,before]) * counted) * last
-let ref_edges = mean((refhigh[1,last] gt refhigh[0,before]) * counted) * last
-let up_width_ps = 1e12 * mean(uphigh[0,before] * counted * step) * last / up_pulses
-let dn_width_ps = 1e12 * mean(dnhigh[0,before] * counted * step) * last / dn_pulses
-let limit_ps = t_pfd_ps + 100
-let divider_pulse_ok = (fb_pulse_ps gt 0) and (abs(up_pulses - ref_edges) lt 0.5) and (abs(dn_pulses - ref_edges) lt 0.5) and (ref_edges gt 1.5) and (up_width_ps lt limit_ps) and (dn_width_ps lt limit_ps)
-print ref_edges
-print up_pulses
-print dn_pulses
-print up_width_ps
-print dn_width_ps
-print divider_pulse_ok
 .endc
 .end

@@ -156,7 +156,7 @@ These findings came from the layout checks and from runs of the pump, detector, 
      - The detector's sizes and delay MIMs were chosen on bare gates, and its drawing put 5 to 13 fF of wiring on every internal node, so the extracted t_PFD was 535 ps at tt, ``wide`` rose in lock and at ss DN never fired.
      - high
      - The reset loop, the output gates and the ``dn`` inverter are sized for the drawn wiring, and the delay MIMs are removed.
-     - Bench ``pfd`` at every corner on the extracted detector and pump, rows ``pfd_wide_quiet`` and ``divider_pulse``.
+     - Benches ``pfd`` and ``pfd_divider`` at every corner on the extracted detector and pump, rows ``pfd_wide_quiet`` and ``divider_pulse``.
    * - 24
      - On the drawn pump t_inv grew from 41 to 53 ps and the static offset moved past the pump bench's lag range, so the ratio set on the schematic no longer matched 1 + 2·t_inv/t_PFD.
      - high
@@ -165,7 +165,7 @@ These findings came from the layout checks and from runs of the pump, detector, 
    * - 25
      - A slip in the order of the trim ports in the pump's subcircuit line keeps LVS clean, because the ports match by name, while every instance then wires the trim bits in reverse.
      - medium
-     - The extracted netlist takes the schematic's port order, so the pump bench sees the slip.
+     - The extracted netlist takes the schematic's port order, so the trim bench sees the slip in both configurations.
      - Fault ``cp_trim_port_order`` (``tests/faults``) must fail row ``pump_ratio``.
    * - 26
      - A missing contact in one unit of a trim leg leaves the leg short of a unit while every other check of the drawn pump passes.

@@ -8,9 +8,9 @@ Settling run
 
 The bias, detector, pump and filter are the corner's transistor netlists (``jelra_bias``, ``jelra_pfd``, ``jelra_cp``, ``jelra_lpf``). The oscillator and the four divider cells are replaced by ``model/jelra_phase_feedback.va``, compiled by OpenVAF into the run folder. It integrates the divided phase from vtune through the fitted tuning curve of the lock band and loads vtune with the measured input capacitance. Only the phase in excess of fref·t is integrated, so the node stays within a few cycles and its tolerance stays fine. The feedback is a smooth pulse (tanh of the phase, 350 ps high, 30 ps edges) driven through the divider's own two output inverters into the detector's fb input with the 30 fF route load. A second output, high for half a cycle and starting 0.3 of a cycle after the feedback edge, stands for the last divider cell and drives ``fbclk`` through the divider's counter-clock inverters. The time step follows the detector's edges rather than the 4.8 GHz carrier.
 
-The bench fits the oscillator at the corner before the run. The bench ``vco`` tuning sweep (``jelra.benches.vco.tuning``) runs on the lock bands of 4.80 and 4.96 GHz and their neighbours only (six codes), ``lock_point`` picks the band, and a cubic fitted over ±0.3 V about the lock point gives the curve and the preset vtune. The vtune input capacitance comes from the same sweep. The static offset comes from ``jelra.benches.pump.static_offset``.
+The oscillator's curve and the static offset come from the corner's stored characterisation (``model/characterisation``, written by ``make characterise``, ``doc/model.rst``), which the bench checks against its own netlist before it starts. There the bench ``vco`` tuning sweep (``jelra.benches.vco.tuning``) ran on the lock bands of 4.80 and 4.96 GHz and their neighbours only (six codes), ``lock_point`` picked the band, and a cubic fitted over ±0.3 V about the lock point gives the curve and the preset vtune (``jelra.tuning``). The vtune input capacitance comes from the same sweep. The static offset is the zero crossing of the pump's net charge per cycle in periodic steady state at code 4 and 0.9 V over the lags near lock (``jelra.benches.pump.characterise``), as in the pump bench. The model that the agreement compares with is the stored fit with the filter fitted again on the bench's own netlist.
 
-The logic runs through d_cosim (``jelra.logic``), compiled by Verilator with the bias and start waits shortened to 8 cycles each, because the bias is already up at the operating point. The lock and loss rules are those of the RTL. It gets ``refo`` and ``wide`` from the transistor detector and ``fbclk`` from the behavioural divider. Its ``hold`` drives the pump's hold input and its trim bits the pump's trim. The register port writes the band with override set (cycle 6) and then N = 30 with start (cycle 7), so the sequencer passes through hold into track without a search. The reference is placed so that the feedback lags it by the pump bench's offset, and 120 cycles later every reference edge moves 200 ps earlier. The run continues 1.2 µs after the step.
+The logic runs through d_cosim (``jelra.logic``), compiled by Verilator with the bias and start waits shortened to 8 cycles each, because the bias is already up at the operating point. The lock and loss rules are those of the RTL. It gets ``refo`` and ``wide`` from the transistor detector and ``fbclk`` from the behavioural divider. Its ``hold`` drives the pump's hold input and its trim bits the pump's trim. The register port writes the band with override set (cycle 6) and then N = 30 with start (cycle 7), so the sequencer passes through hold into track without a search. The reference is placed so that the feedback lags it by the static offset, and 120 cycles later every reference edge moves 200 ps earlier. The run continues 1.2 µs after the step.
 
 Ten cycles on transistors
 -------------------------
@@ -22,7 +22,7 @@ A run passes its count when every interval between successive feedback edges hol
 Figures
 -------
 
-``locked`` is 1 when the settling run shows one feedback edge for each reference edge over the last 32 cycles with a spread under 10 ps, ``wide`` stays low over the last 64 cycles, the mean error lies within 20 ps of the pump bench's offset, the logic declares lock before the step and keeps it to the end, and all four ten-cycle runs pass. ``agreement_pct`` is the largest difference between the absolute phase-error trajectories of the settling run and the model (``jelra.model.phase_step``) through the same step, in percent of the step, with the two aligned at the reference edge that takes the step and compared from there on.
+``locked`` is 1 when the settling run shows one feedback edge for each reference edge over the last 32 cycles with a spread under 10 ps, ``wide`` stays low over the last 64 cycles, the mean error lies within 20 ps of the static offset, the logic declares lock before the step and keeps it to the end, and all four ten-cycle runs pass. ``agreement_pct`` is the largest difference between the absolute phase-error trajectories of the settling run and the model (``jelra.model.phase_step``) through the same step, in percent of the step, with the two aligned at the reference edge that takes the step and compared from there on.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +32,7 @@ Figures
      - Meaning
    * - ``settle_error_ps``
      - settling
-     - mean phase error over the last 32 cycles less the pump bench's offset
+     - mean phase error over the last 32 cycles less the static offset
    * - ``settle_spread_ps``
      - settling
      - peak-to-peak phase error over the last 32 cycles
@@ -197,7 +197,7 @@ The runs on the schematics, each corner run alone through ``signoff sim``, took:
    * - ten cycles, N = 31, +δ and −δ
      - 430 s and 439 s (395 s and 385 s, 437 s and 435 s)
 
-The pump bench's offset, the model fit (tuning of four codes, the pump table, the filter) and the model's phase step add about 14 minutes, so the bench spent about 50 CPU minutes a corner on the schematics. On the extracted detector and pump the settling run alone took 1135 s at ss (``signoff sim``, nothing beside it) and the ten-cycle runs 450 to 468 s, and within the whole sign-off run the times in the table above. The model, the four ten-cycle runs and the settling run go side by side after the tuning and the pump bench, one ngspice process each, which brings the bench's wall time near 25 minutes on an idle machine. The lead-in and the whole-loop time point (about 10 ms at a 4 ps cap) set the cost of the ten-cycle runs.
+The pump bench's offset, the model fit (tuning of four codes, the pump table, the filter) and the model's phase step added about 14 minutes, so the bench spent about 50 CPU minutes a corner on the schematics. The tuning, the offset and the fit now come from the stored characterisation, and only the filter's AC runs and the model's phase step remain beside the transistor runs. On the extracted detector and pump the settling run alone took 1135 s at ss (``signoff sim``, nothing beside it) and the ten-cycle runs 450 to 468 s, and within the whole sign-off run the times in the table above. The model, the four ten-cycle runs and the settling run go side by side after the tuning and the pump bench, one ngspice process each, which brings the bench's wall time near 25 minutes on an idle machine. The lead-in and the whole-loop time point (about 10 ms at a 4 ps cap) set the cost of the ten-cycle runs.
 
 Simulation settings
 -------------------

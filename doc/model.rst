@@ -3,7 +3,8 @@ Behavioural loop model
 
 The behavioural loop closes the PLL in ngspice on models of the oscillator, divider, detector and pump, around
 the kit netlist of the loop filter, with the logic co-simulated from its RTL. Every part is fitted at the corner
-being judged, from block simulations that the model bench itself runs at that corner on the schematic netlists.
+being judged. The oscillator, detector and pump come from that corner's stored characterisation (below), and the
+filter is fitted by the bench itself on the netlist of its own run.
 Figures on this page come from the model unless a row says otherwise.
 
 Parts
@@ -94,7 +95,11 @@ Runs
      - Use
    * - ``fit(corner, folder)``
      - runs the vco and pump benches' code, the filter AC runs and the bias operating point at the corner and
-       returns a ``Fit``
+       returns a ``Fit`` (``make characterise``)
+   * - ``characterisation.load(corner)``
+     - the corner's stored ``Fit`` and lock tunings, after checking the digests of their inputs against the run
+   * - ``characterisation.with_filter(fit, corner, folder)``
+     - the fit with R1, C1, C2, the pump's share of C2 and vmid from the AC runs and operating point of this run
    * - ``typical_fit()``
      - the tt fit committed in ``model/typical_fit.json``, for the logic bench
    * - ``phase_step(fit, folder, n, step=200e-12)``
@@ -119,6 +124,27 @@ digital edges.
 cold_start_us runs from the reset release to the first reference edge from which every window of the last
 32 cycles, to the end of the run, shows one feedback edge for each reference edge and a phase-error spread below
 10 ps (the loop bench's lock criterion).
+
+Characterisation
+----------------
+
+The transistor runs behind the fit take about 25 CPU minutes a corner, mostly the pump's periodic charge tables.
+They are run once by ``make characterise`` (``make/characterise.toml``, the three corners side by side) and stored in
+``model/characterisation/tt.json``, ``ss.json`` and ``ff.json``. Each file holds the ``Fit`` of ``fit(corner, folder)``
+and the loop bench's lock tunings for N = 30 and 31 (band, vtune, the cubic about the lock point and the vtune
+input capacitance, from ``jelra.tuning.tunings``). The model, loop and spur benches read it.
+
+Each file also records SHA-256 digests of what the runs depended on: every cell of the run's netlist other than
+``jelra_lpf``, the corner header with each kit file it includes replaced by the digest of its content, the block
+files that the decks include (``jelra_coil.spice``, ``converter_clock_load.spice``, ``jelra_divider.spice``) and
+the measurement code (``jelra/model/fitting.py``, ``jelra/tuning.py``, the vco and pump benches,
+``jelra/spice.py`` and ``jelra/measure/edges.py``). ``characterisation.load`` recomputes them on the bench's own
+header and netlist and fails, naming each input that differs, so a changed cell, layout, corner or kit stops the
+benches until ``make characterise`` is run again. Files that the kit files include in turn are not digested.
+
+The loop filter is not stored. Every bench fits R1, C1 and C2 afresh on its own netlist (two AC runs, a few
+seconds), so a change of the filter, as in the planted fault ``model_filter_c1``, reaches the model's figures
+directly.
 
 Time steps
 ----------

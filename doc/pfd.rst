@@ -47,23 +47,113 @@ A NAND of the inverted outputs gives a pulse that lasts as long as the longer of
 
 The flag sets only when ``longb`` stays low long enough for the latch to flip, about 200 ps at tt, so the threshold on the pulse width is the chain delay plus that time. In a scratch run at tt on the extracted layout, with the reset stages at an earlier sizing (t_PFD = 305 ps) and the present threshold chain, ``fb`` late by 80 and 200 ps left the flag clear, 300 ps late pulled ``longb`` only to 0.79 V, and 500 ps late set the flag every cycle. The threshold is therefore between t_PFD + 240 and t_PFD + 460 ps of pulse width, above the t_PFD + 200 ps first aimed at. This has not been repeated with the final reset stages, whose chain delay is 374 ps at tt against 337 ps of pulse in lock.
 
-The whole CI run of commit 0fffc39 ran bench ``pfd`` on the extracted detector and pump at every corner: t_PFD = 298.3, 385.4 and 231.8 ps at tt, ss and ff, ``wide_on_wide`` = 1 and ``wide_on_clean`` = 0 at each, ``divider_pulse_ok`` = 1 at each, and ``refo`` 265.4, 351.2 and 204.8 ps after ``ref``.
+The whole CI run of commit 0fffc39 ran bench ``pfd``, then still a single deck with the divider, on the extracted detector and pump at every corner: t_PFD = 298.3, 385.4 and 231.8 ps at tt, ss and ff, ``wide_on_wide`` = 1 and ``wide_on_clean`` = 0 at each, ``divider_pulse_ok`` = 1 at each, and ``refo`` 265.4, 351.2 and 204.8 ps after ``ref``.
 
 Feedback pulse from the divider
 -------------------------------
 
-The divider gives ``fb`` as a pulse of two oscillator cycles, about 310 to 350 ps wide at the detector pin, while t_PFD reaches 384 ps at ss on the extracted layout. The feedback input then returns low before the reset ends. In the nine-NAND detector this is harmless: the DN input gate stays high while ``dnb`` is low, whatever ``fbb`` does, and it returns low only when the reset releases ``dnb`` with ``fbb`` already high, so the short input can neither end DN early nor set it a second time. The pulse is therefore kept as the divider gives it, and the bench shows the behaviour at each corner.
+The divider gives ``fb`` as a pulse of two oscillator cycles, about 310 to 350 ps wide at the detector pin, while t_PFD reaches 384 ps at ss on the extracted layout. The feedback input then returns low before the reset ends. In the nine-NAND detector this is harmless: the DN input gate stays high while ``dnb`` is low, whatever ``fbb`` does, and it returns low only when the reset releases ``dnb`` with ``fbb`` already high, so the short input can neither end DN early nor set it a second time. The pulse is therefore kept as the divider gives it, and the ``pfd_divider`` bench shows the behaviour at each corner.
 
 This holds only once ``dnb`` is low. From the rising edge of ``fb``, the buffer, the DN input gate and the DN output gate must pull ``dnb`` low before the end of the pulse returns ``fbb`` high, or the input gate lets ``da`` fall again while ``dnb`` is still on its way down. ``dnb`` then falls slowly and DN rises late and short. The ``da`` and ``dnb`` stages must therefore together take well under the pulse width at every corner, and the input gate PMOS (2 µm) and the output gate NMOS (2.5 µm, 2.1 µm on the up side) are sized for that with the drawn wiring. With the final sizes the two stages take 197 ps at tt and 257 ps at ss (extracted layout, scratch runs).
+
+Testbenches
+-----------
+
+Two decks test the extracted detector, and signoff runs them side by side. In both, every copy of ``jelra_pfd`` is loaded by the extracted ``jelra_cp`` at code 4 with a 25 µA source on ``ib`` and a 5 pF MIM capacitor on ``out``, and every source-driven input takes a 160 MHz pulse source with 50 ps edges behind 50 Ω and 100 fF.
+
+``pfd`` (``benches/pfd.sp``) drives three copies from these sources, with ``fb`` aligned in the first, 80 ps late in the second and 500 ps late in the third. ``t_pfd_ps`` is the overlap of UP and DN on the third edge with aligned inputs, found as the first pulse after 13 ns because the drawn detector powers up with UP high. ``wide_on_wide`` is 1 if ``wide`` stays high from 12.5 to 26 ns with the 500 ps error, and ``wide_on_clean`` is 1 if ``wide`` is high at any time in that window with the 80 ps error. The window starts after the second sampling edge, which clears the flag that the drawn detector sets at power-up. ``refo_delay_ps`` runs from ``ref`` to ``refo`` at half the supply. The deck gates the rows ``pfd_wide_fires`` and ``pfd_wide_quiet``, and since it holds no schematic part, signoff judges them on the extracted netlists alone.
+
+``pfd_divider`` (``benches/pfd_divider.sp``) takes ``fb`` for one copy from a whole ``jelra_divider`` (``blocks/jelra_divider.spice``) at N = 31, clocked at 4.96 GHz by a trapezoid source with 25 ps edges behind 50 Ω and 10 fF, so the pulse has the shape and the drive of the divider's output stage. A first run of 14 ns finds the divider's second ``fb`` edge (``fbpin``) and the first reference edge (``refpin``), and the reference source is then delayed so that its edges cross half the supply together with ``fb`` at the detector pins. The 26 ns run that follows gives the figures. ``fb_pulse_ps`` is the width of ``fb`` at half the supply at the detector pin in the second aligned cycle, and ``fb_ends_first`` is 1 when ``fb`` falls there before both UP and DN do. From 1 ns after the first aligned edge to the end of the run, ``ref_edges``, ``up_pulses`` and ``dn_pulses`` count the rising edges of the reference, UP and DN, and ``up_width_ps`` and ``dn_width_ps`` are the mean widths of the UP and DN pulses. ``divider_pulse_ok`` is 1 when UP and DN each give exactly one pulse for every reference edge (at least two), each mean width stays under t_PFD + 100 ps, so every pulse is ended by the reset, and the ``fb`` pulse was measured. The counting lines are tested against hand-made waveforms in ``tests/test_pfd_bench.py``. The deck gates the row ``divider_pulse``, which is judged on the schematic of ``jelra_div23`` because that cell has no layout.
+
+The t_PFD of that limit comes from a second copy in ``pfd_divider``, driven by aligned sources like the first copy of ``pfd`` and measured in the same way. The overlap of the divider-fed copy is not used, because the slower edge of the divider's pulse makes it a few picoseconds longer (298.2 against 295.2 ps at tt in the scratch runs under Detector wiring), which would loosen the limit.
+
+Until the split, a single deck held all four copies and the divider, so every copy was stepped at the pace of the 4.96 GHz clock and through the 14 ns placement run as well. That deck took 750 to 780 CPU seconds a corner, or 1000 to 1260 s of wall time inside a full sign-off run. In the split, ``pfd`` needs 5354 time points at tt against 6931 for the final run of the single deck. The two decks give the same figures within 0.06 ps for 20 to 25 % less CPU, and each finishes in well under half the wall time of the single deck. Both keep the settings of the single deck (trapezoidal integration, 1 ps print step, 5 ps step cap), so no simulator option was changed.
+
+.. list-table:: Split decks against the single deck, extracted detector and pump
+   :header-rows: 1
+
+   * - Figure
+     - Deck
+     - tt
+     - ss
+     - ff
+   * - t_pfd_ps
+     - pfd
+     - 298.26 / 298.25
+     - 385.43 / 385.43
+     - 231.77 / 231.76
+   * - t_pfd_ps
+     - pfd_divider
+     - 298.25 / 298.25
+     - 385.43 / 385.43
+     - 231.76 / 231.76
+   * - wide_on_wide
+     - pfd
+     - 1 / 1
+     - 1 / 1
+     - 1 / 1
+   * - wide_on_clean
+     - pfd
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - refo_delay_ps
+     - pfd
+     - 265.35 / 265.36
+     - 351.19 / 351.20
+     - 204.90 / 204.84
+   * - fb_pulse_ps
+     - pfd_divider
+     - 330.23 / 330.23
+     - 306.54 / 306.54
+     - 348.84 / 348.84
+   * - fb_ends_first
+     - pfd_divider
+     - 1 / 1
+     - 1 / 1
+     - 1 / 1
+   * - ref_edges
+     - pfd_divider
+     - 3 / 3
+     - 3 / 3
+     - 3 / 3
+   * - up_pulses
+     - pfd_divider
+     - 3 / 3
+     - 3 / 3
+     - 3 / 3
+   * - dn_pulses
+     - pfd_divider
+     - 3 / 3
+     - 3 / 3
+     - 3 / 3
+   * - up_width_ps
+     - pfd_divider
+     - 327.42 / 327.42
+     - 420.03 / 420.03
+     - 257.42 / 257.42
+   * - dn_width_ps
+     - pfd_divider
+     - 307.42 / 307.42
+     - 403.23 / 403.23
+     - 237.42 / 237.42
+   * - divider_pulse_ok
+     - pfd_divider
+     - 1 / 1
+     - 1 / 1
+     - 1 / 1
+   * - CPU (s)
+     - pfd + pfd_divider
+     - 260 + 322 / 777
+     - 277 + 326 / 751
+     - 270 + 312 / 766
+
+Each cell gives the figure of the split deck before the slash and that of the single deck after it. All six runs of the split decks and the three of the single deck used ``signoff sim signoff/jelra.toml BENCH --corner C`` on the tree of commit 4890a73, the single deck as committed there. The single deck gave exactly the figures of the CI run of commit 17d3eb1. CPU is the user time of each ``signoff sim`` command, summed over both split decks. The machine ran 3 to 9 other ngspice processes at the same time, so the wall times (4.4 to 4.6 minutes for ``pfd``, 5.2 to 5.5 minutes for ``pfd_divider`` and 12.5 to 13.0 minutes for the single deck) are only a rough guide.
 
 Results
 -------
 
-The figures in this section were taken on the schematic at the earlier sizes, before the detector was drawn and resized for its wiring, and have not been rerun. The extracted figures are under Detector wiring.
-
-All figures come from ``signoff sim signoff/jelra.toml pfd`` (``benches/pfd.sp``) at each corner, on the schematic (transistor netlists of ``jelra_pfd``, ``jelra_cp`` and ``jelra_div23``). The bench drives four copies of the detector, each loaded by ``jelra_cp`` at code 4 with a 25 µA source on ``ib`` and a 5 pF MIM capacitor on ``out``. The first three take 160 MHz pulse sources with 50 ps edges behind 50 Ω and 100 fF on both inputs. ``fb`` is aligned in the first copy, 80 ps late in the second and 500 ps late in the third. ``t_pfd_ps`` is the overlap of UP and DN on the third edge with aligned inputs, found as the first pulse after 13 ns because the drawn detector powers up with UP high. ``wide_on_wide`` is 1 if ``wide`` stays high from 12.5 to 26 ns with the 500 ps error, ``wide_on_clean`` is 1 if ``wide`` is high at any time in that window with the 80 ps error. The window starts after the second sampling edge, which clears the flag that the drawn detector sets at power-up, and ``refo_delay_ps`` runs from ``ref`` to ``refo`` at vdd/2.
-
-The fourth copy takes ``fb`` from a whole ``jelra_divider`` (``blocks/jelra_divider.spice``) at N = 31, clocked at 4.96 GHz by a trapezoid source with 25 ps edges behind 50 Ω and 10 fF, so the pulse has the shape and the drive of the divider's output stage. A first run of 14 ns finds the divider's second ``fb`` edge (``fbpin``) and the first reference edge (``refpin``), and the reference source is then delayed so that its edges cross half the supply together with ``fb`` at the detector pins. The 26 ns run that follows gives the figures below. ``fb_pulse_ps`` is the width of ``fb`` at half the supply at the detector pin in the second aligned cycle, and ``fb_ends_first`` is 1 when ``fb`` falls there before both UP and DN do. From 1 ns after the first aligned edge to the end of the run, ``ref_edges``, ``up_pulses`` and ``dn_pulses`` count the rising edges of the reference, UP and DN, and ``up_width_ps`` and ``dn_width_ps`` are the mean widths of the UP and DN pulses. ``divider_pulse_ok`` is 1 when UP and DN each give exactly one pulse for every reference edge (at least two), each mean width stays under t_PFD + 100 ps, so every pulse is ended by the reset, and the ``fb`` pulse was measured. The counting lines are tested against hand-made waveforms in ``tests/test_pfd_bench.py``.
+The figures in this section were taken on the schematic at the earlier sizes, before the detector was drawn and resized for its wiring, and have not been rerun. They come from ``signoff sim signoff/jelra.toml pfd`` at each corner on the transistor netlists of ``jelra_pfd``, ``jelra_cp`` and ``jelra_div23``, when ``benches/pfd.sp`` still held all four copies. The figures are defined under Testbenches, and the extracted figures are there and under Detector wiring.
 
 .. list-table:: Detector bench, schematic
    :header-rows: 1
@@ -109,7 +199,7 @@ The fourth copy takes ``fb`` from a whole ``jelra_divider`` (``blocks/jelra_divi
      - 1
      - 1
 
-The divider's pulse ends before UP and DN at every corner, by 357 ps at tt, 616 ps at ss and 189 ps at ff, and UP and DN give one pulse a cycle, 9 to 22 ps longer than t_PFD. The bench takes about 5 CPU minutes a corner (``time`` of the ``signoff sim`` command, 4.8 to 5.0 minutes at tt and ss), most of it in the divider, against 75 s before the fourth copy was added. The supply power of the detector and the pump together, 391 µW at tt, is measured by the pump bench (see the ratioed pump note).
+The divider's pulse ends before UP and DN at every corner, by 357 ps at tt, 616 ps at ss and 189 ps at ff, and UP and DN give one pulse a cycle, 9 to 22 ps longer than t_PFD. That deck took about 5 CPU minutes a corner on the schematic (``time`` of the ``signoff sim`` command, 4.8 to 5.0 minutes at tt and ss), against 75 s before the fourth copy was added. The supply power of the detector and the pump together, 391 µW at tt, is measured by the pump bench (see the ratioed pump note).
 
 Detector wiring
 ---------------

@@ -423,9 +423,9 @@ With ``hold`` high the transmission gate ``xthold`` (2 µm NMOS and 4 µm PMOS) 
 Reference spur
 --------------
 
-The spur bench (``python3 -m jelra.benches.spur``, bench ``spur``) holds the loop in lock at N = 30 (4.80 GHz) with the detector, the pump and its trim, the filter and ``jelra_bias`` on transistors. The oscillator and the dividers are the behavioural ones of the loop bench's settling run (``model/jelra_phase_feedback.va`` and its two output stages), fitted at the corner to a tuning sweep of the lock band and its two neighbours, so the detector sees a feedback pulse of the divider's width. Kvco is the slope of that fit at the lock voltage. Band, N and trim are fixed sources, and the logic is not in the run.
+The spur bench (``python3 -m jelra.benches.spur``, bench ``spur``) holds the loop in lock at N = 30 (4.80 GHz) with the detector, the pump and its trim, the filter and ``jelra_bias`` on transistors. The oscillator and the dividers are the behavioural ones of the loop bench's settling run (``model/jelra_phase_feedback.va`` and its two output stages), fitted at the corner to the loop bench's tuning of the lock band for N = 30, so the detector sees a feedback pulse of the divider's width. Kvco is the slope of that fit at the lock voltage. The tuning and the pump's static offset, t_PFD and static currents come from the corner's stored characterisation (``model/characterisation``, ``doc/model.rst``), the same as the loop bench uses. Band, N and trim are fixed sources, and the logic is not in the run.
 
-Each trim code gets one transient that starts in lock. The filter zero and vctrl start at the lock voltage, and the feedback edges are placed at the code's expected offset. For the codes of the first round that offset is the pump bench's static offset at code 4 (``characterise`` over lags of −120 to 180 ps at 0.9 V), moved by (Idn(code) − Idn(4))·t_PFD/Iup. Every later code starts on the line through the settled mean phase errors of the two nearest codes already run, because the loop settles further apart from code to code than that estimate gives. A one-cycle run before each transient measures how late the first feedback edge lands at the detector pin against its intended time (the output stages are slower than the nominal 35 ps each that the settling run assumes), and the transient places its edges by that lag.
+Each trim code gets one transient that starts in lock. The filter zero and vctrl start at the lock voltage, and the feedback edges are placed at the code's expected offset. For the codes of the first round that offset is the static offset at code 4 (``characterise`` over the lags near lock at 0.9 V, stored in the characterisation), moved by (Idn(code) − Idn(4))·t_PFD/Iup. Before the characterisation was stored the bench ran its own tuning sweep of the lock band and its two neighbours and its own periodic run over lags of −120 to 180 ps. That sweep took the lag correction from another middle code and picked band 10 at 1.003 V at tt where the loop bench picks band 9 at 0.930 V. Every later code starts on the line through the settled mean phase errors of the two nearest codes already run, because the loop settles further apart from code to code than that estimate gives. A one-cycle run before each transient measures how late the first feedback edge lands at the detector pin against its intended time (the output stages are slower than the nominal 35 ps each that the settling run assumes), and the transient places its edges by that lag.
 
 The detector's operating point can have UP asserted with both inputs low, which pumped vctrl up by 170 mV in the first run. Its latch nets (``upb``, ``dnb``, ``ua`` to ``uc``, ``da`` to ``dc``, ``reset``, ``resetd``, ``up`` and ``dn``) are therefore given initial conditions of the idle state, and the extracted netlist keeps those names. The bench fails when the configured detector lacks any of them. ``hold`` stays low. An earlier version held the pump over the first pair of edges instead, but ``hold`` ties vctrl to ``vmid`` through about 1 kΩ and pulled it off the lock voltage.
 
@@ -746,7 +746,7 @@ Iup and the down current of every code come from operating points with ``out`` a
      - 69.4
      - 69.5
 
-The row is met at every corner with code 4. A second row of that configuration, ``pump_trim_rising``, asks that Idn rise from code 0 to code 7, so that each trim bit reaches its own leg. The planted fault ``cp_trim_port_order_drawn`` lists the trim ports of the pump in the wrong order, and that row catches it on the extracted cells. In ``signoff/jelra.toml`` the same patch is aimed at ``pump_ratio``. It was first no catch, because the pump bench stopped when the pump no longer balanced within its lags. The bench now steps the lag up to 300 ps beyond them on the side of the balance, and a run of bench ``pump`` at tt with the patch applied to a copy (``signoff sim``, outside the sign-off) read ``ratio_error_steps`` = −3.239 at code 4 (Idn/Iup 1.2125, the one-unit leg) with the balance found at −39.3 ps, so the row fails as it should. At ss and ff the error lies near +0.4 steps, so the margin there is about 0.07 to 0.1 steps, which is the quantisation of a 2.5% step rather than a shortfall of the trim's reach. The CPU times are those of the three corners run side by side.
+The row is met at every corner with code 4. A second row of that configuration, ``pump_trim_rising``, asks that Idn rise from code 0 to code 7, so that each trim bit reaches its own leg. The planted fault ``cp_trim_port_order_drawn`` lists the trim ports of the pump in the wrong order, and that row catches it on the extracted cells. In ``signoff/jelra.toml`` the same patch is aimed at ``pump_ratio``. It was first no catch, because the pump bench stopped when the pump no longer balanced within its lags. The bench now steps the lag up to 300 ps beyond them on the side of the balance, and a run of bench ``pump`` at tt with the patch applied to a copy (``signoff sim``, outside the sign-off) read ``ratio_error_steps`` = −3.239 at code 4 (Idn/Iup 1.2125, the one-unit leg) with the balance found at −39.3 ps, so the row fails as it should. Row ``pump_ratio`` now reads the same figure from bench ``trim`` of ``signoff/jelra.toml``, the trim bench above on the detector and pump alone (about 40 CPU seconds against 600 to 840 for the pump bench), so the fault reruns the short bench. The pump bench still prints its own ratio and error at code 4. At ss and ff the error lies near +0.4 steps, so the margin there is about 0.07 to 0.1 steps, which is the quantisation of a 2.5% step rather than a shortfall of the trim's reach. The CPU times are those of the three corners run side by side.
 
 An earlier form of the bench sank a fixed 25 µA at every corner (commit 5134e84). It gave 0.036, 0.243 and −0.492 steps, the last at code 3, because the ratio moves with the reference current, as the next paragraph shows.
 

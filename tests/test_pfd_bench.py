@@ -10,8 +10,8 @@ ALIGNED = [5.5e-9, 11.75e-9, 18.0e-9, 24.25e-9]
 
 
 def pulse_count_lines():
-    """The divider-pulse lines of the pfd bench's control block, as the bench runs them."""
-    text = (ROOT / "benches" / "pfd.sp").read_text()
+    """The divider-pulse lines of the pfd_divider bench's control block, as the bench runs them."""
+    text = (ROOT / "benches" / "pfd_divider.sp").read_text()
     start = text.index("* divider pulse, its width")
     return text[start:text.index(".endc", start)]
 

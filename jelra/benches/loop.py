@@ -5,13 +5,12 @@ import csv
 import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass
 
 import numpy as np
 
 from jelra import spice
-from jelra.benches import pump, vco
 from jelra.measure import edges
+from jelra.model import characterisation
 
 FREF = 160e6
 PERIOD = 1 / FREF
@@ -37,7 +36,6 @@ SETTLE_START = 2e-9
 SETTLE_STEP_CYCLE = 120
 SETTLE_AFTER_STEP = 1.2e-6
 SETTLE_MAX_STEP = 20e-12
-FIT_SPAN = 0.3
 FEEDBACK_PULSE = 350e-12
 FEEDBACK_EDGE = 30e-12
 CLOCK_LAG = 0.3
@@ -54,8 +52,6 @@ TEN_MAX_STEP = 4e-12
 TEN_OPTIONS = "klu"
 DIVIDER_CODES = {30: (1, 1, 1, 0), 31: (1, 1, 1, 1)}
 
-# lock codes of bench vco for 4.80 and 4.96 GHz; the sweep covers each and its neighbours and confirms it
-BAND_GUESS = {"tt": {30: 9, 31: 6}, "ss": {30: 8, 31: 5}, "ff": {30: 10, 31: 7}}
 
 
 def reference_edges(lead_in, cycles, step_cycle, step):
@@ -88,61 +84,6 @@ def bit_pwl(changes, vdd, edge=EDGE):
             points += [(time, level * vdd), (time + edge, value * vdd)]
             level = value
     return " ".join(f"{time:.6e} {value:g}" for time, value in points)
-
-
-# band and tuning curve
-
-@dataclass
-class Tuning:
-    band: int
-    vtune: float
-    f0: float
-    vfit: float
-    k1: float
-    k2: float
-    k3: float
-    ctune: float
-    cpu_s: float
-
-    def frequency(self, voltage):
-        x = voltage - self.vfit
-        return self.f0 + x * (self.k1 + x * (self.k2 + x * self.k3))
-
-
-def fit_band(control, frequency, target, centre, span=FIT_SPAN):
-    """vtune at which a band reaches the target, and a cubic of frequency about that vtune over span volts."""
-    control = np.asarray(control, dtype=float)
-    frequency = np.asarray(frequency, dtype=float)
-    for _ in range(2):
-        near = np.abs(control - centre) <= span
-        if np.count_nonzero(near) < 6:
-            raise ValueError(f"only {np.count_nonzero(near)} tuning points within {span} V of {centre:.3f} V")
-        k3, k2, k1, f0 = np.polyfit(control[near] - centre, frequency[near], 3)
-        roots = np.roots([k3, k2, k1, f0 - target])
-        real = roots[np.abs(roots.imag) < 1e-9].real
-        inside = real[np.abs(real) <= span]
-        if inside.size == 0:
-            raise ValueError(f"the fitted curve does not reach {target / 1e9:.4f} GHz within {span} V")
-        centre += float(inside[np.argmin(np.abs(inside))])
-    k3, k2, k1, f0 = np.polyfit(control[near] - centre, frequency[near], 3)
-    return centre, (f0, k1, k2, k3)
-
-
-def tunings(corner, folder):
-    """Lock band, vtune and fitted curve for N = 30 and 31, from a sweep of the two lock bands and their neighbours."""
-    guess = BAND_GUESS.get(corner.name, BAND_GUESS["tt"])
-    codes = list(range(min(guess.values()) - 1, max(guess.values()) + 2))
-    details = {}
-    table = vco.tuning(corner, folder, codes, details)
-    found = {}
-    for divide in (30, 31):
-        target = divide * FREF
-        near = {code: table[code] for code in (guess[divide] - 1, guess[divide], guess[divide] + 1)}
-        band, vtune = vco.lock_point(near, target)
-        vtune, (f0, k1, k2, k3) = fit_band(*table[band], target, vtune)
-        found[divide] = Tuning(band=band, vtune=vtune, f0=f0, vfit=vtune, k1=k1, k2=k2, k3=k3,
-                               ctune=vco.tune_capacitance(details[band]), cpu_s=details["cpu_seconds"])
-    return found
 
 
 # whole loop on transistors
@@ -532,20 +473,19 @@ def settle(corner, folder, tuning, offset, logic_text=None, max_step=SETTLE_MAX_
 
 # model through the same step
 
-def model_step(corner, folder, near=None):
-    """The fitted model through the same step: reference edge times and phase errors."""
+def model_step(fit, folder):
+    """The model through the same step: reference edge times and phase errors."""
     from jelra import model
 
-    fit = model.fit(corner, folder, near)
     return model.phase_step(fit, folder, DIVIDE, step=STEP, settle=SETTLE_AFTER_STEP)
 
 
 RUNS = {
     "settle": "settling run: bias, detector, pump and filter on transistors, oscillator and dividers behavioural",
     "ten": "ten reference cycles of the whole loop on transistors, N = 30 and 31, reference at +-50 ps",
-    "model": "behavioural model through the same step",
-    "vco": "tuning sweep of the lock bands and their neighbours, transistors",
-    "pump": "static offset of the pump bench, transistors",
+    "model": "behavioural model through the same step, its filter fitted on this run's netlist",
+    "characterisation": "lock tunings and the pump's static offset from the corner's stored transistor "
+                        "characterisation (make characterise)",
 }
 
 
@@ -568,22 +508,18 @@ def main():
         named.extend((name, value, run) for name, value in values.items())
         write_summary(folder / "summary.txt", corner, named, failures)
 
-    # the pump table near lock gives the static offset here and the model fit's 0.9 V row below
-    with ProcessPoolExecutor(max_workers=1) as pool:
-        tuned = pool.submit(tunings, corner, folder / "vco")
-        near = pump.characterise(corner, folder / "pump", delays=pump.LOCK_DELAYS, vctrls=(pump.VMID,),
-                                 codes=(pump.NOMINAL_CODE,))
-        tuning = tuned.result()
-    offset = near.offset
-    record("vco", {"band_n30": tuning[30].band, "vtune_n30_v": tuning[30].vtune, "band_n31": tuning[31].band,
-                   "vtune_n31_v": tuning[31].vtune, "kvco_n30_mhz_v": tuning[30].k1 / 1e6,
-                   "ctune_pf": tuning[30].ctune * 1e12, "vco_cpu_s": tuning[30].cpu_s})
-    record("pump", {"static_offset_ps": offset * 1e12})
+    stored = characterisation.load(corner)
+    tuning, offset = stored.tunings, stored.fit.offset
+    fit = characterisation.with_filter(stored.fit, corner, folder / "filter")
+    record("characterisation", {"band_n30": tuning[30].band, "vtune_n30_v": tuning[30].vtune,
+                                "band_n31": tuning[31].band, "vtune_n31_v": tuning[31].vtune,
+                                "kvco_n30_mhz_v": tuning[30].k1 / 1e6, "ctune_pf": tuning[30].ctune * 1e12,
+                                "static_offset_ps": offset * 1e12})
 
     # the model and the four ten-cycle runs need only the tuning and the offset, so they run beside the
     # settling run, one ngspice process each, and every process counts its own children's cpu time
     with ProcessPoolExecutor(max_workers=5) as pool:
-        stepped = pool.submit(model_step, corner, folder / "model", near)
+        stepped = pool.submit(model_step, fit, folder / "model")
         ten = start_ten_cycles(pool, corner, folder / "ten", tuning, offset)
         settled, errors, _ = settle(corner, folder / "settle", tuning[30], offset)
         record("settle", settled)

@@ -1,10 +1,14 @@
-"""Model bench: the loop model fitted at the corner, its bandwidth and margin at each lock point, cold start."""
+"""Model bench: the loop model of the corner, its bandwidth and margin at each lock point, cold start.
+
+The oscillator and pump come from the corner's stored characterisation (make characterise), and the filter is
+fitted here on this run's netlist.
+"""
 
 import resource
 import sys
 
 from jelra import spice
-from jelra.model import fitting, runs
+from jelra.model import characterisation, runs
 
 FREF = 160e6
 DIVIDES = (30, 31)
@@ -38,7 +42,8 @@ def main():
     folder = corner.folder
     from jelra import logic
 
-    fit = fitting.fit(corner, folder / "fit")
+    stored = characterisation.load(corner)
+    fit = characterisation.with_filter(stored.fit, corner, folder / "filter")
     (folder / "fit.json").write_text(fit.to_json())
     figures = fit_figures(fit)
     cpu = {f"cpu_fit_{part}_s": seconds for part, seconds in fit.cpu.items()}

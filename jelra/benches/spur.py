@@ -4,7 +4,7 @@ behavioural oscillator and divider, with the reference spur taken from the vctrl
 Each code's run starts in lock: vctrl and the filter zero at the lock voltage, the feedback at that code's
 expected offset and the detector's latches idle. It runs a lead-in and then two blocks of BLOCK_CYCLES. The
 lead-in is set by the loop's slow mode, the pole near the filter zero, which decays by e in about 60 reference
-cycles and carries whatever the start disturbed. The first round starts from the pump bench's offset and gets
+cycles and carries whatever the start disturbed. The first round starts from the stored static offset and gets
 LEAD_CYCLES. Later codes start on the line through the settled errors of the codes already run, closer to their
 lock point, and get LINE_LEAD_CYCLES. The loop counts as in periodic steady state when the ripple fundamental of
 the two blocks differs by at most RIPPLE_BOUND of the later one (or by AMPLITUDE_FLOOR) and their mean phase
@@ -14,7 +14,7 @@ block.
 The trim search starts at the nominal code and its neighbours and then adds the best code's missing neighbours
 until the best code has both neighbours run or sits at an end of the range, which brackets the minimum of a
 spur that has one minimum over the codes. Starting at codes 4, 6 and 7 would save two runs where code 7 is best,
-but the pump bench's estimate then starts codes 6 and 7 about 20 ps short of their lock point, and after 88 cycles
+but the offset estimate then starts codes 6 and 7 about 20 ps short of their lock point, and after 88 cycles
 they still read the spur up to 0.08 dB low.
 
 At tt on the extracted detector and pump, lead-ins of 72 and 64 cycles against 88 from the same start moved no
@@ -30,9 +30,11 @@ from dataclasses import dataclass
 import numpy as np
 
 from jelra import spice
+from jelra import tuning as tunes
 from jelra.benches import loop, pump, vco
 from jelra.measure import edges
 from jelra.measure.spur import reference_spur
+from jelra.model import characterisation
 
 FREF = loop.FREF
 PERIOD = loop.PERIOD
@@ -64,14 +66,14 @@ OFFSET_DELAYS = (-120e-12, -60e-12, 0.0, 60e-12, 120e-12, 180e-12)
 
 def lock_tuning(corner, folder, divide=DIVIDE):
     """Lock band, vtune and fitted curve for one N, from a sweep of the guessed band and its neighbours."""
-    guess = loop.BAND_GUESS.get(corner.name, loop.BAND_GUESS["tt"])[divide]
+    guess = tunes.BAND_GUESS.get(corner.name, tunes.BAND_GUESS["tt"])[divide]
     codes = [guess - 1, guess, guess + 1]
     details = {}
     table = vco.tuning(corner, folder, codes, details)
     target = divide * FREF
     band, vtune = vco.lock_point(table, target)
-    vtune, (f0, k1, k2, k3) = loop.fit_band(*table[band], target, vtune)
-    return loop.Tuning(band=band, vtune=vtune, f0=f0, vfit=vtune, k1=k1, k2=k2, k3=k3,
+    vtune, (f0, k1, k2, k3) = tunes.fit_band(*table[band], target, vtune)
+    return tunes.Tuning(band=band, vtune=vtune, f0=f0, vfit=vtune, k1=k1, k2=k2, k3=k3,
                        ctune=vco.tune_capacitance(details[band]), cpu_s=details["cpu_seconds"])
 
 
@@ -308,12 +310,12 @@ def main():
     corner = spice.Corner()
     folder = corner.folder
     idle_nets(corner.netlist.read_text())
+    stored = characterisation.load(corner)
+    tuning, fit = stored.tunings[DIVIDE], stored.fit
+    offsets = Offsets(nominal=fit.offset, t_pfd=fit.t_pfd, iup=fit.iup, idn=fit.idn, cpu_s=0.0)
+    kvco = tuning.k1
+    osdi = loop.compile_model(folder)
     with ProcessPoolExecutor(max_workers=workers()) as pool:
-        tuned = pool.submit(lock_tuning, corner, folder / "vco")
-        offsets = pump_offsets(corner, folder / "pump")
-        tuning = tuned.result()
-        kvco = tuning.k1
-        osdi = loop.compile_model(folder)
         results, code_cpu = search(corner, folder, tuning, osdi, offsets, kvco, pool=pool, width=workers())
 
     best = best_code({code: result.spur_dbc for code, result in results.items()})
@@ -332,7 +334,7 @@ def main():
         figures[f"mean_error_ps_code{code}"] = results[code].mean_error * 1e12
     figures["pss_ripple_change_pct"] = max(result.change_pct for result in results.values())
     figures["pss_phase_change_ps"] = max(result.phase_change for result in results.values()) * 1e12
-    figures["cpu_s"] = tuning.cpu_s + offsets.cpu_s + code_cpu
+    figures["cpu_s"] = code_cpu
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
