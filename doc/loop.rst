@@ -131,7 +131,7 @@ The figures below come from bench ``loop`` run at tt, ss and ff through ``signof
      - 1
      - 1
 
-With the drawn detector and pump (extracted, capacitance only; the other blocks on their schematics), the whole sign-off run of commit 17d3eb1 on a clean clone (``.ci/run``) printed the following from bench ``loop``. It is the first run with the lead-in reference as a voltage copy of fb (see Design failures).
+With the drawn detector and pump (extracted, capacitance only; the other blocks on their schematics), the whole sign-off run of commit 17d3eb1 on a clean clone (``.ci/run``) printed the following from bench ``loop``. It is the first run with the lead-in reference as a voltage copy of fb (see Design failures). The whole run of commit 499bc7f, the first with the tuning and the offset read from the stored characterisation, printed the same figures to the digits given. Its CPU times follow the schematic run times below.
 
 .. list-table::
    :header-rows: 1
@@ -199,6 +199,8 @@ The runs on the schematics, each corner run alone through ``signoff sim``, took:
 
 The pump bench's offset, the model fit (tuning of four codes, the pump table, the filter) and the model's phase step added about 14 minutes, so the bench spent about 50 CPU minutes a corner on the schematics. The tuning, the offset and the fit now come from the stored characterisation, and only the filter's AC runs and the model's phase step remain beside the transistor runs. On the extracted detector and pump the settling run alone took 1135 s at ss (``signoff sim``, nothing beside it) and the ten-cycle runs 450 to 468 s, and within the whole sign-off run the times in the table above. The model, the four ten-cycle runs and the settling run go side by side after the tuning and the pump bench, one ngspice process each, which brings the bench's wall time near 25 minutes on an idle machine. The lead-in and the whole-loop time point (about 10 ms at a 4 ps cap) set the cost of the ten-cycle runs.
 
+In the whole CI run of commit 499bc7f the settling runs took 1802, 1739 and 1935 s of CPU at tt, ss and ff and the ten-cycle runs 521 to 620 s each. The loop benches started 741 s into the spec check, after the vco, spur, model and buffer benches that the limits file lists first, and their settling runs ended the check at 3638 s, running for about 20 minutes with most of the machine idle. The ten-cycle runs and the model now run at nice 10 and the settling run at the default priority, so that the settling run keeps a processor while the machine is full.
+
 Simulation settings
 -------------------
 
@@ -219,6 +221,8 @@ Every run uses trap integration at ngspice's default tolerances and no device by
      - 20 ps step cap
      - the same settling run at a 5 ps step cap, tt, with the logic's outputs held by constant levels and 0.15 µs after the step
      - phase errors within 4.5 ps of each other during the start-up transient (about 100 ps deep) and within 2.5 ps over the first 0.15 µs after the step; 181 s of CPU at 20 ps for 0.78 µs simulated against 679 s at 5 ps
+
+A 40 ps cap was tried on the settling run to shorten the sign-off, against the 20 ps run of the whole CI run of commit 17d3eb1 at tt (the same deck and extracted cells, ``signoff sim`` environment, nothing else changed). It gave a mean error of 20.3 ps against 19.4 ps and a spread of 5.6 ps against 4.3 ps over the last 32 cycles and took 1254 s of CPU against 1713 s within the loaded CI run and about 1135 s alone, so it saved little, and the 20 ps cap was kept. The spur bench's code 4 run at tt with the same 40 ps cap read −50.794 dBc against −50.813 dBc at 20 ps, for 166 s of CPU against 246 s, but its settled mean phase error moved from 27.4 to 37.6 ps, so the spur bench also keeps 20 ps.
 
 Design failures
 ---------------

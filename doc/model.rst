@@ -128,8 +128,9 @@ cold_start_us runs from the reset release to the first reference edge from which
 Characterisation
 ----------------
 
-The transistor runs behind the fit take about 25 CPU minutes a corner, mostly the pump's periodic charge tables.
-They are run once by ``make characterise`` (``make/characterise.toml``, the three corners side by side) and stored in
+The transistor runs behind the fit take about 25 CPU minutes a corner, mostly the pump's periodic charge tables
+(1476, 1298 and 1530 s at tt, ss and ff in the run that wrote the present files, with the lock tunings). They are
+run once by ``make characterise`` (``make/characterise.toml``, the three corners side by side) and stored in
 ``model/characterisation/tt.json``, ``ss.json`` and ``ff.json``. Each file holds the ``Fit`` of ``fit(corner, folder)``
 and the loop bench's lock tunings for N = 30 and 31 (band, vtune, the cubic about the lock point and the vtune
 input capacitance, from ``jelra.tuning.tunings``). The model, loop and spur benches read it.
@@ -140,7 +141,8 @@ files that the decks include (``jelra_coil.spice``, ``converter_clock_load.spice
 the measurement code (``jelra/model/fitting.py``, ``jelra/tuning.py``, the vco and pump benches,
 ``jelra/spice.py`` and ``jelra/measure/edges.py``). ``characterisation.load`` recomputes them on the bench's own
 header and netlist and fails, naming each input that differs, so a changed cell, layout, corner or kit stops the
-benches until ``make characterise`` is run again. Files that the kit files include in turn are not digested.
+benches until ``make characterise`` is run again. Files that the kit files include in turn are not digested. A second run of
+``make characterise`` on the tree of commit 499bc7f wrote the same three files, apart from their CPU seconds.
 
 The loop filter is not stored. Every bench fits R1, C1 and C2 afresh on its own netlist (two AC runs, a few
 seconds), so a change of the filter, as in the planted fault ``model_filter_c1``, reaches the model's figures
@@ -285,7 +287,11 @@ The ss and ff runs leave out the noise budget, which is judged at tt alone.
 CPU
 ---
 
-CPU seconds of the model bench (``cpu_s`` and its parts):
+With the characterisation stored, the model bench spends 373, 114 and 106 CPU seconds at tt, ss and ff (whole CI
+run of commit 499bc7f): the filter's AC runs (2 to 4 s), the logic build (14 to 19 s), the two cold starts (90 to
+91 s) and, at tt, the noise budget (260 s). Its figures are the same as when it ran the fits itself.
+
+Before that, the bench ran the fits at every corner. Its CPU seconds (``cpu_s`` and its parts), schematic:
 
 .. list-table::
    :header-rows: 1

@@ -549,6 +549,8 @@ Records of the runs so far:
      - Spur −50.65 dBc (code 3) to −51.19 dBc (code 7), best code 7, A1 7.26 mV, offset 27.7 ps. Every code in periodic steady state. 2737 s of CPU.
    * - tt, same cells, 72 + 2 × 8 cycles in the first round and 64 + 2 × 8 on the line (commit 610c480)
      - Spur −50.66 dBc (code 3) to −51.20 dBc (code 7), best code 7, A1 7.24 mV. Every code in periodic steady state, at most 0.16% and 0.73 ps. 2241 s of CPU.
+   * - tt, ss and ff, same cells and cycles, tuning and offset from the stored characterisation (whole CI run of commit 499bc7f)
+     - Spur −50.52 to −51.07 dBc at tt (band 9 at 0.930 V), −50.92 to −51.64 dBc at ss and −51.60 to −52.11 dBc at ff over codes 3 to 7, best code 7 at every corner, A1 7.24, 6.90 and 6.43 mV. Every code in periodic steady state, at most 0.62% and 1.81 ps (ff). 1474, 1457 and 1531 s of CPU for the code runs alone, within the loaded sign-off run.
 
 N = 31 was not run. The matched pump (``python3 -m jelra.benches.spur_matched``, ``make spur-matched`` through ``make/spur_matched.toml``) writes a copy of the configured netlist into its run folder in which the down mirror's output units, the cascode and source devices chained from ``out`` to the down switches, are narrowed until Idn = Iup at code 4 (the sink reference stays as drawn), and measures the spur in the same way at code 4. It finds the 86 units of the extracted pump by their connections. The letter reports −66.7 dBc for its ratioed pump against −62.8 dBc for a matched one.
 
@@ -583,7 +585,7 @@ The matched runs (``make spur-matched``, here ``signoff sim make/spur_matched.to
      - 1.44
      - 3.9
 
-On this layout the ratio lowers the spur by 1.3 to 1.6 dB, where the letter finds 3.9 dB. Why the gain is smaller here is not traced (pending item spur-trim).
+On this layout the ratio lowers the spur by 1.3 to 1.6 dB, where the letter finds 3.9 dB. Why the gain is smaller here is not traced (pending item spur-trim). The ratioed and matched runs of this table each took the lock band from their own tuning sweep (band 10 at 1.003 V at tt). With the loop's tuning of the stored characterisation (band 9 at 0.930 V at tt), the ratioed spur at the best code reads −51.07, −51.64 and −52.11 dBc and at code 4 −50.81, −51.27 and −51.89 dBc, and the matched pump has not been rerun on that tuning.
 
 Drawn pump
 ----------

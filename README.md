@@ -18,22 +18,22 @@ Every analog block is a hand-written SPICE subcircuit on the SKY130 kit's device
 
 The detector (`jelra_pfd`) and the pump with its trim (`jelra_cp`) are drawn (`layout/`, `doc/layout.rst`), and every bench that uses them now simulates their extracted netlists (capacitance only). Both cells pass DRC in the kit's KLayout deck and in Magic's full rules and match their schematics in LVS (`signoff run signoff/jelra_pump.toml --only drc,lvs,pex`). The detector is 109.5 × 19.3 µm (2112 µm², 322 fF of wiring) and the pump 121.0 × 73.1 µm (8847 µm², 1760 fF of wiring, most of it on the supplies and the decoupling plates). Both were resized for their drawn wiring (`doc/pfd.rst`, `doc/ratioed_pump.rst`).
 
-The corners are those of the limits file: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low). Model figures come from the behavioural loop fitted at that corner by the same bench, and the jitter is an estimate. Rows that have no figure yet stand in `signoff/pending`.
+The corners are those of the limits file: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low). Model figures come from the behavioural loop fitted at that corner, its oscillator and pump from the corner's stored transistor characterisation (`make characterise`, `doc/model.rst`) and its filter from the bench's own netlist, and the jitter is an estimate. Rows that have no figure yet stand in `signoff/pending`.
 
-Figures on the drawn detector and pump come from the whole `signoff run` of commit 17d3eb1 on a clean clone (`.ci/run`), read from its bench logs, and the trim reach from `signoff sim` of bench `pump` of `signoff/jelra_pump.toml` at each corner (commit e6d11e8, the same cells). That run took 7175 s (120 minutes) on 8 cores and ended SIGNOFF OPEN for `jelra`, whose only failed items are the three flow rows (the flow script is not written yet), with all four faults caught, and SIGNOFF PASS for `jelra_pump`. Every row met before it stays met, and the rows still open stand in `signoff/pending`. The spur, model and pump figures are the same as in the whole run of commit 15e53d5, to the digits given here.
+Figures on the drawn detector and pump come from the whole `signoff run` of commit 499bc7f on a clean clone (`.ci/run`), read from its bench logs, and the trim reach from `signoff sim` of bench `pump` of `signoff/jelra_pump.toml` at each corner (commit e6d11e8, the same cells). That run took 4117 s (69 minutes) on 8 cores, against 7175 s for commit 17d3eb1 before the characterisation was stored, and ended SIGNOFF OPEN for `jelra`, whose only failed items are the three flow rows (the flow script is not written yet), with all four faults caught, and SIGNOFF PASS for `jelra_pump`. The 30 minutes that CI aims at are not reached (`loop-time` in `signoff/pending`). Every row met before stays met. The loop, model and pump figures are those of commit 17d3eb1 to the digits given. The spur moved by up to 0.13 dB, because the spur bench now takes the loop bench's lock band (band 9 at 0.930 V at tt, where its own sweep had picked band 10).
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Reference spur, best trim code | ≤ −42 dBc (−45 dBc at tt, stretch) | −51.20 (code 7) | −51.67 (code 7) | −52.18 (code 7) | bench `spur`, detector and pump extracted |
-| Spur at the nominal code 4 | | −50.94 | −51.30 | −51.96 | bench `spur`, extracted |
-| Spur with a matched pump (Idn = Iup), code 4 | | −49.88 | −50.08 | −50.75 | `make spur-matched`, extracted, outside CI |
+| Reference spur, best trim code | ≤ −42 dBc (−45 dBc at tt, stretch) | −51.07 (code 7) | −51.64 (code 7) | −52.11 (code 7) | bench `spur`, detector and pump extracted |
+| Spur at the nominal code 4 | | −50.81 | −51.27 | −51.89 | bench `spur`, extracted |
+| Spur with a matched pump (Idn = Iup), code 4 | | −49.88 | −50.08 | −50.75 | `make spur-matched`, extracted, outside CI, its own tuning sweep (band 10 at tt) |
 | Trim reach: best code and its error in trim steps | ±0.5 | 4, 0.039 | 4, 0.405 | 4, 0.431 | `jelra_pump` bench `pump` (trim bench), extracted cells alone |
-| Idn/Iup at code 4 against 1 + 2·t_inv/t_PFD, in trim steps | ±0.5 at tt (project row) | 0.006 | | | bench `pump`, extracted |
+| Idn/Iup at code 4 against 1 + 2·t_inv/t_PFD, in trim steps | ±0.5 at tt (project row) | 0.039 | | | bench `trim`, detector and pump extracted, ideal bias (bench `pump` with the bias cell: 0.006) |
 | Pump t_PFD, t_inv | | 308.4, 47.9 ps | 401.3, 62.0 ps | 237.3, 34.0 ps | bench `pump`, extracted |
 | Pump static offset at code 4 | | +26.6 ps | +61.5 ps | +11.8 ps | bench `pump`, extracted |
 | Detector overlap pulse t_PFD | | 298.3 ps | 385.4 ps | 231.8 ps | bench `pfd`, extracted |
 | `wide` with feedback 500 ps late, 80 ps late | 1, 0 | 1, 0 | 1, 0 | 1, 0 | bench `pfd`, extracted |
-| One UP and one DN pulse a cycle with the divider's pulse | 1 | 1 | 1 | 1 | bench `pfd`, extracted |
+| One UP and one DN pulse a cycle with the divider's pulse | 1 | 1 | 1 | 1 | bench `pfd_divider`, detector and pump extracted, divider schematic |
 | Bandwidth (−3 dB), N = 30 and 31 | 1.2 to 2.4 MHz | 1.66 to 1.75 | 1.60 to 1.72 | 1.85 to 1.98 | bench `model` (model fitted on the extracted cells) |
 | Phase margin, N = 30 and 31 | ≥ 55° | 63.7 to 63.9 | 59.4 to 59.7 | 59.3 to 59.6 | bench `model` |
 | Cold start to lock, N = 30 and 31 | ≤ 20 µs | 16.1 to 16.2 | 16.4 to 17.2 | 15.8 to 15.9 | bench `model`, with the logic |
@@ -66,7 +66,7 @@ Before the cells were drawn, a whole run on the schematics (commit e83441e) gave
 
 The ratioed pump at tt (bench `pump`, schematic): t_inv = 41.2 ps and t_PFD = 310.1 ps, so the target ratio 1 + 2·t_inv/t_PFD is 1.266, and the measured Idn/Iup at vctrl = 0.9 V and trim code 4 lies 0.011 trim steps from it. In periodic steady state, with the divider's own feedback pulse on the detector, the pump balances at a static offset of −2.6 ps at tt, 25.6 ps at ss and −5.0 ps at ff (positive when the feedback lags), not at the 2·t_inv of the ideal derivation, for the reason given in `doc/ratioed_pump.rst`.
 
-The divider divides 4.96 GHz by exactly 30 and 31 at every corner, and its first cell divides correctly up to 6.0 GHz at ss and to the top of the 8 GHz sweep at tt and ff (bench `div23`, schematic). The detector works with the divider's feedback pulse, which ends before the reset, at every corner (bench `pfd`). Of the jitter estimate at tt, the oscillator gives 0.75 ps and the pump 0.23 ps (`doc/noise.rst`). Block figures at tt (schematic): VCO 7.87 mW (bench `vco`), divider 1.55 mW (bench `div23`), converter driver 8.0 mW and 487 mV single-ended swing (bench `cml`), detector and pump 0.39 mW (bench `pump`), bias 0.24 mW (bench `bias`).
+The divider divides 4.96 GHz by exactly 30 and 31 at every corner, and its first cell divides correctly up to 6.0 GHz at ss and to the top of the 8 GHz sweep at tt and ff (bench `div23`, schematic). The detector works with the divider's feedback pulse, which ends before the reset, at every corner (bench `pfd_divider`). Of the jitter estimate at tt, the oscillator gives 0.75 ps and the pump 0.23 ps (`doc/noise.rst`). Block figures at tt (schematic): VCO 7.87 mW (bench `vco`), divider 1.55 mW (bench `div23`), converter driver 8.0 mW and 487 mV single-ended swing (bench `cml`), detector and pump 0.39 mW (bench `pump`), bias 0.24 mW (bench `bias`).
 
 The whole loop on transistors at tt (`make lock`, outside CI) is recorded in `doc/loop.rst`. Without device bypass it keeps the lock window and `wide` low on the present blocks (spread 6.7 ps, 72 CPU minutes), but ends 52 ps from the pump's offset where the settling run ends within 6.2 ps, which stays an open item.
 
@@ -78,6 +78,7 @@ The tools are those of this machine kind: ngspice 45, OpenVAF, Verilator and Ica
 
 | Command | What it does |
 |---|---|
+| `make characterise` | the transistor characterisation of each corner that the model, loop and spur benches read, into `model/characterisation/` (about 25 CPU minutes a corner, the three corners side by side); needed after any change to a cell, the corner header, the kit or the measurement code, which those benches detect and refuse |
 | `make lock` | the whole transistor loop at tt (`make/lock.toml`, about 70 CPU minutes) and its lock-transient plot, `doc/lock_transient_tt.png` |
 | `make layout` | the GDS of the drawn cells into `build/layout/`, from `layout/jelra_pfd.py` and `layout/jelra_cp.py` with `$PYTHON_EXE` |
 | `make test` | the layouts, the project's tests (pytest) and `signoff run` on every configuration in `signoff/` (`jelra.toml`, and `jelra_pump.toml` for the drawn cells); `.ci/run` calls it |
@@ -92,8 +93,8 @@ The tools are those of this machine kind: ngspice 45, OpenVAF, Verilator and Ica
 | `benches/` | ngspice decks of the block benches |
 | `rtl/` | the control logic, its d_cosim wrapper and its reset testbench |
 | `jelra/` | Python: the command benches (`jelra/benches`), waveform measurements (`jelra/measure`), the fitted model (`jelra/model`), the noise budget, the logic build, the loop equations, the ngspice runner |
-| `model/` | the Verilog-A oscillators of the model and of the settling run, and the typical fit that the logic bench uses |
-| `make/` | the configurations of `make lock` and `make spur-matched` |
+| `model/` | the Verilog-A oscillators of the model and of the settling run, the stored characterisation of each corner (`model/characterisation`, written by `make characterise`) and the typical fit that the logic bench uses |
+| `make/` | the configurations of `make characterise`, `make lock` and `make spur-matched` |
 | `layout/` | the klayout.db scripts of the drawn cells and the script that draws their pictures |
 | `signoff/` | the sign-off configurations (`jelra.toml`, and `jelra_pump.toml` for the drawn cells), the locked limits copies and the pending list |
 | `tests/` | pytest cases of the measurements, the model, the logic build and the loop equations, and the planted faults (`tests/faults`) |
