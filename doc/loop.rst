@@ -199,7 +199,7 @@ The runs on the schematics, each corner run alone through ``signoff sim``, took:
 
 The pump bench's offset, the model fit (tuning of four codes, the pump table, the filter) and the model's phase step added about 14 minutes, so the bench spent about 50 CPU minutes a corner on the schematics. The tuning, the offset and the fit now come from the stored characterisation, and only the filter's AC runs and the model's phase step remain beside the transistor runs. On the extracted detector and pump the settling run alone took 1135 s at ss (``signoff sim``, nothing beside it) and the ten-cycle runs 450 to 468 s, and within the whole sign-off run the times in the table above. The model, the four ten-cycle runs and the settling run go side by side after the tuning and the pump bench, one ngspice process each, which brings the bench's wall time near 25 minutes on an idle machine. The lead-in and the whole-loop time point (about 10 ms at a 4 ps cap) set the cost of the ten-cycle runs.
 
-In the whole CI run of commit 499bc7f the settling runs took 1802, 1739 and 1935 s of CPU at tt, ss and ff and the ten-cycle runs 521 to 620 s each. The loop benches started 741 s into the spec check, after the vco, spur, model and buffer benches that the limits file lists first, and their settling runs ended the check at 3638 s, running for about 20 minutes with most of the machine idle. The ten-cycle runs and the model now run at nice 10 and the settling run at the default priority, so that the settling run keeps a processor while the machine is full.
+In the whole CI run of commit 499bc7f the settling runs took 1802, 1739 and 1935 s of CPU at tt, ss and ff and the ten-cycle runs 521 to 620 s each. The loop benches started 741 s into the spec check, after the vco, spur, model and buffer benches that the limits file lists first, and their settling runs ended the check at 3638 s, running for about 20 minutes with most of the machine idle. Running the ten-cycle runs, the model and the pump, spur, div23 and logic benches at nice 10, so that the settling runs keep a processor, was tried in the whole CI run of commit bc613b2. The settling runs did keep a processor each and the loop benches started at 434 s, but the niced benches starved while the machine was full, and the logic bench (20-minute limit) and the pump bench at tt (40 minutes) ran past the sign-off's time-outs, so the spec check failed after 3273 s. The priorities were therefore returned to the default and the rows to their former order, and the logic bench's limit was raised to 40 minutes.
 
 Simulation settings
 -------------------

@@ -2,7 +2,6 @@
 reference cycles of the whole loop on transistors at N = 30 and 31."""
 
 import csv
-import os
 import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
@@ -51,7 +50,6 @@ TEN_LEAD = 30e-9
 TEN_DELTA = 50e-12
 TEN_MAX_STEP = 4e-12
 TEN_OPTIONS = "klu"
-BACKGROUND_NICE = 10
 DIVIDER_CODES = {30: (1, 1, 1, 0), 31: (1, 1, 1, 1)}
 
 
@@ -519,9 +517,8 @@ def main():
                                 "static_offset_ps": offset * 1e12})
 
     # the model and the four ten-cycle runs need only the tuning and the offset, so they run beside the
-    # settling run, one ngspice process each, and every process counts its own children's cpu time; they run
-    # at a lower priority because the settling run is the longest
-    with ProcessPoolExecutor(max_workers=5, initializer=os.nice, initargs=(BACKGROUND_NICE,)) as pool:
+    # settling run, one ngspice process each, and every process counts its own children's cpu time
+    with ProcessPoolExecutor(max_workers=5) as pool:
         stepped = pool.submit(model_step, fit, folder / "model")
         ten = start_ten_cycles(pool, corner, folder / "ten", tuning, offset)
         settled, errors, _ = settle(corner, folder / "settle", tuning[30], offset)
