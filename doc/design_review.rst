@@ -138,6 +138,71 @@ The first transistor loop was read again as a whole: every block netlist, the bl
      - The whole transistor loop is the make target ``lock`` with recorded results, and CI uses the two-run form at every corner.
      - ``.ci/run`` prints its wall time.
 
+Review of the drawn loop
+------------------------
+
+The drawn detector and pump and the loop around them were read with the pump and detector netlists, the spur bench's vctrl waveforms, the loop bench's runs and a whole run of ``.ci/run``. The findings are numbered on from the review of the first loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 23
+     - The model, loop and spur benches read a characterisation of each corner that ``make characterise`` wrote outside CI and that was committed, so a planted fault in a characterised block failed them on the stale-file check and not through what it did to the loop.
+     - high
+     - No bench reads a stored result. Each bench runs the block simulations that it fits at its own corner and measures only what it uses. The logic bench keeps a typical fit as a named stimulus.
+     - Open. The store is still read by benches ``model``, ``loop`` and ``spur`` (pending ``stored-characterisation``).
+   * - 24
+     - The drawn pump's ripple is a 22 mV dip of vctrl at each pulse and a climb back over the cycle, set by the charge on the source-switched mirrors' inner nodes, so the trim moves the spur by 0.5 dB and its best code is 7, the end of the range.
+     - high
+     - Steer the currents: mirrors always on, each current switched between out and a dump node held at vctrl by a unity-gain buffer, the trim legs the same.
+     - Open, the current-steered pump is not built (pending ``spur-trim``). To be covered by the pump's tail charge and the spur at every code.
+   * - 25
+     - A plain complementary follower for the dump node has no working input pair around vmid at ss, −40 °C and 1.71 V, so V(dump) − V(out) reaches hundreds of mV and lock is never declared.
+     - high
+     - Input devices that cover the tuning window (lvt or native, or two followers), with V(dump) − V(out) within ±20 mV from 0.35 to 1.45 V.
+     - Open, with the current-steered pump. To be covered by the pump bench at 0.35, 0.9 and 1.45 V at every corner and at ss −40 °C 1.71 V.
+   * - 26
+     - At ss ``jelra_ckbuf`` loses its low level from 5.0 to 6.0 GHz, so a band search that visits a band above 5 GHz reads it slow on dropped edges, climbs to the top band and sets error. No row gates it.
+     - high
+     - ckbuf keeps full swing to 1.1 times the top band at ss and 1.71 V at both temperatures, and a row judges the chain clocked by ckbuf.
+     - Open (pending ``ckbuf-swing``). To be covered by the chain through ckbuf at every band and corner and at ss −40 °C.
+   * - 27
+     - ``make lock`` settled 52 ps from the pump's offset while the settling run of the same blocks settled within 6 ps. That run carried the 100 fF copy load on fb and older blocks.
+     - medium
+     - Rerun on the present blocks without the copy load, and trace any gap over 20 ps between the two forms by exchanging one block at a time.
+     - Rerun (``doc/loop.rst``): −24.1 ps from the offset, 16.9 ps from the settling run's −7.2 ps, so no trace was needed. The run ended while the error still moved, and it stays open (pending ``loop-offset``).
+   * - 28
+     - The divider's pulse at ss peaks at 1.35 to 1.42 V and the detector missed it with 100 fF on fb beyond the 30 fF route estimate, so the drive margin is under four times the estimate.
+     - medium
+     - Widen the pulse or strengthen its driver so that the detector works with 90 fF on fb.
+     - Open (pending ``fb-drive``). To be covered by bench ``pfd_divider`` with 30 and 90 fF at every corner.
+   * - 29
+     - The trim bench keys the divider's pulse shape by corner name and the tuning keys its band guess the same way, so no crossing of the specification's ranges can run on them.
+     - medium
+     - Derive every stimulus from the corner itself: the divider's schematic as the pulse source, a coarse sweep for the band guess.
+     - Open (pending ``corner-keys``). To be covered by the trim and pump benches at the two crossings.
+   * - 30
+     - Fitting every corner in its own runs puts back the CPU time that the stored characterisation saved.
+     - medium
+     - Each fitting bench measures only what it uses, the settling run steps when lock is declared and ends when the criterion has held, the ten-cycle runs are N = 31 at ±δ from one lead-in, and the spur bench runs open loop, within 15,000 CPU seconds for the whole of CI.
+     - Open. ``.ci/run`` prints its CPU and wall time (``ci cpu time``, ``ci wall time``), and every command bench prints ``cpu_s``.
+   * - 31
+     - An open-loop spur bench without the oscillator overstates the spur by 4 to 6 dB, since the vtune input is 0.9 pF of the capacitance on vctrl, misses the vtune input current, and a wrong balance lag hides in the drift removal.
+     - medium
+     - vctrl carries the oscillator's measured vtune capacitance and current, and the bench fails when the removed drift times C1 + C2 exceeds 1 fC a cycle.
+     - Open, with the open-loop spur bench. To be covered by one code at tt open loop against a closed-loop run, within 1 dB.
+   * - 32
+     - The logic reaches track only through reset, bias, start and hold, so a settling run can't start in track at the step, and ngspice's ``snsave`` writes nothing when a deck holds an XSPICE device, so ``snload`` would read an old snapshot.
+     - medium
+     - The settling run enters through the band override and steps at the first edge after lock is declared. The ten-cycle bench deletes old snapshots before its lead-in and checks that the new one was written.
+     - Open. The settling run enters through the band override today but steps at a fixed cycle, and the ten-cycle runs do not use snapshots.
+
 Drawn detector and pump
 -----------------------
 
@@ -152,27 +217,27 @@ These findings came from the layout checks and from runs of the pump, detector, 
      - Severity
      - Fix, or reason for none
      - Test or run
-   * - 23
+   * - 33
      - The detector's sizes and delay MIMs were chosen on bare gates, and its drawing put 5 to 13 fF of wiring on every internal node, so the extracted t_PFD was 535 ps at tt, ``wide`` rose in lock and at ss DN never fired.
      - high
      - The reset loop, the output gates and the ``dn`` inverter are sized for the drawn wiring, and the delay MIMs are removed.
      - Benches ``pfd`` and ``pfd_divider`` at every corner on the extracted detector and pump, rows ``pfd_wide_quiet`` and ``divider_pulse``.
-   * - 24
+   * - 34
      - On the drawn pump t_inv grew from 41 to 53 ps and the static offset moved past the pump bench's lag range, so the ratio set on the schematic no longer matched 1 + 2·t_inv/t_PFD.
      - high
      - The t_inv NAND is sized for its drawn load and the sink unit is recentred on the drawn detector (1.05 µm).
      - Row ``pump_ratio`` at tt and ``pump_trim_reach`` at every corner on the extracted cells.
-   * - 25
+   * - 35
      - A slip in the order of the trim ports in the pump's subcircuit line keeps LVS clean, because the ports match by name, while every instance then wires the trim bits in reverse.
      - medium
      - The extracted netlist takes the schematic's port order, so the trim bench sees the slip in both configurations.
      - Fault ``cp_trim_port_order`` (``tests/faults``) must fail row ``pump_ratio``.
-   * - 26
+   * - 36
      - A missing contact in one unit of a trim leg leaves the leg short of a unit while every other check of the drawn pump passes.
      - medium
      - Every unit of a leg is drawn by the same lines of the layout script.
      - Fault ``layout_trim_leg_via`` in ``signoff/jelra_pump.toml`` must fail ``lvs``.
-   * - 27
+   * - 37
      - The spur bench held the pump at the start to keep the detector's power-up state off vctrl, but hold ties vctrl to vmid and so moved the lock point, and the loop's slow mode (about 59 reference cycles) outlasted the run.
      - medium
      - The detector starts idle by initial conditions on its latch nets, vctrl keeps its preset, and an 88-cycle lead-in precedes the two measured blocks.

@@ -260,7 +260,9 @@ Whole loop at tt (make lock)
 
 ``make lock`` runs ``jelra/benches/lock.py`` through ``signoff sim`` on ``make/lock.toml`` and draws ``doc/lock_transient_tt.png`` from its run folder. It keeps the first loop's procedure and shares its code with the loop bench (``whole_deck``, ``free_run``, ``preset`` and ``closed_loop`` in ``loop.py``): the full tuning sweep and the pump bench's offset, two free runs of 150 ns with the detector fed its own feedback to correct vtune, then the closed run with the step six cycles after the free run's edges and 1.2 µs after it. Every block is on transistors, the logic's outputs are held by sources, and the run uses trap, KLU, a 4 ps step cap and default tolerances, without device bypass. Besides the lock window it judges ``wide`` over the last 64 cycles and the mean error against the offset, as the loop bench does.
 
-The record below comes from one such run at tt (bench ``loop`` of the configuration at the time, which ran the same procedure and code, schematic). The plot is drawn from it. That run used the first loop's divider, oscillator and loop filter, before the first-cell redesign (``doc/divider.rst``), the six-segment varactors and the filtered tail (``doc/vco.rst``) and the filter of 17.5 kΩ and 0.5 pF. A second run of ``make lock`` on the present blocks (commit 0af89eb) kept the lock window (one feedback edge a cycle, spread 6.7 ps over the last 32 cycles) and ``wide`` low, and drew 19.6 mW, but ended at −54.4 ps mean error, −51.8 ps from the pump bench's −2.6 ps offset, so it also reads ``locked`` 0 on the offset criterion. Its closed run took 4302 CPU seconds (72 min). The settling run of the same blocks ends within 6.2 ps of the offset, so the gap lies in what the whole loop adds (the real oscillator and divider, the lead-in) and is not traced yet. Its agreement with the model was not computed.
+The table below records the first such run at tt (bench ``loop`` of the configuration at the time, which ran the same procedure and code, schematic). That run used the first loop's divider, oscillator and loop filter, before the first-cell redesign (``doc/divider.rst``), the six-segment varactors and the filtered tail (``doc/vco.rst``) and the filter of 17.5 kΩ and 0.5 pF.
+
+A second run of ``make lock`` on the blocks of commit 0af89eb kept the lock window and ``wide`` low but ended at −54.4 ps mean error, −51.8 ps from the pump bench's −2.6 ps offset. That run still carried the 100 fF copy load on fb that the loop bench later dropped. ``make lock`` was then run again on commit cf631ef (detector and pump extracted, the other blocks schematic, fb loaded by the product's load only, the free run's reference a voltage copy of fb) on an otherwise idle machine. It chose band 9 (0.931 V from the tuning table), corrected the preset to 0.949 V from a free run at 4.7977 GHz, and took the pump bench's offset of +26.6 ps. Its closed run took 2140 CPU seconds (36 min), and the whole target 49 minutes. The lock window held (one feedback edge a cycle, spread 8.85 ps over the last 32 cycles), ``wide`` stayed low over the last 64 cycles and the loop drew 19.76 mW. The mean error over the last 32 cycles was +2.5 ps, −24.1 ps from the offset, so ``locked`` reads 0 on the offset criterion. The settling run of the same blocks ends at −7.2 ps from the offset at tt (whole CI run of commit 499bc7f), so the two forms differ by 16.9 ps, inside the 20 ps above which a trace by exchanging blocks between them is called for, and none was run. The whole loop had not settled. Its lead-in drifted from 74 ps to over 300 ps of error before the step (the free-run correction of vtune was not exact), and after the step it undershot to −44 ps and was still rising at the end of the run, with a mean of −8.7 ps over the 32 cycles before the last 32 and +2.5 ps over the last 32, against the +26.6 ps offset. A longer closed run, or a start from the settling run's vtune, would show whether it comes within 20 ps, and the whole loop at tt stays an open item (``loop-offset`` and ``loop-start`` in ``signoff/pending``). The lock transient plot is drawn from this run.
 
 .. list-table::
    :header-rows: 1

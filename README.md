@@ -68,7 +68,7 @@ The ratioed pump at tt (bench `pump`, schematic): t_inv = 41.2 ps and t_PFD = 31
 
 The divider divides 4.96 GHz by exactly 30 and 31 at every corner, and its first cell divides correctly up to 6.0 GHz at ss and to the top of the 8 GHz sweep at tt and ff (bench `div23`, schematic). The detector works with the divider's feedback pulse, which ends before the reset, at every corner (bench `pfd_divider`). Of the jitter estimate at tt, the oscillator gives 0.75 ps and the pump 0.23 ps (`doc/noise.rst`). Block figures at tt (schematic): VCO 7.87 mW (bench `vco`), divider 1.55 mW (bench `div23`), converter driver 8.0 mW and 487 mV single-ended swing (bench `cml`), detector and pump 0.39 mW (bench `pump`), bias 0.24 mW (bench `bias`).
 
-The whole loop on transistors at tt (`make lock`, outside CI) is recorded in `doc/loop.rst`. Without device bypass it keeps the lock window and `wide` low on the present blocks (spread 6.7 ps, 72 CPU minutes), but ends 52 ps from the pump's offset where the settling run ends within 6.2 ps, which stays an open item.
+The whole loop on transistors at tt (`make lock`, outside CI, run of commit cf631ef, detector and pump extracted) is recorded in `doc/loop.rst`. Without device bypass it keeps the lock window (spread 8.85 ps) and `wide` low and draws 19.76 mW in a closed run of 36 CPU minutes, but ends 24.1 ps from the pump's offset, still moving, where the settling run ends 7.2 ps from it. That stays an open item.
 
 ![Lock transient at tt](doc/lock_transient_tt.png)
 
@@ -81,7 +81,7 @@ The tools are those of this machine kind: ngspice 45, OpenVAF, Verilator and Ica
 | `make characterise` | the transistor characterisation of each corner that the model, loop and spur benches read, into `model/characterisation/` (about 25 CPU minutes a corner, the three corners side by side); needed after any change to a cell, the corner header, the kit or the measurement code, which those benches detect and refuse |
 | `make lock` | the whole transistor loop at tt (`make/lock.toml`, about 70 CPU minutes) and its lock-transient plot, `doc/lock_transient_tt.png` |
 | `make layout` | the GDS of the drawn cells into `build/layout/`, from `layout/jelra_pfd.py` and `layout/jelra_cp.py` with `$PYTHON_EXE` |
-| `make test` | the layouts, the project's tests (pytest) and `signoff run` on every configuration in `signoff/` (`jelra.toml`, and `jelra_pump.toml` for the drawn cells); `.ci/run` calls it |
+| `make test` | the layouts, the project's tests (pytest) and `signoff run` on every configuration in `signoff/` (`jelra.toml`, and `jelra_pump.toml` for the drawn cells); `.ci/run` calls it and prints its own CPU time (`ci cpu time`, user and system time of itself and its children) and wall time at the end |
 | `make spur-matched` | the spur bench with the down mirror at Idn = Iup, at tt, ss and ff (`make/spur_matched.toml`), recorded in `doc/ratioed_pump.rst` |
 | `make bench BENCH=vco CORNER=ss` | one bench at one corner, through `signoff sim` |
 
