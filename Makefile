@@ -6,7 +6,7 @@ LOCK_OUT := build/signoff/lock
 LOCK_DIR := $(LOCK_OUT)/spec/lock/tt
 LAYOUTS := $(patsubst layout/%.py,build/layout/%.gds,$(wildcard layout/jelra_*.py))
 
-.PHONY: setup layout test lock spur-matched characterise bench clean
+.PHONY: setup layout test lock spur-matched bench clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -30,19 +30,6 @@ lock: setup layout
 
 spur-matched: setup layout
 	for corner in tt ss ff; do signoff sim make/spur_matched.toml spur_matched --corner $$corner -j 1 --out build/signoff/spur_matched_$$corner || exit 1; done
-
-# the three corners side by side, each copied into model/characterisation once its run has passed
-characterise: setup layout
-	@mkdir -p build/signoff model/characterisation
-	@status=0; jobs=""; for corner in tt ss ff; do \
-	  signoff sim make/characterise.toml characterise --corner $$corner -j 1 --out build/signoff/characterise_$$corner \
-	    > build/signoff/characterise_$$corner.log 2>&1 & jobs="$$jobs $$!"; \
-	done; \
-	for job in $$jobs; do wait $$job || status=1; done; \
-	for corner in tt ss ff; do \
-	  cp build/signoff/characterise_$$corner/spec/characterise/$$corner/characterisation.json model/characterisation/$$corner.json \
-	    || { echo "characterise: no record at $$corner, see build/signoff/characterise_$$corner.log"; status=1; }; \
-	done; exit $$status
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from jelra import spice
-from jelra.benches import pump, vco
+from jelra.characterise import oscillator, pump
 from jelra.loop_equations import Loop
 from jelra.measure.edges import crossings
 
@@ -229,8 +229,8 @@ def fourier_value(coefficients, phase):
 
 def oscillator_deck(corner, code, vtune, kicks, stop, charge=KICK_CHARGE, step=ISF_STEP):
     return (f"* jelra vco impulse sensitivity at {corner.name}\n"
-            + vco.circuit(corner, f"vtune vtune 0 dc {vtune:.4f}")
-            + vco.code_changes(corner, code) + "\n"
+            + oscillator.circuit(corner, f"vtune vtune 0 dc {vtune:.4f}")
+            + oscillator.code_changes(corner, code) + "\n"
             + f"tran 0.5p {stop:.4e} 0 {step:.2e}\n"
             + "let vd = v(outp) - v(outn)\nwrdata isf.txt vd v(outp) v(outn)\n.endc\n").replace(
                 "xvco vvco", kick_source("isf", "outp", kicks, charge) + "\nxvco vvco", 1)
@@ -240,10 +240,10 @@ def frozen_deck(corner, code, vtune, points, start=FLICKER_START, stop=20e9):
     """The oscillator held at each point of its cycle by sources on the tank nodes, with .noise of the current
     each source takes and of their difference. points holds (outp, outn) voltages."""
     lines = [f"* jelra vco noise at frozen points of the cycle at {corner.name}",
-             vco.circuit(corner, f"vtune vtune 0 dc {vtune:.4f} ac 1").replace(
+             oscillator.circuit(corner, f"vtune vtune 0 dc {vtune:.4f} ac 1").replace(
                  "xvco vvco", "vforcep outp 0 dc 0\nvforcen outn 0 dc 0\nhsensep sensep 0 vforcep 1\n"
                               "hsensen sensen 0 vforcen 1\nxvco vvco", 1).replace(".save ", "* .save ", 1),
-             vco.code_changes(corner, code)]
+             oscillator.code_changes(corner, code)]
     for index, (positive, negative) in enumerate(points):
         lines += [f"alter vforcep dc = {positive:.6f}", f"alter vforcen dc = {negative:.6f}"]
         for name, output in (("p", "v(sensep)"), ("n", "v(sensen)"), ("d", "v(sensep,sensen)")):
@@ -515,11 +515,11 @@ def lock_band(corner, folder, frequency, first=(8, 9, 10)):
     codes, cpu = list(first), 0.0
     for _ in range(5):
         details = {}
-        table = vco.tuning(corner, folder, codes, details)
+        table = oscillator.tuning(corner, folder, codes, details)
         cpu += details["cpu_seconds"]
         try:
-            code, vtune = vco.lock_point(table, frequency)
-            gain = np.interp(vtune, table[code][0], vco.slope(*table[code]))
+            code, vtune = oscillator.lock_point(table, frequency)
+            gain = np.interp(vtune, table[code][0], oscillator.slope(*table[code]))
             return code, vtune, float(gain), cpu
         except ValueError:
             lowest = min(values.min() for _, values in table.values())
@@ -551,7 +551,7 @@ def budget(corner, folder, loop, lock=None):
     else:
         code, vtune = int(lock[0]), float(lock[1])
         kvco = math.nan
-        if not 0 <= code <= 15 or not vco.VMIN <= vtune <= vco.VMAX:
+        if not 0 <= code <= 15 or not oscillator.VMIN <= vtune <= oscillator.VMAX:
             raise NoiseError(f"the lock point {lock!r} lies outside the bank or the tuning window")
     period = 1 / carrier
     kicks = kick_times(ISF_SETTLE, period)

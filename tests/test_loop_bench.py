@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from jelra.benches.loop import EDGE, PERIOD, bit_pwl, reference_edges, reference_pwl
-from jelra.tuning import fit_band
+from jelra.characterise.oscillator import fit_band
 from jelra.measure.edges import agreement_pct, clock_counts, correction, crossings, divides_by
 
 VDD = 1.8

@@ -3,8 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from jelra.model.fitting import (Fit, Tank, charge_zero, check_near, durations, filter_admittance, fit_filter, fit_pump_curve,
-                                 fit_tank, merge)
+from jelra.characterise.pump import PumpFit
+from jelra.model.fitting import (Fit, Tank, charge_zero, durations, filter_admittance, fit_filter, fit_pump_curve, fit_tank,
+                                 pump_table, vctrl_scaled)
 
 # tank: L 1 nH, C0 0.9 pF, Cstep 21.7 fF, Cvar = -30 fF x + 2 fF x^3, x = (vtune - 0.9) / 0.55
 KNOWN = Tank(inductance=1e-9, c0=0.9e-12, cstep=21.7e-15, cvar=[-30e-15, 0.0, 2e-15, 0.0, 0.0])
@@ -156,13 +157,6 @@ def test_fit_round_trip_through_json():
     assert math.isclose(again.tank.frequency(4, 0.9), KNOWN.frequency(4, 0.9))
 
 
-def test_merged_charge_tables_prefer_the_points_near_lock():
-    delays, charges = merge([-50e-12, 0.0, 50e-12], [-5e-15, 0.2e-15, 5e-15], [-15e-12, 0.5e-12, 15e-12],
-                            [-1.5e-15, 0.1e-15, 1.5e-15])
-    assert delays == pytest.approx([-50e-12, -15e-12, 0.5e-12, 15e-12, 50e-12])
-    assert charges == pytest.approx([-5e-15, -1.5e-15, 0.1e-15, 1.5e-15, 5e-15])
-
-
 def test_committed_typical_fit_reads_back(tmp_path):
     from jelra.model import typical_fit
     fit = typical_fit()
@@ -175,21 +169,36 @@ def test_committed_typical_fit_reads_back(tmp_path):
         typical_fit(tmp_path / "missing.json")
 
 
-def near_table(code=4, vctrls=(0.9,), count=9):
-    from jelra.benches.pump import PumpFit
-    delays = np.linspace(-30e-12, 90e-12, count)
-    return PumpFit(t_pfd=300e-12, t_inv=45e-12, iup=1e-4, idn={code: 1.3e-4}, delays=delays,
-                   vctrls=np.asarray(vctrls), charge={code: np.zeros((len(vctrls), count))}, offset=0.0,
-                   vmid_ohm=1e4, cpu_s=0.0)
+def near_table(up, down, both, code=4):
+    delays = np.linspace(-30e-12, 90e-12, 9)
+    charges = np.array([up * a - down * b + both * c for a, b, c in (durations(d, 300e-12, 45e-12) for d in delays)])
+    return PumpFit(t_pfd=300e-12, t_inv=45e-12, iup=up, idn={code: down}, delays=delays, vctrls=np.array([0.9]),
+                   charge={code: charges[None, :]}, offset=0.0, vmid_ohm=1e4, cpu_s=0.0)
 
 
-def test_check_near_takes_the_lock_table():
-    from jelra.benches import pump
-    check_near(near_table(), pump.LOCK_DELAYS)
+def test_vctrl_scaled_follows_the_sweep_shape():
+    # current 100 uA at 0.9 V falling 10 uA/V: 50 uA at vmid becomes 52.5 uA at 0.4 V and 47.5 uA at 1.4 V
+    voltage = np.linspace(0.3, 1.5, 13)
+    sweep = (voltage, 100e-6 - 10e-6 * (voltage - 0.9))
+    assert vctrl_scaled((0.4, 0.9, 1.4), sweep, 50e-6) == pytest.approx([52.5e-6, 50e-6, 47.5e-6], rel=1e-9)
+    with pytest.raises(ValueError):
+        vctrl_scaled((0.9,), (voltage, -sweep[1]), 50e-6)
+    with pytest.raises(ValueError):
+        vctrl_scaled((0.9,), (voltage, sweep[1] * np.nan), 50e-6)
 
 
-def test_check_near_refuses_another_code_vctrl_or_grid():
-    from jelra.benches import pump
-    for table in (near_table(code=3), near_table(vctrls=(0.5,)), near_table(vctrls=(0.9, 1.3)), near_table(count=5)):
-        with pytest.raises(ValueError):
-            check_near(table, pump.LOCK_DELAYS)
+def test_pump_table_recovers_currents_and_carries_them_along_vctrl():
+    up, down, both = 100e-6, 130e-6, -22e-6
+    voltage = np.linspace(0.3, 1.5, 13)
+    sweeps = {"up": (voltage, up * (1 - 0.1 * (voltage - 0.9))), "down": (voltage, down * (1 + 0.2 * (voltage - 0.9)))}
+    ups, downs, boths, offset, icp, residual = pump_table(near_table(up, down, both), sweeps, vctrls=(0.5, 0.9, 1.3))
+    assert ups == pytest.approx([104e-6, 100e-6, 96e-6], rel=1e-6)
+    assert downs == pytest.approx([119.6e-6, 130e-6, 140.4e-6], rel=1e-6)
+    assert boths[1] == pytest.approx(both, rel=1e-6)
+    assert boths[0] == pytest.approx(both + 4e-6 + 10.4e-6, rel=1e-6)
+    assert boths[2] == pytest.approx(both - 4e-6 - 10.4e-6, rel=1e-6)
+    a, b, c = durations(offset, 300e-12, 45e-12)
+    assert abs(up * a - down * b + both * c) < 1e-20
+    assert icp > 0 and residual < 1e-20
+    swapped = {"up": sweeps["down"], "down": sweeps["up"]}
+    assert pump_table(near_table(up, down, both), swapped, vctrls=(0.5,))[0][0] == pytest.approx(up * 0.92, rel=1e-6)

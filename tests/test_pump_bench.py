@@ -4,10 +4,11 @@ import numpy as np
 import pytest
 
 from jelra import spice
-from jelra.benches.pump import (PERIOD, REFERENCE_LAG, START, charge, charge_gain, cycle_charges, edge_times, edges,
-                                feedback_pulse, feedback_source, inverter_delay, overlap, pss_step, pulse, pulse_width,
-                                ratio_error_steps, ratio_target, best_trim, realised_delays, schedule, settling_residual, simplify,
-                                source_resistance, spread_pct, table_points, vctrl_source, wider_delays, zero_crossing)
+from jelra.characterise.pump import (PERIOD, REFERENCE_LAG, START, charge, charge_gain, cycle_charges, edge_times, edges,
+                                     feedback_pulse, feedback_source, inverter_delay, overlap, pss_step, pulse,
+                                     pulse_width, ratio_error_steps, ratio_target, best_trim, realised_delays, schedule,
+                                     settling_residual, simplify, source_resistance, spread_pct, table_points,
+                                     vctrl_source, wider_delays, zero_crossing)
 from jelra.measure.edges import crossings
 
 CASES = Path(__file__).parent / "cases"

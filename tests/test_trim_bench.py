@@ -3,7 +3,7 @@ import pytest
 
 from jelra import spice
 from jelra.benches import trim
-from jelra.benches.pump import PERIOD, REFERENCE_LAG, START, edge_times, pulse_width
+from jelra.characterise.pump import PERIOD, REFERENCE_LAG, START, edge_times, pulse_width
 from jelra.measure.edges import crossings
 
 VDD = 1.8

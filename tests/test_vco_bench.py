@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from jelra.benches.vco import (band_figures, curve, frequency_trace, lag_offsets, lock_gain, lock_point, remove_lag,
-                               rising_crossings, slope, tune_capacitance)
+from jelra.benches.vco import band_figures
+from jelra.characterise.oscillator import (curve, frequency_trace, lag_offsets, lock_gain, lock_point, remove_lag,
+                                           rising_crossings, slope, tune_capacitance)
 
 STEP = 4e-12
 
@@ -214,3 +215,38 @@ def test_a_fixed_point_beyond_the_ramp_is_refused():
     control = np.linspace(0.15, 1.58, 200)
     with pytest.raises(ValueError):
         lag_offsets(control, 4.8e9 + 120e6 * control, {0.9: 6e9})
+
+
+def test_bank_guess_places_the_bands_and_the_search_path():
+    from jelra.characterise.oscillator import fit_guess
+    # 1/f^2 = a + b code with f(0) = 5.6 GHz and f(15) = 4.2 GHz
+    a = 1 / 5.6e9 ** 2
+    b = (1 / 4.2e9 ** 2 - a) / 15
+    points = {code: 1 / np.sqrt(a + b * code) for code in (0, 8, 15)}
+    guess = fit_guess(points)
+    assert guess.frequency(8) == pytest.approx(points[8], rel=1e-9)
+    target = float(guess.frequency(9.2))
+    assert guess.band(target) == 9
+    # 8 kept (above target), 12 dropped, 10 dropped, 9 kept, then 8 to 10
+    assert guess.search(target) == [8, 9, 10, 12]
+    assert guess.band(float(guess.frequency(5.4))) == 5
+    assert fit_guess(dict(reversed(list(points.items())))).band(target) == 9
+
+
+def test_bank_guess_refuses_a_rising_bank_or_one_point():
+    from jelra.characterise.oscillator import fit_guess
+    with pytest.raises(ValueError):
+        fit_guess({0: 4.2e9, 15: 5.6e9})
+    with pytest.raises(ValueError):
+        fit_guess({8: 5e9})
+    with pytest.raises(ValueError):
+        fit_guess({0: 5.6e9, 8: 0.0})
+
+
+def test_bracketed_needs_both_neighbours_inside_the_bank():
+    from jelra.characterise.oscillator import bracketed
+    table = {8: None, 9: None, 10: None}
+    assert bracketed(table, 9)
+    assert not bracketed(table, 10)
+    assert bracketed({0: None, 1: None}, 0)
+    assert bracketed({14: None, 15: None}, 15)

@@ -5,7 +5,8 @@ import sys
 import numpy as np
 
 from jelra import spice
-from jelra.benches import loop, pump, vco
+from jelra.benches import loop
+from jelra.characterise import oscillator, pump
 from jelra.measure import edges
 
 
@@ -13,8 +14,8 @@ def main():
     corner = spice.Corner()
     folder = corner.folder
 
-    table = vco.tuning(corner, folder / "vco", vco.CODES)
-    band, vtune_table = vco.lock_point(table, loop.DIVIDE * loop.FREF)
+    table = oscillator.tuning(corner, folder / "vco", oscillator.CODES)
+    band, vtune_table = oscillator.lock_point(table, loop.DIVIDE * loop.FREF)
     offset = pump.static_offset(corner, folder / "pump")
     vtune, lead_in, free_frequency = loop.preset(corner, folder / "prerun", table, band, vtune_table)
     figures = loop.closed_loop(corner, folder, band, vtune, offset, lead_in)

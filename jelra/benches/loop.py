@@ -10,7 +10,8 @@ import numpy as np
 
 from jelra import spice
 from jelra.measure import edges
-from jelra.model import characterisation
+from jelra.characterise import oscillator
+from jelra.model import fitting
 
 FREF = 160e6
 PERIOD = 1 / FREF
@@ -484,8 +485,8 @@ RUNS = {
     "settle": "settling run: bias, detector, pump and filter on transistors, oscillator and dividers behavioural",
     "ten": "ten reference cycles of the whole loop on transistors, N = 30 and 31, reference at +-50 ps",
     "model": "behavioural model through the same step, its filter fitted on this run's netlist",
-    "characterisation": "lock tunings and the pump's static offset from the corner's stored transistor "
-                        "characterisation (make characterise)",
+    "characterisation": "lock tunings of the lock bands and their neighbours, the pump's static offset near "
+                        "balance and the model fit, from this bench's own runs at the corner",
 }
 
 
@@ -508,13 +509,15 @@ def main():
         named.extend((name, value, run) for name, value in values.items())
         write_summary(folder / "summary.txt", corner, named, failures)
 
-    stored = characterisation.load(corner)
-    tuning, offset = stored.tunings, stored.fit.offset
-    fit = characterisation.with_filter(stored.fit, corner, folder / "filter")
+    table, details, _, tuning_cpu = oscillator.lock_table(corner, folder / "vco", (30, 31))
+    tuning = {divide: oscillator.lock_tuning(table, details, divide, tuning_cpu) for divide in (30, 31)}
+    fit = fitting.fit(corner, folder / "fit", table, details | {"cpu_seconds": tuning_cpu}, tuning[30].band)
+    offset = fit.offset
     record("characterisation", {"band_n30": tuning[30].band, "vtune_n30_v": tuning[30].vtune,
                                 "band_n31": tuning[31].band, "vtune_n31_v": tuning[31].vtune,
                                 "kvco_n30_mhz_v": tuning[30].k1 / 1e6, "ctune_pf": tuning[30].ctune * 1e12,
-                                "static_offset_ps": offset * 1e12})
+                                "static_offset_ps": offset * 1e12,
+                                "fit_cpu_s": sum(fit.cpu.values())})
 
     # the model and the four ten-cycle runs need only the tuning and the offset, so they run beside the
     # settling run, one ngspice process each, and every process counts its own children's cpu time

@@ -1,14 +1,12 @@
-"""Model bench: the loop model of the corner, its bandwidth and margin at each lock point, cold start.
-
-The oscillator and pump come from the corner's stored characterisation (make characterise), and the filter is
-fitted here on this run's netlist.
-"""
+"""Model bench: the loop model of the corner, its bandwidth and margin at each lock point, cold start and the
+noise budget, fitted on the oscillator, pump and filter runs that the bench makes at its own corner."""
 
 import resource
 import sys
 
 from jelra import spice
-from jelra.model import characterisation, runs
+from jelra.characterise import oscillator
+from jelra.model import fitting, runs
 
 FREF = 160e6
 DIVIDES = (30, 31)
@@ -42,10 +40,12 @@ def main():
     folder = corner.folder
     from jelra import logic
 
-    stored = characterisation.load(corner)
-    fit = characterisation.with_filter(stored.fit, corner, folder / "filter")
+    # the bands that the band search and the lock visit, from a guess at mid-tune
+    table, details, _, tuning_cpu = oscillator.lock_table(corner, folder / "vco", DIVIDES, search=True)
+    lock_band, lock_vtune = oscillator.lock_point(table, NOISE_DIVIDE * FREF)
+    fit = fitting.fit(corner, folder / "fit", table, details | {"cpu_seconds": tuning_cpu}, lock_band)
     (folder / "fit.json").write_text(fit.to_json())
-    figures = fit_figures(fit)
+    figures = fit_figures(fit) | {"tuned_codes": len(table)}
     cpu = {f"cpu_fit_{part}_s": seconds for part, seconds in fit.cpu.items()}
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -74,13 +74,12 @@ def main():
                     f"kvco_n{n}_mhz_per_v": loop.kvco / 1e6, f"lock_flag_n{n}": int(started.locked_flag),
                     f"error_flag_n{n}": int(started.error_flag), f"search_band_n{n}": fit.tank.band_search(target)}
 
-    # the noise budget runs its own oscillator and pump benches, so it is taken at 4.80 GHz alone
-    if corner.name == "tt":
-        from jelra import noise
-        budget = noise.budget(corner, folder / "noise", loops[NOISE_DIVIDE])
-        cpu["cpu_noise_s"] = budget.pop("noise_cpu_s")
-        print(f"jitter_ps = {budget.pop('jitter_ps'):.4f}")
-        figures |= {f"noise_{name}": value for name, value in budget.items()}
+    # the noise budget runs its own oscillator and pump noise runs, so it is taken at 4.80 GHz alone
+    from jelra import noise
+    budget = noise.budget(corner, folder / "noise", loops[NOISE_DIVIDE], lock=(lock_band, lock_vtune))
+    cpu["cpu_noise_s"] = budget.pop("noise_cpu_s")
+    print(f"jitter_ps = {budget.pop('jitter_ps'):.4f}")
+    figures |= {f"noise_{name}": value for name, value in budget.items()}
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -30,11 +30,10 @@ from dataclasses import dataclass
 import numpy as np
 
 from jelra import spice
-from jelra import tuning as tunes
-from jelra.benches import loop, pump, vco
+from jelra.benches import loop
+from jelra.characterise import oscillator, pump
 from jelra.measure import edges
 from jelra.measure.spur import reference_spur
-from jelra.model import characterisation
 
 FREF = loop.FREF
 PERIOD = loop.PERIOD
@@ -65,16 +64,9 @@ OFFSET_DELAYS = (-120e-12, -60e-12, 0.0, 60e-12, 120e-12, 180e-12)
 # lock point
 
 def lock_tuning(corner, folder, divide=DIVIDE):
-    """Lock band, vtune and fitted curve for one N, from a sweep of the guessed band and its neighbours."""
-    guess = tunes.BAND_GUESS.get(corner.name, tunes.BAND_GUESS["tt"])[divide]
-    codes = [guess - 1, guess, guess + 1]
-    details = {}
-    table = vco.tuning(corner, folder, codes, details)
-    target = divide * FREF
-    band, vtune = vco.lock_point(table, target)
-    vtune, (f0, k1, k2, k3) = tunes.fit_band(*table[band], target, vtune)
-    return tunes.Tuning(band=band, vtune=vtune, f0=f0, vfit=vtune, k1=k1, k2=k2, k3=k3,
-                       ctune=vco.tune_capacitance(details[band]), cpu_s=details["cpu_seconds"])
+    """Lock band, vtune and fitted curve for one N, from a sweep of the lock band and its neighbours."""
+    table, details, _, cpu = oscillator.lock_table(corner, folder, (divide,))
+    return oscillator.lock_tuning(table, details, divide, cpu)
 
 
 @dataclass
@@ -310,9 +302,8 @@ def main():
     corner = spice.Corner()
     folder = corner.folder
     idle_nets(corner.netlist.read_text())
-    stored = characterisation.load(corner)
-    tuning, fit = stored.tunings[DIVIDE], stored.fit
-    offsets = Offsets(nominal=fit.offset, t_pfd=fit.t_pfd, iup=fit.iup, idn=fit.idn, cpu_s=0.0)
+    tuning = lock_tuning(corner, folder / "vco")
+    offsets = pump_offsets(corner, folder / "pump")
     kvco = tuning.k1
     osdi = loop.compile_model(folder)
     with ProcessPoolExecutor(max_workers=workers()) as pool:
@@ -334,7 +325,7 @@ def main():
         figures[f"mean_error_ps_code{code}"] = results[code].mean_error * 1e12
     figures["pss_ripple_change_pct"] = max(result.change_pct for result in results.values())
     figures["pss_phase_change_ps"] = max(result.phase_change for result in results.values()) * 1e12
-    figures["cpu_s"] = code_cpu
+    figures["cpu_s"] = code_cpu + tuning.cpu_s + offsets.cpu_s
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -14,7 +14,8 @@ from concurrent.futures import ProcessPoolExecutor
 import numpy as np
 
 from jelra import spice
-from jelra.benches import pump, spur
+from jelra.benches import spur
+from jelra.characterise import pump
 
 CELL = "jelra_cp"
 OUT_PORT, DOWN_PORT = 10, 4

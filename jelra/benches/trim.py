@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from jelra import spice
-from jelra.benches.pump import (NOMINAL_CODE, PERIOD, REFERENCE_LAG, START, VMID, best_trim, code_lines, inverter_delay,
+from jelra.characterise.pump import (NOMINAL_CODE, PERIOD, REFERENCE_LAG, START, VMID, best_trim, code_lines, inverter_delay,
                                 overlap, ratio_error_steps, ratio_target, reference_source)
 from jelra.measure.edges import crossings
 

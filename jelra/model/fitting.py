@@ -7,7 +7,7 @@ import numpy as np
 from scipy import optimize
 
 from jelra import spice
-from jelra.benches import vco
+from jelra.characterise import oscillator, pump
 from jelra.loop_equations import Loop
 from jelra.measure.edges import increasing, positive
 
@@ -15,8 +15,7 @@ FREF = 160e6
 VMID = 0.9
 HALF_SPAN = 0.55
 DEGREE = 5
-TANK_CODES = (0, 5, 10, 15)
-TRIM_CODE = 4
+TRIM_CODE = pump.NOMINAL_CODE
 
 # the fit keeps to the loop's band: at ss the pump leaks about 80 nS into vctrl, which shows below 100 kHz, and
 # the drawn pump's inner nodes load vctrl above some 5 MHz at ss
@@ -184,16 +183,6 @@ def fit_filter(frequency, impedance):
     return r1, c1, c2
 
 
-def merge(delays, charges, more_delays, more_charges, apart=2e-12):
-    """Two charge tables over delay as one, a point of the second replacing any of the first within `apart`."""
-    more_delays = np.asarray(more_delays, dtype=float)
-    keep = [index for index, delay in enumerate(delays) if np.min(np.abs(more_delays - delay)) > apart]
-    joined = np.concatenate([np.asarray(delays, dtype=float)[keep], more_delays])
-    values = np.concatenate([np.asarray(charges, dtype=float)[keep], np.asarray(more_charges, dtype=float)])
-    order = np.argsort(joined)
-    return joined[order], values[order]
-
-
 @dataclass
 class Fit:
     corner: str
@@ -264,75 +253,84 @@ def filter_deck(corner, ctune, pump):
 def read_filter(folder, corner, ctune):
     """(R1, C1, C2) with the pump, the pump's own share of C2, vmid and the CPU seconds."""
     found, cpu = {}, 0.0
-    for pump in (False, True):
-        place = Path(folder) / ("pump" if pump else "bare")
-        text, seconds = spice.run(filter_deck(corner, ctune, pump), place, "filter")
+    for loaded in (False, True):
+        place = Path(folder) / ("pump" if loaded else "bare")
+        text, seconds = spice.run(filter_deck(corner, ctune, loaded), place, "filter")
         cpu += seconds
         columns = spice.read_wrdata(place / "impedance.dat", ["frequency", "zr", "zi"])
         band = (columns["frequency"] >= FILTER_BAND[0]) & (columns["frequency"] <= FILTER_BAND[1])
-        found[pump] = fit_filter(columns["frequency"][band], (columns["zr"] + 1j * columns["zi"])[band])
+        found[loaded] = fit_filter(columns["frequency"][band], (columns["zr"] + 1j * columns["zi"])[band])
     vmid = spice.measures(text, ["v(vmid)"])["v(vmid)"]
     return found[True], found[True][2] - found[False][2], vmid, cpu
 
 
-def check_near(near, delays):
-    """Raise unless a pump table handed in holds the lock delays at vmid and the trim code alone."""
-    if TRIM_CODE not in near.charge or len(near.vctrls) != 1 or abs(near.vctrls[0] - VMID) > 1e-9:
-        raise ValueError(f"the pump table near lock must hold code {TRIM_CODE} at {VMID} V alone")
-    if len(near.delays) != len(delays):
-        raise ValueError(f"the pump table near lock holds {len(near.delays)} delays, not {len(delays)}")
+def vctrl_scaled(vctrls, sweep, value, at=VMID):
+    """A current known at vmid carried to other vctrl by a static sweep's shape."""
+    voltage, current = sweep
+    reference = float(np.interp(at, voltage, current))
+    if not np.all(np.isfinite(current)) or reference <= 0:
+        raise ValueError("the static sweep holds no positive current at vmid")
+    return [float(value * np.interp(vctrl, voltage, current) / reference) for vctrl in vctrls]
 
 
-def fit(corner, folder, near=None):
-    """The model's parameters at the corner, from the vco and pump benches' code run here.
+def pump_table(near, sweeps, vctrls=pump.VCTRLS):
+    """Currents (UP alone, DN alone, both) at each vctrl, offset and Icp, and the fit residual.
 
-    near is the pump table at vmid over pump.LOCK_DELAYS at the trim code, where the caller has run it already.
+    The periodic table near balance at vmid sets the currents, the offset and the gain there, and the static
+    sweeps of Iup and Idn carry them to the other vctrl.
     """
-    from jelra.benches import pump
+    charges = np.asarray(near.charge[TRIM_CODE], dtype=float)[0]
+    up, down, both, residual = fit_pump_curve(near.delays, charges, near.t_pfd, near.t_inv)
+    offset, icp = charge_zero(near.delays, charges)
+    ups = vctrl_scaled(vctrls, sweeps["up"], up)
+    downs = vctrl_scaled(vctrls, sweeps["down"], down)
+    boths = [both + (high - up) - (low - down) for high, low in zip(ups, downs)]
+    return ups, downs, boths, offset, icp, residual
 
+
+def static_sweeps(folder):
+    """Iup and Idn of the nominal code against the output voltage, from the static run's files."""
+    down = spice.read_wrdata(Path(folder) / "sweep_dn.dat", ["v-sweep", "idn"])
+    up = spice.read_wrdata(Path(folder) / "sweep_up.dat", ["v-sweep", "iup"])
+    return {"up": (up["v-sweep"], up["iup"]), "down": (down["v-sweep"], down["idn"])}
+
+
+def near_balance(corner, folder, currents, shaped):
+    """The periodic table at vmid over the lock delays, widened where the charge keeps one sign."""
+    near = pump.characterise(corner, folder, delays=pump.LOCK_DELAYS, vctrls=(VMID,), codes=(TRIM_CODE,),
+                             currents=currents, shaped=shaped)
+    wider = pump.wider_delays(near.delays, near.charge[TRIM_CODE][0])
+    if not wider:
+        return near
+    delays = np.sort(np.concatenate([pump.LOCK_DELAYS, wider]))
+    return pump.characterise(corner, Path(folder) / "wider", delays=delays, vctrls=(VMID,), codes=(TRIM_CODE,),
+                             currents=currents, shaped=shaped)
+
+
+def fit(corner, folder, table, details, ctune_code):
+    """The model's parameters at the corner from its own block runs.
+
+    table and details are the oscillator's tuning curves of the codes that the caller uses, ctune_code the code
+    whose ramp gives the vtune capacitance.
+    """
     folder = Path(folder)
-    cpu = {}
-
-    details = {}
-    table = vco.tuning(corner, folder / "vco", TANK_CODES, details)
-    cpu["vco"] = details["cpu_seconds"]
+    cpu = {"vco": float(details.get("cpu_seconds", 0.0))}
     tank = fit_tank(table)
-    middle = TANK_CODES[len(TANK_CODES) // 2]
-    ctune = vco.tune_capacitance(details[middle])
+    ctune = oscillator.tune_capacitance(details[ctune_code])
 
-    currents = pump.static(corner, folder / "trim", sweeps=False)
+    currents = pump.static(corner, folder / "static", sweeps=True)
     shaped = pump.feedback_shape(corner, folder / "divider")
-    pumped = pump.characterise(corner, folder / "pump", codes=(TRIM_CODE,), currents=currents, shaped=shaped)
-    if near is None:
-        near = pump.characterise(corner, folder / "pump_lock", delays=pump.LOCK_DELAYS, vctrls=(VMID,),
-                                 codes=(TRIM_CODE,), currents=currents, shaped=shaped)
-        cpu["pump"] = near.cpu_s
-    else:
-        check_near(near, pump.LOCK_DELAYS)
-        cpu["pump"] = 0.0
-    cpu["pump"] += pumped.cpu_s + currents["cpu"] + shaped[1]
-
-    # the 0.9 V row takes the points near lock as well, which set the offset and Icp
-    up, down, both, errors = [], [], [], []
-    charges = np.asarray(pumped.charge[TRIM_CODE], dtype=float)
-    for index, vctrl in enumerate(pumped.vctrls):
-        delays, values = np.asarray(pumped.delays, dtype=float), charges[index]
-        if abs(vctrl - VMID) < 1e-6:
-            delays, values = merge(delays, values, near.delays, np.asarray(near.charge[TRIM_CODE])[0])
-        fitted = fit_pump_curve(delays, values, pumped.t_pfd, pumped.t_inv)
-        up.append(fitted[0])
-        down.append(fitted[1])
-        both.append(fitted[2])
-        errors.append(fitted[3])
-    offset, icp = charge_zero(near.delays, np.asarray(near.charge[TRIM_CODE])[0])
+    near = near_balance(corner, folder / "pump", currents, shaped)
+    up, down, both, offset, icp, residual = pump_table(near, static_sweeps(folder / "static"))
+    cpu["pump"] = currents["cpu"] + shaped[1] + near.cpu_s
 
     (r1, c1, c2), cpump, vmid, cpu["filter"] = read_filter(folder / "filter", corner, ctune)
 
     return Fit(corner=corner.name, vdd=corner.vdd, temp=corner.temp, tank=tank, ctune=float(ctune),
-               t_pfd=float(pumped.t_pfd), t_inv=float(pumped.t_inv), vctrls=[float(v) for v in pumped.vctrls],
+               t_pfd=float(near.t_pfd), t_inv=float(near.t_inv), vctrls=[float(v) for v in pump.VCTRLS],
                up=up, down=down, both=both, trim_code=TRIM_CODE,
-               idn={code: float(currents[f"idn_code{code}"]) for code in range(8)}, iup=float(pumped.iup),
-               offset=offset, icp=icp, vmid=float(vmid), vmid_ohm=float(pumped.vmid_ohm),
-               r1=r1, c1=c1, c2=c2, cpump=cpump, pump_error=max(errors), cpu=cpu,
-               source=f"vco and pump benches at {corner.name}, "
+               idn={code: float(currents[f"idn_code{code}"]) for code in range(8)}, iup=float(near.iup),
+               offset=offset, icp=icp, vmid=float(vmid), vmid_ohm=float(near.vmid_ohm),
+               r1=r1, c1=c1, c2=c2, cpump=cpump, pump_error=residual, cpu=cpu,
+               source=f"vco and pump runs at {corner.name} (codes {sorted(table)}), "
                       f"{spice.describe_cells(corner.netlist.read_text())}")

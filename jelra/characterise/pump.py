@@ -1,0 +1,629 @@
+"""Pump characterisation: detector timing, static currents of every trim code, the divider's feedback pulse and the
+net charge per cycle in periodic steady state."""
+
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from jelra import spice
+from jelra.measure.edges import crossings
+
+PERIOD = 1 / 160e6
+START = 1e-9
+EDGE = 50e-12
+VMID, VLOW, VHIGH = 0.9, 0.35, 1.45
+TRIM_STEP = 0.025
+NOMINAL_CODE = 4
+VMID_PROBE = 0.5e-6
+
+# feedback from the divider at N = 30, loaded by the detector
+DIVIDER_N = 30
+DIVIDER_STOP = 20e-9
+DIVIDER_STEP = 4e-12
+CLOCK_EDGE = 40e-12
+SHAPE_TOLERANCE = 5e-3
+SHAPE_LEAD = 0.2e-9
+SHAPE_TAIL = 0.25e-9
+
+# periodic steady state
+SETTLE_CYCLES = 20
+POINT_CYCLES = 4
+CHANGE_CYCLES = 20
+PSS_BOUND = 0.1e-15
+MAX_STEP = 20e-12
+CHARGE_TOLERANCE = 1e-16
+VCTRL_RAMP = 0.2e-9
+
+# the reference source reaches vdd/2 half an edge after its start, and its 50 ohm and 100 fF add about 5 ps
+REFERENCE_LAG = EDGE / 2 + 5e-12
+
+DELAYS = (-100e-12, -50e-12, 0.0, 50e-12, 150e-12)
+VCTRLS = (0.5, 0.9, 1.3)
+# the drawn pump balances 60 ps late at ss, so the lags near lock reach 90 ps
+LOCK_DELAYS = (-30e-12, -15e-12, 0.0, 15e-12, 30e-12, 45e-12, 60e-12, 75e-12, 90e-12)
+# where the charge keeps one sign over the lock delays, the lag is stepped beyond them on the side of the crossing
+WIDER_STEP = 50e-12
+WIDER_POINTS = 6
+LOCK_SETTLE_CYCLES = 32
+REPORTED_CYCLES = (2, 3, 6, 12, 20, LOCK_SETTLE_CYCLES - 1)
+HOLD_DELAY = 1e-9
+HOLD_CYCLES = 3
+
+NAMES = ["time", "v(ref)", "v(fb)", "v(up)", "v(dn)", "v(xcp.upb)", "i(vout)", "i(vcore)"]
+
+
+@dataclass
+class PumpFit:
+    t_pfd: float
+    t_inv: float
+    iup: float
+    idn: dict
+    delays: np.ndarray
+    vctrls: np.ndarray
+    charge: dict
+    offset: float
+    vmid_ohm: float
+    cpu_s: float
+    pss_step: float = float("nan")
+
+
+def edges(time, signal, level):
+    """Interpolated rising and falling crossings of level."""
+    return crossings(time, signal, level), crossings(time, signal, level, rising=False)
+
+
+def pulse(time, signal, level, after):
+    """Rise and fall times of the first high pulse that starts after a given time."""
+    rising, falling = edges(time, signal, level)
+    rising = rising[rising > after]
+    if rising.size == 0:
+        raise ValueError(f"no pulse starts after {after:.3e} s")
+    falling = falling[falling > rising[0]]
+    if falling.size == 0:
+        raise ValueError(f"the pulse at {rising[0]:.3e} s never ends")
+    return rising[0], falling[0]
+
+
+def overlap(time, up, down, level, after):
+    """Width of the interval in which the first UP and DN pulses after a given time are both high."""
+    up_rise, up_fall = pulse(time, up, level, after)
+    down_rise, down_fall = pulse(time, down, level, after)
+    width = min(up_fall, down_fall) - max(up_rise, down_rise)
+    if width <= 0:
+        raise ValueError("the UP and DN pulses do not overlap")
+    return width
+
+
+def inverter_delay(time, driver, gate, level, after):
+    """Mean of the two propagation delays of an inverting stage, from its input pulse to its output."""
+    rise, fall = pulse(time, driver, level, after)
+    gate_fall, gate_rise = edges(time, gate, level)[::-1]
+    gate_fall = gate_fall[gate_fall > rise]
+    gate_rise = gate_rise[gate_rise > fall]
+    if gate_fall.size == 0 or gate_rise.size == 0:
+        raise ValueError("the stage output does not answer its input pulse")
+    delays = np.array([gate_fall[0] - rise, gate_rise[0] - fall])
+    if np.any(delays > fall - rise):
+        raise ValueError("the stage output does not follow its input pulse")
+    return float(delays.mean())
+
+
+def charge(time, current, start, stop):
+    """Charge delivered between two times."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or time.size < 3:
+        raise ValueError("time and current must be one-dimensional and of equal length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise ValueError("time or current holds a value that is not finite")
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time runs backwards")
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"the window {start:.3e} to {stop:.3e} s is not inside the run")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(grid, time, current)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)))
+
+
+def cycle_charges(time, current, first, count, start=START, period=PERIOD):
+    """Charge of each reference cycle from `first`, each window centred on its reference edge."""
+    if first < 1 or count < 1:
+        raise ValueError("cycles are counted from 1, and at least one is needed")
+    return np.array([charge(time, current, start + (cycle - 0.5) * period, start + (cycle + 0.5) * period)
+                     for cycle in range(first, first + count)])
+
+
+def pss_step(charges):
+    """Change of the net charge between the last two cycles of a point."""
+    charges = np.asarray(charges, dtype=float)
+    if charges.ndim != 1 or charges.size < 2:
+        raise ValueError("at least two cycles are needed to judge periodic steady state")
+    if not np.all(np.isfinite(charges)):
+        raise ValueError("a cycle charge is not finite")
+    return float(abs(charges[-1] - charges[-2]))
+
+
+def settling_residual(charges, span=4):
+    """Charge still to come at the end of a settling record, from the geometric decay of its last changes over
+    `span` cycles; the last change itself when the record shows no decay."""
+    charges = np.asarray(charges, dtype=float)
+    if charges.ndim != 1 or charges.size < 2 * span + 1 or span < 1:
+        raise ValueError(f"at least {2 * span + 1} cycles are needed")
+    if not np.all(np.isfinite(charges)):
+        raise ValueError("a cycle charge is not finite")
+    earlier = charges[-1 - span] - charges[-1 - 2 * span]
+    later = charges[-1] - charges[-1 - span]
+    ratio = later / earlier if earlier else 0.0
+    if 0 < ratio < 1:
+        return float(later * ratio / (1 - ratio))
+    return float(later)
+
+
+def delays_and_charges(delays, charges):
+    """Both as float arrays, one-dimensional, finite, of equal length, two or more."""
+    delays = np.asarray(delays, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if delays.ndim != 1 or delays.shape != charges.shape or delays.size < 2:
+        raise ValueError("delays and charges must be one-dimensional, of equal length, two or more")
+    if not (np.all(np.isfinite(delays)) and np.all(np.isfinite(charges))):
+        raise ValueError("a delay or a charge is not finite")
+    return delays, charges
+
+
+def zero_crossing(delays, charges):
+    """Delay at which the net charge per cycle crosses zero, interpolated between the bracketing runs."""
+    delays, charges = delays_and_charges(delays, charges)
+    if np.any(np.diff(delays) <= 0):
+        raise ValueError("delays must increase")
+    change = np.nonzero(np.sign(charges[:-1]) != np.sign(charges[1:]))[0]
+    if change.size != 1:
+        raise ValueError(f"the charge changes sign {change.size} times over the delays run")
+    k = change[0]
+    if charges[k + 1] < charges[k]:
+        raise ValueError("the charge falls as the feedback lags more")
+    return float(delays[k] - charges[k] * (delays[k + 1] - delays[k]) / (charges[k + 1] - charges[k]))
+
+
+def wider_delays(delays, charges, step=WIDER_STEP, points=WIDER_POINTS):
+    """Delays beyond those run, on the side where the charge must cross zero, when every charge has one sign.
+
+    The charge rises as the feedback lags more, so charges all above zero put the crossing before the first delay
+    and charges all below zero after the last. An empty list means the delays run already hold a sign change.
+    """
+    delays, charges = delays_and_charges(delays, charges)
+    if np.all(charges > 0):
+        return [float(delays.min() - step * k) for k in range(points, 0, -1)]
+    if np.all(charges < 0):
+        return [float(delays.max() + step * k) for k in range(1, points + 1)]
+    return []
+
+
+def charge_gain(delays, charges, at):
+    """Slope of the net charge against feedback delay on the segment that holds a given delay."""
+    delays = np.asarray(delays, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if delays.ndim != 1 or delays.shape != charges.shape or delays.size < 2:
+        raise ValueError("delays and charges must be one-dimensional, of equal length, two or more")
+    if not (np.all(np.isfinite(delays)) and np.all(np.isfinite(charges)) and np.isfinite(at)):
+        raise ValueError("a delay or a charge is not finite")
+    if np.any(np.diff(delays) <= 0):
+        raise ValueError("delays must increase")
+    if not delays[0] <= at <= delays[-1]:
+        raise ValueError(f"{at:.3e} s is outside the delays run")
+    k = min(int(np.searchsorted(delays, at, side="right")) - 1, delays.size - 2)
+    return float((charges[k + 1] - charges[k]) / (delays[k + 1] - delays[k]))
+
+
+def source_resistance(currents, voltages):
+    """Resistance seen into a node from the voltage change under injected currents (a least-squares slope)."""
+    currents = np.asarray(currents, dtype=float)
+    voltages = np.asarray(voltages, dtype=float)
+    if currents.ndim != 1 or currents.shape != voltages.shape or currents.size < 2:
+        raise ValueError("currents and voltages must be one-dimensional, of equal length, two or more")
+    if not (np.all(np.isfinite(currents)) and np.all(np.isfinite(voltages))):
+        raise ValueError("a current or a voltage is not finite")
+    if np.ptp(currents) == 0:
+        raise ValueError("the injected currents must differ")
+    slope = float(np.polyfit(currents, voltages, 1)[0])
+    if slope <= 0:
+        raise ValueError("the node voltage does not rise with the current pushed into it")
+    return slope
+
+
+def simplify(time, values, tolerance):
+    """Fewest samples whose straight-line joins stay within tolerance of the waveform, ends kept."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
+        raise ValueError("time and values must be one-dimensional and of equal length")
+    keep = [0]
+    index = 0
+    while index < time.size - 1:
+        end = index + 1
+        while end + 1 < time.size:
+            span = slice(index, end + 2)
+            line = np.interp(time[span], time[[index, end + 1]], values[[index, end + 1]])
+            if np.max(np.abs(line - values[span])) > tolerance:
+                break
+            end += 1
+        keep.append(end)
+        index = end
+    return time[keep], values[keep]
+
+
+def feedback_pulse(time, voltage, vdd, period, lead=SHAPE_LEAD, tail=SHAPE_TAIL, tolerance=SHAPE_TOLERANCE):
+    """Shape of the last steady feedback pulse, its times counted from the mid-supply rising crossing."""
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if time.ndim != 1 or time.shape != voltage.shape or time.size < 3:
+        raise ValueError("time and voltage must be one-dimensional and of equal length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(voltage))):
+        raise ValueError("time or voltage holds a value that is not finite")
+    rising, falling = edges(time, voltage, vdd / 2)
+    rising = rising[rising + period / 4 < time[-1]]
+    if rising.size < 2:
+        raise ValueError("fewer than two whole feedback pulses")
+    spacing = rising[-1] - rising[-2]
+    if abs(spacing - period) > 0.01 * period:
+        raise ValueError(f"feedback pulses {spacing:.4e} s apart, not one reference period")
+    widths = [falling[falling > edge][0] - edge for edge in rising[-2:] if np.any(falling > edge)]
+    if len(widths) < 2:
+        raise ValueError("a feedback pulse never ends")
+    if abs(widths[1] - widths[0]) > 2e-12:
+        raise ValueError("the feedback pulse width is still changing")
+    if widths[1] > period / 2:
+        raise ValueError("the feedback is high longer than it is low, not a pulse")
+    inside = (time >= rising[-1] - lead) & (time <= rising[-1] + widths[1] + tail)
+    offsets, values = time[inside] - rising[-1], voltage[inside]
+    if offsets.size < 3 or offsets[0] > -0.9 * lead or offsets[-1] < widths[1] + 0.9 * tail:
+        raise ValueError("the record does not hold the whole feedback pulse")
+    if max(values[0], values[-1]) > 0.1 * vdd:
+        raise ValueError("the feedback is not low around its pulse")
+    return simplify(offsets, values, tolerance)
+
+
+def pulse_width(shape, vdd):
+    """Width at mid-supply of a pulse shape whose times start at its rising crossing."""
+    offsets, values = shape
+    falling = crossings(offsets, values, vdd / 2, rising=False)
+    if falling.size != 1:
+        raise ValueError(f"the pulse shape falls through mid-supply {falling.size} times")
+    return float(falling[0])
+
+
+def edge_times(shape, vdd):
+    """10-90% rise and 90-10% fall times of a single pulse shape."""
+    offsets, values = shape
+    times = []
+    for rising, first, last in ((True, 0.1, 0.9), (False, 0.9, 0.1)):
+        start = crossings(offsets, values, first * vdd, rising=rising)
+        stop = crossings(offsets, values, last * vdd, rising=rising)
+        if start.size != 1 or stop.size != 1 or stop[0] <= start[0]:
+            raise ValueError("the pulse shape has no single clean edge")
+        times.append(float(stop[0] - start[0]))
+    return tuple(times)
+
+
+def ratio_target(t_inv, t_pfd):
+    if t_inv <= 0 or t_pfd <= 0:
+        raise ValueError("t_inv and t_pfd must be positive")
+    return 1 + 2 * t_inv / t_pfd
+
+
+def ratio_error_steps(ratio, target, step=TRIM_STEP):
+    """Distance of the measured ratio from its target, in trim steps of the measured down current."""
+    if ratio <= 0 or target <= 0:
+        raise ValueError("ratios must be positive")
+    return (ratio - target) / (step * ratio)
+
+
+def best_trim(ratios, target, step=TRIM_STEP):
+    """Trim code whose ratio lies nearest the target, and its error in trim steps."""
+    if not ratios:
+        raise ValueError("no trim codes measured")
+    errors = {code: ratio_error_steps(ratio, target, step) for code, ratio in ratios.items()}
+    if any(not np.isfinite(error) for error in errors.values()):
+        raise ValueError("a trim ratio is not a number")
+    code = min(errors, key=lambda key: abs(errors[key]))
+    return code, errors[code]
+
+
+def spread_pct(voltage, current, low=VLOW, high=VHIGH, nominal=VMID):
+    """Change of a current over a voltage window, in percent of its value at the nominal voltage."""
+    voltage = np.asarray(voltage, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if voltage.ndim != 1 or voltage.shape != current.shape or voltage.size < 3:
+        raise ValueError("voltage and current must be one-dimensional and of equal length")
+    if not (np.all(np.isfinite(voltage)) and np.all(np.isfinite(current))):
+        raise ValueError("voltage or current holds a value that is not finite")
+    if np.any(np.diff(voltage) <= 0):
+        raise ValueError("voltage must increase")
+    if voltage[0] > low or voltage[-1] < high:
+        raise ValueError(f"the sweep does not cover {low} to {high} V")
+    inside = (voltage >= low) & (voltage <= high)
+    grid = np.concatenate(([low], voltage[inside], [high]))
+    values = np.interp(grid, voltage, current)
+    reference = abs(np.interp(nominal, voltage, current))
+    if reference == 0:
+        raise ValueError("the current is zero at the nominal voltage")
+    return float(100 * (values.max() - values.min()) / reference)
+
+
+# decks
+
+def bias_lines(corner):
+    """Pump reference from jelra_bias; the other bias outputs sink from vdd."""
+    return f"vdd vdd 0 {corner.vdd}\nxbias vdd 0 vdd ib ibvco ibbuf ibcml vmid jelra_bias\n" \
+           "vvco ibvco vdd 0\nvbuf ibbuf vdd 0\nvcml ibcml vdd 0\n"
+
+
+def code_lines(code, high):
+    return [f"alter vtrim{bit} dc={high if code >> bit & 1 else 0}" for bit in range(3)]
+
+
+
+def static_deck(corner, sweeps=True):
+    lines = [corner.preamble(), bias_lines(corner),
+             "vup up 0 0\nvdn dn 0 0\nvhold hold 0 0\n",
+             "vtrim0 trim0 0 0\nvtrim1 trim1 0 0\nvtrim2 trim2 0 0\n",
+             f"vout out 0 {VMID}\nivmid 0 vmid 0\n",
+             "xcp vdd 0 ib up dn hold vmid trim0 trim1 trim2 out jelra_cp\n",
+             ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"]
+    high = corner.vdd
+
+    # vmid source resistance from two small injected currents
+    control = [f"alter ivmid dc={-VMID_PROBE}", "op", "let vmid_low = v(vmid)", "print vmid_low",
+               f"alter ivmid dc={VMID_PROBE}", "op", "let vmid_high = v(vmid)", "print vmid_high",
+               "alter ivmid dc=0"]
+
+    control += [f"alter vup dc={high}", "op", "let iup = i(vout)", "print iup"]
+    control += ["alter vup dc=0", f"alter vdn dc={high}"]
+    for code in range(8):
+        control += code_lines(code, high) + ["op", f"let idn_code{code} = -i(vout)", f"print idn_code{code}"]
+    control += code_lines(NOMINAL_CODE, high)
+    if sweeps:
+        control += [f"dc vout {VLOW - 0.05} {VHIGH + 0.05} 0.01", "let idn = -i(vout)", "wrdata sweep_dn.dat idn",
+                    "alter vdn dc=0", f"alter vup dc={high}",
+                    f"dc vout {VLOW - 0.05} {VHIGH + 0.05} 0.01", "let iup = i(vout)", "wrdata sweep_up.dat iup"]
+    lines.append("\n".join(control) + "\n.endc\n")
+    return "".join(lines)
+
+
+def static(corner, folder, sweeps=True):
+    text, cpu = spice.run(static_deck(corner, sweeps), folder, "static")
+    names = ["vmid_low", "vmid_high", "iup"] + [f"idn_code{code}" for code in range(8)]
+    values = spice.measures(text, names)
+    values["vmid_ohm"] = source_resistance([-VMID_PROBE, VMID_PROBE], [values["vmid_low"], values["vmid_high"]])
+    values["cpu"] = cpu
+    return values
+
+
+def divider_deck(corner):
+    """The divider at N = 30 from a 4.8 GHz clock, its fb loaded by a detector."""
+    vdd = corner.vdd
+    cycle = PERIOD / DIVIDER_N
+    return "".join([
+        corner.preamble("jelra_divider.spice"),
+        f"vdd vdd 0 {vdd}\n",
+        f"vclock clockraw 0 pulse(0 {vdd} 0 {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {cycle / 2 - CLOCK_EDGE:.6e} {cycle:.6e})\n",
+        "rclock clockraw clock 50\n",
+        "xdiv vdd 0 clock 0 vdd vdd vdd fb fbclk jelra_divider\n",
+        "cfbclk fbclk 0 5f\n",
+        reference_source(vdd),
+        "xpfd vdd 0 ref fb refo up dn wide jelra_pfd\n",
+        ".options method=trap\n",
+        f".tran 1p {DIVIDER_STOP:.4e} 0 {DIVIDER_STEP:.3e}\n",
+        ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata divider.dat v(fb)\n.endc\n"])
+
+
+def feedback_shape(corner, folder):
+    _, cpu = spice.run(divider_deck(corner), folder, "divider")
+    data = spice.read_wrdata(folder / "divider.dat", ["time", "v(fb)"])
+    return feedback_pulse(data["time"], data["v(fb)"], corner.vdd, PERIOD), cpu
+
+
+def reference_source(vdd):
+    return (f"vref refraw 0 pulse(0 {vdd} {START:.6e} {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})\n"
+            "rref refraw ref 50\ncref ref 0 100f\n")
+
+
+def feedback_source(shape, delays):
+    """The divider's pulse once a reference cycle, each cycle at its own delay, through 50 ohm."""
+    offsets, values = shape
+    points = [(0.0, values[0])]
+    for cycle, delay in enumerate(delays):
+        centre = START + cycle * PERIOD + REFERENCE_LAG + delay
+        points += [(centre + offset, value) for offset, value in zip(offsets, values)]
+    if points[1][0] <= 0:
+        raise ValueError("the first feedback pulse starts before the run")
+    text = " ".join(f"{time:.7e} {value:.5f}" for time, value in points)
+    return f"vfb fbraw 0 pwl({text})\nrfb fbraw fb 50\n"
+
+
+def vctrl_source(levels):
+    """vctrl held by a source, stepped between cycles where the pump is quiet."""
+    points = [(0.0, levels[0])]
+    for cycle in range(1, len(levels)):
+        if levels[cycle] != levels[cycle - 1]:
+            boundary = START + (cycle - 0.5) * PERIOD
+            points += [(boundary, levels[cycle - 1]), (boundary + VCTRL_RAMP, levels[cycle])]
+    if len(points) == 1:
+        return f"vout out 0 {levels[0]}\n"
+    text = " ".join(f"{time:.7e} {value:.4f}" for time, value in points)
+    return f"vout out 0 pwl({text})\n"
+
+
+def schedule(points, settle=SETTLE_CYCLES, each=POINT_CYCLES, change=CHANGE_CYCLES):
+    """Delay and vctrl for every cycle. The first point settles from the operating point, a point at a new
+    vctrl gets longer than one at a new delay, because the vctrl step kicks the mirror gates."""
+    delays, levels, spans = [], [], []
+    for index, (vctrl, delay) in enumerate(points):
+        if index == 0:
+            cycles = settle
+        else:
+            cycles = change if vctrl != points[index - 1][0] else each
+        spans.append((len(delays), cycles))
+        delays += [delay] * cycles
+        levels += [vctrl] * cycles
+    return delays, levels, spans
+
+
+def periodic_deck(corner, shape, delays, levels, codes):
+    """One transient a trim code over the whole schedule, vmid from the bias cell as in the loop."""
+    vdd = corner.vdd
+    stop = START + (len(delays) - 0.5) * PERIOD + 0.1e-9
+    lines = [corner.preamble(), bias_lines(corner), f".options method=trap chgtol={CHARGE_TOLERANCE:.0e}\n",
+             reference_source(vdd), feedback_source(shape, delays), vctrl_source(levels),
+             "vhold hold 0 0\nvtrim0 trim0 0 0\nvtrim1 trim1 0 0\nvtrim2 trim2 0 0\n",
+             f"vcore core 0 {vdd}\n",
+             "xpfd core 0 ref fb refo up dn wide jelra_pfd\n",
+             "xcp core 0 ib up dn hold vmid trim0 trim1 trim2 out jelra_cp\n",
+             "xrefo refo 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4\n",
+             "xwide wide 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3\n",
+             f".tran 1p {stop:.6e} 0 {MAX_STEP:.3e}\n",
+             ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"]
+    control = []
+    for index, code in enumerate(codes):
+        if index:
+            control.append("destroy all")
+        control += code_lines(code, vdd) + ["run", f"wrdata code{code}.dat {' '.join(NAMES[1:])}"]
+    lines.append("\n".join(control) + "\n.endc\n")
+    return "".join(lines)
+
+
+def hold_deck(corner, shape):
+    """Hold high with the detector running 1 ns apart; the pump's vmid pin sits on a source at vctrl."""
+    vdd = corner.vdd
+    cycles = HOLD_CYCLES + 1
+    stop = START + (cycles - 0.5) * PERIOD + 0.1e-9
+
+    # the source on the vmid pin keeps the vmid error out, so the figure is the pump's own leakage
+    lines = [corner.preamble(), bias_lines(corner), f".options method=trap chgtol={CHARGE_TOLERANCE:.0e}\n",
+             reference_source(vdd), feedback_source(shape, [HOLD_DELAY] * cycles),
+             f"vout out 0 {VMID}\nvheld held 0 {VMID}\nvcore core 0 {vdd}\nvhold hold 0 {vdd}\n",
+             "xpfd core 0 ref fb refo up dn wide jelra_pfd\n",
+             "xcp core 0 ib up dn hold held 0 0 core out jelra_cp\n",
+             "xrefo refo 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4\n",
+             "xwide wide 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3\n",
+             f".tran 1p {stop:.6e} 0 {MAX_STEP:.3e}\n",
+             ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n",
+             f"run\nwrdata hold.dat {' '.join(NAMES[1:])}\n.endc\n"]
+    return "".join(lines)
+
+
+# runs
+
+def realised_delays(data, spans, level):
+    """Feedback lag at the pins on the last cycle of every point."""
+    ref_edges = crossings(data["time"], data["v(ref)"], level)
+    fb_edges = crossings(data["time"], data["v(fb)"], level)
+    lags = []
+    for first, cycles in spans:
+        edge = START + (first + cycles - 1) * PERIOD
+        ref_edge = ref_edges[np.abs(ref_edges - edge) < PERIOD / 4]
+        fb_edge = fb_edges[np.abs(fb_edges - edge) < PERIOD / 4]
+        if ref_edge.size != 1 or fb_edge.size != 1:
+            raise ValueError(f"no single reference and feedback edge near {edge:.3e} s")
+        lags.append(fb_edge[0] - ref_edge[0])
+    return np.array(lags)
+
+
+def periodic(corner, folder, shape, points, codes, settle=SETTLE_CYCLES):
+    """Net charge per cycle in periodic steady state at each (vctrl, delay) point and code, after a settling
+    run aligned at 0.9 V on which the detector timing and the power are read."""
+    delays, levels, spans = schedule([(VMID, 0.0)] + list(points), settle)
+    _, cpu = spice.run(periodic_deck(corner, shape, delays, levels, codes), folder, "periodic")
+    level = corner.vdd / 2
+    result = {"cpu": cpu, "charge": {}, "settle": {}, "step": {}, "lag": None}
+    for code in codes:
+        data = spice.read_wrdata(folder / f"code{code}.dat", NAMES)
+        history = cycle_charges(data["time"], data["i(vout)"], 1, len(delays) - 1)
+        per_point = [history[max(first - 1, 0):first + cycles - 1] for first, cycles in spans]
+        result["settle"][code] = per_point[0]
+        result["charge"][code] = np.array([np.mean(cycles[-2:]) for cycles in per_point[1:]])
+        result["step"][code] = max(pss_step(cycles) for cycles in per_point)
+        lags = realised_delays(data, spans[1:], level)
+        if result["lag"] is None:
+            result["lag"] = lags
+        elif np.max(np.abs(lags - result["lag"])) > 0.1e-12:
+            raise ValueError("the feedback lag changes with the trim code")
+        if code == codes[0]:
+            first, cycles = spans[0]
+            after = START + (first + cycles - 1.25) * PERIOD
+            result["t_pfd"] = overlap(data["time"], data["v(up)"], data["v(dn)"], level, after)
+            result["t_inv"] = inverter_delay(data["time"], data["v(up)"], data["v(xcp.upb)"], level, after)
+            window = START + (first + cycles - 1.5) * PERIOD
+            result["power"] = -corner.vdd * charge(data["time"], data["i(vcore)"], window, window + PERIOD) / PERIOD
+    skew = result["lag"] - np.array([delay for _, delay in points])
+    if np.ptp(skew) > 0.2e-12 or np.max(np.abs(skew)) > 2e-12:
+        raise ValueError("the feedback edges at the detector pin are not where the schedule put them")
+    result["skew"] = float(np.mean(skew))
+    return result
+
+
+def table_points(delays, vctrls):
+    """The table's points, 0.9 V first, the delays run back and forth at each vctrl."""
+    order = sorted(vctrls, key=lambda vctrl: (abs(vctrl - VMID), vctrl))
+    points = []
+    for index, vctrl in enumerate(order):
+        run = list(delays) if index % 2 == 0 else list(delays)[::-1]
+        points += [(vctrl, delay) for delay in run]
+    return points
+
+
+def characterise(corner, folder, delays=DELAYS, vctrls=VCTRLS, codes=(NOMINAL_CODE,), currents=None, shaped=None):
+    """Net charge per reference cycle into vctrl in periodic steady state, over feedback delay, vctrl and code.
+
+    currents and shaped take the static run and the feedback shape with its cpu time where the caller has them
+    from the same corner, so that a fit with several tables runs them once.
+    """
+    folder = Path(folder)
+    delays = np.asarray(delays, dtype=float)
+    vctrls = np.asarray(vctrls, dtype=float)
+    codes = tuple(int(code) for code in codes)
+    if delays.ndim != 1 or delays.size < 2 or np.any(np.diff(delays) <= 0):
+        raise ValueError("delays must increase, two or more")
+    if vctrls.ndim != 1 or vctrls.size < 1 or len(set(vctrls.tolist())) != vctrls.size:
+        raise ValueError("vctrls must be distinct")
+    if not codes or len(set(codes)) != len(codes) or any(not 0 <= code <= 7 for code in codes):
+        raise ValueError("codes must be distinct trim codes 0 to 7")
+    if NOMINAL_CODE not in codes or not np.any(np.isclose(vctrls, VMID)):
+        raise ValueError(f"the offset needs code {NOMINAL_CODE} and vctrl {VMID} V")
+
+    static_cpu, divider_cpu = 0.0, 0.0
+    if currents is None:
+        currents = static(corner, folder / "static", sweeps=False)
+        static_cpu = currents["cpu"]
+    if shaped is None:
+        shape, divider_cpu = feedback_shape(corner, folder / "divider")
+    else:
+        shape = shaped[0]
+    points = table_points(delays, vctrls)
+    result = periodic(corner, folder / "periodic", shape, points, codes)
+
+    step = max(result["step"].values())
+    if step > PSS_BOUND:
+        raise ValueError(f"the net charge still changes by {step * 1e15:.3f} fC a cycle")
+
+    # delays as placed at the detector pins, the same for every point within 0.2 ps
+    skew = result["skew"]
+    table = {}
+    for code in codes:
+        grid = np.full((vctrls.size, delays.size), np.nan)
+        for (vctrl, delay), value in zip(points, result["charge"][code]):
+            grid[int(np.flatnonzero(vctrls == vctrl)[0]), int(np.flatnonzero(delays == delay)[0])] = value
+        table[code] = grid
+    row = int(np.argmin(np.abs(vctrls - VMID)))
+    offset = zero_crossing(delays + skew, table[NOMINAL_CODE][row])
+    return PumpFit(t_pfd=result["t_pfd"], t_inv=result["t_inv"], iup=currents["iup"],
+                   idn={code: currents[f"idn_code{code}"] for code in codes}, delays=delays + skew, vctrls=vctrls,
+                   charge=table, offset=offset, vmid_ohm=currents["vmid_ohm"],
+                   cpu_s=static_cpu + divider_cpu + result["cpu"], pss_step=step)
+
+
+def static_offset(corner, folder):
+    """Feedback lag in seconds at which the pump's net charge per cycle is zero in periodic steady state."""
+    return characterise(corner, folder, delays=LOCK_DELAYS, vctrls=(VMID,), codes=(NOMINAL_CODE,)).offset
