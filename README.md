@@ -18,7 +18,7 @@ Every analog block is a hand-written SPICE subcircuit on the SKY130 kit's device
 
 The detector (`jelra_pfd`) and the pump with its trim (`jelra_cp`) are drawn (`layout/`, `doc/layout.rst`), and every bench that uses them now simulates their extracted netlists (capacitance only). Both cells pass DRC in the kit's KLayout deck and in Magic's full rules and match their schematics in LVS (`signoff run signoff/jelra_pump.toml --only drc,lvs,pex`). The detector is 109.5 × 19.3 µm (2112 µm², 322 fF of wiring) and the pump 121.0 × 73.1 µm (8847 µm², 1760 fF of wiring, most of it on the supplies and the decoupling plates). Both were resized for their drawn wiring (`doc/pfd.rst`, `doc/ratioed_pump.rst`).
 
-The corners are those of the limits file: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low). Model figures come from the behavioural loop fitted at that corner, its oscillator and pump from the corner's stored transistor characterisation (`make characterise`, `doc/model.rst`) and its filter from the bench's own netlist, and the jitter is an estimate. Rows that have no figure yet stand in `signoff/pending`.
+The corners are those of the limits file: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low). Model figures come from the behavioural loop fitted at that corner on the oscillator, pump and filter runs that the bench itself makes at that corner (`doc/model.rst`), and the jitter is an estimate. Rows that have no figure yet stand in `signoff/pending`.
 
 Figures on the drawn detector and pump come from the whole `signoff run` of commit 499bc7f on a clean clone (`.ci/run`), read from its bench logs, and the trim reach from `signoff sim` of bench `pump` of `signoff/jelra_pump.toml` at each corner (commit e6d11e8, the same cells). That run took 4117 s (69 minutes) on 8 cores, against 7175 s for commit 17d3eb1 before the characterisation was stored, and ended SIGNOFF OPEN for `jelra`, whose only failed items are the three flow rows (the flow script is not written yet), with all four faults caught, and SIGNOFF PASS for `jelra_pump`. The 30 minutes that CI aims at are not reached (`loop-time` in `signoff/pending`). Every row met before stays met. The loop, model and pump figures are those of commit 17d3eb1 to the digits given. The spur moved by up to 0.13 dB, because the spur bench now takes the loop bench's lock band (band 9 at 0.930 V at tt, where its own sweep had picked band 10).
 
@@ -78,7 +78,6 @@ The tools are those of this machine kind: ngspice 45, OpenVAF, Verilator and Ica
 
 | Command | What it does |
 |---|---|
-| `make characterise` | the transistor characterisation of each corner that the model, loop and spur benches read, into `model/characterisation/` (about 25 CPU minutes a corner, the three corners side by side); needed after any change to a cell, the corner header, the kit or the measurement code, which those benches detect and refuse |
 | `make lock` | the whole transistor loop at tt (`make/lock.toml`, about 70 CPU minutes) and its lock-transient plot, `doc/lock_transient_tt.png` |
 | `make layout` | the GDS of the drawn cells into `build/layout/`, from `layout/jelra_pfd.py` and `layout/jelra_cp.py` with `$PYTHON_EXE` |
 | `make test` | the layouts, the project's tests (pytest) and `signoff run` on every configuration in `signoff/` (`jelra.toml`, and `jelra_pump.toml` for the drawn cells); `.ci/run` calls it and prints its own CPU time (`ci cpu time`, user and system time of itself and its children) and wall time at the end |
@@ -92,9 +91,9 @@ The tools are those of this machine kind: ngspice 45, OpenVAF, Verilator and Ica
 | `blocks/` | one subcircuit a file: the leaf cells, the divider chain, the coil and converter load models, the loop top `jelra_pll` |
 | `benches/` | ngspice decks of the block benches |
 | `rtl/` | the control logic, its d_cosim wrapper and its reset testbench |
-| `jelra/` | Python: the command benches (`jelra/benches`), waveform measurements (`jelra/measure`), the fitted model (`jelra/model`), the noise budget, the logic build, the loop equations, the ngspice runner |
-| `model/` | the Verilog-A oscillators of the model and of the settling run, the stored characterisation of each corner (`model/characterisation`, written by `make characterise`) and the typical fit that the logic bench uses |
-| `make/` | the configurations of `make characterise`, `make lock` and `make spur-matched` |
+| `jelra/` | Python: the command benches (`jelra/benches`), the block characterisation beneath them (`jelra/characterise`: oscillator tuning and lock points, the pump's static currents, feedback pulse and charge per cycle), waveform measurements (`jelra/measure`), the fitted model (`jelra/model`), the noise budget, the logic build, the loop equations, the ngspice runner |
+| `model/` | the Verilog-A oscillators of the model and of the settling run, and the typical fit that the logic bench uses |
+| `make/` | the configurations of `make lock` and `make spur-matched` |
 | `layout/` | the klayout.db scripts of the drawn cells and the script that draws their pictures |
 | `signoff/` | the sign-off configurations (`jelra.toml`, and `jelra_pump.toml` for the drawn cells), the locked limits copies and the pending list |
 | `tests/` | pytest cases of the measurements, the model, the logic build and the loop equations, and the planted faults (`tests/faults`) |
