@@ -3,8 +3,8 @@ Behavioural loop model
 
 The behavioural loop closes the PLL in ngspice on models of the oscillator, divider, detector and pump, around
 the kit netlist of the loop filter, with the logic co-simulated from its RTL. Every part is fitted at the corner
-being judged. The oscillator, detector and pump come from that corner's stored characterisation (below), and the
-filter is fitted by the bench itself on the netlist of its own run.
+being judged, from the oscillator, detector, pump and filter runs that the bench itself makes at that corner on the
+netlist of its own run (below).
 Figures on this page come from the model unless a row says otherwise.
 
 Parts
@@ -21,8 +21,8 @@ Parts
        integrated on the ``cycles`` node and the clock is vdd/2·(1 ± tanh(4·sin 2πφ)). Inputs: vtune, the four
        bank bits b0 to b3 and en at 0/vdd levels, and ``fine``, which bounds the time step (see below). The
        vtune input carries the measured input capacitance.
-     - tuning curves of bank codes 0, 5, 10 and 15 (``jelra.benches.vco.tuning``), the vtune input capacitance
-       (``tune_capacitance``)
+     - tuning curves of the bank codes that the band search and the lock visit (``jelra.characterise.oscillator``,
+       ``lock_table``), the vtune input capacitance of the lock band at 4.80 GHz (``tune_capacitance``)
    * - Divider
      - Four XSPICE 2/3 cells of ``d_dff`` and gates, fastest first, N = 16 + 8·p3 + 4·p2 + 2·p1 + p0. The last
        cell's output is both the feedback edge and the counter clock fbclk.
@@ -36,8 +36,9 @@ Parts
      - B-source into vctrl: one current while UP alone is on, one while DN alone is on, one while both are on,
        each tabulated against vctrl. The DN side is scaled by Idn(code)/Idn(4) for the trim code. The pump's
        output capacitance sits on vctrl.
-     - the net charge per reference cycle against feedback delay and vctrl at trim code 4, in periodic steady
-       state (``jelra.benches.pump.characterise``), and Idn of each code
+     - the net charge per reference cycle against feedback delay near balance at 0.9 V and trim code 4, in
+       periodic steady state (``jelra.characterise.pump.characterise``), the static Iup and Idn against vctrl, and
+       Idn of each code
    * - Hold path
      - While hold is high, the pump is off and vctrl is tied to vmid through the vmid source resistance. While
        en is low, vmid is at ground as in the bias block's power-down.
@@ -93,13 +94,10 @@ Runs
 
    * - Call
      - Use
-   * - ``fit(corner, folder)``
-     - runs the vco and pump benches' code, the filter AC runs and the bias operating point at the corner and
-       returns a ``Fit`` (``make characterise``)
-   * - ``characterisation.load(corner)``
-     - the corner's stored ``Fit`` and lock tunings, after checking the digests of their inputs against the run
-   * - ``characterisation.with_filter(fit, corner, folder)``
-     - the fit with R1, C1, C2, the pump's share of C2 and vmid from the AC runs and operating point of this run
+   * - ``fit(corner, folder, table, details, ctune_code)``
+     - fits the tank to the caller's tuning curves, and runs the pump's static operating points and sweeps, the
+       divider's feedback pulse, the periodic charge table near balance and the filter AC runs at the corner;
+       returns a ``Fit``
    * - ``typical_fit()``
      - the tt fit committed in ``model/typical_fit.json``, for the logic bench
    * - ``phase_step(fit, folder, n, step=200e-12)``
@@ -128,25 +126,22 @@ cold_start_us runs from the reset release to the first reference edge from which
 Characterisation
 ----------------
 
-The transistor runs behind the fit take about 25 CPU minutes a corner, mostly the pump's periodic charge tables
-(1476, 1298 and 1530 s at tt, ss and ff in the run that wrote the present files, with the lock tunings). They are
-run once by ``make characterise`` (``make/characterise.toml``, the three corners side by side) and stored in
-``model/characterisation/tt.json``, ``ss.json`` and ``ff.json``. Each file holds the ``Fit`` of ``fit(corner, folder)``
-and the loop bench's lock tunings for N = 30 and 31 (band, vtune, the cubic about the lock point and the vtune
-input capacitance, from ``jelra.tuning.tunings``). The model, loop and spur benches read it.
+Each bench that needs the model fits it at its own corner, and no result is stored between runs. The oscillator's
+lock bands come from a guess: three fixed points at 0.9 V (codes 0, 8 and 15) give 1/f² as a straight line in the
+code, from which the band nearest each target and the codes that the logic's band search would visit follow. The
+ramp sweep then runs those codes and the neighbours of each lock band, and widens where the band found has a
+neighbour that was not run. The model bench sweeps the search codes and the lock bands (eight codes at tt), the
+loop bench the lock bands of N = 30 and 31 and their neighbours, and the spur bench those of N = 30.
 
-Each file also records SHA-256 digests of what the runs depended on: every cell of the run's netlist other than
-``jelra_lpf``, the corner header with each kit file it includes replaced by the digest of its content, the block
-files that the decks include (``jelra_coil.spice``, ``converter_clock_load.spice``, ``jelra_divider.spice``) and
-the measurement code (``jelra/model/fitting.py``, ``jelra/tuning.py``, the vco and pump benches,
-``jelra/spice.py`` and ``jelra/measure/edges.py``). ``characterisation.load`` recomputes them on the bench's own
-header and netlist and fails, naming each input that differs, so a changed cell, layout, corner or kit stops the
-benches until ``make characterise`` is run again. Files that the kit files include in turn are not digested. A second run of
-``make characterise`` on the tree of commit 499bc7f wrote the same three files, apart from their CPU seconds.
+The pump's charge table is taken near balance only: nine feedback delays from −30 to 90 ps at 0.9 V and trim
+code 4, widened by 50 ps steps where the charge keeps one sign. The static sweeps of Iup and Idn give the change
+with vctrl. At tt the fit took 333 CPU seconds: 116 s for the tuning of eight codes, 215 s for the pump (static
+runs, the divider's pulse and the periodic table) and 1.4 s for the filter (model bench at tt on commit ff017e8,
+extracted detector and pump). The static offset, 26.58 ps, equals that of the former fit over three vctrl and
+fourteen delays to the digits given, and the fitted currents at 0.9 V differ from it by under 2 %.
 
-The loop filter is not stored. Every bench fits R1, C1 and C2 afresh on its own netlist (two AC runs, a few
-seconds), so a change of the filter, as in the planted fault ``model_filter_c1``, reaches the model's figures
-directly.
+Every run fits R1, C1 and C2 on its own netlist (two AC runs, a few seconds), so a change of the filter, as in
+the planted fault ``model_filter_c1``, reaches the model's figures directly.
 
 Time steps
 ----------
@@ -282,7 +277,7 @@ Fitted values:
 In every other cold start the band that the logic kept equals the code whose fitted frequency at mid-tune lies
 nearest the target, and vctrl at the end of the run lies within 1 mV of the lock point that the tank equation gives.
 
-The ss and ff runs leave out the noise budget, which is judged at tt alone.
+The noise budget runs at every corner, at the lock point of N = 30 that the bench's own sweep finds. Its row is judged at tt alone.
 
 CPU
 ---
