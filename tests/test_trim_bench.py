@@ -1,19 +1,23 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from jelra import spice
 from jelra.benches import trim
-from jelra.benches.pump import PERIOD, REFERENCE_LAG, START, edge_times, pulse_width
-from jelra.measure.edges import crossings
+from jelra.benches.pump import DIVIDER_STEP, PERIOD, START
 
+CASES = Path(__file__).parent / "cases"
 VDD = 1.8
+LAG = 30e-12
 
 
 def trapezoid(time, rise, fall, edge=20e-12):
     return VDD * np.clip(np.minimum((time - rise) / edge + 0.5, (fall - time) / edge + 0.5), 0, 1)
 
 
-def record(cycles=4, lag=0.0, width=300e-12, delays=(40e-12, 60e-12), growth=0.0):
+def record(cycles=4, lag=0.0, width=300e-12, delays=(40e-12, 60e-12), growth=0.0, feedback=PERIOD / 2):
     """Aligned inputs, UP and DN rising 100 ps after each edge, upb following UP inverted."""
     time = np.arange(0, START + (cycles - 0.5) * PERIOD, 1e-12)
     data = {"time": time}
@@ -24,7 +28,7 @@ def record(cycles=4, lag=0.0, width=300e-12, delays=(40e-12, 60e-12), growth=0.0
         edge = START + cycle * PERIOD
         stretch = width + cycle * growth
         data["v(ref)"] += trapezoid(time, edge, edge + PERIOD / 2)
-        data["v(fb)"] += trapezoid(time, edge + lag, edge + lag + PERIOD / 2)
+        data["v(fb)"] += trapezoid(time, edge + lag, edge + lag + feedback)
         data["v(up)"] += trapezoid(time, edge + 100e-12, edge + 100e-12 + stretch)
         data["v(dn)"] += trapezoid(time, edge + 100e-12, edge + 100e-12 + stretch)
         data["v(xcp.upb)"] -= trapezoid(time, edge + 100e-12 + delays[0], edge + 100e-12 + stretch + delays[1])
@@ -35,9 +39,21 @@ def figures_input(step=0.03):
     return 100e-6, {code: 100e-6 * (1.2 + step * code) for code in range(8)}
 
 
+def divider_record(steady, stray=None, stop=trim.PHASE_STOP, spacing=PERIOD, width=345e-12):
+    """The reference from START + LAG, and fb pulses every `spacing` from `steady`, after an optional stray one."""
+    time = np.arange(0, stop, 1e-12)
+    ref = sum(trapezoid(time, edge, edge + PERIOD / 2) for edge in np.arange(START + LAG, stop, PERIOD))
+    starts = list(np.arange(steady, stop, spacing))
+    if stray is not None:
+        starts.insert(0, stray)
+    fb = sum(trapezoid(time, edge, edge + width) for edge in starts)
+    return time, ref, fb
+
+
 @pytest.fixture
 def corner(tmp_path):
-    return spice.Corner({"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+    return spice.Corner({"SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                         "SIGNOFF_NETLIST": str(CASES / "trim_cells_pump.spice"),
                          "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.71", "SIGNOFF_TEMP": "125",
                          "SIGNOFF_CORNER": "ss"})
 
@@ -179,47 +195,87 @@ def test_static_deck_reads_the_bias_law_reference(corner):
     assert "let iref = i(vrbsense)\nprint iref" in deck
 
 
-def test_timing_deck_holds_ideal_sources_at_code_four(corner):
-    deck = trim.timing_deck(corner, 20e-6, trim.FEEDBACK_PULSES["ss"])
+def test_timing_deck_holds_ideal_sources_and_the_divider_at_code_four(corner):
+    deck = trim.timing_deck(corner, 20e-6, ["jelra_div23.spice", "jelra_divider.spice"], 2.1e-9)
     assert "iref ib 0 dc 2.000000e-05\n" in deck
     assert "vtrim0 trim0 0 0\nvtrim1 trim1 0 0\nvtrim2 trim2 0 1.71\n" in deck
     assert "rref refraw ref 50\ncref ref 0 100f\n" in deck
-    assert "rfb fbraw fb 50\n" in deck
+    assert "xdiv core 0 clock 0 core core core fb fbclk jelra_divider\n" in deck
     assert "xpfd core 0 ref fb refo up dn wide jelra_pfd\n" in deck
-    assert "jelra_bias" not in deck and "jelra_div" not in deck and "bypass" not in deck
-    assert f".tran 1p {START + (trim.CYCLES - 0.5) * PERIOD:.6e} 0 {trim.MAX_STEP:.3e}\n" in deck
+    assert "vfb" not in deck and "jelra_bias" not in deck and "bypass" not in deck
+    assert deck.index("jelra_div23.spice") < deck.index("jelra_divider.spice")
+    assert f".tran 1p {START + (trim.CYCLES - 0.5) * PERIOD:.6e} 0 {DIVIDER_STEP:.3e}\n" in deck
+    assert f".tran 1p {START + 4.5 * PERIOD:.6e} " in trim.timing_deck(corner, None, [], 0.0, cycles=5)
 
 
-def sampled_feedback(text):
-    """The waveform of the feedback source's first pulse, and its parameters."""
-    values = [float(value) for value in text.split("pulse(")[1].split(")")[0].split()]
-    low, high, start, rise, fall, flat, period = values
-    time = np.arange(0, start + rise + flat + fall + 1e-9, 0.1e-12)
-    corners = [0, start, start + rise, start + rise + flat, start + rise + flat + fall, time[-1]]
-    return time, np.interp(time, corners, [low, low, high, high, low, low]), period
+def test_phase_deck_holds_divider_and_detector_only(corner):
+    deck = trim.phase_deck(corner, ["jelra_divider.spice"])
+    assert "jelra_divider.spice" in deck and "jelra_div23.spice" not in deck
+    assert "xdiv core 0 clock 0 core core core fb fbclk jelra_divider\n" in deck
+    assert "xpfd core 0 ref fb refo up dn wide jelra_pfd\n" in deck
+    assert "jelra_cp" not in deck and "ib" not in deck.split()
+    assert f".tran 1p {trim.PHASE_STOP:.6e} 0 {DIVIDER_STEP:.3e}\n" in deck
+    assert "wrdata phase.dat v(ref) v(fb)" in deck
 
 
-def test_feedback_source_keeps_width_edges_and_alignment():
-    time, wave, period = sampled_feedback(trim.feedback_source(VDD, 345.6e-12, 81.9e-12, 58.5e-12))
-    assert period == pytest.approx(PERIOD)
-    rising = crossings(time, wave, VDD / 2)
-    assert rising == pytest.approx([START + REFERENCE_LAG], abs=0.05e-12)
-    shape = (time - rising[0], wave)
-    assert pulse_width(shape, VDD) == pytest.approx(345.6e-12, abs=0.05e-12)
-    assert edge_times(shape, VDD) == pytest.approx((81.9e-12, 58.5e-12), abs=0.05e-12)
+def test_divider_clock_is_thirty_cycles_a_period_and_delayed():
+    lines = trim.divider_lines(VDD, 2.5e-9)
+    values = [float(value) for value in lines.split("pulse(")[1].split(")")[0].split()]
+    low, high, delay, rise, fall, flat, cycle = values
+    assert (low, high, delay) == (0, VDD, pytest.approx(2.5e-9))
+    assert cycle == pytest.approx(PERIOD / 30)
+    assert rise + fall + 2 * flat == pytest.approx(cycle)
+    for delay in (-1e-12, PERIOD):
+        with pytest.raises(ValueError, match="outside"):
+            trim.divider_lines(VDD, delay)
 
 
-def test_feedback_source_rejects_impossible_pulses():
-    for width, rise, fall in ((50e-12, 80e-12, 60e-12), (345e-12, -80e-12, 60e-12), (3.2e-9, 80e-12, 60e-12)):
-        with pytest.raises(ValueError):
-            trim.feedback_source(VDD, width, rise, fall)
+def test_divider_blocks_follow_the_netlist():
+    assert trim.divider_blocks(CASES / "trim_cells_pump.spice") == ["jelra_div23.spice", "jelra_divider.spice"]
+    assert trim.divider_blocks(CASES / "trim_cells_divider.spice") == ["jelra_divider.spice"]
+    with pytest.raises(ValueError, match="no subcircuit"):
+        trim.divider_blocks(CASES / "trim_cells_garbled.spice")
+    with pytest.raises(OSError):
+        trim.divider_blocks(CASES / "trim_cells_missing.spice")
 
 
-def test_feedback_pulse_of_each_corner():
-    assert trim.feedback_pulse("ss") == (323.8e-12, 99.5e-12, 79.7e-12)
-    assert trim.feedback_pulse("ff")[0] > trim.feedback_pulse("tt")[0] > trim.feedback_pulse("ss")[0]
-    with pytest.raises(ValueError, match="slow_cold"):
-        trim.feedback_pulse("slow_cold")
+# divider phase
+
+def test_phase_of_a_divider_that_leads_the_reference():
+    time, ref, fb = divider_record(steady=5.17e-9, stray=0.6e-9)
+    delay, cycle = trim.divider_phase(time, ref, fb, VDD / 2)
+    assert delay == pytest.approx(START + LAG + PERIOD - 5.17e-9, abs=0.05e-12)
+    assert cycle == 1
+
+
+def test_phase_keeps_the_sign_of_a_small_skew():
+    for skew in (1e-12, -1e-12):
+        time, ref, fb = divider_record(steady=START + LAG + PERIOD + skew)
+        delay, cycle = trim.divider_phase(time, ref, fb, VDD / 2)
+        assert delay == pytest.approx(-skew % PERIOD, abs=0.05e-12)
+        assert cycle == (2 if skew > 0 else 1)
+
+
+def test_phase_of_a_divider_that_settles_late():
+    time, ref, fb = divider_record(steady=7.5e-9, stray=1.2e-9)
+    delay, cycle = trim.divider_phase(time, ref, fb, VDD / 2)
+    assert delay == pytest.approx(START + LAG + 2 * PERIOD - 7.5e-9, abs=0.05e-12)
+    assert cycle == 2
+
+
+def test_phase_rejects_a_divider_that_is_not_steady():
+    time, ref, fb = divider_record(steady=2e-9, spacing=PERIOD + 5e-12)
+    with pytest.raises(ValueError, match="not one reference period"):
+        trim.divider_phase(time, ref, fb, VDD / 2)
+    time, ref, fb = divider_record(steady=11e-9)
+    with pytest.raises(ValueError, match="1 rising edges"):
+        trim.divider_phase(time, ref, fb, VDD / 2)
+    with pytest.raises(ValueError, match="ref never rises"):
+        trim.divider_phase(time, np.zeros_like(time), fb, VDD / 2)
+    time, ref, fb = divider_record(steady=2e-9)
+    fb[3000] = np.nan
+    with pytest.raises(ValueError):
+        trim.divider_phase(time, ref, fb, VDD / 2)
 
 
 # the command
@@ -243,6 +299,74 @@ def test_main_fails_on_a_failed_simulation(monkeypatch, capsys, corner):
         trim.main([])
     assert stop.value.code == 1
     assert "Timestep too small" in capsys.readouterr().err
+
+
+STATIC = "".join(f"{name} = {value:.6e}\n" for name, value in
+                 [("iref", 24.9e-6), ("iup", 100e-6)] + [(f"idn_code{code}", 100e-6 * (1.2 + 0.03 * code))
+                                                         for code in range(8)])
+
+
+def write_record(path, data):
+    names = list(data)
+    table = np.column_stack([data[name] for name in names])
+    np.savetxt(path, table, header=" ".join(names), comments="", fmt="%.9e")
+
+
+def test_measure_runs_the_divider_onto_the_reference(monkeypatch, corner, tmp_path):
+    """A divider that settles in the second cycle lengthens the timing run to five cycles."""
+    decks = {}
+
+    def fake(deck, folder, name):
+        decks[name] = deck
+        folder.mkdir(parents=True, exist_ok=True)
+        if name == "phase":
+            time, ref, fb = divider_record(steady=7.5e-9, stray=1.2e-9)
+            write_record(folder / "phase.dat", {"time": time, "v(ref)": ref, "v(fb)": fb})
+        elif name == "timing":
+            stop = float(re.search(r"\.tran 1p (\S+)", deck)[1])
+            data = record(cycles=round((stop - START) / PERIOD + 0.5), feedback=345e-12)
+            write_record(folder / "timing.dat", data)
+        return STATIC, 2.0
+
+    monkeypatch.setattr(trim.spice, "run", fake)
+    result = trim.measure(corner, tmp_path)
+    assert result["cycles"] == 5
+    assert f"{START + LAG + 2 * PERIOD - 7.5e-9:.6e}" in decks["timing"]
+    assert "jelra_div23.spice" in decks["phase"] and "jelra_div23.spice" in decks["timing"]
+    # the record swings to 1.8 V and the corner's mid-supply is 0.855 V, which widens each pulse by 1 ps
+    assert result["t_pfd"] == pytest.approx(301e-12, abs=0.1e-12)
+    assert result["pulse"][0] == pytest.approx(346e-12, abs=0.5e-12)
+    assert result["target"] == pytest.approx(1 + 2 * 50 / 301)
+    assert result["cpu"] == pytest.approx(6.0)
+
+
+def test_main_fails_on_a_missing_or_garbled_divider_record(monkeypatch, capsys, corner):
+    monkeypatch.setattr(trim.spice, "Corner", lambda: corner)
+    monkeypatch.setattr(trim.spice, "run", lambda deck, folder, name: (STATIC, 1.0))
+    with pytest.raises(SystemExit) as stop:
+        trim.main([])
+    assert stop.value.code == 1
+    assert "phase.dat was not written" in capsys.readouterr().err
+
+    def garbled(deck, folder, name):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "phase.dat").write_text((CASES / "trim_phase_garbled.dat").read_text())
+        return STATIC, 1.0
+
+    monkeypatch.setattr(trim.spice, "run", garbled)
+    with pytest.raises(SystemExit) as stop:
+        trim.main([])
+    assert stop.value.code == 1
+    assert "columns" in capsys.readouterr().err
+
+
+def test_main_fails_on_an_unreadable_netlist(monkeypatch, capsys, corner):
+    corner.netlist = CASES / "trim_cells_missing.spice"
+    monkeypatch.setattr(trim.spice, "Corner", lambda: corner)
+    with pytest.raises(SystemExit) as stop:
+        trim.main([])
+    assert stop.value.code == 1
+    assert "trim_cells_missing.spice" in capsys.readouterr().err
 
 
 def test_main_fails_on_a_missing_measure(monkeypatch, capsys, corner):

@@ -1,31 +1,33 @@
-"""Trim bench: the ratio Idn/Iup of every trim code against 1 + 2 t_inv/t_PFD, on the detector and pump alone.
+"""Trim bench: the ratio Idn/Iup of every trim code against 1 + 2 t_inv/t_PFD, on the detector and pump.
 
-The bias block and the divider are replaced by ideal sources, so the figure can be judged on the drawn cells.
+The bias block is replaced by ideal sources, so the figure can be judged on the drawn cells. The divider's schematic
+drives fb at the bench's own corner.
 """
 
 import argparse
 import sys
+from pathlib import Path
 
 import numpy as np
 
 from jelra import spice
-from jelra.benches.pump import (NOMINAL_CODE, PERIOD, REFERENCE_LAG, START, VMID, best_trim, code_lines, inverter_delay,
-                                overlap, ratio_error_steps, ratio_target, reference_source)
+from jelra.benches.pump import (CLOCK_EDGE, DIVIDER_N, DIVIDER_STEP, NOMINAL_CODE, PERIOD, START, VMID, best_trim,
+                                code_lines, edge_times, feedback_pulse, inverter_delay, overlap, pulse_width,
+                                ratio_error_steps, ratio_target, reference_source)
 from jelra.measure.edges import crossings
 
 # ib_cp of jelra_bias is vmid/Rb and its vmid is vdd/2 (doc/bias.rst), so the reference is vdd/2 across a kit
 # resistor of rb's size at the corner, copied into ib; 25 uA at tt
 RB_UNIT = "sky130_fd_pr__res_high_po w=1.41 l=77.4"
 
-# the divider's pulse at N = 30 on the extracted detector's fb pin, as pump.feedback_shape reads it (schematic
-# jelra_div23): width at vdd/2, 10-90% rise and fall. The detector resets later on this pulse than on a square wave.
-FEEDBACK_PULSES = {"tt": (345.6e-12, 81.9e-12, 58.5e-12),
-                   "ss": (323.8e-12, 99.5e-12, 79.7e-12),
-                   "ff": (363.7e-12, 67.7e-12, 46.5e-12)}
+# the divider's levels, leaf first; a netlist that holds only the detector and pump gets them from blocks/
+DIVIDER_BLOCKS = ("jelra_div23", "jelra_divider")
+
+# the divider starts with a stray pulse, and the run must hold two steady pulses after it
+PHASE_STOP = START + 2.25 * PERIOD
+STEADY_BOUND = 1e-12
 
 CYCLES = 4
-# a 2 ps cap aborted at the second reference edge with a time step too small
-MAX_STEP = 5e-12
 SKEW_BOUND = 1e-12
 SETTLE_BOUND = 0.5e-12
 CODES = tuple(range(8))
@@ -43,22 +45,27 @@ def ideal_bias(vdd, reference=None):
     return f"vcore core 0 {vdd}\n{sink}vvmid vmid 0 {vdd / 2:.6f}\n"
 
 
-def feedback_pulse(corner_name):
-    if corner_name not in FEEDBACK_PULSES:
-        raise ValueError(f"no feedback pulse is known for corner '{corner_name}'")
-    return FEEDBACK_PULSES[corner_name]
+def divider_blocks(netlist):
+    """Schematic files of the divider's levels that the configured netlist does not hold."""
+    held = spice.cell_sources(Path(netlist).read_text())
+    return [f"{cell}.spice" for cell in DIVIDER_BLOCKS if cell not in held]
 
 
-def feedback_source(vdd, width, rise, fall):
-    """A trapezoid with the pulse's width and edges once a reference cycle through 50 ohm, its rising crossing of
-    vdd/2 placed where the reference's lands at its pin."""
-    ramp_rise, ramp_fall = rise / 0.8, fall / 0.8
-    flat = width - (ramp_rise + ramp_fall) / 2
-    if min(rise, fall) <= 0 or flat <= 0 or width >= PERIOD / 2:
-        raise ValueError("the feedback pulse needs positive edges within a width under half a period")
-    start = START + REFERENCE_LAG - ramp_rise / 2
-    return (f"vfb fbraw 0 pulse(0 {vdd} {start:.6e} {ramp_rise:.4e} {ramp_fall:.4e} {flat:.4e} {PERIOD:.6e})\n"
-            "rfb fbraw fb 50\n")
+def divider_lines(vdd, delay):
+    """The divider at N = 30 on a 4.8 GHz clock through 50 ohm, the clock held low for `delay`, fb unbuffered."""
+    if not 0 <= delay < PERIOD:
+        raise ValueError(f"a clock delay of {delay:.4e} s is outside one reference period")
+    cycle = PERIOD / DIVIDER_N
+    return (f"vclock clockraw 0 pulse(0 {vdd} {delay:.6e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} "
+            f"{cycle / 2 - CLOCK_EDGE:.6e} {cycle:.6e})\n"
+            "rclock clockraw clock 50\n"
+            "xdiv core 0 clock 0 core core core fb fbclk jelra_divider\n"
+            "cfbclk fbclk 0 5f\n")
+
+
+DETECTOR_LINES = ("xpfd core 0 ref fb refo up dn wide jelra_pfd\n"
+                  "xrefo refo 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4\n"
+                  "xwide wide 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3\n")
 
 
 def static_deck(corner, reference):
@@ -79,21 +86,52 @@ def static_deck(corner, reference):
     return "".join(lines)
 
 
-def timing_deck(corner, reference, pulse, cycles=CYCLES):
-    """Detector and pump at code 4 with ref and fb aligned, out held at 0.9 V."""
+def phase_deck(corner, parents):
+    """Divider and detector with the reference, the clock undelayed, to place the divider's steady pulses."""
+    vdd = corner.vdd
+    return "".join([
+        corner.preamble(*parents), f"vcore core 0 {vdd}\n",
+        reference_source(vdd), divider_lines(vdd, 0.0), DETECTOR_LINES,
+        ".options method=trap\n",
+        f".tran 1p {PHASE_STOP:.6e} 0 {DIVIDER_STEP:.3e}\n",
+        ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nrun\n",
+        "wrdata phase.dat v(ref) v(fb)\n.endc\n"])
+
+
+def divider_phase(time, ref, fb, level, period=PERIOD):
+    """Clock delay that puts the divider's steady rising crossings of fb on those of ref, and the reference cycle
+    of the first steady fb pulse once the clock is so delayed."""
+    ref_edges = crossings(time, ref, level)
+    fb_edges = crossings(time, fb, level)
+    if ref_edges.size == 0:
+        raise ValueError("ref never rises")
+    if fb_edges.size < 2:
+        raise ValueError(f"the divider gave {fb_edges.size} rising edges on fb, two or more are needed")
+    steady = np.abs(np.diff(fb_edges) - period) < STEADY_BOUND
+    if not steady[-1]:
+        raise ValueError(f"the last fb pulses are {(fb_edges[-1] - fb_edges[-2]) * 1e12:.2f} ps apart, "
+                         "not one reference period")
+    first = steady.size
+    while first > 0 and steady[first - 1]:
+        first -= 1
+    delay = float((ref_edges[-1] - fb_edges[-1]) % period)
+    cycle = int(round((fb_edges[first] + delay - ref_edges[0]) / period))
+    return delay, max(cycle, 0)
+
+
+def timing_deck(corner, reference, parents, delay, cycles=CYCLES):
+    """Detector and pump at code 4, fb from the divider with its clock delayed onto ref, out held at 0.9 V."""
     vdd = corner.vdd
     stop = START + (cycles - 0.5) * PERIOD
     return "".join([
-        corner.preamble(), ideal_bias(vdd, reference),
-        reference_source(vdd), feedback_source(vdd, *pulse),
+        corner.preamble(*parents), ideal_bias(vdd, reference),
+        reference_source(vdd), divider_lines(vdd, delay),
         f"vout out 0 {VMID}\nvhold hold 0 0\n",
         "".join(f"vtrim{bit} trim{bit} 0 {vdd if NOMINAL_CODE >> bit & 1 else 0}\n" for bit in range(3)),
-        "xpfd core 0 ref fb refo up dn wide jelra_pfd\n",
+        DETECTOR_LINES,
         "xcp core 0 ib up dn hold vmid trim0 trim1 trim2 out jelra_cp\n",
-        "xrefo refo 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4\n",
-        "xwide wide 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3\n",
         ".options method=trap\n",
-        f".tran 1p {stop:.6e} 0 {MAX_STEP:.3e}\n",
+        f".tran 1p {stop:.6e} 0 {DIVIDER_STEP:.3e}\n",
         ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nrun\n",
         f"wrdata timing.dat {' '.join(NAMES[1:])}\n.endc\n"])
 
@@ -145,18 +183,29 @@ def trim_figures(iup, idn, t_pfd, t_inv):
 
 
 def measure(corner, folder, reference=None):
-    pulse = feedback_pulse(corner.name)
+    parents = divider_blocks(corner.netlist)
+    level = corner.vdd / 2
     text, static_cpu = spice.run(static_deck(corner, reference), folder / "static", "static")
     currents = spice.measures(text, ["iref", "iup"] + [f"idn_code{code}" for code in CODES])
     if not currents["iref"] > 0:
         raise ValueError(f"the pump reference current is {currents['iref']:.3e} A")
-    _, timing_cpu = spice.run(timing_deck(corner, reference, pulse), folder / "timing", "timing")
+
+    _, phase_cpu = spice.run(phase_deck(corner, parents), folder / "phase", "phase")
+    phase = spice.read_wrdata(folder / "phase" / "phase.dat", ["time", "v(ref)", "v(fb)"])
+    delay, first = divider_phase(phase["time"], phase["v(ref)"], phase["v(fb)"], level)
+
+    # one aligned cycle ahead of the two that are compared
+    cycles = max(CYCLES, first + 3)
+    _, timing_cpu = spice.run(timing_deck(corner, reference, parents, delay, cycles), folder / "timing", "timing")
     data = spice.read_wrdata(folder / "timing" / "timing.dat", NAMES)
-    timing = settled_timing(data, corner.vdd / 2)
+    timing = settled_timing(data, level, cycles)
+    shape = feedback_pulse(data["time"], data["v(fb)"], corner.vdd, PERIOD)
+
     idn = {code: currents[f"idn_code{code}"] for code in CODES}
     figures = trim_figures(currents["iup"], idn, timing["t_pfd"], timing["t_inv"])
-    return {**timing, **figures, "iref": currents["iref"], "iup": currents["iup"], "idn": idn[NOMINAL_CODE], "pulse": pulse,
-            "cpu": static_cpu + timing_cpu}
+    pulse = (pulse_width(shape, corner.vdd),) + edge_times(shape, corner.vdd)
+    return {**timing, **figures, "iref": currents["iref"], "iup": currents["iup"], "idn": idn[NOMINAL_CODE],
+            "pulse": pulse, "delay": delay, "cycles": cycles, "cpu": static_cpu + phase_cpu + timing_cpu}
 
 
 def main(argv=None):
@@ -169,7 +218,7 @@ def main(argv=None):
             raise ValueError("the reference current must be positive")
         corner = spice.Corner()
         result = measure(corner, corner.folder, None if args.reference_ua is None else args.reference_ua * 1e-6)
-    except (spice.SimulationError, ValueError) as failure:
+    except (spice.SimulationError, ValueError, OSError) as failure:
         print(f"trim bench failed: {failure}", file=sys.stderr)
         sys.exit(1)
 
@@ -179,6 +228,9 @@ def main(argv=None):
     print(f"timing_change_ps = {result['change'] * 1e12:.3f}")
     print(f"input_skew_ps = {result['skew'] * 1e12:.3f}")
     print(f"feedback_width_ps = {result['pulse'][0] * 1e12:.1f}")
+    print(f"feedback_rise_ps = {result['pulse'][1] * 1e12:.1f}")
+    print(f"feedback_fall_ps = {result['pulse'][2] * 1e12:.1f}")
+    print(f"clock_delay_ps = {result['delay'] * 1e12:.1f}")
     print(f"iup_ua = {result['iup'] * 1e6:.3f}")
     print(f"idn_ua = {result['idn'] * 1e6:.3f}")
     for code in CODES:
