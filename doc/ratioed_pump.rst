@@ -680,31 +680,39 @@ The ss run, with the detector before its latch was widened, failed: DN never ros
 Trim reach of the drawn cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The row ``pump_trim_reach`` of ``signoff/jelra_pump.toml`` is judged by that configuration's bench ``pump``, which runs the trim bench (``python3 -m jelra.benches.trim``) on the extracted detector and pump alone. In place of ``jelra_bias`` an ideal source holds ``vmid`` at vdd/2, and ``ib`` is sunk by a current-controlled source that copies the current of vdd/2 across two kit resistors of Rb's size (``res_high_po``, 1.41 × 77.4 µm each). That is the bias block's law, ``ib_cp`` = vmid/Rb, so the reference follows the supply, the resistor corner and the temperature as the block's does: 24.86, 19.71 and 31.25 µA at tt, ss and ff, against 19.77 and 31.41 µA from the bias bench (schematic) at ss and ff. ``ref`` is the pump bench's 160 MHz source behind 50 Ω and 100 fF. ``fb`` is an ideal trapezoid through 50 Ω with the width at vdd/2 and the 10 to 90% edges of the divider's pulse at the corner, placed so that its rising crossing of vdd/2 lands on the reference's at the pins.
+The row ``pump_trim_reach`` of ``signoff/jelra_pump.toml`` is judged by that configuration's bench ``pump``, which runs the trim bench (``python3 -m jelra.benches.trim``) on the extracted detector and pump with the divider's schematic on ``fb``. In place of ``jelra_bias`` an ideal source holds ``vmid`` at vdd/2, and ``ib`` is sunk by a current-controlled source that copies the current of vdd/2 across two kit resistors of Rb's size (``res_high_po``, 1.41 × 77.4 µm each). That is the bias block's law, ``ib_cp`` = vmid/Rb, so the reference follows the supply, the resistor corner and the temperature as the block's does: 24.86, 19.71 and 31.25 µA at tt, ss and ff, against 19.77 and 31.41 µA from the bias bench (schematic) at ss and ff. ``ref`` is the pump bench's 160 MHz source behind 50 Ω and 100 fF.
 
-.. list-table:: Feedback pulse of the trim bench (``pump.feedback_shape``, schematic ``jelra_div23`` at N = 30 into the extracted detector, commit ecd7cc2, runs outside the sign-off)
+``fb`` is driven by ``jelra_divider`` at N = 30 at the bench's own corner, clocked at 4.8 GHz through 50 Ω with 40 ps edges. Its output goes straight to the detector's ``fb`` pin with the divider's 30 fF route estimate, as in the loop. The configured netlists of both configurations hold only the detector and pump, so the bench includes ``blocks/jelra_div23.spice`` and ``blocks/jelra_divider.spice`` for each level that the netlist lacks. The divider needs its own phase, which a first transient of the divider and the detector with the reference finds (``phase`` in the run folder, about 15 ns). The divider gives a stray pulse at start-up, so only the rising crossings of ``fb`` at vdd/2 that follow each other by one reference period within 1 ps count as steady, and the last two must. The clock of the timing run is then held low for the reference's crossing less the divider's, modulo a period (``clock_delay_ps``), which puts the steady pulses on the reference edges at the pins. The timing run lasts until one aligned cycle precedes the two that are compared, which is four reference cycles at every corner run so far. Both transients cap the step at 4 ps, the cap of the pump bench's divider run, with ``method=trap`` and default tolerances.
+
+.. list-table:: Feedback pulse at the detector's ``fb`` pin in the timing run (bench ``pump`` of ``signoff/jelra_pump.toml``, commit be58e48, schematic divider into the extracted detector)
    :header-rows: 1
 
    * - Corner
      - Width (ps)
      - Rise (ps)
      - Fall (ps)
+     - Clock delay (ps)
    * - tt
      - 345.6
-     - 81.9
+     - 82.2
      - 58.5
+     - 2110.1
    * - ss
      - 323.8
      - 99.5
      - 79.7
+     - 2014.2
    * - ff
      - 363.7
-     - 67.7
+     - 67.9
      - 46.5
+     - 2189.3
 
-Iup and the down current of every code come from operating points with ``out`` at 0.9 V, as in the pump bench. t_PFD and t_inv are read with the pump bench's definitions on the fourth cycle of a transient at code 4, with ``out`` held at 0.9 V. The bench fails when ``fb`` and ``ref`` cross vdd/2 more than 1 ps apart at the pins, when the timing changes by more than 0.5 ps from the third to the fourth cycle, or when the down current does not rise with the code.
+The width is taken at vdd/2 and the edges from 10 to 90%, from the last pulse of the run with ``pump.feedback_pulse``. They agree within 0.3 ps with the divider runs that set the fixed pulse shapes of the earlier form of the bench (commit ecd7cc2).
 
-.. list-table:: Trim reach (bench ``pump`` of ``signoff/jelra_pump.toml``, ``signoff sim`` of each corner, detector and pump extracted, ideal sources with the bias block's reference law)
+Iup and the down current of every code come from operating points with ``out`` at 0.9 V, as in the pump bench. t_PFD and t_inv are read with the pump bench's definitions on the last cycle of the timing run at code 4, with ``out`` held at 0.9 V. The bench fails when the divider has no steady pulses, when ``fb`` and ``ref`` cross vdd/2 more than 1 ps apart at the pins, when the timing changes by more than 0.5 ps between the last two cycles, or when the down current does not rise with the code.
+
+.. list-table:: Trim reach (bench ``pump`` of ``signoff/jelra_pump.toml``, ``signoff sim`` of tt, ss and ff two at a time, commit be58e48, detector and pump extracted, divider schematic, ideal sources with the bias block's reference law)
    :header-rows: 1
 
    * - Figure
@@ -716,13 +724,17 @@ Iup and the down current of every code come from operating points with ``out`` a
      - 19.71
      - 31.25
    * - t_PFD (ps)
-     - 308.92
-     - 401.58
-     - 237.53
+     - 307.87
+     - 400.29
+     - 236.79
    * - t_inv (ps)
-     - 47.80
-     - 61.78
-     - 33.96
+     - 47.78
+     - 61.75
+     - 33.97
+   * - Input skew at the pins (ps)
+     - 0.003
+     - −0.002
+     - −0.037
    * - Iup (µA)
      - 99.80
      - 79.07
@@ -732,31 +744,35 @@ Iup and the down current of every code come from operating points with ``out`` a
      - 1.3211
      - 1.2999
    * - Target 1 + 2·t_inv/t_PFD
-     - 1.3095
-     - 1.3077
-     - 1.2859
+     - 1.3104
+     - 1.3085
+     - 1.2869
    * - Best code
      - 4
      - 4
      - 4
    * - Error at the best code (trim steps)
+     - 0.010
+     - 0.379
+     - 0.400
+   * - Error with the fixed trapezoid on ``fb`` (commit 4fce27a, trim steps)
      - 0.039
      - 0.405
      - 0.431
    * - ngspice CPU time (s)
-     - 75.8
-     - 69.4
-     - 69.5
+     - 45.2
+     - 40.4
+     - 47.1
 
-The row is met at every corner with code 4. A second row of that configuration, ``pump_trim_rising``, asks that Idn rise from code 0 to code 7, so that each trim bit reaches its own leg. The planted fault ``cp_trim_port_order_drawn`` lists the trim ports of the pump in the wrong order, and that row catches it on the extracted cells. In ``signoff/jelra.toml`` the same patch is aimed at ``pump_ratio``. It was first no catch, because the pump bench stopped when the pump no longer balanced within its lags. The bench now steps the lag up to 300 ps beyond them on the side of the balance, and a run of bench ``pump`` at tt with the patch applied to a copy (``signoff sim``, outside the sign-off) read ``ratio_error_steps`` = −3.239 at code 4 (Idn/Iup 1.2125, the one-unit leg) with the balance found at −39.3 ps, so the row fails as it should. Row ``pump_ratio`` now reads the same figure from bench ``trim`` of ``signoff/jelra.toml``, the trim bench above on the detector and pump alone (about 40 CPU seconds against 600 to 840 for the pump bench), so the fault reruns the short bench. The pump bench still prints its own ratio and error at code 4. At ss and ff the error lies near +0.4 steps, so the margin there is about 0.07 to 0.1 steps, which is the quantisation of a 2.5% step rather than a shortfall of the trim's reach. The CPU times are those of the three corners run side by side.
+The row is met at every corner with code 4. Against the fixed trapezoid of the earlier form, on the same cells, t_PFD reads 0.7 to 1.3 ps shorter, t_inv within 0.03 ps, and the error 0.03 steps lower at each corner. That form left ``fb`` 0.38 ps ahead of ``ref`` at the pins, and the share of that skew in the change was not separated. The divider runs add 25 to 31 s of CPU at each corner to the 16 to 20 s of that form. The same bench as row ``pump_ratio`` of ``signoff/jelra.toml`` at tt (``signoff sim signoff/jelra.toml trim --corner tt``, commit be58e48) gave the same figures with 43.6 s of CPU and 48 s of wall time. A second row of that configuration, ``pump_trim_rising``, asks that Idn rise from code 0 to code 7, so that each trim bit reaches its own leg. The planted fault ``cp_trim_port_order_drawn`` lists the trim ports of the pump in the wrong order, and that row catches it on the extracted cells. With the divider on ``fb`` the patch, applied to a copy of commit be58e48, read ``trim_rising`` = 0 at tt, ss and ff (``signoff sim`` of bench ``pump`` of ``signoff/jelra_pump.toml``), and ``ratio_error_steps`` = −3.235 at tt from bench ``trim`` of ``signoff/jelra.toml`` (Idn/Iup 1.2125 at code 4, the one-unit leg), so both rows fail as they should. In ``signoff/jelra.toml`` the same patch is aimed at ``pump_ratio``. It was first no catch, because the pump bench stopped when the pump no longer balanced within its lags. The bench now steps the lag up to 300 ps beyond them on the side of the balance, and a run of bench ``pump`` at tt with the patch applied to a copy (``signoff sim``, outside the sign-off) read ``ratio_error_steps`` = −3.239 at code 4 (Idn/Iup 1.2125, the one-unit leg) with the balance found at −39.3 ps, so the row fails as it should. Row ``pump_ratio`` now reads the same figure from bench ``trim`` of ``signoff/jelra.toml``, the trim bench above on the detector and pump (about 45 CPU seconds against 600 to 840 for the pump bench), so the fault reruns the short bench. The pump bench still prints its own ratio and error at code 4. At ss and ff the error lies near +0.4 steps, so the margin there is about 0.1 steps, which is the quantisation of a 2.5% step rather than a shortfall of the trim's reach. The CPU times are those of the three corners run side by side.
 
-An earlier form of the bench sank a fixed 25 µA at every corner (commit 5134e84). It gave 0.036, 0.243 and −0.492 steps, the last at code 3, because the ratio moves with the reference current, as the next paragraph shows.
+A still earlier form of the bench sank a fixed 25 µA at every corner (commit 5134e84). It gave 0.036, 0.243 and −0.492 steps, the last at code 3, because the ratio moves with the reference current, as the next paragraph shows.
 
-At tt the pump bench, with ``jelra_bias`` and the divider's own pulse on the same cells (bench ``pump`` of ``signoff/jelra_pump.toml`` at commit ecd7cc2, which ran ``python3 -m jelra.benches.pump``, 968 s of CPU), gave t_PFD 308.40 ps, t_inv 47.89 ps, Idn/Iup 1.3108 at code 4 and an error of 0.006 steps. The trim bench's figure differs by 0.03 steps.
+At tt the pump bench, with ``jelra_bias`` and the divider's own pulse on the same cells (bench ``pump`` of ``signoff/jelra_pump.toml`` at commit ecd7cc2, which ran ``python3 -m jelra.benches.pump``, 968 s of CPU), gave t_PFD 308.40 ps, t_inv 47.89 ps, Idn/Iup 1.3108 at code 4 and an error of 0.006 steps. The trim bench's figure differs by 0.004 steps, and by 0.03 steps with the fixed trapezoid on ``fb``.
 
-The ratio moves little with the reference current. Runs of the trim bench at tt with 20 and 30 µA (``--reference-ua``, outside the sign-off, same extracted cells) gave Idn/Iup 1.3147 and 1.3075 at code 4 against 1.3107, an error of 0.160 and −0.061 steps against 0.036, and t_PFD and t_inv within 0.04 ps. This is why the bench follows the bias block's law rather than a fixed current.
+The ratio moves little with the reference current. Runs of the trapezoid form of the trim bench at tt with 20 and 30 µA (``--reference-ua``, outside the sign-off, same extracted cells) gave Idn/Iup 1.3147 and 1.3075 at code 4 against 1.3107, an error of 0.160 and −0.061 steps against 0.036, and t_PFD and t_inv within 0.04 ps. This is why the bench follows the bias block's law rather than a fixed current.
 
-The shape of ``fb`` matters more. With a 50% square wave on ``fb``, the same source as ``ref``, t_PFD read 298.27 ps at tt, 10.6 ps shorter, which would lower the error by about 0.35 steps, because the detector resets later on the divider's short pulse. A pulse of the divider's width with 50 ps edges gave 305.37 ps (scratch runs, tt, extracted cells). The transient caps the step at 5 ps with ``method=trap`` and default tolerances. A 2 ps cap aborted at the second reference edge with a time step too small. With ``fb`` moved 0.1 ps later it ran, and gave t_PFD and t_inv within 0.04 ps of the 5 ps run (square wave on ``fb``, tt).
+The shape of ``fb`` matters more. With a 50% square wave on ``fb``, the same source as ``ref``, t_PFD read 298.27 ps at tt, 10.6 ps shorter, which would lower the error by about 0.35 steps, because the detector resets later on the divider's short pulse. A pulse of the divider's width with 50 ps edges gave 305.37 ps (scratch runs, tt, extracted cells). The trapezoid form capped the step at 5 ps. A 2 ps cap aborted it at the second reference edge with a time step too small. With ``fb`` moved 0.1 ps later it ran, and gave t_PFD and t_inv within 0.04 ps of the 5 ps run (square wave on ``fb``, tt).
 
 Design failures
 ---------------
