@@ -774,6 +774,137 @@ The ratio moves little with the reference current. Runs of the trapezoid form of
 
 The shape of ``fb`` matters more. With a 50% square wave on ``fb``, the same source as ``ref``, t_PFD read 298.27 ps at tt, 10.6 ps shorter, which would lower the error by about 0.35 steps, because the detector resets later on the divider's short pulse. A pulse of the divider's width with 50 ps edges gave 305.37 ps (scratch runs, tt, extracted cells). The trapezoid form capped the step at 5 ps. A 2 ps cap aborted it at the second reference edge with a time step too small. With ``fb`` moved 0.1 ps later it ran, and gave t_PFD and t_inv within 0.04 ps of the 5 ps run (square wave on ``fb``, tt).
 
+A copy of the bench's tt timing deck with a 2 ps cap gave the same timing within 0.02 ps.
+
+.. list-table:: Step cap of the trim bench's timing run (copy of the tt timing deck of the ``pump`` run of ``signoff/jelra_pump.toml``, commit be58e48, detector and pump extracted)
+   :header-rows: 1
+
+   * - Maximum step
+     - t_PFD (ps)
+     - t_inv (ps)
+     - Input skew (ps)
+     - Time points
+   * - 4 ps (bench)
+     - 307.87
+     - 47.78
+     - 0.003
+     - 6965
+   * - 2 ps
+     - 307.85
+     - 47.78
+     - −0.146
+     - 12669
+
+The 2 ps run took 51.7 s of ngspice CPU. Its clock delay was left at the value of the 4 ps phase run, and ``fb`` landed 0.15 ps ahead of ``ref``.
+
+Crossings
+---------
+
+The trim and pump benches were run once at two crossings of the specification's ranges: ss at 1.71 V and −40 °C, and ff at 1.71 V and 125 °C, with the passives of the ss and ff corners (high and low). ``make/crossings_pump.toml`` holds the library, cells, layouts and the two benches of ``signoff/jelra.toml`` with these two corners (``ss_cold`` and ``ff_hot``), so the detector and pump are extracted from the drawn cells. The runs were ``signoff sim CONFIG trim --corner ss_cold,ff_hot -j 2`` and the same for bench ``pump``, at commit be58e48, from a copy of that file outside the repository. Each bench ran both crossings side by side, the pump bench in 267 s of wall time.
+
+.. list-table:: Trim and pump benches at the crossings (``signoff sim`` of ``make/crossings_pump.toml``, commit be58e48, detector and pump extracted, ``jelra_bias`` and the divider schematic)
+   :header-rows: 1
+
+   * - Figure
+     - ss, −40 °C, trim
+     - ss, −40 °C, pump
+     - ff, 125 °C, trim
+     - ff, 125 °C, pump
+   * - Reference current into ``ib`` (µA)
+     - 21.51
+     -
+     - 25.91
+     -
+   * - t_PFD (ps)
+     - 394.23
+     - 394.78
+     - 292.63
+     - 293.33
+   * - t_inv (ps)
+     - 63.13
+     - 63.10
+     - 45.96
+     - 46.08
+   * - Iup (µA)
+     - 86.54
+     - 84.86
+     - 103.89
+     - 104.05
+   * - Idn/Iup at code 4
+     - 1.3145
+     - 1.3148
+     - 1.3100
+     - 1.3099
+   * - Target 1 + 2·t_inv/t_PFD
+     - 1.3203
+     - 1.3197
+     - 1.3141
+     - 1.3142
+   * - Error at code 4 (trim steps)
+     - −0.176
+     - −0.146
+     - −0.127
+     - −0.131
+   * - Best code
+     - 4
+     - 4
+     - 4
+     - 4
+   * - Feedback width, rise, fall at the pin (ps)
+     - 320.5, 102.8, 62.1
+     - 320.5, 102.3, 62.1
+     - 350.4, 81.4, 63.9
+     - 350.4, 81.6, 63.9
+   * - Static offset (ps)
+     -
+     - 74.59
+     -
+     - 9.85
+   * - Charge gain at the offset (fC/ps)
+     -
+     - 0.0894
+     -
+     - 0.1154
+   * - Largest change between the last two cycles of a point (fC)
+     -
+     - 0.0043
+     -
+     - 0.0042
+   * - Hold leakage (nA)
+     -
+     - 1.47
+     -
+     - 107.73
+   * - Iup spread, 0.35 to 1.45 V (%)
+     -
+     - 0.774
+     -
+     - 2.919
+   * - Idn spread, 0.35 to 1.45 V (%)
+     -
+     - 1.041
+     -
+     - 2.422
+   * - vmid source resistance (kΩ)
+     -
+     - 16.33
+     -
+     - 13.57
+   * - Detector and pump supply power (µW)
+     -
+     - 478.1
+     -
+     - 522.1
+   * - ngspice CPU time (s)
+     - 46.1
+     - 261.2
+     - 46.6
+     - 237.8
+
+Neither bench failed, and the pump bench's offset lies inside its lags at both crossings. Code 4 stays the best code, with errors of −0.18 to −0.13 steps. The trim bench's error lies within 0.03 steps of the pump bench's. The reference of the trim bench follows the bias block's law, so its Iup differs from the pump bench's by 2% at ss and −40 °C.
+
+The hold leakage at ff and 125 °C is 107.7 nA, above the 20 nA of row ``pump_hold_leak``, which is judged at tt, ss and ff only. The current flows from the pump into ``out``, so the up side's off path leaks more than the down side's. The leaking device was not traced. Every other figure lies within the limits that its rows set at the three corners.
+
 Design failures
 ---------------
 

@@ -20,7 +20,7 @@ from jelra.measure.edges import crossings
 # resistor of rb's size at the corner, copied into ib; 25 uA at tt
 RB_UNIT = "sky130_fd_pr__res_high_po w=1.41 l=77.4"
 
-# the divider's levels, leaf first; a netlist that holds only the detector and pump gets them from blocks/
+# the divider's levels, leaf first, included from blocks/ where the netlist lacks them
 DIVIDER_BLOCKS = ("jelra_div23", "jelra_divider")
 
 # the divider starts with a stray pulse, and the run must hold two steady pulses after it
