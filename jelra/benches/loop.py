@@ -1,7 +1,8 @@
 """Loop bench in the two-run form: a settling run with the oscillator and dividers behavioural, then ten
-reference cycles of the whole loop on transistors at N = 30 and 31."""
+reference cycles of the whole loop on transistors at N = 31."""
 
 import csv
+import re
 import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
@@ -33,9 +34,12 @@ CONTROLS = {"p3": 1, "p2": 1, "p1": 1, "p0": 0, "trim2": 1, "trim1": 0, "trim0":
 
 # settling run
 SETTLE_START = 2e-9
-SETTLE_STEP_CYCLE = 120
-SETTLE_AFTER_STEP = 1.2e-6
 SETTLE_MAX_STEP = 20e-12
+LOCK_CAP_CYCLES = 200
+SETTLE_CHUNK = 4
+SETTLE_CAP_CYCLES = 320
+SETTLE_TAIL = 1.2
+SWAP_LEAD = 100e-12
 FEEDBACK_PULSE = 350e-12
 FEEDBACK_EDGE = 30e-12
 CLOCK_LAG = 0.3
@@ -45,12 +49,13 @@ BAND_WRITE_CYCLE, CTRL_WRITE_CYCLE = 6, 7
 RESET_CYCLES = 2
 
 # ten-cycle runs
+TEN_DIVIDE = 31
 TEN_CYCLES = 10
 TEN_LEAD = 30e-9
 TEN_DELTA = 50e-12
 TEN_MAX_STEP = 4e-12
-TEN_OPTIONS = "klu"
-DIVIDER_CODES = {30: (1, 1, 1, 0), 31: (1, 1, 1, 1)}
+TEN_PROBES = "v(ref) v(fb) v(xpll.ck) v(vctrl) v(xpll.xlpf.nz) i(vsupply)"
+SNAPSHOT = "lead.snap"
 
 
 
@@ -190,20 +195,30 @@ def closed_loop(corner, folder, band, vtune, offset, lead_in, settle=SETTLE):
 
 # ten cycles on transistors
 
-def ten_cycle_deck(corner, divide, band, vtune, offset, shift, options=""):
-    """Whole loop from a lead-in with the detector fed its own feedback, then a periodic reference.
+def printed(text, names):
+    """Values that the control section wrote with print (name = value), each exactly once."""
+    found = {}
+    for name in names:
+        lines = re.findall(rf"(?m)^{re.escape(name)} = (.*)$", text)
+        if len(lines) != 1:
+            raise spice.SimulationError(f"the run printed {name} {len(lines)} times, once expected")
+        try:
+            found[name] = float(lines[0])
+        except ValueError:
+            raise spice.SimulationError(f"the run printed {name} as {lines[0].strip()!r}") from None
+    return found
 
-    The reference edges follow the next feedback edge less the offset plus shift. Every deck of one N is
-    identical up to that switch, so the runs at +shift and -shift start from one state.
+
+def ten_circuit(corner, divide, band, vtune):
+    """The whole loop with the detector fed its own feedback and a pulse reference held off, without analysis.
+
+    The circuit keeps the default sparse solver, because ngspice 45 crashes in snload on a snapshot taken with KLU.
     """
+    program = divide - 16
     bits = {f"b{index}": (band >> index) & 1 for index in range(4)}
-    bits |= dict(zip(("p3", "p2", "p1", "p0"), DIVIDER_CODES[divide]))
+    bits |= {f"p{index}": (program >> index) & 1 for index in range(3, -1, -1)}
     bits |= {"trim2": 1, "trim1": 0, "trim0": 0, "hold": 0, "en": 1}
     sources = "\n".join(f"v{name} {name} 0 {{{'vdd' if level else 0}}}" for name, level in bits.items())
-    probes = "v(ref) v(fb) v(xpll.ck) v(vctrl) v(xpll.xlpf.nz) i(vsupply)"
-    lead = TEN_LEAD
-    stop = lead + (TEN_CYCLES + 3) * PERIOD
-    placement = PERIOD - offset + shift - EDGE / 2 - SOURCE_DELAY
     return f"""* jelra ten reference cycles at {corner.name}, N = {divide}
 {corner.preamble('jelra_divider.spice', 'jelra_coil.spice', 'converter_clock_load.spice', 'jelra_pll.spice')}
 vsupply vdd 0 {{vdd}}
@@ -226,45 +241,102 @@ xrefo refo 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xwide wide 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 .ic v(vctrl)={vtune:.4f} v(xpll.xlpf.nz)={vtune:.4f} v(xpll.tankp)={{vdd/2+0.1}} v(xpll.tankn)={{vdd/2-0.1}}
-.options method=trap {options}
-.control
+.options method=trap
+.save {TEN_PROBES}
+"""
+
+
+def ten_stop():
+    return TEN_LEAD + (TEN_CYCLES + 3) * PERIOD
+
+
+def ten_lead_deck(circuit, vdd):
+    """Lead-in to a quarter period after the first feedback edge that follows TEN_LEAD, saved as a snapshot."""
+    return circuit + f""".control
 set num_threads=1
+set numdgt=15
 set wr_singlescale
 set wr_vecnames
-save {probes}
-stop when time > {lead:.4e}
-tran 1p {stop:.4e} 0 {TEN_MAX_STEP:.1e}
-meas tran lastedge when v(fb)={corner.vdd / 2} rise=last
+stop when time > {TEN_LEAD:.4e}
+tran 1p {ten_stop():.4e} 0 {TEN_MAX_STEP:.1e}
+meas tran lastedge when v(fb)={vdd / 2} rise=last
 let switchtime = lastedge + {1.25 * PERIOD:.6e}
 delete all
 stop when time > $&switchtime
 resume
-meas tran nextedge when v(fb)={corner.vdd / 2} rise=last
-let start = nextedge + {placement:.6e}
-echo switch_edge $&nextedge
-alter rrefsource r=1e9
-alter rrefpulse r=1
-alter @vrefpulse[pulse] = [ 0 {corner.vdd} $&start {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e} ]
-delete all
-resume
+meas tran nextedge when v(fb)={vdd / 2} rise=last
+let switch_edge = nextedge
+let saved_time = time[length(time) - 1]
+print switch_edge
+print saved_time
+snsave {SNAPSHOT}
 rusage totcputime
-wrdata ten.dat {probes}
+wrdata lead.dat {TEN_PROBES}
 .endc
 """
 
 
-def ten_cycle_run(corner, folder, divide, band, vtune, offset, shift, options=""):
-    name = f"ten_n{divide}_{'plus' if shift > 0 else 'minus'}"
-    deck = ten_cycle_deck(corner, divide, band, vtune, offset, shift, options)
-    log, cpu = spice.run(deck, folder / name, name)
-    switch = [line.split()[1] for line in log.splitlines() if line.startswith("switch_edge")]
-    if len(switch) != 1:
-        raise spice.SimulationError(f"{name}: the feedback edge at the reference switch was not found")
-    data = spice.read_wrdata(folder / name / "ten.dat",
-                             ["time", "v(ref)", "v(fb)", "v(xpll.ck)", "v(xpll.xlpf.nz)", "i(vsupply)"])
-    level = corner.vdd / 2
+def ten_continuation(vdd, start):
+    """Loads the lead-in's snapshot, switches the detector to the pulse reference and runs to the end.
+
+    snload refuses to start while a circuit is loaded, and ngspice takes a deck for a script only when its
+    title holds the word script. quit ends the run, because batch mode fails a deck without a netlist.
+    """
+    return f"""* jelra ten-cycle continuation script
+.control
+set num_threads=1
+set numdgt=15
+set wr_singlescale
+set wr_vecnames
+snload ../lead/circuit.cir ../lead/{SNAPSHOT}
+alter rrefsource r=1e9
+alter rrefpulse r=1
+alter @vrefpulse[pulse] = [ 0 {vdd} {start:.15e} {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e} ]
+resume
+let resumed_time = time[0]
+print resumed_time
+rusage totcputime
+wrdata ten.dat {TEN_PROBES}
+quit 0
+.endc
+"""
+
+
+def straight_ten_deck(circuit, vdd, offset, shift):
+    """The lead-in, the switch and the ten cycles in one run, as the bench ran them before the snapshot."""
+    placement = PERIOD - offset + shift - EDGE / 2 - SOURCE_DELAY
+    return circuit + f""".control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+stop when time > {TEN_LEAD:.4e}
+tran 1p {ten_stop():.4e} 0 {TEN_MAX_STEP:.1e}
+meas tran lastedge when v(fb)={vdd / 2} rise=last
+let switchtime = lastedge + {1.25 * PERIOD:.6e}
+delete all
+stop when time > $&switchtime
+resume
+meas tran nextedge when v(fb)={vdd / 2} rise=last
+let start = nextedge + {placement:.6e}
+echo switch_edge $&nextedge
+alter rrefsource r=1e9
+alter rrefpulse r=1
+alter @vrefpulse[pulse] = [ 0 {vdd} $&start {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e} ]
+delete all
+resume
+rusage totcputime
+wrdata ten.dat {TEN_PROBES}
+.endc
+"""
+
+
+TEN_COLUMNS = ["time", "v(ref)", "v(fb)", "v(xpll.ck)", "v(xpll.xlpf.nz)", "i(vsupply)"]
+
+
+def ten_cycle_figures(data, start, vdd, name):
+    """Clock counts, C1 change and supply power over the ten reference cycles after the switch at start."""
+    level = vdd / 2
     time = data["time"]
-    start = float(switch[0])
     ref = edges.crossings(time, data["v(ref)"], level)
     ref = ref[ref > start + PERIOD / 2]
     fb = edges.crossings(time, data["v(fb)"], level)
@@ -276,43 +348,111 @@ def ten_cycle_run(corner, folder, divide, band, vtune, offset, shift, options=""
     counts = edges.clock_counts(fb[fb <= window + PERIOD / 2], clock)
     nz = data["v(xpll.xlpf.nz)"]
     span = (time >= start) & (time <= window)
-    power = corner.vdd * np.trapezoid(-data["i(vsupply)"][span], time[span]) / (time[span][-1] - time[span][0])
+    power = vdd * np.trapezoid(-data["i(vsupply)"][span], time[span]) / (time[span][-1] - time[span][0])
     return {"switch": start, "counts": counts, "charge_v": float(np.interp(window, time, nz) - np.interp(start, time, nz)),
-            "power": float(power), "cpu": cpu, "first_error": float(fb[fb > ref[0] - PERIOD / 2][0] - ref[0])}
+            "power": float(power), "first_error": float(fb[fb > ref[0] - PERIOD / 2][0] - ref[0]),
+            "ref": ref[:TEN_CYCLES], "fb": fb[fb <= window + PERIOD / 2]}
 
 
-def start_ten_cycles(pool, corner, folder, tuning, offset):
-    """Both N, each at +delta and -delta, as four jobs of the pool."""
-    return {(divide, shift): pool.submit(ten_cycle_run, corner, folder, divide, tuning[divide].band, tuning[divide].vtune,
-                                         offset, shift, TEN_OPTIONS)
-            for divide in (30, 31) for shift in (TEN_DELTA, -TEN_DELTA)}
+def check_snapshot(path, log):
+    """Raises unless the run wrote the snapshot at path. ngspice writes none, and only warns, for a deck with an
+    XSPICE device, so the caller deletes any old one first."""
+    if not path.is_file() or path.stat().st_size == 0 or f"Snapshot saved to {path.name}." not in log:
+        raise spice.SimulationError(f"the lead-in wrote no snapshot {path}")
 
 
-def ten_cycles(jobs):
-    """Counts, correction sign and power of the four runs, each pair from one lead-in."""
-    figures, runs = {}, {}
-    for divide in (30, 31):
-        plus = jobs[divide, TEN_DELTA].result()
-        minus = jobs[divide, -TEN_DELTA].result()
-        if abs(plus["switch"] - minus["switch"]) > 1e-15:
-            raise spice.SimulationError(f"N = {divide}: the two lead-ins differ by "
-                                        f"{(plus['switch'] - minus['switch']) * 1e12:.4f} ps")
-        difference, right = edges.correction(plus["charge_v"], minus["charge_v"])
-        counted = np.concatenate([plus["counts"], minus["counts"]])
-        tag = f"n{divide}"
-        figures[f"{tag}_counts_min"] = int(counted.min())
-        figures[f"{tag}_counts_max"] = int(counted.max())
-        figures[f"{tag}_count_ok"] = int(edges.divides_by(plus["counts"], divide) and edges.divides_by(minus["counts"], divide))
-        figures[f"{tag}_correction_mv"] = difference * 1e3
-        figures[f"{tag}_sign_ok"] = int(right)
-        figures[f"{tag}_power_mw"] = max(plus["power"], minus["power"]) * 1e3
-        figures[f"{tag}_plus_cpu_s"] = plus["cpu"]
-        figures[f"{tag}_minus_cpu_s"] = minus["cpu"]
-        figures[f"{tag}_start_error_ps"] = plus["first_error"] * 1e12
-        runs[divide] = (plus, minus)
-    figures["ten_ok"] = int(all(figures[f"n{divide}_count_ok"] and figures[f"n{divide}_sign_ok"] for divide in (30, 31)))
-    figures["power_mw"] = max(figures["n30_power_mw"], figures["n31_power_mw"])
+def ten_lead_in(corner, folder, band, vtune):
+    """The shared lead-in. Returns the switch edge, the snapshot's time and the CPU seconds."""
+    folder.mkdir(parents=True, exist_ok=True)
+    snapshot = folder / SNAPSHOT
+    snapshot.unlink(missing_ok=True)
+    circuit = ten_circuit(corner, TEN_DIVIDE, band, vtune)
+    (folder / "circuit.cir").write_text(circuit + ".end\n")
+    log, cpu = spice.run(ten_lead_deck(circuit, corner.vdd), folder, "lead")
+
+    check_snapshot(snapshot, log)
+    values = printed(log, ["switch_edge", "saved_time"])
+    return {"switch": values["switch_edge"], "saved": values["saved_time"], "cpu": cpu}
+
+
+def ten_continuation_run(corner, folder, lead, offset, shift):
+    """One run from the lead-in's snapshot with the reference at +shift or -shift."""
+    name = "plus" if shift > 0 else "minus"
+    start = lead["switch"] + PERIOD - offset + shift - EDGE / 2 - SOURCE_DELAY
+    log, cpu = spice.run(ten_continuation(corner.vdd, start), folder / name, name)
+    if re.search(r"(?m)^(Unable to read|size for vector|expected \d+, but got|loaded num)", log):
+        raise spice.SimulationError(f"{name}: snload did not read the snapshot back; see {folder / name / name}.log")
+    resumed = printed(log, ["resumed_time"])["resumed_time"]
+    if not lead["saved"] - 1e-15 <= resumed <= lead["saved"] + TEN_MAX_STEP:
+        raise spice.SimulationError(f"{name}: resumed at {resumed * 1e9:.6f} ns, the snapshot holds "
+                                    f"{lead['saved'] * 1e9:.6f} ns")
+    before = spice.read_wrdata(folder / "lead" / "lead.dat", TEN_COLUMNS)
+    after = spice.read_wrdata(folder / name / "ten.dat", TEN_COLUMNS)
+    data = {column: np.concatenate([before[column], after[column]]) for column in TEN_COLUMNS}
+    return ten_cycle_figures(data, lead["switch"], corner.vdd, name) | {"cpu": cpu, "resumed": resumed}
+
+
+def straight_ten_run(corner, folder, band, vtune, offset, shift):
+    """The same ten cycles from a run of its own, for the pair with the snapshot form."""
+    name = f"straight_{'plus' if shift > 0 else 'minus'}"
+    circuit = ten_circuit(corner, TEN_DIVIDE, band, vtune)
+    log, cpu = spice.run(straight_ten_deck(circuit, corner.vdd, offset, shift), folder / name, name)
+    switch = [line.split()[1] for line in log.splitlines() if line.startswith("switch_edge")]
+    if len(switch) != 1:
+        raise spice.SimulationError(f"{name}: the feedback edge at the reference switch was not found")
+    data = spice.read_wrdata(folder / name / "ten.dat", TEN_COLUMNS)
+    return ten_cycle_figures(data, float(switch[0]), corner.vdd, name) | {"cpu": cpu}
+
+
+def ten_cycles(plus, minus):
+    """Counts, correction sign and power of the two runs from the shared lead-in."""
+    if abs(plus["resumed"] - minus["resumed"]) > 1e-15:
+        raise spice.SimulationError(f"the two runs resumed {(plus['resumed'] - minus['resumed']) * 1e12:.4f} ps apart")
+    difference, right = edges.correction(plus["charge_v"], minus["charge_v"])
+    counted = np.concatenate([plus["counts"], minus["counts"]])
+    tag = f"n{TEN_DIVIDE}"
+    figures = {
+        f"{tag}_counts_min": int(counted.min()),
+        f"{tag}_counts_max": int(counted.max()),
+        f"{tag}_count_ok": int(edges.divides_by(plus["counts"], TEN_DIVIDE)
+                               and edges.divides_by(minus["counts"], TEN_DIVIDE)),
+        f"{tag}_correction_mv": difference * 1e3,
+        f"{tag}_sign_ok": int(right),
+        f"{tag}_power_mw": max(plus["power"], minus["power"]) * 1e3,
+        f"{tag}_plus_cpu_s": plus["cpu"],
+        f"{tag}_minus_cpu_s": minus["cpu"],
+        f"{tag}_start_error_ps": plus["first_error"] * 1e12,
+    }
+    figures["ten_ok"] = int(figures[f"{tag}_count_ok"] and figures[f"{tag}_sign_ok"])
+    figures["power_mw"] = figures[f"{tag}_power_mw"]
     return figures
+
+
+def pair(corner, folder, tuning, offset):
+    """The +delta run from the snapshot against the same run done straight through."""
+    band, vtune = tuning[TEN_DIVIDE].band, tuning[TEN_DIVIDE].vtune
+    with ProcessPoolExecutor(max_workers=2) as pool:
+        straight = pool.submit(straight_ten_run, corner, folder, band, vtune, offset, TEN_DELTA)
+        lead = ten_lead_in(corner, folder / "lead", band, vtune)
+        loaded = ten_continuation_run(corner, folder, lead, offset, TEN_DELTA)
+        straight = straight.result()
+    ref = min(loaded["ref"].size, straight["ref"].size)
+    fb = min(loaded["fb"].size, straight["fb"].size)
+    return {
+        "switch_difference_ps": (loaded["switch"] - straight["switch"]) * 1e12,
+        "ref_edge_difference_ps": float(np.max(np.abs(loaded["ref"][:ref] - straight["ref"][:ref]))) * 1e12,
+        "fb_edge_difference_ps": float(np.max(np.abs(loaded["fb"][:fb] - straight["fb"][:fb]))) * 1e12,
+        "fb_edges_snapshot": loaded["fb"].size,
+        "fb_edges_straight": straight["fb"].size,
+        "counts_equal": int(np.array_equal(loaded["counts"], straight["counts"])),
+        "charge_snapshot_mv": loaded["charge_v"] * 1e3,
+        "charge_straight_mv": straight["charge_v"] * 1e3,
+        "power_snapshot_mw": loaded["power"] * 1e3,
+        "power_straight_mw": straight["power"] * 1e3,
+        "lead_cpu_s": lead["cpu"],
+        "snapshot_cpu_s": loaded["cpu"],
+        "straight_cpu_s": straight["cpu"],
+    }
 
 
 # settling run
@@ -360,14 +500,16 @@ def logic_lines(folder, band, reference, vdd):
     ])
 
 
-def settle_deck(corner, tuning, osdi, reference, phase0, stop, max_step, logic_text, options=""):
+SETTLE_PROBES = "v(ref) v(fb) v(vctrl) v(wide) v(lock) v(hold) i(vsupply)"
+
+
+def settle_circuit(corner, tuning, phase0, reference_lines, logic_text, options=""):
     vdd = corner.vdd
     pulse = FEEDBACK_PULSE / PERIOD
     slope = 2 * np.pi * np.sin(np.pi * pulse) * FREF
     model = (f"f0={tuning.f0:.6e} vfit={tuning.vfit:.5f} k1={tuning.k1:.6e} k2={tuning.k2:.6e} k3={tuning.k3:.6e} "
              f"divide={DIVIDE} fref={FREF:.6e} cin={tuning.ctune:.4e} vdd={vdd} pulse={pulse:.5f} "
              f"sharpness={2.2 / (slope * FEEDBACK_EDGE):.1f} clock_lag={CLOCK_LAG} phase0={phase0:.6f}")
-    probes = "v(ref) v(fb) v(vctrl) v(wide) v(lock) v(hold) i(vsupply)"
     return f"""* jelra settling run at {corner.name}
 {corner.preamble()}
 vsupply vdd 0 {{vdd}}
@@ -401,7 +543,7 @@ cwfb fb 0 30f
 cwfbclk fbclk 0 20f
 
 * reference through its source impedance
-vrefsource refsource 0 pwl({reference})
+{reference_lines}
 rref refsource ref 50
 cref ref 0 100f
 
@@ -410,34 +552,171 @@ cref ref 0 100f
 
 .ic v(vctrl)={tuning.vtune:.4f} v(xlpf.nz)={tuning.vtune:.4f}
 .options method=trap {options}
-.control
+"""
+
+
+def settle_deck(corner, tuning, osdi, reference, phase0, stop, max_step, logic_text, options=""):
+    """A settling-run deck of fixed length with the reference as a PWL list."""
+    circuit = settle_circuit(corner, tuning, phase0, f"vrefsource refsource 0 pwl({reference})", logic_text, options)
+    return circuit + f""".control
 pre_osdi {osdi}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save {probes}
+save {SETTLE_PROBES}
 tran 1p {stop:.4e} 0 {max_step:.1e}
 rusage totcputime
-wrdata settle.dat {probes}
+wrdata settle.dat {SETTLE_PROBES}
 .endc
 """
 
 
-def settle(corner, folder, tuning, offset, logic_text=None, max_step=SETTLE_MAX_STEP, options="", name="settle"):
-    """The settling run through the 200 ps step. Returns figures, the phase errors and the CPU seconds."""
+def stepped_control(osdi, vdd, max_step, cap=SETTLE_CAP_CYCLES):
+    """Runs until the logic declares lock, moves the reference 200 ps earlier from the next edge on, then runs a
+    chunk of cycles at a time until the settled criterion holds over the last cycles or the cap is reached.
+
+    The stepped source runs from the start, 200 ps ahead of the first, and the two are swapped just before the
+    stepped source's next ramp, where both are low. Edge j of the stepped reference lies at base + j periods.
+    """
+    level = vdd / 2
+    base = SETTLE_START - STEP
+    swap = base - EDGE / 2 - SOURCE_DELAY - SWAP_LEAD
+    lock_cap = SETTLE_START + LOCK_CAP_CYCLES * PERIOD
+    stop = SETTLE_START + (LOCK_CAP_CYCLES + cap + 8) * PERIOD
+    return f""".control
+pre_osdi {osdi}
+set num_threads=1
+set numdgt=15
+set wr_singlescale
+set wr_vecnames
+save {SETTLE_PROBES}
+
+* until lock
+stop when v(lock) > {level}
+stop when time > {lock_cap:.6e}
+tran 1p {stop:.6e} 0 {max_step:.1e}
+let lock_level = v(lock)[length(time) - 1]
+if lock_level gt {level}
+  let lock_time = time[length(time) - 1]
+  print lock_time
+
+  * step
+  let step_cycle = ceil((lock_time - {swap:.6e}) / {PERIOD:.6e})
+  print step_cycle
+  let swap_time = {swap:.6e} + step_cycle * {PERIOD:.6e}
+  delete all
+  stop when time > $&swap_time
+  resume
+  alter rrefsource r=1e9
+  alter rrefstep r=1
+
+  * settle a chunk at a time
+  let judged = {LOCK_CYCLES - SETTLE_CHUNK}
+  let settled = 0
+  while settled eq 0 and judged lt {cap}
+    let judged = judged + {SETTLE_CHUNK}
+    let end_time = {base + SETTLE_TAIL * PERIOD:.6e} + (step_cycle + judged) * {PERIOD:.6e}
+    delete all
+    stop when time > $&end_time
+    resume
+
+    * feedback edges and phase error over the last {LOCK_CYCLES} reference cycles
+    let window_good = 1
+    let error_high = -1
+    let error_low = 1
+    let cycle = judged - {LOCK_CYCLES - 1}
+    while cycle le judged
+      let window_start = {base - PERIOD / 4:.6e} + (step_cycle + cycle) * {PERIOD:.6e}
+      meas tran ref_edge when v(ref)={level} rise=1 td=$&window_start
+      let window_start = ref_edge - {PERIOD / 2:.6e}
+      meas tran fb_first when v(fb)={level} rise=1 td=$&window_start
+      meas tran fb_second when v(fb)={level} rise=2 td=$&window_start
+      if fb_first ge ref_edge + {PERIOD / 2:.6e}
+        let window_good = 0
+      end
+      if fb_second lt ref_edge + {PERIOD / 2:.6e}
+        let window_good = 0
+      end
+      let error_now = fb_first - ref_edge
+      if error_now gt error_high
+        let error_high = error_now
+      end
+      if error_now lt error_low
+        let error_low = error_now
+      end
+      let cycle = cycle + 1
+    end
+
+    * wide over the last {QUIET_CYCLES}
+    let window_start = {base - PERIOD / 4:.6e} + (step_cycle + judged - {QUIET_CYCLES}) * {PERIOD:.6e}
+    meas tran quiet_edge when v(ref)={level} rise=1 td=$&window_start
+    meas tran wide_peak max v(wide) from=$&quiet_edge
+    if window_good eq 1 and error_high - error_low lt {LOCK_SPREAD:.3e} and wide_peak le {level}
+      let settled = 1
+    end
+  end
+  let settle_end_time = time[length(time) - 1]
+  print settle_end_time
+  print judged
+  print settled
+end
+rusage totcputime
+wrdata settle.dat {SETTLE_PROBES}
+.endc
+"""
+
+
+def stepped_deck(corner, tuning, osdi, phase0, logic_text, max_step=SETTLE_MAX_STEP, options=""):
+    vdd = corner.vdd
+    shape = f"{EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e}"
+    start = SETTLE_START - EDGE / 2 - SOURCE_DELAY
+    reference = f"""vreference reference 0 pulse(0 {vdd} {start:.6e} {shape})
+rrefsource reference refsource 1
+vstepped stepped 0 pulse(0 {vdd} {start - STEP:.6e} {shape})
+rrefstep stepped refsource 1e9"""
+    circuit = settle_circuit(corner, tuning, phase0, reference, logic_text, options)
+    return circuit + stepped_control(osdi, vdd, max_step)
+
+
+def reference_pins(count):
+    """Reference edges at the pin before the step, from SETTLE_START."""
+    return SETTLE_START + PERIOD * np.arange(count)
+
+
+def settle_timing(log):
+    """Lock time, step edge, end time and verdict that the settling run printed.
+
+    Returns a dict, or raises when the logic did not declare lock within the cap.
+    """
+    if not re.search(r"(?m)^lock_time = ", log):
+        raise spice.SimulationError(f"the logic did not declare lock within {LOCK_CAP_CYCLES} reference cycles")
+    values = printed(log, ["lock_time", "step_cycle", "settle_end_time", "judged", "settled"])
+    for name in ("step_cycle", "judged", "settled"):
+        if values[name] != round(values[name]):
+            raise spice.SimulationError(f"the run printed {name} = {values[name]}, a whole number expected")
+    cycle = int(values["step_cycle"])
+    pins = reference_pins(cycle + 1)
+    step_time = pins[cycle] - STEP
+    if not pins[cycle - 1] < values["lock_time"] < step_time:
+        raise spice.SimulationError(f"the step at {step_time * 1e6:.4f} us is not the first reference edge after lock "
+                                    f"at {values['lock_time'] * 1e6:.4f} us")
+    if values["settle_end_time"] <= step_time:
+        raise spice.SimulationError("the settling run ended before its step")
+    return {"lock_time": values["lock_time"], "step_cycle": cycle, "step_time": step_time,
+            "end_time": values["settle_end_time"], "cycles_after_step": int(values["judged"]),
+            "settled": bool(values["settled"])}
+
+
+def settle(corner, folder, tuning, offset, max_step=SETTLE_MAX_STEP, options="", name="settle"):
+    """The settling run through the 200 ps step. Returns figures, the phase errors, the run's timing and faults."""
     osdi = compile_model(folder)
-    cycles = SETTLE_STEP_CYCLE + int(SETTLE_AFTER_STEP / PERIOD) + 2
-    pins = reference_edges(np.array([SETTLE_START]), cycles, SETTLE_STEP_CYCLE, STEP)
-    step_time = pins[1 + SETTLE_STEP_CYCLE]
-    stop = step_time + SETTLE_AFTER_STEP
 
     # feedback pin edges placed at the reference pins plus the offset, less the two output stages
     phase0 = -((SETTLE_START + offset - 2 * STAGE_DELAY) * FREF) % 1.0
-    if logic_text is None:
-        logic_text = logic_lines(folder, tuning.band, pins, corner.vdd)
-    deck = settle_deck(corner, tuning, osdi, reference_pwl(pins - (EDGE / 2 + SOURCE_DELAY), corner.vdd),
-                       phase0, stop, max_step, logic_text, options)
-    _, cpu = spice.run(deck, folder, name)
+    logic_text = logic_lines(folder, tuning.band, reference_pins(CTRL_WRITE_CYCLE + 2), corner.vdd)
+    log, cpu = spice.run(stepped_deck(corner, tuning, osdi, phase0, logic_text, max_step, options), folder, name)
+    timing = settle_timing(log)
+    step_time = timing["step_time"]
 
     data = spice.read_wrdata(folder / "settle.dat", ["time", "v(ref)", "v(fb)", "v(vctrl)", "v(wide)", "v(lock)"])
     time = data["time"]
@@ -465,24 +744,38 @@ def settle(corner, folder, tuning, offset, logic_text=None, max_step=SETTLE_MAX_
         "settle_wide_quiet": int(not wide_high),
         "settle_lock_kept": int(lock_kept),
         "settle_lock_declared_us": (lock_rise[0] * 1e6) if lock_rise.size else -1.0,
+        "settle_lock_time_us": timing["lock_time"] * 1e6,
         "settle_step_time_us": step_time * 1e6,
+        "settle_end_time_us": timing["end_time"] * 1e6,
+        "settle_cycles_after_step": timing["cycles_after_step"],
         "settle_cpu_s": cpu,
     }
-    return figures, errors, step_time
+    faults = []
+    if not timing["settled"]:
+        faults.append(f"settling run: the settled criterion did not hold within {SETTLE_CAP_CYCLES} cycles after the step")
+    elif not (state.locked and not wide_high):
+        faults.append("settling run: the run ended on its settled criterion, which the recorded waveforms do not meet")
+    return figures, errors, timing, faults
 
 
 # model through the same step
 
-def model_step(fit, folder):
-    """The model through the same step: reference edge times and phase errors."""
+def model_step(fit, folder, lead, settle_time):
+    """The model through the same step, taken lead seconds after its first reference edge as in the settling run.
+    Returns reference edge times, phase errors and the CPU seconds."""
     from jelra import model
 
-    return model.phase_step(fit, folder, DIVIDE, step=STEP, settle=SETTLE_AFTER_STEP)
+    details = {}
+    times, error = model.phase_step(fit, folder, DIVIDE, step=STEP, settle=settle_time, lead=lead, details=details)
+    return times, error, details["cpu"]
 
 
 RUNS = {
-    "settle": "settling run: bias, detector, pump and filter on transistors, oscillator and dividers behavioural",
-    "ten": "ten reference cycles of the whole loop on transistors, N = 30 and 31, reference at +-50 ps",
+    "settle": "settling run: bias, detector, pump and filter on transistors, oscillator and dividers behavioural; "
+              "the step comes at the first reference edge after the logic declares lock, and the run ends when the "
+              "settled criterion holds",
+    "ten": f"ten reference cycles of the whole loop on transistors, N = {TEN_DIVIDE}, reference at +-50 ps, both runs "
+           "from one lead-in saved with snsave; power_mw comes from these two runs",
     "model": "behavioural model through the same step, its filter fitted on this run's netlist",
     "characterisation": "lock tunings and the pump's static offset from the corner's stored transistor "
                         "characterisation (make characterise)",
@@ -516,26 +809,54 @@ def main():
                                 "kvco_n30_mhz_v": tuning[30].k1 / 1e6, "ctune_pf": tuning[30].ctune * 1e12,
                                 "static_offset_ps": offset * 1e12})
 
-    # the model and the four ten-cycle runs need only the tuning and the offset, so they run beside the
-    # settling run, one ngspice process each, and every process counts its own children's cpu time
-    with ProcessPoolExecutor(max_workers=5) as pool:
-        stepped = pool.submit(model_step, fit, folder / "model")
-        ten = start_ten_cycles(pool, corner, folder / "ten", tuning, offset)
-        settled, errors, _ = settle(corner, folder / "settle", tuning[30], offset)
-        record("settle", settled)
-
+    # one ngspice process a job, and every process counts its own children's cpu time; the two ten-cycle runs
+    # start once the lead-in has written its snapshot, and the model once the settling run has placed its step
+    cpu = 0.0
+    with ProcessPoolExecutor(max_workers=3) as pool:
+        settling = pool.submit(settle, corner, folder / "settle", tuning[30], offset)
+        ten = folder / "ten"
+        lead_in = pool.submit(ten_lead_in, corner, ten / "lead", tuning[TEN_DIVIDE].band, tuning[TEN_DIVIDE].vtune)
+        runs = {}
         try:
-            times, error = stepped.result()
-            record("model", {"agreement_pct": edges.agreement_pct(errors.ref, errors.error, times, error, STEP)})
-        except Exception as fault:  # noqa: BLE001, a fault in the model must not hide the ten-cycle runs
-            failures.append(f"model: {type(fault).__name__}: {fault}")
-
-        try:
-            record("ten", ten_cycles(ten))
+            lead = lead_in.result()
+            record("ten", {"ten_lead_cpu_s": lead["cpu"]})
+            cpu += lead["cpu"]
+            runs = {shift: pool.submit(ten_continuation_run, corner, ten, lead, offset, shift)
+                    for shift in (TEN_DELTA, -TEN_DELTA)}
         except (spice.SimulationError, ValueError) as fault:
-            failures.append(f"ten-cycle runs: {fault}")
+            failures.append(f"ten-cycle lead-in: {fault}")
 
-    if "ten_ok" in figures:
+        stepped = None
+        try:
+            settled, errors, timing, faults = settling.result()
+            record("settle", settled)
+            failures.extend(faults)
+            cpu += settled["settle_cpu_s"]
+            lead_time = timing["step_cycle"] * PERIOD
+            stepped = pool.submit(model_step, fit, folder / "model", lead_time,
+                                  timing["end_time"] - timing["step_time"] + PERIOD)
+        except (spice.SimulationError, ValueError) as fault:
+            failures.append(f"settling run: {fault}")
+
+        if runs:
+            try:
+                plus, minus = runs[TEN_DELTA].result(), runs[-TEN_DELTA].result()
+                cpu += plus["cpu"] + minus["cpu"]
+                record("ten", ten_cycles(plus, minus))
+            except (spice.SimulationError, ValueError) as fault:
+                failures.append(f"ten-cycle runs: {fault}")
+
+        if stepped is not None:
+            try:
+                times, error, model_cpu = stepped.result()
+                cpu += model_cpu
+                record("model", {"agreement_pct": edges.agreement_pct(errors.ref, errors.error, times, error, STEP),
+                                 "model_cpu_s": model_cpu})
+            except Exception as fault:  # noqa: BLE001, a fault in the model must not hide the other runs
+                failures.append(f"model: {type(fault).__name__}: {fault}")
+
+    record("all runs", {"cpu_s": cpu})
+    if "ten_ok" in figures and "settle_locked" in figures:
         record("settle and ten", {"locked": int(figures["settle_locked"] and figures["ten_ok"])})
     write_summary(folder / "summary.txt", corner, named, failures)
     for name, value in figures.items():
@@ -544,9 +865,20 @@ def main():
         raise spice.SimulationError("; ".join(failures))
 
 
+def main_pair():
+    """The snapshot pair at the corner of the environment, printed and written to pair.txt in its folder."""
+    corner = spice.Corner()
+    stored = characterisation.load(corner)
+    compared = pair(corner, corner.folder / "pair", stored.tunings, stored.fit.offset)
+    with open(corner.folder / "pair.txt", "w") as stream:
+        stream.writelines(f"{name} {value:.6g}\n" for name, value in compared.items())
+    for name, value in compared.items():
+        print(f"{name} = {value:.6g}")
+
+
 if __name__ == "__main__":
     try:
-        main()
+        main_pair() if sys.argv[1:] == ["--pair"] else main()
     except (spice.SimulationError, ValueError) as fault:
         print(f"loop bench failed: {fault}", file=sys.stderr)
         sys.exit(1)

@@ -1,0 +1,194 @@
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from jelra import spice
+from jelra.benches import loop
+from jelra.measure.edges import crossings, lock_state
+
+CASES = Path(__file__).parent / "cases"
+VDD = 1.8
+PERIOD = loop.PERIOD
+
+
+# values printed by the control section
+
+def test_printed_values_are_read_at_full_precision():
+    text = (CASES / "settle_printed.log").read_text()
+    values = loop.printed(text, ["lock_time", "settle_end_time"])
+    assert values["lock_time"] == 5.396482011e-07
+    assert values["settle_end_time"] == 1.148302e-06
+
+
+def test_a_measure_line_is_not_taken_for_a_printed_value():
+    text = (CASES / "settle_printed.log").read_text()
+    with pytest.raises(spice.SimulationError, match="ref_edge 0 times"):
+        loop.printed(text, ["ref_edge"])
+
+
+def test_a_value_printed_twice_or_garbled_fails():
+    with pytest.raises(spice.SimulationError, match="2 times"):
+        loop.printed("judged = 3.2e+01\njudged = 3.6e+01\n", ["judged"])
+    with pytest.raises(spice.SimulationError, match="printed judged as"):
+        loop.printed((CASES / "settle_garbled.log").read_text(), ["judged"])
+
+
+def test_settle_timing_places_the_step_on_the_first_edge_after_lock():
+    timing = loop.settle_timing((CASES / "settle_printed.log").read_text())
+    assert timing["step_cycle"] == 87
+    assert timing["step_time"] == pytest.approx(loop.SETTLE_START + 87 * PERIOD - loop.STEP, abs=1e-18)
+    assert timing["lock_time"] < timing["step_time"]
+    assert timing["end_time"] == pytest.approx(1.148302e-06)
+    assert timing["cycles_after_step"] == 96
+    assert timing["settled"]
+
+
+def test_settle_timing_refuses_a_step_an_edge_late():
+    text = (CASES / "settle_printed.log").read_text().replace("step_cycle = 8.7", "step_cycle = 8.8")
+    with pytest.raises(spice.SimulationError, match="first reference edge after lock"):
+        loop.settle_timing(text)
+
+
+def test_settle_timing_refuses_a_step_before_lock():
+    text = (CASES / "settle_printed.log").read_text().replace("step_cycle = 8.7", "step_cycle = 8.6")
+    with pytest.raises(spice.SimulationError, match="first reference edge after lock"):
+        loop.settle_timing(text)
+
+
+def test_settle_timing_fails_without_lock_or_on_a_garbled_log():
+    with pytest.raises(spice.SimulationError, match="did not declare lock"):
+        loop.settle_timing((CASES / "settle_no_lock.log").read_text())
+    with pytest.raises(spice.SimulationError):
+        loop.settle_timing((CASES / "settle_garbled.log").read_text())
+    text = (CASES / "settle_printed.log").read_text()
+    with pytest.raises(spice.SimulationError, match="settled 0 times"):
+        loop.settle_timing(text.replace("settled = ", "settled_flag = "))
+
+
+def test_settle_timing_reports_a_run_stopped_by_the_cap():
+    text = (CASES / "settle_printed.log").read_text().replace("settled = 1.0", "settled = 0.0")
+    assert not loop.settle_timing(text)["settled"]
+
+
+# the settled criterion of the control section on a known feedback
+
+LOCK_CYCLE = 80
+STEP_CYCLE = LOCK_CYCLE + 1
+
+
+def feedback_edges(errors):
+    """Feedback edges at the reference of each cycle plus its error; a NaN error drops that edge."""
+    cycles = np.arange(errors.size)
+    ref = loop.SETTLE_START + cycles * PERIOD - np.where(cycles >= STEP_CYCLE, loop.STEP, 0.0)
+    fb = ref + errors
+    return fb[np.isfinite(fb)]
+
+
+def criterion_deck(fb, wide=(), cap=loop.SETTLE_CAP_CYCLES):
+    """The settling run's control section on ideal sources: lock half a nanosecond after the edge of LOCK_CYCLE,
+    fb from given edges and wide high over given (start, stop) spans."""
+    control = loop.stepped_control("", VDD, loop.SETTLE_MAX_STEP, cap)
+    control = "\n".join(line for line in control.splitlines() if not line.startswith("pre_osdi"))
+    start = loop.SETTLE_START - loop.EDGE / 2 - loop.SOURCE_DELAY
+    shape = f"{loop.EDGE:.3e} {loop.EDGE:.3e} {PERIOD / 2 - loop.EDGE:.6e} {PERIOD:.6e}"
+    lock = loop.SETTLE_START + LOCK_CYCLE * PERIOD + 0.5e-9
+    wide_changes = [change for first, last in wide for change in ((first, 1), (last, 0))]
+    return f"""* settled criterion
+vreference reference 0 pulse(0 {VDD} {start:.6e} {shape})
+rrefsource reference refsource 1
+vstepped stepped 0 pulse(0 {VDD} {start - loop.STEP:.6e} {shape})
+rrefstep stepped refsource 1e9
+rref refsource ref 50
+cref ref 0 100f
+vfb fb 0 pwl({loop.reference_pwl(fb - loop.EDGE / 2, VDD)})
+vlock lock 0 pwl({loop.bit_pwl([(lock, 1)], VDD)})
+vwide wide 0 pwl({loop.bit_pwl(wide_changes, VDD) if wide_changes else '0 0'})
+vhold hold 0 0
+vctrl vctrl 0 0.9
+vsupply supply 0 0
+rload1 fb 0 1k
+rload2 lock 0 1k
+rload3 wide 0 1k
+{control}
+.end
+"""
+
+
+def run_criterion(folder, fb, wide=(), cap=loop.SETTLE_CAP_CYCLES):
+    path = folder / "criterion.sp"
+    path.write_text(criterion_deck(fb, wide, cap))
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    assert done.returncode == 0, log[-2000:]
+    return loop.settle_timing(log)
+
+
+def errors_after_step(cycles, late_until, early=20e-12, late=220e-12):
+    errors = np.full(cycles, early)
+    errors[STEP_CYCLE:STEP_CYCLE + late_until] = late
+    return errors
+
+
+def first_settled(errors, quiet_from=None):
+    """Cycles after the step of the first check whose last 32 cycles lie within the spread and, with quiet_from,
+    whose last 64 cycles start after that cycle, on the chunks that the run checks."""
+    for judged in range(loop.LOCK_CYCLES, errors.size - STEP_CYCLE - 1, loop.SETTLE_CHUNK):
+        last = STEP_CYCLE + judged
+        window = errors[last - loop.LOCK_CYCLES + 1:last + 1]
+        if np.all(np.isfinite(window)) and np.ptp(window) < loop.LOCK_SPREAD and (
+                quiet_from is None or judged - loop.QUIET_CYCLES > quiet_from):
+            return judged
+    raise AssertionError("never settles")
+
+
+def test_run_ends_once_the_last_32_cycles_settle(tmp_path):
+    errors = errors_after_step(260, 20)
+    timing = run_criterion(tmp_path, feedback_edges(errors))
+    assert timing["step_cycle"] == STEP_CYCLE
+    assert timing["settled"]
+    assert timing["cycles_after_step"] == first_settled(errors) == 52
+
+
+def test_a_missing_feedback_edge_holds_the_run(tmp_path):
+    errors = errors_after_step(260, 20)
+    errors[STEP_CYCLE + 40] = np.nan
+    timing = run_criterion(tmp_path, feedback_edges(errors))
+    assert timing["cycles_after_step"] == first_settled(errors) == 72
+
+
+def test_a_second_feedback_edge_in_a_cycle_holds_the_run(tmp_path):
+    errors = errors_after_step(260, 20)
+    fb = np.sort(np.append(feedback_edges(errors), loop.SETTLE_START + (STEP_CYCLE + 44.3) * PERIOD))
+    timing = run_criterion(tmp_path, fb)
+    assert timing["cycles_after_step"] == 76
+
+
+def test_wide_high_holds_the_run_for_64_cycles(tmp_path):
+    errors = errors_after_step(300, 20)
+    pulse = loop.SETTLE_START + (STEP_CYCLE + 30) * PERIOD
+    timing = run_criterion(tmp_path, feedback_edges(errors), wide=[(pulse, pulse + 0.4e-9)])
+    assert timing["cycles_after_step"] == first_settled(errors, quiet_from=30) == 96
+
+
+def test_the_run_agrees_with_the_bench_measurement(tmp_path):
+    errors = errors_after_step(260, 20)
+    timing = run_criterion(tmp_path, feedback_edges(errors))
+    data = spice.read_wrdata(tmp_path / "settle.dat", ["time", "v(ref)", "v(fb)"])
+    time = data["time"]
+    assert time[-1] == pytest.approx(timing["end_time"])
+    ref = crossings(time, data["v(ref)"], VDD / 2)
+    ref = ref[ref < time[-1] - PERIOD / 2]
+    state = lock_state(ref, crossings(time, data["v(fb)"], VDD / 2), PERIOD)
+    assert state.locked
+    assert state.offset == pytest.approx(20e-12, abs=1e-12)
+    assert ref[-1] == pytest.approx(loop.SETTLE_START + (STEP_CYCLE + 52) * PERIOD - loop.STEP, abs=2e-12)
+
+
+def test_the_cap_stops_a_run_that_never_settles(tmp_path):
+    errors = errors_after_step(200, 200)
+    errors[STEP_CYCLE + 1::2] += 30e-12
+    timing = run_criterion(tmp_path, feedback_edges(errors), cap=48)
+    assert not timing["settled"]
+    assert timing["cycles_after_step"] == 48
