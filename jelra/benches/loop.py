@@ -276,8 +276,8 @@ wrdata lead.dat {TEN_PROBES}
 """
 
 
-def ten_continuation(vdd, start):
-    """Loads the lead-in's snapshot, switches the detector to the pulse reference and runs to the end.
+def ten_continuation(vdd, start, stop):
+    """Loads the lead-in's snapshot, switches the detector to the pulse reference and runs to stop.
 
     snload refuses to start while a circuit is loaded, and ngspice takes a deck for a script only when its
     title holds the word script. quit ends the run, because batch mode fails a deck without a netlist.
@@ -292,6 +292,7 @@ snload ../lead/circuit.cir ../lead/{SNAPSHOT}
 alter rrefsource r=1e9
 alter rrefpulse r=1
 alter @vrefpulse[pulse] = [ 0 {vdd} {start:.15e} {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e} ]
+stop when time > {stop:.6e}
 resume
 let resumed_time = time[0]
 print resumed_time
@@ -379,7 +380,8 @@ def ten_continuation_run(corner, folder, lead, offset, shift):
     """One run from the lead-in's snapshot with the reference at +shift or -shift."""
     name = "plus" if shift > 0 else "minus"
     start = lead["switch"] + PERIOD - offset + shift - EDGE / 2 - SOURCE_DELAY
-    log, cpu = spice.run(ten_continuation(corner.vdd, start), folder / name, name)
+    stop = lead["switch"] + (TEN_CYCLES + 1) * PERIOD
+    log, cpu = spice.run(ten_continuation(corner.vdd, start, stop), folder / name, name)
     if re.search(r"(?m)^(Unable to read|size for vector|expected \d+, but got|loaded num)", log):
         raise spice.SimulationError(f"{name}: snload did not read the snapshot back; see {folder / name / name}.log")
     resumed = printed(log, ["resumed_time"])["resumed_time"]
