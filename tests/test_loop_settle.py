@@ -132,13 +132,15 @@ def errors_after_step(cycles, late_until, early=20e-12, late=220e-12):
 
 
 def first_settled(errors, quiet_from=None):
-    """Cycles after the step of the first check whose last 32 cycles lie within the spread and, with quiet_from,
-    whose last 64 cycles start after that cycle, on the chunks that the run checks."""
-    for judged in range(loop.LOCK_CYCLES, errors.size - STEP_CYCLE - 1, loop.SETTLE_CHUNK):
+    """Cycles after the step of the first check whose last 32 cycles lie within the spread, whose mean lies within
+    the drift of the 32 before and, with quiet_from, whose last 64 cycles start after that cycle."""
+    cycles = loop.LOCK_CYCLES
+    for judged in range(2 * cycles, errors.size - STEP_CYCLE - 1, loop.SETTLE_CHUNK):
         last = STEP_CYCLE + judged
-        window = errors[last - loop.LOCK_CYCLES + 1:last + 1]
-        if np.all(np.isfinite(window)) and np.ptp(window) < loop.LOCK_SPREAD and (
-                quiet_from is None or judged - loop.QUIET_CYCLES > quiet_from):
+        later, earlier = errors[last - cycles + 1:last + 1], errors[last - 2 * cycles + 1:last - cycles + 1]
+        quiet = quiet_from is None or judged - loop.QUIET_CYCLES > quiet_from
+        if (np.all(np.isfinite(later)) and np.all(np.isfinite(earlier)) and np.ptp(later) < loop.LOCK_SPREAD
+                and abs(later.mean() - earlier.mean()) < loop.SETTLE_DRIFT and quiet):
             return judged
     raise AssertionError("never settles")
 
@@ -148,21 +150,21 @@ def test_run_ends_once_the_last_32_cycles_settle(tmp_path):
     timing = run_criterion(tmp_path, feedback_edges(errors))
     assert timing["step_cycle"] == STEP_CYCLE
     assert timing["settled"]
-    assert timing["cycles_after_step"] == first_settled(errors) == 52
+    assert timing["cycles_after_step"] == first_settled(errors) == 84
 
 
 def test_a_missing_feedback_edge_holds_the_run(tmp_path):
     errors = errors_after_step(260, 20)
-    errors[STEP_CYCLE + 40] = np.nan
+    errors[STEP_CYCLE + 50] = np.nan
     timing = run_criterion(tmp_path, feedback_edges(errors))
-    assert timing["cycles_after_step"] == first_settled(errors) == 72
+    assert timing["cycles_after_step"] == first_settled(errors) == 116
 
 
 def test_a_second_feedback_edge_in_a_cycle_holds_the_run(tmp_path):
     errors = errors_after_step(260, 20)
-    fb = np.sort(np.append(feedback_edges(errors), loop.SETTLE_START + (STEP_CYCLE + 44.3) * PERIOD))
+    fb = np.sort(np.append(feedback_edges(errors), loop.SETTLE_START + (STEP_CYCLE + 70.3) * PERIOD))
     timing = run_criterion(tmp_path, fb)
-    assert timing["cycles_after_step"] == 76
+    assert timing["cycles_after_step"] == 104
 
 
 def test_wide_high_holds_the_run_for_64_cycles(tmp_path):
@@ -183,12 +185,32 @@ def test_the_run_agrees_with_the_bench_measurement(tmp_path):
     state = lock_state(ref, crossings(time, data["v(fb)"], VDD / 2), PERIOD)
     assert state.locked
     assert state.offset == pytest.approx(20e-12, abs=1e-12)
-    assert ref[-1] == pytest.approx(loop.SETTLE_START + (STEP_CYCLE + 52) * PERIOD - loop.STEP, abs=2e-12)
+    assert ref[-1] == pytest.approx(loop.SETTLE_START + (STEP_CYCLE + 84) * PERIOD - loop.STEP, abs=2e-12)
 
 
 def test_the_cap_stops_a_run_that_never_settles(tmp_path):
     errors = errors_after_step(200, 200)
     errors[STEP_CYCLE + 1::2] += 30e-12
-    timing = run_criterion(tmp_path, feedback_edges(errors), cap=48)
+    timing = run_criterion(tmp_path, feedback_edges(errors), cap=72)
     assert not timing["settled"]
-    assert timing["cycles_after_step"] == 48
+    assert timing["cycles_after_step"] == 72
+
+
+def test_a_slow_drift_holds_the_run(tmp_path):
+    errors = errors_after_step(360, 20)
+    after = np.arange(errors.size - STEP_CYCLE - 20)
+    errors[STEP_CYCLE + 20:] = 20e-12 - 30e-12 * np.exp(-after / 40)
+    timing = run_criterion(tmp_path, feedback_edges(errors))
+    expected = first_settled(errors)
+    assert expected > first_settled(errors_after_step(360, 20)) + 20
+    assert timing["cycles_after_step"] == expected
+
+
+def test_drift_known_answer_in_either_direction():
+    rising = np.concatenate([np.full(loop.LOCK_CYCLES, 10e-12), np.full(loop.LOCK_CYCLES, 13e-12)])
+    errors = loop.edges.PhaseErrors(ref=np.arange(rising.size) * PERIOD, error=rising, count=np.ones(rising.size))
+    assert loop.settle_drift(errors) == pytest.approx(3e-12)
+    falling = loop.edges.PhaseErrors(ref=errors.ref, error=rising[::-1], count=errors.count)
+    assert loop.settle_drift(falling) == pytest.approx(-3e-12)
+    with pytest.raises(ValueError, match="at least"):
+        loop.settle_drift(loop.edges.PhaseErrors(ref=errors.ref[:40], error=rising[:40], count=errors.count[:40]))

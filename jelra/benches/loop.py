@@ -39,6 +39,7 @@ LOCK_CAP_CYCLES = 200
 SETTLE_CHUNK = 4
 SETTLE_CAP_CYCLES = 320
 SETTLE_TAIL = 1.2
+SETTLE_DRIFT = 2e-12
 SWAP_LEAD = 100e-12
 FEEDBACK_PULSE = 350e-12
 FEEDBACK_EDGE = 30e-12
@@ -577,6 +578,10 @@ def stepped_control(osdi, vdd, max_step, cap=SETTLE_CAP_CYCLES):
     """Runs until the logic declares lock, moves the reference 200 ps earlier from the next edge on, then runs a
     chunk of cycles at a time until the settled criterion holds over the last cycles or the cap is reached.
 
+    Besides the lock criterion the mean phase error of the last 32 cycles must lie within SETTLE_DRIFT of that of
+    the 32 before. The loop's slow mode leaves a flat undershoot after the step, and on the spread alone the run
+    at tt ended there, 33 ps from the offset that it reaches 100 cycles later.
+
     The stepped source runs from the start, 200 ps ahead of the first, and the two are swapped just before the
     stepped source's next ramp, where both are low. Edge j of the stepped reference lies at base + j periods.
     """
@@ -613,7 +618,7 @@ if lock_level gt {level}
   alter rrefstep r=1
 
   * settle a chunk at a time
-  let judged = {LOCK_CYCLES - SETTLE_CHUNK}
+  let judged = {2 * LOCK_CYCLES - SETTLE_CHUNK}
   let settled = 0
   while settled eq 0 and judged lt {cap}
     let judged = judged + {SETTLE_CHUNK}
@@ -622,38 +627,46 @@ if lock_level gt {level}
     stop when time > $&end_time
     resume
 
-    * feedback edges and phase error over the last {LOCK_CYCLES} reference cycles
+    * phase error over the last {2 * LOCK_CYCLES} reference cycles, feedback edges over the last {LOCK_CYCLES}
     let window_good = 1
     let error_high = -1
     let error_low = 1
-    let cycle = judged - {LOCK_CYCLES - 1}
+    let earlier_sum = 0
+    let later_sum = 0
+    let cycle = judged - {2 * LOCK_CYCLES - 1}
     while cycle le judged
       let window_start = {base - PERIOD / 4:.6e} + (step_cycle + cycle) * {PERIOD:.6e}
       meas tran ref_edge when v(ref)={level} rise=1 td=$&window_start
       let window_start = ref_edge - {PERIOD / 2:.6e}
       meas tran fb_first when v(fb)={level} rise=1 td=$&window_start
-      meas tran fb_second when v(fb)={level} rise=2 td=$&window_start
-      if fb_first ge ref_edge + {PERIOD / 2:.6e}
-        let window_good = 0
-      end
-      if fb_second lt ref_edge + {PERIOD / 2:.6e}
-        let window_good = 0
-      end
       let error_now = fb_first - ref_edge
-      if error_now gt error_high
-        let error_high = error_now
-      end
-      if error_now lt error_low
-        let error_low = error_now
+      if cycle le judged - {LOCK_CYCLES}
+        let earlier_sum = earlier_sum + error_now
+      else
+        let later_sum = later_sum + error_now
+        meas tran fb_second when v(fb)={level} rise=2 td=$&window_start
+        if fb_first ge ref_edge + {PERIOD / 2:.6e}
+          let window_good = 0
+        end
+        if fb_second lt ref_edge + {PERIOD / 2:.6e}
+          let window_good = 0
+        end
+        if error_now gt error_high
+          let error_high = error_now
+        end
+        if error_now lt error_low
+          let error_low = error_now
+        end
       end
       let cycle = cycle + 1
     end
+    let drift = abs(later_sum - earlier_sum) / {LOCK_CYCLES}
 
     * wide over the last {QUIET_CYCLES}
     let window_start = {base - PERIOD / 4:.6e} + (step_cycle + judged - {QUIET_CYCLES}) * {PERIOD:.6e}
     meas tran quiet_edge when v(ref)={level} rise=1 td=$&window_start
     meas tran wide_peak max v(wide) from=$&quiet_edge
-    if window_good eq 1 and error_high - error_low lt {LOCK_SPREAD:.3e} and wide_peak le {level}
+    if window_good eq 1 and error_high - error_low lt {LOCK_SPREAD:.3e} and wide_peak le {level} and drift lt {SETTLE_DRIFT:.3e}
       let settled = 1
     end
   end
@@ -709,6 +722,12 @@ def settle_timing(log):
             "settled": bool(values["settled"])}
 
 
+def settle_drift(errors):
+    """Mean phase error of the last LOCK_CYCLES reference cycles less that of the LOCK_CYCLES before them."""
+    error = edges.series("phase error", errors.error, 2 * LOCK_CYCLES)
+    return float(error[-LOCK_CYCLES:].mean() - error[-2 * LOCK_CYCLES:-LOCK_CYCLES].mean())
+
+
 def settle(corner, folder, tuning, offset, max_step=SETTLE_MAX_STEP, options="", name="settle"):
     """The settling run through the 200 ps step. Returns figures, the phase errors, the run's timing and faults."""
     osdi = compile_model(folder)
@@ -729,6 +748,7 @@ def settle(corner, folder, tuning, offset, max_step=SETTLE_MAX_STEP, options="",
     state = edges.lock_state(ref, fb, PERIOD, LOCK_CYCLES, LOCK_SPREAD)
     errors = edges.phase_errors(ref, fb, PERIOD)
 
+    drift = settle_drift(errors)
     quiet_from = ref[-QUIET_CYCLES - 1]
     wide_high = bool(np.any(data["v(wide)"][time >= quiet_from] > level))
     held = time >= step_time
@@ -745,6 +765,7 @@ def settle(corner, folder, tuning, offset, max_step=SETTLE_MAX_STEP, options="",
         "settle_error_ps": settled * 1e12,
         "settle_wide_quiet": int(not wide_high),
         "settle_lock_kept": int(lock_kept),
+        "settle_drift_ps": drift * 1e12,
         "settle_lock_declared_us": (lock_rise[0] * 1e6) if lock_rise.size else -1.0,
         "settle_lock_time_us": timing["lock_time"] * 1e6,
         "settle_step_time_us": step_time * 1e6,
@@ -755,7 +776,7 @@ def settle(corner, folder, tuning, offset, max_step=SETTLE_MAX_STEP, options="",
     faults = []
     if not timing["settled"]:
         faults.append(f"settling run: the settled criterion did not hold within {SETTLE_CAP_CYCLES} cycles after the step")
-    elif not (state.locked and not wide_high):
+    elif not (state.locked and not wide_high and abs(drift) < SETTLE_DRIFT):
         faults.append("settling run: the run ended on its settled criterion, which the recorded waveforms do not meet")
     return figures, errors, timing, faults
 
