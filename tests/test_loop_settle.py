@@ -131,16 +131,18 @@ def errors_after_step(cycles, late_until, early=20e-12, late=220e-12):
     return errors
 
 
-def first_settled(errors, quiet_from=None):
-    """Cycles after the step of the first check whose last 32 cycles lie within the spread, whose mean lies within
-    the drift of the 32 before and, with quiet_from, whose last 64 cycles start after that cycle."""
+def first_settled(errors, quiet_from=None, windows=3):
+    """Cycles after the step of the first check whose last 32 cycles lie within the spread, whose last windows of
+    32 cycles have means within the drift of the window before each and, with quiet_from, whose last 64 cycles
+    start after that cycle."""
     cycles = loop.LOCK_CYCLES
-    for judged in range(2 * cycles, errors.size - STEP_CYCLE - 1, loop.SETTLE_CHUNK):
+    for judged in range(windows * cycles, errors.size - STEP_CYCLE - 1, loop.SETTLE_CHUNK):
         last = STEP_CYCLE + judged
-        later, earlier = errors[last - cycles + 1:last + 1], errors[last - 2 * cycles + 1:last - cycles + 1]
+        parts = [errors[last - (index + 1) * cycles + 1:last - index * cycles + 1] for index in range(windows)]
+        means = np.array([part.mean() for part in parts])
         quiet = quiet_from is None or judged - loop.QUIET_CYCLES > quiet_from
-        if (np.all(np.isfinite(later)) and np.all(np.isfinite(earlier)) and np.ptp(later) < loop.LOCK_SPREAD
-                and abs(later.mean() - earlier.mean()) < loop.SETTLE_DRIFT and quiet):
+        if (all(np.all(np.isfinite(part)) for part in parts) and np.ptp(parts[0]) < loop.LOCK_SPREAD
+                and np.all(np.abs(np.diff(means)) < loop.SETTLE_DRIFT) and quiet):
             return judged
     raise AssertionError("never settles")
 
@@ -150,28 +152,28 @@ def test_run_ends_once_the_last_32_cycles_settle(tmp_path):
     timing = run_criterion(tmp_path, feedback_edges(errors))
     assert timing["step_cycle"] == STEP_CYCLE
     assert timing["settled"]
-    assert timing["cycles_after_step"] == first_settled(errors) == 84
+    assert timing["cycles_after_step"] == first_settled(errors) == 116
 
 
 def test_a_missing_feedback_edge_holds_the_run(tmp_path):
     errors = errors_after_step(260, 20)
     errors[STEP_CYCLE + 50] = np.nan
     timing = run_criterion(tmp_path, feedback_edges(errors))
-    assert timing["cycles_after_step"] == first_settled(errors) == 116
+    assert timing["cycles_after_step"] == first_settled(errors) == 148
 
 
 def test_a_second_feedback_edge_in_a_cycle_holds_the_run(tmp_path):
     errors = errors_after_step(260, 20)
-    fb = np.sort(np.append(feedback_edges(errors), loop.SETTLE_START + (STEP_CYCLE + 70.3) * PERIOD))
+    fb = np.sort(np.append(feedback_edges(errors), loop.SETTLE_START + (STEP_CYCLE + 100.3) * PERIOD))
     timing = run_criterion(tmp_path, fb)
-    assert timing["cycles_after_step"] == 104
+    assert timing["cycles_after_step"] == 132
 
 
 def test_wide_high_holds_the_run_for_64_cycles(tmp_path):
     errors = errors_after_step(300, 20)
-    pulse = loop.SETTLE_START + (STEP_CYCLE + 30) * PERIOD
+    pulse = loop.SETTLE_START + (STEP_CYCLE + 60) * PERIOD
     timing = run_criterion(tmp_path, feedback_edges(errors), wide=[(pulse, pulse + 0.4e-9)])
-    assert timing["cycles_after_step"] == first_settled(errors, quiet_from=30) == 96
+    assert timing["cycles_after_step"] == first_settled(errors, quiet_from=60) == 128
 
 
 def test_the_run_agrees_with_the_bench_measurement(tmp_path):
@@ -185,32 +187,41 @@ def test_the_run_agrees_with_the_bench_measurement(tmp_path):
     state = lock_state(ref, crossings(time, data["v(fb)"], VDD / 2), PERIOD)
     assert state.locked
     assert state.offset == pytest.approx(20e-12, abs=1e-12)
-    assert ref[-1] == pytest.approx(loop.SETTLE_START + (STEP_CYCLE + 84) * PERIOD - loop.STEP, abs=2e-12)
+    assert ref[-1] == pytest.approx(loop.SETTLE_START + (STEP_CYCLE + 116) * PERIOD - loop.STEP, abs=2e-12)
 
 
 def test_the_cap_stops_a_run_that_never_settles(tmp_path):
     errors = errors_after_step(200, 200)
     errors[STEP_CYCLE + 1::2] += 30e-12
-    timing = run_criterion(tmp_path, feedback_edges(errors), cap=72)
+    timing = run_criterion(tmp_path, feedback_edges(errors), cap=100)
     assert not timing["settled"]
-    assert timing["cycles_after_step"] == 72
+    assert timing["cycles_after_step"] == 100
 
 
-def test_a_slow_drift_holds_the_run(tmp_path):
-    errors = errors_after_step(360, 20)
-    after = np.arange(errors.size - STEP_CYCLE - 20)
-    errors[STEP_CYCLE + 20:] = 20e-12 - 30e-12 * np.exp(-after / 40)
+def undershoot(cycles, slow, fast):
+    """20 ps after a step that the loop takes up fast, with an undershoot that recovers slowly."""
+    errors = errors_after_step(cycles, 3)
+    after = np.arange(errors.size - STEP_CYCLE - 3)
+    errors[STEP_CYCLE + 3:] = 20e-12 - 60e-12 * (np.exp(-after / slow) - np.exp(-after / fast))
+    return errors
+
+
+def test_the_bottom_of_an_undershoot_does_not_end_the_run(tmp_path):
+    errors = undershoot(STEP_CYCLE + 280, 60, 15)
+    early = first_settled(errors, windows=2)
+    assert errors[STEP_CYCLE + early] < 5e-12
     timing = run_criterion(tmp_path, feedback_edges(errors))
-    expected = first_settled(errors)
-    assert expected > first_settled(errors_after_step(360, 20)) + 20
-    assert timing["cycles_after_step"] == expected
+    assert timing["cycles_after_step"] == first_settled(errors) > early + 40
+    assert errors[STEP_CYCLE + timing["cycles_after_step"]] > 20e-12 - 2 * loop.SETTLE_DRIFT
 
 
 def test_drift_known_answer_in_either_direction():
-    rising = np.concatenate([np.full(loop.LOCK_CYCLES, 10e-12), np.full(loop.LOCK_CYCLES, 13e-12)])
-    errors = loop.edges.PhaseErrors(ref=np.arange(rising.size) * PERIOD, error=rising, count=np.ones(rising.size))
-    assert loop.settle_drift(errors) == pytest.approx(3e-12)
-    falling = loop.edges.PhaseErrors(ref=errors.ref, error=rising[::-1], count=errors.count)
-    assert loop.settle_drift(falling) == pytest.approx(-3e-12)
+    cycles = loop.LOCK_CYCLES
+    rising = np.concatenate([np.full(cycles, 10e-12), np.full(cycles, 13e-12), np.full(cycles, 14e-12)])
+    count = np.ones(rising.size)
+    errors = loop.edges.PhaseErrors(ref=np.arange(rising.size) * PERIOD, error=rising, count=count)
+    assert loop.settle_drift(errors) == pytest.approx((1e-12, 3e-12))
+    falling = loop.edges.PhaseErrors(ref=errors.ref, error=rising[::-1], count=count)
+    assert loop.settle_drift(falling) == pytest.approx((-3e-12, -1e-12))
     with pytest.raises(ValueError, match="at least"):
-        loop.settle_drift(loop.edges.PhaseErrors(ref=errors.ref[:40], error=rising[:40], count=errors.count[:40]))
+        loop.settle_drift(loop.edges.PhaseErrors(ref=errors.ref[:90], error=rising[:90], count=count[:90]))

@@ -39,7 +39,7 @@ LOCK_CAP_CYCLES = 200
 SETTLE_CHUNK = 4
 SETTLE_CAP_CYCLES = 320
 SETTLE_TAIL = 1.2
-SETTLE_DRIFT = 2e-12
+SETTLE_DRIFT = 3e-12
 SWAP_LEAD = 100e-12
 FEEDBACK_PULSE = 350e-12
 FEEDBACK_EDGE = 30e-12
@@ -578,9 +578,10 @@ def stepped_control(osdi, vdd, max_step, cap=SETTLE_CAP_CYCLES):
     """Runs until the logic declares lock, moves the reference 200 ps earlier from the next edge on, then runs a
     chunk of cycles at a time until the settled criterion holds over the last cycles or the cap is reached.
 
-    Besides the lock criterion the mean phase error of the last 32 cycles must lie within SETTLE_DRIFT of that of
-    the 32 before. The loop's slow mode leaves a flat undershoot after the step, and on the spread alone the run
-    at tt ended there, 33 ps from the offset that it reaches 100 cycles later.
+    Besides the lock criterion the mean phase error of each of the last two windows of 32 cycles must lie within
+    SETTLE_DRIFT of that of the window before it. The loop's slow mode leaves a flat undershoot after the step. On
+    the spread alone the run at tt ended there, 33 ps from the offset, and with one window compared to the one
+    before it ended 24 cycles later, where the two windows lay either side of the bottom.
 
     The stepped source runs from the start, 200 ps ahead of the first, and the two are swapped just before the
     stepped source's next ramp, where both are low. Edge j of the stepped reference lies at base + j periods.
@@ -618,7 +619,7 @@ if lock_level gt {level}
   alter rrefstep r=1
 
   * settle a chunk at a time
-  let judged = {2 * LOCK_CYCLES - SETTLE_CHUNK}
+  let judged = {3 * LOCK_CYCLES - SETTLE_CHUNK}
   let settled = 0
   while settled eq 0 and judged lt {cap}
     let judged = judged + {SETTLE_CHUNK}
@@ -627,22 +628,27 @@ if lock_level gt {level}
     stop when time > $&end_time
     resume
 
-    * phase error over the last {2 * LOCK_CYCLES} reference cycles, feedback edges over the last {LOCK_CYCLES}
+    * phase error over the last {3 * LOCK_CYCLES} reference cycles, feedback edges over the last {LOCK_CYCLES}
     let window_good = 1
     let error_high = -1
     let error_low = 1
+    let first_sum = 0
     let earlier_sum = 0
     let later_sum = 0
-    let cycle = judged - {2 * LOCK_CYCLES - 1}
+    let cycle = judged - {3 * LOCK_CYCLES - 1}
     while cycle le judged
       let window_start = {base - PERIOD / 4:.6e} + (step_cycle + cycle) * {PERIOD:.6e}
       meas tran ref_edge when v(ref)={level} rise=1 td=$&window_start
       let window_start = ref_edge - {PERIOD / 2:.6e}
       meas tran fb_first when v(fb)={level} rise=1 td=$&window_start
       let error_now = fb_first - ref_edge
-      if cycle le judged - {LOCK_CYCLES}
+      if cycle le judged - {2 * LOCK_CYCLES}
+        let first_sum = first_sum + error_now
+      end
+      if cycle le judged - {LOCK_CYCLES} and cycle gt judged - {2 * LOCK_CYCLES}
         let earlier_sum = earlier_sum + error_now
-      else
+      end
+      if cycle gt judged - {LOCK_CYCLES}
         let later_sum = later_sum + error_now
         meas tran fb_second when v(fb)={level} rise=2 td=$&window_start
         if fb_first ge ref_edge + {PERIOD / 2:.6e}
@@ -661,12 +667,13 @@ if lock_level gt {level}
       let cycle = cycle + 1
     end
     let drift = abs(later_sum - earlier_sum) / {LOCK_CYCLES}
+    let drift_before = abs(earlier_sum - first_sum) / {LOCK_CYCLES}
 
     * wide over the last {QUIET_CYCLES}
     let window_start = {base - PERIOD / 4:.6e} + (step_cycle + judged - {QUIET_CYCLES}) * {PERIOD:.6e}
     meas tran quiet_edge when v(ref)={level} rise=1 td=$&window_start
     meas tran wide_peak max v(wide) from=$&quiet_edge
-    if window_good eq 1 and error_high - error_low lt {LOCK_SPREAD:.3e} and wide_peak le {level} and drift lt {SETTLE_DRIFT:.3e}
+    if window_good eq 1 and error_high - error_low lt {LOCK_SPREAD:.3e} and wide_peak le {level} and drift lt {SETTLE_DRIFT:.3e} and drift_before lt {SETTLE_DRIFT:.3e}
       let settled = 1
     end
   end
@@ -723,9 +730,11 @@ def settle_timing(log):
 
 
 def settle_drift(errors):
-    """Mean phase error of the last LOCK_CYCLES reference cycles less that of the LOCK_CYCLES before them."""
-    error = edges.series("phase error", errors.error, 2 * LOCK_CYCLES)
-    return float(error[-LOCK_CYCLES:].mean() - error[-2 * LOCK_CYCLES:-LOCK_CYCLES].mean())
+    """Mean phase error of each of the last two windows of LOCK_CYCLES reference cycles less that of the window
+    before it, the last first."""
+    error = edges.series("phase error", errors.error, 3 * LOCK_CYCLES)
+    means = [error[len(error) - (index + 1) * LOCK_CYCLES:len(error) - index * LOCK_CYCLES].mean() for index in range(3)]
+    return float(means[0] - means[1]), float(means[1] - means[2])
 
 
 def settle(corner, folder, tuning, offset, max_step=SETTLE_MAX_STEP, options="", name="settle"):
@@ -765,7 +774,8 @@ def settle(corner, folder, tuning, offset, max_step=SETTLE_MAX_STEP, options="",
         "settle_error_ps": settled * 1e12,
         "settle_wide_quiet": int(not wide_high),
         "settle_lock_kept": int(lock_kept),
-        "settle_drift_ps": drift * 1e12,
+        "settle_drift_ps": drift[0] * 1e12,
+        "settle_drift_before_ps": drift[1] * 1e12,
         "settle_lock_declared_us": (lock_rise[0] * 1e6) if lock_rise.size else -1.0,
         "settle_lock_time_us": timing["lock_time"] * 1e6,
         "settle_step_time_us": step_time * 1e6,
@@ -776,7 +786,7 @@ def settle(corner, folder, tuning, offset, max_step=SETTLE_MAX_STEP, options="",
     faults = []
     if not timing["settled"]:
         faults.append(f"settling run: the settled criterion did not hold within {SETTLE_CAP_CYCLES} cycles after the step")
-    elif not (state.locked and not wide_high and abs(drift) < SETTLE_DRIFT):
+    elif not (state.locked and not wide_high and max(abs(drift[0]), abs(drift[1])) < SETTLE_DRIFT):
         faults.append("settling run: the run ended on its settled criterion, which the recorded waveforms do not meet")
     return figures, errors, timing, faults
 
