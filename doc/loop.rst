@@ -1,7 +1,7 @@
 Closed loop
 ===========
 
-The whole PLL on transistors (``blocks/jelra_pll.spice``) takes over an hour of CPU to settle from a 200 ps reference step, far beyond the 30 minutes a corner that the sign-off allows. The loop bench (``jelra/benches/loop.py``, bench ``loop``) therefore judges lock at every corner in the specification's two-run form: a settling run in which only the oscillator and the dividers are behavioural, and ten reference cycles of the whole loop on transistors started in lock. The whole transistor loop runs at tt as ``make lock`` (``jelra/benches/lock.py``, configuration ``make/lock.toml``), outside CI, and its result is recorded below.
+The whole PLL on transistors (``blocks/jelra_pll.spice``) takes over an hour of CPU to settle from a 200 ps reference step, far beyond the 30 minutes a corner that the sign-off allows. The loop bench (``jelra/benches/loop.py``, bench ``loop``) therefore judges lock at every corner in the specification's two-run form: a settling run in which only the oscillator and the dividers are behavioural, and ten reference cycles of the whole loop on transistors at N = 31 started in lock. The whole transistor loop runs at tt as ``make lock`` (``jelra/benches/lock.py``, configuration ``make/lock.toml``), outside CI, and its result is recorded below.
 
 Settling run
 ------------
@@ -10,19 +10,27 @@ The bias, detector, pump and filter are the corner's transistor netlists (``jelr
 
 The oscillator's curve and the static offset come from the corner's stored characterisation (``model/characterisation``, written by ``make characterise``, ``doc/model.rst``), which the bench checks against its own netlist before it starts. There the bench ``vco`` tuning sweep (``jelra.benches.vco.tuning``) ran on the lock bands of 4.80 and 4.96 GHz and their neighbours only (six codes), ``lock_point`` picked the band, and a cubic fitted over ±0.3 V about the lock point gives the curve and the preset vtune (``jelra.tuning``). The vtune input capacitance comes from the same sweep. The static offset is the zero crossing of the pump's net charge per cycle in periodic steady state at code 4 and 0.9 V over the lags near lock (``jelra.benches.pump.characterise``), as in the pump bench. The model that the agreement compares with is the stored fit with the filter fitted again on the bench's own netlist.
 
-The logic runs through d_cosim (``jelra.logic``), compiled by Verilator with the bias and start waits shortened to 8 cycles each, because the bias is already up at the operating point. The lock and loss rules are those of the RTL. It gets ``refo`` and ``wide`` from the transistor detector and ``fbclk`` from the behavioural divider. Its ``hold`` drives the pump's hold input and its trim bits the pump's trim. The register port writes the band with override set (cycle 6) and then N = 30 with start (cycle 7), so the sequencer passes through hold into track without a search. The reference is placed so that the feedback lags it by the static offset, and 120 cycles later every reference edge moves 200 ps earlier. The run continues 1.2 µs after the step.
+The logic runs through d_cosim (``jelra.logic``), compiled by Verilator with the bias and start waits shortened to 8 cycles each, because the bias is already up at the operating point. The lock and loss rules are those of the RTL. It gets ``refo`` and ``wide`` from the transistor detector and ``fbclk`` from the behavioural divider. Its ``hold`` drives the pump's hold input and its trim bits the pump's trim. The register port writes the band with override set (cycle 6) and then N = 30 with start (cycle 7), so the sequencer passes through hold into track without a search. The reference is placed so that the feedback lags it by the static offset.
+
+The run has no fixed length. Its control section stops the transient when the logic asserts ``lock`` and moves every reference edge 200 ps earlier from the first edge after that on. The reference comes from two 160 MHz pulse sources, the second 200 ps ahead of the first and held off behind 1 GΩ, and the two are swapped by altering their series resistors 100 ps before the second source's next ramp, where both are low. From the step on the run resumes four reference cycles at a time. After each chunk the control section measures (``meas``) the last 96 reference edges and the first feedback edge after half a period before each, and the second feedback edge over the last 32. The run ends when the last 32 cycles hold one feedback edge each with a phase-error spread below 10 ps, ``wide`` stays low over the last 64 cycles, and the mean error of each of the last two windows of 32 cycles lies within 3 ps of that of the window before it. The last condition is the bench's own addition to the lock criterion. After the step the loop undershoots and then recovers on the filter's slow mode, and without it the run at tt ended at the bottom of the undershoot, 33 ps from the offset. Comparing only the last window with the one before it ended there as well, because two windows either side of the bottom have the same mean (Design failures). A logic that has not asserted lock within 200 cycles, or a run that has not settled 320 cycles after the step, stops there and fails the bench.
+
+The control section prints the lock time, the step cycle and the end time at full precision (``numdgt``), and the bench reads them (``settle_timing``) and checks that the step came at the first reference edge after lock. It then judges the recorded waveforms again in Python, and the mean error against the offset only there. The model runs through the same step after the settling run, with its step the same number of reference cycles after its first reference edge (``lead`` of ``jelra.model.phase_step``) and a cycle more after the step than the settling run. The model has no logic and starts in lock at its preset, so its lead-in and the settling run's are equal in length but not in content.
 
 Ten cycles on transistors
 -------------------------
 
-Each N (30 and 31) starts from the lock band and vtune of the tuning table. During a 30 ns lead-in the detector is fed its own feedback, so the pump stays balanced while the oscillator and the divider start. At the next feedback edge after the lead-in the bench measures that edge and switches the detector input to a 160 MHz reference whose first edge comes one period later, less the offset, plus or minus δ = 50 ps. The two runs of one N are identical up to the switch (the bench checks that their switch edges agree to 1 fs), so they start from one state. During the lead-in the reference source is a voltage copy of fb (a unity-gain voltage-controlled source behind the reference's 50 Ω and 100 fF), which draws no current from fb, so fb carries only the product's load (the detector input and the 30 fF route) before and after the switch and its edges keep their timing. The logic's outputs are held by constant levels, which is what the logic gives in lock.
+The loop at N = 31 starts from the lock band and vtune of the tuning table. During a 30 ns lead-in the detector is fed its own feedback, so the pump stays balanced while the oscillator and the divider start. The reference source is then a voltage copy of fb (a unity-gain voltage-controlled source behind the reference's 50 Ω and 100 fF), which draws no current from fb, so fb carries only the product's load (the detector input and the 30 fF route) before and after the switch and its edges keep their timing. The logic's outputs are held by constant levels, which is what the logic gives in lock.
 
-A run passes its count when every interval between successive feedback edges holds exactly N rising edges of ``ck``, the divider's clock (``jelra.measure.edges.clock_counts``). A chain that divides by 30 at N = 31 fails it, where a count of reference and feedback edges alone would not. The correction is judged on the difference of the two runs: the filter's C1 node must end lower in the run with the reference moved later (feedback leading) than in the run with it moved earlier (``edges.correction``). Power is the supply power over the ten cycles, the larger of N = 30 and 31.
+The lead-in runs on to a quarter period after the next feedback edge (the switch edge), prints that edge and saves the circuit's state with ``snsave``. ngspice writes no snapshot, and only warns, for a deck that holds an XSPICE device, so the bench deletes any old snapshot before the lead-in and fails when no new one was written (``check_snapshot``). Two runs then load the snapshot with ``snload``, switch the detector input to a 160 MHz reference whose first edge comes one period after the switch edge, less the offset, plus or minus δ = 50 ps, and resume until a period after the tenth reference edge. Both must resume at the snapshot's time to 1 fs, and each run's record is joined to the lead-in's. The two runs therefore start from one state. The count at N = 30 is the divider bench's (row ``divider_ratio_30``).
+
+``snload`` takes the lead-in's netlist as a separate file without its control section and refuses to run while a circuit is loaded. ngspice treats a deck as a script, with no circuit of its own, only when its title holds the word script, so each run's deck is titled so and holds nothing but its control section, which ends with ``quit`` because batch mode otherwise fails a deck without a netlist. The ten-cycle circuit keeps ngspice's default sparse solver, because ``snload`` crashed on a snapshot taken with KLU.
+
+A run passes its count when every interval between successive feedback edges holds exactly N rising edges of ``ck``, the divider's clock (``jelra.measure.edges.clock_counts``). A chain that divides by 30 at N = 31 fails it, where a count of reference and feedback edges alone would not. The correction is judged on the difference of the two runs: the filter's C1 node must end lower in the run with the reference moved later (feedback leading) than in the run with it moved earlier (``edges.correction``). ``power_mw`` is the supply power over the ten cycles at N = 31, the larger of the two runs.
 
 Figures
 -------
 
-``locked`` is 1 when the settling run shows one feedback edge for each reference edge over the last 32 cycles with a spread under 10 ps, ``wide`` stays low over the last 64 cycles, the mean error lies within 20 ps of the static offset, the logic declares lock before the step and keeps it to the end, and all four ten-cycle runs pass. ``agreement_pct`` is the largest difference between the absolute phase-error trajectories of the settling run and the model (``jelra.model.phase_step``) through the same step, in percent of the step, with the two aligned at the reference edge that takes the step and compared from there on.
+``locked`` is 1 when the settling run shows one feedback edge for each reference edge over the last 32 cycles with a spread under 10 ps, ``wide`` stays low over the last 64 cycles, the mean error lies within 20 ps of the static offset, the logic keeps lock from the step to the end, and both ten-cycle runs pass. ``agreement_pct`` is the largest difference between the absolute phase-error trajectories of the settling run and the model (``jelra.model.phase_step``) through the same step, in percent of the step, with the two aligned at the reference edge that takes the step and compared from there on.
 
 .. list-table::
    :header-rows: 1
@@ -42,25 +50,103 @@ Figures
    * - ``agreement_pct``
      - settling and model
      - largest difference of the phase-error trajectories, percent of the step
-   * - ``n30_count_ok``, ``n31_count_ok``
+   * - ``settle_lock_time_us``, ``settle_step_time_us``, ``settle_end_time_us``
+     - settling
+     - time at which the run stopped on ``lock``, time of the first moved reference edge at the pin, end of the run
+   * - ``settle_drift_ps``, ``settle_drift_before_ps``
+     - settling
+     - mean phase error of the last 32 cycles less that of the 32 before, and the same one window earlier
+   * - ``n31_count_ok``
      - ten cycles
-     - every interval between feedback edges holds exactly N ``ck`` edges, in both runs
-   * - ``n30_correction_mv``, ``n31_correction_mv``
+     - every interval between feedback edges holds exactly 31 ``ck`` edges, in both runs
+   * - ``n31_correction_mv``
      - ten cycles
      - C1 voltage change of the +δ run less that of the −δ run, negative when it corrects
    * - ``power_mw``
      - ten cycles
-     - supply power of the whole loop, larger of N = 30 and 31
+     - supply power of the whole loop at N = 31, larger of the two runs
    * - ``locked``
      - all
      - as above
+   * - ``settle_cpu_s``, ``ten_lead_cpu_s``, ``n31_plus_cpu_s``, ``n31_minus_cpu_s``, ``model_cpu_s``, ``cpu_s``
+     - each run
+     - ngspice CPU seconds of each run and their sum
 
 Each figure carries its run in ``summary.txt`` in the run folder, together with the CPU time of every run.
 
 Results
 -------
 
-The figures below come from bench ``loop`` run at tt, ss and ff through ``signoff sim`` on the loop filter with R1 = 17.5 kΩ and 0.5 pF of drawn C2 (schematic for every transistor part, behavioural for the oscillator and dividers of the settling run). ``agreement_pct`` was taken again from the same runs' saved trajectories with the measurement that compares the two responses from the step on. Before that change the measurement also compared the lead-ins, where the settling run is still acquiring lock and the model starts in lock, and it read 16.4 % at tt and 100 % and 115 % at ss and ff. The whole sign-off run prints the same figures, since the runs are deterministic.
+The loop bench at tt on commit 065139e (``signoff sim signoff/jelra.toml loop --corner tt -j 1``, detector and pump extracted, the other transistor blocks on their schematics, the settling run's oscillator and dividers behavioural, tuning and offset from the stored characterisation) printed the figures below. It took 11 minutes of wall time with other benches running on the machine, so its CPU times may read up to twice those of an idle machine. The former form's figures come from the whole CI run of commit 499bc7f (settling run and ten-cycle figures) and from the idle-machine runs of commit cf631ef (CPU times), both on the same extracted cells. The ss and ff corners were not run in the present form.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Present form, tt
+     - Former form, tt
+   * - lock declared by the logic, step applied
+     - 0.5461 µs, 0.5518 µs (cycle 88)
+     - 0.546 µs, 0.758 µs (cycle 121)
+   * - end of the settling run
+     - 2.2593 µs, 272 cycles after the step
+     - 1.958 µs, 192 cycles after the step
+   * - spread and mean error over the last 32 cycles
+     - 1.73 ps, 26.24 ps
+     - 4.3 ps, 19.4 ps
+   * - ``settle_error_ps`` (row ``loop_settle_error``, ±20 ps)
+     - −0.33
+     - −7.2
+   * - drift of the last two 32-cycle means
+     - 1.61 ps and 2.94 ps
+     - not measured
+   * - ``wide`` over the last 64 cycles, lock kept through the step
+     - low, kept
+     - low, kept
+   * - ``agreement_pct`` (at most 20 %)
+     - 2.92
+     - 2.5
+   * - ``ck`` edges between feedback edges
+     - exactly 31 in every interval of both N = 31 runs
+     - exactly 30 and 31 in all four runs
+   * - C1 change of the +δ run less the −δ run, N = 31
+     - −1.695 mV
+     - −1.70 mV
+   * - ``power_mw``
+     - 19.77 (N = 31)
+     - 19.79 (larger of N = 30 and 31)
+   * - ``locked``
+     - 1
+     - 1
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - ngspice CPU, present form
+     - Former form (idle machine, cf631ef)
+   * - settling run
+     - 643 s (2.26 µs simulated)
+     - 731 s (1.96 µs)
+   * - ten-cycle lead-in, N = 31
+     - 76 s
+     - in each run below
+   * - ten cycles, +δ and −δ
+     - 149 s and 176 s (N = 31, from the snapshot)
+     - 345 to 368 s each, four runs (N = 30 and 31)
+   * - model through the step
+     - 10 s
+     - not counted
+   * - whole bench (``cpu_s``)
+     - 1054 s
+     - about 2150 s
+
+The settling run and the ten-cycle lead-in start together, the two runs from the snapshot follow the lead-in, and the model follows the settling run, so at most three ngspice processes run at once. The bench takes about half the former CPU, and the settling run is now most of it. The slow mode after the step sets its length. At 192 cycles after the step, where the former run ended, the mean error of this run read −6.85 ps from the offset, close to the former −7.2 ps, so the former figure was taken before the loop had settled. The settled criterion with a 5 ps drift would have ended this run at 244 cycles with −1.7 ps, and with 8 ps at 224 cycles with −3.3 ps (worked out from this run's trajectory, not run), saving 30 to 50 s of CPU.
+
+Former form
+~~~~~~~~~~~
+
+Up to commit 4fce27a the settling run stepped at cycle 120 and ran 1.2 µs after the step, and the ten-cycle runs were four, at N = 30 and 31, each with a lead-in of its own and KLU. The figures below come from bench ``loop`` run at tt, ss and ff through ``signoff sim`` on the loop filter with R1 = 17.5 kΩ and 0.5 pF of drawn C2 (schematic for every transistor part, behavioural for the oscillator and dividers of the settling run). ``agreement_pct`` was taken again from the same runs' saved trajectories with the measurement that compares the two responses from the step on. Before that change the measurement also compared the lead-ins, where the settling run is still acquiring lock and the model starts in lock, and it read 16.4 % at tt and 100 % and 115 % at ss and ff. The whole sign-off run prints the same figures, since the runs are deterministic.
 
 .. list-table::
    :header-rows: 1
@@ -197,7 +283,7 @@ The runs on the schematics, each corner run alone through ``signoff sim``, took:
    * - ten cycles, N = 31, +δ and −δ
      - 430 s and 439 s (395 s and 385 s, 437 s and 435 s)
 
-The pump bench's offset, the model fit (tuning of four codes, the pump table, the filter) and the model's phase step added about 14 minutes, so the bench spent about 50 CPU minutes a corner on the schematics. The tuning, the offset and the fit now come from the stored characterisation, and only the filter's AC runs and the model's phase step remain beside the transistor runs. On the extracted detector and pump the settling run alone took 1135 s at ss (``signoff sim``, nothing beside it) and the ten-cycle runs 450 to 468 s, and within the whole sign-off run the times in the table above. The model, the four ten-cycle runs and the settling run go side by side after the tuning and the pump bench, one ngspice process each, which brings the bench's wall time near 25 minutes on an idle machine. The lead-in and the whole-loop time point (about 10 ms at a 4 ps cap) set the cost of the ten-cycle runs.
+The pump bench's offset, the model fit (tuning of four codes, the pump table, the filter) and the model's phase step added about 14 minutes, so the bench spent about 50 CPU minutes a corner on the schematics. The tuning, the offset and the fit now come from the stored characterisation, and only the filter's AC runs and the model's phase step remain beside the transistor runs. On the extracted detector and pump the settling run alone took 1135 s at ss (``signoff sim``, nothing beside it) and the ten-cycle runs 450 to 468 s, and within the whole sign-off run the times in the table above. The model, the four ten-cycle runs and the settling run went side by side after the tuning and the pump bench, one ngspice process each, which brought the bench's wall time near 25 minutes on an idle machine. The lead-in and the whole-loop time point (about 10 ms at a 4 ps cap) set the cost of the ten-cycle runs.
 
 In the whole CI run of commit 499bc7f the settling runs took 1802, 1739 and 1935 s of CPU at tt, ss and ff and the ten-cycle runs 521 to 620 s each. The loop benches started 741 s into the spec check, after the vco, spur, model and buffer benches that the limits file lists first, and their settling runs ended the check at 3638 s, running for about 20 minutes with most of the machine idle. Running the ten-cycle runs, the model and the pump, spur, div23 and logic benches at nice 10, so that the settling runs keep a processor, was tried in the whole CI run of commit bc613b2. The settling runs did keep a processor each and the loop benches started at 434 s, but the niced benches starved while the machine was full, and the logic bench (20-minute limit) and the pump bench at tt (40 minutes) ran past the sign-off's time-outs, so the spec check failed after 3273 s. The priorities were therefore returned to the default and the rows to their former order, and the logic bench's limit was raised to 40 minutes.
 
@@ -205,6 +291,8 @@ Simulation settings
 -------------------
 
 Every run uses trap integration at ngspice's default tolerances and no device bypass. An option that speeds a run is used only after a paired run at default settings has shown it harmless, and the pairs are listed here.
+
+The snapshot pair is run by ``python3 -m jelra.benches.loop --pair`` with the signoff environment of a loop bench run (``SIGNOFF_HEADER``, ``SIGNOFF_NETLIST``, ``SIGNOFF_DIR``, ``SIGNOFF_VDD``, ``SPICE_USERINIT_DIR``) set by hand. It writes ``pair.txt`` in ``SIGNOFF_DIR``. The former ten-cycle runs used KLU after a pair of their own (N = 30, +δ, C1 change 0.114460 against 0.114459 mV, 295 s against 351 s of CPU), which the snapshot form gives up.
 
 .. list-table::
    :header-rows: 1
@@ -214,9 +302,9 @@ Every run uses trap integration at ngspice's default tolerances and no device by
      - Pair
      - Result
    * - ten cycles
-     - KLU, 4 ps step cap (about 50 steps of the 4.8 GHz cycle)
-     - the same N = 30, +δ run with the default sparse solver, tt
-     - C1 change 0.114460 and 0.114459 mV, supply power 19.294 mW in both, first phase error equal within 1 fs; 295 s against 351 s of CPU
+     - lead-in shared through ``snsave`` and ``snload``, default sparse solver, 4 ps step cap (about 50 steps of the 4.8 GHz cycle)
+     - the N = 31, +δ run from the snapshot against the same run straight through one deck of the former form (lead-in, switch and ten cycles in one transient, ``straight_ten_deck``), tt, commit 5873729, detector and pump extracted
+     - switch edges 0.02 ps apart (the former form echoes it to six digits), the ten reference edges within 0.043 ps and the eleven feedback edges within 0.22 ps, the same clock counts, C1 change −1.0369 against −1.0357 mV, supply power 19.770 mW in both; 82 s of CPU for the lead-in and 164 s for the run from the snapshot, against 238 s for the straight run
    * - settling
      - 20 ps step cap
      - the same settling run at a 5 ps step cap, tt, with the logic's outputs held by constant levels and 0.15 µs after the step
@@ -251,9 +339,18 @@ Design failures
    * - At ss, with the drawn detector and pump, both ten-cycle runs of each N lost lock after the reference switch: vctrl ran from 0.73 V (N = 30) and 1.10 V (N = 31) to about 1.65 V within 30 ns, the feedback slipped about 500 ps in ten cycles, and the N = 31 correction read 0.0005 mV, so ``lock_every_corner`` failed at ss (whole CI run of commit 15e53d5; tt and ff locked, and the settling run at ss locked at −12.5 ps).
      - A rerun of the N = 30, +50 ps deck with the detector outputs saved showed that DN never rose at ss, neither in the lead-in (ref driven by fb) nor after the switch, and UP rose 0.63 ns after each reference edge and then stayed high from the fourth cycle on. The cause was the bench: fb drove the reference input's 50 Ω and 100 fF in the lead-in and the same copy load after the switch, about four times the product's load on fb (the detector input and the 30 fF route). Under it the divider's output pulse peaked at only 1.35 to 1.42 V of 1.71 V at ss, and the detector's feedback latch did not set on it. The pfd and pump benches, where fb drives the detector alone, work at ss.
      - The reference source in the lead-in is a voltage copy of fb (a unity-gain controlled source), which loads fb with nothing, and the copy load is gone, so fb carries the product's load before and after the switch. The same N = 30, +50 ps deck at ss then gave full-swing feedback pulses (1.76 V) with DN on every cycle and vctrl within 0.71 to 0.72 V. The loop bench at ss (``signoff sim signoff/jelra.toml loop --corner ss``, extracted detector and pump) then locked: counts 30 and 31 in every interval, corrections −1.056 mV (N = 30) and −1.108 mV (N = 31), 17.25 mW, settling run −12.45 ps as before, agreement 5.14 %. The divider's output stage therefore has less than 100 fF of margin on fb at ss, against the 30 fF estimated for the route.
-   * - ngspice's ``snload`` in batch mode resumed a saved state but left no vectors of the resumed run, so the two runs of one N could not share one saved lead-in.
-     - Behaviour of ``snsave``/``snload`` in ngspice 45 batch mode.
-     - Both runs repeat the same deterministic lead-in, stop at the same time, and only then take their own reference.
+   * - ngspice's ``snload`` in batch mode resumed a saved state but left no vectors of the resumed run, so the two runs of one N first repeated the same lead-in each.
+     - On a small RC deck, ``snload`` in a deck titled like a netlist stops with "there is already a circuit loaded" and the resume continues nothing. It runs only from a deck that ngspice takes for a script, which it decides by the word script in the title.
+     - The run from the snapshot is a deck titled as a script that holds only its control section and ends with ``quit``. Its resumed vectors are complete (the snapshot pair under Simulation settings).
+   * - The first snapshot runs at tt crashed in ``snload`` with a segmentation fault (exit −11).
+     - The ten-cycle circuit used KLU. The same RC deck with ``.options klu`` crashes in the same way and resumes correctly without it.
+     - The ten-cycle circuit keeps the default sparse solver.
+   * - On the lock criterion alone, the settling run at tt ended 84 cycles after the step with a spread of 9.3 ps and a mean error of −6.4 ps, 33.0 ps from the +26.6 ps offset, so ``settle_locked`` read 0 (loop bench at tt on commit 4ea0632).
+     - After the step the loop undershoots to about −8.5 ps some 72 cycles later and then rises slowly to the offset on the filter's slow mode. The undershoot is flat enough that 32 cycles spread less than 10 ps while their mean still moves by about 9 ps every 32 cycles.
+     - The run was made to wait until the mean error of the last 32 cycles lay within 2 ps of that of the 32 before (next row).
+   * - With that condition the run at tt ended 108 cycles after the step with a spread of 9.8 ps, a drift of −0.5 ps and a mean error of −3.6 ps, −30.2 ps from the offset (commit 65ddd0b).
+     - The two windows lay either side of the bottom of the undershoot. The difference of two windows is small at any extremum of the error.
+     - Each of the last two windows of 32 cycles must lie within 3 ps of the window before it (``SETTLE_DRIFT``), so three windows must agree, which a minimum between them can't give. A test feeds the control section an undershoot that recovers with a 60-cycle time constant. Two windows end the run at the bottom, three only once the error is within 2 ps of its final value.
 
 Whole loop at tt (make lock)
 ----------------------------
@@ -262,7 +359,7 @@ Whole loop at tt (make lock)
 
 The table below records the first such run at tt (bench ``loop`` of the configuration at the time, which ran the same procedure and code, schematic). That run used the first loop's divider, oscillator and loop filter, before the first-cell redesign (``doc/divider.rst``), the six-segment varactors and the filtered tail (``doc/vco.rst``) and the filter of 17.5 kΩ and 0.5 pF.
 
-A second run of ``make lock`` on the blocks of commit 0af89eb kept the lock window and ``wide`` low but ended at −54.4 ps mean error, −51.8 ps from the pump bench's −2.6 ps offset. That run still carried the 100 fF copy load on fb that the loop bench later dropped. ``make lock`` was then run again on commit cf631ef (detector and pump extracted, the other blocks schematic, fb loaded by the product's load only, the free run's reference a voltage copy of fb) on an otherwise idle machine. It chose band 9 (0.931 V from the tuning table), corrected the preset to 0.949 V from a free run at 4.7977 GHz, and took the pump bench's offset of +26.6 ps. Its closed run took 2140 CPU seconds (36 min), and the whole target 49 minutes. The lock window held (one feedback edge a cycle, spread 8.85 ps over the last 32 cycles), ``wide`` stayed low over the last 64 cycles and the loop drew 19.76 mW. The mean error over the last 32 cycles was +2.5 ps, −24.1 ps from the offset, so ``locked`` reads 0 on the offset criterion. The settling run of the same blocks ends at −7.2 ps from the offset at tt (whole CI run of commit 499bc7f), so the two forms differ by 16.9 ps, inside the 20 ps above which a trace by exchanging blocks between them is called for, and none was run. The whole loop had not settled. Its lead-in drifted from 74 ps to over 300 ps of error before the step (the free-run correction of vtune was not exact), and after the step it undershot to −44 ps and was still rising at the end of the run, with a mean of −8.7 ps over the 32 cycles before the last 32 and +2.5 ps over the last 32, against the +26.6 ps offset. A longer closed run, or a start from the settling run's vtune, would show whether it comes within 20 ps, and the whole loop at tt stays an open item (``loop-offset`` and ``loop-start`` in ``signoff/pending``). The lock transient plot is drawn from this run.
+A second run of ``make lock`` on the blocks of commit 0af89eb kept the lock window and ``wide`` low but ended at −54.4 ps mean error, −51.8 ps from the pump bench's −2.6 ps offset. That run still carried the 100 fF copy load on fb that the loop bench later dropped. ``make lock`` was then run again on commit cf631ef (detector and pump extracted, the other blocks schematic, fb loaded by the product's load only, the free run's reference a voltage copy of fb) on an otherwise idle machine. It chose band 9 (0.931 V from the tuning table), corrected the preset to 0.949 V from a free run at 4.7977 GHz, and took the pump bench's offset of +26.6 ps. Its closed run took 2140 CPU seconds (36 min), and the whole target 49 minutes. The lock window held (one feedback edge a cycle, spread 8.85 ps over the last 32 cycles), ``wide`` stayed low over the last 64 cycles and the loop drew 19.76 mW. The mean error over the last 32 cycles was +2.5 ps, −24.1 ps from the offset, so ``locked`` reads 0 on the offset criterion. The settling run of the same blocks ended at −7.2 ps from the offset at tt in its former form (whole CI run of commit 499bc7f), so the two forms differed by 16.9 ps, inside the 20 ps above which a trace by exchanging blocks between them is called for, and none was run. In its present form the settling run ends at −0.3 ps (loop bench at tt on commit 065139e), 23.8 ps from the whole loop's figure, and the whole loop had not settled. Its lead-in drifted from 74 ps to over 300 ps of error before the step (the free-run correction of vtune was not exact), and after the step it undershot to −44 ps and was still rising at the end of the run, with a mean of −8.7 ps over the 32 cycles before the last 32 and +2.5 ps over the last 32, against the +26.6 ps offset. A longer closed run, or a start from the settling run's vtune, would show whether it comes within 20 ps, and the whole loop at tt stays an open item (``loop-offset`` and ``loop-start`` in ``signoff/pending``). The lock transient plot is drawn from this run.
 
 .. list-table::
    :header-rows: 1
