@@ -842,8 +842,8 @@ def main():
                                 "kvco_n30_mhz_v": tuning[30].k1 / 1e6, "ctune_pf": tuning[30].ctune * 1e12,
                                 "static_offset_ps": offset * 1e12})
 
-    # one ngspice process a job, and every process counts its own children's cpu time; the two ten-cycle runs
-    # start once the lead-in has written its snapshot, and the model once the settling run has placed its step
+    # one ngspice process a job, each counting its own children's cpu time. The two ten-cycle runs start once the
+    # lead-in has written its snapshot, and the model once the settling run has placed its step.
     cpu = 0.0
     with ProcessPoolExecutor(max_workers=3) as pool:
         settling = pool.submit(settle, corner, folder / "settle", tuning[30], offset)
@@ -911,7 +911,10 @@ def main_pair():
 
 if __name__ == "__main__":
     try:
-        main_pair() if sys.argv[1:] == ["--pair"] else main()
+        if sys.argv[1:] == ["--pair"]:
+            main_pair()
+        else:
+            main()
     except (spice.SimulationError, ValueError) as fault:
         print(f"loop bench failed: {fault}", file=sys.stderr)
         sys.exit(1)
