@@ -824,6 +824,14 @@ def write_summary(path, corner, named, failures):
         stream.writelines(f"failed {failure}\n" for failure in failures)
 
 
+def corner_fit(corner, folder):
+    """Lock tunings of N = 30 and 31 and the model fit, from the bench's own runs at the corner."""
+    table, details, _, tuning_cpu = oscillator.lock_table(corner, folder / "vco", (30, 31))
+    tuning = {divide: oscillator.lock_tuning(table, details, divide, tuning_cpu) for divide in (30, 31)}
+    fit = fitting.fit(corner, folder / "fit", table, details | {"cpu_seconds": tuning_cpu}, tuning[30].band)
+    return tuning, fit
+
+
 def main():
     corner = spice.Corner()
     folder = corner.folder
@@ -835,9 +843,7 @@ def main():
         named.extend((name, value, run) for name, value in values.items())
         write_summary(folder / "summary.txt", corner, named, failures)
 
-    table, details, _, tuning_cpu = oscillator.lock_table(corner, folder / "vco", (30, 31))
-    tuning = {divide: oscillator.lock_tuning(table, details, divide, tuning_cpu) for divide in (30, 31)}
-    fit = fitting.fit(corner, folder / "fit", table, details | {"cpu_seconds": tuning_cpu}, tuning[30].band)
+    tuning, fit = corner_fit(corner, folder)
     offset = fit.offset
     record("characterisation", {"band_n30": tuning[30].band, "vtune_n30_v": tuning[30].vtune,
                                 "band_n31": tuning[31].band, "vtune_n31_v": tuning[31].vtune,
@@ -847,7 +853,7 @@ def main():
 
     # one ngspice process a job, each counting its own children's cpu time. The two ten-cycle runs start once the
     # lead-in has written its snapshot, and the model once the settling run has placed its step.
-    cpu = 0.0
+    cpu = sum(fit.cpu.values())
     with ProcessPoolExecutor(max_workers=3) as pool:
         settling = pool.submit(settle, corner, folder / "settle", tuning[30], offset)
         ten = folder / "ten"
@@ -904,8 +910,8 @@ def main():
 def main_pair():
     """The snapshot pair at the corner of the environment, printed and written to pair.txt in its folder."""
     corner = spice.Corner()
-    stored = characterisation.load(corner)
-    compared = pair(corner, corner.folder / "pair", stored.tunings, stored.fit.offset)
+    tuning, fit = corner_fit(corner, corner.folder)
+    compared = pair(corner, corner.folder / "pair", tuning, fit.offset)
     with open(corner.folder / "pair.txt", "w") as stream:
         stream.writelines(f"{name} {value:.6g}\n" for name, value in compared.items())
     for name, value in compared.items():
