@@ -156,7 +156,7 @@ The drawn detector and pump and the loop around them were read with the pump and
      - The model, loop and spur benches read a characterisation of each corner that ``make characterise`` wrote outside CI and that was committed, so a planted fault in a characterised block failed them on the stale-file check and not through what it did to the loop.
      - high
      - No bench reads a stored result. Each bench runs the block simulations that it fits at its own corner and measures only what it uses. The logic bench keeps a typical fit as a named stimulus.
-     - Open. The store is still read by benches ``model``, ``loop`` and ``spur`` (pending ``stored-characterisation``).
+     - Closed. Benches ``model``, ``loop`` and ``spur`` fit at their own corner through ``jelra.characterise`` (``doc/model.rst``), and ``model/`` holds only the Verilog-A sources and the typical fit. The planted fault ``model_filter_c1`` fails ``phase_margin`` through the model bench's own filter fit.
    * - 24
      - The drawn pump's ripple is a 22 mV dip of vctrl at each pulse and a climb back over the cycle, set by the charge on the source-switched mirrors' inner nodes, so the trim moves the spur by 0.5 dB and its best code is 7, the end of the range.
      - high
@@ -186,7 +186,7 @@ The drawn detector and pump and the loop around them were read with the pump and
      - The trim bench keys the divider's pulse shape by corner name and the tuning keys its band guess the same way, so no crossing of the specification's ranges can run on them.
      - medium
      - Derive every stimulus from the corner itself: the divider's schematic as the pulse source, a coarse sweep for the band guess.
-     - Open (pending ``corner-keys``). To be covered by the trim and pump benches at the two crossings.
+     - Closed. The trim bench runs the divider's schematic on fb, and the band guess comes from fixed points of codes 0, 8 and 15. The trim and pump benches ran at ss −40 °C 1.71 V and ff 125 °C 1.71 V (``make/crossings_pump.toml``, ``doc/ratioed_pump.rst``).
    * - 30
      - Fitting every corner in its own runs puts back the CPU time that the stored characterisation saved.
      - medium
@@ -201,7 +201,7 @@ The drawn detector and pump and the loop around them were read with the pump and
      - The logic reaches track only through reset, bias, start and hold, so a settling run can't start in track at the step, and ngspice's ``snsave`` writes nothing when a deck holds an XSPICE device, so ``snload`` would read an old snapshot.
      - medium
      - The settling run enters through the band override and steps at the first edge after lock is declared. The ten-cycle bench deletes old snapshots before its lead-in and checks that the new one was written.
-     - Open. The settling run enters through the band override today but steps at a fixed cycle, and the ten-cycle runs do not use snapshots.
+     - Closed. Bench ``loop``: the settling run steps at the first reference edge after lock and ends on the settled criterion (``tests/test_loop_settle.py``), and the ten-cycle runs check their snapshot (``tests/test_loop_ten.py``, with an XSPICE deck that writes none).
 
 Drawn detector and pump
 -----------------------

@@ -8,7 +8,7 @@ Settling run
 
 The bias, detector, pump and filter are the corner's transistor netlists (``jelra_bias``, ``jelra_pfd``, ``jelra_cp``, ``jelra_lpf``). The oscillator and the four divider cells are replaced by ``model/jelra_phase_feedback.va``, compiled by OpenVAF into the run folder. It integrates the divided phase from vtune through the fitted tuning curve of the lock band and loads vtune with the measured input capacitance. Only the phase in excess of fref·t is integrated, so the node stays within a few cycles and its tolerance stays fine. The feedback is a smooth pulse (tanh of the phase, 350 ps high, 30 ps edges) driven through the divider's own two output inverters into the detector's fb input with the 30 fF route load. A second output, high for half a cycle and starting 0.3 of a cycle after the feedback edge, stands for the last divider cell and drives ``fbclk`` through the divider's counter-clock inverters. The time step follows the detector's edges rather than the 4.8 GHz carrier.
 
-The oscillator's curve and the static offset come from the corner's stored characterisation (``model/characterisation``, written by ``make characterise``, ``doc/model.rst``), which the bench checks against its own netlist before it starts. There the bench ``vco`` tuning sweep (``jelra.benches.vco.tuning``) ran on the lock bands of 4.80 and 4.96 GHz and their neighbours only (six codes), ``lock_point`` picked the band, and a cubic fitted over ±0.3 V about the lock point gives the curve and the preset vtune (``jelra.tuning``). The vtune input capacitance comes from the same sweep. The static offset is the zero crossing of the pump's net charge per cycle in periodic steady state at code 4 and 0.9 V over the lags near lock (``jelra.benches.pump.characterise``), as in the pump bench. The model that the agreement compares with is the stored fit with the filter fitted again on the bench's own netlist.
+The oscillator's curve and the static offset come from the bench's own runs at its corner (``corner_fit``). The tuning sweep (``jelra.characterise.oscillator.lock_table``) runs the lock bands of 4.80 and 4.96 GHz and their neighbours, found from a guess at mid-tune and widened where a lock band has a neighbour not yet run. ``lock_point`` picks the band, and a cubic fitted over ±0.3 V about the lock point gives the curve and the preset vtune (``lock_tuning``). The vtune input capacitance comes from the same sweep. The static offset is the zero crossing of the pump's net charge per cycle in periodic steady state at code 4 and 0.9 V over the lags near lock (``jelra.characterise.pump.characterise``), as in the pump bench. The model that the agreement compares with is fitted on the same tuning curves, that pump table and the filter of the bench's own netlist (``jelra.model.fitting.fit``).
 
 The logic runs through d_cosim (``jelra.logic``), compiled by Verilator with the bias and start waits shortened to 8 cycles each, because the bias is already up at the operating point. The lock and loss rules are those of the RTL. It gets ``refo`` and ``wide`` from the transistor detector and ``fbclk`` from the behavioural divider. Its ``hold`` drives the pump's hold input and its trim bits the pump's trim. The register port writes the band with override set (cycle 6) and then N = 30 with start (cycle 7), so the sequencer passes through hold into track without a search. The reference is placed so that the feedback lags it by the static offset.
 
