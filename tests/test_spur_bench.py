@@ -5,87 +5,340 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
+from jelra import spice
 from jelra.benches import spur, spur_matched
-from jelra.benches.spur import (FREF, PERIOD, Offsets, Steady, best_code, block_means, codes_to_run, controls,
-                                feedback_lag, idle_nets, lead_cycles, search, start_offset, steady_state)
-from jelra.measure.spur import spur_dbc
+from jelra.benches.spur import (FREF, PERIOD, Balance, CodeResult, analyse, balance_lag, best_code, codes_to_run,
+                                cycle_currents, drift_faults, expected_delay, find_balance, lags_about, remove_drift,
+                                search, segment, settled_current, spur_deck)
+from jelra.measure.spur import ripple_amplitude, spur_dbc
 
 BLOCKS = Path(__file__).resolve().parent.parent / "blocks"
-KVCO = 130e6
+CASES = Path(__file__).resolve().parent / "cases"
+KVCO = 120e6
 POINTS = 200
+CAPACITANCE = 32e-12
 
 
-def lock_record(cycles, amplitude, growth=0.0, drift=0.0, error=-3e-12):
-    """vctrl with a tone at fref whose amplitude changes by `growth` a cycle, and phase errors drifting by `drift`
-    seconds a cycle."""
-    time = np.arange(cycles * POINTS + 1) / (POINTS * FREF)
-    envelope = amplitude * (1 + growth * time * FREF)
-    vctrl = 0.93 + envelope * np.sin(2 * np.pi * FREF * time + 0.4) + 0.3 * amplitude * np.sin(4 * np.pi * FREF * time)
-    ref = (np.arange(cycles) + 0.25) * PERIOD
-    return time, vctrl, ref, error + drift * np.arange(cycles)
+def ripple(cycles, amplitude, slope=0.0, points=POINTS):
+    """vctrl with a falling sawtooth of the reference period, whose fundamental is amplitude, on a line of slope
+    volts a second. A sawtooth has a large first moment over a cycle, so a line fitted to its samples tilts."""
+    time = np.arange(cycles * points + 1) / (points * FREF)
+    phase = (time * FREF) % 1.0
+    return time, 0.93 - np.pi * amplitude * (phase - 0.5) + slope * time
 
 
-# periodic steady state
+# drift removal and the 1 fC check
 
-def test_steady_record_gives_its_spur():
-    time, vctrl, ref, error = lock_record(30, 2e-3)
-    steady = steady_state(time, vctrl, ref, error, KVCO, block=12)
-    assert steady.reached
-    assert steady.amplitude == pytest.approx(2e-3, rel=0.01)
-    assert steady.spur_dbc == pytest.approx(spur_dbc(2e-3, KVCO, FREF), abs=0.1)
-    assert steady.mean_error == pytest.approx(-3e-12)
-    assert steady.change_pct < 0.5
+def test_line_under_a_sawtooth_is_found_from_cycle_means():
+    slope = 0.5e-3 / PERIOD
+    time, vctrl = ripple(12, 4e-3, slope)
+    drift = remove_drift(time, vctrl, CAPACITANCE, 8)
+    assert drift.slope == pytest.approx(slope, rel=1e-3)
+    assert drift.charge == pytest.approx(0.5e-3 * CAPACITANCE, rel=1e-3)
 
-
-def test_growing_ripple_is_not_steady():
-    time, vctrl, ref, error = lock_record(30, 2e-3, growth=0.005)
-    steady = steady_state(time, vctrl, ref, error, KVCO, block=12)
-    assert not steady.reached
-    assert steady.change_pct == pytest.approx(100 * 12 * 0.005 / (1 + 0.005 * 24), rel=0.1)
-    assert steady.amplitude > steady.earlier
+    # the samples' own least-squares line is far off, which is why the cycle means are used
+    window = time >= time[-1] - 8 * PERIOD
+    naive = np.polyfit(time[window], vctrl[window], 1)[0]
+    assert abs(naive - slope) > 0.3 * slope
 
 
-def test_drifting_phase_is_not_steady():
-    time, vctrl, ref, error = lock_record(30, 2e-3, drift=0.2e-12)
-    steady = steady_state(time, vctrl, ref, error, KVCO, block=12)
-    assert not steady.reached
-    assert steady.phase_change == pytest.approx(12 * 0.2e-12, rel=1e-6)
+def test_drift_keeps_its_sign():
+    time, vctrl = ripple(12, 4e-3, -0.2e-3 / PERIOD)
+    assert remove_drift(time, vctrl, CAPACITANCE, 8).charge == pytest.approx(-0.2e-3 * CAPACITANCE, rel=1e-3)
+    time, vctrl = ripple(12, 4e-3)
+    assert abs(remove_drift(time, vctrl, CAPACITANCE, 8).charge) < 1e-20
 
 
-def test_small_ripple_change_under_the_floor_is_steady():
-    time, vctrl, ref, error = lock_record(30, 50e-6, growth=0.005)
-    assert steady_state(time, vctrl, ref, error, KVCO, block=12).reached
+def test_drift_removal_restores_the_ripple():
+    time, flat = ripple(12, 4e-3)
+    _, tilted = ripple(12, 4e-3, 1e-3 / PERIOD)
+    drift = remove_drift(time, tilted, CAPACITANCE, 8)
+    window = time >= time[-1] - 8 * PERIOD
+    assert np.ptp(drift.detrended[window] - flat[window]) < 1e-9
 
 
-def test_block_means_in_order():
-    ref = (np.arange(24) + 0.25) * PERIOD
-    error = np.where(np.arange(24) < 12, 1e-12, 4e-12)
-    assert block_means(ref, error, 24 * PERIOD, 12) == pytest.approx([1e-12, 4e-12])
-
-
-def test_block_with_a_missing_edge_fails():
-    ref = (np.delete(np.arange(24), 17) + 0.25) * PERIOD
+def test_short_or_garbled_vctrl_fails_the_drift():
+    time, vctrl = ripple(6, 4e-3)
     with pytest.raises(ValueError):
-        block_means(ref, np.zeros(ref.size), 24 * PERIOD, 12)
+        remove_drift(time, vctrl, CAPACITANCE, 8)
+    time, vctrl = ripple(12, 4e-3)
+    vctrl[50] = np.nan
+    with pytest.raises(ValueError):
+        remove_drift(time, vctrl, CAPACITANCE, 8)
+    with pytest.raises(ValueError):
+        remove_drift(time, vctrl[:-1], CAPACITANCE, 8)
+    with pytest.raises(ValueError):
+        remove_drift(*ripple(12, 4e-3), 0.0, 8)
 
 
-def test_garbled_phase_errors_fail():
-    time, vctrl, ref, error = lock_record(30, 2e-3)
-    error[5] = np.nan
-    with pytest.raises(ValueError):
-        steady_state(time, vctrl, ref, error, KVCO, block=12)
-    with pytest.raises(ValueError):
-        steady_state(time, vctrl, ref, error[:-1], KVCO, block=12)
+def result(drift, spur_value=-55.0):
+    return CodeResult(spur_dbc=spur_value, amplitude=1e-3, drift=drift, balance=None, lag=0.0, net_charge=0.0, cpu=1.0)
 
 
-def test_short_or_garbled_vctrl_fails():
-    time, vctrl, ref, error = lock_record(20, 2e-3)
+def test_drift_bound_of_one_femtocoulomb():
+    assert drift_faults({3: result(0.9e-15), 4: result(-0.9e-15)}) == {}
+    assert drift_faults({4: result(1.1e-15), 3: result(0.2e-15)}) == {4: 1.1e-15}
+    assert drift_faults({4: result(-1.1e-15), 5: result(2e-15)}) == {4: -1.1e-15, 5: 2e-15}
+    assert list(drift_faults({5: result(2e-15), 4: result(-1.1e-15)})) == [4, 5]
+
+
+def test_drift_that_is_not_a_number_fails():
+    assert list(drift_faults({4: result(float("nan"))})) == [4]
+
+
+# spur run records
+
+def pulses(time, starts, width, vdd, ramp=200e-12):
+    """Trapezoids whose linear edges cross vdd/2 at each start and width later."""
+    high = np.zeros_like(time)
+    for start in starts:
+        rise = np.clip((time - start) / ramp + 0.5, 0, 1)
+        fall = np.clip((start + width - time) / ramp + 0.5, 0, 1)
+        high = np.maximum(high, np.minimum(rise, fall))
+    return vdd * high
+
+
+def spur_record(cycles=12, amplitude=2e-3, slope=0.0, lag=25e-12, current=1e-6, vdd=1.8):
+    """A spur run's columns: reference and feedback pulses lag apart, a sawtooth on vctrl and a constant pump
+    current."""
+    time, vctrl = ripple(cycles, amplitude, slope)
+    starts = 0.5e-9 + PERIOD * np.arange(cycles)
+    return {"time": time, "v(ref)": pulses(time, starts, PERIOD / 2, vdd),
+            "v(fb)": pulses(time, starts + lag, 350e-12, vdd), "v(vctrl)": vctrl,
+            "i(vsense)": np.full(time.size, current)}
+
+
+def test_spur_run_record_gives_its_figures():
+    data = spur_record(slope=0.3e-3 / PERIOD)
+    spur_value, amplitude, drift, lag, net = analyse(data, 1.8, 25e-12, KVCO, CAPACITANCE)
+    assert amplitude == pytest.approx(2e-3, rel=0.02)
+    assert spur_value == pytest.approx(spur_dbc(2e-3, KVCO, FREF), abs=0.2)
+    assert drift == pytest.approx(0.3e-3 * CAPACITANCE, rel=1e-3)
+    assert lag == pytest.approx(25e-12, abs=0.01e-12)
+    assert net == pytest.approx(1e-6 * PERIOD, rel=1e-6)
+
+
+def test_drift_left_in_would_move_the_ripple():
+    data = spur_record(amplitude=0.5e-3, slope=0.3e-3 / PERIOD)
+    _, amplitude, *_ = analyse(data, 1.8, 25e-12, KVCO, CAPACITANCE)
+    assert amplitude == pytest.approx(0.5e-3, rel=2e-3)
+    assert abs(ripple_amplitude(data["time"], data["v(vctrl)"], FREF, 8) - 0.5e-3) > 0.01 * 0.5e-3
+
+
+def test_feedback_off_its_balance_lag_fails():
+    data = spur_record(lag=25e-12)
     with pytest.raises(ValueError):
-        steady_state(time, vctrl, ref, error, KVCO, block=12)
-    time, vctrl, ref, error = lock_record(30, 2e-3)
-    vctrl[100] = np.inf
+        analyse(data, 1.8, 26e-12, KVCO, CAPACITANCE)
     with pytest.raises(ValueError):
-        steady_state(time, vctrl, ref, error, KVCO, block=12)
+        analyse(data, 1.8, -25e-12, KVCO, CAPACITANCE)
+
+
+def test_spur_run_record_without_edges_fails():
+    data = spur_record()
+    data["v(ref)"] = np.zeros_like(data["time"])
+    with pytest.raises(ValueError):
+        analyse(data, 1.8, 25e-12, KVCO, CAPACITANCE)
+
+
+def test_garbled_spur_run_file_fails():
+    with pytest.raises((spice.SimulationError, ValueError)):
+        spice.read_wrdata(CASES / "spur_run_garbled.dat", spur.SPUR_NAMES)
+    with pytest.raises(spice.SimulationError):
+        spice.read_wrdata(CASES / "spur_run_header.dat", spur.SPUR_NAMES)
+    with pytest.raises(spice.SimulationError):
+        spice.read_wrdata(CASES / "spur_run_missing.dat", spur.SPUR_NAMES)
+
+
+def test_spur_run_case_file():
+    data = spice.read_wrdata(CASES / "spur_run.dat", spur.SPUR_NAMES)
+    spur_value, amplitude, drift, lag, net = analyse(data, 1.8, 25e-12, KVCO, CAPACITANCE)
+    assert amplitude == pytest.approx(2e-3, rel=0.02)
+    assert drift == pytest.approx(0.3e-3 * CAPACITANCE, rel=1e-3)
+
+
+# balance lag
+
+def linear_charge(delays, balance=25e-12, gain=0.1e-3):
+    return gain * (np.asarray(delays) - balance)
+
+
+def test_balance_lag_on_a_line():
+    delays = np.array([10e-12, 25e-12, 40e-12]) + 3e-12
+    lag, gain = balance_lag(delays, linear_charge(delays), 0.0)
+    assert lag == pytest.approx(25e-12, abs=1e-16)
+    assert gain == pytest.approx(0.1e-3)
+
+
+def test_balance_lag_meets_the_load_charge_in_any_order():
+    delays = np.array([80e-12, 0.0, 40e-12])
+    target = 0.6e-6 * PERIOD
+    lag, _ = balance_lag(delays, linear_charge(delays), target)
+    assert lag == pytest.approx(25e-12 + target / 0.1e-3, abs=1e-16)
+    lag, _ = balance_lag(delays[::-1] - 40e-12, linear_charge(delays[::-1] - 40e-12), -target)
+    assert lag == pytest.approx(25e-12 - target / 0.1e-3, abs=1e-16)
+
+
+def test_balance_on_a_kinked_charge_takes_the_bracketing_segment():
+    delays = np.array([0.0, 30e-12, 60e-12])
+    charges = np.array([-2.0e-15, 0.5e-15, 3.5e-15])
+    lag, gain = balance_lag(delays, charges, 0.0)
+    assert lag == pytest.approx(24e-12)
+    assert gain == pytest.approx(2.5e-15 / 30e-12)
+
+
+def test_balance_lag_without_a_crossing_fails():
+    delays = np.array([0.0, 15e-12, 30e-12])
+    with pytest.raises(ValueError):
+        balance_lag(delays, linear_charge(delays, balance=50e-12), 0.0)
+    with pytest.raises(ValueError):
+        balance_lag(delays, -linear_charge(delays), 0.0)
+    with pytest.raises(ValueError):
+        balance_lag(delays, np.array([-1e-15, 1e-15, -1e-15]), 0.0)
+    with pytest.raises(ValueError):
+        balance_lag(delays, np.array([-1e-15, np.nan, 1e-15]), 0.0)
+    with pytest.raises(ValueError):
+        balance_lag([0.0, 0.0, 1e-12], [-1e-15, -1e-15, 1e-15], 0.0)
+
+
+def test_segment_holding_a_lag():
+    delays = np.array([0.0, 10e-12, 40e-12])
+    assert segment(delays, 5e-12) == pytest.approx(10e-12)
+    assert segment(delays, 25e-12) == pytest.approx(30e-12)
+    assert segment(delays, 0.0) == pytest.approx(10e-12)
+
+
+def fake_scans(monkeypatch, balance=25e-12, gain=0.1e-3):
+    """scan on a straight charge line; returns the list of the delays of every scan run."""
+    runs = []
+
+    def scan(corner, folder, shape, code, vtune, delays, settle=spur.SETTLE_CYCLES):
+        runs.append(list(delays))
+        return spur.Scan(np.asarray(delays, dtype=float), linear_charge(delays, balance, gain), 0.4e-12, 0.02e-15,
+                         300e-12, 50.0)
+
+    monkeypatch.setattr(spur, "scan", scan)
+    return runs
+
+
+def test_balance_inside_the_first_scan(monkeypatch):
+    runs = fake_scans(monkeypatch)
+    found = find_balance(None, Path("x"), None, 4, 0.93, 0.0, lags_about(20e-12, 15e-12))
+    assert runs == [pytest.approx([20e-12, 5e-12, 35e-12])]
+    assert found.delay == pytest.approx(25e-12)
+    assert found.lag == pytest.approx(25.4e-12)
+    assert found.cpu == pytest.approx(50.0)
+
+
+def test_balance_beyond_the_scan_is_followed(monkeypatch):
+    runs = fake_scans(monkeypatch, balance=-96e-12)
+    found = find_balance(None, Path("x"), None, 4, 0.93, 0.0, list(spur.FIRST_LAGS))
+    assert runs[1] == pytest.approx([-150e-12, -100e-12, -50e-12])
+    assert runs[2] == pytest.approx([-96e-12 - 15e-12, -96e-12 + 15e-12])
+    assert found.delay == pytest.approx(-96e-12)
+    assert found.cpu == pytest.approx(150.0)
+
+
+def test_balance_on_the_late_side(monkeypatch):
+    runs = fake_scans(monkeypatch, balance=80e-12)
+    found = find_balance(None, Path("x"), None, 4, 0.93, 0.0, list(spur.FIRST_LAGS))
+    assert runs[1] == pytest.approx([110e-12, 160e-12, 210e-12])
+    assert found.delay == pytest.approx(80e-12)
+
+
+def test_balance_out_of_reach_fails(monkeypatch):
+    fake_scans(monkeypatch, balance=900e-12)
+    with pytest.raises(ValueError):
+        find_balance(None, Path("x"), None, 4, 0.93, 0.0, list(spur.FIRST_LAGS))
+
+
+def known(delay, gain=0.1e-3, t_pfd=300e-12):
+    return Balance(delay=delay, skew=0.0, gain=gain, t_pfd=t_pfd, step=0.0, cpu=0.0)
+
+
+def test_expected_delay_from_one_code():
+    idn = {3: 122.5e-6, 4: 125e-6, 5: 127.5e-6}
+    assert expected_delay(5, {4: known(25e-12)}, idn) == pytest.approx(25e-12 + 2.5e-6 * 300e-12 / 0.1e-3)
+    assert expected_delay(3, {4: known(25e-12)}, idn) == pytest.approx(25e-12 - 7.5e-12)
+
+
+def test_expected_delay_on_the_line_of_the_nearest_codes():
+    balances = {3: known(5e-12), 4: known(25e-12), 5: known(47e-12)}
+    assert expected_delay(6, balances, {}) == pytest.approx(69e-12)
+    assert expected_delay(2, balances, {}) == pytest.approx(-15e-12)
+    assert expected_delay(7, {5: known(47e-12), 4: known(25e-12)}, {}) == pytest.approx(91e-12)
+
+
+def test_expected_delay_needs_a_known_code():
+    with pytest.raises(ValueError):
+        expected_delay(4, {}, {})
+    with pytest.raises(ValueError):
+        expected_delay(6, {4: known(float("nan")), 5: known(47e-12)}, {})
+
+
+# vtune load
+
+def tank_record(final, start=-8e-6, tau=5e-9, stop=20e-9, points=40):
+    """Tank and vtune current: a large 2f ripple on a current that settles from start to final with tau."""
+    time = np.arange(round(stop * 4.8e9 * points) + 1) / (4.8e9 * points)
+    tank = 0.6 * np.sin(2 * np.pi * 4.8e9 * time)
+    current = final + (start - final) * np.exp(-time / tau) + 500e-6 * np.sin(4 * np.pi * 4.8e9 * time + 0.3)
+    return time, tank, current
+
+
+def test_cycle_means_remove_the_tank_ripple():
+    time, tank, current = tank_record(-0.3e-6, start=-0.3e-6)
+    middles, means = cycle_currents(time, tank, current, 4e-9)
+    assert means == pytest.approx(np.full(means.size, -0.3e-6), abs=2e-9)
+    assert np.all(np.diff(middles) == pytest.approx(1 / 4.8e9))
+
+
+def test_settled_current_of_a_slow_tail():
+    for final in (0.6e-6, -0.3e-6, 0.0):
+        time, tank, current = tank_record(final)
+        _, means = cycle_currents(time, tank, current, 4e-9)
+        assert abs(np.mean(means[-8:]) - final) > 0.05e-6
+        assert settled_current(means) == pytest.approx(final, abs=5e-9)
+
+
+def test_settled_current_of_a_flat_record():
+    assert settled_current(np.full(30, 0.4e-6) + np.tile([1e-9, -1e-9], 15)) == pytest.approx(0.4e-6, abs=2e-9)
+
+
+def test_current_that_does_not_settle_fails():
+    with pytest.raises(ValueError):
+        settled_current(np.linspace(0.0, 3e-6, 30))
+    with pytest.raises(ValueError):
+        settled_current(0.5e-6 * np.exp(np.arange(30) / 10))
+
+
+def test_vtune_record_short_or_garbled_fails():
+    time, tank, current = tank_record(0.6e-6)
+    with pytest.raises(ValueError):
+        cycle_currents(time, tank, current, 19e-9)
+    with pytest.raises(ValueError):
+        cycle_currents(time, tank, current[:-1], 4e-9)
+    current[10] = np.inf
+    with pytest.raises(ValueError):
+        cycle_currents(time, tank, current, 4e-9)
+    with pytest.raises(ValueError):
+        settled_current([0.1e-6, np.nan, 0.2e-6, 0.3e-6])
+
+
+# spur deck
+
+def test_spur_deck_releases_vctrl_between_pulses():
+    corner = SimpleNamespace(name="tt", vdd=1.8, preamble=lambda *parents: "* models\n")
+    tuning = SimpleNamespace(vtune=0.93, ctune=0.9e-12)
+    shape = (np.array([-0.2e-9, 0.0, 0.35e-9, 0.6e-9]), np.array([0.0, 0.9, 0.9, 0.0]))
+    deck = spur_deck(corner, shape, 6, tuning, 0.6e-6, 25e-12, held=8, free=2, window=8)
+    release = re.search(r"vrelease release 0 pwl\(0 1.8 (\S+) 1.8 (\S+) 0\)", deck)
+    assert float(release[1]) == pytest.approx(spur.pump.START + 7.5 * PERIOD)
+    assert re.search(r"(?m)^iload vctrl 0 6\.0+e-07$", deck)
+    assert re.search(r"(?m)^ctune vctrl 0 9\.0+e-13$", deck)
+    assert "vtrim0 trim0 0 0\n" in deck and "vtrim1 trim1 0 1.8\n" in deck and "vtrim2 trim2 0 1.8\n" in deck
+    assert ".ic v(vctrl)=0.93000 v(xlpf.nz)=0.93000" in deck
+    stop = float(re.search(r"\.tran 1p (\S+)", deck)[1])
+    assert stop == pytest.approx(spur.pump.START + 17.5 * PERIOD)
 
 
 # trim search
@@ -120,47 +373,10 @@ def test_search_stops_when_the_best_is_bracketed():
 
 
 def test_wide_search_runs_further_on_the_lower_side():
-    assert codes_to_run({3: -50.0, 4: -55.0, 5: -58.0}, width=3) == [6, 7]
+    assert codes_to_run({3: -50.0, 4: -55.0, 5: -58.0}, width=2) == [6, 7]
     assert codes_to_run({3: -58.0, 4: -55.0, 5: -50.0}, width=3) == [2, 1, 0]
     assert codes_to_run({1: -58.0, 2: -55.0, 3: -50.0}, width=3) == [0]
-    assert codes_to_run({3: -50.0, 4: -61.0, 5: -55.0}, width=3) == []
     assert codes_to_run({4: -55.0}, width=3) == [3, 5]
-
-
-def test_search_asks_for_both_neighbours():
-    assert codes_to_run({4: -55.0}) == [3, 5]
-    assert codes_to_run({4: -55.0}, codes=(4,)) == []
-
-
-def test_expected_offset_follows_the_down_current():
-    offsets = Offsets(nominal=-2e-12, t_pfd=300e-12, iup=100e-6, idn={3: 123e-6, 4: 126e-6, 5: 129e-6}, cpu_s=0.0)
-    assert offsets.expected(4) == pytest.approx(-2e-12)
-    assert offsets.expected(5) == pytest.approx(-2e-12 + 9e-12)
-    assert offsets.expected(3) == pytest.approx(-2e-12 - 9e-12)
-
-
-def test_start_offset_follows_the_settled_codes():
-    offsets = Offsets(nominal=-2e-12, t_pfd=300e-12, iup=100e-6, idn={code: 126e-6 for code in range(8)}, cpu_s=0.0)
-    settled = {3: 2e-12, 4: 18e-12, 5: 31e-12}
-    assert start_offset(offsets, settled, 6) == pytest.approx(44e-12)
-    assert start_offset(offsets, settled, 2) == pytest.approx(-14e-12)
-    assert start_offset(offsets, {5: 31e-12, 4: 18e-12}, 7) == pytest.approx(57e-12)
-    assert start_offset(offsets, {5: 31e-12}, 6) == pytest.approx(-2e-12)
-
-
-def test_start_offset_needs_numbers():
-    offsets = Offsets(nominal=0.0, t_pfd=300e-12, iup=100e-6, idn={code: 126e-6 for code in range(8)}, cpu_s=0.0)
-    with pytest.raises(ValueError):
-        start_offset(offsets, {4: float("nan"), 5: 31e-12}, 6)
-
-
-def test_lead_in_is_shorter_on_the_line():
-    assert lead_cycles({}, first=72, later=64) == 72
-    assert lead_cycles({4: 27e-12}, first=72, later=64) == 72
-    assert lead_cycles({4: 27e-12, 5: 47e-12}, first=72, later=64) == 64
-    assert lead_cycles({4: 27e-12, 5: 47e-12, 3: 1e-12}, first=64, later=72) == 72
-    assert lead_cycles({}) == spur.LEAD_CYCLES
-    assert lead_cycles({3: 1e-12, 4: 27e-12}) == spur.LINE_LEAD_CYCLES
 
 
 class InlinePool:
@@ -175,125 +391,54 @@ class InlinePool:
         return self.Done(function(*args))
 
 
-def fake_search(monkeypatch, spurs, errors, first=spur.FIRST_CODES, codes=spur.CODES):
-    """search over a table of spurs and settled errors; returns the results, the CPU and each code's start and
-    lead-in."""
-    runs = {}
+def fake_search(monkeypatch, spurs, balances, first=spur.FIRST_CODES, codes=spur.CODES, width=2):
+    """search over a table of spurs and balance delays; returns the results and each code's scan delays in the
+    order run."""
+    runs = []
 
-    def measure(corner, folder, tuning, osdi, code, offset, kvco, lead):
-        runs[code] = (offset, lead)
-        return Steady(spur_dbc=spurs[code], amplitude=7e-3, earlier=7e-3, change=0.0, phase_change=0.0,
-                      mean_error=errors[code], reached=True), 400.0
+    def measure(setting, code, delays, refine):
+        runs.append((code, [round(delay * 1e12, 6) for delay in delays], round(refine * 1e12, 6)))
+        return CodeResult(spur_dbc=spurs[code], amplitude=1e-3, drift=0.0, balance=known(balances[code]), lag=0.0,
+                          net_charge=0.0, cpu=100.0)
 
     monkeypatch.setattr(spur, "measure_code", measure)
-    offsets = Offsets(nominal=27e-12, t_pfd=400e-12, iup=100e-6,
-                      idn={code: 126e-6 + 2.5e-6 * (code - 4) for code in range(8)}, cpu_s=0.0)
-    results, cpu = search(None, None, None, None, offsets, 121e6, first=first, codes=codes, pool=InlinePool(),
-                          width=3)
-    return results, cpu, runs
+    idn = {code: 125e-6 + 2.5e-6 * (code - 4) for code in range(8)}
+    setting = SimpleNamespace(idn=idn)
+    return search(setting, InlinePool(), first=first, codes=codes, width=width), runs
 
 
-SETTLED = {code: (20 * code - 55) * 1e-12 for code in range(8)}
-FIRST, LINE = spur.LEAD_CYCLES, spur.LINE_LEAD_CYCLES
+BALANCES = {code: (20 * code - 55) * 1e-12 for code in range(8)}
 
 
-def test_search_climbs_to_the_top_code(monkeypatch):
-    spurs = {3: -50.65, 4: -50.94, 5: -51.05, 6: -51.11, 7: -51.19}
-    results, cpu, runs = fake_search(monkeypatch, spurs, SETTLED)
+def test_search_starts_at_the_nominal_code_and_climbs(monkeypatch):
+    spurs = {3: -50.5, 4: -50.8, 5: -50.9, 6: -51.0, 7: -51.1}
+    results, runs = fake_search(monkeypatch, spurs, BALANCES)
     assert sorted(results) == [3, 4, 5, 6, 7]
-    assert best_code({code: result.spur_dbc for code, result in results.items()}) == 7
-    assert cpu == pytest.approx(5 * 400.0)
-    assert runs[3] == (pytest.approx(27e-12 - 10e-12), FIRST)
-    assert runs[5] == (pytest.approx(27e-12 + 10e-12), FIRST)
-    assert runs[6] == (pytest.approx(SETTLED[6]), LINE)
-    assert runs[7] == (pytest.approx(SETTLED[7]), LINE)
+    assert runs[0] == (4, [30.0, 0.0, 60.0], 15.0)
+    assert runs[1] == (3, [17.5, 2.5, 32.5], 15.0)
+    assert runs[2] == (5, [32.5, 17.5, 47.5], 15.0)
+    assert runs[3] == (6, [65.0, 55.0, 75.0], 10.0)
+    assert runs[4] == (7, [85.0, 75.0, 95.0], 10.0)
 
 
 def test_search_stops_at_a_bracketed_minimum(monkeypatch):
-    spurs = {3: -50.0, 4: -52.0, 5: -51.5}
-    results, cpu, runs = fake_search(monkeypatch, spurs, SETTLED)
+    results, runs = fake_search(monkeypatch, {3: -50.0, 4: -52.0, 5: -51.5}, BALANCES)
     assert sorted(results) == [3, 4, 5]
-    assert cpu == pytest.approx(3 * 400.0)
-    assert all(lead == FIRST for _, lead in runs.values())
+    assert [code for code, *_ in runs] == [4, 3, 5]
 
 
 def test_search_walks_down_to_a_low_minimum(monkeypatch):
     spurs = {0: -50.0, 1: -53.0, 2: -52.5, 3: -52.0, 4: -51.5, 5: -51.2}
-    results, _, runs = fake_search(monkeypatch, spurs, SETTLED)
+    results, runs = fake_search(monkeypatch, spurs, BALANCES)
     assert sorted(results) == [0, 1, 2, 3, 4, 5]
     assert best_code({code: result.spur_dbc for code, result in results.items()}) == 1
-    assert runs[0] == (pytest.approx(SETTLED[0]), LINE)
-    assert runs[2] == (pytest.approx(SETTLED[2]), LINE)
+    assert [code for code, *_ in runs] == [4, 3, 5, 2, 1, 0]
 
 
 def test_search_of_one_code(monkeypatch):
-    results, _, runs = fake_search(monkeypatch, {4: -49.9}, SETTLED, first=(4,), codes=(4,))
+    results, runs = fake_search(monkeypatch, {4: -49.9}, BALANCES, first=(4,), codes=(4,))
     assert sorted(results) == [4]
-    assert runs[4] == (pytest.approx(27e-12), FIRST)
-
-
-def test_pump_offsets_runs_the_static_run_once(monkeypatch, tmp_path):
-    calls = []
-    currents = {"iup": 100e-6, "cpu": 9.0, **{f"idn_code{code}": 120e-6 + 2.5e-6 * code for code in range(8)}}
-
-    def static(corner, folder, sweeps=True):
-        calls.append(("static", sweeps))
-        return currents
-
-    def characterise(corner, folder, delays, vctrls, codes, currents=None):
-        calls.append(("characterise", currents is None))
-        return SimpleNamespace(offset=27e-12, t_pfd=400e-12, cpu_s=460.0)
-
-    monkeypatch.setattr(spur.pump, "static", static)
-    monkeypatch.setattr(spur.pump, "characterise", characterise)
-    offsets = spur.pump_offsets(None, tmp_path)
-    assert calls == [("static", False), ("characterise", False)]
-    assert offsets.cpu_s == pytest.approx(469.0)
-    assert offsets.idn[7] - offsets.idn[4] == pytest.approx(7.5e-6)
-    assert offsets.expected(6) == pytest.approx(27e-12 + 5e-6 * 400e-12 / 100e-6)
-
-
-def test_trim_bits_of_a_code():
-    lines = controls(6, 1.8).splitlines()
-    assert "vtrim0 trim0 0 0" in lines
-    assert "vtrim1 trim1 0 1.8" in lines
-    assert "vtrim2 trim2 0 1.8" in lines
-    assert "vhold hold 0 0" in lines
-
-
-def test_detector_starts_idle():
-    start = [line for line in controls(4, 1.8).splitlines() if line.startswith(".ic")]
-    assert len(start) == 1
-    levels = dict(item.split("=") for item in start[0].split()[1:])
-    assert levels["v(xpfd.upb)"] == "1.8" and levels["v(xpfd.dnb)"] == "1.8"
-    assert levels["v(xpfd.up)"] == "0" and levels["v(xpfd.dn)"] == "0"
-    assert not any("vctrl" in name or "xlpf" in name for name in levels)
-
-
-def test_idle_nets_are_in_the_detector():
-    idle_nets((BLOCKS / "jelra_pfd.spice").read_text())
-
-
-def test_detector_without_its_latch_nets_fails():
-    text = (BLOCKS / "jelra_pfd.spice").read_text()
-    with pytest.raises(ValueError):
-        idle_nets(re.sub(r"\bresetd\b", "rdly", text))
-    with pytest.raises(ValueError):
-        idle_nets((BLOCKS / "jelra_cp.spice").read_text())
-
-
-def test_feedback_lag_of_the_first_edge():
-    assert feedback_lag([0.418e-9, 0.418e-9 + PERIOD]) == pytest.approx(18e-12)
-    assert feedback_lag([0.39e-9], first=0.4e-9) == pytest.approx(-10e-12)
-
-
-def test_missing_or_misplaced_feedback_fails():
-    with pytest.raises(ValueError):
-        feedback_lag([])
-    with pytest.raises(ValueError):
-        feedback_lag([0.4e-9 + PERIOD / 2])
-    with pytest.raises(ValueError):
-        feedback_lag([float("nan")])
+    assert runs == [(4, [30.0, 0.0, 60.0], 15.0)]
 
 
 # matched variant of the pump

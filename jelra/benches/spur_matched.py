@@ -181,13 +181,11 @@ def main():
     corner = spice.Corner()
     folder = corner.folder
     variant, ratio, devices, factor, match_cpu = matched_corner(corner, folder / "matched")
+
+    # the oscillator is the same in both netlists, so the lock point is taken on the configured one
     with ProcessPoolExecutor(max_workers=spur.workers()) as pool:
-        tuned = pool.submit(spur.lock_tuning, variant, folder / "vco")
-        offsets = spur.pump_offsets(variant, folder / "pump")
-        tuning = tuned.result()
-        osdi = spur.loop.compile_model(folder)
-        results, code_cpu = spur.search(variant, folder, tuning, osdi, offsets, tuning.k1,
-                                        first=(pump.NOMINAL_CODE,), codes=(pump.NOMINAL_CODE,), pool=pool)
+        setting, shared_cpu = spur.prepare(variant, folder, pool, lock=corner)
+        results = spur.search(setting, pool, first=(pump.NOMINAL_CODE,), codes=(pump.NOMINAL_CODE,))
 
     result = results[pump.NOMINAL_CODE]
     figures = {
@@ -196,18 +194,18 @@ def main():
         "ratio": ratio,
         "width_factor": factor,
         "units_changed": len(devices),
-        "kvco_mhz_per_v": tuning.k1 / 1e6,
-        "static_offset_ps": offsets.nominal * 1e12,
-        "mean_error_ps": result.mean_error * 1e12,
-        "pss_ripple_change_pct": result.change_pct,
-        "pss_phase_change_ps": result.phase_change * 1e12,
-        "cpu_s": match_cpu + tuning.cpu_s + offsets.cpu_s + code_cpu,
+        "kvco_mhz_per_v": setting.tuning.k1 / 1e6,
+        "balance_lag_ps": result.balance.lag * 1e12,
+        "drift_fc": result.drift * 1e15,
+        "pss_step_fc": result.balance.step * 1e15,
+        "cpu_s": match_cpu + shared_cpu + result.cpu,
     }
     (folder / "matched" / "devices.txt").write_text("\n".join(devices) + "\n")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    if not result.reached:
-        raise spice.SimulationError("the matched pump did not reach periodic steady state")
+    if spur.drift_faults(results):
+        raise spice.SimulationError(f"vctrl drifts by {result.drift * 1e15:.2f} fC a cycle, more than "
+                                    f"{spur.DRIFT_BOUND * 1e15:.0f} fC")
 
 
 if __name__ == "__main__":
