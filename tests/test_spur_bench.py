@@ -7,9 +7,9 @@ import pytest
 
 from jelra import spice
 from jelra.benches import spur, spur_matched
-from jelra.benches.spur import (FREF, PERIOD, Balance, CodeResult, analyse, balance_lag, best_code, codes_to_run,
-                                cycle_currents, drift_faults, expected_delay, find_balance, lags_about, remove_drift,
-                                search, segment, settled_current, spur_deck)
+from jelra.benches.spur import (FREF, PERIOD, Balance, CodeResult, analyse, balance_lag, balance_script, best_code,
+                                code_deck, codes_to_run, cycle_currents, drift_faults, echoed, expected_delay,
+                                extrapolated, lags_about, plan, remove_drift, search, settled_current)
 from jelra.measure.spur import ripple_amplitude, spur_dbc
 
 BLOCKS = Path(__file__).resolve().parent.parent / "blocks"
@@ -200,59 +200,94 @@ def test_balance_lag_without_a_crossing_fails():
         balance_lag([0.0, 0.0, 1e-12], [-1e-15, -1e-15, 1e-15], 0.0)
 
 
-def test_segment_holding_a_lag():
-    delays = np.array([0.0, 10e-12, 40e-12])
-    assert segment(delays, 5e-12) == pytest.approx(10e-12)
-    assert segment(delays, 25e-12) == pytest.approx(30e-12)
-    assert segment(delays, 0.0) == pytest.approx(10e-12)
+def test_scan_delays_about_a_centre():
+    assert lags_about(20e-12, 15e-12) == pytest.approx([20e-12, 5e-12, 35e-12])
 
 
-def fake_scans(monkeypatch, balance=25e-12, gain=0.1e-3):
-    """scan on a straight charge line; returns the list of the delays of every scan run."""
-    runs = []
-
-    def scan(corner, folder, shape, code, vtune, delays, settle=spur.SETTLE_CYCLES):
-        runs.append(list(delays))
-        return spur.Scan(np.asarray(delays, dtype=float), linear_charge(delays, balance, gain), 0.4e-12, 0.02e-15,
-                         300e-12, 50.0)
-
-    monkeypatch.setattr(spur, "scan", scan)
-    return runs
+def test_extrapolated_balance_on_either_side():
+    delays = np.array([30e-12, 0.0, 60e-12])
+    assert extrapolated(delays, linear_charge(delays, balance=-96e-12), 0.0) == pytest.approx(-96e-12)
+    assert extrapolated(delays, linear_charge(delays, balance=110e-12), 0.0) == pytest.approx(110e-12)
+    target = 0.5e-15
+    assert extrapolated(delays[::-1], linear_charge(delays[::-1], balance=-50e-12), target) == pytest.approx(-45e-12)
 
 
-def test_balance_inside_the_first_scan(monkeypatch):
-    runs = fake_scans(monkeypatch)
-    found = find_balance(None, Path("x"), None, 4, 0.93, 0.0, lags_about(20e-12, 15e-12))
-    assert runs == [pytest.approx([20e-12, 5e-12, 35e-12])]
-    assert found.delay == pytest.approx(25e-12)
-    assert found.lag == pytest.approx(25.4e-12)
-    assert found.cpu == pytest.approx(50.0)
-
-
-def test_balance_beyond_the_scan_is_followed(monkeypatch):
-    runs = fake_scans(monkeypatch, balance=-96e-12)
-    found = find_balance(None, Path("x"), None, 4, 0.93, 0.0, list(spur.FIRST_LAGS))
-    assert runs[1] == pytest.approx([-150e-12, -100e-12, -50e-12])
-    assert runs[2] == pytest.approx([-96e-12 - 15e-12, -96e-12 + 15e-12])
-    assert found.delay == pytest.approx(-96e-12)
-    assert found.cpu == pytest.approx(150.0)
-
-
-def test_balance_on_the_late_side(monkeypatch):
-    runs = fake_scans(monkeypatch, balance=80e-12)
-    found = find_balance(None, Path("x"), None, 4, 0.93, 0.0, list(spur.FIRST_LAGS))
-    assert runs[1] == pytest.approx([110e-12, 160e-12, 210e-12])
-    assert found.delay == pytest.approx(80e-12)
-
-
-def test_balance_out_of_reach_fails(monkeypatch):
-    fake_scans(monkeypatch, balance=900e-12)
+def test_extrapolation_of_a_falling_charge_fails():
+    delays = np.array([0.0, 30e-12])
     with pytest.raises(ValueError):
-        find_balance(None, Path("x"), None, 4, 0.93, 0.0, list(spur.FIRST_LAGS))
+        extrapolated(delays, -linear_charge(delays, balance=-50e-12), 0.0)
+    with pytest.raises(ValueError):
+        extrapolated(delays, np.array([1e-15, 1e-15]), 0.0)
+
+
+def test_plan_of_a_scan():
+    scheduled = plan([30e-12, 0.0, 60e-12], settle=20, resettle=4, free=4, window=8)
+    assert scheduled.spans == [(0, 20), (20, 4), (24, 4)]
+    assert scheduled.scan_cycles == 28
+    assert scheduled.cycles == 44
+    start = spur.pump.START
+    assert scheduled.windows()[0] == pytest.approx((start + 17.5 * PERIOD, start + 19.5 * PERIOD))
+    assert scheduled.windows()[2] == pytest.approx((start + 25.5 * PERIOD, start + 27.5 * PERIOD))
+    assert scheduled.scan_stop == pytest.approx(start + 27.75 * PERIOD)
+    assert scheduled.release == pytest.approx(start + (31 + spur.RELEASE_PHASE) * PERIOD)
+    assert scheduled.stop == pytest.approx(start + 43.5 * PERIOD)
+
+
+def test_balance_script_brackets_in_delay_order():
+    script = balance_script(plan([30e-12, 0.0, 60e-12]), -0.28e-15, 1.8)
+    assert script.count("meas tran charge") == 3
+    assert "let excess1 = charge1 / 2 - -2.800000e-16" in script
+    # the first pair in delay order is 0 ps (point 1) and 30 ps (point 0)
+    first = script.index("if excess1 le 0")
+    assert script.index("if excess0 gt 0", first) < script.index("if excess0 le 0")
+    assert "let balance = 0.000000e+00 - excess1 * 3.000000e-11 / (excess0 - excess1)" in script
+    assert "let start = 1.000000e-09 - (balance - 6.000000e-11)" in script
+    assert script.index("alter @vref[pulse]") < script.index("alter vrelease dc=0") < script.index("wrdata")
+
+
+def test_echoed_value_once():
+    assert echoed("balance_found 1\nbalance_delay 2.3e-11\n", "balance_delay") == pytest.approx(2.3e-11)
+    with pytest.raises(spice.SimulationError):
+        echoed("balance_found 1\n", "balance_delay")
+    with pytest.raises(spice.SimulationError):
+        echoed("balance_delay 1e-11\nbalance_delay 2e-11\n", "balance_delay")
 
 
 def known(delay, gain=0.1e-3, t_pfd=300e-12):
-    return Balance(delay=delay, skew=0.0, gain=gain, t_pfd=t_pfd, step=0.0, cpu=0.0)
+    return Balance(delay=delay, skew=0.0, gain=gain, t_pfd=t_pfd, step=0.0)
+
+
+def fake_runs(monkeypatch, balance):
+    """run_code on a straight charge line: a result when the delays bracket balance, else the scan. Returns the
+    delays of every run."""
+    runs = []
+
+    def run_code(setting, folder, code, delays):
+        runs.append([round(delay * 1e12, 6) for delay in delays])
+        charges = linear_charge(delays, balance)
+        if min(delays) < balance <= max(delays):
+            return CodeResult(spur_dbc=-55.0, amplitude=1e-3, drift=0.0, balance=known(balance), lag=balance,
+                              net_charge=0.0, cpu=0.0), None, 100.0
+        return None, (np.asarray(delays), charges), 100.0
+
+    monkeypatch.setattr(spur, "run_code", run_code)
+    return runs
+
+
+def test_scan_that_misses_moves_to_the_line(monkeypatch):
+    runs = fake_runs(monkeypatch, -96e-12)
+    setting = SimpleNamespace(folder=Path("x"), load=0.0)
+    found = spur.measure_code(setting, 4, list(spur.FIRST_LAGS), 15e-12)
+    assert runs == [[30.0, 0.0, 60.0], [-96.0, -111.0, -81.0]]
+    assert found.cpu == pytest.approx(200.0)
+
+
+def test_scan_that_never_brackets_fails(monkeypatch):
+    runs = fake_runs(monkeypatch, 900e-12)
+    monkeypatch.setattr(spur, "extrapolated", lambda delays, charges, target: 0.0)
+    with pytest.raises(ValueError):
+        spur.measure_code(SimpleNamespace(folder=Path("x"), load=0.0), 4, list(spur.FIRST_LAGS), 15e-12)
+    assert len(runs) == spur.SCAN_ROUNDS
 
 
 def test_expected_delay_from_one_code():
@@ -324,21 +359,29 @@ def test_vtune_record_short_or_garbled_fails():
         settled_current([0.1e-6, np.nan, 0.2e-6, 0.3e-6])
 
 
-# spur deck
+# code deck
 
-def test_spur_deck_releases_vctrl_between_pulses():
+def test_code_deck_holds_then_releases_vctrl():
     corner = SimpleNamespace(name="tt", vdd=1.8, preamble=lambda *parents: "* models\n")
     tuning = SimpleNamespace(vtune=0.93, ctune=0.9e-12)
     shape = (np.array([-0.2e-9, 0.0, 0.35e-9, 0.6e-9]), np.array([0.0, 0.9, 0.9, 0.0]))
-    deck = spur_deck(corner, shape, 6, tuning, 0.6e-6, 25e-12, held=8, free=2, window=8)
-    release = re.search(r"vrelease release 0 pwl\(0 1.8 (\S+) 1.8 (\S+) 0\)", deck)
-    assert float(release[1]) == pytest.approx(spur.pump.START + 7.5 * PERIOD)
+    deck = code_deck(corner, shape, 6, tuning, 0.6e-6, [25e-12, 10e-12, 40e-12])
     assert re.search(r"(?m)^iload vctrl 0 6\.0+e-07$", deck)
     assert re.search(r"(?m)^ctune vctrl 0 9\.0+e-13$", deck)
+    assert re.search(r"(?m)^vheld held 0 0\.93000$", deck)
+    assert re.search(r"(?m)^vrelease release 0 dc 1\.8$", deck)
     assert "vtrim0 trim0 0 0\n" in deck and "vtrim1 trim1 0 1.8\n" in deck and "vtrim2 trim2 0 1.8\n" in deck
     assert ".ic v(vctrl)=0.93000 v(xlpf.nz)=0.93000" in deck
-    stop = float(re.search(r"\.tran 1p (\S+)", deck)[1])
-    assert stop == pytest.approx(spur.pump.START + 17.5 * PERIOD)
+    assert "let excess0 = charge0 / 2 - 3.750000e-15" in deck
+
+    # one feedback pulse a cycle, the last scan delay held after the scan
+    times = np.array([float(value) for value in re.search(r"pwl\(([^)]*)\)", deck)[1].split()[0::2]])
+    peaks = times[2::4]
+    assert peaks.size == plan([0.0, 0.0, 0.0]).cycles
+    placed = peaks - spur.pump.START - spur.pump.REFERENCE_LAG - PERIOD * np.arange(peaks.size)
+    assert placed[:20] == pytest.approx(np.full(20, 25e-12), abs=1e-16)
+    assert placed[20:24] == pytest.approx(np.full(4, 10e-12), abs=1e-16)
+    assert placed[24:] == pytest.approx(np.full(peaks.size - 24, 40e-12), abs=1e-16)
 
 
 # trim search
