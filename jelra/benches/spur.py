@@ -26,7 +26,7 @@ WORKERS = 2
 # balance lag from a periodic scan with vctrl held at the lock voltage
 SETTLE_CYCLES = 20
 FIRST_LAGS = (30e-12, 0.0, 60e-12)
-NEAR_STEP = 15e-12
+NEAR_STEP = 25e-12
 LINE_STEP = 10e-12
 SCAN_ROUNDS = 3
 SKEW_BOUND = 0.5e-12
