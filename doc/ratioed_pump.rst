@@ -423,19 +423,100 @@ With ``hold`` high the transmission gate ``xthold`` (2 µm NMOS and 4 µm PMOS) 
 Reference spur
 --------------
 
-The spur bench (``python3 -m jelra.benches.spur``, bench ``spur``) holds the loop in lock at N = 30 (4.80 GHz) with the detector, the pump and its trim, the filter and ``jelra_bias`` on transistors. The oscillator and the dividers are the behavioural ones of the loop bench's settling run (``model/jelra_phase_feedback.va`` and its two output stages), fitted at the corner to the loop bench's tuning of the lock band for N = 30, so the detector sees a feedback pulse of the divider's width. Kvco is the slope of that fit at the lock voltage. The tuning and the pump's static offset, t_PFD and static currents come from the corner's stored characterisation (``model/characterisation``, ``doc/model.rst``), the same as the loop bench uses. Band, N and trim are fixed sources, and the logic is not in the run.
+The spur bench (``python3 -m jelra.benches.spur``, bench ``spur``) runs the detector, the pump and its trim, the filter and ``jelra_bias`` on transistors in open loop at the lock point for N = 30 (4.80 GHz). At 160 MHz the loop gain is far below one, so a feedback pulse held at the lag where the pump's net charge a cycle meets the oscillator's draw gives the ripple of the locked loop, without the 60-cycle slow mode that a closed run must wait out. The feedback is the divider's own pulse (``pump.feedback_shape``, run at the corner on the divider schematic), replayed once a cycle as in the pump bench. Band, N and trim are fixed sources, and the logic is not in the run.
 
-Each trim code gets one transient that starts in lock. The filter zero and vctrl start at the lock voltage, and the feedback edges are placed at the code's expected offset. For the codes of the first round that offset is the static offset at code 4 (``characterise`` over the lags near lock at 0.9 V, stored in the characterisation), moved by (Idn(code) − Idn(4))·t_PFD/Iup. Before the characterisation was stored the bench ran its own tuning sweep of the lock band and its two neighbours and its own periodic run over lags of −120 to 180 ps. That sweep took the lag correction from another middle code and picked band 10 at 1.003 V at tt where the loop bench picks band 9 at 0.930 V. Every later code starts on the line through the settled mean phase errors of the two nearest codes already run, because the loop settles further apart from code to code than that estimate gives. A one-cycle run before each transient measures how late the first feedback edge lands at the detector pin against its intended time (the output stages are slower than the nominal 35 ps each that the settling run assumes), and the transient places its edges by that lag.
+Every input of the run is measured by the bench at its corner.
 
-The detector's operating point can have UP asserted with both inputs low, which pumped vctrl up by 170 mV in the first run. Its latch nets (``upb``, ``dnb``, ``ua`` to ``uc``, ``da`` to ``dc``, ``reset``, ``resetd``, ``up`` and ``dn``) are therefore given initial conditions of the idle state, and the extracted netlist keeps those names. The bench fails when the configured detector lacks any of them. ``hold`` stays low. An earlier version held the pump over the first pair of edges instead, but ``hold`` ties vctrl to ``vmid`` through about 1 kΩ and pulled it off the lock voltage.
+.. list-table:: Inputs of the spur bench
+   :header-rows: 1
 
-The loop's slow mode, the closed-loop pole next to the filter zero, sets the lead-in. A fit of a + b·exp(−k/τ) to the mean phase error of cycles 12 to 40 of a code 4 run (extracted cells, tt) gave τ = 59 reference cycles, and the phase change between two 8-cycle blocks after a 24-cycle lead-in was 4.1 ps. Most of that tail comes from the first cycles and not from the start values. After the first detector pulse vctrl recovers much more slowly than in steady state, and its mean stays up to 20 mV below the lock voltage for five cycles. Presetting vctrl 6.3 mV above the filter zero, its offset before a pulse in steady state, only cut the block change from 4.1 to 3.4 ps. The lead-in was therefore set to 88 cycles, which brings a 4 ps change down to about 1.2 ps. It is now 72 cycles for the first round and 64 cycles for the codes started on the line, for the reasons given after the results below.
+   * - Input
+     - Run
+     - Use
+   * - Lock band, vtune, Kvco
+     - ``lock_point``: the oscillator bench's ramp over a band and its two neighbours, the band that reaches 4.80 GHz nearest mid-tune, and a cubic about the lock voltage
+     - vctrl is held at the lock voltage, Kvco is the cubic's slope there
+   * - vtune capacitance
+     - the same ramp (``vco.tune_capacitance``)
+     - a capacitor on vctrl
+   * - vtune current
+     - the oscillator circuit of bench ``vco`` at the lock band for 30 ns, vtune on a source at the lock voltage
+     - a current source from vctrl, and the charge a cycle that the pump must deliver
+   * - C1 + C2
+     - AC of ``jelra_lpf`` at 1 kHz
+     - converts the drift of vctrl into charge
+   * - Feedback pulse, static currents
+     - ``pump.feedback_shape`` and ``pump.static``
+     - the pulse of every run, and Idn of each code for the first guess of its balance
 
-After the lead-in the bench reads two blocks of 8 cycles. The spur comes from the later block through ``jelra.measure.spur.reference_spur``, the Hamming-window FFT of vctrl over whole reference cycles, as 20·log10(Kvco·A1/(2·fref)) with A1 the fundamental of the ripple. The loop counts as in periodic steady state when the two blocks' fundamentals differ by at most 2% of the later one (or 20 µV, a spur near −100 dBc) and their mean phase errors by at most 2 ps. ``pss_ripple_change_pct`` and ``pss_phase_change_ps`` print the largest changes over the codes run, and the bench fails when any code misses a bound.
+The band guess of ``lock_point`` is still the band of the corner's stored characterisation (``model/characterisation``). The sweep, the fit and every figure come from the bench's own runs.
 
-The search runs codes 3, 4 and 5, then the best code's missing neighbour, until the best code has both neighbours or sits at code 0 or 7. When only one side is missing, up to three codes on that side run side by side in one round. That brackets the minimum when the spur has a single minimum over the codes, which the runs so far show. The bench prints ``trim_code``, ``spur_dbc`` and ``ripple_mv`` (A1) at the best code, ``spur_dbc_code{K}`` and ``mean_error_ps_code{K}`` for every code run, ``kvco_mhz_per_v`` and ``cpu_s``, the ngspice CPU of every run.
+The vtune current needs a settled tank. Its mean over whole tank cycles starts near −10 µA after the tank starts and decays with a time constant of about 5 ns, because the varactor gates take their DC level through their 10 kΩ bias resistors and that charge leaves through the wells. The bench splits the cycle means from 6 ns on into three equal blocks and takes the final value from their geometric decay, and it fails when the blocks move by more than 20 nA without such a decay. At tt this gives −8 nA. A 40 ns run of the same deck (scratch, tt) had block means of −54 nA around 29 ns and +3 nA around 39 ns, and the same extrapolation from 20 ns on gave −0.4 nA. The 0.6 µA once quoted for the vtune input was a reading over the first nanoseconds after start-up. At −8 nA the oscillator draws 0.05 fC a cycle.
 
-.. list-table:: Spur bench at tt (bench ``spur``, tt, detector and pump extracted from the drawn cells, the other blocks schematic, 88 + 2 × 8 cycles a code)
+Each trim code is one transient of 44 cycles.
+
+.. list-table:: Transient of one code
+   :header-rows: 1
+
+   * - Stretch
+     - Cycles
+     - vctrl
+     - Feedback delay
+   * - Settling from the operating point
+     - 20
+     - held at the lock voltage through a 1 Ω switch
+     - centre of the scan
+   * - Scan
+     - 4 and 4
+     - held
+     - centre less one step, centre plus one step
+   * - Re-settling
+     - 4, released 0.57 of a cycle after the last reference edge
+     - held
+     - balance
+   * - Free
+     - 4
+     - free, filter zero and vctrl as left by the hold
+     - balance
+   * - Window
+     - 8
+     - free
+     - balance
+
+While vctrl is held, the net charge of each scan point is the mean of its last two cycles of the current from the pump's ``out`` into vctrl, each cycle centred on its reference edge. The deck itself subtracts the oscillator's charge a cycle, interpolates the delay at which the difference crosses zero between the two delays that bracket it (``meas`` and ``let`` in the control section), moves the reference pulse by the distance from the last scan delay (``alter`` of its delay while both inputs are low), and opens the switch at the release time. The bench reads the charges again from the written record and fails when its own interpolation differs from the deck's by more than 0.05 ps, when any scan point changes by more than 0.1 fC between its last two cycles, or when the lag at the detector pins over the window differs from the scan's balance by more than 0.5 ps. When no pair of delays brackets the balance, the run stops after the scan and the code is run again about the delay where the line through the two nearest points meets the target, at most three times.
+
+The nominal code is scanned at 0, 30 and 60 ps (settling at 30 ps). A code next to one known code is scanned 25 ps either side of the known balance moved by (Idn(code) − Idn(known))·t_PFD/gain, which falls short by about 15 ps a code at tt. A code with two known codes is scanned 10 ps either side of the line through them.
+
+Holding vctrl keeps the first cycle's 30 fC of operating-point charge and the slower settling of the pump's bias lines off the filter. The release time is set where vctrl crosses the filter zero in the periodic state (about 0.57 of a cycle after the reference edge at tt, code 4), because the mode of R1 with C2 and the vtune capacitance decays over about 4.5 cycles and any difference between the held and the periodic state at release shows as drift. A scratch run of an earlier form of the deck that released vctrl at mid-cycle after 8 held cycles (not committed) started 1.5 mV off its periodic state and read −6.2 fC a cycle of drift.
+
+Over the window the straight line through the eight cycle means of vctrl is removed before the transform. A line fitted to the samples would take a slope from the ripple's sawtooth shape. The bench fails when the line's slope times a period times C1 + C2 exceeds 1 fC a cycle, because a wrong balance would otherwise hide in the removed line. The spur comes from ``jelra.measure.spur.reference_spur``, the Hamming-window FFT of the detrended vctrl over the eight whole cycles, as 20·log10(Kvco·A1/(2·fref)) with A1 the fundamental of the ripple.
+
+The search runs code 4 first, then codes 3 and 5 side by side, then the best code's missing neighbours until the best code has both neighbours or sits at code 0 or 7. When only one side is missing, two codes on that side run side by side.
+
+.. list-table:: Figures of bench ``spur``
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``trim_code``, ``spur_dbc``, ``ripple_mv``
+     - best code, its spur and A1
+   * - ``kvco_mhz_per_v``, ``band``, ``vtune_v``, ``ctune_pf``
+     - lock point of the bench's own tuning
+   * - ``vtune_current_na``, ``c1_c2_pf``
+     - settled vtune current (positive into the oscillator) and C1 + C2 of the filter
+   * - ``spur_dbc_code{K}``, ``balance_lag_ps_code{K}``, ``drift_fc_code{K}``
+     - spur, balance lag at the detector pins and drift charge a cycle of every code run
+   * - ``drift_fc_max``, ``pss_step_fc``
+     - largest drift and largest change between the last two cycles of a scan point
+   * - ``cpu_s``
+     - ngspice CPU of every run of the bench
+
+Results at tt
+~~~~~~~~~~~~~
+
+Both runs below are ``signoff sim signoff/jelra.toml spur --corner tt -j 1`` with the detector and pump extracted from the drawn cells and the other blocks on their schematics. The lock point was band 9 at vtune 0.92998 V with Kvco 123.4 MHz/V, the vtune capacitance 0.905 pF, the vtune current −8.07 nA and C1 + C2 30.62 pF.
+
+.. list-table:: Open-loop spur bench at tt (bench ``spur``, commits c939e51 and 0e4f16a)
    :header-rows: 1
 
    * - Code
@@ -444,91 +525,79 @@ The search runs codes 3, 4 and 5, then the best code's missing neighbour, until 
      - 5
      - 6
      - 7
-   * - Spur (dBc)
-     - −50.92
-     - −51.19
-     - −51.30
-     - −51.38
-     - −51.45
-   * - Mean phase error, last block (ps)
-     - 9.7
-     - 32.4
-     - 51.5
-     - 64.4
-     - 80.8
+   * - Spur, 0e4f16a (dBc)
+     - −50.561
+     - −50.805
+     - −50.894
+     - −50.984
+     - −51.072
+   * - Balance lag at the pins, 0e4f16a (ps)
+     - 1.12
+     - 25.42
+     - 44.53
+     - 61.98
+     - 80.45
+   * - Drift, 0e4f16a (fC a cycle)
+     - −0.31
+     - −0.73
+     - −0.23
+     - −0.58
+     - −0.65
+   * - Spur, c939e51 (dBc)
+     - −50.550
+     - −50.805
+     - −50.906
+     - −50.983
+     - −51.069
 
-That run used lock band 10 at vtune 1.003 V, Kvco 121.6 MHz/V and a pump-bench offset of 33.7 ps at code 4. Every code met the steady-state bounds, with at most 0.05% change of the fundamental and 0.18 ps change of the mean phase error between the blocks. The best code was 7, at the end of the range, with A1 = 7.04 mV and a spur of −51.45 dBc. The run took 2487 s of ngspice CPU and about 24 minutes on three processors, most of it in the five codes. That is well above the 15 CPU minutes a corner aimed at. The phase error of every code had settled to 0.5 ps by about the 56th cycle in this run.
+The best code is 7 with A1 = 7.248 mV, and the largest change between the last two cycles of a scan point was 0.024 fC. At 0e4f16a the bench took 607 s of ngspice CPU (``cpu_s``) and 6.5 minutes on two processors, of which about 95 s are the shared runs (tuning sweep about 66 s) and about 100 to 110 s each code. At c939e51 the first scan of code 3 lay 15 ps either side of its estimate and missed its balance by 0.8 ps, so code 3 ran twice and the bench took 675 s. The two commits differ only in that step, and their spurs agree within 0.012 dB.
 
-KLU was checked against the default solver on one code 4 transient of 40 cycles (extracted cells of the earlier run, tt). Both gave a spur of −50.185 dBc, A1 = 8.146 mV, a mean phase error of 113.52 ps in the last block and a block change of 4.11 ps, the spurs within 0.0001 dB. Both took 190 s of CPU, so KLU brings no speed here. The bench keeps it, since the pair shows it harmless.
+The settling stretch was compared at 16 and 20 cycles on the scratch setting of the same lock point and load, with the scan delays of the c939e51 run (scratch runs, tt, detector and pump extracted). At 16 cycles code 4 read −50.788 dBc with −1.15 fC a cycle of drift, which fails the bound, and code 7 −51.063 dBc with −0.95 fC, against −50.805 and −51.069 dBc at 20 cycles. The bench therefore settles 20 cycles. The drift at 20 cycles is mostly the filter's internal mode moving to the offset that the pump's remaining net charge sets after the release (about −0.1 fC a cycle against the held scan's balance at code 4), not charge lost from C1.
 
-Most of the bench's CPU goes into the transient of each code, about 4 s a reference cycle on the extracted cells at tt. The codes of the first round get a 72-cycle lead-in. The codes started on the line get 64 cycles, because they start within about 7 ps of their lock point, where the first round's code 3 starts 17 ps away. The pump's static run, which ``characterise`` used to repeat, runs once. The shorter lead-ins were compared with 88 cycles at tt on the same cells and from the same start offsets. Codes 3 to 5 come from the full runs before and after the change (bench ``spur``, tt, commits ecd7cc2 and 610c480). Codes 6 and 7 at 64 cycles are copies of the earlier run's 88-cycle decks with the stop moved. Every code met the steady-state bounds.
+Open and closed loop
+~~~~~~~~~~~~~~~~~~~~
 
-.. list-table:: Lead-in against 88 cycles (bench ``spur``, tt, detector and pump extracted, same start offsets)
+The closed-loop form of commit 4fce27a was run once at tt in a separate worktree of that commit (``signoff sim signoff/jelra.toml spur --corner tt -j 1``, two processors, detector and pump extracted, tuning and offset from the stored characterisation: band 9 at 0.930 V, Kvco 123.5 MHz/V). It took 514 s of ngspice CPU for its code transients alone and 5.3 minutes.
+
+.. list-table:: Open-loop against closed-loop spur at tt (benches ``spur`` of commits 0e4f16a and 4fce27a, extracted detector and pump, spur in dBc)
    :header-rows: 1
 
    * - Code
-     - Start offset (ps)
-     - Lead-in (cycles)
-     - Spur at 88 / shorter (dBc)
-     - Mean phase error at 88 / shorter (ps)
-   * - 3
-     - 17.6
-     - 72
-     - −50.647 / −50.655
-     - 0.86 / 1.27
-   * - 4
-     - 27.7
-     - 72
-     - −50.939 / −50.943
-     - 27.09 / 27.31
-   * - 5
-     - 37.8
-     - 72
-     - −51.046 / −51.055
-     - 47.43 / 48.03
-   * - 6
-     - 67.8
-     - 64
-     - −51.108 / −51.108
-     - 64.86 / 64.87
-   * - 7
-     - 88.1
-     - 64
-     - −51.187 / −51.202
-     - 82.13 / 82.86
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - Open loop
+     - −50.561
+     - −50.805
+     - −50.894
+     - −50.984
+     - −51.072
+   * - Closed loop
+     - −50.523
+     - −50.813
+     - −50.922
+     - −50.975
+     - −51.070
+   * - Difference
+     - −0.038
+     - +0.008
+     - +0.028
+     - −0.009
+     - −0.002
+   * - Closed-loop mean phase error (ps)
+     - 1.26
+     - 27.39
+     - 47.93
+     - 64.75
+     - 82.49
 
-The code 4 start comes within 0.6 ps of its lock point, and still its mean phase error rises by about 15 ps over the first ten cycles and takes some 60 cycles to come back. That excursion, and not the start offset, sets the shortest lead-in. In the full run after the change, codes 6 and 7 started on the line through the 72-cycle results and gave −51.105 and −51.205 dBc, within 0.02 dB and 0.6 ps of the 88-cycle run, and the best code stayed 7.
-
-.. list-table:: ngspice CPU of the spur bench at tt, in seconds (extracted detector and pump, commits ecd7cc2 and 610c480)
-   :header-rows: 1
-
-   * - Part
-     - Before
-     - After
-   * - Oscillator tuning sweep and divider shape
-     - 219
-     - 183
-   * - Pump static run
-     - 19 (two runs)
-     - 14
-   * - Pump periodic run at six lags
-     - 453
-     - 501
-   * - One-cycle start runs
-     - 26
-     - 32
-   * - Code transients
-     - 2020 (5 × 104 cycles)
-     - 1512 (3 × 88 + 2 × 80 cycles)
-   * - Total (``cpu_s``)
-     - 2737
-     - 2241
-
-The parts were read from the ngspice processes while they ran. The earlier run's first static run was not read and is taken equal to its second (9.5 s), and its first row is the remainder of ``cpu_s``. The same deck took 453 s in one run and 501 s in the other, so the CPU of a run moves by about 10% with the load on the machine. A search that starts at codes 4, 6 and 7 finds code 7 in three runs (1901 s, a variant with 88 cycles that was not committed), but codes 6 and 7 then start 17 and 24 ps short of their lock point, because the settled phase moves about 20 ps a code against the 10 ps that the pump-bench estimate gives. After 88 cycles they were still 2.2 and 4.7 ps from the earlier run's mean phase error and read the spur 0.05 and 0.08 dB lower, so the search keeps codes 3, 4 and 5 first. ss and ff were not rerun with the shorter lead-ins.
+The two forms agree within 0.04 dB at every code, and both find code 7. The closed loop settles 0.1 to 3.4 ps later than the open-loop balance, which is found with vctrl held and without the ripple. At the pump's charge gain of about 0.11 fC/ps that is up to 0.4 fC a cycle, the size of the drift that the open-loop runs show after release. The closed-loop oscillator model carries the vtune capacitance but no vtune current, which at −8 nA makes no difference here.
 
 The trim moves the spur by only 0.5 dB from code 3 to code 7, and it still falls at code 7, while each code moves the lock phase by about 13 to 23 ps. The ripple is not a pair of balanced current pulses. vctrl drops by about 25 mV at each detector pulse and rises again over the rest of the cycle to above its mean, and its fundamental depends little on the ratio of the two currents. The cause of the rise is not traced yet.
 
-Records of the runs so far:
+Records of the closed-loop form that the bench had until commit 4fce27a, in which the detector, pump, filter and bias ran in lock against the behavioural oscillator and divider of the loop bench's settling run, with a lead-in of 64 to 88 cycles a code:
 
 .. list-table::
    :header-rows: 1
