@@ -37,7 +37,7 @@ FREE_CYCLES = 4
 WINDOW_CYCLES = 8
 DRIFT_BOUND = 1e-15
 SWITCH_OHM = 1.0
-# vctrl crosses the filter zero about 0.57 of a cycle after the reference edge in steady state (tt, code 4)
+# release where vctrl crosses the filter zero in steady state (tt, code 4), so the filter's own mode starts at rest
 RELEASE_PHASE = 0.57
 
 # vtune current of the oscillator at the lock point
@@ -127,7 +127,7 @@ def filter_deck(corner, vtune):
     return "".join([corner.preamble(), f"vprobe vctrl 0 dc {vtune:.5f} ac 1\n", "xlpf vctrl 0 jelra_lpf\n",
                     ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n",
                     f"ac lin 1 {FILTER_FREQUENCY:g} {FILTER_FREQUENCY:g}\n",
-                    "let ci = imag(-i(vprobe))\nlet cr = real(-i(vprobe))\nwrdata filter.dat ci cr\n.endc\n"])
+                    "let ci = imag(-i(vprobe))\nwrdata filter.dat ci\n.endc\n"])
 
 
 def filter_capacitance(corner, folder, vtune):
