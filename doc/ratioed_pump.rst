@@ -550,7 +550,7 @@ Both runs below are ``signoff sim signoff/jelra.toml spur --corner tt -j 1`` wit
      - −50.983
      - −51.069
 
-The best code is 7 with A1 = 7.248 mV, and the largest change between the last two cycles of a scan point was 0.024 fC. At 0e4f16a the bench took 607 s of ngspice CPU (``cpu_s``) and 6.5 minutes on two processors, of which about 95 s are the shared runs (tuning sweep about 66 s) and about 100 to 110 s each code. At c939e51 the first scan of code 3 lay 15 ps either side of its estimate and missed its balance by 0.8 ps, so code 3 ran twice and the bench took 675 s. The two commits differ only in that step, and their spurs agree within 0.012 dB.
+The best code is 7 with A1 = 7.248 mV, and the largest change between the last two cycles of a scan point was 0.024 fC. At 0e4f16a the bench took 607 s of ngspice CPU (``cpu_s``) and 6.5 minutes on two processors, of which about 95 s are the shared runs (tuning sweep about 66 s) and about 100 to 110 s each code. At c939e51 the first scan of code 3 lay 15 ps either side of its estimate and missed its balance by 0.8 ps, so code 3 ran twice and the bench took 675 s. The two commits differ only in that step, and their spurs agree within 0.012 dB. A rerun at commit d8375b7, whose bench differs from 0e4f16a only in comments and in a column no longer written by the filter run, printed the same figures to every digit, with 652 s of CPU and 7.0 minutes, so the CPU of one bench run moves by about 7% with the load on the machine.
 
 The settling stretch was compared at 16 and 20 cycles on the scratch setting of the same lock point and load, with the scan delays of the c939e51 run (scratch runs, tt, detector and pump extracted). At 16 cycles code 4 read −50.788 dBc with −1.15 fC a cycle of drift, which fails the bound, and code 7 −51.063 dBc with −0.95 fC, against −50.805 and −51.069 dBc at 20 cycles. The bench therefore settles 20 cycles. The drift at 20 cycles is mostly the filter's internal mode moving to the offset that the pump's remaining net charge sets after the release (about −0.1 fC a cycle against the held scan's balance at code 4), not charge lost from C1.
 
