@@ -196,7 +196,7 @@ The drawn detector and pump and the loop around them were read with the pump and
      - An open-loop spur bench without the oscillator overstates the spur by 4 to 6 dB, since the vtune input is 0.9 pF of the capacitance on vctrl, misses the vtune input current, and a wrong balance lag hides in the drift removal.
      - medium
      - vctrl carries the oscillator's measured vtune capacitance and current, and the bench fails when the removed drift times C1 + C2 exceeds 1 fC a cycle.
-     - Open, with the open-loop spur bench. To be covered by one code at tt open loop against a closed-loop run, within 1 dB.
+     - Closed. Bench ``spur`` runs open loop and fails a drift over 1 fC a cycle. At tt the open-loop spur of codes 3 to 7 lay within 0.04 dB of the closed-loop bench of commit 4fce27a (``doc/ratioed_pump.rst``). The vtune input current measured at the lock point is −8 nA at tt, because the start-up current decays with a time constant near 5 ns.
    * - 32
      - The logic reaches track only through reset, bias, start and hold, so a settling run can't start in track at the step, and ngspice's ``snsave`` writes nothing when a deck holds an XSPICE device, so ``snload`` would read an old snapshot.
      - medium
