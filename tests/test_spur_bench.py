@@ -278,7 +278,7 @@ def test_scan_that_misses_moves_to_the_line(monkeypatch):
     runs = fake_runs(monkeypatch, -96e-12)
     setting = SimpleNamespace(folder=Path("x"), load=0.0)
     found = spur.measure_code(setting, 4, list(spur.FIRST_LAGS), 15e-12)
-    assert runs == [[30.0, 0.0, 60.0], [-96.0, -111.0, -81.0]]
+    assert runs == [[30.0, 0.0, 60.0, 90.0], [-96.0, -111.0, -81.0]]
     assert found.cpu == pytest.approx(200.0)
 
 
@@ -457,7 +457,7 @@ def test_search_starts_at_the_nominal_code_and_climbs(monkeypatch):
     spurs = {3: -50.5, 4: -50.8, 5: -50.9, 6: -51.0, 7: -51.1}
     results, runs = fake_search(monkeypatch, spurs, BALANCES)
     assert sorted(results) == [3, 4, 5, 6, 7]
-    assert runs[0] == (4, [30.0, 0.0, 60.0], 25.0)
+    assert runs[0] == (4, [30.0, 0.0, 60.0, 90.0], 25.0)
     assert runs[1] == (3, [17.5, -7.5, 42.5], 25.0)
     assert runs[2] == (5, [32.5, 7.5, 57.5], 25.0)
     assert runs[3] == (6, [65.0, 55.0, 75.0], 10.0)
@@ -481,7 +481,7 @@ def test_search_walks_down_to_a_low_minimum(monkeypatch):
 def test_search_of_one_code(monkeypatch):
     results, runs = fake_search(monkeypatch, {4: -49.9}, BALANCES, first=(4,), codes=(4,))
     assert sorted(results) == [4]
-    assert runs == [(4, [30.0, 0.0, 60.0], 25.0)]
+    assert runs == [(4, [30.0, 0.0, 60.0, 90.0], 25.0)]
 
 
 # matched variant of the pump

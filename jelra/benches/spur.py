@@ -23,7 +23,8 @@ WORKERS = 2
 
 # balance lag from a periodic scan with vctrl held at the lock voltage
 SETTLE_CYCLES = 20
-FIRST_LAGS = (30e-12, 0.0, 60e-12)
+# the drawn pump balances from about 10 ps (ff) to 60 ps (ss) late at code 4
+FIRST_LAGS = (30e-12, 0.0, 60e-12, 90e-12)
 NEAR_STEP = 25e-12
 LINE_STEP = 10e-12
 SCAN_ROUNDS = 3
@@ -31,7 +32,9 @@ SKEW_BOUND = 0.5e-12
 
 # open loop at the balance
 RESETTLE_CYCLES = 4
-FREE_CYCLES = 4
+# the filter's inner mode, started by the release, decays by about a quarter a cycle; at ff 4 free cycles left
+# 1.2 fC a cycle of drift in the window
+FREE_CYCLES = 10
 WINDOW_CYCLES = 8
 DRIFT_BOUND = 1e-15
 SWITCH_OHM = 1.0
@@ -378,8 +381,13 @@ def run_code(setting, folder, code, delays):
     if step > pump.PSS_BOUND:
         raise ValueError(f"the net charge still changes by {step * 1e15:.3f} fC a cycle")
     target = load * PERIOD
-    if not echoed(log, "balance_found"):
-        if np.any(charges > target) and np.any(charges <= target):
+    bracketed = bool(np.any(charges > target) and np.any(charges <= target))
+    found = echoed(log, "balance_found")
+    if found and not bracketed:
+        # the deck's two-cycle integral and the cycle charges here can fall either side of the target at a scan end
+        return None, (np.asarray(delays, dtype=float), charges), cpu
+    if not found:
+        if bracketed:
             raise ValueError("the deck found no balance where the scan brackets one")
         return None, (np.asarray(delays, dtype=float), charges), cpu
 
