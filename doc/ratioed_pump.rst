@@ -475,7 +475,7 @@ Each trim code is one transient of 44 cycles.
      - held
      - balance
    * - Free
-     - 4
+     - 10
      - free, filter zero and vctrl as left by the hold
      - balance
    * - Window
@@ -485,9 +485,9 @@ Each trim code is one transient of 44 cycles.
 
 While vctrl is held, the net charge of each scan point is the mean of its last two cycles of the current from the pump's ``out`` into vctrl, each cycle centred on its reference edge. The deck itself subtracts the oscillator's charge a cycle, interpolates the delay at which the difference crosses zero between the two delays that bracket it (``meas`` and ``let`` in the control section), moves the reference pulse by the distance from the last scan delay (``alter`` of its delay while both inputs are low), and opens the switch at the release time. The bench reads the charges again from the written record and fails when its own interpolation differs from the deck's by more than 0.05 ps, when any scan point changes by more than 0.1 fC between its last two cycles, or when the lag at the detector pins over the window differs from the scan's balance by more than 0.5 ps. When no pair of delays brackets the balance, the run stops after the scan and the code is run again about the delay where the line through the two nearest points meets the target, at most three times.
 
-The nominal code is scanned at 0, 30 and 60 ps (settling at 30 ps). A code next to one known code is scanned 25 ps either side of the known balance moved by (Idn(code) − Idn(known))·t_PFD/gain, which falls short by about 15 ps a code at tt. A code with two known codes is scanned 10 ps either side of the line through them.
+The nominal code is scanned at 0, 30, 60 and 90 ps (settling at 30 ps), because the drawn pump balances about 60 ps late at ss. A scan whose charges, read from the record, do not bracket the target is moved the same way even where the deck's two-cycle integral found a crossing at the end of the scan. A code next to one known code is scanned 25 ps either side of the known balance moved by (Idn(code) − Idn(known))·t_PFD/gain, which falls short by about 15 ps a code at tt. A code with two known codes is scanned 10 ps either side of the line through them.
 
-Holding vctrl keeps the first cycle's 30 fC of operating-point charge and the slower settling of the pump's bias lines off the filter. The release time is set where vctrl crosses the filter zero in the periodic state (about 0.57 of a cycle after the reference edge at tt, code 4), because the mode of R1 with C2 and the vtune capacitance decays over about 4.5 cycles and any difference between the held and the periodic state at release shows as drift. A scratch run of an earlier form of the deck that released vctrl at mid-cycle after 8 held cycles (not committed) started 1.5 mV off its periodic state and read −6.2 fC a cycle of drift.
+Holding vctrl keeps the first cycle's 30 fC of operating-point charge and the slower settling of the pump's bias lines off the filter. The release time is set where vctrl crosses the filter zero in the periodic state (about 0.57 of a cycle after the reference edge at tt, code 4), because the mode of R1 with C2 and the vtune capacitance decays over about 4.5 cycles and any difference between the held and the periodic state at release shows as drift. At ff the ripple's shape moves that crossing, and with 4 free cycles the drift reached 1.24 fC a cycle at code 3 (bench spur at ff on commit 7d2d571, which failed there), with vctrl still 1 mV below the filter zero at the release. The bench therefore waits 10 free cycles, over which that difference falls to about a fifth. A scratch run of an earlier form of the deck that released vctrl at mid-cycle after 8 held cycles (not committed) started 1.5 mV off its periodic state and read −6.2 fC a cycle of drift.
 
 Over the window the straight line through the eight cycle means of vctrl is removed before the transform. A line fitted to the samples would take a slope from the ripple's sawtooth shape. The bench fails when the line's slope times a period times C1 + C2 exceeds 1 fC a cycle, because a wrong balance would otherwise hide in the removed line. The spur comes from ``jelra.measure.spur.reference_spur``, the Hamming-window FFT of the detrended vctrl over the eight whole cycles, as 20·log10(Kvco·A1/(2·fref)) with A1 the fundamental of the ripple.
 
