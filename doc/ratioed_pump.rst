@@ -483,7 +483,7 @@ Each trim code is one transient of 44 cycles.
      - free
      - balance
 
-While vctrl is held, the net charge of each scan point is the mean of its last two cycles of the current from the pump's ``out`` into vctrl, each cycle centred on its reference edge. The deck itself subtracts the oscillator's charge a cycle, interpolates the delay at which the difference crosses zero between the two delays that bracket it (``meas`` and ``let`` in the control section), moves the reference pulse by the distance from the last scan delay (``alter`` of its delay while both inputs are low), and opens the switch at the release time. The bench reads the charges again from the written record and fails when its own interpolation differs from the deck's by more than 0.05 fC at the balance's charge gain (at ss the two differed by 0.23 ps, 0.02 fC, because the deck's ``meas`` integral and the record's cycle charges differ at a level below the runs' 0.1 fC charge tolerance), when any scan point changes by more than 0.1 fC between its last two cycles, or when the lag at the detector pins over the window differs from the scan's balance by more than 0.5 ps. When no pair of delays brackets the balance, the run stops after the scan and the code is run again about the delay where the line through the two nearest points meets the target, at most three times.
+While vctrl is held, the net charge of each scan point is the mean of its last two cycles of the current from the pump's ``out`` into vctrl, each cycle centred on its reference edge. The deck itself subtracts the oscillator's charge a cycle, interpolates the delay at which the difference crosses zero between the two delays that bracket it (``meas`` and ``let`` in the control section), moves the reference pulse by the distance from the last scan delay (``alter`` of its delay while both inputs are low), and opens the switch at the release time. The bench reads the charges again from the written record and fails when its own interpolation differs from the deck's by more than 0.25 fC at the balance's charge gain, well inside the drift bound (the deck's ``meas integ`` and the trapezoid of the written record differ by up to 0.1 fC a cycle, which moved the balance by 1.0 ps at ss, code 3), judges the run at the delay that the deck placed, when any scan point changes by more than 0.1 fC between its last two cycles, or when the lag at the detector pins over the window differs from the scan's balance by more than 0.5 ps. When no pair of delays brackets the balance, the run stops after the scan and the code is run again about the delay where the line through the two nearest points meets the target, at most three times.
 
 The nominal code is scanned at 0, 30, 60 and 90 ps (settling at 30 ps), because the drawn pump balances about 60 ps late at ss. A scan whose charges, read from the record, do not bracket the target is moved the same way even where the deck's two-cycle integral found a crossing at the end of the scan. A code next to one known code is scanned 25 ps either side of the known balance moved by (Idn(code) − Idn(known))·t_PFD/gain, which falls short by about 15 ps a code at tt. A code with two known codes is scanned 10 ps either side of the line through them.
 

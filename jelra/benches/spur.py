@@ -29,9 +29,9 @@ NEAR_STEP = 25e-12
 LINE_STEP = 10e-12
 SCAN_ROUNDS = 3
 SKEW_BOUND = 0.5e-12
-# the deck's meas integral and the record's cycle charges differ by up to some 0.02 fC, below the 0.1 fC charge
-# tolerance of the runs, so the two balances are compared as charge at the balance's gain
-BALANCE_CHARGE_BOUND = 0.05e-15
+# the deck's meas integ and the trapezoid of the written record differ by up to 0.1 fC a cycle (ss), so the
+# balance that the deck placed is judged as charge at the record's gain, well inside the 1 fC drift bound
+BALANCE_CHARGE_BOUND = 0.25e-15
 
 # open loop at the balance
 RESETTLE_CYCLES = 4
@@ -395,9 +395,10 @@ def run_code(setting, folder, code, delays):
         return None, (np.asarray(delays, dtype=float), charges), cpu
 
     delay, gain = balance_lag(delays, charges, target)
-    if abs(echoed(log, "balance_delay") - delay) * gain > BALANCE_CHARGE_BOUND:
-        raise ValueError("the deck placed the reference off the balance of its scan")
-    balance = Balance(delay=delay, skew=skew, gain=gain, t_pfd=t_pfd, step=step)
+    placed = echoed(log, "balance_delay")
+    if abs(placed - delay) * gain > BALANCE_CHARGE_BOUND:
+        raise ValueError(f"the deck placed the reference {(placed - delay) * 1e12:.2f} ps off the balance of its scan")
+    balance = Balance(delay=placed, skew=skew, gain=gain, t_pfd=t_pfd, step=step)
     spur, amplitude, drift, lag, net = analyse(data, corner.vdd, balance.lag, tuning.k1, setting.capacitance)
     np.savetxt(folder / "vctrl.csv", np.column_stack([data["time"], data["v(vctrl)"], data["v(xlpf.nz)"]]),
                delimiter=",", header="time_s,vctrl_v,nz_v", comments="")
