@@ -9,9 +9,9 @@ from jelra.benches import loop
 N = loop.TEN_DIVIDE
 
 
-def run(counts, charge, power=0.02, resumed=36.27e-9):
+def run(counts, charge, power=0.02, resumed=36.27e-9, switch=40.13e-9):
     return {"counts": np.array(counts), "charge_v": charge, "power": power, "cpu": 100.0, "resumed": resumed,
-            "first_error": 50e-12}
+            "switch": switch, "first_error": 50e-12}
 
 
 def test_ten_cycles_known_answer():
@@ -44,6 +44,11 @@ def test_a_short_count_in_either_run_fails():
 def test_runs_resumed_at_different_times_fail():
     with pytest.raises(spice.SimulationError, match="resumed"):
         loop.ten_cycles(run([N] * 11, -0.9e-3, resumed=36.27e-9), run([N] * 11, 0.8e-3, resumed=36.28e-9))
+
+
+def test_runs_switched_at_different_edges_fail():
+    with pytest.raises(spice.SimulationError, match="switched"):
+        loop.ten_cycles(run([N] * 11, -0.9e-3, switch=40.13e-9), run([N] * 11, 0.8e-3, switch=40.14e-9))
 
 
 # snapshot of the lead-in

@@ -253,7 +253,11 @@ def ten_stop():
 
 
 def ten_lead_deck(circuit, vdd):
-    """Lead-in to a quarter period after the first feedback edge that follows TEN_LEAD, saved as a snapshot."""
+    """Lead-in to a quarter period after the first feedback edge that follows TEN_LEAD, saved as a snapshot.
+
+    The switch edge is the next feedback edge, found by each run from the snapshot, because the restart from a
+    snapshot moved the tank's phase by some 30 ps at ss and the interval that holds the restart must not be counted.
+    """
     return circuit + f""".control
 set num_threads=1
 set numdgt=15
@@ -262,14 +266,13 @@ set wr_vecnames
 stop when time > {TEN_LEAD:.4e}
 tran 1p {ten_stop():.4e} 0 {TEN_MAX_STEP:.1e}
 meas tran lastedge when v(fb)={vdd / 2} rise=last
-let switchtime = lastedge + {1.25 * PERIOD:.6e}
+let savetime = lastedge + {0.25 * PERIOD:.6e}
 delete all
-stop when time > $&switchtime
+stop when time > $&savetime
 resume
-meas tran nextedge when v(fb)={vdd / 2} rise=last
-let switch_edge = nextedge
+let lead_edge = lastedge
 let saved_time = time[length(time) - 1]
-print switch_edge
+print lead_edge
 print saved_time
 snsave {SNAPSHOT}
 rusage totcputime
@@ -278,8 +281,9 @@ wrdata lead.dat {TEN_PROBES}
 """
 
 
-def ten_continuation(vdd, start, stop):
-    """Loads the lead-in's snapshot, switches the detector to the pulse reference and runs to stop.
+def ten_continuation(vdd, lead_edge, placement):
+    """Loads the lead-in's snapshot, runs to the next feedback edge (the switch edge), switches the detector to the
+    pulse reference placed from that edge and runs ten reference cycles more.
 
     snload refuses to start while a circuit is loaded, and ngspice takes a deck for a script only when its
     title holds the word script. quit ends the run, because batch mode fails a deck without a netlist.
@@ -291,13 +295,21 @@ set numdgt=15
 set wr_singlescale
 set wr_vecnames
 snload ../lead/circuit.cir ../lead/{SNAPSHOT}
-alter rrefsource r=1e9
-alter rrefpulse r=1
-alter @vrefpulse[pulse] = [ 0 {vdd} {start:.15e} {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e} ]
-stop when time > {stop:.6e}
+stop when time > {lead_edge + 1.25 * PERIOD:.15e}
 resume
 let resumed_time = time[0]
+meas tran nextedge when v(fb)={vdd / 2} rise=last
+let switch_edge = nextedge
+let start = nextedge + {placement:.15e}
+let endtime = nextedge + {(TEN_CYCLES + 1) * PERIOD:.6e}
 print resumed_time
+print switch_edge
+alter rrefsource r=1e9
+alter rrefpulse r=1
+alter @vrefpulse[pulse] = [ 0 {vdd} $&start {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e} ]
+delete all
+stop when time > $&endtime
+resume
 rusage totcputime
 wrdata ten.dat {TEN_PROBES}
 quit 0
@@ -374,26 +386,29 @@ def ten_lead_in(corner, folder, band, vtune):
     log, cpu = spice.run(ten_lead_deck(circuit, corner.vdd), folder, "lead")
 
     check_snapshot(snapshot, log)
-    values = printed(log, ["switch_edge", "saved_time"])
-    return {"switch": values["switch_edge"], "saved": values["saved_time"], "cpu": cpu}
+    values = printed(log, ["lead_edge", "saved_time"])
+    return {"edge": values["lead_edge"], "saved": values["saved_time"], "cpu": cpu}
 
 
 def ten_continuation_run(corner, folder, lead, offset, shift):
     """One run from the lead-in's snapshot with the reference at +shift or -shift."""
     name = "plus" if shift > 0 else "minus"
-    start = lead["switch"] + PERIOD - offset + shift - EDGE / 2 - SOURCE_DELAY
-    stop = lead["switch"] + (TEN_CYCLES + 1) * PERIOD
-    log, cpu = spice.run(ten_continuation(corner.vdd, start, stop), folder / name, name)
+    placement = PERIOD - offset + shift - EDGE / 2 - SOURCE_DELAY
+    log, cpu = spice.run(ten_continuation(corner.vdd, lead["edge"], placement), folder / name, name)
     if re.search(r"(?m)^(Unable to read|size for vector|expected \d+, but got|loaded num)", log):
         raise spice.SimulationError(f"{name}: snload did not read the snapshot back; see {folder / name / name}.log")
-    resumed = printed(log, ["resumed_time"])["resumed_time"]
+    values = printed(log, ["resumed_time", "switch_edge"])
+    resumed, switch = values["resumed_time"], values["switch_edge"]
+    if not lead["edge"] + 0.75 * PERIOD < switch < lead["edge"] + 1.25 * PERIOD:
+        raise spice.SimulationError(f"{name}: the switch edge at {switch * 1e9:.4f} ns is not one period after the "
+                                    f"lead-in's last feedback edge at {lead['edge'] * 1e9:.4f} ns")
     if not lead["saved"] - 1e-15 <= resumed <= lead["saved"] + TEN_MAX_STEP:
         raise spice.SimulationError(f"{name}: resumed at {resumed * 1e9:.6f} ns, the snapshot holds "
                                     f"{lead['saved'] * 1e9:.6f} ns")
     before = spice.read_wrdata(folder / "lead" / "lead.dat", TEN_COLUMNS)
     after = spice.read_wrdata(folder / name / "ten.dat", TEN_COLUMNS)
     data = {column: np.concatenate([before[column], after[column]]) for column in TEN_COLUMNS}
-    return ten_cycle_figures(data, lead["switch"], corner.vdd, name) | {"cpu": cpu, "resumed": resumed}
+    return ten_cycle_figures(data, switch, corner.vdd, name) | {"cpu": cpu, "resumed": resumed}
 
 
 def straight_ten_run(corner, folder, band, vtune, offset, shift):
@@ -412,6 +427,8 @@ def ten_cycles(plus, minus):
     """Counts, correction sign and power of the two runs from the shared lead-in."""
     if abs(plus["resumed"] - minus["resumed"]) > 1e-15:
         raise spice.SimulationError(f"the two runs resumed {(plus['resumed'] - minus['resumed']) * 1e12:.4f} ps apart")
+    if abs(plus["switch"] - minus["switch"]) > 1e-15:
+        raise spice.SimulationError(f"the two runs switched {(plus['switch'] - minus['switch']) * 1e12:.4f} ps apart")
     difference, right = edges.correction(plus["charge_v"], minus["charge_v"])
     counted = np.concatenate([plus["counts"], minus["counts"]])
     tag = f"n{TEN_DIVIDE}"
