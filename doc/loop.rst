@@ -21,7 +21,7 @@ Ten cycles on transistors
 
 The loop at N = 31 starts from the lock band and vtune of the tuning table. During a 30 ns lead-in the detector is fed its own feedback, so the pump stays balanced while the oscillator and the divider start. The reference source is then a voltage copy of fb (a unity-gain voltage-controlled source behind the reference's 50 Ω and 100 fF), which draws no current from fb, so fb carries only the product's load (the detector input and the 30 fF route) before and after the switch and its edges keep their timing. The logic's outputs are held by constant levels, which is what the logic gives in lock.
 
-The lead-in runs on to a quarter period after the next feedback edge (the switch edge), prints that edge and saves the circuit's state with ``snsave``. ngspice writes no snapshot, and only warns, for a deck that holds an XSPICE device, so the bench deletes any old snapshot before the lead-in and fails when no new one was written (``check_snapshot``). Two runs then load the snapshot with ``snload``, switch the detector input to a 160 MHz reference whose first edge comes one period after the switch edge, less the offset, plus or minus δ = 50 ps, and resume until a period after the tenth reference edge. Both must resume at the snapshot's time to 1 fs, and each run's record is joined to the lead-in's. The two runs therefore start from one state. The count at N = 30 is the divider bench's (row ``divider_ratio_30``).
+The lead-in runs on to a quarter period after the first feedback edge past 30 ns, prints that edge and saves the circuit's state with ``snsave``. ngspice writes no snapshot, and only warns, for a deck that holds an XSPICE device, so the bench deletes any old snapshot before the lead-in and fails when no new one was written (``check_snapshot``). Two runs then load the snapshot with ``snload``, run on to the next feedback edge (the switch edge), switch the detector input to a 160 MHz reference whose first edge comes one period after the switch edge, less the offset, plus or minus δ = 50 ps, and resume until a period after the tenth reference edge. Both must resume at the snapshot's time to 1 fs and switch at the same edge to 1 fs, and each run's record is joined to the lead-in's. The two runs therefore start from one state. The restart from the snapshot moved the tank's phase by about 30 ps at ss (one clock period of 167 ps where its neighbours were 204 ps), and while the snapshot was taken a quarter period after the switch edge, the first counted interval held that restart and read 30 clock edges at N = 31 in both runs (loop bench at ss with the code of commit a4a431f, Design failures). The snapshot is therefore taken one feedback period before the switch edge, outside every counted interval. The count at N = 30 is the divider bench's (row ``divider_ratio_30``).
 
 ``snload`` takes the lead-in's netlist as a separate file without its control section and refuses to run while a circuit is loaded. ngspice treats a deck as a script, with no circuit of its own, only when its title holds the word script, so each run's deck is titled so and holds nothing but its control section, which ends with ``quit`` because batch mode otherwise fails a deck without a netlist. The ten-cycle circuit keeps ngspice's default sparse solver, because ``snload`` crashed on a snapshot taken with KLU.
 
@@ -351,6 +351,9 @@ Design failures
    * - With that condition the run at tt ended 108 cycles after the step with a spread of 9.8 ps, a drift of −0.5 ps and a mean error of −3.6 ps, −30.2 ps from the offset (commit 65ddd0b).
      - The two windows lay either side of the bottom of the undershoot. The difference of two windows is small at any extremum of the error.
      - Each of the last two windows of 32 cycles must lie within 3 ps of the window before it (``SETTLE_DRIFT``), so three windows must agree, which a minimum between them can't give. A test feeds the control section an undershoot that recovers with a 60-cycle time constant. Two windows end the run at the bottom, three only once the error is within 2 ps of its final value.
+   * - At ss both ten-cycle runs from the snapshot counted 30 clock edges at N = 31 in the first interval after the switch edge, so ``locked`` read 0 at ss while the settling run locked at −4.3 ps (loop bench at ss with the code of commit a4a431f).
+     - The restart from the snapshot, taken a quarter period after the switch edge, moved the tank's phase: the clock period at the restart read 167 ps between periods of 204 and 210 ps. The counted interval held the restart.
+     - The snapshot is taken one feedback period before the switch edge, and each run finds the switch edge itself and checks that both runs switch at the same edge.
 
 Whole loop at tt (make lock)
 ----------------------------
