@@ -266,11 +266,12 @@ set wr_vecnames
 stop when time > {TEN_LEAD:.4e}
 tran 1p {ten_stop():.4e} 0 {TEN_MAX_STEP:.1e}
 meas tran lastedge when v(fb)={vdd / 2} rise=last
-let savetime = lastedge + {0.25 * PERIOD:.6e}
+let savetime = lastedge + {1.25 * PERIOD:.6e}
 delete all
 stop when time > $&savetime
 resume
-let lead_edge = lastedge
+meas tran nextedge when v(fb)={vdd / 2} rise=last
+let lead_edge = nextedge
 let saved_time = time[length(time) - 1]
 print lead_edge
 print saved_time
