@@ -282,11 +282,9 @@ The noise budget runs at every corner, at the lock point of N = 30 that the benc
 CPU
 ---
 
-With the characterisation stored, the model bench spends 373, 114 and 106 CPU seconds at tt, ss and ff (whole CI
-run of commit 499bc7f): the filter's AC runs (2 to 4 s), the logic build (14 to 19 s), the two cold starts (90 to
-91 s) and, at tt, the noise budget (260 s). Its figures are the same as when it ran the fits itself.
-
-Before that, the bench ran the fits at every corner. Its CPU seconds (``cpu_s`` and its parts), schematic:
+The bench fits the model at its own corner. Its CPU seconds (``cpu_s`` and its parts, one run at each corner with
+``signoff sim signoff/jelra.toml model`` on commit ff017e8, detector and pump extracted, the machine shared with
+other runs):
 
 .. list-table::
    :header-rows: 1
@@ -295,36 +293,42 @@ Before that, the bench ran the fits at every corner. Its CPU seconds (``cpu_s`` 
      - tt
      - ss
      - ff
-   * - Tuning curves of four codes (fit)
-     - 145
-     - 141
-     - 154
-   * - Pump charge tables and static currents (fit)
-     - 435
-     - 406
-     - 461
+   * - Codes swept (band search and lock bands)
+     - 8
+     - 6
+     - 9
+   * - Tuning curves and fixed points (fit)
+     - 116
+     - 91
+     - 146
+   * - Pump static runs, feedback pulse and charge table near balance (fit)
+     - 215
+     - 180
+     - 236
    * - Filter AC runs (fit)
      - 1.4
-     - 1.3
-     - 1.4
-   * - Logic build (vlnggen)
-     - 20
-     - 19
-     - 19
+     - 1.8
+     - 1.6
+   * - Logic build (Verilator)
+     - 7.8
+     - 7.9
+     - 9.2
    * - Two cold starts, 21 µs each
-     - 130
-     - 160
-     - 150
+     - 52
+     - 53
+     - 58
    * - Noise budget
-     - 292
-     - not run
-     - not run
+     - 76
+     - 71
+     - 88
    * - Total
-     - 1023
-     - 728
-     - 785
+     - 468
+     - 405
+     - 539
 
-The bench's own runs (cold starts and logic build) take about 2.5 minutes a corner. The block fits dominate.
+The former fit took 435 to 461 s for the pump alone, because its charge table ran fourteen delays at three vctrl.
+The table near balance at 0.9 V with the static sweeps for the other vctrl halves that. The noise budget takes its
+lock point from the bench's own sweep and no longer sweeps three codes of its own (292 s at tt before).
 
 Planted fault
 -------------
