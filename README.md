@@ -20,28 +20,28 @@ The detector (`jelra_pfd`) and the pump with its trim (`jelra_cp`) are drawn (`l
 
 The corners are those of the limits file: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low). Model figures come from the behavioural loop fitted at that corner on the oscillator, pump and filter runs that the bench itself makes at that corner (`doc/model.rst`), and the jitter is an estimate. Rows that have no figure yet stand in `signoff/pending`.
 
-Figures on the drawn detector and pump come from the whole `signoff run` of commit 499bc7f on a clean clone (`.ci/run`), read from its bench logs, and the trim reach from `signoff sim` of bench `pump` of `signoff/jelra_pump.toml` at each corner (commit e6d11e8, the same cells). That run took 4117 s (69 minutes) on 8 cores, against 7175 s for commit 17d3eb1 before the characterisation was stored, and ended SIGNOFF OPEN for `jelra`, whose only failed items are the three flow rows (the flow script is not written yet), with all four faults caught, and SIGNOFF PASS for `jelra_pump`. The 30 minutes that CI aims at are not reached (`loop-time` in `signoff/pending`). Every row met before stays met. The loop, model and pump figures are those of commit 17d3eb1 to the digits given. The spur moved by up to 0.13 dB, because the spur bench now takes the loop bench's lock band (band 9 at 0.930 V at tt, where its own sweep had picked band 10).
+Figures on the drawn detector and pump come from the whole `signoff run` of commit 0261488 on a clean clone (`.ci/run`, empty HOME), read from its bench logs and reports, and the trim reach at ss and ff from bench `pump` of `signoff/jelra_pump.toml` (commit be58e48, the same cells and trim bench). Every bench fits what it uses at its own corner, and no result is stored between runs. That run took 3111 s of wall time and 15,256 CPU seconds (`ci cpu time`), over the 15,000 aimed at (`ci-cpu` in `signoff/pending`), and ended SIGNOFF OPEN for `jelra`, whose only failed items are the three flow rows (the flow script is not written yet), with all four faults caught, and SIGNOFF PASS for `jelra_pump`. Every row met before stays met. The jitter at ss and ff is printed by the model bench, which now runs the noise budget at every corner, and is not judged there.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Reference spur, best trim code | ≤ −42 dBc (−45 dBc at tt, stretch) | −51.07 (code 7) | −51.64 (code 7) | −52.11 (code 7) | bench `spur`, detector and pump extracted |
-| Spur at the nominal code 4 | | −50.81 | −51.27 | −51.89 | bench `spur`, extracted |
+| Reference spur, best trim code | ≤ −42 dBc (−45 dBc at tt, stretch) | −51.07 (code 7) | −51.62 (code 7) | −52.19 (code 7) | bench `spur` (open loop), detector and pump extracted |
+| Spur at the nominal code 4 | | −50.80 | −51.24 | −51.94 | bench `spur` (open loop), extracted |
 | Spur with a matched pump (Idn = Iup), code 4 | | −49.88 | −50.08 | −50.75 | `make spur-matched`, extracted, outside CI, its own tuning sweep (band 10 at tt) |
-| Trim reach: best code and its error in trim steps | ±0.5 | 4, 0.039 | 4, 0.405 | 4, 0.431 | `jelra_pump` bench `pump` (trim bench), extracted cells alone |
-| Idn/Iup at code 4 against 1 + 2·t_inv/t_PFD, in trim steps | ±0.5 at tt (project row) | 0.039 | | | bench `trim`, detector and pump extracted, ideal bias (bench `pump` with the bias cell: 0.006) |
+| Trim reach: best code and its error in trim steps | ±0.5 | 4, 0.010 | 4, 0.379 | 4, 0.400 | `jelra_pump` bench `pump` (trim bench), extracted cells alone |
+| Idn/Iup at code 4 against 1 + 2·t_inv/t_PFD, in trim steps | ±0.5 at tt (project row) | 0.010 | | | bench `trim`, detector and pump extracted, ideal bias (bench `pump` with the bias cell: 0.006) |
 | Pump t_PFD, t_inv | | 308.4, 47.9 ps | 401.3, 62.0 ps | 237.3, 34.0 ps | bench `pump`, extracted |
 | Pump static offset at code 4 | | +26.6 ps | +61.5 ps | +11.8 ps | bench `pump`, extracted |
 | Detector overlap pulse t_PFD | | 298.3 ps | 385.4 ps | 231.8 ps | bench `pfd`, extracted |
 | `wide` with feedback 500 ps late, 80 ps late | 1, 0 | 1, 0 | 1, 0 | 1, 0 | bench `pfd`, extracted |
 | One UP and one DN pulse a cycle with the divider's pulse | 1 | 1 | 1 | 1 | bench `pfd_divider`, detector and pump extracted, divider schematic |
-| Bandwidth (−3 dB), N = 30 and 31 | 1.2 to 2.4 MHz | 1.66 to 1.75 | 1.60 to 1.72 | 1.85 to 1.98 | bench `model` (model fitted on the extracted cells) |
-| Phase margin, N = 30 and 31 | ≥ 55° | 63.7 to 63.9 | 59.4 to 59.7 | 59.3 to 59.6 | bench `model` |
-| Cold start to lock, N = 30 and 31 | ≤ 20 µs | 16.1 to 16.2 | 16.4 to 17.2 | 15.8 to 15.9 | bench `model`, with the logic |
-| Integrated jitter, 10 kHz to 40 MHz | ≤ 1.5 ps at tt | 0.95 (estimate) | | | bench `model`, noise budget |
+| Bandwidth (−3 dB), N = 30 and 31 | 1.2 to 2.4 MHz | 1.68 to 1.84 | 1.60 to 1.67 | 1.88 to 1.99 | bench `model` (model fitted on the extracted cells) |
+| Phase margin, N = 30 and 31 | ≥ 55° | 63.8 to 64.0 | 59.5 to 59.7 | 59.4 to 59.7 | bench `model` |
+| Cold start to lock, N = 30 and 31 | ≤ 20 µs | 16.1 to 16.3 | 16.5 to 17.0 | 15.7 to 15.8 | bench `model`, with the logic |
+| Integrated jitter, 10 kHz to 40 MHz | ≤ 1.5 ps at tt | 0.94 (estimate) | 0.60 (estimate, not judged) | 1.52 (estimate, not judged) | bench `model`, noise budget |
 | Lock on transistors, 200 ps reference step | locked | locked | locked | locked | bench `loop`, settling run and ten-cycle runs, extracted |
-| Settled error less the pump's static offset | ±20 ps (project row) | −7.2 | −12.5 | −3.0 | bench `loop`, settling run |
-| Model against transistors on the step | ≤ 20 % | 2.5 | 5.1 | 8.7 | bench `loop`, settling run and model |
-| Supply power in lock | ≤ 36 mW at tt | 19.8 | 17.3 | 22.1 | bench `loop`, ten-cycle runs, extracted |
+| Settled error less the pump's static offset | ±20 ps (project row) | −0.3 | −4.3 | −0.7 | bench `loop`, settling run ended on the settled criterion |
+| Model against transistors on the step | ≤ 20 % | 3.0 | 6.3 | 9.7 | bench `loop`, settling run and model |
+| Supply power in lock | ≤ 36 mW at tt | 19.8 | 18.9 | 21.4 | bench `loop`, ten-cycle runs at N = 31, extracted |
 
 In the whole run of commit 15e53d5 the ten-cycle runs at ss lost lock: during the lead-in fb drove the reference input's 50 Ω and 100 fF, and after the switch a copy of that load, about four times the product's load on fb, and under it the divider's short output pulse at ss did not set the detector's feedback latch. The lead-in reference is now a voltage copy of fb that loads it with nothing, and the loop locks at every corner, with corrections of −1.69 / −1.06 / −2.50 mV at N = 30 and −1.70 / −1.11 / −2.55 mV at N = 31 (tt / ss / ff). The drive margin on fb at ss is therefore below 100 fF against the 30 fF route estimate, which stays an open item (`fb-drive`, `doc/loop.rst`).
 
