@@ -77,6 +77,8 @@ Each figure carries its run in ``summary.txt`` in the run folder, together with 
 Results
 -------
 
+In the whole CI run of commit 0261488 (``.ci/run`` on a clean clone, detector and pump extracted) the bench took its tunings, offset and model fit from its own runs at each corner and locked at tt, ss and ff. The settling run ended 272, 284 and 252 cycles after the step, with settled errors of −0.3, −4.3 and −0.7 ps from offsets of 26.6, 61.6 and 11.8 ps. The N = 31 runs counted 31 clock edges in every interval, and ``agreement_pct`` read 3.0, 6.3 and 9.7 %, ``power_mw`` 19.8, 18.9 and 21.4. Its ``cpu_s`` was 1814, 1598 and 1746 s (fit 380, 307 and 414 s, settling run 814, 745 and 783 s, the ten-cycle lead-in and its two runs 607, 536 and 536 s), read under the CI run's own load.
+
 The loop bench at tt on commit 065139e (``signoff sim signoff/jelra.toml loop --corner tt -j 1``, detector and pump extracted, the other transistor blocks on their schematics, the settling run's oscillator and dividers behavioural, tuning and offset from the stored characterisation) printed the figures below. It took 11 minutes of wall time with other benches running on the machine, so its CPU times may read up to twice those of an idle machine. The former form's figures come from the whole CI run of commit 499bc7f (settling run and ten-cycle figures) and from the idle-machine runs of commit cf631ef (CPU times), both on the same extracted cells. The ss and ff corners were not run in the present form.
 
 .. list-table::
