@@ -252,13 +252,10 @@ def ten_stop():
     return TEN_LEAD + (TEN_CYCLES + 3) * PERIOD
 
 
-def ten_lead_deck(circuit, vdd):
-    """Lead-in to a quarter period after the first feedback edge that follows TEN_LEAD, saved as a snapshot.
-
-    The switch edge is the next feedback edge, found by each run from the snapshot, because the restart from a
-    snapshot moved the tank's phase by some 30 ps at ss and the interval that holds the restart must not be counted.
-    """
-    return circuit + f""".control
+def lead_lines(vdd):
+    """Control lines of the lead-in: run past TEN_LEAD to a quarter period after the next feedback edge, which is
+    left in lead_edge."""
+    return f""".control
 set num_threads=1
 set numdgt=15
 set wr_singlescale
@@ -272,7 +269,16 @@ stop when time > $&savetime
 resume
 meas tran nextedge when v(fb)={vdd / 2} rise=last
 let lead_edge = nextedge
-let saved_time = time[length(time) - 1]
+"""
+
+
+def ten_lead_deck(circuit, vdd):
+    """Lead-in to a quarter period after the first feedback edge that follows TEN_LEAD, saved as a snapshot.
+
+    The switch edge is the next feedback edge, found by each run from the snapshot, because the restart from a
+    snapshot moved the tank's phase by some 30 ps at ss and the interval that holds the restart must not be counted.
+    """
+    return circuit + lead_lines(vdd) + f"""let saved_time = time[length(time) - 1]
 print lead_edge
 print saved_time
 snsave {SNAPSHOT}
@@ -319,22 +325,15 @@ quit 0
 
 
 def straight_ten_deck(circuit, vdd, offset, shift):
-    """The lead-in, the switch and the ten cycles in one run, as the bench ran them before the snapshot."""
+    """The lead-in, the switch and the ten cycles in one run, switched at the same edge as the snapshot runs."""
     placement = PERIOD - offset + shift - EDGE / 2 - SOURCE_DELAY
-    return circuit + f""".control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-stop when time > {TEN_LEAD:.4e}
-tran 1p {ten_stop():.4e} 0 {TEN_MAX_STEP:.1e}
-meas tran lastedge when v(fb)={vdd / 2} rise=last
-let switchtime = lastedge + {1.25 * PERIOD:.6e}
+    return circuit + lead_lines(vdd) + f"""let switchtime = lead_edge + {1.25 * PERIOD:.6e}
 delete all
 stop when time > $&switchtime
 resume
-meas tran nextedge when v(fb)={vdd / 2} rise=last
-let start = nextedge + {placement:.6e}
-echo switch_edge $&nextedge
+meas tran switchedge when v(fb)={vdd / 2} rise=last
+let start = switchedge + {placement:.6e}
+echo switch_edge $&switchedge
 alter rrefsource r=1e9
 alter rrefpulse r=1
 alter @vrefpulse[pulse] = [ 0 {vdd} $&start {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e} ]

@@ -415,9 +415,3 @@ def lock_tuning(table, details, divide, cpu=0.0):
     vtune, (f0, k1, k2, k3) = fit_band(*table[band], target, vtune)
     return Tuning(band=band, vtune=vtune, f0=f0, vfit=vtune, k1=k1, k2=k2, k3=k3,
                   ctune=tune_capacitance(details[band]), cpu_s=cpu)
-
-
-def tunings(corner, folder, divides=(30, 31)):
-    """Lock band, vtune and fitted curve for each N, from a sweep of the lock bands and their neighbours."""
-    table, details, _, cpu = lock_table(corner, folder, divides)
-    return {divide: lock_tuning(table, details, divide, cpu) for divide in divides}
