@@ -1,4 +1,4 @@
-"""Lock transient plot from a loop bench run folder: phase error and vctrl against time."""
+"""Lock transient plot from a make lock run folder: phase error and vctrl of the whole loop against time."""
 
 import sys
 from pathlib import Path
@@ -17,15 +17,15 @@ def read_summary(path):
 
 def plot(folder, output):
     folder = Path(folder)
-    errors = np.genfromtxt(folder / "phase_error.csv", delimiter=",", names=True)
-    vctrl = np.genfromtxt(folder / "vctrl.csv", delimiter=",", names=True)
+    errors = np.genfromtxt(folder / "whole" / "phase_error.csv", delimiter=",", names=True)
+    vctrl = np.genfromtxt(folder / "whole" / "vctrl.csv", delimiter=",", names=True)
     summary = read_summary(folder / "summary.txt")
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.4), dpi=100)
     top.plot(errors["time_s"] * 1e6, errors["phase_error_s"] * 1e12, ".-", markersize=2, linewidth=0.8)
     top.axvline(float(summary["step_time_us"]), color="grey", linestyle=":", linewidth=0.8)
     top.set_ylabel("fb - ref (ps)")
-    top.set_title(f"JELRA whole loop on transistors (schematic), {summary['corner']}, 200 ps reference step", fontsize=10)
+    top.set_title(f"JELRA whole loop on transistors, {summary['corner']}, 200 ps step after lock", fontsize=10)
     top.grid(alpha=0.3)
     bottom.plot(vctrl["time_s"] * 1e6, vctrl["vctrl_v"], linewidth=0.8)
     bottom.set_ylabel("vctrl (V)")

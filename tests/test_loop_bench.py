@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from jelra.benches.loop import EDGE, PERIOD, bit_pwl, reference_edges, reference_pwl
+from jelra.benches.loop import EDGE, PERIOD, bit_pwl, reference_pwl
 from jelra.characterise.oscillator import fit_band
 from jelra.measure.edges import agreement_pct, clock_counts, correction, crossings, divides_by
 
@@ -11,16 +11,6 @@ VDD = 1.8
 def pwl_waveform(text):
     values = np.array(text.split(), dtype=float)
     return values[0::2], values[1::2]
-
-
-def test_step_moves_reference_edges_earlier():
-    lead_in = np.array([10e-9, 16.25e-9])
-    rising = reference_edges(lead_in, 10, 4, 200e-12)
-    assert rising[:2] == pytest.approx(lead_in)
-    steps = np.diff(rising[2:])
-    assert steps[:3] == pytest.approx([PERIOD] * 3)
-    assert steps[3] == pytest.approx(PERIOD - 200e-12)
-    assert steps[4:] == pytest.approx([PERIOD] * 5)
 
 
 def test_pwl_crosses_mid_supply_half_an_edge_after_each_start():

@@ -6,6 +6,7 @@ import re
 import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
+from typing import NamedTuple
 
 import numpy as np
 
@@ -25,13 +26,6 @@ LOCK_SPREAD = 10e-12
 QUIET_CYCLES = 64
 OFFSET_BAND = 20e-12
 MODEL = spice.ROOT / "model" / "jelra_phase_feedback.va"
-
-# whole transistor loop (make lock)
-SETTLE = 1.2e-6
-MAX_STEP = 4e-12
-PRERUN = 150e-9
-STEP_CYCLE = 6
-CONTROLS = {"p3": 1, "p2": 1, "p1": 1, "p0": 0, "trim2": 1, "trim1": 0, "trim0": 0, "hold": 0, "en": 1}
 
 # settling run
 SETTLE_START = 2e-9
@@ -61,13 +55,6 @@ SNAPSHOT = "lead.snap"
 
 
 
-def reference_edges(lead_in, cycles, step_cycle, step):
-    """Rising edges: the lead-in edges as given, then one a period, step seconds earlier from step_cycle on."""
-    periodic = lead_in[-1] + PERIOD * np.arange(1, cycles + 1)
-    periodic[step_cycle:] -= step
-    return np.concatenate([lead_in, periodic])
-
-
 def reference_pwl(rising, vdd):
     """Square wave with real edges; each high phase lasts half a period or up to the next edge."""
     points = [(0.0, 0.0)]
@@ -93,65 +80,6 @@ def bit_pwl(changes, vdd, edge=EDGE):
     return " ".join(f"{time:.6e} {value:g}" for time, value in points)
 
 
-# whole loop on transistors
-
-def whole_deck(corner, band, vtune, reference, stop, save_all):
-    """reference is a PWL list, or None to feed the detector its own feedback edges."""
-    bits = {f"b{index}": (band >> index) & 1 for index in range(4)} | CONTROLS
-    sources = "\n".join(f"v{name} {name} 0 {{{'vdd' if level else 0}}}" for name, level in bits.items())
-    probes = "v(ref) v(fb) v(vctrl) v(refo) v(wide) i(vsupply)" if save_all else "v(ref) v(fb) v(vctrl)"
-    # the free run feeds the detector a voltage copy of its own feedback, which draws no current from fb,
-    # so fb carries the same load in the free and the closed run
-    source = f"vrefsource refsource 0 pwl({reference})" if reference else "efbcopy fbcopy 0 fb 0 1\nrrefsource fbcopy refsource 1"
-    return f"""* jelra loop at {corner.name}
-{corner.preamble('jelra_divider.spice', 'jelra_coil.spice', 'converter_clock_load.spice', 'jelra_pll.spice')}
-vsupply vdd 0 {{vdd}}
-{sources}
-
-* reference through its source impedance
-{source}
-rref refsource ref 50
-cref ref 0 100f
-
-xpll vdd 0 ref en hold b0 b1 b2 b3 p0 p1 p2 p3 trim0 trim1 trim2 clkp clkn refo wide vctrl fb fbclk jelra_pll
-cfbclk fbclk 0 5f
-xload clkp clkn 0 converter_clock_load
-cfb fb 0 5f
-
-.ic v(vctrl)={vtune:.4f} v(xpll.xlpf.nz)={vtune:.4f} v(xpll.tankp)={{vdd/2+0.1}} v(xpll.tankn)={{vdd/2-0.1}}
-.options method=trap klu
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save {probes}
-tran 1p {stop:.4e} 0 {MAX_STEP:.1e}
-rusage totcputime
-wrdata loop.dat {probes}
-.endc
-"""
-
-
-def free_run(corner, folder, band, vtune, name):
-    """Reference-pin edges with the detector fed its own feedback, so the pump stays balanced and vtune holds."""
-    spice.run(whole_deck(corner, band, vtune, None, PRERUN, False), folder, name)
-    data = spice.read_wrdata(folder / "loop.dat", ["time", "v(ref)"])
-    rising = edges.crossings(data["time"], data["v(ref)"], corner.vdd / 2)
-    if len(rising) < 4:
-        raise spice.SimulationError(f"the divider gave {len(rising)} edges in {PRERUN * 1e9:.0f} ns of free run")
-    return rising
-
-
-def preset(corner, folder, table, band, vtune):
-    """vtune corrected once by the free-running feedback period, and the feedback edges at that vtune."""
-    rising = free_run(corner, folder, band, vtune, "prerun1")
-    frequency = DIVIDE / np.diff(rising[-3:]).mean()
-    control, tuning = table[band]
-    gain = np.interp(vtune, control, np.gradient(tuning, control))
-    vtune += (DIVIDE * FREF - frequency) / gain
-    return vtune, free_run(corner, folder, band, vtune, "prerun2"), frequency
-
-
 def write_traces(folder, errors, time, vctrl):
     """Phase error at each reference edge and a thinned vctrl record, for the plots."""
     with open(folder / "phase_error.csv", "w", newline="") as stream:
@@ -161,38 +89,6 @@ def write_traces(folder, errors, time, vctrl):
     keep = slice(None, None, max(1, len(time) // 4000))
     np.savetxt(folder / "vctrl.csv", np.column_stack([time[keep], vctrl[keep]]), delimiter=",",
                header="time_s,vctrl_v", comments="")
-
-
-def closed_loop(corner, folder, band, vtune, offset, lead_in, settle=SETTLE):
-    """The closed-loop run with the step, judged by the lock criterion. Returns the figures and writes the traces."""
-    cycles = STEP_CYCLE + int(settle / PERIOD) + 2
-    rising = reference_edges(lead_in - offset, cycles, STEP_CYCLE, STEP)
-    step_time = rising[len(lead_in) + STEP_CYCLE]
-    ramps = rising - (EDGE / 2 + SOURCE_DELAY)
-    _, cpu = spice.run(whole_deck(corner, band, vtune, reference_pwl(ramps, corner.vdd), step_time + settle, True), folder, "loop")
-
-    data = spice.read_wrdata(folder / "loop.dat", ["time", "v(ref)", "v(fb)", "v(vctrl)", "i(vsupply)"])
-    time = data["time"]
-    ref_edges = edges.crossings(time, data["v(ref)"], corner.vdd / 2)
-    ref_edges = ref_edges[ref_edges < time[-1] - PERIOD / 2]
-    fb_edges = edges.crossings(time, data["v(fb)"], corner.vdd / 2)
-    state = edges.lock_state(ref_edges, fb_edges, PERIOD, LOCK_CYCLES, LOCK_SPREAD)
-    errors = edges.phase_errors(ref_edges, fb_edges, PERIOD)
-
-    window = time >= ref_edges[-LOCK_CYCLES - 1]
-    supply = -data["i(vsupply)"][window]
-    power = corner.vdd * np.trapezoid(supply, time[window]) / (time[window][-1] - time[window][0])
-
-    write_traces(folder, errors, time, data["v(vctrl)"])
-    return {
-        "locked": int(state.locked),
-        "power_mw": power * 1e3,
-        "lock_spread_ps": state.spread * 1e12,
-        "lock_offset_ps": state.offset * 1e12,
-        "vctrl_final_v": data["v(vctrl)"][-1],
-        "step_time_us": step_time * 1e6,
-        "cpu_s": cpu,
-    }
 
 
 # ten cycles on transistors
@@ -478,12 +374,12 @@ def pair(corner, folder, tuning, offset):
 
 # settling run
 
-def compile_model(folder):
+def compile_model(folder, source=MODEL):
     folder.mkdir(parents=True, exist_ok=True)
-    target = folder / "jelra_phase_feedback.osdi"
-    done = subprocess.run(["openvaf", str(MODEL), "-o", str(target)], capture_output=True, text=True)
+    target = folder / f"{source.stem}.osdi"
+    done = subprocess.run(["openvaf", str(source), "-o", str(target)], capture_output=True, text=True)
     if done.returncode != 0 or not target.is_file():
-        raise spice.SimulationError(f"openvaf failed on {MODEL.name}: {done.stderr.strip() or done.stdout.strip()}")
+        raise spice.SimulationError(f"openvaf failed on {source.name}: {done.stderr.strip() or done.stdout.strip()}")
     return target
 
 
@@ -524,30 +420,24 @@ def logic_lines(folder, band, reference, vdd):
 SETTLE_PROBES = "v(ref) v(fb) v(vctrl) v(wide) v(lock) v(hold) i(vsupply)"
 
 
-def settle_circuit(corner, tuning, phase0, reference_lines, logic_text, options=""):
-    vdd = corner.vdd
+class Feedback(NamedTuple):
+    """The part of the settling deck that turns vctrl into fb and fbclk, and what it needs."""
+
+    parents: tuple  # files of blocks/ that sit above the configured cells
+    sinks: str  # what takes the bias currents that the part does not use
+    lines: str
+    models: tuple  # compiled Verilog-A models to load
+    ic: str  # initial conditions besides vctrl and the filter
+
+
+def behavioural_feedback(corner, tuning, phase0, folder):
+    """Oscillator and dividers behavioural, fitted at the corner, through the divider's own output stages."""
     pulse = FEEDBACK_PULSE / PERIOD
     slope = 2 * np.pi * np.sin(np.pi * pulse) * FREF
     model = (f"f0={tuning.f0:.6e} vfit={tuning.vfit:.5f} k1={tuning.k1:.6e} k2={tuning.k2:.6e} k3={tuning.k3:.6e} "
-             f"divide={DIVIDE} fref={FREF:.6e} cin={tuning.ctune:.4e} vdd={vdd} pulse={pulse:.5f} "
+             f"divide={DIVIDE} fref={FREF:.6e} cin={tuning.ctune:.4e} vdd={corner.vdd} pulse={pulse:.5f} "
              f"sharpness={2.2 / (slope * FEEDBACK_EDGE):.1f} clock_lag={CLOCK_LAG} phase0={phase0:.6f}")
-    return f"""* jelra settling run at {corner.name}
-{corner.preamble()}
-vsupply vdd 0 {{vdd}}
-ven en 0 {{vdd}}
-
-* bias, detector, pump and filter on transistors
-xbias vdd 0 en ibcp ibvco ibbuf ibcml vmid jelra_bias
-vibvco ibvco vdd 0
-vibbuf ibbuf vdd 0
-vibcml ibcml vdd 0
-xpfd vdd 0 ref fb refo up dn wide jelra_pfd
-xcp vdd 0 ibcp up dn hold vmid trim0 trim1 trim2 vctrl jelra_cp
-xlpf vctrl 0 jelra_lpf
-xrefo refo 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xwide wide 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-
-* oscillator and dividers, behavioural, fitted at the corner
+    lines = f"""* oscillator and dividers, behavioural, fitted at the corner
 nosc vctrl 0 fbdrive clkdrive excess phasefeedback
 .model phasefeedback jelra_phase_feedback {model}
 
@@ -561,7 +451,27 @@ xkn1 fbclkb clkdrive 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 
 xkp2 fbclk fbclkb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xkn2 fbclk fbclkb 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 cwfb fb 0 30f
-cwfbclk fbclk 0 20f
+cwfbclk fbclk 0 20f"""
+    sinks = "vibvco ibvco vdd 0\nvibbuf ibbuf vdd 0\nvibcml ibcml vdd 0"
+    return Feedback((), sinks, lines, (compile_model(folder),), "")
+
+
+def settle_circuit(corner, tuning, reference_lines, logic_text, feedback, options=""):
+    return f"""* jelra settling run at {corner.name}
+{corner.preamble(*feedback.parents)}
+vsupply vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+
+* bias, detector, pump and filter on transistors
+xbias vdd 0 en ibcp ibvco ibbuf ibcml vmid jelra_bias
+{feedback.sinks}
+xpfd vdd 0 ref fb refo up dn wide jelra_pfd
+xcp vdd 0 ibcp up dn hold vmid trim0 trim1 trim2 vctrl jelra_cp
+xlpf vctrl 0 jelra_lpf
+xrefo refo 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xwide wide 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
+{feedback.lines}
 
 * reference through its source impedance
 {reference_lines}
@@ -571,28 +481,12 @@ cref ref 0 100f
 * logic
 {logic_text}
 
-.ic v(vctrl)={tuning.vtune:.4f} v(xlpf.nz)={tuning.vtune:.4f}
+.ic v(vctrl)={tuning.vtune:.4f} v(xlpf.nz)={tuning.vtune:.4f}{feedback.ic}
 .options method=trap {options}
 """
 
 
-def settle_deck(corner, tuning, osdi, reference, phase0, stop, max_step, logic_text, options=""):
-    """A settling-run deck of fixed length with the reference as a PWL list."""
-    circuit = settle_circuit(corner, tuning, phase0, f"vrefsource refsource 0 pwl({reference})", logic_text, options)
-    return circuit + f""".control
-pre_osdi {osdi}
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save {SETTLE_PROBES}
-tran 1p {stop:.4e} 0 {max_step:.1e}
-rusage totcputime
-wrdata settle.dat {SETTLE_PROBES}
-.endc
-"""
-
-
-def stepped_control(osdi, vdd, max_step, cap=SETTLE_CAP_CYCLES):
+def stepped_control(models, vdd, max_step, cap=SETTLE_CAP_CYCLES, lock_cycles=LOCK_CAP_CYCLES):
     """Runs until the logic declares lock, moves the reference 200 ps earlier from the next edge on, then runs a
     chunk of cycles at a time until the settled criterion holds over the last cycles or the cap is reached.
 
@@ -607,11 +501,11 @@ def stepped_control(osdi, vdd, max_step, cap=SETTLE_CAP_CYCLES):
     level = vdd / 2
     base = SETTLE_START - STEP
     swap = base - EDGE / 2 - SOURCE_DELAY - SWAP_LEAD
-    lock_cap = SETTLE_START + LOCK_CAP_CYCLES * PERIOD
-    stop = SETTLE_START + (LOCK_CAP_CYCLES + cap + 8) * PERIOD
+    lock_cap = SETTLE_START + lock_cycles * PERIOD
+    stop = SETTLE_START + (lock_cycles + cap + 8) * PERIOD
+    loads = "".join(f"pre_osdi {model}\n" for model in models)
     return f""".control
-pre_osdi {osdi}
-set num_threads=1
+{loads}set num_threads=1
 set numdgt=15
 set wr_singlescale
 set wr_vecnames
@@ -706,7 +600,8 @@ wrdata settle.dat {SETTLE_PROBES}
 """
 
 
-def stepped_deck(corner, tuning, osdi, phase0, logic_text, max_step=SETTLE_MAX_STEP, options=""):
+def stepped_deck(corner, tuning, phase0, logic_text, feedback, max_step=SETTLE_MAX_STEP, options="",
+                 lock_cycles=LOCK_CAP_CYCLES):
     vdd = corner.vdd
     shape = f"{EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e}"
     start = SETTLE_START - EDGE / 2 - SOURCE_DELAY
@@ -714,8 +609,8 @@ def stepped_deck(corner, tuning, osdi, phase0, logic_text, max_step=SETTLE_MAX_S
 rrefsource reference refsource 1
 vstepped stepped 0 pulse(0 {vdd} {start - STEP:.6e} {shape})
 rrefstep stepped refsource 1e9"""
-    circuit = settle_circuit(corner, tuning, phase0, reference, logic_text, options)
-    return circuit + stepped_control(osdi, vdd, max_step)
+    circuit = settle_circuit(corner, tuning, reference, logic_text, feedback, options)
+    return circuit + stepped_control(feedback.models, vdd, max_step, lock_cycles=lock_cycles)
 
 
 def reference_pins(count):
@@ -723,13 +618,13 @@ def reference_pins(count):
     return SETTLE_START + PERIOD * np.arange(count)
 
 
-def settle_timing(log):
+def settle_timing(log, lock_cycles=LOCK_CAP_CYCLES):
     """Lock time, step edge, end time and verdict that the settling run printed.
 
     Returns a dict, or raises when the logic did not declare lock within the cap.
     """
     if not re.search(r"(?m)^lock_time = ", log):
-        raise spice.SimulationError(f"the logic did not declare lock within {LOCK_CAP_CYCLES} reference cycles")
+        raise spice.SimulationError(f"the logic did not declare lock within {lock_cycles} reference cycles")
     values = printed(log, ["lock_time", "step_cycle", "settle_end_time", "judged", "settled"])
     for name in ("step_cycle", "judged", "settled"):
         if values[name] != round(values[name]):
@@ -755,15 +650,19 @@ def settle_drift(errors):
     return float(means[0] - means[1]), float(means[1] - means[2])
 
 
-def settle(corner, folder, tuning, offset, max_step=SETTLE_MAX_STEP, options="", name="settle"):
-    """The settling run through the 200 ps step. Returns figures, the phase errors, the run's timing and faults."""
-    osdi = compile_model(folder)
+def settle(corner, folder, tuning, offset, max_step=SETTLE_MAX_STEP, options="", name="settle",
+           form=behavioural_feedback, lock_cycles=LOCK_CAP_CYCLES):
+    """The settling run through the 200 ps step. Returns figures, the phase errors, the run's timing and faults.
 
+    form gives the part from vctrl to fb and fbclk; by default the oscillator and dividers are behavioural.
+    """
     # feedback pin edges placed at the reference pins plus the offset, less the two output stages
     phase0 = -((SETTLE_START + offset - 2 * STAGE_DELAY) * FREF) % 1.0
+    feedback = form(corner, tuning, phase0, folder)
     logic_text = logic_lines(folder, tuning.band, reference_pins(CTRL_WRITE_CYCLE + 2), corner.vdd)
-    log, cpu = spice.run(stepped_deck(corner, tuning, osdi, phase0, logic_text, max_step, options), folder, name)
-    timing = settle_timing(log)
+    deck = stepped_deck(corner, tuning, phase0, logic_text, feedback, max_step, options, lock_cycles)
+    log, cpu = spice.run(deck, folder, name)
+    timing = settle_timing(log, lock_cycles)
     step_time = timing["step_time"]
 
     data = spice.read_wrdata(folder / "settle.dat", ["time", "v(ref)", "v(fb)", "v(vctrl)", "v(wide)", "v(lock)"])
