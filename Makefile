@@ -6,7 +6,7 @@ LOCK_OUT := build/signoff/lock
 LOCK_DIR := $(LOCK_OUT)/spec/lock/tt
 LAYOUTS := $(patsubst layout/%.py,build/layout/%.gds,$(wildcard layout/jelra_*.py))
 
-.PHONY: setup layout test lock spur-matched pair bench clean
+.PHONY: setup layout test lock spur-matched bench clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -30,9 +30,6 @@ lock: setup layout
 
 spur-matched: setup layout
 	for corner in tt ss ff; do signoff sim make/spur_matched.toml spur_matched --corner $$corner -j 1 --out build/signoff/spur_matched_$$corner || exit 1; done
-
-pair: setup layout
-	for corner in tt ss ff; do signoff sim make/pair.toml pair --corner $$corner -j 1 --out build/signoff/pair_$$corner || exit 1; done
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

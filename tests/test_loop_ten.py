@@ -5,13 +5,16 @@ import pytest
 
 from jelra import spice
 from jelra.benches import loop
+from jelra.measure.edges import crossings
 
 N = loop.TEN_DIVIDE
+VDD = 1.8
+PERIOD = loop.PERIOD
 
 
-def run(counts, charge, power=0.02, resumed=36.27e-9, switch=40.13e-9):
-    return {"counts": np.array(counts), "charge_v": charge, "power": power, "cpu": 100.0, "resumed": resumed,
-            "switch": switch, "first_error": 50e-12}
+def run(counts, charge, power=0.02, switch=40.13e-9):
+    return {"counts": np.array(counts), "charge_v": charge, "power": power, "cpu": 100.0, "switch": switch,
+            "first_error": 50e-12}
 
 
 def test_ten_cycles_known_answer():
@@ -41,53 +44,47 @@ def test_a_short_count_in_either_run_fails():
         assert figures["ten_ok"] == 0
 
 
-def test_runs_resumed_at_different_times_fail():
-    with pytest.raises(spice.SimulationError, match="resumed"):
-        loop.ten_cycles(run([N] * 11, -0.9e-3, resumed=36.27e-9), run([N] * 11, 0.8e-3, resumed=36.28e-9))
-
-
 def test_runs_switched_at_different_edges_fail():
     with pytest.raises(spice.SimulationError, match="switched"):
         loop.ten_cycles(run([N] * 11, -0.9e-3, switch=40.13e-9), run([N] * 11, 0.8e-3, switch=40.14e-9))
 
 
-# snapshot of the lead-in
+# the ten-cycle deck's switch on ideal sources
 
-def snapshot_deck(xspice):
-    device = ("abuffer a b gate\n.model gate d_buffer(rise_delay=1e-12 fall_delay=1e-12)\n"
-              "adac [b] [c] back\n.model back dac_bridge\naadc [out] [a] front\n.model front adc_bridge\n"
-              if xspice else "")
-    return f"""* snapshot
-v1 in 0 pulse(0 1 1n 0.1n 0.1n 2n 5n)
-r1 in out 1k
-c1 out 0 1p
-{device}.control
-stop when time > 12n
-tran 1p 30n 0 10p
-snsave {loop.SNAPSHOT}
-.endc
-.end
+def switch_circuit(first_fb):
+    """The reference network of the ten-cycle circuit, with fb a pulse train of the reference period."""
+    return f"""* ten-cycle switch
+vfb fb 0 pulse(0 {VDD} {first_fb:.6e} {loop.EDGE:.3e} {loop.EDGE:.3e} 1e-9 {PERIOD:.6e})
+rfb fb 0 1k
+vrefpulse refpulse 0 pulse(0 {VDD} 1 {loop.EDGE:.3e} {loop.EDGE:.3e} {PERIOD / 2 - loop.EDGE:.6e} {PERIOD:.6e})
+rrefpulse refpulse refsource 1e9
+efbcopy fbcopy 0 fb 0 1
+rrefsource fbcopy refsource 1
+rref refsource ref 50
+cref ref 0 100f
 """
 
 
-@pytest.mark.parametrize("xspice", [False, True])
-def test_snapshot_check(tmp_path, xspice):
-    (tmp_path / "lead.sp").write_text(snapshot_deck(xspice))
-    done = subprocess.run(["ngspice", "-b", "lead.sp"], cwd=tmp_path, capture_output=True, text=True)
+@pytest.mark.parametrize("shift", [loop.TEN_DELTA, -loop.TEN_DELTA])
+def test_the_reference_follows_the_switch_edge_by_a_period_less_the_offset(tmp_path, shift):
+    offset = 30e-12
+    first_fb = 1.3e-9
+    deck = loop.ten_deck(switch_circuit(first_fb), VDD, offset, shift).replace(loop.TEN_PROBES, "v(ref) v(fb)")
+    (tmp_path / "ten.sp").write_text(deck + ".end\n")
+    done = subprocess.run(["ngspice", "-b", "ten.sp"], cwd=tmp_path, capture_output=True, text=True)
     log = done.stdout + done.stderr
-    path = tmp_path / loop.SNAPSHOT
-    if xspice:
-        with pytest.raises(spice.SimulationError, match="no snapshot"):
-            loop.check_snapshot(path, log)
-    else:
-        loop.check_snapshot(path, log)
+    assert done.returncode == 0, log[-2000:]
+    switch = loop.printed(log, ["switch_edge"])["switch_edge"]
 
+    # the fb edges cross mid-supply half an edge after each start; the last before TEN_LEAD, then two periods on
+    fb_edges = first_fb + loop.EDGE / 2 + PERIOD * np.arange(40)
+    last = fb_edges[fb_edges <= loop.TEN_LEAD][-1]
+    assert switch == pytest.approx(last + 2 * PERIOD, abs=1e-13)
 
-def test_an_empty_or_old_snapshot_fails(tmp_path):
-    path = tmp_path / loop.SNAPSHOT
-    path.write_bytes(b"")
-    with pytest.raises(spice.SimulationError, match="no snapshot"):
-        loop.check_snapshot(path, f"Snapshot saved to {loop.SNAPSHOT}.")
-    path.write_bytes(b"old")
-    with pytest.raises(spice.SimulationError, match="no snapshot"):
-        loop.check_snapshot(path, "Warning: snsave not implemented for XSPICE A devices.")
+    data = spice.read_wrdata(tmp_path / "ten.dat", ["time", "v(ref)", "v(fb)"])
+    ref = crossings(data["time"], data["v(ref)"], VDD / 2)
+    after = ref[ref > switch + PERIOD / 2]
+    assert after.size >= loop.TEN_CYCLES
+    assert after[0] - switch == pytest.approx(PERIOD - offset + shift, abs=2e-12)
+    assert np.diff(after) == pytest.approx([PERIOD] * (after.size - 1), abs=1e-12)
+    assert data["time"][-1] == pytest.approx(switch + (loop.TEN_CYCLES + 1) * PERIOD, abs=5e-12)

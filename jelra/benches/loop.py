@@ -51,7 +51,6 @@ TEN_LEAD = 30e-9
 TEN_DELTA = 50e-12
 TEN_MAX_STEP = 4e-12
 TEN_PROBES = "v(ref) v(fb) v(xpll.ck) v(vctrl) v(xpll.xlpf.nz) i(vsupply)"
-SNAPSHOT = "lead.snap"
 
 
 
@@ -108,10 +107,7 @@ def printed(text, names):
 
 
 def ten_circuit(corner, divide, band, vtune):
-    """The whole loop with the detector fed its own feedback and a pulse reference held off, without analysis.
-
-    The circuit keeps the default sparse solver, because ngspice 45 crashes in snload on a snapshot taken with KLU.
-    """
+    """The whole loop with the detector fed its own feedback and a pulse reference held off, without analysis."""
     program = divide - 16
     bits = {f"b{index}": (band >> index) & 1 for index in range(4)}
     bits |= {f"p{index}": (program >> index) & 1 for index in range(3, -1, -1)}
@@ -145,13 +141,22 @@ xwide wide 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 
 def ten_stop():
-    return TEN_LEAD + (TEN_CYCLES + 3) * PERIOD
+    """The analysis' final time, which every run stops short of: the switch edge lies at most two periods past
+    TEN_LEAD, and the run ends TEN_CYCLES + 1 periods after it."""
+    return TEN_LEAD + (TEN_CYCLES + 4) * PERIOD
 
 
-def lead_lines(vdd):
-    """Control lines of the lead-in: run past TEN_LEAD to a quarter period after the next feedback edge, which is
-    left in lead_edge."""
-    return f""".control
+def ten_deck(circuit, vdd, offset, shift):
+    """Lead-in, switch and ten cycles in one run.
+
+    The lead-in runs past TEN_LEAD to the last feedback edge before it and on for two and a quarter periods; the
+    last feedback edge by then is the switch edge. The detector's reference input then moves from the copy of fb to
+    a 160 MHz pulse whose first edge comes one period after the switch edge, less the offset, plus shift, and the
+    run ends TEN_CYCLES + 1 periods after the switch edge. Up to the switch the decks of the two runs are the same,
+    so both switch at the same edge.
+    """
+    placement = PERIOD - offset + shift - EDGE / 2 - SOURCE_DELAY
+    return circuit + f""".control
 set num_threads=1
 set numdgt=15
 set wr_singlescale
@@ -159,81 +164,20 @@ set wr_vecnames
 stop when time > {TEN_LEAD:.4e}
 tran 1p {ten_stop():.4e} 0 {TEN_MAX_STEP:.1e}
 meas tran lastedge when v(fb)={vdd / 2} rise=last
-let savetime = lastedge + {1.25 * PERIOD:.6e}
+let switchtime = lastedge + {2.25 * PERIOD:.6e}
 delete all
-stop when time > $&savetime
+stop when time > $&switchtime
 resume
-meas tran nextedge when v(fb)={vdd / 2} rise=last
-let lead_edge = nextedge
-"""
-
-
-def ten_lead_deck(circuit, vdd):
-    """Lead-in to a quarter period after the first feedback edge that follows TEN_LEAD, saved as a snapshot.
-
-    The switch edge is the next feedback edge, found by each run from the snapshot, because the restart from a
-    snapshot moved the tank's phase by some 30 ps at ss and the interval that holds the restart must not be counted.
-    """
-    return circuit + lead_lines(vdd) + f"""let saved_time = time[length(time) - 1]
-print lead_edge
-print saved_time
-snsave {SNAPSHOT}
-rusage totcputime
-wrdata lead.dat {TEN_PROBES}
-.endc
-"""
-
-
-def ten_continuation(vdd, lead_edge, placement):
-    """Loads the lead-in's snapshot, runs to the next feedback edge (the switch edge), switches the detector to the
-    pulse reference placed from that edge and runs ten reference cycles more.
-
-    snload refuses to start while a circuit is loaded, and ngspice takes a deck for a script only when its
-    title holds the word script. quit ends the run, because batch mode fails a deck without a netlist.
-    """
-    return f"""* jelra ten-cycle continuation script
-.control
-set num_threads=1
-set numdgt=15
-set wr_singlescale
-set wr_vecnames
-snload ../lead/circuit.cir ../lead/{SNAPSHOT}
-stop when time > {lead_edge + 1.25 * PERIOD:.15e}
-resume
-let resumed_time = time[0]
-meas tran nextedge when v(fb)={vdd / 2} rise=last
-let switch_edge = nextedge
-let start = nextedge + {placement:.15e}
-let endtime = nextedge + {(TEN_CYCLES + 1) * PERIOD:.6e}
-print resumed_time
+meas tran switchedge when v(fb)={vdd / 2} rise=last
+let switch_edge = switchedge
+let start = switchedge + {placement:.15e}
+let endtime = switchedge + {(TEN_CYCLES + 1) * PERIOD:.6e}
 print switch_edge
 alter rrefsource r=1e9
 alter rrefpulse r=1
 alter @vrefpulse[pulse] = [ 0 {vdd} $&start {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e} ]
 delete all
 stop when time > $&endtime
-resume
-rusage totcputime
-wrdata ten.dat {TEN_PROBES}
-quit 0
-.endc
-"""
-
-
-def straight_ten_deck(circuit, vdd, offset, shift):
-    """The lead-in, the switch and the ten cycles in one run, switched at the same edge as the snapshot runs."""
-    placement = PERIOD - offset + shift - EDGE / 2 - SOURCE_DELAY
-    return circuit + lead_lines(vdd) + f"""let switchtime = lead_edge + {1.25 * PERIOD:.6e}
-delete all
-stop when time > $&switchtime
-resume
-meas tran switchedge when v(fb)={vdd / 2} rise=last
-let start = switchedge + {placement:.6e}
-echo switch_edge $&switchedge
-alter rrefsource r=1e9
-alter rrefpulse r=1
-alter @vrefpulse[pulse] = [ 0 {vdd} $&start {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e} ]
-delete all
 resume
 rusage totcputime
 wrdata ten.dat {TEN_PROBES}
@@ -265,64 +209,21 @@ def ten_cycle_figures(data, start, vdd, name):
             "ref": ref[:TEN_CYCLES], "fb": fb[fb <= window + PERIOD / 2]}
 
 
-def check_snapshot(path, log):
-    """Raises unless the run wrote the snapshot at path. ngspice writes none, and only warns, for a deck with an
-    XSPICE device, so the caller deletes any old one first."""
-    if not path.is_file() or path.stat().st_size == 0 or f"Snapshot saved to {path.name}." not in log:
-        raise spice.SimulationError(f"the lead-in wrote no snapshot {path}")
-
-
-def ten_lead_in(corner, folder, band, vtune):
-    """The shared lead-in. Returns the switch edge, the snapshot's time and the CPU seconds."""
-    folder.mkdir(parents=True, exist_ok=True)
-    snapshot = folder / SNAPSHOT
-    snapshot.unlink(missing_ok=True)
-    circuit = ten_circuit(corner, TEN_DIVIDE, band, vtune)
-    (folder / "circuit.cir").write_text(circuit + ".end\n")
-    log, cpu = spice.run(ten_lead_deck(circuit, corner.vdd), folder, "lead")
-
-    check_snapshot(snapshot, log)
-    values = printed(log, ["lead_edge", "saved_time"])
-    return {"edge": values["lead_edge"], "saved": values["saved_time"], "cpu": cpu}
-
-
-def ten_continuation_run(corner, folder, lead, offset, shift):
-    """One run from the lead-in's snapshot with the reference at +shift or -shift."""
+def ten_run(corner, folder, band, vtune, offset, shift):
+    """One ten-cycle run with the reference at +shift or -shift."""
     name = "plus" if shift > 0 else "minus"
-    placement = PERIOD - offset + shift - EDGE / 2 - SOURCE_DELAY
-    log, cpu = spice.run(ten_continuation(corner.vdd, lead["edge"], placement), folder / name, name)
-    if re.search(r"(?m)^(Unable to read|size for vector|expected \d+, but got|loaded num)", log):
-        raise spice.SimulationError(f"{name}: snload did not read the snapshot back; see {folder / name / name}.log")
-    values = printed(log, ["resumed_time", "switch_edge"])
-    resumed, switch = values["resumed_time"], values["switch_edge"]
-    if not lead["edge"] + 0.75 * PERIOD < switch < lead["edge"] + 1.25 * PERIOD:
-        raise spice.SimulationError(f"{name}: the switch edge at {switch * 1e9:.4f} ns is not one period after the "
-                                    f"lead-in's last feedback edge at {lead['edge'] * 1e9:.4f} ns")
-    if not lead["saved"] - 1e-15 <= resumed <= lead["saved"] + TEN_MAX_STEP:
-        raise spice.SimulationError(f"{name}: resumed at {resumed * 1e9:.6f} ns, the snapshot holds "
-                                    f"{lead['saved'] * 1e9:.6f} ns")
-    before = spice.read_wrdata(folder / "lead" / "lead.dat", TEN_COLUMNS)
-    after = spice.read_wrdata(folder / name / "ten.dat", TEN_COLUMNS)
-    data = {column: np.concatenate([before[column], after[column]]) for column in TEN_COLUMNS}
-    return ten_cycle_figures(data, switch, corner.vdd, name) | {"cpu": cpu, "resumed": resumed}
-
-
-def straight_ten_run(corner, folder, band, vtune, offset, shift):
-    """The same ten cycles from a run of its own, for the pair with the snapshot form."""
-    name = f"straight_{'plus' if shift > 0 else 'minus'}"
     circuit = ten_circuit(corner, TEN_DIVIDE, band, vtune)
-    log, cpu = spice.run(straight_ten_deck(circuit, corner.vdd, offset, shift), folder / name, name)
-    switch = [line.split()[1] for line in log.splitlines() if line.startswith("switch_edge")]
-    if len(switch) != 1:
-        raise spice.SimulationError(f"{name}: the feedback edge at the reference switch was not found")
+    log, cpu = spice.run(ten_deck(circuit, corner.vdd, offset, shift), folder / name, name)
+    switch = printed(log, ["switch_edge"])["switch_edge"]
+    if not TEN_LEAD + 0.75 * PERIOD < switch < TEN_LEAD + 2.25 * PERIOD:
+        raise spice.SimulationError(f"{name}: the switch edge at {switch * 1e9:.4f} ns is not the second feedback "
+                                    f"edge after {TEN_LEAD * 1e9:.0f} ns")
     data = spice.read_wrdata(folder / name / "ten.dat", TEN_COLUMNS)
-    return ten_cycle_figures(data, float(switch[0]), corner.vdd, name) | {"cpu": cpu}
+    return ten_cycle_figures(data, switch, corner.vdd, name) | {"cpu": cpu}
 
 
 def ten_cycles(plus, minus):
-    """Counts, correction sign and power of the two runs from the shared lead-in."""
-    if abs(plus["resumed"] - minus["resumed"]) > 1e-15:
-        raise spice.SimulationError(f"the two runs resumed {(plus['resumed'] - minus['resumed']) * 1e12:.4f} ps apart")
+    """Counts, correction sign and power of the two runs, which must switch at the same feedback edge."""
     if abs(plus["switch"] - minus["switch"]) > 1e-15:
         raise spice.SimulationError(f"the two runs switched {(plus['switch'] - minus['switch']) * 1e12:.4f} ps apart")
     difference, right = edges.correction(plus["charge_v"], minus["charge_v"])
@@ -343,33 +244,6 @@ def ten_cycles(plus, minus):
     figures["ten_ok"] = int(figures[f"{tag}_count_ok"] and figures[f"{tag}_sign_ok"])
     figures["power_mw"] = figures[f"{tag}_power_mw"]
     return figures
-
-
-def pair(corner, folder, tuning, offset):
-    """The +delta run from the snapshot against the same run done straight through."""
-    band, vtune = tuning[TEN_DIVIDE].band, tuning[TEN_DIVIDE].vtune
-    with ProcessPoolExecutor(max_workers=2) as pool:
-        straight = pool.submit(straight_ten_run, corner, folder, band, vtune, offset, TEN_DELTA)
-        lead = ten_lead_in(corner, folder / "lead", band, vtune)
-        loaded = ten_continuation_run(corner, folder, lead, offset, TEN_DELTA)
-        straight = straight.result()
-    ref = min(loaded["ref"].size, straight["ref"].size)
-    fb = min(loaded["fb"].size, straight["fb"].size)
-    return {
-        "switch_difference_ps": (loaded["switch"] - straight["switch"]) * 1e12,
-        "ref_edge_difference_ps": float(np.max(np.abs(loaded["ref"][:ref] - straight["ref"][:ref]))) * 1e12,
-        "fb_edge_difference_ps": float(np.max(np.abs(loaded["fb"][:fb] - straight["fb"][:fb]))) * 1e12,
-        "fb_edges_snapshot": loaded["fb"].size,
-        "fb_edges_straight": straight["fb"].size,
-        "counts_equal": int(np.array_equal(loaded["counts"], straight["counts"])),
-        "charge_snapshot_mv": loaded["charge_v"] * 1e3,
-        "charge_straight_mv": straight["charge_v"] * 1e3,
-        "power_snapshot_mw": loaded["power"] * 1e3,
-        "power_straight_mw": straight["power"] * 1e3,
-        "lead_cpu_s": lead["cpu"],
-        "snapshot_cpu_s": loaded["cpu"],
-        "straight_cpu_s": straight["cpu"],
-    }
 
 
 # settling run
@@ -724,8 +598,8 @@ RUNS = {
     "settle": "settling run: bias, detector, pump and filter on transistors, oscillator and dividers behavioural; "
               "the step comes at the first reference edge after the logic declares lock, and the run ends when the "
               "settled criterion holds",
-    "ten": f"ten reference cycles of the whole loop on transistors, N = {TEN_DIVIDE}, reference at +-50 ps, both runs "
-           "from one lead-in saved with snsave; power_mw comes from these two runs",
+    "ten": f"ten reference cycles of the whole loop on transistors, N = {TEN_DIVIDE}, reference at +-50 ps, each run "
+           "with its own lead-in, the two decks equal up to the switch; power_mw comes from these two runs",
     "model": "behavioural model through the same step, its filter fitted on this run's netlist",
     "characterisation": "lock tunings of the lock bands and their neighbours, the pump's static offset near "
                         "balance and the model fit, from this bench's own runs at the corner",
@@ -767,22 +641,14 @@ def main():
                                 "static_offset_ps": offset * 1e12,
                                 "fit_cpu_s": sum(fit.cpu.values())})
 
-    # one ngspice process a job, each counting its own children's cpu time. The two ten-cycle runs start once the
-    # lead-in has written its snapshot, and the model once the settling run has placed its step.
+    # one ngspice process a job, each counting its own children's cpu time; the model starts once the settling run
+    # has placed its step
     cpu = sum(fit.cpu.values())
     with ProcessPoolExecutor(max_workers=3) as pool:
         settling = pool.submit(settle, corner, folder / "settle", tuning[30], offset)
-        ten = folder / "ten"
-        lead_in = pool.submit(ten_lead_in, corner, ten / "lead", tuning[TEN_DIVIDE].band, tuning[TEN_DIVIDE].vtune)
-        runs = {}
-        try:
-            lead = lead_in.result()
-            record("ten", {"ten_lead_cpu_s": lead["cpu"]})
-            cpu += lead["cpu"]
-            runs = {shift: pool.submit(ten_continuation_run, corner, ten, lead, offset, shift)
-                    for shift in (TEN_DELTA, -TEN_DELTA)}
-        except (spice.SimulationError, ValueError) as fault:
-            failures.append(f"ten-cycle lead-in: {fault}")
+        band, vtune = tuning[TEN_DIVIDE].band, tuning[TEN_DIVIDE].vtune
+        runs = {shift: pool.submit(ten_run, corner, folder / "ten", band, vtune, offset, shift)
+                for shift in (TEN_DELTA, -TEN_DELTA)}
 
         stepped = None
         try:
@@ -796,13 +662,12 @@ def main():
         except (spice.SimulationError, ValueError) as fault:
             failures.append(f"settling run: {fault}")
 
-        if runs:
-            try:
-                plus, minus = runs[TEN_DELTA].result(), runs[-TEN_DELTA].result()
-                cpu += plus["cpu"] + minus["cpu"]
-                record("ten", ten_cycles(plus, minus))
-            except (spice.SimulationError, ValueError) as fault:
-                failures.append(f"ten-cycle runs: {fault}")
+        try:
+            plus, minus = runs[TEN_DELTA].result(), runs[-TEN_DELTA].result()
+            cpu += plus["cpu"] + minus["cpu"]
+            record("ten", ten_cycles(plus, minus))
+        except (spice.SimulationError, ValueError) as fault:
+            failures.append(f"ten-cycle runs: {fault}")
 
         if stepped is not None:
             try:
@@ -823,23 +688,9 @@ def main():
         raise spice.SimulationError("; ".join(failures))
 
 
-def main_pair():
-    """The snapshot pair at the corner of the environment, printed and written to pair.txt in its folder."""
-    corner = spice.Corner()
-    tuning, fit = corner_fit(corner, corner.folder)
-    compared = pair(corner, corner.folder / "pair", tuning, fit.offset)
-    with open(corner.folder / "pair.txt", "w") as stream:
-        stream.writelines(f"{name} {value:.6g}\n" for name, value in compared.items())
-    for name, value in compared.items():
-        print(f"{name} = {value:.6g}")
-
-
 if __name__ == "__main__":
     try:
-        if sys.argv[1:] == ["--pair"]:
-            main_pair()
-        else:
-            main()
+        main()
     except (spice.SimulationError, ValueError) as fault:
         print(f"loop bench failed: {fault}", file=sys.stderr)
         sys.exit(1)
