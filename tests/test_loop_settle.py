@@ -74,6 +74,41 @@ def test_settle_timing_reports_a_run_stopped_by_the_cap():
 
 # the settled criterion of the control section on a known feedback
 
+def edges_pwl(rising, vdd):
+    """Square wave with real edges from the given rising starts, times to 1 fs at a microsecond; each high phase
+    lasts half a period or up to the next edge."""
+    points = [(0.0, 0.0)]
+    for index, start in enumerate(rising):
+        following = rising[index + 1] if index + 1 < len(rising) else start + PERIOD
+        high = min(PERIOD / 2, (following - start) / 2)
+        for time, level in ((start, 0.0), (start + loop.EDGE, vdd), (start + high, vdd), (start + high + loop.EDGE, 0.0)):
+            if time > points[-1][0]:
+                points.append((time, level))
+    return " ".join(f"{time:.12e} {level:g}" for time, level in points)
+
+
+
+def test_pwl_crosses_mid_supply_half_an_edge_after_each_start():
+    starts = np.array([2e-9, 8.25e-9, 14.5e-9])
+    time, voltage = pwl_waveform(edges_pwl(starts, VDD))
+    assert crossings(time, voltage, VDD / 2) == pytest.approx(starts + loop.EDGE / 2)
+    falling = crossings(time, voltage, VDD / 2, rising=False)
+    assert falling == pytest.approx(starts + PERIOD / 2 + loop.EDGE / 2)
+
+
+def test_short_lead_in_cycle_keeps_a_high_phase():
+    starts = np.array([4.0e-9, 5.3e-9, 11.55e-9])
+    time, voltage = pwl_waveform(edges_pwl(starts, VDD))
+    assert np.all(np.diff(time) > 0)
+    assert len(crossings(time, voltage, VDD / 2)) == 3
+
+
+def pwl_waveform(text):
+    values = np.array(text.split(), dtype=float)
+    return values[0::2], values[1::2]
+
+
+
 LOCK_CYCLE = 80
 STEP_CYCLE = LOCK_CYCLE + 1
 
@@ -102,7 +137,7 @@ vstepped stepped 0 pulse(0 {VDD} {start - loop.STEP:.6e} {shape})
 rrefstep stepped refsource 1e9
 rref refsource ref 50
 cref ref 0 100f
-vfb fb 0 pwl({loop.reference_pwl(fb - loop.EDGE / 2, VDD)})
+vfb fb 0 pwl({edges_pwl(fb - loop.EDGE / 2, VDD)})
 vlock lock 0 pwl({loop.bit_pwl([(lock, 1)], VDD)})
 vwide wide 0 pwl({loop.bit_pwl(wide_changes, VDD) if wide_changes else '0 0'})
 vhold hold 0 0
@@ -131,7 +166,7 @@ def errors_after_step(cycles, late_until, early=20e-12, late=220e-12):
     return errors
 
 
-def first_settled(errors, quiet_from=None, windows=3):
+def first_settled(errors, quiet_from=None, windows=3, drift=loop.SETTLE_DRIFT - loop.SETTLE_GUARD):
     """Cycles after the step of the first check whose last 32 cycles lie within the spread, whose last windows of
     32 cycles have means within the drift of the window before each and, with quiet_from, whose last 64 cycles
     start after that cycle."""
@@ -142,7 +177,7 @@ def first_settled(errors, quiet_from=None, windows=3):
         means = np.array([part.mean() for part in parts])
         quiet = quiet_from is None or judged - loop.QUIET_CYCLES > quiet_from
         if (all(np.all(np.isfinite(part)) for part in parts) and np.ptp(parts[0]) < loop.LOCK_SPREAD
-                and np.all(np.abs(np.diff(means)) < loop.SETTLE_DRIFT) and quiet):
+                and np.all(np.abs(np.diff(means)) < drift) and quiet):
             return judged
     raise AssertionError("never settles")
 
@@ -225,3 +260,18 @@ def test_drift_known_answer_in_either_direction():
     assert loop.settle_drift(falling) == pytest.approx((-3e-12, -1e-12))
     with pytest.raises(ValueError, match="at least"):
         loop.settle_drift(loop.edges.PhaseErrors(ref=errors.ref[:90], error=rising[:90], count=count[:90]))
+
+
+def test_a_drift_just_inside_the_bound_holds_the_run_until_the_guard_is_met(tmp_path):
+    """The error falls by 2.95 ps every 32 cycles for 120 cycles and then holds: inside the 3 ps bound, outside
+    the bound less the guard, so the run goes on past the end of the fall. ngspice's meas keeps about eight
+    digits, so the section reads each edge to about 0.1 ps at a microsecond and read this drift as 2.82 to
+    2.96 ps."""
+    errors = errors_after_step(360, 20)
+    ramp = STEP_CYCLE + 20 + np.arange(120)
+    errors[ramp] = 20e-12 - (ramp - ramp[0]) * 2.95e-12 / loop.LOCK_CYCLES
+    errors[ramp[-1] + 1:] = errors[ramp[-1]]
+    timing = run_criterion(tmp_path, feedback_edges(errors))
+    unguarded = first_settled(errors, drift=loop.SETTLE_DRIFT)
+    assert timing["cycles_after_step"] == first_settled(errors) > unguarded
+    assert timing["cycles_after_step"] > 20 + 120

@@ -35,6 +35,10 @@ SETTLE_CHUNK = 4
 SETTLE_CAP_CYCLES = 320
 SETTLE_TAIL = 1.2
 SETTLE_DRIFT = 3e-12
+# the control section ends the run only this far inside the spread and drift bounds, so that the bench's own
+# measurement of the recorded waveforms meets them too: ngspice's meas keeps about eight digits, so it reads each
+# edge to about 0.1 ps at a microsecond, and a drift of 2.95 ps read 2.82 to 2.96 ps in the control section
+SETTLE_GUARD = 0.2e-12
 SWAP_LEAD = 100e-12
 FEEDBACK_PULSE = 350e-12
 FEEDBACK_EDGE = 30e-12
@@ -52,18 +56,6 @@ TEN_DELTA = 50e-12
 TEN_MAX_STEP = 4e-12
 TEN_PROBES = "v(ref) v(fb) v(xpll.ck) v(vctrl) v(xpll.xlpf.nz) i(vsupply)"
 
-
-
-def reference_pwl(rising, vdd):
-    """Square wave with real edges; each high phase lasts half a period or up to the next edge."""
-    points = [(0.0, 0.0)]
-    for index, start in enumerate(rising):
-        following = rising[index + 1] if index + 1 < len(rising) else start + PERIOD
-        high = min(PERIOD / 2, (following - start) / 2)
-        for time, level in ((start, 0.0), (start + EDGE, vdd), (start + high, vdd), (start + high + EDGE, 0.0)):
-            if time > points[-1][0]:
-                points.append((time, level))
-    return " ".join(f"{time:.6e} {level:g}" for time, level in points)
 
 
 def bit_pwl(changes, vdd, edge=EDGE):
@@ -365,7 +357,8 @@ def stepped_control(models, vdd, max_step, cap=SETTLE_CAP_CYCLES, lock_cycles=LO
     chunk of cycles at a time until the settled criterion holds over the last cycles or the cap is reached.
 
     Besides the lock criterion the mean phase error of each of the last two windows of 32 cycles must lie within
-    SETTLE_DRIFT of that of the window before it. The loop's slow mode leaves a flat undershoot after the step. On
+    SETTLE_DRIFT of that of the window before it; the section judges the spread and the drift against their bounds
+    less SETTLE_GUARD. The loop's slow mode leaves a flat undershoot after the step. On
     the spread alone the run at tt ended there, 33 ps from the offset, and with one window compared to the one
     before it ended 24 cycles later, where the two windows lay either side of the bottom.
 
@@ -373,6 +366,7 @@ def stepped_control(models, vdd, max_step, cap=SETTLE_CAP_CYCLES, lock_cycles=LO
     stepped source's next ramp, where both are low. Edge j of the stepped reference lies at base + j periods.
     """
     level = vdd / 2
+    spread, drift = LOCK_SPREAD - SETTLE_GUARD, SETTLE_DRIFT - SETTLE_GUARD
     base = SETTLE_START - STEP
     swap = base - EDGE / 2 - SOURCE_DELAY - SWAP_LEAD
     lock_cap = SETTLE_START + lock_cycles * PERIOD
@@ -459,7 +453,7 @@ if lock_level gt {level}
     let window_start = {base - PERIOD / 4:.6e} + (step_cycle + judged - {QUIET_CYCLES}) * {PERIOD:.6e}
     meas tran quiet_edge when v(ref)={level} rise=1 td=$&window_start
     meas tran wide_peak max v(wide) from=$&quiet_edge
-    if window_good eq 1 and error_high - error_low lt {LOCK_SPREAD:.3e} and wide_peak le {level} and drift lt {SETTLE_DRIFT:.3e} and drift_before lt {SETTLE_DRIFT:.3e}
+    if window_good eq 1 and error_high - error_low lt {spread:.4e} and wide_peak le {level} and drift lt {drift:.4e} and drift_before lt {drift:.4e}
       let settled = 1
     end
   end
