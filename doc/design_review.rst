@@ -176,7 +176,7 @@ The drawn detector and pump and the loop around them were read with the pump and
      - ``make lock`` settled 52 ps from the pump's offset while the settling run of the same blocks settled within 6 ps. That run carried the 100 fF copy load on fb and older blocks.
      - medium
      - Rerun on the present blocks without the copy load, and trace any gap over 20 ps between the two forms by exchanging one block at a time.
-     - Rerun (``doc/loop.rst``): −24.1 ps from the offset, 16.9 ps from the settling run's −7.2 ps, so no trace was needed. The run ended while the error still moved, and it stays open (pending ``loop-offset``).
+     - Closed. ``make lock`` now runs the whole loop in the settling run's form beside the settling run and a run with an ideal clock into the transistor dividers (run of commit 66e155a at tt, ``doc/loop.rst``): the whole loop settled 2.36 ps from the pump's offset, 2.0 ps from the settling run (1.2 ps from the transistor divider, 0.8 ps from the oscillator and clock buffer). The former 23.8 ps gap came from a run that ended while the error still moved. The bench's recheck failed that run on a drift of 3.006 ps against 3 ps, which stays open (pending ``make-lock-recheck``).
    * - 28
      - The divider's pulse at ss peaks at 1.35 to 1.42 V and the detector missed it with 100 fF on fb beyond the 30 fF route estimate, so the drive margin is under four times the estimate.
      - medium
@@ -201,7 +201,7 @@ The drawn detector and pump and the loop around them were read with the pump and
      - The logic reaches track only through reset, bias, start and hold, so a settling run can't start in track at the step, and ngspice's ``snsave`` writes nothing when a deck holds an XSPICE device, so ``snload`` would read an old snapshot.
      - medium
      - The settling run enters through the band override and steps at the first edge after lock is declared. The ten-cycle bench deletes old snapshots before its lead-in and checks that the new one was written.
-     - Closed. Bench ``loop``: the settling run steps at the first reference edge after lock and ends on the settled criterion (``tests/test_loop_settle.py``), and the ten-cycle runs check their snapshot (``tests/test_loop_ten.py``, with an XSPICE deck that writes none).
+     - Closed. Bench ``loop``: the settling run steps at the first reference edge after lock and ends on the settled criterion (``tests/test_loop_settle.py``). The ten-cycle runs no longer use a snapshot: after ``snload`` the devices did not carry the deck's temperature, and the runs from the snapshot at ss and ff departed from the same runs straight through (``make pair`` of commit aaf6387, ``doc/loop.rst``). Each run is now a whole run, the two decks equal up to the switch (``tests/test_loop_ten.py`` runs the switch on ideal sources).
 
 Drawn detector and pump
 -----------------------

@@ -21,9 +21,9 @@ Ten cycles on transistors
 
 The loop at N = 31 starts from the lock band and vtune of the tuning table. During a 30 ns lead-in the detector is fed its own feedback, so the pump stays balanced while the oscillator and the divider start. The reference source is then a voltage copy of fb (a unity-gain voltage-controlled source behind the reference's 50 Ω and 100 fF), which draws no current from fb, so fb carries only the product's load (the detector input and the 30 fF route) before and after the switch and its edges keep their timing. The logic's outputs are held by constant levels, which is what the logic gives in lock.
 
-The lead-in runs on to a quarter period after the first feedback edge past 30 ns, prints that edge and saves the circuit's state with ``snsave``. ngspice writes no snapshot, and only warns, for a deck that holds an XSPICE device, so the bench deletes any old snapshot before the lead-in and fails when no new one was written (``check_snapshot``). Two runs then load the snapshot with ``snload``, run on to the next feedback edge (the switch edge), switch the detector input to a 160 MHz reference whose first edge comes one period after the switch edge, less the offset, plus or minus δ = 50 ps, and resume until a period after the tenth reference edge. Both must resume at the snapshot's time to 1 fs and switch at the same edge to 1 fs, and each run's record is joined to the lead-in's. The two runs therefore start from one state. The restart from the snapshot moved the tank's phase by about 30 ps at ss (one clock period of 167 ps where its neighbours were 204 ps), and while the snapshot was taken a quarter period after the switch edge, the first counted interval held that restart and read 30 clock edges at N = 31 in both runs (loop bench at ss with the code of commit a4a431f, Design failures). The snapshot is therefore taken one feedback period before the switch edge, outside every counted interval. The count at N = 30 is the divider bench's (row ``divider_ratio_30``).
+Each of the two runs is one deck and one transient (``ten_deck``). The lead-in stops at 30 ns, finds the last feedback edge before it and runs on for two and a quarter periods; the last feedback edge by then, two periods after that edge, is the switch edge, which the run prints. The detector's reference input then moves from the copy of fb to a 160 MHz pulse source whose first edge comes one period after the switch edge, less the offset, plus or minus δ = 50 ps, and the run ends eleven periods after the switch edge. The two decks are the same up to the switch, so the two lead-ins are the same transient, and the bench checks that both runs switched at the same edge to 1 fs. A test runs the deck's control section on ideal sources and checks the switch edge, the first reference edge at a period less the offset plus δ after it, for either sign of δ, and the end of the run. The count at N = 30 is the divider bench's (row ``divider_ratio_30``).
 
-``snload`` takes the lead-in's netlist as a separate file without its control section and refuses to run while a circuit is loaded. ngspice treats a deck as a script, with no circuit of its own, only when its title holds the word script, so each run's deck is titled so and holds nothing but its control section, which ends with ``quit`` because batch mode otherwise fails a deck without a netlist. The ten-cycle circuit keeps ngspice's default sparse solver, because ``snload`` crashed on a snapshot taken with KLU.
+Until commit aaf6387 the two runs shared one lead-in through ngspice's ``snsave`` and ``snload``. After ``snload`` the devices no longer carry the deck's temperature, so at ss (125 °C) and ff (−40 °C) the runs from the snapshot went on with other device currents than the lead-in, and the form was dropped (Simulation settings and Design failures). It saved about 50 s of CPU a corner.
 
 A run passes its count when every interval between successive feedback edges holds exactly N rising edges of ``ck``, the divider's clock (``jelra.measure.edges.clock_counts``). A chain that divides by 30 at N = 31 fails it, where a count of reference and feedback edges alone would not. The correction is judged on the difference of the two runs: the filter's C1 node must end lower in the run with the reference moved later (feedback leading) than in the run with it moved earlier (``edges.correction``). ``power_mw`` is the supply power over the ten cycles at N = 31, the larger of the two runs.
 
@@ -294,7 +294,43 @@ Simulation settings
 
 Every run uses trap integration at ngspice's default tolerances and no device bypass. An option that speeds a run is used only after a paired run at default settings has shown it harmless, and the pairs are listed here.
 
-The snapshot pair is run by ``python3 -m jelra.benches.loop --pair`` with the signoff environment of a loop bench run (``SIGNOFF_HEADER``, ``SIGNOFF_NETLIST``, ``SIGNOFF_DIR``, ``SIGNOFF_VDD``, ``SPICE_USERINIT_DIR``) set by hand. It writes ``pair.txt`` in ``SIGNOFF_DIR``. The former ten-cycle runs used KLU after a pair of their own (N = 30, +δ, C1 change 0.114460 against 0.114459 mV, 295 s against 351 s of CPU), which the snapshot form gives up.
+The ten-cycle runs use the default sparse solver; the former runs used KLU after a pair of their own (N = 30, +δ, C1 change 0.114460 against 0.114459 mV, 295 s against 351 s of CPU) on older blocks, and that pair was not repeated on the present ones.
+
+The snapshot form of the ten-cycle runs was paired with the same run straight through at every corner by ``make pair`` (configuration ``make/pair.toml`` and ``python3 -m jelra.benches.loop --pair`` of commit aaf6387, each corner alone through ``signoff sim``, detector and pump extracted). It agreed at tt and not at ss or ff:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, N = 31, +δ
+     - tt
+     - ss
+     - ff
+   * - switch edges, snapshot less straight
+     - 0.02 ps
+     - −40.4 ps
+     - −7.4 ps
+   * - largest difference of the eleven feedback edges
+     - 0.015 ps
+     - 999 ps
+     - 1014 ps
+   * - clock counts equal
+     - yes
+     - yes
+     - yes
+   * - C1 change, snapshot and straight
+     - −1.0576 and −1.0577 mV
+     - +3.387 and −0.918 mV
+     - −13.78 and −1.30 mV
+   * - supply power, snapshot and straight
+     - 19.77 and 19.77 mW
+     - 18.91 and 17.25 mW
+     - 21.43 and 22.12 mW
+   * - CPU: lead-in, run from the snapshot, straight run
+     - 130, 192, 281 s
+     - 74, 208, 267 s
+     - 96, 174, 274 s
+
+At ss the clock period after the restart read 204 to 210 ps against 201.6 ps in the lead-in and in the straight run, so the oscillator ran about 1.5 % slow and the loop lost phase. A one-transistor deck shows the cause: an nfet of W = 1 µm, L = 0.15 µm at ss, 125 °C, VGS = 0.9 V and VDS = 1.71 V drew 35.97 µA in a straight transient and 50.82 µA after ``snload`` and ``resume`` from a snapshot of the same deck. At 27 °C, and at tt, the two agree to every printed digit. ``.options temp``, ``option temp`` and ``set temp`` given after ``snload`` did not change the figure. The snapshot form is therefore gone, and the two runs are whole runs (above).
 
 .. list-table::
    :header-rows: 1
@@ -304,9 +340,9 @@ The snapshot pair is run by ``python3 -m jelra.benches.loop --pair`` with the si
      - Pair
      - Result
    * - ten cycles
-     - lead-in shared through ``snsave`` and ``snload``, default sparse solver, 4 ps step cap (about 50 steps of the 4.8 GHz cycle)
-     - the N = 31, +δ run from the snapshot against the same run straight through one deck of the former form (lead-in, switch and ten cycles in one transient, ``straight_ten_deck``), tt, commit 5873729, detector and pump extracted
-     - switch edges 0.02 ps apart (the former form echoes it to six digits), the ten reference edges within 0.043 ps and the eleven feedback edges within 0.22 ps, the same clock counts, C1 change −1.0369 against −1.0357 mV, supply power 19.770 mW in both; 82 s of CPU for the lead-in and 164 s for the run from the snapshot, against 238 s for the straight run
+     - default sparse solver, 4 ps step cap (about 50 steps of the 4.8 GHz cycle)
+     - none; the 4 ps cap is the whole-loop runs' cap since the first loop
+     - the former snapshot form's pair of commit 5873729 at tt only (C1 change −1.0369 against −1.0357 mV) did not show the fault at ss and ff (table above)
    * - settling
      - 20 ps step cap
      - the same settling run at a 5 ps step cap, tt, with the logic's outputs held by constant levels and 0.15 µs after the step
@@ -341,6 +377,9 @@ Design failures
    * - At ss, with the drawn detector and pump, both ten-cycle runs of each N lost lock after the reference switch: vctrl ran from 0.73 V (N = 30) and 1.10 V (N = 31) to about 1.65 V within 30 ns, the feedback slipped about 500 ps in ten cycles, and the N = 31 correction read 0.0005 mV, so ``lock_every_corner`` failed at ss (whole CI run of commit 15e53d5; tt and ff locked, and the settling run at ss locked at −12.5 ps).
      - A rerun of the N = 30, +50 ps deck with the detector outputs saved showed that DN never rose at ss, neither in the lead-in (ref driven by fb) nor after the switch, and UP rose 0.63 ns after each reference edge and then stayed high from the fourth cycle on. The cause was the bench: fb drove the reference input's 50 Ω and 100 fF in the lead-in and the same copy load after the switch, about four times the product's load on fb (the detector input and the 30 fF route). Under it the divider's output pulse peaked at only 1.35 to 1.42 V of 1.71 V at ss, and the detector's feedback latch did not set on it. The pfd and pump benches, where fb drives the detector alone, work at ss.
      - The reference source in the lead-in is a voltage copy of fb (a unity-gain controlled source), which loads fb with nothing, and the copy load is gone, so fb carries the product's load before and after the switch. The same N = 30, +50 ps deck at ss then gave full-swing feedback pulses (1.76 V) with DN on every cycle and vctrl within 0.71 to 0.72 V. The loop bench at ss (``signoff sim signoff/jelra.toml loop --corner ss``, extracted detector and pump) then locked: counts 30 and 31 in every interval, corrections −1.056 mV (N = 30) and −1.108 mV (N = 31), 17.25 mW, settling run −12.45 ps as before, agreement 5.14 %. The divider's output stage therefore has less than 100 fF of margin on fb at ss, against the 30 fF estimated for the route.
+   * - The ten-cycle runs from the snapshot gave C1 changes of +3.39 mV at ss and −13.8 mV at ff against −0.92 and −1.30 mV for the same run straight through, and their feedback ran up to 1 ns from the straight run's in ten cycles (``make pair``, commit aaf6387). The CI runs up to commit 1f04139 judged ``lock_every_corner`` at ss and ff on these runs.
+     - After ``snload`` the devices no longer carry the deck's temperature: at ss 125 °C one nfet drew 50.82 µA after the restart against 35.97 µA straight; at 27 °C the two agree. The snapshot pair had been run at tt only, where the fault can't show. The 30 ps phase step at the restart at ss (row below) was this fault, not the restart's timing.
+     - The two ten-cycle runs are whole runs with decks equal up to the switch, and the pair table under Simulation settings holds all three corners.
    * - ngspice's ``snload`` in batch mode resumed a saved state but left no vectors of the resumed run, so the two runs of one N first repeated the same lead-in each.
      - On a small RC deck, ``snload`` in a deck titled like a netlist stops with "there is already a circuit loaded" and the resume continues nothing. It runs only from a deck that ngspice takes for a script, which it decides by the word script in the title.
      - The run from the snapshot is a deck titled as a script that holds only its control section and ends with ``quit``. Its resumed vectors are complete (the snapshot pair under Simulation settings).
@@ -360,11 +399,63 @@ Design failures
 Whole loop at tt (make lock)
 ----------------------------
 
-``make lock`` runs ``jelra/benches/lock.py`` through ``signoff sim`` on ``make/lock.toml`` and draws ``doc/lock_transient_tt.png`` from its run folder. It keeps the first loop's procedure and shares its code with the loop bench (``whole_deck``, ``free_run``, ``preset`` and ``closed_loop`` in ``loop.py``): the full tuning sweep and the pump bench's offset, two free runs of 150 ns with the detector fed its own feedback to correct vtune, then the closed run with the step six cycles after the free run's edges and 1.2 µs after it. Every block is on transistors, the logic's outputs are held by sources, and the run uses trap, KLU, a 4 ps step cap and default tolerances, without device bypass. Besides the lock window it judges ``wide`` over the last 64 cycles and the mean error against the offset, as the loop bench does.
+``make lock`` runs ``jelra/benches/lock.py`` through ``signoff sim`` on ``make/lock.toml`` and draws ``doc/lock_transient_tt.png`` from its run folder. It takes the tunings of N = 30 and 31, the pump's offset and the model fit from the loop bench's own fit at the corner (``corner_fit``) and then runs three settling runs side by side, each in the loop bench's form: the logic writes the band with override and N = 30 and enters track without a search, the 200 ps step comes at the first reference edge after the logic declares lock, and the run ends when the settled criterion has held. They differ in one part at a time, the part from vctrl to fb and fbclk:
+
+- ``behavioural``: the loop bench's settling run, the oscillator and the dividers behavioural (20 ps step cap);
+- ``carrier``: the lock band's oscillator as an ideal clock at ``ck`` (``model/jelra_carrier.va``: the same fitted tuning curve and vtune capacitance, a full-swing clock with edges of about 15 ps), the four divider cells and their output stages on transistors (4 ps step cap);
+- ``whole``: the oscillator, its coil, the clock buffer, the dividers and the converter clock driver with its load on transistors, which is the whole loop (4 ps step cap).
+
+The detector and the pump are extracted, every other block is its schematic, the bias, pump, filter and logic are the same in all three, and none uses device bypass. The two transistor forms allow the logic 400 reference cycles to declare lock, because their divider starts at a phase of its own. The whole form replaces the former procedure (two free runs to correct vtune, then a closed run of fixed length with the logic's outputs held by sources), whose lead-in was not in lock at the step and whose end came before the loop had settled.
+
+The run of commit 66e155a at tt (``make lock``, on a machine that also ran other benches for part of the time) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - behavioural
+     - carrier
+     - whole
+   * - lock declared, step (reference cycle)
+     - 0.5461 µs, cycle 88
+     - 0.5461 µs, cycle 88
+     - 1.6898 µs, cycle 271
+   * - end of the run, cycles after the step
+     - 2.2593 µs, 272
+     - 2.3093 µs, 280
+     - 3.3281 µs, 260
+   * - spread and mean error over the last 32 cycles
+     - 1.73 ps, 26.24 ps
+     - 1.17 ps, 25.01 ps
+     - 1.04 ps, 24.22 ps
+   * - settled error against the offset of +26.58 ps
+     - −0.33 ps
+     - −1.57 ps
+     - −2.36 ps
+   * - difference from the behavioural form
+     -
+     - −1.23 ps
+     - −2.02 ps
+   * - drift of the last two 32-cycle means (bench's measurement)
+     - 1.61 and 2.94 ps
+     - 1.63 and 2.91 ps
+     - 1.64 and 3.006 ps
+   * - ``wide`` over the last 64 cycles, lock kept through the step
+     - low, kept
+     - low, kept
+     - low, kept
+   * - ngspice CPU
+     - 744 s
+     - 3358 s
+     - 7606 s
+
+The fit took 381 s. The whole loop settles 2.0 ps from the settling run, well inside the 20 ps that would call for a trace, and the exchange shows where the 2 ps come from: 1.2 ps with the transistor divider, 0.8 ps more with the oscillator and clock buffer. The former gap of 23.8 ps came from the former procedure, which ended the whole loop's run while its error still moved by 11 ps every 32 cycles. The whole form took 271 cycles to declare lock against 88 for the other two: its divider started with the feedback 1.4 ns after the reference, the loop slipped one cycle while vctrl fell to about 0.1 V and came back to 0.95 V by 0.7 µs (``doc/lock_transient_tt.png``), and the logic then counted 64 quiet cycles.
+
+The bench's recheck of the whole form failed it, though: the control section ended the run when both drifts read under 3 ps, and the bench's own measurement of the recorded waveforms read the earlier drift as 3.006 ps. ngspice's ``meas`` keeps about eight digits, so it reads each edge to about 0.1 ps at a microsecond. The control section now ends the run only 0.2 ps inside the spread and drift bounds (``SETTLE_GUARD``, with a test of a 2.95 ps drift), and the whole form has not been run again with it, since it takes over two CPU hours. The lock transient plot is drawn from this run's whole form.
 
 The table below records the first such run at tt (bench ``loop`` of the configuration at the time, which ran the same procedure and code, schematic). That run used the first loop's divider, oscillator and loop filter, before the first-cell redesign (``doc/divider.rst``), the six-segment varactors and the filtered tail (``doc/vco.rst``) and the filter of 17.5 kΩ and 0.5 pF.
 
-A second run of ``make lock`` on the blocks of commit 0af89eb kept the lock window and ``wide`` low but ended at −54.4 ps mean error, −51.8 ps from the pump bench's −2.6 ps offset. That run still carried the 100 fF copy load on fb that the loop bench later dropped. ``make lock`` was then run again on commit cf631ef (detector and pump extracted, the other blocks schematic, fb loaded by the product's load only, the free run's reference a voltage copy of fb) on an otherwise idle machine. It chose band 9 (0.931 V from the tuning table), corrected the preset to 0.949 V from a free run at 4.7977 GHz, and took the pump bench's offset of +26.6 ps. Its closed run took 2140 CPU seconds (36 min), and the whole target 49 minutes. The lock window held (one feedback edge a cycle, spread 8.85 ps over the last 32 cycles), ``wide`` stayed low over the last 64 cycles and the loop drew 19.76 mW. The mean error over the last 32 cycles was +2.5 ps, −24.1 ps from the offset, so ``locked`` reads 0 on the offset criterion. The settling run of the same blocks ended at −7.2 ps from the offset at tt in its former form (whole CI run of commit 499bc7f), so the two forms differed by 16.9 ps, inside the 20 ps above which a trace by exchanging blocks between them is called for, and none was run. In its present form the settling run ends at −0.3 ps (loop bench at tt on commit 065139e), 23.8 ps from the whole loop's figure, and the whole loop had not settled. Its lead-in drifted from 74 ps to over 300 ps of error before the step (the free-run correction of vtune was not exact), and after the step it undershot to −44 ps and was still rising at the end of the run, with a mean of −8.7 ps over the 32 cycles before the last 32 and +2.5 ps over the last 32, against the +26.6 ps offset. A longer closed run, or a start from the settling run's vtune, would show whether it comes within 20 ps, and the whole loop at tt stays an open item (``loop-offset`` and ``loop-start`` in ``signoff/pending``). The lock transient plot is drawn from this run.
+Earlier runs of the former procedure: on the blocks of commit 0af89eb, still with the 100 fF copy load on fb, the whole loop ended at −54.4 ps mean error, −51.8 ps from the pump bench's −2.6 ps offset; on commit cf631ef (detector and pump extracted, fb with the product's load only) it kept the lock window (spread 8.85 ps) and ``wide`` low and drew 19.76 mW in a closed run of 2140 CPU seconds, and ended with a mean error of +2.5 ps, −24.1 ps from the +26.6 ps offset, still rising by 11 ps over the last 32 cycles. Its lead-in had drifted from 74 ps to over 300 ps of error before the step.
 
 .. list-table::
    :header-rows: 1
@@ -388,4 +479,4 @@ A second run of ``make lock`` on the blocks of commit 0af89eb kept the lock wind
    * - locked with the offset criterion
      - 0
 
-Without bypass the 262 ps offset is gone. The loop had not settled, though. The lead-in left it drifting from −5 to −50 ps before the step, because the free-run correction of vtune was not exact, and after the step it undershot to −78 ps and was still moving towards the offset at about 1.3 ps every 60 ns at the end of the run. The mean error therefore misses the 20 ps band, and the whole loop at tt stays an open item. A longer closed run or a start from the settling run's vtune would show the final value.
+Without bypass the 262 ps offset is gone. The loop had not settled, though. The lead-in left it drifting from −5 to −50 ps before the step, because the free-run correction of vtune was not exact, and after the step it undershot to −78 ps and was still moving towards the offset at about 1.3 ps every 60 ns at the end of the run. The mean error therefore missed the 20 ps band in that run.

@@ -68,7 +68,7 @@ The ratioed pump at tt (bench `pump`, schematic): t_inv = 41.2 ps and t_PFD = 31
 
 The divider divides 4.96 GHz by exactly 30 and 31 at every corner, and its first cell divides correctly up to 6.0 GHz at ss and to the top of the 8 GHz sweep at tt and ff (bench `div23`, schematic). The detector works with the divider's feedback pulse, which ends before the reset, at every corner (bench `pfd_divider`). Of the jitter estimate at tt, the oscillator gives 0.75 ps and the pump 0.23 ps (`doc/noise.rst`). Block figures at tt (schematic): VCO 7.87 mW (bench `vco`), divider 1.55 mW (bench `div23`), converter driver 8.0 mW and 487 mV single-ended swing (bench `cml`), detector and pump 0.39 mW (bench `pump`), bias 0.24 mW (bench `bias`).
 
-The whole loop on transistors at tt (`make lock`, outside CI, run of commit cf631ef, detector and pump extracted) is recorded in `doc/loop.rst`. Without device bypass it keeps the lock window (spread 8.85 ps) and `wide` low and draws 19.76 mW in a closed run of 36 CPU minutes, but ends 24.1 ps from the pump's offset, still moving, where the settling run ends 7.2 ps from it. That stays an open item.
+The whole loop on transistors at tt (`make lock`, outside CI, run of commit 66e155a, detector and pump extracted) runs in the settling run's form: the logic declares lock, the 200 ps step follows at the next reference edge, and the run ends when the settled criterion has held. It settled 2.36 ps from the pump's offset, 2.0 ps from the settling run of the loop bench, with a spread of 1.04 ps and `wide` low, after 7606 CPU seconds (`doc/loop.rst`). The bench's recheck read one drift as 3.006 ps against 3 ps and failed the run, which stays an open item (`make-lock-recheck`).
 
 ![Lock transient at tt](doc/lock_transient_tt.png)
 
@@ -78,7 +78,7 @@ The tools are those of this machine kind: ngspice 45, OpenVAF, Verilator and Ica
 
 | Command | What it does |
 |---|---|
-| `make lock` | the whole transistor loop at tt (`make/lock.toml`, about 70 CPU minutes) and its lock-transient plot, `doc/lock_transient_tt.png` |
+| `make lock` | the whole transistor loop at tt beside the settling run and a run with an ideal clock into the transistor dividers (`make/lock.toml`, about three CPU hours over three processes) and its lock-transient plot, `doc/lock_transient_tt.png` |
 | `make layout` | the GDS of the drawn cells into `build/layout/`, from `layout/jelra_pfd.py` and `layout/jelra_cp.py` with `$PYTHON_EXE` |
 | `make test` | the layouts, the project's tests (pytest) and `signoff run` on every configuration in `signoff/` (`jelra.toml`, and `jelra_pump.toml` for the drawn cells); `.ci/run` calls it and prints its own CPU time (`ci cpu time`, user and system time of itself and its children) and wall time at the end |
 | `make spur-matched` | the spur bench with the down mirror at Idn = Iup, at tt, ss and ff (`make/spur_matched.toml`), recorded in `doc/ratioed_pump.rst` |
@@ -92,7 +92,7 @@ The tools are those of this machine kind: ngspice 45, OpenVAF, Verilator and Ica
 | `benches/` | ngspice decks of the block benches |
 | `rtl/` | the control logic, its d_cosim wrapper and its reset testbench |
 | `jelra/` | Python: the command benches (`jelra/benches`), the block characterisation beneath them (`jelra/characterise`: oscillator tuning and lock points, the pump's static currents, feedback pulse and charge per cycle), waveform measurements (`jelra/measure`), the fitted model (`jelra/model`), the noise budget, the logic build, the loop equations, the ngspice runner |
-| `model/` | the Verilog-A oscillators of the model and of the settling run, and the typical fit that the logic bench uses |
+| `model/` | the Verilog-A oscillators of the model, of the settling run and of `make lock`'s ideal-clock run, and the typical fit that the logic bench uses |
 | `make/` | the configurations of `make lock` and `make spur-matched` |
 | `layout/` | the klayout.db scripts of the drawn cells and the script that draws their pictures |
 | `signoff/` | the sign-off configurations (`jelra.toml`, and `jelra_pump.toml` for the drawn cells), the locked limits copies and the pending list |
