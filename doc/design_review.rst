@@ -191,7 +191,7 @@ The drawn detector and pump and the loop around them were read with the pump and
      - Fitting every corner in its own runs puts back the CPU time that the stored characterisation saved.
      - medium
      - Each fitting bench measures only what it uses, the settling run steps when lock is declared and ends when the criterion has held, the ten-cycle runs are N = 31 at ±δ from one lead-in, and the spur bench runs open loop, within 15,000 CPU seconds for the whole of CI.
-     - Open (pending ``ci-cpu``). The whole CI run of commit 0261488 took 15,256 CPU seconds and 3111 s with every bench fitting its own corner. ``.ci/run`` prints its CPU and wall time (``ci cpu time``, ``ci wall time``), the command benches print ``cpu_s`` (the loop bench its total and each run's), and the deck benches print none.
+     - Open (pending ``ci-cpu``). With every bench fitting its own corner the whole CI run took 14,370 CPU seconds at best (commit 6005fd5), 15,256 s (commit 0261488) and 17,523 s (commit 04d445b, ten-cycle runs as two whole runs, on a machine where the unchanged benches took 15 to 25 % more CPU). ``.ci/run`` prints its CPU and wall time (``ci cpu time``, ``ci wall time``), the command benches print ``cpu_s`` (the loop bench its total and each run's), and the deck benches print none.
    * - 31
      - An open-loop spur bench without the oscillator overstates the spur by 4 to 6 dB, since the vtune input is 0.9 pF of the capacitance on vctrl, misses the vtune input current, and a wrong balance lag hides in the drift removal.
      - medium

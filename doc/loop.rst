@@ -77,7 +77,7 @@ Each figure carries its run in ``summary.txt`` in the run folder, together with 
 Results
 -------
 
-In the whole CI run of commit 0261488 (``.ci/run`` on a clean clone, detector and pump extracted) the bench took its tunings, offset and model fit from its own runs at each corner and locked at tt, ss and ff. The settling run ended 272, 284 and 252 cycles after the step, with settled errors of −0.3, −4.3 and −0.7 ps from offsets of 26.6, 61.6 and 11.8 ps. The N = 31 runs counted 31 clock edges in every interval, and ``agreement_pct`` read 3.0, 6.3 and 9.7 %, ``power_mw`` 19.8, 18.9 and 21.4. Its ``cpu_s`` was 1814, 1598 and 1746 s (fit 380, 307 and 414 s, settling run 814, 745 and 783 s, the ten-cycle lead-in and its two runs 607, 536 and 536 s), read under the CI run's own load.
+In the whole CI run of commit 04d445b (``.ci/run`` on a clean clone, detector and pump extracted, the ten-cycle runs as two whole runs) the bench took its tunings, offset and model fit from its own runs at each corner and locked at tt, ss and ff. The settling run ended 276, 288 and 252 cycles after the step, with settled errors of −0.19, −4.07 and −0.73 ps from offsets of 26.6, 61.6 and 11.8 ps. The N = 31 runs counted 31 clock edges in every interval, with C1 corrections of −1.70, −1.11 and −2.55 mV, ``agreement_pct`` read 3.0, 6.3 and 9.7 % and ``power_mw`` 19.77, 17.25 and 22.12. Its ``cpu_s`` was 2159, 1877 and 2031 s (fit 464, 341 and 469 s, settling run 874, 860 and 819 s, the ten-cycle runs 406 and 404, 341 and 321, 356 and 376 s), read under the CI run's own load; the spur, model and vco benches, which did not change, took 15 to 25 % more CPU than in the run of commit 0261488. In that earlier run (snapshot form) the ten-cycle runs at ss and ff had given 18.9 and 21.4 mW; the snapshot pair later showed those runs wrong at ss and ff (Simulation settings).
 
 The loop bench at tt on commit 065139e (``signoff sim signoff/jelra.toml loop --corner tt -j 1``, detector and pump extracted, the other transistor blocks on their schematics, the settling run's oscillator and dividers behavioural, tuning and offset from the stored characterisation) printed the figures below. It took 11 minutes of wall time with other benches running on the machine, so its CPU times may read up to twice those of an idle machine. The former form's figures come from the whole CI run of commit 499bc7f (settling run and ten-cycle figures) and from the idle-machine runs of commit cf631ef (CPU times), both on the same extracted cells. The ss and ff corners were not run in the present form.
 
@@ -143,7 +143,7 @@ The loop bench at tt on commit 065139e (``signoff sim signoff/jelra.toml loop --
      - 1054 s
      - about 2150 s
 
-The settling run and the ten-cycle lead-in start together, the two runs from the snapshot follow the lead-in, and the model follows the settling run, so at most three ngspice processes run at once. The bench takes about half the former CPU, and the settling run is now most of it. The slow mode after the step sets its length. At 192 cycles after the step, where the former run ended, the mean error of this run read −6.85 ps from the offset, close to the former −7.2 ps, so the former figure was taken before the loop had settled. The settled criterion with a 5 ps drift would have ended this run at 244 cycles with −1.7 ps, and with 8 ps at 224 cycles with −3.3 ps (worked out from this run's trajectory, not run), saving 30 to 50 s of CPU.
+In that run the settling run and the ten-cycle lead-in started together, the two runs from the snapshot followed the lead-in, and the model followed the settling run. At tt the snapshot form agreed with the same run straight through (Simulation settings), so the figures above stand; the present bench starts the settling run and the two whole ten-cycle runs together and the model after the settling run, so at most three ngspice processes run at once. The bench takes about half the former CPU, and the settling run is now most of it. The slow mode after the step sets its length. At 192 cycles after the step, where the former run ended, the mean error of this run read −6.85 ps from the offset, close to the former −7.2 ps, so the former figure was taken before the loop had settled. The settled criterion with a 5 ps drift would have ended this run at 244 cycles with −1.7 ps, and with 8 ps at 224 cycles with −3.3 ps (worked out from this run's trajectory, not run), saving 30 to 50 s of CPU.
 
 Former form
 ~~~~~~~~~~~

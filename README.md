@@ -20,7 +20,7 @@ The detector (`jelra_pfd`) and the pump with its trim (`jelra_cp`) are drawn (`l
 
 The corners are those of the limits file: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low). Model figures come from the behavioural loop fitted at that corner on the oscillator, pump and filter runs that the bench itself makes at that corner (`doc/model.rst`), and the jitter is an estimate. Rows that have no figure yet stand in `signoff/pending`.
 
-Figures on the drawn detector and pump come from the whole `signoff run` of commit 0261488 on a clean clone (`.ci/run`, empty HOME), read from its bench logs and reports, and the trim reach at ss and ff from bench `pump` of `signoff/jelra_pump.toml` (commit be58e48, the same cells and trim bench). Every bench fits what it uses at its own corner, and no result is stored between runs. That run took 3111 s of wall time and 15,256 CPU seconds (`ci cpu time`), over the 15,000 aimed at (`ci-cpu` in `signoff/pending`), and ended SIGNOFF OPEN for `jelra`, whose only failed items are the three flow rows (the flow script is not written yet), with all four faults caught, and SIGNOFF PASS for `jelra_pump`. Every row met before stays met. The jitter at ss and ff is printed by the model bench, which now runs the noise budget at every corner, and is not judged there.
+Figures on the drawn detector and pump come from the whole `signoff run` of commit 04d445b on a clean clone (`.ci/run`, empty HOME), read from its bench logs and reports, and the trim reach at ss and ff from bench `pump` of `signoff/jelra_pump.toml` (commit be58e48, the same cells and trim bench). Every bench fits what it uses at its own corner, and no result is stored between runs. That run took 3405 s of wall time and 17,523 CPU seconds (`ci cpu time`), over the 15,000 aimed at (`ci-cpu` in `signoff/pending`; the benches that did not change took 15 to 25 % more CPU than in the run of commit 0261488), and ended SIGNOFF OPEN for `jelra`, whose only failed items are the three flow rows (the flow script is not written yet), with all four faults caught, and SIGNOFF PASS for `jelra_pump`. Every row met before stays met. The jitter at ss and ff is printed by the model bench, which runs the noise budget at every corner, and is not judged there. The loop bench's ten-cycle runs at ss and ff gave other figures than in earlier runs, whose runs from a snapshot were wrong there (`doc/loop.rst`).
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -39,9 +39,9 @@ Figures on the drawn detector and pump come from the whole `signoff run` of comm
 | Cold start to lock, N = 30 and 31 | ≤ 20 µs | 16.1 to 16.3 | 16.5 to 17.0 | 15.7 to 15.8 | bench `model`, with the logic |
 | Integrated jitter, 10 kHz to 40 MHz | ≤ 1.5 ps at tt | 0.94 (estimate) | 0.60 (estimate, not judged) | 1.52 (estimate, not judged) | bench `model`, noise budget |
 | Lock on transistors, 200 ps reference step | locked | locked | locked | locked | bench `loop`, settling run and ten-cycle runs, extracted |
-| Settled error less the pump's static offset | ±20 ps (project row) | −0.3 | −4.3 | −0.7 | bench `loop`, settling run ended on the settled criterion |
+| Settled error less the pump's static offset | ±20 ps (project row) | −0.2 | −4.1 | −0.7 | bench `loop`, settling run ended on the settled criterion |
 | Model against transistors on the step | ≤ 20 % | 3.0 | 6.3 | 9.7 | bench `loop`, settling run and model |
-| Supply power in lock | ≤ 36 mW at tt | 19.8 | 18.9 | 21.4 | bench `loop`, ten-cycle runs at N = 31, extracted |
+| Supply power in lock | ≤ 36 mW at tt | 19.8 | 17.3 | 22.1 | bench `loop`, ten-cycle runs at N = 31, extracted |
 
 In the whole run of commit 15e53d5 the ten-cycle runs at ss lost lock: during the lead-in fb drove the reference input's 50 Ω and 100 fF, and after the switch a copy of that load, about four times the product's load on fb, and under it the divider's short output pulse at ss did not set the detector's feedback latch. The lead-in reference is now a voltage copy of fb that loads it with nothing, and the loop locks at every corner, with corrections of −1.69 / −1.06 / −2.50 mV at N = 30 and −1.70 / −1.11 / −2.55 mV at N = 31 (tt / ss / ff). The drive margin on fb at ss is therefore below 100 fF against the 30 fF route estimate, which stays an open item (`fb-drive`, `doc/loop.rst`).
 
