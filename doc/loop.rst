@@ -378,7 +378,7 @@ Design failures
      - A rerun of the N = 30, +50 ps deck with the detector outputs saved showed that DN never rose at ss, neither in the lead-in (ref driven by fb) nor after the switch, and UP rose 0.63 ns after each reference edge and then stayed high from the fourth cycle on. The cause was the bench: fb drove the reference input's 50 Ω and 100 fF in the lead-in and the same copy load after the switch, about four times the product's load on fb (the detector input and the 30 fF route). Under it the divider's output pulse peaked at only 1.35 to 1.42 V of 1.71 V at ss, and the detector's feedback latch did not set on it. The pfd and pump benches, where fb drives the detector alone, work at ss.
      - The reference source in the lead-in is a voltage copy of fb (a unity-gain controlled source), which loads fb with nothing, and the copy load is gone, so fb carries the product's load before and after the switch. The same N = 30, +50 ps deck at ss then gave full-swing feedback pulses (1.76 V) with DN on every cycle and vctrl within 0.71 to 0.72 V. The loop bench at ss (``signoff sim signoff/jelra.toml loop --corner ss``, extracted detector and pump) then locked: counts 30 and 31 in every interval, corrections −1.056 mV (N = 30) and −1.108 mV (N = 31), 17.25 mW, settling run −12.45 ps as before, agreement 5.14 %. The divider's output stage therefore has less than 100 fF of margin on fb at ss, against the 30 fF estimated for the route.
    * - The ten-cycle runs from the snapshot gave C1 changes of +3.39 mV at ss and −13.8 mV at ff against −0.92 and −1.30 mV for the same run straight through, and their feedback ran up to 1 ns from the straight run's in ten cycles (``make pair``, commit aaf6387). The CI runs up to commit 1f04139 judged ``lock_every_corner`` at ss and ff on these runs.
-     - After ``snload`` the devices no longer carry the deck's temperature: at ss 125 °C one nfet drew 50.82 µA after the restart against 35.97 µA straight; at 27 °C the two agree. The snapshot pair had been run at tt only, where the fault can't show. The 30 ps phase step at the restart at ss (row below) was this fault, not the restart's timing.
+     - After ``snload`` the devices no longer carry the deck's temperature: at ss 125 °C one nfet drew 50.82 µA after the restart against 35.97 µA straight; at 27 °C the two agree. The snapshot pair had been run at tt only, where the fault can't show. The miscount at the restart at ss (row below) showed the same signature, a clock period of 167 ps and then 204 to 210 ps, so it is most likely this fault rather than the restart's timing; it was not run again to separate the two.
      - The two ten-cycle runs are whole runs with decks equal up to the switch, and the pair table under Simulation settings holds all three corners.
    * - ngspice's ``snload`` in batch mode resumed a saved state but left no vectors of the resumed run, so the two runs of one N first repeated the same lead-in each.
      - On a small RC deck, ``snload`` in a deck titled like a netlist stops with "there is already a circuit loaded" and the resume continues nothing. It runs only from a deck that ngspice takes for a script, which it decides by the word script in the title.
