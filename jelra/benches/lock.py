@@ -27,30 +27,24 @@ FORMS = ("behavioural", "carrier", "whole")
 # the ideal clock and the tank need a time step of a fiftieth of the carrier's period
 TRANSISTOR_STEP = 4e-12
 
-# N = 30
-DIVIDER_BITS = {"p0": 0, "p1": 1, "p2": 1, "p3": 1}
-
 # the divider starts at a phase of its own, so the loop acquires before the logic can count 64 quiet cycles
 ACQUIRE_CYCLES = 400
 
 
 def band_lines(band, vdd):
-    bits = {f"b{index}": (band >> index) & 1 for index in range(4)}
-    bits |= DIVIDER_BITS
+    bits = loop.band_divider_bits(band, loop.DIVIDE)
     return "\n".join(f"v{name} {name} 0 {vdd if level else 0}" for name, level in bits.items())
 
 
 def carrier_feedback(corner, tuning, phase0, folder):
     """The lock band's oscillator as an ideal clock at ck, fitted at the corner, into the transistor dividers."""
-    model = (f"f0={tuning.f0:.6e} vfit={tuning.vfit:.5f} k1={tuning.k1:.6e} k2={tuning.k2:.6e} k3={tuning.k3:.6e} "
-             f"divide={loop.DIVIDE} fref={loop.FREF:.6e} cin={tuning.ctune:.4e} vdd={corner.vdd}")
+    model = loop.tuning_parameters(tuning, corner.vdd)
     lines = f"""* oscillator of the lock band as an ideal clock, fitted at the corner; dividers on transistors
 {band_lines(tuning.band, corner.vdd)}
 ncarrier vctrl 0 ck excess carrier
 .model carrier jelra_carrier {model}
 xdiv vdd 0 ck p0 p1 p2 p3 fb fbclk jelra_divider"""
-    sinks = "vibvco ibvco vdd 0\nvibbuf ibbuf vdd 0\nvibcml ibcml vdd 0"
-    return loop.Feedback(("jelra_divider.spice",), sinks, lines, (loop.compile_model(folder, CARRIER),), "")
+    return loop.Feedback(("jelra_divider.spice",), loop.BIAS_SINKS, lines, (loop.compile_model(folder, CARRIER),), "")
 
 
 def whole_feedback(corner, tuning, phase0, folder):

@@ -98,12 +98,16 @@ def printed(text, names):
     return found
 
 
-def ten_circuit(corner, divide, band, vtune):
-    """The whole loop with the detector fed its own feedback and a pulse reference held off, without analysis."""
+def band_divider_bits(band, divide):
+    """Levels of the band bits b0 to b3 and of the divider's program bits p3 to p0 (N = 16 + program)."""
     program = divide - 16
     bits = {f"b{index}": (band >> index) & 1 for index in range(4)}
-    bits |= {f"p{index}": (program >> index) & 1 for index in range(3, -1, -1)}
-    bits |= {"trim2": 1, "trim1": 0, "trim0": 0, "hold": 0, "en": 1}
+    return bits | {f"p{index}": (program >> index) & 1 for index in range(3, -1, -1)}
+
+
+def ten_circuit(corner, divide, band, vtune):
+    """The whole loop with the detector fed its own feedback and a pulse reference held off, without analysis."""
+    bits = band_divider_bits(band, divide) | {"trim2": 1, "trim1": 0, "trim0": 0, "hold": 0, "en": 1}
     sources = "\n".join(f"v{name} {name} 0 {{{'vdd' if level else 0}}}" for name, level in bits.items())
     return f"""* jelra ten reference cycles at {corner.name}, N = {divide}
 {corner.preamble('jelra_divider.spice', 'jelra_coil.spice', 'converter_clock_load.spice', 'jelra_pll.spice')}
@@ -141,8 +145,8 @@ def ten_stop():
 def ten_deck(circuit, vdd, offset, shift):
     """Lead-in, switch and ten cycles in one run.
 
-    The lead-in runs past TEN_LEAD to the last feedback edge before it and on for two and a quarter periods; the
-    last feedback edge by then is the switch edge. The detector's reference input then moves from the copy of fb to
+    The lead-in stops at TEN_LEAD, finds the last feedback edge before it and runs on for two and a quarter periods
+    from that edge; the last feedback edge by then, two periods after it, is the switch edge. The detector's reference input then moves from the copy of fb to
     a 160 MHz pulse whose first edge comes one period after the switch edge, less the offset, plus shift, and the
     run ends TEN_CYCLES + 1 periods after the switch edge. Up to the switch the decks of the two runs are the same,
     so both switch at the same edge.
@@ -296,12 +300,21 @@ class Feedback(NamedTuple):
     ic: str  # initial conditions besides vctrl and the filter
 
 
+# the bias currents of the oscillator, clock buffer and converter driver, where the deck has none of the three
+BIAS_SINKS = "vibvco ibvco vdd 0\nvibbuf ibbuf vdd 0\nvibcml ibcml vdd 0"
+
+
+def tuning_parameters(tuning, vdd):
+    """The lock band's fitted tuning curve and vtune capacitance as Verilog-A model parameters."""
+    return (f"f0={tuning.f0:.6e} vfit={tuning.vfit:.5f} k1={tuning.k1:.6e} k2={tuning.k2:.6e} k3={tuning.k3:.6e} "
+            f"divide={DIVIDE} fref={FREF:.6e} cin={tuning.ctune:.4e} vdd={vdd}")
+
+
 def behavioural_feedback(corner, tuning, phase0, folder):
     """Oscillator and dividers behavioural, fitted at the corner, through the divider's own output stages."""
     pulse = FEEDBACK_PULSE / PERIOD
     slope = 2 * np.pi * np.sin(np.pi * pulse) * FREF
-    model = (f"f0={tuning.f0:.6e} vfit={tuning.vfit:.5f} k1={tuning.k1:.6e} k2={tuning.k2:.6e} k3={tuning.k3:.6e} "
-             f"divide={DIVIDE} fref={FREF:.6e} cin={tuning.ctune:.4e} vdd={corner.vdd} pulse={pulse:.5f} "
+    model = (f"{tuning_parameters(tuning, corner.vdd)} pulse={pulse:.5f} "
              f"sharpness={2.2 / (slope * FEEDBACK_EDGE):.1f} clock_lag={CLOCK_LAG} phase0={phase0:.6f}")
     lines = f"""* oscillator and dividers, behavioural, fitted at the corner
 nosc vctrl 0 fbdrive clkdrive excess phasefeedback
@@ -318,8 +331,7 @@ xkp2 fbclk fbclkb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=
 xkn2 fbclk fbclkb 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 cwfb fb 0 30f
 cwfbclk fbclk 0 20f"""
-    sinks = "vibvco ibvco vdd 0\nvibbuf ibbuf vdd 0\nvibcml ibcml vdd 0"
-    return Feedback((), sinks, lines, (compile_model(folder),), "")
+    return Feedback((), BIAS_SINKS, lines, (compile_model(folder),), "")
 
 
 def settle_circuit(corner, tuning, reference_lines, logic_text, feedback, options=""):
