@@ -203,6 +203,86 @@ The drawn detector and pump and the loop around them were read with the pump and
      - The settling run enters through the band override and steps at the first edge after lock is declared. The ten-cycle bench deletes old snapshots before its lead-in and checks that the new one was written.
      - Closed. Bench ``loop``: the settling run steps at the first reference edge after lock and ends on the settled criterion (``tests/test_loop_settle.py``). The ten-cycle runs no longer use a snapshot: after ``snload`` the devices did not carry the deck's temperature, and the runs from the snapshot at ss and ff departed from the same runs straight through (``make pair`` of commit aaf6387, ``doc/loop.rst``). Each run is now a whole run, the two decks equal up to the switch (``tests/test_loop_ten.py`` runs the switch on ideal sources).
 
+Review of the honest fit
+------------------------
+
+The loop of commit dba389e, in which every bench fits its own corner, was read and run: a whole run of ``.ci/run`` on a clean clone with an empty HOME, alone on an 8-core machine (exit 0, ``jelra`` SIGNOFF OPEN with only the flow rows open, ``jelra_pump`` SIGNOFF PASS, 15,517 CPU s, 3069 s), the whole-loop transient of ``make lock``, the summaries of the loop and model benches, the pending list, and cases on scratch copies that stay outside the project. A reader with no part in the plan then worked the revised plan for the calibration, the flow constraints, the converter drive and the CI budget by arithmetic. The findings are numbered on from the review of the drawn loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 33
+     - The shared lead-in of finding 32 was wrong. After ``snload`` the devices no longer carried the deck's temperature (an nfet at ss 125 °C drew 50.82 µA against 35.97 µA in the run straight through), so at ss and ff the ten-cycle runs judged another circuit (C1 moved +3.39 mV against −0.92 mV at ss).
+     - high
+     - The ten-cycle runs are two whole runs whose decks are equal up to the switch. No corner run resumes from a snapshot.
+     - Bench ``loop``, the ten-cycle runs at every corner.
+   * - 34
+     - The whole CI run of commit dba389e took 15,517 CPU s, which on a 2-core machine is at least 7760 s of wall time, past CI's 7200 s. The fault ``model_filter_c1`` alone reruns the model bench (500 to 680 s) at every corner, and half of that bench is its pump fit (317 of 638 s at tt).
+     - high
+     - At most 12,000 CPU s for the whole of ``.ci/run``, the flow and drive benches included, in place of the 15,000 s of finding 30. Faults are aimed at short benches, and each leaner fit is shown harmless by a paired run.
+     - ``ci cpu time`` of ``.ci/run``, and the CPU seconds that the benches print (``cpu_s``).
+   * - 35
+     - ``meas`` reads an absolute edge time to about 0.1 ps at a microsecond. The bench's recheck therefore judged the settling run's 3 ps drift bound as 3.006 ps after the control section had ended the run, and the whole-loop run of ``make lock`` failed.
+     - medium
+     - Each phase error is measured as one trig/targ difference, and the 0.2 ps guard inside the bounds is removed.
+     - The recheck of bench ``loop``, and a rerun of ``make lock``.
+   * - 36
+     - The settling run's cap (320 cycles after the step) and its absolute drift bound are sized for the 200 ps step. At ss the slow mode decays with about 0.5 µs and the loop equations give 288 cycles for 200 ps, so a larger phase or frequency step settles cleanly yet meets the criterion only after the cap.
+     - medium
+     - The cap is the settling time that the corner's own loop equations give for the step, with margin, in place of a fixed count.
+     - Bench ``loop`` at ss, and a settling run with a larger step outside CI.
+   * - 37
+     - The divider's phase at the end of hold is whatever the free run leaves. In the model at ss, N = 31, a release 94 % of half a period off drove vctrl to 1.406 V, 44 mV under the top of the tuning window, and delayed lock by 0.4 µs. A worse phase at the N = 31 lock point (1.109 V) can rail vctrl.
+     - medium
+     - Open. It is to be built with the trim calibration, which is not built yet (pending ``calibration``). The model's cold start sweeps the release phase at every corner and N and must keep vctrl within 0.35 to 1.45 V, and where it does not, the phase is aligned at release (for example by restarting the divider on a reference edge).
+     - To be covered by the model's cold start with the release phase swept.
+   * - 38
+     - The converter clock drive was in no budget. Bench ``cml`` drives the block from a sine and an ideal bias sink, and the driver's noise reaches the converter without the loop's filtering.
+     - medium
+     - A drive bench runs the transistor oscillator, the bias and the real loads at both frequencies and judges swing, edges and added jitter.
+     - Bench ``drive``, rows ``drive_swing``, ``drive_edge`` and ``drive_jitter``.
+   * - 39
+     - The calibration's sensor signal is tiny. One trim step moves the balance lag by about 10 ps and the first moment of the pump current by about 180 fC·ps, which is 80 µV over a 1.5 ns window on 1.5 pF (45 µV at ff), against a comparator offset of millivolts and 0.5 mV of kT/C noise on a 20 fF hold. Every code would count 0 or all.
+     - high
+     - Open. It is to be built with the trim calibration, which is not built yet (pending ``calibration``). The sensor chops between the pulse window and an equal quiet window with its inputs swapped, its hold is differential with dummy switches, and each code is counted over 2048 cycles of each phase.
+     - To be covered by bench ``ripple`` (row ``ripple_offset``) and by the sensor's code against the spur bench's best code.
+   * - 40
+     - The model's pump is fitted to the net charge against delay, which does not fix the timing of the charge within the pulse. The excursion area then comes out as Q0·d/2 > 0 at every code (d = 42 ps even at code 0), so a calibration around the model fails at every corner and its logic bench would show nothing.
+     - high
+     - Open. It is to be built with the trim calibration, which is not built yet (pending ``calibration``). The model's UP current already starts and stops t_inv after its edge (``doc/model.rst``), and its pump is to be fitted to the first moment of its current against code.
+     - To be covered by the model bench's calibration at every corner, its code compared with the spur bench's.
+   * - 41
+     - The calibration's error test passes a dead sensor 41 % of the time, because random counts at codes 0 and 7 fall either side of half. It also passes a sensor that toggles every cycle and lets a reversed one stop at an end code without error.
+     - medium
+     - Open. It is to be built with the trim calibration, which is not built yet (pending ``calibration``). Codes 0 and 7 are counted first and their difference must exceed a margin in the known direction (it rises with the code), else ``cal_error`` is set. A loss of lock or a write of N aborts the calibration and restores the register's code.
+     - To be covered by logic bench cases with a stuck, a toggling and a reversed sensor, and an abort on a write of N.
+   * - 42
+     - An asynchronous clock group or a false path between refo and fbclk outranks a maximum delay in the SDC, so the skew of the Gray bits would go unchecked and the report would read clean. fbclk reaches about 340 MHz (N = 16 on the top band at the fast corner), a 2.9 ns period rather than 6.25 ns.
+     - medium
+     - No clock group. fbclk is constrained at 2.9 ns, the Gray bits carry a ``set_max_delay -ignore_clock_latency`` of 2.9 ns, and the flow bench fails when that path is missing from its report.
+     - Bench ``flow``, rows ``flow_setup`` and ``flow_hold``.
+   * - 43
+     - Documents disagreed with the code. ``doc/model.rst`` gave the N = 31 cold start's write as ctrl = 0x3F, which would also set ``override`` (the code writes 0x2F). ``doc/logic.rst`` released hold 1744 cycles after reset release, a figure left from an 80-cycle oscillator-start wait, and gave the logic bench's time steps as 4 and 20 ps (the code uses 10 and 40 ps).
+     - low
+     - Both documents are corrected from the code. Hold is released on the 2307th rising edge of refo after reset release (about 14.4 µs), which agrees with the release after about 2306 cycles in the review's runs. Two other figures left from the 80-cycle wait, the length of the bias and start waits and the first use of the feedback count, are corrected the same way.
+     - No test reads the documents. The figures follow from the waits of ``rtl/jelra_logic.sv`` and the steps and register write of ``jelra/model/runs.py``.
+   * - 44
+     - The ten-cycle runs start in lock only from the divider state that the operating point happens to give. From another state of the chain the detector came up with UP on until the first feedback edge, 16 ns later, and vctrl rose 0.53 V before the switch. The counts and the sign of the correction still held, because only the difference of the two runs is judged.
+     - medium
+     - The pump is held during the lead-in until the divider has given two feedback edges, so the runs start in lock whatever the divider's start state.
+     - Bench ``loop``, the ten-cycle runs at every corner, and a run from another divider state outside CI.
+   * - 45
+     - No bench measures the oscillator's supply pushing or the supply dependence of the clock buffer's and divider's delays. A settling run with a supply step reaches only the bias, detector and pump, because the behavioural oscillator and dividers are fitted at one supply, so it shows 10 ps where a real step would also move the oscillator's frequency.
+     - medium
+     - Open. It is to be built with the datasheet, which is not written yet (pending ``datasheet``). Bench ``vco`` prints the pushing (MHz/V) at the lock point at every corner and bench ``div23`` the delay against supply, the datasheet gives both, and the model takes the pushing for a supply-step case.
+     - To be covered by benches ``vco`` and ``div23`` and by a model run with a supply step.
+
 Drawn detector and pump
 -----------------------
 
@@ -217,27 +297,27 @@ These findings came from the layout checks and from runs of the pump, detector, 
      - Severity
      - Fix, or reason for none
      - Test or run
-   * - 33
+   * - 46
      - The detector's sizes and delay MIMs were chosen on bare gates, and its drawing put 5 to 13 fF of wiring on every internal node, so the extracted t_PFD was 535 ps at tt, ``wide`` rose in lock and at ss DN never fired.
      - high
      - The reset loop, the output gates and the ``dn`` inverter are sized for the drawn wiring, and the delay MIMs are removed.
      - Benches ``pfd`` and ``pfd_divider`` at every corner on the extracted detector and pump, rows ``pfd_wide_quiet`` and ``divider_pulse``.
-   * - 34
+   * - 47
      - On the drawn pump t_inv grew from 41 to 53 ps and the static offset moved past the pump bench's lag range, so the ratio set on the schematic no longer matched 1 + 2·t_inv/t_PFD.
      - high
      - The t_inv NAND is sized for its drawn load and the sink unit is recentred on the drawn detector (1.05 µm).
      - Row ``pump_ratio`` at tt and ``pump_trim_reach`` at every corner on the extracted cells.
-   * - 35
+   * - 48
      - A slip in the order of the trim ports in the pump's subcircuit line keeps LVS clean, because the ports match by name, while every instance then wires the trim bits in reverse.
      - medium
      - The extracted netlist takes the schematic's port order, so the trim bench sees the slip in both configurations.
      - Fault ``cp_trim_port_order`` (``tests/faults``) must fail row ``pump_ratio``.
-   * - 36
+   * - 49
      - A missing contact in one unit of a trim leg leaves the leg short of a unit while every other check of the drawn pump passes.
      - medium
      - Every unit of a leg is drawn by the same lines of the layout script.
      - Fault ``layout_trim_leg_via`` in ``signoff/jelra_pump.toml`` must fail ``lvs``.
-   * - 37
+   * - 50
      - The spur bench held the pump at the start to keep the detector's power-up state off vctrl, but hold ties vctrl to vmid and so moved the lock point, and the loop's slow mode (about 59 reference cycles) outlasted the run.
      - medium
      - The detector starts idle by initial conditions on its latch nets, vctrl keeps its preset, and an 88-cycle lead-in precedes the two measured blocks.

@@ -173,7 +173,9 @@ settle after the band changes. The coarse search is binary over the four band bi
 kept when the count is at least 128, since a higher code is a lower band. It ends on the lowest band whose
 frequency is still at or above the target. The chosen code and its two neighbours are then counted over 256
 cycles, the chosen code first so that it wins a tie, and the code whose count lies nearest 256 is kept. This
-takes 1504 cycles (9.4 µs), so hold is released 1744 cycles (10.9 µs) after reset release on a cold start.
+takes 1504 cycles (9.4 µs). On a cold start the release synchroniser and one cycle in idle precede the bias settle
+(160 cycles), the oscillator start (640) and the search, so hold is released on the 2307th rising edge of
+``refo`` after reset release, about 14.4 µs later.
 
 When the search ends on code 0 with a count more than 4 below 256, or on code 15 with a count more than 4 above
 it, the target lies beyond the top or bottom band and no band can be tuned to it. The error state is then entered
@@ -227,9 +229,9 @@ Reset
 -----
 
 ``rst_n`` clears every flop at once. The reference-domain logic leaves reset through a two-flop release
-synchroniser on ``refo``, and the counter leaves it directly, since the sequence does not use a count until 240
-cycles later. In reset ``en`` is low, ``hold`` high, the band 8, the program 1110 and the trim 4, and no output
-is unknown.
+synchroniser on ``refo``, and the counter leaves it directly, since the sequence does not use a count until the
+first search window opens, more than 800 cycles later. In reset ``en`` is low, ``hold`` high, the band 8, the
+program 1110 and the trim 4, and no output is unknown.
 
 The reset testbench ``rtl/jelra_logic_reset_tb.sv`` runs the wrapper in Icarus Verilog (``iverilog -g2012``),
 holds ``rst_n`` low for four ``refo`` cycles and releases it between edges. It checks all 24 output bits for X
@@ -253,9 +255,9 @@ The logic bench (``jelra/benches/logic.py``, bench ``logic``, no corners) first 
 then builds the d_cosim library and closes the loop around it on the behavioural model at typical
 (``jelra.model.typical_fit``, the tt fit in ``model/typical_fit.json``): the fitted oscillator over all 16 bands,
 the model divider, detector with ``wide``, fitted pump and hold path, and the kit netlist of the filter. Every
-wait has its product value. The model's own time steps are used (4 ps while hold is low, 20 ps during the search).
-Each run starts with the filter discharged and releases reset at 20 ns. Register writes are placed a quarter
-period after a reference edge.
+wait has its product value. The model's cold-start time steps are used (10 ps while hold is low, 40 ps while
+it is high). Each run starts with the filter discharged and releases reset at 20 ns. Register writes are placed a
+quarter period after a reference edge.
 
 The case ``reset_values`` compares the outputs at the three points of the reset test with their reset values,
 with ``en`` and ``busy`` high after release. Three loop runs carry the other eleven cases. Each case is a group

@@ -107,7 +107,7 @@ Runs
        phase error (feedback minus reference, positive when the feedback lags).
    * - ``cold_start(fit, folder, n, library)``
      - vctrl and the filter discharged, the logic's reset released at 20 ns, and for N = 31 a write of
-       ctrl = 0x3F during the bias wait; 21 µs from release
+       ctrl = 0x2F during the bias wait; 21 µs from release
    * - ``deck.build`` and ``deck.simulate``
      - a run with fixed presets (band, N, trim, hold, enable) or with the logic and caller-supplied register
        vectors, a reference with a phase step and a frequency change at given times; the logic's outputs are
@@ -353,7 +353,7 @@ picoseconds ahead, on the DN side of the curve, this slope lies between Iup and 
 the design.
 
 The oscillator starts at once on en, with no amplitude build-up, and vmid steps to its value on en with no bias
-settling. The logic's own bias and start waits (1.5 µs) cover both.
+settling. The logic's own bias and start waits (5 µs) cover both.
 
 The ``cycles`` node has no DC path, so every deck sets it with ``.ic``. It grows to about 10⁵ over a cold start,
 far inside double precision.
