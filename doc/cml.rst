@@ -25,11 +25,11 @@ Converter clock driver
 Circuit
 -------
 
-The reference current enters a diode-connected PMOS (``xpib``). A PMOS of twice its width (``xpref``) turns it around into an NMOS diode (``xnref``) at 100 µA, and both tails are whole multiples of that diode at the same length. The tail of the first stage is 15 units (1.5 mA) and that of the second stage 30 units (3 mA).
+The reference current enters a diode-connected PMOS (``xpib``). A PMOS of twice its width (``xpref``) turns it around into an NMOS diode (``xnref``) at 100 µA, and both tails are whole multiples of that diode at the same length. The tail of the first stage is 45 units (4.5 mA) and that of the second stage 75 units (7.5 mA). At the DC point they carry 4.0 and 6.9 mA at tt, because their drains sit at 0.36 and 0.48 V against the 0.82 V of the diode.
 
 Each tank node reaches a gate of the first stage through a 200 fF MIM capacitor, and a 20 kΩ ``res_high_po`` ties the gate to ``vcm``. The coupling removes the DC level of the tank and any offset between its two nodes, so the crossing point at the input depends only on the AC waveform. The gates keep 78% of the tank swing. The high-pass corner is about 30 MHz, far below the clock, and the 20 kΩ barely loads a tank whose parallel resistance is near 300 Ω. ``vcm`` comes from an 11 kΩ and 25 kΩ divider (0.69 ``vdd``, 1.25 V at tt) and is held by an 800 fF MIM capacitor.
 
-The first stage (400 Ω loads) squares the tank sine and drives the gates of the second stage with about 0.6 V of swing around 1.5 V. The second stage (200 Ω loads) drives the converter input directly. With its 3 mA it swings 0.6 V at DC, and the pole of 200 Ω against the 150 fF of the converter and its own drains leaves about 0.5 V peak-to-peak at 4.8 GHz. The output common mode is about 1.5 V.
+The first stage (133 Ω loads) squares the tank sine and drives the gates of the second stage with about 0.6 V of swing around 1.5 V. The second stage (70 Ω loads) drives the converter input directly. With its 7.5 mA it swings 0.52 V at DC, and the pole of 70 Ω against the 150 fF of the converter and its own drains and loads leaves about 0.49 V peak-to-peak a side at 4.8 GHz at tt. The output common mode is about 1.56 V at tt. Both stages were made faster for the 20 to 80 % edge at the converter pins (see Drive into the converter below); the earlier sizes (400 Ω and 1.5 mA, 200 Ω and 3 mA, first pair 32/0.3 µm) gave 46 ps there.
 
 Sizes
 -----
@@ -50,20 +50,20 @@ Sizes
      - NMOS 8/0.3 µm, nf 4
      - tail unit, 100 µA at about 0.2 V overdrive
    * - ``xt1``, ``xt2``
-     - NMOS 120/0.3 µm and 240/0.3 µm
-     - 15 and 30 units of ``xnref``
+     - NMOS 360/0.3 µm and 600/0.3 µm
+     - 45 and 75 units of ``xnref``
    * - ``xm1p``, ``xm1n``
-     - NMOS 32/0.3 µm, nf 8
-     - 9.6 µm² of gate for matching, still fully switched by the tank
+     - NMOS 64/0.15 µm, nf 16
+     - 9.6 µm² of gate for matching, as at 32/0.3 µm, with four times the w/l, so the pair switches on less of the tank swing
    * - ``xm2p``, ``xm2n``
-     - NMOS 32/0.15 µm, nf 8
-     - switch 3 mA on the 0.6 V from the first stage without loading it further
-   * - ``xr1p``, ``xr1n``
-     - ``res_high_po`` 2.85 × 2.25 µm
-     - 400 Ω, pole near 4.7 GHz on the second-stage gates
-   * - ``xr2pa`` to ``xr2nd``
-     - ``res_high_po`` 5.73 × 12.8 µm, four in parallel on each side
-     - 200 Ω from 800 Ω strips, for matching
+     - NMOS 40/0.15 µm, nf 10
+     - switch 7.5 mA on the 0.6 V from the first stage; wider loads the first stage more than it gains
+   * - ``xr1pa`` to ``xr1nc``
+     - ``res_high_po`` 2.85 × 2.25 µm, three in parallel on each side
+     - 133 Ω from 400 Ω strips
+   * - ``xr2pa`` to ``xr2nf``
+     - ``res_high_po`` 5.73 × 6.11 µm, six in parallel on each side
+     - 70 Ω from 420 Ω strips; a short strip puts 2.5 fF of poly on the output against 4.5 fF for an 800 Ω strip
    * - ``xcp``, ``xcn``
      - MIM 10 × 10 µm
      - 200 fF, about 3.5 times the gate capacitance of the first pair
@@ -77,9 +77,9 @@ Sizes
      - MIM 20 × 20 µm
      - 800 fF on ``vcm``
 
-The duty cycle at the converter input moves with every offset in the path, divided by the slope of the signal at that point. Threshold mismatch of the two input pairs and mismatch of the second-stage loads dominate it. The first pair is therefore at twice the minimum length with 9.6 µm² of gate. The second pair stays at minimum length, because a larger pair slows the first stage and loses more than it gains. A single ``res_high_po`` strip of 200 Ω is mostly head resistance, which the kit gives a mismatch that falls only with the square root of the width. Four 800 Ω strips of the widest size in parallel cut the mismatch of each load from about 0.9% to about 0.15%.
+The duty cycle at the converter input moves with every offset in the path, divided by the slope of the signal at that point. Threshold mismatch of the two input pairs and mismatch of the second-stage loads dominate it. The first pair therefore has 9.6 µm² of gate (at twice the minimum length until the edge rework, now at minimum length and twice the width). The second pair stays at minimum length, because a larger pair slows the first stage and loses more than it gains. A single ``res_high_po`` strip of 200 Ω is mostly head resistance, which the kit gives a mismatch that falls only with the square root of the width. Four 800 Ω strips of the widest size in parallel cut the mismatch of each load from about 0.9% to about 0.15%; the present six 420 Ω strips trade some of that for less capacitance on the output, and the buffer bench's 12 mismatch samples (below) spread less than with the earlier sizes.
 
-``vcm`` sits at 0.69 ``vdd`` to give the first tail room. With both inputs at ``vcm`` the tail then has 0.33 V across it at tt, 0.27 V at ss and 0.38 V at ff, and the gates peak at about 1.85 V at ff, inside the supply of 1.89 V.
+``vcm`` sits at 0.69 ``vdd`` to give the first tail room. With both inputs at ``vcm`` the first tail has 0.36 V across it at tt, 0.29 V at ss and 0.46 V at ff, against a saturation voltage of 0.14, 0.19 and 0.11 V, and the second tail 0.48, 0.32 and 0.66 V (DC point of the ``drive`` bench's frozen circuit, present sizes). The gates peak at about 1.85 V at ff, inside the supply of 1.89 V.
 
 Estimated wire loads are 20 fF on each input (the route from the tank), 10 fF on each first-stage output and 15 fF on each output (to the edge of the IP). The 20 Ω route and 150 fF of the converter input are in ``converter_clock_load``, which the testbenches include.
 
@@ -95,9 +95,55 @@ Both benches take the duty cycle from the ten rising and ten falling zero crossi
 Results
 -------
 
-Every figure below is from the schematic (transistor netlist with junction areas and the ``cw*`` wire loads).
+Every figure below is from the schematic (transistor netlist with junction areas and the ``cw*`` wire loads). The first tables are of the present sizes (commit 27a68cb, the edge rework of attempt 1 below); the tables under "Earlier sizes" are of the cell before it and are kept as its record.
 
-.. list-table:: Bench ``cml``, nominal devices, ``signoff sim signoff/jelra.toml cml --corner CORNER``
+.. list-table:: Bench ``cml``, nominal devices, ``signoff sim signoff/jelra.toml cml --corner CORNER``, present sizes
+   :header-rows: 1
+
+   * - Corner
+     - ``swing_mv``
+     - ``duty_pct``
+     - ``power_mw``
+   * - tt
+     - 489
+     - 49.99
+     - 20.45
+   * - ss
+     - 556
+     - 49.99
+     - 19.10
+   * - ff
+     - 424
+     - 50.00
+     - 21.80
+
+The ``cml_swing`` row (400 to 600 mV a side) is met at every corner, with 24 mV to spare at ff and 44 mV at ss. The cell's power rose by 12.4 mW at tt (8.00 to 20.45 mW), so the loop bench's supply power in lock, 19.8 mW at tt with the earlier cell, should be about 32.2 mW against the 36 mW limit; the loop bench has not been run again with the present cell.
+
+.. list-table:: Bench ``buffer``, oscillator at code 8 and 0.9 V, 12 mismatch samples a corner, present sizes
+   :header-rows: 1
+
+   * - Corner
+     - ``duty_pct``, 12 mismatch samples
+     - Sigma
+   * - tt
+     - 49.73 to 50.26
+     - 0.16
+   * - ss
+     - 49.68 to 50.30
+     - 0.19
+   * - ff
+     - 49.77 to 50.22
+     - 0.14
+
+The specification's limit on the duty cycle is 47% to 53% under mismatch at every corner, and the design aims at 48.5% to 51.5%. These figures depend on ``jelra_vco``, ``jelra_ckbuf`` and ``jelra_bias`` as well, and must be run again whenever one of them changes. With nominal devices the duty cycle at the converter pins is 50.00% at every corner and both lock frequencies (bench ``drive`` below).
+
+Earlier sizes
+~~~~~~~~~~~~~
+
+The tables below are of the cell before the edge rework (first stage 400 Ω and 1.5 mA, second stage 200 Ω and 3 mA, first pair 32/0.3 µm, four 800 Ω strips a load).
+
+
+.. list-table:: Bench ``cml``, nominal devices, earlier sizes
    :header-rows: 1
 
    * - Corner
@@ -117,7 +163,7 @@ Every figure below is from the schematic (transistor netlist with junction areas
      - 50.00
      - 8.50
 
-.. list-table:: Bench ``cml``, 12 mismatch samples a corner (``--samples 12``)
+.. list-table:: Bench ``cml``, 12 mismatch samples a corner (``--samples 12``), earlier sizes
    :header-rows: 1
 
    * - Corner
@@ -143,7 +189,7 @@ Every figure below is from the schematic (transistor netlist with junction areas
 
 A copy of the same deck with the sources at 5.0 GHz gives 476 mV at tt, 494 mV at ss and 441 mV at ff, with the duty cycle within 0.03% of 50%. At the crossings of the specification's ranges the bench gives 502 mV, 49.98% and 7.29 mW at ss and −40 °C (``--at temp=-40``), and 439 mV, 49.99% and 7.64 mW at ff, 125 °C and 1.71 V (``--at temp=125 --at vdd=1.71``).
 
-.. list-table:: Bench ``buffer``, oscillator at code 8 and 0.9 V, ``signoff sim signoff/jelra.toml buffer --corner CORNER``
+.. list-table:: Bench ``buffer``, oscillator at code 8 and 0.9 V, earlier sizes
    :header-rows: 1
 
    * - Corner
@@ -167,11 +213,11 @@ A copy of the same deck with the sources at 5.0 GHz gives 476 mV at tt, 494 mV a
      - 49.39 to 50.36
      - 0.25
 
-The specification's limit on the duty cycle is 47% to 53% under mismatch at every corner, and the design aims at 48.5% to 51.5%. The longest buffer run took 17.8 s of ngspice analysis time (one sample). These figures depend on ``jelra_vco``, ``jelra_ckbuf`` and ``jelra_bias`` as well, and must be run again whenever one of them changes.
+The longest buffer run took 17.8 s of ngspice analysis time (one sample).
 
 A copy of the buffer deck with zero-volt probes in the supply and reference of ``jelra_cml`` gives the figures below for nominal devices. ``jelra_bias`` delivers 49.7 µA at tt, 49.8 µA at ss and 50.3 µA at ff on ``ib_cml``. These runs were made outside signoff and are not rows.
 
-.. list-table:: Buffer deck with probes, nominal devices
+.. list-table:: Buffer deck with probes, nominal devices, earlier sizes
    :header-rows: 1
 
    * - Corner
@@ -192,6 +238,223 @@ A copy of the buffer deck with zero-volt probes in the supply and reference of `
      - 8.59
 
 The ss tank swings least, and its smaller slope at the crossing is why the ss duty cycle spreads most. The ``buffer`` bench has not been run at the crossings of the specification's ranges.
+
+Drive into the converter
+------------------------
+
+Bench ``drive`` (``jelra/benches/drive.py``, a command bench at every corner, ``signoff sim signoff/jelra.toml drive --corner CORNER``) characterises ``jelra_cml`` driving ``converter_clock_load`` from the oscillator itself, with the tank carrying its real loads. It runs the oscillator characterisation's circuit (``jelra/characterise/oscillator.py``): ``jelra_bias``, ``jelra_vco`` with ``jelra_coil``, ``jelra_ckbuf`` with the first ``jelra_div23`` cell on ``ck``, and ``jelra_cml`` on its own supply source into ``converter_clock_load``, wired as in the loop. Every cell in it is a schematic; the drawn detector and pump are not used here.
+
+Lock points. The bench finds its own lock band and ``vtune`` for 4.80 and 4.96 GHz at its corner. The project's bank guess (``oscillator.bank_guess``: fixed points of codes 0, 8 and 15 at mid-tune, 1/f² a straight line in the code) gives the band; where that band at mid-tune lies more than half a band step from the target, its neighbour on the target's side is taken, as the band that reaches the target nearer mid-tune (the rule of ``oscillator.lock_point``). Secant steps in ``vtune`` on the bench's own transient at fixed ``vtune`` then run until the tank is within 1 MHz of the target, two or three runs a frequency. The runs are logged in ``drive_points.log`` of the run folder.
+
+Transient. Each run is 12 ns with a 4 ps step cap (about 50 steps a cycle) and ``method=trap``. The tank settles within 6 ns at ss; the figures are taken over the whole cycles from 8 to 12 ns, by when the swing, common mode and current at the pins have settled to within 0.1% (a 30 ns run at tt on the earlier sizes). All figures are at the converter pins, ``clkp`` and ``clkn`` inside ``converter_clock_load``, after the 20 Ω route:
+
+- swing: the mean over whole cycles of the largest less the smallest sample, of ``clkp − clkn`` and of each pin;
+- common mode: the time mean of (``clkp`` + ``clkn``)/2 over whole cycles;
+- rise and fall: 20 to 80 % of the differential clock, its 0 and 100 % levels the mean of each cycle's smallest and largest sample, averaged over the edges;
+- duty cycle: time above zero over the period, from the zero crossings;
+- current: the mean current of ``jelra_cml``'s own supply source, its reference branches included;
+- slew: the slope of a cubic fitted within 6 % of a period of each zero crossing, averaged over the rising and over the falling crossings.
+
+Jitter estimate. The jitter that the driver adds is an estimate. The circuit is frozen at the operating point of each differential zero crossing, rising and falling: the crossing at the pins is the driver's input crossing delayed by the driver (28 ps at tt), so the instant frozen is the one at which the driver's gates, behind its AC coupling, cross zero, whose edge reaches the pins as that crossing. There every stage is balanced. Frozen at the pins' own instant instead, the gates would be far past their crossing and the gain nil, which would make the estimate read low. Two DC sources hold the tank nodes at their voltages of that instant, and two ideal (noiseless) DC currents into the coupling nodes ``gp`` and ``gn`` hold them at theirs, the currents solved from three DC points (none, and 1 µA into each) and checked to 1 mV in the frozen point; the differential at the pins then reads zero to within 1e-13 V. The ``.noise`` of ``v(clkp) − v(clkn)`` at the pins (default sparse solver, 20 points a decade), with the power density taken as a power law between points, is integrated from 10 kHz to half the clock frequency and divided by the slew rate of the differential clock at that crossing in the transient, giving rms seconds. The worse of the rising and falling crossings is kept; they differ by under 0.1 fs. The tank is held by ideal sources, so the oscillator's own noise is not in the figure, and the noise of ``jelra_bias`` reaches the driver's tails as common mode. The estimate errs high for noise slower than the edge: at the balanced point the driver's DC gain from the gates to the pins is 2.4 at tt, while the edge at the pins is 0.86 times as steep as at the gates, so such noise at the gates moves the crossing by about a third of what the estimate takes. It leaves out noise folded down from the harmonics of the switching.
+
+.. list-table:: Bench ``drive``, figures at each corner and frequency
+   :header-rows: 1
+
+   * - Figure
+     - tt, 4.80 GHz
+     - tt, 4.96 GHz
+     - ss, 4.80 GHz
+     - ss, 4.96 GHz
+     - ff, 4.80 GHz
+     - ff, 4.96 GHz
+   * - Lock band
+     - 9
+     - 5
+     - 7
+     - 4
+     - 10
+     - 6
+   * - Lock ``vtune`` (V)
+     - 1.036
+     - 0.733
+     - 0.843
+     - 0.750
+     - 0.921
+     - 0.809
+   * - Tank frequency (GHz)
+     - 4.8002
+     - 4.9600
+     - 4.8001
+     - 4.9600
+     - 4.8000
+     - 4.9600
+   * - Differential swing (mV peak-to-peak)
+     - 966
+     - 964
+     - 1082
+     - 1083
+     - 854
+     - 853
+   * - Single-ended swing, ``clkp`` (mV)
+     - 486
+     - 485
+     - 543
+     - 544
+     - 428
+     - 427
+   * - Single-ended swing, ``clkn`` (mV)
+     - 486
+     - 485
+     - 543
+     - 544
+     - 428
+     - 427
+   * - Common mode (V)
+     - 1.556
+     - 1.556
+     - 1.426
+     - 1.426
+     - 1.680
+     - 1.680
+   * - Rise time, 20 to 80 % (ps)
+     - 32.1
+     - 31.6
+     - 36.2
+     - 35.4
+     - 28.3
+     - 28.1
+   * - Fall time, 80 to 20 % (ps)
+     - 32.1
+     - 31.6
+     - 36.2
+     - 35.4
+     - 28.3
+     - 28.1
+   * - Duty cycle (%)
+     - 50.00
+     - 50.00
+     - 50.00
+     - 50.00
+     - 50.00
+     - 50.00
+   * - ``jelra_cml`` supply current (mA)
+     - 11.33
+     - 11.34
+     - 11.08
+     - 11.11
+     - 11.67
+     - 11.68
+   * - Slew at the rising crossing (V/ns)
+     - 21.0
+     - 21.2
+     - 20.4
+     - 20.9
+     - 21.6
+     - 21.8
+   * - Slew at the falling crossing (V/ns)
+     - -21.0
+     - -21.3
+     - -20.4
+     - -20.9
+     - -21.6
+     - -21.7
+   * - Noise, 10 kHz to f/2, rising crossing (µV rms)
+     - 486
+     - 488
+     - 564
+     - 567
+     - 497
+     - 498
+   * - Noise, 10 kHz to f/2, falling crossing (µV rms)
+     - 486
+     - 488
+     - 564
+     - 567
+     - 497
+     - 498
+   * - Jitter estimate, rising crossing (fs rms)
+     - 23.1
+     - 23.0
+     - 27.6
+     - 27.1
+     - 23.0
+     - 22.9
+   * - Jitter estimate, falling crossing (fs rms)
+     - 23.2
+     - 22.9
+     - 27.6
+     - 27.1
+     - 23.0
+     - 22.9
+   * - Delay from the gates' crossing to the pins' (ps)
+     - 27.7
+     - 27.6
+     - 33.9
+     - 33.6
+     - 22.1
+     - 22.1
+
+.. list-table:: Bench ``drive``, row figures (the worse of the two frequencies) and CPU
+   :header-rows: 1
+
+   * - Figure
+     - Row
+     - tt
+     - ss
+     - ff
+   * - Differential swing (mV)
+     - ``drive_swing``, at least 600 mV
+     - 964
+     - 1082
+     - 853
+   * - Slower of rise and fall (ps)
+     - ``drive_edge``, at most 40 ps
+     - 32.1
+     - 36.2
+     - 28.3
+   * - Jitter estimate (fs rms)
+     - ``drive_jitter``, at most 100 fs
+     - 23.2
+     - 27.6
+     - 23.0
+   * - Smaller single-ended swing (mV)
+     - 
+     - 485
+     - 543
+     - 427
+   * - Larger ``jelra_cml`` current (mA)
+     - 
+     - 11.34
+     - 11.11
+     - 11.68
+   * - Larger distance of the duty cycle from 50 % (%)
+     - 
+     - 0.001
+     - 0.001
+     - 0.000
+   * - ngspice CPU seconds of the bench
+     - 
+     - 47.7
+     - 39.5
+     - 50.4
+
+The tables come from ``signoff sim signoff/jelra.toml drive --corner tt`` (then ss, ff) on commit 27a68cb, one corner at a time. All figures are schematic (``jelra_cml``, ``jelra_vco``, ``jelra_ckbuf``, ``jelra_div23`` and ``jelra_bias`` are schematic cells; the drawn ``jelra_pfd`` and ``jelra_cp`` are not in this circuit), and the jitter is an estimate. The three rows (``drive_swing``, ``drive_edge``, ``drive_jitter``) are met at every corner. The slowest edge is at ss and 4.80 GHz, 36.2 ps against 40 ps; an edge follows the period, so 4.80 GHz is the harder of the two frequencies. The ngspice CPU of the bench is 40 to 50 s a corner (the bank guess about 15 s, two or three 12 ns runs a frequency, the DC points and the two noise runs), against the 180 s allowed. The lock ``vtune`` moved up by about 0.1 V at tt against the earlier sizes, because the wider first pair loads the tank with more capacitance; the vco bench's figures with the present cell are below.
+
+Design attempts for the drive rows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Cause
+     - Fix and result
+   * - Earlier sizes, before any attempt (bench ``drive`` on the cell of commit dba389e, the bench's code of commit 27a68cb, outside signoff)
+     - ``drive_edge`` missed: 46.0 ps at tt, 46.5 ps at ss and 42.5 ps at ff. The clock at the pins was close to a sine (a sine's 20 to 80 % is 0.205 of the period, 42.7 ps at 4.80 GHz). The first stage's output rose in about 35 ps (400 Ω against the second pair's gates), and the second stage then filtered it with 200 Ω against about 250 fF (the converter's 150 fF, its drains, four 800 Ω strips' poly), so the second stage's edge was slower than its input's. ``drive_jitter`` was met with little room (75.9, 93.9 and 66.0 fs), ``drive_swing`` met (951, 960 and 895 mV).
+     - —
+   * - 1 (commit 27a68cb)
+     - As above; a sweep of about 25 sizings at ss and 4.80 GHz (one 12 ns run each, outside the bench) showed that a faster second stage alone stays near 42 ps while its input is slow, that the first pair's w/l at the same gate area sets how much of the tank's sine it needs to switch, and that the poly of long load strips is a fifth of the output's capacitance.
+     - First stage 133 Ω (three 400 Ω strips) at 4.5 mA, first pair 64/0.15 µm (same 9.6 µm² as 32/0.3 µm); second stage 70 Ω (six 420 Ω strips of 5.73 × 6.11 µm) at 7.5 mA, second pair 40/0.15 µm. ``drive_edge`` 32.1, 36.2 and 28.3 ps; ``drive_jitter`` 23.2, 27.6 and 23.0 fs; ``drive_swing`` 964, 1082 and 853 mV (tt, ss, ff). ``cml_swing`` 489, 556 and 424 mV, buffer duty under mismatch within 49.68 to 50.30 %, ``jelra_cml`` power 20.45 mW at tt (8.00 before). All rows met; no further attempt.
 
 Design failures
 ---------------

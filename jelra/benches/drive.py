@@ -33,10 +33,11 @@ from jelra.measure.edges import crossings, positive, series, waveform
 
 TARGETS = {"480": 4.80e9, "496": 4.96e9}
 
-# the tank settles within 6 ns at ss and the cml's AC coupling within a few ns more; the figures are taken over
+# the tank settles within 6 ns at ss; the coupling nodes of the cml settle more slowly, and from 16 ns the swing and
+# current at the pins lie within 0.05 % of their values at 28 ns at ss (0.4 % from 8 ns); the figures are taken over
 # the cycles from START to STOP
-START = 8e-9
-STOP = 12e-9
+START = 16e-9
+STOP = 20e-9
 MAX_STEP = oscillator.MAX_STEP  # a fiftieth of the period at 5 GHz
 
 # lock search
