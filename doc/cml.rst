@@ -244,9 +244,9 @@ Drive into the converter
 
 Bench ``drive`` (``jelra/benches/drive.py``, a command bench at every corner, ``signoff sim signoff/jelra.toml drive --corner CORNER``) characterises ``jelra_cml`` driving ``converter_clock_load`` from the oscillator itself, with the tank carrying its real loads. It runs the oscillator characterisation's circuit (``jelra/characterise/oscillator.py``): ``jelra_bias``, ``jelra_vco`` with ``jelra_coil``, ``jelra_ckbuf`` with the first ``jelra_div23`` cell on ``ck``, and ``jelra_cml`` on its own supply source into ``converter_clock_load``, wired as in the loop. Every cell in it is a schematic; the drawn detector and pump are not used here.
 
-Lock points. The bench finds its own lock band and ``vtune`` for 4.80 and 4.96 GHz at its corner. The project's bank guess (``oscillator.bank_guess``: fixed points of codes 0, 8 and 15 at mid-tune, 1/f² a straight line in the code) gives the band; where that band at mid-tune lies more than half a band step from the target, its neighbour on the target's side is taken, as the band that reaches the target nearer mid-tune (the rule of ``oscillator.lock_point``). Secant steps in ``vtune`` on the bench's own transient at fixed ``vtune`` then run until the tank is within 1 MHz of the target, two or three runs a frequency. The runs are logged in ``drive_points.log`` of the run folder.
+Lock points. The bench finds its own lock band and ``vtune`` for 4.80 and 4.96 GHz at its corner. The project's bank guess (``oscillator.bank_guess``: fixed points of codes 0, 8 and 15 at mid-tune, 1/f² a straight line in the code) gives the band; where that band at mid-tune lies more than half a band step from the target, its neighbour on the target's side is taken, as the band that reaches the target nearer mid-tune (the rule of ``oscillator.lock_point``). Secant steps in ``vtune`` on the bench's own transient at fixed ``vtune`` then run until the tank, measured over the same window as the figures, is within 1 MHz of the target, two or three runs a frequency. The runs are logged in ``drive_points.log`` of the run folder.
 
-Transient. Each run is 12 ns with a 4 ps step cap (about 50 steps a cycle) and ``method=trap``. The tank settles within 6 ns at ss; the figures are taken over the whole cycles from 8 to 12 ns, by when the swing, common mode and current at the pins have settled to within 0.1% (a 30 ns run at tt on the earlier sizes). All figures are at the converter pins, ``clkp`` and ``clkn`` inside ``converter_clock_load``, after the 20 Ω route:
+Transient. Each run is 20 ns with a 4 ps step cap (about 50 steps a cycle) and ``method=trap``. The tank settles within 6 ns at ss, but the driver's coupling nodes settle more slowly; the figures are taken over the whole cycles from 16 to 20 ns (19 or 20 cycles), where the swing and the current at the pins lie within 0.05 % of their values at 28 ns (a 30 ns run at ss and 4.80 GHz on the present sizes; from 8 ns they were 0.4 % high). All figures are at the converter pins, ``clkp`` and ``clkn`` inside ``converter_clock_load``, after the 20 Ω route:
 
 - swing: the mean over whole cycles of the largest less the smallest sample, of ``clkp − clkn`` and of each pin;
 - common mode: the time mean of (``clkp`` + ``clkn``)/2 over whole cycles;
@@ -275,45 +275,45 @@ Jitter estimate. The jitter that the driver adds is an estimate. The circuit is 
      - 10
      - 6
    * - Lock ``vtune`` (V)
-     - 1.036
-     - 0.733
-     - 0.843
-     - 0.750
-     - 0.921
-     - 0.809
+     - 1.047
+     - 0.744
+     - 0.853
+     - 0.762
+     - 0.929
+     - 0.816
    * - Tank frequency (GHz)
-     - 4.8002
-     - 4.9600
-     - 4.8001
+     - 4.8004
      - 4.9600
      - 4.8000
      - 4.9600
+     - 4.8001
+     - 4.9600
    * - Differential swing (mV peak-to-peak)
-     - 966
-     - 964
-     - 1082
-     - 1083
-     - 854
-     - 853
+     - 963
+     - 961
+     - 1079
+     - 1080
+     - 852
+     - 850
    * - Single-ended swing, ``clkp`` (mV)
-     - 486
      - 485
+     - 484
+     - 542
      - 543
-     - 544
-     - 428
      - 427
+     - 426
    * - Single-ended swing, ``clkn`` (mV)
-     - 486
      - 485
+     - 484
+     - 542
      - 543
-     - 544
-     - 428
      - 427
+     - 426
    * - Common mode (V)
-     - 1.556
-     - 1.556
-     - 1.426
-     - 1.426
+     - 1.557
+     - 1.557
+     - 1.427
+     - 1.427
      - 1.680
      - 1.680
    * - Rise time, 20 to 80 % (ps)
@@ -338,54 +338,54 @@ Jitter estimate. The jitter that the driver adds is an estimate. The circuit is 
      - 50.00
      - 50.00
    * - ``jelra_cml`` supply current (mA)
-     - 11.33
-     - 11.34
+     - 11.30
+     - 11.31
+     - 11.05
      - 11.08
-     - 11.11
-     - 11.67
-     - 11.68
+     - 11.64
+     - 11.65
    * - Slew at the rising crossing (V/ns)
-     - 21.0
+     - 20.9
      - 21.2
      - 20.4
      - 20.9
      - 21.6
-     - 21.8
+     - 21.6
    * - Slew at the falling crossing (V/ns)
-     - -21.0
-     - -21.3
+     - -20.9
+     - -21.2
      - -20.4
      - -20.9
+     - -21.5
      - -21.6
-     - -21.7
    * - Noise, 10 kHz to f/2, rising crossing (µV rms)
      - 486
-     - 488
-     - 564
+     - 487
+     - 565
      - 567
      - 497
      - 498
    * - Noise, 10 kHz to f/2, falling crossing (µV rms)
      - 486
-     - 488
-     - 564
+     - 487
+     - 565
      - 567
      - 497
      - 498
    * - Jitter estimate, rising crossing (fs rms)
-     - 23.1
+     - 23.2
      - 23.0
-     - 27.6
-     - 27.1
+     - 27.7
+     - 27.2
      - 23.0
-     - 22.9
+     - 23.0
    * - Jitter estimate, falling crossing (fs rms)
      - 23.2
-     - 22.9
-     - 27.6
-     - 27.1
      - 23.0
-     - 22.9
+     - 27.7
+     - 27.2
+     - 23.1
+     - 23.0
    * - Delay from the gates' crossing to the pins' (ps)
      - 27.7
      - 27.6
@@ -404,9 +404,9 @@ Jitter estimate. The jitter that the driver adds is an estimate. The circuit is 
      - ff
    * - Differential swing (mV)
      - ``drive_swing``, at least 600 mV
-     - 964
-     - 1082
-     - 853
+     - 961
+     - 1079
+     - 850
    * - Slower of rise and fall (ps)
      - ``drive_edge``, at most 40 ps
      - 32.1
@@ -415,30 +415,30 @@ Jitter estimate. The jitter that the driver adds is an estimate. The circuit is 
    * - Jitter estimate (fs rms)
      - ``drive_jitter``, at most 100 fs
      - 23.2
-     - 27.6
-     - 23.0
+     - 27.7
+     - 23.1
    * - Smaller single-ended swing (mV)
      - 
-     - 485
-     - 543
-     - 427
+     - 484
+     - 542
+     - 426
    * - Larger ``jelra_cml`` current (mA)
      - 
-     - 11.34
-     - 11.11
-     - 11.68
+     - 11.31
+     - 11.08
+     - 11.65
    * - Larger distance of the duty cycle from 50 % (%)
      - 
      - 0.001
-     - 0.001
+     - 0.000
      - 0.000
    * - ngspice CPU seconds of the bench
      - 
-     - 47.7
-     - 39.5
-     - 50.4
+     - 61.6
+     - 50.3
+     - 71.3
 
-The tables come from ``signoff sim signoff/jelra.toml drive --corner tt`` (then ss, ff) on commit 27a68cb, one corner at a time. All figures are schematic (``jelra_cml``, ``jelra_vco``, ``jelra_ckbuf``, ``jelra_div23`` and ``jelra_bias`` are schematic cells; the drawn ``jelra_pfd`` and ``jelra_cp`` are not in this circuit), and the jitter is an estimate. The three rows (``drive_swing``, ``drive_edge``, ``drive_jitter``) are met at every corner. The slowest edge is at ss and 4.80 GHz, 36.2 ps against 40 ps; an edge follows the period, so 4.80 GHz is the harder of the two frequencies. The ngspice CPU of the bench is 40 to 50 s a corner (the bank guess about 15 s, two or three 12 ns runs a frequency, the DC points and the two noise runs), against the 180 s allowed. The lock ``vtune`` moved up by about 0.1 V at tt against the earlier sizes, because the wider first pair loads the tank with more capacitance; the vco bench's figures with the present cell are below.
+The tables come from ``signoff sim signoff/jelra.toml drive --corner tt`` (then ss, ff) on commit 8efc90a, one corner at a time. All figures are schematic (``jelra_cml``, ``jelra_vco``, ``jelra_ckbuf``, ``jelra_div23`` and ``jelra_bias`` are schematic cells; the drawn ``jelra_pfd`` and ``jelra_cp`` are not in this circuit), and the jitter is an estimate. The three rows (``drive_swing``, ``drive_edge``, ``drive_jitter``) are met at every corner. The slowest edge is at ss and 4.80 GHz, 36.2 ps against 40 ps; an edge follows the period, so 4.80 GHz is the harder of the two frequencies. The ngspice CPU of the bench is 50 to 71 s a corner (the bank guess about 15 s, two or three 20 ns runs of about 7 s a frequency, the DC points and the two noise runs of a few seconds), against the 180 s allowed. The lock ``vtune`` moved up by about 0.1 V at tt against the earlier sizes, because the wider first pair loads the tank with more capacitance. Bench ``vco`` at tt with the present cell (``signoff sim signoff/jelra.toml vco --corner tt``, commit 27a68cb, 203 CPU s) meets all its rows: 4.465 to 5.353 GHz (4.475 to 5.371 in the README's table of commit e83441e), overlap 148.6 %, reach 55.9 MHz, Kvco over the reach of the lock bands 117.8 to 141.0 MHz/V (119.6 to 141.6 there). Its lock points are code 9 at 1.034 V and code 5 at 0.734 V, where bench ``drive`` found 1.047 and 0.744 V with the frequency taken from 16 to 20 ns; the tank's frequency still falls by about 2 MHz from 8 to 20 ns at ss while the circuit's slow nodes settle. Bench ``vco`` has not been run at ss and ff with the present cell.
 
 Design attempts for the drive rows
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -449,12 +449,12 @@ Design attempts for the drive rows
    * - Attempt
      - Cause
      - Fix and result
-   * - Earlier sizes, before any attempt (bench ``drive`` on the cell of commit dba389e, the bench's code of commit 27a68cb, outside signoff)
-     - ``drive_edge`` missed: 46.0 ps at tt, 46.5 ps at ss and 42.5 ps at ff. The clock at the pins was close to a sine (a sine's 20 to 80 % is 0.205 of the period, 42.7 ps at 4.80 GHz). The first stage's output rose in about 35 ps (400 Ω against the second pair's gates), and the second stage then filtered it with 200 Ω against about 250 fF (the converter's 150 fF, its drains, four 800 Ω strips' poly), so the second stage's edge was slower than its input's. ``drive_jitter`` was met with little room (75.9, 93.9 and 66.0 fs), ``drive_swing`` met (951, 960 and 895 mV).
+   * - Earlier sizes, before any attempt (bench ``drive`` of commit 8efc90a run outside signoff on the cell of commit dba389e)
+     - ``drive_edge`` missed: 46.0 ps at tt, 46.5 ps at ss and 42.5 ps at ff (at 4.80 GHz). The clock at the pins was close to a sine (a sine's 20 to 80 % is 0.205 of the period, 42.7 ps at 4.80 GHz). The first stage's output rose in about 35 ps (400 Ω against the second pair's gates), and the second stage then filtered it with 200 Ω against about 250 fF (the converter's 150 fF, its drains, four 800 Ω strips' poly), so the second stage's edge was slower than its input's. ``drive_jitter`` was met with little room (75.9, 93.9 and 66.0 fs), ``drive_swing`` met (951, 960 and 895 mV).
      - —
    * - 1 (commit 27a68cb)
-     - As above; a sweep of about 25 sizings at ss and 4.80 GHz (one 12 ns run each, outside the bench) showed that a faster second stage alone stays near 42 ps while its input is slow, that the first pair's w/l at the same gate area sets how much of the tank's sine it needs to switch, and that the poly of long load strips is a fifth of the output's capacitance.
-     - First stage 133 Ω (three 400 Ω strips) at 4.5 mA, first pair 64/0.15 µm (same 9.6 µm² as 32/0.3 µm); second stage 70 Ω (six 420 Ω strips of 5.73 × 6.11 µm) at 7.5 mA, second pair 40/0.15 µm. ``drive_edge`` 32.1, 36.2 and 28.3 ps; ``drive_jitter`` 23.2, 27.6 and 23.0 fs; ``drive_swing`` 964, 1082 and 853 mV (tt, ss, ff). ``cml_swing`` 489, 556 and 424 mV, buffer duty under mismatch within 49.68 to 50.30 %, ``jelra_cml`` power 20.45 mW at tt (8.00 before). All rows met; no further attempt.
+     - As above. A sweep of about 25 sizings at ss (one 12 ns run each at the lock points of 4.80 and 4.96 GHz, outside the bench) showed that twice the second stage's current into half its load alone gave 44.8 ps at 4.96 GHz, and both stages so doubled 42.3 ps, because the first stage's output stayed near a sine; that the first pair at minimum length and twice the width, the same gate area, made the first stage's output about 4 ps faster; and that the poly of the load strips, 4.5 fF on the output for each 800 Ω strip, grows with every strip put in parallel (twelve gave 54 fF), while 420 Ω strips put 2.5 fF each.
+     - First stage 133 Ω (three 400 Ω strips) at 4.5 mA, first pair 64/0.15 µm (same 9.6 µm² as 32/0.3 µm); second stage 70 Ω (six 420 Ω strips of 5.73 × 6.11 µm) at 7.5 mA, second pair 40/0.15 µm. ``drive_edge`` 32.1, 36.2 and 28.3 ps; ``drive_jitter`` 23.2, 27.7 and 23.1 fs; ``drive_swing`` 961, 1079 and 850 mV (tt, ss, ff). ``cml_swing`` 489, 556 and 424 mV, buffer duty under mismatch within 49.68 to 50.30 %, ``jelra_cml`` power 20.45 mW at tt (8.00 before). All rows met; no further attempt.
 
 Design failures
 ---------------
