@@ -438,7 +438,37 @@ Jitter estimate. The jitter that the driver adds is an estimate. The circuit is 
      - 50.3
      - 71.3
 
-The tables come from ``signoff sim signoff/jelra.toml drive --corner tt`` (then ss, ff) on commit 8efc90a, one corner at a time. All figures are schematic (``jelra_cml``, ``jelra_vco``, ``jelra_ckbuf``, ``jelra_div23`` and ``jelra_bias`` are schematic cells; the drawn ``jelra_pfd`` and ``jelra_cp`` are not in this circuit), and the jitter is an estimate. The three rows (``drive_swing``, ``drive_edge``, ``drive_jitter``) are met at every corner. The slowest edge is at ss and 4.80 GHz, 36.2 ps against 40 ps; an edge follows the period, so 4.80 GHz is the harder of the two frequencies. The ngspice CPU of the bench is 50 to 71 s a corner (the bank guess about 15 s, two or three 20 ns runs of about 7 s a frequency, the DC points and the two noise runs of a few seconds), against the 180 s allowed. The lock ``vtune`` moved up by about 0.1 V at tt against the earlier sizes, because the wider first pair loads the tank with more capacitance. Bench ``vco`` at tt with the present cell (``signoff sim signoff/jelra.toml vco --corner tt``, commit 27a68cb, 203 CPU s) meets all its rows: 4.465 to 5.353 GHz (4.475 to 5.371 in the README's table of commit e83441e), overlap 148.6 %, reach 55.9 MHz, Kvco over the reach of the lock bands 117.8 to 141.0 MHz/V (119.6 to 141.6 there). Its lock points are code 9 at 1.034 V and code 5 at 0.734 V, where bench ``drive`` found 1.047 and 0.744 V with the frequency taken from 16 to 20 ns; the tank's frequency still falls by about 2 MHz from 8 to 20 ns at ss while the circuit's slow nodes settle. Bench ``vco`` has not been run at ss and ff with the present cell.
+The tables come from ``signoff sim signoff/jelra.toml drive --corner tt`` (then ss, ff) on commit 8efc90a, one corner at a time. All figures are schematic (``jelra_cml``, ``jelra_vco``, ``jelra_ckbuf``, ``jelra_div23`` and ``jelra_bias`` are schematic cells; the drawn ``jelra_pfd`` and ``jelra_cp`` are not in this circuit), and the jitter is an estimate. The three rows (``drive_swing``, ``drive_edge``, ``drive_jitter``) are met at every corner. The slowest edge is at ss and 4.80 GHz, 36.2 ps against 40 ps; an edge follows the period, so 4.80 GHz is the harder of the two frequencies. The ngspice CPU of the bench is 50 to 71 s a corner (the bank guess about 15 s, two or three 20 ns runs of about 7 s a frequency, the DC points and the two noise runs of a few seconds), against the 180 s allowed. The lock ``vtune`` moved up by about 0.1 V at tt against the earlier sizes, because the wider first pair loads the tank with more capacitance. Bench ``vco`` with the present cell (``signoff sim signoff/jelra.toml vco --corner CORNER``, cell of commit 27a68cb, 174 to 203 CPU s a corner) meets all its rows at tt, ss and ff; its figures moved by at most 1.8 % against the README's table of commit e83441e (earlier cell):
+
+.. list-table:: Bench ``vco`` with the present ``jelra_cml``
+   :header-rows: 1
+
+   * - Corner
+     - Lowest, highest frequency (GHz)
+     - Smallest overlap (%)
+     - Smallest reach (MHz)
+     - Kvco over the reach of the lock bands (MHz/V)
+     - Lock points of 4.80 and 4.96 GHz (code at ``vtune``)
+   * - tt
+     - 4.465, 5.353
+     - 148.6
+     - 55.9
+     - 117.8 to 141.0
+     - 9 at 1.034 V, 5 at 0.734 V
+   * - ss
+     - 4.363, 5.298
+     - 108.8
+     - 52.1
+     - 112.4 to 135.8
+     - 7 at 0.839 V, 4 at 0.749 V
+   * - ff
+     - 4.548, 5.357
+     - 178.7
+     - 55.4
+     - 113.7 to 139.0
+     - 10 at 0.924 V, 6 at 0.810 V
+
+Bench ``drive`` finds the same codes, at ``vtune`` 5 to 14 mV higher, mostly because it takes the frequency from 16 to 20 ns, and the tank's frequency still falls by about 2 MHz from 8 to 20 ns at ss while the circuit's slow nodes settle.
 
 Design attempts for the drive rows
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
