@@ -483,7 +483,7 @@ Design attempts for the drive rows
      - ``drive_edge`` missed: 46.0 ps at tt, 46.5 ps at ss and 42.5 ps at ff (at 4.80 GHz). The clock at the pins was close to a sine (a sine's 20 to 80 % is 0.205 of the period, 42.7 ps at 4.80 GHz). The first stage's output rose in about 35 ps (400 Ω against the second pair's gates), and the second stage then filtered it with 200 Ω against about 250 fF (the converter's 150 fF, its drains, four 800 Ω strips' poly), so the second stage's edge was slower than its input's. ``drive_jitter`` was met with little room (75.9, 93.9 and 66.0 fs), ``drive_swing`` met (951, 960 and 895 mV).
      - —
    * - 1 (commit 27a68cb)
-     - As above. A sweep of about 25 sizings at ss (one 12 ns run each at the lock points of 4.80 and 4.96 GHz, outside the bench) showed that twice the second stage's current into half its load alone gave 44.8 ps at 4.96 GHz, and both stages so doubled 42.3 ps, because the first stage's output stayed near a sine; that the first pair at minimum length and twice the width, the same gate area, made the first stage's output about 4 ps faster; and that the poly of the load strips, 4.5 fF on the output for each 800 Ω strip, grows with every strip put in parallel (twelve gave 54 fF), while 420 Ω strips put 2.5 fF each.
+     - As above. A sweep of about 25 sizings at ss (one 12 ns run each at the lock points of 4.80 and 4.96 GHz, outside the bench) showed that twice the second stage's current into half its load alone gave 44.8 ps at 4.80 GHz, and both stages so doubled 42.3 ps, because the first stage's output stayed near a sine; that the first pair at minimum length and twice the width, the same gate area, made the first stage's output about 5 ps faster (36.5 to 31.7 ps at 4.96 GHz); and that the poly of the load strips, 4.5 fF on the output for each 800 Ω strip, grows with every strip put in parallel (twelve gave 54 fF), while 420 Ω strips put 2.5 fF each.
      - First stage 133 Ω (three 400 Ω strips) at 4.5 mA, first pair 64/0.15 µm (same 9.6 µm² as 32/0.3 µm); second stage 70 Ω (six 420 Ω strips of 5.73 × 6.11 µm) at 7.5 mA, second pair 40/0.15 µm. ``drive_edge`` 32.1, 36.2 and 28.3 ps; ``drive_jitter`` 23.2, 27.7 and 23.1 fs; ``drive_swing`` 961, 1079 and 850 mV (tt, ss, ff). ``cml_swing`` 489, 556 and 424 mV, buffer duty under mismatch within 49.68 to 50.30 %, ``jelra_cml`` power 20.45 mW at tt (8.00 before). All rows met; no further attempt.
 
 Design failures
