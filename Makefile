@@ -6,7 +6,7 @@ LOCK_OUT := build/signoff/lock
 LOCK_DIR := $(LOCK_OUT)/spec/lock/tt
 LAYOUTS := $(patsubst layout/%.py,build/layout/%.gds,$(wildcard layout/jelra_*.py))
 
-.PHONY: setup layout test lock spur-matched bench clean
+.PHONY: setup layout test lock spur-matched bench flow flow-gates clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -30,6 +30,16 @@ lock: setup layout
 
 spur-matched: setup layout
 	for corner in tt ss ff; do signoff sim make/spur_matched.toml spur_matched --corner $$corner -j 1 --out build/signoff/spur_matched_$$corner || exit 1; done
+
+# the control logic through the stock OpenROAD flow to a routed block in build/flow, then its figures
+flow:
+	flow/run.sh
+	$(PYTHON) -m jelra.benches.flow --read build/flow
+
+# the logic bench on the routed netlist of make flow, once, outside the sign-off
+flow-gates: setup
+	@test -f build/flow/results/sky130hd/jelra_logic/base/6_final.v || { echo "no routed netlist: run make flow first"; exit 1; }
+	signoff sim flow/gates.toml logic_gates --corner tt -j 1 --out build/signoff/flow_gates
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
