@@ -389,3 +389,174 @@ Not run
 The bench runs at typical only, since the RTL has no corner, and the model's fit at ss and ff is not exercised
 with the logic. The logic is not yet in the transistor loop, whose bench holds its outputs with sources. The
 stock OpenROAD flow of the logic is a separate bench (``flow``).
+
+Routed block
+------------
+
+``make flow`` runs ``flow/run.sh``, which takes ``rtl/jelra_logic.sv`` through the stock OpenROAD-flow-scripts in
+``$FLOW_HOME`` for sky130hd, with ``flow/config.mk`` as its design configuration and ``flow/jelra_logic.sdc`` as its
+constraints, to the routed and filled block (``6_final`` GDS, ODB, netlist and SPEF). The flow's work folders lie
+under ``build/flow`` (``FLOW_WORK`` moves them), so nothing is written into ``$FLOW_HOME``. The flow's ``make lvs``
+fails as installed and is not called. The script then times the block in one openroad session
+(``flow/sta.tcl``): the slow and fast Liberty, the flow's SPEF at both, and the committed SDC read again against
+the built tree. It writes ``build/flow/timing.rpt``.
+
+The configuration:
+
+- Synthesis reads the SystemVerilog through the slang frontend built into Yosys (``SYNTH_HDL_FRONTEND = slang``),
+  with ``SYNTH_ARGS = -noabc``. The flow's own ABC mapping to the kit's cells still runs. Synthesis merges the top
+  bit of the Gray register with the top bit of the binary count, since both hold ``fb_next[10]``.
+- ``CORNERS = slow fast`` with ``SLOW_LIB_FILES`` = ``sky130_fd_sc_hd__ss_100C_1v60.lib`` and ``FAST_LIB_FILES`` =
+  ``sky130_fd_sc_hd__ff_n40C_1v95.lib`` from ``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib``. The kit has no
+  Liberty at the specification's ss 1.71 V 125 °C or ff 1.89 V −40 °C, and these are the nearest. Every repair
+  works at both corners, with ``HOLD_SLACK_MARGIN`` and ``SETUP_SLACK_MARGIN`` of 0.05 ns.
+- ``SKIP_CTS_REPAIR_TIMING = 1``, and ``flow/post_cts.tcl`` (``POST_CTS_TCL``) reads the SDC again once the tree is
+  built, so that the port delays count from the mean clock arrival at the registers. It then runs the flow's
+  timing repair and legalisation.
+- ``CORE_UTILIZATION`` 30 %, ``PLACE_DENSITY`` 0.55, ``CORE_MARGIN`` 4 µm and ``SKIP_LAST_GASP``. With the default
+  margin of 1.2 µm, two met3 pins on the right edge lay next to the via stacks of the grid's edge stripe. The
+  router then needed 25 iterations to clear the two spacing violations, where it now needs 5. ``NUM_CORES`` comes
+  from ``nproc``.
+
+Constraints
+~~~~~~~~~~~
+
+The SDC declares no clock group and no false path between ``refo`` and ``fbclk``. Either would outrank the
+maximum delay on the crossing and remove its bound. Every exception below covers only the paths that it names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint
+     - Why it is safe
+   * - ``refo`` 6.25 ns, ``fbclk`` 2.9 ns
+     - 2.9 ns is the shortest feedback period, N = 16 on the top band at the fast corner (about 340 MHz). The
+       oscillator is slower at the slow corner, so the period is pessimistic there.
+   * - uncertainty 0.1 ns setup and 0.05 ns hold. Derates of 0.95 early and 1.05 late on every cell and net delay
+     - The derates add the 5 % to the slow and fast Liberty, in the flow's repair and in the timing report alike.
+   * - ``we``, ``addr``, ``wdata``, ``rst_n``: input delay 2.0 ns max and 0.2 ns min after the rising edge of
+       ``refo``, counted from the mean clock arrival at the registers (``at_mean_arrival`` of
+       ``/opt/signoff/sdc.tcl``)
+     - The chip's refo-domain registers drive these ports. Their clock arrives with this block's mean latency,
+       and they switch a clock-to-output and a route after it. That is under 2 ns at slow and not before 0.2 ns
+       at fast.
+   * - ``wide``: input delay 1.5 ns max and 0.1 ns min after the falling edge of ``refo``
+     - The detector changes ``wide`` after the falling edge (comment in the RTL). ``wide_sync`` takes it on the
+       rising edge, half a period later, and the previous rising edge lies half a period before the change.
+   * - every output: output delay 2.0 ns max and 0 min against the rising edge of ``refo``
+     - ``rdata`` and the flags are read by the chip's refo registers, and the analog blocks take a new band,
+       program, trim or enable within a reference cycle. The chip's registers need no hold beyond their clock.
+   * - ``set_max_delay -ignore_clock_latency 2.9`` from the fbclk registers to ``gray_meta*/D``, with
+       ``set_false_path -hold`` on the same paths
+     - At each fbclk edge one Gray bit changes, and successive changes leave the register at least 2.9 ns apart.
+       When each bit reaches ``gray_meta`` within 2.9 ns of its clock pin, the bits' arrivals spread by less than a
+       period. A sample then finds at most one bit in motion and resolves to the count before or after that edge.
+       Clock latency is left out, since the two clocks have no fixed phase. For the same reason the sampling edge
+       has no hold relation to the count. The exception names the fbclk registers by clock and not by name,
+       because of the merged top bit, and ``-to gray_meta*/D`` confines it to the Gray bits, which are the only
+       fbclk data that ``refo`` registers take.
+   * - ``set_max_delay -ignore_clock_latency 6.25`` from ``rst_n`` to the counter's ``RESET_B`` pins, with
+       ``set_false_path -hold`` on the same paths
+     - ``rst_n`` is timed to ``refo``, but it also releases the fbclk counter. Without this bound, STA times the
+       release against the nearest fbclk edge, which it finds 0.05 ns after a refo edge, and reported −2.8 ns of
+       recovery slack at slow. While ``rst_n`` is low ``en`` is low, so the oscillator and ``fbclk`` stop, and
+       ``en`` rises three refo cycles after the release. The counter need only leave reset within a reference
+       period, before the synchroniser leaves it two periods later. The release has no removal relation to
+       ``fbclk``.
+
+Apart from these two crossings no path runs between the clocks. The fbclk registers take no refo data, and
+``check_setup`` reports no unconstrained endpoint, no loop and no multiply clocked register.
+
+Bench
+~~~~~
+
+Bench ``flow`` (``python3 -m jelra.benches.flow``, no corners) runs ``flow/run.sh`` in its own signoff folder
+and reads the reports. ``route_violations`` is the router's last count in the detailed-route log, checked
+against the number of violations listed in its DRC report. ``antenna_violations`` is the net count of the flow's
+antenna check after routing, and ``drc_violations`` is their sum. ``setup_slack_ns`` and ``hold_slack_ns`` are
+the worst over both corners of the worst path of each path group, with the per-corner figures beside them. The
+bench also prints ``gray_slack_ns``, ``reset_slack_ns``, ``cells``, ``area_um2``, ``wall_s`` and ``cpu_s``.
+
+The bench fails in three cases: a report is missing or unreadable; any of the 11 Gray bits into ``gray_meta``, at
+either corner, is not reported in the group ``path delay`` with its 2.9 ns ``max_delay``; or ``rst_n`` into the
+counter is not held by its maximum delay. ``tests/test_flow_bench.py`` checks the reading on reports of a real
+run in ``tests/cases``. These include the corners in both orders, a report that is cut short or garbled, and
+reports without the Gray maximum delay or without one of its bits.
+
+Figures
+~~~~~~~
+
+From ``signoff sim signoff/jelra.toml flow --corner tt`` on commit 42503f6. The machine was loaded by other runs
+(load average near 9). The run printed the same figures as a ``flow/run.sh`` run of the same configuration
+before it, with the same netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - fast
+   * - worst setup slack
+     - −9.173 ns
+     - −1.079 ns
+   * - worst hold slack
+     - 0.144 ns
+     - 0.105 ns
+   * - Gray bits into ``gray_meta`` (maximum delay 2.9 ns)
+     - 1.602 ns
+     - 2.535 ns
+   * - ``rst_n`` into the counter (maximum delay 6.25 ns)
+     - 2.421 ns
+     - 3.467 ns
+   * - worst setup slack of the fbclk counter
+     - −0.223 ns
+     - 1.817 ns
+
+The block has 1518 cells (334 of them buffers) and an area of 15,699 µm², on a 199.5 µm square die. The router
+ends with 0 violations and the antenna check with 0 nets, so ``drc_violations`` = 0. The bench took 520 CPU
+seconds (its own and its children's user and system time) and 523 s of wall time. Detailed routing took 234 CPU
+seconds and global routing with its repair 180. Rows ``flow_routed`` and ``flow_hold`` are met, and
+``flow_setup`` is not.
+
+.. image:: layout_jelra_logic.png
+   :alt: metal layers of the routed jelra_logic, met1 to met3 solid, the power grid's met4 and met5 in outline
+
+Setup does not close
+~~~~~~~~~~~~~~~~~~~~
+
+The worst path at both corners starts at ``gray_sync`` (falling edge of ``refo``). It runs through the Gray decode,
+where ``fb_count[0]`` is a chain of up to ten XORs. It continues through the window subtraction, the fine
+distance, the choice of code and the sequencer's next state, and ends at a rising-edge register (``monitor_start``,
+``track_start``, ``state``). It has half a period, 3.1 ns, and needs about 12 ns at slow and 4 ns at fast. So
+the statement under *Clock-domain crossing*, that the falling-edge stage leaves the rising-edge logic enough
+time, does not hold in sky130hd. The flow is not the cause. The synthesised netlist, timed with ideal clocks and
+no wires, misses by 9.98 ns at slow and 1.17 ns at fast.
+
+Two RTL changes were tried by synthesis alone, outside the repository: ideal clocks, 5 % late derate, and no flow
+after synthesis. With the second synchroniser stage on the rising edge, the decode and the arithmetic get a full
+period. The logic then meets timing at fast and misses by 10.4 ns at slow. Registering the decoded count as well
+still misses by 5.4 ns at slow, from ``fb_count`` through the window arithmetic to ``track_start``. At slow the
+arithmetic needs a further register stage. For example, the window's edge count and its distance could be
+registered a cycle before ``window_done``, since the timer is known in advance. That is a change to the RTL and
+its bench, and it is not made here.
+
+The fbclk counter's own path (the 11-bit increment and the Gray conversion into ``fb_gray``) misses by 0.22 ns
+at slow. Its 2.9 ns period belongs to the fast corner.
+
+Gate-level run
+~~~~~~~~~~~~~~
+
+``make flow-gates`` ran the logic bench once on the routed netlist ``6_final.v`` of that run, outside the sign-off
+(``signoff sim flow/gates.toml logic_gates --corner tt``, through ``flow/gates.py``). That is the netlist of
+commit 42503f6, identical to the one of the figures above. It was read with the kit's functional cell models
+without delays (``primitives.v`` and ``sky130_fd_sc_hd.v`` with ``FUNCTIONAL`` and an empty ``UNIT_DELAY``) and a
+copy of the co-simulation wrapper without parameters (``flow/jelra_logic_gates_cosim.sv``). The bench is the one
+described above, unchanged: the reset test in Icarus on the netlist, then the d_cosim library that vlnggen builds
+with Verilator from the netlist, closed around the behavioural model at typical. vlnggen passes no
+``--x-initial`` option, so Verilator starts the flops at zero. Reset is low from the start of each run, and the
+Icarus reset test starts from unknown values.
+
+Every case passed: ``failures`` = 0 and ``unknown_outputs`` = 0, in 189 CPU seconds (loop runs 69, 33 and 48).
+Lock came 15.45 µs after release at N = 30 on band 9, and 15.71 µs at N = 31 on band 6. The ``wide`` burst was
+33 cycles long, and the recovery after the loss of lock was on band 0. Without delays the run checks the
+netlist's function, not its timing, so the setup misses above do not show in it.

@@ -36,7 +36,7 @@ def main(gds, png):
         props.fill_color = colour
         props.frame_color = colour
         props.dither_pattern = dither
-        props.width = 0
+        props.width = 1
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
     view.zoom_fit()

@@ -29,7 +29,7 @@ class ReportError(RuntimeError):
 
 
 @dataclass
-class Path_:
+class TimedPath:
     start: str
     end: str
     group: str
@@ -92,7 +92,7 @@ def paths(text):
         if (slack < 0) != (verdict == "VIOLATED"):
             raise ReportError(f"the path to {fields['Endpoint']} reads slack {slack} as {verdict}")
         bound = re.findall(r"^\s*(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+max_delay\s*$", block, re.M)
-        found.append(Path_(fields["Startpoint"], fields["Endpoint"], fields["Path Group"], fields["Corner"],
+        found.append(TimedPath(fields["Startpoint"], fields["Endpoint"], fields["Path Group"], fields["Corner"],
                            slack, float(bound[0][0]) if bound else None))
     return found
 
