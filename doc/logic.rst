@@ -515,7 +515,8 @@ before it, with the same netlist.
 The block has 1518 cells (334 of them buffers) and an area of 15,699 µm², on a 199.5 µm square die. The router
 ends with 0 violations and the antenna check with 0 nets, so ``drc_violations`` = 0. The bench took 520 CPU
 seconds (its own and its children's user and system time) and 523 s of wall time. Detailed routing took 234 CPU
-seconds and global routing with its repair 180. Rows ``flow_routed`` and ``flow_hold`` are met, and
+seconds and global routing with its repair 180. A later ``make flow`` of the same commit, under less load, gave the
+same figures in 676 CPU seconds and 372 s of wall time. The spread in CPU time was not traced. Rows ``flow_routed`` and ``flow_hold`` are met, and
 ``flow_setup`` is not.
 
 .. image:: layout_jelra_logic.png
