@@ -31,12 +31,12 @@ lock: setup layout
 spur-matched: setup layout
 	for corner in tt ss ff; do signoff sim make/spur_matched.toml spur_matched --corner $$corner -j 1 --out build/signoff/spur_matched_$$corner || exit 1; done
 
-# the control logic through the stock OpenROAD flow to a routed block in build/flow, then its figures
+# routed control logic in build/flow, and its figures
 flow:
 	flow/run.sh
 	$(PYTHON) -m jelra.benches.flow --read build/flow
 
-# the logic bench on the routed netlist of make flow, once, outside the sign-off
+# logic bench on the routed netlist, outside the sign-off
 flow-gates: setup
 	@test -f build/flow/results/sky130hd/jelra_logic/base/6_final.v || { echo "no routed netlist: run make flow first"; exit 1; }
 	signoff sim flow/gates.toml logic_gates --corner tt -j 1 --out build/signoff/flow_gates

@@ -1,7 +1,4 @@
-"""The logic's self-checking bench (jelra/benches/logic.py) on the routed netlist: the flow's 6_final.v with the kit's
-functional cell models (no delays) in place of the RTL, both in the Icarus reset test and in the Verilator d_cosim
-build that ngspice runs around the behavioural loop. make flow-gates runs it through signoff sim (flow/gates.toml)
-after make flow; FLOW_NETLIST names another netlist, such as the synthesised 1_2_yosys.v."""
+"""The logic bench on the flow's routed netlist, or on the netlist that FLOW_NETLIST names."""
 
 import os
 import sys
@@ -16,7 +13,7 @@ from jelra.benches import logic as bench  # noqa: E402
 NETLIST = Path(os.environ.get("FLOW_NETLIST") or ROOT / "build/flow/results/sky130hd/jelra_logic/base/6_final.v")
 CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 
-# defines first, so that the cell models read as their functional view without delays, then the wrapper of the netlist
+# the defines go first, so that the cell models read as their functional view without delays
 SOURCES = [FLOW / "gates_defines.v", CELLS / "primitives.v", CELLS / "sky130_fd_sc_hd.v", NETLIST,
            FLOW / "jelra_logic_gates_cosim.sv"]
 rtl_build = logic.build

@@ -1,3 +1,3 @@
-// Read first, ahead of the kit's cell models: their functional view without delays (flow/gates.py).
+// functional cell models without delays
 `define FUNCTIONAL
 `define UNIT_DELAY

@@ -1,7 +1,6 @@
 `timescale 1ns / 1ps
 
-// rtl/jelra_logic_cosim.sv for the routed netlist (flow/gates.py): the same vectors, and the waits fixed at the
-// product values that the netlist was built with, so the parameters are kept only for the bench's build call.
+// The netlist is built with the product waits, so these parameters are unused. They stay for the bench's build call.
 module jelra_logic_cosim #(
     parameter int BIAS_CYCLES = 160,
     parameter int START_CYCLES = 640,

@@ -1,6 +1,4 @@
-"""A small picture of the routed control logic from the flow's GDS, drawn by klayout's own renderer:
-$PYTHON_EXE flow/plot.py GDS PNG. Only the metal layers are shown: met1 to met3 solid, the
-power grid's met4 and met5 in outline."""
+"""Metal layers of the routed control logic as a PNG: $PYTHON_EXE flow/plot.py GDS PNG."""
 
 import sys
 

@@ -1,6 +1,4 @@
 #!/usr/bin/env bash
-# The control logic through the stock OpenROAD flow for sky130hd, to a routed block, then its timing at the slow and
-# fast corners (flow/sta.tcl). Work folders under build/flow (FLOW_WORK to move them); nothing is written in FLOW_HOME.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 : "${FLOW_HOME:?FLOW_HOME is not set}"
@@ -13,6 +11,8 @@ rm -rf "$work"
 mkdir -p "$work"
 cd "$work"
 results=$work/results/sky130hd/jelra_logic/base
+
+# stock flow to the routed block
 export FLOW_HOME
 export OMP_WAIT_POLICY=${OMP_WAIT_POLICY:-PASSIVE}
 if ! make -f "$FLOW_HOME/Makefile" FLOW_HOME="$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
@@ -21,7 +21,8 @@ if ! make -f "$FLOW_HOME/Makefile" FLOW_HOME="$FLOW_HOME" DESIGN_CONFIG="$root/f
   echo "flow: the stock flow failed; see $work/flow.log" >&2
   exit 1
 fi
-# the corners' Liberty as config.mk names them
+
+# timing at the slow and fast corners, with the Liberty that config.mk names
 setting() { printf 'include %s\nprint:\n\t@echo $(%s)\n' "$root/flow/config.mk" "$1" | make -s -f - print; }
 if ! JELRA_SDC="$root/flow/jelra_logic.sdc" RESULTS_DIR="$results" \
      SLOW_LIB="$(setting SLOW_LIB_FILES)" FAST_LIB="$(setting FAST_LIB_FILES)" \

@@ -1,6 +1,3 @@
-# Timing of the routed block: the flow's final layout and parasitics, the committed SDC against the built tree, one
-# session with the slow and fast corners. flow/run.sh writes its output to build/flow/timing.rpt, which
-# jelra/benches/flow.py reads.
 define_corners slow fast
 read_liberty -corner slow $::env(SLOW_LIB)
 read_liberty -corner fast $::env(FAST_LIB)
@@ -22,17 +19,23 @@ puts "== check_setup"
 check_setup -verbose -unconstrained_endpoints -multiple_clock -no_clock -loops -generated_clocks
 puts "== end check_setup"
 
-# For each corner, the worst path of each path group, setup then hold, and every Gray bit into gray_meta.
+# worst path of each group, every Gray bit, the counter's reset
+set fb_registers [all_registers -clock fbclk]
+set fb_resets [get_pins -of_objects $fb_registers -filter "direction == input && (name == RESET_B || name == SET_B)"]
 foreach corner {slow fast} {
     puts "== setup $corner"
     report_checks -scenes $corner -path_delay max -group_path_count 1 -format full_clock_expanded -digits 4
     puts "== hold $corner"
     report_checks -scenes $corner -path_delay min -group_path_count 1 -format full_clock_expanded -digits 4
     puts "== gray $corner"
-    report_checks -scenes $corner -path_delay max -from [all_registers -clock fbclk] -to [get_pins gray_meta*/D] \
+    report_checks -scenes $corner -path_delay max -from $fb_registers -to [get_pins gray_meta*/D] \
+        -group_path_count 11 -endpoint_path_count 1 -digits 4
+    puts "== gray_min $corner"
+    report_checks -scenes $corner -path_delay min -from $fb_registers -to [get_pins gray_meta*/D] \
         -group_path_count 11 -endpoint_path_count 1 -digits 4
     puts "== reset $corner"
-    report_checks -scenes $corner -path_delay max -from [get_ports rst_n] -to [get_pins {fb_binary*/RESET_B fb_gray*/RESET_B}] \
-        -digits 4
+    report_checks -scenes $corner -path_delay max -from [get_ports rst_n] -to $fb_resets -digits 4
+    puts "== reset_min $corner"
+    report_checks -scenes $corner -path_delay min -from [get_ports rst_n] -to $fb_resets -digits 4
 }
 puts "== end"

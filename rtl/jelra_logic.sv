@@ -61,24 +61,38 @@ module jelra_logic #(
 
   assign reset_n = release_sync[1];
 
-  // feedback edge counter, gray coded at its own register
-  logic [COUNT_BITS-1:0] fb_binary, fb_next, fb_gray;
+  // feedback edge counter
+  // The increment is split after the low bits, with the carry into the high bits registered a cycle ahead, so that
+  // each part fits the 2.9 ns fbclk period at slow. The Gray register takes the code of the current count and so
+  // follows it one edge late. It leaves reset at the code of the count before zero, so that it changes one bit at
+  // every edge from the first.
+  localparam int LOW_BITS = 6;
 
-  assign fb_next = fb_binary + 1'b1;
+  logic [LOW_BITS-1:0] fb_low;
+  logic [COUNT_BITS-LOW_BITS-1:0] fb_high;
+  logic fb_carry;
+  logic [COUNT_BITS-1:0] fb_binary, fb_gray;
+
+  assign fb_binary = {fb_high, fb_low};
 
   always_ff @(posedge fbclk or negedge rst_n)
     if (!rst_n) begin
-      fb_binary <= '0;
-      fb_gray   <= '0;
+      fb_low   <= '0;
+      fb_high  <= '0;
+      fb_carry <= 1'b0;
+      fb_gray  <= {1'b1, (COUNT_BITS - 1)'(0)};
     end else begin
-      fb_binary <= fb_next;
-      fb_gray   <= fb_next ^ (fb_next >> 1);
+      fb_low   <= fb_low + 1'b1;
+      fb_carry <= fb_low == LOW_BITS'(2 ** LOW_BITS - 2);
+      fb_high  <= fb_high + fb_carry;
+      fb_gray  <= fb_binary ^ (fb_binary >> 1);
     end
 
   // crossing into refo
-  // The feedback edge, and with it the gray count, moves a few hundred ps after the rising edge
-  // of refo in lock, so both stages sample on the falling edge, half a period away from it.
-  logic [COUNT_BITS-1:0] gray_meta, gray_sync;
+  // The feedback edge, and with it the gray count, moves a few hundred ps after the rising edge of refo in lock, so
+  // both stages sample on the falling edge, half a period away from it. A plain register then moves the count to the
+  // rising edge, and the decode has a cycle of its own.
+  logic [COUNT_BITS-1:0] gray_meta, gray_sync, gray_held;
 
   always_ff @(negedge refo or negedge reset_n)
     if (!reset_n) begin
@@ -89,18 +103,33 @@ module jelra_logic #(
       gray_sync <= gray_meta;
     end
 
+  // gray decode, prefix xor from the top bit
+  localparam int DECODE_LEVELS = $clog2(COUNT_BITS);
+
+  logic [COUNT_BITS-1:0] decode[DECODE_LEVELS+1];
+  logic [COUNT_BITS-1:0] fb_count;
+
+  assign decode[0] = gray_held;
+
+  for (genvar level = 0; level < DECODE_LEVELS; level++) begin : gray_decode
+    assign decode[level+1] = decode[level] ^ (decode[level] >> (1 << level));
+  end
+
+  always_ff @(posedge refo or negedge reset_n)
+    if (!reset_n) begin
+      gray_held <= '0;
+      fb_count  <= '0;
+    end else begin
+      gray_held <= gray_sync;
+      fb_count  <= decode[DECODE_LEVELS];
+    end
+
   // wide changes on the falling edge of refo, so it is taken on the rising edge
   logic [1:0] wide_sync;
 
   always_ff @(posedge refo or negedge reset_n)
     if (!reset_n) wide_sync <= '0;
     else wide_sync <= {wide_sync[0], wide};
-
-  logic [COUNT_BITS-1:0] fb_count;
-
-  for (genvar i = 0; i < COUNT_BITS; i++) begin : gray_decode
-    assign fb_count[i] = ^gray_sync[COUNT_BITS-1:i];
-  end
 
   logic wide_seen;
   assign wide_seen = wide_sync[1];
@@ -110,7 +139,7 @@ module jelra_logic #(
   logic       override_reg, start_reg;
   logic [3:0] band_force;
   logic [2:0] trim_reg;
-  logic       p_written;
+  logic       stop_written, p_written;
 
   always_ff @(posedge refo or negedge reset_n)
     if (!reset_n) begin
@@ -132,7 +161,15 @@ module jelra_logic #(
       endcase
     end
 
-  assign p_written = we && addr == 2'd0 && wdata[3:0] != p_reg;
+  // The sequencer takes a ctrl write one cycle after the register, to keep the port's input delay off its next state.
+  always_ff @(posedge refo or negedge reset_n)
+    if (!reset_n) begin
+      stop_written <= 1'b0;
+      p_written    <= 1'b0;
+    end else begin
+      stop_written <= we && addr == 2'd0 && !wdata[5];
+      p_written    <= we && addr == 2'd0 && wdata[3:0] != p_reg;
+    end
 
   // sequencer
   state_t state;
@@ -146,47 +183,72 @@ module jelra_logic #(
   logic [COUNT_BITS-1:0] window_start;
   logic [COUNT_BITS-1:0] best_distance;
   logic [3:0] best_code;
-  logic [COUNT_BITS-1:0] best_count;
+  logic       best_below, best_above;
 
   logic       retried;
   logic [COUNT_BITS-1:0] track_start;
   logic [6:0] quiet;
   logic [7:0] wide_run;
   logic [6:0] monitor_timer;
-  logic [COUNT_BITS-1:0] monitor_start;
+  logic [COUNT_BITS-1:0] monitor_start, monitor_edges;
+  logic       monitor_ended, monitor_slip;
 
-  logic [COUNT_BITS-1:0] window_edges, track_edges, monitor_edges;
-  logic [9:0] window_length;
-  logic       window_done;
-  logic [COUNT_BITS-1:0] fine_distance, chosen_count;
-  logic [3:0] coarse_next, chosen_code;
-  logic       fine_better, beyond_top, beyond_bottom;
-  logic       monitor_slip;
+  // The window's results are registered in three steps after its last count, so the sequencer acts on them
+  // RESULT_CYCLES after the window closes, and the time-out compares the counts of the cycles before that.
+  localparam int RESULT_CYCLES = 3;
+  localparam int TRACK_SPAN = TIMEOUT_CYCLES - 2;
 
-  assign window_edges  = fb_count - window_start;
-  assign track_edges   = fb_count - track_start;
-  assign monitor_edges = fb_count - monitor_start;
-  assign window_length = fine ? 10'(FINE_WINDOW - 1) : 10'(COARSE_WINDOW - 1);
-  assign window_done   = counting && timer == window_length;
+  logic [9:0] window_last;
+  logic       window_end, window_done;
+
+  assign window_last = fine ? 10'(FINE_WINDOW - 1) : 10'(COARSE_WINDOW - 1);
+  assign window_end  = counting && timer == window_last;
+  assign window_done = counting && timer == window_last + 10'(RESULT_CYCLES);
+
+  // window arithmetic
+  logic [COUNT_BITS-1:0] window_edges, fine_distance, track_edges;
+  logic coarse_high, fine_better, window_below, window_above;
+  logic track_fast, track_slow;
+
+  always_ff @(posedge refo or negedge reset_n)
+    if (!reset_n) begin
+      window_edges  <= '0;
+      coarse_high   <= 1'b0;
+      fine_distance <= '0;
+      window_below  <= 1'b0;
+      window_above  <= 1'b0;
+      fine_better   <= 1'b0;
+      track_edges   <= '0;
+      track_fast    <= 1'b0;
+      track_slow    <= 1'b0;
+    end else begin
+      if (window_end) window_edges <= fb_count - window_start;
+
+      coarse_high   <= window_edges >= COUNT_BITS'(COARSE_WINDOW);
+      fine_distance <= window_edges >= COUNT_BITS'(FINE_WINDOW) ? window_edges - COUNT_BITS'(FINE_WINDOW)
+                                                                : COUNT_BITS'(FINE_WINDOW) - window_edges;
+      window_below  <= window_edges < COUNT_BITS'(FINE_WINDOW - EDGE_COUNTS);
+      window_above  <= window_edges > COUNT_BITS'(FINE_WINDOW + EDGE_COUNTS);
+
+      // the chosen code is counted first, so that it wins a tie
+      fine_better <= fine_step == 2'd0 || fine_distance < best_distance;
+
+      track_edges <= fb_count - track_start;
+      track_fast  <= track_edges > COUNT_BITS'(TRACK_SPAN);
+      track_slow  <= track_edges < COUNT_BITS'(TRACK_SPAN);
+    end
 
   // a search starts on the top bit, or on the forced code, so the band never glitches under override
   logic [3:0] first_code;
   assign first_code = override_reg ? band_force : 4'd8;
 
-  assign coarse_next = window_edges >= COUNT_BITS'(COARSE_WINDOW) ? code : sar;
+  logic [3:0] coarse_next, chosen_code;
+  logic       beyond_top, beyond_bottom;
 
-  // the chosen code is counted first, so that it wins a tie
-  assign fine_distance = window_edges >= COUNT_BITS'(FINE_WINDOW) ? window_edges - COUNT_BITS'(FINE_WINDOW)
-                                                                  : COUNT_BITS'(FINE_WINDOW) - window_edges;
-  assign fine_better   = fine_step == 2'd0 || fine_distance < best_distance;
+  assign coarse_next   = coarse_high ? code : sar;
   assign chosen_code   = fine_better ? code : best_code;
-  assign chosen_count  = fine_better ? window_edges : best_count;
-  assign beyond_top    = chosen_code == 4'd0 && chosen_count < COUNT_BITS'(FINE_WINDOW - EDGE_COUNTS);
-  assign beyond_bottom = chosen_code == 4'd15 && chosen_count > COUNT_BITS'(FINE_WINDOW + EDGE_COUNTS);
-
-  assign monitor_slip = monitor_timer == 7'(MONITOR_WINDOW - 1) &&
-      (monitor_edges >= COUNT_BITS'(MONITOR_WINDOW + SLIP_COUNTS) ||
-       monitor_edges <= COUNT_BITS'(MONITOR_WINDOW - SLIP_COUNTS));
+  assign beyond_top    = chosen_code == 4'd0 && (fine_better ? window_below : best_below);
+  assign beyond_bottom = chosen_code == 4'd15 && (fine_better ? window_above : best_above);
 
   always_ff @(posedge refo or negedge reset_n)
     if (!reset_n) begin
@@ -201,13 +263,17 @@ module jelra_logic #(
       window_start  <= '0;
       best_distance <= '0;
       best_code     <= '0;
-      best_count    <= '0;
+      best_below    <= 1'b0;
+      best_above    <= 1'b0;
       retried       <= 1'b0;
       track_start   <= '0;
       quiet         <= '0;
       wide_run      <= '0;
       monitor_timer <= '0;
       monitor_start <= '0;
+      monitor_edges <= '0;
+      monitor_ended <= 1'b0;
+      monitor_slip  <= 1'b0;
     end else begin
       timer <= timer + 1'b1;
 
@@ -215,10 +281,17 @@ module jelra_logic #(
       quiet    <= state != TRACK || wide_seen ? '0 : (quiet == 7'(LOCK_CYCLES) ? quiet : quiet + 1'b1);
       wide_run <= !wide_seen ? '0 : (wide_run == 8'hff ? wide_run : wide_run + 1'b1);
 
+      // slip monitor
       monitor_timer <= monitor_timer + 1'b1;
-      if (monitor_timer == 7'(MONITOR_WINDOW - 1)) monitor_start <= fb_count;
+      monitor_ended <= monitor_timer == 7'(MONITOR_WINDOW - 1);
+      if (monitor_timer == 7'(MONITOR_WINDOW - 1)) begin
+        monitor_start <= fb_count;
+        monitor_edges <= fb_count - monitor_start;
+      end
+      monitor_slip <= monitor_ended && (monitor_edges >= COUNT_BITS'(MONITOR_WINDOW + SLIP_COUNTS) ||
+                                        monitor_edges <= COUNT_BITS'(MONITOR_WINDOW - SLIP_COUNTS));
 
-      if (we && addr == 2'd0 && !wdata[5]) begin
+      if (stop_written) begin
         state <= IDLE;
       end else if (p_written && state != IDLE && state != BIAS && state != START) begin
         state <= SEARCH;
@@ -290,7 +363,8 @@ module jelra_logic #(
               if (fine_better) begin
                 best_distance <= fine_distance;
                 best_code     <= code;
-                best_count    <= window_edges;
+                best_below    <= window_below;
+                best_above    <= window_above;
               end
 
               if (fine_step == 2'd0 && sar != 4'd0) begin
@@ -327,18 +401,20 @@ module jelra_logic #(
               state         <= LOCKED;
               monitor_timer <= '0;
               monitor_start <= fb_count;
+              monitor_ended <= 1'b0;
+              monitor_slip  <= 1'b0;
             end else if (timer == 10'(TIMEOUT_CYCLES - 1)) begin
               // one step towards the counts, then error
               timer <= '0;
               if (retried || override_reg) state <= FAULT;
-              else if (track_edges > COUNT_BITS'(TIMEOUT_CYCLES)) begin
+              else if (track_fast) begin
                 if (code == 4'd15) state <= FAULT;
                 else begin
                   code    <= code + 1'b1;
                   retried <= 1'b1;
                   state   <= RETRY;
                 end
-              end else if (track_edges < COUNT_BITS'(TIMEOUT_CYCLES)) begin
+              end else if (track_slow) begin
                 if (code == 4'd0) state <= FAULT;
                 else begin
                   code    <= code - 1'b1;

@@ -1,5 +1,3 @@
-"""The flow bench's reading of the routed block's reports (jelra/benches/flow.py), on reports of a real run."""
-
 from pathlib import Path
 
 import pytest
@@ -15,33 +13,38 @@ def text(name):
 
 # worst paths of tests/cases/flow_timing.rpt, read from the report by hand
 KNOWN = {
-    "setup_slack_slow_ns": -9.1251, "setup_slack_fast_ns": -1.0652,
-    "hold_slack_slow_ns": 0.3234, "hold_slack_fast_ns": 0.0989,
-    "gray_slack_slow_ns": 1.6184, "gray_slack_fast_ns": 2.5409,
-    "reset_slack_slow_ns": 2.2803, "reset_slack_fast_ns": 3.4266,
-    "setup_slack_ns": -9.1251, "hold_slack_ns": 0.0989, "gray_slack_ns": 1.6184, "reset_slack_ns": 2.2803,
+    "setup_slack_slow_ns": 0.3431, "setup_slack_fast_ns": 1.3094,
+    "hold_slack_slow_ns": 0.1085, "hold_slack_fast_ns": 0.1159,
+    "gray_slack_slow_ns": 1.5986, "gray_slack_fast_ns": 2.5309,
+    "reset_slack_slow_ns": 2.2573, "reset_slack_fast_ns": 3.4295,
+    "gray_min_slack_slow_ns": 0.4497, "gray_min_slack_fast_ns": 0.1313,
+    "reset_min_slack_slow_ns": 1.3091, "reset_min_slack_fast_ns": 0.7252,
+    "setup_slack_ns": 0.3431, "hold_slack_ns": 0.1085, "gray_slack_ns": 1.5986, "reset_slack_ns": 2.2573,
+    "gray_min_slack_ns": 0.1313, "reset_min_slack_ns": 0.7252,
 }
 
 
 def test_known_report():
     assert flow.timing(text("flow_timing.rpt")) == pytest.approx(KNOWN)
-    assert flow.design(text("flow_timing.rpt")) == (1496, 15567.0)
+    assert flow.design(text("flow_timing.rpt")) == (1231, 14112.0)
 
 
 def test_corners_in_either_order():
-    # setup is worst at slow and hold at fast, so each worst must come from a different corner in both orders
+    # the worst setup and hold lie at slow and the worst minimum delays at fast, in both orders of the corners
     for name in ("flow_timing.rpt", "flow_timing_swapped.rpt"):
         figures = flow.timing(text(name))
-        assert figures["setup_slack_ns"] == pytest.approx(-9.1251)
-        assert figures["hold_slack_ns"] == pytest.approx(0.0989)
+        assert figures["setup_slack_ns"] == pytest.approx(0.3431)
+        assert figures["gray_min_slack_ns"] == pytest.approx(0.1313)
+        assert figures["reset_min_slack_ns"] == pytest.approx(0.7252)
         assert figures == pytest.approx(KNOWN)
 
 
 def test_worst_paths_named():
     worst = flow.worst_paths(text("flow_timing.rpt"))
-    assert worst[("setup", "slow")].end == "track_start[7]$_DFFE_PN0P_"
-    assert worst[("setup", "slow")].group == "refo"
-    assert worst[("hold", "fast")].slack == pytest.approx(0.0989)
+    assert worst[("setup", "slow")].end == "fb_high[2]$_DFF_PN0_"
+    assert worst[("setup", "slow")].group == "fbclk"
+    assert worst[("setup", "fast")].group == "refo"
+    assert worst[("hold", "fast")].slack == pytest.approx(0.1159)
 
 
 def test_gray_paths_held_by_the_max_delay():
@@ -50,12 +53,27 @@ def test_gray_paths_held_by_the_max_delay():
     assert len(listed) == flow.GRAY_BITS
     assert {path.group for path in listed} == {"path delay"}
     assert {path.max_delay for path in listed} == {2.9}
+    held = flow.paths(found[("gray_min", "fast")])
+    assert len(held) == flow.GRAY_BITS
+    assert {path.min_delay for path in held} == {0.0}
 
 
 @pytest.mark.parametrize("name", ["flow_timing_no_gray.rpt", "flow_timing_gray_bit.rpt"])
 def test_report_without_the_gray_max_delay_fails(name):
     with pytest.raises(flow.ReportError, match="Gray"):
         flow.timing(text(name))
+
+
+def test_report_without_the_gray_min_delay_fails():
+    # the Gray bits under set_false_path -hold in place of the minimum delay
+    with pytest.raises(flow.ReportError, match="gray_min"):
+        flow.timing(text("flow_timing_no_gray_min.rpt"))
+
+
+def test_report_without_min_delay_sections_fails():
+    # the report of commit 42503f6, before the minimum delays
+    with pytest.raises(flow.ReportError, match="gray_min slow"):
+        flow.timing(text("flow_timing_no_min.rpt"))
 
 
 @pytest.mark.parametrize("name", ["flow_timing_cut.rpt", "flow_timing_garbled.rpt"])
@@ -108,5 +126,5 @@ def test_read_whole_folder(tmp_path):
     (tmp_path / flow.TIMING).write_text(text("flow_timing_swapped.rpt"))
     figures = flow.read(tmp_path)
     assert figures["drc_violations"] == 3
-    assert figures["cells"] == 1496
-    assert figures["setup_slack_ns"] == pytest.approx(-9.1251)
+    assert figures["cells"] == 1231
+    assert figures["setup_slack_ns"] == pytest.approx(0.3431)

@@ -1,5 +1,4 @@
-"""Sign-off bench of the routed control logic: flow/run.sh takes rtl/jelra_logic.sv through the stock OpenROAD flow
-for sky130hd and times the routed block at the slow and fast corners (flow/sta.tcl); this reads its reports."""
+"""Flow bench: the control logic through the stock OpenROAD flow, and the routed block's violations and timing."""
 
 import os
 import re
@@ -18,10 +17,12 @@ ROUTE_DRC = Path("reports/sky130hd/jelra_logic/base/5_route_drc.rpt")
 TIMING = Path("timing.rpt")
 
 CORNERS = ("slow", "fast")
-# the Gray count's bits and the maximum delay that holds them within one fbclk period into gray_meta
+# the Gray count's bits, the maximum delay that holds them within one fbclk period into gray_meta, and the minimum
+# delay that keeps their hold check and the counter's reset removal check
 GRAY_BITS = 11
 GRAY_BOUND_NS = 2.9
-SECTIONS = ("setup", "hold", "gray", "reset")
+MIN_BOUND_NS = 0.0
+SECTIONS = ("setup", "hold", "gray", "gray_min", "reset", "reset_min")
 
 
 class ReportError(RuntimeError):
@@ -36,6 +37,7 @@ class TimedPath:
     corner: str
     slack: float
     max_delay: float | None
+    min_delay: float | None
 
 
 # routing
@@ -91,9 +93,12 @@ def paths(text):
         slack, verdict = float(slacks[0][0]), slacks[0][1]
         if (slack < 0) != (verdict == "VIOLATED"):
             raise ReportError(f"the path to {fields['Endpoint']} reads slack {slack} as {verdict}")
-        bound = re.findall(r"^\s*(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+max_delay\s*$", block, re.M)
+        bounds = {}
+        for kind in ("max_delay", "min_delay"):
+            bound = re.findall(rf"^\s*(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+{kind}\s*$", block, re.M)
+            bounds[kind] = float(bound[0][0]) if bound else None
         found.append(TimedPath(fields["Startpoint"], fields["Endpoint"], fields["Path Group"], fields["Corner"],
-                           slack, float(bound[0][0]) if bound else None))
+                           slack, bounds["max_delay"], bounds["min_delay"]))
     return found
 
 
@@ -107,35 +112,42 @@ def corner_paths(found, kind, corner):
     return listed
 
 
-def gray_slack(found, corner):
-    """Worst slack of the Gray bits into gray_meta at a corner; each bit must be held by the maximum delay."""
-    listed = corner_paths(found, "gray", corner)
+def bound_of(path, kind):
+    return path.max_delay if kind == "maximum" else path.min_delay
+
+
+def gray_slack(found, corner, kind="maximum"):
+    """Worst slack of the Gray bits into gray_meta at a corner; each bit must be held by the maximum (or minimum)
+    delay."""
+    section, expected = ("gray", GRAY_BOUND_NS) if kind == "maximum" else ("gray_min", MIN_BOUND_NS)
+    listed = corner_paths(found, section, corner)
     bits = {}
     for path in listed:
         match = re.fullmatch(r"gray_meta\[(\d+)\]\S*", path.end)
         if match is None:
             raise ReportError(f"the Gray section at {corner} holds a path to {path.end}, not to gray_meta")
-        if path.group != "path delay" or path.max_delay is None or abs(path.max_delay - GRAY_BOUND_NS) > 1e-6:
-            raise ReportError(f"the Gray bit into {path.end} at {corner} is not held by the maximum delay of "
-                              f"{GRAY_BOUND_NS} ns (group {path.group}, bound {path.max_delay})")
+        bound = bound_of(path, kind)
+        if path.group != "path delay" or bound is None or abs(bound - expected) > 1e-6:
+            raise ReportError(f"the Gray bit into {path.end} at {corner} is not held by the {kind} delay of "
+                              f"{expected} ns (group {path.group}, bound {bound})")
         bits[int(match.group(1))] = path.slack
     if sorted(bits) != list(range(GRAY_BITS)):
-        raise ReportError(f"the Gray max-delay paths at {corner} reach gray_meta bits {sorted(bits)}, "
+        raise ReportError(f"the Gray {kind} delay paths at {corner} reach gray_meta bits {sorted(bits)}, "
                           f"not all {GRAY_BITS}")
     return min(bits.values())
 
 
-def reset_slack(found, corner):
-    """Worst slack of rst_n into the fbclk counter's resets, held by its maximum delay."""
-    listed = corner_paths(found, "reset", corner)
-    loose = [path.end for path in listed if path.group != "path delay" or path.max_delay is None]
+def reset_slack(found, corner, kind="maximum"):
+    """Worst slack of rst_n into the fbclk counter's resets, held by its maximum (or minimum) delay."""
+    listed = corner_paths(found, "reset" if kind == "maximum" else "reset_min", corner)
+    loose = [path.end for path in listed if path.group != "path delay" or bound_of(path, kind) is None]
     if loose:
-        raise ReportError(f"rst_n into {loose[0]} at {corner} is not held by a maximum delay")
+        raise ReportError(f"rst_n into {loose[0]} at {corner} is not held by a {kind} delay")
     return min(path.slack for path in listed)
 
 
 def timing(text):
-    """Figures of the timing report: worst setup and hold at each corner and over both, the Gray and reset bounds."""
+    """Worst setup and hold at each corner and over both, and the slack of the Gray and reset bounds."""
     found = sections(text)
     figures = {}
     for corner in CORNERS:
@@ -143,7 +155,9 @@ def timing(text):
         figures[f"hold_slack_{corner}_ns"] = min(path.slack for path in corner_paths(found, "hold", corner))
         figures[f"gray_slack_{corner}_ns"] = gray_slack(found, corner)
         figures[f"reset_slack_{corner}_ns"] = reset_slack(found, corner)
-    for name in ("setup", "hold", "gray", "reset"):
+        figures[f"gray_min_slack_{corner}_ns"] = gray_slack(found, corner, "minimum")
+        figures[f"reset_min_slack_{corner}_ns"] = reset_slack(found, corner, "minimum")
+    for name in ("setup", "hold", "gray", "reset", "gray_min", "reset_min"):
         figures[f"{name}_slack_ns"] = min(figures[f"{name}_slack_{corner}_ns"] for corner in CORNERS)
     return figures
 
