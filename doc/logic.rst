@@ -104,7 +104,8 @@ Registers
 Because ``start`` resets to 1, the sequence runs by itself after reset release. Writing ``start`` = 0 stops it
 and takes ``en`` low, and writing 1 again starts it from the bias wait. A write to ctrl that changes ``p`` returns
 a running sequence to hold and band search. A write during the bias and start waits only sets the program that
-the search then uses. Writes to the status register are ignored.
+the search then uses. Writes to the status register are ignored. The sequencer acts on a write to ctrl one
+reference cycle after the register takes it, so that the port's input delay stays off its next-state logic.
 
 Sequence
 --------
@@ -137,7 +138,7 @@ Sequence
      - 1
      - the wait ends
    * - band search
-     - 4 × (32 + 128), then 3 × (32 + 256)
+     - 4 × (32 + 128 + 3), then 3 × (32 + 256 + 3)
      - 1
      - 1
      - 1
@@ -172,16 +173,17 @@ the window length, so the target is 128 in a coarse window and 256 in a fine one
 settle after the band changes. The coarse search is binary over the four band bits, from the top bit. A bit is
 kept when the count is at least 128, since a higher code is a lower band. It ends on the lowest band whose
 frequency is still at or above the target. The chosen code and its two neighbours are then counted over 256
-cycles, the chosen code first so that it wins a tie, and the code whose count lies nearest 256 is kept. This
-takes 1504 cycles (9.4 µs), so hold is released 1744 cycles (10.9 µs) after reset release on a cold start.
+cycles, the chosen code first so that it wins a tie, and the code whose count lies nearest 256 is kept. Each
+window's result reaches the sequencer three cycles after its last count (see *Clock-domain crossing*). The search
+takes 1525 cycles (9.5 µs), so hold is released about 2325 cycles (14.5 µs) after reset release on a cold start.
 
 When the search ends on code 0 with a count more than 4 below 256, or on code 15 with a count more than 4 above
 it, the target lies beyond the top or bottom band and no band can be tuned to it. The error state is then entered
 at once, and the loop stays in hold. A target closer than 4 counts to the end bands is tried in track, because a
 band tunes at least half a step and one count either side of its mid-tune frequency.
 
-In track the loop is closed. If lock is not declared within 640 cycles (4 µs), the fbclk edges counted since the
-release are compared with the reference cycles, the band moves by one code towards the target (up when the
+In track the loop is closed. If lock is not declared within 640 cycles (4 µs), the fbclk edges counted over the
+first 638 cycles since the release are compared with 638, the band moves by one code towards the target (up when the
 feedback ran fast), and the loop is held for 32 cycles and released again. A second time-out, a step beyond code 0
 or 15, or a time-out with ``override`` set enters the error state. With ``override`` set, the search is skipped
 and track starts on the forced code at once.
@@ -207,18 +209,45 @@ Clock-domain crossing
 
 The feedback pulse (about 350 ps) is shorter than the clock pulse that the kit flip-flops need at the slow
 corner, so it clocks nothing. The edge counter is clocked by ``fbclk`` instead, which has the same period and
-stays high for over 1.6 ns. The 11-bit count is converted to Gray code into its own register in the fbclk domain,
-so that exactly one flop output changes at each fbclk edge and no combinational glitch reaches the crossing. Two
-flops clocked on the falling edge of ``refo`` take it into the reference domain, and it is converted back to
-binary there.
+stays high for over 1.6 ns. The 11-bit count is held as six low bits and five high bits. The carry into the high
+bits is registered one edge ahead, when the low bits reach 62, so the count is exact at every edge while each
+increment fits the 2.9 ns period at the slow corner. The Gray code of the count is registered in the fbclk
+domain (``fb_gray``), one edge behind the count, so that exactly one flop output changes at each fbclk edge and no
+combinational glitch reaches the crossing. ``fb_gray`` leaves reset at the code of 2047, the count before zero,
+so that its first change is a single bit as well. Two flops clocked on the falling edge of ``refo``
+(``gray_meta``, ``gray_sync``) take it into the reference domain.
 
 In lock the feedback edge, and with it the Gray count, moves within a few hundred picoseconds of the rising edge
 of ``refo``. Sampling on the falling edge puts the capture half a period (3.1 ns) away from that change, so the
 difference of two samples does not chatter between 0 and 1 from cycle to cycle. At any other phase, a sample
 taken while one Gray bit changes resolves to the count before or after that edge, never to another value, and
-the second flop gives the first a full period to settle. The falling-edge stage leaves the rising-edge logic half
-a period for the Gray decode and the subtraction. Eleven bits hold the fewer than 1400 edges that the fastest feedback (N
-= 16 on the top band) gives in the 640-cycle time-out window, so the differences never wrap.
+the second flop gives the first a full period to settle.
+
+Half a period is far too short for logic in sky130hd, so a plain register on the rising edge (``gray_held``)
+takes the synchronised code, and the conversion to binary has a cycle of its own. It is a prefix XOR of four
+levels into ``fb_count``, which reaches the count 2.5 to 3.5 reference cycles after the fbclk edge. The window
+arithmetic after it is registered one operation a stage:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Registers
+   * - 1
+     - ``window_edges`` (``fb_count`` − ``window_start``, taken at the window's last cycle), ``track_edges``,
+       ``monitor_edges``
+   * - 2
+     - ``coarse_high``, ``fine_distance``, ``window_below``, ``window_above``, ``track_fast``, ``track_slow``,
+       ``monitor_slip``
+   * - 3
+     - ``fine_better`` (``fine_distance`` against the best so far)
+
+Every window takes its first and last sample from ``fb_count``, so a window spans exactly 128 or 256 reference
+cycles of counts. The sequencer acts on a search window three cycles after its last count, which adds three
+cycles to each window in the sequence. It acts on a slip two cycles after the monitor window ends. The time-out
+compares the edges of the first 638 cycles of track with 638, because its comparison is registered in two stages
+before the 640th cycle. Eleven bits hold the fewer than 1400 edges that the fastest feedback (N = 16 on the top
+band) gives in the 640-cycle time-out window, so the differences never wrap.
 
 ``wide`` is made by the detector on the falling edge of ``refo``, so the logic takes it through two flops on the
 rising edge.
@@ -227,8 +256,8 @@ Reset
 -----
 
 ``rst_n`` clears every flop at once. The reference-domain logic leaves reset through a two-flop release
-synchroniser on ``refo``, and the counter leaves it directly, since the sequence does not use a count until 240
-cycles later. In reset ``en`` is low, ``hold`` high, the band 8, the program 1110 and the trim 4, and no output
+synchroniser on ``refo``, and the counter leaves it directly, since the sequence does not use a count until the
+first band settle ends, 832 cycles later. In reset ``en`` is low, ``hold`` high, the band 8, the program 1110 and the trim 4, and no output
 is unknown.
 
 The reset testbench ``rtl/jelra_logic_reset_tb.sv`` runs the wrapper in Icarus Verilog (``iverilog -g2012``),
@@ -404,8 +433,7 @@ the built tree. It writes ``build/flow/timing.rpt``.
 The configuration:
 
 - Synthesis reads the SystemVerilog through the slang frontend built into Yosys (``SYNTH_HDL_FRONTEND = slang``),
-  with ``SYNTH_ARGS = -noabc``. The flow's own ABC mapping to the kit's cells still runs. Synthesis merges the top
-  bit of the Gray register with the top bit of the binary count, since both hold ``fb_next[10]``.
+  with ``SYNTH_ARGS = -noabc``. The flow's own ABC mapping to the kit's cells still runs.
 - ``CORNERS = slow fast`` with ``SLOW_LIB_FILES`` = ``sky130_fd_sc_hd__ss_100C_1v60.lib`` and ``FAST_LIB_FILES`` =
   ``sky130_fd_sc_hd__ff_n40C_1v95.lib`` from ``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib``. The kit has no
   Liberty at the specification's ss 1.71 V 125 °C or ff 1.89 V −40 °C, and these are the nearest. Every repair
@@ -421,8 +449,9 @@ The configuration:
 Constraints
 ~~~~~~~~~~~
 
-The SDC declares no clock group and no false path between ``refo`` and ``fbclk``. Either would outrank the
-maximum delay on the crossing and remove its bound. Every exception below covers only the paths that it names.
+The SDC declares no clock group and no false path. Between ``refo`` and ``fbclk`` either would outrank the
+maximum and minimum delays on the crossing and remove their bounds. Every exception below covers only the paths
+that it names.
 
 .. list-table::
    :header-rows: 1
@@ -446,23 +475,26 @@ maximum delay on the crossing and remove its bound. Every exception below covers
    * - every output: output delay 2.0 ns max and 0 min against the rising edge of ``refo``
      - ``rdata`` and the flags are read by the chip's refo registers, and the analog blocks take a new band,
        program, trim or enable within a reference cycle. The chip's registers need no hold beyond their clock.
-   * - ``set_max_delay -ignore_clock_latency 2.9`` from the fbclk registers to ``gray_meta*/D``, with
-       ``set_false_path -hold`` on the same paths
+   * - ``set_max_delay -ignore_clock_latency 2.9`` from the fbclk registers to ``gray_meta*/D``
      - At each fbclk edge one Gray bit changes, and successive changes leave the register at least 2.9 ns apart.
        When each bit reaches ``gray_meta`` within 2.9 ns of its clock pin, the bits' arrivals spread by less than a
        period. A sample then finds at most one bit in motion and resolves to the count before or after that edge.
-       Clock latency is left out, since the two clocks have no fixed phase. For the same reason the sampling edge
-       has no hold relation to the count. The exception names the fbclk registers by clock and not by name,
-       because of the merged top bit, and ``-to gray_meta*/D`` confines it to the Gray bits, which are the only
-       fbclk data that ``refo`` registers take.
-   * - ``set_max_delay -ignore_clock_latency 6.25`` from ``rst_n`` to the counter's ``RESET_B`` pins, with
-       ``set_false_path -hold`` on the same paths
-     - ``rst_n`` is timed to ``refo``, but it also releases the fbclk counter. Without this bound, STA times the
+       Clock latency is left out, since the two clocks have no fixed phase. ``-to gray_meta*/D`` confines the
+       bound to the Gray bits, which are the only fbclk data that ``refo`` registers take.
+   * - ``set_min_delay -ignore_clock_latency 0`` on the same paths
+     - The sampling edge has no fixed phase to the count, so no hold relation between the two clocks applies.
+       The minimum delay keeps a hold check on each bit all the same: the bit must change no earlier than the
+       hold time of ``gray_meta`` after the launching fbclk edge, both taken at the register pins. A hold false
+       path would remove the check altogether.
+   * - ``set_max_delay -ignore_clock_latency 6.25`` from ``rst_n`` to the counter's ``RESET_B`` and ``SET_B``
+       pins, and ``set_min_delay -ignore_clock_latency 0`` on the same paths
+     - ``rst_n`` is timed to ``refo``, but it also releases the fbclk counter. Without these bounds, STA times the
        release against the nearest fbclk edge, which it finds 0.05 ns after a refo edge, and reported −2.8 ns of
-       recovery slack at slow. While ``rst_n`` is low ``en`` is low, so the oscillator and ``fbclk`` stop, and
-       ``en`` rises three refo cycles after the release. The counter need only leave reset within a reference
-       period, before the synchroniser leaves it two periods later. The release has no removal relation to
-       ``fbclk``.
+       recovery slack at slow in the run of commit 42503f6. While ``rst_n`` is low ``en`` is low, so the
+       oscillator and ``fbclk`` stop, and ``en`` rises three refo cycles after the release. The counter need only
+       leave reset within a reference period, before the synchroniser leaves it two periods later. The minimum
+       delay replaces the removal check against ``fbclk`` with one against the release's own launch: the release
+       must arrive no earlier than the flop's removal time.
 
 Apart from these two crossings no path runs between the clocks. The fbclk registers take no refo data, and
 ``check_setup`` reports no unconstrained endpoint, no loop and no multiply clocked register.
@@ -475,20 +507,28 @@ and reads the reports. ``route_violations`` is the router's last count in the de
 against the number of violations listed in its DRC report. ``antenna_violations`` is the net count of the flow's
 antenna check after routing, and ``drc_violations`` is their sum. ``setup_slack_ns`` and ``hold_slack_ns`` are
 the worst over both corners of the worst path of each path group, with the per-corner figures beside them. The
-bench also prints ``gray_slack_ns``, ``reset_slack_ns``, ``cells``, ``area_um2``, ``wall_s`` and ``cpu_s``.
+group ``path delay`` holds the maximum delays in setup and the minimum delays in hold, so ``hold_slack_ns``
+covers the minimum delays as well. The bench also prints the worst slack of each bound (``gray_slack_ns``,
+``gray_min_slack_ns``, ``reset_slack_ns``, ``reset_min_slack_ns``), ``cells``, ``area_um2``, ``wall_s`` and
+``cpu_s``.
 
-The bench fails in three cases: a report is missing or unreadable; any of the 11 Gray bits into ``gray_meta``, at
-either corner, is not reported in the group ``path delay`` with its 2.9 ns ``max_delay``; or ``rst_n`` into the
-counter is not held by its maximum delay. ``tests/test_flow_bench.py`` checks the reading on reports of a real
-run in ``tests/cases``. These include the corners in both orders, a report that is cut short or garbled, and
-reports without the Gray maximum delay or without one of its bits.
+The bench fails when:
+
+- a report is missing, cut short or unreadable.
+- any of the 11 Gray bits into ``gray_meta``, at either corner, is not reported in the group ``path delay`` with
+  its 2.9 ns ``max_delay``, or with its ``min_delay`` of 0.
+- ``rst_n`` into the counter is not held by its maximum and minimum delays.
+
+``tests/test_flow_bench.py`` checks the reading on reports of real runs in ``tests/cases``. These include the
+corners in both orders, a report that is cut short or garbled, a report without the Gray maximum delay, one
+without one of its bits, one with a hold false path in place of the Gray minimum delay, and the report of commit
+42503f6, which has no minimum delays.
 
 Figures
 ~~~~~~~
 
-From ``signoff sim signoff/jelra.toml flow --corner tt`` on commit 42503f6. The machine was loaded by other runs
-(load average near 9). The run printed the same figures as a ``flow/run.sh`` run of the same configuration
-before it, with the same netlist.
+From ``signoff sim signoff/jelra.toml flow --corner tt`` on commit a81ef89. A ``flow/run.sh`` run of the same
+sources before it gave an identical timing report.
 
 .. list-table::
    :header-rows: 1
@@ -497,52 +537,50 @@ before it, with the same netlist.
      - slow
      - fast
    * - worst setup slack
-     - −9.173 ns
-     - −1.079 ns
+     - 0.343 ns (fbclk counter, ``fb_high``)
+     - 1.309 ns (``wide`` into ``wide_sync``)
+   * - worst setup slack of the refo paths
+     - 0.611 ns
+     - 1.309 ns
    * - worst hold slack
-     - 0.144 ns
-     - 0.105 ns
-   * - Gray bits into ``gray_meta`` (maximum delay 2.9 ns)
-     - 1.602 ns
-     - 2.535 ns
-   * - ``rst_n`` into the counter (maximum delay 6.25 ns)
-     - 2.421 ns
-     - 3.467 ns
-   * - worst setup slack of the fbclk counter
-     - −0.223 ns
-     - 1.817 ns
+     - 0.109 ns
+     - 0.116 ns
+   * - Gray bits into ``gray_meta``, maximum delay 2.9 ns
+     - 1.599 ns
+     - 2.531 ns
+   * - Gray bits into ``gray_meta``, minimum delay 0
+     - 0.450 ns
+     - 0.131 ns
+   * - ``rst_n`` into the counter, maximum delay 6.25 ns
+     - 2.257 ns
+     - 3.430 ns
+   * - ``rst_n`` into the counter, minimum delay 0
+     - 1.309 ns
+     - 0.725 ns
 
-The block has 1518 cells (334 of them buffers) and an area of 15,699 µm², on a 199.5 µm square die. The router
-ends with 0 violations and the antenna check with 0 nets, so ``drc_violations`` = 0. The bench took 520 CPU
-seconds (its own and its children's user and system time) and 523 s of wall time. Detailed routing took 234 CPU
-seconds and global routing with its repair 180. A later ``make flow`` of the same commit, under less load, gave the
-same figures in 676 CPU seconds and 372 s of wall time. The spread in CPU time was not traced. Rows ``flow_routed`` and ``flow_hold`` are met, and
-``flow_setup`` is not.
+The block has 1231 cells, 99 of them buffers and delay cells, and an area of 14,112 µm², on a 209.5 µm square
+die. The router ends with 0 violations and the antenna check with 0 nets, so ``drc_violations`` = 0. Rows
+``flow_routed``, ``flow_setup`` and ``flow_hold`` are met. The bench took 286 CPU seconds (its own and its
+children's user and system time) and 285 s of wall time. Of the flow's 254 s, global routing with its repair took
+72 s and detailed routing 158 s.
 
 .. image:: layout_jelra_logic.png
    :alt: metal layers of the routed jelra_logic, met1 to met3 solid, the power grid's met4 and met5 in outline
 
-Setup does not close
-~~~~~~~~~~~~~~~~~~~~
+Timing closure
+~~~~~~~~~~~~~~
 
-The worst path at both corners starts at ``gray_sync`` (falling edge of ``refo``). It runs through the Gray decode,
-where ``fb_count[0]`` is a chain of up to ten XORs. It continues through the window subtraction, the fine
-distance, the choice of code and the sequencer's next state, and ends at a rising-edge register (``monitor_start``,
-``track_start``, ``state``). It has half a period, 3.1 ns, and needs about 12 ns at slow and 4 ns at fast. So
-the statement under *Clock-domain crossing*, that the falling-edge stage leaves the rising-edge logic enough
-time, does not hold in sky130hd. The flow is not the cause. The synthesised netlist, timed with ideal clocks and
-no wires, misses by 9.98 ns at slow and 1.17 ns at fast.
+In the run of commit 42503f6 the worst setup slack was −9.17 ns at slow and −1.08 ns at fast. The Gray count was
+then decoded and used straight from ``gray_sync`` on the falling edge of ``refo``. The decode, a chain of up to
+ten XORs, the window subtraction, the fine distance, the choice of code and the sequencer's next state shared
+half a period and needed about 12 ns at slow. The fbclk counter's increment and Gray conversion, in one path,
+missed by 0.22 ns at slow. Synthesis alone, with ideal clocks, gave the same misses, so the flow was not the cause.
 
-Two RTL changes were tried by synthesis alone, outside the repository: ideal clocks, 5 % late derate, and no flow
-after synthesis. With the second synchroniser stage on the rising edge, the decode and the arithmetic get a full
-period. The logic then meets timing at fast and misses by 10.4 ns at slow. Registering the decoded count as well
-still misses by 5.4 ns at slow, from ``fb_count`` through the window arithmetic to ``track_start``. At slow the
-arithmetic needs a further register stage. For example, the window's edge count and its distance could be
-registered a cycle before ``window_done``, since the timer is known in advance. That is a change to the RTL and
-its bench, and it is not made here.
-
-The fbclk counter's own path (the 11-bit increment and the Gray conversion into ``fb_gray``) misses by 0.22 ns
-at slow. Its 2.9 ns period belongs to the fast corner.
+The RTL now has the register stages described under *Clock-domain crossing*. The counter's increment is split
+with a registered carry. The sequencer takes ctrl writes a cycle late, because the port's 2.0 ns input delay
+through the write compare and the next-state logic left only 0.22 ns at slow in a run of the same sources before
+that change. The worst setup path at slow is now the counter's high-bit increment in its 2.9 ns period, a period
+that only the fast corner's oscillator reaches.
 
 Gate-level run
 ~~~~~~~~~~~~~~

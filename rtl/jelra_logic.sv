@@ -62,10 +62,9 @@ module jelra_logic #(
   assign reset_n = release_sync[1];
 
   // feedback edge counter
-  // The increment is split after the low bits, with the carry into the high bits registered a cycle ahead, so that
-  // each part fits the 2.9 ns fbclk period at slow. The Gray register takes the code of the current count and so
-  // follows it one edge late. It leaves reset at the code of the count before zero, so that it changes one bit at
-  // every edge from the first.
+  // The carry into the high bits is registered one edge ahead, so that each part of the increment fits the 2.9 ns
+  // period at slow. fb_gray codes the current count, one edge behind it, and leaves reset at the code of the count
+  // before zero, so that exactly one bit changes at every edge from the first.
   localparam int LOW_BITS = 6;
 
   logic [LOW_BITS-1:0] fb_low;
@@ -193,8 +192,8 @@ module jelra_logic #(
   logic [COUNT_BITS-1:0] monitor_start, monitor_edges;
   logic       monitor_ended, monitor_slip;
 
-  // The window's results are registered in three steps after its last count, so the sequencer acts on them
-  // RESULT_CYCLES after the window closes, and the time-out compares the counts of the cycles before that.
+  // The edge count, its distance and the comparison with the best are registered in turn, so the sequencer acts on
+  // a search window three cycles after its last count. The time-out compares the edges of all but its last two cycles.
   localparam int RESULT_CYCLES = 3;
   localparam int TRACK_SPAN = TIMEOUT_CYCLES - 2;
 
