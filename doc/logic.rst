@@ -255,10 +255,10 @@ rising edge.
 Reset
 -----
 
-``rst_n`` clears every flop at once. The reference-domain logic leaves reset through a two-flop release
-synchroniser on ``refo``, and the counter leaves it directly, since the sequence does not use a count until the
-first band settle ends, 832 cycles later. In reset ``en`` is low, ``hold`` high, the band 8, the program 1110 and the trim 4, and no output
-is unknown.
+``rst_n`` clears every flop at once. The reference-domain logic leaves reset through a two-flop release synchroniser
+on ``refo``, and the counter leaves it directly, since the sequence does not use a count until the first band settle
+ends, 832 cycles later. In reset ``en`` is low, ``hold`` high, the band 8, the program 1110 and the trim 4, and no
+output is unknown.
 
 The reset testbench ``rtl/jelra_logic_reset_tb.sv`` runs the wrapper in Icarus Verilog (``iverilog -g2012``),
 holds ``rst_n`` low for four ``refo`` cycles and releases it between edges. It checks all 24 output bits for X
@@ -348,14 +348,14 @@ compile or run, or of any simulation, fails the bench.
 Results
 -------
 
-Every figure below comes from one run of ``signoff sim signoff/jelra.toml logic`` with the oscillator-start wait of
-640 cycles: the RTL in Icarus and in Verilator, closed around the behavioural model with the tt fit of
-``model/typical_fit.json``. That fit was written from the tt model bench of the whole sign-off run of commit
-15e53d5 (vco and pump benches at tt, with ``jelra_pfd`` and ``jelra_cp`` extracted and the other cells on their
-schematics). No figure comes from transistors directly. The run printed ``failures`` = 0 and ``unknown_outputs`` = 0
-and took 288 CPU seconds, of which the loop runs took 126 (``retarget``), 52 (``unreachable``) and 66 (``edges``).
-The run before it, on the fit from the schematic netlists, also passed every case (412 CPU seconds), and an earlier
-run with a wait of 80 cycles passed every case, with each cold start 3.5 to 4 µs shorter.
+Every figure below comes from one run of ``signoff sim signoff/jelra.toml logic`` on commit 2fd4ae5, the RTL with
+the register stages of *Clock-domain crossing*, in Icarus and in Verilator, closed around the behavioural model with
+the tt fit of ``model/typical_fit.json``. That fit was written from the tt model bench of the whole sign-off run of
+commit 15e53d5 (vco and pump benches at tt, with ``jelra_pfd`` and ``jelra_cp`` extracted and the other cells on
+their schematics). No figure comes from transistors directly. The run printed ``failures`` = 0 and
+``unknown_outputs`` = 0 and took 165 CPU seconds, of which the loop runs took 69 (``retarget``), 31
+(``unreachable``) and 40 (``edges``). Earlier runs of the RTL before those stages, on the same fit and on the fit
+from the schematic netlists, also passed every case.
 
 .. list-table::
    :header-rows: 1
@@ -368,49 +368,50 @@ run with a wait of 80 cycles passed every case, with each cold start 3.5 to 4 µ
      - no output unknown at any of the three points, every reset value as listed above
    * - ``cold_start_30``
      - pass
-     - lock 15.53 µs after release on band 9
+     - lock 15.76 µs after release on band 9
    * - ``phase_step_200ps``
      - pass
      - lock and band 9 kept
    * - ``retarget_31``
      - pass
-     - lock dropped on the write, declared again 10.5 µs later on band 6
+     - lock dropped on the write, declared again 10.4 µs later on band 6
    * - ``retarget_30``
      - pass
-     - declared again 9.8 µs after the write on band 9
+     - declared again 10.8 µs after the write on band 9
    * - ``override_trim``
      - pass
      - band 8 forced and read back, lock held through the trim write
    * - ``cold_start_31``
      - pass
-     - lock 15.14 µs after release on band 6
+     - lock 15.85 µs after release on band 6
    * - ``phase_step_1500ps``
      - pass
-     - ``wide`` high for a burst of 35 cycles, lock and band 6 kept
+     - ``wide`` high for a burst of 33 cycles, lock and band 6 kept
    * - ``unreachable_16``
      - pass
      - error set, lock never declared, status reading 010
    * - ``between_bands``
      - pass
-     - lock 15.85 µs after release on band 10, with the target midway between bands 9 and 10
+     - lock 16.03 µs after release on band 10, with the target midway between bands 9 and 10
    * - ``loss_of_lock``
      - pass
-     - loss 0.24 µs after the reference moved, lock again 7.7 µs after the loss
+     - loss 0.43 µs after the reference moved, lock again 8.1 µs after the loss
    * - ``band_edge``
      - pass
      - the new lock on band 0
 
 At N = 31 the target lies 35 MHz below band 5 and 18 MHz above band 6. Both fine counts lie within one count of
-256, so the search may keep either, and this run kept band 5. A band reaches half a step and one count either
+256, so the search may keep either, and this run kept band 6. A band reaches half a step and one count either
 side of its mid-tune frequency, which is why the bench accepts every band within that distance.
 
 In the model a 200 ps step raises ``wide`` for one cycle only, because the model's static offset is −2.6 ps and a
 200 ps step leaves the UP pulse within a few picoseconds of t_PFD + 200 ps. The 1.5 ns step is the case that
 keeps ``wide`` high for tens of cycles, well short of the 160-cycle loss filter.
 
-The planted fault ``tests/faults/logic_short_loss_filter.patch`` bypasses the loss filter. A copy of the RTL with
-it applied, run through the same loop cases by hand on the same fit, gave 6 failed checks: lock dropped in
-``phase_step_200ps`` and in the large-step case, and ``retarget_31`` then found no lock to drop.
+The planted fault ``tests/faults/logic_short_loss_filter.patch`` bypasses the loss filter. It was applied with
+``patch -p1`` to a copy of commit 2fd4ae5, and the logic bench run there printed ``failures`` = 6 (152 CPU
+seconds). Lock dropped in ``phase_step_200ps`` and in ``phase_step_1500ps``, and ``retarget_31`` then found no lock
+to drop.
 
 Not run
 -------
@@ -443,8 +444,8 @@ The configuration:
   timing repair and legalisation.
 - ``CORE_UTILIZATION`` 30 %, ``PLACE_DENSITY`` 0.55, ``CORE_MARGIN`` 4 µm and ``SKIP_LAST_GASP``. With the default
   margin of 1.2 µm, two met3 pins on the right edge lay next to the via stacks of the grid's edge stripe. The
-  router then needed 25 iterations to clear the two spacing violations, where it now needs 5. ``NUM_CORES`` comes
-  from ``nproc``.
+  router then needed 25 iterations to clear the two spacing violations, where it needs 5 in the run below.
+  ``NUM_CORES`` comes from ``nproc``.
 
 Constraints
 ~~~~~~~~~~~
@@ -571,31 +572,31 @@ Timing closure
 ~~~~~~~~~~~~~~
 
 In the run of commit 42503f6 the worst setup slack was −9.17 ns at slow and −1.08 ns at fast. The Gray count was
-then decoded and used straight from ``gray_sync`` on the falling edge of ``refo``. The decode, a chain of up to
-ten XORs, the window subtraction, the fine distance, the choice of code and the sequencer's next state shared
-half a period and needed about 12 ns at slow. The fbclk counter's increment and Gray conversion, in one path,
-missed by 0.22 ns at slow. Synthesis alone, with ideal clocks, gave the same misses, so the flow was not the cause.
+then decoded and used straight from ``gray_sync`` on the falling edge of ``refo``. The decode, a chain of up to ten
+XORs, the window subtraction, the fine distance, the choice of code and the sequencer's next state shared half a
+period and needed about 12 ns at slow. The fbclk counter's increment and Gray conversion, in one path, missed by
+0.22 ns at slow. The synthesised netlist, with ideal clocks and no wires, missed by 9.98 ns at slow and 1.17 ns at
+fast, so the flow was not the cause.
 
-The RTL now has the register stages described under *Clock-domain crossing*. The counter's increment is split
-with a registered carry. The sequencer takes ctrl writes a cycle late, because the port's 2.0 ns input delay
-through the write compare and the next-state logic left only 0.22 ns at slow in a run of the same sources before
-that change. The worst setup path at slow is now the counter's high-bit increment in its 2.9 ns period, a period
-that only the fast corner's oscillator reaches.
+The RTL now has the register stages described under *Clock-domain crossing*. The counter's increment is split with a
+registered carry. The sequencer takes ctrl writes a cycle late, because the port's 2.0 ns input delay through the
+write compare and the next-state logic left only 0.22 ns at slow in a flow run before that change. The worst setup
+path at slow is now the counter's high-bit increment in its 2.9 ns period, a period that only the fast corner's
+oscillator reaches.
 
 Gate-level run
 ~~~~~~~~~~~~~~
 
-``make flow-gates`` ran the logic bench once on the routed netlist ``6_final.v`` of that run, outside the sign-off
-(``signoff sim flow/gates.toml logic_gates --corner tt``, through ``flow/gates.py``). That is the netlist of
-commit 42503f6, identical to the one of the figures above. It was read with the kit's functional cell models
-without delays (``primitives.v`` and ``sky130_fd_sc_hd.v`` with ``FUNCTIONAL`` and an empty ``UNIT_DELAY``) and a
-copy of the co-simulation wrapper without parameters (``flow/jelra_logic_gates_cosim.sv``). The bench is the one
-described above, unchanged: the reset test in Icarus on the netlist, then the d_cosim library that vlnggen builds
-with Verilator from the netlist, closed around the behavioural model at typical. vlnggen passes no
-``--x-initial`` option, so Verilator starts the flops at zero. Reset is low from the start of each run, and the
-Icarus reset test starts from unknown values.
+``make flow-gates`` ran the logic bench once on the routed netlist ``6_final.v`` of the bench run above (commit
+a81ef89), outside the sign-off (``signoff sim flow/gates.toml logic_gates --corner tt``, through
+``flow/gates.py``). It was read with the kit's functional cell models without delays (``primitives.v`` and
+``sky130_fd_sc_hd.v`` with ``FUNCTIONAL`` and an empty ``UNIT_DELAY``) and a copy of the co-simulation wrapper
+without parameters (``flow/jelra_logic_gates_cosim.sv``). The bench is the one described above, unchanged: the
+reset test in Icarus on the netlist, then the d_cosim library that vlnggen builds with Verilator from the netlist,
+closed around the behavioural model at typical. vlnggen passes no ``--x-initial`` option, so Verilator starts the
+flops at zero. Reset is low from the start of each run, and the Icarus reset test starts from unknown values.
 
-Every case passed: ``failures`` = 0 and ``unknown_outputs`` = 0, in 189 CPU seconds (loop runs 69, 33 and 48).
-Lock came 15.45 µs after release at N = 30 on band 9, and 15.71 µs at N = 31 on band 6. The ``wide`` burst was
+Every case passed: ``failures`` = 0 and ``unknown_outputs`` = 0, in 189 CPU seconds (loop runs 74, 33 and 41).
+Lock came 15.74 µs after release at N = 30 on band 9, and 15.25 µs at N = 31 on band 6. The ``wide`` burst was
 33 cycles long, and the recovery after the loss of lock was on band 0. Without delays the run checks the
-netlist's function, not its timing, so the setup misses above do not show in it.
+netlist's function, not its timing.

@@ -49,6 +49,7 @@ set_min_delay -ignore_clock_latency 0 -from [all_registers -clock fbclk] -to $gr
 
 # rst_n also releases the fbclk counter, while fbclk is stopped, so it is bounded to a reference period instead of
 # being timed against an fbclk edge.
-set fb_resets [get_pins -of_objects [all_registers -clock fbclk] -filter "direction == input && (name == RESET_B || name == SET_B)"]
+set fb_resets [get_pins -of_objects [all_registers -clock fbclk] \
+    -filter "direction == input && (name == RESET_B || name == SET_B)"]
 set_max_delay -ignore_clock_latency 6.25 -from [get_ports rst_n] -to $fb_resets
 set_min_delay -ignore_clock_latency 0 -from [get_ports rst_n] -to $fb_resets

@@ -193,7 +193,7 @@ module jelra_logic #(
   logic       monitor_ended, monitor_slip;
 
   // The edge count, its distance and the comparison with the best are registered in turn, so the sequencer acts on
-  // a search window three cycles after its last count. The time-out compares the edges of all but its last two cycles.
+  // a search window three cycles after its last count. The time-out counts all but its last two cycles.
   localparam int RESULT_CYCLES = 3;
   localparam int TRACK_SPAN = TIMEOUT_CYCLES - 2;
 
