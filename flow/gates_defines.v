@@ -1,0 +1,3 @@
+// functional cell models without delays
+`define FUNCTIONAL
+`define UNIT_DELAY
