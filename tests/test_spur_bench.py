@@ -7,9 +7,10 @@ import pytest
 
 from jelra import spice
 from jelra.benches import spur, spur_matched
-from jelra.benches.spur import (FREF, PERIOD, Balance, CodeResult, analyse, balance_lag, balance_script, best_code,
-                                code_deck, codes_to_run, cycle_currents, drift_faults, echoed, expected_delay,
-                                extrapolated, lags_about, plan, remove_drift, search, settled_current)
+from jelra.benches.spur import (FREF, PERIOD, Balance, CodeResult, Plan, analyse, balance_gain, balance_script,
+                                best_code, code_deck, codes_to_run, cycle_currents, drift_faults, echoed,
+                                expected_delay, extrapolated, first_guess, placed_points, record_until, remove_drift,
+                                search, secant, settled_current)
 from jelra.measure.spur import ripple_amplitude, spur_dbc
 
 BLOCKS = Path(__file__).resolve().parent.parent / "blocks"
@@ -156,52 +157,10 @@ def test_spur_run_case_file():
     assert drift == pytest.approx(0.3e-3 * CAPACITANCE, rel=1e-3)
 
 
-# balance lag
+# balance search
 
 def linear_charge(delays, balance=25e-12, gain=0.1e-3):
     return gain * (np.asarray(delays) - balance)
-
-
-def test_balance_lag_on_a_line():
-    delays = np.array([10e-12, 25e-12, 40e-12]) + 3e-12
-    lag, gain = balance_lag(delays, linear_charge(delays), 0.0)
-    assert lag == pytest.approx(25e-12, abs=1e-16)
-    assert gain == pytest.approx(0.1e-3)
-
-
-def test_balance_lag_meets_the_load_charge_in_any_order():
-    delays = np.array([80e-12, 0.0, 40e-12])
-    target = 0.6e-6 * PERIOD
-    lag, _ = balance_lag(delays, linear_charge(delays), target)
-    assert lag == pytest.approx(25e-12 + target / 0.1e-3, abs=1e-16)
-    lag, _ = balance_lag(delays[::-1] - 40e-12, linear_charge(delays[::-1] - 40e-12), -target)
-    assert lag == pytest.approx(25e-12 - target / 0.1e-3, abs=1e-16)
-
-
-def test_balance_on_a_kinked_charge_takes_the_bracketing_segment():
-    delays = np.array([0.0, 30e-12, 60e-12])
-    charges = np.array([-2.0e-15, 0.5e-15, 3.5e-15])
-    lag, gain = balance_lag(delays, charges, 0.0)
-    assert lag == pytest.approx(24e-12)
-    assert gain == pytest.approx(2.5e-15 / 30e-12)
-
-
-def test_balance_lag_without_a_crossing_fails():
-    delays = np.array([0.0, 15e-12, 30e-12])
-    with pytest.raises(ValueError):
-        balance_lag(delays, linear_charge(delays, balance=50e-12), 0.0)
-    with pytest.raises(ValueError):
-        balance_lag(delays, -linear_charge(delays), 0.0)
-    with pytest.raises(ValueError):
-        balance_lag(delays, np.array([-1e-15, 1e-15, -1e-15]), 0.0)
-    with pytest.raises(ValueError):
-        balance_lag(delays, np.array([-1e-15, np.nan, 1e-15]), 0.0)
-    with pytest.raises(ValueError):
-        balance_lag([0.0, 0.0, 1e-12], [-1e-15, -1e-15, 1e-15], 0.0)
-
-
-def test_scan_delays_about_a_centre():
-    assert lags_about(20e-12, 15e-12) == pytest.approx([20e-12, 5e-12, 35e-12])
 
 
 def test_extrapolated_balance_on_either_side():
@@ -212,6 +171,15 @@ def test_extrapolated_balance_on_either_side():
     assert extrapolated(delays[::-1], linear_charge(delays[::-1], balance=-50e-12), target) == pytest.approx(-45e-12)
 
 
+def test_secant_gives_the_slope_of_the_nearest_points():
+    delays = np.array([30e-12, 26e-12, 25.2e-12])
+    charges = np.array([0.5e-15, 0.12e-15, 0.02e-15])
+    delay, gain = secant(delays, charges, 0.0)
+    assert gain == pytest.approx(0.1e-15 / 0.8e-12)
+    assert delay == pytest.approx(25.2e-12 - 0.02e-15 / gain)
+    assert secant(delays[::-1], charges[::-1], 0.0) == pytest.approx((delay, gain))
+
+
 def test_extrapolation_of_a_falling_charge_fails():
     delays = np.array([0.0, 30e-12])
     with pytest.raises(ValueError):
@@ -220,29 +188,59 @@ def test_extrapolation_of_a_falling_charge_fails():
         extrapolated(delays, np.array([1e-15, 1e-15]), 0.0)
 
 
-def test_plan_of_a_scan():
-    scheduled = plan([30e-12, 0.0, 60e-12], settle=20, resettle=4, free=4, window=8)
-    assert scheduled.spans == [(0, 20), (20, 4), (24, 4)]
-    assert scheduled.scan_cycles == 28
-    assert scheduled.cycles == 44
+def test_plan_of_a_code():
+    scheduled = Plan(30e-12, settle=20, point=4, steps=3, free=10, window=8)
     start = spur.pump.START
-    assert scheduled.windows()[0] == pytest.approx((start + 17.5 * PERIOD, start + 19.5 * PERIOD))
-    assert scheduled.windows()[2] == pytest.approx((start + 25.5 * PERIOD, start + 27.5 * PERIOD))
-    assert scheduled.scan_stop == pytest.approx(start + 27.75 * PERIOD)
-    assert scheduled.release == pytest.approx(start + (31 + spur.RELEASE_PHASE) * PERIOD)
-    assert scheduled.stop == pytest.approx(start + 43.5 * PERIOD)
+    assert scheduled.spans(1) == [(0, 20)]
+    assert scheduled.spans(3) == [(0, 20), (20, 4), (24, 4)]
+    assert scheduled.charge_window(0) == pytest.approx((start + 17.5 * PERIOD, start + 19.5 * PERIOD))
+    assert scheduled.charge_window(2) == pytest.approx((start + 25.5 * PERIOD, start + 27.5 * PERIOD))
+    assert scheduled.move(1) == pytest.approx(start + 23.75 * PERIOD)
+    assert scheduled.release(1) == pytest.approx(start + (23 + spur.RELEASE_PHASE) * PERIOD)
+    assert scheduled.release(1) > scheduled.charge_window(1)[1]
+    assert scheduled.stop(0) == pytest.approx(start + 37.5 * PERIOD)
+    assert scheduled.stop(3) == pytest.approx(start + 49.5 * PERIOD)
+    assert scheduled.cycles() == 50
+    with pytest.raises(ValueError):
+        scheduled.end(4)
+    with pytest.raises(ValueError):
+        scheduled.spans(5)
 
 
-def test_balance_script_brackets_in_delay_order():
-    script = balance_script(plan([30e-12, 0.0, 60e-12]), -0.28e-15, 1.8)
-    assert script.count("meas tran charge") == 3
-    assert "let excess1 = charge1 / 2 - -2.800000e-16" in script
-    # the first pair in delay order is 0 ps (point 1) and 30 ps (point 0)
-    first = script.index("if excess1 le 0")
-    assert script.index("if excess0 gt 0", first) < script.index("if excess0 le 0")
-    assert "let balance = 0.000000e+00 - excess1 * 3.000000e-11 / (excess0 - excess1)" in script
-    assert "let start = 1.000000e-09 - (balance - 6.000000e-11)" in script
-    assert script.index("alter @vref[pulse]") < script.index("alter vrelease dc=0") < script.index("wrdata")
+def test_balance_script_moves_the_reference_by_the_excess_over_the_gain():
+    scheduled = Plan(30e-12)
+    script = balance_script(scheduled, -0.28e-15, 0.115e-3, 1.8)
+    assert script.count("meas tran charge") == spur.BALANCE_STEPS + 1
+    assert "let excess0 = charge0 / 2 - -2.800000e-16" in script
+    assert "let delay0 = 3.000000e-11" in script
+    assert "let move = -excess0 / gain" in script
+    assert "let start = 1.000000e-09 - (delay1 - 3.000000e-11)" in script
+    assert f"tran 1p {scheduled.stop(spur.BALANCE_STEPS):.6e} 0" in script
+
+    # each move clamped, made with both inputs low, and measured on the moved point's last two cycles
+    first = script.index("let delay1 = delay0 + move")
+    assert script.index(f"if move gt {spur.MOVE_LIMIT:.3e}") < first
+    assert script.index(f"if move lt {-spur.MOVE_LIMIT:.3e}") < first
+    moved = script.index("alter @vref[pulse]", first)
+    assert script.index(f"stop when time > {scheduled.move(0):.6e}", first) < moved
+    window = scheduled.charge_window(1)
+    assert script.index(f"meas tran charge1 integ i(vsense) from={window[0]:.6e} to={window[1]:.6e}") > moved
+
+    # the aim before the last step, the bound less the slack on it
+    assert script.count(f"le {spur.BALANCE_AIM:.3e}") == spur.BALANCE_STEPS
+    last = spur.BALANCE_CHARGE_BOUND - spur.DECK_CHARGE_SLACK
+    assert script.count(f"if abs(excess{spur.BALANCE_STEPS}) le {last:.3e}") == 1
+    assert f"let release_at = {scheduled.release(2):.6e}" in script
+    assert f"let finish_at = {scheduled.stop(2):.6e}" in script
+    assert script.index("alter vrelease dc=0") < script.index("wrdata")
+    assert script.count("if ") == script.count("end\n") + script.endswith("end")
+
+
+def test_second_move_takes_the_secant_within_a_factor_of_two():
+    script = balance_script(Plan(30e-12), 0.0, 0.1e-3, 1.8)
+    assert "let slope = (excess1 - excess0) / span" in script
+    assert "if slope gt 5.000000e-05" in script and "if slope lt 2.000000e-04" in script
+    assert "let slope" not in script[:script.index("let delay1")]
 
 
 def test_echoed_value_once():
@@ -251,42 +249,106 @@ def test_echoed_value_once():
         echoed("balance_found 1\n", "balance_delay")
     with pytest.raises(spice.SimulationError):
         echoed("balance_delay 1e-11\nbalance_delay 2e-11\n", "balance_delay")
+    with pytest.raises(spice.SimulationError):
+        echoed("balance_delay nan\n", "balance_delay")
+
+
+def deck_log(moves, found=True):
+    lines = [f"point_delay{index} {delay:.5E}" for index, delay in enumerate(moves, 1)]
+    lines.append(f"balance_found {int(found)}")
+    if found:
+        lines += [f"balance_delay {moves[-1]:.5E}" if moves else "balance_delay 3.00000E-11",
+                  f"balance_point {len(moves)}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_points_placed_by_the_deck():
+    scheduled = Plan(30e-12)
+    assert placed_points(deck_log([25.5e-12, 25.6e-12]), scheduled) == ([30e-12, 25.5e-12, 25.6e-12], 2)
+    assert placed_points(deck_log([]), scheduled) == ([30e-12], 0)
+    moves = [-30e-12, -90e-12, -96e-12]
+    assert placed_points(deck_log(moves, found=False), scheduled) == ([30e-12] + moves, None)
+
+
+@pytest.mark.parametrize("log", [
+    "point_delay2 2.5E-11\nbalance_found 1\nbalance_delay 2.5E-11\nbalance_point 1\n",
+    "point_delay1 2.5E-11\npoint_delay1 2.6E-11\nbalance_found 1\nbalance_delay 2.6E-11\nbalance_point 1\n",
+    "point_delay1 2.5E-11\nbalance_found 1\nbalance_delay 2.5E-11\nbalance_point 0\n",
+    "point_delay1 2.5E-11\nbalance_found 1\nbalance_delay 2.4E-11\nbalance_point 1\n",
+    "point_delay1 2.5E-11\nbalance_found 1\n",
+    "point_delay1 2.5E-11\nbalance_found 0\n",
+    "point_delay1 2.5E-11\nbalance_found 2\nbalance_delay 2.5E-11\nbalance_point 1\n",
+    "point_delay1 nan\nbalance_found 1\nbalance_delay nan\nbalance_point 1\n",
+    "point_delay1 2.5E-11\n",
+    deck_log([1e-12, 2e-12, 3e-12, 4e-12]),
+])
+def test_garbled_deck_echoes_fail(log):
+    with pytest.raises(spice.SimulationError):
+        placed_points(log, Plan(30e-12))
+
+
+def test_record_is_cut_at_the_stop():
+    data = {"time": np.linspace(0.0, 10e-9, 101), "v(vctrl)": np.arange(101.0)}
+    cut = record_until(data, 5e-9)
+    assert cut["time"][-1] == pytest.approx(5e-9)
+    assert cut["v(vctrl)"].size == 51
+    with pytest.raises(ValueError):
+        record_until(data, 10.5e-9)
+    data["time"][3] = np.nan
+    with pytest.raises(ValueError):
+        record_until(data, 5e-9)
+
+
+def test_balance_gain_from_the_nearest_point_apart():
+    delays = [30e-12, 25.3e-12, 25.5e-12]
+    charges = [0.55e-15, 0.03e-15, 0.05e-15]
+    assert balance_gain(delays, charges, 2, 0.2e-3) == pytest.approx(0.5e-15 / 4.5e-12)
+    assert balance_gain(delays[::-1], charges[::-1], 0, 0.2e-3) == pytest.approx(0.5e-15 / 4.5e-12)
+    assert balance_gain([30e-12], [0.01e-15], 0, 0.115e-3) == 0.115e-3
+    assert balance_gain([30e-12, 29e-12], [0.1e-15, 0.0], 1, 0.115e-3) == 0.115e-3
+    with pytest.raises(ValueError):
+        balance_gain([30e-12, 25e-12], [-0.5e-15, 0.0], 1, 0.115e-3)
+    with pytest.raises(ValueError):
+        balance_gain([30e-12, 25e-12], [np.nan, 0.0], 1, 0.115e-3)
 
 
 def known(delay, gain=0.1e-3, t_pfd=300e-12):
     return Balance(delay=delay, skew=0.0, gain=gain, t_pfd=t_pfd, step=0.0)
 
 
-def fake_runs(monkeypatch, balance):
-    """run_code on a straight charge line: a result when the delays bracket balance, else the scan. Returns the
-    delays of every run."""
+def fake_runs(monkeypatch, balance, gain=0.1e-3, steps=3):
+    """run_code on a straight charge line with the deck's moves made at the gain given: a result when a held
+    point lands within the aim, else the points. Returns the settling delay and gain of every run."""
     runs = []
 
-    def run_code(setting, folder, code, delays):
-        runs.append([round(delay * 1e12, 6) for delay in delays])
-        charges = linear_charge(delays, balance)
-        if min(delays) < balance <= max(delays):
-            return CodeResult(spur_dbc=-55.0, amplitude=1e-3, drift=0.0, balance=known(balance), lag=balance,
-                              net_charge=0.0, cpu=0.0), None, 100.0
-        return None, (np.asarray(delays), charges), 100.0
+    def run_code(setting, folder, code, delay, prior):
+        runs.append((round(delay * 1e12, 6), prior))
+        delays = [delay]
+        for _ in range(steps):
+            if abs(linear_charge(delays[-1], balance, gain)) <= spur.BALANCE_AIM:
+                return CodeResult(spur_dbc=-55.0, amplitude=1e-3, drift=0.0, balance=known(delays[-1]),
+                                  lag=delays[-1], net_charge=0.0, cpu=0.0), None, 100.0
+            move = -linear_charge(delays[-1], balance, gain) / prior
+            delays.append(delays[-1] + float(np.clip(move, -spur.MOVE_LIMIT, spur.MOVE_LIMIT)))
+        return None, (np.asarray(delays), linear_charge(delays, balance, gain)), 100.0
 
     monkeypatch.setattr(spur, "run_code", run_code)
     return runs
 
 
-def test_scan_that_misses_moves_to_the_line(monkeypatch):
-    runs = fake_runs(monkeypatch, -96e-12)
-    setting = SimpleNamespace(folder=Path("x"), load=0.0)
-    found = spur.measure_code(setting, 4, list(spur.FIRST_LAGS), 15e-12)
-    assert runs == [[30.0, 0.0, 60.0, 90.0], [-96.0, -111.0, -81.0]]
+def test_run_without_a_balance_restarts_on_the_line(monkeypatch):
+    runs = fake_runs(monkeypatch, -200e-12)
+    found = spur.measure_code(SimpleNamespace(folder=Path("x"), load=0.0), 4, 30e-12, 0.1e-3)
+    assert runs == [(30.0, 0.1e-3), (-200.0, pytest.approx(0.1e-3))]
+    assert found.balance.delay == pytest.approx(-200e-12)
     assert found.cpu == pytest.approx(200.0)
 
 
-def test_scan_that_never_brackets_fails(monkeypatch):
+def test_code_that_never_finds_its_balance_fails(monkeypatch):
     runs = fake_runs(monkeypatch, 900e-12)
-    monkeypatch.setattr(spur, "extrapolated", lambda delays, charges, target: 0.0)
+    monkeypatch.setattr(spur, "secant", lambda delays, charges, target: (0.0, 0.1e-3))
     with pytest.raises(ValueError):
-        spur.measure_code(SimpleNamespace(folder=Path("x"), load=0.0), 4, list(spur.FIRST_LAGS), 15e-12)
+        spur.measure_code(SimpleNamespace(folder=Path("x"), load=0.0), 4, 30e-12, 0.1e-3)
     assert len(runs) == spur.SCAN_ROUNDS
 
 
@@ -308,6 +370,51 @@ def test_expected_delay_needs_a_known_code():
         expected_delay(4, {}, {})
     with pytest.raises(ValueError):
         expected_delay(6, {4: known(float("nan")), 5: known(47e-12)}, {})
+
+
+IDN = {code: 117.5e-6 + 3.25e-6 * code for code in range(8)}
+
+
+def test_first_code_starts_at_the_first_delay_with_the_mean_current():
+    delay, gain = first_guess(4, {}, IDN, 100e-6)
+    assert delay == spur.FIRST_DELAY
+    assert gain == pytest.approx(0.5 * (100e-6 + 130.5e-6))
+    with pytest.raises(ValueError):
+        first_guess(4, {}, IDN, float("nan"))
+    with pytest.raises(ValueError):
+        first_guess(4, {}, {4: -100e-6}, 50e-6)
+
+
+def test_code_between_known_codes_in_either_order():
+    ordered = {4: known(25e-12, gain=0.11e-3), 6: known(62e-12, gain=0.12e-3)}
+    reversed_ = {6: known(62e-12, gain=0.12e-3), 4: known(25e-12, gain=0.11e-3)}
+    for balances in (ordered, reversed_):
+        delay, gain = first_guess(5, balances, IDN, 100e-6)
+        assert delay == pytest.approx(43.5e-12)
+        assert gain == pytest.approx(0.11e-3)
+
+
+def test_code_beyond_the_known_codes_takes_the_nearest_gain():
+    balances = {5: known(44.5e-12, gain=0.12e-3), 4: known(25.4e-12, gain=0.11e-3)}
+    delay, gain = first_guess(6, balances, IDN, 100e-6)
+    assert delay == pytest.approx(63.6e-12)
+    assert gain == pytest.approx(0.12e-3)
+    delay, gain = first_guess(3, balances, IDN, 100e-6)
+    assert delay == pytest.approx(6.3e-12)
+    assert gain == pytest.approx(0.11e-3)
+
+
+def test_code_with_one_neighbour_missing_starts_from_the_static_currents():
+    delay, gain = first_guess(3, {4: known(25e-12, gain=0.11e-3)}, IDN, 100e-6)
+    assert delay == pytest.approx(25e-12 - 3.25e-6 * 300e-12 / 0.11e-3)
+    assert gain == pytest.approx(0.11e-3)
+
+
+def test_known_code_without_a_gain_fails():
+    with pytest.raises(ValueError):
+        first_guess(5, {4: known(25e-12, gain=0.0)}, IDN, 100e-6)
+    with pytest.raises(ValueError):
+        first_guess(5, {4: known(25e-12, gain=float("nan")), 6: known(62e-12)}, IDN, 100e-6)
 
 
 # vtune load
@@ -365,7 +472,7 @@ def test_code_deck_holds_then_releases_vctrl():
     corner = SimpleNamespace(name="tt", vdd=1.8, preamble=lambda *parents: "* models\n")
     tuning = SimpleNamespace(vtune=0.93, ctune=0.9e-12)
     shape = (np.array([-0.2e-9, 0.0, 0.35e-9, 0.6e-9]), np.array([0.0, 0.9, 0.9, 0.0]))
-    deck = code_deck(corner, shape, 6, tuning, 0.6e-6, [25e-12, 10e-12, 40e-12])
+    deck = code_deck(corner, shape, 6, tuning, 0.6e-6, 25e-12, 0.11e-3)
     assert re.search(r"(?m)^iload vctrl 0 6\.0+e-07$", deck)
     assert re.search(r"(?m)^ctune vctrl 0 9\.0+e-13$", deck)
     assert re.search(r"(?m)^vheld held 0 0\.93000$", deck)
@@ -373,15 +480,14 @@ def test_code_deck_holds_then_releases_vctrl():
     assert "vtrim0 trim0 0 0\n" in deck and "vtrim1 trim1 0 1.8\n" in deck and "vtrim2 trim2 0 1.8\n" in deck
     assert ".ic v(vctrl)=0.93000 v(xlpf.nz)=0.93000" in deck
     assert "let excess0 = charge0 / 2 - 3.750000e-15" in deck
+    assert "let gain = 1.100000e-04" in deck
 
-    # one feedback pulse a cycle, the last scan delay held after the scan
+    # one feedback pulse a cycle, all at the settling delay, since the deck moves the reference
     times = np.array([float(value) for value in re.search(r"pwl\(([^)]*)\)", deck)[1].split()[0::2]])
     peaks = times[2::4]
-    assert peaks.size == plan([0.0, 0.0, 0.0]).cycles
+    assert peaks.size == Plan(0.0).cycles()
     placed = peaks - spur.pump.START - spur.pump.REFERENCE_LAG - PERIOD * np.arange(peaks.size)
-    assert placed[:20] == pytest.approx(np.full(20, 25e-12), abs=1e-16)
-    assert placed[20:24] == pytest.approx(np.full(4, 10e-12), abs=1e-16)
-    assert placed[24:] == pytest.approx(np.full(peaks.size - 24, 40e-12), abs=1e-16)
+    assert placed == pytest.approx(np.full(peaks.size, 25e-12), abs=1e-16)
 
 
 # trim search
@@ -435,18 +541,18 @@ class InlinePool:
 
 
 def fake_search(monkeypatch, spurs, balances, first=spur.FIRST_CODES, codes=spur.CODES, width=2):
-    """search over a table of spurs and balance delays; returns the results and each code's scan delays in the
-    order run."""
+    """search over a table of spurs and balance delays; returns the results and each code's settling delay and
+    gain in the order run."""
     runs = []
 
-    def measure(setting, code, delays, refine):
-        runs.append((code, [round(delay * 1e12, 6) for delay in delays], round(refine * 1e12, 6)))
+    def measure(setting, code, delay, gain):
+        runs.append((code, round(delay * 1e12, 6), gain))
         return CodeResult(spur_dbc=spurs[code], amplitude=1e-3, drift=0.0, balance=known(balances[code]), lag=0.0,
                           net_charge=0.0, cpu=100.0)
 
     monkeypatch.setattr(spur, "measure_code", measure)
     idn = {code: 125e-6 + 2.5e-6 * (code - 4) for code in range(8)}
-    setting = SimpleNamespace(idn=idn)
+    setting = SimpleNamespace(idn=idn, iup=100e-6)
     return search(setting, InlinePool(), first=first, codes=codes, width=width), runs
 
 
@@ -457,11 +563,11 @@ def test_search_starts_at_the_nominal_code_and_climbs(monkeypatch):
     spurs = {3: -50.5, 4: -50.8, 5: -50.9, 6: -51.0, 7: -51.1}
     results, runs = fake_search(monkeypatch, spurs, BALANCES)
     assert sorted(results) == [3, 4, 5, 6, 7]
-    assert runs[0] == (4, [30.0, 0.0, 60.0, 90.0], 25.0)
-    assert runs[1] == (3, [17.5, -7.5, 42.5], 25.0)
-    assert runs[2] == (5, [32.5, 7.5, 57.5], 25.0)
-    assert runs[3] == (6, [65.0, 55.0, 75.0], 10.0)
-    assert runs[4] == (7, [85.0, 75.0, 95.0], 10.0)
+    assert runs[0] == (4, 30.0, pytest.approx(112.5e-6))
+    assert runs[1] == (3, 17.5, pytest.approx(0.1e-3))
+    assert runs[2] == (5, 32.5, pytest.approx(0.1e-3))
+    assert runs[3] == (6, 65.0, pytest.approx(0.1e-3))
+    assert runs[4] == (7, 85.0, pytest.approx(0.1e-3))
 
 
 def test_search_stops_at_a_bracketed_minimum(monkeypatch):
@@ -481,7 +587,7 @@ def test_search_walks_down_to_a_low_minimum(monkeypatch):
 def test_search_of_one_code(monkeypatch):
     results, runs = fake_search(monkeypatch, {4: -49.9}, BALANCES, first=(4,), codes=(4,))
     assert sorted(results) == [4]
-    assert runs == [(4, [30.0, 0.0, 60.0, 90.0], 25.0)]
+    assert runs == [(4, 30.0, pytest.approx(112.5e-6))]
 
 
 # matched variant of the pump

@@ -21,20 +21,25 @@ CODES = tuple(range(8))
 FIRST_CODES = (NOMINAL_CODE - 1, NOMINAL_CODE, NOMINAL_CODE + 1)
 WORKERS = 2
 
-# balance lag from a periodic scan with vctrl held at the lock voltage
+# balance with vctrl held: a settling point, then held points moved by the deck until the charge meets the load
 SETTLE_CYCLES = 20
+POINT_CYCLES = 4
 # the drawn pump balances from about 10 ps (ff) to 60 ps (ss) late at code 4
-FIRST_LAGS = (30e-12, 0.0, 60e-12, 90e-12)
-NEAR_STEP = 25e-12
-LINE_STEP = 10e-12
+FIRST_DELAY = 30e-12
+BALANCE_STEPS = 3
+MOVE_LIMIT = 60e-12
+GAIN_SPAN = 2e-12
 SCAN_ROUNDS = 3
 SKEW_BOUND = 0.5e-12
-# the deck's meas integ and the trapezoid of the written record differ by up to 0.1 fC a cycle (ss), so the
-# balance that the deck placed is judged as charge at the record's gain, well inside the 1 fC drift bound
+# a held point is taken as the balance within BALANCE_AIM of the load's charge, about what the linear scan of
+# earlier forms of the bench left at its balance (0.02 to 0.12 fC at tt). On the last move the deck takes the
+# bound less DECK_CHARGE_SLACK, since its meas integ and the trapezoid of the written record differ by up to
+# 0.1 fC a cycle (ss), and the record must then read the point within the bound, well inside the 1 fC drift bound
 BALANCE_CHARGE_BOUND = 0.25e-15
+DECK_CHARGE_SLACK = 0.1e-15
+BALANCE_AIM = 0.1e-15
 
 # open loop at the balance
-RESETTLE_CYCLES = 4
 # the filter's inner mode, started by the release, decays by about a quarter a cycle; at ff 4 free cycles left
 # 1.2 fC a cycle of drift in the window
 FREE_CYCLES = 10
@@ -138,27 +143,20 @@ def filter_capacitance(corner, folder, vtune):
 
 # one code in one transient: the balance lag with vctrl held, then the spur in open loop
 
-def balance_lag(delays, charges, target):
-    """Feedback delay at which the net charge a cycle equals target, interpolated between the bracketing delays,
-    and the charge gain on that segment."""
-    delays, charges = pump.delays_and_charges(delays, charges)
-    order = np.argsort(delays)
-    delays, charges = delays[order], charges[order]
-    if np.any(np.diff(delays) <= 0):
-        raise ValueError("a delay was run twice")
-    lag = pump.zero_crossing(delays, charges - target)
-    return lag, pump.charge_gain(delays, charges, lag)
-
-
-def extrapolated(delays, charges, target):
-    """Delay at which the line through the two delays nearest the target charge meets it, for a scan whose charges
-    all lie on one side of target."""
+def secant(delays, charges, target):
+    """Delay at which the line through the two points nearest the target charge meets it, and the line's slope."""
     delays, charges = pump.delays_and_charges(delays, charges)
     nearest = np.argsort(np.abs(charges - target))[:2]
     (early, late), (low, high) = delays[nearest], charges[nearest]
     if early == late or (high - low) / (late - early) <= 0:
         raise ValueError("the charge does not rise with the feedback delay")
-    return float(early + (target - low) * (late - early) / (high - low))
+    gain = float((high - low) / (late - early))
+    return float(early + (target - low) / gain), gain
+
+
+def extrapolated(delays, charges, target):
+    """Delay at which the line through the two delays nearest the target charge meets it."""
+    return secant(delays, charges, target)[0]
 
 
 def expected_delay(code, balances, idn):
@@ -179,9 +177,20 @@ def expected_delay(code, balances, idn):
     return known.delay + (idn[code] - idn[nearest[0]]) * known.t_pfd / known.gain
 
 
-def lags_about(centre, step):
-    """Delays of a scan: the centre first, where the pump settles, then one step either side."""
-    return [centre, centre - step, centre + step]
+def first_guess(code, balances, idn, iup):
+    """Settling delay and charge gain that a code's run starts from. Without a known balance these are FIRST_DELAY
+    and the mean of Iup and the code's Idn, since the slope lies between the two (Idn on the lead side, towards Iup
+    on the lag side). Otherwise the delay is expected_delay's, and the gain is the nearest known code's."""
+    if not balances:
+        gain = 0.5 * (iup + idn[code])
+        if not (np.isfinite(gain) and gain > 0):
+            raise ValueError("the static currents give no positive charge gain")
+        return FIRST_DELAY, float(gain)
+    nearest = min(balances, key=lambda known: (abs(known - code), known))
+    gain = balances[nearest].gain
+    if not (np.isfinite(gain) and gain > 0):
+        raise ValueError(f"code {nearest} has no positive charge gain")
+    return float(expected_delay(code, balances, idn)), float(gain)
 
 
 @dataclass
@@ -200,71 +209,111 @@ class Balance:
 
 @dataclass
 class Plan:
-    """Cycle schedule of a code's transient: the scan points, a re-settling stretch at the balance, the release of
-    vctrl, the free cycles and the window."""
-    delays: list
-    spans: list
-    scan_cycles: int
-    cycles: int
-    scan_stop: float
-    release: float
-    stop: float
+    """Cycle schedule of a code's transient: the settling point, up to `steps` held points of `point` cycles, and
+    after the point taken as the balance the release of vctrl, the free cycles and the window. Point 0 is the
+    settling point."""
+    delay: float
+    settle: int = SETTLE_CYCLES
+    point: int = POINT_CYCLES
+    steps: int = BALANCE_STEPS
+    free: int = FREE_CYCLES
+    window: int = WINDOW_CYCLES
 
-    def windows(self):
-        """Start and stop of the last two cycles of every scan point."""
-        return [(pump.START + (first + cycles - 2.5) * PERIOD, pump.START + (first + cycles - 0.5) * PERIOD)
-                for first, cycles in self.spans]
+    def end(self, index):
+        """Cycle that follows a point."""
+        if not 0 <= index <= self.steps:
+            raise ValueError(f"point {index} is not in a plan of {self.steps} steps")
+        return self.settle + self.point * index
+
+    def spans(self, count):
+        """First cycle and length of the first count points."""
+        if not 1 <= count <= self.steps + 1:
+            raise ValueError(f"{count} points in a plan of {self.steps} steps")
+        return [(0, self.settle)] + [(self.end(index - 1), self.point) for index in range(1, count)]
+
+    def time(self, cycle):
+        return pump.START + cycle * PERIOD
+
+    def charge_window(self, index):
+        """Start and stop of a point's last two cycles."""
+        return self.time(self.end(index) - 2.5), self.time(self.end(index) - 0.5)
+
+    def move(self, index):
+        """Time after a point at which the reference is moved to the next, with both detector inputs low."""
+        return self.time(self.end(index) - 0.25)
+
+    def release(self, index):
+        return self.time(self.end(index) - 1 + RELEASE_PHASE)
+
+    def stop(self, index):
+        return self.time(self.end(index) + self.free + self.window - 0.5)
+
+    def cycles(self):
+        return self.end(self.steps) + self.free + self.window
 
 
-def plan(delays, settle=SETTLE_CYCLES, resettle=RESETTLE_CYCLES, free=FREE_CYCLES, window=WINDOW_CYCLES):
-    schedule, _, spans = pump.schedule([(pump.VMID, delay) for delay in delays], settle)
-    count = len(schedule)
-    cycles = count + resettle + free + window
-    return Plan(delays=list(delays), spans=spans, scan_cycles=count, cycles=cycles,
-                scan_stop=pump.START + (count - 0.25) * PERIOD,
-                release=pump.START + (count + resettle - 1 + RELEASE_PHASE) * PERIOD,
-                stop=pump.START + (cycles - 0.5) * PERIOD)
+def accepted(plan_, index, target):
+    """Control lines that take a point as the balance once its excess charge is within the aim, or within the
+    bound less the slack between deck and record on the last step."""
+    bound = BALANCE_AIM if index < plan_.steps else BALANCE_CHARGE_BOUND - DECK_CHARGE_SLACK
+    return [f"if abs(excess{index}) le {bound:.3e}", "let found = 1", f"let balance = delay{index}",
+            f"let point = {index}", f"let release_at = {plan_.release(index):.6e}",
+            f"let finish_at = {plan_.stop(index):.6e}", "end"]
 
 
-def balance_script(plan_, target, vdd):
-    """Control lines that read each scan point's charge, put the reference where the charge meets target and
-    release vctrl. A scan without a crossing echoes balance_found 0 and ends the run there."""
-    lines = [f"stop when time > {plan_.scan_stop:.6e}",
-             f"tran 1p {plan_.stop:.6e} 0 {pump.MAX_STEP:.3e}"]
-    for index, (start, stop) in enumerate(plan_.windows()):
-        lines += [f"meas tran charge{index} integ i(vsense) from={start:.6e} to={stop:.6e}",
-                  f"let excess{index} = charge{index} / 2 - {target:.6e}"]
-    order = sorted(range(len(plan_.delays)), key=lambda index: plan_.delays[index])
-    lines.append("let found = 0")
-    for low, high in zip(order[:-1], order[1:]):
-        early, late = plan_.delays[low], plan_.delays[high]
-        lines += ["if found eq 0", f"if excess{low} le 0", f"if excess{high} gt 0",
-                  f"let balance = {early:.6e} - excess{low} * {late - early:.6e} / (excess{high} - excess{low})",
-                  "let found = 1", "end", "end", "end"]
+def balance_script(plan_, target, gain, vdd):
+    """Control lines of the balance search. The settling point's excess charge over target is read, and the
+    reference is moved by the excess over the charge gain (the secant of the last two points from the second move
+    on, when it is sensible), until a held point meets target. vctrl is then released in that point's last cycle.
+    A run that finds no balance in `steps` moves echoes balance_found 0 and ends there."""
     edge, width = pump.EDGE, PERIOD / 2 - pump.EDGE
+    window = plan_.charge_window(0)
+    lines = [f"stop when time > {window[1]:.6e}",
+             f"tran 1p {plan_.stop(plan_.steps):.6e} 0 {pump.MAX_STEP:.3e}",
+             f"meas tran charge0 integ i(vsense) from={window[0]:.6e} to={window[1]:.6e}",
+             f"let excess0 = charge0 / 2 - {target:.6e}",
+             f"let delay0 = {plan_.delay:.6e}", "let found = 0"]
+    lines += accepted(plan_, 0, target)
+    for index in range(1, plan_.steps + 1):
+        start, stop = plan_.charge_window(index)
+        lines += ["if found eq 0", f"let gain = {gain:.6e}"]
+        if index >= 2:
+            lines += [f"let span = delay{index - 1} - delay{index - 2}",
+                      f"if abs(span) ge {GAIN_SPAN:.3e}",
+                      f"let slope = (excess{index - 1} - excess{index - 2}) / span",
+                      f"if slope gt {0.5 * gain:.6e}", f"if slope lt {2 * gain:.6e}", "let gain = slope",
+                      "end", "end", "end"]
+        lines += [f"let move = -excess{index - 1} / gain",
+                  f"if move gt {MOVE_LIMIT:.3e}", f"let move = {MOVE_LIMIT:.3e}", "end",
+                  f"if move lt {-MOVE_LIMIT:.3e}", f"let move = {-MOVE_LIMIT:.3e}", "end",
+                  f"let delay{index} = delay{index - 1} + move",
+                  f"echo point_delay{index} $&delay{index}",
+                  f"let start = {pump.START:.6e} - (delay{index} - {plan_.delay:.6e})",
+                  "delete all", f"stop when time > {plan_.move(index - 1):.6e}", "resume",
+                  f"alter @vref[pulse] = [ 0 {vdd} $&start {edge:.3e} {edge:.3e} {width:.6e} {PERIOD:.6e} ]",
+                  "delete all", f"stop when time > {stop:.6e}", "resume",
+                  f"meas tran charge{index} integ i(vsense) from={start:.6e} to={stop:.6e}",
+                  f"let excess{index} = charge{index} / 2 - {target:.6e}"]
+        lines += accepted(plan_, index, target) + ["end"]
     lines += ["echo balance_found $&found", "if found eq 1",
-              f"let start = {pump.START:.6e} - (balance - {plan_.delays[-1]:.6e})",
-              "echo balance_delay $&balance",
-              f"alter @vref[pulse] = [ 0 {vdd} $&start {edge:.3e} {edge:.3e} {width:.6e} {PERIOD:.6e} ]",
-              "delete all", f"stop when time > {plan_.release:.6e}", "resume",
-              "alter vrelease dc=0", "delete all", "resume", "end",
+              "echo balance_delay $&balance", "echo balance_point $&point",
+              "delete all", "stop when time > $&release_at", "resume",
+              "alter vrelease dc=0", "delete all", "stop when time > $&finish_at", "resume", "end",
               f"wrdata code.dat {' '.join(CODE_NAMES[1:])}"]
     return "\n".join(lines) + "\n"
 
 
-def code_deck(corner, shape, code, tuning, load, delays):
+def code_deck(corner, shape, code, tuning, load, delay, gain):
     """The detector, pump, bias and filter with the oscillator's vtune load, vctrl held at the lock voltage through
-    a switch while the feedback steps through the scan delays. The reference is then moved to the balance, and
-    vctrl is released where the filter's periodic state has vctrl equal to the filter zero."""
+    a switch while the deck moves the reference towards the balance. vctrl is released where the filter's periodic
+    state has vctrl equal to the filter zero."""
     vdd = corner.vdd
-    plan_ = plan(delays)
-    feedback = [plan_.delays[index] for index, (first, cycles) in enumerate(plan_.spans) for _ in range(cycles)]
-    feedback += [plan_.delays[-1]] * (plan_.cycles - len(feedback))
+    plan_ = Plan(delay)
     trims = "".join(f"vtrim{bit} trim{bit} 0 {vdd if code >> bit & 1 else 0}\n" for bit in range(3))
     return "".join([
         f"* jelra open-loop spur at {corner.name}, trim code {code}\n",
         corner.preamble(), pump.bias_lines(corner), f".options method=trap chgtol={pump.CHARGE_TOLERANCE:.0e}\n",
-        pump.reference_source(vdd), pump.feedback_source(shape, feedback),
+        pump.reference_source(vdd), pump.feedback_source(shape, [delay] * plan_.cycles()),
         "vhold hold 0 0\n", trims, f"vcore core 0 {vdd}\n",
         "xpfd core 0 ref fb refo up dn wide jelra_pfd\n",
         "xcp core 0 ib up dn hold vmid trim0 trim1 trim2 out jelra_cp\n",
@@ -281,7 +330,7 @@ def code_deck(corner, shape, code, tuning, load, delays):
         f".ic v(vctrl)={tuning.vtune:.5f} v(xlpf.nz)={tuning.vtune:.5f}\n",
         ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n",
         f"save {' '.join(CODE_NAMES[1:])}\n",
-        balance_script(plan_, load * PERIOD, vdd), ".endc\n"])
+        balance_script(plan_, load * PERIOD, gain, vdd), ".endc\n"])
 
 
 @dataclass
@@ -349,17 +398,18 @@ def analyse(data, vdd, lag, kvco, capacitance, window=WINDOW_CYCLES, fref=FREF):
     return spur, amplitude, drift.charge, float(np.mean(lags)), net
 
 
-def scan_points(data, plan_, vdd):
-    """Net charge a cycle at each scan point (mean of its last two cycles), the largest change between those two
+def scan_points(data, spans, delays, vdd):
+    """Net charge a cycle at each held point (mean of its last two cycles), the largest change between those two
     cycles, the delay to pin skew and t_PFD on the settling point's last cycle."""
-    history = pump.cycle_charges(data["time"], data["i(vsense)"], 1, plan_.scan_cycles - 1)
-    points = [history[max(first - 1, 0):first + cycles - 1] for first, cycles in plan_.spans]
+    last = spans[-1][0] + spans[-1][1]
+    history = pump.cycle_charges(data["time"], data["i(vsense)"], 1, last - 1)
+    points = [history[max(first - 1, 0):first + cycles - 1] for first, cycles in spans]
     charges = np.array([np.mean(cycles[-2:]) for cycles in points])
     step = max(pump.pss_step(cycles) for cycles in points)
-    skews = pump.realised_delays(data, plan_.spans, vdd / 2) - np.asarray(plan_.delays, dtype=float)
+    skews = pump.realised_delays(data, spans, vdd / 2) - np.asarray(delays, dtype=float)
     if np.ptp(skews) > 0.2e-12 or np.max(np.abs(skews)) > 2e-12:
         raise ValueError("the feedback edges at the detector pin are not where the schedule put them")
-    first, cycles = plan_.spans[0]
+    first, cycles = spans[0]
     after = pump.START + (first + cycles - 1.25) * PERIOD
     t_pfd = pump.overlap(data["time"], data["v(up)"], data["v(dn)"], vdd / 2, after)
     return charges, step, float(np.mean(skews)), t_pfd
@@ -370,35 +420,84 @@ def echoed(log, name):
     found = [line.split()[1] for line in log.splitlines() if line.split()[:1] == [name] and len(line.split()) == 2]
     if len(found) != 1:
         raise spice.SimulationError(f"the run echoed {name} {len(found)} times")
-    return float(found[0])
+    value = float(found[0])
+    if not np.isfinite(value):
+        raise spice.SimulationError(f"the run echoed {name} {found[0]}")
+    return value
 
 
-def run_code(setting, folder, code, delays):
-    """One transient of a code. Returns its result, or the scan's delays and charges when no scan delay
-    brackets the balance, and the CPU seconds."""
+def placed_points(log, plan_):
+    """Delays of the held points in the order run, the settling delay first, from the deck's echoes. Returns the
+    delays and the index of the point taken as the balance, None when the deck found none."""
+    names = [line.split()[0] for line in log.splitlines() if line.split()[:1]
+             and line.split()[0].startswith("point_delay")]
+    count = len(names)
+    if count > plan_.steps or sorted(names) != sorted(f"point_delay{index}" for index in range(1, count + 1)):
+        raise spice.SimulationError(f"the run echoed the points {', '.join(names)}")
+    delays = [plan_.delay] + [echoed(log, f"point_delay{index}") for index in range(1, count + 1)]
+    found = echoed(log, "balance_found")
+    if found not in (0.0, 1.0):
+        raise spice.SimulationError(f"the run echoed balance_found {found:g}")
+    if not found:
+        if count != plan_.steps:
+            raise spice.SimulationError(f"the run found no balance after {count} of {plan_.steps} moves")
+        return delays, None
+    point = echoed(log, "balance_point")
+    if point != count:
+        raise spice.SimulationError(f"the run took point {point:g} as the balance after {count} moves")
+    if echoed(log, "balance_delay") != delays[count]:
+        raise spice.SimulationError("the run's balance delay is not its last point")
+    return delays, count
+
+
+def record_until(data, stop):
+    """The columns up to stop, which the run must have reached; a run that stopped at a breakpoint has one more
+    step."""
+    time = edges.series("time", data["time"], 3)
+    if time[-1] < stop - 1e-15:
+        raise ValueError(f"the record ends at {time[-1]:.6e} s, before {stop:.6e} s")
+    keep = time <= stop + 1e-15
+    return {name: np.asarray(values)[keep] for name, values in data.items()}
+
+
+def balance_gain(delays, charges, point, prior):
+    """Charge gain at the balance point: the slope to the nearest other point at least GAIN_SPAN away, the prior
+    when there is none."""
+    delays, charges = np.asarray(delays, dtype=float), np.asarray(charges, dtype=float)
+    if delays.shape != charges.shape or not (np.all(np.isfinite(delays)) and np.all(np.isfinite(charges))):
+        raise ValueError("the held points' delays and charges are not finite pairs")
+    apart = [index for index in range(delays.size) if abs(delays[index] - delays[point]) >= GAIN_SPAN]
+    if not apart:
+        return prior
+    other = min(apart, key=lambda index: abs(delays[index] - delays[point]))
+    gain = float((charges[other] - charges[point]) / (delays[other] - delays[point]))
+    if not gain > 0:
+        raise ValueError("the charge does not rise with the feedback delay")
+    return gain
+
+
+def run_code(setting, folder, code, delay, gain):
+    """One transient of a code from a settling delay and a charge gain. Returns its result, or the held points'
+    delays and charges when the deck found no balance, and the CPU seconds."""
     corner, tuning, load = setting.corner, setting.tuning, setting.load
-    log, cpu = spice.run(code_deck(corner, setting.shape, code, tuning, load, delays), folder, "code")
+    log, cpu = spice.run(code_deck(corner, setting.shape, code, tuning, load, delay, gain), folder, "code")
+    plan_ = Plan(delay)
+    delays, point = placed_points(log, plan_)
     data = spice.read_wrdata(folder / "code.dat", CODE_NAMES)
-    plan_ = plan(delays)
-    charges, step, skew, t_pfd = scan_points(data, plan_, corner.vdd)
+    if point is not None:
+        data = record_until(data, plan_.stop(point))
+    charges, step, skew, t_pfd = scan_points(data, plan_.spans(len(delays)), delays, corner.vdd)
     if step > pump.PSS_BOUND:
         raise ValueError(f"the net charge still changes by {step * 1e15:.3f} fC a cycle")
-    target = load * PERIOD
-    bracketed = bool(np.any(charges > target) and np.any(charges <= target))
-    found = echoed(log, "balance_found")
-    if found and not bracketed:
-        # the deck's two-cycle integral and the cycle charges here can fall either side of the target at a scan end
-        return None, (np.asarray(delays, dtype=float), charges), cpu
-    if not found:
-        if bracketed:
-            raise ValueError("the deck found no balance where the scan brackets one")
-        return None, (np.asarray(delays, dtype=float), charges), cpu
+    if point is None:
+        return None, (np.asarray(delays), charges), cpu
 
-    delay, gain = balance_lag(delays, charges, target)
-    placed = echoed(log, "balance_delay")
-    if abs(placed - delay) * gain > BALANCE_CHARGE_BOUND:
-        raise ValueError(f"the deck placed the reference {(placed - delay) * 1e12:.2f} ps off the balance of its scan")
-    balance = Balance(delay=placed, skew=skew, gain=gain, t_pfd=t_pfd, step=step)
+    excess = charges[point] - load * PERIOD
+    if abs(excess) > BALANCE_CHARGE_BOUND:
+        raise ValueError(f"the deck released vctrl at {delays[point] * 1e12:.2f} ps, where the record's charge is "
+                         f"{excess * 1e15:.3f} fC off the load")
+    balance = Balance(delay=delays[point], skew=skew, gain=balance_gain(delays, charges, point, gain), t_pfd=t_pfd,
+                      step=step)
     spur, amplitude, drift, lag, net = analyse(data, corner.vdd, balance.lag, tuning.k1, setting.capacitance)
     np.savetxt(folder / "vctrl.csv", np.column_stack([data["time"], data["v(vctrl)"], data["v(xlpf.nz)"]]),
                delimiter=",", header="time_s,vctrl_v,nz_v", comments="")
@@ -451,29 +550,21 @@ class Setting:
     load: float
     capacitance: float
     idn: dict
+    iup: float
 
 
-def measure_code(setting, code, delays, step, rounds=SCAN_ROUNDS):
-    """A code's result, its scan moved to the line's estimate of the balance while no delay brackets it."""
+def measure_code(setting, code, delay, gain, rounds=SCAN_ROUNDS):
+    """A code's result. A run whose deck finds no balance is followed by one from the line through the two points
+    nearest the load's charge."""
     cpu = 0.0
     for round_ in range(rounds):
-        result, scanned, seconds = run_code(setting, setting.folder / f"code{code}" / f"run{round_}", code, delays)
+        result, held, seconds = run_code(setting, setting.folder / f"code{code}" / f"run{round_}", code, delay, gain)
         cpu += seconds
         if result is not None:
             result.cpu = cpu
             return result
-        delays = lags_about(extrapolated(*scanned, setting.load * PERIOD), step)
-    raise ValueError(f"code {code}: no balance within {rounds} scans")
-
-
-def scan_delays(code, results, idn):
-    """Delays of a code's first scan: the wide set while no balance is known, else about the expected delay,
-    closer on the line through two known codes."""
-    balances = {known: result.balance for known, result in results.items()}
-    if not balances:
-        return list(FIRST_LAGS), NEAR_STEP
-    step = LINE_STEP if len(balances) >= 2 else NEAR_STEP
-    return lags_about(expected_delay(code, balances, idn), step), step
+        delay, gain = secant(*held, setting.load * PERIOD)
+    raise ValueError(f"code {code}: no balance within {rounds} runs")
 
 
 def search(setting, pool, first=FIRST_CODES, codes=CODES, width=1):
@@ -486,8 +577,9 @@ def search(setting, pool, first=FIRST_CODES, codes=CODES, width=1):
             batch = [NOMINAL_CODE]
         else:
             batch = pending
-        plans = {code: scan_delays(code, results, setting.idn) for code in batch}
-        jobs = {code: pool.submit(measure_code, setting, code, *plans[code]) for code in batch}
+        balances = {code: result.balance for code, result in results.items()}
+        starts = {code: first_guess(code, balances, setting.idn, setting.iup) for code in batch}
+        jobs = {code: pool.submit(measure_code, setting, code, *starts[code]) for code in batch}
         for code, job in jobs.items():
             results[code] = job.result()
         pending = [code for code in pending if code not in results]
@@ -497,10 +589,11 @@ def search(setting, pool, first=FIRST_CODES, codes=CODES, width=1):
 
 
 def pump_side(corner, folder):
-    """Feedback pulse and static currents of every code, one run after the other."""
+    """Feedback pulse, Idn of every code and Iup, one run after the other."""
     shape, shape_cpu = pump.feedback_shape(corner, folder / "divider")
     currents = pump.static(corner, folder / "static", sweeps=False)
-    return shape, {code: currents[f"idn_code{code}"] for code in CODES}, shape_cpu + currents["cpu"]
+    idn = {code: currents[f"idn_code{code}"] for code in CODES}
+    return shape, idn, currents["iup"], shape_cpu + currents["cpu"]
 
 
 def vtune_side(corner, folder, lock):
@@ -517,9 +610,9 @@ def prepare(corner, folder, pool, lock=None):
     tuned = pool.submit(vtune_side, corner, folder, corner if lock is None else lock)
     pumped = pool.submit(pump_side, corner, folder)
     tuning, load, capacitance, vtune_cpu = tuned.result()
-    shape, idn, pump_cpu = pumped.result()
+    shape, idn, iup, pump_cpu = pumped.result()
     setting = Setting(corner=corner, folder=folder, shape=shape, tuning=tuning, load=load, capacitance=capacitance,
-                      idn=idn)
+                      idn=idn, iup=iup)
     return setting, vtune_cpu + pump_cpu
 
 
