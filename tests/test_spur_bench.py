@@ -189,18 +189,20 @@ def test_extrapolation_of_a_falling_charge_fails():
 
 
 def test_plan_of_a_code():
-    scheduled = Plan(30e-12, settle=20, point=4, steps=3, free=10, window=8)
+    scheduled = Plan(30e-12, settle=16, point=4, hold=20, steps=3, free=10, window=8)
     start = spur.pump.START
-    assert scheduled.spans(1) == [(0, 20)]
-    assert scheduled.spans(3) == [(0, 20), (20, 4), (24, 4)]
-    assert scheduled.charge_window(0) == pytest.approx((start + 17.5 * PERIOD, start + 19.5 * PERIOD))
-    assert scheduled.charge_window(2) == pytest.approx((start + 25.5 * PERIOD, start + 27.5 * PERIOD))
-    assert scheduled.move(1) == pytest.approx(start + 23.75 * PERIOD)
-    assert scheduled.release(1) == pytest.approx(start + (23 + spur.RELEASE_PHASE) * PERIOD)
+    assert scheduled.spans(1) == [(0, 16)]
+    assert scheduled.spans(3) == [(0, 16), (16, 4), (20, 4)]
+    assert scheduled.charge_window(0) == pytest.approx((start + 13.5 * PERIOD, start + 15.5 * PERIOD))
+    assert scheduled.charge_window(2) == pytest.approx((start + 21.5 * PERIOD, start + 23.5 * PERIOD))
+    assert scheduled.move(1) == pytest.approx(start + 19.75 * PERIOD)
+    assert scheduled.release(1) == pytest.approx(start + (19 + spur.RELEASE_PHASE) * PERIOD)
     assert scheduled.release(1) > scheduled.charge_window(1)[1]
-    assert scheduled.stop(0) == pytest.approx(start + 37.5 * PERIOD)
-    assert scheduled.stop(3) == pytest.approx(start + 49.5 * PERIOD)
-    assert scheduled.cycles() == 50
+    assert scheduled.stop(1) == pytest.approx(start + 37.5 * PERIOD)
+    assert scheduled.stop(3) == pytest.approx(start + 45.5 * PERIOD)
+    assert scheduled.cycles() == 46
+    assert not scheduled.takes(0) and scheduled.takes(1) and scheduled.takes(3)
+    assert Plan(0.0, settle=20, hold=20).takes(0)
     with pytest.raises(ValueError):
         scheduled.end(4)
     with pytest.raises(ValueError):
@@ -226,8 +228,9 @@ def test_balance_script_moves_the_reference_by_the_excess_over_the_gain():
     window = scheduled.charge_window(1)
     assert script.index(f"meas tran charge1 integ i(vsense) from={window[0]:.6e} to={window[1]:.6e}") > moved
 
-    # the aim before the last step, the bound less the slack on it
-    assert script.count(f"le {spur.BALANCE_AIM:.3e}") == spur.BALANCE_STEPS
+    # the aim before the last step, the bound less the slack on it, and the settling point alone never taken
+    assert "if abs(excess0)" not in script
+    assert script.count(f"le {spur.BALANCE_AIM:.3e}") == spur.BALANCE_STEPS - 1
     last = spur.BALANCE_CHARGE_BOUND - spur.DECK_CHARGE_SLACK
     assert script.count(f"if abs(excess{spur.BALANCE_STEPS}) le {last:.3e}") == 1
     assert f"let release_at = {scheduled.release(2):.6e}" in script
@@ -265,8 +268,8 @@ def deck_log(moves, found=True):
 def test_points_placed_by_the_deck():
     scheduled = Plan(30e-12)
     assert placed_points(deck_log([25.5e-12, 25.6e-12]), scheduled) == ([30e-12, 25.5e-12, 25.6e-12], 2)
-    assert placed_points(deck_log([]), scheduled) == ([30e-12], 0)
-    moves = [-30e-12, -90e-12, -96e-12]
+    assert placed_points(deck_log([]), Plan(30e-12, settle=20, hold=20)) == ([30e-12], 0)
+    moves = [-30e-12, -90e-12, -96e-12, -96.5e-12]
     assert placed_points(deck_log(moves, found=False), scheduled) == ([30e-12] + moves, None)
 
 
@@ -280,7 +283,8 @@ def test_points_placed_by_the_deck():
     "point_delay1 2.5E-11\nbalance_found 2\nbalance_delay 2.5E-11\nbalance_point 1\n",
     "point_delay1 nan\nbalance_found 1\nbalance_delay nan\nbalance_point 1\n",
     "point_delay1 2.5E-11\n",
-    deck_log([1e-12, 2e-12, 3e-12, 4e-12]),
+    deck_log([]),
+    deck_log([1e-12, 2e-12, 3e-12, 4e-12, 5e-12]),
 ])
 def test_garbled_deck_echoes_fail(log):
     with pytest.raises(spice.SimulationError):
@@ -312,11 +316,11 @@ def test_balance_gain_from_the_nearest_point_apart():
         balance_gain([30e-12, 25e-12], [np.nan, 0.0], 1, 0.115e-3)
 
 
-def known(delay, gain=0.1e-3, t_pfd=300e-12):
-    return Balance(delay=delay, skew=0.0, gain=gain, t_pfd=t_pfd, step=0.0)
+def known(delay, gain=0.1e-3):
+    return Balance(delay=delay, skew=0.0, gain=gain, step=0.0)
 
 
-def fake_runs(monkeypatch, balance, gain=0.1e-3, steps=3):
+def fake_runs(monkeypatch, balance, gain=0.1e-3, steps=4):
     """run_code on a straight charge line with the deck's moves made at the gain given: a result when a held
     point lands within the aim, else the points. Returns the settling delay and gain of every run."""
     runs = []
@@ -353,23 +357,23 @@ def test_code_that_never_finds_its_balance_fails(monkeypatch):
 
 
 def test_expected_delay_from_one_code():
-    idn = {3: 122.5e-6, 4: 125e-6, 5: 127.5e-6}
-    assert expected_delay(5, {4: known(25e-12)}, idn) == pytest.approx(25e-12 + 2.5e-6 * 300e-12 / 0.1e-3)
-    assert expected_delay(3, {4: known(25e-12)}, idn) == pytest.approx(25e-12 - 7.5e-12)
+    assert expected_delay(5, {4: known(25e-12)}) == pytest.approx(25e-12 + spur.CODE_STEP)
+    assert expected_delay(3, {4: known(25e-12)}) == pytest.approx(25e-12 - spur.CODE_STEP)
+    assert expected_delay(1, {4: known(25e-12)}) == pytest.approx(25e-12 - 3 * spur.CODE_STEP)
 
 
 def test_expected_delay_on_the_line_of_the_nearest_codes():
     balances = {3: known(5e-12), 4: known(25e-12), 5: known(47e-12)}
-    assert expected_delay(6, balances, {}) == pytest.approx(69e-12)
-    assert expected_delay(2, balances, {}) == pytest.approx(-15e-12)
-    assert expected_delay(7, {5: known(47e-12), 4: known(25e-12)}, {}) == pytest.approx(91e-12)
+    assert expected_delay(6, balances) == pytest.approx(69e-12)
+    assert expected_delay(2, balances) == pytest.approx(-15e-12)
+    assert expected_delay(7, {5: known(47e-12), 4: known(25e-12)}) == pytest.approx(91e-12)
 
 
 def test_expected_delay_needs_a_known_code():
     with pytest.raises(ValueError):
-        expected_delay(4, {}, {})
+        expected_delay(4, {})
     with pytest.raises(ValueError):
-        expected_delay(6, {4: known(float("nan")), 5: known(47e-12)}, {})
+        expected_delay(6, {4: known(float("nan")), 5: known(47e-12)})
 
 
 IDN = {code: 117.5e-6 + 3.25e-6 * code for code in range(8)}
@@ -404,10 +408,12 @@ def test_code_beyond_the_known_codes_takes_the_nearest_gain():
     assert gain == pytest.approx(0.11e-3)
 
 
-def test_code_with_one_neighbour_missing_starts_from_the_static_currents():
+def test_code_with_one_known_neighbour_starts_a_code_step_away():
     delay, gain = first_guess(3, {4: known(25e-12, gain=0.11e-3)}, IDN, 100e-6)
-    assert delay == pytest.approx(25e-12 - 3.25e-6 * 300e-12 / 0.11e-3)
+    assert delay == pytest.approx(25e-12 - spur.CODE_STEP)
     assert gain == pytest.approx(0.11e-3)
+    delay, gain = first_guess(5, {4: known(25e-12, gain=0.11e-3)}, IDN, 100e-6)
+    assert delay == pytest.approx(25e-12 + spur.CODE_STEP)
 
 
 def test_known_code_without_a_gain_fails():
@@ -564,8 +570,8 @@ def test_search_starts_at_the_nominal_code_and_climbs(monkeypatch):
     results, runs = fake_search(monkeypatch, spurs, BALANCES)
     assert sorted(results) == [3, 4, 5, 6, 7]
     assert runs[0] == (4, 30.0, pytest.approx(112.5e-6))
-    assert runs[1] == (3, 17.5, pytest.approx(0.1e-3))
-    assert runs[2] == (5, 32.5, pytest.approx(0.1e-3))
+    assert runs[1] == (3, 5.0, pytest.approx(0.1e-3))
+    assert runs[2] == (5, 45.0, pytest.approx(0.1e-3))
     assert runs[3] == (6, 65.0, pytest.approx(0.1e-3))
     assert runs[4] == (7, 85.0, pytest.approx(0.1e-3))
 

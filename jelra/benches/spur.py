@@ -21,12 +21,15 @@ CODES = tuple(range(8))
 FIRST_CODES = (NOMINAL_CODE - 1, NOMINAL_CODE, NOMINAL_CODE + 1)
 WORKERS = 2
 
-# balance with vctrl held: a settling point, then held points moved by the deck until the charge meets the load
-SETTLE_CYCLES = 20
+# balance with vctrl held: a settling point, then held points moved by the deck until the charge meets the load;
+# vctrl is held for at least HOLD_CYCLES before the release, so the first move is made before that
+SETTLE_CYCLES = 16
 POINT_CYCLES = 4
-# the drawn pump balances from about 10 ps (ff) to 60 ps (ss) late at code 4
+HOLD_CYCLES = 20
+# the drawn pump balances from about 10 ps (ff) to 60 ps (ss) late at code 4, and about 20 ps later a code
 FIRST_DELAY = 30e-12
-BALANCE_STEPS = 3
+CODE_STEP = 20e-12
+BALANCE_STEPS = 4
 MOVE_LIMIT = 60e-12
 GAIN_SPAN = 2e-12
 SCAN_ROUNDS = 3
@@ -159,9 +162,9 @@ def extrapolated(delays, charges, target):
     return secant(delays, charges, target)[0]
 
 
-def expected_delay(code, balances, idn):
-    """First guess of a code's balance delay: on the line through the two known codes nearest to it, or from one
-    known code with the extra down charge over t_PFD made up at that code's charge gain."""
+def expected_delay(code, balances):
+    """First guess of a code's balance delay: on the line through the two known codes nearest to it, or CODE_STEP a
+    code from one known code."""
     if not balances:
         raise ValueError("no balance known to start from")
     nearest = sorted(balances, key=lambda known: (abs(known - code), known))
@@ -171,10 +174,7 @@ def expected_delay(code, balances, idn):
         first, second = nearest[:2]
         early, late = balances[first].delay, balances[second].delay
         return early + (code - first) * (late - early) / (second - first)
-    known = balances[nearest[0]]
-    if known.gain <= 0:
-        raise ValueError("the charge gain must be positive")
-    return known.delay + (idn[code] - idn[nearest[0]]) * known.t_pfd / known.gain
+    return balances[nearest[0]].delay + (code - nearest[0]) * CODE_STEP
 
 
 def first_guess(code, balances, idn, iup):
@@ -190,7 +190,7 @@ def first_guess(code, balances, idn, iup):
     gain = balances[nearest].gain
     if not (np.isfinite(gain) and gain > 0):
         raise ValueError(f"code {nearest} has no positive charge gain")
-    return float(expected_delay(code, balances, idn)), float(gain)
+    return float(expected_delay(code, balances)), float(gain)
 
 
 @dataclass
@@ -198,7 +198,6 @@ class Balance:
     delay: float
     skew: float
     gain: float
-    t_pfd: float
     step: float
 
     @property
@@ -211,10 +210,11 @@ class Balance:
 class Plan:
     """Cycle schedule of a code's transient: the settling point, up to `steps` held points of `point` cycles, and
     after the point taken as the balance the release of vctrl, the free cycles and the window. Point 0 is the
-    settling point."""
+    settling point. A point that ends before `hold` cycles is never taken."""
     delay: float
     settle: int = SETTLE_CYCLES
     point: int = POINT_CYCLES
+    hold: int = HOLD_CYCLES
     steps: int = BALANCE_STEPS
     free: int = FREE_CYCLES
     window: int = WINDOW_CYCLES
@@ -251,10 +251,15 @@ class Plan:
     def cycles(self):
         return self.end(self.steps) + self.free + self.window
 
+    def takes(self, index):
+        return self.end(index) >= self.hold
+
 
 def accepted(plan_, index, target):
     """Control lines that take a point as the balance once its excess charge is within the aim, or within the
     bound less the slack between deck and record on the last step."""
+    if not plan_.takes(index):
+        return []
     bound = BALANCE_AIM if index < plan_.steps else BALANCE_CHARGE_BOUND - DECK_CHARGE_SLACK
     return [f"if abs(excess{index}) le {bound:.3e}", "let found = 1", f"let balance = delay{index}",
             f"let point = {index}", f"let release_at = {plan_.release(index):.6e}",
@@ -372,7 +377,7 @@ class CodeResult:
 
 
 SPUR_NAMES = ["time", "v(ref)", "v(fb)", "v(vctrl)", "i(vsense)"]
-CODE_NAMES = SPUR_NAMES + ["v(xlpf.nz)", "v(up)", "v(dn)"]
+CODE_NAMES = SPUR_NAMES + ["v(xlpf.nz)"]
 
 
 def analyse(data, vdd, lag, kvco, capacitance, window=WINDOW_CYCLES, fref=FREF):
@@ -400,7 +405,7 @@ def analyse(data, vdd, lag, kvco, capacitance, window=WINDOW_CYCLES, fref=FREF):
 
 def scan_points(data, spans, delays, vdd):
     """Net charge a cycle at each held point (mean of its last two cycles), the largest change between those two
-    cycles, the delay to pin skew and t_PFD on the settling point's last cycle."""
+    cycles and the delay to pin skew."""
     last = spans[-1][0] + spans[-1][1]
     history = pump.cycle_charges(data["time"], data["i(vsense)"], 1, last - 1)
     points = [history[max(first - 1, 0):first + cycles - 1] for first, cycles in spans]
@@ -409,10 +414,7 @@ def scan_points(data, spans, delays, vdd):
     skews = pump.realised_delays(data, spans, vdd / 2) - np.asarray(delays, dtype=float)
     if np.ptp(skews) > 0.2e-12 or np.max(np.abs(skews)) > 2e-12:
         raise ValueError("the feedback edges at the detector pin are not where the schedule put them")
-    first, cycles = spans[0]
-    after = pump.START + (first + cycles - 1.25) * PERIOD
-    t_pfd = pump.overlap(data["time"], data["v(up)"], data["v(dn)"], vdd / 2, after)
-    return charges, step, float(np.mean(skews)), t_pfd
+    return charges, step, float(np.mean(skews))
 
 
 def echoed(log, name):
@@ -443,7 +445,7 @@ def placed_points(log, plan_):
             raise spice.SimulationError(f"the run found no balance after {count} of {plan_.steps} moves")
         return delays, None
     point = echoed(log, "balance_point")
-    if point != count:
+    if point != count or not plan_.takes(count):
         raise spice.SimulationError(f"the run took point {point:g} as the balance after {count} moves")
     if echoed(log, "balance_delay") != delays[count]:
         raise spice.SimulationError("the run's balance delay is not its last point")
@@ -486,7 +488,7 @@ def run_code(setting, folder, code, delay, gain):
     data = spice.read_wrdata(folder / "code.dat", CODE_NAMES)
     if point is not None:
         data = record_until(data, plan_.stop(point))
-    charges, step, skew, t_pfd = scan_points(data, plan_.spans(len(delays)), delays, corner.vdd)
+    charges, step, skew = scan_points(data, plan_.spans(len(delays)), delays, corner.vdd)
     if step > pump.PSS_BOUND:
         raise ValueError(f"the net charge still changes by {step * 1e15:.3f} fC a cycle")
     if point is None:
@@ -496,8 +498,7 @@ def run_code(setting, folder, code, delay, gain):
     if abs(excess) > BALANCE_CHARGE_BOUND:
         raise ValueError(f"the deck released vctrl at {delays[point] * 1e12:.2f} ps, where the record's charge is "
                          f"{excess * 1e15:.3f} fC off the load")
-    balance = Balance(delay=delays[point], skew=skew, gain=balance_gain(delays, charges, point, gain), t_pfd=t_pfd,
-                      step=step)
+    balance = Balance(delay=delays[point], skew=skew, gain=balance_gain(delays, charges, point, gain), step=step)
     spur, amplitude, drift, lag, net = analyse(data, corner.vdd, balance.lag, tuning.k1, setting.capacitance)
     np.savetxt(folder / "vctrl.csv", np.column_stack([data["time"], data["v(vctrl)"], data["v(xlpf.nz)"]]),
                delimiter=",", header="time_s,vctrl_v,nz_v", comments="")
