@@ -7,10 +7,10 @@ import pytest
 
 from jelra import spice
 from jelra.benches import spur, spur_matched
-from jelra.benches.spur import (FREF, PERIOD, Balance, CodeResult, Plan, analyse, balance_gain, balance_script,
+from jelra.benches.spur import (FREF, PERIOD, Balance, CodeResult, Plan, analyse, balance_script,
                                 best_code, code_deck, codes_to_run, cycle_currents, drift_faults, echoed,
                                 expected_delay, extrapolated, first_guess, placed_points, record_until, remove_drift,
-                                search, secant, settled_current)
+                                search, settled_current)
 from jelra.measure.spur import ripple_amplitude, spur_dbc
 
 BLOCKS = Path(__file__).resolve().parent.parent / "blocks"
@@ -171,15 +171,6 @@ def test_extrapolated_balance_on_either_side():
     assert extrapolated(delays[::-1], linear_charge(delays[::-1], balance=-50e-12), target) == pytest.approx(-45e-12)
 
 
-def test_secant_gives_the_slope_of_the_nearest_points():
-    delays = np.array([30e-12, 26e-12, 25.2e-12])
-    charges = np.array([0.5e-15, 0.12e-15, 0.02e-15])
-    delay, gain = secant(delays, charges, 0.0)
-    assert gain == pytest.approx(0.1e-15 / 0.8e-12)
-    assert delay == pytest.approx(25.2e-12 - 0.02e-15 / gain)
-    assert secant(delays[::-1], charges[::-1], 0.0) == pytest.approx((delay, gain))
-
-
 def test_extrapolation_of_a_falling_charge_fails():
     delays = np.array([0.0, 30e-12])
     with pytest.raises(ValueError):
@@ -189,20 +180,18 @@ def test_extrapolation_of_a_falling_charge_fails():
 
 
 def test_plan_of_a_code():
-    scheduled = Plan(30e-12, settle=16, point=4, hold=20, steps=3, free=10, window=8)
+    scheduled = Plan(30e-12, settle=20, point=4, steps=3, free=10, window=8)
     start = spur.pump.START
-    assert scheduled.spans(1) == [(0, 16)]
-    assert scheduled.spans(3) == [(0, 16), (16, 4), (20, 4)]
-    assert scheduled.charge_window(0) == pytest.approx((start + 13.5 * PERIOD, start + 15.5 * PERIOD))
-    assert scheduled.charge_window(2) == pytest.approx((start + 21.5 * PERIOD, start + 23.5 * PERIOD))
-    assert scheduled.move(1) == pytest.approx(start + 19.75 * PERIOD)
-    assert scheduled.release(1) == pytest.approx(start + (19 + spur.RELEASE_PHASE) * PERIOD)
+    assert scheduled.spans(1) == [(0, 20)]
+    assert scheduled.spans(3) == [(0, 20), (20, 4), (24, 4)]
+    assert scheduled.charge_window(0) == pytest.approx((start + 17.5 * PERIOD, start + 19.5 * PERIOD))
+    assert scheduled.charge_window(2) == pytest.approx((start + 25.5 * PERIOD, start + 27.5 * PERIOD))
+    assert scheduled.move(1) == pytest.approx(start + 23.75 * PERIOD)
+    assert scheduled.release(1) == pytest.approx(start + (23 + spur.RELEASE_PHASE) * PERIOD)
     assert scheduled.release(1) > scheduled.charge_window(1)[1]
-    assert scheduled.stop(1) == pytest.approx(start + 37.5 * PERIOD)
-    assert scheduled.stop(3) == pytest.approx(start + 45.5 * PERIOD)
-    assert scheduled.cycles() == 46
-    assert not scheduled.takes(0) and scheduled.takes(1) and scheduled.takes(3)
-    assert Plan(0.0, settle=20, hold=20).takes(0)
+    assert scheduled.stop(0) == pytest.approx(start + 37.5 * PERIOD)
+    assert scheduled.stop(3) == pytest.approx(start + 49.5 * PERIOD)
+    assert scheduled.cycles() == 50
     with pytest.raises(ValueError):
         scheduled.end(4)
     with pytest.raises(ValueError):
@@ -228,9 +217,8 @@ def test_balance_script_moves_the_reference_by_the_excess_over_the_gain():
     window = scheduled.charge_window(1)
     assert script.index(f"meas tran charge1 integ i(vsense) from={window[0]:.6e} to={window[1]:.6e}") > moved
 
-    # the aim before the last step, the bound less the slack on it, and the settling point alone never taken
-    assert "if abs(excess0)" not in script
-    assert script.count(f"le {spur.BALANCE_AIM:.3e}") == spur.BALANCE_STEPS - 1
+    # the aim before the last step, the bound less the slack on it
+    assert script.count(f"le {spur.BALANCE_AIM:.3e}") == spur.BALANCE_STEPS
     last = spur.BALANCE_CHARGE_BOUND - spur.DECK_CHARGE_SLACK
     assert script.count(f"if abs(excess{spur.BALANCE_STEPS}) le {last:.3e}") == 1
     assert f"let release_at = {scheduled.release(2):.6e}" in script
@@ -268,8 +256,8 @@ def deck_log(moves, found=True):
 def test_points_placed_by_the_deck():
     scheduled = Plan(30e-12)
     assert placed_points(deck_log([25.5e-12, 25.6e-12]), scheduled) == ([30e-12, 25.5e-12, 25.6e-12], 2)
-    assert placed_points(deck_log([]), Plan(30e-12, settle=20, hold=20)) == ([30e-12], 0)
-    moves = [-30e-12, -90e-12, -96e-12, -96.5e-12]
+    assert placed_points(deck_log([]), scheduled) == ([30e-12], 0)
+    moves = [-30e-12, -90e-12, -96e-12]
     assert placed_points(deck_log(moves, found=False), scheduled) == ([30e-12] + moves, None)
 
 
@@ -283,8 +271,7 @@ def test_points_placed_by_the_deck():
     "point_delay1 2.5E-11\nbalance_found 2\nbalance_delay 2.5E-11\nbalance_point 1\n",
     "point_delay1 nan\nbalance_found 1\nbalance_delay nan\nbalance_point 1\n",
     "point_delay1 2.5E-11\n",
-    deck_log([]),
-    deck_log([1e-12, 2e-12, 3e-12, 4e-12, 5e-12]),
+    deck_log([1e-12, 2e-12, 3e-12, 4e-12]),
 ])
 def test_garbled_deck_echoes_fail(log):
     with pytest.raises(spice.SimulationError):
@@ -303,24 +290,11 @@ def test_record_is_cut_at_the_stop():
         record_until(data, 5e-9)
 
 
-def test_balance_gain_from_the_nearest_point_apart():
-    delays = [30e-12, 25.3e-12, 25.5e-12]
-    charges = [0.55e-15, 0.03e-15, 0.05e-15]
-    assert balance_gain(delays, charges, 2, 0.2e-3) == pytest.approx(0.5e-15 / 4.5e-12)
-    assert balance_gain(delays[::-1], charges[::-1], 0, 0.2e-3) == pytest.approx(0.5e-15 / 4.5e-12)
-    assert balance_gain([30e-12], [0.01e-15], 0, 0.115e-3) == 0.115e-3
-    assert balance_gain([30e-12, 29e-12], [0.1e-15, 0.0], 1, 0.115e-3) == 0.115e-3
-    with pytest.raises(ValueError):
-        balance_gain([30e-12, 25e-12], [-0.5e-15, 0.0], 1, 0.115e-3)
-    with pytest.raises(ValueError):
-        balance_gain([30e-12, 25e-12], [np.nan, 0.0], 1, 0.115e-3)
+def known(delay):
+    return Balance(delay=delay, skew=0.0, step=0.0)
 
 
-def known(delay, gain=0.1e-3):
-    return Balance(delay=delay, skew=0.0, gain=gain, step=0.0)
-
-
-def fake_runs(monkeypatch, balance, gain=0.1e-3, steps=4):
+def fake_runs(monkeypatch, balance, gain=0.1e-3, steps=3):
     """run_code on a straight charge line with the deck's moves made at the gain given: a result when a held
     point lands within the aim, else the points. Returns the settling delay and gain of every run."""
     runs = []
@@ -343,14 +317,14 @@ def fake_runs(monkeypatch, balance, gain=0.1e-3, steps=4):
 def test_run_without_a_balance_restarts_on_the_line(monkeypatch):
     runs = fake_runs(monkeypatch, -200e-12)
     found = spur.measure_code(SimpleNamespace(folder=Path("x"), load=0.0), 4, 30e-12, 0.1e-3)
-    assert runs == [(30.0, 0.1e-3), (-200.0, pytest.approx(0.1e-3))]
+    assert runs == [(30.0, 0.1e-3), (-200.0, 0.1e-3)]
     assert found.balance.delay == pytest.approx(-200e-12)
     assert found.cpu == pytest.approx(200.0)
 
 
 def test_code_that_never_finds_its_balance_fails(monkeypatch):
     runs = fake_runs(monkeypatch, 900e-12)
-    monkeypatch.setattr(spur, "secant", lambda delays, charges, target: (0.0, 0.1e-3))
+    monkeypatch.setattr(spur, "extrapolated", lambda delays, charges, target: 0.0)
     with pytest.raises(ValueError):
         spur.measure_code(SimpleNamespace(folder=Path("x"), load=0.0), 4, 30e-12, 0.1e-3)
     assert len(runs) == spur.SCAN_ROUNDS
@@ -390,37 +364,25 @@ def test_first_code_starts_at_the_first_delay_with_the_mean_current():
 
 
 def test_code_between_known_codes_in_either_order():
-    ordered = {4: known(25e-12, gain=0.11e-3), 6: known(62e-12, gain=0.12e-3)}
-    reversed_ = {6: known(62e-12, gain=0.12e-3), 4: known(25e-12, gain=0.11e-3)}
-    for balances in (ordered, reversed_):
+    for balances in ({4: known(25e-12), 6: known(62e-12)}, {6: known(62e-12), 4: known(25e-12)}):
         delay, gain = first_guess(5, balances, IDN, 100e-6)
         assert delay == pytest.approx(43.5e-12)
-        assert gain == pytest.approx(0.11e-3)
+        assert gain == pytest.approx(0.5 * (100e-6 + 133.75e-6))
 
 
-def test_code_beyond_the_known_codes_takes_the_nearest_gain():
-    balances = {5: known(44.5e-12, gain=0.12e-3), 4: known(25.4e-12, gain=0.11e-3)}
-    delay, gain = first_guess(6, balances, IDN, 100e-6)
-    assert delay == pytest.approx(63.6e-12)
-    assert gain == pytest.approx(0.12e-3)
-    delay, gain = first_guess(3, balances, IDN, 100e-6)
-    assert delay == pytest.approx(6.3e-12)
-    assert gain == pytest.approx(0.11e-3)
+def test_code_beyond_the_known_codes_on_their_line():
+    for balances in ({5: known(44.5e-12), 4: known(25.4e-12)}, {4: known(25.4e-12), 5: known(44.5e-12)}):
+        assert first_guess(6, balances, IDN, 100e-6)[0] == pytest.approx(63.6e-12)
+        assert first_guess(3, balances, IDN, 100e-6)[0] == pytest.approx(6.3e-12)
 
 
 def test_code_with_one_known_neighbour_starts_a_code_step_away():
-    delay, gain = first_guess(3, {4: known(25e-12, gain=0.11e-3)}, IDN, 100e-6)
-    assert delay == pytest.approx(25e-12 - spur.CODE_STEP)
-    assert gain == pytest.approx(0.11e-3)
-    delay, gain = first_guess(5, {4: known(25e-12, gain=0.11e-3)}, IDN, 100e-6)
-    assert delay == pytest.approx(25e-12 + spur.CODE_STEP)
-
-
-def test_known_code_without_a_gain_fails():
+    assert first_guess(3, {4: known(25e-12)}, IDN, 100e-6)[0] == pytest.approx(25e-12 - spur.CODE_STEP)
+    assert first_guess(5, {4: known(25e-12)}, IDN, 100e-6)[0] == pytest.approx(25e-12 + spur.CODE_STEP)
     with pytest.raises(ValueError):
-        first_guess(5, {4: known(25e-12, gain=0.0)}, IDN, 100e-6)
-    with pytest.raises(ValueError):
-        first_guess(5, {4: known(25e-12, gain=float("nan")), 6: known(62e-12)}, IDN, 100e-6)
+        first_guess(5, {4: known(float("nan"))}, IDN, 100e-6)
+    with pytest.raises(KeyError):
+        first_guess(8, {4: known(25e-12)}, IDN, 100e-6)
 
 
 # vtune load
@@ -570,10 +532,10 @@ def test_search_starts_at_the_nominal_code_and_climbs(monkeypatch):
     results, runs = fake_search(monkeypatch, spurs, BALANCES)
     assert sorted(results) == [3, 4, 5, 6, 7]
     assert runs[0] == (4, 30.0, pytest.approx(112.5e-6))
-    assert runs[1] == (3, 5.0, pytest.approx(0.1e-3))
-    assert runs[2] == (5, 45.0, pytest.approx(0.1e-3))
-    assert runs[3] == (6, 65.0, pytest.approx(0.1e-3))
-    assert runs[4] == (7, 85.0, pytest.approx(0.1e-3))
+    assert runs[1] == (3, 5.0, pytest.approx(111.25e-6))
+    assert runs[2] == (5, 45.0, pytest.approx(113.75e-6))
+    assert runs[3] == (6, 65.0, pytest.approx(115e-6))
+    assert runs[4] == (7, 85.0, pytest.approx(116.25e-6))
 
 
 def test_search_stops_at_a_bracketed_minimum(monkeypatch):

@@ -21,15 +21,13 @@ CODES = tuple(range(8))
 FIRST_CODES = (NOMINAL_CODE - 1, NOMINAL_CODE, NOMINAL_CODE + 1)
 WORKERS = 2
 
-# balance with vctrl held: a settling point, then held points moved by the deck until the charge meets the load;
-# vctrl is held for at least HOLD_CYCLES before the release, so the first move is made before that
-SETTLE_CYCLES = 16
+# balance with vctrl held: a settling point, then held points moved by the deck until the charge meets the load
+SETTLE_CYCLES = 20
 POINT_CYCLES = 4
-HOLD_CYCLES = 20
 # the drawn pump balances from about 10 ps (ff) to 60 ps (ss) late at code 4, and about 20 ps later a code
 FIRST_DELAY = 30e-12
 CODE_STEP = 20e-12
-BALANCE_STEPS = 4
+BALANCE_STEPS = 3
 MOVE_LIMIT = 60e-12
 GAIN_SPAN = 2e-12
 SCAN_ROUNDS = 3
@@ -146,20 +144,14 @@ def filter_capacitance(corner, folder, vtune):
 
 # one code in one transient: the balance lag with vctrl held, then the spur in open loop
 
-def secant(delays, charges, target):
-    """Delay at which the line through the two points nearest the target charge meets it, and the line's slope."""
+def extrapolated(delays, charges, target):
+    """Delay at which the line through the two delays nearest the target charge meets it."""
     delays, charges = pump.delays_and_charges(delays, charges)
     nearest = np.argsort(np.abs(charges - target))[:2]
     (early, late), (low, high) = delays[nearest], charges[nearest]
     if early == late or (high - low) / (late - early) <= 0:
         raise ValueError("the charge does not rise with the feedback delay")
-    gain = float((high - low) / (late - early))
-    return float(early + (target - low) / gain), gain
-
-
-def extrapolated(delays, charges, target):
-    """Delay at which the line through the two delays nearest the target charge meets it."""
-    return secant(delays, charges, target)[0]
+    return float(early + (target - low) * (late - early) / (high - low))
 
 
 def expected_delay(code, balances):
@@ -178,26 +170,20 @@ def expected_delay(code, balances):
 
 
 def first_guess(code, balances, idn, iup):
-    """Settling delay and charge gain that a code's run starts from. Without a known balance these are FIRST_DELAY
-    and the mean of Iup and the code's Idn, since the slope lies between the two (Idn on the lead side, towards Iup
-    on the lag side). Otherwise the delay is expected_delay's, and the gain is the nearest known code's."""
-    if not balances:
-        gain = 0.5 * (iup + idn[code])
-        if not (np.isfinite(gain) and gain > 0):
-            raise ValueError("the static currents give no positive charge gain")
-        return FIRST_DELAY, float(gain)
-    nearest = min(balances, key=lambda known: (abs(known - code), known))
-    gain = balances[nearest].gain
+    """Settling delay and charge gain that a code's run starts from: FIRST_DELAY without a known balance, else
+    expected_delay's, and the mean of Iup and the code's Idn. The slope lies between the two (Idn on the lead side,
+    towards Iup on the lag side), and the slope of a few held points scatters more than that."""
+    gain = 0.5 * (iup + idn[code])
     if not (np.isfinite(gain) and gain > 0):
-        raise ValueError(f"code {nearest} has no positive charge gain")
-    return float(expected_delay(code, balances)), float(gain)
+        raise ValueError("the static currents give no positive charge gain")
+    delay = expected_delay(code, balances) if balances else FIRST_DELAY
+    return float(delay), float(gain)
 
 
 @dataclass
 class Balance:
     delay: float
     skew: float
-    gain: float
     step: float
 
     @property
@@ -210,11 +196,10 @@ class Balance:
 class Plan:
     """Cycle schedule of a code's transient: the settling point, up to `steps` held points of `point` cycles, and
     after the point taken as the balance the release of vctrl, the free cycles and the window. Point 0 is the
-    settling point. A point that ends before `hold` cycles is never taken."""
+    settling point."""
     delay: float
     settle: int = SETTLE_CYCLES
     point: int = POINT_CYCLES
-    hold: int = HOLD_CYCLES
     steps: int = BALANCE_STEPS
     free: int = FREE_CYCLES
     window: int = WINDOW_CYCLES
@@ -251,15 +236,10 @@ class Plan:
     def cycles(self):
         return self.end(self.steps) + self.free + self.window
 
-    def takes(self, index):
-        return self.end(index) >= self.hold
-
 
 def accepted(plan_, index, target):
     """Control lines that take a point as the balance once its excess charge is within the aim, or within the
     bound less the slack between deck and record on the last step."""
-    if not plan_.takes(index):
-        return []
     bound = BALANCE_AIM if index < plan_.steps else BALANCE_CHARGE_BOUND - DECK_CHARGE_SLACK
     return [f"if abs(excess{index}) le {bound:.3e}", "let found = 1", f"let balance = delay{index}",
             f"let point = {index}", f"let release_at = {plan_.release(index):.6e}",
@@ -445,7 +425,7 @@ def placed_points(log, plan_):
             raise spice.SimulationError(f"the run found no balance after {count} of {plan_.steps} moves")
         return delays, None
     point = echoed(log, "balance_point")
-    if point != count or not plan_.takes(count):
+    if point != count:
         raise spice.SimulationError(f"the run took point {point:g} as the balance after {count} moves")
     if echoed(log, "balance_delay") != delays[count]:
         raise spice.SimulationError("the run's balance delay is not its last point")
@@ -460,22 +440,6 @@ def record_until(data, stop):
         raise ValueError(f"the record ends at {time[-1]:.6e} s, before {stop:.6e} s")
     keep = time <= stop + 1e-15
     return {name: np.asarray(values)[keep] for name, values in data.items()}
-
-
-def balance_gain(delays, charges, point, prior):
-    """Charge gain at the balance point: the slope to the nearest other point at least GAIN_SPAN away, the prior
-    when there is none."""
-    delays, charges = np.asarray(delays, dtype=float), np.asarray(charges, dtype=float)
-    if delays.shape != charges.shape or not (np.all(np.isfinite(delays)) and np.all(np.isfinite(charges))):
-        raise ValueError("the held points' delays and charges are not finite pairs")
-    apart = [index for index in range(delays.size) if abs(delays[index] - delays[point]) >= GAIN_SPAN]
-    if not apart:
-        return prior
-    other = min(apart, key=lambda index: abs(delays[index] - delays[point]))
-    gain = float((charges[other] - charges[point]) / (delays[other] - delays[point]))
-    if not gain > 0:
-        raise ValueError("the charge does not rise with the feedback delay")
-    return gain
 
 
 def run_code(setting, folder, code, delay, gain):
@@ -498,7 +462,7 @@ def run_code(setting, folder, code, delay, gain):
     if abs(excess) > BALANCE_CHARGE_BOUND:
         raise ValueError(f"the deck released vctrl at {delays[point] * 1e12:.2f} ps, where the record's charge is "
                          f"{excess * 1e15:.3f} fC off the load")
-    balance = Balance(delay=delays[point], skew=skew, gain=balance_gain(delays, charges, point, gain), step=step)
+    balance = Balance(delay=delays[point], skew=skew, step=step)
     spur, amplitude, drift, lag, net = analyse(data, corner.vdd, balance.lag, tuning.k1, setting.capacitance)
     np.savetxt(folder / "vctrl.csv", np.column_stack([data["time"], data["v(vctrl)"], data["v(xlpf.nz)"]]),
                delimiter=",", header="time_s,vctrl_v,nz_v", comments="")
@@ -564,7 +528,7 @@ def measure_code(setting, code, delay, gain, rounds=SCAN_ROUNDS):
         if result is not None:
             result.cpu = cpu
             return result
-        delay, gain = secant(*held, setting.load * PERIOD)
+        delay = extrapolated(*held, setting.load * PERIOD)
     raise ValueError(f"code {code}: no balance within {rounds} runs")
 
 
