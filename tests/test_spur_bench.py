@@ -260,6 +260,13 @@ def test_points_placed_by_the_deck():
     moves = [-30e-12, -90e-12, -96e-12]
     assert placed_points(deck_log(moves, found=False), scheduled) == ([30e-12] + moves, None)
 
+    # a settling delay taken at once is echoed back to six digits
+    settled = Plan(1.097042e-10)
+    assert placed_points("balance_found 1\nbalance_delay 1.09704E-10\nbalance_point 0\n", settled) == (
+        [1.097042e-10], 0)
+    with pytest.raises(spice.SimulationError):
+        placed_points("balance_found 1\nbalance_delay 1.09714E-10\nbalance_point 0\n", settled)
+
 
 @pytest.mark.parametrize("log", [
     "point_delay2 2.5E-11\nbalance_found 1\nbalance_delay 2.5E-11\nbalance_point 1\n",

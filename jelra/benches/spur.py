@@ -39,6 +39,7 @@ SKEW_BOUND = 0.5e-12
 BALANCE_CHARGE_BOUND = 0.25e-15
 DECK_CHARGE_SLACK = 0.1e-15
 BALANCE_AIM = 0.1e-15
+ECHO_TOLERANCE = 1e-5
 
 # open loop at the balance
 # the filter's inner mode, started by the release, decays by about a quarter a cycle; at ff 4 free cycles left
@@ -427,7 +428,8 @@ def placed_points(log, plan_):
     point = echoed(log, "balance_point")
     if point != count:
         raise spice.SimulationError(f"the run took point {point:g} as the balance after {count} moves")
-    if echoed(log, "balance_delay") != delays[count]:
+    # echo keeps six digits, so a delay echoed back agrees only to about 1e-16 s
+    if abs(echoed(log, "balance_delay") - delays[count]) > ECHO_TOLERANCE * abs(delays[count]) + 1e-18:
         raise spice.SimulationError("the run's balance delay is not its last point")
     return delays, count
 
