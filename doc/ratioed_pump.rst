@@ -447,13 +447,13 @@ Every input of the run is measured by the bench at its corner.
      - converts the drift of vctrl into charge
    * - Feedback pulse, static currents
      - ``pump.feedback_shape`` and ``pump.static``
-     - the pulse of every run, and Idn of each code for the first guess of its balance
+     - the pulse of every run, and Iup and Idn of each code for the charge gain that the code's search starts from
 
 ``lock_point`` sweeps the lock band of 4.80 GHz and its neighbours, found from fixed points of codes 0, 8 and 15 at mid-tune (``jelra.characterise.oscillator.lock_table``). The sweep, the fit and every figure come from the bench's own runs.
 
 The vtune current needs a settled tank. Its mean over whole tank cycles starts near −10 µA after the tank starts and decays with a time constant of about 5 ns, because the varactor gates take their DC level through their 10 kΩ bias resistors and that charge leaves through the wells. The bench splits the cycle means from 6 ns on into three equal blocks and takes the final value from their geometric decay, and it fails when the blocks move by more than 20 nA without such a decay. At tt this gives −8 nA. A 40 ns run of the same deck (scratch, tt) had block means of −54 nA around 29 ns and +3 nA around 39 ns, and the same extrapolation from 20 ns on gave −0.4 nA. The 0.6 µA once quoted for the vtune input was a reading over the first nanoseconds after start-up. At −8 nA the oscillator draws 0.05 fC a cycle.
 
-Each trim code is one transient of 44 cycles.
+Each trim code is one transient of 38 to 50 cycles.
 
 .. list-table:: Transient of one code
    :header-rows: 1
@@ -465,14 +465,14 @@ Each trim code is one transient of 44 cycles.
    * - Settling from the operating point
      - 20
      - held at the lock voltage through a 1 Ω switch
-     - centre of the scan
-   * - Scan
-     - 4 and 4
+     - first guess
+   * - Held points
+     - 4 each, none to three
      - held
-     - centre less one step, centre plus one step
-   * - Re-settling
-     - 4, released 0.57 of a cycle after the last reference edge
-     - held
+     - moved by the deck towards the balance
+   * - Release
+     - in the last cycle of the point taken as the balance, 0.57 of a cycle after its last reference edge
+     - released
      - balance
    * - Free
      - 10
@@ -483,15 +483,19 @@ Each trim code is one transient of 44 cycles.
      - free
      - balance
 
-While vctrl is held, the net charge of each scan point is the mean of its last two cycles of the current from the pump's ``out`` into vctrl, each cycle centred on its reference edge. The deck itself subtracts the oscillator's charge a cycle, interpolates the delay at which the difference crosses zero between the two delays that bracket it (``meas`` and ``let`` in the control section), moves the reference pulse by the distance from the last scan delay (``alter`` of its delay while both inputs are low), and opens the switch at the release time. The bench reads the charges again from the written record and fails when its own interpolation differs from the deck's by more than 0.25 fC at the balance's charge gain, well inside the drift bound (the deck's ``meas integ`` and the trapezoid of the written record differ by up to 0.1 fC a cycle, which moved the balance by 1.0 ps at ss, code 3), judges the run at the delay that the deck placed, when any scan point changes by more than 0.1 fC between its last two cycles, or when the lag at the detector pins over the window differs from the scan's balance by more than 0.5 ps. When no pair of delays brackets the balance, the run stops after the scan and the code is run again about the delay where the line through the two nearest points meets the target, at most three times.
+While vctrl is held, the net charge of a point is the mean of its last two cycles of the current from the pump's ``out`` into vctrl, each cycle centred on its reference edge. The deck itself (``meas`` and ``let`` in the control section) subtracts the oscillator's charge a cycle from each point's charge and moves the reference by that excess over the charge gain, at most 60 ps, with an ``alter`` of the reference pulse's delay while both detector inputs are low. From the second move on, the gain is the slope through the last two points when they lie at least 2 ps apart and the slope is within a factor of two of the starting gain. The first point whose excess is within 0.1 fC, the settling point included, is taken as the balance, and vctrl is released in its last cycle. On the third move the deck takes the point within 0.15 fC, the 0.25 fC bound less the 0.1 fC by which the deck's ``meas integ`` and the trapezoid of the written record can differ (ss). The held points are no shorter than the scan points of the pump bench, and the point taken also serves as the re-settling stretch at the balance that earlier forms of the bench ran after their scan.
 
-The nominal code is scanned at 0, 30, 60 and 90 ps (settling at 30 ps), because the drawn pump balances about 60 ps late at ss. A scan whose charges, read from the record, do not bracket the target is moved the same way even where the deck's two-cycle integral found a crossing at the end of the scan. A code next to one known code is scanned 25 ps either side of the known balance moved by (Idn(code) − Idn(known))·t_PFD/gain, which falls short by about 15 ps a code at tt. A code with two known codes is scanned 10 ps either side of the line through them.
+The bench reads the charges again from the written record and fails when the record puts the point taken more than 0.25 fC from the oscillator's charge, well inside the drift bound, when any point changes by more than 0.1 fC between its last two cycles, when the deck's echoes of its points are missing, repeated or out of order, or when the lag at the detector pins over the window differs from the balance by more than 0.5 ps. A run that finds no balance in three moves stops there, and the code is run again from the line through the two points nearest the oscillator's charge, at most three runs.
+
+The nominal code settles at 30 ps, because the drawn pump balances between about 10 ps (ff) and 60 ps (ss) late. A code with one known code settles 20 ps a code from its balance, about the step between codes 3 and 7 at tt, and a code with two known codes settles on the line through them. The earlier guess from one code, (Idn(code) − Idn(known))·t_PFD/gain, fell short by about 13 ps a code at tt. Every code starts with the mean of Iup and its own Idn as the gain, since the slope lies between Idn on the lead side and Iup on the lag side (Static offset). The slope between two held points a few picoseconds apart scattered from 0.09 to 0.14 fC/ps at tt (run of commit e1d3cf9, which started each code from its nearest known code's slope) and was a worse start.
+
+The 0.1 fC aim is about what the earlier linear scan left at its balance. In the run of that form at commit dba389e (tt), the cycles held at the balance before the release read 0.02 to 0.12 fC below the oscillator's charge, because the scan interpolated linearly over 10 to 30 ps. The balance lags of the two forms can therefore differ by about 1 ps.
 
 Holding vctrl keeps the first cycle's 30 fC of operating-point charge and the slower settling of the pump's bias lines off the filter. The release time is set where vctrl crosses the filter zero in the periodic state (about 0.57 of a cycle after the reference edge at tt, code 4), because the mode of R1 with C2 and the vtune capacitance decays over about 4.5 cycles and any difference between the held and the periodic state at release shows as drift. At ff the ripple's shape moves that crossing, and with 4 free cycles the drift reached 1.24 fC a cycle at code 3 (bench spur at ff on commit 7d2d571, which failed there), with vctrl still 1 mV below the filter zero at the release. The bench therefore waits 10 free cycles, over which that difference falls to about a fifth. A scratch run of an earlier form of the deck that released vctrl at mid-cycle after 8 held cycles (not committed) started 1.5 mV off its periodic state and read −6.2 fC a cycle of drift.
 
 Over the window the straight line through the eight cycle means of vctrl is removed before the transform. A line fitted to the samples would take a slope from the ripple's sawtooth shape. The bench fails when the line's slope times a period times C1 + C2 exceeds 1 fC a cycle, because a wrong balance would otherwise hide in the removed line. The spur comes from ``jelra.measure.spur.reference_spur``, the Hamming-window FFT of the detrended vctrl over the eight whole cycles, as 20·log10(Kvco·A1/(2·fref)) with A1 the fundamental of the ripple.
 
-The search runs code 4 first, then codes 3 and 5 side by side, then the best code's missing neighbours until the best code has both neighbours or sits at code 0 or 7. When only one side is missing, two codes on that side run side by side.
+The search runs code 4 first, then codes 3 and 5 side by side, then the best code's missing neighbours until the best code has both neighbours or sits at code 0 or 7. When only one side is missing, two codes on that side run side by side. Where the best code is 7, as at every corner so far, the five codes take three rounds on two workers in any order, so the order is kept and every code after the first starts from known balances.
 
 .. list-table:: Figures of bench ``spur``
    :header-rows: 1
@@ -507,14 +511,137 @@ The search runs code 4 first, then codes 3 and 5 side by side, then the best cod
    * - ``spur_dbc_code{K}``, ``balance_lag_ps_code{K}``, ``drift_fc_code{K}``
      - spur, balance lag at the detector pins and drift charge a cycle of every code run
    * - ``drift_fc_max``, ``pss_step_fc``
-     - largest drift and largest change between the last two cycles of a scan point
+     - largest drift and largest change between the last two cycles of a held point
    * - ``cpu_s``
      - ngspice CPU of every run of the bench
 
-Results at tt
-~~~~~~~~~~~~~
+Held-point search at tt, ss and ff
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Both runs below are ``signoff sim signoff/jelra.toml spur --corner tt -j 1`` with the detector and pump extracted from the drawn cells and the other blocks on their schematics. The lock point was band 9 at vtune 0.92998 V with Kvco 123.4 MHz/V, the vtune capacitance 0.905 pF, the vtune current −8.07 nA and C1 + C2 30.62 pF.
+The held-point search was paired at tt against the linear scan that the bench ran up to commit dba389e. Both runs are ``signoff sim signoff/jelra.toml spur --corner tt`` with the detector and pump extracted from the drawn cells, the linear scan from a clone of commit dba389e and the held-point search at commit 4aa24ee, made one after the other. Both found band 9 at vtune 0.92998 V with Kvco 123.4 MHz/V, a vtune capacitance of 0.905 pF, a vtune current of −8.07 nA and C1 + C2 of 30.62 pF. Commit 840db68 differs from 4aa24ee only in comparing the echoed balance delay to six digits. Its exact comparison failed the first run at ss, where code 6 was taken at its settling point.
+
+.. list-table:: Linear scan (dba389e) against held points (4aa24ee), bench ``spur`` at tt, detector and pump extracted
+   :header-rows: 1
+
+   * - Code
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - Spur, dba389e (dBc)
+     - −50.562
+     - −50.804
+     - −50.894
+     - −50.986
+     - −51.071
+   * - Spur, 4aa24ee (dBc)
+     - −50.559
+     - −50.809
+     - −50.888
+     - −51.000
+     - −51.070
+   * - Balance lag at the pins, dba389e (ps)
+     - 1.09
+     - 25.41
+     - 44.54
+     - 61.84
+     - 80.52
+   * - Balance lag at the pins, 4aa24ee (ps)
+     - 1.18
+     - 25.64
+     - 44.05
+     - 62.45
+     - 80.89
+   * - Drift, dba389e (fC a cycle)
+     - −0.13
+     - −0.33
+     - −0.11
+     - −0.25
+     - −0.28
+   * - Drift, 4aa24ee (fC a cycle)
+     - −0.17
+     - −0.24
+     - −0.23
+     - −0.20
+     - −0.40
+   * - Cycles, dba389e
+     - 50
+     - 54
+     - 50
+     - 50
+     - 50
+   * - Moves and cycles, 4aa24ee
+     - 1 and 42
+     - 1 and 42
+     - 1 and 42
+     - 0 and 38
+     - 0 and 38
+   * - Time points, dba389e
+     - 27,992
+     - 30,343
+     - 28,070
+     - 28,068
+     - 28,286
+   * - Time points, 4aa24ee
+     - 23,686
+     - 23,519
+     - 23,521
+     - 21,205
+     - 21,625
+
+The spurs agree within 0.014 dB, the balance lags within 0.61 ps and the drifts within 0.12 fC a cycle, inside tolerances of 0.05 dB, 1 ps and 0.15 fC a cycle. Both runs find code 7 at −51.07 dBc, and in both the largest change between the last two cycles of a point was 0.024 fC. The code runs took 202 cycles and 113,556 time points against 254 cycles and 142,759, 20% fewer. The bench's ``cpu_s`` read 631 s for the linear scan and 625 s for the held points, because the machine's load rose between the two runs. The shared runs, which did not change, took 96 s of CPU in the first run and about 112 s in the second, and the code runs 3.8 and 4.6 ms a time point. At the first run's rate the held-point code runs come to about 430 s against 538 s.
+
+.. list-table:: Held-point search at every corner (bench ``spur``, detector and pump extracted, tt at commit 4aa24ee, ss and ff at 840db68)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Best code and its spur (dBc)
+     - 7, −51.070
+     - 7, −51.619
+     - 7, −52.201
+   * - Spur at codes 3 to 7 (dBc)
+     - −50.559, −50.809, −50.888, −51.000, −51.070
+     - −50.925, −51.245, −51.359, −51.495, −51.619
+     - −51.675, −51.940, −52.032, −52.115, −52.201
+   * - Balance lag at the pins, codes 3 to 7 (ps)
+     - 1.18, 25.64, 44.05, 62.45, 80.89
+     - 26.14, 60.05, 84.73, 109.42, 133.38
+     - −7.11, 11.90, 26.02, 38.57, 52.81
+   * - Drift, codes 3 to 7 (fC a cycle)
+     - −0.17, −0.24, −0.23, −0.20, −0.40
+     - −0.60, −0.44, −0.38, −0.32, −0.68
+     - 0.20, 0.19, 0.31, 0.23, 0.22
+   * - Moves, codes 3 to 7
+     - 1, 1, 1, 0, 0
+     - 2, 2, 1, 0, 2
+     - 1, 2, 1, 1, 1
+   * - Lock point
+     - band 9 at 0.92998 V, 123.4 MHz/V
+     - band 7 at 0.72745 V, 121.4 MHz/V
+     - band 10 at 0.83071 V, 123.6 MHz/V
+   * - Time points of the code runs
+     - 113,556
+     - 107,588
+     - 124,315
+   * - ``cpu_s`` (s) and wall time
+     - 625, 7.0 minutes
+     - 527, 6.1 minutes
+     - 704, 7.8 minutes
+
+Every point of every run met the 0.1 fC steady-state bound (0.024, 0.013 and 0.005 fC at most) and every code the drift bound. Every corner ran codes 3 to 7 and found code 7, as in the whole CI run of commit 04d445b, whose spurs at code 7 (−51.07, −51.62 and −52.19 dBc) and code 4 (−50.80, −51.24 and −51.94 dBc) these runs meet within 0.011 dB. The runs at ss and ff shared the machine with other work, as the one at tt did.
+
+Two other forms were run at tt on the way. With every code starting from its nearest known code's slope (commit e1d3cf9), codes 3, 5 and 7 took two moves, and the code runs took 124,666 time points. With the first move after 16 settling cycles and vctrl held at least 20 cycles before the release (commit 325865d), the held charge still fell by about 0.03 fC a cycle after the move and the deck chased it. Code 4 took three moves and code 7 four, the code runs took 120,415 time points, and the drift reached −0.52 fC a cycle at code 6. The bench therefore settles 20 cycles.
+
+Of the linear scan's 631 s at tt, 96 s were the shared runs (band guess 15 s, tuning sweep 30 s and its fixed points 24 s in ``jelra.characterise.oscillator``, vtune current 11 s, filter under 1 s, divider 12 s and static currents 4 s, the last two beside the others) and 538 s the code runs. None of the shared runs and none of the settling, free and window stretches was shortened, so a code still takes 38 cycles at least, of which 20 settle, 10 are free and 8 are the window.
+
+Linear scan at tt
+~~~~~~~~~~~~~~~~~
+
+Up to commit dba389e the bench scanned each code at three or four fixed lags and placed the balance on the line between the two that bracketed it. Both runs below are ``signoff sim signoff/jelra.toml spur --corner tt -j 1`` with the detector and pump extracted from the drawn cells and the other blocks on their schematics. The lock point was band 9 at vtune 0.92998 V with Kvco 123.4 MHz/V, the vtune capacitance 0.905 pF, the vtune current −8.07 nA and C1 + C2 30.62 pF.
 
 .. list-table:: Open-loop spur bench at tt (bench ``spur``, commits c939e51 and 0e4f16a)
    :header-rows: 1
