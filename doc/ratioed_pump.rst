@@ -590,7 +590,57 @@ The held-point search was paired at tt against the linear scan that the bench ra
      - 21,205
      - 21,625
 
-The spurs agree within 0.014 dB, the balance lags within 0.61 ps and the drifts within 0.12 fC a cycle, inside tolerances of 0.05 dB, 1 ps and 0.15 fC a cycle. Both runs find code 7 at −51.07 dBc, and in both the largest change between the last two cycles of a point was 0.024 fC. The code runs took 202 cycles and 113,556 time points against 254 cycles and 142,759, 20% fewer. The bench's ``cpu_s`` read 631 s for the linear scan and 625 s for the held points, because the machine's load rose between the two runs. The shared runs, which did not change, took 96 s of CPU in the first run and about 112 s in the second, and the code runs 3.8 and 4.6 ms a time point. At the first run's rate the held-point code runs come to about 430 s against 538 s.
+The spurs agree within 0.014 dB, the balance lags within 0.61 ps and the drifts within 0.12 fC a cycle. Both runs find code 7 at −51.07 dBc, and in both the largest change between the last two cycles of a point was 0.024 fC. The code runs took 202 cycles and 113,556 time points against 254 cycles and 142,759, 20% fewer. The bench's ``cpu_s`` read 631 s for the linear scan and 625 s for the held points, because the machine's load rose between the two runs. The shared runs, which did not change, took 96 s of CPU in the first run and about 112 s in the second, and the code runs 3.8 and 4.6 ms a time point. At the first run's rate the held-point code runs come to about 430 s against 538 s.
+
+The linear scan was also run at ss from the same clone, after the held-point runs, to compare the drift there.
+
+.. list-table:: Linear scan (dba389e) against held points (840db68), bench ``spur`` at ss, detector and pump extracted
+   :header-rows: 1
+
+   * - Code
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - Spur, dba389e (dBc)
+     - −50.941
+     - −51.241
+     - −51.366
+     - −51.500
+     - −51.624
+   * - Spur, 840db68 (dBc)
+     - −50.925
+     - −51.245
+     - −51.359
+     - −51.495
+     - −51.619
+   * - Balance lag at the pins, dba389e (ps)
+     - 27.24
+     - 59.64
+     - 85.42
+     - 109.45
+     - 133.98
+   * - Balance lag at the pins, 840db68 (ps)
+     - 26.14
+     - 60.05
+     - 84.73
+     - 109.42
+     - 133.38
+   * - Drift, dba389e (fC a cycle)
+     - −0.48
+     - −0.72
+     - −0.47
+     - −0.62
+     - −0.67
+   * - Drift, 840db68 (fC a cycle)
+     - −0.60
+     - −0.44
+     - −0.38
+     - −0.32
+     - −0.68
+
+At ss the spurs agree within 0.016 dB and both runs find code 7. The balance lags differ by up to 1.10 ps, at code 3, where the linear scan's cycles held at its balance read 0.11 fC above the oscillator's charge and the held point 0.02 fC below it. The drifts differ by up to 0.30 fC a cycle, and the largest is −0.72 fC for the linear scan and −0.68 fC for the held points, so the drift near the bound at ss comes with the corner and not with the shorter hold. The code runs took 107,588 time points against 125,535 (14% fewer), and ``cpu_s`` read 527 s against 579 s.
 
 .. list-table:: Held-point search at every corner (bench ``spur``, detector and pump extracted, tt at commit 4aa24ee, ss and ff at 840db68)
    :header-rows: 1
