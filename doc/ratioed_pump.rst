@@ -833,7 +833,7 @@ The matched runs (``make spur-matched``, here ``signoff sim make/spur_matched.to
 
 On this layout the ratio lowers the spur by 1.3 to 1.6 dB, where the letter finds 3.9 dB. Why the gain is smaller here is not traced (pending item spur-trim). The ratioed and matched runs of this table each took the lock band from their own tuning sweep (band 10 at 1.003 V at tt). With the loop's tuning of the stored characterisation (band 9 at 0.930 V at tt), the ratioed spur at the best code reads −51.07, −51.64 and −52.11 dBc and at code 4 −50.81, −51.27 and −51.89 dBc, and the matched pump has not been rerun on that tuning.
 
-The matched and ratioed runs of the table above are of the closed-loop form. The open-loop form of the matched bench (``signoff sim make/spur_matched.toml spur_matched --corner tt -j 1``, commit 1dad02c, outside the sign-off, detector and pump extracted) narrowed the units to 0.7001 of their width for Idn/Iup = 0.99998 and gave −49.743 dBc at code 4 with A1 = 8.447 mV, a balance lag of −96.76 ps at the pins and −0.24 fC a cycle of drift, on the same lock point as the ratioed runs at tt. Its first scan (0 to 60 ps) did not bracket the balance, and the second, about the line's estimate, did. It took 268 s of ngspice CPU and 4.3 minutes. Against the open-loop ratioed run of commit 0e4f16a the ratio lowers the spur by 1.06 dB at code 4 and by 1.33 dB at code 7. ss and ff were not run in the open-loop form, for either pump.
+The matched and ratioed runs of the table above are of the closed-loop form. The open-loop form of the matched bench (``signoff sim make/spur_matched.toml spur_matched --corner tt -j 1``, commit 1dad02c, outside the sign-off, detector and pump extracted) narrowed the units to 0.7001 of their width for Idn/Iup = 0.99998 and gave −49.743 dBc at code 4 with A1 = 8.447 mV, a balance lag of −96.76 ps at the pins and −0.24 fC a cycle of drift, on the same lock point as the ratioed runs at tt. Its first scan (0 to 60 ps) did not bracket the balance, and the second, about the line's estimate, did. It took 268 s of ngspice CPU and 4.3 minutes. Against the open-loop ratioed run of commit 0e4f16a the ratio lowers the spur by 1.06 dB at code 4 and by 1.33 dB at code 7. ss and ff were not run in the open-loop form, for either pump. The matched bench shares the spur bench's search and has not been run with the held-point form, whose first code reaches a balance near −97 ps from its 30 ps start in three moves of at most 60 ps, or else in a second run from the line through its points.
 
 Drawn pump
 ----------

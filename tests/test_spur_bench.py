@@ -297,6 +297,62 @@ def test_record_is_cut_at_the_stop():
         record_until(data, 5e-9)
 
 
+def fake_code_run(monkeypatch, log, charges, step=0.02e-15, stop=None):
+    """run_code with the simulator, the record and the analysis replaced; returns the setting to run it with."""
+    scheduled = Plan(30e-12)
+    end = scheduled.stop(scheduled.steps) if stop is None else stop
+    monkeypatch.setattr(spur.spice, "run", lambda deck, folder, name: (log, 10.0))
+    monkeypatch.setattr(spur.spice, "read_wrdata", lambda path, names: {
+        name: np.linspace(0.0, end, 101) for name in names})
+    monkeypatch.setattr(spur, "scan_points", lambda data, spans, delays, vdd: (np.asarray(charges), step, 0.1e-12))
+    monkeypatch.setattr(spur, "analyse", lambda data, vdd, lag, kvco, capacitance: (-51.0, 7e-3, -0.2e-15, lag, 0.0))
+    monkeypatch.setattr(spur.np, "savetxt", lambda *args, **kwargs: None)
+    return SimpleNamespace(corner=SimpleNamespace(name="tt", vdd=1.8, preamble=lambda *parents: "* models\n"),
+                           shape=(np.array([0.0, 0.35e-9]), np.array([0.0, 0.0])),
+                           tuning=SimpleNamespace(vtune=0.93, ctune=0.9e-12, k1=123e6), load=-8e-9, capacitance=30e-12)
+
+
+def test_run_taken_within_the_bound_gives_its_result(monkeypatch):
+    target = -8e-9 * PERIOD
+    setting = fake_code_run(monkeypatch, deck_log([25.9e-12]), [target + 0.45e-15, target - 0.2e-15],
+                            stop=Plan(30e-12).stop(1))
+    result, held, cpu = spur.run_code(setting, Path("x"), 4, 30e-12, 0.115e-3)
+    assert held is None and cpu == 10.0
+    assert result.balance.delay == pytest.approx(25.9e-12)
+    assert result.balance.lag == pytest.approx(26.0e-12)
+    assert result.spur_dbc == -51.0
+
+
+def test_run_released_off_the_load_fails(monkeypatch):
+    target = -8e-9 * PERIOD
+    for charges in ([target + 0.45e-15, target - 0.3e-15], [target + 0.45e-15, target + 0.3e-15]):
+        setting = fake_code_run(monkeypatch, deck_log([25.9e-12]), charges, stop=Plan(30e-12).stop(1))
+        with pytest.raises(ValueError):
+            spur.run_code(setting, Path("x"), 4, 30e-12, 0.115e-3)
+
+
+def test_run_still_settling_or_cut_short_fails(monkeypatch):
+    target = -8e-9 * PERIOD
+    setting = fake_code_run(monkeypatch, deck_log([25.9e-12]), [target + 0.45e-15, target], step=0.15e-15,
+                            stop=Plan(30e-12).stop(1))
+    with pytest.raises(ValueError):
+        spur.run_code(setting, Path("x"), 4, 30e-12, 0.115e-3)
+    setting = fake_code_run(monkeypatch, deck_log([25.9e-12]), [target + 0.45e-15, target],
+                            stop=Plan(30e-12).stop(1) - PERIOD)
+    with pytest.raises(ValueError):
+        spur.run_code(setting, Path("x"), 4, 30e-12, 0.115e-3)
+
+
+def test_run_without_a_balance_returns_its_points(monkeypatch):
+    moves = [50e-12, 70e-12, 90e-12]
+    charges = [-3e-15, -2e-15, -1e-15, -0.5e-15]
+    setting = fake_code_run(monkeypatch, deck_log(moves, found=False), charges, stop=Plan(30e-12).end(3) * PERIOD)
+    result, held, _ = spur.run_code(setting, Path("x"), 4, 30e-12, 0.115e-3)
+    assert result is None
+    assert held[0] == pytest.approx([30e-12] + moves)
+    assert held[1] == pytest.approx(charges)
+
+
 def known(delay):
     return Balance(delay=delay, skew=0.0, step=0.0)
 
