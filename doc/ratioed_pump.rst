@@ -590,7 +590,7 @@ The held-point search was paired at tt against the linear scan that the bench ra
      - 21,205
      - 21,625
 
-The spurs agree within 0.014 dB, the balance lags within 0.61 ps and the drifts within 0.12 fC a cycle. Both runs find code 7 at −51.07 dBc, and in both the largest change between the last two cycles of a point was 0.024 fC. The code runs took 202 cycles and 113,556 time points against 254 cycles and 142,759, 20% fewer. The bench's ``cpu_s`` read 631 s for the linear scan and 625 s for the held points, because the machine's load rose between the two runs. The shared runs, which did not change, took 96 s of CPU in the first run and about 112 s in the second, and the code runs 3.8 and 4.6 ms a time point. At the first run's rate the held-point code runs come to about 430 s against 538 s.
+The spurs agree within 0.014 dB, the balance lags within 0.61 ps and the drifts within 0.12 fC a cycle. Both runs find code 7 at −51.07 dBc, and in both the largest change between the last two cycles of a point was 0.024 fC. The code runs took 202 cycles and 113,556 time points against 254 cycles and 142,759, 20% fewer. The bench's ``cpu_s`` read 631 s for the linear scan and 625 s for the held points, because the machine's load rose between the two runs. The shared runs, which did not change, took 96 s of CPU in the first run and about 112 s in the second, and the code runs 3.8 and 4.6 ms a time point. At the first run's rate the held-point code runs come to about 430 s against 538 s. A rerun at commit ab5e43a, whose bench differs from 4aa24ee only in the echo comparison, printed the same figures to every digit with ``cpu_s`` of 537 s and 5.9 minutes of wall time, its shared runs taking 95 s. Under about the load of the linear scan's run, the held-point search therefore takes 15% less CPU at tt (537 s against 631 s, and 6.9 minutes of wall time for the linear scan).
 
 The linear scan was also run at ss from the same clone, after the held-point runs, to compare the drift there.
 
@@ -678,7 +678,7 @@ At ss the spurs agree within 0.016 dB and both runs find code 7. The balance lag
      - 107,588
      - 124,315
    * - ``cpu_s`` (s) and wall time
-     - 625, 7.0 minutes
+     - 537, 5.9 minutes (ab5e43a)
      - 527, 6.1 minutes
      - 704, 7.8 minutes
 
