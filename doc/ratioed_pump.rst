@@ -642,7 +642,7 @@ The linear scan was also run at ss from the same clone, after the held-point run
 
 At ss the spurs agree within 0.016 dB and both runs find code 7. The balance lags differ by up to 1.10 ps, at code 3, where the linear scan's cycles held at its balance read 0.11 fC above the oscillator's charge and the held point 0.02 fC below it. The drifts differ by up to 0.30 fC a cycle, and the largest is −0.72 fC for the linear scan and −0.68 fC for the held points, so the drift near the bound at ss comes with the corner and not with the shorter hold. The code runs took 107,588 time points against 125,535 (14% fewer), and ``cpu_s`` read 527 s against 579 s.
 
-.. list-table:: Held-point search at every corner (bench ``spur``, detector and pump extracted, tt at commit 4aa24ee, ss and ff at 840db68)
+.. list-table:: Held-point search at every corner (bench ``spur``, detector and pump extracted, tt at commits 4aa24ee and ab5e43a, ss and ff at 840db68)
    :header-rows: 1
 
    * - Figure
