@@ -270,7 +270,7 @@ The loop of commit dba389e, in which every bench fits its own corner, was read a
    * - 43
      - Documents disagreed with the code. ``doc/model.rst`` gave the N = 31 cold start's write as ctrl = 0x3F, which would also set ``override`` (the code writes 0x2F). ``doc/logic.rst`` released hold 1744 cycles after reset release, a figure left from an 80-cycle oscillator-start wait, and gave the logic bench's time steps as 4 and 20 ps (the code uses 10 and 40 ps).
      - low
-     - Both documents are corrected from the code. Hold is released on the 2307th rising edge of refo after reset release (about 14.4 µs), which agrees with the release after about 2306 cycles in the review's runs. Two other figures left from the 80-cycle wait, the length of the bias and start waits and the first use of the feedback count, are corrected the same way.
+     - Both documents are corrected from the code. Hold was released on the 2307th rising edge of refo after reset release (about 14.4 µs), which agrees with the release after about 2306 cycles in the review's runs. The count path registered for the routed block lengthens each search window by three cycles, so hold is now released about 2325 cycles (14.5 µs) after reset release. Two other figures left from the 80-cycle wait, the length of the bias and start waits and the first use of the feedback count, are corrected the same way.
      - No test reads the documents. The figures follow from the waits of ``rtl/jelra_logic.sv`` and the steps and register write of ``jelra/model/runs.py``.
    * - 44
      - The ten-cycle runs start in lock only from the divider state that the operating point happens to give. From another state of the chain the detector came up with UP on until the first feedback edge, 16 ns later, and vctrl rose 0.53 V before the switch. The counts and the sign of the correction still held, because only the difference of the two runs is judged.
