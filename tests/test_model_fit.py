@@ -5,7 +5,7 @@ import pytest
 
 from jelra.characterise.pump import PumpFit
 from jelra.model.fitting import (Fit, Tank, charge_zero, durations, filter_admittance, fit_filter, fit_pump_curve, fit_tank,
-                                 pump_table, vctrl_scaled)
+                                 point_sweeps, pump_table, vctrl_scaled)
 
 # tank: L 1 nH, C0 0.9 pF, Cstep 21.7 fF, Cvar = -30 fF x + 2 fF x^3, x = (vtune - 0.9) / 0.55
 KNOWN = Tank(inductance=1e-9, c0=0.9e-12, cstep=21.7e-15, cvar=[-30e-15, 0.0, 2e-15, 0.0, 0.0])
@@ -202,3 +202,13 @@ def test_pump_table_recovers_currents_and_carries_them_along_vctrl():
     assert icp > 0 and residual < 1e-20
     swapped = {"up": sweeps["down"], "down": sweeps["up"]}
     assert pump_table(near_table(up, down, both), swapped, vctrls=(0.5,))[0][0] == pytest.approx(up * 0.92, rel=1e-6)
+
+
+def test_point_sweeps_sort_the_static_points():
+    currents = {"iup_at": {1.3: 96e-6, 0.5: 104e-6, 0.9: 100e-6}, "idn_at": {0.9: 130e-6, 1.3: 140e-6, 0.5: 120e-6}}
+    sweeps = point_sweeps(currents)
+    assert sweeps["up"][0] == pytest.approx([0.5, 0.9, 1.3]) and sweeps["up"][1] == pytest.approx([104e-6, 100e-6, 96e-6])
+    assert sweeps["down"][1] == pytest.approx([120e-6, 130e-6, 140e-6])
+    assert vctrl_scaled((0.5, 1.3), sweeps["down"], 65e-6) == pytest.approx([60e-6, 70e-6], rel=1e-9)
+    with pytest.raises(KeyError):
+        point_sweeps({"iup_at": {0.9: 100e-6}})

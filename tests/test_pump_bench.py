@@ -4,11 +4,12 @@ import numpy as np
 import pytest
 
 from jelra import spice
-from jelra.characterise.pump import (PERIOD, REFERENCE_LAG, START, charge, charge_gain, cycle_charges, edge_times, edges,
-                                     feedback_pulse, feedback_source, inverter_delay, overlap, pss_step, pulse,
-                                     pulse_width, ratio_error_steps, ratio_target, best_trim, realised_delays, schedule,
-                                     settling_residual, simplify, source_resistance, spread_pct, table_points,
-                                     vctrl_source, wider_delays, zero_crossing)
+from jelra.characterise.pump import (LOCK_DELAYS, LOCK_STEP, PERIOD, REFERENCE_LAG, START, charge, charge_gain,
+                                     cycle_charges, edge_times, edges, feedback_pulse, feedback_source, finer_delays,
+                                     inverter_delay, millivolts, overlap, periodic, pss_step, pulse, pulse_width,
+                                     ratio_error_steps, ratio_target, best_trim, realised_delays, schedule,
+                                     settling_residual, simplify, source_resistance, spread_pct, static_deck,
+                                     table_points, vctrl_source, wider_delays, zero_crossing)
 from jelra.measure.edges import crossings
 
 CASES = Path(__file__).parent / "cases"
@@ -471,3 +472,67 @@ def test_wider_delays_rejects_garbled_input():
         wider_delays([0.0, np.nan], [1e-15, 2e-15])
     with pytest.raises(ValueError):
         wider_delays([0.0, 30e-12], [1e-15])
+
+
+def test_finer_delays_fill_a_wide_bracket():
+    delays = [-30e-12, 0.0, 15e-12, 30e-12]
+    assert finer_delays(delays, [-1e-15, 2e-15, 4e-15, 6e-15]) == pytest.approx([-15e-12], abs=1e-18)
+    assert finer_delays([0.0, 60e-12], [-1e-15, 1e-15], step=15e-12) == pytest.approx([15e-12, 30e-12, 45e-12],
+                                                                                       abs=1e-18)
+    assert finer_delays([0.0, 50e-12], [1e-15, -1e-15], step=20e-12) == pytest.approx([50e-12 / 3, 100e-12 / 3],
+                                                                                      abs=1e-18)
+
+
+def test_finer_delays_none_when_the_bracket_is_a_step_or_missing():
+    delays = [-30e-12, 0.0, 15e-12, 30e-12]
+    assert finer_delays(delays, [-3e-15, -1e-15, 1e-15, 3e-15]) == []
+    assert finer_delays(delays, [1e-15, 2e-15, 3e-15, 4e-15]) == []
+    assert finer_delays(delays, [-1e-15, -2e-15, -3e-15, -4e-15]) == []
+
+
+def test_finer_delays_with_the_lock_delays_keep_the_step_at_the_crossing():
+    delays = np.array(LOCK_DELAYS)
+    line = lambda lag: 0.1 * (lag + 10e-12) / 1e-12 * 1e-15
+    both = np.sort(np.concatenate([delays, finer_delays(delays, line(delays))]))
+    assert np.max(np.diff(both)[(both[:-1] < -10e-12) & (both[1:] > -10e-12)]) == pytest.approx(LOCK_STEP)
+    assert zero_crossing(both, line(both)) == pytest.approx(-10e-12, abs=1e-16)
+
+
+def test_finer_delays_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        finer_delays([0.0, np.nan], [-1e-15, 2e-15])
+    with pytest.raises(ValueError):
+        finer_delays([30e-12, 0.0], [-1e-15, 2e-15])
+    with pytest.raises(ValueError):
+        finer_delays([0.0, 30e-12], [-1e-15, 2e-15], step=0.0)
+
+
+class FakeCorner:
+    name, vdd = "tt", 1.8
+
+    def preamble(self, *parents):
+        return "* models\n"
+
+
+def test_static_deck_sets_each_point_on_its_own_side():
+    deck = static_deck(FakeCorner(), sweeps=False, points=(0.5, 1.3))
+    lines = deck.splitlines()
+    down = lines.index("let idn_at_500 = -i(vout)")
+    up = lines.index("let iup_at_1300 = i(vout)")
+    assert lines[down - 2] == "alter vout dc=0.5" and lines[up - 2] == "alter vout dc=1.3"
+    assert down < lines.index("alter vup dc=1.8", down) < up
+    assert lines.index("alter vout dc=0.9", up) > up
+    assert "dc vout" not in deck and "idn_at" not in static_deck(FakeCorner(), sweeps=True)
+
+
+def test_millivolts_of_a_point():
+    assert millivolts(0.5) == 500 and millivolts(1.3) == 1300
+    with pytest.raises(ValueError):
+        millivolts(0.5004)
+    with pytest.raises(ValueError):
+        millivolts(-0.1)
+
+
+def test_periodic_needs_three_cycles_a_point():
+    with pytest.raises(ValueError):
+        periodic(FakeCorner(), Path("unused"), None, [(0.9, 0.0)], (4,), each=2)

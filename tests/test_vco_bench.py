@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from jelra.benches.vco import band_figures
-from jelra.characterise.oscillator import (curve, frequency_trace, lag_offsets, lock_gain, lock_point, remove_lag,
-                                           rising_crossings, slope, tune_capacitance)
+from jelra.characterise.oscillator import (curve, fixed_plan, frequency_trace, lag_offsets, lock_gain, lock_point,
+                                           remove_lag, rising_crossings, slope, tune_capacitance)
 
 STEP = 4e-12
 
@@ -250,3 +250,18 @@ def test_bracketed_needs_both_neighbours_inside_the_bank():
     assert not bracketed(table, 10)
     assert bracketed({0: None, 1: None}, 0)
     assert bracketed({14: None, 15: None}, 15)
+
+
+def test_fixed_plan_checks_the_middle_code_and_verifies_two_more():
+    check, points = fixed_plan([3, 5, 7, 9, 11, 13])
+    assert check == 9
+    assert points == {9: (0.55, 0.9, 1.25), 7: (0.7,)}
+    check, points = fixed_plan([3, 5, 7, 9, 11, 13, 15])
+    assert check == 9 and points == {9: (0.55, 0.9, 1.25), 7: (0.7,), 11: (1.1,)}
+
+
+def test_fixed_plan_without_verify_runs_the_lag_points_alone():
+    assert fixed_plan([4, 5, 6, 7, 8, 9, 10, 12], verify=False) == (8, {8: (0.55, 0.9, 1.25)})
+    assert fixed_plan([6], verify=True) == (6, {6: (0.55, 0.9, 1.25)})
+    with pytest.raises(ValueError):
+        fixed_plan([])

@@ -5,10 +5,11 @@ import sys
 import numpy as np
 
 from jelra import spice
-from jelra.characterise.pump import (HOLD_CYCLES, LOCK_DELAYS, LOCK_SETTLE_CYCLES, NAMES, NOMINAL_CODE, PERIOD, PSS_BOUND,
-                                     REPORTED_CYCLES, VMID, best_trim, charge_gain, cycle_charges, edge_times,
-                                     feedback_shape, hold_deck, periodic, pulse_width, ratio_error_steps, ratio_target,
-                                     settling_residual, spread_pct, static, wider_delays, zero_crossing)
+from jelra.characterise.pump import (HOLD_CYCLES, LOCK_DELAYS, LOCK_POINT_CYCLES, LOCK_SETTLE_CYCLES, LOCK_STEP,
+                                     NAMES, NOMINAL_CODE, PERIOD, PSS_BOUND, REPORTED_CYCLES, VMID, best_trim,
+                                     charge_gain, cycle_charges, edge_times, feedback_shape, finer_delays, hold_deck,
+                                     periodic, pulse_width, ratio_error_steps, ratio_target, settling_residual,
+                                     spread_pct, static, wider_delays, zero_crossing)
 
 
 def main():
@@ -21,7 +22,8 @@ def main():
         shape, divider_cpu = feedback_shape(corner, folder / "divider")
 
         points = [(VMID, delay) for delay in LOCK_DELAYS]
-        result = periodic(corner, folder / "periodic", shape, points, (NOMINAL_CODE,), LOCK_SETTLE_CYCLES)
+        result = periodic(corner, folder / "periodic", shape, points, (NOMINAL_CODE,), LOCK_SETTLE_CYCLES,
+                          LOCK_POINT_CYCLES)
         _, hold_cpu = spice.run(hold_deck(corner, shape), folder / "hold", "hold")
         held = spice.read_wrdata(folder / "hold" / "hold.dat", NAMES)
         hold_leak = cycle_charges(held["time"], held["i(vout)"], HOLD_CYCLES, 1)[0] / PERIOD
@@ -29,17 +31,17 @@ def main():
         lags = result["lag"]
         charges = result["charge"][NOMINAL_CODE]
         wider_cpu = 0.0
-        wider = wider_delays(LOCK_DELAYS, charges)
+        wider = wider_delays(LOCK_DELAYS, charges) or finer_delays(LOCK_DELAYS, charges)
         if wider:
             beyond = periodic(corner, folder / "wider", shape, [(VMID, delay) for delay in wider], (NOMINAL_CODE,),
-                              LOCK_SETTLE_CYCLES)
+                              LOCK_SETTLE_CYCLES, LOCK_POINT_CYCLES)
             wider_cpu = beyond["cpu"]
             lags = np.concatenate([lags, beyond["lag"]])
             charges = np.concatenate([charges, beyond["charge"][NOMINAL_CODE]])
             order = np.argsort(lags)
             lags, charges = lags[order], charges[order]
-            print(f"note: the charge kept one sign over the lock delays; lags from {wider[0] * 1e12:.0f} "
-                  f"to {wider[-1] * 1e12:.0f} ps were added")
+            print(f"note: the lock delays did not bracket the charge's zero {LOCK_STEP * 1e12:.0f} ps apart; lags "
+                  f"from {wider[0] * 1e12:.0f} to {wider[-1] * 1e12:.0f} ps were added")
         offset = zero_crossing(lags, charges)
         gain = charge_gain(lags, charges, offset)
         history = result["settle"][NOMINAL_CODE]

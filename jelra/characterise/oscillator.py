@@ -207,10 +207,11 @@ reset""" for code, voltages in points.items() for voltage in voltages]
             + "\n".join(runs) + "\n.endc\n")
 
 
-def tuning(corner, folder, codes=CODES, details=None):
+def tuning(corner, folder, codes=CODES, details=None, verify=True):
     """Tuning curve of each code at the corner: {code: (vtune, frequency in Hz)} over the window.
 
-    The ramp's lag is measured at fixed points of the middle code and removed from every curve.
+    The ramp's lag is measured at fixed points of the middle code and removed from every curve. With verify set,
+    two more codes get a fixed point each, which only check that removal.
     """
     codes = list(codes)
     log, seconds = spice.run(sweep_deck(corner, codes), folder, "vco_tuning")
@@ -224,11 +225,7 @@ def tuning(corner, folder, codes=CODES, details=None):
         if details is not None:
             details[code] = columns
 
-    check_code = codes[len(codes) // 2]
-    points = {check_code: CHECK_VOLTAGES}
-    if len(codes) >= 3:
-        points |= {code: (voltage,) for code, voltage in zip((codes[2], codes[-3]), VERIFY_VOLTAGES)
-                   if code != check_code}
+    check_code, points = fixed_plan(codes, verify)
     found, more = fixed_points(corner, folder, points)
     checks = {voltage: found[(check_code, voltage)] for voltage in CHECK_VOLTAGES}
     voltages, lags = lag_offsets(*raw[check_code], checks)
@@ -239,6 +236,19 @@ def tuning(corner, folder, codes=CODES, details=None):
         details["lags"] = dict(zip(voltages, lags))
         details["verify"] = {key: value for key, value in found.items() if key[0] != check_code}
     return table
+
+
+def fixed_plan(codes, verify=True):
+    """The code whose fixed points measure the ramp's lag, and the fixed points {code: voltages} to run."""
+    codes = list(codes)
+    if not codes:
+        raise ValueError("no codes to tune")
+    check_code = codes[len(codes) // 2]
+    points = {check_code: CHECK_VOLTAGES}
+    if verify and len(codes) >= 3:
+        points |= {code: (voltage,) for code, voltage in zip((codes[2], codes[-3]), VERIFY_VOLTAGES)
+                   if code != check_code}
+    return check_code, points
 
 
 def fixed_points(corner, folder, points):
@@ -396,7 +406,7 @@ def lock_table(corner, folder, divides, search=False, widen=3):
         if round_index == widen:
             raise ValueError(f"the lock bands were not bracketed after {widen} widenings of the sweep")
         found = {}
-        table |= tuning(corner, folder / f"sweep{round_index}", more, found)
+        table |= tuning(corner, folder / f"sweep{round_index}", more, found, verify=False)
         cpu += found.pop("cpu_seconds")
         details |= {code: columns for code, columns in found.items() if isinstance(code, int)}
         for divide in divides:

@@ -41,8 +41,11 @@ REFERENCE_LAG = EDGE / 2 + 5e-12
 
 DELAYS = (-100e-12, -50e-12, 0.0, 50e-12, 150e-12)
 VCTRLS = (0.5, 0.9, 1.3)
-# the drawn pump balances 60 ps late at ss, so the lags near lock reach 90 ps
-LOCK_DELAYS = (-30e-12, -15e-12, 0.0, 15e-12, 30e-12, 45e-12, 60e-12, 75e-12, 90e-12)
+# the drawn pump balances 12 to 62 ps late over the corners, so the lags near lock are 15 ps apart from 0 to
+# 75 ps, with one lag on the DN side
+LOCK_DELAYS = (-30e-12, 0.0, 15e-12, 30e-12, 45e-12, 60e-12, 75e-12)
+LOCK_STEP = 15e-12
+LOCK_POINT_CYCLES = 3
 # where the charge keeps one sign over the lock delays, the lag is stepped beyond them on the side of the crossing
 WIDER_STEP = 50e-12
 WIDER_POINTS = 6
@@ -199,6 +202,22 @@ def wider_delays(delays, charges, step=WIDER_STEP, points=WIDER_POINTS):
     if np.all(charges < 0):
         return [float(delays.max() + step * k) for k in range(1, points + 1)]
     return []
+
+
+def finer_delays(delays, charges, step=LOCK_STEP):
+    """Delays `step` apart inside the segment whose ends bracket the zero crossing, where that segment is wider
+    than `step`; an empty list where it is not, or where no segment brackets it."""
+    delays, charges = delays_and_charges(delays, charges)
+    if np.any(np.diff(delays) <= 0):
+        raise ValueError("delays must increase")
+    if not step > 0:
+        raise ValueError("the step must be positive")
+    change = np.nonzero(np.sign(charges[:-1]) != np.sign(charges[1:]))[0]
+    if change.size != 1:
+        return []
+    low, high = delays[change[0]], delays[change[0] + 1]
+    count = int(np.ceil((high - low) / step - 1e-6))
+    return [float(low + (high - low) * k / count) for k in range(1, count)]
 
 
 def charge_gain(delays, charges, at):
@@ -365,7 +384,7 @@ def code_lines(code, high):
 
 
 
-def static_deck(corner, sweeps=True):
+def static_deck(corner, sweeps=True, points=()):
     lines = [corner.preamble(), bias_lines(corner),
              "vup up 0 0\nvdn dn 0 0\nvhold hold 0 0\n",
              "vtrim0 trim0 0 0\nvtrim1 trim1 0 0\nvtrim2 trim2 0 0\n",
@@ -384,6 +403,18 @@ def static_deck(corner, sweeps=True):
     for code in range(8):
         control += code_lines(code, high) + ["op", f"let idn_code{code} = -i(vout)", f"print idn_code{code}"]
     control += code_lines(NOMINAL_CODE, high)
+
+    # Iup and Idn of the nominal code at single output voltages
+    for vctrl in points:
+        control += [f"alter vout dc={vctrl}", "op", f"let idn_at_{millivolts(vctrl)} = -i(vout)",
+                    f"print idn_at_{millivolts(vctrl)}"]
+    if points:
+        control += ["alter vdn dc=0", f"alter vup dc={high}"]
+    for vctrl in points:
+        control += [f"alter vout dc={vctrl}", "op", f"let iup_at_{millivolts(vctrl)} = i(vout)",
+                    f"print iup_at_{millivolts(vctrl)}"]
+    if points:
+        control += ["alter vup dc=0", f"alter vdn dc={high}", f"alter vout dc={VMID}"]
     if sweeps:
         control += [f"dc vout {VLOW - 0.05} {VHIGH + 0.05} 0.01", "let idn = -i(vout)", "wrdata sweep_dn.dat idn",
                     "alter vdn dc=0", f"alter vup dc={high}",
@@ -392,10 +423,24 @@ def static_deck(corner, sweeps=True):
     return "".join(lines)
 
 
-def static(corner, folder, sweeps=True):
-    text, cpu = spice.run(static_deck(corner, sweeps), folder, "static")
+def millivolts(vctrl):
+    value = round(vctrl * 1000)
+    if value < 0 or abs(vctrl * 1000 - value) > 1e-6:
+        raise ValueError(f"{vctrl} V is not a whole number of millivolts at or above zero")
+    return value
+
+
+def static(corner, folder, sweeps=True, points=()):
+    """Operating points of the pump: vmid's source resistance, Iup and Idn of every code at vmid, and where asked
+    the DC sweeps of Iup and Idn over the output voltage (sweep_up.dat, sweep_dn.dat) or their values at single
+    output voltages (iup_at and idn_at, keyed by volts)."""
+    text, cpu = spice.run(static_deck(corner, sweeps, points), folder, "static")
     names = ["vmid_low", "vmid_high", "iup"] + [f"idn_code{code}" for code in range(8)]
     values = spice.measures(text, names)
+    if points:
+        for side in ("iup", "idn"):
+            found = spice.measures(text, [f"{side}_at_{millivolts(vctrl)}" for vctrl in points])
+            values[f"{side}_at"] = {float(vctrl): found[f"{side}_at_{millivolts(vctrl)}"] for vctrl in points}
     values["vmid_ohm"] = source_resistance([-VMID_PROBE, VMID_PROBE], [values["vmid_low"], values["vmid_high"]])
     values["cpu"] = cpu
     return values
@@ -531,10 +576,13 @@ def realised_delays(data, spans, level):
     return np.array(lags)
 
 
-def periodic(corner, folder, shape, points, codes, settle=SETTLE_CYCLES):
+def periodic(corner, folder, shape, points, codes, settle=SETTLE_CYCLES, each=POINT_CYCLES):
     """Net charge per cycle in periodic steady state at each (vctrl, delay) point and code, after a settling
-    run aligned at 0.9 V on which the detector timing and the power are read."""
-    delays, levels, spans = schedule([(VMID, 0.0)] + list(points), settle)
+    run aligned at 0.9 V on which the detector timing and the power are read. Each point runs `each` cycles
+    and its value is the mean of the last two."""
+    if each < 3:
+        raise ValueError("a point needs three cycles or more, because its first cycle still carries the step")
+    delays, levels, spans = schedule([(VMID, 0.0)] + list(points), settle, each)
     _, cpu = spice.run(periodic_deck(corner, shape, delays, levels, codes), folder, "periodic")
     level = corner.vdd / 2
     result = {"cpu": cpu, "charge": {}, "settle": {}, "step": {}, "lag": None}
@@ -574,7 +622,8 @@ def table_points(delays, vctrls):
     return points
 
 
-def characterise(corner, folder, delays=DELAYS, vctrls=VCTRLS, codes=(NOMINAL_CODE,), currents=None, shaped=None):
+def characterise(corner, folder, delays=DELAYS, vctrls=VCTRLS, codes=(NOMINAL_CODE,), currents=None, shaped=None,
+                 each=POINT_CYCLES):
     """Net charge per reference cycle into vctrl in periodic steady state, over feedback delay, vctrl and code.
 
     currents and shaped take the static run and the feedback shape with its cpu time where the caller has them
@@ -602,7 +651,7 @@ def characterise(corner, folder, delays=DELAYS, vctrls=VCTRLS, codes=(NOMINAL_CO
     else:
         shape = shaped[0]
     points = table_points(delays, vctrls)
-    result = periodic(corner, folder / "periodic", shape, points, codes)
+    result = periodic(corner, folder / "periodic", shape, points, codes, each=each)
 
     step = max(result["step"].values())
     if step > PSS_BOUND:
@@ -626,4 +675,5 @@ def characterise(corner, folder, delays=DELAYS, vctrls=VCTRLS, codes=(NOMINAL_CO
 
 def static_offset(corner, folder):
     """Feedback lag in seconds at which the pump's net charge per cycle is zero in periodic steady state."""
-    return characterise(corner, folder, delays=LOCK_DELAYS, vctrls=(VMID,), codes=(NOMINAL_CODE,)).offset
+    return characterise(corner, folder, delays=LOCK_DELAYS, vctrls=(VMID,), codes=(NOMINAL_CODE,),
+                        each=LOCK_POINT_CYCLES).offset

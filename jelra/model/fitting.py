@@ -288,23 +288,29 @@ def pump_table(near, sweeps, vctrls=pump.VCTRLS):
     return ups, downs, boths, offset, icp, residual
 
 
-def static_sweeps(folder):
-    """Iup and Idn of the nominal code against the output voltage, from the static run's files."""
-    down = spice.read_wrdata(Path(folder) / "sweep_dn.dat", ["v-sweep", "idn"])
-    up = spice.read_wrdata(Path(folder) / "sweep_up.dat", ["v-sweep", "iup"])
-    return {"up": (up["v-sweep"], up["iup"]), "down": (down["v-sweep"], down["idn"])}
+def point_sweeps(currents):
+    """Iup and Idn of the nominal code against the output voltage, from the static run's single points."""
+    sweeps = {}
+    for side, name in (("up", "iup_at"), ("down", "idn_at")):
+        voltages = sorted(currents[name])
+        sweeps[side] = (np.array(voltages), np.array([currents[name][vctrl] for vctrl in voltages]))
+    return sweeps
 
 
 def near_balance(corner, folder, currents, shaped):
-    """The periodic table at vmid over the lock delays, widened where the charge keeps one sign."""
+    """The periodic table at vmid over the lock delays, run again with more delays where the charge keeps one
+    sign over them or where the lags that bracket its zero lie further apart than the lock step."""
     near = pump.characterise(corner, folder, delays=pump.LOCK_DELAYS, vctrls=(VMID,), codes=(TRIM_CODE,),
-                             currents=currents, shaped=shaped)
-    wider = pump.wider_delays(near.delays, near.charge[TRIM_CODE][0])
-    if not wider:
+                             currents=currents, shaped=shaped, each=pump.LOCK_POINT_CYCLES)
+    charges = near.charge[TRIM_CODE][0]
+    more = pump.wider_delays(near.delays, charges) or pump.finer_delays(near.delays, charges)
+    if not more:
         return near
-    delays = np.sort(np.concatenate([pump.LOCK_DELAYS, wider]))
-    return pump.characterise(corner, Path(folder) / "wider", delays=delays, vctrls=(VMID,), codes=(TRIM_CODE,),
-                             currents=currents, shaped=shaped)
+    delays = np.sort(np.concatenate([pump.LOCK_DELAYS, np.asarray(more) - (near.delays[0] - pump.LOCK_DELAYS[0])]))
+    again = pump.characterise(corner, Path(folder) / "more", delays=delays, vctrls=(VMID,), codes=(TRIM_CODE,),
+                              currents=currents, shaped=shaped, each=pump.LOCK_POINT_CYCLES)
+    again.cpu_s += near.cpu_s
+    return again
 
 
 def fit(corner, folder, table, details, ctune_code):
@@ -318,10 +324,10 @@ def fit(corner, folder, table, details, ctune_code):
     tank = fit_tank(table)
     ctune = oscillator.tune_capacitance(details[ctune_code])
 
-    currents = pump.static(corner, folder / "static", sweeps=True)
+    currents = pump.static(corner, folder / "static", sweeps=False, points=pump.VCTRLS)
     shaped = pump.feedback_shape(corner, folder / "divider")
     near = near_balance(corner, folder / "pump", currents, shaped)
-    up, down, both, offset, icp, residual = pump_table(near, static_sweeps(folder / "static"))
+    up, down, both, offset, icp, residual = pump_table(near, point_sweeps(currents))
     cpu["pump"] = currents["cpu"] + shaped[1] + near.cpu_s
 
     (r1, c1, c2), cpump, vmid, cpu["filter"] = read_filter(folder / "filter", corner, ctune)
