@@ -37,7 +37,8 @@ Parts
        each tabulated against vctrl. The DN side is scaled by Idn(code)/Idn(4) for the trim code. The pump's
        output capacitance sits on vctrl.
      - the net charge per reference cycle against feedback delay near balance at 0.9 V and trim code 4, in
-       periodic steady state (``jelra.characterise.pump.characterise``), the static Iup and Idn against vctrl, and
+       periodic steady state (``jelra.characterise.pump.characterise``), Iup and Idn at each vctrl of the table
+       from operating points, and
        Idn of each code
    * - Hold path
      - While hold is high, the pump is off and vctrl is tied to vmid through the vmid source resistance. While
@@ -71,7 +72,7 @@ Pump
    max(0, d) + t_PFD + t_inv and DN from d to max(0, d) + t_PFD. With t_up, t_dn and t_both the times that
    UP alone, DN alone and both are on, the net charge per cycle is Q = Iu·t_up − Id·t_dn + Ib·t_both. At each
    vctrl of the table, Iu, Id and Ib are fitted to the measured Q(d) by least squares weighted by
-   1/(1 + |d − d0|/50 ps) and held to Q(d0) = 0 at the measured zero crossing d0. The model therefore settles
+   1/(1 + \|d − d0\|/50 ps) and held to Q(d0) = 0 at the measured zero crossing d0. The model therefore settles
    at the pump bench's static offset and has its gain near lock. Icp for the loop equations is the slope of the
    measured Q(d) at its zero crossing at 0.9 V.
 
@@ -95,7 +96,7 @@ Runs
    * - Call
      - Use
    * - ``fit(corner, folder, table, details, ctune_code)``
-     - fits the tank to the caller's tuning curves, and runs the pump's static operating points and sweeps, the
+     - fits the tank to the caller's tuning curves, and runs the pump's static operating points, the
        divider's feedback pulse, the periodic charge table near balance and the filter AC runs at the corner;
        returns a ``Fit``
    * - ``typical_fit()``
@@ -131,14 +132,98 @@ lock bands come from a guess: three fixed points at 0.9 V (codes 0, 8 and 15) gi
 code, from which the band nearest each target and the codes that the logic's band search would visit follow. The
 ramp sweep then runs those codes and the neighbours of each lock band, and widens where the band found has a
 neighbour that was not run. The model bench sweeps the search codes and the lock bands (eight codes at tt), the
-loop bench the lock bands of N = 30 and 31 and their neighbours, and the spur bench those of N = 30.
+loop bench the lock bands of N = 30 and 31 and their neighbours, and the spur bench those of N = 30. The ramp's lag
+is taken from three fixed points of the middle code swept. The two further fixed points with which the vco bench
+checks the lag's removal are not run here, because no figure of these benches reads them. The tables are the same
+without them, and the tuning takes about 10 s less at tt (116 s before, 105 s after, pair below).
 
-The pump's charge table is taken near balance only: nine feedback delays from −30 to 90 ps at 0.9 V and trim
-code 4, widened by 50 ps steps where the charge keeps one sign. The static sweeps of Iup and Idn give the change
-with vctrl. At tt the fit took 333 CPU seconds: 116 s for the tuning of eight codes, 215 s for the pump (static
-runs, the divider's pulse and the periodic table) and 1.4 s for the filter (model bench at tt on commit ff017e8,
-extracted detector and pump). The static offset, 26.58 ps, equals that of the former fit over three vctrl and
-fourteen delays to the digits given, and the fitted currents at 0.9 V differ from it by under 2 %.
+The pump's charge table is taken near balance only, at 0.9 V and trim code 4: seven feedback delays, −30 ps and
+0 to 75 ps in 15 ps steps, after 20 settling cycles at 0 ps, each delay held for three cycles and read as the mean
+of its last two. The drawn pump balances 12 to 62 ps late over the corners, so its zero lies where the delays are
+15 ps apart, and Icp and the offset come from two points 15 ps apart. Where the charge keeps one sign over the
+seven delays, the table is run again with six more delays 50 ps apart on the side of the crossing, and where the
+two delays that bracket the zero lie more than 15 ps apart (a zero between −30 and 0 ps), it is run again with
+that segment filled at 15 ps. Iup and Idn at the other vctrl of the model's table (0.5 and 1.3 V) come from
+operating points of the static run, which are the values that the DC sweeps gave there to ten digits and take
+5 s in place of the sweeps' 75 s at tt. The pump bench keeps the sweeps, because its compliance rows need the whole
+window.
+
+Three cycles a delay are enough because only the first cycle at a new delay carries the step. In the table of the
+former fit at tt (four cycles a delay) the first cycle lies 0.10 to 0.15 fC from the fourth, and 0.28 fC on the
+first delay after the settling run, which is a 30 ps step. The second cycle lies within 0.005 fC of the fourth,
+and 0.032 fC (0.3 ps) on that first delay. A fit of the former table's second and third cycles moves the offset by
+0.02 ps and Icp by 0.01 %. Of the nine delays of the former fit, −15 and 90 ps are left out. Without them the fit
+of the same table moves UP alone and DN alone by under 0.8 % and the current with both on by 1.1 %, and it misses
+the whole table by 0.113 fC against 0.099 fC. Leaving out 75 ps as well moves UP alone by 6 %, and taking −15 ps
+in place of −30 ps raises the miss to 0.150 fC.
+
+The pair below is the model bench at tt on the commit before the lean fit (dba389e) and on the lean fit (57ac67c),
+one run each with the detector and pump extracted. Every figure is model-fitted on the extracted
+detector and pump, and the jitter is an estimate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (tt)
+     - Former fit (dba389e)
+     - Lean fit (57ac67c)
+   * - Pump delays and cycles a delay
+     - 9 (−30 to 90 ps), 4
+     - 7 (−30, 0 to 75 ps), 3
+   * - Static offset, feedback lagging (ps)
+     - 26.578
+     - 26.561
+   * - Icp, the charge slope at the zero crossing (µA)
+     - 104.03
+     - 103.81
+   * - UP alone, DN alone, both on at 0.9 V (µA)
+     - 95.92, 114.49, −7.50
+     - 95.23, 114.06, −7.41
+   * - UP alone at 0.5 and 1.3 V (µA)
+     - 95.99, 95.81
+     - 95.30, 95.12
+   * - DN alone at 0.5 and 1.3 V (µA)
+     - 113.90, 114.88
+     - 113.48, 114.46
+   * - Largest error of the pump fit over its own table (``pump_fit_error_fc``, fC)
+     - 0.101
+     - 0.108
+   * - Largest error of the pump fit over the former table (fC)
+     - 0.101
+     - 0.125
+   * - t_PFD, t_inv (ps)
+     - 308.40, 47.89
+     - 308.40, 47.89
+   * - Bandwidth, N = 30 and 31 (MHz)
+     - 1.6771, 1.8373
+     - 1.6736, 1.8333
+   * - Phase margin, N = 30 and 31 (deg)
+     - 63.774, 63.973
+     - 63.767, 63.970
+   * - Cold start to lock, N = 30 and 31 (µs)
+     - 16.095, 16.307
+     - 16.095, 16.295
+   * - Integrated jitter, N = 30 (ps rms, estimate)
+     - 0.9435
+     - 0.9455
+   * - CPU of the pump fit (s)
+     - 209.8
+     - 109.6
+   * - CPU of the bench (s)
+     - 453.0
+     - 342.5
+
+The lean fit's cold start at N = 31 locks two reference cycles earlier. Of the pump fit's 110 s, the periodic
+table takes 92 s (120 s before), the divider's pulse 12 s and the static run 5 s (79 s before).
+
+The pump bench takes the same seven delays and three cycles a delay after its own 32 settling cycles. At tt (one
+run on each commit) its static offset moved from 26.59 to 26.62 ps and its charge gain from 0.1041 to
+0.1042 fC/ps. ``pss_step_fc`` rose from 0.0019 to 0.0175 fC against the bound of 0.1 fC, set now by the first
+delay after the settling run. The hold leakage (2.094 nA), the compliance of Iup and Idn (0.389 and 1.373 %) and
+the settling record (offset at cycle 31 27.46 and 27.44 ps) are the same, and the bench took 233 CPU seconds in
+place of 254. It keeps the DC sweeps for its compliance rows. Every point of those sweeps falls back to gmin
+stepping (about 500 iterations a point, 75 s of the bench at tt), and a run with ``itl2`` raised to 500 did no
+better.
 
 Every run fits R1, C1 and C2 on its own netlist (two AC runs, a few seconds), so a change of the filter, as in
 the planted fault ``model_filter_c1``, reaches the model's figures directly.
@@ -177,10 +262,10 @@ a step on average and the loop balances the digital edge, so a coarse step in tr
 Results
 -------
 
-Model bench (``python3 -m jelra.benches.model`` through ``signoff sim``), every block fitted at the corner from the
-schematic netlists, with the loop filter of R1 = 17.5 kΩ and 0.5 pF of drawn C2, the oscillator's filtered tail
-bias and the logic's oscillator-start wait of 640 reference cycles. Bandwidth and phase margin are the loop
-equations at the lock point that the logic's band search reached in the cold start of each N.
+Model bench (``python3 -m jelra.benches.model`` through ``signoff sim``), one run at each corner on commit 57ac67c,
+every part fitted at the corner with the detector and pump extracted and the other cells schematic. Bandwidth and
+phase margin are the loop equations at the lock point that the logic's band search reached in the cold start of
+each N.
 
 .. list-table::
    :header-rows: 1
@@ -192,34 +277,34 @@ equations at the lock point that the logic's band search reached in the cold sta
      - ff
    * - Bandwidth, N = 30 and 31 (MHz)
      - 1.2 to 2.4
-     - 1.975, 2.081
-     - 1.751, 1.881
-     - 2.095, 2.241
+     - 1.674, 1.833
+     - 1.603, 1.679
+     - 1.882, 1.993
    * - Phase margin, N = 30 and 31 (deg)
      - ≥ 55
-     - 64.90, 64.90
-     - 61.17, 60.79
-     - 61.10, 60.92
+     - 63.77, 63.97
+     - 59.71, 59.51
+     - 59.41, 59.67
    * - Cold start to lock, N = 30 and 31 (µs)
      - ≤ 20
-     - 16.14, 16.21
-     - 16.26, 17.08
-     - 15.80, 15.93
+     - 16.09, 16.29
+     - 17.03, 16.54
+     - 15.73, 15.80
    * - Band kept by the logic, N = 30 and 31
      -
-     - 9, 6
-     - 7, 4
-     - 11, 7
+     - 9, 5
+     - 7, 5
+     - 10, 6
    * - Kvco at the lock point, N = 30 and 31 (MHz/V)
      -
-     - 121.1, 131.8
-     - 118.8, 132.1
-     - 120.5, 133.6
+     - 122.2, 138.7
+     - 118.5, 128.4
+     - 122.5, 134.5
    * - Integrated jitter, 10 kHz to 40 MHz, N = 30 (ps rms, estimate)
-     - ≤ 1.5
-     - 0.79
-     - not run
-     - not run
+     - ≤ 1.5 at tt
+     - 0.95
+     - 0.60 (not judged)
+     - 1.52 (not judged)
 
 The first run of the bench, on the earlier filter (R1 = 19 kΩ, 1.2 pF of drawn C2), missed two rows: the phase
 margin at ss, N = 31 (54.55°), because the idle pump adds 0.97 pF on vctrl at ss on top of the 0.73 pF vtune input,
@@ -229,12 +314,14 @@ placed every corner inside both limits with that change, and the rows above are 
 2.33 ps of jitter at tt, almost all from the oscillator, before the oscillator's tail bias was filtered
 (``doc/vco.rst``).
 
-At ff, N = 30, the logic kept band 11 (vtune 1.17 V at lock), one band below the code whose fitted frequency at
-mid-tune lies nearest the target (10). Both lie within half a band step and one count of the target, which the
-search allows.
+At tt and ff, N = 31, the logic kept the band one below the code whose fitted frequency at mid-tune lies nearest
+the target (6 at tt, 7 at ff). Both lie within half a band step and one count of the target, which the search
+allows. In the other cold starts the two agree. In every cold start vctrl at the end of the run lies within 0.1 mV
+of the lock point that the tank equation gives.
 
-The jitter is an estimate of ``jelra.noise`` from simulated sensitivities and device noise, taken at tt only. Of
-its 0.79 ps, the oscillator gives 0.75 ps and the pump 0.23 ps.
+The jitter is an estimate of ``jelra.noise`` from simulated sensitivities and device noise. Of its 0.95 ps at tt,
+the oscillator gives 0.90 ps and the pump 0.26 ps. The noise budget runs at every corner, at the lock point of
+N = 30 that the bench's own sweep finds. Its row is judged at tt alone.
 
 Fitted values:
 
@@ -245,98 +332,153 @@ Fitted values:
      - tt
      - ss
      - ff
-   * - Largest error of the tank fit over the four measured curves (MHz)
-     - 6.0
-     - 14.2
-     - 3.1
+   * - Codes swept (band search and lock bands)
+     - 8
+     - 6
+     - 9
+   * - Largest error of the tank fit over the measured curves (MHz)
+     - 1.59
+     - 4.60
+     - 1.76
    * - vtune input capacitance (pF)
      - 0.905
      - 0.729
      - 1.122
    * - R1 (kΩ), C1 (pF), C2 with the vtune input and pump (pF)
-     - 17.45, 30.13, 1.570
-     - 20.76, 33.74, 2.291
-     - 14.53, 26.67, 1.883
+     - 17.44, 30.20, 1.698
+     - 20.86, 33.79, 2.596
+     - 14.53, 26.75, 2.066
    * - Icp, the charge slope at the zero crossing (µA)
-     - 124.8
-     - 93.1
-     - 155.1
+     - 103.8
+     - 84.8
+     - 135.6
    * - Static offset, feedback lagging (ps)
-     - −2.6
-     - 25.5
-     - −5.0
+     - 26.56
+     - 61.72
+     - 11.85
    * - t_PFD, t_inv (ps)
-     - 310.0, 41.2
-     - 430.8, 54.7
-     - 240.3, 28.6
+     - 308.4, 47.9
+     - 401.3, 62.0
+     - 237.3, 34.0
    * - Largest error of the pump fit over the table (fC)
-     - 0.48
-     - 0.14
-     - 0.29
-
-In every other cold start the band that the logic kept equals the code whose fitted frequency at mid-tune lies
-nearest the target, and vctrl at the end of the run lies within 1 mV of the lock point that the tank equation gives.
-
-The noise budget runs at every corner, at the lock point of N = 30 that the bench's own sweep finds. Its row is judged at tt alone.
+     - 0.108
+     - 0.064
+     - 0.034
 
 CPU
 ---
 
-The bench fits the model at its own corner. Its CPU seconds (``cpu_s`` and its parts, one run at each corner with
-``signoff sim signoff/jelra.toml model`` on commit ff017e8, detector and pump extracted, the machine shared with
-other runs):
+The bench fits the model at its own corner. Its CPU seconds (``cpu_s`` and its parts) come from one run at each
+corner of ``signoff sim signoff/jelra.toml model`` on the commit before the lean fit (dba389e) and one on the lean
+fit (57ac67c), detector and pump extracted, on a machine shared with other runs, so a part that did not change can
+differ by 10 % from run to run.
 
 .. list-table::
    :header-rows: 1
 
    * - Part
-     - tt
-     - ss
-     - ff
-   * - Codes swept (band search and lock bands)
-     - 8
-     - 6
-     - 9
+     - tt, dba389e
+     - tt, 57ac67c
+     - ss, dba389e
+     - ss, 57ac67c
+     - ff, dba389e
+     - ff, 57ac67c
    * - Tuning curves and fixed points (fit)
      - 116
-     - 91
-     - 146
-   * - Pump static runs, feedback pulse and charge table near balance (fit)
-     - 215
-     - 180
-     - 236
+     - 105
+     - 84
+     - 84
+     - 144
+     - 148
+   * - Pump static run, feedback pulse and charge table near balance (fit)
+     - 210
+     - 110
+     - 175
+     - 93
+     - 260
+     - 131
    * - Filter AC runs (fit)
+     - 1.2
      - 1.4
-     - 1.8
-     - 1.6
+     - 2.0
+     - 2.2
+     - 1.3
+     - 1.5
    * - Logic build (Verilator)
-     - 7.8
-     - 7.9
-     - 9.2
+     - 7.1
+     - 7.6
+     - 10.3
+     - 9.0
+     - 8.1
+     - 8.0
    * - Two cold starts, 21 µs each
-     - 52
      - 53
-     - 58
+     - 52
+     - 55
+     - 63
+     - 61
+     - 56
    * - Noise budget
-     - 76
+     - 66
+     - 67
+     - 67
      - 71
-     - 88
+     - 92
+     - 83
    * - Total
-     - 468
-     - 405
-     - 539
+     - 453
+     - 343
+     - 394
+     - 322
+     - 565
+     - 426
 
-The former fit took 435 to 461 s for the pump alone, because its charge table ran fourteen delays at three vctrl.
-The table near balance at 0.9 V with the static sweeps for the other vctrl halves that. The noise budget takes its
-lock point from the bench's own sweep and no longer sweeps three codes of its own (292 s at tt before).
+In the whole CI run of commit 04d445b the bench took 658, 530 and 708 s at tt, ss and ff on a busier machine. The
+codes swept are 8, 6 and 9. Of the noise budget at tt, the two kicked oscillator runs take 49 s, the detector timing
+run 8 s, the frozen points 5 s and the pump's noise 4 s.
+
+The same pair at ss and ff, each figure the former fit's and then the lean fit's:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss
+     - ff
+   * - Static offset (ps)
+     - 61.56, 61.72
+     - 11.83, 11.85
+   * - Icp (µA)
+     - 84.53, 84.79
+     - 135.39, 135.60
+   * - Largest error of the pump fit over its own table (fC)
+     - 0.057, 0.064
+     - 0.041, 0.034
+   * - Bandwidth, N = 30 and 31 (MHz)
+     - 1.598, 1.674; 1.603, 1.679
+     - 1.879, 1.990; 1.882, 1.993
+   * - Phase margin, N = 30 and 31 (deg)
+     - 59.72, 59.52; 59.71, 59.51
+     - 59.40, 59.66; 59.41, 59.67
+   * - Cold start to lock, N = 30 and 31 (µs)
+     - 17.03, 16.53; 17.03, 16.54
+     - 15.73, 15.80; 15.73, 15.80
+   * - Integrated jitter, N = 30 (ps rms, estimate)
+     - 0.601, 0.599
+     - 1.521, 1.519
+
+An earlier fit took 435 to 461 s for the pump alone, because its charge table ran fourteen delays at three vctrl.
+The table near balance at 0.9 V with the static sweeps for the other vctrl halved that, and the lean fit halves it
+again. The noise budget takes its lock point from the bench's own sweep and no longer sweeps three codes of its own
+(292 s at tt before).
 
 Planted fault
 -------------
 
-``tests/faults/model_filter_c1.patch`` draws the eight C1 units of ``jelra_lpf`` with half their side. At tt the
-filter AC run of the patched netlist fits C1 = 7.66 pF, and with the tt fit's Icp and Kvco at the two lock points
-the loop equations give a phase margin of 35.8° (N = 30) and 36.3° (N = 31), far under 55°. The check was made
-from the fit and the AC run, not by a whole bench run under the patch.
+``tests/faults/model_filter_c1.patch`` draws the eight C1 units of ``jelra_lpf`` with half their side. The model
+bench at ss with the patch applied (scratch copy of commit 57ac67c, lean fit) fits C1 = 8.61 pF and gives a phase
+margin of 34.69° (N = 30) and 35.12° (N = 31), far under 55°, so the row ``phase_margin`` fails. Its bandwidth rises
+to 1.77 and 1.83 MHz, and both cold starts still lock (16.34 and 17.06 µs). That run took 309 CPU seconds.
 
 Limits of the model
 -------------------
@@ -348,9 +490,9 @@ transistors.
 
 The pump is fitted with three currents and the t_inv delay of UP. Between the measured delays it is piecewise
 linear, while the transistors' charge curve is smooth. Icp is the local slope at the zero crossing, taken from
-the pump bench's points 15 ps apart near lock. Because the transistor loop settles with the feedback a few
-picoseconds ahead, on the DN side of the curve, this slope lies between Iup and Idn, well above the 100 µA of
-the design.
+the two delays of the table, 15 ps apart, that bracket it. Near lock both switches are on for part of the cycle,
+so this slope lies between Iup and Idn (103.8 µA at tt against 99.6 and 130.5 µA). The model's pump is right
+near lock and over the delays of the table, and beyond them it follows the three fitted currents.
 
 The oscillator starts at once on en, with no amplitude build-up, and vmid steps to its value on en with no bias
 settling. The logic's own bias and start waits (1.5 µs) cover both.
