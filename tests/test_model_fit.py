@@ -207,7 +207,8 @@ def test_pump_table_recovers_currents_and_carries_them_along_vctrl():
 def test_point_sweeps_sort_the_static_points():
     currents = {"iup_at": {1.3: 96e-6, 0.5: 104e-6, 0.9: 100e-6}, "idn_at": {0.9: 130e-6, 1.3: 140e-6, 0.5: 120e-6}}
     sweeps = point_sweeps(currents)
-    assert sweeps["up"][0] == pytest.approx([0.5, 0.9, 1.3]) and sweeps["up"][1] == pytest.approx([104e-6, 100e-6, 96e-6])
+    assert sweeps["up"][0] == pytest.approx([0.5, 0.9, 1.3])
+    assert sweeps["up"][1] == pytest.approx([104e-6, 100e-6, 96e-6])
     assert sweeps["down"][1] == pytest.approx([120e-6, 130e-6, 140e-6])
     assert vctrl_scaled((0.5, 1.3), sweeps["down"], 65e-6) == pytest.approx([60e-6, 70e-6], rel=1e-9)
     with pytest.raises(KeyError):
