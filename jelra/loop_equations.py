@@ -88,6 +88,23 @@ class Loop:
         return step * response
 
 
+def settling_cycles(loop, step, band, period, limit=20000):
+    """Reference cycles after a phase step from which the error stays within +-band, sampled a period apart.
+
+    Raises when the loop is not a Loop or its error is still outside the band after limit cycles.
+    """
+    if not isinstance(loop, Loop):
+        raise ValueError(f"settling_cycles needs a Loop, not {type(loop).__name__}")
+    for name, value in (("step", step), ("band", band), ("period", period)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ValueError(f"{name} must be finite and positive, not {value!r}")
+    error = loop.phase_error_step(np.arange(limit) * period, step)
+    outside = np.flatnonzero(~(np.abs(error) <= band))
+    if outside.size and outside[-1] == limit - 1:
+        raise ValueError(f"the phase error is still outside +-{band:.3g} after {limit} cycles")
+    return int(outside[-1] + 1) if outside.size else 0
+
+
 def _root(function, low, high):
     return math.exp(optimize.brentq(lambda x: function(math.exp(x)), math.log(low), math.log(high), xtol=1e-12))
 

@@ -111,6 +111,7 @@ def pwl_waveform(text):
 
 LOCK_CYCLE = 80
 STEP_CYCLE = LOCK_CYCLE + 1
+CAP = 320
 
 
 def feedback_edges(errors):
@@ -121,7 +122,7 @@ def feedback_edges(errors):
     return fb[np.isfinite(fb)]
 
 
-def criterion_deck(fb, wide=(), cap=loop.SETTLE_CAP_CYCLES):
+def criterion_deck(fb, wide=(), cap=CAP):
     """The settling run's control section on ideal sources: lock half a nanosecond after the edge of LOCK_CYCLE,
     fb from given edges and wide high over given (start, stop) spans."""
     control = loop.stepped_control("", VDD, loop.SETTLE_MAX_STEP, cap)
@@ -151,12 +152,13 @@ rload3 wide 0 1k
 """
 
 
-def run_criterion(folder, fb, wide=(), cap=loop.SETTLE_CAP_CYCLES):
+def run_criterion(folder, fb, wide=(), cap=CAP):
     path = folder / "criterion.sp"
     path.write_text(criterion_deck(fb, wide, cap))
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     assert done.returncode == 0, log[-2000:]
+    (folder / "criterion.log").write_text(log)
     return loop.settle_timing(log)
 
 
@@ -166,7 +168,7 @@ def errors_after_step(cycles, late_until, early=20e-12, late=220e-12):
     return errors
 
 
-def first_settled(errors, quiet_from=None, windows=3, drift=loop.SETTLE_DRIFT - loop.SETTLE_GUARD):
+def first_settled(errors, quiet_from=None, windows=3, drift=loop.SETTLE_DRIFT):
     """Cycles after the step of the first check whose last 32 cycles lie within the spread, whose last windows of
     32 cycles have means within the drift of the window before each and, with quiet_from, whose last 64 cycles
     start after that cycle."""
@@ -260,18 +262,3 @@ def test_drift_known_answer_in_either_direction():
     assert loop.settle_drift(falling) == pytest.approx((-3e-12, -1e-12))
     with pytest.raises(ValueError, match="at least"):
         loop.settle_drift(loop.edges.PhaseErrors(ref=errors.ref[:90], error=rising[:90], count=count[:90]))
-
-
-def test_a_drift_just_inside_the_bound_holds_the_run_until_the_guard_is_met(tmp_path):
-    """The error falls by 2.95 ps every 32 cycles for 120 cycles and then holds: inside the 3 ps bound, outside
-    the bound less the guard, so the run goes on past the end of the fall. ngspice's meas keeps about eight
-    digits, so the section reads each edge to about 0.1 ps at a microsecond and read this drift as 2.82 to
-    2.96 ps."""
-    errors = errors_after_step(360, 20)
-    ramp = STEP_CYCLE + 20 + np.arange(120)
-    errors[ramp] = 20e-12 - (ramp - ramp[0]) * 2.95e-12 / loop.LOCK_CYCLES
-    errors[ramp[-1] + 1:] = errors[ramp[-1]]
-    timing = run_criterion(tmp_path, feedback_edges(errors))
-    unguarded = first_settled(errors, drift=loop.SETTLE_DRIFT)
-    assert timing["cycles_after_step"] == first_settled(errors) > unguarded
-    assert timing["cycles_after_step"] > 20 + 120

@@ -14,7 +14,7 @@ PERIOD = loop.PERIOD
 
 def run(counts, charge, power=0.02, switch=40.13e-9):
     return {"counts": np.array(counts), "charge_v": charge, "power": power, "cpu": 100.0, "switch": switch,
-            "first_error": 50e-12}
+            "first_error": 50e-12, "hold_release": 9.5e-9, "vctrl_switch": 0.4e-3, "vctrl_lead": 0.6e-3}
 
 
 def test_ten_cycles_known_answer():
@@ -51,11 +51,18 @@ def test_runs_switched_at_different_edges_fail():
 
 # the ten-cycle deck's switch on ideal sources
 
-def switch_circuit(first_fb):
-    """The reference network of the ten-cycle circuit, with fb a pulse train of the reference period."""
+def switch_circuit(first_fb, vtune=1.0, vmid=0.9):
+    """The reference network and hold of the ten-cycle circuit, with fb a pulse train of the reference period,
+    vctrl behind 1 kohm from a source at vtune + 0.2 V and vmid behind 15 kohm from a source at vmid."""
     return f"""* ten-cycle switch
 vfb fb 0 pulse(0 {VDD} {first_fb:.6e} {loop.EDGE:.3e} {loop.EDGE:.3e} 1e-9 {PERIOD:.6e})
 rfb fb 0 1k
+{loop.hold_lines(VDD, vtune)}
+vpull pull 0 {vtune + 0.2}
+rpull pull vctrl 1k
+vbias bias 0 {vmid}
+rbias bias xpll.vmid 15k
+cvctrl vctrl 0 1p
 vrefpulse refpulse 0 pulse(0 {VDD} 1 {loop.EDGE:.3e} {loop.EDGE:.3e} {PERIOD / 2 - loop.EDGE:.6e} {PERIOD:.6e})
 rrefpulse refpulse refsource 1e9
 efbcopy fbcopy 0 fb 0 1

@@ -12,7 +12,8 @@ fb and fbclk:
 - whole: the oscillator, its coil, the clock buffer, the dividers and the converter clock driver with its load on
   transistors, which is the whole loop.
 
-The tunings and the pump's offset come from the loop bench's own fit at the corner.
+The tuning of N = 30 and the pump's offset come from the loop bench's own fit at the corner, which here tunes only
+N = 30, and the run's cap after the step from the fitted loop equations.
 """
 
 import sys
@@ -62,12 +63,12 @@ xload clkp clkn 0 converter_clock_load"""
     return loop.Feedback(parents, "", lines, (), tank)
 
 
-def run_form(corner, folder, tuning, offset, form):
+def run_form(corner, folder, tuning, offset, cap, form):
     if form == "behavioural":
-        figures, _, _, faults = loop.settle(corner, folder / form, tuning, offset)
+        figures, _, _, faults = loop.settle(corner, folder / form, tuning, offset, cap)
     else:
         part = carrier_feedback if form == "carrier" else whole_feedback
-        figures, _, _, faults = loop.settle(corner, folder / form, tuning, offset, max_step=TRANSISTOR_STEP,
+        figures, _, _, faults = loop.settle(corner, folder / form, tuning, offset, cap, max_step=TRANSISTOR_STEP,
                                             form=part, lock_cycles=ACQUIRE_CYCLES)
     return figures, faults
 
@@ -75,13 +76,15 @@ def run_form(corner, folder, tuning, offset, form):
 def main():
     corner = spice.Corner()
     folder = corner.folder
-    tuning, fit = loop.corner_fit(corner, folder)
+    tuning, fit = loop.corner_fit(corner, folder, (loop.DIVIDE,))
     offset = fit.offset
-    figures = {"band_code": tuning[30].band, "vtune_preset_v": tuning[30].vtune, "static_offset_ps": offset * 1e12,
-               "fit_cpu_s": sum(fit.cpu.values())}
+    cap, within = loop.fitted_cap(fit, tuning[loop.DIVIDE])
+    figures = {"band_code": tuning[loop.DIVIDE].band, "vtune_preset_v": tuning[loop.DIVIDE].vtune,
+               "static_offset_ps": offset * 1e12, "fit_cpu_s": sum(fit.cpu.values()), "settle_cap_cycles": cap,
+               "equations_settled_cycles": within}
     failures = []
     with ProcessPoolExecutor(max_workers=len(FORMS)) as pool:
-        jobs = {form: pool.submit(run_form, corner, folder, tuning[30], offset, form) for form in FORMS}
+        jobs = {form: pool.submit(run_form, corner, folder, tuning[loop.DIVIDE], offset, cap, form) for form in FORMS}
         for form, job in jobs.items():
             try:
                 settled, faults = job.result()

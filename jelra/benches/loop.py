@@ -2,6 +2,7 @@
 reference cycles of the whole loop on transistors at N = 31."""
 
 import csv
+import math
 import re
 import subprocess
 import sys
@@ -11,6 +12,7 @@ from typing import NamedTuple
 import numpy as np
 
 from jelra import spice
+from jelra.loop_equations import settling_cycles
 from jelra.measure import edges
 from jelra.characterise import oscillator
 from jelra.model import fitting
@@ -32,13 +34,10 @@ SETTLE_START = 2e-9
 SETTLE_MAX_STEP = 20e-12
 LOCK_CAP_CYCLES = 200
 SETTLE_CHUNK = 4
-SETTLE_CAP_CYCLES = 320
 SETTLE_TAIL = 1.2
 SETTLE_DRIFT = 3e-12
-# the control section ends the run only this far inside the spread and drift bounds, so that the bench's own
-# measurement of the recorded waveforms meets them too: ngspice's meas keeps about eight digits, so it reads each
-# edge to about 0.1 ps at a microsecond, and a drift of 2.95 ps read 2.82 to 2.96 ps in the control section
-SETTLE_GUARD = 0.2e-12
+SETTLE_AGREEMENT = 0.1e-15
+SETTLE_MARGIN = 1.5
 SWAP_LEAD = 100e-12
 FEEDBACK_PULSE = 350e-12
 FEEDBACK_EDGE = 30e-12
@@ -55,6 +54,9 @@ TEN_LEAD = 30e-9
 TEN_DELTA = 50e-12
 TEN_MAX_STEP = 4e-12
 TEN_PROBES = "v(ref) v(fb) v(xpll.ck) v(vctrl) v(xpll.xlpf.nz) i(vsupply)"
+HOLD_RISE = 100e-12
+HOLD_AFTER = PERIOD / 4
+HOLD_MID = 100e-9
 
 
 
@@ -105,9 +107,26 @@ def band_divider_bits(band, divide):
     return bits | {f"p{index}": (program >> index) & 1 for index in range(3, -1, -1)}
 
 
-def ten_circuit(corner, divide, band, vtune):
-    """The whole loop with the detector fed its own feedback and a pulse reference held off, without analysis."""
-    bits = band_divider_bits(band, divide) | {"trim2": 1, "trim1": 0, "trim0": 0, "hold": 0, "en": 1}
+def hold_lines(vdd, vtune):
+    """Hold for the lead-in of the ten-cycle runs, released by the control section.
+
+    The pump's hold gates UP and DN off but also ties vctrl to vmid, and vmid sets the pump current through the
+    bias servo. So vctrl is held at its preset by a source and vmid at its own level by a large capacitor, which
+    charges to vmid at the operating point because hold rises only after it.
+    """
+    return f"""vhold hold 0 pulse(0 {vdd} {HOLD_RISE:.3e} {EDGE:.3e} {EDGE:.3e} 1 2)
+vpreset preset 0 {vtune:.4f}
+rpreset preset vctrl 1
+rmidpin xpll.vmid midpin 1
+cmidpin midpin 0 {HOLD_MID:.3e}"""
+
+
+def ten_circuit(corner, divide, band, vtune, start_state=""):
+    """The whole loop with the detector fed its own feedback and a pulse reference held off, without analysis.
+
+    start_state holds extra initial conditions, such as another state of the divider.
+    """
+    bits = band_divider_bits(band, divide) | {"trim2": 1, "trim1": 0, "trim0": 0, "en": 1}
     sources = "\n".join(f"v{name} {name} 0 {{{'vdd' if level else 0}}}" for name, level in bits.items())
     return f"""* jelra ten reference cycles at {corner.name}, N = {divide}
 {corner.preamble('jelra_divider.spice', 'jelra_coil.spice', 'converter_clock_load.spice', 'jelra_pll.spice')}
@@ -124,6 +143,9 @@ cref ref 0 100f
 
 * the copy of fb is a voltage source, so fb carries only the product's load before and after the switch
 
+* pump held until the divider has given two feedback edges
+{hold_lines(corner.vdd, vtune)}
+
 xpll vdd 0 ref en hold b0 b1 b2 b3 p0 p1 p2 p3 trim0 trim1 trim2 clkp clkn refo wide vctrl fb fbclk jelra_pll
 cfbclk fbclk 0 5f
 xload clkp clkn 0 converter_clock_load
@@ -131,57 +153,114 @@ xrefo refo 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xwide wide 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 .ic v(vctrl)={vtune:.4f} v(xpll.xlpf.nz)={vtune:.4f} v(xpll.tankp)={{vdd/2+0.1}} v(xpll.tankn)={{vdd/2-0.1}}
+{start_state}
 .options method=trap
 .save {TEN_PROBES}
 """
 
 
+def divider_state_lines(state):
+    """Initial conditions on nodes of the divider, {node below xpll.xdiv: level 0 or 1}."""
+    if not state:
+        raise ValueError("a divider state needs one node or more")
+    levels = []
+    for node, level in state.items():
+        if level not in (0, 1) or not re.fullmatch(r"[a-z0-9_.]+", node):
+            raise ValueError(f"the divider state sets {node!r} to {level!r}, a node name and 0 or 1 expected")
+        levels.append(f"v(xpll.xdiv.{node})={{{level}*vdd}}")
+    return ".ic " + " ".join(levels)
+
+
 def ten_stop():
-    """The analysis' final time, which every run stops short of: the switch edge lies at most two periods past
-    TEN_LEAD, and the run ends TEN_CYCLES + 1 periods after it."""
-    return TEN_LEAD + (TEN_CYCLES + 4) * PERIOD
+    """The analysis' final time, which every run stops short of: the lead-in ends at most a period and a quarter
+    past TEN_LEAD, the switch edge lies at most two periods and a quarter after that, and the run ends
+    TEN_CYCLES + 1 periods after it."""
+    return TEN_LEAD + (TEN_CYCLES + 6) * PERIOD
+
+
+def hold_steps(level, limit):
+    """Stops at fb low, fb high, fb low and fb high again, or at limit."""
+    steps = []
+    for index, sign in enumerate("<><>"):
+        steps += ["delete all"] if index else []
+        steps += [f"stop when v(fb) {sign} {level}", f"stop when time > {limit:.4e}"]
+        steps += [f"tran 1p {ten_stop():.4e} 0 {TEN_MAX_STEP:.1e}" if index == 0 else "resume"]
+    return "\n".join(steps)
 
 
 def ten_deck(circuit, vdd, offset, shift):
-    """Lead-in, switch and ten cycles in one run.
+    """Hold, lead-in, switch and ten cycles in one run.
 
-    The lead-in stops at TEN_LEAD, finds the last feedback edge before it and runs on for two and a quarter periods
-    from that edge; the last feedback edge by then, two periods after it, is the switch edge. The detector's reference input then moves from the copy of fb to
-    a 160 MHz pulse whose first edge comes one period after the switch edge, less the offset, plus shift, and the
-    run ends TEN_CYCLES + 1 periods after the switch edge. Up to the switch the decks of the two runs are the same,
-    so both switch at the same edge.
+    The pump is held until the divider's second feedback edge, so the detector's start state can't move vctrl,
+    and released a quarter period after it. The lead-in stops at TEN_LEAD, or a period after the release if that
+    is later, finds the last feedback edge before it and runs on for two and a quarter periods from that edge;
+    the last feedback edge by then, two periods after it, is the switch edge. The detector's reference input then
+    moves from the copy of fb to a 160 MHz pulse whose first edge comes one period after the switch edge, less the
+    offset, plus shift, and the run ends TEN_CYCLES + 1 periods after the switch edge. Up to the switch the decks
+    of the two runs are the same, so both switch at the same edge. A run whose divider gives no two feedback edges
+    before TEN_LEAD prints no hold edge and stops.
     """
+    level = vdd / 2
     placement = PERIOD - offset + shift - EDGE / 2 - SOURCE_DELAY
     return circuit + f""".control
 set num_threads=1
 set numdgt=15
 set wr_singlescale
 set wr_vecnames
-stop when time > {TEN_LEAD:.4e}
-tran 1p {ten_stop():.4e} 0 {TEN_MAX_STEP:.1e}
-meas tran lastedge when v(fb)={vdd / 2} rise=last
-let switchtime = lastedge + {2.25 * PERIOD:.6e}
-delete all
-stop when time > $&switchtime
-resume
-meas tran switchedge when v(fb)={vdd / 2} rise=last
-let switch_edge = switchedge
-let start = switchedge + {placement:.15e}
-let endtime = switchedge + {(TEN_CYCLES + 1) * PERIOD:.6e}
-print switch_edge
-alter rrefsource r=1e9
-alter rrefpulse r=1
-alter @vrefpulse[pulse] = [ 0 {vdd} $&start {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e} ]
-delete all
-stop when time > $&endtime
-resume
+
+* hold until the second feedback edge
+{hold_steps(level, TEN_LEAD)}
+let hold_end = time[length(time) - 1]
+if hold_end lt {TEN_LEAD:.4e}
+  meas tran holdedge when v(fb)={level} rise=last
+  let hold_edge = holdedge
+  let release_time = holdedge + {HOLD_AFTER:.6e}
+  delete all
+  stop when time > $&release_time
+  resume
+  let hold_release = time[length(time) - 1] + {EDGE / 5:.3e}
+  let hold_width = hold_release - {HOLD_RISE + EDGE:.6e}
+  alter @vhold[pulse] = [ 0 {vdd} {HOLD_RISE:.3e} {EDGE:.3e} {EDGE:.3e} $&hold_width 1 ]
+  alter rpreset r=1e9
+  alter rmidpin r=1e9
+  print hold_edge
+  print hold_release
+
+  * lead-in
+  let lead_end = hold_release + {PERIOD:.6e}
+  if lead_end lt {TEN_LEAD:.4e}
+    let lead_end = {TEN_LEAD:.4e}
+  end
+  print lead_end
+  delete all
+  stop when time > $&lead_end
+  resume
+  meas tran lastedge when v(fb)={level} rise=last
+  let switchtime = lastedge + {2.25 * PERIOD:.6e}
+  delete all
+  stop when time > $&switchtime
+  resume
+
+  * switch
+  meas tran switchedge when v(fb)={level} rise=last
+  let switch_edge = switchedge
+  let start = switchedge + {placement:.15e}
+  let endtime = switchedge + {(TEN_CYCLES + 1) * PERIOD:.6e}
+  print switch_edge
+  alter rrefsource r=1e9
+  alter rrefpulse r=1
+  alter @vrefpulse[pulse] = [ 0 {vdd} $&start {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e} ]
+  delete all
+  stop when time > $&endtime
+  resume
+end
 rusage totcputime
 wrdata ten.dat {TEN_PROBES}
 .endc
 """
 
 
-TEN_COLUMNS = ["time", "v(ref)", "v(fb)", "v(xpll.ck)", "v(xpll.xlpf.nz)", "i(vsupply)"]
+TEN_COLUMNS = ["time", "v(ref)", "v(fb)", "v(xpll.ck)", "v(vctrl)", "v(xpll.xlpf.nz)", "i(vsupply)"]
 
 
 def ten_cycle_figures(data, start, vdd, name):
@@ -205,17 +284,30 @@ def ten_cycle_figures(data, start, vdd, name):
             "ref": ref[:TEN_CYCLES], "fb": fb[fb <= window + PERIOD / 2]}
 
 
-def ten_run(corner, folder, band, vtune, offset, shift):
+def ten_run(corner, folder, band, vtune, offset, shift, start_state=""):
     """One ten-cycle run with the reference at +shift or -shift."""
     name = "plus" if shift > 0 else "minus"
-    circuit = ten_circuit(corner, TEN_DIVIDE, band, vtune)
+    circuit = ten_circuit(corner, TEN_DIVIDE, band, vtune, start_state)
     log, cpu = spice.run(ten_deck(circuit, corner.vdd, offset, shift), folder / name, name)
-    switch = printed(log, ["switch_edge"])["switch_edge"]
-    if not TEN_LEAD + 0.75 * PERIOD < switch < TEN_LEAD + 2.25 * PERIOD:
+    if not re.search(r"(?m)^hold_edge = ", log):
+        raise spice.SimulationError(f"{name}: the divider gave fewer than two feedback edges within "
+                                    f"{TEN_LEAD * 1e9:.0f} ns, so the pump was never released")
+    values = printed(log, ["hold_edge", "hold_release", "lead_end", "switch_edge"])
+    switch, lead_end = values["switch_edge"], values["lead_end"]
+    if not values["hold_edge"] < values["hold_release"] < lead_end:
+        raise spice.SimulationError(f"{name}: the hold ended at {values['hold_release'] * 1e9:.4f} ns, not between "
+                                    f"its feedback edge and the end of the lead-in")
+    if not lead_end + 0.75 * PERIOD < switch < lead_end + 2.25 * PERIOD:
         raise spice.SimulationError(f"{name}: the switch edge at {switch * 1e9:.4f} ns is not the second feedback "
-                                    f"edge after {TEN_LEAD * 1e9:.0f} ns")
+                                    f"edge after {lead_end * 1e9:.3f} ns")
     data = spice.read_wrdata(folder / name / "ten.dat", TEN_COLUMNS)
-    return ten_cycle_figures(data, switch, corner.vdd, name) | {"cpu": cpu}
+    preset = round(vtune, 4)
+    time, vctrl = data["time"], data["v(vctrl)"]
+    lead = time <= switch
+    return ten_cycle_figures(data, switch, corner.vdd, name) | {
+        "cpu": cpu, "hold_release": values["hold_release"],
+        "vctrl_switch": float(np.interp(switch, time, vctrl) - preset),
+        "vctrl_lead": float(np.max(np.abs(vctrl[lead] - preset)))}
 
 
 def ten_cycles(plus, minus):
@@ -236,6 +328,10 @@ def ten_cycles(plus, minus):
         f"{tag}_plus_cpu_s": plus["cpu"],
         f"{tag}_minus_cpu_s": minus["cpu"],
         f"{tag}_start_error_ps": plus["first_error"] * 1e12,
+        f"{tag}_hold_release_ns": plus["hold_release"] * 1e9,
+        f"{tag}_plus_vctrl_switch_mv": plus["vctrl_switch"] * 1e3,
+        f"{tag}_minus_vctrl_switch_mv": minus["vctrl_switch"] * 1e3,
+        f"{tag}_vctrl_lead_mv": max(plus["vctrl_lead"], minus["vctrl_lead"]) * 1e3,
     }
     figures["ten_ok"] = int(figures[f"{tag}_count_ok"] and figures[f"{tag}_sign_ok"])
     figures["power_mw"] = figures[f"{tag}_power_mw"]
@@ -364,22 +460,23 @@ cref ref 0 100f
 """
 
 
-def stepped_control(models, vdd, max_step, cap=SETTLE_CAP_CYCLES, lock_cycles=LOCK_CAP_CYCLES):
-    """Runs until the logic declares lock, moves the reference 200 ps earlier from the next edge on, then runs a
-    chunk of cycles at a time until the settled criterion holds over the last cycles or the cap is reached.
+def stepped_control(models, vdd, max_step, cap, lock_cycles=LOCK_CAP_CYCLES, step=STEP):
+    """Runs until the logic declares lock, moves the reference step seconds earlier from the next edge on, then runs
+    a chunk of cycles at a time until the settled criterion holds over the last cycles or cap cycles have passed.
 
     Besides the lock criterion the mean phase error of each of the last two windows of 32 cycles must lie within
-    SETTLE_DRIFT of that of the window before it; the section judges the spread and the drift against their bounds
-    less SETTLE_GUARD. The loop's slow mode leaves a flat undershoot after the step. On
+    SETTLE_DRIFT of that of the window before it. The loop's slow mode leaves a flat undershoot after the step. On
     the spread alone the run at tt ended there, 33 ps from the offset, and with one window compared to the one
     before it ended 24 cycles later, where the two windows lay either side of the bottom.
 
-    The stepped source runs from the start, 200 ps ahead of the first, and the two are swapped just before the
+    Each phase error is one trig/targ measurement and is printed, so the bench reads the values that the section
+    judged. An absolute edge time from meas keeps about eight digits, about 0.1 ps at a microsecond.
+
+    The stepped source runs from the start, step ahead of the first, and the two are swapped just before the
     stepped source's next ramp, where both are low. Edge j of the stepped reference lies at base + j periods.
     """
     level = vdd / 2
-    spread, drift = LOCK_SPREAD - SETTLE_GUARD, SETTLE_DRIFT - SETTLE_GUARD
-    base = SETTLE_START - STEP
+    base = SETTLE_START - step
     swap = base - EDGE / 2 - SOURCE_DELAY - SWAP_LEAD
     lock_cap = SETTLE_START + lock_cycles * PERIOD
     stop = SETTLE_START + (lock_cycles + cap + 8) * PERIOD
@@ -431,29 +528,29 @@ if lock_level gt {level}
     while cycle le judged
       let window_start = {base - PERIOD / 4:.6e} + (step_cycle + cycle) * {PERIOD:.6e}
       meas tran ref_edge when v(ref)={level} rise=1 td=$&window_start
-      let window_start = ref_edge - {PERIOD / 2:.6e}
-      meas tran fb_first when v(fb)={level} rise=1 td=$&window_start
-      let error_now = fb_first - ref_edge
+      let fb_start = ref_edge - {PERIOD / 2:.6e}
+      meas tran phase_error trig v(ref) val={level} rise=1 td=$&window_start targ v(fb) val={level} rise=1 td=$&fb_start
+      print phase_error
       if cycle le judged - {2 * LOCK_CYCLES}
-        let first_sum = first_sum + error_now
+        let first_sum = first_sum + phase_error
       end
       if cycle le judged - {LOCK_CYCLES} and cycle gt judged - {2 * LOCK_CYCLES}
-        let earlier_sum = earlier_sum + error_now
+        let earlier_sum = earlier_sum + phase_error
       end
       if cycle gt judged - {LOCK_CYCLES}
-        let later_sum = later_sum + error_now
-        meas tran fb_second when v(fb)={level} rise=2 td=$&window_start
-        if fb_first ge ref_edge + {PERIOD / 2:.6e}
+        let later_sum = later_sum + phase_error
+        meas tran fb_second when v(fb)={level} rise=2 td=$&fb_start
+        if phase_error ge {PERIOD / 2:.6e}
           let window_good = 0
         end
         if fb_second lt ref_edge + {PERIOD / 2:.6e}
           let window_good = 0
         end
-        if error_now gt error_high
-          let error_high = error_now
+        if phase_error gt error_high
+          let error_high = phase_error
         end
-        if error_now lt error_low
-          let error_low = error_now
+        if phase_error lt error_low
+          let error_low = phase_error
         end
       end
       let cycle = cycle + 1
@@ -465,7 +562,7 @@ if lock_level gt {level}
     let window_start = {base - PERIOD / 4:.6e} + (step_cycle + judged - {QUIET_CYCLES}) * {PERIOD:.6e}
     meas tran quiet_edge when v(ref)={level} rise=1 td=$&window_start
     meas tran wide_peak max v(wide) from=$&quiet_edge
-    if window_good eq 1 and error_high - error_low lt {spread:.4e} and wide_peak le {level} and drift lt {drift:.4e} and drift_before lt {drift:.4e}
+    if window_good eq 1 and error_high - error_low lt {LOCK_SPREAD:.4e} and wide_peak le {level} and drift lt {SETTLE_DRIFT:.4e} and drift_before lt {SETTLE_DRIFT:.4e}
       let settled = 1
     end
   end
@@ -480,17 +577,17 @@ wrdata settle.dat {SETTLE_PROBES}
 """
 
 
-def stepped_deck(corner, tuning, phase0, logic_text, feedback, max_step=SETTLE_MAX_STEP, options="",
-                 lock_cycles=LOCK_CAP_CYCLES):
+def stepped_deck(corner, tuning, phase0, logic_text, feedback, cap, max_step=SETTLE_MAX_STEP, options="",
+                 lock_cycles=LOCK_CAP_CYCLES, step=STEP):
     vdd = corner.vdd
     shape = f"{EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e}"
     start = SETTLE_START - EDGE / 2 - SOURCE_DELAY
     reference = f"""vreference reference 0 pulse(0 {vdd} {start:.6e} {shape})
 rrefsource reference refsource 1
-vstepped stepped 0 pulse(0 {vdd} {start - STEP:.6e} {shape})
+vstepped stepped 0 pulse(0 {vdd} {start - step:.6e} {shape})
 rrefstep stepped refsource 1e9"""
     circuit = settle_circuit(corner, tuning, reference, logic_text, feedback, options)
-    return circuit + stepped_control(feedback.models, vdd, max_step, lock_cycles=lock_cycles)
+    return circuit + stepped_control(feedback.models, vdd, max_step, cap, lock_cycles, step)
 
 
 def reference_pins(count):
@@ -498,7 +595,7 @@ def reference_pins(count):
     return SETTLE_START + PERIOD * np.arange(count)
 
 
-def settle_timing(log, lock_cycles=LOCK_CAP_CYCLES):
+def settle_timing(log, lock_cycles=LOCK_CAP_CYCLES, step=STEP):
     """Lock time, step edge, end time and verdict that the settling run printed.
 
     Returns a dict, or raises when the logic did not declare lock within the cap.
@@ -511,7 +608,7 @@ def settle_timing(log, lock_cycles=LOCK_CAP_CYCLES):
             raise spice.SimulationError(f"the run printed {name} = {values[name]}, a whole number expected")
     cycle = int(values["step_cycle"])
     pins = reference_pins(cycle + 1)
-    step_time = pins[cycle] - STEP
+    step_time = pins[cycle] - step
     if not pins[cycle - 1] < values["lock_time"] < step_time:
         raise spice.SimulationError(f"the step at {step_time * 1e6:.4f} us is not the first reference edge after lock "
                                     f"at {values['lock_time'] * 1e6:.4f} us")
@@ -522,6 +619,68 @@ def settle_timing(log, lock_cycles=LOCK_CAP_CYCLES):
             "settled": bool(values["settled"])}
 
 
+def section_errors(log, judged):
+    """The phase errors of the last 3 x LOCK_CYCLES reference cycles that the control section judged, as it printed
+    them, the last cycle last. Every chunk prints all of its cycles, so the count must match the chunks run."""
+    window = 3 * LOCK_CYCLES
+    chunks, left = divmod(judged - (window - SETTLE_CHUNK), SETTLE_CHUNK)
+    if chunks < 1 or left:
+        raise spice.SimulationError(f"the run judged {judged} cycles, not a whole number of chunks")
+    lines = re.findall(r"(?m)^phase_error = (.*)$", log)
+    if len(lines) != chunks * window:
+        raise spice.SimulationError(f"the run printed {len(lines)} phase errors, {chunks * window} expected")
+    try:
+        values = np.array([float(line) for line in lines[-window:]])
+    except ValueError:
+        raise spice.SimulationError("the run printed a phase error that is not a number") from None
+    if not np.all(np.isfinite(values)):
+        raise spice.SimulationError("the run printed a phase error that is not finite")
+    return values
+
+
+def first_feedback_errors(ref, fb, period):
+    """The first feedback edge after half a period before each reference edge, less that edge, as the control
+    section measures it."""
+    ref = edges.increasing("reference edges", ref)
+    fb = edges.increasing("feedback edges", fb)
+    index = np.searchsorted(fb, ref - period / 2, side="right")
+    if index[-1] >= fb.size:
+        raise ValueError("the last reference edge has no feedback edge after it")
+    return fb[index] - ref
+
+
+def recheck(log, timing, data, vdd, step=STEP):
+    """The settled criterion judged again on the phase errors that the control section printed, after checking
+    them against the recorded waveforms: the first feedback edge after half a period before each of the last
+    reference edges.
+
+    Returns the lock state of the last LOCK_CYCLES, the two drifts, the largest difference between printed and
+    recorded errors and the reference edges of the record.
+    """
+    level = vdd / 2
+    time = data["time"]
+    ref = edges.crossings(time, data["v(ref)"], level)
+    ref = ref[ref < time[-1] - PERIOD / 2]
+    fb = edges.crossings(time, data["v(fb)"], level)
+    judged = timing["cycles_after_step"]
+    errors = section_errors(log, judged)
+    if ref.size < errors.size:
+        raise spice.SimulationError(f"the record holds {ref.size} reference edges, {errors.size} judged")
+    last = SETTLE_START - step + (timing["step_cycle"] + judged) * PERIOD
+    if abs(ref[-1] - last) > PERIOD / 4:
+        raise spice.SimulationError(f"the record's last reference edge at {ref[-1] * 1e6:.6f} us is not the last "
+                                    f"judged one at {last * 1e6:.6f} us")
+    disagreement = float(np.max(np.abs(first_feedback_errors(ref[-errors.size:], fb, PERIOD) - errors)))
+
+    window = errors[-LOCK_CYCLES:]
+    counts = edges.lock_state(ref, fb, PERIOD, LOCK_CYCLES, LOCK_SPREAD).bad_cycles
+    spread = float(window.max() - window.min())
+    state = edges.LockState(locked=counts == 0 and spread < LOCK_SPREAD, spread=spread, offset=float(window.mean()),
+                            bad_cycles=counts)
+    judged_errors = edges.PhaseErrors(ref=ref[-errors.size:], error=errors, count=np.ones(errors.size))
+    return state, settle_drift(judged_errors), disagreement, ref, fb
+
+
 def settle_drift(errors):
     """Mean phase error of each of the last two windows of LOCK_CYCLES reference cycles less that of the window
     before it, the last first."""
@@ -530,31 +689,46 @@ def settle_drift(errors):
     return float(means[0] - means[1]), float(means[1] - means[2])
 
 
-def settle(corner, folder, tuning, offset, max_step=SETTLE_MAX_STEP, options="", name="settle",
-           form=behavioural_feedback, lock_cycles=LOCK_CAP_CYCLES):
-    """The settling run through the 200 ps step. Returns figures, the phase errors, the run's timing and faults.
+def settle_cap(equations, step=STEP):
+    """Cycles after the step that the settling run may take, and the cycles after which the loop equations'
+    response to the step stays within half the drift bound.
 
-    form gives the part from vctrl to fb and fbclk; by default the oscillator and dividers are behavioural.
+    Within half the bound no two window means can differ by more than the bound. The run gets SETTLE_MARGIN
+    times that, for what the equations leave out, and the criterion's three windows.
+    """
+    within = settling_cycles(equations, step, SETTLE_DRIFT / 2, PERIOD)
+    return math.ceil(SETTLE_MARGIN * within) + 3 * LOCK_CYCLES, within
+
+
+def fitted_cap(fit, tuning, step=STEP):
+    """settle_cap of the corner's fitted loop at the settling run's band, preset vtune and N."""
+    if not isinstance(fit, fitting.Fit):
+        raise ValueError(f"the settling run's cap needs the corner's model fit, not {type(fit).__name__}")
+    return settle_cap(fit.loop(tuning.band, tuning.vtune, DIVIDE), step)
+
+
+def settle(corner, folder, tuning, offset, cap, max_step=SETTLE_MAX_STEP, options="", name="settle",
+           form=behavioural_feedback, lock_cycles=LOCK_CAP_CYCLES, step=STEP):
+    """The settling run through the reference step. Returns figures, the phase errors, the run's timing and faults.
+
+    form gives the part from vctrl to fb and fbclk; by default the oscillator and dividers are behavioural. The
+    run stops cap cycles after the step if it has not settled by then.
     """
     # feedback pin edges placed at the reference pins plus the offset, less the two output stages
     phase0 = -((SETTLE_START + offset - 2 * STAGE_DELAY) * FREF) % 1.0
     feedback = form(corner, tuning, phase0, folder)
     logic_text = logic_lines(folder, tuning.band, reference_pins(CTRL_WRITE_CYCLE + 2), corner.vdd)
-    deck = stepped_deck(corner, tuning, phase0, logic_text, feedback, max_step, options, lock_cycles)
+    deck = stepped_deck(corner, tuning, phase0, logic_text, feedback, cap, max_step, options, lock_cycles, step)
     log, cpu = spice.run(deck, folder, name)
-    timing = settle_timing(log, lock_cycles)
+    timing = settle_timing(log, lock_cycles, step)
     step_time = timing["step_time"]
 
     data = spice.read_wrdata(folder / "settle.dat", ["time", "v(ref)", "v(fb)", "v(vctrl)", "v(wide)", "v(lock)"])
+    state, drift, disagreement, ref, fb = recheck(log, timing, data, corner.vdd, step)
     time = data["time"]
     level = corner.vdd / 2
-    ref = edges.crossings(time, data["v(ref)"], level)
-    ref = ref[ref < time[-1] - PERIOD / 2]
-    fb = edges.crossings(time, data["v(fb)"], level)
-    state = edges.lock_state(ref, fb, PERIOD, LOCK_CYCLES, LOCK_SPREAD)
     errors = edges.phase_errors(ref, fb, PERIOD)
 
-    drift = settle_drift(errors)
     quiet_from = ref[-QUIET_CYCLES - 1]
     wide_high = bool(np.any(data["v(wide)"][time >= quiet_from] > level))
     held = time >= step_time
@@ -573,16 +747,21 @@ def settle(corner, folder, tuning, offset, max_step=SETTLE_MAX_STEP, options="",
         "settle_lock_kept": int(lock_kept),
         "settle_drift_ps": drift[0] * 1e12,
         "settle_drift_before_ps": drift[1] * 1e12,
+        "settle_record_difference_fs": disagreement * 1e15,
         "settle_lock_declared_us": (lock_rise[0] * 1e6) if lock_rise.size else -1.0,
         "settle_lock_time_us": timing["lock_time"] * 1e6,
         "settle_step_time_us": step_time * 1e6,
         "settle_end_time_us": timing["end_time"] * 1e6,
         "settle_cycles_after_step": timing["cycles_after_step"],
+        "settle_cap_cycles": cap,
         "settle_cpu_s": cpu,
     }
     faults = []
+    if disagreement > SETTLE_AGREEMENT:
+        faults.append(f"settling run: the printed phase errors and the recorded waveforms differ by up to "
+                      f"{disagreement * 1e15:.3g} fs")
     if not timing["settled"]:
-        faults.append(f"settling run: the settled criterion did not hold within {SETTLE_CAP_CYCLES} cycles after the step")
+        faults.append(f"settling run: the settled criterion did not hold within {cap} cycles after the step")
     elif not (state.locked and not wide_high and max(abs(drift[0]), abs(drift[1])) < SETTLE_DRIFT):
         faults.append("settling run: the run ended on its settled criterion, which the recorded waveforms do not meet")
     return figures, errors, timing, faults
@@ -590,13 +769,13 @@ def settle(corner, folder, tuning, offset, max_step=SETTLE_MAX_STEP, options="",
 
 # model through the same step
 
-def model_step(fit, folder, lead, settle_time):
+def model_step(fit, folder, lead, settle_time, step=STEP):
     """The model through the same step, taken lead seconds after its first reference edge as in the settling run.
     Returns reference edge times, phase errors and the CPU seconds."""
     from jelra import model
 
     details = {}
-    times, error = model.phase_step(fit, folder, DIVIDE, step=STEP, settle=settle_time, lead=lead, details=details)
+    times, error = model.phase_step(fit, folder, DIVIDE, step=step, settle=settle_time, lead=lead, details=details)
     return times, error, details["cpu"]
 
 
@@ -620,11 +799,12 @@ def write_summary(path, corner, named, failures):
         stream.writelines(f"failed {failure}\n" for failure in failures)
 
 
-def corner_fit(corner, folder):
-    """Lock tunings of N = 30 and 31 and the model fit, from the bench's own runs at the corner."""
-    table, details, _, tuning_cpu = oscillator.lock_table(corner, folder / "vco", (30, 31))
-    tuning = {divide: oscillator.lock_tuning(table, details, divide, tuning_cpu) for divide in (30, 31)}
-    fit = fitting.fit(corner, folder / "fit", table, details | {"cpu_seconds": tuning_cpu}, tuning[30].band)
+def corner_fit(corner, folder, divides=(DIVIDE, TEN_DIVIDE)):
+    """Lock tunings of each N and the model fit, from the bench's own runs at the corner; the vtune capacitance
+    comes from the lock band of the first N."""
+    table, details, _, tuning_cpu = oscillator.lock_table(corner, folder / "vco", divides)
+    tuning = {divide: oscillator.lock_tuning(table, details, divide, tuning_cpu) for divide in divides}
+    fit = fitting.fit(corner, folder / "fit", table, details | {"cpu_seconds": tuning_cpu}, tuning[divides[0]].band)
     return tuning, fit
 
 
@@ -646,12 +826,14 @@ def main():
                                 "kvco_n30_mhz_v": tuning[30].k1 / 1e6, "ctune_pf": tuning[30].ctune * 1e12,
                                 "static_offset_ps": offset * 1e12,
                                 "fit_cpu_s": sum(fit.cpu.values())})
+    cap, within = fitted_cap(fit, tuning[DIVIDE])
+    record("characterisation", {"settle_cap_cycles": cap, "equations_settled_cycles": within})
 
     # one ngspice process a job, each counting its own children's cpu time; the model starts once the settling run
     # has placed its step
     cpu = sum(fit.cpu.values())
     with ProcessPoolExecutor(max_workers=3) as pool:
-        settling = pool.submit(settle, corner, folder / "settle", tuning[30], offset)
+        settling = pool.submit(settle, corner, folder / "settle", tuning[30], offset, cap)
         band, vtune = tuning[TEN_DIVIDE].band, tuning[TEN_DIVIDE].vtune
         runs = {shift: pool.submit(ten_run, corner, folder / "ten", band, vtune, offset, shift)
                 for shift in (TEN_DELTA, -TEN_DELTA)}
@@ -687,6 +869,10 @@ def main():
     record("all runs", {"cpu_s": cpu})
     if "ten_ok" in figures and "settle_locked" in figures:
         record("settle and ten", {"locked": int(figures["settle_locked"] and figures["ten_ok"])})
+    finish(folder, corner, figures, named, failures)
+
+
+def finish(folder, corner, figures, named, failures):
     write_summary(folder / "summary.txt", corner, named, failures)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -694,9 +880,67 @@ def main():
         raise spice.SimulationError("; ".join(failures))
 
 
+def main_step(step):
+    """The settling run alone through another step, with its cap from the corner's fitted loop."""
+    corner = spice.Corner()
+    folder = corner.folder
+    tuning, fit = corner_fit(corner, folder, (DIVIDE,))
+    cap, within = fitted_cap(fit, tuning[DIVIDE], step)
+    figures = {"step_ps": step * 1e12, "static_offset_ps": fit.offset * 1e12, "fit_cpu_s": sum(fit.cpu.values()),
+               "settle_cap_cycles": cap, "equations_settled_cycles": within}
+    failures = []
+    try:
+        settled, _, _, faults = settle(corner, folder / "settle", tuning[DIVIDE], fit.offset, cap, step=step)
+        figures |= settled
+        failures += faults
+    except (spice.SimulationError, ValueError) as fault:
+        failures.append(f"settling run: {fault}")
+    named = [(name, value, "settle") for name, value in figures.items()]
+    finish(folder, corner, figures, named, failures)
+
+
+def main_divider_state():
+    """The two ten-cycle runs started from DIVIDER_STATE instead of the operating point's divider state."""
+    corner = spice.Corner()
+    folder = corner.folder
+    tuning, fit = corner_fit(corner, folder, (TEN_DIVIDE,))
+    band, vtune = tuning[TEN_DIVIDE].band, tuning[TEN_DIVIDE].vtune
+    figures = {"band_n31": band, "vtune_n31_v": vtune, "static_offset_ps": fit.offset * 1e12,
+               "fit_cpu_s": sum(fit.cpu.values())}
+    failures = []
+    state = divider_state_lines(DIVIDER_STATE)
+    with ProcessPoolExecutor(max_workers=2) as pool:
+        runs = {shift: pool.submit(ten_run, corner, folder / "ten", band, vtune, fit.offset, shift, state)
+                for shift in (TEN_DELTA, -TEN_DELTA)}
+        try:
+            figures |= ten_cycles(runs[TEN_DELTA].result(), runs[-TEN_DELTA].result())
+        except (spice.SimulationError, ValueError) as fault:
+            failures.append(f"ten-cycle runs: {fault}")
+    named = [(name, value, "ten") for name, value in figures.items()]
+    finish(folder, corner, figures, named, failures)
+
+
+def options(arguments):
+    """The run that the command line asks for: the bench, --step SECONDS or --divider-state."""
+    if not arguments:
+        return main, ()
+    if arguments[0] == "--step" and len(arguments) == 2:
+        try:
+            step = float(arguments[1])
+        except ValueError:
+            raise ValueError(f"--step needs a time in seconds, not {arguments[1]!r}") from None
+        if not 0 < step < PERIOD / 2 - SWAP_LEAD - EDGE:
+            raise ValueError(f"--step {arguments[1]} lies outside the reference's low phase")
+        return main_step, (step,)
+    if arguments == ["--divider-state"]:
+        return main_divider_state, ()
+    raise ValueError(f"unknown options {' '.join(arguments)}; use --step SECONDS or --divider-state")
+
+
 if __name__ == "__main__":
     try:
-        main()
+        function, values = options(sys.argv[1:])
+        function(*values)
     except (spice.SimulationError, ValueError) as fault:
         print(f"loop bench failed: {fault}", file=sys.stderr)
         sys.exit(1)
