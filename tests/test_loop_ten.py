@@ -49,11 +49,23 @@ def test_runs_switched_at_different_edges_fail():
         loop.ten_cycles(run([N] * 11, -0.9e-3, switch=40.13e-9), run([N] * 11, 0.8e-3, switch=40.14e-9))
 
 
-# the ten-cycle deck's switch on ideal sources
+# the ten-cycle deck's hold and switch on ideal sources
+
+PROBES = "v(ref) v(fb) v(vctrl) v(xpll.vmid) v(hold)"
+
+
+def run_switch(folder, circuit, offset, shift):
+    deck = loop.ten_deck(circuit, VDD, offset, shift).replace(loop.TEN_PROBES, PROBES)
+    (folder / "ten.sp").write_text(deck + ".end\n")
+    done = subprocess.run(["ngspice", "-b", "ten.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    assert done.returncode == 0, log[-2000:]
+    return log
 
 def switch_circuit(first_fb, vtune=1.0, vmid=0.9):
     """The reference network and hold of the ten-cycle circuit, with fb a pulse train of the reference period,
-    vctrl behind 1 kohm from a source at vtune + 0.2 V and vmid behind 15 kohm from a source at vmid."""
+    vctrl pulled towards vtune + 0.2 V through 1 kohm, vmid behind 15 kohm as in the bias, and the pump's hold
+    switch between the two."""
     return f"""* ten-cycle switch
 vfb fb 0 pulse(0 {VDD} {first_fb:.6e} {loop.EDGE:.3e} {loop.EDGE:.3e} 1e-9 {PERIOD:.6e})
 rfb fb 0 1k
@@ -63,6 +75,8 @@ rpull pull vctrl 1k
 vbias bias 0 {vmid}
 rbias bias xpll.vmid 15k
 cvctrl vctrl 0 1p
+shold vctrl xpll.vmid hold 0 holdswitch
+.model holdswitch sw(vt={VDD / 2} ron=1k roff=1e12)
 vrefpulse refpulse 0 pulse(0 {VDD} 1 {loop.EDGE:.3e} {loop.EDGE:.3e} {PERIOD / 2 - loop.EDGE:.6e} {PERIOD:.6e})
 rrefpulse refpulse refsource 1e9
 efbcopy fbcopy 0 fb 0 1
@@ -76,12 +90,8 @@ cref ref 0 100f
 def test_the_reference_follows_the_switch_edge_by_a_period_less_the_offset(tmp_path, shift):
     offset = 30e-12
     first_fb = 1.3e-9
-    deck = loop.ten_deck(switch_circuit(first_fb), VDD, offset, shift).replace(loop.TEN_PROBES, "v(ref) v(fb)")
-    (tmp_path / "ten.sp").write_text(deck + ".end\n")
-    done = subprocess.run(["ngspice", "-b", "ten.sp"], cwd=tmp_path, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    assert done.returncode == 0, log[-2000:]
-    switch = loop.printed(log, ["switch_edge"])["switch_edge"]
+    log = run_switch(tmp_path, switch_circuit(first_fb), offset, shift)
+    switch = loop.ten_timing(log, "plus")["switch_edge"]
 
     # the fb edges cross mid-supply half an edge after each start; the last before TEN_LEAD, then two periods on
     fb_edges = first_fb + loop.EDGE / 2 + PERIOD * np.arange(40)
@@ -95,3 +105,58 @@ def test_the_reference_follows_the_switch_edge_by_a_period_less_the_offset(tmp_p
     assert after[0] - switch == pytest.approx(PERIOD - offset + shift, abs=2e-12)
     assert np.diff(after) == pytest.approx([PERIOD] * (after.size - 1), abs=1e-12)
     assert data["time"][-1] == pytest.approx(switch + (loop.TEN_CYCLES + 1) * PERIOD, abs=5e-12)
+
+
+def test_the_hold_keeps_vctrl_and_vmid_until_after_the_second_feedback_edge(tmp_path):
+    first_fb = 3.1e-9
+    log = run_switch(tmp_path, switch_circuit(first_fb), 30e-12, loop.TEN_DELTA)
+    values = loop.ten_timing(log, "plus")
+    second = first_fb + loop.EDGE / 2 + PERIOD
+    assert values["hold_edge"] == pytest.approx(second, abs=1e-12)
+    assert values["hold_release"] - values["hold_edge"] == pytest.approx(loop.HOLD_AFTER, abs=loop.EDGE / 2)
+    assert values["lead_end"] == pytest.approx(loop.TEN_LEAD)
+
+    data = spice.read_wrdata(tmp_path / "ten.dat", ["time", "v(vctrl)", "v(xpll.vmid)", "v(hold)"])
+    time = data["time"]
+    falling = crossings(time, data["v(hold)"], VDD / 2, rising=False)
+    assert falling == pytest.approx([values["hold_release"] + loop.EDGE / 2], abs=2e-12)
+    held = (time > loop.HOLD_RISE + loop.EDGE) & (time < values["hold_release"] + loop.EDGE)
+    assert np.max(np.abs(data["v(vctrl)"][held] - 1.0)) < 0.5e-3
+    assert np.max(np.abs(data["v(xpll.vmid)"][held] - 0.9)) < 0.5e-3
+
+    # released, vctrl follows its pull and vmid its bias
+    late = time > values["hold_release"] + 20e-9
+    assert np.min(data["v(vctrl)"][late]) > 1.19
+    assert np.max(np.abs(data["v(xpll.vmid)"][late] - 0.9)) < 0.5e-3
+
+
+def test_a_late_second_feedback_edge_moves_the_end_of_the_lead_in(tmp_path):
+    first_fb = 22.5e-9
+    values = loop.ten_timing(run_switch(tmp_path, switch_circuit(first_fb), 30e-12, -loop.TEN_DELTA), "minus")
+    assert values["hold_edge"] == pytest.approx(first_fb + loop.EDGE / 2 + PERIOD, abs=1e-12)
+    assert values["lead_end"] == pytest.approx(values["hold_release"] + PERIOD)
+    assert values["switch_edge"] == pytest.approx(values["hold_edge"] + 3 * PERIOD, abs=1e-12)
+
+
+def test_a_divider_without_two_feedback_edges_is_never_released(tmp_path):
+    log = run_switch(tmp_path, switch_circuit(25e-9), 30e-12, loop.TEN_DELTA)
+    with pytest.raises(spice.SimulationError, match="fewer than two feedback edges"):
+        loop.ten_timing(log, "plus")
+
+
+def test_ten_timing_refuses_a_switch_outside_the_lead_in():
+    text = "hold_edge = 7.6e-09\nhold_release = 9.2e-09\nlead_end = 3e-08\nswitch_edge = {}\n"
+    assert loop.ten_timing(text.format(3.5e-08), "plus")["switch_edge"] == 3.5e-08
+    for switch in (3.2e-08, 4.5e-08):
+        with pytest.raises(spice.SimulationError, match="switch edge"):
+            loop.ten_timing(text.format(switch), "plus")
+    with pytest.raises(spice.SimulationError, match="hold ended"):
+        loop.ten_timing(text.format(3.5e-08).replace("hold_release = 9.2e-09", "hold_release = 7.0e-09"), "plus")
+
+
+def test_divider_state_lines():
+    assert loop.divider_state_lines({"xcell4.q": 1, "xcell3.q": 0}) == \
+        ".ic v(xpll.xdiv.xcell4.q)={1*vdd} v(xpll.xdiv.xcell3.q)={0*vdd}"
+    for state in ({}, {"xcell4.q": 0.5}, {"xcell4.q; .end": 1}):
+        with pytest.raises(ValueError):
+            loop.divider_state_lines(state)

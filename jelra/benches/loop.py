@@ -192,7 +192,7 @@ def ten_deck(circuit, vdd, offset, shift):
     """Hold, lead-in, switch and ten cycles in one run.
 
     The pump is held until the divider's second feedback edge, so the detector's start state can't move vctrl,
-    and released a quarter period after it. The lead-in stops at TEN_LEAD, or a period after the release if that
+    and released a quarter period after it; vctrl and vmid are let go once hold has fallen. The lead-in stops at TEN_LEAD, or a period after the release if that
     is later, finds the last feedback edge before it and runs on for two and a quarter periods from that edge;
     the last feedback edge by then, two periods after it, is the switch edge. The detector's reference input then
     moves from the copy of fb to a 160 MHz pulse whose first edge comes one period after the switch edge, less the
@@ -221,6 +221,10 @@ if hold_end lt {TEN_LEAD:.4e}
   let hold_release = time[length(time) - 1] + {EDGE / 5:.3e}
   let hold_width = hold_release - {HOLD_RISE + EDGE:.6e}
   alter @vhold[pulse] = [ 0 {vdd} {HOLD_RISE:.3e} {EDGE:.3e} {EDGE:.3e} $&hold_width 1 ]
+  let pins_off = hold_release + {EDGE * 1.2:.3e}
+  delete all
+  stop when time > $&pins_off
+  resume
   alter rpreset r=1e9
   alter rmidpin r=1e9
   print hold_edge
@@ -284,11 +288,8 @@ def ten_cycle_figures(data, start, vdd, name):
             "ref": ref[:TEN_CYCLES], "fb": fb[fb <= window + PERIOD / 2]}
 
 
-def ten_run(corner, folder, band, vtune, offset, shift, start_state=""):
-    """One ten-cycle run with the reference at +shift or -shift."""
-    name = "plus" if shift > 0 else "minus"
-    circuit = ten_circuit(corner, TEN_DIVIDE, band, vtune, start_state)
-    log, cpu = spice.run(ten_deck(circuit, corner.vdd, offset, shift), folder / name, name)
+def ten_timing(log, name):
+    """Hold edge, release, end of the lead-in and switch edge that a ten-cycle run printed, checked for order."""
     if not re.search(r"(?m)^hold_edge = ", log):
         raise spice.SimulationError(f"{name}: the divider gave fewer than two feedback edges within "
                                     f"{TEN_LEAD * 1e9:.0f} ns, so the pump was never released")
@@ -300,6 +301,16 @@ def ten_run(corner, folder, band, vtune, offset, shift, start_state=""):
     if not lead_end + 0.75 * PERIOD < switch < lead_end + 2.25 * PERIOD:
         raise spice.SimulationError(f"{name}: the switch edge at {switch * 1e9:.4f} ns is not the second feedback "
                                     f"edge after {lead_end * 1e9:.3f} ns")
+    return values
+
+
+def ten_run(corner, folder, band, vtune, offset, shift, start_state=""):
+    """One ten-cycle run with the reference at +shift or -shift."""
+    name = "plus" if shift > 0 else "minus"
+    circuit = ten_circuit(corner, TEN_DIVIDE, band, vtune, start_state)
+    log, cpu = spice.run(ten_deck(circuit, corner.vdd, offset, shift), folder / name, name)
+    values = ten_timing(log, name)
+    switch = values["switch_edge"]
     data = spice.read_wrdata(folder / name / "ten.dat", TEN_COLUMNS)
     preset = round(vtune, 4)
     time, vctrl = data["time"], data["v(vctrl)"]
