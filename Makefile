@@ -6,7 +6,7 @@ LOCK_OUT := build/signoff/lock
 LOCK_DIR := $(LOCK_OUT)/spec/lock/tt
 LAYOUTS := $(patsubst layout/%.py,build/layout/%.gds,$(wildcard layout/jelra_*.py))
 
-.PHONY: setup layout test lock spur-matched bench clean
+.PHONY: setup layout test lock spur-matched bench clean loop-step
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -36,3 +36,6 @@ bench:
 
 clean:
 	rm -rf build
+
+loop-step: setup layout
+	signoff sim make/loop_runs.toml step --corner ss -j 1 --out build/signoff/loop_step_ss

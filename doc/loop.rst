@@ -12,16 +12,18 @@ The oscillator's curve and the static offset come from the bench's own runs at i
 
 The logic runs through d_cosim (``jelra.logic``), compiled by Verilator with the bias and start waits shortened to 8 cycles each, because the bias is already up at the operating point. The lock and loss rules are those of the RTL. It gets ``refo`` and ``wide`` from the transistor detector and ``fbclk`` from the behavioural divider. Its ``hold`` drives the pump's hold input and its trim bits the pump's trim. The register port writes the band with override set (cycle 6) and then N = 30 with start (cycle 7), so the sequencer passes through hold into track without a search. The reference is placed so that the feedback lags it by the static offset.
 
-The run has no fixed length. Its control section stops the transient when the logic asserts ``lock`` and moves every reference edge 200 ps earlier from the first edge after that on. The reference comes from two 160 MHz pulse sources, the second 200 ps ahead of the first and held off behind 1 GΩ, and the two are swapped by altering their series resistors 100 ps before the second source's next ramp, where both are low. From the step on the run resumes four reference cycles at a time. After each chunk the control section measures (``meas``) the last 96 reference edges and the first feedback edge after half a period before each, and the second feedback edge over the last 32. The run ends when the last 32 cycles hold one feedback edge each with a phase-error spread below 10 ps, ``wide`` stays low over the last 64 cycles, and the mean error of each of the last two windows of 32 cycles lies within 3 ps of that of the window before it. The last condition is the bench's own addition to the lock criterion. After the step the loop undershoots and then recovers on the filter's slow mode, and without it the run at tt ended at the bottom of the undershoot, 33 ps from the offset. Comparing only the last window with the one before it ended there as well, because two windows either side of the bottom have the same mean (Design failures). A logic that has not asserted lock within 200 cycles, or a run that has not settled 320 cycles after the step, stops there and fails the bench.
+The run has no fixed length. Its control section stops the transient when the logic asserts ``lock`` and moves every reference edge 200 ps earlier from the first edge after that on. The reference comes from two 160 MHz pulse sources, the second 200 ps ahead of the first and held off behind 1 GΩ, and the two are swapped by altering their series resistors 100 ps before the second source's next ramp, where both are low. From the step on the run resumes four reference cycles at a time. After each chunk the control section measures the phase error of each of the last 96 reference cycles as one ``meas`` with ``trig`` on the reference edge and ``targ`` on the first feedback edge after half a period before it, and the second feedback edge over the last 32. A ``meas`` of an absolute edge time keeps about eight digits, about 0.1 ps at a microsecond, while the difference of trig and targ keeps full precision. The section prints every phase error it measures (``phase_error``). The run ends when the last 32 cycles hold one feedback edge each with a phase-error spread below 10 ps, ``wide`` stays low over the last 64 cycles, and the mean error of each of the last two windows of 32 cycles lies within 3 ps of that of the window before it. The last condition is the bench's own addition to the lock criterion. After the step the loop undershoots and then recovers on the filter's slow mode, and without it the run at tt ended at the bottom of the undershoot, 33 ps from the offset. Comparing only the last window with the one before it ended there as well, because two windows either side of the bottom have the same mean (Design failures). A logic that has not asserted lock within 200 cycles, or a run that has not settled within its cap after the step, stops there and fails the bench.
 
-The control section prints the lock time, the step cycle and the end time at full precision (``numdgt``), and the bench reads them (``settle_timing``) and checks that the step came at the first reference edge after lock. It then judges the recorded waveforms again in Python, and the mean error against the offset only there. The model runs through the same step after the settling run, with its step the same number of reference cycles after its first reference edge (``lead`` of ``jelra.model.phase_step``) and a cycle more after the step than the settling run. The model has no logic and starts in lock at its preset, so its lead-in and the settling run's are equal in length but not in content.
+The cap follows from the corner's own fitted loop (``fitted_cap``). The model fit gives Icp, R1, C1, C2 and Kvco at the lock band and preset vtune, and ``jelra.loop_equations.settling_cycles`` finds the reference cycle after the step from which the linear loop's phase error stays within ±1.5 ps, half the drift bound. From there on no two window means can differ by more than the bound. The cap is 1.5 times that cycle, for what the linear loop leaves out, plus the criterion's three windows of 32 cycles, and the bench prints it as ``settle_cap_cycles`` beside the cycle itself (``equations_settled_cycles``). A larger step therefore gets a longer cap, and a missing or garbled fit stops the bench before the settling run.
+
+The control section prints the lock time, the step cycle and the end time at full precision (``numdgt``), and the bench reads them (``settle_timing``) and checks that the step came at the first reference edge after lock. It then reads the 96 phase errors of the last check (``section_errors``), measures the same errors again on the recorded waveforms and fails the run when the two differ by more than 0.1 fs (``recheck``, figure ``settle_record_difference_fs``). The spread, the mean error and the drifts are judged on the printed errors, so the bench and the control section judge the same numbers, and the count of feedback edges a cycle on the record. The mean error is judged against the offset only in Python. On ideal sources the printed and recorded errors differ by about 0.005 fs. The model runs through the same step after the settling run, with its step the same number of reference cycles after its first reference edge (``lead`` of ``jelra.model.phase_step``) and a cycle more after the step than the settling run. The model has no logic and starts in lock at its preset, so its lead-in and the settling run's are equal in length but not in content.
 
 Ten cycles on transistors
 -------------------------
 
-The loop at N = 31 starts from the lock band and vtune of the tuning table. During a 30 ns lead-in the detector is fed its own feedback, so the pump stays balanced while the oscillator and the divider start. The reference source is then a voltage copy of fb (a unity-gain voltage-controlled source behind the reference's 50 Ω and 100 fF), which draws no current from fb, so fb carries only the product's load (the detector input and the 30 fF route) before and after the switch and its edges keep their timing. The logic's outputs are held by constant levels, which is what the logic gives in lock.
+The loop at N = 31 starts from the lock band and vtune of the tuning table. During a 30 ns lead-in the detector is fed its own feedback, so the pump stays balanced while the oscillator and the divider start once the divider gives feedback edges. Until then the detector keeps the state of the operating point, and from another state of the divider UP stayed on for 16 ns and vctrl rose 0.53 V before the switch. The pump is therefore held from 0.1 ns until a quarter period after the divider's second feedback edge. The pump's ``hold`` input gates UP and DN off and also ties vctrl to vmid through about 1 kΩ, and vmid sets the pump current through the bias servo (Icp follows the voltage across rb). Pulling vctrl to vmid would lose the preset, and moving vmid to the preset would change Icp by up to 30 % and leave it recovering with vmid's 30 ns time constant through the ten cycles. During the hold vctrl is therefore held at its preset by a source behind 1 Ω and vmid at its own level by a 100 nF capacitor behind 1 Ω, which charges to vmid at the operating point because hold rises only after it. Both are let go through 1 GΩ once hold has fallen. The reference source is then a voltage copy of fb (a unity-gain voltage-controlled source behind the reference's 50 Ω and 100 fF), which draws no current from fb, so fb carries only the product's load (the detector input and the 30 fF route) before and after the switch and its edges keep their timing. The logic's outputs are held by constant levels, which is what the logic gives in lock.
 
-Each of the two runs is one deck and one transient (``ten_deck``). The lead-in stops at 30 ns, finds the last feedback edge before it and runs on for two and a quarter periods; the last feedback edge by then, two periods after that edge, is the switch edge, which the run prints. The detector's reference input then moves from the copy of fb to a 160 MHz pulse source whose first edge comes one period after the switch edge, less the offset, plus or minus δ = 50 ps, and the run ends eleven periods after the switch edge. The two decks are the same up to the switch, so the two lead-ins are the same transient, and the bench checks that both runs switched at the same edge to 1 fs. A test runs the deck's control section on ideal sources and checks the switch edge, the first reference edge at a period less the offset plus δ after it, for either sign of δ, and the end of the run. The count at N = 30 is the divider bench's (row ``divider_ratio_30``).
+Each of the two runs is one deck and one transient (``ten_deck``). The control section stops at fb low, fb high, fb low and fb high again, which is the second feedback edge, releases the hold a quarter period later and prints both times. A divider that gives no two feedback edges within 30 ns fails the run. The lead-in stops at 30 ns, or a period after the release if that is later, finds the last feedback edge before it and runs on for two and a quarter periods; the last feedback edge by then, two periods after that edge, is the switch edge, which the run prints. The detector's reference input then moves from the copy of fb to a 160 MHz pulse source whose first edge comes one period after the switch edge, less the offset, plus or minus δ = 50 ps, and the run ends eleven periods after the switch edge. The two decks are the same up to the switch, so the two lead-ins are the same transient, and the bench checks that both runs switched at the same edge to 1 fs. Tests run the deck's control section on ideal sources and check the hold (vctrl and vmid kept within 0.5 mV while vctrl is pulled 0.2 V away and a switch ties it to vmid, and free after the release), a late second edge, a divider without feedback edges, the switch edge, the first reference edge at a period less the offset plus δ after it, for either sign of δ, and the end of the run. The count at N = 30 is the divider bench's (row ``divider_ratio_30``).
 
 Until commit aaf6387 the two runs shared one lead-in through ngspice's ``snsave`` and ``snload``. After ``snload`` the devices no longer carry the deck's temperature, so at ss (125 °C) and ff (−40 °C) the runs from the snapshot went on with other device currents than the lead-in, and the form was dropped (Simulation settings and Design failures). It saved about 50 s of CPU a corner.
 
@@ -56,6 +58,18 @@ Figures
    * - ``settle_drift_ps``, ``settle_drift_before_ps``
      - settling
      - mean phase error of the last 32 cycles less that of the 32 before, and the same one window earlier
+   * - ``settle_record_difference_fs``
+     - settling
+     - largest difference of the printed phase errors of the last check from the same errors measured on the record
+   * - ``settle_cap_cycles``, ``equations_settled_cycles``
+     - settling and fit
+     - cycles after the step at which the run stops unsettled, and the cycle from which the fitted loop's error stays within ±1.5 ps
+   * - ``n31_hold_release_ns``
+     - ten cycles
+     - time at which the hold of the lead-in falls
+   * - ``n31_plus_vctrl_switch_mv``, ``n31_minus_vctrl_switch_mv``, ``n31_vctrl_lead_mv``
+     - ten cycles
+     - vctrl less its preset at the switch edge in each run, and its largest distance from the preset up to the switch
    * - ``n31_count_ok``
      - ten cycles
      - every interval between feedback edges holds exactly 31 ``ck`` edges, in both runs
@@ -68,7 +82,7 @@ Figures
    * - ``locked``
      - all
      - as above
-   * - ``settle_cpu_s``, ``ten_lead_cpu_s``, ``n31_plus_cpu_s``, ``n31_minus_cpu_s``, ``model_cpu_s``, ``cpu_s``
+   * - ``fit_cpu_s``, ``settle_cpu_s``, ``n31_plus_cpu_s``, ``n31_minus_cpu_s``, ``model_cpu_s``, ``cpu_s``
      - each run
      - ngspice CPU seconds of each run and their sum
 
@@ -399,7 +413,7 @@ Design failures
 Whole loop at tt (make lock)
 ----------------------------
 
-``make lock`` runs ``jelra/benches/lock.py`` through ``signoff sim`` on ``make/lock.toml`` and draws ``doc/lock_transient_tt.png`` from its run folder. It takes the tunings of N = 30 and 31, the pump's offset and the model fit from the loop bench's own fit at the corner (``corner_fit``) and then runs three settling runs side by side, each in the loop bench's form: the logic writes the band with override and N = 30 and enters track without a search, the 200 ps step comes at the first reference edge after the logic declares lock, and the run ends when the settled criterion has held. They differ in one part at a time, the part from vctrl to fb and fbclk:
+``make lock`` runs ``jelra/benches/lock.py`` through ``signoff sim`` on ``make/lock.toml`` and draws ``doc/lock_transient_tt.png`` from its run folder. It takes the tuning of N = 30, the pump's offset and the model fit from the loop bench's own fit at the corner (``corner_fit``), which here sweeps only the lock band of N = 30 and its neighbours because none of its runs uses N = 31 (the loop bench keeps both), and the cap after the step from the fitted loop as in the loop bench. It then runs three settling runs side by side, each in the loop bench's form: the logic writes the band with override and N = 30 and enters track without a search, the 200 ps step comes at the first reference edge after the logic declares lock, and the run ends when the settled criterion has held. They differ in one part at a time, the part from vctrl to fb and fbclk:
 
 - ``behavioural``: the loop bench's settling run, the oscillator and the dividers behavioural (20 ps step cap);
 - ``carrier``: the lock band's oscillator as an ideal clock at ``ck`` (``model/jelra_carrier.va``: the same fitted tuning curve and vtune capacitance, a full-swing clock with edges of about 15 ps), the four divider cells and their output stages on transistors (4 ps step cap);
@@ -451,7 +465,7 @@ The run of commit 66e155a at tt (``make lock``, on a machine that also ran other
 
 The fit took 381 s. The whole loop settles 2.0 ps from the settling run, well inside the 20 ps that would call for a trace, and the exchange shows where the 2 ps come from: 1.2 ps with the transistor divider, 0.8 ps more with the oscillator and clock buffer. The former gap of 23.8 ps came from the former procedure, which ended the whole loop's run while its error still moved by 11 ps every 32 cycles. The whole form took 271 cycles to declare lock against 88 for the other two: its divider started with the feedback 1.4 ns after the reference, the loop slipped one cycle while vctrl fell to about 0.1 V and came back to 0.95 V by 0.7 µs (``doc/lock_transient_tt.png``), and the logic then counted 64 quiet cycles.
 
-The bench's recheck of the whole form failed it, though: the control section ended the run when both drifts read under 3 ps, and the bench's own measurement of the recorded waveforms read the earlier drift as 3.006 ps. ngspice's ``meas`` keeps about eight digits, so it reads each edge to about 0.1 ps at a microsecond. The control section now ends the run only 0.2 ps inside the spread and drift bounds (``SETTLE_GUARD``, with a test of a 2.95 ps drift), and the whole form has not been run again with it, since it takes over two CPU hours. The lock transient plot is drawn from this run's whole form.
+The bench's recheck of the whole form failed it, though: the control section ended the run when both drifts read under 3 ps, and the bench's own measurement of the recorded waveforms read the earlier drift as 3.006 ps. ngspice's ``meas`` keeps about eight digits, so it reads each edge to about 0.1 ps at a microsecond. Each phase error is now one trig/targ difference that the bench reads back from the run (Settling run), and tests with a drift of ±2.95 ps and ±3.05 ps every 32 cycles show the control section and the recheck agreeing. The whole form has not been run again since, because it takes over two CPU hours. The lock transient plot is drawn from this run's whole form.
 
 The table below records the first such run at tt (bench ``loop`` of the configuration at the time, which ran the same procedure and code, schematic). That run used the first loop's divider, oscillator and loop filter, before the first-cell redesign (``doc/divider.rst``), the six-segment varactors and the filtered tail (``doc/vco.rst``) and the filter of 17.5 kΩ and 0.5 pF.
 

@@ -1,11 +1,15 @@
+import math
 import subprocess
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 from jelra import spice
 from jelra.benches import loop
+from jelra.loop_equations import Loop, settling_cycles
+from jelra.model.fitting import Fit, Tank
 from jelra.measure.edges import crossings, lock_state
 
 CASES = Path(__file__).parent / "cases"
@@ -262,3 +266,148 @@ def test_drift_known_answer_in_either_direction():
     assert loop.settle_drift(falling) == pytest.approx((-3e-12, -1e-12))
     with pytest.raises(ValueError, match="at least"):
         loop.settle_drift(loop.edges.PhaseErrors(ref=errors.ref[:90], error=rising[:90], count=count[:90]))
+
+
+# the printed phase errors and the recheck
+
+def printed_errors(chunks, last=None):
+    """A log of the errors of `chunks` checks of the control section, 96 a check, the last check's values `last`."""
+    window = 3 * loop.LOCK_CYCLES
+    values = [1e-12 * index for index in range((chunks - 1) * window)] + list(last if last is not None else
+                                                                                np.zeros(window))
+    return "".join(f"phase_error = {value:.15e}\n" for value in values)
+
+
+def test_section_errors_takes_the_last_check():
+    last = np.linspace(-3e-12, 4e-12, 96)
+    judged = 3 * loop.LOCK_CYCLES + 2 * loop.SETTLE_CHUNK
+    assert loop.section_errors(printed_errors(3, last), judged) == pytest.approx(last, abs=1e-27)
+
+
+def garbled(value):
+    lines = printed_errors(2).splitlines()
+    return "\n".join(lines[:-1] + [f"phase_error = {value}"]) + "\n"
+
+
+def test_section_errors_fails_on_a_wrong_count_or_a_garbled_value():
+    judged = 3 * loop.LOCK_CYCLES + loop.SETTLE_CHUNK
+    with pytest.raises(spice.SimulationError, match="192 phase errors, 288 expected"):
+        loop.section_errors(printed_errors(2), judged + loop.SETTLE_CHUNK)
+    with pytest.raises(spice.SimulationError, match="not a whole number of chunks"):
+        loop.section_errors(printed_errors(2), judged + 1)
+    with pytest.raises(spice.SimulationError, match="not a number"):
+        loop.section_errors(garbled("1.2e-11 ps"), judged)
+    with pytest.raises(spice.SimulationError, match="not finite"):
+        loop.section_errors(garbled("nan"), judged)
+
+
+def test_first_feedback_errors_known_answer():
+    ref = np.array([10e-9, 10e-9 + PERIOD, 10e-9 + 2 * PERIOD])
+    fb = np.sort(np.array([ref[0] + 25e-12, ref[1] - 40e-12, ref[1] + 1e-9, ref[2] + 3.1e-9]))
+    assert loop.first_feedback_errors(ref, fb, PERIOD) == pytest.approx([25e-12, -40e-12, 3.1e-9], abs=1e-21)
+    with pytest.raises(ValueError, match="no feedback edge"):
+        loop.first_feedback_errors(ref, fb[:-1], PERIOD)
+
+
+def ramped(drift, cycles=360, length=120):
+    """20 ps after the step, then a ramp of drift every 32 cycles over `length` cycles, then flat."""
+    errors = errors_after_step(cycles, 20)
+    ramp = STEP_CYCLE + 20 + np.arange(length)
+    errors[ramp] = 20e-12 + (ramp - ramp[0]) * drift / loop.LOCK_CYCLES
+    errors[ramp[-1] + 1:] = errors[ramp[-1]]
+    return errors
+
+
+def recheck_criterion(folder, errors):
+    timing = run_criterion(folder, feedback_edges(errors))
+    data = spice.read_wrdata(folder / "settle.dat", ["time", "v(ref)", "v(fb)"])
+    log = (folder / "criterion.log").read_text()
+    return timing, loop.recheck(log, timing, data, VDD)
+
+
+@pytest.mark.parametrize("drift", [2.95e-12, -2.95e-12])
+def test_a_drift_just_inside_the_bound_ends_the_run_and_the_recheck_agrees(tmp_path, drift):
+    """ngspice's absolute edge times read this drift as 2.82 to 2.96 ps; the printed trig/targ errors match the
+    recorded waveforms to well under a femtosecond."""
+    errors = ramped(drift)
+    timing, (state, drifts, disagreement, _, _) = recheck_criterion(tmp_path, errors)
+    assert timing["settled"]
+    assert timing["cycles_after_step"] == first_settled(errors) < 20 + 120
+    assert disagreement < loop.SETTLE_AGREEMENT
+    assert drifts == pytest.approx((drift, drift), abs=0.02e-12)
+    assert max(abs(value) for value in drifts) < loop.SETTLE_DRIFT
+    assert state.locked
+    last = STEP_CYCLE + timing["cycles_after_step"]
+    assert state.offset == pytest.approx(errors[last - 31:last + 1].mean(), abs=0.2e-12)
+
+
+@pytest.mark.parametrize("drift", [3.05e-12, -3.05e-12])
+def test_a_drift_just_outside_the_bound_holds_the_run_to_the_end_of_the_ramp(tmp_path, drift):
+    errors = ramped(drift)
+    timing, (_, drifts, disagreement, _, _) = recheck_criterion(tmp_path, errors)
+    assert timing["cycles_after_step"] == first_settled(errors) > 20 + 120
+    assert disagreement < loop.SETTLE_AGREEMENT
+    assert max(abs(value) for value in drifts) < loop.SETTLE_DRIFT
+
+
+def test_the_recheck_refuses_a_record_that_is_not_the_judged_one(tmp_path):
+    errors = errors_after_step(260, 20)
+    timing = run_criterion(tmp_path, feedback_edges(errors))
+    data = spice.read_wrdata(tmp_path / "settle.dat", ["time", "v(ref)", "v(fb)"])
+    log = (tmp_path / "criterion.log").read_text()
+    with pytest.raises(spice.SimulationError, match="last reference edge"):
+        loop.recheck(log, timing | {"step_cycle": timing["step_cycle"] + 1}, data, VDD)
+    with pytest.raises(spice.SimulationError, match="phase errors"):
+        loop.recheck(log, timing | {"cycles_after_step": timing["cycles_after_step"] + 4}, data, VDD)
+
+
+# the cap after the step
+
+def critical_loop():
+    """Critically damped with 1/w = 10 reference periods and the pole far out: the error after a step s is
+    s (1 - w t) exp(-w t), which stays within 1.5 ps of zero from w t = 6.62 on for 200 ps (cycle 67) and from
+    w t = 7.45 on for 400 ps (cycle 75)."""
+    omega = loop.FREF / 10
+    c1 = 30e-12
+    return Loop(icp=100e-6, kvco=omega ** 2 * 30 * c1 / 100e-6, n=30, r1=2 / omega / c1, c1=c1, c2=1e-15)
+
+
+def test_the_cap_known_answer():
+    assert loop.settle_cap(critical_loop(), 200e-12) == (math.ceil(1.5 * 67) + 96, 67)
+    assert loop.settle_cap(critical_loop(), 400e-12) == (math.ceil(1.5 * 75) + 96, 75)
+
+
+def test_a_larger_step_gets_a_larger_cap():
+    fitted = Loop(icp=100e-6, kvco=123e6, n=30, r1=19e3, c1=30e-12, c2=1.8e-12)
+    small, large = loop.settle_cap(fitted, loop.STEP), loop.settle_cap(fitted, 2 * loop.STEP)
+    assert large[1] > small[1] > 100
+    assert large[0] > small[0]
+
+
+def known_fit(**changes):
+    tank = Tank(inductance=1e-9, c0=0.9e-12, cstep=21.7e-15, cvar=[-30e-15, 0.0, 2e-15, 0.0, 0.0])
+    values = dict(corner="tt", vdd=1.8, temp=27.0, tank=tank, ctune=0.9e-12, t_pfd=300e-12, t_inv=40e-12,
+                  vctrls=[0.9], up=[100e-6], down=[100e-6], both=[0.0], trim_code=4, idn={4: 100e-6}, iup=100e-6,
+                  offset=26e-12, icp=100e-6, vmid=0.9, vmid_ohm=15e3, r1=19e3, c1=30e-12, c2=1.8e-12, cpump=0.1e-12)
+    return Fit(**(values | changes))
+
+
+def test_the_fitted_cap_uses_the_fitted_loop():
+    tuning = SimpleNamespace(band=7, vtune=0.9)
+    fit = known_fit()
+    assert loop.fitted_cap(fit, tuning) == loop.settle_cap(fit.loop(7, 0.9, loop.DIVIDE), loop.STEP)
+
+
+def test_a_missing_or_garbled_fit_fails():
+    tuning = SimpleNamespace(band=7, vtune=0.9)
+    with pytest.raises(ValueError, match="model fit"):
+        loop.fitted_cap(None, tuning)
+    for changes in ({"icp": float("nan")}, {"c1": -30e-12}, {"r1": "19k"}):
+        with pytest.raises(ValueError):
+            loop.fitted_cap(known_fit(**changes), tuning)
+    with pytest.raises(ValueError, match="needs a Loop"):
+        loop.settle_cap(None)
+    with pytest.raises(ValueError, match="step"):
+        loop.settle_cap(critical_loop(), -200e-12)
+    with pytest.raises(ValueError, match="still outside"):
+        settling_cycles(critical_loop(), 200e-12, 1.5e-12, loop.PERIOD, limit=60)

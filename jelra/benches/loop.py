@@ -58,6 +58,10 @@ HOLD_RISE = 100e-12
 HOLD_AFTER = PERIOD / 4
 HOLD_MID = 100e-9
 
+# a start of the divider other than the operating point's at tt, where q of cells 2 to 4 reads high, low, high
+# and fb is high
+DIVIDER_STATE = {"xcell2.q": 0, "xcell3.q": 1, "xcell4.q": 0, "modulus2": 0, "modulus3": 1, "modulus4": 0}
+
 
 
 def bit_pwl(changes, vdd, edge=EDGE):
