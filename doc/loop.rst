@@ -12,11 +12,11 @@ The oscillator's curve and the static offset come from the bench's own runs at i
 
 The logic runs through d_cosim (``jelra.logic``), compiled by Verilator with the bias and start waits shortened to 8 cycles each, because the bias is already up at the operating point. The lock and loss rules are those of the RTL. It gets ``refo`` and ``wide`` from the transistor detector and ``fbclk`` from the behavioural divider. Its ``hold`` drives the pump's hold input and its trim bits the pump's trim. The register port writes the band with override set (cycle 6) and then N = 30 with start (cycle 7), so the sequencer passes through hold into track without a search. The reference is placed so that the feedback lags it by the static offset.
 
-The run has no fixed length. Its control section stops the transient when the logic asserts ``lock`` and moves every reference edge 200 ps earlier from the first edge after that on. The reference comes from two 160 MHz pulse sources, the second 200 ps ahead of the first and held off behind 1 GΩ, and the two are swapped by altering their series resistors 100 ps before the second source's next ramp, where both are low. From the step on the run resumes four reference cycles at a time. After each chunk the control section measures the phase error of each of the last 96 reference cycles as one ``meas`` with ``trig`` on the reference edge and ``targ`` on the first feedback edge after half a period before it, and the second feedback edge over the last 32. A ``meas`` of an absolute edge time keeps about eight digits, about 0.1 ps at a microsecond, while the difference of trig and targ keeps full precision. The section prints every phase error it measures (``phase_error``). The run ends when the last 32 cycles hold one feedback edge each with a phase-error spread below 10 ps, ``wide`` stays low over the last 64 cycles, and the mean error of each of the last two windows of 32 cycles lies within 3 ps of that of the window before it. The last condition is the bench's own addition to the lock criterion. After the step the loop undershoots and then recovers on the filter's slow mode, and without it the run at tt ended at the bottom of the undershoot, 33 ps from the offset. Comparing only the last window with the one before it ended there as well, because two windows either side of the bottom have the same mean (Design failures). A logic that has not asserted lock within 200 cycles, or a run that has not settled within its cap after the step, stops there and fails the bench.
+The run has no fixed length. Its control section stops the transient when the logic asserts ``lock`` and moves every reference edge 200 ps earlier from the first edge after that on. The reference comes from two 160 MHz pulse sources, the second 200 ps ahead of the first and held off behind 1 GΩ, and the two are swapped by altering their series resistors 100 ps before the second source's next ramp, where both are low. From the step on the run resumes four reference cycles at a time. After each chunk the control section measures the phase error of each of the last 96 reference cycles as one ``meas`` with ``trig`` on the reference edge and ``targ`` on the first feedback edge after half a period before it, and the second feedback edge over the last 32. ``meas`` rounds every result to seven digits, so an absolute edge time at a microsecond comes to about 0.1 ps, while a trig/targ difference of 20 ps comes to 0.01 fs. The section prints every phase error it measures (``phase_error``). The run ends when the last 32 cycles hold one feedback edge each with a phase-error spread below 10 ps, ``wide`` stays low over the last 64 cycles, and the mean error of each of the last two windows of 32 cycles lies within 3 ps of that of the window before it. The last condition is the bench's own addition to the lock criterion. After the step the loop undershoots and then recovers on the filter's slow mode, and without it the run at tt ended at the bottom of the undershoot, 33 ps from the offset. Comparing only the last window with the one before it ended there as well, because two windows either side of the bottom have the same mean (Design failures). A logic that has not asserted lock within 200 cycles, or a run that has not settled within its cap after the step, stops there and fails the bench.
 
 The cap follows from the corner's own fitted loop (``fitted_cap``). The model fit gives Icp, R1, C1, C2 and Kvco at the lock band and preset vtune, and ``jelra.loop_equations.settling_cycles`` finds the reference cycle after the step from which the linear loop's phase error stays within ±1.5 ps, half the drift bound. From there on no two window means can differ by more than the bound. The cap is 1.5 times that cycle, for what the linear loop leaves out, plus the criterion's three windows of 32 cycles, and the bench prints it as ``settle_cap_cycles`` beside the cycle itself (``equations_settled_cycles``). A larger step therefore gets a longer cap, and a missing or garbled fit stops the bench before the settling run.
 
-The control section prints the lock time, the step cycle and the end time at full precision (``numdgt``), and the bench reads them (``settle_timing``) and checks that the step came at the first reference edge after lock. It then reads the 96 phase errors of the last check (``section_errors``), measures the same errors again on the recorded waveforms and fails the run when the two differ by more than 0.1 fs (``recheck``, figure ``settle_record_difference_fs``). The spread, the mean error and the drifts are judged on the printed errors, so the bench and the control section judge the same numbers, and the count of feedback edges a cycle on the record. The mean error is judged against the offset only in Python. On ideal sources the printed and recorded errors differ by about 0.005 fs. The model runs through the same step after the settling run, with its step the same number of reference cycles after its first reference edge (``lead`` of ``jelra.model.phase_step``) and a cycle more after the step than the settling run. The model has no logic and starts in lock at its preset, so its lead-in and the settling run's are equal in length but not in content.
+The control section prints the lock time, the step cycle and the end time at full precision (``numdgt``), and the bench reads them (``settle_timing``) and checks that the step came at the first reference edge after lock. It then reads the 96 phase errors of the last check (``section_errors``), measures the same errors again on the recorded waveforms and fails the run when the two differ by more than 0.1 fs plus a millionth of the error, which covers the rounding (``recheck``, figure ``settle_record_difference_fs``). The spread, the mean error and the drifts are judged on the printed errors, so the bench and the control section judge the same numbers, and the count of feedback edges a cycle on the record. The mean error is judged against the offset only in Python. On ideal sources the printed and recorded errors differ by about 0.005 fs. The model runs through the same step after the settling run, with its step the same number of reference cycles after its first reference edge (``lead`` of ``jelra.model.phase_step``) and a cycle more after the step than the settling run. The model has no logic and starts in lock at its preset, so its lead-in and the settling run's are equal in length but not in content.
 
 Ten cycles on transistors
 -------------------------

@@ -360,6 +360,14 @@ def test_the_recheck_refuses_a_record_that_is_not_the_judged_one(tmp_path):
     with pytest.raises(spice.SimulationError, match="phase errors"):
         loop.recheck(log, timing | {"cycles_after_step": timing["cycles_after_step"] + 4}, data, VDD)
 
+    # one printed error 1 fs off, against 0.01 fs of rounding at 20 ps
+    lines = log.splitlines()
+    last = max(index for index, line in enumerate(lines) if line.startswith("phase_error = "))
+    value = float(lines[last].split("=")[1])
+    lines[last] = f"phase_error = {value + 1e-15:.15e}"
+    with pytest.raises(spice.SimulationError, match="differ by up to 1 fs"):
+        loop.recheck("\n".join(lines), timing, data, VDD)
+
 
 # the cap after the step
 

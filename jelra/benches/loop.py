@@ -36,7 +36,9 @@ LOCK_CAP_CYCLES = 200
 SETTLE_CHUNK = 4
 SETTLE_TAIL = 1.2
 SETTLE_DRIFT = 3e-12
+# meas gives a trig/targ difference to seven digits, 0.01 fs at 20 ps
 SETTLE_AGREEMENT = 0.1e-15
+MEAS_DIGITS = 1e-6
 SETTLE_MARGIN = 1.5
 SWAP_LEAD = 100e-12
 FEEDBACK_PULSE = 350e-12
@@ -485,7 +487,8 @@ def stepped_control(models, vdd, max_step, cap, lock_cycles=LOCK_CAP_CYCLES, ste
     before it ended 24 cycles later, where the two windows lay either side of the bottom.
 
     Each phase error is one trig/targ measurement and is printed, so the bench reads the values that the section
-    judged. An absolute edge time from meas keeps about eight digits, about 0.1 ps at a microsecond.
+    judged. meas rounds a result to seven digits, so an absolute edge time at a microsecond comes to about 0.1 ps
+    and a trig/targ difference of 20 ps to 0.01 fs.
 
     The stepped source runs from the start, step ahead of the first, and the two are swapped just before the
     stepped source's next ramp, where both are low. Edge j of the stepped reference lies at base + j periods.
@@ -670,7 +673,7 @@ def recheck(log, timing, data, vdd, step=STEP):
     reference edges.
 
     Returns the lock state of the last LOCK_CYCLES, the two drifts, the largest difference between printed and
-    recorded errors and the reference edges of the record.
+    recorded errors and the edges of the record, or raises when that difference exceeds what meas rounds off.
     """
     level = vdd / 2
     time = data["time"]
@@ -685,7 +688,11 @@ def recheck(log, timing, data, vdd, step=STEP):
     if abs(ref[-1] - last) > PERIOD / 4:
         raise spice.SimulationError(f"the record's last reference edge at {ref[-1] * 1e6:.6f} us is not the last "
                                     f"judged one at {last * 1e6:.6f} us")
-    disagreement = float(np.max(np.abs(first_feedback_errors(ref[-errors.size:], fb, PERIOD) - errors)))
+    difference = np.abs(first_feedback_errors(ref[-errors.size:], fb, PERIOD) - errors)
+    if np.any(difference > SETTLE_AGREEMENT + MEAS_DIGITS * np.abs(errors)):
+        raise spice.SimulationError(f"the printed phase errors and the recorded waveforms differ by up to "
+                                    f"{difference.max() * 1e15:.3g} fs")
+    disagreement = float(difference.max())
 
     window = errors[-LOCK_CYCLES:]
     counts = edges.lock_state(ref, fb, PERIOD, LOCK_CYCLES, LOCK_SPREAD).bad_cycles
@@ -772,9 +779,6 @@ def settle(corner, folder, tuning, offset, cap, max_step=SETTLE_MAX_STEP, option
         "settle_cpu_s": cpu,
     }
     faults = []
-    if disagreement > SETTLE_AGREEMENT:
-        faults.append(f"settling run: the printed phase errors and the recorded waveforms differ by up to "
-                      f"{disagreement * 1e15:.3g} fs")
     if not timing["settled"]:
         faults.append(f"settling run: the settled criterion did not hold within {cap} cycles after the step")
     elif not (state.locked and not wide_high and max(abs(drift[0]), abs(drift[1])) < SETTLE_DRIFT):
@@ -797,9 +801,10 @@ def model_step(fit, folder, lead, settle_time, step=STEP):
 RUNS = {
     "settle": "settling run: bias, detector, pump and filter on transistors, oscillator and dividers behavioural; "
               "the step comes at the first reference edge after the logic declares lock, and the run ends when the "
-              "settled criterion holds",
+              "settled criterion holds or at the cap that the fitted loop gives",
     "ten": f"ten reference cycles of the whole loop on transistors, N = {TEN_DIVIDE}, reference at +-50 ps, each run "
-           "with its own lead-in, the two decks equal up to the switch; power_mw comes from these two runs",
+           "with its own lead-in, the pump held until the divider's second feedback edge, the two decks equal up to "
+           "the switch; power_mw comes from these two runs",
     "model": "behavioural model through the same step, its filter fitted on this run's netlist",
     "characterisation": "lock tunings of the lock bands and their neighbours, the pump's static offset near "
                         "balance and the model fit, from this bench's own runs at the corner",
