@@ -14,7 +14,7 @@ PERIOD = loop.PERIOD
 
 def run(counts, charge, power=0.02, switch=40.13e-9):
     return {"counts": np.array(counts), "charge_v": charge, "power": power, "cpu": 100.0, "switch": switch,
-            "first_error": 50e-12, "hold_release": 9.5e-9, "vctrl_switch": 0.4e-3, "vctrl_lead": 0.6e-3}
+            "first_error": 50e-12, "hold_release": 9.5e-9, "vctrl_switch": 0.4e-3, "vctrl_hold": 0.6e-3}
 
 
 def test_ten_cycles_known_answer():
@@ -160,3 +160,15 @@ def test_divider_state_lines():
     for state in ({}, {"xcell4.q": 0.5}, {"xcell4.q; .end": 1}):
         with pytest.raises(ValueError):
             loop.divider_state_lines(state)
+
+
+def test_lead_figures_known_answer():
+    time = np.linspace(0, 50e-9, 50001)
+    preset = 1.0
+    ripple = 0.012 * np.sin(2 * np.pi * 4.96e9 * time)
+    vctrl = preset + np.where(time < 11e-9, 0.001 * np.sin(2 * np.pi * 1e9 * time), -0.020 + ripple)
+    figures = loop.lead_figures(time, vctrl, 11e-9, 40e-9, preset)
+    assert figures["vctrl_hold"] == pytest.approx(1e-3, rel=1e-3)
+    assert figures["vctrl_switch"] == pytest.approx(-0.020, abs=0.1e-3)
+    with pytest.raises(spice.SimulationError, match="no samples"):
+        loop.lead_figures(time[:5], vctrl[:5], 11e-9, 40e-9, preset)

@@ -318,13 +318,19 @@ def ten_run(corner, folder, band, vtune, offset, shift, start_state=""):
     values = ten_timing(log, name)
     switch = values["switch_edge"]
     data = spice.read_wrdata(folder / name / "ten.dat", TEN_COLUMNS)
-    preset = round(vtune, 4)
-    time, vctrl = data["time"], data["v(vctrl)"]
-    lead = time <= switch
-    return ten_cycle_figures(data, switch, corner.vdd, name) | {
-        "cpu": cpu, "hold_release": values["hold_release"],
-        "vctrl_switch": float(np.interp(switch, time, vctrl) - preset),
-        "vctrl_lead": float(np.max(np.abs(vctrl[lead] - preset)))}
+    return (ten_cycle_figures(data, switch, corner.vdd, name) | {"cpu": cpu, "hold_release": values["hold_release"]}
+            | lead_figures(data["time"], data["v(vctrl)"], values["hold_release"], switch, round(vtune, 4)))
+
+
+def lead_figures(time, vctrl, release, switch, preset):
+    """vctrl less its preset: the largest distance while held, and the mean over the reference period before the
+    switch edge, which averages out the carrier's ripple."""
+    held = (time >= HOLD_RISE + EDGE) & (time < release)
+    before = (time >= switch - PERIOD) & (time <= switch)
+    if np.count_nonzero(held) < 2 or np.count_nonzero(before) < 2:
+        raise spice.SimulationError("the record holds no samples of the hold or of the period before the switch")
+    mean = np.trapezoid(vctrl[before], time[before]) / (time[before][-1] - time[before][0])
+    return {"vctrl_hold": float(np.max(np.abs(vctrl[held] - preset))), "vctrl_switch": float(mean - preset)}
 
 
 def ten_cycles(plus, minus):
@@ -346,9 +352,9 @@ def ten_cycles(plus, minus):
         f"{tag}_minus_cpu_s": minus["cpu"],
         f"{tag}_start_error_ps": plus["first_error"] * 1e12,
         f"{tag}_hold_release_ns": plus["hold_release"] * 1e9,
+        f"{tag}_vctrl_hold_mv": max(plus["vctrl_hold"], minus["vctrl_hold"]) * 1e3,
         f"{tag}_plus_vctrl_switch_mv": plus["vctrl_switch"] * 1e3,
         f"{tag}_minus_vctrl_switch_mv": minus["vctrl_switch"] * 1e3,
-        f"{tag}_vctrl_lead_mv": max(plus["vctrl_lead"], minus["vctrl_lead"]) * 1e3,
     }
     figures["ten_ok"] = int(figures[f"{tag}_count_ok"] and figures[f"{tag}_sign_ok"])
     figures["power_mw"] = figures[f"{tag}_power_mw"]
