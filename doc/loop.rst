@@ -91,6 +91,44 @@ Each figure carries its run in ``summary.txt`` in the run folder, together with 
 Results
 -------
 
+The loop bench at tt on commit 5568491 (``signoff sim signoff/jelra.toml loop --corner tt``, detector and pump extracted, the other transistor blocks on their schematics, the settling run's oscillator and dividers behavioural) is the first run with the trig/targ phase errors, the cap from the fitted loop and the hold in the ten-cycle lead-in. It ran on a machine shared with other benches, so its CPU times may read high. The vctrl figures of the ten-cycle runs were taken from that run's records with the figures of commit f6a4528, which only changed how they are read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, commit 5568491
+   * - lock declared by the logic, step applied
+     - 0.5461 µs, 0.5518 µs (cycle 88)
+   * - end of the settling run, cap
+     - 2.2593 µs, 272 cycles after the step, cap 506 cycles (fitted loop within 1.5 ps after 273 cycles)
+   * - spread and mean error over the last 32 cycles, static offset
+     - 1.73 ps, 26.24 ps, 26.58 ps
+   * - ``settle_error_ps`` (row ``loop_settle_error``, ±20 ps)
+     - −0.33
+   * - drifts of the last two 32-cycle means
+     - 1.61 ps and 2.94 ps
+   * - printed against recorded phase errors (``settle_record_difference_fs``)
+     - 0.005 fs
+   * - ``agreement_pct`` (at most 20 %)
+     - 2.99
+   * - ``ck`` edges between feedback edges
+     - exactly 31 in every interval of both N = 31 runs
+   * - C1 change of the +δ run less the −δ run
+     - −1.68 mV (right sign)
+   * - hold released, switch edge
+     - 11.26 ns (second feedback edge at 9.69 ns), 40.96 ns
+   * - vctrl less its preset of 1.0182 V while held, and over the period before the switch
+     - at most 2.4 mV, −20.7 mV in both runs
+   * - ``power_mw`` (at most 36 mW)
+     - 19.77
+   * - ``locked``
+     - 1
+   * - ngspice CPU: fit, settling run, ten cycles +δ and −δ, model, ``cpu_s``
+     - 326 s, 708 s, 280 s and 286 s, 11 s, 1611 s
+
+The settling run's figures equal those of commit 065139e to the digits given, since the criterion ended the run at the same cycle. The C1 correction moved from −1.695 to −1.68 mV with the hold in the lead-in. While held, vctrl stays within the carrier's ripple of its preset. After the release it settles about 20 mV lower within the lead-in while C1 moves by less than 1 mV. The two causes are the pump's net charge at zero lag, because the lead-in feeds the detector its own feedback while the loop balances at the static offset, and the vtune input current of the oscillator. Both pass through R1. The hold does not address either, and the ten-cycle runs judge only the difference of the two runs, which start from the same lead-in.
+
 In the whole CI run of commit 04d445b (``.ci/run`` on a clean clone, detector and pump extracted, the ten-cycle runs as two whole runs) the bench took its tunings, offset and model fit from its own runs at each corner and locked at tt, ss and ff. The settling run ended 276, 288 and 252 cycles after the step, with settled errors of −0.19, −4.07 and −0.73 ps from offsets of 26.6, 61.6 and 11.8 ps. The N = 31 runs counted 31 clock edges in every interval, with C1 corrections of −1.70, −1.11 and −2.55 mV, ``agreement_pct`` read 3.0, 6.3 and 9.7 % and ``power_mw`` 19.77, 17.25 and 22.12. Its ``cpu_s`` was 2159, 1877 and 2031 s (fit 464, 341 and 469 s, settling run 874, 860 and 819 s, the ten-cycle runs 406 and 404, 341 and 321, 356 and 376 s), read under the CI run's own load; the spur, model and vco benches, which did not change, took 15 to 25 % more CPU than in the run of commit 0261488. In that earlier run (snapshot form) the ten-cycle runs at ss and ff had given 18.9 and 21.4 mW; the snapshot pair later showed those runs wrong at ss and ff (Simulation settings).
 
 The loop bench at tt on commit 065139e (``signoff sim signoff/jelra.toml loop --corner tt -j 1``, detector and pump extracted, the other transistor blocks on their schematics, the settling run's oscillator and dividers behavioural, tuning and offset from the stored characterisation) printed the figures below. It took 11 minutes of wall time with other benches running on the machine, so its CPU times may read up to twice those of an idle machine. The former form's figures come from the whole CI run of commit 499bc7f (settling run and ten-cycle figures) and from the idle-machine runs of commit cf631ef (CPU times), both on the same extracted cells. The ss and ff corners were not run in the present form.
@@ -409,6 +447,15 @@ Design failures
    * - At ss both ten-cycle runs from the snapshot counted 30 clock edges at N = 31 in the first interval after the switch edge, so ``locked`` read 0 at ss while the settling run locked at −4.3 ps (loop bench at ss with the code of commit a4a431f).
      - The restart from the snapshot, taken a quarter period after the switch edge, moved the tank's phase: the clock period at the restart read 167 ps between periods of 204 and 210 ps. The counted interval held the restart.
      - The snapshot is taken one feedback period before the switch edge, and each run finds the switch edge itself and checks that both runs switch at the same edge.
+   * - The whole form of ``make lock`` at tt ended on the settled criterion, and the bench's recheck of the recorded waveforms read the earlier drift as 3.006 ps against the 3 ps bound, so the run failed (commit 66e155a).
+     - The control section measured each reference and feedback edge as an absolute time. ``meas`` rounds its result to seven digits, so at a microsecond it reads an edge to about 0.1 ps.
+     - Each phase error is one trig/targ ``meas``, which rounds the difference and not the edge times, and the control section prints every error it judges. The bench judges those printed errors and checks them against the record. A margin inside the bounds, tried first, is gone.
+   * - From another start state of the divider UP stayed on for 16 ns in the ten-cycle lead-in and vctrl rose 0.53 V before the switch. The counts and the sign still held, because only the difference of the two runs is judged.
+     - The detector keeps the state of the operating point until the divider gives its first feedback edge, and the pump acts on it.
+     - The pump is held until a quarter period after the second feedback edge, with vctrl held at its preset and vmid at its own level (Ten cycles on transistors).
+   * - The settling run's cap of 320 cycles after the step was sized for the 200 ps step, which at ss took 288 cycles (whole CI run of commit 04d445b), so a larger step that settles cleanly would still have failed at the cap.
+     - A fixed count.
+     - The cap follows from the corner's fitted loop and the step (Settling run).
 
 Whole loop at tt (make lock)
 ----------------------------
