@@ -198,9 +198,10 @@ def ten_deck(circuit, vdd, offset, shift):
     """Hold, lead-in, switch and ten cycles in one run.
 
     The pump is held until the divider's second feedback edge, so the detector's start state can't move vctrl,
-    and released a quarter period after it; vctrl and vmid are let go once hold has fallen. The lead-in stops at TEN_LEAD, or a period after the release if that
-    is later, finds the last feedback edge before it and runs on for two and a quarter periods from that edge;
-    the last feedback edge by then, two periods after it, is the switch edge. The detector's reference input then
+    and released a quarter period after it, and vctrl and vmid are let go once hold has fallen. The lead-in stops
+    at TEN_LEAD, or a period after the release if that is later, finds the last feedback edge before it and runs
+    on for two and a quarter periods from that edge; the last feedback edge by then, two periods after it, is the
+    switch edge. The detector's reference input then
     moves from the copy of fb to a 160 MHz pulse whose first edge comes one period after the switch edge, less the
     offset, plus shift, and the run ends TEN_CYCLES + 1 periods after the switch edge. Up to the switch the decks
     of the two runs are the same, so both switch at the same edge. A run whose divider gives no two feedback edges
