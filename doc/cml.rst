@@ -242,20 +242,69 @@ The ss tank swings least, and its smaller slope at the crossing is why the ss du
 Drive into the converter
 ------------------------
 
-Bench ``drive`` (``jelra/benches/drive.py``, a command bench at every corner, ``signoff sim signoff/jelra.toml drive --corner CORNER``) characterises ``jelra_cml`` driving ``converter_clock_load`` from the oscillator itself, with the tank carrying its real loads. It runs the oscillator characterisation's circuit (``jelra/characterise/oscillator.py``): ``jelra_bias``, ``jelra_vco`` with ``jelra_coil``, ``jelra_ckbuf`` with the first ``jelra_div23`` cell on ``ck``, and ``jelra_cml`` on its own supply source into ``converter_clock_load``, wired as in the loop. Every cell in it is a schematic; the drawn detector and pump are not used here.
+Bench ``drive`` (``jelra/benches/drive.py``) is a command bench that runs at every corner (``signoff sim signoff/jelra.toml drive --corner CORNER``). It characterises ``jelra_cml`` driving ``converter_clock_load`` from the oscillator itself, so the tank carries its real loads. The circuit is that of the oscillator characterisation (``jelra/characterise/oscillator.py``) and contains ``jelra_bias``, ``jelra_vco`` with ``jelra_coil``, ``jelra_ckbuf`` with the first ``jelra_div23`` cell on ``ck``, and ``jelra_cml`` on its own supply source into ``converter_clock_load``, wired as in the loop. Every cell in it is a schematic, and the drawn detector and pump are not used.
 
-Lock points. The bench finds its own lock band and ``vtune`` for 4.80 and 4.96 GHz at its corner. The project's bank guess (``oscillator.bank_guess``: fixed points of codes 0, 8 and 15 at mid-tune, 1/f² a straight line in the code) gives the band; where that band at mid-tune lies more than half a band step from the target, its neighbour on the target's side is taken, as the band that reaches the target nearer mid-tune (the rule of ``oscillator.lock_point``). Secant steps in ``vtune`` on the bench's own transient at fixed ``vtune`` then run until the tank, measured over the same window as the figures, is within 1 MHz of the target, two or three runs a frequency. The runs are logged in ``drive_points.log`` of the run folder.
+Lock points
+~~~~~~~~~~~
 
-Transient. Each run is 20 ns with a 4 ps step cap (about 50 steps a cycle) and ``method=trap``. The tank settles within 6 ns at ss, but the driver's coupling nodes settle more slowly; the figures are taken over the whole cycles from 16 to 20 ns (19 or 20 cycles), where the swing and the current at the pins lie within 0.05 % of their values at 28 ns (a 30 ns run at ss and 4.80 GHz on the present sizes; from 8 ns they were 0.4 % high). All figures are at the converter pins, ``clkp`` and ``clkn`` inside ``converter_clock_load``, after the 20 Ω route:
+The bench finds its own lock band and ``vtune`` for 4.80 and 4.96 GHz at its corner. The band comes from the project's bank guess (``oscillator.bank_guess``), which runs fixed points of codes 0, 8 and 15 at mid-tune and takes 1/f² as a straight line in the code. Where that band at mid-tune lies more than half a band step from the target, its neighbour on the target's side is taken, because the neighbour reaches the target nearer mid-tune. This is the rule of ``oscillator.lock_point``. Secant steps in ``vtune`` then repeat the bench's own transient at fixed ``vtune`` until the tank frequency, measured over the same window as the figures, is within 1 MHz of the target. Two or three runs a frequency are needed. The runs are logged in ``drive_points.log`` in the run folder.
 
-- swing: the mean over whole cycles of the largest less the smallest sample, of ``clkp − clkn`` and of each pin;
-- common mode: the time mean of (``clkp`` + ``clkn``)/2 over whole cycles;
-- rise and fall: 20 to 80 % of the differential clock, its 0 and 100 % levels the mean of each cycle's smallest and largest sample, averaged over the edges;
-- duty cycle: time above zero over the period, from the zero crossings;
-- current: the mean current of ``jelra_cml``'s own supply source, its reference branches included;
-- slew: the slope of a cubic fitted within 6 % of a period of each zero crossing, averaged over the rising and over the falling crossings.
+Measurements
+~~~~~~~~~~~~
 
-Jitter estimate. The jitter that the driver adds is an estimate. The circuit is frozen at the operating point of each differential zero crossing, rising and falling: the crossing at the pins is the driver's input crossing delayed by the driver (28 ps at tt), so the instant frozen is the one at which the driver's gates, behind its AC coupling, cross zero, whose edge reaches the pins as that crossing. There every stage is balanced. Frozen at the pins' own instant instead, the gates would be far past their crossing and the gain nil, which would make the estimate read low. Two DC sources hold the tank nodes at their voltages of that instant, and two ideal (noiseless) DC currents into the coupling nodes ``gp`` and ``gn`` hold them at theirs, the currents solved from three DC points (none, and 1 µA into each) and checked to 1 mV in the frozen point; the differential at the pins then reads zero to within 1e-13 V. The ``.noise`` of ``v(clkp) − v(clkn)`` at the pins (default sparse solver, 20 points a decade), with the power density taken as a power law between points, is integrated from 10 kHz to half the clock frequency and divided by the slew rate of the differential clock at that crossing in the transient, giving rms seconds. The worse of the rising and falling crossings is kept; they differ by under 0.1 fs. The tank is held by ideal sources, so the oscillator's own noise is not in the figure, and the noise of ``jelra_bias`` reaches the driver's tails as common mode. The estimate errs high for noise slower than the edge: at the balanced point the driver's DC gain from the gates to the pins is 2.4 at tt, while the edge at the pins is 0.86 times as steep as at the gates, so such noise at the gates moves the crossing by about a third of what the estimate takes. It leaves out noise folded down from the harmonics of the switching.
+Each run is a 20 ns transient with a 4 ps step cap (about 50 steps a cycle) and ``method=trap``. The tank settles within 6 ns at ss, but the coupling nodes of the driver settle more slowly. The figures are therefore taken over the whole cycles from 16 to 20 ns (19 or 20 cycles). In a 30 ns run at ss and 4.80 GHz on the present sizes, the swing and the current at the pins from 16 ns lie within 0.05 % of their values at 28 ns, and from 8 ns they were 0.4 % high.
+
+Every figure is taken at the converter pins (``clkp`` and ``clkn`` inside ``converter_clock_load``, after the 20 Ω route). The bench prints each figure with the suffix ``_480`` or ``_496`` for its frequency.
+
+.. list-table:: Figures of bench ``drive``
+   :header-rows: 1
+
+   * - Figure
+     - Printed as
+     - Definition
+   * - Swing
+     - ``swing_diff_mv``, ``swing_p_mv``, ``swing_n_mv``
+     - Largest less smallest sample of each whole cycle, averaged over the cycles, for ``clkp − clkn`` and for each pin
+   * - Common mode
+     - ``cm_v``
+     - Time mean of (``clkp`` + ``clkn``)/2 over whole cycles
+   * - Rise and fall time
+     - ``rise_ps``, ``fall_ps``
+     - 20 to 80 % of the differential clock, averaged over the edges. The 0 and 100 % levels are the mean smallest and largest sample of each cycle.
+   * - Duty cycle
+     - ``duty_pct``
+     - Time above zero over the period, from the zero crossings
+   * - Current
+     - ``icml_ma``
+     - Mean current of the supply source of ``jelra_cml``, its reference branches included
+   * - Slew
+     - ``slew_rise_v_ns``, ``slew_fall_v_ns``
+     - Slope of a cubic fitted within 6 % of a period of each zero crossing, averaged over the rising and over the falling crossings
+   * - Lock point
+     - ``band``, ``vtune_v``, ``freq_ghz``
+     - Lock band and ``vtune``, and the tank frequency over the window
+   * - Noise and jitter estimate
+     - ``noise_rise_uv``, ``jitter_rise_fs`` and the same for ``fall``
+     - Integrated noise at the pins and the jitter estimate at each crossing (see below)
+   * - Frozen point
+     - ``frozen_vd_rise_mv``, ``delay_rise_ps`` and the same for ``fall``
+     - Differential voltage at the pins in the frozen point, and the delay from the gates' crossing to the pins'
+
+The row figures (``swing_diff_mv``, ``swing_se_mv``, ``edge_ps``, ``jitter_fs``, ``icml_ma`` and ``duty_err_pct``) are printed without a suffix and are the worse of the two frequencies. ``cpu_s`` is the ngspice CPU time of the whole bench.
+
+Jitter estimate
+~~~~~~~~~~~~~~~
+
+The jitter that the driver adds is an estimate. The circuit is frozen at the operating point of each differential zero crossing, rising and falling. The crossing at the pins is the crossing at the driver's input, delayed by the driver (28 ps at tt). The instant frozen is therefore the one at which the driver's gates, behind the AC coupling, cross zero, and whose edge reaches the pins as that crossing. At that instant every stage is balanced. Frozen at the instant of the crossing at the pins, the gates would be far past their own crossing and the gain would be nil, and the estimate would read low.
+
+Two DC sources hold the tank nodes at their voltages of that instant. Two ideal (noiseless) DC currents into the coupling nodes ``gp`` and ``gn`` hold those nodes at theirs. The currents are solved from three DC points (no current, and 1 µA into each node) and checked to 1 mV in the frozen point, where the differential voltage at the pins then reads zero to within 1e-13 V. The ``.noise`` of ``v(clkp) − v(clkn)`` at the pins is run with the default sparse solver at 20 points a decade. Its density is integrated from 10 kHz to half the clock frequency, with the power density taken as a power law between points, and divided by the slew rate of the differential clock at that crossing in the transient. The result is in rms seconds. The worse of the rising and falling crossings is kept, and the two differ by under 0.1 fs.
+
+The tank is held by ideal sources, so the oscillator's own noise is not in the figure. The noise of ``jelra_bias`` reaches the driver's tails as common mode. The estimate errs high for noise slower than the edge. At the balanced point the DC gain of the driver from the gates to the pins is 2.4 at tt, while the edge at the pins is 0.86 times as steep as at the gates. Such noise at the gates therefore moves the crossing by about a third of what the estimate takes. Noise folded down from the harmonics of the switching is left out.
+
+Drive results
+~~~~~~~~~~~~~
+
+The tables below come from ``signoff sim signoff/jelra.toml drive --corner tt`` (then ss and ff) on commit 8efc90a, one corner at a time. Every figure is from the schematic (``jelra_cml``, ``jelra_vco``, ``jelra_ckbuf``, ``jelra_div23`` and ``jelra_bias`` are schematic cells, and the drawn ``jelra_pfd`` and ``jelra_cp`` are not in this circuit). The jitter is an estimate.
 
 .. list-table:: Bench ``drive``, figures at each corner and frequency
    :header-rows: 1
@@ -438,7 +487,9 @@ Jitter estimate. The jitter that the driver adds is an estimate. The circuit is 
      - 50.3
      - 71.3
 
-The tables come from ``signoff sim signoff/jelra.toml drive --corner tt`` (then ss, ff) on commit 8efc90a, one corner at a time. All figures are schematic (``jelra_cml``, ``jelra_vco``, ``jelra_ckbuf``, ``jelra_div23`` and ``jelra_bias`` are schematic cells; the drawn ``jelra_pfd`` and ``jelra_cp`` are not in this circuit), and the jitter is an estimate. The three rows (``drive_swing``, ``drive_edge``, ``drive_jitter``) are met at every corner. The slowest edge is at ss and 4.80 GHz, 36.2 ps against 40 ps; an edge follows the period, so 4.80 GHz is the harder of the two frequencies. The ngspice CPU of the bench is 50 to 71 s a corner (the bank guess about 15 s, two or three 20 ns runs of about 7 s a frequency, the DC points and the two noise runs of a few seconds), against the 180 s allowed. The lock ``vtune`` moved up by about 0.1 V at tt against the earlier sizes, because the wider first pair loads the tank with more capacitance. Bench ``vco`` with the present cell (``signoff sim signoff/jelra.toml vco --corner CORNER``, cell of commit 27a68cb, 174 to 203 CPU s a corner) meets all its rows at tt, ss and ff; its figures moved by at most 1.8 % against the README's table of commit e83441e (earlier cell):
+The three rows (``drive_swing``, ``drive_edge`` and ``drive_jitter``) are met at every corner. The slowest edge is 36.2 ps at ss and 4.80 GHz, against the limit of 40 ps. The edge time follows the period, which makes 4.80 GHz the harder of the two frequencies. The bench takes 50 to 71 ngspice CPU seconds a corner against the 180 s allowed. Of these, the bank guess takes about 15 s, each frequency two or three 20 ns runs of about 7 s, and the DC points and the two noise runs a few seconds. The lock ``vtune`` at tt is about 0.1 V higher than with the earlier sizes, because the wider first pair loads the tank with more capacitance.
+
+Bench ``vco`` was run with the present cell (``signoff sim signoff/jelra.toml vco --corner CORNER``, cell of commit 27a68cb) and meets all its rows at tt, ss and ff, in 174 to 203 CPU seconds a corner. Its figures moved by at most 1.8 % against the README's table of commit e83441e, which has the earlier cell.
 
 .. list-table:: Bench ``vco`` with the present ``jelra_cml``
    :header-rows: 1
@@ -468,7 +519,7 @@ The tables come from ``signoff sim signoff/jelra.toml drive --corner tt`` (then 
      - 113.7 to 139.0
      - 10 at 0.924 V, 6 at 0.810 V
 
-Bench ``drive`` finds the same codes, at ``vtune`` 5 to 14 mV higher, mostly because it takes the frequency from 16 to 20 ns, and the tank's frequency still falls by about 2 MHz from 8 to 20 ns at ss while the circuit's slow nodes settle.
+Bench ``drive`` finds the same codes, at a ``vtune`` 5 to 14 mV higher. This is mostly because it takes the frequency from 16 to 20 ns, and at ss the tank frequency still falls by about 2 MHz from 8 to 20 ns while the slow nodes of the circuit settle.
 
 Design attempts for the drive rows
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -479,12 +530,12 @@ Design attempts for the drive rows
    * - Attempt
      - Cause
      - Fix and result
-   * - Earlier sizes, before any attempt (bench ``drive`` of commit 8efc90a run outside signoff on the cell of commit dba389e)
-     - ``drive_edge`` missed: 46.0 ps at tt, 46.5 ps at ss and 42.5 ps at ff (at 4.80 GHz). The clock at the pins was close to a sine (a sine's 20 to 80 % is 0.205 of the period, 42.7 ps at 4.80 GHz). The first stage's output rose in about 35 ps (400 Ω against the second pair's gates), and the second stage then filtered it with 200 Ω against about 250 fF (the converter's 150 fF, its drains, four 800 Ω strips' poly), so the second stage's edge was slower than its input's. ``drive_jitter`` was met with little room (75.9, 93.9 and 66.0 fs), ``drive_swing`` met (951, 960 and 895 mV).
+   * - Earlier sizes, before any attempt (bench ``drive`` of commit 8efc90a, run outside signoff on the cell of commit dba389e)
+     - ``drive_edge`` was missed with 46.0 ps at tt, 46.5 ps at ss and 42.5 ps at ff (at 4.80 GHz). The clock at the pins was close to a sine, whose 20 to 80 % time is 0.205 of the period (42.7 ps at 4.80 GHz). The output of the first stage rose in about 35 ps (400 Ω against the gates of the second pair). The second stage then filtered it with 200 Ω against about 250 fF (the 150 fF of the converter, its own drains and the poly of four 800 Ω strips), so its edge was slower than its input. ``drive_jitter`` was met with little margin (75.9, 93.9 and 66.0 fs), and ``drive_swing`` was met (951, 960 and 895 mV).
      - —
    * - 1 (commit 27a68cb)
-     - As above. A sweep of about 25 sizings at ss (one 12 ns run each at the lock points of 4.80 and 4.96 GHz, outside the bench) showed that twice the second stage's current into half its load alone gave 44.8 ps at 4.80 GHz, and both stages so doubled 42.3 ps, because the first stage's output stayed near a sine; that the first pair at minimum length and twice the width, the same gate area, made the first stage's output about 5 ps faster (36.5 to 31.7 ps at 4.96 GHz); and that the poly of the load strips, 4.5 fF on the output for each 800 Ω strip, grows with every strip put in parallel (twelve gave 54 fF), while 420 Ω strips put 2.5 fF each.
-     - First stage 133 Ω (three 400 Ω strips) at 4.5 mA, first pair 64/0.15 µm (same 9.6 µm² as 32/0.3 µm); second stage 70 Ω (six 420 Ω strips of 5.73 × 6.11 µm) at 7.5 mA, second pair 40/0.15 µm. ``drive_edge`` 32.1, 36.2 and 28.3 ps; ``drive_jitter`` 23.2, 27.7 and 23.1 fs; ``drive_swing`` 961, 1079 and 850 mV (tt, ss, ff). ``cml_swing`` 489, 556 and 424 mV, buffer duty under mismatch within 49.68 to 50.30 %, ``jelra_cml`` power 20.45 mW at tt (8.00 before). All rows met; no further attempt.
+     - As above. A sweep of about 25 sizings at ss was run outside the bench, with one 12 ns run each at the lock points of 4.80 and 4.96 GHz. Twice the current of the second stage into half its load gave 44.8 ps at 4.80 GHz, and both stages changed in that way gave 42.3 ps, because the output of the first stage stayed close to a sine. The first pair at minimum length and twice the width, with the same gate area, made the output of the first stage about 5 ps faster (36.5 to 31.7 ps at 4.96 GHz). The poly of the load strips grows with every strip put in parallel. An 800 Ω strip puts 4.5 fF on the output (twelve gave 54 fF), and a 420 Ω strip puts 2.5 fF.
+     - The first stage became 133 Ω (three 400 Ω strips) at 4.5 mA, with a first pair of 64/0.15 µm (the same 9.6 µm² as 32/0.3 µm). The second stage became 70 Ω (six 420 Ω strips of 5.73 × 6.11 µm) at 7.5 mA, with a second pair of 40/0.15 µm. At tt, ss and ff ``drive_edge`` then reads 32.1, 36.2 and 28.3 ps, ``drive_jitter`` 23.2, 27.7 and 23.1 fs, and ``drive_swing`` 961, 1079 and 850 mV. ``cml_swing`` reads 489, 556 and 424 mV, the buffer duty cycle under mismatch lies within 49.68 to 50.30 %, and ``jelra_cml`` takes 20.45 mW at tt (8.00 mW before). Every row is met, and no further attempt was made.
 
 Design failures
 ---------------

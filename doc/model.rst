@@ -133,33 +133,35 @@ code, from which the band nearest each target and the codes that the logic's ban
 ramp sweep then runs those codes and the neighbours of each lock band, and widens where the band found has a
 neighbour that was not run. The model bench sweeps the search codes and the lock bands (eight codes at tt), the
 loop bench the lock bands of N = 30 and 31 and their neighbours, and the spur bench those of N = 30. The ramp's lag
-is taken from three fixed points of the middle code swept. The two further fixed points with which the vco bench
-checks the lag's removal are not run here, because no figure of these benches reads them. The tables are the same
-without them, and the tuning takes about 10 s less at tt (116 s before, 105 s after, pair below).
+is taken from three fixed points of the middle code swept. The vco bench runs two further fixed points that check
+the removal of the lag. These are not run here, because no figure of these benches reads them. Without them the
+tuning at tt took 105 s in place of 116 s (the pair of runs below).
 
-The pump's charge table is taken near balance only, at 0.9 V and trim code 4: seven feedback delays, −30 ps and
-0 to 75 ps in 15 ps steps, after 20 settling cycles at 0 ps, each delay held for three cycles and read as the mean
-of its last two. The drawn pump balances 12 to 62 ps late over the corners, so its zero lies where the delays are
-15 ps apart, and Icp and the offset come from two points 15 ps apart. Where the charge keeps one sign over the
-seven delays, the table is run again with six more delays 50 ps apart on the side of the crossing, and where the
-two delays that bracket the zero lie more than 15 ps apart (a zero between −30 and 0 ps), it is run again with
-that segment filled at 15 ps. Iup and Idn at the other vctrl of the model's table (0.5 and 1.3 V) come from
-operating points of the static run, which are the values that the DC sweeps gave there to ten digits and take
-5 s in place of the sweeps' 75 s at tt. The pump bench keeps the sweeps, because its compliance rows need the whole
-window.
+The pump's charge table is taken near balance only, at 0.9 V and trim code 4. After 20 settling cycles at 0 ps it
+runs seven feedback delays (−30 ps, and 0 to 75 ps in 15 ps steps). Each delay is held for three cycles and read as
+the mean of its last two. The drawn pump balances 12 to 62 ps late over the corners, inside the delays that are
+15 ps apart, so Icp and the offset come from two delays 15 ps apart. The table is run again in two cases.
+Where the charge keeps one sign over the seven delays, six more delays 50 ps apart are added on the side of the
+crossing. Where the two delays that bracket the zero lie more than 15 ps apart (a zero between −30 and 0 ps), that
+segment is filled at 15 ps.
 
-Three cycles a delay are enough because only the first cycle at a new delay carries the step. In the table of the
-former fit at tt (four cycles a delay) the first cycle lies 0.10 to 0.15 fC from the fourth, and 0.28 fC on the
-first delay after the settling run, which is a 30 ps step. The second cycle lies within 0.005 fC of the fourth,
-and 0.032 fC (0.3 ps) on that first delay. A fit of the former table's second and third cycles moves the offset by
-0.02 ps and Icp by 0.01 %. Of the nine delays of the former fit, −15 and 90 ps are left out. Without them the fit
-of the same table moves UP alone and DN alone by under 0.8 % and the current with both on by 1.1 %, and it misses
-the whole table by 0.113 fC against 0.099 fC. Leaving out 75 ps as well moves UP alone by 6 %, and taking −15 ps
-in place of −30 ps raises the miss to 0.150 fC.
+Iup and Idn at the other vctrl of the model's table (0.5 and 1.3 V) come from operating points of the static run.
+At tt these take 5 s in place of the 75 s of the DC sweeps. The pump bench keeps the sweeps, because its
+compliance rows need the whole window.
 
-The pair below is the model bench at tt on the commit before the lean fit (dba389e) and on the lean fit (57ac67c),
-one run each with the detector and pump extracted. Every figure is model-fitted on the extracted
-detector and pump, and the jitter is an estimate.
+Three cycles a delay are enough because only the first cycle at a new delay carries the step. This was read from
+the table of the former fit at tt (model bench on dba389e, four cycles a delay, the pair below). There the first
+cycle lies 0.10 to 0.15 fC from the fourth, and 0.28 fC on the first delay after the settling run, which is a
+30 ps step. The second cycle lies within 0.005 fC of the fourth, and within 0.032 fC (0.3 ps) on that first delay.
+A fit of the second and third cycles of that table moves the offset by 0.02 ps and Icp by 0.01 %. Of the nine
+delays of the former fit, −15 and 90 ps are left out. Without them the fit of the same table moves UP alone and
+DN alone by under 0.8 % and the current with both on by 1.1 %, and its largest error over the whole table is
+0.113 fC against 0.099 fC. Leaving out 75 ps as well moves UP alone by 6 %, and taking −15 ps in place of −30 ps
+raises the largest error to 0.150 fC.
+
+The table below compares one run of the model bench at tt on commit dba389e, before the lean fit, with one on
+commit 57ac67c, the lean fit. Both fit the model with the detector and pump extracted. Every figure comes from the
+model, and the jitter is an estimate.
 
 .. list-table::
    :header-rows: 1
@@ -213,17 +215,43 @@ detector and pump, and the jitter is an estimate.
      - 453.0
      - 342.5
 
-The lean fit's cold start at N = 31 locks two reference cycles earlier. Of the pump fit's 110 s, the periodic
-table takes 92 s (120 s before), the divider's pulse 12 s and the static run 5 s (79 s before).
+With the lean fit the cold start at N = 31 locks two reference cycles earlier. Of the 110 s of the lean pump fit,
+the periodic table takes 92 s (120 s before), the divider's pulse 12 s and the static run 5 s (79 s before).
 
-The pump bench takes the same seven delays and three cycles a delay after its own 32 settling cycles. At tt (one
-run on each commit) its static offset moved from 26.59 to 26.62 ps and its charge gain from 0.1041 to
-0.1042 fC/ps. ``pss_step_fc`` rose from 0.0019 to 0.0175 fC against the bound of 0.1 fC, set now by the first
-delay after the settling run. The hold leakage (2.094 nA), the compliance of Iup and Idn (0.389 and 1.373 %) and
-the settling record (offset at cycle 31 27.46 and 27.44 ps) are the same, and the bench took 233 CPU seconds in
-place of 254. It keeps the DC sweeps for its compliance rows. Every point of those sweeps falls back to gmin
-stepping (about 500 iterations a point, 75 s of the bench at tt), and a run with ``itl2`` raised to 500 did no
-better.
+The pump bench takes the same seven delays and three cycles a delay after its own 32 settling cycles. The table
+below is one run of the pump bench at tt on each commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pump bench at tt
+     - dba389e
+     - 57ac67c
+   * - Static offset (ps)
+     - 26.59
+     - 26.62
+   * - Charge gain (fC/ps)
+     - 0.1041
+     - 0.1042
+   * - ``pss_step_fc`` (fC, bound 0.1 fC)
+     - 0.0019
+     - 0.0175
+   * - Hold leakage (nA)
+     - 2.094
+     - 2.094
+   * - Compliance of Iup and Idn (%)
+     - 0.389, 1.373
+     - 0.389, 1.373
+   * - Settling record, offset at cycle 31 (ps)
+     - 27.46, 27.44
+     - 27.46, 27.44
+   * - CPU (s)
+     - 254
+     - 233
+
+``pss_step_fc`` is now set by the first delay after the settling run. The bench keeps the DC sweeps for its
+compliance rows. Every point of those sweeps falls back to gmin stepping (about 500 iterations a point, 75 s of the
+bench at tt).
 
 Every run fits R1, C1 and C2 on its own netlist (two AC runs, a few seconds), so a change of the filter, as in
 the planted fault ``model_filter_c1``, reaches the model's figures directly.
@@ -262,10 +290,10 @@ a step on average and the loop balances the digital edge, so a coarse step in tr
 Results
 -------
 
-Model bench (``python3 -m jelra.benches.model`` through ``signoff sim``), one run at each corner on commit 57ac67c,
-every part fitted at the corner with the detector and pump extracted and the other cells schematic. Bandwidth and
-phase margin are the loop equations at the lock point that the logic's band search reached in the cold start of
-each N.
+The table below is from the model bench (``python3 -m jelra.benches.model`` through ``signoff sim``), one run at
+each corner on commit 57ac67c. Every part is fitted at the corner with the detector and pump extracted and the
+other cells schematic. Bandwidth and phase margin are the loop equations at the lock point that the logic's band
+search reached in the cold start of each N.
 
 .. list-table::
    :header-rows: 1
@@ -368,10 +396,10 @@ Fitted values:
 CPU
 ---
 
-The bench fits the model at its own corner. Its CPU seconds (``cpu_s`` and its parts) come from one run at each
-corner of ``signoff sim signoff/jelra.toml model`` on the commit before the lean fit (dba389e) and one on the lean
-fit (57ac67c), detector and pump extracted, on a machine shared with other runs, so a part that did not change can
-differ by 10 % from run to run.
+The bench fits the model at its own corner. Its CPU seconds (``cpu_s`` and its parts) below come from one run at
+each corner of ``signoff sim signoff/jelra.toml model`` on commit dba389e, before the lean fit, and one on commit
+57ac67c, the lean fit, with the detector and pump extracted. The machine was shared with other runs, and a part
+that did not change can differ by 10 % from run to run.
 
 .. list-table::
    :header-rows: 1
@@ -433,39 +461,55 @@ differ by 10 % from run to run.
      - 565
      - 426
 
-In the whole CI run of commit 04d445b the bench took 658, 530 and 708 s at tt, ss and ff on a busier machine. The
-codes swept are 8, 6 and 9. Of the noise budget at tt, the two kicked oscillator runs take 49 s, the detector timing
-run 8 s, the frozen points 5 s and the pump's noise 4 s.
+In the whole CI run of commit 04d445b the bench took 658, 530 and 708 s at tt, ss and ff on a busier machine. Of
+the noise budget at tt, the two kicked oscillator runs take 49 s, the detector timing run 8 s, the frozen points
+5 s and the pump's noise 4 s.
 
-The same pair at ss and ff, each figure the former fit's and then the lean fit's:
+The same pair of runs at ss and ff gives the figures below.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - ss
-     - ff
+     - ss, dba389e
+     - ss, 57ac67c
+     - ff, dba389e
+     - ff, 57ac67c
    * - Static offset (ps)
-     - 61.56, 61.72
-     - 11.83, 11.85
+     - 61.56
+     - 61.72
+     - 11.83
+     - 11.85
    * - Icp (µA)
-     - 84.53, 84.79
-     - 135.39, 135.60
+     - 84.53
+     - 84.79
+     - 135.39
+     - 135.60
    * - Largest error of the pump fit over its own table (fC)
-     - 0.057, 0.064
-     - 0.041, 0.034
+     - 0.057
+     - 0.064
+     - 0.041
+     - 0.034
    * - Bandwidth, N = 30 and 31 (MHz)
-     - 1.598, 1.674; 1.603, 1.679
-     - 1.879, 1.990; 1.882, 1.993
+     - 1.598, 1.674
+     - 1.603, 1.679
+     - 1.879, 1.990
+     - 1.882, 1.993
    * - Phase margin, N = 30 and 31 (deg)
-     - 59.72, 59.52; 59.71, 59.51
-     - 59.40, 59.66; 59.41, 59.67
+     - 59.72, 59.52
+     - 59.71, 59.51
+     - 59.40, 59.66
+     - 59.41, 59.67
    * - Cold start to lock, N = 30 and 31 (µs)
-     - 17.03, 16.53; 17.03, 16.54
-     - 15.73, 15.80; 15.73, 15.80
+     - 17.03, 16.53
+     - 17.03, 16.54
+     - 15.73, 15.80
+     - 15.73, 15.80
    * - Integrated jitter, N = 30 (ps rms, estimate)
-     - 0.601, 0.599
-     - 1.521, 1.519
+     - 0.601
+     - 0.599
+     - 1.521
+     - 1.519
 
 An earlier fit took 435 to 461 s for the pump alone, because its charge table ran fourteen delays at three vctrl.
 The table near balance at 0.9 V with the static sweeps for the other vctrl halved that, and the lean fit halves it
@@ -476,9 +520,9 @@ Planted fault
 -------------
 
 ``tests/faults/model_filter_c1.patch`` draws the eight C1 units of ``jelra_lpf`` with half their side. The model
-bench at ss with the patch applied (scratch copy of commit 57ac67c, lean fit) fits C1 = 8.61 pF and gives a phase
-margin of 34.69° (N = 30) and 35.12° (N = 31), far under 55°, so the row ``phase_margin`` fails. Its bandwidth rises
-to 1.77 and 1.83 MHz, and both cold starts still lock (16.34 and 17.06 µs). That run took 309 CPU seconds.
+bench was run once at ss on a copy of commit 57ac67c with the patch applied. It fits C1 = 8.61 pF and gives a phase
+margin of 34.69° (N = 30) and 35.12° (N = 31), far under 55°, and the row ``phase_margin`` fails. The bandwidth
+rises to 1.77 and 1.83 MHz, and both cold starts still lock (16.34 and 17.06 µs). The run took 309 CPU seconds.
 
 Limits of the model
 -------------------

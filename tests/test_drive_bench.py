@@ -47,7 +47,6 @@ def test_common_mode_is_the_mean_of_the_two_sides():
     edges = clock_edges(time, signal)
     positive, negative = 1.4 + 0.5 * signal, 1.4 - 0.5 * signal
     assert time_average(time, 0.5 * (positive + negative), edges[0], edges[-1]) == pytest.approx(1.4, abs=1e-9)
-    # a mean over whole cycles of a sine about 0.2 V is 0.2 V
     assert time_average(time, 0.2 + signal, edges[0], edges[-1]) == pytest.approx(0.2, abs=1e-4)
 
 
@@ -60,7 +59,7 @@ def test_twenty_to_eighty_percent_of_a_trapezoid():
 
 
 def test_rise_and_fall_are_not_swapped():
-    # a slow rise and a fast fall: a rising 80 % edge 60 ps after a rising 20 % edge
+    # slow rise, fast fall
     time = np.linspace(0, 10 * PERIOD, 4001)
     phase = (time % PERIOD) / PERIOD
     up = np.clip(phase / 0.5, 0, 1)  # rises over 100 ps
@@ -100,7 +99,7 @@ def test_flat_noise_against_hand_arithmetic():
     density = np.full_like(frequency, 10e-9)
     noise = integrated_noise(frequency, density, 1e4, 2.4e9)
     assert noise == pytest.approx(489.89e-6, rel=1e-4)
-    # over a slew of 10 V/ns, 48.99 fs; a falling crossing's negative slew gives the same
+    # 48.99 fs over 10 V/ns, for either sign of the slew
     assert jitter_estimate(frequency, density, 10e9, 1e4, 2.4e9) == pytest.approx(48.99e-15, rel=1e-4)
     assert jitter_estimate(frequency, density, -10e9, 1e4, 2.4e9) == pytest.approx(48.99e-15, rel=1e-4)
 
@@ -184,7 +183,7 @@ def test_a_garbled_spectrum_file_fails():
 
 
 def recorded(cycles=60, period=PERIOD):
-    """A transient record as the bench writes it: the tank and the pins' clock delayed by 40 ps."""
+    """A transient record in the bench's columns, with the clock at the pins 40 ps behind the tank."""
     time = np.linspace(0, cycles * period, cycles * 100 + 1)
     tank = 1.2 * np.sin(2 * np.pi * time / period)
     clock = 0.5 * np.sin(2 * np.pi * (time - 40e-12) / period)

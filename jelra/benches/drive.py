@@ -1,26 +1,4 @@
-"""Bench drive: the converter clock driver with the oscillator into its real load, at the lock points of 4.80 and
-4.96 GHz that the bench finds at its corner.
-
-The circuit is the oscillator characterisation's (jelra/characterise/oscillator.py): jelra_bias, jelra_vco with
-jelra_coil, jelra_ckbuf with the first jelra_div23 cell on ck, and jelra_cml on its own supply into
-converter_clock_load, so the tank carries its real loads. The lock band of each frequency comes from the project's
-bank guess at mid-tune and the band step it gives, and the lock vtune from runs of this bench's own transient at
-fixed vtune, by secant steps until the tank is within TOLERANCE of the target.
-
-Figures at each frequency (suffix _480 and _496), at the converter pins (clkp and clkn inside
-converter_clock_load, after the 20 ohm route): differential and single-ended peak-to-peak swing, common mode,
-20 to 80 % rise and fall time of the differential clock, duty cycle, the supply current of jelra_cml alone, and an
-estimate of the jitter that the driver adds. The row figures without suffix are the worse of the two frequencies.
-
-The jitter estimate: the circuit is frozen at the operating point of each differential zero crossing, rising and
-falling. The crossing at the pins is the driver's input crossing delayed by the driver, so the instant frozen is the
-one at which the driver's gates (behind its AC coupling) cross zero, the instant whose edge reaches the pins as that
-crossing: there every stage of the chain is balanced. Sources hold the tank nodes at their voltages of that instant,
-and ideal (noiseless) currents into the coupling nodes hold the gates at theirs. The .noise of the differential
-voltage at the pins, integrated from 10 kHz to half the clock frequency, divided by the slew rate of the
-differential clock at that crossing in the transient, is the estimate in rms seconds. The worse of the rising and
-falling crossings is kept.
-"""
+"""Drive bench: the converter clock driver on the locked oscillator, into the converter's clock input."""
 
 import sys
 from pathlib import Path
@@ -33,9 +11,7 @@ from jelra.measure.edges import crossings, positive, series, waveform
 
 TARGETS = {"480": 4.80e9, "496": 4.96e9}
 
-# the tank settles within 6 ns at ss; the coupling nodes of the cml settle more slowly, and from 16 ns the swing and
-# current at the pins lie within 0.05 % of their values at 28 ns at ss (0.4 % from 8 ns); the figures are taken over
-# the cycles from START to STOP
+# measure from 16 ns, because the driver's coupling nodes settle long after the tank (0.4 % high at 8 ns at ss)
 START = 16e-9
 STOP = 20e-9
 MAX_STEP = oscillator.MAX_STEP  # a fiftieth of the period at 5 GHz
@@ -51,8 +27,8 @@ SLEW_WINDOW = 0.06  # fraction of the period either side of a crossing for the s
 
 # noise
 NOISE_LOW = 1e4
-NOISE_POINTS = 20  # a decade
-NOISE_MARGIN = 1.1  # the sweep runs past half the clock frequency so the band is covered
+NOISE_POINTS = 20  # per decade
+NOISE_MARGIN = 1.1  # sweep past f/2 to cover the whole band
 PROBE_CURRENT = 1e-6
 
 COLUMNS = ["time", "vd", "ck", "v(xclock.clkp)", "v(xclock.clkn)", "icml", "v(xcml.gp)", "v(xcml.gn)",
@@ -62,7 +38,7 @@ COLUMNS = ["time", "vd", "ck", "v(xclock.clkp)", "v(xclock.clkn)", "icml", "v(xc
 # measurements
 
 def clock_edges(time, signal, minimum=3):
-    """Rising zero crossings of a differential clock; at least `minimum` are needed."""
+    """Rising zero crossings of a differential clock, at least `minimum` of them."""
     time, signal = waveform(time, signal)
     edges = crossings(time, signal, 0.0)
     if edges.size < minimum:
@@ -77,7 +53,7 @@ def frequency(time, signal):
 
 
 def peak_to_peak(time, signal, edges):
-    """Mean over the whole cycles between consecutive edges of the signal's largest less its smallest sample."""
+    """Largest less smallest sample of each whole cycle between edges, averaged over the cycles."""
     time, signal = waveform(time, signal)
     edges = series("edges", edges, 2)
     spans = []
@@ -90,7 +66,7 @@ def peak_to_peak(time, signal, edges):
 
 
 def levels(time, signal, edges):
-    """Mean over whole cycles of the smallest and the largest sample: the 0 and 100 % levels of the edges."""
+    """The 0 and 100 % levels of the edges, as the mean smallest and largest sample of each whole cycle."""
     time, signal = waveform(time, signal)
     edges = series("edges", edges, 2)
     lows, highs = [], []
@@ -212,7 +188,7 @@ def integrated_noise(frequency, density, low, high):
 
 
 def jitter_estimate(frequency, density, slew, low, high):
-    """rms seconds: the integrated noise voltage divided by the magnitude of the slew rate at the crossing."""
+    """Integrated noise voltage over the magnitude of the slew rate at the crossing, in rms seconds."""
     slew = abs(float(slew))
     if not np.isfinite(slew) or slew == 0:
         raise ValueError("the slew rate must be finite and not zero")
@@ -313,12 +289,7 @@ def run_point(corner, folder, band, vtune):
 
 
 def find_lock(corner, folder, guess, target, log):
-    """Lock band and vtune of the target at the corner, and the transient there.
-
-    The band is the guess's (the bank's 1/f^2 at mid-tune, a straight line in the code); where the band at
-    mid-tune lies more than half a step from the target, its neighbour on the target's side is taken, as the band
-    that reaches the target nearer mid-tune. Then secant steps in vtune run until the tank is within TOLERANCE.
-    """
+    """Lock band and vtune of the target at the corner, and the transient there."""
     band = guess.band(target)
     visited, points, cpu = set(), [], 0.0
     vtune = oscillator.VMID
@@ -327,6 +298,8 @@ def find_lock(corner, folder, guess, target, log):
         cpu += seconds
         log.write(f"{target / 1e9:.2f} GHz run {index}: band {band} vtune {vtune:.4f} V "
                   f"tank {found / 1e9:.5f} GHz\n")
+        # a band more than half a step off at mid-tune gives way to its neighbour, which reaches the target nearer
+        # mid-tune
         if vtune == oscillator.VMID and not points:
             visited.add(band)
             step = guess.frequency(band - 0.5) - guess.frequency(band + 0.5)
@@ -352,6 +325,7 @@ def find_lock(corner, folder, guess, target, log):
 
 
 def frozen_circuit(corner, band, vtune):
+    # sources on the tank and the coupling nodes take the place of the oscillator
     forcing = ("vforcep outp 0 dc 0 ac 1\nvforcen outn 0 dc 0\n"
                "igp 0 xcml.gp dc 0\nign 0 xcml.gn dc 0\nxvco vvco")
     text = oscillator.circuit(corner, f"vtune vtune 0 dc {vtune:.5f}")
@@ -420,7 +394,7 @@ def jitter_figures(corner, folder, band, vtune, columns, transient, response):
 
 # bench
 
-# the row figures: the worse of the two frequencies
+# row figures, worse of the two frequencies
 WORST = {"swing_diff_mv": min, "swing_se_mv": min, "edge_ps": max, "jitter_fs": max, "icml_ma": max}
 
 

@@ -41,8 +41,8 @@ REFERENCE_LAG = EDGE / 2 + 5e-12
 
 DELAYS = (-100e-12, -50e-12, 0.0, 50e-12, 150e-12)
 VCTRLS = (0.5, 0.9, 1.3)
-# the drawn pump balances 12 to 62 ps late over the corners, so the lags near lock are 15 ps apart from 0 to
-# 75 ps, with one lag on the DN side
+# the drawn pump balances 12 to 62 ps late over the corners, which the lags from 0 to 75 ps cover 15 ps apart,
+# with one more lag on the DN side
 LOCK_DELAYS = (-30e-12, 0.0, 15e-12, 30e-12, 45e-12, 60e-12, 75e-12)
 LOCK_STEP = 15e-12
 LOCK_POINT_CYCLES = 3
@@ -404,7 +404,7 @@ def static_deck(corner, sweeps=True, points=()):
         control += code_lines(code, high) + ["op", f"let idn_code{code} = -i(vout)", f"print idn_code{code}"]
     control += code_lines(NOMINAL_CODE, high)
 
-    # Iup and Idn of the nominal code at single output voltages
+    # nominal code at single output voltages
     for vctrl in points:
         control += [f"alter vout dc={vctrl}", "op", f"let idn_at_{millivolts(vctrl)} = -i(vout)",
                     f"print idn_at_{millivolts(vctrl)}"]

@@ -306,6 +306,7 @@ def near_balance(corner, folder, currents, shaped):
     more = pump.wider_delays(near.delays, charges) or pump.finer_delays(near.delays, charges)
     if not more:
         return near
+    # the table's delays carry the skew at the detector pins, which must come off before they are asked for again
     delays = np.sort(np.concatenate([pump.LOCK_DELAYS, np.asarray(more) - (near.delays[0] - pump.LOCK_DELAYS[0])]))
     again = pump.characterise(corner, Path(folder) / "more", delays=delays, vctrls=(VMID,), codes=(TRIM_CODE,),
                               currents=currents, shaped=shaped, each=pump.LOCK_POINT_CYCLES)
