@@ -117,7 +117,7 @@ Every figure below is from the schematic (transistor netlist with junction areas
      - 50.00
      - 21.80
 
-The ``cml_swing`` row (400 to 600 mV a side) is met at every corner, with 24 mV to spare at ff and 44 mV at ss. The cell's power rose by 12.4 mW at tt (8.00 to 20.45 mW), so the loop bench's supply power in lock, 19.8 mW at tt with the earlier cell, should be about 32.2 mW against the 36 mW limit; the loop bench has not been run again with the present cell.
+The ``cml_swing`` row (400 to 600 mV a side) is met at every corner, with 24 mV to spare at ff and 44 mV at ss. The cell's power rose by 12.4 mW at tt (8.00 to 20.45 mW), and the supply power in lock at tt rose from 19.8 to 32.2 mW against the 36 mW limit (the ten-cycle runs of the loop bench from another divider state, ``make/loop_runs.toml`` bench ``divider_state`` at tt on commit 8ecdb3b, 32.16 mW).
 
 .. list-table:: Bench ``buffer``, oscillator at code 8 and 0.9 V, 12 mismatch samples a corner, present sizes
    :header-rows: 1
