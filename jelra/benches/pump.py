@@ -17,8 +17,8 @@ def main():
     folder = corner.folder
     try:
         currents = static(corner, folder / "static")
-        down = spice.read_wrdata(folder / "static" / "sweep_dn.dat", ["v-sweep", "idn"])
-        up = spice.read_wrdata(folder / "static" / "sweep_up.dat", ["v-sweep", "iup"])
+        down = spice.read_wrdata(folder / "static" / "sweep_dn.dat", ["vsweep", "idn"])
+        up = spice.read_wrdata(folder / "static" / "sweep_up.dat", ["vsweep", "iup"])
         shape, divider_cpu = feedback_shape(corner, folder / "divider")
 
         points = [(VMID, delay) for delay in LOCK_DELAYS]
@@ -48,7 +48,7 @@ def main():
         aligned = result["skew"]
         step = result["step"][NOMINAL_CODE]
         residual = settling_residual(history)
-        spreads = spread_pct(up["v-sweep"], up["iup"]), spread_pct(down["v-sweep"], down["idn"])
+        spreads = spread_pct(up["vsweep"], up["iup"]), spread_pct(down["vsweep"], down["idn"])
         target = ratio_target(result["t_inv"], result["t_pfd"])
     except (spice.SimulationError, ValueError) as failure:
         print(f"pump bench failed: {failure}", file=sys.stderr)

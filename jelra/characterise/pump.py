@@ -18,6 +18,11 @@ TRIM_STEP = 0.025
 NOMINAL_CODE = 4
 VMID_PROBE = 0.5e-6
 
+# compliance sweeps as slow ramps of vctrl
+SWEEP_LOW, SWEEP_HIGH = VLOW - 0.05, VHIGH + 0.05
+SWEEP_RAMP = 1e-3
+SWEEP_STEPS = 240
+
 # feedback from the divider at N = 30, loaded by the detector
 DIVIDER_N = 30
 DIVIDER_STOP = 20e-9
@@ -385,10 +390,12 @@ def code_lines(code, high):
 
 
 def static_deck(corner, sweeps=True, points=()):
+    # the operating points take vout's dc value and the sweeps its ramp
+    ramp = f" pwl(0 {SWEEP_LOW:.2f} {SWEEP_RAMP:.3e} {SWEEP_HIGH:.2f})"
     lines = [corner.preamble(), bias_lines(corner),
              "vup up 0 0\nvdn dn 0 0\nvhold hold 0 0\n",
              "vtrim0 trim0 0 0\nvtrim1 trim1 0 0\nvtrim2 trim2 0 0\n",
-             f"vout out 0 {VMID}\nivmid 0 vmid 0\n",
+             f"vout out 0 {VMID}{ramp if sweeps else ''}\nivmid 0 vmid 0\n",
              "xcp vdd 0 ib up dn hold vmid trim0 trim1 trim2 out jelra_cp\n",
              ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"]
     high = corner.vdd
@@ -415,10 +422,15 @@ def static_deck(corner, sweeps=True, points=()):
                     f"print iup_at_{millivolts(vctrl)}"]
     if points:
         control += ["alter vup dc=0", f"alter vdn dc={high}", f"alter vout dc={VMID}"]
+
+    # a .dc point of this deck never converges from its neighbour, because the bias cell's servo amplifier
+    # sends Newton astray, and each point then falls back to gmin stepping. A ramp slow enough that the
+    # current charging vout's capacitance stays below 1 nA gives the same currents at a few percent of the cost.
     if sweeps:
-        control += [f"dc vout {VLOW - 0.05} {VHIGH + 0.05} 0.01", "let idn = -i(vout)", "wrdata sweep_dn.dat idn",
+        sweep = f"tran {SWEEP_RAMP / SWEEP_STEPS:.3e} {SWEEP_RAMP:.3e} 0 {SWEEP_RAMP / SWEEP_STEPS:.3e}"
+        control += [sweep, "let vsweep = v(out)", "let idn = -i(vout)", "wrdata sweep_dn.dat vsweep idn",
                     "alter vdn dc=0", f"alter vup dc={high}",
-                    f"dc vout {VLOW - 0.05} {VHIGH + 0.05} 0.01", "let iup = i(vout)", "wrdata sweep_up.dat iup"]
+                    sweep, "let vsweep = v(out)", "let iup = i(vout)", "wrdata sweep_up.dat vsweep iup"]
     lines.append("\n".join(control) + "\n.endc\n")
     return "".join(lines)
 
@@ -432,7 +444,7 @@ def millivolts(vctrl):
 
 def static(corner, folder, sweeps=True, points=()):
     """Operating points of the pump: vmid's source resistance, Iup and Idn of every code at vmid, and where asked
-    the DC sweeps of Iup and Idn over the output voltage (sweep_up.dat, sweep_dn.dat) or their values at single
+    the sweeps of Iup and Idn over the output voltage (sweep_up.dat, sweep_dn.dat) or their values at single
     output voltages (iup_at and idn_at, keyed by volts)."""
     text, cpu = spice.run(static_deck(corner, sweeps, points), folder, "static")
     names = ["vmid_low", "vmid_high", "iup"] + [f"idn_code{code}" for code in range(8)]
