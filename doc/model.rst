@@ -221,9 +221,86 @@ run on each commit) its static offset moved from 26.59 to 26.62 ps and its charg
 0.1042 fC/ps. ``pss_step_fc`` rose from 0.0019 to 0.0175 fC against the bound of 0.1 fC, set now by the first
 delay after the settling run. The hold leakage (2.094 nA), the compliance of Iup and Idn (0.389 and 1.373 %) and
 the settling record (offset at cycle 31 27.46 and 27.44 ps) are the same, and the bench took 233 CPU seconds in
-place of 254. It keeps the DC sweeps for its compliance rows. Every point of those sweeps falls back to gmin
+place of 254. It keeps the sweeps for its compliance rows. As ``.dc`` sweeps every point fell back to gmin
 stepping (about 500 iterations a point, 75 s of the bench at tt), and a run with ``itl2`` raised to 500 did no
 better.
+
+The fallback comes from ``jelra_bias``, which supplies ``ib`` and ``vmid`` in the static deck, and not from the pump.
+The bias cell alone, swept against a source that is not connected to it, fell back at every point. The pump alone,
+with an ideal 25 µA into ``ib`` and 0.9 V on ``vmid``, converged at every point directly. A 1 GΩ resistor from
+``ota_mirror`` in the bias cell's servo amplifier to ground, tried outside the bench only, also removed the
+fallback without moving the operating point, so Newton iterations of the servo loop fail to reconverge from the
+previous point. The bias cell was left as it is. Since 95b4a33 the static deck sweeps ``vout`` with a transient
+ramp from 0.30 to 1.50 V in 1 ms and 240 steps, which needs gmin stepping once, for its operating point. The
+ramp charges the 0.34 pF at ``vout`` (found from a 10 µs ramp at tt) with 0.4 nA. The pair below was run with ``signoff sim signoff/jelra.toml
+pump --corner tt`` on 8ecdb3b (``.dc``) and 95b4a33 (ramp), ``jelra_cp`` extracted and the other cells schematic.
+The CPU of the static run alone comes from a rerun of each static deck by itself on the same netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tt
+     - 8ecdb3b, ``.dc``
+     - 95b4a33, ramp
+   * - ``iup_spread_pct``
+     - 0.3894
+     - 0.3885
+   * - ``idn_spread_pct``
+     - 1.3733
+     - 1.3720
+   * - Iup at 0.35, 0.9, 1.45 V (µA)
+     - 99.6880, 99.5900, 99.3002
+     - 99.6871, 99.5895, 99.3002
+   * - Idn at 0.35, 0.9, 1.45 V (µA)
+     - 129.3500, 130.5421, 131.1427
+     - 129.3511, 130.5425, 131.1422
+   * - CPU of the static run (s)
+     - 78.8
+     - 4.7
+   * - CPU of the bench, ``cpu_s`` (s)
+     - 228.2
+     - 137.6
+
+The two sweeps agree within 2 nA at every point from 0.30 to 1.50 V, which is 0.002 % of either current, against
+a tolerance of 0.01 %. The operating points of the static run are the same to ten digits. Every other figure of
+the bench is unchanged. The thirteen operating points ahead of the sweeps still start from gmin stepping each,
+about 4 s at tt.
+
+At ss the ``.dc`` deck of 8ecdb3b, run by itself on the netlist of the ss run of 95b4a33, gave spreads of 2.0625
+and 2.1613 % against the ramp's 2.0571 and 2.1587 %. Its currents at 0.35, 0.9 and 1.45 V agree with the ramp's
+within 3.4 nA (0.005 %), and the largest difference, 8.4 nA (0.011 %), lies at 1.49 V outside the window. A 10 ms
+ramp left the difference at 1.45 V at 4.8 nA, so the rest is the tolerance of the two solutions and not the ramp
+rate. The ``.dc`` static run took 39.5 CPU seconds at ss.
+
+On 95b4a33 every pump row passes at all three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - 95b4a33
+     - tt
+     - ss
+     - ff
+   * - ``pss_step_fc`` (at most 0.1)
+     - 0.0175
+     - 0.0087
+     - 0.0051
+   * - ``hold_leak_na`` (at most 20)
+     - 2.0944
+     - 12.6408
+     - 3.8626
+   * - ``iup_spread_pct`` (at most 5)
+     - 0.388
+     - 2.057
+     - 0.207
+   * - ``idn_spread_pct`` (at most 5)
+     - 1.372
+     - 2.159
+     - 0.964
+   * - ``cpu_s``
+     - 137.6
+     - 124.2
+     - 153.5
 
 Every run fits R1, C1 and C2 on its own netlist (two AC runs, a few seconds), so a change of the filter, as in
 the planted fault ``model_filter_c1``, reaches the model's figures directly.

@@ -8,7 +8,8 @@ from jelra.characterise.pump import (LOCK_DELAYS, LOCK_STEP, PERIOD, REFERENCE_L
                                      cycle_charges, edge_times, edges, feedback_pulse, feedback_source, finer_delays,
                                      inverter_delay, millivolts, overlap, periodic, pss_step, pulse, pulse_width,
                                      ratio_error_steps, ratio_target, best_trim, realised_delays, schedule,
-                                     settling_residual, simplify, source_resistance, spread_pct, static_deck,
+                                     settling_residual, simplify, source_resistance, spread_pct, static_deck, SWEEP_RAMP,
+                                     SWEEP_STEPS,
                                      table_points, vctrl_source, wider_delays, zero_crossing)
 from jelra.measure.edges import crossings
 
@@ -523,6 +524,25 @@ def test_static_deck_sets_each_point_on_its_own_side():
     assert down < lines.index("alter vup dc=1.8", down) < up
     assert lines.index("alter vout dc=0.9", up) > up
     assert "dc vout" not in deck and "idn_at" not in static_deck(FakeCorner(), sweeps=True)
+
+
+def test_static_deck_ramps_vout_for_the_sweeps_only():
+    lines = static_deck(FakeCorner(), sweeps=True).splitlines()
+    assert "vout out 0 0.9 pwl(0 0.30 1.000e-03 1.50)" in lines
+    assert "vout out 0 0.9" in static_deck(FakeCorner(), sweeps=False).splitlines()
+    runs = [index for index, line in enumerate(lines) if line.startswith("tran ")]
+    assert len(runs) == 2 and lines[runs[0]] == lines[runs[1]] == "tran 4.167e-06 1.000e-03 0 4.167e-06"
+    down, up = lines.index("wrdata sweep_dn.dat vsweep idn"), lines.index("wrdata sweep_up.dat vsweep iup")
+    assert runs[0] < down < lines.index("alter vup dc=1.8", down) < runs[1] < up
+    assert lines.index("let idn = -i(vout)") < down and lines.index("let iup = i(vout)", runs[1]) < up
+    assert lines.index("let idn_code7 = -i(vout)") < runs[0]
+
+
+def test_sweep_ramp_keeps_the_charging_current_small():
+    # 0.34 pF at vout in the tt run, so 1 pF bounds the current the ramp itself draws
+    charging = 1e-12 * 1.2 / SWEEP_RAMP
+    assert charging < 1e-4 * 100e-6
+    assert 1.2 / SWEEP_STEPS <= 0.01
 
 
 def test_millivolts_of_a_point():
