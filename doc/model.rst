@@ -229,13 +229,13 @@ The fallback comes from ``jelra_bias``, which supplies ``ib`` and ``vmid`` in th
 pump. The bias cell alone, swept against a source that is not connected to it, fell back at every point. The pump
 alone, with an ideal 25 µA into ``ib`` and 0.9 V on ``vmid``, converged at every point directly. A 1 GΩ resistor
 from ``ota_mirror`` in the bias cell's servo amplifier to ground, tried outside the bench only, also removed the
-fallback without moving the operating point, so Newton iterations of the servo loop fail to reconverge from the
-previous point. The bias cell was left as it is. Since 95b4a33 the static deck sweeps ``vout`` with a transient
-ramp from 0.30 to 1.50 V in 1 ms and 240 steps, which needs gmin stepping once, for its operating point. The ramp
-charges the 0.34 pF at ``vout`` (found from a 10 µs ramp at tt) with 0.4 nA. The pair below was run with ``signoff
-sim signoff/jelra.toml pump --corner tt`` on 8ecdb3b (``.dc``) and 95b4a33 (ramp), ``jelra_cp`` extracted and the
-other cells schematic. The CPU of the static run alone comes from a rerun of each static deck by itself on the same
-netlist.
+fallback and moved no node of the bias by more than 20 µV, so Newton iterations of the servo loop fail to
+reconverge from the previous point. The bias cell was left as it is. Since 95b4a33 the static deck sweeps ``vout``
+with a transient ramp from 0.30 to 1.50 V in 1 ms and 240 steps, which needs gmin stepping only for the operating
+point at its start. The ramp charges the 0.34 pF at ``vout`` (found from a 10 µs ramp at tt) with 0.4 nA. The pair
+below was run with ``signoff sim signoff/jelra.toml pump --corner tt`` on 8ecdb3b (``.dc``) and 95b4a33 (ramp),
+``jelra_cp`` extracted and the other cells schematic. The CPU of the static run alone comes from a rerun of each
+static deck by itself on the same netlist.
 
 .. list-table::
    :header-rows: 1
