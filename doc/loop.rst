@@ -129,6 +129,44 @@ The loop bench at tt on commit 5568491 (``signoff sim signoff/jelra.toml loop --
 
 The settling run's figures equal those of commit 065139e to the digits given, since the criterion ended the run at the same cycle. The C1 correction moved from −1.695 to −1.68 mV with the hold in the lead-in. While held, vctrl stays within the carrier's ripple of its preset. After the release it settles about 20 mV lower within the lead-in while C1 moves by less than 1 mV. The two causes are the pump's net charge at zero lag, because the lead-in feeds the detector its own feedback while the loop balances at the static offset, and the vtune input current of the oscillator. Both pass through R1. The hold does not address either, and the ten-cycle runs judge only the difference of the two runs, which start from the same lead-in.
 
+Two runs outside the sign-off (``make/loop_runs.toml``, one run each on commit 8ecdb3b, detector and pump
+extracted) check the cap and the held lead-in away from the conditions of the loop bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``step`` at ss, 600 ps step (``make loop-step``)
+     - ``divider_state`` at tt
+   * - cap, and the cycles after which the fitted loop lies within the settled bounds
+     - 764 and 445 cycles (629 and 355 for the 200 ps step at ss)
+     -
+   * - end of the settling run
+     - 388 cycles after the step, 2.984 µs
+     -
+   * - ``settle_error_ps``, spread, drifts of the last two 32-cycle means
+     - −3.61 ps, 1.32 ps, 1.67 and 2.72 ps
+     -
+   * - ``ck`` edges between feedback edges, C1 change of +δ less −δ
+     -
+     - exactly 31 in every interval, −1.64 mV (right sign)
+   * - hold released, vctrl less its preset while held, and over the period before the switch
+     -
+     - 6.42 ns, at most 2.45 mV, −10.3 mV in both runs
+   * - ``power_mw``
+     -
+     - 32.16
+   * - ngspice CPU
+     - fit 148 s, settling run 751 s
+     - fit 172 s, ten cycles 217 s and 214 s
+
+The 600 ps step settles cleanly within the cap that the fitted loop gives for it, and would have failed at the
+former fixed cap of 320 cycles. In ``divider_state`` every divider cell starts from the state opposite to the one
+that the operating point gives, so the first feedback edge comes at another time, and hold is released 6.42 ns into
+the lead-in instead of 11.26 ns in the loop bench's own run at tt (commit 5568491). vctrl stays within the
+carrier's ripple of its preset while held, and the offset before the switch has the cause given above. Both runs
+use the converter clock driver of commit 8ecdb3b, whose higher current raises the supply power (``doc/cml.rst``).
+
 In the whole CI run of commit 04d445b (``.ci/run`` on a clean clone, detector and pump extracted, the ten-cycle runs as two whole runs) the bench took its tunings, offset and model fit from its own runs at each corner and locked at tt, ss and ff. The settling run ended 276, 288 and 252 cycles after the step, with settled errors of −0.19, −4.07 and −0.73 ps from offsets of 26.6, 61.6 and 11.8 ps. The N = 31 runs counted 31 clock edges in every interval, with C1 corrections of −1.70, −1.11 and −2.55 mV, ``agreement_pct`` read 3.0, 6.3 and 9.7 % and ``power_mw`` 19.77, 17.25 and 22.12. Its ``cpu_s`` was 2159, 1877 and 2031 s (fit 464, 341 and 469 s, settling run 874, 860 and 819 s, the ten-cycle runs 406 and 404, 341 and 321, 356 and 376 s), read under the CI run's own load; the spur, model and vco benches, which did not change, took 15 to 25 % more CPU than in the run of commit 0261488. In that earlier run (snapshot form) the ten-cycle runs at ss and ff had given 18.9 and 21.4 mW; the snapshot pair later showed those runs wrong at ss and ff (Simulation settings).
 
 The loop bench at tt on commit 065139e (``signoff sim signoff/jelra.toml loop --corner tt -j 1``, detector and pump extracted, the other transistor blocks on their schematics, the settling run's oscillator and dividers behavioural, tuning and offset from the stored characterisation) printed the figures below. It took 11 minutes of wall time with other benches running on the machine, so its CPU times may read up to twice those of an idle machine. The former form's figures come from the whole CI run of commit 499bc7f (settling run and ten-cycle figures) and from the idle-machine runs of commit cf631ef (CPU times), both on the same extracted cells. The ss and ff corners were not run in the present form.
