@@ -129,6 +129,12 @@ The loop bench at tt on commit 5568491 (``signoff sim signoff/jelra.toml loop --
 
 The settling run's figures equal those of commit 065139e to the digits given, since the criterion ended the run at the same cycle. The C1 correction moved from −1.695 to −1.68 mV with the hold in the lead-in. While held, vctrl stays within the carrier's ripple of its preset. After the release it settles about 20 mV lower within the lead-in while C1 moves by less than 1 mV. The two causes are the pump's net charge at zero lag, because the lead-in feeds the detector its own feedback while the loop balances at the static offset, and the vtune input current of the oscillator. Both pass through R1. The hold does not address either, and the ten-cycle runs judge only the difference of the two runs, which start from the same lead-in.
 
+The same bench at ss on commit bc99cf5 (the figures as in f6a4528) locked: 284 cycles after the step against a cap of 629 (fitted loop within 1.5 ps after 355 cycles), spread 1.87 ps, mean error 57.24 ps against an offset of 61.56 ps, so ``settle_error_ps`` −4.31, drifts 1.59 and 2.89 ps, printed and recorded errors 0.005 fs apart, ``agreement_pct`` 6.31, exactly 31 ``ck`` edges in every interval, a C1 correction of −1.09 mV and ``power_mw`` 17.25. The hold fell at 19.67 ns, vctrl stayed within 1.6 mV of its preset of 1.102 V while held and read 32.1 mV below it over the period before the switch. Its CPU was 242 s for the fit, 568 s for the settling run, 176 and 177 s for the ten-cycle runs and 10 s for the model, 1174 s in all. ff was not run in this form.
+
+A larger step was run once outside CI at ss (``make loop-step``: ``signoff sim make/loop_runs.toml step --corner ss``, which runs ``python3 -m jelra.benches.loop --step 600e-12``, the fit of N = 30 and the settling run alone, commit f6a4528). With a 600 ps step the fitted loop stays within 1.5 ps after 445 cycles, so the cap was 764 cycles. The run settled 380 cycles after the step, past the former fixed cap of 320, with a spread of 1.55 ps, a mean error of 57.76 ps against the 61.56 ps offset (``settle_error_ps`` −3.80), drifts 1.75 and 2.85 ps and printed and recorded errors 0.005 fs apart. It took 229 s for the fit and 849 s for the settling run (2.93 µs simulated).
+
+The two ten-cycle runs were also run once at tt from another start state of the divider (``signoff sim make/loop_runs.toml divider_state --corner tt``, which runs ``python3 -m jelra.benches.loop --divider-state``, commit f6a4528). ``DIVIDER_STATE`` sets q of cells 2, 3 and 4 low, high and low and modulus2 to modulus4 low, high and low, where the operating point has q high, low and high and fb high. From that state the second feedback edge came at 4.85 ns against 9.69 ns from the operating point, and the hold fell at 6.42 ns. vctrl stayed within 2.4 mV of its preset of 1.0187 V while held and read 13.0 mV below it over the period before the switch in both runs (20.7 mV from the operating point). Both runs counted exactly 31 ``ck`` edges in every interval, with a C1 correction of −1.69 mV and 19.77 mW. The fit took 301 s (N = 31 alone, so the preset differs from the bench's 1.0182 V by the sweep's lag correction, which depends on the codes swept) and the two runs 274 s each. A start state that delays the first feedback edge, as in the 16 ns case, was not run.
+
 In the whole CI run of commit 04d445b (``.ci/run`` on a clean clone, detector and pump extracted, the ten-cycle runs as two whole runs) the bench took its tunings, offset and model fit from its own runs at each corner and locked at tt, ss and ff. The settling run ended 276, 288 and 252 cycles after the step, with settled errors of −0.19, −4.07 and −0.73 ps from offsets of 26.6, 61.6 and 11.8 ps. The N = 31 runs counted 31 clock edges in every interval, with C1 corrections of −1.70, −1.11 and −2.55 mV, ``agreement_pct`` read 3.0, 6.3 and 9.7 % and ``power_mw`` 19.77, 17.25 and 22.12. Its ``cpu_s`` was 2159, 1877 and 2031 s (fit 464, 341 and 469 s, settling run 874, 860 and 819 s, the ten-cycle runs 406 and 404, 341 and 321, 356 and 376 s), read under the CI run's own load; the spur, model and vco benches, which did not change, took 15 to 25 % more CPU than in the run of commit 0261488. In that earlier run (snapshot form) the ten-cycle runs at ss and ff had given 18.9 and 21.4 mW; the snapshot pair later showed those runs wrong at ss and ff (Simulation settings).
 
 The loop bench at tt on commit 065139e (``signoff sim signoff/jelra.toml loop --corner tt -j 1``, detector and pump extracted, the other transistor blocks on their schematics, the settling run's oscillator and dividers behavioural, tuning and offset from the stored characterisation) printed the figures below. It took 11 minutes of wall time with other benches running on the machine, so its CPU times may read up to twice those of an idle machine. The former form's figures come from the whole CI run of commit 499bc7f (settling run and ten-cycle figures) and from the idle-machine runs of commit cf631ef (CPU times), both on the same extracted cells. The ss and ff corners were not run in the present form.
