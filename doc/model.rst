@@ -467,6 +467,11 @@ The same pair at ss and ff, each figure the former fit's and then the lean fit's
      - 0.601, 0.599
      - 1.521, 1.519
 
+The loop bench and ``make lock`` fit the pump through the same ``fit``. The loop bench at tt on commit 57ac67c took
+220 s for its fit (tunings of the lock bands and the lean pump fit) and 1386 s in all, and met every row it judges
+there: lock, power 19.77 mW, model agreement 3.24 % and a settled error of −0.12 ps less the static offset of
+26.56 ps.
+
 An earlier fit took 435 to 461 s for the pump alone, because its charge table ran fourteen delays at three vctrl.
 The table near balance at 0.9 V with the static sweeps for the other vctrl halved that, and the lean fit halves it
 again. The noise budget takes its lock point from the bench's own sweep and no longer sweeps three codes of its own
