@@ -350,9 +350,9 @@ Results
 
 Every figure below comes from one run of ``signoff sim signoff/jelra.toml logic`` on commit 2fd4ae5, the RTL with
 the register stages of *Clock-domain crossing*, in Icarus and in Verilator, closed around the behavioural model with
-the tt fit of ``model/typical_fit.json``. That fit was written from the tt model bench of the whole sign-off run of
-commit 15e53d5 (vco and pump benches at tt, with ``jelra_pfd`` and ``jelra_cp`` extracted and the other cells on
-their schematics). No figure comes from transistors directly. The run printed ``failures`` = 0 and
+the tt fit of ``model/typical_fit.json``. That fit was written by ``python3 -m jelra.model --write-typical`` from the tt model bench on the tree of commit
+ff017e8 (committed in 73e9895), with ``jelra_pfd`` and ``jelra_cp`` extracted and the other cells on their
+schematics, as its ``generated`` line says. No figure comes from transistors directly. The run printed ``failures`` = 0 and
 ``unknown_outputs`` = 0 and took 165 CPU seconds, of which the loop runs took 69 (``retarget``), 31
 (``unreachable``) and 40 (``edges``). Earlier runs of the RTL before those stages, on the same fit and on the fit
 from the schematic netlists, also passed every case.
@@ -404,7 +404,7 @@ At N = 31 the target lies 35 MHz below band 5 and 18 MHz above band 6. Both fine
 256, so the search may keep either, and this run kept band 6. A band reaches half a step and one count either
 side of its mid-tune frequency, which is why the bench accepts every band within that distance.
 
-In the model a 200 ps step raises ``wide`` for one cycle only, because the model's static offset is −2.6 ps and a
+In the model a 200 ps step raises ``wide`` for one cycle only, because the fit's static offset is 26.6 ps and a
 200 ps step leaves the UP pulse within a few picoseconds of t_PFD + 200 ps. The 1.5 ns step is the case that
 keeps ``wide`` high for tens of cycles, well short of the 160-cycle loss filter.
 
