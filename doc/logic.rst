@@ -404,9 +404,8 @@ At N = 31 the target lies 35 MHz below band 5 and 18 MHz above band 6. Both fine
 256, so the search may keep either, and this run kept band 6. A band reaches half a step and one count either
 side of its mid-tune frequency, which is why the bench accepts every band within that distance.
 
-In the model a 200 ps step raises ``wide`` for one cycle only, since the loop pulls the UP pulse back under
-t_PFD + 200 ps within a cycle. The 1.5 ns step is the case that
-keeps ``wide`` high for tens of cycles, well short of the 160-cycle loss filter.
+In the model a 200 ps step raises ``wide`` for one cycle only. The 1.5 ns step is the case that keeps ``wide``
+high for tens of cycles, well short of the 160-cycle loss filter.
 
 The planted fault ``tests/faults/logic_short_loss_filter.patch`` bypasses the loss filter. It was applied with
 ``patch -p1`` to a copy of commit 2fd4ae5, and the logic bench run there printed ``failures`` = 6 (152 CPU
