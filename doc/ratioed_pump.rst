@@ -101,7 +101,7 @@ Each lag is placed on the 50% crossings at the two detector pins and is read bac
 * t_inv is the mean of the two delays from ``up`` crossing vdd/2 to ``xcp.upb`` crossing vdd/2, on the internal gate node of the PMOS switch, on the same cycle.
 * Iup and Idn come from operating points with ``up`` or ``dn`` held high, at each trim code.
 * The net charge of a cycle is the charge into ``out`` over one reference period centred on the reference edge. It is positive when it raises vctrl.
-* The static offset is the feedback lag at which the net charge in periodic steady state is zero, interpolated between the two lags that bracket it. It is positive when ``fb`` lags ``ref``. The bench runs lags of −30 to 90 ps; where the charge keeps one sign over them, a second periodic run steps the lag 50 to 300 ps beyond them on the side where the charge must cross zero (``wider_delays``), and the bench fails if it still finds no crossing.
+* The static offset is the feedback lag at which the net charge in periodic steady state is zero, interpolated between the two lags that bracket it. It is positive when ``fb`` lags ``ref``. The bench runs lags of −30 ps and 0 to 75 ps in 15 ps steps. Where the charge keeps one sign over them, a second periodic run steps the lag 50 to 300 ps beyond them on the side where the charge must cross zero (``wider_delays``), and the bench fails if it still finds no crossing. Where the two lags that bracket the zero lie more than 15 ps apart, a second run fills that segment at 15 ps (``finer_delays``).
 * The charge gain is the slope of the net charge against lag on that bracketing segment.
 * The source resistance of ``vmid`` is the change of ``vmid`` between two operating points with ±0.5 µA pushed into it, divided by 1 µA. The hold path connects vctrl to this source.
 * The hold leakage is the mean current into ``out`` over the fourth cycle with ``hold`` high and ``fb`` 1 ns late. In that run the pump's ``vmid`` pin is fed from a source at the voltage of ``out``, so the figure is the pump's own leakage and not the error of ``vmid``.
@@ -112,7 +112,7 @@ Periodic steady state
 
 The bias lines of the pump (``ib``, the mirror gates ``vbp`` and ``vbn``, the cascode gate ``vbnc``) start from the operating point with both switches off. Every pulse kicks them through the gate capacitance of the switched mirrors, and their mean moves to a new level over about five reference cycles at tt and ff and about eight at ss (``vbnc`` rises by 14 mV at tt). The net charge a cycle follows them, so a reading on an early cycle is not the loop's.
 
-The bench therefore runs one transient. It first holds the aligned point (lag 0, vctrl 0.9 V) for 32 cycles, and then steps the lag from cycle to cycle of the same run, four cycles at each lag. The value of a point is the mean net charge of its last two cycles. A point counts as settled when its net charge changes by less than 0.1 fC between those two cycles, and the figure ``pss_step_fc`` is the largest such change over all points of the run. The bench fails when it exceeds the bound. The bound sits above the scatter that the time steps leave on single cycles (up to about 0.07 fC, seen once in 100 cycles at tt) and is 0.8 ps of lag near lock. The slow drift is judged on the settling run. Its change over the last four cycles, against the change over the four before, gives the decay a cycle, and the geometric sum of what is still to come is printed as ``pss_residual_ps``, the part of the offset that the run has not reached.
+The bench therefore runs one transient. It first holds the aligned point (lag 0, vctrl 0.9 V) for 32 cycles, and then steps the lag from cycle to cycle of the same run, three cycles at each lag (four before commit 57ac67c, doc/model.rst gives the pair). The value of a point is the mean net charge of its last two cycles. A point counts as settled when its net charge changes by less than 0.1 fC between those two cycles, and the figure ``pss_step_fc`` is the largest such change over all points of the run. The bench fails when it exceeds the bound. The bound sits above the scatter that the time steps leave on single cycles (up to about 0.07 fC, seen once in 100 cycles at tt) and is 0.8 ps of lag near lock. The slow drift is judged on the settling run. Its change over the last four cycles, against the change over the four before, gives the decay a cycle, and the geometric sum of what is still to come is printed as ``pss_residual_ps``, the part of the offset that the run has not reached.
 
 .. list-table:: Convergence of the offset with the settling run (bench ``pump``, schematic)
    :header-rows: 1
@@ -228,7 +228,7 @@ The divider run uses a 4 ps cap, about 50 steps a cycle of the 4.8 GHz clock.
 Charge table for the model
 --------------------------
 
-``characterise(corner, folder, delays, vctrls, codes)`` in the same module runs the static operating points, the divider and one periodic transient for each trim code, and returns a ``PumpFit``. The behavioural model's pump is fitted to its table, and the loop bench takes ``static_offset(corner, folder)`` from it (lags −30 to 45 ps at 0.9 V and code 4). Each code starts with the settling run of 20 cycles at lag 0 and 0.9 V. The table's points follow, vctrl 0.9 V first, the lags run back and forth, four cycles at a new lag and ten at a new vctrl, because a vctrl step kicks the cascode gates through the drains. Every point must meet the same 0.1 fC bound, or the call fails.
+``characterise(corner, folder, delays, vctrls, codes)`` in the same module runs the static operating points, the divider and one periodic transient for each trim code, and returns a ``PumpFit``. The behavioural model's pump is fitted to its table, and the loop bench takes ``static_offset(corner, folder)`` from it (lags −30 ps and 0 to 75 ps at 0.9 V and code 4, three cycles a lag). Each code starts with the settling run of 20 cycles at lag 0 and 0.9 V. The table's points follow, vctrl 0.9 V first, the lags run back and forth, four cycles at a new lag and ten at a new vctrl, because a vctrl step kicks the cascode gates through the drains. Every point must meet the same 0.1 fC bound, or the call fails.
 
 .. list-table:: PumpFit
    :header-rows: 1
