@@ -173,6 +173,14 @@ The same two runs were made first on commit f6a4528, with the former converter c
 
 The two ten-cycle runs were run at tt from another start state of the divider (``signoff sim make/loop_runs.toml divider_state --corner tt``, which runs ``python3 -m jelra.benches.loop --divider-state``, commit f6a4528). ``DIVIDER_STATE`` sets q of cells 2, 3 and 4 low, high and low and modulus2 to modulus4 low, high and low, where the operating point has q high, low and high and fb high. From that state the second feedback edge came at 4.85 ns against 9.69 ns from the operating point, and the hold fell at 6.42 ns. vctrl stayed within 2.4 mV of its preset of 1.0187 V while held and read 13.0 mV below it over the period before the switch in both runs (20.7 mV from the operating point). Both runs counted exactly 31 ``ck`` edges in every interval, with a C1 correction of −1.69 mV and 19.77 mW. The fit took 301 s (N = 31 alone, so the preset differs from the bench's 1.0182 V by the sweep's lag correction, which depends on the codes swept) and the two runs 274 s each. A start state that delays the first feedback edge, as in the 16 ns case, was not run.
 
+In the whole CI run of commit 9610f6d (``.ci/run`` on a clean clone, detector and pump extracted, the converter clock
+driver of ``doc/cml.rst`` and the lean pump fit of ``doc/model.rst``) the bench locked at tt, ss and ff. The settling
+run ended 280, 300 and 256 cycles after the step against caps of 507, 629 and 398 cycles, with settled errors of
+0.01, −4.06 and −0.74 ps from offsets of 26.56, 61.72 and 11.85 ps. The N = 31 runs counted 31 clock edges in every
+interval, with C1 corrections of −1.62, −1.05 and −2.45 mV. ``agreement_pct`` read 8.7, 6.1 and 3.3 % and
+``power_mw`` 32.15, 28.74 and 35.55. Its ``cpu_s`` was 1394, 1269 and 1343 s (fit 210, 188 and 224 s, settling run
+676, 624 and 636 s, the ten-cycle runs 254 and 243, 225 and 221, 233 and 241 s).
+
 In the whole CI run of commit 04d445b (``.ci/run`` on a clean clone, detector and pump extracted, the ten-cycle runs as two whole runs) the bench took its tunings, offset and model fit from its own runs at each corner and locked at tt, ss and ff. The settling run ended 276, 288 and 252 cycles after the step, with settled errors of −0.19, −4.07 and −0.73 ps from offsets of 26.6, 61.6 and 11.8 ps. The N = 31 runs counted 31 clock edges in every interval, with C1 corrections of −1.70, −1.11 and −2.55 mV, ``agreement_pct`` read 3.0, 6.3 and 9.7 % and ``power_mw`` 19.77, 17.25 and 22.12. Its ``cpu_s`` was 2159, 1877 and 2031 s (fit 464, 341 and 469 s, settling run 874, 860 and 819 s, the ten-cycle runs 406 and 404, 341 and 321, 356 and 376 s), read under the CI run's own load; the spur, model and vco benches, which did not change, took 15 to 25 % more CPU than in the run of commit 0261488. In that earlier run (snapshot form) the ten-cycle runs at ss and ff had given 18.9 and 21.4 mW; the snapshot pair later showed those runs wrong at ss and ff (Simulation settings).
 
 The loop bench at tt on commit 065139e (``signoff sim signoff/jelra.toml loop --corner tt -j 1``, detector and pump extracted, the other transistor blocks on their schematics, the settling run's oscillator and dividers behavioural, tuning and offset from the stored characterisation) printed the figures below. It took 11 minutes of wall time with other benches running on the machine, so its CPU times may read up to twice those of an idle machine. The former form's figures come from the whole CI run of commit 499bc7f (settling run and ten-cycle figures) and from the idle-machine runs of commit cf631ef (CPU times), both on the same extracted cells. The ss and ff corners were not run in the present form.
