@@ -176,7 +176,7 @@ The drawn detector and pump and the loop around them were read with the pump and
      - ``make lock`` settled 52 ps from the pump's offset while the settling run of the same blocks settled within 6 ps. That run carried the 100 fF copy load on fb and older blocks.
      - medium
      - Rerun on the present blocks without the copy load, and trace any gap over 20 ps between the two forms by exchanging one block at a time.
-     - Closed. ``make lock`` now runs the whole loop in the settling run's form beside the settling run and a run with an ideal clock into the transistor dividers (run of commit 66e155a at tt, ``doc/loop.rst``): the whole loop settled 2.36 ps from the pump's offset, 2.0 ps from the settling run (1.2 ps from the transistor divider, 0.8 ps from the oscillator and clock buffer). The former 23.8 ps gap came from a run that ended while the error still moved. The bench's recheck failed that run on a drift of 3.006 ps against 3 ps, which stays open (pending ``make-lock-recheck``).
+     - Closed. ``make lock`` now runs the whole loop in the settling run's form beside the settling run and a run with an ideal clock into the transistor dividers (run of commit 66e155a at tt, ``doc/loop.rst``): the whole loop settled 2.36 ps from the pump's offset, 2.0 ps from the settling run (1.2 ps from the transistor divider, 0.8 ps from the oscillator and clock buffer). The former 23.8 ps gap came from a run that ended while the error still moved. The bench's recheck failed that run on a drift of 3.006 ps against 3 ps. With the phase errors as trig/targ differences (finding 35) the run of commit 8ecdb3b passed it, 1.41 ps from the offset and 1.28 ps from the settling run.
    * - 28
      - The divider's pulse at ss peaks at 1.35 to 1.42 V and the detector missed it with 100 fF on fb beyond the 30 fF route estimate, so the drive margin is under four times the estimate.
      - medium
@@ -231,12 +231,12 @@ The loop of commit dba389e, in which every bench fits its own corner, was read a
      - ``meas`` reads an absolute edge time to about 0.1 ps at a microsecond. The bench's recheck therefore judged the settling run's 3 ps drift bound as 3.006 ps after the control section had ended the run, and the whole-loop run of ``make lock`` failed.
      - medium
      - Each phase error is measured as one trig/targ difference, and the 0.2 ps guard inside the bounds is removed.
-     - The recheck of bench ``loop``, and a rerun of ``make lock``.
+     - The recheck of bench ``loop``, and a rerun of ``make lock`` (commit 8ecdb3b at tt, passed in all three forms, printed and recorded errors 0.005 fs apart).
    * - 36
      - The settling run's cap (320 cycles after the step) and its absolute drift bound are sized for the 200 ps step. At ss the slow mode decays with about 0.5 µs and the loop equations give 288 cycles for 200 ps, so a larger phase or frequency step settles cleanly yet meets the criterion only after the cap.
      - medium
      - The cap is the settling time that the corner's own loop equations give for the step, with margin, in place of a fixed count.
-     - Bench ``loop`` at ss, and a settling run with a larger step outside CI.
+     - Bench ``loop`` at ss (cap 629 cycles, settled after 300 in the whole CI run of 9610f6d), and a settling run with a 600 ps step at ss outside CI (``make loop-step``, commit 8ecdb3b: cap 764 cycles, settled after 388, past the former cap of 320).
    * - 37
      - The divider's phase at the end of hold is whatever the free run leaves. In the model at ss, N = 31, a release 94 % of half a period off drove vctrl to 1.406 V, 44 mV under the top of the tuning window, and delayed lock by 0.4 µs. A worse phase at the N = 31 lock point (1.109 V) can rail vctrl.
      - medium
@@ -276,7 +276,7 @@ The loop of commit dba389e, in which every bench fits its own corner, was read a
      - The ten-cycle runs start in lock only from the divider state that the operating point happens to give. From another state of the chain the detector came up with UP on until the first feedback edge, 16 ns later, and vctrl rose 0.53 V before the switch. The counts and the sign of the correction still held, because only the difference of the two runs is judged.
      - medium
      - The pump is held during the lead-in until the divider has given two feedback edges, so the runs start in lock whatever the divider's start state.
-     - Bench ``loop``, the ten-cycle runs at every corner, and a run from another divider state outside CI.
+     - Bench ``loop``, the ten-cycle runs at every corner, and a run from another divider state outside CI (commit 8ecdb3b at tt: vctrl within 2.45 mV of its preset while held, counts of 31 and the correction's sign kept). A start state that delays the first feedback edge, as in the 16 ns case, was not run, and vctrl still falls 10 to 32 mV below its preset through R1 between the release and the switch.
    * - 45
      - No bench measures the oscillator's supply pushing or the supply dependence of the clock buffer's and divider's delays. A settling run with a supply step reaches only the bias, detector and pump, because the behavioural oscillator and dividers are fitted at one supply, so it shows 10 ps where a real step would also move the oscillator's frequency.
      - medium

@@ -520,6 +520,60 @@ Whole loop at tt (make lock)
 
 The detector and the pump are extracted, every other block is its schematic, the bias, pump, filter and logic are the same in all three, and none uses device bypass. The two transistor forms allow the logic 400 reference cycles to declare lock, because their divider starts at a phase of its own. The whole form replaces the former procedure (two free runs to correct vtune, then a closed run of fixed length with the logic's outputs held by sources), whose lead-in was not in lock at the step and whose end came before the loop had settled.
 
+The run of commit 8ecdb3b at tt (``make lock``, with the phase errors as trig/targ differences, the cap from the
+fitted loop and the converter clock driver of ``doc/cml.rst``, on a machine that also ran the whole CI run and other
+benches for most of the time) passed the bench's recheck in every form and gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - behavioural
+     - carrier
+     - whole
+   * - lock declared, step
+     - 0.6398 µs, 0.6456 µs
+     - 0.6711 µs, 0.6768 µs
+     - 1.6336 µs, 1.6393 µs
+   * - end of the run, cycles after the step (cap 507)
+     - 2.4031 µs, 280
+     - 2.4843 µs, 288
+     - 3.3968 µs, 280
+   * - spread and mean error over the last 32 cycles
+     - 1.60 ps, 26.43 ps
+     - 1.13 ps, 25.30 ps
+     - 1.15 ps, 25.15 ps
+   * - settled error against the offset of +26.56 ps
+     - −0.13 ps
+     - −1.26 ps
+     - −1.41 ps
+   * - difference from the behavioural form
+     -
+     - −1.13 ps
+     - −1.28 ps
+   * - drifts of the last two 32-cycle means
+     - 1.41 and 2.95 ps
+     - 1.57 and 2.83 ps
+     - 1.71 and 2.94 ps
+   * - printed against recorded phase errors
+     - 0.005 fs
+     - 0.005 fs
+     - 0.005 fs
+   * - ``wide`` over the last 64 cycles, lock kept through the step
+     - low, kept
+     - low, kept
+     - low, kept
+   * - ngspice CPU
+     - 656 s
+     - 3261 s
+     - 6638 s
+
+The fit took 173 s (N = 30 only, lock band 9, preset 1.0343 V). The whole loop settles 1.3 ps from the settling run.
+Before it declared lock the whole loop slipped cycles while it acquired from the divider's start phase, and vctrl
+fell to about 0.1 V near 0.2 µs, below the tuning window, before the loop pulled in (``doc/lock_transient_tt.png``).
+The run starts with the band forced and N written, not from a cold start, so this acquisition is not the
+product's start-up, which the model bench's cold start covers.
+
 The run of commit 66e155a at tt (``make lock``, on a machine that also ran other benches for part of the time) gave:
 
 .. list-table::
@@ -564,7 +618,7 @@ The run of commit 66e155a at tt (``make lock``, on a machine that also ran other
 
 The fit took 381 s. The whole loop settles 2.0 ps from the settling run, well inside the 20 ps that would call for a trace, and the exchange shows where the 2 ps come from: 1.2 ps with the transistor divider, 0.8 ps more with the oscillator and clock buffer. The former gap of 23.8 ps came from the former procedure, which ended the whole loop's run while its error still moved by 11 ps every 32 cycles. The whole form took 271 cycles to declare lock against 88 for the other two: its divider started with the feedback 1.4 ns after the reference, the loop slipped one cycle while vctrl fell to about 0.1 V and came back to 0.95 V by 0.7 µs (``doc/lock_transient_tt.png``), and the logic then counted 64 quiet cycles.
 
-The bench's recheck of the whole form failed it, though: the control section ended the run when both drifts read under 3 ps, and the bench's own measurement of the recorded waveforms read the earlier drift as 3.006 ps. ngspice's ``meas`` keeps about eight digits, so it reads each edge to about 0.1 ps at a microsecond. Each phase error is now one trig/targ difference that the bench reads back from the run (Settling run), and tests with a drift of ±2.95 ps and ±3.05 ps every 32 cycles show the control section and the recheck agreeing. The whole form has not been run again since, because it takes over two CPU hours. The lock transient plot is drawn from this run's whole form.
+In the run of commit 66e155a the bench's recheck of the whole form failed it: the control section ended the run when both drifts read under 3 ps, and the bench's own measurement of the recorded waveforms read the earlier drift as 3.006 ps. ngspice's ``meas`` keeps about eight digits, so it reads each edge to about 0.1 ps at a microsecond. Each phase error is now one trig/targ difference that the bench reads back from the run (Settling run), and tests with a drift of ±2.95 ps and ±3.05 ps every 32 cycles show the control section and the recheck agreeing. The whole form has not been run again since, because it takes over two CPU hours. The lock transient plot is drawn from this run's whole form.
 
 The table below records the first such run at tt (bench ``loop`` of the configuration at the time, which ran the same procedure and code, schematic). That run used the first loop's divider, oscillator and loop filter, before the first-cell redesign (``doc/divider.rst``), the six-segment varactors and the filtered tail (``doc/vco.rst``) and the filter of 17.5 kΩ and 0.5 pF.
 

@@ -81,7 +81,7 @@ The ratioed pump at tt (bench `pump`, schematic): t_inv = 41.2 ps and t_PFD = 31
 
 The divider divides 4.96 GHz by exactly 30 and 31 at every corner, and its first cell divides correctly up to 6.0 GHz at ss and to the top of the 8 GHz sweep at tt and ff (bench `div23`, schematic). The detector works with the divider's feedback pulse, which ends before the reset, at every corner (bench `pfd_divider`). Of the jitter estimate at tt, the oscillator gives 0.75 ps and the pump 0.23 ps (`doc/noise.rst`). Block figures at tt (schematic): VCO 7.87 mW (bench `vco`), divider 1.55 mW (bench `div23`), converter driver 8.0 mW and 487 mV single-ended swing (bench `cml`, the driver before it was resized; 20.45 mW and 489 mV with the present cell, `doc/cml.rst`), detector and pump 0.39 mW (bench `pump`), bias 0.24 mW (bench `bias`).
 
-The whole loop on transistors at tt (`make lock`, outside CI, run of commit 66e155a, detector and pump extracted) runs in the settling run's form: the logic declares lock, the 200 ps step follows at the next reference edge, and the run ends when the settled criterion has held. It settled 2.36 ps from the pump's offset, 2.0 ps from the settling run of the loop bench, with a spread of 1.04 ps and `wide` low, after 7606 CPU seconds (`doc/loop.rst`). The bench's recheck read one drift as 3.006 ps against 3 ps and failed the run, which stays an open item (`make-lock-recheck`).
+The whole loop on transistors at tt (`make lock`, outside CI, run of commit 8ecdb3b, detector and pump extracted) runs in the settling run's form: the logic declares lock, the 200 ps step follows at the next reference edge, and the run ends when the settled criterion has held. It settled 1.41 ps from the pump's offset and 1.28 ps from the settling run of the same bench, with a spread of 1.15 ps and `wide` low, 280 cycles after the step, and passed the bench's recheck, after 6638 CPU seconds (`doc/loop.rst`). While it acquired from the divider's start phase, before lock was declared, vctrl fell to about 0.1 V.
 
 ![Lock transient at tt](doc/lock_transient_tt.png)
 
