@@ -20,7 +20,7 @@ The detector (`jelra_pfd`) and the pump with its trim (`jelra_cp`) are drawn (`l
 
 The corners are those of the limits file: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low). Model figures come from the behavioural loop fitted at that corner on the oscillator, pump and filter runs that the bench itself makes at that corner (`doc/model.rst`), and the jitter is an estimate. Rows that have no figure yet stand in `signoff/pending`.
 
-Every figure below comes from the whole `signoff run` of commit 9610f6d on a clean clone (`.ci/run`, empty HOME), read from its bench logs and reports, except the matched-pump spur, whose runs outside CI are those of `doc/ratioed_pump.rst`. The detector and the pump are extracted in every bench that uses them, and the other cells are schematic. Every bench fits what it uses at its own corner, and no result is stored between runs. The run ended SIGNOFF PASS for `jelra` (40 of 40 rows, all four faults caught) and for `jelra_pump`, and took 2484 s of wall time and 11,588 CPU seconds (`ci cpu time`) on an 8-core machine that also ran `make lock`. A second whole run of the same code (commit e07e23d, documents changed), alone on the machine, passed the same way in 2505 s and 12,570 CPU seconds, over the 12,000 aimed at (`ci-cpu` in `signoff/pending`). Model figures are the behavioural loop's, and the jitter is an estimate. The jitter and the power at ss and ff are printed and not judged, because their rows hold at typical.
+Every figure below comes from the whole `signoff run` of commit 9610f6d on a clean clone (`.ci/run`, empty HOME), read from its bench logs and reports, except the matched-pump spur, whose runs outside CI are those of `doc/ratioed_pump.rst`. The detector and the pump are extracted in every bench that uses them, and the other cells are schematic. Every bench fits what it uses at its own corner, and no result is stored between runs. The run ended SIGNOFF PASS for `jelra` (40 of 40 rows, all four faults caught) and for `jelra_pump`, and took 2484 s of wall time and 11,588 CPU seconds (`ci cpu time`) on an 8-core machine that also ran `make lock`. Two more whole runs of the same code (commits e07e23d and 1b1bc12, documents changed), alone on the machine, passed the same way in 2505 s and 12,570 CPU seconds and in 2805 s and 14,135 CPU seconds, over the 12,000 aimed at (`ci-cpu` in `signoff/pending`). Model figures are the behavioural loop's, and the jitter is an estimate. The jitter and the power at ss and ff are printed and not judged, because their rows hold at typical.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
