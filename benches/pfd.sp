@@ -1,6 +1,6 @@
 * pfd bench: detector loaded by the pump, aligned, 80 ps late and 500 ps late feedback
 
-.options method=trap
+.options method=trap klu
 .param period=6.25n edge=50p start=1n
 
 vdd vdd 0 {vdd}

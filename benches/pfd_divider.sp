@@ -1,6 +1,6 @@
 * pfd divider bench: detector loaded by the pump, fed by the whole divider at N = 31, beside an aligned copy for t_PFD
 
-.options method=trap
+.options method=trap klu
 .param period=6.25n edge=50p start=1n fvco=4.96g refdelay=0
 
 vdd vdd 0 {vdd}

@@ -188,10 +188,11 @@ feedback ran fast), and the loop is held for 32 cycles and released again. A sec
 or 15, or a time-out with ``override`` set enters the error state. With ``override`` set, the search is skipped
 and track starts on the forced code at once.
 
-The bias settle, oscillator start, band settle and time-out waits are parameters of ``jelra_logic``
-(``BIAS_CYCLES``, ``START_CYCLES``, ``SETTLE_CYCLES``, ``TIMEOUT_CYCLES``) whose defaults are the product values
-above. ``jelra.logic.build`` can only shorten them. The window lengths and the lock and loss rules are local
-parameters and cannot be changed at build time.
+The bias settle, oscillator start, band settle and time-out waits and the quiet cycles that declare lock are
+parameters of ``jelra_logic`` (``BIAS_CYCLES``, ``START_CYCLES``, ``SETTLE_CYCLES``, ``TIMEOUT_CYCLES``,
+``LOCK_CYCLES``) whose defaults are the product values. ``jelra.logic.build`` can only shorten them; the loop
+bench's settling run, which starts in lock at its preset, shortens the lock wait to 16 cycles. The window lengths
+and the loss rules are local parameters and cannot be changed at build time.
 
 Lock and loss of lock
 ---------------------

@@ -10,7 +10,7 @@ The bias, detector, pump and filter are the corner's transistor netlists (``jelr
 
 The oscillator's curve and the static offset come from the bench's own runs at its corner (``corner_fit``). The tuning sweep (``jelra.characterise.oscillator.lock_table``) runs the lock bands of 4.80 and 4.96 GHz and their neighbours, found from a guess at mid-tune and widened where a lock band has a neighbour not yet run. ``lock_point`` picks the band, and a cubic fitted over ±0.3 V about the lock point gives the curve and the preset vtune (``lock_tuning``). The vtune input capacitance comes from the same sweep. The static offset is the zero crossing of the pump's net charge per cycle in periodic steady state at code 4 and 0.9 V over the lags near lock (``jelra.characterise.pump.characterise``), as in the pump bench. The model that the agreement compares with is fitted on the same tuning curves, that pump table and the filter of the bench's own netlist (``jelra.model.fitting.fit``).
 
-The logic runs through d_cosim (``jelra.logic``), compiled by Verilator with the bias and start waits shortened to 8 cycles each, because the bias is already up at the operating point. The lock and loss rules are those of the RTL. It gets ``refo`` and ``wide`` from the transistor detector and ``fbclk`` from the behavioural divider. Its ``hold`` drives the pump's hold input and its trim bits the pump's trim. The register port writes the band with override set (cycle 6) and then N = 30 with start (cycle 7), so the sequencer passes through hold into track without a search. The reference is placed so that the feedback lags it by the static offset.
+The logic runs through d_cosim (``jelra.logic``), compiled by Verilator with the bias and start waits shortened to 8 cycles each, because the bias is already up at the operating point, and the quiet cycles that declare lock (RTL parameter ``LOCK_CYCLES``) shortened from 64 to 16, because the loop starts in lock at its preset. The loss rules are those of the RTL. It gets ``refo`` and ``wide`` from the transistor detector and ``fbclk`` from the behavioural divider. Its ``hold`` drives the pump's hold input and its trim bits the pump's trim. The register port writes the band with override set (cycle 6) and then N = 30 with start (cycle 7), so the sequencer passes through hold into track without a search. The reference is placed so that the feedback lags it by the static offset. The pump's hold also ties vctrl to vmid through about 1 kΩ, so while the logic holds the pump in its waits before track, vctrl is held at its preset by a source behind 1 Ω and vmid at its own level by a 100 nF capacitor behind 1 Ω, as in the ten-cycle runs (``preset_lines``). Once the logic's hold has fallen (``hold_fall``), the control section measures the feedback's lag at the last reference edge (``held_error``), and three quarters of a period after that edge, in the reference's low phase and after the detector's pulses, it moves both reference sources by the lag's difference from the static offset (``reference_shift``, at most ±200 ps, or the bench fails) and lets vctrl and vmid go through 1 GΩ. The loop therefore enters track at its offset. The fixed estimate of the divider's two output stages in the placement of the feedback left it 18 ps late at tt, 45 ps at ss and 0.6 ps at ff before that move (bench ``loop`` through ``signoff sim`` at each corner, on the tree of this form). The swap of the reference sources before the step moves with the shift. Tests run the section on ideal sources: with vctrl pulled 0.4 V away, vctrl stays within 1 mV of the preset while held and follows the pull once let go; the reference moves by the lag less the offset, for offsets either side of it, and the step lands on the first reference edge after lock; a lag beyond the bound fails the run. Without this the hold pulled vctrl from 1.035 V to 0.970 V before track at tt, and the run acquired lock from there (Design failures).
 
 The run has no fixed length. Its control section stops the transient when the logic asserts ``lock`` and moves every reference edge 200 ps earlier from the first edge after that on. The reference comes from two 160 MHz pulse sources, the second 200 ps ahead of the first and held off behind 1 GΩ, and the two are swapped by altering their series resistors 100 ps before the second source's next ramp, where both are low. From the step on the run resumes four reference cycles at a time. After each chunk the control section measures the phase error of each of the last 96 reference cycles as one ``meas`` with ``trig`` on the reference edge and ``targ`` on the first feedback edge after half a period before it, and the second feedback edge over the last 32. ``meas`` rounds every result to seven digits, so an absolute edge time at a microsecond comes to about 0.1 ps, while a trig/targ difference of 20 ps comes to 0.01 fs. The section prints every phase error it measures (``phase_error``). The run ends when the last 32 cycles hold one feedback edge each with a phase-error spread below 10 ps, ``wide`` stays low over the last 64 cycles, and the mean error of each of the last two windows of 32 cycles lies within 3 ps of that of the window before it. The last condition is the bench's own addition to the lock criterion. After the step the loop undershoots and then recovers on the filter's slow mode, and without it the run at tt ended at the bottom of the undershoot, 33 ps from the offset. Comparing only the last window with the one before it ended there as well, because two windows either side of the bottom have the same mean (Design failures). A logic that has not asserted lock within 200 cycles, or a run that has not settled within its cap after the step, stops there and fails the bench.
 
@@ -21,9 +21,9 @@ The control section prints the lock time, the step cycle and the end time at ful
 Ten cycles on transistors
 -------------------------
 
-The loop at N = 31 starts from the lock band and vtune of the tuning table. During a 30 ns lead-in the detector is fed its own feedback, so the pump stays balanced while the oscillator and the divider start once the divider gives feedback edges. Until then the detector keeps the state of the operating point, and from another state of the divider UP stayed on for 16 ns and vctrl rose 0.53 V before the switch. The pump is therefore held from 0.1 ns until a quarter period after the divider's second feedback edge. The pump's ``hold`` input gates UP and DN off and also ties vctrl to vmid through about 1 kΩ, and vmid sets the pump current through the bias servo (Icp follows the voltage across rb). Pulling vctrl to vmid would lose the preset, and moving vmid to the preset would change Icp by up to 30 % and leave it recovering with vmid's 30 ns time constant through the ten cycles. During the hold vctrl is therefore held at its preset by a source behind 1 Ω and vmid at its own level by a 100 nF capacitor behind 1 Ω, which charges to vmid at the operating point because hold rises only after it. Both are let go through 1 GΩ once hold has fallen. The reference source is then a voltage copy of fb (a unity-gain voltage-controlled source behind the reference's 50 Ω and 100 fF), which draws no current from fb, so fb carries only the product's load (the detector input and the 30 fF route) before and after the switch and its edges keep their timing. The logic's outputs are held by constant levels, which is what the logic gives in lock.
+The loop at N = 31 starts from the lock band and vtune of the tuning table. During a 20 ns lead-in the detector is fed its own feedback, so the pump stays balanced while the oscillator and the divider start once the divider gives feedback edges. Until then the detector keeps the state of the operating point, and from another state of the divider UP stayed on for 16 ns and vctrl rose 0.53 V before the switch. The pump is therefore held from 0.1 ns until a quarter period after the divider's second feedback edge. The pump's ``hold`` input gates UP and DN off and also ties vctrl to vmid through about 1 kΩ, and vmid sets the pump current through the bias servo (Icp follows the voltage across rb). Pulling vctrl to vmid would lose the preset, and moving vmid to the preset would change Icp by up to 30 % and leave it recovering with vmid's 30 ns time constant through the ten cycles. During the hold vctrl is therefore held at its preset by a source behind 1 Ω and vmid at its own level by a 100 nF capacitor behind 1 Ω, which charges to vmid at the operating point because hold rises only after it. Both are let go through 1 GΩ once hold has fallen. The reference source is then a voltage copy of fb (a unity-gain voltage-controlled source behind the reference's 50 Ω and 100 fF), which draws no current from fb, so fb carries only the product's load (the detector input and the 30 fF route) before and after the switch and its edges keep their timing. The logic's outputs are held by constant levels, which is what the logic gives in lock.
 
-Each of the two runs is one deck and one transient (``ten_deck``). The control section stops at fb low, fb high, fb low and fb high again, which is the second feedback edge, releases the hold a quarter period later and prints both times. A divider that gives no two feedback edges within 30 ns fails the run. The lead-in stops at 30 ns, or a period after the release if that is later, finds the last feedback edge before it and runs on for two and a quarter periods; the last feedback edge by then, two periods after that edge, is the switch edge, which the run prints. The detector's reference input then moves from the copy of fb to a 160 MHz pulse source whose first edge comes one period after the switch edge, less the offset, plus or minus δ = 50 ps, and the run ends eleven periods after the switch edge. The two decks are the same up to the switch, so the two lead-ins are the same transient, and the bench checks that both runs switched at the same edge to 1 fs. Tests run the deck's control section on ideal sources and check the hold (vctrl and vmid kept within 0.5 mV while vctrl is pulled 0.2 V away and a switch ties it to vmid, and free after the release), a late second edge, a divider without feedback edges, the switch edge, the first reference edge at a period less the offset plus δ after it, for either sign of δ, and the end of the run. The count at N = 30 is the divider bench's (row ``divider_ratio_30``).
+Each of the two runs is one deck and one transient (``ten_deck``). The control section stops at fb low, fb high, fb low and fb high again, which is the second feedback edge, releases the hold a quarter period later and prints both times. A divider that gives no two feedback edges within 20 ns fails the run. The lead-in stops at 20 ns, or a period after the release if that is later, finds the last feedback edge before it and runs on for two and a quarter periods; the last feedback edge by then, two periods after that edge, is the switch edge, which the run prints. The detector's reference input then moves from the copy of fb to a 160 MHz pulse source whose first edge comes one period after the switch edge, less the offset, plus or minus δ = 50 ps, and the run ends eleven periods after the switch edge. The two decks are the same up to the switch, so the two lead-ins are the same transient, and the bench checks that both runs switched at the same edge to 1 fs. Tests run the deck's control section on ideal sources and check the hold (vctrl and vmid kept within 0.5 mV while vctrl is pulled 0.2 V away and a switch ties it to vmid, and free after the release), a late second edge, a divider without feedback edges, the switch edge, the first reference edge at a period less the offset plus δ after it, for either sign of δ, and the end of the run. The count at N = 30 is the divider bench's (row ``divider_ratio_30``).
 
 Until commit aaf6387 the two runs shared one lead-in through ngspice's ``snsave`` and ``snload``. After ``snload`` the devices no longer carry the deck's temperature, so at ss (125 °C) and ff (−40 °C) the runs from the snapshot went on with other device currents than the lead-in, and the form was dropped (Simulation settings and Design failures). It saved about 50 s of CPU a corner.
 
@@ -52,6 +52,9 @@ Figures
    * - ``agreement_pct``
      - settling and model
      - largest difference of the phase-error trajectories, percent of the step
+   * - ``settle_reference_shift_ps``
+     - settling
+     - how far the reference moved at the release so that the feedback lags it by the static offset
    * - ``settle_lock_time_us``, ``settle_step_time_us``, ``settle_end_time_us``
      - settling
      - time at which the run stopped on ``lock``, time of the first moved reference edge at the pin, end of the run
@@ -180,6 +183,18 @@ run ended 280, 300 and 256 cycles after the step against caps of 507, 629 and 39
 interval, with C1 corrections of −1.62, −1.05 and −2.45 mV. ``agreement_pct`` read 8.7, 6.1 and 3.3 % and
 ``power_mw`` 32.15, 28.74 and 35.55. Its ``cpu_s`` was 1394, 1269 and 1343 s (fit 210, 188 and 224 s, settling run
 676, 624 and 636 s, the ten-cycle runs 254 and 243, 225 and 221, 233 and 241 s).
+
+The present form (the preset held until track and the reference moved to the offset at the release, the lock wait
+of 16 cycles, KLU in the settling run, the 20 ns lead-in) was run through ``signoff sim`` at tt, ss and ff side by
+side, nine ngspice processes on eight cores, on the tree of the commit that brought it. The bench locked at every
+corner. The logic declared lock at 0.246 µs (cycle 40) against 0.640 µs before at tt, and the settling run ended
+272, 288 and 256 cycles after the step with settled errors of −0.11, −4.13 and −0.74 ps from the offsets. The
+N = 31 runs counted 31 clock edges in every interval, with C1 corrections of −1.60, −1.05 and −2.42 mV, and
+``power_mw`` read 32.15, 28.74 and 35.55. ``agreement_pct`` read 6.8, 12.2 and 11.1 % against 8.7, 6.1 and 3.3 %
+before; the step now comes 17 cycles after the release instead of after an acquisition of about 80 cycles, and
+which part of the start the model leaves out at ss and ff was not traced. ``cpu_s`` was 1271, 1189 and 1285 s (fit
+226, 208 and 235 s, settling run 536, 496 and 542 s, the ten-cycle runs 243 and 256, 236 and 237, 256 and 244 s),
+read under that load. At tt the 20 ns lead-in gave a C1 correction of −1.604 mV against −1.625 mV with 30 ns (the bench at tt with only the solver of the settling run changed), the same power to 0.1 µW and the same counts, and vctrl at the switch 23.8 mV below its preset against 18.4 mV, because it has 10 ns less to settle after the release; the two runs are equal up to the switch, so that part cancels in the correction.
 
 In the whole CI run of commit 04d445b (``.ci/run`` on a clean clone, detector and pump extracted, the ten-cycle runs as two whole runs) the bench took its tunings, offset and model fit from its own runs at each corner and locked at tt, ss and ff. The settling run ended 276, 288 and 252 cycles after the step, with settled errors of −0.19, −4.07 and −0.73 ps from offsets of 26.6, 61.6 and 11.8 ps. The N = 31 runs counted 31 clock edges in every interval, with C1 corrections of −1.70, −1.11 and −2.55 mV, ``agreement_pct`` read 3.0, 6.3 and 9.7 % and ``power_mw`` 19.77, 17.25 and 22.12. Its ``cpu_s`` was 2159, 1877 and 2031 s (fit 464, 341 and 469 s, settling run 874, 860 and 819 s, the ten-cycle runs 406 and 404, 341 and 321, 356 and 376 s), read under the CI run's own load; the spur, model and vco benches, which did not change, took 15 to 25 % more CPU than in the run of commit 0261488. In that earlier run (snapshot form) the ten-cycle runs at ss and ff had given 18.9 and 21.4 mW; the snapshot pair later showed those runs wrong at ss and ff (Simulation settings).
 
@@ -396,7 +411,7 @@ In the whole CI run of commit 499bc7f the settling runs took 1802, 1739 and 1935
 Simulation settings
 -------------------
 
-Every run uses trap integration at ngspice's default tolerances and no device bypass. An option that speeds a run is used only after a paired run at default settings has shown it harmless, and the pairs are listed here.
+Every run uses trap integration at ngspice's default tolerances and no device bypass. An option that speeds a run is used only after a paired run at default settings has shown it harmless, and the pairs are listed here. The settling run uses the KLU solver after its pair (``doc/simulator_options.rst``).
 
 The ten-cycle runs use the default sparse solver; the former runs used KLU after a pair of their own (N = 30, +δ, C1 change 0.114460 against 0.114459 mV, 295 s against 351 s of CPU) on older blocks, and that pair was not repeated on the present ones.
 
@@ -474,7 +489,7 @@ Design failures
      - The copy node starts at 0 V (``.ic``).
    * - A whole-loop run of 154 ns took 8.3 CPU minutes, so two lead-ins of 80 ns for each N would have taken 33 minutes.
      - About 410 devices at 12 ms a time point at a 4 ps step cap without bypass.
-     - A 30 ns lead-in, which the divider and tank need at tt (its feedback period settles within 10 ns), and KLU after its pair.
+     - A 30 ns lead-in, which the divider and tank need at tt (its feedback period settles within 10 ns), and KLU after its pair. The lead-in is now 20 ns, since the pump is released only after the second feedback edge, and the ten-cycle runs keep the default solver.
    * - ``agreement_pct`` read 100 % at ss and 115 % at ff while the two step responses lay within 16 ps of each other.
      - The measurement compared the whole records. Before the step the settling run is still acquiring lock from its preset (its error swings by up to 200 ps), while the model starts in lock.
      - Both trajectories are compared from the reference edge that takes the step on (``edges.agreement_pct``), with a test whose lead-ins differ.
@@ -508,6 +523,9 @@ Design failures
    * - The settling run's cap of 320 cycles after the step was sized for the 200 ps step, which at ss took 288 cycles (whole CI run of commit 04d445b), so a larger step that settles cleanly would still have failed at the cap.
      - A fixed count.
      - The cap follows from the corner's fitted loop and the step (Settling run).
+   * - The settling run did not start in lock: at tt vctrl fell from its 1.035 V preset to 0.970 V before track, the loop then acquired with ``wide`` high for 11 cycles from 156 ns, and the logic declared lock only at cycle 103 (bench at tt, commit 3017636). A run with the KLU solver took the same acquisition another way (no second ``wide`` burst, lock at cycle 88) while the settled figures agreed to 0.006 ps.
+     - The logic holds the pump through its bias and start waits, and the pump's hold ties vctrl to vmid through about 1 kΩ, which undid the preset of vctrl and C1.
+     - vctrl and vmid are held as in the ten-cycle lead-in until the logic's hold falls (Settling run), so the loop enters track in lock and the lock wait is shortened to 16 quiet cycles.
 
 Whole loop at tt (make lock)
 ----------------------------

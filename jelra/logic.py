@@ -14,8 +14,8 @@ INPUTS = ["refo", "fbclk", "wide", "rst_n", "we", "addr0", "addr1"] + [f"wdata{i
 OUTPUTS = (["en", "hold"] + [f"band{index}" for index in range(4)] + [f"p{index}" for index in range(4)]
            + [f"trim{index}" for index in range(3)] + ["lock", "error", "busy"] + [f"rdata{index}" for index in range(8)])
 
-# waits that a bench may shorten; the lock and loss rules are fixed in the RTL
-WAITS = {"BIAS_CYCLES": 160, "START_CYCLES": 640, "SETTLE_CYCLES": 32, "TIMEOUT_CYCLES": 640}
+# waits that a bench may shorten, the quiet cycles that declare lock among them; the loss rules are fixed in the RTL
+WAITS = {"BIAS_CYCLES": 160, "START_CYCLES": 640, "SETTLE_CYCLES": 32, "TIMEOUT_CYCLES": 640, "LOCK_CYCLES": 64}
 
 OUTPUT_DELAY = 10e-12
 

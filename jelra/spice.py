@@ -11,6 +11,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ROOT / "blocks"
 
+# The KLU sparse solver, for the decks of the detector, pump, bias and filter without the oscillator: their extracted
+# detector and pump make the largest matrices, and KLU factors them about a fifth faster on the same time points.
+# Paired runs at the default solver are in doc/simulator_options.rst. The oscillator's decks keep the default: a
+# tuning sweep with KLU stopped on a varactor (timestep too small), and a whole-loop run gained nothing.
+PUMP_SOLVER = "klu"
+
 # lines that make a run worthless; a failed measure is caught by the caller
 _FAULT = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
                     r"no such command|Unable to open input file|could not find a valid modelname|"

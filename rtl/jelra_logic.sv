@@ -4,7 +4,8 @@ module jelra_logic #(
     parameter int BIAS_CYCLES = 160,
     parameter int START_CYCLES = 640,
     parameter int SETTLE_CYCLES = 32,
-    parameter int TIMEOUT_CYCLES = 640
+    parameter int TIMEOUT_CYCLES = 640,
+    parameter int LOCK_CYCLES = 64
 ) (
     input  logic       refo,
     input  logic       fbclk,
@@ -24,8 +25,7 @@ module jelra_logic #(
     output logic [7:0] rdata
 );
 
-  // lock and loss rules
-  localparam int LOCK_CYCLES = 64;
+  // lock and loss rules (LOCK_CYCLES, the quiet cycles that declare lock, is a parameter above)
   localparam int LOSS_CYCLES = 160;
   localparam int SLIP_COUNTS = 2;
 

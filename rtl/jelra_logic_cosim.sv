@@ -5,7 +5,8 @@ module jelra_logic_cosim #(
     parameter int BIAS_CYCLES = 160,
     parameter int START_CYCLES = 640,
     parameter int SETTLE_CYCLES = 32,
-    parameter int TIMEOUT_CYCLES = 640
+    parameter int TIMEOUT_CYCLES = 640,
+    parameter int LOCK_CYCLES = 64
 ) (
     input  logic [14:0] in,
     output logic [23:0] out
@@ -15,7 +16,8 @@ module jelra_logic_cosim #(
       .BIAS_CYCLES(BIAS_CYCLES),
       .START_CYCLES(START_CYCLES),
       .SETTLE_CYCLES(SETTLE_CYCLES),
-      .TIMEOUT_CYCLES(TIMEOUT_CYCLES)
+      .TIMEOUT_CYCLES(TIMEOUT_CYCLES),
+      .LOCK_CYCLES(LOCK_CYCLES)
   ) logic_core (
       .refo (in[0]),
       .fbclk(in[1]),

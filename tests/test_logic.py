@@ -41,7 +41,7 @@ def test_garbled_node_lists_fail(inputs, outputs):
         logic.instance("core", "x.so", inputs, outputs)
 
 
-@pytest.mark.parametrize("overrides", [{"LOSS_CYCLES": 16}, {"BIAS_CYCLES": 200}, {"START_CYCLES": 0},
+@pytest.mark.parametrize("overrides", [{"LOSS_CYCLES": 16}, {"BIAS_CYCLES": 200}, {"START_CYCLES": 0}, {"LOCK_CYCLES": 65},
                                        {"BIAS_CYCLES": 10.5}, {"BIAS_CYCLES": True}])
 def test_build_refuses_other_parameters(tmp_path, overrides):
     with pytest.raises(logic.BuildError):

@@ -47,7 +47,7 @@ def test_the_transistor_forms_build_with_the_fitted_cap(monkeypatch, form):
     monkeypatch.setattr(loop, "compile_model", lambda folder, source=loop.MODEL: f"{source.stem}.osdi")
     corner = spice.Corner(ENVIRON)
     feedback = form(corner, TUNING, 0.25, "run")
-    deck = loop.stepped_deck(corner, TUNING, 0.25, "* logic", feedback, 517, max_step=lock.TRANSISTOR_STEP,
+    deck = loop.stepped_deck(corner, TUNING, 0.25, "* logic", feedback, 517, 20e-12, max_step=lock.TRANSISTOR_STEP,
                              lock_cycles=lock.ACQUIRE_CYCLES)
     assert "xdiv vdd 0 ck p0 p1 p2 p3 fb fbclk jelra_divider" in deck
     assert "while settled eq 0 and judged lt 517" in deck

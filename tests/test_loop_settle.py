@@ -42,7 +42,8 @@ def test_a_value_printed_twice_or_garbled_fails():
 def test_settle_timing_places_the_step_on_the_first_edge_after_lock():
     timing = loop.settle_timing((CASES / "settle_printed.log").read_text())
     assert timing["step_cycle"] == 87
-    assert timing["step_time"] == pytest.approx(loop.SETTLE_START + 87 * PERIOD - loop.STEP, abs=1e-18)
+    assert timing["reference_shift"] == pytest.approx(3e-12, abs=1e-18)
+    assert timing["step_time"] == pytest.approx(loop.SETTLE_START + 87 * PERIOD + 3e-12 - loop.STEP, abs=1e-18)
     assert timing["lock_time"] < timing["step_time"]
     assert timing["end_time"] == pytest.approx(1.148302e-06)
     assert timing["cycles_after_step"] == 96
@@ -69,6 +70,15 @@ def test_settle_timing_fails_without_lock_or_on_a_garbled_log():
     text = (CASES / "settle_printed.log").read_text()
     with pytest.raises(spice.SimulationError, match="settled 0 times"):
         loop.settle_timing(text.replace("settled = ", "settled_flag = "))
+
+
+def test_settle_timing_refuses_a_missing_or_too_large_reference_shift():
+    text = (CASES / "settle_printed.log").read_text()
+    with pytest.raises(spice.SimulationError, match="reference_shift"):
+        loop.settle_timing(text.replace("reference_shift = ", "reference_move = "))
+    for shift in ("2.100000000000000e-10", "-2.100000000000000e-10"):
+        with pytest.raises(spice.SimulationError, match="lagged the reference"):
+            loop.settle_timing(text.replace("reference_shift = 3.000000000000000e-12", f"reference_shift = {shift}"))
 
 
 def test_settle_timing_reports_a_run_stopped_by_the_cap():
@@ -126,10 +136,17 @@ def feedback_edges(errors):
     return fb[np.isfinite(fb)]
 
 
-def criterion_deck(fb, wide=(), cap=CAP):
+HOLD_FALL = 10 * PERIOD + 0.3e-9
+PRESET = 0.9
+PULL = 0.5
+
+
+def criterion_deck(fb, wide=(), cap=CAP, hold_fall=HOLD_FALL, offset=20e-12):
     """The settling run's control section on ideal sources: lock half a nanosecond after the edge of LOCK_CYCLE,
-    fb from given edges and wide high over given (start, stop) spans."""
-    control = loop.stepped_control("", VDD, loop.SETTLE_MAX_STEP, cap)
+    fb from given edges and wide high over given (start, stop) spans. hold is high from the start until
+    hold_fall, and vctrl is pulled to PULL through 1 kohm, as the pump's hold ties it to vmid, against the preset
+    source of the deck."""
+    control = loop.stepped_control("", VDD, loop.SETTLE_MAX_STEP, cap, offset)
     control = "\n".join(line for line in control.splitlines() if not line.startswith("pre_osdi"))
     start = loop.SETTLE_START - loop.EDGE / 2 - loop.SOURCE_DELAY
     shape = f"{loop.EDGE:.3e} {loop.EDGE:.3e} {PERIOD / 2 - loop.EDGE:.6e} {PERIOD:.6e}"
@@ -145,8 +162,11 @@ cref ref 0 100f
 vfb fb 0 pwl({edges_pwl(fb - loop.EDGE / 2, VDD)})
 vlock lock 0 pwl({loop.bit_pwl([(lock, 1)], VDD)})
 vwide wide 0 pwl({loop.bit_pwl(wide_changes, VDD) if wide_changes else '0 0'})
-vhold hold 0 0
-vctrl vctrl 0 0.9
+vhold hold 0 pwl({loop.bit_pwl([(loop.HOLD_RISE, 1), (hold_fall, 0)], VDD)})
+rpull vctrl pull 1k
+vpull pull 0 {PULL}
+vvmid vmid 0 0.9
+{loop.preset_lines(PRESET, "vmid")}
 vsupply supply 0 0
 rload1 fb 0 1k
 rload2 lock 0 1k
@@ -156,9 +176,9 @@ rload3 wide 0 1k
 """
 
 
-def run_criterion(folder, fb, wide=(), cap=CAP):
+def run_criterion(folder, fb, wide=(), cap=CAP, hold_fall=HOLD_FALL, offset=20e-12):
     path = folder / "criterion.sp"
-    path.write_text(criterion_deck(fb, wide, cap))
+    path.write_text(criterion_deck(fb, wide, cap, hold_fall, offset))
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     assert done.returncode == 0, log[-2000:]
@@ -194,6 +214,46 @@ def test_run_ends_once_the_last_32_cycles_settle(tmp_path):
     assert timing["step_cycle"] == STEP_CYCLE
     assert timing["settled"]
     assert timing["cycles_after_step"] == first_settled(errors) == 116
+
+
+def test_the_preset_holds_vctrl_until_the_logic_lets_the_pump_go(tmp_path):
+    errors = errors_after_step(200, 20)
+    run_criterion(tmp_path, feedback_edges(errors), cap=100)
+    log = (tmp_path / "criterion.log").read_text()
+    assert not spice._FAULT.search(log), log[-2000:]
+    assert loop.printed(log, ["hold_fall"])["hold_fall"] == pytest.approx(HOLD_FALL, abs=0.05e-9)
+    data = spice.read_wrdata(tmp_path / "settle.dat", ["time", "v(ref)", "v(fb)", "v(vctrl)", "v(wide)", "v(lock)",
+                                                        "v(hold)", "i(vsupply)"])
+    time, vctrl = data["time"], data["v(vctrl)"]
+    held = (time > loop.HOLD_RISE + 2 * loop.EDGE) & (time < HOLD_FALL - loop.EDGE)
+    assert np.all(np.abs(vctrl[held] - PRESET) < 1e-3)
+    free = time > HOLD_FALL + 1e-9
+    assert np.all(np.abs(vctrl[free] - PULL) < 1e-3)
+
+
+@pytest.mark.parametrize("offset", [5e-12, 35e-12])
+def test_the_reference_moves_to_the_offset_at_the_release(tmp_path, offset):
+    errors = errors_after_step(200, 20)
+    timing = run_criterion(tmp_path, feedback_edges(errors), cap=100, offset=offset)
+    assert timing["reference_shift"] == pytest.approx(20e-12 - offset, abs=0.2e-12)
+    data = spice.read_wrdata(tmp_path / "settle.dat", ["time", "v(ref)", "v(fb)", "v(vctrl)", "v(wide)", "v(lock)",
+                                                        "v(hold)", "i(vsupply)"])
+    ref = crossings(data["time"], data["v(ref)"], VDD / 2)
+    fb = feedback_edges(errors)
+    # held cycles keep the 20 ps lag; from the release on, the lag before the step is the offset
+    before = ref[ref < HOLD_FALL]
+    after = ref[(ref > HOLD_FALL + PERIOD) & (ref < loop.SETTLE_START + (STEP_CYCLE - 1) * PERIOD)]
+    lag = lambda edges: np.array([fb[fb > edge - PERIOD / 2][0] - edge for edge in edges])
+    assert np.allclose(lag(before), 20e-12, atol=0.2e-12)
+    assert np.allclose(lag(after), offset, atol=0.2e-12)
+    # the first reference edge after lock is the stepped one, where the bench places the step
+    assert ref[ref > timing["lock_time"]][0] == pytest.approx(timing["step_time"], abs=3e-12)
+
+
+def test_a_lag_beyond_the_limit_fails_the_run(tmp_path):
+    errors = errors_after_step(200, 20)
+    with pytest.raises(spice.SimulationError, match="lagged the reference"):
+        run_criterion(tmp_path, feedback_edges(errors), cap=100, offset=20e-12 - 1.2 * loop.SHIFT_LIMIT)
 
 
 def test_a_missing_feedback_edge_holds_the_run(tmp_path):

@@ -131,7 +131,7 @@ def test_the_hold_keeps_vctrl_and_vmid_until_after_the_second_feedback_edge(tmp_
 
 
 def test_a_late_second_feedback_edge_moves_the_end_of_the_lead_in(tmp_path):
-    first_fb = 22.5e-9
+    first_fb = loop.TEN_LEAD - 7.5e-9
     values = loop.ten_timing(run_switch(tmp_path, switch_circuit(first_fb), 30e-12, -loop.TEN_DELTA), "minus")
     assert values["hold_edge"] == pytest.approx(first_fb + loop.EDGE / 2 + PERIOD, abs=1e-12)
     assert values["lead_end"] == pytest.approx(values["hold_release"] + PERIOD)
@@ -139,7 +139,7 @@ def test_a_late_second_feedback_edge_moves_the_end_of_the_lead_in(tmp_path):
 
 
 def test_a_divider_without_two_feedback_edges_is_never_released(tmp_path):
-    log = run_switch(tmp_path, switch_circuit(25e-9), 30e-12, loop.TEN_DELTA)
+    log = run_switch(tmp_path, switch_circuit(loop.TEN_LEAD - 5e-9), 30e-12, loop.TEN_DELTA)
     with pytest.raises(spice.SimulationError, match="fewer than two feedback edges"):
         loop.ten_timing(log, "plus")
 

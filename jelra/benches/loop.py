@@ -41,18 +41,21 @@ SETTLE_AGREEMENT = 0.1e-15
 MEAS_DIGITS = 1e-6
 SETTLE_MARGIN = 1.5
 SWAP_LEAD = 100e-12
+# the most that the reference may move at the release; the source swap moves with it, and the phase-error windows
+# open about 1.8 ns before each reference edge
+SHIFT_LIMIT = 200e-12
 FEEDBACK_PULSE = 350e-12
 FEEDBACK_EDGE = 30e-12
 CLOCK_LAG = 0.3
 STAGE_DELAY = 35e-12
-LOGIC_OVERRIDES = {"BIAS_CYCLES": 8, "START_CYCLES": 8}
+LOGIC_OVERRIDES = {"BIAS_CYCLES": 8, "START_CYCLES": 8, "LOCK_CYCLES": 16}
 BAND_WRITE_CYCLE, CTRL_WRITE_CYCLE = 6, 7
 RESET_CYCLES = 2
 
 # ten-cycle runs
 TEN_DIVIDE = 31
 TEN_CYCLES = 10
-TEN_LEAD = 30e-9
+TEN_LEAD = 20e-9
 TEN_DELTA = 50e-12
 TEN_MAX_STEP = 4e-12
 TEN_PROBES = "v(ref) v(fb) v(xpll.ck) v(vctrl) v(xpll.xlpf.nz) i(vsupply)"
@@ -113,18 +116,24 @@ def band_divider_bits(band, divide):
     return bits | {f"p{index}": (program >> index) & 1 for index in range(3, -1, -1)}
 
 
-def hold_lines(vdd, vtune):
-    """Hold for the lead-in of the ten-cycle runs, released by the control section.
+def preset_lines(vtune, vmid):
+    """vctrl held at its preset and the vmid node at its own level while the pump is held; the control section
+    lets both go through 1 Gohm once hold has fallen.
 
     The pump's hold gates UP and DN off but also ties vctrl to vmid, and vmid sets the pump current through the
     bias servo. So vctrl is held at its preset by a source and vmid at its own level by a large capacitor, which
     charges to vmid at the operating point because hold rises only after it.
     """
-    return f"""vhold hold 0 pulse(0 {vdd} {HOLD_RISE:.3e} {EDGE:.3e} {EDGE:.3e} 1 2)
-vpreset preset 0 {vtune:.4f}
+    return f"""vpreset preset 0 {vtune:.4f}
 rpreset preset vctrl 1
-rmidpin xpll.vmid midpin 1
+rmidpin {vmid} midpin 1
 cmidpin midpin 0 {HOLD_MID:.3e}"""
+
+
+def hold_lines(vdd, vtune):
+    """Hold for the lead-in of the ten-cycle runs, released by the control section."""
+    return (f"vhold hold 0 pulse(0 {vdd} {HOLD_RISE:.3e} {EDGE:.3e} {EDGE:.3e} 1 2)\n"
+            + preset_lines(vtune, "xpll.vmid"))
 
 
 def ten_circuit(corner, divide, band, vtune, start_state=""):
@@ -476,15 +485,18 @@ xwide wide 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 rref refsource ref 50
 cref ref 0 100f
 
+* vctrl and vmid kept while the logic holds the pump in its waits before track
+{preset_lines(tuning.vtune, "vmid")}
+
 * logic
 {logic_text}
 
 .ic v(vctrl)={tuning.vtune:.4f} v(xlpf.nz)={tuning.vtune:.4f}{feedback.ic}
-.options method=trap {options}
+.options method=trap {spice.PUMP_SOLVER} {options}
 """
 
 
-def stepped_control(models, vdd, max_step, cap, lock_cycles=LOCK_CAP_CYCLES, step=STEP):
+def stepped_control(models, vdd, max_step, cap, offset, lock_cycles=LOCK_CAP_CYCLES, step=STEP):
     """Runs until the logic declares lock, moves the reference step seconds earlier from the next edge on, then runs
     a chunk of cycles at a time until the settled criterion holds over the last cycles or cap cycles have passed.
 
@@ -499,8 +511,17 @@ def stepped_control(models, vdd, max_step, cap, lock_cycles=LOCK_CAP_CYCLES, ste
 
     The stepped source runs from the start, step ahead of the first, and the two are swapped just before the
     stepped source's next ramp, where both are low. Edge j of the stepped reference lies at base + j periods.
+
+    While the logic holds the pump, vctrl and vmid are held (preset_lines), so the feedback keeps one lag behind
+    the reference. Once hold has fallen the section measures that lag at the last reference edge, moves both
+    reference sources by its difference from offset in the reference's low phase, three quarters of a period after
+    that edge, and lets vctrl and vmid go there, so the loop enters track at its offset and the pump's first
+    pulses are not split by the release. It prints the move as reference_shift, and the source swap before the step
+    moves with it.
     """
     level = vdd / 2
+    start = SETTLE_START - EDGE / 2 - SOURCE_DELAY
+    shape = f"{EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e}"
     base = SETTLE_START - step
     swap = base - EDGE / 2 - SOURCE_DELAY - SWAP_LEAD
     lock_cap = SETTLE_START + lock_cycles * PERIOD
@@ -513,19 +534,50 @@ set wr_singlescale
 set wr_vecnames
 save {SETTLE_PROBES}
 
+* the reference moved to the offset and vctrl and vmid let go after the logic's hold has fallen on entering track
+stop when time > {HOLD_RISE + 2 * EDGE:.3e}
+tran 1p {stop:.6e} 0 {max_step:.1e}
+delete all
+stop when v(hold) < {level}
+stop when time > {lock_cap:.6e}
+resume
+let hold_fall = time[length(time) - 1]
+let reference_shift = 0
+if v(hold)[length(time) - 1] lt {level}
+  meas tran held_ref when v(ref)={level} rise=last
+  let held_from = held_ref - {EDGE:.3e}
+  let fb_from = held_ref - {PERIOD / 2:.6e}
+  meas tran held_error trig v(ref) val={level} rise=1 td=$&held_from targ v(fb) val={level} rise=1 td=$&fb_from
+  let reference_shift = held_error - {offset:.6e}
+  let pins_off = held_ref + {0.75 * PERIOD:.6e}
+  delete all
+  stop when time > $&pins_off
+  resume
+  let ref_start = {start:.6e} + reference_shift
+  let step_start = ref_start - {step:.6e}
+  alter @vreference[pulse] = [ 0 {vdd} $&ref_start {shape} ]
+  alter @vstepped[pulse] = [ 0 {vdd} $&step_start {shape} ]
+  alter rpreset r=1e9
+  alter rmidpin r=1e9
+  print hold_fall
+  print held_error
+  print reference_shift
+end
+
 * until lock
+delete all
 stop when v(lock) > {level}
 stop when time > {lock_cap:.6e}
-tran 1p {stop:.6e} 0 {max_step:.1e}
+resume
 let lock_level = v(lock)[length(time) - 1]
 if lock_level gt {level}
   let lock_time = time[length(time) - 1]
   print lock_time
 
   * step
-  let step_cycle = ceil((lock_time - {swap:.6e}) / {PERIOD:.6e})
+  let step_cycle = ceil((lock_time - {swap:.6e} - reference_shift) / {PERIOD:.6e})
   print step_cycle
-  let swap_time = {swap:.6e} + step_cycle * {PERIOD:.6e}
+  let swap_time = {swap:.6e} + reference_shift + step_cycle * {PERIOD:.6e}
   delete all
   stop when time > $&swap_time
   resume
@@ -602,7 +654,7 @@ wrdata settle.dat {SETTLE_PROBES}
 """
 
 
-def stepped_deck(corner, tuning, phase0, logic_text, feedback, cap, max_step=SETTLE_MAX_STEP, options="",
+def stepped_deck(corner, tuning, phase0, logic_text, feedback, cap, offset, max_step=SETTLE_MAX_STEP, options="",
                  lock_cycles=LOCK_CAP_CYCLES, step=STEP):
     vdd = corner.vdd
     shape = f"{EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e}"
@@ -612,7 +664,7 @@ rrefsource reference refsource 1
 vstepped stepped 0 pulse(0 {vdd} {start - step:.6e} {shape})
 rrefstep stepped refsource 1e9"""
     circuit = settle_circuit(corner, tuning, reference, logic_text, feedback, options)
-    return circuit + stepped_control(feedback.models, vdd, max_step, cap, lock_cycles, step)
+    return circuit + stepped_control(feedback.models, vdd, max_step, cap, offset, lock_cycles, step)
 
 
 def reference_pins(count):
@@ -627,19 +679,23 @@ def settle_timing(log, lock_cycles=LOCK_CAP_CYCLES, step=STEP):
     """
     if not re.search(r"(?m)^lock_time = ", log):
         raise spice.SimulationError(f"the logic did not declare lock within {lock_cycles} reference cycles")
-    values = printed(log, ["lock_time", "step_cycle", "settle_end_time", "judged", "settled"])
+    values = printed(log, ["reference_shift", "lock_time", "step_cycle", "settle_end_time", "judged", "settled"])
     for name in ("step_cycle", "judged", "settled"):
         if values[name] != round(values[name]):
             raise spice.SimulationError(f"the run printed {name} = {values[name]}, a whole number expected")
+    shift = values["reference_shift"]
+    if abs(shift) > SHIFT_LIMIT:
+        raise spice.SimulationError(f"the feedback lagged the reference by {shift * 1e12:+.1f} ps against the offset "
+                                    f"while held, beyond the {SHIFT_LIMIT * 1e12:.0f} ps that the reference may move")
     cycle = int(values["step_cycle"])
-    pins = reference_pins(cycle + 1)
+    pins = reference_pins(cycle + 1) + shift
     step_time = pins[cycle] - step
     if not pins[cycle - 1] < values["lock_time"] < step_time:
         raise spice.SimulationError(f"the step at {step_time * 1e6:.4f} us is not the first reference edge after lock "
                                     f"at {values['lock_time'] * 1e6:.4f} us")
     if values["settle_end_time"] <= step_time:
         raise spice.SimulationError("the settling run ended before its step")
-    return {"lock_time": values["lock_time"], "step_cycle": cycle, "step_time": step_time,
+    return {"reference_shift": shift, "lock_time": values["lock_time"], "step_cycle": cycle, "step_time": step_time,
             "end_time": values["settle_end_time"], "cycles_after_step": int(values["judged"]),
             "settled": bool(values["settled"])}
 
@@ -747,7 +803,7 @@ def settle(corner, folder, tuning, offset, cap, max_step=SETTLE_MAX_STEP, option
     phase0 = -((SETTLE_START + offset - 2 * STAGE_DELAY) * FREF) % 1.0
     feedback = form(corner, tuning, phase0, folder)
     logic_text = logic_lines(folder, tuning.band, reference_pins(CTRL_WRITE_CYCLE + 2), corner.vdd)
-    deck = stepped_deck(corner, tuning, phase0, logic_text, feedback, cap, max_step, options, lock_cycles, step)
+    deck = stepped_deck(corner, tuning, phase0, logic_text, feedback, cap, offset, max_step, options, lock_cycles, step)
     log, cpu = spice.run(deck, folder, name)
     timing = settle_timing(log, lock_cycles, step)
     step_time = timing["step_time"]
@@ -778,6 +834,7 @@ def settle(corner, folder, tuning, offset, cap, max_step=SETTLE_MAX_STEP, option
         "settle_drift_before_ps": drift[1] * 1e12,
         "settle_record_difference_fs": disagreement * 1e15,
         "settle_lock_declared_us": (lock_rise[0] * 1e6) if lock_rise.size else -1.0,
+        "settle_reference_shift_ps": timing["reference_shift"] * 1e12,
         "settle_lock_time_us": timing["lock_time"] * 1e6,
         "settle_step_time_us": step_time * 1e6,
         "settle_end_time_us": timing["end_time"] * 1e6,

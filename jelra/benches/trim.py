@@ -130,7 +130,7 @@ def timing_deck(corner, reference, parents, delay, cycles=CYCLES):
         "".join(f"vtrim{bit} trim{bit} 0 {vdd if NOMINAL_CODE >> bit & 1 else 0}\n" for bit in range(3)),
         DETECTOR_LINES,
         "xcp core 0 ib up dn hold vmid trim0 trim1 trim2 out jelra_cp\n",
-        ".options method=trap\n",
+        f".options method=trap {spice.PUMP_SOLVER}\n",
         f".tran 1p {stop:.6e} 0 {DIVIDER_STEP:.3e}\n",
         ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nrun\n",
         f"wrdata timing.dat {' '.join(NAMES[1:])}\n.endc\n"])

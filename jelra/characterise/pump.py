@@ -532,7 +532,7 @@ def periodic_deck(corner, shape, delays, levels, codes):
     """One transient a trim code over the whole schedule, vmid from the bias cell as in the loop."""
     vdd = corner.vdd
     stop = START + (len(delays) - 0.5) * PERIOD + 0.1e-9
-    lines = [corner.preamble(), bias_lines(corner), f".options method=trap chgtol={CHARGE_TOLERANCE:.0e}\n",
+    lines = [corner.preamble(), bias_lines(corner), f".options method=trap chgtol={CHARGE_TOLERANCE:.0e} {spice.PUMP_SOLVER}\n",
              reference_source(vdd), feedback_source(shape, delays), vctrl_source(levels),
              "vhold hold 0 0\nvtrim0 trim0 0 0\nvtrim1 trim1 0 0\nvtrim2 trim2 0 0\n",
              f"vcore core 0 {vdd}\n",
@@ -558,7 +558,7 @@ def hold_deck(corner, shape):
     stop = START + (cycles - 0.5) * PERIOD + 0.1e-9
 
     # the source on the vmid pin keeps the vmid error out, so the figure is the pump's own leakage
-    lines = [corner.preamble(), bias_lines(corner), f".options method=trap chgtol={CHARGE_TOLERANCE:.0e}\n",
+    lines = [corner.preamble(), bias_lines(corner), f".options method=trap chgtol={CHARGE_TOLERANCE:.0e} {spice.PUMP_SOLVER}\n",
              reference_source(vdd), feedback_source(shape, [HOLD_DELAY] * cycles),
              f"vout out 0 {VMID}\nvheld held 0 {VMID}\nvcore core 0 {vdd}\nvhold hold 0 {vdd}\n",
              "xpfd core 0 ref fb refo up dn wide jelra_pfd\n",
