@@ -196,6 +196,12 @@ which part of the start the model leaves out at ss and ff was not traced. ``cpu_
 226, 208 and 235 s, settling run 536, 496 and 542 s, the ten-cycle runs 243 and 256, 236 and 237, 256 and 244 s),
 read under that load. At tt the 20 ns lead-in gave a C1 correction of −1.604 mV against −1.625 mV with 30 ns (the bench at tt with only the solver of the settling run changed), the same power to 0.1 µW and the same counts, and vctrl at the switch 23.8 mV below its preset against 18.4 mV, because it has 10 ns less to settle after the release; the two runs are equal up to the switch, so that part cancels in the correction.
 
+In the whole CI run of commit 8a2d645 (``.ci/run`` on a clean clone) the bench printed the same figures at every
+corner except the settled errors, −0.07, −4.13 and −0.76 ps, and ``agreement_pct``, 6.9, 12.2 and 11.1 %. The
+reference moved by 18.1, 45.2 and 0.6 ps at the release. Under the CI run's load its ``cpu_s`` read 1719, 1702 and
+1718 s (fit 274, 255 and 290 s, settling run 683, 654 and 657 s, each ten-cycle run 375 to 392 s), against 1271,
+1189 and 1285 s side by side with eight other ngspice processes.
+
 In the whole CI run of commit 04d445b (``.ci/run`` on a clean clone, detector and pump extracted, the ten-cycle runs as two whole runs) the bench took its tunings, offset and model fit from its own runs at each corner and locked at tt, ss and ff. The settling run ended 276, 288 and 252 cycles after the step, with settled errors of −0.19, −4.07 and −0.73 ps from offsets of 26.6, 61.6 and 11.8 ps. The N = 31 runs counted 31 clock edges in every interval, with C1 corrections of −1.70, −1.11 and −2.55 mV, ``agreement_pct`` read 3.0, 6.3 and 9.7 % and ``power_mw`` 19.77, 17.25 and 22.12. Its ``cpu_s`` was 2159, 1877 and 2031 s (fit 464, 341 and 469 s, settling run 874, 860 and 819 s, the ten-cycle runs 406 and 404, 341 and 321, 356 and 376 s), read under the CI run's own load; the spur, model and vco benches, which did not change, took 15 to 25 % more CPU than in the run of commit 0261488. In that earlier run (snapshot form) the ten-cycle runs at ss and ff had given 18.9 and 21.4 mW; the snapshot pair later showed those runs wrong at ss and ff (Simulation settings).
 
 The loop bench at tt on commit 065139e (``signoff sim signoff/jelra.toml loop --corner tt -j 1``, detector and pump extracted, the other transistor blocks on their schematics, the settling run's oscillator and dividers behavioural, tuning and offset from the stored characterisation) printed the figures below. It took 11 minutes of wall time with other benches running on the machine, so its CPU times may read up to twice those of an idle machine. The former form's figures come from the whole CI run of commit 499bc7f (settling run and ten-cycle figures) and from the idle-machine runs of commit cf631ef (CPU times), both on the same extracted cells. The ss and ff corners were not run in the present form.
