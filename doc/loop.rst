@@ -536,7 +536,7 @@ Design failures
 Whole loop at tt (make lock)
 ----------------------------
 
-``make lock`` runs ``jelra/benches/lock.py`` through ``signoff sim`` on ``make/lock.toml`` and draws ``doc/lock_transient_tt.png`` from its run folder. It takes the tuning of N = 30, the pump's offset and the model fit from the loop bench's own fit at the corner (``corner_fit``), which here sweeps only the lock band of N = 30 and its neighbours because none of its runs uses N = 31 (the loop bench keeps both), and the cap after the step from the fitted loop as in the loop bench. It then runs three settling runs side by side, each in the loop bench's form: the logic writes the band with override and N = 30 and enters track without a search, the 200 ps step comes at the first reference edge after the logic declares lock, and the run ends when the settled criterion has held. They differ in one part at a time, the part from vctrl to fb and fbclk:
+``make lock`` runs ``jelra/benches/lock.py`` through ``signoff sim`` on ``make/lock.toml`` and draws ``doc/lock_transient_tt.png`` from its run folder. It takes the tuning of N = 30, the pump's offset and the model fit from the loop bench's own fit at the corner (``corner_fit``), which here sweeps only the lock band of N = 30 and its neighbours because none of its runs uses N = 31 (the loop bench keeps both), and the cap after the step from the fitted loop as in the loop bench. It then runs three settling runs side by side, each in the loop bench's form: the logic writes the band with override and N = 30 and enters track without a search, the 200 ps step comes at the first reference edge after the logic declares lock, and the run ends when the settled criterion has held. They differ in one part at a time, the part from vctrl to fb and fbclk. The ``carrier`` and ``whole`` forms, whose transistor dividers start at no set phase, keep the product's lock wait of 64 cycles and leave the reference where it is at the release (``in_lock`` of ``settle``); the figures below were taken before the settling run held vctrl at its preset until track:
 
 - ``behavioural``: the loop bench's settling run, the oscillator and the dividers behavioural (20 ps step cap);
 - ``carrier``: the lock band's oscillator as an ideal clock at ``ck`` (``model/jelra_carrier.va``: the same fitted tuning curve and vtune capacitance, a full-swing clock with edges of about 15 ps), the four divider cells and their output stages on transistors (4 ps step cap);

@@ -250,6 +250,18 @@ def test_the_reference_moves_to_the_offset_at_the_release(tmp_path, offset):
     assert ref[ref > timing["lock_time"]][0] == pytest.approx(timing["step_time"], abs=3e-12)
 
 
+def test_without_an_offset_the_reference_stays(tmp_path):
+    errors = errors_after_step(200, 20)
+    timing = run_criterion(tmp_path, feedback_edges(errors), cap=100, offset=None)
+    assert timing["reference_shift"] == 0
+    data = spice.read_wrdata(tmp_path / "settle.dat", ["time", "v(ref)", "v(fb)", "v(vctrl)", "v(wide)", "v(lock)",
+                                                        "v(hold)", "i(vsupply)"])
+    ref = crossings(data["time"], data["v(ref)"], VDD / 2)
+    fb = feedback_edges(errors)
+    after = ref[(ref > HOLD_FALL + PERIOD) & (ref < loop.SETTLE_START + (STEP_CYCLE - 1) * PERIOD)]
+    assert np.allclose([fb[fb > edge - PERIOD / 2][0] - edge for edge in after], 20e-12, atol=0.2e-12)
+
+
 def test_a_lag_beyond_the_limit_fails_the_run(tmp_path):
     errors = errors_after_step(200, 20)
     with pytest.raises(spice.SimulationError, match="lagged the reference"):

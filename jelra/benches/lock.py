@@ -69,7 +69,7 @@ def run_form(corner, folder, tuning, offset, cap, form):
     else:
         part = carrier_feedback if form == "carrier" else whole_feedback
         figures, _, _, faults = loop.settle(corner, folder / form, tuning, offset, cap, max_step=TRANSISTOR_STEP,
-                                            form=part, lock_cycles=ACQUIRE_CYCLES)
+                                            form=part, lock_cycles=ACQUIRE_CYCLES, in_lock=False)
     return figures, faults
 
 

@@ -382,12 +382,12 @@ def compile_model(folder, source=MODEL):
     return target
 
 
-def logic_lines(folder, band, reference, vdd):
+def logic_lines(folder, band, reference, vdd, overrides=LOGIC_OVERRIDES):
     """The logic through d_cosim, fed the detector's refo and wide and the behavioural fbclk, with its register
     writes: band forced with override, N = 30, start."""
     from jelra import logic
 
-    library = logic.build(folder, LOGIC_OVERRIDES)
+    library = logic.build(folder, overrides)
     inputs = ["drefo", "dfbclk", "dwide", "drstn", "dwe", "daddr0", "daddr1"] + [f"dwdata{bit}" for bit in range(8)]
     outputs = ["den", "dhold"] + [f"dband{bit}" for bit in range(4)] + [f"dp{bit}" for bit in range(4)]
     outputs += [f"dtrim{bit}" for bit in range(3)] + ["dlock", "derror", "dbusy"] + [f"drdata{bit}" for bit in range(8)]
@@ -496,6 +496,12 @@ cref ref 0 100f
 """
 
 
+# the reference pulse sources: start of the unstepped one, so that its edge crosses mid-supply at the pin at
+# SETTLE_START, and the shape that follows the start
+REFERENCE_START = SETTLE_START - EDGE / 2 - SOURCE_DELAY
+REFERENCE_SHAPE = f"{EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e}"
+
+
 def stepped_control(models, vdd, max_step, cap, offset, lock_cycles=LOCK_CAP_CYCLES, step=STEP):
     """Runs until the logic declares lock, moves the reference step seconds earlier from the next edge on, then runs
     a chunk of cycles at a time until the settled criterion holds over the last cycles or cap cycles have passed.
@@ -517,11 +523,11 @@ def stepped_control(models, vdd, max_step, cap, offset, lock_cycles=LOCK_CAP_CYC
     reference sources by its difference from offset in the reference's low phase, three quarters of a period after
     that edge, and lets vctrl and vmid go there, so the loop enters track at its offset and the pump's first
     pulses are not split by the release. It prints the move as reference_shift, and the source swap before the step
-    moves with it.
+    moves with it. With offset None the reference stays where it is (reference_shift 0), for a run whose feedback
+    starts at no set phase.
     """
     level = vdd / 2
-    start = SETTLE_START - EDGE / 2 - SOURCE_DELAY
-    shape = f"{EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e}"
+    shift = "0" if offset is None else f"held_error - {offset:.6e}"
     base = SETTLE_START - step
     swap = base - EDGE / 2 - SOURCE_DELAY - SWAP_LEAD
     lock_cap = SETTLE_START + lock_cycles * PERIOD
@@ -548,15 +554,15 @@ if v(hold)[length(time) - 1] lt {level}
   let held_from = held_ref - {EDGE:.3e}
   let fb_from = held_ref - {PERIOD / 2:.6e}
   meas tran held_error trig v(ref) val={level} rise=1 td=$&held_from targ v(fb) val={level} rise=1 td=$&fb_from
-  let reference_shift = held_error - {offset:.6e}
+  let reference_shift = {shift}
   let pins_off = held_ref + {0.75 * PERIOD:.6e}
   delete all
   stop when time > $&pins_off
   resume
-  let ref_start = {start:.6e} + reference_shift
+  let ref_start = {REFERENCE_START:.6e} + reference_shift
   let step_start = ref_start - {step:.6e}
-  alter @vreference[pulse] = [ 0 {vdd} $&ref_start {shape} ]
-  alter @vstepped[pulse] = [ 0 {vdd} $&step_start {shape} ]
+  alter @vreference[pulse] = [ 0 {vdd} $&ref_start {REFERENCE_SHAPE} ]
+  alter @vstepped[pulse] = [ 0 {vdd} $&step_start {REFERENCE_SHAPE} ]
   alter rpreset r=1e9
   alter rmidpin r=1e9
   print hold_fall
@@ -657,11 +663,9 @@ wrdata settle.dat {SETTLE_PROBES}
 def stepped_deck(corner, tuning, phase0, logic_text, feedback, cap, offset, max_step=SETTLE_MAX_STEP, options="",
                  lock_cycles=LOCK_CAP_CYCLES, step=STEP):
     vdd = corner.vdd
-    shape = f"{EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e}"
-    start = SETTLE_START - EDGE / 2 - SOURCE_DELAY
-    reference = f"""vreference reference 0 pulse(0 {vdd} {start:.6e} {shape})
+    reference = f"""vreference reference 0 pulse(0 {vdd} {REFERENCE_START:.6e} {REFERENCE_SHAPE})
 rrefsource reference refsource 1
-vstepped stepped 0 pulse(0 {vdd} {start - step:.6e} {shape})
+vstepped stepped 0 pulse(0 {vdd} {REFERENCE_START - step:.6e} {REFERENCE_SHAPE})
 rrefstep stepped refsource 1e9"""
     circuit = settle_circuit(corner, tuning, reference, logic_text, feedback, options)
     return circuit + stepped_control(feedback.models, vdd, max_step, cap, offset, lock_cycles, step)
@@ -793,17 +797,22 @@ def fitted_cap(fit, tuning, step=STEP):
 
 
 def settle(corner, folder, tuning, offset, cap, max_step=SETTLE_MAX_STEP, options="", name="settle",
-           form=behavioural_feedback, lock_cycles=LOCK_CAP_CYCLES, step=STEP):
+           form=behavioural_feedback, lock_cycles=LOCK_CAP_CYCLES, step=STEP, in_lock=True):
     """The settling run through the reference step. Returns figures, the phase errors, the run's timing and faults.
 
     form gives the part from vctrl to fb and fbclk; by default the oscillator and dividers are behavioural. The
-    run stops cap cycles after the step if it has not settled by then.
+    run stops cap cycles after the step if it has not settled by then. in_lock says that the form's feedback starts
+    at the placed phase: the reference is then moved onto the offset at the release and the lock wait shortened.
+    A form whose dividers start at no set phase acquires, with the reference where it is and the product's lock wait.
     """
     # feedback pin edges placed at the reference pins plus the offset, less the two output stages
     phase0 = -((SETTLE_START + offset - 2 * STAGE_DELAY) * FREF) % 1.0
     feedback = form(corner, tuning, phase0, folder)
-    logic_text = logic_lines(folder, tuning.band, reference_pins(CTRL_WRITE_CYCLE + 2), corner.vdd)
-    deck = stepped_deck(corner, tuning, phase0, logic_text, feedback, cap, offset, max_step, options, lock_cycles, step)
+    overrides = LOGIC_OVERRIDES if in_lock else {name: value for name, value in LOGIC_OVERRIDES.items()
+                                                 if name != "LOCK_CYCLES"}
+    logic_text = logic_lines(folder, tuning.band, reference_pins(CTRL_WRITE_CYCLE + 2), corner.vdd, overrides)
+    deck = stepped_deck(corner, tuning, phase0, logic_text, feedback, cap, offset if in_lock else None, max_step,
+                        options, lock_cycles, step)
     log, cpu = spice.run(deck, folder, name)
     timing = settle_timing(log, lock_cycles, step)
     step_time = timing["step_time"]
