@@ -5,18 +5,24 @@ PYTHON ?= python3
 LOCK_OUT := build/signoff/lock
 LOCK_DIR := $(LOCK_OUT)/spec/lock/tt
 LAYOUTS := $(patsubst layout/%.py,build/layout/%.gds,$(wildcard layout/jelra_*.py))
+MERGED := $(patsubst layout/%.py,build/merged/%.spice,$(wildcard layout/jelra_*.py))
 
 .PHONY: setup layout test lock spur-matched bench flow flow-gates loop-step clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(MERGED)
 
 build/layout/%.gds: layout/%.py blocks/%.spice
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set"; exit 1; }
 	@mkdir -p build/layout
 	$(PYTHON_EXE) $< $@
+
+# the drawn cells as signoff/jelra.toml simulates them: Magic's extraction with its parallel transistors merged
+build/merged/%.spice: build/layout/%.gds blocks/%.spice jelra/netlist.py
+	signoff extract signoff/jelra_pump.toml $*
+	$(PYTHON) -m jelra.netlist build/extracted/$*.spice $@
 
 test: setup layout
 	$(PYTHON) -m pytest -q tests

@@ -2,8 +2,9 @@ Simulator options
 =================
 
 Every run uses ngspice's trap integration at its default tolerances and no device bypass. An option that speeds a
-run is used only after a paired run at default settings has shown it harmless. This page lists the KLU pairs; the
-loop bench's earlier pairs (the snapshot form, the step caps) are under Simulation settings in ``doc/loop.rst``.
+run is used only after a paired run at default settings has shown it harmless. This page lists the KLU pairs and
+those of the merged extraction; the loop bench's earlier pairs (the snapshot form, the step caps) are under
+Simulation settings in ``doc/loop.rst``.
 
 KLU
 ---
@@ -82,3 +83,53 @@ Where KLU is not used
 - The spur bench's code decks: with KLU the bench gave the same figures except those of code 3 (spur −50.749
   against −50.750 dBc, balance lag 1.065 against 1.071 ps, within the balance search's own bound) and no CPU gain
   (689 against 703 s under load), so they keep the default solver.
+
+Merged parallel transistors
+---------------------------
+
+Magic writes each finger and each unit of a repeated array as a transistor of its own, so the extracted pump holds
+302 transistors where its schematic has 62 instances with ``m``. ``signoff/jelra.toml`` simulates the netlist that
+``python3 -m jelra.netlist`` writes from Magic's (``doc/layout.rst``), in which units that share nets, model, w and l
+are one instance with ``m`` units. ngspice then evaluates each group once and scales its currents and charges, which
+is the same circuit with the same parasitic capacitors. In the pump's periodic deck the device evaluation took 70 of
+the 101 s.
+
+Pairs at tt through ``signoff sim`` on the tree of commit af017f5, Magic's netlist against the merged one, each pair
+run side by side under the same load:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Magic's netlist against the merged one
+     - CPU, Magic's and merged
+   * - the model fit's periodic pump deck, code 4, alone on the machine
+     - the same 23,103 accepted and 2297 rejected time points; the pump's charge in each of the last ten cycles
+       equal within 0.02 aC
+     - 100.9 and 47.0 s
+   * - bench ``pump``
+     - all printed lines equal but two, each in its last digit (offset at cycle 2 22.07 and 22.08 ps, hold leakage
+       2.0944 and 2.0941 nA)
+     - 133.1 and 75.5 s
+   * - bench ``trim``
+     - all printed lines equal
+     - 48.9 and 33.9 s
+   * - bench ``pfd`` and bench ``pfd_divider``
+     - all printed figures equal
+     - not printed by these deck benches
+   * - bench ``model``
+     - bandwidth, phase margin, jitter and cold starts equal; fitted and noise figures within one part in 10^4
+     - 396.6 and 324.8 s (the pump fit 121.4 and 66.3 s)
+   * - bench ``spur``
+     - the same best code and spurs within 0.0002 dB; the balance lag of code 3 1.071 and 1.065 ps, its drift
+       -0.147 and -0.157 fC, the others within 0.001 fC; the pump side's periodic step 0.0237 and 0.0241 fC
+     - 692.9 and 376.8 s
+   * - bench ``loop``
+     - the same lock, step and end cycle (272 after the step); mean error 26.494 and 26.405 ps, spread 1.83 and
+       1.68 ps, last drifts 1.49 and 1.39 ps and 2.91 and 2.99 ps; agreement 6.949 % in both; ten-cycle correction
+       -1.6037 mV, counts and power equal
+     - 1330.5 and 754.8 s (settling run 545.9 and 267.3 s, ten-cycle runs 272.6 and 290.0 s against 156.0 and
+       151.0 s)
+
+The settling runs differ about as much as the KLU pair did, and where in the first cycles after the step they
+part was again not traced. The second drift again comes within 0.1 ps of its 3 ps bound in both runs.

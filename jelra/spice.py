@@ -51,16 +51,20 @@ class Corner:
 
 
 def cell_sources(text):
-    """Each subcircuit of a signoff netlist with 'extracted' or 'schematic', from the comment line above it."""
-    sources, comment = {}, ""
+    """Each subcircuit of a signoff netlist with 'extracted' or 'schematic', from the comment lines above it."""
+    sources, comments = {}, []
     for line in text.splitlines():
         tokens = line.split()
         if line.startswith("*"):
-            comment = line
-        elif tokens[:1] and tokens[0].lower() == ".subckt":
+            comments.append(line.lower())
+            continue
+        if tokens[:1] and tokens[0].lower() == ".subckt":
             if len(tokens) < 2:
                 raise ValueError(f"a .subckt line without a name: {line!r}")
-            sources[tokens[1].lower()] = "extracted" if "extracted by" in comment.lower() else "schematic"
+            drawn = any("extracted by" in comment for comment in comments)
+            sources[tokens[1].lower()] = "extracted" if drawn else "schematic"
+        if tokens:
+            comments = []
     if not sources:
         raise ValueError("the netlist holds no subcircuit")
     return sources

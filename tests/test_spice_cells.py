@@ -25,6 +25,16 @@ def test_description_names_the_extracted_cells():
     assert describe_cells(NETLIST.replace(", extracted by Magic", "")) == "schematic"
 
 
+def test_own_extraction_with_a_name_line_below_its_source():
+    text = NETLIST.replace("* jelra_cp, extracted by Magic\n", "* jelra_cp, extracted by the project\n* jelra_cp\n")
+    assert cell_sources(text)["jelra_cp"] == "extracted"
+
+
+def test_source_comment_of_one_cell_does_not_reach_the_next():
+    text = NETLIST.replace("* jelra_bias\n", "")
+    assert cell_sources(text)["jelra_bias"] == "schematic"
+
+
 @pytest.mark.parametrize("text", ["", "* only a comment\n", ".subckt\n"])
 def test_netlist_without_cells_fails(text):
     with pytest.raises(ValueError):

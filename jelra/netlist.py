@@ -1,0 +1,126 @@
+"""Parallel transistors of an extracted netlist merged into one instance each.
+
+Magic writes every finger and every unit of a repeated array as its own transistor. Units that share all four
+nets, the model, w and l are one device with m units, which ngspice evaluates once, so the merged netlist
+simulates the same circuit in far fewer device evaluations. Junction area and perimeter are averaged over the
+units, which keeps their sums, and every capacitor and resistor is kept as written.
+"""
+
+import sys
+from pathlib import Path
+
+MOS = ("sky130_fd_pr__nfet_", "sky130_fd_pr__pfet_")
+JUNCTION = ("ad", "as", "pd", "ps")
+
+
+def logical_lines(text):
+    """Lines with their '+' continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+"):
+            if not lines:
+                raise ValueError("a continuation line opens the netlist")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def transistor(line):
+    """(key, name, parameters, units) of a kit MOS instance line, or None for any other line."""
+    tokens = line.split()
+    if not tokens or tokens[0][0] not in "xX":
+        return None
+    first = next((index for index, token in enumerate(tokens) if "=" in token), len(tokens))
+    model = tokens[first - 1]
+    if not model.startswith(MOS):
+        return None
+    if first != 6:
+        raise ValueError(f"a transistor needs four nets and a model: {line!r}")
+    parameters = {}
+    for token in tokens[first:]:
+        name, equals, value = token.partition("=")
+        if not equals or not name or not value:
+            raise ValueError(f"unreadable parameter {token!r} in {line!r}")
+        parameters[name.lower()] = value
+    for name in ("w", "l") + JUNCTION:
+        if name not in parameters:
+            raise ValueError(f"{tokens[0]} has no {name}: {line!r}")
+        float(parameters[name])
+    units = int(parameters.pop("m", "1"))
+    if units < 1:
+        raise ValueError(f"{tokens[0]} has m = {units}")
+    rest = tuple(sorted((name, value) for name, value in parameters.items() if name not in JUNCTION))
+    return (tuple(tokens[1:6]), rest), tokens[0], parameters, units
+
+
+def merged_line(key, name, members):
+    """One instance for members, a list of (parameters, units, line); a lone unit keeps its line."""
+    if len(members) == 1 and members[0][1] == 1:
+        return members[0][2]
+    (nets, rest) = key
+    units = sum(count for _, count, _ in members)
+    junction = {part: sum(float(parameters[part]) * count for parameters, count, _ in members) / units
+                for part in JUNCTION}
+    fields = [name, *nets] + [f"{part}={junction[part]:.10g}" for part in JUNCTION]
+    fields += [f"{parameter}={value}" for parameter, value in rest]
+    if units > 1:
+        fields.append(f"m={units}")
+    return " ".join(fields)
+
+
+def merge(text):
+    """The netlist with the parallel transistors of each subcircuit merged, each where its first unit stood."""
+    out, groups, order = [], None, None
+    for line in logical_lines(text):
+        word = line.split()[0].lower() if line.split() else ""
+        if word == ".subckt":
+            if groups is not None:
+                raise ValueError(f"a subcircuit opens inside another: {line!r}")
+            groups, order = {}, []
+            out.append(line)
+            continue
+        if word == ".ends":
+            if groups is None:
+                raise ValueError(".ends without a subcircuit")
+            out[:] = [merged_line(item[0], item[1], groups[item[0]]) if isinstance(item, tuple) else item
+                      for item in out]
+            groups = None
+            out.append(line)
+            continue
+        found = transistor(line)
+        if found is None:
+            out.append(line)
+            continue
+        if groups is None:
+            raise ValueError(f"a transistor outside a subcircuit: {line!r}")
+        key, name, parameters, units = found
+        if key not in groups:
+            groups[key] = []
+            out.append((key, name))
+        groups[key].append((parameters, units, line))
+    if groups is not None:
+        raise ValueError("the last subcircuit has no .ends")
+    if not any(isinstance(line, str) and line.split()[:1] and line.split()[0].lower() == ".subckt"
+               for line in out):
+        raise ValueError("the netlist holds no subcircuit")
+    return "\n".join(out) + "\n"
+
+
+def main(arguments):
+    if len(arguments) != 2:
+        print("usage: python3 -m jelra.netlist EXTRACTED.spice MERGED.spice", file=sys.stderr)
+        return 2
+    source, target = map(Path, arguments)
+    try:
+        text = merge(source.read_text())
+    except (OSError, ValueError) as fault:
+        print(f"netlist merge failed: {fault}", file=sys.stderr)
+        return 1
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(f"* generated by jelra.netlist from {source}, parallel transistors merged\n{text}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

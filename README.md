@@ -16,7 +16,7 @@ Every analog block is a hand-written SPICE subcircuit on the SKY130 kit's device
 
 ## Results
 
-The detector (`jelra_pfd`) and the pump with its trim (`jelra_cp`) are drawn (`layout/`, `doc/layout.rst`), and every bench that uses them now simulates their extracted netlists (capacitance only). Both cells pass DRC in the kit's KLayout deck and in Magic's full rules and match their schematics in LVS (`signoff run signoff/jelra_pump.toml --only drc,lvs,pex`). The detector is 109.5 × 19.3 µm (2112 µm², 322 fF of wiring) and the pump 121.0 × 73.1 µm (8847 µm², 1760 fF of wiring, most of it on the supplies and the decoupling plates). Both were resized for their drawn wiring (`doc/pfd.rst`, `doc/ratioed_pump.rst`).
+The detector (`jelra_pfd`) and the pump with its trim (`jelra_cp`) are drawn (`layout/`, `doc/layout.rst`), and every bench that uses them now simulates their extracted netlists (capacitance only, with parallel transistors merged in `signoff/jelra.toml`, `doc/simulator_options.rst`). Both cells pass DRC in the kit's KLayout deck and in Magic's full rules and match their schematics in LVS (`signoff run signoff/jelra_pump.toml --only drc,lvs,pex`). The detector is 109.5 × 19.3 µm (2112 µm², 322 fF of wiring) and the pump 121.0 × 73.1 µm (8847 µm², 1760 fF of wiring, most of it on the supplies and the decoupling plates). Both were resized for their drawn wiring (`doc/pfd.rst`, `doc/ratioed_pump.rst`).
 
 The corners are those of the limits file: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low). Model figures come from the behavioural loop fitted at that corner on the oscillator, pump and filter runs that the bench itself makes at that corner (`doc/model.rst`), and the jitter is an estimate. Rows that have no figure yet stand in `signoff/pending`.
 
@@ -92,7 +92,7 @@ The tools are those of this machine kind: ngspice 45, OpenVAF, Verilator and Ica
 | Command | What it does |
 |---|---|
 | `make lock` | the whole transistor loop at tt beside the settling run and a run with an ideal clock into the transistor dividers (`make/lock.toml`, about three CPU hours over three processes) and its lock-transient plot, `doc/lock_transient_tt.png` |
-| `make layout` | the GDS of the drawn cells into `build/layout/`, from `layout/jelra_pfd.py` and `layout/jelra_cp.py` with `$PYTHON_EXE` |
+| `make layout` | the GDS of the drawn cells into `build/layout/`, from `layout/jelra_pfd.py` and `layout/jelra_cp.py` with `$PYTHON_EXE`, and their extracted netlists with parallel transistors merged into `build/merged/`, which `signoff/jelra.toml` simulates (`doc/layout.rst`) |
 | `make test` | the layouts, the project's tests (pytest) and `signoff run` on every configuration in `signoff/` (`jelra.toml`, and `jelra_pump.toml` for the drawn cells); `.ci/run` calls it and prints its own CPU time (`ci cpu time`, user and system time of itself and its children) and wall time at the end |
 | `make spur-matched` | the spur bench with the down mirror at Idn = Iup, at tt, ss and ff (`make/spur_matched.toml`), recorded in `doc/ratioed_pump.rst` |
 | `make bench BENCH=vco CORNER=ss` | one bench at one corner, through `signoff sim` |
