@@ -7,12 +7,14 @@ LOCK_DIR := $(LOCK_OUT)/spec/lock/tt
 LAYOUTS := $(patsubst layout/%.py,build/layout/%.gds,$(wildcard layout/jelra_*.py))
 MERGED := $(patsubst layout/%.py,build/merged/%.spice,$(wildcard layout/jelra_*.py))
 
-.PHONY: setup layout test lock spur-matched bench flow flow-gates loop-step clean
+.PHONY: setup layout netlists test lock spur-matched bench flow flow-gates loop-step clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-layout: $(LAYOUTS) $(MERGED)
+layout: $(LAYOUTS)
+
+netlists: $(MERGED)
 
 build/layout/%.gds: layout/%.py blocks/%.spice
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set"; exit 1; }
@@ -24,7 +26,7 @@ build/merged/%.spice: build/layout/%.gds blocks/%.spice jelra/netlist.py
 	signoff extract signoff/jelra_pump.toml $*
 	$(PYTHON) -m jelra.netlist build/extracted/$*.spice $@
 
-test: setup layout
+test: setup layout netlists
 	$(PYTHON) -m pytest -q tests
 	@echo "open items (signoff/pending):"
 	@sed -e '/^#/d' -e '/^$$/d' -e 's/^/  /' signoff/pending
@@ -47,7 +49,7 @@ flow-gates: setup
 	@test -f build/flow/results/sky130hd/jelra_logic/base/6_final.v || { echo "no routed netlist: run make flow first"; exit 1; }
 	signoff sim flow/gates.toml logic_gates --corner tt -j 1 --out build/signoff/flow_gates
 
-bench:
+bench: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 clean:

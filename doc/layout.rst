@@ -3,7 +3,7 @@ Layout of the detector and the pump
 
 The detector (``jelra_pfd``) and the ratioed pump with its trim (``jelra_cp``) are the drawn cells of JELRA. Each is drawn by one klayout.db script, ``layout/jelra_pfd.py`` and ``layout/jelra_cp.py``, which places the kit's layers as plain shapes at coordinates written in the script and wires them on fixed tracks. ``make layout`` runs both with ``$PYTHON_EXE`` and writes ``build/layout/jelra_pfd.gds`` and ``build/layout/jelra_cp.gds``, which are never committed. ``layout/plot.py`` draws the pictures in this note from the GDS (run it with a Python that has matplotlib).
 
-Both cells are signed off in the configuration ``signoff/jelra_pump.toml`` (kind analog): DRC in the kit's KLayout deck and in Magic's full rules, LVS by Magic extraction and netgen against ``blocks/jelra_pfd.spice`` and ``blocks/jelra_cp.spice``, and a capacitance-only extraction. The same layout keys stand in ``signoff/jelra.toml``, so the pump, detector, model, loop and spur benches all simulate the extracted netlists. There each cell's ``extracted`` key names ``build/merged/CELL.spice``, which ``make layout`` writes from Magic's extraction (``signoff extract signoff/jelra_pump.toml CELL``) with ``python3 -m jelra.netlist``. That script merges the transistors that share all four nets, model, w and l into one instance with m units, with their junction areas and perimeters averaged so that the sums stay, and keeps every capacitor as Magic wrote it. The pump's 302 extracted transistors become 62 instances, and the detector has no parallel transistors. signoff checks the merged netlist against the schematic before each run, as it does Magic's. ``signoff/jelra_pump.toml`` and the configurations of the make targets simulate Magic's netlist as written. The paired runs behind the merge are in ``doc/simulator_options.rst``. The estimated wire loads ``cw*`` were removed from both schematics when they were drawn.
+Both cells are signed off in the configuration ``signoff/jelra_pump.toml`` (kind analog): DRC in the kit's KLayout deck and in Magic's full rules, LVS by Magic extraction and netgen against ``blocks/jelra_pfd.spice`` and ``blocks/jelra_cp.spice``, and a capacitance-only extraction. The same layout keys stand in ``signoff/jelra.toml``, so the pump, detector, model, loop and spur benches all simulate the extracted netlists. There each cell's ``extracted`` key names ``build/merged/CELL.spice``, which ``make netlists`` writes from Magic's extraction (``signoff extract signoff/jelra_pump.toml CELL``) with ``python3 -m jelra.netlist``. That script merges the transistors that share all four nets, model, w and l into one instance with m units, with their junction areas and perimeters averaged so that the sums stay, and keeps every capacitor as Magic wrote it. The pump's 302 extracted transistors become 62 instances, and the detector has no parallel transistors. signoff checks the merged netlist against the schematic before each run, as it does Magic's. ``signoff/jelra_pump.toml`` and the configurations of the make targets simulate Magic's netlist as written. The paired runs behind the merge are in ``doc/simulator_options.rst``. The estimated wire loads ``cw*`` were removed from both schematics when they were drawn.
 
 Detector
 --------

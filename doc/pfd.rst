@@ -270,3 +270,6 @@ Design failures
    * - In a pump bench run on an earlier drawing of both cells, DN rose 143 ps later after ``fb`` than UP after ``ref``, and at ss with the resized detector 139 ps later and only 193 ps wide.
      - The divider's pulse (345 ps) ended before ``dnb`` had fallen, so the DN input gate released ``da`` during the latch's transition.
      - Input gate PMOS at 2 µm and output gate NMOS at 2.1 µm (up) and 2.5 µm (dn), the dn inverter at 4 and 8 µm for its larger load. DN now trails UP by 4 ps with equal pulses.
+   * - With the pump's extraction in its merged form, the spur bench at ss failed its drift bound (up to −1.77 fC a cycle, against −0.58 fC on Magic's netlist), and the pump bench's hold leakage (11.80 against 12.64 nA) and its offsets in the first cycles read differently, while every figure at tt was unchanged.
+     - With static inputs the detector's latches have several DC solutions. At ss the operating point of Magic's netlist started with UP asserted and that of the merged one with ``wide`` set, so every transient began from a state that the netlist's form picked.
+     - Every transient with the detector starts it idle through ``.ic`` on seven latch nodes (``jelra.spice.DETECTOR_IDLE``, the state that tt finds). Then the two netlists give the same pump and spur figures at ss, and the spur bench waits 24 free cycles, because from the idle start 10 left too much drift (``doc/ratioed_pump.rst``). The deck benches ``pfd`` and ``pfd_divider`` measure only after their first reference cycles and keep their operating point.

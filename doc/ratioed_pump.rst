@@ -491,7 +491,7 @@ The nominal code settles at 30 ps, because the drawn pump balances between about
 
 The 0.1 fC aim is about what the earlier linear scan left at its balance. In the run of that form at commit dba389e (tt), the cycles held at the balance before the release read 0.02 to 0.12 fC below the oscillator's charge, because the scan interpolated linearly over 10 to 30 ps. The balance lags of the two forms can therefore differ by about 1 ps.
 
-Holding vctrl keeps the first cycle's 30 fC of operating-point charge and the slower settling of the pump's bias lines off the filter. The release time is set where vctrl crosses the filter zero in the periodic state (about 0.57 of a cycle after the reference edge at tt, code 4), because the mode of R1 with C2 and the vtune capacitance decays over about 4.5 cycles and any difference between the held and the periodic state at release shows as drift. At ff the ripple's shape moves that crossing, and with 4 free cycles the drift reached 1.24 fC a cycle at code 3 (bench spur at ff on commit 7d2d571, which failed there), with vctrl still 1 mV below the filter zero at the release. The bench therefore waits 10 free cycles, over which that difference falls to about a fifth. A scratch run of an earlier form of the deck that released vctrl at mid-cycle after 8 held cycles (not committed) started 1.5 mV off its periodic state and read −6.2 fC a cycle of drift.
+Holding vctrl keeps the first cycle's 30 fC of operating-point charge and the slower settling of the pump's bias lines off the filter. The release time is set where vctrl crosses the filter zero in the periodic state (about 0.57 of a cycle after the reference edge at tt, code 4), because the mode of R1 with C2 and the vtune capacitance decays over about 4.5 cycles and any difference between the held and the periodic state at release shows as drift. At ff the ripple's shape moves that crossing, and with 4 free cycles the drift reached 1.24 fC a cycle at code 3 (bench spur at ff on commit 7d2d571, which failed there), with vctrl still 1 mV below the filter zero at the release. The bench then waited 10 free cycles, over which that difference falls to about a fifth. Once every transient started the detector idle (``doc/pfd.rst``, Design failures), the bench at ss read up to −1.77 fC a cycle of drift after 10 free cycles, 0.86 fC after 16 and 0.43 fC after 24, while the spur at code 7 moved from −51.736 to −51.734 and −51.734 dBc (bench spur at ss, on the tree of commit df7fd5d with the idle start, scratch runs). That part of the drift halves about every seven cycles, slower than the mode of R1 with C2, and was not traced further. The bench therefore waits 24 free cycles. A scratch run of an earlier form of the deck that released vctrl at mid-cycle after 8 held cycles (not committed) started 1.5 mV off its periodic state and read −6.2 fC a cycle of drift.
 
 Over the window the straight line through the eight cycle means of vctrl is removed before the transform. A line fitted to the samples would take a slope from the ripple's sawtooth shape. The bench fails when the line's slope times a period times C1 + C2 exceeds 1 fC a cycle, because a wrong balance would otherwise hide in the removed line. The spur comes from ``jelra.measure.spur.reference_spur``, the Hamming-window FFT of the detrended vctrl over the eight whole cycles, as 20·log10(Kvco·A1/(2·fref)) with A1 the fundamental of the ripple.
 

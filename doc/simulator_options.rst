@@ -133,3 +133,26 @@ run side by side under the same load:
 
 The settling runs differ about as much as the KLU pair did, and where in the first cycles after the step they
 part was again not traced. The second drift again comes within 0.1 ps of its 3 ps bound in both runs.
+
+At ss the first pairs differed by more: the pump bench's hold leakage read 12.64 and 11.80 nA and its offsets in the
+first cycles up to 33 ps apart, and the spur bench's drift −0.58 and −1.77 fC a cycle at most, which failed the
+merged run. The detector's operating point was the cause, not the merge. Its latches have several DC solutions, and
+at ss Magic's netlist started with UP asserted and the merged one with ``wide`` set, while at tt both start idle.
+With the detector started idle in every transient (``doc/pfd.rst``, Design failures) the pairs at ss, on the tree of
+commit df7fd5d with that start, read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Magic's netlist against the merged one, both started idle
+     - CPU, Magic's and merged
+   * - bench ``pump`` at ss
+     - all printed lines equal but the hold leakage, 11.7996 and 11.7991 nA
+     - 111.2 and 62.2 s
+   * - bench ``spur`` at ss
+     - every spur and balance lag equal to the printed digits, drifts within 0.0001 fC
+     - 541.5 and 307.0 s
+
+Both spur runs still failed the drift bound from the idle start, which the bench's longer free stretch mends
+(``doc/ratioed_pump.rst``).

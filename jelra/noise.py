@@ -435,7 +435,7 @@ def detector_timing_deck(corner, cycles=2, max_step=5e-12):
         f"* jelra detector timing at {corner.name}", corner.preamble(), pump.bias_lines(corner),
         ".options method=trap", source("ref", 0.0), source("fb", OFFSET),
         "vhold hold 0 0", f"vout out 0 {VCTRL}", f"vheld held 0 {VCTRL}", f"vcore core 0 {vdd}",
-        "xpfd core 0 ref fb refo up dn wide jelra_pfd",
+        "xpfd core 0 ref fb refo up dn wide jelra_pfd", f".ic {spice.detector_idle(vdd)}",
         "xcp core 0 ib up dn hold held 0 0 core out jelra_cp",
         "xrefo refo 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4",
         "xwide wide 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3",

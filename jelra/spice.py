@@ -17,6 +17,18 @@ BLOCKS = ROOT / "blocks"
 # tuning sweep with KLU stopped on a varactor (timestep too small), and a whole-loop run gained nothing.
 PUMP_SOLVER = "klu"
 
+# With static inputs the detector's latches have more than one DC solution, and which one the operating point
+# finds moves with the corner and with the form of the netlist: at ss one extraction started with UP asserted and
+# another with wide set. Every transient with the detector starts it idle, in the state that tt finds: both pulse
+# latches and both of their followers reset, the long-pulse flag set and the wide register clear.
+DETECTOR_IDLE = (("ua", 0), ("uc", 0), ("da", 0), ("dc", 0), ("flag", 1), ("m2", 1), ("s1", 1))
+
+
+def detector_idle(vdd, instance="xpfd"):
+    """Initial conditions that start the detector instance idle."""
+    return " ".join(f"v({instance}.{node})={level * vdd:g}" for node, level in DETECTOR_IDLE)
+
+
 # lines that make a run worthless; a failed measure is caught by the caller
 _FAULT = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
                     r"no such command|Unable to open input file|could not find a valid modelname|"

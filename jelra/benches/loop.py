@@ -168,6 +168,7 @@ xrefo refo 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xwide wide 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 .ic v(vctrl)={vtune:.4f} v(xpll.xlpf.nz)={vtune:.4f} v(xpll.tankp)={{vdd/2+0.1}} v(xpll.tankn)={{vdd/2-0.1}}
+.ic {spice.detector_idle(corner.vdd, "xpll.xpfd")}
 {start_state}
 .options method=trap
 .save {TEN_PROBES}
@@ -492,6 +493,7 @@ cref ref 0 100f
 {logic_text}
 
 .ic v(vctrl)={tuning.vtune:.4f} v(xlpf.nz)={tuning.vtune:.4f}{feedback.ic}
+.ic {spice.detector_idle(corner.vdd)}
 .options method=trap {spice.PUMP_SOLVER} {options}
 """
 

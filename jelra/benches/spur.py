@@ -43,8 +43,9 @@ ECHO_TOLERANCE = 1e-5
 
 # open loop at the balance
 # the filter's inner mode, started by the release, decays by about a quarter a cycle; at ff 4 free cycles left
-# 1.2 fC a cycle of drift in the window
-FREE_CYCLES = 10
+# 1.2 fC a cycle of drift in the window. At ss, with the detector started idle, a slower part halves about every
+# seven cycles: 10 free cycles left up to 1.77 fC a cycle, 16 left 0.86 fC and 24 left 0.43 fC
+FREE_CYCLES = 24
 WINDOW_CYCLES = 8
 DRIFT_BOUND = 1e-15
 SWITCH_OHM = 1.0
@@ -313,7 +314,7 @@ def code_deck(corner, shape, code, tuning, load, delay, gain):
         "shold vctrl held release 0 heldswitch\n",
         f".model heldswitch sw vt={vdd / 2:.3f} vh=0 ron={SWITCH_OHM:g} roff=1e12\n",
         f"vrelease release 0 dc {vdd}\n",
-        f".ic v(vctrl)={tuning.vtune:.5f} v(xlpf.nz)={tuning.vtune:.5f}\n",
+        f".ic v(vctrl)={tuning.vtune:.5f} v(xlpf.nz)={tuning.vtune:.5f} {spice.detector_idle(vdd)}\n",
         ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n",
         f"save {' '.join(CODE_NAMES[1:])}\n",
         balance_script(plan_, load * PERIOD, gain, vdd), ".endc\n"])

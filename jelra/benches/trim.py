@@ -63,9 +63,11 @@ def divider_lines(vdd, delay):
             "cfbclk fbclk 0 5f\n")
 
 
-DETECTOR_LINES = ("xpfd core 0 ref fb refo up dn wide jelra_pfd\n"
-                  "xrefo refo 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4\n"
-                  "xwide wide 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3\n")
+def detector_lines(vdd):
+    return ("xpfd core 0 ref fb refo up dn wide jelra_pfd\n"
+            "xrefo refo 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4\n"
+            "xwide wide 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3\n"
+            f".ic {spice.detector_idle(vdd)}\n")
 
 
 def static_deck(corner, reference):
@@ -91,7 +93,7 @@ def phase_deck(corner, parents):
     vdd = corner.vdd
     return "".join([
         corner.preamble(*parents), f"vcore core 0 {vdd}\n",
-        reference_source(vdd), divider_lines(vdd, 0.0), DETECTOR_LINES,
+        reference_source(vdd), divider_lines(vdd, 0.0), detector_lines(vdd),
         ".options method=trap\n",
         f".tran 1p {PHASE_STOP:.6e} 0 {DIVIDER_STEP:.3e}\n",
         ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nrun\n",
@@ -128,7 +130,7 @@ def timing_deck(corner, reference, parents, delay, cycles=CYCLES):
         reference_source(vdd), divider_lines(vdd, delay),
         f"vout out 0 {VMID}\nvhold hold 0 0\n",
         "".join(f"vtrim{bit} trim{bit} 0 {vdd if NOMINAL_CODE >> bit & 1 else 0}\n" for bit in range(3)),
-        DETECTOR_LINES,
+        detector_lines(vdd),
         "xcp core 0 ib up dn hold vmid trim0 trim1 trim2 out jelra_cp\n",
         f".options method=trap {spice.PUMP_SOLVER}\n",
         f".tran 1p {stop:.6e} 0 {DIVIDER_STEP:.3e}\n",

@@ -471,6 +471,7 @@ def divider_deck(corner):
         "cfbclk fbclk 0 5f\n",
         reference_source(vdd),
         "xpfd vdd 0 ref fb refo up dn wide jelra_pfd\n",
+        f".ic {spice.detector_idle(vdd)}\n",
         ".options method=trap\n",
         f".tran 1p {DIVIDER_STOP:.4e} 0 {DIVIDER_STEP:.3e}\n",
         ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata divider.dat v(fb)\n.endc\n"])
@@ -537,6 +538,7 @@ def periodic_deck(corner, shape, delays, levels, codes):
              "vhold hold 0 0\nvtrim0 trim0 0 0\nvtrim1 trim1 0 0\nvtrim2 trim2 0 0\n",
              f"vcore core 0 {vdd}\n",
              "xpfd core 0 ref fb refo up dn wide jelra_pfd\n",
+             f".ic {spice.detector_idle(vdd)}\n",
              "xcp core 0 ib up dn hold vmid trim0 trim1 trim2 out jelra_cp\n",
              "xrefo refo 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4\n",
              "xwide wide 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3\n",
@@ -562,6 +564,7 @@ def hold_deck(corner, shape):
              reference_source(vdd), feedback_source(shape, [HOLD_DELAY] * cycles),
              f"vout out 0 {VMID}\nvheld held 0 {VMID}\nvcore core 0 {vdd}\nvhold hold 0 {vdd}\n",
              "xpfd core 0 ref fb refo up dn wide jelra_pfd\n",
+             f".ic {spice.detector_idle(vdd)}\n",
              "xcp core 0 ib up dn hold held 0 0 core out jelra_cp\n",
              "xrefo refo 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4\n",
              "xwide wide 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3\n",

@@ -92,7 +92,8 @@ The tools are those of this machine kind: ngspice 45, OpenVAF, Verilator and Ica
 | Command | What it does |
 |---|---|
 | `make lock` | the whole transistor loop at tt beside the settling run and a run with an ideal clock into the transistor dividers (`make/lock.toml`, about three CPU hours over three processes) and its lock-transient plot, `doc/lock_transient_tt.png` |
-| `make layout` | the GDS of the drawn cells into `build/layout/`, from `layout/jelra_pfd.py` and `layout/jelra_cp.py` with `$PYTHON_EXE`, and their extracted netlists with parallel transistors merged into `build/merged/`, which `signoff/jelra.toml` simulates (`doc/layout.rst`) |
+| `make layout` | the GDS of the drawn cells into `build/layout/`, from `layout/jelra_pfd.py` and `layout/jelra_cp.py` with `$PYTHON_EXE` |
+| `make netlists` | the drawn cells' extracted netlists with parallel transistors merged, into `build/merged/`, which `signoff/jelra.toml` simulates (`doc/layout.rst`); run it after every change of a drawn cell before `signoff run` or `signoff sim` on that configuration (`make test` and `make bench` do) |
 | `make test` | the layouts, the project's tests (pytest) and `signoff run` on every configuration in `signoff/` (`jelra.toml`, and `jelra_pump.toml` for the drawn cells); `.ci/run` calls it and prints its own CPU time (`ci cpu time`, user and system time of itself and its children) and wall time at the end |
 | `make spur-matched` | the spur bench with the down mirror at Idn = Iup, at tt, ss and ff (`make/spur_matched.toml`), recorded in `doc/ratioed_pump.rst` |
 | `make bench BENCH=vco CORNER=ss` | one bench at one corner, through `signoff sim` |
