@@ -226,7 +226,7 @@ The loop of commit dba389e, in which every bench fits its own corner, was read a
      - The whole CI run of commit dba389e took 15,517 CPU s, which on a 2-core machine is at least 7760 s of wall time, past CI's 7200 s. The fault ``model_filter_c1`` alone reruns the model bench (500 to 680 s) at every corner, and half of that bench is its pump fit (317 of 638 s at tt).
      - high
      - At most 12,000 CPU s for the whole of ``.ci/run``, the flow and drive benches included, in place of the 15,000 s of finding 30. Faults are aimed at short benches, and each leaner fit is shown harmless by a paired run.
-     - ``ci cpu time`` of ``.ci/run``, and the CPU seconds that the benches print (``cpu_s``). The whole run of commit 9610f6d took 11,588 CPU s and 2484 s on 8 cores, and two more runs of the same code 12,570 CPU s and 2505 s (commit e07e23d) and 14,135 CPU s and 2805 s (commit 1b1bc12), so the budget stays open (pending ``ci-cpu``), with the model bench at 303 to 391 s a corner (its pump fit 94 to 113 s), the spur bench at 499 to 589 s and the pump bench at 142 to 168 s.
+     - ``ci cpu time`` of ``.ci/run``, and the CPU seconds that the benches print (``cpu_s``). The whole run of commit 9610f6d took 11,588 CPU s and 2484 s on 8 cores, and two more runs of the same code 12,570 CPU s and 2505 s (commit e07e23d) and 14,135 CPU s and 2805 s (commit 1b1bc12), and later runs up to 15,113 CPU s. With the extracted pump's parallel transistors merged (``doc/simulator_options.rst``), the whole run of commit 16cf1e8 took 9106 CPU s and 1794 s, with the model bench at 261 to 345 s a corner, the spur bench at 392 to 449 s, the pump bench at 92 to 99 s and the loop bench at 825 to 866 s.
    * - 35
      - ``meas`` reads an absolute edge time to about 0.1 ps at a microsecond. The bench's recheck therefore judged the settling run's 3 ps drift bound as 3.006 ps after the control section had ended the run, and the whole-loop run of ``make lock`` failed.
      - medium

@@ -202,6 +202,15 @@ reference moved by 18.1, 45.2 and 0.6 ps at the release. Under the CI run's load
 1718 s (fit 274, 255 and 290 s, settling run 683, 654 and 657 s, each ten-cycle run 375 to 392 s), against 1271,
 1189 and 1285 s side by side with eight other ngspice processes.
 
+In the whole CI run of commit 16cf1e8, with the pump's parallel transistors merged and every transient starting the
+detector idle (``doc/simulator_options.rst``, ``doc/pfd.rst``), the bench locked at every corner. The settled errors
+read −0.01, −3.76 and −0.74 ps, ``agreement_pct`` 13.0, 11.7 and 11.1 %, the C1 corrections −1.63, −1.06 and
+−2.47 mV and the power 32.16, 28.74 and 35.55 mW. At tt the idle start alone moved the settling run (mean error
+26.549 against 26.405 ps, the end 276 cycles after the step against 272) and ``agreement_pct`` from 6.9 to 13.0 %.
+Whether this deck's operating point at tt had been another state of the detector was not checked. Like the solver
+pair, the change shows in the first cycles after the step, and it was not traced further. ``cpu_s`` read 866, 825 and 860 s (fit
+159, 142 and 163 s, settling run 294, 273 and 293 s, each ten-cycle run 197 to 204 s).
+
 In the whole CI run of commit 04d445b (``.ci/run`` on a clean clone, detector and pump extracted, the ten-cycle runs as two whole runs) the bench took its tunings, offset and model fit from its own runs at each corner and locked at tt, ss and ff. The settling run ended 276, 288 and 252 cycles after the step, with settled errors of −0.19, −4.07 and −0.73 ps from offsets of 26.6, 61.6 and 11.8 ps. The N = 31 runs counted 31 clock edges in every interval, with C1 corrections of −1.70, −1.11 and −2.55 mV, ``agreement_pct`` read 3.0, 6.3 and 9.7 % and ``power_mw`` 19.77, 17.25 and 22.12. Its ``cpu_s`` was 2159, 1877 and 2031 s (fit 464, 341 and 469 s, settling run 874, 860 and 819 s, the ten-cycle runs 406 and 404, 341 and 321, 356 and 376 s), read under the CI run's own load; the spur, model and vco benches, which did not change, took 15 to 25 % more CPU than in the run of commit 0261488. In that earlier run (snapshot form) the ten-cycle runs at ss and ff had given 18.9 and 21.4 mW; the snapshot pair later showed those runs wrong at ss and ff (Simulation settings).
 
 The loop bench at tt on commit 065139e (``signoff sim signoff/jelra.toml loop --corner tt -j 1``, detector and pump extracted, the other transistor blocks on their schematics, the settling run's oscillator and dividers behavioural, tuning and offset from the stored characterisation) printed the figures below. It took 11 minutes of wall time with other benches running on the machine, so its CPU times may read up to twice those of an idle machine. The former form's figures come from the whole CI run of commit 499bc7f (settling run and ten-cycle figures) and from the idle-machine runs of commit cf631ef (CPU times), both on the same extracted cells. The ss and ff corners were not run in the present form.

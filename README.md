@@ -20,14 +20,14 @@ The detector (`jelra_pfd`) and the pump with its trim (`jelra_cp`) are drawn (`l
 
 The corners are those of the limits file: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low). Model figures come from the behavioural loop fitted at that corner on the oscillator, pump and filter runs that the bench itself makes at that corner (`doc/model.rst`), and the jitter is an estimate. Rows that have no figure yet stand in `signoff/pending`.
 
-Every figure below comes from the whole `signoff run` of commit 9610f6d on a clean clone (`.ci/run`, empty HOME), read from its bench logs and reports, except the matched-pump spur, whose runs outside CI are those of `doc/ratioed_pump.rst`. The detector and the pump are extracted in every bench that uses them, and the other cells are schematic. Every bench fits what it uses at its own corner, and no result is stored between runs. The run ended SIGNOFF PASS for `jelra` (40 of 40 rows, all four faults caught) and for `jelra_pump`, and took 2484 s of wall time and 11,588 CPU seconds (`ci cpu time`) on an 8-core machine that also ran `make lock`. Two more whole runs of the same code (commits e07e23d and 1b1bc12, documents changed), alone on the machine, passed the same way in 2505 s and 12,570 CPU seconds and in 2805 s and 14,135 CPU seconds, over the 12,000 aimed at (`ci-cpu` in `signoff/pending`). The whole run of commit 8a2d645 (KLU in the detector and pump decks after paired runs, `doc/simulator_options.rst`; the settling run held at its preset until track and stepped at cycle 40; a 20 ns ten-cycle lead-in, `doc/loop.rst`) also ended SIGNOFF PASS for both configurations, in 2820 s and 15,113 CPU seconds, with every bench reading more CPU than in runs with fewer processes beside it; the rows of bench `loop` below come from that run. Model figures are the behavioural loop's, and the jitter is an estimate. The jitter and the power at ss and ff are printed and not judged, because their rows hold at typical.
+Every figure below comes from the whole `signoff run` of commit 16cf1e8 on a clean clone (`.ci/run`, empty HOME, alone on an 8-core machine), read from its bench logs and reports, except the matched-pump spur, whose runs outside CI are those of `doc/ratioed_pump.rst`. The detector and the pump are extracted in every bench that uses them, with their parallel transistors merged (`doc/layout.rst`), and every transient starts the detector idle (`doc/pfd.rst`). The other cells are schematic. Every bench fits what it uses at its own corner, and no result is stored between runs. The run ended SIGNOFF PASS for `jelra` (40 of 40 rows, all four faults caught) and for `jelra_pump`, and took 1794 s of wall time and 9106 CPU seconds (`ci cpu time`), inside the 12,000 aimed at. Whole runs before the merged netlists took 11,588 to 15,113 CPU seconds and 2484 to 2820 s (commits 9610f6d, e07e23d, 1b1bc12, 8a2d645 and af017f5), because the extracted pump's 302 transistors, each unit of its arrays simulated on its own, dominated every deck that holds it (`doc/simulator_options.rst`). Model figures are the behavioural loop's, and the jitter is an estimate. The jitter and the power at ss and ff are printed and not judged, because their rows hold at typical.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Reference spur, best trim code | ≤ −42 dBc (−45 dBc at tt, stretch) | −51.27 (code 7) | −51.78 (code 7) | −52.33 (code 7) | bench `spur` (open loop) |
-| Spur at the nominal code 4 | | −51.00 | −51.39 | −52.07 | bench `spur` |
+| Reference spur, best trim code | ≤ −42 dBc (−45 dBc at tt, stretch) | −51.27 (code 7) | −51.73 (code 7) | −52.33 (code 7) | bench `spur` (open loop) |
+| Spur at the nominal code 4 | | −51.00 | −51.37 | −52.07 | bench `spur` |
 | Spur with a matched pump (Idn = Iup), code 4 | | −49.88 | −50.08 | −50.75 | `make spur-matched`, outside CI, closed-loop form of commits 3172c25 to 618040b |
-| Trim reach: best code and its error in trim steps | ±0.5 | 4, 0.010 | 4, 0.379 | 4, 0.400 | `jelra_pump` bench `pump` (trim bench), extracted cells alone |
+| Trim reach: best code and its error in trim steps | ±0.5 | 4, 0.010 | 4, 0.378 | 4, 0.400 | `jelra_pump` bench `pump` (trim bench), extracted cells alone |
 | Idn/Iup at code 4 against 1 + 2·t_inv/t_PFD, in trim steps | ±0.5 at tt (project row) | 0.010 | | | bench `trim`, ideal bias |
 | Pump t_PFD, t_inv | | 308.4, 47.9 ps | 401.3, 62.0 ps | 237.3, 34.0 ps | bench `pump` |
 | Pump static offset at code 4 | | +26.6 ps | +61.6 ps | +11.9 ps | bench `pump` |
@@ -41,14 +41,14 @@ Every figure below comes from the whole `signoff run` of commit 9610f6d on a cle
 | Differential swing at the converter pins, 4.80 and 4.96 GHz | ≥ 0.6 V (project row) | 961 mV | 1079 mV | 850 mV | bench `drive` |
 | 20 to 80 % edge at the converter pins | ≤ 40 ps (project row) | 32.1 | 36.2 | 28.3 | bench `drive` |
 | Jitter added by the converter clock driver, 10 kHz to f/2 | ≤ 100 fs (project row) | 23.2 fs (estimate) | 27.7 fs (estimate) | 23.1 fs (estimate) | bench `drive` |
-| Bandwidth (−3 dB), N = 30 and 31 | 1.2 to 2.4 MHz | 1.72 to 1.74 | 1.58 to 1.69 | 1.88 to 2.00 | bench `model` |
+| Bandwidth (−3 dB), N = 30 and 31 | 1.2 to 2.4 MHz | 1.72 to 1.74 | 1.57 to 1.68 | 1.88 to 2.00 | bench `model` |
 | Phase margin, N = 30 and 31 | ≥ 55° | 63.8 to 63.9 | 59.5 to 59.8 | 59.4 to 59.7 | bench `model` |
-| Cold start to lock, N = 30 and 31 | ≤ 20 µs | 16.2 to 16.8 | 16.1 to 16.3 | 16.0 to 16.2 | bench `model`, with the logic |
+| Cold start to lock, N = 30 and 31 | ≤ 20 µs | 16.2 to 16.8 | 16.2 to 16.3 | 16.0 to 16.2 | bench `model`, with the logic |
 | Integrated jitter, 10 kHz to 40 MHz | ≤ 1.5 ps at tt | 0.92 (estimate) | 0.60 (estimate, not judged) | 1.53 (estimate, not judged) | bench `model`, noise budget |
-| Lock on transistors, 200 ps reference step | locked | locked | locked | locked | bench `loop`, settling run and ten-cycle runs (run of 8a2d645) |
-| Settled error less the pump's static offset | ±20 ps (project row) | −0.1 | −4.1 | −0.8 | bench `loop`, settling run (run of 8a2d645) |
-| Model against transistors on the step | ≤ 20 % | 6.9 | 12.2 | 11.1 | bench `loop`, settling run and model (run of 8a2d645) |
-| Supply power in lock | ≤ 36 mW at tt | 32.2 | 28.7 (not judged) | 35.6 (not judged) | bench `loop`, ten-cycle runs at N = 31 (run of 8a2d645) |
+| Lock on transistors, 200 ps reference step | locked | locked | locked | locked | bench `loop`, settling run and ten-cycle runs |
+| Settled error less the pump's static offset | ±20 ps (project row) | −0.01 | −3.76 | −0.74 | bench `loop`, settling run |
+| Model against transistors on the step | ≤ 20 % | 13.0 | 11.7 | 11.1 | bench `loop`, settling run and model |
+| Supply power in lock | ≤ 36 mW at tt | 32.2 | 28.7 (not judged) | 35.6 (not judged) | bench `loop`, ten-cycle runs at N = 31 |
 | Logic routed by the stock OpenROAD flow: violations, worst setup and hold slack (slow and fast Liberty, 5 % derate) | 0, ≥ 0, ≥ 0 | 0, 0.343 ns, 0.109 ns | | | bench `flow` (1231 cells, 14,112 µm²) |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | bench `logic` (model, Icarus and Verilator) |
 
