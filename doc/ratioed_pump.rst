@@ -156,6 +156,18 @@ The bench therefore runs one transient. It first holds the aligned point (lag 0,
 
 The offset of each cycle is the lag at which the line through that cycle's net charge at lag 0 with the steady-state charge gain crosses zero. The whole record, cycle by cycle, is written to ``convergence.txt`` in the bench's run folder. The offset moves by 6.7 ps at tt and 8.1 ps at ss between the third cycle, which the earlier bench read, and the steady state. A rerun of the bench at tt printed ``pss_residual_ps`` = 0.01 with the same figures otherwise. The ss and ff residuals were computed from those runs' convergence records with the bench's ``settling_residual``, which those runs predate.
 
+Charge between pulses
+---------------------
+
+The pump bench prints ``tail_fc``, the charge into out from 0.2 ns after the later switch has turned off (UP's
+current taken to end t_inv after its logic pulse) to the next reference edge, in the last cycle of the aligned
+settling stretch, and ``tail_window_ns``, the length of that window. On the drawn pump it reads 25.5, 14.8 and
+33.2 fC at tt, ss and ff, over windows of 5.20, 4.94 and 5.38 ns (bench ``pump`` at each corner, detector and pump
+extracted, scratch runs of the tree after commit 68e2ba2 with this figure added). At tt the current into out is
+9.6 µA 0.5 ns after the pulses, 7.6 µA after 2 ns and still 3.1 µA at the next reference edge. That current is the
+charge held on the switched inner nodes of the source-switched mirrors flowing out between pulses, and it is why
+vctrl dips at each pulse and climbs over the rest of the cycle. No row judges the figure yet.
+
 Simulator settings
 ------------------
 

@@ -55,6 +55,8 @@ LOCK_POINT_CYCLES = 3
 WIDER_STEP = 50e-12
 WIDER_POINTS = 6
 LOCK_SETTLE_CYCLES = 32
+# the tail window starts this long after the later switch has turned off, about four edges
+TAIL_GUARD = 0.2e-9
 REPORTED_CYCLES = (2, 3, 6, 12, 20, LOCK_SETTLE_CYCLES - 1)
 HOLD_DELAY = 1e-9
 HOLD_CYCLES = 3
@@ -116,6 +118,24 @@ def inverter_delay(time, driver, gate, level, after):
     if np.any(delays > fall - rise):
         raise ValueError("the stage output does not follow its input pulse")
     return float(delays.mean())
+
+
+def tail_charge(time, current, up, down, ref, level, t_inv, after, guard=TAIL_GUARD):
+    """Charge into out from guard after the pulse pair ends to the next reference edge, in the first cycle whose
+    reference edge comes after `after`. UP's current ends t_inv after its logic pulse, where its switch turns off."""
+    ref_edges = crossings(time, ref, level)
+    ref_edges = ref_edges[ref_edges > after]
+    if ref_edges.size < 2:
+        raise ValueError(f"no whole reference cycle after {after:.3e} s")
+    start, following = ref_edges[:2]
+    _, up_fall = pulse(time, up, level, start - PERIOD / 4)
+    _, down_fall = pulse(time, down, level, start - PERIOD / 4)
+    if not (start < up_fall < following and start < down_fall < following):
+        raise ValueError(f"the pulse pair of the cycle at {start:.3e} s does not end inside it")
+    end = max(up_fall + t_inv, down_fall) + guard
+    if end >= following:
+        raise ValueError(f"the pulse pair of the cycle at {start:.3e} s ends within {guard:.1e} s of the next edge")
+    return charge(time, current, end, following), following - end
 
 
 def charge(time, current, start, stop):
@@ -616,6 +636,7 @@ def periodic(corner, folder, shape, points, codes, settle=SETTLE_CYCLES, each=PO
         if code == codes[0]:
             first, cycles = spans[0]
             after = START + (first + cycles - 1.25) * PERIOD
+            result["aligned_after"] = after
             result["t_pfd"] = overlap(data["time"], data["v(up)"], data["v(dn)"], level, after)
             result["t_inv"] = inverter_delay(data["time"], data["v(up)"], data["v(xcp.upb)"], level, after)
             window = START + (first + cycles - 1.5) * PERIOD
