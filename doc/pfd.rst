@@ -63,7 +63,7 @@ Two decks test the extracted detector, and signoff runs them side by side. In bo
 
 ``pfd`` (``benches/pfd.sp``) drives three copies from these sources, with ``fb`` aligned in the first, 80 ps late in the second and 500 ps late in the third. ``t_pfd_ps`` is the overlap of UP and DN on the third edge with aligned inputs, found as the first pulse after 13 ns because the drawn detector powers up with UP high. ``wide_on_wide`` is 1 if ``wide`` stays high from 12.5 to 26 ns with the 500 ps error, and ``wide_on_clean`` is 1 if ``wide`` is high at any time in that window with the 80 ps error. The window starts after the second sampling edge, which clears the flag that the drawn detector sets at power-up. ``refo_delay_ps`` runs from ``ref`` to ``refo`` at half the supply. The deck gates the rows ``pfd_wide_fires`` and ``pfd_wide_quiet``, and since it holds no schematic part, signoff judges them on the extracted netlists alone.
 
-``pfd_divider`` (``benches/pfd_divider.sp``) takes ``fb`` for one copy from a whole ``jelra_divider`` (``blocks/jelra_divider.spice``) at N = 31, clocked at 4.96 GHz by a trapezoid source with 25 ps edges behind 50 Ω and 10 fF, so the pulse has the shape and the drive of the divider's output stage. A first run of 14 ns finds the divider's second ``fb`` edge (``fbpin``) and the first reference edge (``refpin``), and the reference source is then delayed so that its edges cross half the supply together with ``fb`` at the detector pins. The 26 ns run that follows gives the figures. ``fb_pulse_ps`` is the width of ``fb`` at half the supply at the detector pin in the second aligned cycle, and ``fb_ends_first`` is 1 when ``fb`` falls there before both UP and DN do. From 1 ns after the first aligned edge to the end of the run, ``ref_edges``, ``up_pulses`` and ``dn_pulses`` count the rising edges of the reference, UP and DN, and ``up_width_ps`` and ``dn_width_ps`` are the mean widths of the UP and DN pulses. ``divider_pulse_ok`` is 1 when UP and DN each give exactly one pulse for every reference edge (at least two), each mean width stays under t_PFD + 100 ps, so every pulse is ended by the reset, and the ``fb`` pulse was measured. The counting lines are tested against hand-made waveforms in ``tests/test_pfd_bench.py``. The deck gates the row ``divider_pulse``, which is judged on the schematic of ``jelra_div23`` because that cell has no layout.
+``pfd_divider`` (``benches/pfd_divider.sp``) takes ``fb`` for one copy from a whole ``jelra_divider`` (``blocks/jelra_divider.spice``) at N = 31, clocked at 4.96 GHz by a trapezoid source with 25 ps edges behind 50 Ω and 10 fF, so the pulse has the shape and the drive of the divider's output stage. A first run of 14 ns finds the divider's second ``fb`` edge (``fbpin``) and the first reference edge (``refpin``), and the reference source is then delayed so that its edges cross half the supply together with ``fb`` at the detector pins. The 26 ns run that follows gives the figures. ``fb_pulse_ps`` is the width of ``fb`` at half the supply at the detector pin in the second aligned cycle, and ``fb_ends_first`` is 1 when ``fb`` falls there before both UP and DN do. From 1 ns after the first aligned edge to the end of the run, ``ref_edges``, ``up_pulses`` and ``dn_pulses`` count the rising edges of the reference, UP and DN, and ``up_width_ps`` and ``dn_width_ps`` are the mean widths of the UP and DN pulses. ``divider_pulse_ok`` is 1 when UP and DN each give exactly one pulse for every reference edge (at least two), each mean width stays under t_PFD + 100 ps, so every pulse is ended by the reset, and the ``fb`` pulse was measured. The counting lines are tested against hand-made waveforms in ``tests/test_pfd_bench.py``. The deck gates the row ``divider_pulse``, which is judged on the schematic of ``jelra_div23`` because that cell has no layout. A second copy of the divider, with a clock source and a reference of its own, drives its ``fb`` with 60 fF more, 90 fF with its own route estimate, which is three times that estimate. Every figure of the divider's pulse is printed for each copy, with the suffix ``_d`` for the product's load and ``_l`` for the loaded copy, and ``fb_peak_v`` is the peak of ``fb`` at the detector pin during the pulse of the second aligned cycle. ``divider_pulse_ok`` repeats ``divider_pulse_ok_d`` for the row ``divider_pulse``, and ``divider_pulse_ok_l`` gates the row ``divider_pulse_loaded``.
 
 The t_PFD of that limit comes from a second copy in ``pfd_divider``, driven by aligned sources like the first copy of ``pfd`` and measured in the same way. The overlap of the divider-fed copy is not used, because the slower edge of the divider's pulse makes it a few picoseconds longer (298.2 against 295.2 ps at tt in the scratch runs under Detector wiring), which would loosen the limit.
 
@@ -200,6 +200,41 @@ The figures in this section were taken on the schematic at the earlier sizes, be
      - 1
 
 The divider's pulse ends before UP and DN at every corner, by 357 ps at tt, 616 ps at ss and 189 ps at ff, and UP and DN give one pulse a cycle, 9 to 22 ps longer than t_PFD. That deck took about 5 CPU minutes a corner on the schematic (``time`` of the ``signoff sim`` command, 4.8 to 5.0 minutes at tt and ss), against 75 s before the fourth copy was added. The supply power of the detector and the pump together, 391 µW at tt, is measured by the pump bench (see the ratioed pump note).
+
+With the loaded copy (bench ``pfd_divider`` at each corner, detector and pump extracted, scratch runs of the tree
+after commit 7d2bca5 with the copy added) the divider's pulse at the detector pin reads:
+
+.. list-table:: Divider pulse at the detector pin, own load and 90 fF
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``fb_peak_v``, own load and 90 fF (V)
+     - 1.858, 1.788
+     - 1.759, 1.598
+     - 1.949, 1.912
+   * - ``fb_pulse_ps``, own load and 90 fF
+     - 330.2, 314.2
+     - 306.6, 282.9
+     - 348.9, 336.3
+   * - UP and DN pulses for three reference edges, 90 fF
+     - 3, 3
+     - 3, 3
+     - 3, 3
+   * - ``up_width_ps``, ``dn_width_ps``, 90 fF
+     - 349.9, 302.4
+     - 453.2, 388.2
+     - 271.6, 236.6
+   * - ``divider_pulse_ok_d``, ``divider_pulse_ok_l``
+     - 1, 1
+     - 1, 1
+     - 1, 1
+
+At ss the extra 60 fF lowers the peak by 0.16 V to 0.93 of the supply and narrows the pulse by 24 ps, and the
+detector still takes every pulse. The counting lines run once for each copy, and ``tests/test_pfd_bench.py`` gives
+each copy its own hand-made waveforms.
 
 Detector wiring
 ---------------

@@ -12,33 +12,40 @@ ALIGNED = [5.5e-9, 11.75e-9, 18.0e-9, 24.25e-9]
 def pulse_count_lines():
     """The divider-pulse lines of the pfd_divider bench's control block, as the bench runs them."""
     text = (ROOT / "benches" / "pfd_divider.sp").read_text()
-    start = text.index("* divider pulse, its width")
+    start = text.index("* each divider copy")
     return text[start:text.index(".endc", start)]
 
 
-def pwl(starts, widths, edge=20e-12):
+def pwl(starts, widths, edge=20e-12, high=VDD):
     points = [(0.0, 0.0)]
     for start, width in zip(starts, widths):
-        points += [(start, 0.0), (start + edge, VDD), (start + edge + width, VDD), (start + 2 * edge + width, 0.0)]
+        points += [(start, 0.0), (start + edge, high), (start + edge + width, high), (start + 2 * edge + width, 0.0)]
     return "pwl(" + " ".join(f"{time * 1e9:.4f}n {value:g}" for time, value in points) + ")"
 
 
-def run(folder, fb, up, dn):
-    """Detector outputs as sources; fb, up and dn are (starts, widths). Returns the printed figures."""
+def copy_sources(copy, fb, up, dn, peak=VDD):
+    return f"""vref{copy} ref{copy} 0 pulse(0 {VDD} 5.5n 20p 20p 3.105n 6.25n)
+vfb{copy} fb{copy} 0 {pwl(*fb, high=peak)}
+vup{copy} up{copy} 0 {pwl(*up)}
+vdn{copy} dn{copy} 0 {pwl(*dn)}
+rload{copy} fb{copy} 0 1meg"""
+
+
+def run(folder, fb, up, dn, loaded=None, peak=VDD):
+    """Detector outputs as sources; fb, up and dn are (starts, widths), for the copy at the product's load and,
+    unless loaded gives its own, the same for the loaded copy, whose fb pulses reach peak. Returns the printed
+    figures."""
     deck = f"""* pfd pulse count
 vvdd vdd 0 {VDD}
-vref refd 0 pulse(0 {VDD} 5.5n 20p 20p 3.105n 6.25n)
-vfb fbd 0 {pwl(*fb)}
-vup upd 0 {pwl(*up)}
-vdn dnd 0 {pwl(*dn)}
-rload fbd 0 1meg
+{copy_sources("d", fb, up, dn)}
+{copy_sources("l", *(loaded or (fb, up, dn)), peak=peak)}
 .options method=trap
 .tran 1p 26n 0 5p
 .control
 set num_threads=1
 run
 let half = {VDD / 2}
-let t_pfd_ps = 350
+let t_pfd_ps = 400
 {pulse_count_lines()}
 .endc
 .end
@@ -61,13 +68,13 @@ def clean():
 
 def test_clean_pulses_pass(tmp_path):
     figures = run(tmp_path, *clean())
-    assert figures["ref_edges"] == pytest.approx(3)
-    assert figures["up_pulses"] == pytest.approx(3)
-    assert figures["dn_pulses"] == pytest.approx(3)
-    assert figures["up_width_ps"] == pytest.approx(450, abs=3)
-    assert figures["dn_width_ps"] == pytest.approx(450, abs=3)
-    assert figures["fb_pulse_ps"] == pytest.approx(320, abs=3)
-    assert figures["fb_ends_first"] == 1
+    assert figures["ref_edges_d"] == pytest.approx(3)
+    assert figures["up_pulses_d"] == pytest.approx(3)
+    assert figures["dn_pulses_d"] == pytest.approx(3)
+    assert figures["up_width_ps_d"] == pytest.approx(450, abs=3)
+    assert figures["dn_width_ps_d"] == pytest.approx(450, abs=3)
+    assert figures["fb_pulse_ps_d"] == pytest.approx(320, abs=3)
+    assert figures["fb_ends_first_d"] == 1
     assert figures["divider_pulse_ok"] == 1
 
 
@@ -75,7 +82,7 @@ def test_a_second_dn_pulse_fails(tmp_path):
     fb, up, dn = clean()
     dn = (dn[0][:3] + [14e-9] + dn[0][3:], dn[1] + [0.43e-9])
     figures = run(tmp_path, fb, up, dn)
-    assert figures["dn_pulses"] == pytest.approx(4)
+    assert figures["dn_pulses_d"] == pytest.approx(4)
     assert figures["divider_pulse_ok"] == 0
 
 
@@ -87,7 +94,7 @@ def test_a_pulse_that_outlasts_the_reset_fails(tmp_path, longer):
     else:
         dn = (dn[0], [5.43e-9, 0.43e-9, 0.43e-9, 1.0e-9, 0.43e-9])
     figures = run(tmp_path, fb, up, dn)
-    assert figures[f"{longer}_width_ps"] == pytest.approx((450 * 2 + 1020) / 3, abs=3)
+    assert figures[f"{longer}_width_ps_d"] == pytest.approx((450 * 2 + 1020) / 3, abs=3)
     assert figures["divider_pulse_ok"] == 0
 
 
@@ -95,13 +102,39 @@ def test_fb_that_outlasts_the_reset_is_reported(tmp_path):
     fb, up, dn = clean()
     fb = (fb[0], [0.7e-9] * 5)
     figures = run(tmp_path, fb, up, dn)
-    assert figures["fb_pulse_ps"] == pytest.approx(720, abs=3)
-    assert figures["fb_ends_first"] == 0
+    assert figures["fb_pulse_ps_d"] == pytest.approx(720, abs=3)
+    assert figures["fb_ends_first_d"] == 0
 
 
 def test_a_missing_fb_edge_gives_no_verdict(tmp_path):
     fb, up, dn = clean()
     fb = (fb[0][:2], fb[1][:2])
     figures = run(tmp_path, fb, up, dn)
-    assert "fb_pulse_ps" not in figures
+    assert "fb_pulse_ps_d" not in figures
     assert "divider_pulse_ok" not in figures
+
+
+def test_the_loaded_copy_is_judged_on_its_own(tmp_path):
+    fb, up, dn = clean()
+    extra = (dn[0][:3] + [14e-9] + dn[0][3:], dn[1] + [0.43e-9])
+    figures = run(tmp_path, fb, up, dn, loaded=(fb, up, extra))
+    assert figures["dn_pulses_l"] == pytest.approx(4)
+    assert figures["divider_pulse_ok_l"] == 0
+    assert figures["divider_pulse_ok_d"] == figures["divider_pulse_ok"] == 1
+    figures = run(tmp_path, fb, up, extra, loaded=(fb, up, dn))
+    assert figures["divider_pulse_ok_d"] == figures["divider_pulse_ok"] == 0
+    assert figures["divider_pulse_ok_l"] == 1
+
+
+def test_a_missing_fb_edge_of_the_loaded_copy_leaves_it_without_figures(tmp_path):
+    fb, up, dn = clean()
+    figures = run(tmp_path, fb, up, dn, loaded=((fb[0][:2], fb[1][:2]), up, dn))
+    assert figures["divider_pulse_ok"] == 1
+    assert "fb_pulse_ps_l" not in figures and "divider_pulse_ok_l" not in figures
+
+
+def test_peak_of_each_copy_at_the_detector_pin(tmp_path):
+    figures = run(tmp_path, *clean(), peak=1.35)
+    assert figures["fb_peak_v_l"] == pytest.approx(1.35, abs=0.01)
+    assert figures["fb_peak_v_d"] == pytest.approx(VDD, abs=0.01)
+    assert figures["fb_pulse_ps_l"] < figures["fb_pulse_ps_d"]

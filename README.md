@@ -31,9 +31,11 @@ Every figure below comes from the whole `signoff run` of commit 16cf1e8 on a cle
 | Idn/Iup at code 4 against 1 + 2·t_inv/t_PFD, in trim steps | ±0.5 at tt (project row) | 0.010 | | | bench `trim`, ideal bias |
 | Pump t_PFD, t_inv | | 308.4, 47.9 ps | 401.3, 62.0 ps | 237.3, 34.0 ps | bench `pump` |
 | Pump static offset at code 4 | | +26.6 ps | +61.6 ps | +11.9 ps | bench `pump` |
+| Pump charge into out between the pulses and the next reference edge | | +25.5 fC | +14.8 fC | +33.2 fC | bench `pump` (scratch runs after commit 68e2ba2, `doc/ratioed_pump.rst`) |
 | Detector overlap pulse t_PFD | | 298.3 ps | 385.4 ps | 231.8 ps | bench `pfd` |
 | `wide` with feedback 500 ps late, 80 ps late | 1, 0 | 1, 0 | 1, 0 | 1, 0 | bench `pfd` |
 | One UP and one DN pulse a cycle with the divider's pulse | 1 | 1 | 1 | 1 | bench `pfd_divider` |
+| The same with 90 fF on fb, and fb's peak at the detector pin | 1 (project row) | 1, 1.79 V | 1, 1.60 V | 1, 1.91 V | bench `pfd_divider`, loaded copy (scratch runs after commit 7d2bca5, `doc/pfd.rst`) |
 | Lowest and highest frequency reached | ≤ 4.80, ≥ 4.96 GHz | 4.465, 5.353 | 4.363, 5.298 | 4.548, 5.357 | bench `vco` |
 | Smallest overlap of adjacent bands | > 0 % of a step | 149 | 109 | 179 | bench `vco` |
 | Kvco over the reach of the lock bands | 100 to 150 MHz/V (project row) | 117.8 to 141.0 | 112.4 to 135.8 | 113.7 to 139.0 | bench `vco` |
