@@ -202,7 +202,8 @@ The figures in this section were taken on the schematic at the earlier sizes, be
 The divider's pulse ends before UP and DN at every corner, by 357 ps at tt, 616 ps at ss and 189 ps at ff, and UP and DN give one pulse a cycle, 9 to 22 ps longer than t_PFD. That deck took about 5 CPU minutes a corner on the schematic (``time`` of the ``signoff sim`` command, 4.8 to 5.0 minutes at tt and ss), against 75 s before the fourth copy was added. The supply power of the detector and the pump together, 391 µW at tt, is measured by the pump bench (see the ratioed pump note).
 
 With the loaded copy (bench ``pfd_divider`` at each corner, detector and pump extracted, scratch runs of the tree
-after commit 7d2bca5 with the copy added) the divider's pulse at the detector pin reads:
+after commit 7d2bca5 with the copy added, and the whole CI run of commit 797c630, which printed the same) the
+divider's pulse at the detector pin reads:
 
 .. list-table:: Divider pulse at the detector pin, own load and 90 fF
    :header-rows: 1

@@ -163,7 +163,8 @@ The pump bench prints ``tail_fc``, the charge into out from 0.2 ns after the lat
 current taken to end t_inv after its logic pulse) to the next reference edge, in the last cycle of the aligned
 settling stretch, and ``tail_window_ns``, the length of that window. On the drawn pump it reads 25.5, 14.8 and
 33.2 fC at tt, ss and ff, over windows of 5.20, 4.94 and 5.38 ns (bench ``pump`` at each corner, detector and pump
-extracted, scratch runs of the tree after commit 68e2ba2 with this figure added). At tt the current into out is
+extracted, scratch runs of the tree after commit 68e2ba2 with this figure added, and the whole CI run of commit 797c630,
+which printed the same). At tt the current into out is
 9.6 µA 0.5 ns after the pulses, 7.6 µA after 2 ns and still 3.1 µA at the next reference edge. That current is the
 charge held on the switched inner nodes of the source-switched mirrors flowing out between pulses, and it is why
 vctrl dips at each pulse and climbs over the rest of the cycle. No row judges the figure yet.

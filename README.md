@@ -20,7 +20,7 @@ The detector (`jelra_pfd`) and the pump with its trim (`jelra_cp`) are drawn (`l
 
 The corners are those of the limits file: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low). Model figures come from the behavioural loop fitted at that corner on the oscillator, pump and filter runs that the bench itself makes at that corner (`doc/model.rst`), and the jitter is an estimate. Rows that have no figure yet stand in `signoff/pending`.
 
-Every figure below comes from the whole `signoff run` of commit 16cf1e8 on a clean clone (`.ci/run`, empty HOME, alone on an 8-core machine), read from its bench logs and reports, except the matched-pump spur, whose runs outside CI are those of `doc/ratioed_pump.rst`. The detector and the pump are extracted in every bench that uses them, with their parallel transistors merged (`doc/layout.rst`), and every transient starts the detector idle (`doc/pfd.rst`). The other cells are schematic. Every bench fits what it uses at its own corner, and no result is stored between runs. The run ended SIGNOFF PASS for `jelra` (40 of 40 rows, all four faults caught) and for `jelra_pump`, and took 1794 s of wall time and 9106 CPU seconds (`ci cpu time`), inside the 12,000 aimed at. Whole runs before the merged netlists took 11,588 to 15,113 CPU seconds and 2484 to 2820 s (commits 9610f6d, e07e23d, 1b1bc12, 8a2d645 and af017f5), because the extracted pump's 302 transistors, each unit of its arrays simulated on its own, dominated every deck that holds it (`doc/simulator_options.rst`). Model figures are the behavioural loop's, and the jitter is an estimate. The jitter and the power at ss and ff are printed and not judged, because their rows hold at typical.
+Every figure below comes from the whole `signoff run` of commit 16cf1e8 on a clean clone (`.ci/run`, empty HOME, alone on an 8-core machine), read from its bench logs and reports, except the matched-pump spur, whose runs outside CI are those of `doc/ratioed_pump.rst`. The detector and the pump are extracted in every bench that uses them, with their parallel transistors merged (`doc/layout.rst`), and every transient starts the detector idle (`doc/pfd.rst`). The other cells are schematic. Every bench fits what it uses at its own corner, and no result is stored between runs. The run ended SIGNOFF PASS for `jelra` (40 of 40 rows, all four faults caught) and for `jelra_pump`, and took 1794 s of wall time and 9106 CPU seconds (`ci cpu time`), inside the 12,000 aimed at. The whole run of commit 797c630, which adds the pump's charge between pulses and the loaded divider copy, passed the same way (41 of 41 rows) in 1941 s and 10,088 CPU seconds, over the 30 minutes aimed at (`loop-time` in `signoff/pending`), and its two new figures are those below. Whole runs before the merged netlists took 11,588 to 15,113 CPU seconds and 2484 to 2820 s (commits 9610f6d, e07e23d, 1b1bc12, 8a2d645 and af017f5), because the extracted pump's 302 transistors, each unit of its arrays simulated on its own, dominated every deck that holds it (`doc/simulator_options.rst`). Model figures are the behavioural loop's, and the jitter is an estimate. The jitter and the power at ss and ff are printed and not judged, because their rows hold at typical.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -31,11 +31,11 @@ Every figure below comes from the whole `signoff run` of commit 16cf1e8 on a cle
 | Idn/Iup at code 4 against 1 + 2·t_inv/t_PFD, in trim steps | ±0.5 at tt (project row) | 0.010 | | | bench `trim`, ideal bias |
 | Pump t_PFD, t_inv | | 308.4, 47.9 ps | 401.3, 62.0 ps | 237.3, 34.0 ps | bench `pump` |
 | Pump static offset at code 4 | | +26.6 ps | +61.6 ps | +11.9 ps | bench `pump` |
-| Pump charge into out between the pulses and the next reference edge | | +25.5 fC | +14.8 fC | +33.2 fC | bench `pump` (scratch runs after commit 68e2ba2, `doc/ratioed_pump.rst`) |
+| Pump charge into out between the pulses and the next reference edge | | +25.5 fC | +14.8 fC | +33.2 fC | bench `pump` (run of 797c630, `doc/ratioed_pump.rst`) |
 | Detector overlap pulse t_PFD | | 298.3 ps | 385.4 ps | 231.8 ps | bench `pfd` |
 | `wide` with feedback 500 ps late, 80 ps late | 1, 0 | 1, 0 | 1, 0 | 1, 0 | bench `pfd` |
 | One UP and one DN pulse a cycle with the divider's pulse | 1 | 1 | 1 | 1 | bench `pfd_divider` |
-| The same with 90 fF on fb, and fb's peak at the detector pin | 1 (project row) | 1, 1.79 V | 1, 1.60 V | 1, 1.91 V | bench `pfd_divider`, loaded copy (scratch runs after commit 7d2bca5, `doc/pfd.rst`) |
+| The same with 90 fF on fb, and fb's peak at the detector pin | 1 (project row) | 1, 1.79 V | 1, 1.60 V | 1, 1.91 V | bench `pfd_divider`, loaded copy (run of 797c630, `doc/pfd.rst`) |
 | Lowest and highest frequency reached | ≤ 4.80, ≥ 4.96 GHz | 4.465, 5.353 | 4.363, 5.298 | 4.548, 5.357 | bench `vco` |
 | Smallest overlap of adjacent bands | > 0 % of a step | 149 | 109 | 179 | bench `vco` |
 | Kvco over the reach of the lock bands | 100 to 150 MHz/V (project row) | 117.8 to 141.0 | 112.4 to 135.8 | 113.7 to 139.0 | bench `vco` |
