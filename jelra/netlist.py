@@ -71,13 +71,13 @@ def merged_line(key, name, members):
 
 def merge(text):
     """The netlist with the parallel transistors of each subcircuit merged, each where its first unit stood."""
-    out, groups, order = [], None, None
+    out, groups = [], None
     for line in logical_lines(text):
         word = line.split()[0].lower() if line.split() else ""
         if word == ".subckt":
             if groups is not None:
                 raise ValueError(f"a subcircuit opens inside another: {line!r}")
-            groups, order = {}, []
+            groups = {}
             out.append(line)
             continue
         if word == ".ends":

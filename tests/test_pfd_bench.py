@@ -45,7 +45,7 @@ vvdd vdd 0 {VDD}
 set num_threads=1
 run
 let half = {VDD / 2}
-let t_pfd_ps = 400
+let t_pfd_ps = 350
 {pulse_count_lines()}
 .endc
 .end
@@ -57,12 +57,13 @@ let t_pfd_ps = 400
 
 
 def clean():
-    """A start-up fb edge at 0.5 ns, then fb aligned with the reference, 300 ps wide; 430 ps detector pulses."""
+    """A start-up fb edge at 0.5 ns, then fb aligned with the reference, 300 ps wide; 400 ps detector pulses,
+    420 ps at half supply against the harness's 450 ps limit."""
     fb = ([0.5e-9] + ALIGNED, [0.3e-9] * 5)
-    up = ([edge + 0.1e-9 for edge in ALIGNED], [0.43e-9] * 4)
+    up = ([edge + 0.1e-9 for edge in ALIGNED], [0.40e-9] * 4)
 
     # the dn pulse of the start-up edge lasts until the first reference edge
-    dn = ([0.6e-9] + [edge + 0.1e-9 for edge in ALIGNED], [5.43e-9] + [0.43e-9] * 4)
+    dn = ([0.6e-9] + [edge + 0.1e-9 for edge in ALIGNED], [5.40e-9] + [0.40e-9] * 4)
     return fb, up, dn
 
 
@@ -71,8 +72,8 @@ def test_clean_pulses_pass(tmp_path):
     assert figures["ref_edges_d"] == pytest.approx(3)
     assert figures["up_pulses_d"] == pytest.approx(3)
     assert figures["dn_pulses_d"] == pytest.approx(3)
-    assert figures["up_width_ps_d"] == pytest.approx(450, abs=3)
-    assert figures["dn_width_ps_d"] == pytest.approx(450, abs=3)
+    assert figures["up_width_ps_d"] == pytest.approx(420, abs=3)
+    assert figures["dn_width_ps_d"] == pytest.approx(420, abs=3)
     assert figures["fb_pulse_ps_d"] == pytest.approx(320, abs=3)
     assert figures["fb_ends_first_d"] == 1
     assert figures["divider_pulse_ok"] == 1
@@ -80,7 +81,7 @@ def test_clean_pulses_pass(tmp_path):
 
 def test_a_second_dn_pulse_fails(tmp_path):
     fb, up, dn = clean()
-    dn = (dn[0][:3] + [14e-9] + dn[0][3:], dn[1] + [0.43e-9])
+    dn = (dn[0][:3] + [14e-9] + dn[0][3:], dn[1] + [0.40e-9])
     figures = run(tmp_path, fb, up, dn)
     assert figures["dn_pulses_d"] == pytest.approx(4)
     assert figures["divider_pulse_ok"] == 0
@@ -90,11 +91,11 @@ def test_a_second_dn_pulse_fails(tmp_path):
 def test_a_pulse_that_outlasts_the_reset_fails(tmp_path, longer):
     fb, up, dn = clean()
     if longer == "up":
-        up = (up[0], [0.43e-9, 0.43e-9, 1.0e-9, 0.43e-9])
+        up = (up[0], [0.40e-9, 0.40e-9, 1.0e-9, 0.40e-9])
     else:
-        dn = (dn[0], [5.43e-9, 0.43e-9, 0.43e-9, 1.0e-9, 0.43e-9])
+        dn = (dn[0], [5.40e-9, 0.40e-9, 0.40e-9, 1.0e-9, 0.40e-9])
     figures = run(tmp_path, fb, up, dn)
-    assert figures[f"{longer}_width_ps_d"] == pytest.approx((450 * 2 + 1020) / 3, abs=3)
+    assert figures[f"{longer}_width_ps_d"] == pytest.approx((420 * 2 + 1020) / 3, abs=3)
     assert figures["divider_pulse_ok"] == 0
 
 
@@ -116,7 +117,7 @@ def test_a_missing_fb_edge_gives_no_verdict(tmp_path):
 
 def test_the_loaded_copy_is_judged_on_its_own(tmp_path):
     fb, up, dn = clean()
-    extra = (dn[0][:3] + [14e-9] + dn[0][3:], dn[1] + [0.43e-9])
+    extra = (dn[0][:3] + [14e-9] + dn[0][3:], dn[1] + [0.40e-9])
     figures = run(tmp_path, fb, up, dn, loaded=(fb, up, extra))
     assert figures["dn_pulses_l"] == pytest.approx(4)
     assert figures["divider_pulse_ok_l"] == 0

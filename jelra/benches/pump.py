@@ -9,7 +9,7 @@ from jelra.characterise.pump import (HOLD_CYCLES, LOCK_DELAYS, LOCK_POINT_CYCLES
                                      NAMES, NOMINAL_CODE, PERIOD, PSS_BOUND, REPORTED_CYCLES, VMID, best_trim,
                                      charge_gain, cycle_charges, edge_times, feedback_shape, finer_delays, hold_deck,
                                      periodic, pulse_width, ratio_error_steps, ratio_target, settling_residual,
-                                     spread_pct, static, tail_charge, wider_delays, zero_crossing)
+                                     spread_pct, static, wider_delays, zero_crossing)
 
 
 def main():
@@ -24,10 +24,6 @@ def main():
         points = [(VMID, delay) for delay in LOCK_DELAYS]
         result = periodic(corner, folder / "periodic", shape, points, (NOMINAL_CODE,), LOCK_SETTLE_CYCLES,
                           LOCK_POINT_CYCLES)
-        aligned_run = spice.read_wrdata(folder / "periodic" / f"code{NOMINAL_CODE}.dat", NAMES)
-        tail, tail_window = tail_charge(aligned_run["time"], aligned_run["i(vout)"], aligned_run["v(up)"],
-                                        aligned_run["v(dn)"], aligned_run["v(ref)"], corner.vdd / 2,
-                                        result["t_inv"], result["aligned_after"])
         _, hold_cpu = spice.run(hold_deck(corner, shape), folder / "hold", "hold")
         held = spice.read_wrdata(folder / "hold" / "hold.dat", NAMES)
         hold_leak = cycle_charges(held["time"], held["i(vout)"], HOLD_CYCLES, 1)[0] / PERIOD
@@ -78,8 +74,8 @@ def main():
     print(f"pss_step_fc = {step * 1e15:.4f}")
     print(f"pss_bound_fc = {PSS_BOUND * 1e15:.4f}")
     print(f"pss_residual_ps = {-residual / gain * 1e12:.2f}")
-    print(f"tail_fc = {tail * 1e15:.4f}")
-    print(f"tail_window_ns = {tail_window * 1e9:.3f}")
+    print(f"tail_fc = {result['tail'] * 1e15:.4f}")
+    print(f"tail_window_ns = {result['tail_window'] * 1e9:.3f}")
     with open(folder / "convergence.txt", "w") as log:
         print("cycle  charge_fc  offset_ps", file=log)
         for cycle, value in enumerate(history, start=1):

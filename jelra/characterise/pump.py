@@ -636,9 +636,11 @@ def periodic(corner, folder, shape, points, codes, settle=SETTLE_CYCLES, each=PO
         if code == codes[0]:
             first, cycles = spans[0]
             after = START + (first + cycles - 1.25) * PERIOD
-            result["aligned_after"] = after
             result["t_pfd"] = overlap(data["time"], data["v(up)"], data["v(dn)"], level, after)
             result["t_inv"] = inverter_delay(data["time"], data["v(up)"], data["v(xcp.upb)"], level, after)
+            result["tail"], result["tail_window"] = tail_charge(data["time"], data["i(vout)"], data["v(up)"],
+                                                                data["v(dn)"], data["v(ref)"], level,
+                                                                result["t_inv"], after)
             window = START + (first + cycles - 1.5) * PERIOD
             result["power"] = -corner.vdd * charge(data["time"], data["i(vcore)"], window, window + PERIOD) / PERIOD
     skew = result["lag"] - np.array([delay for _, delay in points])
