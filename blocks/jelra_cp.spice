@@ -66,25 +66,25 @@ xmpcas upc ib pt vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 
 
 * down sink, always on
 * the unit width (1.12 um against 1 um in the reference) sets idn/iup at 0.9 V
-xmncs nt vbn vss vss sky130_fd_pr__nfet_01v8 w=1.13 l=0.5 ad=0.3277 as=0.3277 pd=2.84 ps=2.84 m=36 $ 36 units, 0.9 of idn
-xmncas dnc vbnc nt vss sky130_fd_pr__nfet_01v8 w=1.13 l=0.5 ad=0.3277 as=0.3277 pd=2.84 ps=2.84 m=36 $ 36 units, 0.9 of idn
+xmncs nt vbn vss vss sky130_fd_pr__nfet_01v8 w=1.16 l=0.5 ad=0.3364 as=0.3364 pd=2.9 ps=2.9 m=36 $ 36 units, 0.9 of idn
+xmncas dnc vbnc nt vss sky130_fd_pr__nfet_01v8 w=1.16 l=0.5 ad=0.3364 as=0.3364 pd=2.9 ps=2.9 m=36 $ 36 units, 0.9 of idn
 
 * trim legs, each on or off with its bit and steered with the sink
 xtl0n vbnc trim0 gate0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum size
 xtl0p vbnc trimb0 gate0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, minimum size
 xmlo0 gate0 trimb0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ grounds the leg cascode when the bit is low
-xmls0 lt0 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.13 l=0.5 ad=0.3277 as=0.3277 pd=2.84 ps=2.84 $ one unit, 2.5 percent of idn
-xmlc0 dnc gate0 lt0 vss sky130_fd_pr__nfet_01v8 w=1.13 l=0.5 ad=0.3277 as=0.3277 pd=2.84 ps=2.84 $ one unit, 2.5 percent of idn
+xmls0 lt0 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.16 l=0.5 ad=0.3364 as=0.3364 pd=2.9 ps=2.9 $ one unit, 2.5 percent of idn
+xmlc0 dnc gate0 lt0 vss sky130_fd_pr__nfet_01v8 w=1.16 l=0.5 ad=0.3364 as=0.3364 pd=2.9 ps=2.9 $ one unit, 2.5 percent of idn
 xtl1n vbnc trim1 gate1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum size
 xtl1p vbnc trimb1 gate1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, minimum size
 xmlo1 gate1 trimb1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ grounds the leg cascode when the bit is low
-xmls1 lt1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.13 l=0.5 ad=0.3277 as=0.3277 pd=2.84 ps=2.84 m=2 $ two units, 5 percent of idn
-xmlc1 dnc gate1 lt1 vss sky130_fd_pr__nfet_01v8 w=1.13 l=0.5 ad=0.3277 as=0.3277 pd=2.84 ps=2.84 m=2 $ two units, 5 percent of idn
+xmls1 lt1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.16 l=0.5 ad=0.3364 as=0.3364 pd=2.9 ps=2.9 m=2 $ two units, 5 percent of idn
+xmlc1 dnc gate1 lt1 vss sky130_fd_pr__nfet_01v8 w=1.16 l=0.5 ad=0.3364 as=0.3364 pd=2.9 ps=2.9 m=2 $ two units, 5 percent of idn
 xtl2n vbnc trim2 gate2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum size
 xtl2p vbnc trimb2 gate2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, minimum size
 xmlo2 gate2 trimb2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ grounds the leg cascode when the bit is low
-xmls2 lt2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.13 l=0.5 ad=0.3277 as=0.3277 pd=2.84 ps=2.84 m=4 $ four units, 10 percent of idn
-xmlc2 dnc gate2 lt2 vss sky130_fd_pr__nfet_01v8 w=1.13 l=0.5 ad=0.3277 as=0.3277 pd=2.84 ps=2.84 m=4 $ four units, 10 percent of idn
+xmls2 lt2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.16 l=0.5 ad=0.3364 as=0.3364 pd=2.9 ps=2.9 m=4 $ four units, 10 percent of idn
+xmlc2 dnc gate2 lt2 vss sky130_fd_pr__nfet_01v8 w=1.16 l=0.5 ad=0.3364 as=0.3364 pd=2.9 ps=2.9 m=4 $ four units, 10 percent of idn
 
 * steering pairs
 xsuo out upout upc vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 20 mV at 100 uA keeps the source cascode saturated at 1.45 V
@@ -98,7 +98,7 @@ xsdd dump dndump dnc vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6
 * through mirrors, because near the top of the window its drains sit above the level the output stage needs.
 xbna bna dump bnt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, conducts from about 0.55 V at ss cold
 xbnb bnb out bnt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xbna
-xbnt bnt vbn vss vss sky130_fd_pr__nfet_01v8 w=1.13 l=0.5 ad=0.3277 as=0.3277 pd=2.84 ps=2.84 m=2 $ two sink units, about 7 uA
+xbnt bnt vbn vss vss sky130_fd_pr__nfet_01v8 w=1.16 l=0.5 ad=0.3364 as=0.3364 pd=2.9 ps=2.9 m=2 $ two sink units, about 7 uA
 xbla bna bna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, keeps the pair's drains above its sources at 1.45 V
 xblb bnb bnb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xbla
 xbca bx bna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copies the dump side into the summing node
