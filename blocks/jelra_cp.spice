@@ -65,7 +65,7 @@ xmpcs pt vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 
 xmpcas upc ib pt vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=16 $ four times the reference cascode
 
 * down sink, always on
-* the unit width (1.12 um against 1 um in the reference) sets idn/iup at 0.9 V
+* the unit width (1.16 um against 1 um in the reference) sets idn/iup at 0.9 V
 xmncs nt vbn vss vss sky130_fd_pr__nfet_01v8 w=1.16 l=0.5 ad=0.3364 as=0.3364 pd=2.9 ps=2.9 m=36 $ 36 units, 0.9 of idn
 xmncas dnc vbnc nt vss sky130_fd_pr__nfet_01v8 w=1.16 l=0.5 ad=0.3364 as=0.3364 pd=2.9 ps=2.9 m=36 $ 36 units, 0.9 of idn
 
