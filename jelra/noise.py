@@ -41,9 +41,12 @@ EDGE = 50e-12
 OFFSET = 5e-12
 HIGH_BAND = (5e9, 3e10)
 
-SOURCES = ("vco", "pump", "bias", "r1", "pfd", "divider")
-LABELS = {"vco": "oscillator", "pump": "pump", "bias": "pump bias", "r1": "R1",
+SOURCES = ("vco", "pump", "bias", "dump", "r1", "pfd", "divider")
+LABELS = {"vco": "oscillator", "pump": "pump", "bias": "pump bias", "dump": "dump buffer", "r1": "R1",
           "pfd": "detector and reference buffer", "divider": "divider"}
+
+# the steering pairs' common nodes, read as the capacitance that the pairs add to out when they steer there
+STEERING_PROBE = 1e6
 
 
 class NoiseError(ValueError):
@@ -108,6 +111,26 @@ def switched_noise(duty, band_density, harmonic_density):
     rest = duty - duty ** 2 - 2 * np.sum(weights)
     folded = 2 * np.sum(weights * harmonic_density) + max(rest, 0.0) * harmonic_density[-1]
     return duty ** 2 * band_density + folded
+
+
+def steering_capacitance(on, off, frequency=STEERING_PROBE):
+    """Capacitance that the steering pairs add to out when they steer there, from the imaginary parts of the ac
+    currents through the source on out with both pairs steered to out (on) and to dump (off)."""
+    if not (math.isfinite(on) and math.isfinite(off)) or frequency <= 0:
+        raise NoiseError("the steering probe currents must be finite at a positive frequency")
+    capacitance = (off - on) / (2 * np.pi * frequency)
+    if capacitance <= 0:
+        raise NoiseError(f"a pair steered to out adds {capacitance:.3e} F to it, not a positive capacitance")
+    return float(capacitance)
+
+
+def sampled_charge_noise(capacitance, voltage_density, rate=FREF):
+    """One-sided current PSD at low offsets of the charge that the steering pairs move into out once a cycle,
+    their common nodes' capacitance times the dump node's error; the error's bandwidth lies below rate / 2."""
+    voltage_density = np.asarray(voltage_density, dtype=float)
+    if not capacitance > 0 or not np.all(np.isfinite(voltage_density)) or np.any(voltage_density < 0):
+        raise NoiseError("the dump noise needs a positive capacitance and a non-negative density")
+    return (capacitance * rate) ** 2 * voltage_density
 
 
 def edge_phase_noise(sigma, rate=FREF):
@@ -381,15 +404,27 @@ def pump_deck(corner, band, harmonics):
              f"voutalone outalone 0 {VCTRL}", "hsensealone sensealone 0 voutalone 1",
              "xcpalone vdd 0 ibalone up dn hold midalone trim0 trim1 trim2 outalone jelra_cp",
              f"vfilter ctrl 0 {VCTRL}", "hsensefilter sensefilter 0 vfilter 1", "xlpf ctrl 0 jelra_lpf",
-             "vinput input 0 dc 0 ac 1", "rinput input 0 1k",
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+             "vinput input 0 dc 0 ac 1", "rinput input 0 1k"]
+
+    # dump buffer at the lock bias, both currents on dump, and the pairs' common nodes seen from out
+    for name, up, down in (("buffer", "0", "0"), ("on", "up", "dn"), ("off", "0", "0")):
+        source = f"dc {VCTRL} ac 1" if name != "buffer" else f"{VCTRL}"
+        lines += [f"iref{name} ib{name} 0 {PUMP_REFERENCE}", f"vmid{name} mid{name} 0 {VCTRL}",
+                  f"vout{name} out{name} 0 {source}",
+                  f"xcp{name} vdd 0 ib{name} {up} {down} hold mid{name} trim0 trim1 trim2 out{name} jelra_cp"]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for name in ("sense", "sensealone"):
         lines += [f"noise v({name}) vinput dec 10 {low / 2:.3e} {high * 2:.3e}", "setplot noise1",
                   f"wrdata {name}_band.txt onoise_spectrum", "destroy all",
                   f"noise v({name}) vinput lin {harmonics} {FREF:.6e} {harmonics * FREF:.6e}", "setplot noise1",
                   f"wrdata {name}_harmonics.txt onoise_spectrum", "destroy all"]
     lines += ["noise v(sensefilter) vinput dec 1 1e8 1e9", "setplot noise1",
-              "wrdata filter.txt onoise_spectrum", "destroy all", ".endc"]
+              "wrdata filter.txt onoise_spectrum", "destroy all",
+              f"noise v(xcpbuffer.dump) vinput dec 10 {low / 2:.3e} {high * 2:.3e}", "setplot noise1",
+              "wrdata dump_band.txt onoise_spectrum", "destroy all",
+              f"ac lin 1 {STEERING_PROBE:.3e} {STEERING_PROBE:.3e}",
+              "let steer_on = imag(i(vouton))", "let steer_off = imag(i(voutoff))",
+              "print steer_on", "print steer_off", ".endc"]
     return "\n".join(lines) + "\n"
 
 
@@ -570,7 +605,7 @@ def budget(corner, folder, loop, lock=None):
     bound = bound[:-1] / (2 * (2 * np.pi * frequency) ** 2) * oscillator_transfer(loop, frequency)
 
     # pump, bias and filter
-    _, cpu["pump"] = spice.run(pump_deck(corner, BAND, ALIASES), folder / "pump", "pump")
+    text, cpu["pump"] = spice.run(pump_deck(corner, BAND, ALIASES), folder / "pump", "pump")
     pump_folder = folder / "pump"
     known, together = read_spectrum(pump_folder / "sense_band.txt")
     _, alone = read_spectrum(pump_folder / "sensealone_band.txt")
@@ -579,6 +614,9 @@ def budget(corner, folder, loop, lock=None):
     if harmonic_frequency.size != ALIASES:
         raise NoiseError(f"{harmonic_frequency.size} pump harmonics read, {ALIASES} asked for")
     _, filter_current = read_spectrum(pump_folder / "filter.txt")
+    dump_known, dump_voltage = read_spectrum(pump_folder / "dump_band.txt")
+    probes = spice.measures(text, ["steer_on", "steer_off"])
+    common = steering_capacitance(probes["steer_on"], probes["steer_off"])
     overlap, slew, cpu["detector_timing"] = detector_timing(corner, folder / "detector")
     duty = overlap / (1 / FREF)
     pump_band = _loglog(frequency, known, alone)
@@ -588,7 +626,9 @@ def budget(corner, folder, loop, lock=None):
     reference = reference_transfer(loop, frequency)
     ssb = {"vco": free_running * oscillator_transfer(loop, frequency),
            "pump": switched_noise(duty, pump_band, alone_harmonics) * current_to_phase * reference / 2,
-           "bias": switched_noise(duty, bias_band, bias_harmonics) * current_to_phase * reference / 2}
+           "bias": switched_noise(duty, bias_band, bias_harmonics) * current_to_phase * reference / 2,
+           "dump": sampled_charge_noise(common, _loglog(frequency, dump_known, dump_voltage))
+           * current_to_phase * reference / 2}
     resistor_voltage = filter_current[-1] * loop.r1 ** 2
     ssb["r1"] = resistor_voltage * resistor_transfer(loop, frequency) / 2
 
@@ -620,6 +660,7 @@ def budget(corner, folder, loop, lock=None):
         "vco_period_ps": period * 1e12,
         "t_pfd_ps": overlap * 1e12,
         "pump_duty": duty,
+        "steering_common_ff": common * 1e15,
         "buffer_slew_v_per_ns": slew * 1e-9,
         "stage_jitter_fs": stage * 1e15,
         "noise_cpu_s": sum(cpu.values()),

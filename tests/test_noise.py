@@ -95,6 +95,33 @@ def test_a_duty_outside_the_cycle_fails(duty):
         noise.window_weights(duty)
 
 
+def test_steering_capacitance_of_a_known_load():
+    omega = 2 * math.pi * noise.STEERING_PROBE
+    # a source driving a capacitor reads a negative imaginary current; steering adds 40 fF to the 13 fF of out
+    off, on = -omega * 13e-15, -omega * 53e-15
+    assert noise.steering_capacitance(on, off) == pytest.approx(40e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("on, off", [(-1e-8, -2e-8), (float("nan"), -1e-8), (-2e-8, float("inf"))])
+def test_swapped_or_garbled_steering_probes_fail(on, off):
+    with pytest.raises(noise.NoiseError):
+        noise.steering_capacitance(on, off)
+
+
+def test_sampled_charge_noise_scales_with_capacitance_and_rate():
+    density = np.array([1e-14, 4e-14])
+    current = noise.sampled_charge_noise(40e-15, density)
+    assert current == pytest.approx((40e-15 * noise.FREF) ** 2 * density, rel=1e-12)
+    assert noise.sampled_charge_noise(80e-15, density) == pytest.approx(4 * current, rel=1e-12)
+    assert noise.sampled_charge_noise(40e-15, density, 2 * noise.FREF) == pytest.approx(4 * current, rel=1e-12)
+
+
+@pytest.mark.parametrize("capacitance, density", [(0.0, [1e-14]), (40e-15, [-1e-14]), (40e-15, [float("nan")])])
+def test_garbled_dump_noise_inputs_fail(capacitance, density):
+    with pytest.raises(noise.NoiseError):
+        noise.sampled_charge_noise(capacitance, density)
+
+
 def test_edge_phase_noise_integrates_back_to_the_edge_error():
     sigma = 200e-15
     density = noise.edge_phase_noise(sigma)
@@ -227,7 +254,8 @@ def test_table_and_plot_are_written(tmp_path):
     noise.plot(tmp_path / "phase_noise.png", frequency, ssb, total, "test")
     rows = (tmp_path / "phase_noise.csv").read_text().splitlines()
     assert rows[0].split(",")[-1] == "total_dbc_hz"
-    assert float(rows[1].split(",")[-1]) == pytest.approx(10 * math.log10(21e-12), abs=0.01)
+    assert float(rows[1].split(",")[-1]) == pytest.approx(10 * math.log10(1e-12 * sum(range(1, len(noise.SOURCES) + 1))),
+                                                            abs=0.01)
     assert (tmp_path / "phase_noise.png").stat().st_size > 1000
 
 
