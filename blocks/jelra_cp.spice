@@ -14,7 +14,7 @@ xitrim2p trimb2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 * up gate
 * this nand is the one inversion between the detector and the up pair, so its delay is t_inv and the
 * down mirror ratio depends on it. resize it only together with the ratio.
-xgupn0 upb up gups0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ t_inv into the two stage inputs
+xgupn0 upb up gups0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ t_inv into the two stage inputs, about 15 ps
 xgupn1 gups0 holdb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ static gate, wide so the stack is set by xgupn0
 xgupp0 upb up vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ rising upb as fast as the falling one
 xgupp1 upb holdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, minimum size, only holds the pair on dump
@@ -32,11 +32,13 @@ xudn updump upt vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 xudp updump upt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rises as fast as xudn falls
 
 * down pair drive
-* the same two stages as the up pair, the last ones gated by hold so that hold steers the sink to dump.
-xdai dna dn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ first stage, out side
+* the same two stages as the up pair, the last ones gated by hold so that hold steers the sink to dump. the
+* first stage is weaker than the up pair's, because the pmos pair moves its current later than the nmos pair
+* and that lag would add to t_inv, by a share that grows at ff.
+xdai dna dn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ first stage, out side, half the up pair's
 xdaip dna dn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ first stage, out side
-xdtn dnt vdd dn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass gate, matches the first inverter
-xdtp dnt vss dn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass gate, matches the first inverter
+xdtn dnt vdd dn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass gate, minimum, matches the first inverter
+xdtp dnt vss dn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass gate, minimum, matches the first inverter
 xdop0 dno0 dna vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ nor, series pull-up as strong as the pull-down
 xdop1 dnout hold dno0 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ nor, series pull-up as strong as the pull-down
 xdon0 dnout dna vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ falls as fast as the nor rises
