@@ -7,10 +7,10 @@ import pytest
 
 from jelra import spice
 from jelra.benches import spur, spur_matched
-from jelra.benches.spur import (FREF, PERIOD, Balance, CodeResult, Plan, analyse, balance_script,
-                                best_code, code_deck, codes_to_run, cycle_currents, drift_faults, echoed,
-                                expected_delay, extrapolated, first_guess, placed_points, record_until, remove_drift,
-                                search, settled_current)
+from jelra.benches.spur import (FREF, PERIOD, Balance, CodeResult, Plan, Ripple, analyse, balance_figures,
+                                balance_script, batches, best_code, code_deck, cycle_currents, drift_faults, echoed,
+                                expected_delay, extrapolated, figures_of, filter_capacitance, first_guess,
+                                placed_points, record_until, remove_drift, search, settled_current)
 from jelra.measure.spur import ripple_amplitude, spur_dbc
 
 BLOCKS = Path(__file__).resolve().parent.parent / "blocks"
@@ -18,6 +18,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 KVCO = 120e6
 POINTS = 200
 CAPACITANCE = 32e-12
+ADMITTANCE = 5.26e-5 + 2j * np.pi * FREF * 2.4e-12
 
 
 def ripple(cycles, amplitude, slope=0.0, points=POINTS):
@@ -72,8 +73,9 @@ def test_short_or_garbled_vctrl_fails_the_drift():
         remove_drift(*ripple(12, 4e-3), 0.0, 8)
 
 
-def result(drift, spur_value=-55.0):
-    return CodeResult(spur_dbc=spur_value, amplitude=1e-3, drift=drift, balance=None, lag=0.0, net_charge=0.0, cpu=1.0)
+def result(drift, spur_value=-55.0, moment=100e-27):
+    return CodeResult(spur_dbc=spur_value, amplitude=1e-3, drift=drift, balance=None, lag=0.0, net_charge=0.0, cpu=1.0,
+                      moment=moment, vctrl_moment=moment)
 
 
 def test_drift_bound_of_one_femtocoulomb():
@@ -111,34 +113,67 @@ def spur_record(cycles=12, amplitude=2e-3, slope=0.0, lag=25e-12, current=1e-6, 
 
 def test_spur_run_record_gives_its_figures():
     data = spur_record(slope=0.3e-3 / PERIOD)
-    spur_value, amplitude, drift, lag, net = analyse(data, 1.8, 25e-12, KVCO, CAPACITANCE)
-    assert amplitude == pytest.approx(2e-3, rel=0.02)
-    assert spur_value == pytest.approx(spur_dbc(2e-3, KVCO, FREF), abs=0.2)
-    assert drift == pytest.approx(0.3e-3 * CAPACITANCE, rel=1e-3)
-    assert lag == pytest.approx(25e-12, abs=0.01e-12)
-    assert net == pytest.approx(1e-6 * PERIOD, rel=1e-6)
+    found = analyse(data, 1.8, 25e-12, KVCO, CAPACITANCE, ADMITTANCE)
+    assert found.amplitude * 1e3 == pytest.approx(2, rel=0.02)
+    assert found.spur_dbc == pytest.approx(spur_dbc(2e-3, KVCO, FREF), abs=0.2)
+    assert found.drift * 1e15 == pytest.approx(0.3e-3 * CAPACITANCE * 1e15, rel=1e-3)
+    assert found.lag * 1e12 == pytest.approx(25, abs=0.01)
+    assert found.net_charge * 1e15 == pytest.approx(1e-6 * PERIOD * 1e15, rel=1e-6)
+    # a constant current has no moment, while the sawtooth on vctrl has one
+    assert abs(found.moment) * 1e27 < 1e-3
+    assert abs(found.vctrl_moment) * 1e27 > 100
+
+
+def pump_record(lag, cycles=12, node=2.4e-12, t_inv=40e-12, t_pfd=300e-12, iup=100e-6):
+    """A spur run whose pump current is a pulse pair of zero net charge, UP from t_inv to t_inv + lag + t_PFD after
+    each reference edge at the pins and DN from lag to lag + t_PFD, into a capacitor of node farads."""
+    time = np.arange(cycles * 6250 + 1) * PERIOD / 6250
+    starts = 0.5e-9 + PERIOD * np.arange(cycles)
+    edges = starts + 0.5 * PERIOD / 6250
+    idn = iup * (lag + t_pfd) / t_pfd
+    current = (iup * pulses(time, edges + t_inv, lag + t_pfd, 1.0, ramp=2e-12)
+               - idn * pulses(time, edges + lag, t_pfd, 1.0, ramp=2e-12))
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))))
+    return {"time": time, "v(ref)": pulses(time, starts, PERIOD / 2, 1.8, ramp=1e-12),
+            "v(fb)": pulses(time, starts + lag, 350e-12, 1.8, ramp=1e-12), "v(vctrl)": 0.93 + charge / node,
+            "i(vsense)": current}, idn * t_pfd
+
+
+@pytest.mark.parametrize("lag", [20e-12, 140e-12])
+def test_pulse_pair_run_gives_its_moment_both_ways(lag):
+    data, q0 = pump_record(lag)
+    found = analyse(data, 1.8, lag, KVCO, CAPACITANCE, 2j * np.pi * FREF * 2.4e-12)
+    expected = q0 * (40e-12 - lag / 2) * 1e27
+    assert found.moment * 1e27 == pytest.approx(expected, rel=0.03)
+    assert found.vctrl_moment * 1e27 == pytest.approx(found.moment * 1e27, rel=3e-3)
+    assert found.net_charge * 1e15 == pytest.approx(0.0, abs=1e-3)
 
 
 def test_drift_left_in_would_move_the_ripple():
     data = spur_record(amplitude=0.5e-3, slope=0.3e-3 / PERIOD)
-    _, amplitude, *_ = analyse(data, 1.8, 25e-12, KVCO, CAPACITANCE)
-    assert amplitude == pytest.approx(0.5e-3, rel=2e-3)
+    found = analyse(data, 1.8, 25e-12, KVCO, CAPACITANCE, ADMITTANCE)
+    assert found.amplitude * 1e3 == pytest.approx(0.5, rel=2e-3)
     assert abs(ripple_amplitude(data["time"], data["v(vctrl)"], FREF, 8) - 0.5e-3) > 0.01 * 0.5e-3
 
 
 def test_feedback_off_its_balance_lag_fails():
     data = spur_record(lag=25e-12)
     with pytest.raises(ValueError):
-        analyse(data, 1.8, 26e-12, KVCO, CAPACITANCE)
+        analyse(data, 1.8, 26e-12, KVCO, CAPACITANCE, ADMITTANCE)
     with pytest.raises(ValueError):
-        analyse(data, 1.8, -25e-12, KVCO, CAPACITANCE)
+        analyse(data, 1.8, -25e-12, KVCO, CAPACITANCE, ADMITTANCE)
 
 
 def test_spur_run_record_without_edges_fails():
     data = spur_record()
     data["v(ref)"] = np.zeros_like(data["time"])
     with pytest.raises(ValueError):
-        analyse(data, 1.8, 25e-12, KVCO, CAPACITANCE)
+        analyse(data, 1.8, 25e-12, KVCO, CAPACITANCE, ADMITTANCE)
+
+
+def test_spur_run_record_without_admittance_fails():
+    with pytest.raises(ValueError):
+        analyse(spur_record(), 1.8, 25e-12, KVCO, CAPACITANCE, 0.0)
 
 
 def test_garbled_spur_run_file_fails():
@@ -152,9 +187,9 @@ def test_garbled_spur_run_file_fails():
 
 def test_spur_run_case_file():
     data = spice.read_wrdata(CASES / "spur_run.dat", spur.SPUR_NAMES)
-    spur_value, amplitude, drift, lag, net = analyse(data, 1.8, 25e-12, KVCO, CAPACITANCE)
-    assert amplitude == pytest.approx(2e-3, rel=0.02)
-    assert drift == pytest.approx(0.3e-3 * CAPACITANCE, rel=1e-3)
+    found = analyse(data, 1.8, 25e-12, KVCO, CAPACITANCE, ADMITTANCE)
+    assert found.amplitude * 1e3 == pytest.approx(2, rel=0.02)
+    assert found.drift * 1e15 == pytest.approx(0.3e-3 * CAPACITANCE * 1e15, rel=1e-3)
 
 
 # balance search
@@ -305,11 +340,13 @@ def fake_code_run(monkeypatch, log, charges, step=0.02e-15, stop=None):
     monkeypatch.setattr(spur.spice, "read_wrdata", lambda path, names: {
         name: np.linspace(0.0, end, 101) for name in names})
     monkeypatch.setattr(spur, "scan_points", lambda data, spans, delays, vdd: (np.asarray(charges), step, 0.1e-12))
-    monkeypatch.setattr(spur, "analyse", lambda data, vdd, lag, kvco, capacitance: (-51.0, 7e-3, -0.2e-15, lag, 0.0))
+    monkeypatch.setattr(spur, "analyse", lambda data, vdd, lag, kvco, capacitance, admittance: Ripple(
+        spur_dbc=-51.0, amplitude=7e-3, drift=-0.2e-15, lag=lag, net_charge=0.0, moment=300e-27, vctrl_moment=310e-27))
     monkeypatch.setattr(spur.np, "savetxt", lambda *args, **kwargs: None)
     return SimpleNamespace(corner=SimpleNamespace(name="tt", vdd=1.8, preamble=lambda *parents: "* models\n"),
                            shape=(np.array([0.0, 0.35e-9]), np.array([0.0, 0.0])),
-                           tuning=SimpleNamespace(vtune=0.93, ctune=0.9e-12, k1=123e6), load=-8e-9, capacitance=30e-12)
+                           tuning=SimpleNamespace(vtune=0.93, ctune=0.9e-12, k1=123e6), load=-8e-9, capacitance=30e-12,
+                           admittance=ADMITTANCE)
 
 
 def test_run_taken_within_the_bound_gives_its_result(monkeypatch):
@@ -321,6 +358,7 @@ def test_run_taken_within_the_bound_gives_its_result(monkeypatch):
     assert result.balance.delay == pytest.approx(25.9e-12)
     assert result.balance.lag == pytest.approx(26.0e-12)
     assert result.spur_dbc == -51.0
+    assert result.moment == 300e-27 and result.vctrl_moment == 310e-27
 
 
 def test_run_released_off_the_load_fails(monkeypatch):
@@ -368,7 +406,7 @@ def fake_runs(monkeypatch, balance, gain=0.1e-3, steps=3):
         for _ in range(steps):
             if abs(linear_charge(delays[-1], balance, gain)) <= spur.BALANCE_AIM:
                 return CodeResult(spur_dbc=-55.0, amplitude=1e-3, drift=0.0, balance=known(delays[-1]),
-                                  lag=delays[-1], net_charge=0.0, cpu=0.0), None, 100.0
+                                  lag=delays[-1], net_charge=0.0, cpu=0.0, moment=0.0, vctrl_moment=0.0), None, 100.0
             move = -linear_charge(delays[-1], balance, gain) / prior
             delays.append(delays[-1] + float(np.clip(move, -spur.MOVE_LIMIT, spur.MOVE_LIMIT)))
         return None, (np.asarray(delays), linear_charge(delays, balance, gain)), 100.0
@@ -541,22 +579,21 @@ def test_best_code_needs_numbers():
         best_code({3: -50.0, 4: float("nan")})
 
 
-def test_search_moves_towards_the_lower_side():
-    assert codes_to_run({3: -50.0, 4: -55.0, 5: -58.0}) == [6]
-    assert codes_to_run({3: -58.0, 4: -55.0, 5: -50.0}) == [2]
+def test_batches_run_every_code_from_the_nominal_outwards():
+    assert batches(width=2) == [[4], [3, 5], [2, 6], [1, 7], [0]]
+    assert batches(width=1) == [[4], [3], [5], [2], [6], [1], [7], [0]]
+    assert batches(width=3) == [[4], [3, 5, 2], [6, 1, 7], [0]]
+    assert batches(codes=(4,), first=(4,)) == [[4]]
+    assert sum(batches(width=2), []) == [4, 3, 5, 2, 6, 1, 7, 0]
 
 
-def test_search_stops_when_the_best_is_bracketed():
-    assert codes_to_run({3: -50.0, 4: -61.0, 5: -55.0}) == []
-    assert codes_to_run({0: -52.0, 1: -50.0}) == []
-    assert codes_to_run({6: -50.0, 7: -52.0}) == []
-
-
-def test_wide_search_runs_further_on_the_lower_side():
-    assert codes_to_run({3: -50.0, 4: -55.0, 5: -58.0}, width=2) == [6, 7]
-    assert codes_to_run({3: -58.0, 4: -55.0, 5: -50.0}, width=3) == [2, 1, 0]
-    assert codes_to_run({1: -58.0, 2: -55.0, 3: -50.0}, width=3) == [0]
-    assert codes_to_run({4: -55.0}, width=3) == [3, 5]
+def test_batches_of_garbled_codes_fail():
+    with pytest.raises(ValueError):
+        batches(codes=(3, 5), first=(4,))
+    with pytest.raises(ValueError):
+        batches(codes=(3, 4, 4), first=(4,))
+    with pytest.raises(ValueError):
+        batches(first=())
 
 
 class InlinePool:
@@ -571,7 +608,7 @@ class InlinePool:
         return self.Done(function(*args))
 
 
-def fake_search(monkeypatch, spurs, balances, first=spur.FIRST_CODES, codes=spur.CODES, width=2):
+def fake_search(monkeypatch, spurs, balances, first=(spur.NOMINAL_CODE,), codes=spur.CODES, width=2):
     """search over a table of spurs and balance delays; returns the results and each code's settling delay and
     gain in the order run."""
     runs = []
@@ -579,7 +616,8 @@ def fake_search(monkeypatch, spurs, balances, first=spur.FIRST_CODES, codes=spur
     def measure(setting, code, delay, gain):
         runs.append((code, round(delay * 1e12, 6), gain))
         return CodeResult(spur_dbc=spurs[code], amplitude=1e-3, drift=0.0, balance=known(balances[code]), lag=0.0,
-                          net_charge=0.0, cpu=100.0)
+                          net_charge=0.0, cpu=100.0, moment=(3.5 - code) * 180e-27,
+                          vctrl_moment=(3.5 - code) * 180e-27)
 
     monkeypatch.setattr(spur, "measure_code", measure)
     idn = {code: 125e-6 + 2.5e-6 * (code - 4) for code in range(8)}
@@ -588,37 +626,114 @@ def fake_search(monkeypatch, spurs, balances, first=spur.FIRST_CODES, codes=spur
 
 
 BALANCES = {code: (20 * code - 55) * 1e-12 for code in range(8)}
+SPURS = {0: -48.0, 1: -50.5, 2: -53.0, 3: -58.0, 4: -57.0, 5: -52.0, 6: -49.5, 7: -47.5}
 
 
-def test_search_starts_at_the_nominal_code_and_climbs(monkeypatch):
-    spurs = {3: -50.5, 4: -50.8, 5: -50.9, 6: -51.0, 7: -51.1}
-    results, runs = fake_search(monkeypatch, spurs, BALANCES)
-    assert sorted(results) == [3, 4, 5, 6, 7]
+def test_search_runs_every_code_from_known_balances(monkeypatch):
+    results, runs = fake_search(monkeypatch, SPURS, BALANCES)
+    assert sorted(results) == list(range(8))
+    assert [code for code, *_ in runs] == [4, 3, 5, 2, 6, 1, 7, 0]
     assert runs[0] == (4, 30.0, pytest.approx(112.5e-6))
     assert runs[1] == (3, 5.0, pytest.approx(111.25e-6))
     assert runs[2] == (5, 45.0, pytest.approx(113.75e-6))
-    assert runs[3] == (6, 65.0, pytest.approx(115e-6))
-    assert runs[4] == (7, 85.0, pytest.approx(116.25e-6))
-
-
-def test_search_stops_at_a_bracketed_minimum(monkeypatch):
-    results, runs = fake_search(monkeypatch, {3: -50.0, 4: -52.0, 5: -51.5}, BALANCES)
-    assert sorted(results) == [3, 4, 5]
-    assert [code for code, *_ in runs] == [4, 3, 5]
-
-
-def test_search_walks_down_to_a_low_minimum(monkeypatch):
-    spurs = {0: -50.0, 1: -53.0, 2: -52.5, 3: -52.0, 4: -51.5, 5: -51.2}
-    results, runs = fake_search(monkeypatch, spurs, BALANCES)
-    assert sorted(results) == [0, 1, 2, 3, 4, 5]
-    assert best_code({code: result.spur_dbc for code, result in results.items()}) == 1
-    assert [code for code, *_ in runs] == [4, 3, 5, 2, 1, 0]
+    # on the line through the two nearest known codes
+    assert runs[3][:2] == (2, -15.0)
+    assert runs[4][:2] == (6, 65.0)
+    assert runs[7][:2] == (0, -55.0)
 
 
 def test_search_of_one_code(monkeypatch):
     results, runs = fake_search(monkeypatch, {4: -49.9}, BALANCES, first=(4,), codes=(4,))
     assert sorted(results) == [4]
     assert runs == [(4, 30.0, pytest.approx(112.5e-6))]
+
+
+# figures of every code
+
+def coded(spurs, moments):
+    return {code: CodeResult(spur_dbc=spurs[code], amplitude=1e-3, drift=0.1e-15, balance=known(BALANCES[code]),
+                             lag=BALANCES[code], net_charge=0.0, cpu=50.0, moment=moments[code] * 1e-27,
+                             vctrl_moment=moments[code] * 1.01e-27) for code in spurs}
+
+
+def figure_setting():
+    return SimpleNamespace(tuning=SimpleNamespace(k1=123e6, band=9, vtune=0.93, ctune=0.9e-12), load=-8e-9,
+                           capacitance=30.6e-12)
+
+
+def test_figures_name_every_code_and_the_end_rise():
+    moments = {code: 630.0 - 180.0 * code for code in range(8)}
+    figures = figures_of(figure_setting(), coded(SPURS, moments))
+    assert figures["trim_code"] == 3 and figures["spur_dbc"] == -58.0
+    assert figures["spur_end_rise_db"] == pytest.approx(10.0)
+    assert figures["moment_fc_ps_code5"] == pytest.approx(-270.0)
+    assert figures["moment_vctrl_fc_ps_code5"] == pytest.approx(-272.7)
+    assert figures["spur_dbc_code0"] == -48.0 and figures["balance_lag_ps_code7"] == pytest.approx(85.0)
+    assert figures["cpu_s_code2"] == 50.0
+
+
+def test_end_rise_takes_the_lower_end_in_both_orders():
+    moments = {code: 630.0 - 180.0 * code for code in range(8)}
+    swapped = {**SPURS, 0: SPURS[7], 7: SPURS[0]}
+    assert figures_of(figure_setting(), coded(SPURS, moments))["spur_end_rise_db"] == pytest.approx(10.0)
+    assert figures_of(figure_setting(), coded(swapped, moments))["spur_end_rise_db"] == pytest.approx(10.0)
+
+
+def test_end_rise_needs_both_ends():
+    moments = {code: 630.0 - 180.0 * code for code in range(8)}
+    partial = {code: SPURS[code] for code in range(3, 8)}
+    assert "spur_end_rise_db" not in figures_of(figure_setting(), coded(partial, moments))
+
+
+def test_balance_between_codes_has_no_note():
+    figures, notes = balance_figures(coded(SPURS, {code: 630.0 - 180.0 * code for code in range(8)}))
+    assert figures["balance_position"] == pytest.approx(3.5)
+    assert figures["balance_code"] == 4
+    assert notes == []
+
+
+def test_balance_beyond_the_codes_is_extrapolated_with_a_note():
+    figures, notes = balance_figures(coded(SPURS, {code: 2000.0 - 150.0 * code for code in range(8)}))
+    assert figures["balance_position"] == pytest.approx(2000.0 / 150.0)
+    assert figures["balance_code"] == 7
+    assert len(notes) == 1 and "positive at every code" in notes[0] and "extrapolated" in notes[0]
+
+
+def test_rising_moment_gets_a_note():
+    _, notes = balance_figures(coded(SPURS, {code: 180.0 * code - 630.0 for code in range(8)}))
+    assert notes and "rises" in notes[0]
+
+
+def test_balance_of_two_sign_changes_or_a_missing_code_fails():
+    wavy = {code: 300.0 * np.cos(code) for code in range(8)}
+    with pytest.raises(ValueError, match="sign"):
+        balance_figures(coded(SPURS, wavy))
+    gappy = {code: SPURS[code] for code in (0, 1, 3, 4, 5, 6, 7)}
+    with pytest.raises(ValueError, match="codes"):
+        balance_figures(coded(gappy, {code: 630.0 - 180.0 * code for code in range(8)}))
+
+
+# filter
+
+def test_filter_admittance_at_the_reference(monkeypatch, tmp_path):
+    monkeypatch.setattr(spur.spice, "run", lambda deck, folder, name: ("", 0.5))
+    (tmp_path / "filter.dat").write_text(" frequency ci\n 1.0e3 1.92e-7\n")
+    (tmp_path / "admittance.dat").write_text(" frequency yr yi\n 1.6e8 5.26e-5 1.508e-3\n")
+    corner = SimpleNamespace(name="tt", vdd=1.8, preamble=lambda *parents: "* models\n")
+    capacitance, admittance, cpu = filter_capacitance(corner, tmp_path, 0.93)
+    assert capacitance * 1e12 == pytest.approx(1.92e-7 / (2 * np.pi * 1e3) * 1e12)
+    assert admittance == complex(5.26e-5, 1.508e-3)
+    assert cpu == 0.5
+
+    (tmp_path / "admittance.dat").write_text(" frequency yr yi\n 1.0e3 5.26e-5 1.508e-3\n")
+    with pytest.raises(ValueError):
+        filter_capacitance(corner, tmp_path, 0.93)
+    (tmp_path / "admittance.dat").write_text(" frequency yr yi\n 1.6e8 5.26e-5 -1.508e-3\n")
+    with pytest.raises(ValueError):
+        filter_capacitance(corner, tmp_path, 0.93)
+    (tmp_path / "admittance.dat").unlink()
+    with pytest.raises((spice.SimulationError, ValueError, OSError)):
+        filter_capacitance(corner, tmp_path, 0.93)
 
 
 # matched variant of the pump

@@ -11,14 +11,13 @@ import numpy as np
 from jelra import spice
 from jelra.characterise import oscillator, pump
 from jelra.measure import edges
-from jelra.measure.spur import reference_spur
+from jelra.measure.spur import current_moment, moment_crossing, reference_spur, vctrl_moment
 
 FREF = 160e6
 PERIOD = pump.PERIOD
 DIVIDE = 30
 NOMINAL_CODE = pump.NOMINAL_CODE
 CODES = tuple(range(8))
-FIRST_CODES = (NOMINAL_CODE - 1, NOMINAL_CODE, NOMINAL_CODE + 1)
 WORKERS = 2
 
 # balance with vctrl held: a settling point, then held points moved by the deck until the charge meets the load
@@ -127,21 +126,30 @@ def load_current(corner, folder, tuning):
     return settled_current(means), cpu
 
 
-def filter_deck(corner, vtune):
+def filter_deck(corner, vtune, fref=FREF):
     return "".join([corner.preamble(), f"vprobe vctrl 0 dc {vtune:.5f} ac 1\n", "xlpf vctrl 0 jelra_lpf\n",
                     ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n",
                     f"ac lin 1 {FILTER_FREQUENCY:g} {FILTER_FREQUENCY:g}\n",
-                    "let ci = imag(-i(vprobe))\nwrdata filter.dat ci\n.endc\n"])
+                    "let ci = imag(-i(vprobe))\nwrdata filter.dat ci\n",
+                    f"ac lin 1 {fref:g} {fref:g}\n",
+                    "let yr = real(-i(vprobe))\nlet yi = imag(-i(vprobe))\nwrdata admittance.dat yr yi\n.endc\n"])
 
 
-def filter_capacitance(corner, folder, vtune):
-    """C1 + C2 of the filter from its admittance at a frequency far below the zero, and the CPU seconds."""
-    _, cpu = spice.run(filter_deck(corner, vtune), folder, "filter")
+def filter_capacitance(corner, folder, vtune, fref=FREF):
+    """C1 + C2 of the filter from its admittance at a frequency far below the zero, the filter's admittance at
+    fref, and the CPU seconds."""
+    _, cpu = spice.run(filter_deck(corner, vtune, fref), folder, "filter")
     data = spice.read_wrdata(folder / "filter.dat", ["frequency", "ci"])
     capacitance = float(data["ci"][0]) / (2 * np.pi * float(data["frequency"][0]))
     if not np.isfinite(capacitance) or capacitance <= 0:
         raise ValueError(f"the filter reads {capacitance:.3e} F")
-    return capacitance, cpu
+    data = spice.read_wrdata(folder / "admittance.dat", ["frequency", "yr", "yi"])
+    if abs(float(data["frequency"][0]) / fref - 1) > 1e-6:
+        raise ValueError(f"the filter's admittance is read at {float(data['frequency'][0]):.6e} Hz")
+    admittance = complex(float(data["yr"][0]), float(data["yi"][0]))
+    if not (np.isfinite(admittance.real) and admittance.imag > 0):
+        raise ValueError(f"the filter's admittance at fref reads {admittance:.3e} S")
+    return capacitance, admittance, cpu
 
 
 # one code in one transient: the balance lag with vctrl held, then the spur in open loop
@@ -348,6 +356,17 @@ def remove_drift(time, vctrl, capacitance, cycles, fref=FREF):
 
 
 @dataclass
+class Ripple:
+    spur_dbc: float
+    amplitude: float
+    drift: float
+    lag: float
+    net_charge: float
+    moment: float
+    vctrl_moment: float
+
+
+@dataclass
 class CodeResult:
     spur_dbc: float
     amplitude: float
@@ -356,15 +375,19 @@ class CodeResult:
     lag: float
     net_charge: float
     cpu: float
+    moment: float
+    vctrl_moment: float
 
 
 SPUR_NAMES = ["time", "v(ref)", "v(fb)", "v(vctrl)", "i(vsense)"]
 CODE_NAMES = SPUR_NAMES + ["v(xlpf.nz)"]
 
 
-def analyse(data, vdd, lag, kvco, capacitance, window=WINDOW_CYCLES, fref=FREF):
-    """Spur, ripple fundamental, drift charge a cycle, mean pin lag and the pump's net charge a cycle over the last
-    window cycles of a spur run. Fails when the feedback edges at the pins are not at lag."""
+def analyse(data, vdd, lag, kvco, capacitance, admittance, window=WINDOW_CYCLES, fref=FREF):
+    """Spur, ripple fundamental, drift charge a cycle, mean pin lag, the pump's net charge a cycle and the pump
+    current's first moment about the reference edge at the detector pin, from the current and again from vctrl
+    through the node's admittance at fref, over the last window cycles of a spur run. Fails when the feedback edges
+    at the pins are not at lag."""
     time = edges.series("time", data["time"], 3)
     period = 1 / fref
     start = time[-1] - window * period
@@ -382,7 +405,10 @@ def analyse(data, vdd, lag, kvco, capacitance, window=WINDOW_CYCLES, fref=FREF):
     drift = remove_drift(time, data["v(vctrl)"], capacitance, window, fref)
     spur, amplitude = reference_spur(time, drift.detrended, fref, kvco, window)
     net = pump.charge(time, data["i(vsense)"], start, time[-1]) / window
-    return spur, amplitude, drift.charge, float(np.mean(lags)), net
+    moment = current_moment(time, data["i(vsense)"], fref, ref, window)
+    seen = vctrl_moment(time, drift.detrended, fref, ref, window, admittance)
+    return Ripple(spur_dbc=spur, amplitude=amplitude, drift=drift.charge, lag=float(np.mean(lags)), net_charge=net,
+                  moment=moment, vctrl_moment=seen)
 
 
 def scan_points(data, spans, delays, vdd):
@@ -466,11 +492,13 @@ def run_code(setting, folder, code, delay, gain):
         raise ValueError(f"the deck released vctrl at {delays[point] * 1e12:.2f} ps, where the record's charge is "
                          f"{excess * 1e15:.3f} fC off the load")
     balance = Balance(delay=delays[point], skew=skew, step=step)
-    spur, amplitude, drift, lag, net = analyse(data, corner.vdd, balance.lag, tuning.k1, setting.capacitance)
-    np.savetxt(folder / "vctrl.csv", np.column_stack([data["time"], data["v(vctrl)"], data["v(xlpf.nz)"]]),
-               delimiter=",", header="time_s,vctrl_v,nz_v", comments="")
-    return CodeResult(spur_dbc=spur, amplitude=amplitude, drift=drift, balance=balance, lag=lag, net_charge=net,
-                      cpu=cpu), None, cpu
+    ripple = analyse(data, corner.vdd, balance.lag, tuning.k1, setting.capacitance, setting.admittance)
+    np.savetxt(folder / "vctrl.csv",
+               np.column_stack([data["time"], data["v(vctrl)"], data["v(xlpf.nz)"], data["i(vsense)"]]),
+               delimiter=",", header="time_s,vctrl_v,nz_v,pump_a", comments="")
+    return CodeResult(spur_dbc=ripple.spur_dbc, amplitude=ripple.amplitude, drift=ripple.drift, balance=balance,
+                      lag=ripple.lag, net_charge=ripple.net_charge, cpu=cpu, moment=ripple.moment,
+                      vctrl_moment=ripple.vctrl_moment), None, cpu
 
 
 # trim search
@@ -489,23 +517,14 @@ def workers():
     return max(1, min(WORKERS, len(os.sched_getaffinity(0))))
 
 
-def codes_to_run(spurs, codes=CODES, width=1):
-    """Neighbours of the best code still to run; empty once the best has both neighbours or an end of the range.
-
-    With a single side missing, up to width codes are taken on that side, nearest first, so that side-by-side
-    runs are not left idle while the minimum lies further out.
-    """
-    best = best_code(spurs)
-    missing = [code for code in (best - 1, best + 1) if code in codes and code not in spurs]
-    if len(missing) != 1:
-        return missing
-    step, chosen = missing[0] - best, []
-    for count in range(1, width + 1):
-        code = best + step * count
-        if code not in codes or code in spurs:
-            break
-        chosen.append(code)
-    return chosen
+def batches(codes=CODES, first=(NOMINAL_CODE,), width=1):
+    """Codes in the order run, side by side in batches of up to width: the first codes alone, since the others start
+    from their balances, then the rest nearest the nominal code first, lower code first at equal distance."""
+    codes, first = list(codes), list(first)
+    if not first or len(set(codes)) != len(codes) or not set(first) <= set(codes):
+        raise ValueError(f"first codes {first} are not among the codes {codes}")
+    rest = sorted(set(codes) - set(first), key=lambda code: (abs(code - NOMINAL_CODE), code))
+    return [first] + [rest[index:index + width] for index in range(0, len(rest), width)]
 
 
 @dataclass
@@ -517,6 +536,7 @@ class Setting:
     tuning: oscillator.Tuning
     load: float
     capacitance: float
+    admittance: complex
     idn: dict
     iup: float
 
@@ -535,24 +555,15 @@ def measure_code(setting, code, delay, gain, rounds=SCAN_ROUNDS):
     raise ValueError(f"code {code}: no balance within {rounds} runs")
 
 
-def search(setting, pool, first=FIRST_CODES, codes=CODES, width=1):
-    """Spur at each code run: the nominal code alone, since the others start from its balance, then the rest of
-    the first codes, then the best code's missing neighbours until both are in."""
+def search(setting, pool, first=(NOMINAL_CODE,), codes=CODES, width=1):
+    """Spur and moment at every code, in the batches of `batches`."""
     results = {}
-    pending = list(first)
-    while pending:
-        if not results and NOMINAL_CODE in pending and len(pending) > 1:
-            batch = [NOMINAL_CODE]
-        else:
-            batch = pending
+    for batch in batches(codes, first, width):
         balances = {code: result.balance for code, result in results.items()}
         starts = {code: first_guess(code, balances, setting.idn, setting.iup) for code in batch}
         jobs = {code: pool.submit(measure_code, setting, code, *starts[code]) for code in batch}
         for code, job in jobs.items():
             results[code] = job.result()
-        pending = [code for code in pending if code not in results]
-        if not pending:
-            pending = codes_to_run({code: result.spur_dbc for code, result in results.items()}, codes, width)
     return results
 
 
@@ -565,11 +576,13 @@ def pump_side(corner, folder):
 
 
 def vtune_side(corner, folder, lock):
-    """Lock point from the lock corner's oscillator, then the vtune current there and the filter capacitance."""
+    """Lock point from the lock corner's oscillator, then the vtune current there, the filter capacitance and the
+    admittance of vctrl at fref (filter and vtune capacitance)."""
     tuning = lock_point(lock, folder / "vco")
     load, load_cpu = load_current(corner, folder / "load", tuning)
-    capacitance, filter_cpu = filter_capacitance(corner, folder / "filter", tuning.vtune)
-    return tuning, load, capacitance, tuning.cpu_s + load_cpu + filter_cpu
+    capacitance, admittance, filter_cpu = filter_capacitance(corner, folder / "filter", tuning.vtune)
+    admittance += 2j * np.pi * FREF * tuning.ctune
+    return tuning, load, capacitance, admittance, tuning.cpu_s + load_cpu + filter_cpu
 
 
 def prepare(corner, folder, pool, lock=None):
@@ -577,10 +590,10 @@ def prepare(corner, folder, pool, lock=None):
     the corner itself by default."""
     tuned = pool.submit(vtune_side, corner, folder, corner if lock is None else lock)
     pumped = pool.submit(pump_side, corner, folder)
-    tuning, load, capacitance, vtune_cpu = tuned.result()
+    tuning, load, capacitance, admittance, vtune_cpu = tuned.result()
     shape, idn, iup, pump_cpu = pumped.result()
     setting = Setting(corner=corner, folder=folder, shape=shape, tuning=tuning, load=load, capacitance=capacitance,
-                      idn=idn, iup=iup)
+                      admittance=admittance, idn=idn, iup=iup)
     return setting, vtune_cpu + pump_cpu
 
 
@@ -599,13 +612,34 @@ def figures_of(setting, results):
         "c1_c2_pf": setting.capacitance * 1e12,
     }
     for label, value in (("spur_dbc", lambda result: result.spur_dbc),
+                         ("moment_fc_ps", lambda result: result.moment * 1e27),
+                         ("moment_vctrl_fc_ps", lambda result: result.vctrl_moment * 1e27),
                          ("balance_lag_ps", lambda result: result.balance.lag * 1e12),
-                         ("drift_fc", lambda result: result.drift * 1e15)):
+                         ("drift_fc", lambda result: result.drift * 1e15),
+                         ("cpu_s", lambda result: result.cpu)):
         for code in sorted(results):
             figures[f"{label}_code{code}"] = value(results[code])
+    ends = [results[code].spur_dbc for code in (CODES[0], CODES[-1]) if code in results]
+    if len(ends) == 2:
+        figures["spur_end_rise_db"] = min(ends) - results[best].spur_dbc
     figures["drift_fc_max"] = max(abs(result.drift) for result in results.values()) * 1e15
     figures["pss_step_fc"] = max(result.balance.step for result in results.values()) * 1e15
     return figures
+
+
+def balance_figures(results):
+    """balance_position and balance_code from the moments of every code, and the note lines that go with them."""
+    crossing = moment_crossing({code: result.moment for code, result in results.items()})
+    figures = {"balance_position": crossing.position, "balance_code": crossing.code}
+    notes = []
+    if crossing.extrapolated:
+        sign = "positive" if results[crossing.ends[0]].moment > 0 else "negative"
+        notes.append(f"the moment is {sign} at every code from {min(results)} to {max(results)}; balance_position "
+                     f"is extrapolated on the line through codes {crossing.ends[0]} and {crossing.ends[1]}, and "
+                     f"balance_code is the end code nearest it")
+    if not crossing.falling:
+        notes.append(f"the moment rises with the code between codes {crossing.ends[0]} and {crossing.ends[1]}")
+    return figures, notes
 
 
 def drift_faults(results, bound=DRIFT_BOUND):
@@ -621,9 +655,16 @@ def main():
         results = search(setting, pool, width=workers())
 
     figures = figures_of(setting, results)
+    figures["cpu_s_shared"] = shared_cpu
     figures["cpu_s"] = shared_cpu + sum(result.cpu for result in results.values())
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+    balance, notes = balance_figures(results)
+    for name, value in balance.items():
+        print(f"{name} = {value:.6g}")
+    for note in notes:
+        print(f"note: {note}")
 
     faults = drift_faults(results)
     if faults:
