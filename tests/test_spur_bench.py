@@ -697,6 +697,17 @@ def test_balance_beyond_the_codes_is_extrapolated_with_a_note():
     assert figures["balance_position"] == pytest.approx(2000.0 / 150.0)
     assert figures["balance_code"] == 7
     assert len(notes) == 1 and "positive at every code" in notes[0] and "extrapolated" in notes[0]
+    assert "smaller in magnitude at code 7 than at code 0" in notes[0]
+
+
+def test_moment_that_turns_away_from_zero_at_the_end_is_still_outside():
+    # smaller at code 7 than at code 0, but moving away from zero between codes 6 and 7, as at ff on the
+    # source-switched pump
+    moments = {0: -12316.0, 1: -12335.0, 2: -12061.0, 3: -12066.0, 4: -11864.0, 5: -11839.0, 6: -11901.0, 7: -11975.0}
+    figures, notes = balance_figures(coded(SPURS, moments))
+    assert figures["balance_position"] == pytest.approx(7 - 11975.0 / 74.0)
+    assert figures["balance_code"] == 0
+    assert "negative at every code" in notes[0] and "at code 7 than at code 0" in notes[0]
 
 
 def test_rising_moment_gets_a_note():

@@ -634,9 +634,11 @@ def balance_figures(results):
     notes = []
     if crossing.extrapolated:
         sign = "positive" if results[crossing.ends[0]].moment > 0 else "negative"
-        notes.append(f"the moment is {sign} at every code from {min(results)} to {max(results)}; balance_position "
-                     f"is extrapolated on the line through codes {crossing.ends[0]} and {crossing.ends[1]}, and "
-                     f"balance_code is the end code nearest it")
+        low, high = min(results), max(results)
+        outer, other = (low, high) if low in crossing.ends else (high, low)
+        notes.append(f"the moment is {sign} at every code from {low} to {high}, smaller in magnitude at code {outer} "
+                     f"than at code {other}; balance_position is extrapolated on the line through codes "
+                     f"{crossing.ends[0]} and {crossing.ends[1]}, and balance_code is the code nearest it")
     if not crossing.falling:
         notes.append(f"the moment rises with the code between codes {crossing.ends[0]} and {crossing.ends[1]}")
     return figures, notes
