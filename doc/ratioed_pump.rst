@@ -508,7 +508,7 @@ Holding vctrl keeps the first cycle's 30 fC of operating-point charge and the sl
 
 Over the window the straight line through the eight cycle means of vctrl is removed before the transform. A line fitted to the samples would take a slope from the ripple's sawtooth shape. The bench fails when the line's slope times a period times C1 + C2 exceeds 1 fC a cycle, because a wrong balance would otherwise hide in the removed line. The spur comes from ``jelra.measure.spur.reference_spur``, the Hamming-window FFT of the detrended vctrl over the eight whole cycles, as 20·log10(Kvco·A1/(2·fref)) with A1 the fundamental of the ripple.
 
-The search runs code 4 first, then codes 3 and 5 side by side, then the best code's missing neighbours until the best code has both neighbours or sits at code 0 or 7. When only one side is missing, two codes on that side run side by side. Where the best code is 7, as at every corner so far, the five codes take three rounds on two workers in any order, so the order is kept and every code after the first starts from known balances.
+The bench runs every code from 0 to 7. Code 4 runs first and alone, and the others follow two side by side, 3 and 5, then 2 and 6, then 1 and 7, and last 0, so that each code starts on the line through the balances of the two known codes nearest it.
 
 .. list-table:: Figures of bench ``spur``
    :header-rows: 1
@@ -522,11 +522,135 @@ The search runs code 4 first, then codes 3 and 5 side by side, then the best cod
    * - ``vtune_current_na``, ``c1_c2_pf``
      - settled vtune current (positive into the oscillator) and C1 + C2 of the filter
    * - ``spur_dbc_code{K}``, ``balance_lag_ps_code{K}``, ``drift_fc_code{K}``
-     - spur, balance lag at the detector pins and drift charge a cycle of every code run
+     - spur, balance lag at the detector pins and drift charge a cycle of every code
+   * - ``moment_fc_ps_code{K}``, ``moment_vctrl_fc_ps_code{K}``
+     - signed first moment of the pump current about the reference edge, from the current and from vctrl
+   * - ``balance_position``, ``balance_code``
+     - the moment's sign change in code units, and the code nearest it
+   * - ``spur_end_rise_db``
+     - the lower of the spurs at codes 0 and 7 less the spur at the best code
    * - ``drift_fc_max``, ``pss_step_fc``
      - largest drift and largest change between the last two cycles of a held point
-   * - ``cpu_s``
-     - ngspice CPU of every run of the bench
+   * - ``cpu_s``, ``cpu_s_shared``, ``cpu_s_code{K}``
+     - ngspice CPU of every run of the bench, of the runs that every code shares, and of each code
+
+Signed first moment
+~~~~~~~~~~~~~~~~~~~
+
+In lock the pump's net charge a cycle is zero at every code, and the code changes where the charge lies about the reference edge. With the UP current flowing from t_inv to t_inv + d + t_PFD after the reference edge and the DN current from d to d + t_PFD, the first moment of the pump current is Q0·(t_inv − d/2), with Q0 = Idn·t_PFD. It is positive at low codes, vanishes at the balanced ratio d = 2·t_inv and becomes negative as a higher code raises Idn and lengthens d. The bench keeps that sign: a positive moment means that the charge into vctrl lies later than the charge out of it.
+
+The bench takes the moment from the quadrature part of the current's fundamental about the reference edge. With τ the time after the edge, I1 = (1/T)·∫ i(τ)·exp(−jωτ) dτ over a cycle, and
+
+   M = −Im(I1)/(ω·fref) = (1/ω)·∫ i(τ)·sin(ωτ) dτ
+
+It differs from ∫ τ·i(τ) dτ by the third-order term (ω²/6)·∫ τ³·i(τ) dτ, which is 1.5% of a pulse's own moment for a pulse 300 ps from the edge. This is the part of the ripple's fundamental that changes sign with the code. For the rectangular pair with t_inv = 40 ps and t_PFD = 300 ps the third-order term leaves −20 fC·ps at the balanced ratio (``tests/test_spur_moment.py``), about a ninth of the 180 fC·ps by which one trim step, about 10 ps of d, moves the moment of that pair.
+
+``jelra.measure.spur.current_moment`` integrates i(vsense), the current from the pump's ``out`` into vctrl, over the eight cycles of the window on the simulator's own time steps, and takes the phase from the vdd/2 crossings of ``ref`` at the detector pin. The weight is periodic, so the window need not be centred on the edges and a constant current adds nothing. ``vctrl_moment`` gives the same quantity from vctrl, with the drift line removed, as the fundamental of vctrl times the admittance of the vctrl node at fref. That admittance is the filter's, from an AC run of ``jelra_lpf`` at 160 MHz, plus jω times the oscillator's vtune capacitance, which is what the deck puts on vctrl. The bench prints both, and ``moment_fc_ps_code{K}`` is the figure.
+
+``balance_position`` is the crossing of the moment between the two codes of opposite sign, interpolated linearly, and ``balance_code`` is the code nearest it. A code whose moment is exactly zero is itself the crossing, and a moment that changes sign more than once fails the bench. When the moment keeps one sign over codes 0 to 7, the position is extrapolated on the line through the end code of smaller magnitude and its neighbour, ``balance_code`` is the code nearest that position, and a ``note:`` line says so. An extrapolation that lands inside the codes fails the bench, because it would read as a balance that the moments do not show. A ``note:`` line also reports a moment that rises with the code across the crossing. No row judges these figures yet.
+
+The runs below are ``signoff sim signoff/jelra.toml spur --corner X`` with the detector and pump extracted from the drawn source-switched pump and the other blocks on their schematics, tt at commit 1c21b20 and ss and ff at commit e72f870, whose bench differs only in the wording of the note.
+
+.. list-table:: Spur (dBc) and moment (fC·ps) at every code on the source-switched pump (bench ``spur``, detector and pump extracted)
+   :header-rows: 1
+
+   * - Code
+     - tt spur
+     - tt moment
+     - ss spur
+     - ss moment
+     - ff spur
+     - ff moment
+   * - 0
+     - −50.29
+     - −22,022
+     - −50.48
+     - −28,256
+     - −51.30
+     - −12,316
+   * - 1
+     - −50.36
+     - −22,008
+     - −50.61
+     - −27,997
+     - −51.39
+     - −12,335
+   * - 2
+     - −50.68
+     - −21,507
+     - −50.93
+     - −27,229
+     - −51.73
+     - −12,061
+   * - 3
+     - −50.75
+     - −21,492
+     - −51.03
+     - −27,096
+     - −51.80
+     - −12,066
+   * - 4
+     - −51.00
+     - −21,155
+     - −51.37
+     - −26,278
+     - −52.07
+     - −11,864
+   * - 5
+     - −51.09
+     - −21,095
+     - −51.47
+     - −26,132
+     - −52.16
+     - −11,839
+   * - 6
+     - −51.17
+     - −21,161
+     - −51.59
+     - −25,990
+     - −52.24
+     - −11,901
+   * - 7
+     - −51.28
+     - −21,109
+     - −51.70
+     - −25,874
+     - −52.31
+     - −11,975
+
+The moment from vctrl agrees with the moment from the current within 0.9, 1.4 and 2.1 fC·ps at tt, ss and ff. The moment is negative at every code at every corner, so no code balances the pump, and the bench prints ``balance_position`` 413.7 (tt), 230.3 (ss) and −154.4 (ff), each extrapolated from codes 6 and 7, with ``balance_code`` 7, 7 and 0. At ff the moment moves away from zero between codes 6 and 7 and the line through them points below code 0. The best code is 7 at every corner, so ``spur_end_rise_db`` reads 0.
+
+From code 0 to code 7 the moment rises by 913 fC·ps at tt, 2,382 at ss and 341 at ff. A tail-free pair would instead fall by about 2,400 fC·ps at tt, from Q0·(t_inv − d/2) with the run's balance lags as d, its static Idn of 117 to 140 µA, t_PFD = 300 ps and t_inv = 40 ps (an estimate). The steps lie mostly where trim1 and trim2 switch on (codes 1 to 2 and 3 to 4). The pump current of the window at tt shows why. The pulse pair delivers a net −24 to −25 fC between 0.5 and 2 ns after the reference edge at the detector pin, and the charge held in the switched mirrors returns it over the rest of the cycle, so the moment measures that tail and not the ratio.
+
+.. list-table:: Charge of the pump current (fC) in each stretch of the cycle, mean of the last seven cycles centred on the reference edge (bench ``spur`` at tt, commit 1c21b20)
+   :header-rows: 1
+
+   * - Code
+     - −3.125 to 0 ns
+     - 0 to 0.5 ns
+     - 0.5 to 1 ns
+     - 1 to 2 ns
+     - 2 to 3.125 ns
+   * - 0
+     - 13.74
+     - 1.21
+     - −24.61
+     - −0.78
+     - 10.42
+   * - 4
+     - 12.54
+     - 1.57
+     - −19.16
+     - −5.02
+     - 9.89
+   * - 7
+     - 12.15
+     - 1.46
+     - −13.31
+     - −10.24
+     - 9.86
+
+The bench took 484 s of ngspice CPU at tt (``cpu_s``), 393 s at ss and 501 s at ff, inside the 9 minutes a corner budgeted, and 4.6 to 5.6 minutes of wall time on two processors. The runs that every code shares took 61 to 78 s, and each code 37 to 58 s. A code with one move ran 31,400 time points at tt, and the two held points more of code 7 added 4,900. Of the 56 cycles of a code with one move, 20 settle, 4 are the held point, 24 are free and 8 are the window, so the free cycles are the largest share.
 
 Held-point search at tt, ss and ff
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
