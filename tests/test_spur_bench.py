@@ -787,7 +787,7 @@ def test_schematic_down_mirror_is_narrowed():
     text = (BLOCKS / "jelra_cp.spice").read_text()
     changed, devices = spur_matched.narrowed(text, 0.8)
     assert devices == ["xmlc0", "xmlc1", "xmlc2", "xmls0", "xmls1", "xmls2", "xmncas", "xmncs"]
-    others = ["xmncr", "xmnref", "xmnsw", "xtholdn"]
+    others = ["xmncr", "xmnref", "xsdo", "xsdd", "xbo", "xbnt", "xtholdn"]
     before = widths(text, devices + others)
     after = widths(changed, devices + others)
     for name in devices:
@@ -797,7 +797,7 @@ def test_schematic_down_mirror_is_narrowed():
         assert float(after[name]["pd"]) == pytest.approx(float(before[name]["pd"]) - 2 * 0.2 * width, rel=1e-5)
     for name in others:
         assert after[name]["w"] == before[name]["w"]
-    assert re.search(r"(?m)^xmncas .* m=36 \$", changed)
+    assert re.search(r"(?m)^xmncas .* m=35 \$", changed)
 
 
 def test_flat_renamed_pump_gives_the_same_units():
@@ -805,16 +805,27 @@ def test_flat_renamed_pump_gives_the_same_units():
     changed, devices = spur_matched.narrowed(text, 0.8)
     assert len(devices) == 8
     assert all(name.startswith("X") for name in devices)
-    width = float(widths((BLOCKS / "jelra_cp.spice").read_text(), ["xmncas"])["xmncas"]["w"])
+    chain = ["xmlc0", "xmlc1", "xmlc2", "xmls0", "xmls1", "xmls2", "xmncas", "xmncs"]
+    before = widths((BLOCKS / "jelra_cp.spice").read_text(), chain)
     after = widths(changed, devices)
-    assert sorted(float(parameters["w"]) for parameters in after.values()) == pytest.approx([0.8 * width] * 8)
+    assert sorted(float(parameters["w"]) for parameters in after.values()) == pytest.approx(
+        sorted(0.8 * float(parameters["w"]) for parameters in before.values()))
     # each changed device is written back on one line, its continuation joined
     assert len(changed.splitlines()) == len(text.splitlines()) - len(devices)
 
 
-def test_pump_without_down_switches_fails():
+def test_pump_without_a_steering_device_on_out_fails():
     text = (BLOCKS / "jelra_cp.spice").read_text()
-    broken = re.sub(r"(?m)^(xmnsw \S+) dn ", r"\1 vbn ", text)
+    broken = re.sub(r"(?m)^(xsdo \S+) dnout ", r"\1 dn ", text)
+    assert broken != text
+    with pytest.raises(ValueError):
+        spur_matched.narrowed(broken, 0.8)
+
+
+def test_sources_that_do_not_end_on_vss_fail():
+    text = (BLOCKS / "jelra_cp.spice").read_text()
+    broken = re.sub(r"(?m)^(xmls2 lt2 vbn) vss ", r"\1 vdd ", text)
+    assert broken != text
     with pytest.raises(ValueError):
         spur_matched.narrowed(broken, 0.8)
 

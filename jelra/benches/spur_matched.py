@@ -1,8 +1,8 @@
 """Spur of the same loop with a matched pump, for the comparison with the ratioed pump (make spur-matched).
 
 The run folder gets a copy of the configured netlist in which the down mirror's output units, the cascode and
-source devices between the pump output and the down switches, are narrowed until Idn = Iup at the nominal trim
-code. The sink reference is left as drawn. The devices are found by their connections, so the same code serves
+source devices under the pair that steers the sink into the pump output, are narrowed until Idn = Iup at the
+nominal trim code. The sink reference is left as drawn. The devices are found by their connections, so the same code serves
 the schematic and the extracted pump. The spur is then measured as in bench spur, at the nominal code only.
 """
 
@@ -18,7 +18,7 @@ from jelra.benches import spur
 from jelra.characterise import pump
 
 CELL = "jelra_cp"
-OUT_PORT, DOWN_PORT = 10, 4
+OUT_PORT, GROUND_PORT = 10, 1
 MATCH_TOLERANCE = 2e-3
 MATCH_ROUNDS = 4
 
@@ -68,28 +68,35 @@ def subcircuit(lines, name):
 
 
 def down_mirror(devices, ports):
-    """Names of the down mirror's output units: the nfets chained from the output to the down switches whose gates
-    are inner nets (cascodes, then sources). Raises when the chain is not found whole."""
-    output, down = ports[OUT_PORT], ports[DOWN_PORT]
+    """Names of the down mirror's output units: behind the nfet that steers the sink into the output, the cascodes
+    on the pair's common node and the sources under them, which share one gate net and end on vss. Raises when the
+    chain is not found whole."""
+    output, ground = ports[OUT_PORT], ports[GROUND_PORT]
     nfets = {name: device for name, device in devices.items() if "nfet" in device[4]}
 
+    def ends(name):
+        return {nfets[name][1].lower(), nfets[name][3].lower()}
+
     def touching(nets, exclude=()):
-        return {name for name, (_, drain, gate, source, _, _) in nfets.items()
-                if name not in exclude and gate.lower() not in ports and {drain.lower(), source.lower()} & nets}
+        return {name for name in nfets if name not in exclude and ends(name) & nets}
 
-    def other_ends(names, nets):
-        return {terminal.lower() for name in names for terminal in (nfets[name][1], nfets[name][3])} - nets
+    inner = {name for name in nfets if nfets[name][2].lower() not in ports}
+    steering = touching({output}) & inner
+    commons = set().union(*(ends(name) for name in steering)) - {output} if steering else set()
+    if not commons:
+        raise ValueError("no steering device found on the pump output")
 
-    cascodes = touching({output})
-    middles = other_ends(cascodes, {output})
-    sources = touching(middles, cascodes)
-    bottoms = other_ends(sources, middles)
-    switched = {terminal.lower() for name, (_, drain, gate, source, _, _) in nfets.items() if gate.lower() == down
-                for terminal in (drain, source)}
-    if not cascodes or not sources:
+    # the sink's sources carry one gate net under most of the candidates; the dump side's device has another
+    candidates = (touching(commons) & inner) - steering
+    below = {name: touching(ends(name) - commons, candidates) for name in candidates}
+    gates = [nfets[other][2].lower() for others in below.values() for other in others]
+    if not gates:
         raise ValueError("no down mirror output chain found on the pump output")
-    if not bottoms or not bottoms <= switched:
-        raise ValueError("the down mirror's sources do not all end on a down switch")
+    gate = max(sorted(set(gates)), key=gates.count)
+    cascodes = {name for name, others in below.items() if any(nfets[other][2].lower() == gate for other in others)}
+    sources = set().union(*(below[name] for name in cascodes))
+    if any(ground not in ends(name) or nfets[name][2].lower() != gate for name in sources):
+        raise ValueError("the down mirror's sources do not all end on vss under one gate net")
     chosen = cascodes | sources
     lengths = {nfets[name][5].get("l") for name in chosen}
     if len(lengths) != 1 or any("w" not in nfets[name][5] for name in chosen):
