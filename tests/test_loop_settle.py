@@ -1,4 +1,5 @@
 import math
+import re
 import subprocess
 from pathlib import Path
 from types import SimpleNamespace
@@ -50,16 +51,176 @@ def test_settle_timing_places_the_step_on_the_first_edge_after_lock():
     assert timing["settled"]
 
 
-def test_settle_timing_refuses_a_step_an_edge_late():
-    text = (CASES / "settle_printed.log").read_text().replace("step_cycle = 8.7", "step_cycle = 8.8")
-    with pytest.raises(spice.SimulationError, match="first reference edge after lock"):
-        loop.settle_timing(text)
+# the case log's lock falls between the edges of cycles 86 and 87, and its errors before the step start at 71
+CASE_FIRST_STEP, CASE_LEAD_FROM = 87, 71
+
+
+def timing_log(lead, step_cycle, drift=None, lead_from=CASE_LEAD_FROM):
+    """The printed case with other phase errors before the step, another step cycle (None prints none, as a run that
+    waited out its cap) and the printed drift, by default that of the errors."""
+    lines = [line for line in (CASES / "settle_printed.log").read_text().splitlines()
+             if not line.startswith(("lead_from = ", "lead_error = ", "step_drift = ", "step_cycle = "))]
+    at = next(index for index, line in enumerate(lines) if line.startswith("lock_time = ")) + 1
+    drift = loop.lead_drift(lead) if drift is None else drift
+    block = [f"lead_from = {lead_from:.15e}"] + [f"lead_error = {value:.15e}" for value in lead]
+    block += [f"step_drift = {drift:.15e}"] + ([] if step_cycle is None else [f"step_cycle = {step_cycle:.15e}"])
+    return "\n".join(lines[:at] + block + lines[at:]) + "\n"
+
+
+def decay(cycles, swing=20e-12, constant=15.0, offset=26.6e-12):
+    return offset + swing * np.exp(-np.arange(cycles) / constant)
+
+
+def first_quiet(errors, lead_from, first):
+    """The first edge from first on at which a straight line fitted by numpy to the 16 errors before it rises or
+    falls by less than 0.1 ps a cycle."""
+    for cycle in range(max(first, lead_from + 16), lead_from + len(errors) + 1):
+        slope = np.polyfit(np.arange(16), errors[cycle - lead_from - 16:cycle - lead_from], 1)[0]
+        if abs(slope) < 0.1e-12:
+            return cycle
+    raise AssertionError("never quiet")
+
+
+def test_settle_timing_waits_for_the_drift_after_lock():
+    errors = decay(80)
+    step = first_quiet(errors, CASE_LEAD_FROM, CASE_FIRST_STEP)
+    assert step > CASE_FIRST_STEP + 5
+    timing = loop.settle_timing(timing_log(errors[:step - CASE_LEAD_FROM], step))
+    assert timing["step_cycle"] == step
+    assert timing["first_step"] == CASE_FIRST_STEP
+    assert timing["lead_errors"] == pytest.approx(errors[:step - CASE_LEAD_FROM], rel=1e-14)
+    assert abs(timing["step_drift"]) < loop.STEP_DRIFT
+    assert timing["step_drift"] == pytest.approx(np.polyfit(np.arange(16), errors[step - 87:step - 71], 1)[0],
+                                                 rel=1e-9)
+
+
+@pytest.mark.parametrize("late", [-1, 1])
+def test_settle_timing_refuses_a_step_an_edge_early_or_late(late):
+    errors = decay(80)
+    step = first_quiet(errors, CASE_LEAD_FROM, CASE_FIRST_STEP) + late
+    with pytest.raises(spice.SimulationError, match="not the first reference edge after lock"):
+        loop.settle_timing(timing_log(errors[:step - CASE_LEAD_FROM], step))
 
 
 def test_settle_timing_refuses_a_step_before_lock():
-    text = (CASES / "settle_printed.log").read_text().replace("step_cycle = 8.7", "step_cycle = 8.6")
+    flat = np.full(15, 26.6e-12)
     with pytest.raises(spice.SimulationError, match="first reference edge after lock"):
-        loop.settle_timing(text)
+        loop.settle_timing(timing_log(flat, CASE_FIRST_STEP - 1, drift=0.0))
+
+
+def test_settle_timing_refuses_a_drift_that_its_errors_do_not_give():
+    errors = decay(80)
+    step = first_quiet(errors, CASE_LEAD_FROM, CASE_FIRST_STEP)
+    lead = errors[:step - CASE_LEAD_FROM]
+    with pytest.raises(spice.SimulationError, match="printed a drift"):
+        loop.settle_timing(timing_log(lead, step, drift=-loop.lead_drift(lead)))
+
+
+def test_a_run_that_waited_out_its_cap_fails():
+    ramp = 26.6e-12 + 0.3e-12 * np.arange(40)
+    with pytest.raises(spice.SimulationError, match=r"still moved \+0\.300 ps a cycle 200 cycles after lock"):
+        loop.settle_timing(timing_log(ramp, None))
+
+
+def test_missing_or_garbled_errors_before_the_step_fail():
+    errors = decay(80)
+    step = first_quiet(errors, CASE_LEAD_FROM, CASE_FIRST_STEP)
+    text = timing_log(errors[:step - CASE_LEAD_FROM], step)
+    lines = text.splitlines()
+    first = next(index for index, line in enumerate(lines) if line.startswith("lead_error = "))
+    with pytest.raises(spice.SimulationError, match="phase errors before the step"):
+        loop.settle_timing("\n".join(lines[:first] + lines[first + 1:]))
+    for value in ("2.66e-11 s", "nan"):
+        with pytest.raises(spice.SimulationError, match="before the step that is not"):
+            loop.settle_timing("\n".join(lines[:first] + [f"lead_error = {value}"] + lines[first + 1:]))
+    for name in ("lead_from", "track_cycle", "step_drift"):
+        with pytest.raises(spice.SimulationError, match=f"{name} 0 times"):
+            loop.settle_timing(text.replace(f"{name} = ", f"{name}_value = "))
+
+
+# drift and excursion before the step
+
+@pytest.mark.parametrize("slope", [0.3e-12, -0.3e-12, 0.05e-12])
+def test_drift_of_a_ramp_is_its_slope(slope):
+    ramp = 26.6e-12 + slope * np.arange(16)
+    assert loop.lead_drift(ramp) == pytest.approx(slope, rel=1e-9)
+
+
+def test_drift_takes_the_last_16_cycles_only():
+    errors = np.concatenate([np.full(30, 80e-12), 10e-12 - 0.2e-12 * np.arange(16)])
+    assert loop.lead_drift(errors) == pytest.approx(-0.2e-12, rel=1e-9)
+
+
+def test_drift_of_an_exponential_decay():
+    """20 ps decaying with 15 cycles: the fitted slope over cycles 0 to 15 is close to the derivative at the
+    middle, -20/15 exp(-7.5/15) ps a cycle = -0.809, and exactly numpy's straight-line fit."""
+    errors = decay(16)
+    assert loop.lead_drift(errors) == pytest.approx(np.polyfit(np.arange(16), errors, 1)[0], rel=1e-9)
+    assert loop.lead_drift(errors) == pytest.approx(-20e-12 / 15 * np.exp(-7.5 / 15), rel=0.05)
+
+
+def test_drift_refuses_short_or_garbled_errors():
+    with pytest.raises(ValueError, match="at least 16"):
+        loop.lead_drift(np.zeros(15))
+    with pytest.raises(ValueError, match="NaN"):
+        loop.lead_drift(np.append(np.zeros(15), np.nan))
+    with pytest.raises(ValueError, match="numbers"):
+        loop.lead_drift(["26.6 ps"] * 16)
+
+
+@pytest.mark.parametrize("errors, largest", [([61.6e-12, 6.6e-12], 35e-12), ([6.6e-12, 61.6e-12], 35e-12),
+                                             ([46.6e-12, -8.4e-12], -35e-12), ([-8.4e-12, 46.6e-12], -35e-12)])
+def test_excursion_is_the_largest_distance_with_its_sign(errors, largest):
+    assert loop.lead_excursion(errors, 26.6e-12) == pytest.approx(largest, rel=1e-9)
+
+
+def test_excursion_refuses_garbled_input():
+    with pytest.raises(ValueError, match="offset"):
+        loop.lead_excursion([26.6e-12], float("nan"))
+    with pytest.raises(ValueError):
+        loop.lead_excursion([], 26.6e-12)
+    with pytest.raises(ValueError, match="NaN"):
+        loop.lead_excursion([26.6e-12, np.inf], 26.6e-12)
+
+
+def swing(cycles=120, peak=45e-12, offset=26.6e-12):
+    """A release swing that rings down: peak at the release, an undershoot about 30 cycles later."""
+    cycle = np.arange(cycles)
+    return offset + peak * np.exp(-cycle / 40) * np.cos(2 * np.pi * cycle / 60)
+
+
+def swing_timing(errors, step, lead_from=CASE_LEAD_FROM):
+    return {"step_cycle": step, "track_cycle": lead_from - 1, "first_step": lead_from + 16, "step_drift":
+            loop.lead_drift(errors[:step - lead_from]), "lead_errors": errors[:step - lead_from]}
+
+
+def test_the_drift_test_passes_at_an_undershoot_that_the_excursion_fails():
+    errors = swing()
+    step = loop.step_edge(errors, CASE_LEAD_FROM, CASE_LEAD_FROM + 16)
+    assert step == first_quiet(errors, CASE_LEAD_FROM, CASE_LEAD_FROM + 16)
+    assert errors[step - CASE_LEAD_FROM - 1] - 26.6e-12 < -10e-12
+    figures, faults = loop.pre_step(swing_timing(errors, step), 26.6e-12)
+    assert figures["settle_pre_step_excursion_ps"] == pytest.approx(45.0)
+    assert abs(figures["settle_pre_step_drift_ps"]) < 0.1
+    assert figures["settle_track_to_step_cycles"] == step - CASE_LEAD_FROM
+    assert len(faults) == 1 and "+45.0 ps from the offset" in faults[0]
+
+
+@pytest.mark.parametrize("peak, failed", [(29.9e-12, False), (30.1e-12, True), (-29.9e-12, False), (-30.1e-12, True)])
+def test_the_excursion_bound_either_side(peak, failed):
+    errors = swing(peak=peak)
+    step = loop.step_edge(errors, CASE_LEAD_FROM, CASE_LEAD_FROM + 16)
+    figures, faults = loop.pre_step(swing_timing(errors, step), 26.6e-12)
+    assert figures["settle_pre_step_excursion_ps"] == pytest.approx(peak * 1e12)
+    assert bool(faults) == failed
+
+
+def test_an_acquiring_run_is_not_judged_on_its_excursion():
+    errors = swing()
+    step = loop.step_edge(errors, CASE_LEAD_FROM, CASE_LEAD_FROM + 16)
+    figures, faults = loop.pre_step(swing_timing(errors, step), 26.6e-12, in_lock=False)
+    assert "settle_pre_step_excursion_ps" not in figures
+    assert not faults
 
 
 def test_settle_timing_fails_without_lock_or_on_a_garbled_log():
@@ -128,10 +289,10 @@ STEP_CYCLE = LOCK_CYCLE + 1
 CAP = 320
 
 
-def feedback_edges(errors):
+def feedback_edges(errors, step_cycle=STEP_CYCLE):
     """Feedback edges at the reference of each cycle plus its error; a NaN error drops that edge."""
     cycles = np.arange(errors.size)
-    ref = loop.SETTLE_START + cycles * PERIOD - np.where(cycles >= STEP_CYCLE, loop.STEP, 0.0)
+    ref = loop.SETTLE_START + cycles * PERIOD - np.where(cycles >= step_cycle, loop.STEP, 0.0)
     fb = ref + errors
     return fb[np.isfinite(fb)]
 
@@ -262,6 +423,48 @@ def test_without_an_offset_the_reference_stays(tmp_path):
     assert np.allclose([fb[fb > edge - PERIOD / 2][0] - edge for edge in after], 20e-12, atol=0.2e-12)
 
 
+# hold falls after the edge of cycle 9, so the first cycle released is 10
+RELEASE_CYCLE = 10
+
+
+def released(cycles, swing, constant, step):
+    """20 ps while held, then a swing after the release that decays with the given constant in cycles; the step at
+    cycle step, after which the loop takes it up at once."""
+    cycle = np.arange(cycles)
+    errors = 20e-12 + np.where(cycle >= RELEASE_CYCLE, swing * np.exp(-(cycle - RELEASE_CYCLE) / constant), 0.0)
+    errors[step:] = 20e-12
+    errors[step:step + 20] += loop.STEP
+    return errors
+
+
+def test_the_step_waits_until_the_phase_error_stops_moving(tmp_path):
+    """At lock the swing still falls by 0.16 ps a cycle, and its slope over the 16 cycles before an edge first
+    falls below 0.1 ps a cycle at cycle 100."""
+    errors = released(400, 30e-12, 40, 400)
+    step = first_quiet(errors[RELEASE_CYCLE:], RELEASE_CYCLE, LOCK_CYCLE + 1)
+    assert step > LOCK_CYCLE + 10
+    assert abs(loop.lead_drift(errors[:LOCK_CYCLE + 1])) > 0.14e-12
+    errors = released(400, 30e-12, 40, step)
+    timing, (_, _, disagreement, _, _) = recheck_criterion(tmp_path, errors, step)
+    assert timing["step_cycle"] == step
+    assert timing["track_cycle"] == RELEASE_CYCLE - 1
+    assert timing["lead_from"] == RELEASE_CYCLE
+    assert timing["lead_errors"] == pytest.approx(errors[RELEASE_CYCLE:step], abs=0.2e-12)
+    assert timing["step_drift"] == pytest.approx(loop.lead_drift(errors[:step]), abs=2e-15)
+    assert abs(timing["step_drift"]) < loop.STEP_DRIFT
+    assert disagreement < loop.SETTLE_AGREEMENT
+    assert timing["settled"]
+
+
+def test_a_phase_error_that_keeps_moving_stops_the_run_at_the_wait_cap(tmp_path):
+    errors = 20e-12 + np.where(np.arange(400) >= RELEASE_CYCLE, 0.15e-12 * (np.arange(400) - RELEASE_CYCLE), 0.0)
+    with pytest.raises(spice.SimulationError, match=r"still moved \+0\.150 ps a cycle 200 cycles after lock"):
+        run_criterion(tmp_path, feedback_edges(errors, 1000), cap=100)
+    log = (tmp_path / "criterion.log").read_text()
+    assert len(loop.printed_errors(re.findall(r"(?m)^lead_error = (.*)$", log), "phase error")) == (
+        LOCK_CYCLE + 1 + loop.STEP_WAIT_CYCLES - RELEASE_CYCLE)
+
+
 def test_a_lag_beyond_the_limit_fails_the_run(tmp_path):
     errors = errors_after_step(200, 20)
     with pytest.raises(spice.SimulationError, match="lagged the reference"):
@@ -390,8 +593,8 @@ def ramped(drift, cycles=360, length=120):
     return errors
 
 
-def recheck_criterion(folder, errors):
-    timing = run_criterion(folder, feedback_edges(errors))
+def recheck_criterion(folder, errors, step_cycle=STEP_CYCLE):
+    timing = run_criterion(folder, feedback_edges(errors, step_cycle))
     data = spice.read_wrdata(folder / "settle.dat", ["time", "v(ref)", "v(fb)"])
     log = (folder / "criterion.log").read_text()
     return timing, loop.recheck(log, timing, data, VDD)
@@ -439,6 +642,14 @@ def test_the_recheck_refuses_a_record_that_is_not_the_judged_one(tmp_path):
     lines[last] = f"phase_error = {value + 1e-15:.15e}"
     with pytest.raises(spice.SimulationError, match="differ by up to 1 fs"):
         loop.recheck("\n".join(lines), timing, data, VDD)
+
+    # one error before the step 1 fs off
+    lead = timing["lead_errors"].copy()
+    lead[-3] += 1e-15
+    with pytest.raises(spice.SimulationError, match="before the step and the recorded waveforms differ by up to 1 fs"):
+        loop.recheck(log, timing | {"lead_errors": lead}, data, VDD)
+    with pytest.raises(spice.SimulationError, match="lacks a reference edge"):
+        loop.recheck(log, timing | {"lead_from": timing["lead_from"] + 400}, data, VDD)
 
 
 # the cap after the step

@@ -40,6 +40,12 @@ SETTLE_DRIFT = 3e-12
 SETTLE_AGREEMENT = 0.1e-15
 MEAS_DIGITS = 1e-6
 SETTLE_MARGIN = 1.5
+# the step waits for the phase error's least-squares slope over the last DRIFT_CYCLES cycles to fall below
+# STEP_DRIFT a cycle, at most STEP_WAIT_CYCLES cycles after the first edge after lock
+STEP_DRIFT = 0.1e-12
+DRIFT_CYCLES = 16
+STEP_WAIT_CYCLES = 200
+STEP_EXCURSION = 30e-12
 SWAP_LEAD = 100e-12
 # the most that the reference may move at the release; the source swap moves with it, and the phase-error windows
 # open about 1.8 ns before each reference edge
@@ -505,8 +511,18 @@ REFERENCE_SHAPE = f"{EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e}"
 
 
 def stepped_control(models, vdd, max_step, cap, offset, lock_cycles=LOCK_CAP_CYCLES, step=STEP):
-    """Runs until the logic declares lock, moves the reference step seconds earlier from the next edge on, then runs
-    a chunk of cycles at a time until the settled criterion holds over the last cycles or cap cycles have passed.
+    """Runs until the logic declares lock and on until the phase error has stopped moving, moves the reference step
+    seconds earlier from the next edge on, then runs a chunk of cycles at a time until the settled criterion holds
+    over the last cycles or cap cycles have passed.
+
+    The step comes at the first reference edge after lock at which the least-squares slope of the last
+    DRIFT_CYCLES phase errors is below STEP_DRIFT a cycle, to keep the loop's swing after the release off the step.
+    The slope is also small where a swing turns, so the bench judges the excursion as well (pre_step). The section
+    measures and prints the error of every cycle from the release on (lead_error), checking one cycle at a time
+    from lock on, and prints the slope at the step. A run whose slope is still above the bound STEP_WAIT_CYCLES
+    cycles after the first edge after lock prints no step_cycle and stops.
+    With offset None the errors start DRIFT_CYCLES cycles before the first edge after lock, because such a run
+    may slip cycles while it acquires.
 
     Besides the lock criterion the mean phase error of each of the last two windows of 32 cycles must lie within
     SETTLE_DRIFT of that of the window before it. The loop's slow mode leaves a flat undershoot after the step. On
@@ -533,7 +549,12 @@ def stepped_control(models, vdd, max_step, cap, offset, lock_cycles=LOCK_CAP_CYC
     base = SETTLE_START - step
     swap = base - EDGE / 2 - SOURCE_DELAY - SWAP_LEAD
     lock_cap = SETTLE_START + lock_cycles * PERIOD
-    stop = SETTLE_START + (lock_cycles + cap + 8) * PERIOD
+    stop = SETTLE_START + (lock_cycles + STEP_WAIT_CYCLES + cap + 8) * PERIOD
+    squares = DRIFT_CYCLES * (DRIFT_CYCLES ** 2 - 1) / 12
+    acquiring = "" if offset is not None else f"""
+  if lead_from lt first_step - {DRIFT_CYCLES}
+    let lead_from = first_step - {DRIFT_CYCLES}
+  end"""
     loads = "".join(f"pre_osdi {model}\n" for model in models)
     return f""".control
 {loads}set num_threads=1
@@ -551,8 +572,10 @@ stop when time > {lock_cap:.6e}
 resume
 let hold_fall = time[length(time) - 1]
 let reference_shift = 0
+let track_cycle = -1
 if v(hold)[length(time) - 1] lt {level}
   meas tran held_ref when v(ref)={level} rise=last
+  let track_cycle = floor((held_ref - {SETTLE_START:.6e}) / {PERIOD:.6e} + 0.5)
   let held_from = held_ref - {EDGE:.3e}
   let fb_from = held_ref - {PERIOD / 2:.6e}
   meas tran held_error trig v(ref) val={level} rise=1 td=$&held_from targ v(fb) val={level} rise=1 td=$&fb_from
@@ -570,6 +593,7 @@ if v(hold)[length(time) - 1] lt {level}
   print hold_fall
   print held_error
   print reference_shift
+  print track_cycle
 end
 
 * until lock
@@ -578,13 +602,53 @@ stop when v(lock) > {level}
 stop when time > {lock_cap:.6e}
 resume
 let lock_level = v(lock)[length(time) - 1]
+let step_cycle = -1
 if lock_level gt {level}
   let lock_time = time[length(time) - 1]
   print lock_time
 
-  * step
-  let step_cycle = ceil((lock_time - {swap:.6e} - reference_shift) / {PERIOD:.6e})
+  * phase error of every cycle from the release, until its slope over the last {DRIFT_CYCLES} cycles is small
+  let first_step = ceil((lock_time - {swap:.6e} - reference_shift) / {PERIOD:.6e})
+  let lead_from = track_cycle + 1{acquiring}
+  print lead_from
+  let lead_errors = vector({lock_cycles + STEP_WAIT_CYCLES + DRIFT_CYCLES}) * 0
+  let lead_ramp = vector({DRIFT_CYCLES}) - {(DRIFT_CYCLES - 1) / 2}
+  let lead_count = 0
+  let step_drift = 1
+  let cycle = lead_from
+  while step_cycle lt 0 and cycle lt first_step + {STEP_WAIT_CYCLES}
+    let lead_check = {SETTLE_START + PERIOD / 2:.6e} + reference_shift + cycle * {PERIOD:.6e}
+    if lead_check gt time[length(time) - 1]
+      delete all
+      stop when time > $&lead_check
+      resume
+    end
+    let window_start = {SETTLE_START - PERIOD / 4:.6e} + reference_shift + cycle * {PERIOD:.6e}
+    let phase_error = 1
+    meas tran ref_edge when v(ref)={level} rise=1 td=$&window_start
+    let fb_start = ref_edge - {PERIOD / 2:.6e}
+    meas tran phase_error trig v(ref) val={level} rise=1 td=$&window_start targ v(fb) val={level} rise=1 td=$&fb_start
+    let lead_error = phase_error
+    print lead_error
+    let lead_errors[lead_count] = phase_error
+    let lead_count = lead_count + 1
+    if cycle ge first_step - 1 and lead_count ge {DRIFT_CYCLES}
+      let recent_first = lead_count - {DRIFT_CYCLES}
+      let recent_last = lead_count - 1
+      let recent = lead_errors[recent_first, recent_last]
+      let step_drift = mean(lead_ramp * recent) * {DRIFT_CYCLES} / {squares:g}
+      if abs(step_drift) lt {STEP_DRIFT:.4e}
+        let step_cycle = cycle + 1
+      end
+    end
+    let cycle = cycle + 1
+  end
+  print step_drift
+end
+if step_cycle ge 0
   print step_cycle
+
+  * step
   let swap_time = {swap:.6e} + reference_shift + step_cycle * {PERIOD:.6e}
   delete all
   stop when time > $&swap_time
@@ -679,31 +743,93 @@ def reference_pins(count):
 
 
 def settle_timing(log, lock_cycles=LOCK_CAP_CYCLES, step=STEP):
-    """Lock time, step edge, end time and verdict that the settling run printed.
+    """Lock time, the phase errors before the step, step edge, end time and verdict that the settling run printed.
 
-    Returns a dict, or raises when the logic did not declare lock within the cap.
+    Returns a dict, or raises when the logic did not declare lock within its cap, when the phase error still moved
+    STEP_WAIT_CYCLES cycles after lock, or when the step is not at the first edge after lock at which the printed
+    errors pass the drift test.
     """
     if not re.search(r"(?m)^lock_time = ", log):
         raise spice.SimulationError(f"the logic did not declare lock within {lock_cycles} reference cycles")
-    values = printed(log, ["reference_shift", "lock_time", "step_cycle", "settle_end_time", "judged", "settled"])
-    for name in ("step_cycle", "judged", "settled"):
-        if values[name] != round(values[name]):
-            raise spice.SimulationError(f"the run printed {name} = {values[name]}, a whole number expected")
+    values = printed(log, ["reference_shift", "track_cycle", "lock_time", "lead_from", "step_drift"])
     shift = values["reference_shift"]
     if abs(shift) > SHIFT_LIMIT:
         raise spice.SimulationError(f"the feedback lagged the reference by {shift * 1e12:+.1f} ps against the offset "
                                     f"while held, beyond the {SHIFT_LIMIT * 1e12:.0f} ps that the reference may move")
-    cycle = int(values["step_cycle"])
-    pins = reference_pins(cycle + 1) + shift
-    step_time = pins[cycle] - step
-    if not pins[cycle - 1] < values["lock_time"] < step_time:
-        raise spice.SimulationError(f"the step at {step_time * 1e6:.4f} us is not the first reference edge after lock "
-                                    f"at {values['lock_time'] * 1e6:.4f} us")
+    if not re.search(r"(?m)^step_cycle = ", log):
+        raise spice.SimulationError(f"the phase error still moved {values['step_drift'] * 1e12:+.3f} ps a cycle "
+                                    f"{STEP_WAIT_CYCLES} cycles after lock, against {STEP_DRIFT * 1e12:.1f} ps")
+    values |= printed(log, ["step_cycle", "settle_end_time", "judged", "settled"])
+    for name in ("track_cycle", "lead_from", "step_cycle", "judged", "settled"):
+        if values[name] != round(values[name]):
+            raise spice.SimulationError(f"the run printed {name} = {values[name]}, a whole number expected")
+    cycle, lead_from = int(values["step_cycle"]), int(values["lead_from"])
+
+    lead = lead_errors(log, cycle - lead_from)
+    first = first_step(values["lock_time"], shift, step)
+    if step_edge(lead, lead_from, first) != cycle:
+        raise spice.SimulationError(f"the step at cycle {cycle} is not the first reference edge after lock at which "
+                                    f"the last {DRIFT_CYCLES} phase errors move by less than "
+                                    f"{STEP_DRIFT * 1e12:.1f} ps a cycle")
+    drift = lead_drift(lead)
+    if abs(drift - values["step_drift"]) > 1e-6 * STEP_DRIFT:
+        raise spice.SimulationError(f"the run printed a drift of {values['step_drift'] * 1e12:.6f} ps a cycle at the "
+                                    f"step, where its phase errors give {drift * 1e12:.6f} ps")
+
+    step_time = reference_pins(cycle + 1)[cycle] + shift - step
     if values["settle_end_time"] <= step_time:
         raise spice.SimulationError("the settling run ended before its step")
     return {"reference_shift": shift, "lock_time": values["lock_time"], "step_cycle": cycle, "step_time": step_time,
             "end_time": values["settle_end_time"], "cycles_after_step": int(values["judged"]),
-            "settled": bool(values["settled"])}
+            "settled": bool(values["settled"]), "track_cycle": int(values["track_cycle"]), "first_step": first,
+            "lead_from": lead_from, "lead_errors": lead, "step_drift": drift}
+
+
+def first_step(lock_time, shift, step=STEP):
+    """The first reference edge whose source swap comes after lock_time."""
+    swap = SETTLE_START - step - EDGE / 2 - SOURCE_DELAY - SWAP_LEAD + shift
+    return math.ceil((lock_time - swap) / PERIOD)
+
+
+def lead_drift(errors):
+    """Slope of the least-squares line through the last DRIFT_CYCLES phase errors, in seconds a reference cycle."""
+    error = edges.series("phase error", errors, DRIFT_CYCLES)[-DRIFT_CYCLES:]
+    ramp = np.arange(DRIFT_CYCLES) - (DRIFT_CYCLES - 1) / 2
+    return float(ramp @ error / (ramp @ ramp))
+
+
+def step_edge(errors, lead_from, first):
+    """The first reference edge from cycle first on at which the errors of the DRIFT_CYCLES cycles before it pass
+    the drift test, or None. errors holds one phase error a cycle from cycle lead_from on."""
+    errors = edges.series("phase error", errors)
+    for cycle in range(max(first, lead_from + DRIFT_CYCLES), lead_from + errors.size + 1):
+        if abs(lead_drift(errors[:cycle - lead_from])) < STEP_DRIFT:
+            return cycle
+    return None
+
+
+def lead_excursion(errors, offset):
+    """The phase error's largest distance from offset, with its sign."""
+    distance = edges.series("phase error", errors) - edges.finite("static offset", offset)
+    return float(distance[np.argmax(np.abs(distance))])
+
+
+def printed_errors(lines, what):
+    try:
+        values = np.array([float(line) for line in lines])
+    except ValueError:
+        raise spice.SimulationError(f"the run printed a {what} that is not a number") from None
+    if not np.all(np.isfinite(values)):
+        raise spice.SimulationError(f"the run printed a {what} that is not finite")
+    return values
+
+
+def lead_errors(log, count):
+    """The phase errors that the control section printed from the release up to the step, one a cycle."""
+    lines = re.findall(r"(?m)^lead_error = (.*)$", log)
+    if len(lines) != count:
+        raise spice.SimulationError(f"the run printed {len(lines)} phase errors before the step, {count} expected")
+    return printed_errors(lines, "phase error before the step")
 
 
 def section_errors(log, judged):
@@ -716,13 +842,7 @@ def section_errors(log, judged):
     lines = re.findall(r"(?m)^phase_error = (.*)$", log)
     if len(lines) != chunks * window:
         raise spice.SimulationError(f"the run printed {len(lines)} phase errors, {chunks * window} expected")
-    try:
-        values = np.array([float(line) for line in lines[-window:]])
-    except ValueError:
-        raise spice.SimulationError("the run printed a phase error that is not a number") from None
-    if not np.all(np.isfinite(values)):
-        raise spice.SimulationError("the run printed a phase error that is not finite")
-    return values
+    return printed_errors(lines[-window:], "phase error")
 
 
 def first_feedback_errors(ref, fb, period):
@@ -738,8 +858,8 @@ def first_feedback_errors(ref, fb, period):
 
 def recheck(log, timing, data, vdd, step=STEP):
     """The settled criterion judged again on the phase errors that the control section printed, after checking
-    them against the recorded waveforms: the first feedback edge after half a period before each of the last
-    reference edges.
+    them and the errors before the step against the recorded waveforms: the first feedback edge after half a period
+    before each reference edge.
 
     Returns the lock state of the last LOCK_CYCLES, the two drifts, the largest difference between printed and
     recorded errors and the edges of the record, or raises when that difference exceeds what meas rounds off.
@@ -761,7 +881,18 @@ def recheck(log, timing, data, vdd, step=STEP):
     if np.any(difference > SETTLE_AGREEMENT + MEAS_DIGITS * np.abs(errors)):
         raise spice.SimulationError(f"the printed phase errors and the recorded waveforms differ by up to "
                                     f"{difference.max() * 1e15:.3g} fs")
-    disagreement = float(difference.max())
+
+    # the errors before the step
+    lead = timing["lead_errors"]
+    expected = SETTLE_START + timing["reference_shift"] + PERIOD * (timing["lead_from"] + np.arange(lead.size))
+    nearest = ref[np.abs(ref[None, :] - expected[:, None]).argmin(axis=1)]
+    if np.any(np.abs(nearest - expected) > PERIOD / 4):
+        raise spice.SimulationError("the record lacks a reference edge of the cycles before the step")
+    before = np.abs(first_feedback_errors(nearest, fb, PERIOD) - lead)
+    if np.any(before > SETTLE_AGREEMENT + MEAS_DIGITS * np.abs(lead)):
+        raise spice.SimulationError(f"the printed phase errors before the step and the recorded waveforms differ by "
+                                    f"up to {before.max() * 1e15:.3g} fs")
+    disagreement = float(max(difference.max(), before.max()))
 
     window = errors[-LOCK_CYCLES:]
     counts = edges.lock_state(ref, fb, PERIOD, LOCK_CYCLES, LOCK_SPREAD).bad_cycles
@@ -798,6 +929,23 @@ def fitted_cap(fit, tuning, step=STEP):
     return settle_cap(fit.loop(tuning.band, tuning.vtune, DIVIDE), step)
 
 
+def pre_step(timing, offset, in_lock=True):
+    """Figures of the cycles between the release and the step, and the fault when the phase error strayed more
+    than STEP_EXCURSION from offset there. The drift test alone also passes where a large swing turns.
+    """
+    figures = {"settle_track_to_step_cycles": timing["step_cycle"] - timing["track_cycle"] - 1,
+               "settle_step_wait_cycles": timing["step_cycle"] - timing["first_step"],
+               "settle_pre_step_drift_ps": timing["step_drift"] * 1e12}
+    if not in_lock:
+        return figures, []
+    excursion = lead_excursion(timing["lead_errors"], offset)
+    figures["settle_pre_step_excursion_ps"] = excursion * 1e12
+    if abs(excursion) <= STEP_EXCURSION:
+        return figures, []
+    return figures, [f"settling run: the phase error moved {excursion * 1e12:+.1f} ps from the offset between the "
+                     f"release and the step, beyond {STEP_EXCURSION * 1e12:.0f} ps"]
+
+
 def settle(corner, folder, tuning, offset, cap, max_step=SETTLE_MAX_STEP, options="", name="settle",
            form=behavioural_feedback, lock_cycles=LOCK_CAP_CYCLES, step=STEP, in_lock=True):
     """The settling run through the reference step. Returns figures, the phase errors, the run's timing and faults.
@@ -806,6 +954,8 @@ def settle(corner, folder, tuning, offset, cap, max_step=SETTLE_MAX_STEP, option
     run stops cap cycles after the step if it has not settled by then. in_lock says that the form's feedback starts
     at the placed phase: the reference is then moved onto the offset at the release and the lock wait shortened.
     A form whose dividers start at no set phase acquires, with the reference where it is and the product's lock wait.
+    The phase error's excursion from the offset between the release and the step is judged only in lock, because
+    an acquiring run may slip cycles before it.
     """
     # feedback pin edges placed at the reference pins plus the offset, less the two output stages
     phase0 = -((SETTLE_START + offset - 2 * STAGE_DELAY) * FREF) % 1.0
@@ -833,6 +983,7 @@ def settle(corner, folder, tuning, offset, cap, max_step=SETTLE_MAX_STEP, option
 
     write_traces(folder, errors, time, data["v(vctrl)"])
     settled = state.offset - offset
+    before_step, faults = pre_step(timing, offset, in_lock)
     figures = {
         "settle_locked": int(state.locked and not wide_high and abs(settled) <= OFFSET_BAND and lock_kept),
         "settle_spread_ps": state.spread * 1e12,
@@ -852,8 +1003,7 @@ def settle(corner, folder, tuning, offset, cap, max_step=SETTLE_MAX_STEP, option
         "settle_cycles_after_step": timing["cycles_after_step"],
         "settle_cap_cycles": cap,
         "settle_cpu_s": cpu,
-    }
-    faults = []
+    } | before_step
     if not timing["settled"]:
         faults.append(f"settling run: the settled criterion did not hold within {cap} cycles after the step")
     elif not (state.locked and not wide_high and max(abs(drift[0]), abs(drift[1])) < SETTLE_DRIFT):
@@ -875,8 +1025,10 @@ def model_step(fit, folder, lead, settle_time, step=STEP):
 
 RUNS = {
     "settle": "settling run: bias, detector, pump and filter on transistors, oscillator and dividers behavioural; "
-              "the step comes at the first reference edge after the logic declares lock, and the run ends when the "
-              "settled criterion holds or at the cap that the fitted loop gives",
+              "the step comes at the first reference edge after the logic declares lock at which the phase error's "
+              f"least-squares slope over the last {DRIFT_CYCLES} cycles is below {STEP_DRIFT * 1e12:.1f} ps a cycle, "
+              f"the phase error must stay within {STEP_EXCURSION * 1e12:.0f} ps of the offset from the release to the "
+              "step, and the run ends when the settled criterion holds or at the cap that the fitted loop gives",
     "ten": f"ten reference cycles of the whole loop on transistors, N = {TEN_DIVIDE}, reference at +-50 ps, each run "
            "with its own lead-in, the pump held until the divider's second feedback edge, the two decks equal up to "
            "the switch; power_mw comes from these two runs",
