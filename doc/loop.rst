@@ -12,11 +12,15 @@ The oscillator's curve and the static offset come from the bench's own runs at i
 
 The logic runs through d_cosim (``jelra.logic``), compiled by Verilator with the bias and start waits shortened to 8 cycles each, because the bias is already up at the operating point, and the quiet cycles that declare lock (RTL parameter ``LOCK_CYCLES``) shortened from 64 to 16, because the loop starts in lock at its preset. The loss rules are those of the RTL. It gets ``refo`` and ``wide`` from the transistor detector and ``fbclk`` from the behavioural divider. Its ``hold`` drives the pump's hold input and its trim bits the pump's trim. The register port writes the band with override set (cycle 6) and then N = 30 with start (cycle 7), so the sequencer passes through hold into track without a search. The reference is placed so that the feedback lags it by the static offset. The pump's hold also ties vctrl to vmid through about 1 kΩ, so while the logic holds the pump in its waits before track, vctrl is held at its preset by a source behind 1 Ω and vmid at its own level by a 100 nF capacitor behind 1 Ω, as in the ten-cycle runs (``preset_lines``). Once the logic's hold has fallen (``hold_fall``), the control section measures the feedback's lag at the last reference edge (``held_error``), and three quarters of a period after that edge, in the reference's low phase and after the detector's pulses, it moves both reference sources by the lag's difference from the static offset (``reference_shift``, at most ±200 ps, or the bench fails) and lets vctrl and vmid go through 1 GΩ. The loop therefore enters track at its offset. The fixed estimate of the divider's two output stages in the placement of the feedback left it 18 ps late at tt, 45 ps at ss and 0.6 ps at ff before that move (bench ``loop`` through ``signoff sim`` at each corner, on the tree of this form). The swap of the reference sources before the step moves with the shift. Tests run the section on ideal sources: with vctrl pulled 0.4 V away, vctrl stays within 1 mV of the preset while held and follows the pull once let go; the reference moves by the lag less the offset, for offsets either side of it, and the step lands on the first reference edge after lock; a lag beyond the bound fails the run. Without this the hold pulled vctrl from 1.035 V to 0.970 V before track at tt, and the run acquired lock from there (Design failures).
 
-The run has no fixed length. Its control section stops the transient when the logic asserts ``lock`` and moves every reference edge 200 ps earlier from the first edge after that on. The reference comes from two 160 MHz pulse sources, the second 200 ps ahead of the first and held off behind 1 GΩ, and the two are swapped by altering their series resistors 100 ps before the second source's next ramp, where both are low. From the step on the run resumes four reference cycles at a time. After each chunk the control section measures the phase error of each of the last 96 reference cycles as one ``meas`` with ``trig`` on the reference edge and ``targ`` on the first feedback edge after half a period before it, and the second feedback edge over the last 32. ``meas`` rounds every result to seven digits, so an absolute edge time at a microsecond comes to about 0.1 ps, while a trig/targ difference of 20 ps comes to 0.01 fs. The section prints every phase error it measures (``phase_error``). The run ends when the last 32 cycles hold one feedback edge each with a phase-error spread below 10 ps, ``wide`` stays low over the last 64 cycles, and the mean error of each of the last two windows of 32 cycles lies within 3 ps of that of the window before it. The last condition is the bench's own addition to the lock criterion. After the step the loop undershoots and then recovers on the filter's slow mode, and without it the run at tt ended at the bottom of the undershoot, 33 ps from the offset. Comparing only the last window with the one before it ended there as well, because two windows either side of the bottom have the same mean (Design failures). A logic that has not asserted lock within 200 cycles, or a run that has not settled within its cap after the step, stops there and fails the bench.
+The run has no fixed length. Its control section stops the transient when the logic asserts ``lock``, waits until the phase error has stopped moving (below), and moves every reference edge 200 ps earlier from the next edge on. The reference comes from two 160 MHz pulse sources, the second 200 ps ahead of the first and held off behind 1 GΩ, and the two are swapped by altering their series resistors 100 ps before the second source's next ramp, where both are low. From the step on the run resumes four reference cycles at a time. After each chunk the control section measures the phase error of each of the last 96 reference cycles as one ``meas`` with ``trig`` on the reference edge and ``targ`` on the first feedback edge after half a period before it, and the second feedback edge over the last 32. ``meas`` rounds every result to seven digits, so an absolute edge time at a microsecond comes to about 0.1 ps, while a trig/targ difference of 20 ps comes to 0.01 fs. The section prints every phase error it measures (``phase_error``). The run ends when the last 32 cycles hold one feedback edge each with a phase-error spread below 10 ps, ``wide`` stays low over the last 64 cycles, and the mean error of each of the last two windows of 32 cycles lies within 3 ps of that of the window before it. The last condition is the bench's own addition to the lock criterion. After the step the loop undershoots and then recovers on the filter's slow mode, and without it the run at tt ended at the bottom of the undershoot, 33 ps from the offset. Comparing only the last window with the one before it ended there as well, because two windows either side of the bottom have the same mean (Design failures). A logic that has not asserted lock within 200 cycles, or a run that has not settled within its cap after the step, stops there and fails the bench.
+
+The step waits for the loop's swing after the release to die away, because ``agreement_pct`` would otherwise measure the run's start and not the model. From the release on, the control section measures the phase error of every reference cycle as one trig/targ ``meas``, as after the step, and prints it (``lead_error``). Once the logic has asserted lock it resumes one cycle at a time and judges each cycle half a period after its reference edge. The step comes at the first reference edge after lock at which the drift of the last 16 phase errors lies below 0.1 ps a cycle in magnitude. The drift is the slope of the least-squares line through those errors against the cycle count, Σ (k − 7.5)·e(k) / 340 over k = 0 to 15, in ps a cycle and positive when the feedback falls further behind. The first edge after lock is the first whose source swap comes after the lock time, where the former rule stepped. A run whose drift is still above the bound 200 cycles after that edge prints no step and fails the bench. A slope is also small where a swing turns, so the bench fails when the phase error's excursion from the static offset between the release and the step exceeds 30 ps. The excursion is the distance of largest magnitude over the cycles from the first reference edge after the release to the last before the step, with its sign. The run forms of ``make lock`` whose dividers start at no set phase measure only the 16 cycles before the first edge after lock and are not judged on the excursion, because they may slip cycles while they acquire.
+
+The bench reads the printed errors back (``settle_timing``) and checks that the step came at the first edge after lock at which they pass the test and that the printed drift is theirs, and ``recheck`` compares them with the record as it does the errors after the step. Tests check the drift on a ramp of known slope of either sign, on an exponential decay against numpy's straight-line fit and the derivative at the middle of the window, and on only the last 16 of a longer record, and refuse short or garbled input. A ringing swing of 45 ps passes the drift test at its undershoot, about 15 ps below the offset, and fails on its excursion, and the 30 ps bound is tested just inside and outside for either sign. On ideal sources the control section waits through a swing that decays over 40 cycles until cycle 100, where the drift first falls below the bound, and a ramp of 0.15 ps a cycle stops the run 200 cycles after lock. Logs with the step an edge early or late, before lock, with a drift that its errors do not give, or with missing or garbled errors fail.
 
 The cap follows from the corner's own fitted loop (``fitted_cap``). The model fit gives Icp, R1, C1, C2 and Kvco at the lock band and preset vtune, and ``jelra.loop_equations.settling_cycles`` finds the reference cycle after the step from which the linear loop's phase error stays within ±1.5 ps, half the drift bound. From there on no two window means can differ by more than the bound. The cap is 1.5 times that cycle, for what the linear loop leaves out, plus the criterion's three windows of 32 cycles, and the bench prints it as ``settle_cap_cycles`` beside the cycle itself (``equations_settled_cycles``). A larger step therefore gets a longer cap, and a missing or garbled fit stops the bench before the settling run.
 
-The control section prints the lock time, the step cycle and the end time at full precision (``numdgt``), and the bench reads them (``settle_timing``) and checks that the step came at the first reference edge after lock. It then reads the 96 phase errors of the last check (``section_errors``), measures the same errors again on the recorded waveforms and fails the run when the two differ by more than 0.1 fs plus a millionth of the error, which covers the rounding (``recheck``, figure ``settle_record_difference_fs``). The spread, the mean error and the drifts are judged on the printed errors, so the bench and the control section judge the same numbers, and the count of feedback edges a cycle on the record. The mean error is judged against the offset only in Python. On ideal sources the printed and recorded errors differ by about 0.005 fs. The model runs through the same step after the settling run, with its step the same number of reference cycles after its first reference edge (``lead`` of ``jelra.model.phase_step``) and a cycle more after the step than the settling run. The model has no logic and starts in lock at its preset, so its lead-in and the settling run's are equal in length but not in content.
+The control section prints the lock time, the step cycle and the end time at full precision (``numdgt``), and the bench reads them (``settle_timing``). It then reads the 96 phase errors of the last check (``section_errors``), measures the same errors again on the recorded waveforms and fails the run when the two differ by more than 0.1 fs plus a millionth of the error, which covers the rounding (``recheck``, figure ``settle_record_difference_fs``). The spread, the mean error and the drifts are judged on the printed errors, so the bench and the control section judge the same numbers, and the count of feedback edges a cycle on the record. The mean error is judged against the offset only in Python. On ideal sources the printed and recorded errors differ by about 0.005 fs. The model runs through the same step after the settling run, with its step the same number of reference cycles after its first reference edge (``lead`` of ``jelra.model.phase_step``) and a cycle more after the step than the settling run. The model has no logic and starts in lock at its preset, so its lead-in and the settling run's are equal in length but not in content.
 
 Ten cycles on transistors
 -------------------------
@@ -61,6 +65,15 @@ Figures
    * - ``settle_drift_ps``, ``settle_drift_before_ps``
      - settling
      - mean phase error of the last 32 cycles less that of the 32 before, and the same one window earlier
+   * - ``settle_pre_step_drift_ps``
+     - settling
+     - slope of the least-squares line through the 16 phase errors before the step, ps a cycle, signed
+   * - ``settle_pre_step_excursion_ps``
+     - settling
+     - phase error less the static offset at the cycle between the release and the step where it is largest in magnitude, signed
+   * - ``settle_track_to_step_cycles``, ``settle_step_wait_cycles``
+     - settling
+     - reference cycles from the first edge after the release to the step, and from the first edge after lock to the step
    * - ``settle_record_difference_fs``
      - settling
      - largest difference of the printed phase errors of the last check from the same errors measured on the record
@@ -70,9 +83,9 @@ Figures
    * - ``n31_hold_release_ns``
      - ten cycles
      - time at which the hold of the lead-in falls
-   * - ``n31_plus_vctrl_switch_mv``, ``n31_minus_vctrl_switch_mv``, ``n31_vctrl_lead_mv``
+   * - ``n31_plus_vctrl_switch_mv``, ``n31_minus_vctrl_switch_mv``, ``n31_vctrl_hold_mv``
      - ten cycles
-     - vctrl less its preset at the switch edge in each run, and its largest distance from the preset up to the switch
+     - vctrl less its preset, averaged over the reference period before the switch edge, in each run, and its largest distance from the preset while held
    * - ``n31_count_ok``
      - ten cycles
      - every interval between feedback edges holds exactly 31 ``ck`` edges, in both runs
@@ -93,6 +106,80 @@ Each figure carries its run in ``summary.txt`` in the run folder, together with 
 
 Results
 -------
+
+The loop bench with the step after the drift test (commit a893eed, ``signoff sim signoff/jelra.toml loop --corner CORNER``, detector and pump extracted, the other transistor blocks on their schematics, the settling run's oscillator and dividers behavioural) locked at every corner. ss and ff ran side by side and tt alone, while other benches held the machine at a load average of 6 to 10, so the CPU times may read high. A run of tt on the tree before that commit gave the same figures to every printed digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - static offset, reference moved at the release
+     - 26.56 ps, 18.16 ps
+     - 61.37 ps, 45.27 ps
+     - 11.85 ps, 0.59 ps
+   * - ``settle_pre_step_excursion_ps`` (at most 30 ps)
+     - +27.49
+     - +22.96
+     - +22.74
+   * - step: reference cycle, cycles after the release (``settle_track_to_step_cycles``), after the first edge after lock (``settle_step_wait_cycles``)
+     - 105, 82, 65
+     - 44, 21, 4
+     - 43, 20, 3
+   * - ``settle_pre_step_drift_ps`` (ps a cycle)
+     - −0.092
+     - +0.040
+     - −0.014
+   * - phase error less the offset at the last cycle before the step
+     - +1.6 ps
+     - +18.9 ps
+     - +17.7 ps
+   * - end of the settling run, cycles after the step, cap
+     - 2.391 µs, 276, 507
+     - 2.084 µs, 288, 630
+     - 1.878 µs, 256, 398
+   * - ``settle_error_ps`` (±20 ps), spread over the last 32 cycles
+     - +0.01, 1.79 ps
+     - −3.75, 2.10 ps
+     - −0.74, 0.21 ps
+   * - printed against recorded phase errors (``settle_record_difference_fs``)
+     - 0.005 fs
+     - 0.005 fs
+     - 0.005 fs
+   * - ``agreement_pct`` (at most 20 %)
+     - 2.95
+     - 10.27
+     - 10.13
+   * - ``ck`` edges between feedback edges, C1 change of the +δ run less the −δ run
+     - exactly 31, −1.63 mV
+     - exactly 31, −1.06 mV
+     - exactly 31, −2.47 mV
+   * - ``n31_plus_vctrl_switch_mv`` (the −δ run the same)
+     - −8.09
+     - −22.47
+     - +0.03
+   * - ``power_mw`` (at most 36 mW at tt)
+     - 32.16
+     - 28.74
+     - 35.55
+   * - ``locked``
+     - 1
+     - 1
+     - 1
+   * - ngspice CPU: fit, settling run, ten cycles +δ and −δ, model, ``cpu_s``
+     - 98, 248, 153 and 168, 8, 675 s
+     - 116, 214, 176 and 168, 8, 682 s
+     - 134, 225, 166 and 164, 7, 696 s
+
+The bench of commit 5721735, which stepped at the first edge after lock, ran at tt on the same machine before these runs, with less load beside it. Its step came 17 cycles after the release with the error 24.9 ps above the offset and still falling 0.85 ps a cycle, and ``agreement_pct`` read 12.96 %. Its ``cpu_s`` was 526 s (fit 107 s, settling run 193 s, ten-cycle runs 110 and 108 s). The settling run at tt waited 65 cycles more and took 55 s more CPU. The whole CI run of commit 16cf1e8 read 13.0, 11.7 and 11.1 % at tt, ss and ff in that form.
+
+The swing after the release comes from the pump. A copy of each corner's settling deck from the runs above, with a 0 V source in series with the pump's output, was run without the step to 0.9 µs through ``signoff sim`` on a configuration kept outside the repository. Over the first cycle after the release the pump took 49.7, 39.0 and 55.4 fC from vctrl at tt, ss and ff, and over the second 11.3, 6.9 and 7.6 fC, against 0.07 to 0.18 fC a cycle once the loop had settled. Most of the first cycle's charge (37.4, 33.2 and 24.9 fC) flowed 1 to 2.5 ns after the reference edge, after the detector's pulses. C1 fell by 1.80, 1.24 and 2.05 mV, the oscillator slowed, and the phase error rose to 27.5, 23.0 and 22.7 ps above the offset 10 or 11 cycles after the release before the loop brought it back on its slow mode. The pump is held from before the last reference edge until the release, so its first pulses after the hold carry that charge. Where it flows inside the pump was not traced.
+
+The drift test also passes where the swing turns. At ss and ff the slope of the 16 errors before an edge fell from +0.27 and +0.22 ps a cycle to +0.040 and −0.014 ps a cycle at cycles 44 and 43, where the error was still 18.9 and 17.7 ps above the offset. The step therefore came 21 and 20 cycles after the release with most of the swing still on it, and ``agreement_pct`` read 10.3 and 10.1 %. At tt the slope went from +0.157 to −0.107 ps a cycle at the turn, 0.007 ps a cycle outside the bound, and the step came only at cycle 105. The excursions of 23 to 27.5 ps lie inside the 30 ps bound. In the runs without the step the slope stays below the bound from cycle 105 at tt, 94 at ss and 110 at ff on, with the error 1.6, 2.8 and 0.8 ps from the offset there. No rule that steps there was run.
+
+The N = 31 runs reach their switch with vctrl 8.09 and 22.47 mV below its preset at tt and ss and 0.03 mV above it at ff, averaged over the period before the switch edge. Both runs of a corner read the same, because their decks are equal up to the switch, so the offset cancels in the correction.
 
 The loop bench at tt on commit 5568491 (``signoff sim signoff/jelra.toml loop --corner tt``, detector and pump extracted, the other transistor blocks on their schematics, the settling run's oscillator and dividers behavioural) is the first run with the trig/targ phase errors, the cap from the fitted loop and the hold in the ten-cycle lead-in. It ran on a machine shared with other benches, so its CPU times may read high. The vctrl figures of the ten-cycle runs were taken from that run's records with the figures of commit f6a4528, which only changed how they are read.
 
@@ -538,6 +625,9 @@ Design failures
    * - The settling run's cap of 320 cycles after the step was sized for the 200 ps step, which at ss took 288 cycles (whole CI run of commit 04d445b), so a larger step that settles cleanly would still have failed at the cap.
      - A fixed count.
      - The cap follows from the corner's fitted loop and the step (Settling run).
+   * - The settling run stepped 17 cycles after the release, while the phase error was still falling from a 27.5 ps swing, and ``agreement_pct`` read 12.96 % (bench at tt on commit 5721735, Results). The same bench with the lock wait at 64 cycles read 3.05 % with the settled error unchanged (run at tt on commit 5721735, not repeated here).
+     - The step came at the first reference edge after lock, and the logic declares lock after 16 quiet cycles. The pump's first cycle after its hold takes 39 to 55 fC from vctrl (Results), and the loop's answer to that had not died away by then.
+     - The step waits for the slope of the last 16 phase errors to fall below 0.1 ps a cycle, and the bench fails when the error strays more than 30 ps from the offset before the step (Settling run). At ss and ff the slope passes where the swing turns, so the step still carries most of the swing there (Results).
    * - The settling run did not start in lock: at tt vctrl fell from its 1.035 V preset to 0.970 V before track, the loop then acquired with ``wide`` high for 11 cycles from 156 ns, and the logic declared lock only at cycle 103 (bench at tt, commit 3017636). A run with the KLU solver took the same acquisition another way (no second ``wide`` burst, lock at cycle 88) while the settled figures agreed to 0.006 ps.
      - The logic holds the pump through its bias and start waits, and the pump's hold ties vctrl to vmid through about 1 kΩ, which undid the preset of vctrl and C1.
      - vctrl and vmid are held as in the ten-cycle lead-in until the logic's hold falls (Settling run), so the loop enters track in lock and the lock wait is shortened to 16 quiet cycles.
@@ -545,13 +635,13 @@ Design failures
 Whole loop at tt (make lock)
 ----------------------------
 
-``make lock`` runs ``jelra/benches/lock.py`` through ``signoff sim`` on ``make/lock.toml`` and draws ``doc/lock_transient_tt.png`` from its run folder. It takes the tuning of N = 30, the pump's offset and the model fit from the loop bench's own fit at the corner (``corner_fit``), which here sweeps only the lock band of N = 30 and its neighbours because none of its runs uses N = 31 (the loop bench keeps both), and the cap after the step from the fitted loop as in the loop bench. It then runs three settling runs side by side, each in the loop bench's form: the logic writes the band with override and N = 30 and enters track without a search, the 200 ps step comes at the first reference edge after the logic declares lock, and the run ends when the settled criterion has held. They differ in one part at a time, the part from vctrl to fb and fbclk. The ``carrier`` and ``whole`` forms, whose transistor dividers start at no set phase, keep the product's lock wait of 64 cycles and leave the reference where it is at the release (``in_lock`` of ``settle``); the figures below were taken before the settling run held vctrl at its preset until track:
+``make lock`` runs ``jelra/benches/lock.py`` through ``signoff sim`` on ``make/lock.toml`` and draws ``doc/lock_transient_tt.png`` from its run folder. It takes the tuning of N = 30, the pump's offset and the model fit from the loop bench's own fit at the corner (``corner_fit``), which here sweeps only the lock band of N = 30 and its neighbours because none of its runs uses N = 31 (the loop bench keeps both), and the cap after the step from the fitted loop as in the loop bench. It then runs three settling runs side by side, each in the loop bench's form: the logic writes the band with override and N = 30 and enters track without a search, the 200 ps step comes after the logic declares lock as in the loop bench, and the run ends when the settled criterion has held. They differ in one part at a time, the part from vctrl to fb and fbclk. The ``carrier`` and ``whole`` forms, whose transistor dividers start at no set phase, keep the product's lock wait of 64 cycles and leave the reference where it is at the release (``in_lock`` of ``settle``); the figures below were taken before the settling run held vctrl at its preset until track:
 
 - ``behavioural``: the loop bench's settling run, the oscillator and the dividers behavioural (20 ps step cap);
 - ``carrier``: the lock band's oscillator as an ideal clock at ``ck`` (``model/jelra_carrier.va``: the same fitted tuning curve and vtune capacitance, a full-swing clock with edges of about 15 ps), the four divider cells and their output stages on transistors (4 ps step cap);
 - ``whole``: the oscillator, its coil, the clock buffer, the dividers and the converter clock driver with its load on transistors, which is the whole loop (4 ps step cap).
 
-The detector and the pump are extracted, every other block is its schematic, the bias, pump, filter and logic are the same in all three, and none uses device bypass. The two transistor forms allow the logic 400 reference cycles to declare lock, because their divider starts at a phase of its own. The whole form replaces the former procedure (two free runs to correct vtune, then a closed run of fixed length with the logic's outputs held by sources), whose lead-in was not in lock at the step and whose end came before the loop had settled.
+The detector and the pump are extracted, every other block is its schematic, the bias, pump, filter and logic are the same in all three, and none uses device bypass. From commit a893eed the three forms step by the loop bench's drift test, and the behavioural form is judged on its excursion before the step. ``make lock`` has not been run in that form, and the figures below come from the former rule. The two transistor forms allow the logic 400 reference cycles to declare lock, because their divider starts at a phase of its own. The whole form replaces the former procedure (two free runs to correct vtune, then a closed run of fixed length with the logic's outputs held by sources), whose lead-in was not in lock at the step and whose end came before the loop had settled.
 
 The run of commit 8ecdb3b at tt (``make lock``, with the phase errors as trig/targ differences, the cap from the
 fitted loop and the converter clock driver of ``doc/cml.rst``, on a machine that also ran the whole CI run and other

@@ -2,7 +2,7 @@
 bench's settling run and a run between the two.
 
 All three runs are the settling run's form: the logic writes the band with override and N = 30, enters track
-without a search, the step comes at the first reference edge after the logic declares lock, and each run ends
+without a search, the step comes after the logic declares lock by the loop bench's drift test, and each run ends
 when the settled criterion has held over its window. They differ in one part at a time, the part from vctrl to
 fb and fbclk:
 
