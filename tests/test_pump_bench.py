@@ -492,11 +492,14 @@ def test_finer_delays_none_when_the_bracket_is_a_step_or_missing():
 
 
 def test_finer_delays_with_the_lock_delays_keep_the_step_at_the_crossing():
+    # a balance inside the wider gap on the DN side
     delays = np.array(LOCK_DELAYS)
-    line = lambda lag: 0.1 * (lag + 10e-12) / 1e-12 * 1e-15
+    balance = delays[0] + 0.6 * (delays[1] - delays[0])
+    assert delays[1] - delays[0] > LOCK_STEP
+    line = lambda lag: 0.1 * (lag - balance) / 1e-12 * 1e-15
     both = np.sort(np.concatenate([delays, finer_delays(delays, line(delays))]))
-    assert np.max(np.diff(both)[(both[:-1] < -10e-12) & (both[1:] > -10e-12)]) == pytest.approx(LOCK_STEP)
-    assert zero_crossing(both, line(both)) == pytest.approx(-10e-12, abs=1e-16)
+    assert np.max(np.diff(both)[(both[:-1] < balance) & (both[1:] > balance)]) == pytest.approx(LOCK_STEP)
+    assert zero_crossing(both, line(both)) == pytest.approx(balance, abs=1e-16)
 
 
 def test_finer_delays_rejects_garbled_input():

@@ -17,13 +17,24 @@ def trapezoid(time, rise, fall, edge=20e-12):
     return VDD * np.clip(np.minimum((time - rise) / edge + 0.5, (fall - time) / edge + 0.5), 0, 1)
 
 
-def record(cycles=4, lag=0.0, width=300e-12, delays=(40e-12, 60e-12), growth=0.0, feedback=PERIOD / 2):
-    """Aligned inputs, UP and DN rising 100 ps after each edge, upb following UP inverted."""
+IUP, IDN = 100e-6, 132e-6
+FULL = (IUP, IDN)
+
+
+def switched(time, rise, fall, lags, full, ramp):
+    """A current that moves half-way lags[0] after rise and lags[1] after fall, in linear ramps."""
+    return full * np.clip(np.minimum((time - rise - lags[0]) / ramp + 0.5, (fall + lags[1] - time) / ramp + 0.5), 0, 1)
+
+
+def record(cycles=trim.CYCLES, lag=0.0, width=300e-12, delays=(40e-12, 60e-12), growth=0.0, feedback=PERIOD / 2,
+           up_lags=(75e-12, 70e-12), down_lags=(30e-12, 35e-12)):
+    """Aligned inputs, UP and DN rising 100 ps after each edge, upb following UP inverted, the up current into
+    outa and the down current out of outb."""
     time = np.arange(0, START + (cycles - 0.5) * PERIOD, 1e-12)
     data = {"time": time}
-    for name in ("v(ref)", "v(fb)", "v(up)", "v(dn)"):
+    for name in ("v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vouta)", "i(voutb)"):
         data[name] = np.zeros_like(time)
-    data["v(xcp.upb)"] = np.full_like(time, VDD)
+    data["v(xcpa.upb)"] = np.full_like(time, VDD)
     for cycle in range(cycles):
         edge = START + cycle * PERIOD
         stretch = width + cycle * growth
@@ -31,7 +42,9 @@ def record(cycles=4, lag=0.0, width=300e-12, delays=(40e-12, 60e-12), growth=0.0
         data["v(fb)"] += trapezoid(time, edge + lag, edge + lag + feedback)
         data["v(up)"] += trapezoid(time, edge + 100e-12, edge + 100e-12 + stretch)
         data["v(dn)"] += trapezoid(time, edge + 100e-12, edge + 100e-12 + stretch)
-        data["v(xcp.upb)"] -= trapezoid(time, edge + 100e-12 + delays[0], edge + 100e-12 + stretch + delays[1])
+        data["v(xcpa.upb)"] -= trapezoid(time, edge + 100e-12 + delays[0], edge + 100e-12 + stretch + delays[1])
+        data["i(vouta)"] += switched(time, edge + 100e-12, edge + 100e-12 + stretch, up_lags, IUP, 40e-12)
+        data["i(voutb)"] -= switched(time, edge + 100e-12, edge + 100e-12 + stretch, down_lags, IDN, 20e-12)
     return data
 
 
@@ -61,56 +74,81 @@ def corner(tmp_path):
 # timing
 
 def test_timing_of_aligned_pulses():
-    t_pfd, t_inv, skew = trim.aligned_timing(record(), VDD / 2, 3)
-    assert t_pfd == pytest.approx(300e-12, abs=0.1e-12)
-    assert t_inv == pytest.approx(50e-12, abs=0.1e-12)
-    assert skew == pytest.approx(0, abs=0.1e-12)
+    timing = trim.aligned_timing(record(), VDD / 2, 3, FULL)
+    assert timing["t_pfd"] == pytest.approx(300e-12, abs=0.1e-12)
+    assert timing["t_gate"] == pytest.approx(50e-12, abs=0.1e-12)
+    assert timing["t_inv_start"] == pytest.approx(45e-12, abs=0.1e-12)
+    assert timing["t_inv_reset"] == pytest.approx(35e-12, abs=0.1e-12)
+    assert timing["t_inv"] == pytest.approx(40e-12, abs=0.1e-12)
+    assert timing["skew"] == pytest.approx(0, abs=0.1e-12)
+
+
+def test_t_inv_changes_sign_with_the_currents_swapped():
+    timing = trim.aligned_timing(record(up_lags=(30e-12, 35e-12), down_lags=(75e-12, 70e-12)), VDD / 2, 3, FULL)
+    assert timing["t_inv"] == pytest.approx(-40e-12, abs=0.1e-12)
+    assert timing["t_gate"] == pytest.approx(50e-12, abs=0.1e-12)
 
 
 def test_skew_keeps_its_sign():
-    assert trim.aligned_timing(record(lag=0.6e-12), VDD / 2, 3)[2] == pytest.approx(0.6e-12, abs=0.05e-12)
-    assert trim.aligned_timing(record(lag=-0.6e-12), VDD / 2, 3)[2] == pytest.approx(-0.6e-12, abs=0.05e-12)
+    assert trim.aligned_timing(record(lag=0.6e-12), VDD / 2, 3, FULL)["skew"] == pytest.approx(0.6e-12, abs=0.05e-12)
+    assert trim.aligned_timing(record(lag=-0.6e-12), VDD / 2, 3, FULL)["skew"] == pytest.approx(-0.6e-12,
+                                                                                                abs=0.05e-12)
 
 
 def test_settled_timing_reads_the_last_cycle():
-    timing = trim.settled_timing(record(growth=0.2e-12), VDD / 2)
-    assert timing["t_pfd"] == pytest.approx(300.6e-12, abs=0.1e-12)
-    assert timing["t_inv"] == pytest.approx(50e-12, abs=0.1e-12)
+    timing = trim.settled_timing(record(growth=0.2e-12), VDD / 2, FULL)
+    assert timing["t_pfd"] == pytest.approx(300e-12 + (trim.CYCLES - 1) * 0.2e-12, abs=0.1e-12)
+    assert timing["t_inv"] == pytest.approx(40e-12, abs=0.1e-12)
     assert timing["change"] == pytest.approx(0.2e-12, abs=0.05e-12)
 
 
 def test_settled_timing_rejects_misaligned_inputs_either_way():
     for lag in (5e-12, -5e-12):
         with pytest.raises(ValueError, match="apart"):
-            trim.settled_timing(record(lag=lag), VDD / 2)
+            trim.settled_timing(record(lag=lag), VDD / 2, FULL)
 
 
 def test_settled_timing_rejects_a_drifting_detector():
     with pytest.raises(ValueError, match="still changes"):
-        trim.settled_timing(record(growth=2e-12), VDD / 2)
+        trim.settled_timing(record(growth=2e-12), VDD / 2, FULL)
 
 
 def test_timing_needs_an_edge_on_each_input():
     data = record()
     data["v(fb)"] = np.where(data["time"] > START + 2.5 * PERIOD, 0.0, data["v(fb)"])
     with pytest.raises(ValueError, match="v\\(fb\\)"):
-        trim.settled_timing(data, VDD / 2)
+        trim.settled_timing(data, VDD / 2, FULL)
 
 
 def test_timing_rejects_a_stage_that_does_not_invert():
     data = record()
-    data["v(xcp.upb)"] = data["v(up)"].copy()
+    data["v(xcpa.upb)"] = data["v(up)"].copy()
     with pytest.raises(ValueError):
-        trim.aligned_timing(data, VDD / 2, 3)
+        trim.aligned_timing(data, VDD / 2, 3, FULL)
+
+
+def test_timing_rejects_a_current_that_does_not_switch():
+    data = record()
+    data["i(voutb)"] = np.zeros_like(data["time"])
+    with pytest.raises(ValueError, match="half"):
+        trim.aligned_timing(data, VDD / 2, 3, FULL)
+    with pytest.raises(ValueError, match="positive"):
+        trim.aligned_timing(record(), VDD / 2, 3, (IUP, -IDN))
+    with pytest.raises(ValueError, match="half"):
+        trim.aligned_timing(record(), VDD / 2, 3, (IUP, 3 * IDN))
 
 
 def test_timing_rejects_garbled_samples():
     data = record()
     data["v(up)"][5000] = np.nan
     with pytest.raises(ValueError):
-        trim.aligned_timing(data, VDD / 2, 3)
+        trim.aligned_timing(data, VDD / 2, 3, FULL)
+    data = record()
+    data["i(vouta)"][int((START + 3 * PERIOD + 130e-12) / 1e-12)] = np.nan
     with pytest.raises(ValueError):
-        trim.settled_timing(record(cycles=1), VDD / 2, cycles=1)
+        trim.aligned_timing(data, VDD / 2, 3, FULL)
+    with pytest.raises(ValueError):
+        trim.settled_timing(record(cycles=1), VDD / 2, FULL, cycles=1)
 
 
 # ratios and trim
@@ -190,6 +228,12 @@ def test_bias_law_reference_is_half_the_supply_across_rb():
     assert "vvmid vmid 0 0.855000\n" in bias
 
 
+def test_bias_law_reference_copied_into_each_pump():
+    bias = trim.ideal_bias(1.71, sinks=("iba", "ibb"))
+    assert bias.count(trim.RB_UNIT) == 2
+    assert "fref iba 0 vrbsense 1\nfref1 ibb 0 vrbsense 1\n" in bias
+
+
 def test_static_deck_reads_the_bias_law_reference(corner):
     deck = trim.static_deck(corner, None)
     assert "let iref = i(vrbsense)\nprint iref" in deck
@@ -197,7 +241,12 @@ def test_static_deck_reads_the_bias_law_reference(corner):
 
 def test_timing_deck_holds_ideal_sources_and_the_divider_at_code_four(corner):
     deck = trim.timing_deck(corner, 20e-6, ["jelra_div23.spice", "jelra_divider.spice"], 2.1e-9)
-    assert "iref ib 0 dc 2.000000e-05\n" in deck
+    assert "iref iba 0 dc 2.000000e-05\niref1 ibb 0 dc 2.000000e-05\n" in deck
+    assert "xcpa core 0 iba up 0 0 vmid trim0 trim1 trim2 outa jelra_cp\n" in deck
+    assert "xcpb core 0 ibb 0 dn 0 vmid trim0 trim1 trim2 outb jelra_cp\n" in deck
+    assert "vouta outa 0 0.9\nvoutb outb 0 0.9\n" in deck
+    assert deck.count("jelra_cp\n") == 2 and "xcp " not in deck
+    assert "wrdata timing.dat v(ref) v(fb) v(up) v(dn) v(xcpa.upb) i(vouta) i(voutb)\n" in deck
     assert "vtrim0 trim0 0 0\nvtrim1 trim1 0 0\nvtrim2 trim2 0 1.71\n" in deck
     assert "rref refraw ref 50\ncref ref 0 100f\n" in deck
     assert "xdiv core 0 clock 0 core core core fb fbclk jelra_divider\n" in deck
@@ -313,7 +362,8 @@ def write_record(path, data):
 
 
 def test_measure_runs_the_divider_onto_the_reference(monkeypatch, corner, tmp_path):
-    """A divider that settles in the second cycle lengthens the timing run to five cycles."""
+    """A divider that settles in the second cycle lengthens a four-cycle timing run to five cycles."""
+    monkeypatch.setattr(trim, "CYCLES", 4)
     decks = {}
 
     def fake(deck, folder, name):
@@ -336,7 +386,10 @@ def test_measure_runs_the_divider_onto_the_reference(monkeypatch, corner, tmp_pa
     # the record swings to 1.8 V and the corner's mid-supply is 0.855 V, which widens each pulse by 1 ps
     assert result["t_pfd"] == pytest.approx(301e-12, abs=0.1e-12)
     assert result["pulse"][0] == pytest.approx(346e-12, abs=0.5e-12)
-    assert result["target"] == pytest.approx(1 + 2 * 50 / 301)
+    # the currents' half-way points sit 40 ps apart on the mean of both edges, the gate delay is 50 ps
+    assert result["t_inv"] == pytest.approx(40e-12, abs=0.1e-12)
+    assert result["t_gate"] == pytest.approx(50e-12, abs=1.1e-12)
+    assert result["target"] == pytest.approx(1 + 2 * 40 / 301, abs=1e-4)
     assert result["cpu"] == pytest.approx(6.0)
 
 

@@ -13,7 +13,8 @@ import numpy as np
 from jelra import spice
 from jelra.characterise.pump import (CLOCK_EDGE, DIVIDER_N, DIVIDER_STEP, NOMINAL_CODE, PERIOD, START, VMID,
                                      best_trim, code_lines, edge_times, feedback_pulse, inverter_delay, overlap,
-                                     pulse_width, ratio_error_steps, ratio_target, reference_source)
+                                     pump_pair, pulse_width, ratio_error_steps, ratio_target, reference_source,
+                                     switch_lags)
 from jelra.measure.edges import crossings
 
 # ib_cp of jelra_bias is vmid/Rb and its vmid is vdd/2 (doc/bias.rst), so the reference is vdd/2 across a kit
@@ -27,21 +28,25 @@ DIVIDER_BLOCKS = ("jelra_div23", "jelra_divider")
 PHASE_STOP = START + 2.25 * PERIOD
 STEADY_BOUND = 1e-12
 
-CYCLES = 4
+# on the first schematic of the steered pump the up current's start lag still moved 0.53 ps from the third
+# cycle to the fourth at ss, and it settles by about half its change each cycle
+CYCLES = 7
 SKEW_BOUND = 1e-12
 SETTLE_BOUND = 0.5e-12
 CODES = tuple(range(8))
 
-NAMES = ["time", "v(ref)", "v(fb)", "v(up)", "v(dn)", "v(xcp.upb)"]
+NAMES = ["time", "v(ref)", "v(fb)", "v(up)", "v(dn)", "v(xcpa.upb)", "i(vouta)", "i(voutb)"]
 
 
-def ideal_bias(vdd, reference=None):
-    """Supply, the pump reference current sunk from ib (the bias's vmid/Rb, or a fixed current), and vmid."""
+def ideal_bias(vdd, reference=None, sinks=("ib",)):
+    """Supply, the pump reference current sunk from each node of `sinks` (the bias's vmid/Rb, or a fixed current),
+    and vmid."""
     if reference is None:
         sink = (f"vrb rbtop 0 {vdd / 2:.6f}\nxrb1 rbtop rbmid 0 {RB_UNIT}\nxrb2 rbmid rbfoot 0 {RB_UNIT}\n"
-                "vrbsense rbfoot 0 0\nfref ib 0 vrbsense 1\n")
+                "vrbsense rbfoot 0 0\n")
+        sink += "".join(f"fref{index or ''} {node} 0 vrbsense 1\n" for index, node in enumerate(sinks))
     else:
-        sink = f"iref ib 0 dc {reference:.6e}\n"
+        sink = "".join(f"iref{index or ''} {node} 0 dc {reference:.6e}\n" for index, node in enumerate(sinks))
     return f"vcore core 0 {vdd}\n{sink}vvmid vmid 0 {vdd / 2:.6f}\n"
 
 
@@ -122,24 +127,25 @@ def divider_phase(time, ref, fb, level, period=PERIOD):
 
 
 def timing_deck(corner, reference, parents, delay, cycles=CYCLES):
-    """Detector and pump at code 4, fb from the divider with its clock delayed onto ref, out held at 0.9 V."""
+    """Detector and the pump pair at code 4, fb from the divider with its clock delayed onto ref, both outs held at
+    0.9 V."""
     vdd = corner.vdd
     stop = START + (cycles - 0.5) * PERIOD
     return "".join([
-        corner.preamble(*parents), ideal_bias(vdd, reference),
+        corner.preamble(*parents), ideal_bias(vdd, reference, ("iba", "ibb")),
         reference_source(vdd), divider_lines(vdd, delay),
-        f"vout out 0 {VMID}\nvhold hold 0 0\n",
         "".join(f"vtrim{bit} trim{bit} 0 {vdd if NOMINAL_CODE >> bit & 1 else 0}\n" for bit in range(3)),
         detector_lines(vdd),
-        "xcp core 0 ib up dn hold vmid trim0 trim1 trim2 out jelra_cp\n",
+        pump_pair(("vmid", "vmid"), VMID),
         f".options method=trap {spice.PUMP_SOLVER}\n",
         f".tran 1p {stop:.6e} 0 {DIVIDER_STEP:.3e}\n",
         ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nrun\n",
         f"wrdata timing.dat {' '.join(NAMES[1:])}\n.endc\n"])
 
 
-def aligned_timing(data, level, cycle):
-    """t_PFD, t_inv and the lag of fb behind ref at the detector pins, on the pulses of one reference cycle."""
+def aligned_timing(data, level, cycle, full):
+    """t_PFD, the lag of fb behind ref at the detector pins, and the currents' lags with t_inv (switch_lags) and
+    the NAND's gate delay, on the pulses of one reference cycle. full = (Iup, Idn) is static."""
     time = data["time"]
     edge = START + cycle * PERIOD
     after = edge - PERIOD / 4
@@ -150,23 +156,26 @@ def aligned_timing(data, level, cycle):
         if rising.size != 1:
             raise ValueError(f"{name} has {rising.size} rising edges near {edge:.3e} s, not one")
         found.append(rising[0])
-    t_pfd = overlap(time, data["v(up)"], data["v(dn)"], level, after)
-    t_inv = inverter_delay(time, data["v(up)"], data["v(xcp.upb)"], level, after)
-    return t_pfd, t_inv, found[1] - found[0]
+    timing = switch_lags(time, data["i(vouta)"], -data["i(voutb)"], data["v(up)"], data["v(dn)"], level, full,
+                         after)
+    timing["t_pfd"] = overlap(time, data["v(up)"], data["v(dn)"], level, after)
+    timing["t_gate"] = inverter_delay(time, data["v(up)"], data["v(xcpa.upb)"], level, after)
+    timing["skew"] = found[1] - found[0]
+    return timing
 
 
-def settled_timing(data, level, cycles=CYCLES):
+def settled_timing(data, level, full, cycles=CYCLES):
     """Timing of the last cycle, after checking that the inputs are aligned and the last two cycles agree."""
     if cycles < 2:
         raise ValueError("two cycles or more are needed")
-    last = aligned_timing(data, level, cycles - 1)
-    before = aligned_timing(data, level, cycles - 2)
-    if abs(last[2]) > SKEW_BOUND:
-        raise ValueError(f"fb and ref are {last[2] * 1e12:.2f} ps apart at the detector pins")
-    change = max(abs(last[0] - before[0]), abs(last[1] - before[1]))
+    last = aligned_timing(data, level, cycles - 1, full)
+    before = aligned_timing(data, level, cycles - 2, full)
+    if abs(last["skew"]) > SKEW_BOUND:
+        raise ValueError(f"fb and ref are {last['skew'] * 1e12:.2f} ps apart at the detector pins")
+    change = max(abs(last[name] - before[name]) for name in ("t_pfd", "t_inv_start", "t_inv_reset", "t_gate"))
     if change > SETTLE_BOUND:
         raise ValueError(f"the detector timing still changes by {change * 1e12:.2f} ps a cycle")
-    return {"t_pfd": last[0], "t_inv": last[1], "skew": last[2], "change": change}
+    return {**last, "change": change}
 
 
 def trim_figures(iup, idn, t_pfd, t_inv):
@@ -200,7 +209,7 @@ def measure(corner, folder, reference=None):
     cycles = max(CYCLES, first + 3)
     _, timing_cpu = spice.run(timing_deck(corner, reference, parents, delay, cycles), folder / "timing", "timing")
     data = spice.read_wrdata(folder / "timing" / "timing.dat", NAMES)
-    timing = settled_timing(data, level, cycles)
+    timing = settled_timing(data, level, (currents["iup"], currents[f"idn_code{NOMINAL_CODE}"]), cycles)
     shape = feedback_pulse(data["time"], data["v(fb)"], corner.vdd, PERIOD)
 
     idn = {code: currents[f"idn_code{code}"] for code in CODES}
@@ -227,6 +236,9 @@ def main(argv=None):
     print(f"reference_ua = {result['iref'] * 1e6:.3f}")
     print(f"t_pfd_ps = {result['t_pfd'] * 1e12:.2f}")
     print(f"t_inv_ps = {result['t_inv'] * 1e12:.2f}")
+    print(f"t_inv_start_ps = {result['t_inv_start'] * 1e12:.2f}")
+    print(f"t_inv_reset_ps = {result['t_inv_reset'] * 1e12:.2f}")
+    print(f"t_gate_ps = {result['t_gate'] * 1e12:.2f}")
     print(f"timing_change_ps = {result['change'] * 1e12:.3f}")
     print(f"input_skew_ps = {result['skew'] * 1e12:.3f}")
     print(f"feedback_width_ps = {result['pulse'][0] * 1e12:.1f}")

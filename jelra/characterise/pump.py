@@ -46,22 +46,41 @@ REFERENCE_LAG = EDGE / 2 + 5e-12
 
 DELAYS = (-100e-12, -50e-12, 0.0, 50e-12, 150e-12)
 VCTRLS = (0.5, 0.9, 1.3)
-# the drawn pump balances 12 to 62 ps late over the corners, which the lags from 0 to 75 ps cover 15 ps apart,
-# with one more lag on the DN side
-LOCK_DELAYS = (-30e-12, 0.0, 15e-12, 30e-12, 45e-12, 60e-12, 75e-12)
+# the steered pump balances with the feedback late by somewhat less than 2 t_inv, 63, 103 and 149 ps at ff, tt
+# and ss on its schematic, which the lags from 60 to 165 ps cover 15 ps apart, with one more lag on the DN side
+LOCK_DELAYS = (30e-12, 60e-12, 75e-12, 90e-12, 105e-12, 120e-12, 135e-12, 150e-12, 165e-12)
 LOCK_STEP = 15e-12
 LOCK_POINT_CYCLES = 3
 # where the charge keeps one sign over the lock delays, the lag is stepped beyond them on the side of the crossing
 WIDER_STEP = 50e-12
 WIDER_POINTS = 6
 LOCK_SETTLE_CYCLES = 32
-# the tail window starts this long after the later switch has turned off, about four edges
+# the tail window starts this long after the later current has turned off, about four edges
 TAIL_GUARD = 0.2e-9
 REPORTED_CYCLES = (2, 3, 6, 12, 20, LOCK_SETTLE_CYCLES - 1)
 HOLD_DELAY = 1e-9
 HOLD_CYCLES = 3
 
+# two pump copies on one detector with aligned inputs, the currents' lags read on the last two cycles. On the
+# first schematic of the steered pump the up current's start lag settled by about half its change each cycle.
+SWITCH_CYCLES = 8
+SWITCH_SETTLE = 0.5e-12
+# the off level of a current is its mean over QUIET that ends QUIET_GAP before its logic edge crosses mid-supply
+QUIET = 0.5e-9
+QUIET_GAP = 0.1e-9
+
+# dump tracking at the balance lag. The dump node follows a step of vctrl over tens of cycles (about 43 mV a
+# cycle after 0.35 to 1.45 V on the first schematic of the steered pump, tt), so each vctrl runs alone from its
+# own operating point, at the balance lag throughout.
+DUMP_VCTRLS = (VLOW, VMID, VHIGH)
+DUMP_NODES = ("dump", "upout", "dnout")
+DUMP_SETTLE_CYCLES = SETTLE_CYCLES
+DUMP_POINT_CYCLES = 4
+DUMP_SETTLE = 1e-3
+
 NAMES = ["time", "v(ref)", "v(fb)", "v(up)", "v(dn)", "v(xcp.upb)", "i(vout)", "i(vcore)"]
+DUMP_NAMES = NAMES + ["v(out)"] + [f"v(xcp.{node})" for node in DUMP_NODES]
+SWITCH_NAMES = ["time", "v(ref)", "v(fb)", "v(up)", "v(dn)", "v(xcpa.upb)", "i(vouta)", "i(voutb)"]
 
 
 @dataclass
@@ -120,9 +139,16 @@ def inverter_delay(time, driver, gate, level, after):
     return float(delays.mean())
 
 
-def tail_charge(time, current, up, down, ref, level, t_inv, after, guard=TAIL_GUARD):
+def tail_charge(time, current, up, down, ref, level, lags, after, guard=TAIL_GUARD):
     """Charge into out from guard after the pulse pair ends to the next reference edge, in the first cycle whose
-    reference edge comes after `after`. UP's current ends t_inv after its logic pulse, where its switch turns off."""
+    reference edge comes after `after`. Each current ends its own lag after its logic pulse, lags = (up, down), as
+    switch_lags reads them at the reset edge."""
+    try:
+        up_lag, down_lag = (float(lag) for lag in lags)
+    except (TypeError, ValueError) as failure:
+        raise ValueError("the lags must be a pair of numbers, up then down") from failure
+    if not (np.isfinite(up_lag) and np.isfinite(down_lag)):
+        raise ValueError("a current's lag is not finite")
     ref_edges = crossings(time, ref, level)
     ref_edges = ref_edges[ref_edges > after]
     if ref_edges.size < 2:
@@ -132,10 +158,56 @@ def tail_charge(time, current, up, down, ref, level, t_inv, after, guard=TAIL_GU
     _, down_fall = pulse(time, down, level, start - PERIOD / 4)
     if not (start < up_fall < following and start < down_fall < following):
         raise ValueError(f"the pulse pair of the cycle at {start:.3e} s does not end inside it")
-    end = max(up_fall + t_inv, down_fall) + guard
+    end = max(up_fall + up_lag, down_fall + down_lag) + guard
     if end >= following:
         raise ValueError(f"the pulse pair of the cycle at {start:.3e} s ends within {guard:.1e} s of the next edge")
     return charge(time, current, end, following), following - end
+
+
+def half_current_lags(time, current, logic, level, full, after, quiet=QUIET, gap=QUIET_GAP):
+    """Lags of the instants at which a switched current has moved half-way, behind the rising and falling crossings
+    of level by its logic pulse, on the first pulse after `after`. The current moves between its mean over `quiet`
+    before the pulse and `full`, its static value, both signed so that `full` is positive."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or time.size < 3:
+        raise ValueError("time and current must be one-dimensional and of equal length")
+    if not (np.isfinite(full) and full > 0):
+        raise ValueError(f"the full current must be positive, got {full:.3e} A")
+    rise, fall = pulse(time, logic, level, after)
+    if fall - rise <= gap:
+        raise ValueError(f"the logic pulse at {rise:.3e} s is too short to time its current")
+    off = charge(time, current, rise - gap - quiet, rise - gap) / quiet
+    if full - off < full / 2:
+        raise ValueError(f"the current moves from {off:.3e} to {full:.3e} A, less than half of its value")
+    half = (off + full) / 2
+
+    # the current must be on before its logic pulse starts to fall
+    start = crossings(time, current, half)
+    start = start[start > rise - gap]
+    if start.size == 0 or start[0] >= fall - gap:
+        raise ValueError(f"the current does not reach half-way during the logic pulse at {rise:.3e} s")
+    if np.interp(fall - gap, time, current) < half:
+        raise ValueError(f"the current is not on as the logic pulse at {rise:.3e} s ends")
+    stop = crossings(time, current, half, rising=False)
+    stop = stop[stop > fall - gap]
+    if stop.size == 0 or stop[0] - fall > fall - rise:
+        raise ValueError(f"the current does not fall half-way after the logic pulse at {rise:.3e} s")
+    return float(start[0] - rise), float(stop[0] - fall)
+
+
+def switch_lags(time, up_current, down_current, up, down, level, full, after):
+    """The half-way lags of UP's and DN's currents behind their own logic edges on the first pulse pair after
+    `after`, and t_inv at the start edge, at the reset edge and their mean. full = (Iup, Idn) is static."""
+    up_rise, _ = pulse(time, up, level, after)
+    down_rise, _ = pulse(time, down, level, after)
+    if abs(up_rise - down_rise) > QUIET:
+        raise ValueError(f"UP and DN rise {abs(up_rise - down_rise) * 1e12:.0f} ps apart, not on the same edge")
+    up_lags = half_current_lags(time, up_current, up, level, full[0], after)
+    down_lags = half_current_lags(time, down_current, down, level, full[1], after)
+    start, reset = up_lags[0] - down_lags[0], up_lags[1] - down_lags[1]
+    return {"up": up_lags, "down": down_lags, "t_inv_start": start, "t_inv_reset": reset,
+            "t_inv": (start + reset) / 2}
 
 
 def charge(time, current, start, stop):
@@ -259,6 +331,87 @@ def charge_gain(delays, charges, at):
         raise ValueError(f"{at:.3e} s is outside the delays run")
     k = min(int(np.searchsorted(delays, at, side="right")) - 1, delays.size - 2)
     return float((charges[k + 1] - charges[k]) / (delays[k + 1] - delays[k]))
+
+
+def charge_gain_error_pct(gain, iup):
+    """Charge gain against the up current, in percent of the up current."""
+    if not (np.isfinite(gain) and np.isfinite(iup) and iup > 0):
+        raise ValueError("the charge gain must be finite and the up current positive")
+    return float(100 * (gain - iup) / iup)
+
+
+def switch_in_errors(time, dump, out, upout, dnout, level, edge, period=PERIOD):
+    """V(dump) - V(out) where upout falls and where dnout rises through level, in the reference cycle centred on
+    `edge`: the instants at which UP's and DN's currents are switched into out."""
+    time, dump = np.asarray(time, dtype=float), np.asarray(dump, dtype=float)
+    out, upout, dnout = (np.asarray(values, dtype=float) for values in (out, upout, dnout))
+    if time.ndim != 1 or time.size < 3 or any(values.shape != time.shape for values in (dump, out, upout, dnout)):
+        raise ValueError("time, dump, out, upout and dnout must be one-dimensional and of equal length")
+    if not all(np.all(np.isfinite(values)) for values in (time, dump, out)):
+        raise ValueError("time, dump or out holds a value that is not finite")
+    if not time[0] <= edge - period / 2 < edge + period / 2 <= time[-1]:
+        raise ValueError(f"the cycle at {edge:.3e} s is not inside the run")
+    errors = []
+    for name, gate, rising in (("upout", upout, False), ("dnout", dnout, True)):
+        found = crossings(time, gate, level, rising=rising)
+        found = found[np.abs(found - edge) < period / 2]
+        if found.size != 1:
+            raise ValueError(f"{name} switches in {found.size} times in the cycle at {edge:.3e} s, not once")
+        errors.append(float(np.interp(found[0], time, dump - out)))
+    return tuple(errors)
+
+
+def dump_tracking(data, spans, level, start=START, period=PERIOD):
+    """Switch-in errors (up, down) on the last cycle of each point of a periodic run, and their largest change
+    from the cycle before."""
+    columns = [data[name] for name in ("time", "v(xcp.dump)", "v(out)", "v(xcp.upout)", "v(xcp.dnout)")]
+    last, change = [], 0.0
+    for first, cycles in spans:
+        if cycles < 2:
+            raise ValueError("a point needs two cycles to judge its dump error")
+        edge = start + (first + cycles - 1) * period
+        errors = switch_in_errors(*columns, level, edge, period)
+        before = switch_in_errors(*columns, level, edge - period, period)
+        change = max(change, *(abs(now - then) for now, then in zip(errors, before)))
+        last.append(errors)
+    return np.array(last), change
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float).ravel()
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("no values, or a value that is not finite")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def cell_nodes(text, cell):
+    """Lower-case names on the .subckt line and element lines of one subcircuit, parameters left out."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    nodes, inside = set(), False
+    for line in lines:
+        tokens = line.split(";")[0].split("$")[0].lower().split()
+        if not tokens or tokens[0].startswith("*"):
+            continue
+        if tokens[0] == ".subckt" and len(tokens) > 1 and tokens[1] == cell.lower():
+            inside = True
+            nodes.update(token for token in tokens[2:] if "=" not in token)
+        elif inside and tokens[0] == ".ends":
+            return nodes
+        elif inside and not tokens[0].startswith("."):
+            nodes.update(token for token in tokens[1:] if "=" not in token)
+    raise ValueError(f"the netlist holds no whole subcircuit {cell}")
+
+
+def missing_nodes(text, cell, names):
+    """The names that no element line of a subcircuit connects."""
+    nodes = cell_nodes(text, cell)
+    return [name for name in names if name.lower() not in nodes]
 
 
 def source_resistance(currents, voltages):
@@ -398,14 +551,25 @@ def spread_pct(voltage, current, low=VLOW, high=VHIGH, nominal=VMID):
 
 # decks
 
-def bias_lines(corner):
-    """Pump reference from jelra_bias; the other bias outputs sink from vdd."""
-    return f"vdd vdd 0 {corner.vdd}\nxbias vdd 0 vdd ib ibvco ibbuf ibcml vmid jelra_bias\n" \
-           "vvco ibvco vdd 0\nvbuf ibbuf vdd 0\nvcml ibcml vdd 0\n"
+def bias_lines(corner, copies=("",)):
+    """Pump reference from jelra_bias, one cell for each copy suffix; the other bias outputs sink from vdd."""
+    lines = [f"vdd vdd 0 {corner.vdd}\n"]
+    for copy in copies:
+        lines.append(f"xbias{copy} vdd 0 vdd ib{copy} ibvco{copy} ibbuf{copy} ibcml{copy} vmid{copy} jelra_bias\n"
+                     f"vvco{copy} ibvco{copy} vdd 0\nvbuf{copy} ibbuf{copy} vdd 0\nvcml{copy} ibcml{copy} vdd 0\n")
+    return "".join(lines)
 
 
 def code_lines(code, high):
     return [f"alter vtrim{bit} dc={high if code >> bit & 1 else 0}" for bit in range(3)]
+
+
+def pump_pair(vmid=("vmida", "vmidb"), vctrl=VMID):
+    """Two pumps on one detector. Copy A takes UP with its dn pin low and copy B takes DN with its up pin low, each
+    on its own source at out, so i(vouta) is the up current alone and -i(voutb) the down current alone."""
+    return (f"vouta outa 0 {vctrl}\nvoutb outb 0 {vctrl}\n"
+            f"xcpa core 0 iba up 0 0 {vmid[0]} trim0 trim1 trim2 outa jelra_cp\n"
+            f"xcpb core 0 ibb 0 dn 0 {vmid[1]} trim0 trim1 trim2 outb jelra_cp\n")
 
 
 
@@ -416,7 +580,8 @@ def static_deck(corner, sweeps=True, points=()):
              "vup up 0 0\nvdn dn 0 0\nvhold hold 0 0\n",
              "vtrim0 trim0 0 0\nvtrim1 trim1 0 0\nvtrim2 trim2 0 0\n",
              f"vout out 0 {VMID}{ramp if sweeps else ''}\nivmid 0 vmid 0\n",
-             "xcp vdd 0 ib up dn hold vmid trim0 trim1 trim2 out jelra_cp\n",
+             f"vcore core 0 {corner.vdd}\n",
+             "xcp core 0 ib up dn hold vmid trim0 trim1 trim2 out jelra_cp\n",
              ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"]
     high = corner.vdd
 
@@ -424,6 +589,9 @@ def static_deck(corner, sweeps=True, points=()):
     control = [f"alter ivmid dc={-VMID_PROBE}", "op", "let vmid_low = v(vmid)", "print vmid_low",
                f"alter ivmid dc={VMID_PROBE}", "op", "let vmid_high = v(vmid)", "print vmid_high",
                "alter ivmid dc=0"]
+
+    # pump supply with the detector idle, at the nominal code
+    control += code_lines(NOMINAL_CODE, high) + ["op", "let cp_idle = -i(vcore)", "print cp_idle"]
 
     control += [f"alter vup dc={high}", "op", "let iup = i(vout)", "print iup"]
     control += ["alter vup dc=0", f"alter vdn dc={high}"]
@@ -463,17 +631,20 @@ def millivolts(vctrl):
 
 
 def static(corner, folder, sweeps=True, points=()):
-    """Operating points of the pump: vmid's source resistance, Iup and Idn of every code at vmid, and where asked
-    the sweeps of Iup and Idn over the output voltage (sweep_up.dat, sweep_dn.dat) or their values at single
-    output voltages (iup_at and idn_at, keyed by volts)."""
+    """Operating points of the pump: vmid's source resistance, the pump's supply power with both inputs low,
+    Iup and Idn of every code at vmid, and where asked the sweeps of Iup and Idn over the output voltage
+    (sweep_up.dat, sweep_dn.dat) or their values at single output voltages (iup_at and idn_at, keyed by volts)."""
     text, cpu = spice.run(static_deck(corner, sweeps, points), folder, "static")
-    names = ["vmid_low", "vmid_high", "iup"] + [f"idn_code{code}" for code in range(8)]
+    names = ["vmid_low", "vmid_high", "cp_idle", "iup"] + [f"idn_code{code}" for code in range(8)]
     values = spice.measures(text, names)
     if points:
         for side in ("iup", "idn"):
             found = spice.measures(text, [f"{side}_at_{millivolts(vctrl)}" for vctrl in points])
             values[f"{side}_at"] = {float(vctrl): found[f"{side}_at_{millivolts(vctrl)}"] for vctrl in points}
     values["vmid_ohm"] = source_resistance([-VMID_PROBE, VMID_PROBE], [values["vmid_low"], values["vmid_high"]])
+    if not values["cp_idle"] > 0:
+        raise ValueError(f"the idle pump draws {values['cp_idle']:.3e} A from its supply")
+    values["cp_power"] = corner.vdd * values["cp_idle"]
     values["cpu"] = cpu
     return values
 
@@ -549,7 +720,27 @@ def schedule(points, settle=SETTLE_CYCLES, each=POINT_CYCLES, change=CHANGE_CYCL
     return delays, levels, spans
 
 
-def periodic_deck(corner, shape, delays, levels, codes):
+def switching_deck(corner, shape, cycles=SWITCH_CYCLES):
+    """The detector on aligned inputs driving the pump pair at code 4, each copy on its own bias cell."""
+    vdd = corner.vdd
+    stop = START + (cycles - 0.5) * PERIOD
+    trims = "".join(f"vtrim{bit} trim{bit} 0 {vdd if NOMINAL_CODE >> bit & 1 else 0}\n" for bit in range(3))
+    return "".join([
+        corner.preamble(), bias_lines(corner, ("a", "b")),
+        f".options method=trap chgtol={CHARGE_TOLERANCE:.0e} {spice.PUMP_SOLVER}\n",
+        reference_source(vdd), feedback_source(shape, [0.0] * cycles), trims,
+        f"vcore core 0 {vdd}\n",
+        "xpfd core 0 ref fb refo up dn wide jelra_pfd\n",
+        f".ic {spice.detector_idle(vdd)}\n",
+        pump_pair(),
+        "xrefo refo 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4\n",
+        "xwide wide 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3\n",
+        f".tran 1p {stop:.6e} 0 {MAX_STEP:.3e}\n",
+        ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nrun\n",
+        f"wrdata switching.dat {' '.join(SWITCH_NAMES[1:])}\n.endc\n"])
+
+
+def periodic_deck(corner, shape, delays, levels, codes, names=NAMES):
     """One transient a trim code over the whole schedule, vmid from the bias cell as in the loop."""
     vdd = corner.vdd
     stop = START + (len(delays) - 0.5) * PERIOD + 0.1e-9
@@ -568,7 +759,7 @@ def periodic_deck(corner, shape, delays, levels, codes):
     for index, code in enumerate(codes):
         if index:
             control.append("destroy all")
-        control += code_lines(code, vdd) + ["run", f"wrdata code{code}.dat {' '.join(NAMES[1:])}"]
+        control += code_lines(code, vdd) + ["run", f"wrdata code{code}.dat {' '.join(names[1:])}"]
     lines.append("\n".join(control) + "\n.endc\n")
     return "".join(lines)
 
@@ -596,6 +787,36 @@ def hold_deck(corner, shape):
 
 # runs
 
+def switching(corner, folder, shape, full, cycles=SWITCH_CYCLES):
+    """t_inv from the currents of the pump pair on the last cycle, checked against the cycle before, with the
+    NAND's gate delay on copy A beside it."""
+    _, cpu = spice.run(switching_deck(corner, shape, cycles), folder, "switching")
+    data = spice.read_wrdata(folder / "switching.dat", SWITCH_NAMES)
+    result = settled_switching(data, corner.vdd / 2, full, cycles)
+    result["cpu"] = cpu
+    return result
+
+
+def settled_switching(data, level, full, cycles, start=START, period=PERIOD):
+    """switch_lags on the pulses of the last cycle, with the gate delay of copy A's NAND, after checking that
+    t_inv and the lags changed by less than SWITCH_SETTLE from the cycle before."""
+    if cycles < 2:
+        raise ValueError("two cycles or more are needed")
+    found = []
+    for cycle in (cycles - 2, cycles - 1):
+        after = start + (cycle - 0.25) * period
+        found.append(switch_lags(data["time"], data["i(vouta)"], -data["i(voutb)"], data["v(up)"], data["v(dn)"],
+                                 level, full, after))
+    before, last = found
+    change = max(abs(np.subtract(last[side], before[side])).max() for side in ("up", "down"))
+    if change > SWITCH_SETTLE:
+        raise ValueError(f"the currents' lags still change by {change * 1e12:.2f} ps a cycle")
+    after = start + (cycles - 1.25) * period
+    last["t_gate"] = inverter_delay(data["time"], data["v(up)"], data["v(xcpa.upb)"], level, after)
+    last["change"] = change
+    return last
+
+
 def realised_delays(data, spans, level):
     """Feedback lag at the pins on the last cycle of every point."""
     ref_edges = crossings(data["time"], data["v(ref)"], level)
@@ -611,18 +832,22 @@ def realised_delays(data, spans, level):
     return np.array(lags)
 
 
-def periodic(corner, folder, shape, points, codes, settle=SETTLE_CYCLES, each=POINT_CYCLES):
+def periodic(corner, folder, shape, points, codes, settle=SETTLE_CYCLES, each=POINT_CYCLES, resets=None,
+             dump=False, start=(VMID, 0.0)):
     """Net charge per cycle in periodic steady state at each (vctrl, delay) point and code, after a settling
-    run aligned at 0.9 V on which the detector timing and the power are read. Each point runs `each` cycles
-    and its value is the mean of the last two."""
+    run at `start` (aligned at 0.9 V unless given) on which the detector timing and the power are read. Each
+    point runs `each` cycles and its value is the mean of the last two. With the currents' reset lags (up, down)
+    the charge between pulses is read on the settling run, and with `dump` the switch-in errors of the dump node
+    on each point."""
     if each < 3:
         raise ValueError("a point needs three cycles or more, because its first cycle still carries the step")
-    delays, levels, spans = schedule([(VMID, 0.0)] + list(points), settle, each)
-    _, cpu = spice.run(periodic_deck(corner, shape, delays, levels, codes), folder, "periodic")
+    names = DUMP_NAMES if dump else NAMES
+    delays, levels, spans = schedule([tuple(start)] + list(points), settle, each)
+    _, cpu = spice.run(periodic_deck(corner, shape, delays, levels, codes, names), folder, "periodic")
     level = corner.vdd / 2
     result = {"cpu": cpu, "charge": {}, "settle": {}, "step": {}, "lag": None}
     for code in codes:
-        data = spice.read_wrdata(folder / f"code{code}.dat", NAMES)
+        data = spice.read_wrdata(folder / f"code{code}.dat", names)
         history = cycle_charges(data["time"], data["i(vout)"], 1, len(delays) - 1)
         per_point = [history[max(first - 1, 0):first + cycles - 1] for first, cycles in spans]
         result["settle"][code] = per_point[0]
@@ -637,10 +862,13 @@ def periodic(corner, folder, shape, points, codes, settle=SETTLE_CYCLES, each=PO
             first, cycles = spans[0]
             after = START + (first + cycles - 1.25) * PERIOD
             result["t_pfd"] = overlap(data["time"], data["v(up)"], data["v(dn)"], level, after)
-            result["t_inv"] = inverter_delay(data["time"], data["v(up)"], data["v(xcp.upb)"], level, after)
-            result["tail"], result["tail_window"] = tail_charge(data["time"], data["i(vout)"], data["v(up)"],
-                                                                data["v(dn)"], data["v(ref)"], level,
-                                                                result["t_inv"], after)
+            result["t_gate"] = inverter_delay(data["time"], data["v(up)"], data["v(xcp.upb)"], level, after)
+            if resets is not None:
+                result["tail"], result["tail_window"] = tail_charge(data["time"], data["i(vout)"], data["v(up)"],
+                                                                    data["v(dn)"], data["v(ref)"], level, resets,
+                                                                    after)
+            if dump:
+                result["dump"], result["dump_change"] = dump_tracking(data, spans[1:], level)
             window = START + (first + cycles - 1.5) * PERIOD
             result["power"] = -corner.vdd * charge(data["time"], data["i(vcore)"], window, window + PERIOD) / PERIOD
     skew = result["lag"] - np.array([delay for _, delay in points])
@@ -705,7 +933,7 @@ def characterise(corner, folder, delays=DELAYS, vctrls=VCTRLS, codes=(NOMINAL_CO
         table[code] = grid
     row = int(np.argmin(np.abs(vctrls - VMID)))
     offset = zero_crossing(delays + skew, table[NOMINAL_CODE][row])
-    return PumpFit(t_pfd=result["t_pfd"], t_inv=result["t_inv"], iup=currents["iup"],
+    return PumpFit(t_pfd=result["t_pfd"], t_inv=result["t_gate"], iup=currents["iup"],
                    idn={code: currents[f"idn_code{code}"] for code in codes}, delays=delays + skew, vctrls=vctrls,
                    charge=table, offset=offset, vmid_ohm=currents["vmid_ohm"],
                    cpu_s=static_cpu + divider_cpu + result["cpu"], pss_step=step)
