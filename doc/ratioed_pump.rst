@@ -7,7 +7,7 @@ Ratioed charge pump
 
    \frac{I_{dn}}{I_{up}} = 1 + \frac{2\,t_{inv}}{t_{PFD}}
 
-where t_inv is the delay of the one inverting gate between the detector's UP output and the PMOS switch, and t_PFD is the width of the overlap pulse on UP and DN with aligned inputs. The ratio comes from N. Kamal, S.F. Al-Sarawi and D. Abbott, "Reference spur suppression technique using ratioed current charge pump", Electronics Letters, 2013, section "Ratioed current CP" (equations 3 and 4). Because the up current starts and stops t_inv after its logic pulse, the UP pulse must last 2·t_inv longer than DN for the ripple above and below the mean of vctrl to balance, and charge balance then asks for the larger down current.
+where t_inv is the lag of the up current behind the down current for the same logic edge, which the one inverting gate in the UP path sets, and t_PFD is the width of the overlap pulse on UP and DN with aligned inputs. The ratio comes from N. Kamal, S.F. Al-Sarawi and D. Abbott, "Reference spur suppression technique using ratioed current charge pump", Electronics Letters, 2013, section "Ratioed current CP" (equations 3 and 4). Because the up current starts and stops t_inv after its logic pulse, the UP pulse must last 2·t_inv longer than DN for the ripple above and below the mean of vctrl to balance, and charge balance then asks for the larger down current.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -98,10 +98,10 @@ The pump bench (``python3 -m jelra.benches.pump``, bench ``pump``) runs the dete
 Each lag is placed on the 50% crossings at the two detector pins and is read back from the run. The pump's ``vmid`` pin is connected to the bias cell's ``vmid`` as in the loop.
 
 * t_PFD is the overlap of the UP and DN pulses at the detector outputs with aligned inputs, between their crossings of vdd/2, on the last cycle of the settling run.
-* t_inv is the mean of the two delays from ``up`` crossing vdd/2 to ``xcp.upb`` crossing vdd/2, on the internal gate node of the PMOS switch, on the same cycle.
+* t_inv is the lag of the up current behind the down current into ``out``, from a run of two pump copies on one detector (see Current-based timing). The mean of the two delays from ``up`` crossing vdd/2 to ``upb`` crossing vdd/2, the NAND's gate delay, is printed beside it as ``t_gate_ps``.
 * Iup and Idn come from operating points with ``up`` or ``dn`` held high, at each trim code.
 * The net charge of a cycle is the charge into ``out`` over one reference period centred on the reference edge. It is positive when it raises vctrl.
-* The static offset is the feedback lag at which the net charge in periodic steady state is zero, interpolated between the two lags that bracket it. It is positive when ``fb`` lags ``ref``. The bench runs lags of −30 ps and 0 to 75 ps in 15 ps steps. Where the charge keeps one sign over them, a second periodic run steps the lag 50 to 300 ps beyond them on the side where the charge must cross zero (``wider_delays``), and the bench fails if it still finds no crossing. Where the two lags that bracket the zero lie more than 15 ps apart, a second run fills that segment at 15 ps (``finer_delays``).
+* The static offset is the feedback lag at which the net charge in periodic steady state is zero, interpolated between the two lags that bracket it. It is positive when ``fb`` lags ``ref``. The bench runs lags of 30 ps and 60 to 165 ps in 15 ps steps. Where the charge keeps one sign over them, a second periodic run steps the lag 50 to 300 ps beyond them on the side where the charge must cross zero (``wider_delays``), and the bench fails if it still finds no crossing. Where the two lags that bracket the zero lie more than 15 ps apart, after the wider run too, a further run fills that segment at 15 ps or less (``finer_delays``), so the charge gain is read on a short segment.
 * The charge gain is the slope of the net charge against lag on that bracketing segment.
 * The source resistance of ``vmid`` is the change of ``vmid`` between two operating points with ±0.5 µA pushed into it, divided by 1 µA. The hold path connects vctrl to this source.
 * The hold leakage is the mean current into ``out`` over the fourth cycle with ``hold`` high and ``fb`` 1 ns late. In that run the pump's ``vmid`` pin is fed from a source at the voltage of ``out``, so the figure is the pump's own leakage and not the error of ``vmid``.
@@ -159,15 +159,221 @@ The offset of each cycle is the lag at which the line through that cycle's net c
 Charge between pulses
 ---------------------
 
-The pump bench prints ``tail_fc``, the charge into out from 0.2 ns after the later switch has turned off (UP's
-current taken to end t_inv after its logic pulse) to the next reference edge, in the last cycle of the aligned
-settling stretch, and ``tail_window_ns``, the length of that window. On the drawn pump it reads 25.5, 14.8 and
+The pump bench prints ``tail_fc``, the charge into out from 0.2 ns after the later switch has turned off to the
+next reference edge, in the last cycle of the aligned settling stretch, and ``tail_window_ns``, the length of that
+window. Each current is taken to end its reset lag after its logic pulse (see Current-based timing). The runs
+quoted in this section took UP's current to end the NAND's gate delay after its logic pulse and DN's at its own. On the drawn pump it reads 25.5, 14.8 and
 33.2 fC at tt, ss and ff, over windows of 5.20, 4.94 and 5.38 ns (bench ``pump`` at each corner, detector and pump
 extracted, scratch runs of the tree after commit 68e2ba2 with this figure added, and the whole CI run of commit 797c630,
 which printed the same). At tt the current into out is
 9.6 µA 0.5 ns after the pulses, 7.6 µA after 2 ns and still 3.1 µA at the next reference edge. That current is the
 charge held on the switched inner nodes of the source-switched mirrors flowing out between pulses, and it is why
-vctrl dips at each pulse and climbs over the rest of the cycle. No row judges the figure yet.
+vctrl dips at each pulse and climbs over the rest of the cycle. Row ``pump_tail`` holds the figure within ±1 fC, which
+the source-switched pump misses and the steered pump is built to meet.
+
+Steered pump measurements
+-------------------------
+
+The steered pump keeps its mirrors on and switches each current between ``out`` and the internal node ``dump``, which a unity-gain buffer holds at vctrl. The pump bench and the trim bench measure it through the ports and four internal nodes that the extracted netlist keeps: ``dump``, ``upb`` (the NAND's output), ``upout`` (gate of the UP pair's device on ``out``, low when UP's current flows into ``out``) and ``dnout`` (gate of the DN pair's device on ``out``, high when DN's current flows into ``out``).
+
+Current-based timing
+~~~~~~~~~~~~~~~~~~~~
+
+t_inv is taken from the currents. A run holds two copies of the pump on one detector with aligned inputs, at code 4. Copy A takes ``up`` from the detector with its ``dn`` pin low, and copy B takes ``dn`` with its ``up`` pin low, so each detector output drives one pump input as in the loop. Each copy has its own source at 0.9 V on ``out``, so the current of copy A's source is the up current alone and that of copy B's the down current alone. For each current, the half-way instant is where it crosses the mean of its off level and its static value at 0.9 V (from the bench's operating points). The off level is its mean over the 0.5 ns that end 0.1 ns before its logic edge. Each current's lag is its half-way instant less the vdd/2 crossing of its own input pin, at the start edge and at the reset edge. t_inv at an edge is the up lag less the down lag, and ``t_inv_ps`` is the mean of the two edges.
+
+.. list-table:: Figures of the current-based timing
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``t_inv_ps``
+     - mean of ``t_inv_start_ps`` and ``t_inv_reset_ps``, used for the target ratio and the best trim code
+   * - ``t_inv_start_ps``, ``t_inv_reset_ps``
+     - up lag less down lag at the rising and at the falling edges of UP and DN
+   * - ``up_lag_start_ps``, ``up_lag_reset_ps``, ``dn_lag_start_ps``, ``dn_lag_reset_ps``
+     - each current's lag behind its own input pin (pump bench)
+   * - ``t_gate_ps``
+     - the NAND's gate delay from ``up`` to ``upb``, mean of both edges, on copy A
+   * - ``switching_change_ps``, ``timing_change_ps``
+     - largest change of a lag between the last two cycles (pump bench, trim bench)
+
+The pump bench runs the pair on two ``jelra_bias`` cells for eight reference cycles, with ``fb`` from the divider's pulse shape and the periodic runs' settings (20 ps step cap, ``chgtol`` 0.1 fC). The trim bench runs it in its timing run, on ideal bias and the divider, for seven cycles or more. Each bench reads the last cycle and fails when a lag changed by more than 0.5 ps from the cycle before. It also fails when a current does not pass half-way while its input is high, is not on as its input falls, or moves by less than half its static value. The tail window of ``tail_fc`` starts 0.2 ns after the later of the two currents has fallen half-way, each placed by its reset lag.
+
+On a first schematic of the steered pump (1.05 µm sink units and pair drivers with slow turn-off edges, called the first schematic below) the up current's start lag moved 0.53 ps from the third cycle of the trim bench's timing run to the fourth at ss, and it settled by about half its change each cycle, so the timing run was lengthened from four cycles to seven. A copy of the pump bench's tt run of the pair with a 4 ps step cap gave t_inv 66.09 ps against 66.21 ps with the 20 ps cap, and every lag within 1.1 ps, at 20.8 s of ngspice CPU against 9.7 s (steered pump schematic, scratch configuration described below).
+
+On the source-switched pump both benches fail, because the half-way points do not exist inside the pulses. In a run of the pump bench at tt on the extracted cells of commit 5721735, with the pair run added, the up current into ``out`` reached 27 µA of its 99.6 µA while ``up`` was high, and the down current flowed mostly after ``dn`` had fallen.
+
+Dump tracking
+~~~~~~~~~~~~~
+
+The switch-in error is V(dump) − V(out) at the instants at which a current is switched into ``out``, taken as the vdd/2 crossings of ``upout`` falling and ``dnout`` rising, in the last cycle of a periodic run. The pump bench runs it at vctrl 0.35, 0.9 and 1.45 V, one run each, started from the operating point at that vctrl and held at the balance lag (the static offset, less the skew of the pins) for 24 cycles, 20 to settle and 4 to read. The dump node follows a step of vctrl only over tens of cycles (about 43 mV a cycle upwards after 0.35 to 1.45 V on the first schematic of the steered pump at tt), so the three points are not run in one transient. The bench prints each error as ``dump_error_mv_0350_up`` and so on, and the worst by magnitude, with its sign, as ``dump_tracking_mv``, which row ``pump_dump_tracking`` holds within ±20 mV. It fails when an error changed by more than 1 mV from the cycle before, or the net charge of a run by more than 0.1 fC. When the configured ``jelra_cp`` has no ``dump``, ``upout`` or ``dnout`` node, the bench prints its other figures and fails with that message, and prints no dump figure.
+
+Charge gain and power
+~~~~~~~~~~~~~~~~~~~~~
+
+``charge_gain_error_pct`` is the charge gain at the balance (the slope of the net charge a cycle against lag on the bracketing segment) less Iup at 0.9 V, in percent of Iup. Row ``pump_charge_gain`` holds it within ±5 %. ``cp_static_power_uw`` is the pump's supply power at code 4 with ``up``, ``dn`` and ``hold`` low, from an operating point of the bench's static deck in which the pump has its own supply. ``pfd_cp_power_uw`` remains the detector's and pump's power over a cycle of the aligned settling run.
+
+Figures on the steered pump's schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The runs below used a scratch configuration, a copy of ``signoff/jelra.toml`` without the ``jelra_cp`` cell entry, so the pump came from ``blocks/jelra_cp.spice`` as a schematic and the detector from its extraction. That file then held the steered pump with 1.16 µm sink units, a dump buffer with 14 source units on its output and 3.5 pF of MIM on ``dump``. The benches were run at commit e2551eb with ``signoff sim`` of bench ``pump`` and bench ``trim`` at each corner, two runs at a time.
+
+.. list-table:: Pump and trim benches on the steered pump's schematic (``signoff sim`` of the scratch configuration, commit e2551eb, detector extracted, pump, bias and divider schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - t_PFD (ps)
+     - 310.72
+     - 405.35
+     - 238.79
+   * - t_inv from the currents, pump bench (ps)
+     - 66.21
+     - 88.70
+     - 53.10
+   * - t_inv from the currents, trim bench (ps)
+     - 66.14
+     - 88.17
+     - 53.11
+   * - t_inv at the start and reset edges, pump bench (ps)
+     - 58.76, 73.65
+     - 75.28, 102.13
+     - 51.94, 54.26
+   * - Up current's lag at the start and reset edges (ps)
+     - 161.27, 142.58
+     - 212.95, 187.20
+     - 127.75, 111.85
+   * - Down current's lag at the start and reset edges (ps)
+     - 102.51, 68.93
+     - 137.67, 85.08
+     - 75.81, 57.59
+   * - NAND gate delay ``t_gate_ps``, pump bench (ps)
+     - 41.70
+     - 54.86
+     - 33.76
+   * - Iup (µA)
+     - 99.143
+     - 78.790
+     - 124.129
+   * - Idn at code 4 (µA)
+     - 148.601
+     - 120.667
+     - 181.350
+   * - Idn/Iup at code 4
+     - 1.4989
+     - 1.5315
+     - 1.4610
+   * - Target 1 + 2·t_inv/t_PFD, pump and trim bench
+     - 1.4262, 1.4262
+     - 1.4377, 1.4357
+     - 1.4448, 1.4457
+   * - Error at code 4, pump and trim bench (trim steps)
+     - 1.940, 1.939
+     - 2.451, 2.502
+     - 0.444, 0.419
+   * - Best code and its error, pump bench (trim steps)
+     - 2, −0.059
+     - 2, 0.481
+     - 4, 0.444
+   * - Best code and its error, trim bench (trim steps)
+     - 2, −0.061
+     - 1, −0.528
+     - 4, 0.419
+   * - Static offset (ps)
+     - 103.43
+     - 148.83
+     - 63.37
+   * - Charge gain at the offset (fC/ps)
+     - 0.0998
+     - 0.0745
+     - 0.1342
+   * - Charge gain less Iup (%)
+     - 0.65
+     - −5.41
+     - 8.14
+   * - Charge between pulses ``tail_fc`` (fC)
+     - −0.0045
+     - −0.0164
+     - −0.0097
+   * - Switch-in error at 0.35 V, up and down (mV)
+     - −5.15, −6.69
+     - −7.05, −8.60
+     - −4.33, −5.33
+   * - Switch-in error at 0.9 V, up and down (mV)
+     - −4.20, −4.97
+     - −4.80, −5.75
+     - −3.82, −3.90
+   * - Switch-in error at 1.45 V, up and down (mV)
+     - −3.98, −4.64
+     - −5.02, −5.80
+     - −3.49, −3.46
+   * - ``dump_tracking_mv``
+     - −6.69
+     - −8.60
+     - −5.33
+   * - Largest change between the last two cycles, lock and dump runs (fC)
+     - 0.0256, 0.0010
+     - 0.0387, 0.0054
+     - 0.0441, 0.0000
+   * - Hold leakage (nA)
+     - −0.0082
+     - 0.0236
+     - 0.0141
+   * - Iup and Idn spread, 0.35 to 1.45 V (%)
+     - 0.904, 1.204
+     - 5.185, 2.184
+     - 0.224, 0.821
+   * - Detector and pump power, ``pfd_cp_power_uw`` (µW)
+     - 870.7
+     - 728.3
+     - 1052.2
+   * - Idle pump power, ``cp_static_power_uw`` (µW)
+     - 485.9
+     - 368.2
+     - 639.9
+   * - CPU of the pump and trim benches (s)
+     - 149.6, 40.3
+     - 121.9, 37.3
+     - 133.7, 48.6
+
+Rows ``pump_dump_tracking`` and ``pump_tail`` are met at every corner, and the periodic steady state, the hold leakage and the down current's spread too. Row ``pump_ratio`` (tt) is missed by 1.94 steps, the up current's spread at ss is 5.185 %, over its 5 % row, and the charge gain misses its row at ss and ff. The trim bench's best code at ss leaves −0.528 steps, because the steps of this pump are 2.6 to 2.7 % of the ratio there, wider than the 2.5 % that ±0.5 steps assumes. The pump bench at ss leaves 0.481 steps at code 2 against its own target.
+
+The balance lies 103, 149 and 63 ps late at tt, ss and ff, inside the lags. The slope of the net charge against lag is not the same on both sides of it. At tt (20 ps cap) it is 0.108 to 0.111 fC/ps from 30 to 90 ps and 0.096 to 0.103 fC/ps from 90 to 165 ps, against Iup of 0.0991 fC/ps. The charge gain therefore depends on the segment in which the balance falls. The step cap also scatters the slope of a single 15 ps segment. A copy of the ff lock run with a 5 ps cap in place of 20 ps (outside the sign-off, 96 s of ngspice CPU) gave the following slopes.
+
+.. list-table:: Slope of the net charge between the lock lags at ff (periodic lock run of bench ``pump``, steered pump's schematic, fC/ps, Iup 0.1241 fC/ps)
+   :header-rows: 1
+
+   * - Step cap
+     - 30 to 60 ps
+     - 60 to 75 ps
+     - 75 to 90 ps
+     - 90 to 105 ps
+     - 105 to 120 ps
+     - 120 to 135 ps
+     - 135 to 150 ps
+     - 150 to 165 ps
+   * - 20 ps (bench)
+     - 0.1377
+     - 0.1343
+     - 0.1195
+     - 0.1191
+     - 0.1304
+     - 0.1250
+     - 0.1202
+     - 0.1268
+   * - 5 ps
+     - 0.1373
+     - 0.1328
+     - 0.1267
+     - 0.1239
+     - 0.1237
+     - 0.1241
+     - 0.1227
+     - 0.1222
+
+With the 5 ps cap the balance moved from 63.37 to 62.54 ps and the charge gain error from 8.14 to 6.98 %, and the largest change between the last two cycles of a point fell from 0.044 to 0.007 fC. Above 75 ps the slope at the 5 ps cap lies within 2.1 % of Iup, while single segments at the 20 ps cap stray from it by up to 6 %. Below 75 ps both caps show the steeper slope, so the ff figure sits on a real change of slope near the balance, and the 20 ps cap adds scatter of about the row's width to any single segment. The step cap of the lock run was not changed.
 
 Simulator settings
 ------------------
@@ -241,7 +447,7 @@ The divider run uses a 4 ps cap, about 50 steps a cycle of the 4.8 GHz clock.
 Charge table for the model
 --------------------------
 
-``characterise(corner, folder, delays, vctrls, codes)`` in the same module runs the static operating points, the divider and one periodic transient for each trim code, and returns a ``PumpFit``. The behavioural model's pump is fitted to its table, and the loop bench takes ``static_offset(corner, folder)`` from it (lags −30 ps and 0 to 75 ps at 0.9 V and code 4, three cycles a lag). Each code starts with the settling run of 20 cycles at lag 0 and 0.9 V. The table's points follow, vctrl 0.9 V first, the lags run back and forth, four cycles at a new lag and ten at a new vctrl, because a vctrl step kicks the cascode gates through the drains. Every point must meet the same 0.1 fC bound, or the call fails.
+``characterise(corner, folder, delays, vctrls, codes)`` in the same module runs the static operating points, the divider and one periodic transient for each trim code, and returns a ``PumpFit``. The behavioural model's pump is fitted to its table, and the loop bench takes ``static_offset(corner, folder)`` from it (lags of 30 ps and 60 to 165 ps at 0.9 V and code 4, three cycles a lag). Its ``t_inv`` is still the NAND's gate delay, read on the settling run. Each code starts with the settling run of 20 cycles at lag 0 and 0.9 V. The table's points follow, vctrl 0.9 V first, the lags run back and forth, four cycles at a new lag and ten at a new vctrl, because a vctrl step kicks the cascode gates through the drains. Every point must meet the same 0.1 fC bound, or the call fails.
 
 .. list-table:: PumpFit
    :header-rows: 1
