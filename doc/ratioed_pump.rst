@@ -101,7 +101,7 @@ Each lag is placed on the 50% crossings at the two detector pins and is read bac
 * t_inv is the lag of the up current behind the down current into ``out``, from a run of two pump copies on one detector (see Current-based timing). The mean of the two delays from ``up`` crossing vdd/2 to ``upb`` crossing vdd/2, the NAND's gate delay, is printed beside it as ``t_gate_ps``.
 * Iup and Idn come from operating points with ``up`` or ``dn`` held high, at each trim code.
 * The net charge of a cycle is the charge into ``out`` over one reference period centred on the reference edge. It is positive when it raises vctrl.
-* The static offset is the feedback lag at which the net charge in periodic steady state is zero, interpolated between the two lags that bracket it. It is positive when ``fb`` lags ``ref``. The bench runs lags of 30 ps and 60 to 165 ps in 15 ps steps. Where the charge keeps one sign over them, a second periodic run steps the lag 50 to 300 ps beyond them on the side where the charge must cross zero (``wider_delays``), and the bench fails if it still finds no crossing. Where the two lags that bracket the zero lie more than 15 ps apart, after the wider run too, a further run fills that segment at 15 ps or less (``finer_delays``), so the charge gain is read on a short segment.
+* The static offset is the feedback lag at which the net charge in periodic steady state is zero, interpolated between the two lags that bracket it. It is positive when ``fb`` lags ``ref``. The bench runs lags from 30 to 165 ps in 15 ps steps. Where the charge keeps one sign over them, a second periodic run steps the lag 50 to 300 ps beyond them on the side where the charge must cross zero (``wider_delays``), and the bench fails if it still finds no crossing. Where the two lags that bracket the zero lie more than 15 ps apart, after the wider run too, a further run fills that segment at 15 ps or less (``finer_delays``), so the charge gain is read on a short segment.
 * The charge gain is the slope of the net charge against lag on that bracketing segment.
 * The source resistance of ``vmid`` is the change of ``vmid`` between two operating points with ±0.5 µA pushed into it, divided by 1 µA. The hold path connects vctrl to this source.
 * The hold leakage is the mean current into ``out`` over the fourth cycle with ``hold`` high and ``fb`` 1 ns late. In that run the pump's ``vmid`` pin is fed from a source at the voltage of ``out``, so the figure is the pump's own leakage and not the error of ``vmid``.
@@ -340,7 +340,7 @@ The runs below used a scratch configuration, a copy of ``signoff/jelra.toml`` wi
 
 Rows ``pump_dump_tracking`` and ``pump_tail`` are met at every corner, and the periodic steady state, the hold leakage and the down current's spread too. Row ``pump_ratio`` (tt) is missed by 1.94 steps, the up current's spread at ss is 5.185 %, over its 5 % row, and the charge gain misses its row at ss and ff. The trim bench's best code at ss leaves −0.528 steps, because the steps of this pump are 2.6 to 2.7 % of the ratio there, wider than the 2.5 % that ±0.5 steps assumes. The pump bench at ss leaves 0.481 steps at code 2 against its own target.
 
-The balance lies 103, 149 and 63 ps late at tt, ss and ff, inside the lags. The slope of the net charge against lag is not the same on both sides of it. At tt (20 ps cap) it is 0.108 to 0.111 fC/ps from 30 to 90 ps and 0.096 to 0.103 fC/ps from 90 to 165 ps, against Iup of 0.0991 fC/ps. The charge gain therefore depends on the segment in which the balance falls. The step cap also scatters the slope of a single 15 ps segment. A copy of the ff lock run with a 5 ps cap in place of 20 ps (outside the sign-off, 96 s of ngspice CPU) gave the following slopes.
+The balance lies 103, 149 and 63 ps late at tt, ss and ff, inside the lags of that commit (30 ps and 60 to 165 ps). The slope of the net charge against lag is not the same on both sides of it. At tt (20 ps cap) it is 0.108 to 0.111 fC/ps from 30 to 90 ps and 0.096 to 0.103 fC/ps from 90 to 165 ps, against Iup of 0.0991 fC/ps. The charge gain therefore depends on the segment in which the balance falls. The step cap also scatters the slope of a single 15 ps segment. A copy of the ff lock run with a 5 ps cap in place of 20 ps (outside the sign-off, 96 s of ngspice CPU) gave the following slopes.
 
 .. list-table:: Slope of the net charge between the lock lags at ff (periodic lock run of bench ``pump``, steered pump's schematic, fC/ps, Iup 0.1241 fC/ps)
    :header-rows: 1
@@ -374,6 +374,84 @@ The balance lies 103, 149 and 63 ps late at tt, ss and ff, inside the lags. The 
      - 0.1222
 
 With the 5 ps cap the balance moved from 63.37 to 62.54 ps and the charge gain error from 8.14 to 6.98 %, and the largest change between the last two cycles of a point fell from 0.044 to 0.007 fC. Above 75 ps the slope at the 5 ps cap lies within 2.1 % of Iup, while single segments at the 20 ps cap stray from it by up to 6 %. Below 75 ps both caps show the steeper slope, so the ff figure sits on a real change of slope near the balance, and the 20 ps cap adds scatter of about the row's width to any single segment. The step cap of the lock run was not changed.
+
+A later schematic of the steered pump sized the sink and its reference as 38 and 8 units of one size (1.225 and 1.21 µm), with 1.29 µm trim units, and halved the first stage of the DN pair's driver. The same benches at commit 72d7740 (scratch configuration, two runs at a time) gave the figures below. The ff run found its balance below the lags of that commit and added one lag at 45 ps, so the lags now run from 30 to 165 ps in 15 ps steps, and a rerun of the pump bench at ff with them gave the ff column (static offset 54.82 ps against 54.87, charge gain error 6.74 % against 6.94 %, 154 s of CPU against 232 s).
+
+.. list-table:: Pump and trim benches on the later schematic of the steered pump (``signoff sim`` of the scratch configuration, detector extracted, pump, bias and divider schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - t_inv from the currents, pump and trim bench (ps)
+     - 37.98, 38.28
+     - 51.42, 50.84
+     - 31.09, 30.99
+   * - t_inv at the start and reset edges, pump bench (ps)
+     - 30.27, 45.69
+     - 33.37, 69.46
+     - 32.46, 29.72
+   * - NAND gate delay ``t_gate_ps`` (ps)
+     - 41.71
+     - 54.70
+     - 33.71
+   * - t_PFD (ps)
+     - 310.02
+     - 405.19
+     - 238.28
+   * - Idn/Iup at code 4
+     - 1.3413
+     - 1.3442
+     - 1.3377
+   * - Error at code 4, pump and trim bench (trim steps)
+     - 2.871, 2.804
+     - 2.689, 2.757
+     - 2.296, 2.305
+   * - Best code and its error, pump bench (trim steps)
+     - 1, −0.157
+     - 1, −0.371
+     - 2, 0.314
+   * - Best code and its error, trim bench (trim steps)
+     - 1, −0.230
+     - 1, −0.298
+     - 2, 0.323
+   * - Static offset (ps)
+     - 71.47
+     - 84.87
+     - 54.82
+   * - Charge gain less Iup (%)
+     - 6.79
+     - 13.95
+     - 6.74
+   * - ``tail_fc`` (fC)
+     - −0.0168
+     - −0.0122
+     - −0.0001
+   * - ``dump_tracking_mv``
+     - −4.76
+     - −5.41
+     - −4.22
+   * - Hold leakage (nA)
+     - 0.0002
+     - 0.0272
+     - 0.0042
+   * - Iup and Idn spread (%)
+     - 0.904, 0.928
+     - 5.185, 1.566
+     - 0.224, 0.680
+   * - ``pfd_cp_power_uw``, ``cp_static_power_uw`` (µW)
+     - 862.9, 480.6
+     - 721.1, 363.2
+     - 1043.9, 634.1
+   * - CPU of the pump and trim benches (s)
+     - 149.3, 34.7
+     - 121.8, 46.7
+     - 154.3, 80.9
+
+At tt, signoff left row ``pump_hold_leak`` unjudged, because 0.0002 nA lies so far under its 20 nA limit that it took the figure for one printed in another unit.
+
+The excess of the charge gain comes from the detector. In the lock runs of this schematic, each picosecond of lag up to 90 ps at tt and 105 ps at ss narrowed the DN pulse by 0.07 to 0.14 ps and widened the UP pulse by only 0.91 to 0.96 ps, measured at vdd/2 on the detector's outputs. Beyond 105 ps at tt and 120 ps at ss the two changed by 0 and 1 ps within 0.06. The slope near lock is then about 0.93·Iup + 0.11·Idn, 1.08·Iup at tt, as measured. While the balance lies under about 100 ps, row ``pump_charge_gain`` therefore judges the detector's reset as much as the pump.
 
 Simulator settings
 ------------------
@@ -447,7 +525,7 @@ The divider run uses a 4 ps cap, about 50 steps a cycle of the 4.8 GHz clock.
 Charge table for the model
 --------------------------
 
-``characterise(corner, folder, delays, vctrls, codes)`` in the same module runs the static operating points, the divider and one periodic transient for each trim code, and returns a ``PumpFit``. The behavioural model's pump is fitted to its table, and the loop bench takes ``static_offset(corner, folder)`` from it (lags of 30 ps and 60 to 165 ps at 0.9 V and code 4, three cycles a lag). Its ``t_inv`` is still the NAND's gate delay, read on the settling run. Each code starts with the settling run of 20 cycles at lag 0 and 0.9 V. The table's points follow, vctrl 0.9 V first, the lags run back and forth, four cycles at a new lag and ten at a new vctrl, because a vctrl step kicks the cascode gates through the drains. Every point must meet the same 0.1 fC bound, or the call fails.
+``characterise(corner, folder, delays, vctrls, codes)`` in the same module runs the static operating points, the divider and one periodic transient for each trim code, and returns a ``PumpFit``. The behavioural model's pump is fitted to its table, and the loop bench takes ``static_offset(corner, folder)`` from it (lags from 30 to 165 ps at 0.9 V and code 4, three cycles a lag). Its ``t_inv`` is still the NAND's gate delay, read on the settling run. Each code starts with the settling run of 20 cycles at lag 0 and 0.9 V. The table's points follow, vctrl 0.9 V first, the lags run back and forth, four cycles at a new lag and ten at a new vctrl, because a vctrl step kicks the cascode gates through the drains. Every point must meet the same 0.1 fC bound, or the call fails.
 
 .. list-table:: PumpFit
    :header-rows: 1

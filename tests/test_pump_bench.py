@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from jelra import spice
-from jelra.characterise.pump import (LOCK_DELAYS, LOCK_STEP, PERIOD, REFERENCE_LAG, START, charge, charge_gain,
-                                     cycle_charges, edge_times, edges, feedback_pulse, feedback_source, finer_delays,
+from jelra.characterise.pump import (LOCK_DELAYS, LOCK_STEP, PERIOD, REFERENCE_LAG, START, WIDER_STEP, charge,
+                                     charge_gain, cycle_charges, edge_times, edges, feedback_pulse, feedback_source, finer_delays,
                                      inverter_delay, millivolts, overlap, periodic, pss_step, pulse, pulse_width,
                                      ratio_error_steps, ratio_target, best_trim, realised_delays, schedule,
                                      settling_residual, simplify, source_resistance, spread_pct, static_deck, SWEEP_RAMP,
@@ -492,14 +492,16 @@ def test_finer_delays_none_when_the_bracket_is_a_step_or_missing():
 
 
 def test_finer_delays_with_the_lock_delays_keep_the_step_at_the_crossing():
-    # a balance inside the wider gap on the DN side
-    delays = np.array(LOCK_DELAYS)
-    balance = delays[0] + 0.6 * (delays[1] - delays[0])
-    assert delays[1] - delays[0] > LOCK_STEP
-    line = lambda lag: 0.1 * (lag - balance) / 1e-12 * 1e-15
-    both = np.sort(np.concatenate([delays, finer_delays(delays, line(delays))]))
-    assert np.max(np.diff(both)[(both[:-1] < balance) & (both[1:] > balance)]) == pytest.approx(LOCK_STEP)
-    assert zero_crossing(both, line(both)) == pytest.approx(balance, abs=1e-16)
+    # no fill inside the lock delays, and a fill of the first wider lag's segment
+    def line(lag, balance):
+        return 0.1 * (lag - balance) / 1e-12 * 1e-15
+
+    assert finer_delays(LOCK_DELAYS, line(np.array(LOCK_DELAYS), LOCK_DELAYS[3] + 4e-12)) == []
+    delays = np.array(LOCK_DELAYS + (LOCK_DELAYS[-1] + WIDER_STEP,))
+    balance = delays[-2] + 0.6 * (delays[-1] - delays[-2])
+    both = np.sort(np.concatenate([delays, finer_delays(delays, line(delays, balance))]))
+    assert np.max(np.diff(both)[(both[:-1] < balance) & (both[1:] > balance)]) <= LOCK_STEP + 1e-18
+    assert zero_crossing(both, line(both, balance)) == pytest.approx(balance, abs=1e-16)
 
 
 def test_finer_delays_rejects_garbled_input():

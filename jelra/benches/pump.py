@@ -54,8 +54,8 @@ def main():
             charges = np.concatenate([charges, beyond["charge"][NOMINAL_CODE]])
             order = np.argsort(scheduled)
             scheduled, lags, charges = scheduled[order], lags[order], charges[order]
-            print(f"note: the lock delays did not bracket the charge's zero {LOCK_STEP * 1e12:.0f} ps apart; lags "
-                  f"from {added[0] * 1e12:.0f} to {added[-1] * 1e12:.0f} ps were added")
+            print(f"note: the lock delays did not bracket the charge's zero {LOCK_STEP * 1e12:.0f} ps apart; "
+                  f"{len(added)} lags from {added[0] * 1e12:.1f} to {added[-1] * 1e12:.1f} ps were added")
         offset = zero_crossing(lags, charges)
         gain = charge_gain(lags, charges, offset)
         gain_error = charge_gain_error_pct(gain, currents["iup"])

@@ -46,9 +46,9 @@ REFERENCE_LAG = EDGE / 2 + 5e-12
 
 DELAYS = (-100e-12, -50e-12, 0.0, 50e-12, 150e-12)
 VCTRLS = (0.5, 0.9, 1.3)
-# the steered pump balances with the feedback late by somewhat less than 2 t_inv, 63, 103 and 149 ps at ff, tt
-# and ss on its schematic, which the lags from 60 to 165 ps cover 15 ps apart, with one more lag on the DN side
-LOCK_DELAYS = (30e-12, 60e-12, 75e-12, 90e-12, 105e-12, 120e-12, 135e-12, 150e-12, 165e-12)
+# schematics of the steered pump balanced with the feedback 63, 103 and 149 ps late at ff, tt and ss, and after a
+# change of the down mirror 55, 71 and 85 ps, which the lags from 30 to 165 ps cover 15 ps apart
+LOCK_DELAYS = (30e-12, 45e-12, 60e-12, 75e-12, 90e-12, 105e-12, 120e-12, 135e-12, 150e-12, 165e-12)
 LOCK_STEP = 15e-12
 LOCK_POINT_CYCLES = 3
 # where the charge keeps one sign over the lock delays, the lag is stepped beyond them on the side of the crossing
