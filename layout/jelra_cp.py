@@ -7,7 +7,7 @@ LAYERS = {
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20), "polyres": (66, 13),
-    "met2.label": (69, 5), "met2.pin": (69, 16),
+    "lvtn": (125, 44), "met2.label": (69, 5), "met2.pin": (69, 16),
 }
 PORTS = "vdd vss ib up dn hold vmid trim0 trim1 trim2 out".split()
 
@@ -16,16 +16,29 @@ GAP = 0.9        # diffusion gap between columns, room for the gate contact
 BUS = 0.6        # met2 spine pitch east of the rows
 UNIT = 1.05      # sink unit width
 SOURCE = 0.29    # diffusion beyond a gate: contact and its enclosures
-SWITCHED = ["dn", "up"]   # detector outputs: a free track either side, spines last in the bus
+
+# inside a region the steered nodes take the lowest tracks and the switching nets the highest, with a free
+# track wherever the kind changes
+STEERED = {"out", "dump", "upc", "dnc"}
+SWITCHED = {"up", "dn", "upb", "upa", "upt", "upout", "updump", "dna", "dnt", "dnout", "dndump", "dno0", "gups0", "ddn0"}
+
+
+def net_class(net):
+    return 0 if net in STEERED else 2 if net in SWITCHED else 1
+
+# met2 spines west to east. the steered nodes sit between the supplies, away from the detector inputs.
+SPINES = ["vdd", "upc", "out", "dump", "dnc", "vss", "vbp", "ib", "vbnc", "vbn", "pt", "pb", "pc", "bx", "vmid", "hold",
+          "trim0", "trim1", "trim2", "gate0", "gate1", "gate2", "dn", "up"]
 
 # sink columns west to east: D dummy, C sink unit, R reference unit, 0 1 2 trim leg units.
-# each column stacks hold, switch, mirror and cascode units. the order is mirrored about the
-# one leg 0 unit, so the sink, reference and every leg share one centroid.
+# each column stacks a mirror unit under its cascode. the order is mirrored about the one leg 0
+# unit, so the sink, reference and every leg share one centroid.
 SINK_ORDER = "DCCCCCRCC2CCRCC1CCRCC2CCRC0CRCC2CCRCC1CCRCC2CCRCCCCCD"
 
-# up mirror in two tiers, each column a source unit under its cascode: C output, R up
-# reference, M sink reference feed. the second tier swaps R and M to cross-couple them.
-UP_ORDER = ("DCCCCRMMRCCCCD", "DCCCCMRRMCCCCD")
+# up mirror in two tiers, each column a source unit under its cascode: C output, R up reference,
+# M sink reference feed. the second tier swaps R and M to cross-couple them. O columns east of
+# the dummies hold two units each of the dump buffer's pull-up.
+UP_ORDER = ("DCCCCRMMRCCCCDOOO", "DCCCCMRRMCCCCDOOO")
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -99,8 +112,9 @@ def band(x0, x1, y, kind, tracks):
 
 
 class Column:
-    def __init__(self, code, kind, widths, nodes, gates):
+    def __init__(self, code, kind, widths, nodes, gates, lengths=None, lvt=False):
         self.code, self.kind, self.widths, self.nodes, self.gates = code, kind, widths, nodes, gates
+        self.lengths, self.lvt = lengths, lvt
         self.width = max(widths) if widths else 0.5
 
 
@@ -110,6 +124,7 @@ def tap(net, kind):
 
 # a row is columns of stacked devices. every diffusion node and gate meets its net on a met1
 # track that runs over the diffusion region it belongs to (gates: the region above them).
+# a column may have shorter gates than its row, and its diffusion then starts at its own gate.
 class Row:
     def __init__(self, y, lengths, groups):
         self.contacts = {}
@@ -136,10 +151,11 @@ class Row:
         cursor = y
         self.y0 = y
         for level, nets in enumerate(self.nets):
+            nets.sort(key=net_class)
             cursor += 0.35 - PITCH
             self.track_y.append({})
             for index, net in enumerate(nets):
-                cursor += PITCH * (2 if net in SWITCHED or index and nets[index - 1] in SWITCHED else 1)
+                cursor += PITCH * (2 if index and net_class(net) != net_class(nets[index - 1]) else 1)
                 self.track_y[-1][net] = cursor
             cursor += 0.5 if level < levels else 0.35
             if level < levels:
@@ -151,8 +167,11 @@ class Row:
         if net not in self.nets[level]:
             self.nets[level].append(net)
 
-    def region(self, level):
-        bottom = self.gate_y[level - 1] + self.lengths[level - 1] if level else self.y0
+    def length(self, column, level):
+        return column.lengths[level] if column.lengths else self.lengths[level]
+
+    def region(self, level, column):
+        bottom = self.gate_y[level - 1] + self.length(column, level - 1) if level else self.y0
         ceiling = self.gate_y[level] if level < len(self.gate_y) else self.y1
         return bottom, ceiling
 
@@ -167,6 +186,7 @@ class Row:
         return self.x1
 
     def draw(self, tracks):
+        previous_well = None
         for group in self.groups:
             kind = group[-1].kind
             reach = 1.5 if kind == "p" and len(self.groups) > 1 else 0.8
@@ -176,7 +196,10 @@ class Row:
             rect(implant, left, self.y0 - 0.125, right, self.y1 + 0.125)
             x0, x1 = group[0].x, group[-1].x + group[-1].width
             if kind == "p":
-                rect("nwell", x0 - 0.3, self.y0 - reach - 0.55, x1 + 0.3, self.y1 + reach + 0.55)
+                # neighbouring pmos groups share one well
+                west = previous_well if previous_well is not None else x0 - 0.3
+                rect("nwell", west, self.y0 - reach - 0.55, x1 + 0.3, self.y1 + reach + 0.55)
+            previous_well = x1 + 0.3 if kind == "p" else None
             for y in (self.y0 - reach, self.y1 + reach):
                 band(x0, x1, y, kind, tracks)
             for column in group:
@@ -184,6 +207,18 @@ class Row:
                     self.draw_tap(column, reach)
                 else:
                     self.draw_column(column, tracks)
+
+            # low-threshold devices stand together under one lvtn shape
+            runs = []
+            for column in group:
+                if column.lvt and runs and runs[-1][-1] is previous:
+                    runs[-1].append(column)
+                elif column.lvt:
+                    runs.append([column])
+                previous = column
+            for run in runs:
+                rect("lvtn", run[0].x - 0.3, self.y0 - 0.2, run[-1].x + run[-1].width + 0.3, self.y1 + 0.2)
+
         for (level, net), xs in self.contacts.items():
             tracks.append((net, self.track_y[level][net], min(xs) - 0.3, max(xs) + 0.3, self))
 
@@ -205,7 +240,7 @@ class Row:
 
         # gates and their contacts, each taken up to its track in the region above
         for level, net in enumerate(column.gates):
-            y0, length, width = self.gate_y[level], self.lengths[level], column.widths[level]
+            y0, length, width = self.gate_y[level], self.length(column, level), column.widths[level]
             centred("diff", centre, width, y0, y0 + length)
             rect("poly", snap(centre - width / 2) - 0.13, y0, head, y0 + length)
             middle = y0 + length / 2
@@ -221,7 +256,7 @@ class Row:
         # diffusion nodes: one contact row beside each gate, so the junctions stay as small as in the
         # schematic, and li from there to the node's track
         for level, net in enumerate(column.nodes):
-            bottom, ceiling = self.region(level)
+            bottom, ceiling = self.region(level, column)
             parts = []
             if level:
                 parts.append((bottom, bottom + SOURCE, column.widths[level - 1]))
@@ -239,43 +274,84 @@ class Row:
 
 
 def sink(code):
-    w = [0.5, 0.5, UNIT, UNIT]
+    w = [UNIT, UNIT]
     if code == "D":
-        return Column(code, "n", w, ["vss"] * 5, ["vss"] * 4)
+        return Column(code, "n", w, ["vss"] * 3, ["vss"] * 2)
     if code == "C":
-        return Column(code, "n", w, ["vss", "nh", "ns", "nt", "out"], ["holdb", "dn", "vbn", "vbnc"])
+        return Column(code, "n", w, ["vss", "nt", "dnc"], ["vbn", "vbnc"])
     if code == "R":
         # the reference units are 1 um wide against 1.05 um in the sink, on the same pitch
-        column = Column(code, "n", [0.5, 0.5, 1.0, 1.0], ["vss", "nc", "nb", "na", "vbn"], ["vdd", "vdd", "vbn", "vbnc"])
+        column = Column(code, "n", [1.0, 1.0], ["vss", "na", "vbn"], ["vbn", "vbnc"])
         column.width = UNIT
         return column
-    return Column(code, "n", w, ["vss", f"lh{code}", f"ls{code}", f"lt{code}", "out"], ["holdb", "dn", "vbn", f"gate{code}"])
+    return Column(code, "n", w, ["vss", f"lt{code}", "dnc"], ["vbn", f"gate{code}"])
 
 
 def source(code):
-    w = [6, 6]
-    nodes = {"D": ["vdd"] * 3, "C": ["ps", "pt", "out"], "R": ["pa", "pb", "vbp"], "M": ["pc", "pd", "vbnc"]}[code]
-    return Column(code, "p", w, nodes, ["vdd"] * 2 if code == "D" else ["vbp", "ib"])
+    nodes = {"D": ["vdd"] * 3, "C": ["vdd", "pt", "upc"], "R": ["vdd", "pb", "vbp"], "M": ["vdd", "pc", "vbnc"],
+             "O": ["vdd", "dump", "vdd"]}[code]
+    gates = {"D": ["vdd"] * 2, "O": ["vbp"] * 2}.get(code, ["vbp", "ib"])
+    return Column(code, "p", [6, 6], nodes, gates)
 
 
-def single(kind, width, low, gate, high):
-    return Column("S", kind, [width], [low, high], [gate])
+def single(kind, width, low, gate, high, length=None, lvt=False):
+    return Column("S", kind, [width], [low, high], [gate], None if length is None else [length], lvt)
 
 
-MISC_N = [tap("vss", "n"), single("n", 0.5, "vss", "hold", "holdb")]
-MISC_N += [single("n", 0.5, "vss", f"trim{k}", f"trimb{k}") for k in range(3)]
-MISC_N += [single("n", 0.5, "vbnc", f"trim{k}", f"gate{k}") for k in range(3)]
-MISC_N += [single("n", 0.5, "vss", f"trimb{k}", f"gate{k}") for k in range(3)]
-MISC_N += [single("n", 2, "vmid", "hold", "out")]
-MISC_P = [tap("vdd", "p"), single("p", 1, "vdd", "hold", "holdb")]
-MISC_P += [single("p", 1, "vdd", f"trim{k}", f"trimb{k}") for k in range(3)]
-MISC_P += [single("p", 1, "vbnc", f"trimb{k}", f"gate{k}") for k in range(3)]
-MISC_P += [single("p", 4, "vmid", "holdb", "out"), single("p", 4, "vdd", "vss", "pa"), single("p", 4, "vdd", "vss", "pc")]
+SHORT = [0.15, 0.15]
 
-# the up switch and its nand sit at the east end, next to each other and close to the up spine
-MISC_P += [Column("S", "p", [5.335] * 3, ["vdd", "ps", "vdd", "ps"], ["upb"] * 3)]
-MISC_P += [Column("S", "p", [17, 1], ["vdd", "upb", "vdd"], ["up", "holdb"])]
-MISC_UP = [Column("S", "n", [14, 8], ["vss", "gups0", "upb"], ["holdb", "up"]), tap("vss", "n")]
+# hold and trim polarity, trim gates
+STATIC_N = [tap("vss", "n"), single("n", 0.5, "vss", "hold", "holdb", 0.15)]
+STATIC_N += [single("n", 0.5, "vss", f"trim{k}", f"trimb{k}", 0.15) for k in range(3)]
+STATIC_N += [single("n", 0.5, "vbnc", f"trim{k}", f"gate{k}", 0.15) for k in range(3)]
+STATIC_N += [single("n", 0.5, "vss", f"trimb{k}", f"gate{k}", 0.15) for k in range(3)]
+STATIC_P = [tap("vdd", "p"), single("p", 1, "vdd", "hold", "holdb", 0.15)]
+STATIC_P += [single("p", 1, "vdd", f"trim{k}", f"trimb{k}", 0.15) for k in range(3)]
+STATIC_P += [single("p", 1, "vbnc", f"trimb{k}", f"gate{k}", 0.15) for k in range(3)]
+
+# pair drivers and the steering pairs, which meet in the middle next to the hold switch. each pair is
+# one column, out below, the common node shared in the middle and dump above.
+DRIVE_P = [
+    tap("vdd", "p"),
+    single("p", 1.5, "vdd", "up", "upb", 0.15), single("p", 1, "vdd", "holdb", "upb", 0.15),
+    single("p", 1, "vdd", "upb", "upa", 0.15), single("p", 1, "upb", "vss", "upt", 0.15),
+    single("p", 2, "vdd", "dn", "dna", 0.15), single("p", 1, "dn", "vss", "dnt", 0.15),
+    Column("S", "p", [6, 6], ["vdd", "dno0", "dnout"], ["dna", "hold"], SHORT),
+    single("p", 1, "vdd", "holdb", "dndump", 0.15), single("p", 2, "vdd", "dnt", "dndump", 0.15),
+    single("p", 1, "vdd", "upa", "upout"), single("p", 1, "vdd", "upt", "updump"),
+    single("p", 4, "vmid", "holdb", "out", 0.15),
+    Column("S", "p", [6, 6], ["out", "upc", "dump"], ["upout", "updump"], SHORT),
+]
+DRIVE_N = [
+    Column("S", "n", [3, 3], ["out", "dnc", "dump"], ["dnout", "dndump"], SHORT),
+    single("n", 2, "vmid", "hold", "out", 0.15),
+    single("n", 0.5, "vss", "dna", "dnout"), single("n", 0.5, "vss", "hold", "dnout", 0.15),
+    Column("S", "n", [1, 0.5], ["vss", "ddn0", "dndump"], ["holdb", "dnt"], [0.15, 0.3]),
+    single("n", 2, "vss", "upa", "upout", 0.15), single("n", 2, "vss", "upt", "updump", 0.15),
+    single("n", 0.5, "vss", "upb", "upa", 0.15), single("n", 0.5, "upb", "vdd", "upt", 0.15),
+    Column("S", "n", [2, 1], ["vss", "gups0", "upb"], ["holdb", "up"], SHORT),
+    single("n", 1, "vss", "dn", "dna", 0.15), single("n", 0.5, "dn", "vdd", "dnt", 0.15),
+    tap("vss", "n"),
+]
+
+# dump buffer: the turn-around mirrors and the output device, the tail units and the lvt input
+# pairs, the pmos tail and the lvt pairs and mirrors
+HALF = [0.5]
+BUFFER_N = [
+    tap("vss", "n"),
+    single("n", 20, "vss", "bx", "dump", 0.5),
+    single("n", 1, "vss", "bm", "bx"), single("n", 1, "vss", "bm", "bm"),
+    single("n", 1, "vss", "bpa", "bpa"), single("n", 1, "vss", "bpa", "bx"),
+    single("n", UNIT, "vss", "vbn", "bnt", 0.5), single("n", UNIT, "vss", "vbn", "bnt", 0.5),
+    single("n", 2, "bnt", "dump", "bna", 0.5, lvt=True), single("n", 2, "bnt", "out", "bnb", 0.5, lvt=True),
+]
+BUFFER_P = [
+    tap("vdd", "p"),
+    single("p", 6, "vdd", "vbp", "bpt", 0.5),
+    single("p", 4, "bpt", "dump", "bpa", 0.5, lvt=True), single("p", 4, "bpt", "out", "bx", 0.5, lvt=True),
+    single("p", 4, "vdd", "bna", "bx", 0.5, lvt=True), single("p", 4, "vdd", "bna", "bna", 0.5, lvt=True),
+    single("p", 4, "vdd", "bnb", "bnb", 0.5, lvt=True), single("p", 4, "vdd", "bnb", "bm", 0.5, lvt=True),
+]
 
 
 def resistor(x, y, length, west, east, tracks):
@@ -303,34 +379,35 @@ def main(path):
     for net, y in res_tracks.items():
         tracks.append((net, y, 0.0, 45.0, "resistors"))
 
-    # sink array, switches and logic, source tiers
-    sink_row = Row(res_tracks["vbn"] + 2.0, [0.15, 0.15, 0.5, 0.5], [[tap("vss", "n")] + [sink(c) for c in SINK_ORDER] + [tap("vss", "n")]])
-    misc = Row(sink_row.y1 + 3.9, [0.15] * 3, [MISC_N, MISC_P, MISC_UP])
+    # sink array, drive row, source tiers and dump buffer, south to north
+    sink_row = Row(res_tracks["vbn"] + 2.0, [0.5, 0.5], [[tap("vss", "n")] + [sink(c) for c in SINK_ORDER] + [tap("vss", "n")]])
+    drive = Row(sink_row.y1 + 4.5, [0.3, 0.3], [STATIC_N, STATIC_P, DRIVE_P, DRIVE_N])
     tiers = []
-    y = misc.y1 + 3.9
+    y = drive.y1 + 5.0
     for order in UP_ORDER:
         tiers.append(Row(y, [0.5, 0.5], [[tap("vdd", "p")] + [source(c) for c in order] + [tap("vdd", "p")]]))
         y = tiers[-1].y1 + 3.2
-    rows = [sink_row, misc] + tiers
+    buffer = Row(tiers[-1].y1 + 5.0, [1.0], [BUFFER_N, BUFFER_P])
+    rows = [sink_row, drive] + tiers + [buffer]
     right = max(row.place(0.0) for row in rows)
     for row in rows:
         row.draw(tracks)
     rect("nwell", -0.3, tiers[0].y0 - 1.35, tiers[-1].x1 + 0.3, tiers[-1].y1 + 1.35)
-    rect("nwell", MISC_P[0].x - 0.3, misc.y1, MISC_P[-1].x + MISC_P[-1].width + 0.3, tiers[0].y0)
-    height = tiers[-1].y1 + 1.35
+    height = max([buffer.y1 + 2.05] + [y0 + size + 1.8 for plate, rail, size, x0, y0, lane in MIMS])
+    print(f"rows end at x {right:.2f}, height {height:.2f}; " + ", ".join(f"{row.y0:.1f}-{row.y1:.1f}" for row in rows))
 
     # met2 spines east of the rows for nets that leave their row, a jumper for one that only changes track
     owners = {}
     for net, y, x0, x1, owner in tracks:
         owners.setdefault(net, []).append(owner)
-    # top plate, bottom plate, side, south-west corner, via3 row (default: along the north edge)
-    mims = [("vbn", "vss", 40, 0.0, 0.0, 23.4), ("vbp", "vdd", 40, 43.1, 23.1, None),
-            ("vbnc", "vss", 20, 43.1, 0.0, None), ("ib", "vdd", 20, 0.0, 43.1, 44.3)]
-    spine_nets = sorted(n for n in owners if n not in PORTS and (len(set(owners[n])) > 1 or n in [m[0] for m in mims]))
-    spine_nets = [n for n in PORTS if n not in SWITCHED] + spine_nets + SWITCHED
+    spine_set = {n for n in owners if n in PORTS or len(set(owners[n])) > 1 or n in [m[0] for m in MIMS]}
+    spine_nets = [n for n in SPINES if n in spine_set]
+    missing = spine_set - set(spine_nets)
+    if missing:
+        raise SystemExit(f"no spine place for {sorted(missing)}")
     jumper_x = {}
     for net, y, x0, x1, owner in tracks:
-        if net not in spine_nets and len(owners[net]) > 1:
+        if net not in spine_set and len(owners[net]) > 1:
             jumper_x[net] = max(jumper_x.get(net, x1), x1)
     bus = right + 1.5
     spine_x = {net: bus + BUS * i for i, net in enumerate(spine_nets)}
@@ -348,24 +425,43 @@ def main(path):
             rect("met1", x0, y - 0.16, x1 + 0.16, y + 0.16)
         else:
             rect("met1", x0, y - 0.115, x1, y + 0.115)
+    blocked = []
     for net, ys in jumps.items():
         rect("met2", jumper_x[net] - 0.16, min(ys) - 0.16, jumper_x[net] + 0.16, max(ys) + 0.16)
+        blocked.append((jumper_x[net], min(ys), max(ys)))
 
-    # decoupling over the arrays. the bottom plate drops to its rail tracks from a skirt outside the
-    # capm, since via2 may not sit under it, and the top plate runs east on met4 to its spine.
-    for plate, rail, size, x0, y0, bar in mims:
+    # capacitors over the rows, in two bands with a channel between them. a top plate leaves on met4 into
+    # the channel and runs east there to its spine. the plates further east take the lanes nearer to their
+    # band, so no lane crosses another plate's riser. the east plate of each band runs straight east.
+    for plate, rail, size, x0, y0, lane in MIMS:
         cx0, cy0 = x0 + 0.9, y0 + 0.9
         rect("met3", x0, y0, cx0 + size + 0.9, cy0 + size + 0.9)
         rect("capm", cx0, cy0, cx0 + size, cy0 + size)
-        bar = cy0 + size - 0.5 if bar is None else bar
+        if lane is None:
+            bar = lane = cy0 + size - 0.5
+        else:
+            bar = cy0 + size - 0.5 if lane > cy0 else cy0 + 0.5
         for i in range(int((size - 0.5) / 0.5)):
             square("via3", cx0 + 0.45 + 0.5 * i, bar, 0.2)
-        rect("met4", cx0 + 0.2, bar - 0.25, spine_x[plate] + 0.25, bar + 0.25)
-        stack(spine_x[plate], bar, "met2", "met4")
-        reach[plate].append(bar)
+        rect("met4", cx0 + 0.2, bar - 0.25, cx0 + size - 0.2, bar + 0.25)
+        riser = cx0 + size - 0.5
+        rect("met4", riser - 0.25, min(bar, lane) - 0.25, riser + 0.25, max(bar, lane) + 0.25)
+        rect("met4", riser - 0.25, lane - 0.25, spine_x[plate] + 0.25, lane + 0.25)
+        stack(spine_x[plate], lane, "met2", "met4")
+        reach[plate].append(lane)
+
+        # the bottom plate meets its rail tracks from the skirt outside the capm, since via2 may not sit
+        # under it, wherever the stack's met2 clears the jumpers
+        if rail == "dump":
+            middle = cy0 + size / 2
+            rect("met3", cx0 + size, middle - 0.25, spine_x[rail] + 0.25, middle + 0.25)
+            stack(spine_x[rail], middle, "met2", "met3")
+            reach[rail].append(middle)
+            continue
         for x in (x0 + 0.45, cx0 + size + 0.45):
             for net, y, t0, t1, owner in tracks:
-                if net == rail and t0 < x < t1 and cy0 + 0.3 < y < cy0 + size - 0.3:
+                clear = all(abs(x - bx) > 0.7 or y < b0 - 0.7 or y > b1 + 0.7 for bx, b0, b1 in blocked)
+                if net == rail and t0 < x - 0.2 and x + 0.2 < t1 and cy0 + 0.3 < y < cy0 + size - 0.3 and clear:
                     stack(x, y, "met1", "met3")
 
     for net, x in spine_x.items():
@@ -379,6 +475,12 @@ def main(path):
 
     layout.write(path)
 
+
+# top plate, bottom plate, capm side, south-west corner of the met3 plate, y of its met4 lane
+MIMS = [
+    ("vbn", "vss", 40, 0.0, 0.0, 45.4), ("vbnc", "vss", 20, 43.0, 0.0, 44.6), ("dump", "vss", 42, 66.0, 0.0, None),
+    ("vbp", "vdd", 40, 0.0, 47.8, 46.2), ("ib", "vdd", 20, 43.0, 47.8, 47.0), ("bx", "dump", 32, 66.0, 47.8, None),
+]
 
 if __name__ == "__main__":
     main(sys.argv[1])
