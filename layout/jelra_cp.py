@@ -17,8 +17,8 @@ BUS = 0.6        # met2 spine pitch east of the rows
 UNIT = 1.05      # sink unit width
 SOURCE = 0.29    # diffusion beyond a gate: contact and its enclosures
 
-# inside a region the steered nodes take the lowest tracks and the switching nets the highest, with a free
-# track wherever the kind changes
+# inside a region the switching nets take the tracks nearest to the contacts and the steered nodes the
+# furthest, with quiet nets between them and a free track wherever the kind changes
 STEERED = {"out", "dump", "upc", "dnc"}
 SWITCHED = {"up", "dn", "upb", "upa", "upt", "upout", "updump", "dna", "dnt", "dnout", "dndump", "dno0", "gups0", "ddn0"}
 
@@ -26,9 +26,12 @@ SWITCHED = {"up", "dn", "upb", "upa", "upt", "upout", "updump", "dna", "dnt", "d
 def net_class(net):
     return 0 if net in STEERED else 2 if net in SWITCHED else 1
 
-# met2 spines west to east. the steered nodes sit between the supplies, away from the detector inputs.
-SPINES = ["vdd", "upc", "out", "dump", "dnc", "vss", "vbp", "ib", "vbnc", "vbn", "pt", "pb", "pc", "bx", "vmid", "hold",
-          "trim0", "trim1", "trim2", "gate0", "gate1", "gate2", "dn", "up"]
+# met2 spines in two buses, listed outwards from the rows. the steered nodes and the supplies run east,
+# next to the pairs, and the static controls west. up and dn come down to the south edge just west of
+# the inputs of their drive chains, so that no switching net crosses a pair.
+EAST = ["vdd", "upc", "out", "dump", "dnc", "vss", "vbp", "ib", "vbnc", "vbn", "pt", "pb", "pc", "bx", "vmid"]
+WEST = ["gate0", "gate1", "gate2", "trim0", "trim1", "trim2", "holdb", "hold"]
+INPUTS = ["dn", "up"]
 
 # sink columns west to east: D dummy, C sink unit, R reference unit, 0 1 2 trim leg units.
 # each column stacks a mirror unit under its cascode. the order is mirrored about the one leg 0
@@ -126,10 +129,12 @@ def tap(net, kind):
 # track that runs over the diffusion region it belongs to (gates: the region above them).
 # a column may have shorter gates than its row, and its diffusion then starts at its own gate.
 class Row:
-    def __init__(self, y, lengths, groups):
+    def __init__(self, y, lengths, groups, east=()):
         self.contacts = {}
         self.lengths = lengths
-        self.groups = groups
+        self.groups = list(groups) + list(east)
+        self.east = len(groups) if east else None
+        groups = self.groups
         levels = len(lengths)
         self.nets = [[] for _ in range(levels + 1)]
         for group in groups:
@@ -151,11 +156,12 @@ class Row:
         cursor = y
         self.y0 = y
         for level, nets in enumerate(self.nets):
-            nets.sort(key=net_class)
+            nets.sort(key=net_class, reverse=level > 0 and any(net in SWITCHED for net in nets))
             cursor += 0.35 - PITCH
             self.track_y.append({})
             for index, net in enumerate(nets):
-                cursor += PITCH * (2 if index and net_class(net) != net_class(nets[index - 1]) else 1)
+                spaced = index and (net_class(net) != net_class(nets[index - 1]) or net in SWITCHED)
+                cursor += PITCH * (2 if spaced else 1)
                 self.track_y[-1][net] = cursor
             cursor += 0.5 if level < levels else 0.35
             if level < levels:
@@ -175,9 +181,14 @@ class Row:
         ceiling = self.gate_y[level] if level < len(self.gate_y) else self.y1
         return bottom, ceiling
 
-    def place(self, x):
+    def width(self, groups):
+        return sum(column.width + GAP for group in groups for column in group) + 0.8 * len(groups) - GAP - 0.8
+
+    def place(self, x, right=None):
         self.x0 = x
-        for group in self.groups:
+        for number, group in enumerate(self.groups):
+            if number == self.east and right is not None:
+                x = right - self.width(self.groups[number:])
             for column in group:
                 column.x = x
                 x += column.width + GAP
@@ -268,8 +279,11 @@ class Row:
             for y0, y1, width in parts:
                 centred("diff", centre, width, y0, y1)
                 licons(snap(centre - width / 2), y0, snap(centre - width / 2) + width, y1, 0.06, 0.06)
-            rect("li", centre - 0.165, bottom + 0.06, centre + 0.165, ceiling - 0.06)
-            square("mcon", centre, self.track_y[level][net], 0.17)
+            track = self.track_y[level][net]
+            low = min([track - 0.085] + [y0 + 0.06 for y0, y1, width in parts])
+            high = max([track + 0.085] + [y1 - 0.06 for y0, y1, width in parts])
+            rect("li", centre - 0.165, low, centre + 0.165, high)
+            square("mcon", centre, track, 0.17)
             self.contacts.setdefault((level, net), []).append(centre)
 
 
@@ -298,45 +312,49 @@ def single(kind, width, low, gate, high, length=None, lvt=False):
     return Column("S", kind, [width], [low, high], [gate], None if length is None else [length], lvt)
 
 
-SHORT = [0.15, 0.15]
-
 # hold and trim polarity, trim gates
-STATIC_N = [tap("vss", "n"), single("n", 0.5, "vss", "hold", "holdb", 0.15)]
-STATIC_N += [single("n", 0.5, "vss", f"trim{k}", f"trimb{k}", 0.15) for k in range(3)]
-STATIC_N += [single("n", 0.5, "vbnc", f"trim{k}", f"gate{k}", 0.15) for k in range(3)]
-STATIC_N += [single("n", 0.5, "vss", f"trimb{k}", f"gate{k}", 0.15) for k in range(3)]
 STATIC_P = [tap("vdd", "p"), single("p", 1, "vdd", "hold", "holdb", 0.15)]
 STATIC_P += [single("p", 1, "vdd", f"trim{k}", f"trimb{k}", 0.15) for k in range(3)]
 STATIC_P += [single("p", 1, "vbnc", f"trimb{k}", f"gate{k}", 0.15) for k in range(3)]
+STATIC_N = [single("n", 0.5, "vss", "hold", "holdb", 0.15)]
+STATIC_N += [single("n", 0.5, "vss", f"trim{k}", f"trimb{k}", 0.15) for k in range(3)]
+STATIC_N += [single("n", 0.5, "vbnc", f"trim{k}", f"gate{k}", 0.15) for k in range(3)]
+STATIC_N += [single("n", 0.5, "vss", f"trimb{k}", f"gate{k}", 0.15) for k in range(3)]
+STATIC_N += [tap("vss", "n")]
 
-# pair drivers and the steering pairs, which meet in the middle next to the hold switch. each pair is
-# one column, out below, the common node shared in the middle and dump above.
-DRIVE_P = [
-    tap("vdd", "p"),
-    single("p", 1.5, "vdd", "up", "upb", 0.15), single("p", 1, "vdd", "holdb", "upb", 0.15),
-    single("p", 1, "vdd", "upb", "upa", 0.15), single("p", 1, "upb", "vss", "upt", 0.15),
-    single("p", 2, "vdd", "dn", "dna", 0.15), single("p", 1, "dn", "vss", "dnt", 0.15),
-    Column("S", "p", [6, 6], ["vdd", "dno0", "dnout"], ["dna", "hold"], SHORT),
-    single("p", 1, "vdd", "holdb", "dndump", 0.15), single("p", 2, "vdd", "dnt", "dndump", 0.15),
-    single("p", 1, "vdd", "upa", "upout"), single("p", 1, "vdd", "upt", "updump"),
-    single("p", 4, "vmid", "holdb", "out", 0.15),
-    Column("S", "p", [6, 6], ["out", "upc", "dump"], ["upout", "updump"], SHORT),
-]
-DRIVE_N = [
-    Column("S", "n", [3, 3], ["out", "dnc", "dump"], ["dnout", "dndump"], SHORT),
-    single("n", 2, "vmid", "hold", "out", 0.15),
-    single("n", 0.5, "vss", "dna", "dnout"), single("n", 0.5, "vss", "hold", "dnout", 0.15),
-    Column("S", "n", [1, 0.5], ["vss", "ddn0", "dndump"], ["holdb", "dnt"], [0.15, 0.3]),
+# up and down drive, each chain in its own row from its input to its pair and the hold switch at the
+# east end. the devices are single columns, oriented so that each switching net keeps one track.
+UP_N = [
+    tap("vss", "n"),
+    single("n", 2, "gups0", "holdb", "vss", 0.15), single("n", 1, "gups0", "up", "upb", 0.15),
+    single("n", 0.5, "vss", "upb", "upa", 0.15), single("n", 0.5, "upt", "vdd", "upb", 0.15),
     single("n", 2, "vss", "upa", "upout", 0.15), single("n", 2, "vss", "upt", "updump", 0.15),
-    single("n", 0.5, "vss", "upb", "upa", 0.15), single("n", 0.5, "upb", "vdd", "upt", 0.15),
-    Column("S", "n", [2, 1], ["vss", "gups0", "upb"], ["holdb", "up"], SHORT),
-    single("n", 1, "vss", "dn", "dna", 0.15), single("n", 0.5, "dn", "vdd", "dnt", 0.15),
+]
+UP_P = [
+    single("p", 1, "vdd", "holdb", "upb", 0.15), single("p", 1.5, "vdd", "up", "upb", 0.15),
+    single("p", 1, "vdd", "upb", "upa", 0.15), single("p", 1, "upt", "vss", "upb", 0.15),
+    single("p", 1, "vdd", "upa", "upout"), single("p", 1, "vdd", "upt", "updump"),
+    single("p", 6, "upc", "updump", "dump", 0.15), single("p", 6, "upc", "upout", "out", 0.15),
+    single("p", 4, "vmid", "holdb", "out", 0.15),
+    tap("vdd", "p"),
+]
+DOWN_P = [
+    tap("vdd", "p"),
+    single("p", 2, "vdd", "dn", "dna", 0.15), single("p", 1, "dnt", "vss", "dn", 0.15),
+    single("p", 6, "dno0", "dna", "vdd", 0.15), single("p", 6, "dno0", "hold", "dnout", 0.15),
+    single("p", 1, "vdd", "holdb", "dndump", 0.15), single("p", 2, "vdd", "dnt", "dndump", 0.15),
+]
+DOWN_N = [
+    single("n", 1, "vss", "dn", "dna", 0.15), single("n", 0.5, "dnt", "vdd", "dn", 0.15),
+    single("n", 0.5, "vss", "hold", "dnout", 0.15), single("n", 0.5, "vss", "dna", "dnout"),
+    single("n", 1, "ddn0", "holdb", "vss", 0.15), single("n", 0.5, "ddn0", "dnt", "dndump"),
+    single("n", 3, "dnc", "dndump", "dump", 0.15), single("n", 3, "dnc", "dnout", "out", 0.15),
+    single("n", 2, "vmid", "hold", "out", 0.15),
     tap("vss", "n"),
 ]
 
 # dump buffer: the turn-around mirrors and the output device, the tail units and the lvt input
 # pairs, the pmos tail and the lvt pairs and mirrors
-HALF = [0.5]
 BUFFER_N = [
     tap("vss", "n"),
     single("n", 20, "vss", "bx", "dump", 0.5),
@@ -379,53 +397,57 @@ def main(path):
     for net, y in res_tracks.items():
         tracks.append((net, y, 0.0, 45.0, "resistors"))
 
-    # sink array, drive row, source tiers and dump buffer, south to north
+    # sink array, down and up drive
     sink_row = Row(res_tracks["vbn"] + 2.0, [0.5, 0.5], [[tap("vss", "n")] + [sink(c) for c in SINK_ORDER] + [tap("vss", "n")]])
-    drive = Row(sink_row.y1 + 4.5, [0.3, 0.3], [STATIC_N, STATIC_P, DRIVE_P, DRIVE_N])
+    down = Row(sink_row.y1 + 4.5, [0.3], [STATIC_P, STATIC_N], [DOWN_P, DOWN_N])
+    up = Row(down.y1 + 5.5, [0.3], [], [UP_N, UP_P])
     tiers = []
-    y = drive.y1 + 5.0
+    y = up.y1 + 5.0
     for order in UP_ORDER:
         tiers.append(Row(y, [0.5, 0.5], [[tap("vdd", "p")] + [source(c) for c in order] + [tap("vdd", "p")]]))
         y = tiers[-1].y1 + 3.2
     buffer = Row(tiers[-1].y1 + 5.0, [1.0], [BUFFER_N, BUFFER_P])
-    rows = [sink_row, drive] + tiers + [buffer]
+    rows = [up, down, sink_row] + tiers + [buffer]
     right = max(row.place(0.0) for row in rows)
     for row in rows:
+        row.place(0.0, right)
         row.draw(tracks)
     rect("nwell", -0.3, tiers[0].y0 - 1.35, tiers[-1].x1 + 0.3, tiers[-1].y1 + 1.35)
     height = max([buffer.y1 + 2.05] + [y0 + size + 1.8 for plate, rail, size, x0, y0, lane in MIMS])
     print(f"rows end at x {right:.2f}, height {height:.2f}; " + ", ".join(f"{row.y0:.1f}-{row.y1:.1f}" for row in rows))
 
-    # met2 spines east of the rows for nets that leave their row, a jumper for one that only changes track
+    # met2 spines for nets that leave their row, a jumper for one that only changes track
     owners = {}
     for net, y, x0, x1, owner in tracks:
         owners.setdefault(net, []).append(owner)
     spine_set = {n for n in owners if n in PORTS or len(set(owners[n])) > 1 or n in [m[0] for m in MIMS]}
-    spine_nets = [n for n in SPINES if n in spine_set]
-    missing = spine_set - set(spine_nets)
+    missing = spine_set - set(EAST) - set(WEST) - set(INPUTS)
     if missing:
         raise SystemExit(f"no spine place for {sorted(missing)}")
+    spine_x = {net: right + 1.5 + BUS * i for i, net in enumerate(EAST) if net in spine_set}
+    spine_x.update({net: -1.5 - BUS * i for i, net in enumerate(WEST) if net in spine_set})
+    chains = min(group[0].x for row in (down, up) for group in row.groups[row.east:])
+    spine_x.update({net: chains - 1.2 - 0.8 * i for i, net in enumerate(INPUTS)})
     jumper_x = {}
     for net, y, x0, x1, owner in tracks:
         if net not in spine_set and len(owners[net]) > 1:
             jumper_x[net] = max(jumper_x.get(net, x1), x1)
-    bus = right + 1.5
-    spine_x = {net: bus + BUS * i for i, net in enumerate(spine_nets)}
-    reach = {net: [] for net in spine_nets}
+    reach = {net: [] for net in spine_x}
     jumps = {}
     for net, y, x0, x1, owner in tracks:
         if net in spine_x:
-            x1 = spine_x[net]
+            x0, x1 = min(x0, spine_x[net]), max(x1, spine_x[net])
             reach[net].append(y)
+            stack(spine_x[net], y, "met1", "met2")
         elif net in jumper_x:
             x1 = jumper_x[net]
             jumps.setdefault(net, []).append(y)
-        if net in spine_x or net in jumper_x:
             stack(x1, y, "met1", "met2")
-            rect("met1", x0, y - 0.16, x1 + 0.16, y + 0.16)
+        if net in spine_x or net in jumper_x:
+            rect("met1", x0 - 0.16, y - 0.16, x1 + 0.16, y + 0.16)
         else:
             rect("met1", x0, y - 0.115, x1, y + 0.115)
-    blocked = []
+    blocked = [(spine_x[net], 0.0, max(reach[net])) for net in INPUTS]
     for net, ys in jumps.items():
         rect("met2", jumper_x[net] - 0.16, min(ys) - 0.16, jumper_x[net] + 0.16, max(ys) + 0.16)
         blocked.append((jumper_x[net], min(ys), max(ys)))
@@ -464,22 +486,26 @@ def main(path):
                 if net == rail and t0 < x - 0.2 and x + 0.2 < t1 and cy0 + 0.3 < y < cy0 + size - 0.3 and clear:
                     stack(x, y, "met1", "met3")
 
+    # ports: the east bus ends at the north edge, the others at the south edge
     for net, x in spine_x.items():
-        low, high = min(reach[net]), max(reach[net])
-        if net in PORTS:
+        low, high = min(reach[net]) - 0.16, max(reach[net]) + 0.16
+        if net in PORTS and x > right:
             high = height
-        rect("met2", x - 0.16, low - 0.16, x + 0.16, high + 0.16)
-        if net in PORTS:
-            rect("met2.pin", x - 0.16, high - 0.5, x + 0.16, high + 0.16)
-            top.shapes(index["met2.label"]).insert(db.Text(net, db.Trans(grid(x), grid(high - 0.2))))
+            rect("met2.pin", x - 0.16, high - 0.5, x + 0.16, high)
+            top.shapes(index["met2.label"]).insert(db.Text(net, db.Trans(grid(x), grid(high - 0.25))))
+        elif net in PORTS:
+            low = 0.0
+            rect("met2.pin", x - 0.16, low, x + 0.16, low + 0.5)
+            top.shapes(index["met2.label"]).insert(db.Text(net, db.Trans(grid(x), grid(low + 0.25))))
+        rect("met2", x - 0.16, low, x + 0.16, high)
 
     layout.write(path)
 
 
 # top plate, bottom plate, capm side, south-west corner of the met3 plate, y of its met4 lane
 MIMS = [
-    ("vbn", "vss", 40, 0.0, 0.0, 45.4), ("vbnc", "vss", 20, 43.0, 0.0, 44.6), ("dump", "vss", 42, 66.0, 0.0, None),
-    ("vbp", "vdd", 40, 0.0, 47.8, 46.2), ("ib", "vdd", 20, 43.0, 47.8, 47.0), ("bx", "dump", 32, 66.0, 47.8, None),
+    ("vbn", "vss", 40, 0.0, 0.0, 45.5), ("vbnc", "vss", 20, 43.0, 20.0, 44.6), ("dump", "vss", 42, 76.0, 0.0, None),
+    ("vbp", "vdd", 40, 0.0, 62.7, 46.4), ("ib", "vdd", 20, 43.0, 66.0, 47.3), ("bx", "dump", 32, 66.0, 66.0, None),
 ]
 
 if __name__ == "__main__":
