@@ -26,6 +26,7 @@ SWITCHED = {"up", "dn", "upb", "upa", "upt", "upout", "updump", "dna", "dnt", "d
 def net_class(net):
     return 0 if net in STEERED else 2 if net in SWITCHED else 1
 
+
 # met2 spines in two buses, listed outwards from the rows. the steered nodes and the supplies run east,
 # next to the pairs, and the static controls west. up and dn come down to the south edge just west of
 # the inputs of their drive chains, so that no switching net crosses a pair.
@@ -42,6 +43,12 @@ SINK_ORDER = "DCCCCCRCC2CCRCC1CCRCC2CCRC0CRCC2CCRCC1CCRCC2CCRCCCCCD"
 # M sink reference feed. the second tier swaps R and M to cross-couple them. O columns east of
 # the dummies hold two units each of the dump buffer's pull-up.
 UP_ORDER = ("DCCCCRMMRCCCCDOOO", "DCCCCMRRMCCCCDOOO")
+
+# top plate, bottom plate, capm side, south-west corner of the met3 plate, y of its met4 lane
+MIMS = [
+    ("vbn", "vss", 40, 0.0, 0.0, 45.5), ("vbnc", "vss", 20, 43.0, 20.0, 44.6), ("dump", "vss", 42, 76.0, 0.0, None),
+    ("vbp", "vdd", 40, 0.0, 62.7, 46.4), ("ib", "vdd", 20, 43.0, 66.0, 47.3), ("bx", "dump", 32, 66.0, 66.0, None),
+]
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -219,16 +226,10 @@ class Row:
                 else:
                     self.draw_column(column, tracks)
 
-            # low-threshold devices stand together under one lvtn shape
-            runs = []
-            for column in group:
-                if column.lvt and runs and runs[-1][-1] is previous:
-                    runs[-1].append(column)
-                elif column.lvt:
-                    runs.append([column])
-                previous = column
-            for run in runs:
-                rect("lvtn", run[0].x - 0.3, self.y0 - 0.2, run[-1].x + run[-1].width + 0.3, self.y1 + 0.2)
+            # the low-threshold devices of a group stand together under one lvtn shape
+            lvt = [column for column in group if column.lvt]
+            if lvt:
+                rect("lvtn", lvt[0].x - 0.3, self.y0 - 0.2, lvt[-1].x + lvt[-1].width + 0.3, self.y1 + 0.2)
 
         for (level, net), xs in self.contacts.items():
             tracks.append((net, self.track_y[level][net], min(xs) - 0.3, max(xs) + 0.3, self))
@@ -414,7 +415,6 @@ def main(path):
         row.draw(tracks)
     rect("nwell", -0.3, tiers[0].y0 - 1.35, tiers[-1].x1 + 0.3, tiers[-1].y1 + 1.35)
     height = max([buffer.y1 + 2.05] + [y0 + size + 1.8 for plate, rail, size, x0, y0, lane in MIMS])
-    print(f"rows end at x {right:.2f}, height {height:.2f}; " + ", ".join(f"{row.y0:.1f}-{row.y1:.1f}" for row in rows))
 
     # met2 spines for nets that leave their row, a jumper for one that only changes track
     owners = {}
@@ -480,11 +480,15 @@ def main(path):
             stack(spine_x[rail], middle, "met2", "met3")
             reach[rail].append(middle)
             continue
+        drops = 0
         for x in (x0 + 0.45, cx0 + size + 0.45):
             for net, y, t0, t1, owner in tracks:
                 clear = all(abs(x - bx) > 0.7 or y < b0 - 0.7 or y > b1 + 0.7 for bx, b0, b1 in blocked)
                 if net == rail and t0 < x - 0.2 and x + 0.2 < t1 and cy0 + 0.3 < y < cy0 + size - 0.3 and clear:
                     stack(x, y, "met1", "met3")
+                    drops += 1
+        if not drops:
+            raise SystemExit(f"the {plate} capacitor meets no {rail} track")
 
     # ports: the east bus ends at the north edge, the others at the south edge
     for net, x in spine_x.items():
@@ -500,13 +504,9 @@ def main(path):
         rect("met2", x - 0.16, low, x + 0.16, high)
 
     layout.write(path)
+    box = top.dbbox()
+    print(f"jelra_cp {box.width():.2f} x {box.height():.2f} um")
 
-
-# top plate, bottom plate, capm side, south-west corner of the met3 plate, y of its met4 lane
-MIMS = [
-    ("vbn", "vss", 40, 0.0, 0.0, 45.5), ("vbnc", "vss", 20, 43.0, 20.0, 44.6), ("dump", "vss", 42, 76.0, 0.0, None),
-    ("vbp", "vdd", 40, 0.0, 62.7, 46.4), ("ib", "vdd", 20, 43.0, 66.0, 47.3), ("bx", "dump", 32, 66.0, 66.0, None),
-]
 
 if __name__ == "__main__":
     main(sys.argv[1])
