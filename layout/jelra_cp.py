@@ -17,14 +17,19 @@ BUS = 0.6        # met2 spine pitch east of the rows
 UNIT = 1.05      # sink unit width
 SOURCE = 0.29    # diffusion beyond a gate: contact and its enclosures
 
-# inside a region the switching nets take the tracks nearest to the contacts and the steered nodes the
-# furthest, with quiet nets between them and a free track wherever the kind changes
-STEERED = {"out", "dump", "upc", "dnc"}
-SWITCHED = {"up", "dn", "upb", "upa", "upt", "upout", "updump", "dna", "dnt", "dnout", "dndump", "dno0", "gups0", "ddn0"}
+# inside a region the switching nets take the tracks nearest to the contacts, the up gate's output first,
+# and the steered nodes the furthest, with quiet nets between them
+STEERED = ["out", "dump", "upc", "dnc"]
+SWITCHED = ["upb", "upt", "dnt", "upa", "dna", "up", "dn", "upout", "updump", "dnout", "dndump", "dno0", "gups0", "ddn0"]
 
 
-def net_class(net):
-    return 0 if net in STEERED else 2 if net in SWITCHED else 1
+def order(nets, level):
+    steered = [net for net in nets if net in STEERED]
+    quiet = [net for net in nets if net not in STEERED and net not in SWITCHED]
+    switched = sorted((net for net in nets if net in SWITCHED), key=SWITCHED.index)
+    if level and switched:
+        return switched + quiet + steered
+    return steered + quiet + switched[::-1]
 
 
 # met2 spines in two buses, listed outwards from the rows. the steered nodes and the supplies run east,
@@ -163,11 +168,13 @@ class Row:
         cursor = y
         self.y0 = y
         for level, nets in enumerate(self.nets):
-            nets.sort(key=net_class, reverse=level > 0 and any(net in SWITCHED for net in nets))
+            nets = order(nets, level)
             cursor += 0.35 - PITCH
             self.track_y.append({})
             for index, net in enumerate(nets):
-                spaced = index and (net_class(net) != net_class(nets[index - 1]) or net in SWITCHED)
+                # a free track between two switching nets, and where the kind of net changes
+                kinds = [(name in STEERED) - (name in SWITCHED) for name in nets[index - 1:index + 1]]
+                spaced = index and (kinds[0] != kinds[1] or net in SWITCHED)
                 cursor += PITCH * (2 if spaced else 1)
                 self.track_y[-1][net] = cursor
             cursor += 0.5 if level < levels else 0.35
