@@ -3,7 +3,7 @@ Layout of the detector and the pump
 
 The detector (``jelra_pfd``) and the ratioed pump with its trim (``jelra_cp``) are the drawn cells of JELRA. Each is drawn by one klayout.db script, ``layout/jelra_pfd.py`` and ``layout/jelra_cp.py``, which places the kit's layers as plain shapes at coordinates written in the script and wires them on fixed tracks. ``make layout`` runs both with ``$PYTHON_EXE`` and writes ``build/layout/jelra_pfd.gds`` and ``build/layout/jelra_cp.gds``, which are never committed. ``layout/plot.py`` draws the pictures in this note from the GDS (run it with a Python that has matplotlib).
 
-Both cells are signed off in the configuration ``signoff/jelra_pump.toml`` (kind analog): DRC in the kit's KLayout deck and in Magic's full rules, LVS by Magic extraction and netgen against ``blocks/jelra_pfd.spice`` and ``blocks/jelra_cp.spice``, and a capacitance-only extraction. The same layout keys stand in ``signoff/jelra.toml``, so the pump, detector, model, loop and spur benches all simulate the extracted netlists. There each cell's ``extracted`` key names ``build/merged/CELL.spice``, which ``make netlists`` writes from Magic's extraction (``signoff extract signoff/jelra_pump.toml CELL``) with ``python3 -m jelra.netlist``. That script merges the transistors that share all four nets, model, w and l into one instance with m units, with their junction areas and perimeters averaged so that the sums stay, and keeps every capacitor as Magic wrote it. The pump's 302 extracted transistors become 62 instances, and the detector has no parallel transistors. signoff checks the merged netlist against the schematic before each run, as it does Magic's. ``signoff/jelra_pump.toml`` and the configurations of the make targets simulate Magic's netlist as written. The paired runs behind the merge are in ``doc/simulator_options.rst``. The estimated wire loads ``cw*`` were removed from both schematics when they were drawn.
+Both cells are signed off in the configuration ``signoff/jelra_pump.toml`` (kind analog): DRC in the kit's KLayout deck and in Magic's full rules, LVS by Magic extraction and netgen against ``blocks/jelra_pfd.spice`` and ``blocks/jelra_cp.spice``, and a capacitance-only extraction. The same layout keys stand in ``signoff/jelra.toml``, so the pump, detector, model, loop and spur benches all simulate the extracted netlists. There each cell's ``extracted`` key names ``build/merged/CELL.spice``, which ``make netlists`` writes from Magic's extraction (``signoff extract signoff/jelra_pump.toml CELL``) with ``python3 -m jelra.netlist``. That script merges the transistors that share all four nets, model, w and l into one instance with m units, with their junction areas and perimeters averaged so that the sums stay, and keeps every capacitor as Magic wrote it. The pump's 237 extracted transistors, its 12 dummy units included, become 82 instances, and the detector has no parallel transistors. signoff checks the merged netlist against the schematic before each run, as it does Magic's. ``signoff/jelra_pump.toml`` and the configurations of the make targets simulate Magic's netlist as written. The paired runs behind the merge are in ``doc/simulator_options.rst``. The estimated wire loads ``cw*`` were removed from both schematics when they were drawn.
 
 Detector
 --------
@@ -17,20 +17,70 @@ Pump
 
 .. image:: layout_jelra_cp.png
 
-From south to north the pump has the two bias resistors, the sink array, a logic row and the two tiers of the up array. Each row has a met1 track for each of its nets over the diffusion, and the nets that leave a row run on met2 spines along the east edge, where the ports are labelled. The logic row holds the hold and trim inverters, the trim gates and their grounding switches, the hold switch and the reference switch replicas. The up switch (``xmpsw``, three fingers) and the t_inv NAND stand side by side at its east end, next to the up spine, so that the NAND's output track is short.
+From south to north the current-steered pump has the two bias resistors, the sink array, the down drive row, the up drive row, the two tiers of the up array and the dump buffer. Each row has a met1 track for each of its nets over the diffusion. The nets that leave a row run on met2 spines in two buses. The supplies, the biases and the steered nodes (``out``, ``dump``, ``upc``, ``dnc``) run along the east edge, the static controls (``hold``, ``holdb``, ``trim0`` to ``trim2`` and the leg gates ``gate0`` to ``gate2``) along the west edge. ``up`` and ``dn`` come up from the south edge on their own met2 lines, just west of the drive rows.
 
-The sink array is a matching problem first. Its 53 columns each stack a hold unit, a switch unit, a mirror unit and a cascode unit, all of one orientation, in the order
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Ports
+     - Place (met2 pins)
+   * - ``vdd``, ``vss``, ``ib``, ``vmid``, ``out``
+     - north edge, east bus
+   * - ``hold``, ``trim0``, ``trim1``, ``trim2``
+     - south edge, west bus
+   * - ``up``, ``dn``
+     - south edge, at x = 70.5 µm (``up``) and 71.3 µm (``dn``)
+
+Each drive row holds one chain, from its input at the west end to its steering pair and its device of the hold switch at the east end, next to the east bus. The up row has the t_inv NAND, the inverter and the pass gate, the two output stages and the PMOS pair, and the down row the same stages of the NMOS pair, with the hold and trim inverters, the trim gates and their grounding switches at its west end. Every device is one column, oriented so that each switching net has one track, except ``upt`` and ``dnt``, which join two tracks with a short met2 jumper. Within a region the switching nets take the tracks nearest to the contacts (``upb`` first), the quiet nets come next and the steered nodes lie furthest away, and each li strip runs only from its contact to its track. The two devices of each pair stand side by side in one orientation.
+
+The sink array is a matching problem first. Its 53 columns each stack a mirror unit under its cascode, all of one orientation, in the order
 
 ``DCCCCCRCC2CCRCC1CCRCC2CCRC0CRCC2CCRCC1CCRCC2CCRCCCCCD``
 
-where ``D`` is a dummy tied to vss, ``C`` a unit of the down mirror, ``R`` a unit of the sink reference and ``0``, ``1``, ``2`` the units of the trim legs. The order is mirrored about the one unit of leg 0, so the down mirror, the reference and every leg share one centroid, and the reference units lie inside the array. Every unit of a trim leg has the same contacts and gate stub and differs from the others only in its place along the leg's track. The reference units are drawn 1.0 µm wide on the same pitch as the 1.05 µm sink units, because the width ratio sets Idn/Iup (``doc/ratioed_pump.rst``).
+where ``D`` is a dummy tied to vss, ``C`` a unit of the sink, ``R`` a unit of the sink reference and ``0``, ``1``, ``2`` the units of the trim legs. The order is mirrored about the one unit of leg 0, so the sink, the reference and every leg share one centroid, and the reference units lie inside the array. Every unit of a trim leg has the same contacts and gate stub and differs from the others only in its place along the leg's track. The reference units are drawn 1.0 µm wide on the same pitch as the 1.05 µm sink units, because the width ratio sets Idn/Iup (``doc/ratioed_pump.rst``).
 
-The up array has two tiers of 14 columns, each a source unit under its cascode: ``DCCCCRMMRCCCCD`` and ``DCCCCMRRMCCCCD``, where ``R`` is the up reference and ``M`` the feed of the sink reference. The second tier swaps ``R`` and ``M`` so that both groups are cross-coupled. The four decoupling MIMs sit beside and over the arrays on met3 and met4 (``xcbn`` 40 × 40 µm in the south-west, ``xcbnc`` 20 × 20 µm south of the middle, ``xcbp`` 40 × 40 µm in the middle and ``xcbpc`` 20 × 20 µm in the north-west).
+The up array has two tiers of 17 columns, ``DCCCCRMMRCCCCDOOO`` and ``DCCCCMRRMCCCCDOOO``. ``C``, ``R`` and ``M`` are a source unit under its cascode for the up source, the up reference and the feed of the sink reference, and the second tier swaps ``R`` and ``M`` so that both groups are cross-coupled. Each ``O`` column, east of the dummies, holds two units of the buffer's pull-up ``xbos``.
+
+The dump buffer row has the output device ``xbo``, the two turn-around mirrors (each pair of devices side by side), the two tail units and the lvt NMOS input pair in its NMOS group. Its PMOS group has the tail ``xbpt``, the lvt PMOS input pair and the lvt mirrors in the order ``xbca``, ``xbla``, ``xblb``, ``xbcb``, so the two mirrors lie symmetric about their middle. The lvt devices of each group lie under one lvtn shape.
+
+.. list-table:: Capacitors (met3 bottom plate, met4 to the top plate)
+   :header-rows: 1
+
+   * - Capacitor
+     - Size
+     - Top plate, bottom plate
+     - Place
+   * - ``xcdump``
+     - 42 × 42 µm
+     - ``dump``, vss
+     - south-east, over the down drive row and the east end of the sink array
+   * - ``xcc``
+     - 32 × 32 µm
+     - ``bx``, ``dump``
+     - north-east, over the tiers and the buffer
+   * - ``xcbn``
+     - 40 × 40 µm
+     - ``vbn``, vss
+     - south-west
+   * - ``xcbnc``
+     - 20 × 20 µm
+     - ``vbnc``, vss
+     - south, middle
+   * - ``xcbp``
+     - 40 × 40 µm
+     - ``vbp``, vdd
+     - north-west
+   * - ``xcbpc``
+     - 20 × 20 µm
+     - ``ib``, vdd
+     - north, middle
+
+The plates stand in a south and a north band. Each top plate reaches its spine on met4, along a lane between the two bands or, for the east plate of a band, straight east. A supply bottom plate drops to its rail tracks through via stacks in the ring of met3 outside the capm, and the bottom plate of ``xcc`` joins the ``dump`` spine on a met3 strap.
 
 Sizes and checks
 ----------------
 
-The figures below come from ``signoff run signoff/jelra_pump.toml --only drc,lvs,pex`` on the committed scripts and from the extracted netlists that it writes.
+The figures below come from the whole ``signoff run signoff/jelra_pump.toml`` of commit e28112d, which ended SIGNOFF PASS, and from the extracted netlists that it writes (capacitance only).
 
 .. list-table:: Drawn cells
    :header-rows: 1
@@ -48,13 +98,13 @@ The figures below come from ``signoff run signoff/jelra_pump.toml --only drc,lvs
      - no violation (KLayout deck and Magic)
      - 140 devices and 8 ports match
    * - ``jelra_cp``
-     - 121.0 × 73.1 µm
-     - 8847 µm²
-     - 1760 fF
+     - 135.1 × 104.5 µm
+     - 14,120 µm²
+     - 1866 fF
      - no violation (KLayout deck and Magic)
-     - 58 devices and 11 ports match
+     - 87 devices and 11 ports match
 
-Most of the wiring capacitance lies on the supplies (vdd and vss together 346 fF in the detector and 1679 fF in the pump, the MIM plates included). On signal nets the extracted capacitance is:
+Most of the wiring capacitance lies on the supplies and the plates (730 fF between vdd and vss in the pump). On signal nets the extracted capacitance is:
 
 .. list-table:: Extracted capacitance of signal nets (fF)
    :header-rows: 1
@@ -63,26 +113,38 @@ Most of the wiring capacitance lies on the supplies (vdd and vss together 346 fF
      - Capacitance
      - Schematic estimate before drawing
    * - ``out`` (pump output, vctrl)
-     - 148
-     - 20
+     - 40.1
+     - none
+   * - ``dump`` (most of it the bottom plate of ``xcc``)
+     - 123.9
+     - none
+   * - ``upc``, ``dnc`` (common nodes of the pairs)
+     - 59.8, 30.6
+     - none
    * - ``up`` at the pump, ``dn`` at the pump
-     - 18.7, 44.1
-     - 10, 10
+     - 10.9, 10.6
+     - none
+   * - ``upb`` (t_inv NAND output)
+     - 3.6
+     - none
+   * - ``upa``, ``upt``, ``dna``, ``dnt`` (first stages)
+     - 4.1, 5.4, 6.1, 7.3
+     - none
+   * - ``upout``, ``updump``, ``dnout``, ``dndump`` (pair gates)
+     - 5.5, 5.1, 7.0, 5.8
+     - none
+   * - ``bx`` (buffer summing node)
+     - 30.7
+     - none
+   * - ``pt``, ``nt`` (mirror inner nodes)
+     - 85.0, 43.7
+     - none
+   * - ``vbn``, ``vbp``, ``vbnc``, ``ib``
+     - 153, 202, 181, 134
+     - none
    * - ``up``, ``dn`` at the detector
      - 2.5, 2.9
      - 15, 15
-   * - ``upb`` (t_inv NAND output)
-     - 26.6
-     - none
-   * - ``ps``, ``pt`` (up switch and up mirror)
-     - 90, 76
-     - none
-   * - ``ns``, ``nt``, ``nh`` (sink inner nodes)
-     - 44, 43, 42
-     - none
-   * - ``vbn``, ``vbp``, ``vbnc``, ``ib``
-     - 118, 147, 156, 117
-     - none
    * - ``refo``, ``wide``
      - 4.0, 2.9
      - 30, 20
@@ -90,14 +152,48 @@ Most of the wiring capacitance lies on the supplies (vdd and vss together 346 fF
      - 10.0 to 12.9
      - none
 
-Antenna rules and density rules are not run.
+The coupling from all switching nets of the pump together is 0.55 fF to ``out``, 0.54 fF to ``dump``, 0.13 fF to ``upc`` and 0.26 fF to ``dnc``. ``up`` and ``dn`` couple by 1.9 fF inside the pump. Antenna rules and density rules are not run.
 
 What extraction moved
 ---------------------
 
-The detector's internal nodes carry 5 to 13 fF of wiring, most of it coupling between neighbouring stubs and channel tracks, which is about equal to the gate loads that the schematic's sizes were chosen for. The first drawing of the detector therefore ran at about twice its schematic delay, and the pump's inner nodes gained 40 to 90 fF. The detector and the pump were then resized for their drawn loads (``doc/pfd.rst``, ``doc/ratioed_pump.rst``).
+The detector's internal nodes carry 5 to 13 fF of wiring, most of it coupling between neighbouring stubs and channel tracks, which is about equal to the gate loads that the schematic's sizes were chosen for. The first drawing of the detector therefore ran at about twice its schematic delay, and the inner nodes of the switched pump drawn before gained 40 to 90 fF. The detector and the switched pump were then resized for their drawn loads (``doc/pfd.rst``, ``doc/ratioed_pump.rst``).
 
-.. list-table:: Pump bench ``pump`` at tt
+The t_inv NAND of the steered pump has a 1.5 µm pull-up, so a few femtofarads on ``upb``, and on ``upt`` behind the pass gate, move t_inv and with it the ratio target. The trim bench (``signoff sim signoff/jelra.toml trim --corner tt``, t_inv taken as the NAND's delay from ``up`` to ``upb``) gave:
+
+.. list-table:: Trim bench ``trim`` at tt, steered pump
+   :header-rows: 1
+
+   * - Figure
+     - Schematic pump
+     - First drawing (61801fa)
+     - Drawn (e28112d)
+   * - wiring on ``upb``
+     - none
+     - 40.6 fF
+     - 3.6 fF
+   * - t_PFD
+     - 311.1 ps
+     - 293.1 ps
+     - 308.6 ps
+   * - t_inv
+     - 39.5 ps
+     - 190.3 ps
+     - 57.7 ps
+   * - target 1 + 2·t_inv/t_PFD
+     - 1.254
+     - 2.298
+     - 1.374
+   * - best trim code, its error in trim steps
+     - 2, +0.25
+     - 7, −24.4
+     - 5, −0.38
+
+All three runs use the extracted detector. The schematic column comes from a scratch copy of ``signoff/jelra.toml`` without the pump's layout key. Idn/Iup does not depend on the wiring and is 1.3283 at code 4 in all three, so the row ``pump_ratio`` (code 4 within ±0.5 trim steps of the target) reads −1.38 steps on the drawn pump. In the whole ``jelra_pump`` run of e28112d the best code is 5 at −0.08 steps at ss (t_inv 75.2 ps, t_PFD 402.0 ps) and 6 at −0.33 steps at ff (46.8 ps, 237.4 ps).
+
+For the switched pump drawn before (layouts up to commit 5721735) the pump bench gave:
+
+.. list-table:: Pump bench ``pump`` at tt, switched pump
    :header-rows: 1
 
    * - Figure
@@ -143,7 +239,10 @@ Design failures
    * - The first drawn detector gave t_PFD = 535 ps at tt, raised ``wide`` in lock (row ``pfd_wide_quiet``), and at ss left DN low for good.
      - The wiring of the one-row layout doubled the load of every internal node, and the delay MIMs had been sized for bare gates.
      - Reset loop, output gates and the ``dn`` inverter resized, delay MIMs removed (``doc/pfd.rst``).
-   * - With the first drawn pump the offset moved beyond +45 ps and the pump bench found no balance.
+   * - The first drawing of the steered pump (commit 61801fa) gave t_inv = 190 ps at tt in the trim bench, against 39.5 ps on the schematic.
+     - Both chains shared one drive row with their PMOS and NMOS halves in separate groups, so ``upb`` carried 40.6 fF of tracks into a NAND with a 1.5 µm pull-up.
+     - Each chain in its own row, ``up`` and ``dn`` brought in from the south next to the chain inputs, the switching tracks nearest to the contacts and li only from a contact to its track (``upb`` 3.6 fF, t_inv 57.7 ps).
+   * - With the first drawn switched pump the offset moved beyond +45 ps and the pump bench found no balance.
      - t_inv grew from 41 to 53 ps on the NAND's drawn load, and the switched inner nodes gained 40 to 90 fF.
      - t_inv NAND resized, the sink unit recentred from 1.0152 to 1.05 µm against the drawn detector (``doc/ratioed_pump.rst``).
    * - A vbp plate placed from the cell height overlapped the vbnc plate and shorted vdd, vss and ib; n and p tap rails of the logic row shared one y.
@@ -156,4 +255,4 @@ Design failures
 Planted layout fault
 --------------------
 
-``tests/faults/layout_trim_leg_via.patch`` leaves out the contact from the first unit of trim leg 2 to the leg's source track, so that unit is cut from its leg. ``signoff/jelra_pump.toml`` plants it with ``make -B layout`` and expects ``lvs`` to fail.
+``tests/faults/layout_trim_leg_via.patch`` leaves out the contact from the first unit of trim leg 2 to the leg's middle track (``lt2``), so that unit's mirror drain and cascode source are cut from the leg. ``signoff/jelra_pump.toml`` plants it with ``make -B layout`` and expects ``lvs`` to fail. In the run of e28112d LVS found 43 NMOS devices in the layout against 41 in the schematic (parallel ones counted as one).
