@@ -21,31 +21,30 @@ xgupp1 upb holdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 
 * up pair drive
 * both outputs take two stages, an inverter or an always-on transmission gate and then a gate, so they switch
-* together. the last stages pull down hard and up softly, so the pmos pair makes before it breaks.
+* together and their gate kicks on upc cancel. a slow edge on either side left a tail of current in out.
 xuai upa upb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ first stage, out side
 xuaip upa upb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ first stage, out side
 xutn upt vdd upb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pass gate, matches the first inverter
 xutp upt vss upb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass gate, matches the first inverter
-xuon upout upa vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast turn-on of the out device
-xuop upout upa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow turn-off
-xudn updump upt vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast turn-on of the dump device
-xudp updump upt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow turn-off
+xuon upout upa vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ even edges into the out device's gate
+xuop upout upa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rises as fast as xuon falls
+xudn updump upt vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ even edges into the dump device's gate
+xudp updump upt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rises as fast as xudn falls
 
 * down pair drive
 * the same two stages as the up pair, the last ones gated by hold so that hold steers the sink to dump.
-* they pull up hard and down softly, so the nmos pair makes before it breaks.
 xdai dna dn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ first stage, out side
 xdaip dna dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ first stage, out side
 xdtn dnt vdd dn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pass gate, matches the first inverter
 xdtp dnt vss dn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass gate, matches the first inverter
-xdop0 dno0 dna vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ nor, series pull-up sized for a fast turn-on
-xdop1 dnout hold dno0 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ nor, series pull-up sized for a fast turn-on
-xdon0 dnout dna vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ slow turn-off
+xdop0 dno0 dna vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ nor, series pull-up as strong as the pull-down
+xdop1 dnout hold dno0 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ nor, series pull-up as strong as the pull-down
+xdon0 dnout dna vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ falls as fast as the nor rises
 xdon1 dnout hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, holds the out device off
-xddp0 dndump dnt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nand, fast turn-on of the dump device
+xddp0 dndump dnt vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ nand, as strong as the series pull-down
 xddp1 dndump holdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, holds the dump device on
-xddn0 dndump dnt ddn0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ slow turn-off
-xddn1 ddn0 holdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static gate, wide so the stack is set by xddn0
+xddn0 dndump dnt ddn0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ falls as fast as xddp0 rises
+xddn1 ddn0 holdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static gate, as wide as xddn0
 
 * up reference
 * mirror arrays are whole unit devices repeated with m, because the kit model does not scale
@@ -66,26 +65,26 @@ xmpcs pt vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 
 xmpcas upc ib pt vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=16 $ four times the reference cascode
 
 * down sink, always on
-* the unit width (1.05 um against 1 um in the reference) sets idn/iup at 0.9 V
-xmncs nt vbn vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.5 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 m=36 $ 36 units, 0.9 of idn
-xmncas dnc vbnc nt vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.5 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 m=36 $ 36 units, 0.9 of idn
+* the unit width (1.16 um against 1 um in the reference) sets idn/iup at 0.9 V
+xmncs nt vbn vss vss sky130_fd_pr__nfet_01v8 w=1.16 l=0.5 ad=0.3364 as=0.3364 pd=2.9 ps=2.9 m=36 $ 36 units, 0.9 of idn
+xmncas dnc vbnc nt vss sky130_fd_pr__nfet_01v8 w=1.16 l=0.5 ad=0.3364 as=0.3364 pd=2.9 ps=2.9 m=36 $ 36 units, 0.9 of idn
 
 * trim legs, each on or off with its bit and steered with the sink
 xtl0n vbnc trim0 gate0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum size
 xtl0p vbnc trimb0 gate0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, minimum size
 xmlo0 gate0 trimb0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ grounds the leg cascode when the bit is low
-xmls0 lt0 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.5 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ one unit, 2.5 percent of idn
-xmlc0 dnc gate0 lt0 vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.5 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ one unit, 2.5 percent of idn
+xmls0 lt0 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.16 l=0.5 ad=0.3364 as=0.3364 pd=2.9 ps=2.9 $ one unit, 2.5 percent of idn
+xmlc0 dnc gate0 lt0 vss sky130_fd_pr__nfet_01v8 w=1.16 l=0.5 ad=0.3364 as=0.3364 pd=2.9 ps=2.9 $ one unit, 2.5 percent of idn
 xtl1n vbnc trim1 gate1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum size
 xtl1p vbnc trimb1 gate1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, minimum size
 xmlo1 gate1 trimb1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ grounds the leg cascode when the bit is low
-xmls1 lt1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.5 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 m=2 $ two units, 5 percent of idn
-xmlc1 dnc gate1 lt1 vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.5 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 m=2 $ two units, 5 percent of idn
+xmls1 lt1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.16 l=0.5 ad=0.3364 as=0.3364 pd=2.9 ps=2.9 m=2 $ two units, 5 percent of idn
+xmlc1 dnc gate1 lt1 vss sky130_fd_pr__nfet_01v8 w=1.16 l=0.5 ad=0.3364 as=0.3364 pd=2.9 ps=2.9 m=2 $ two units, 5 percent of idn
 xtl2n vbnc trim2 gate2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum size
 xtl2p vbnc trimb2 gate2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, minimum size
 xmlo2 gate2 trimb2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ grounds the leg cascode when the bit is low
-xmls2 lt2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.5 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 m=4 $ four units, 10 percent of idn
-xmlc2 dnc gate2 lt2 vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.5 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 m=4 $ four units, 10 percent of idn
+xmls2 lt2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.16 l=0.5 ad=0.3364 as=0.3364 pd=2.9 ps=2.9 m=4 $ four units, 10 percent of idn
+xmlc2 dnc gate2 lt2 vss sky130_fd_pr__nfet_01v8 w=1.16 l=0.5 ad=0.3364 as=0.3364 pd=2.9 ps=2.9 m=4 $ four units, 10 percent of idn
 
 * steering pairs
 xsuo out upout upc vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 20 mV at 100 uA keeps the source cascode saturated at 1.45 V
@@ -99,7 +98,7 @@ xsdd dump dndump dnc vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6
 * through mirrors, because near the top of the window its drains sit above the level the output stage needs.
 xbna bna dump bnt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, conducts from about 0.55 V at ss cold
 xbnb bnb out bnt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xbna
-xbnt bnt vbn vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.5 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 m=2 $ two sink units, about 6.5 uA
+xbnt bnt vbn vss vss sky130_fd_pr__nfet_01v8 w=1.16 l=0.5 ad=0.3364 as=0.3364 pd=2.9 ps=2.9 m=2 $ two sink units, about 7 uA
 xbla bna bna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, keeps the pair's drains above its sources at 1.45 V
 xblb bnb bnb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xbla
 xbca bx bna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copies the dump side into the summing node
@@ -112,7 +111,7 @@ xbpt bpt vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 
 xbma bpa bpa vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for matching
 xbmb bx bpa vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xbma
 xbo dump bx vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sinks what the pull-up gives beyond idn - iup
-xbos dump vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=12 $ twelve source units, 75 uA, above idn - iup at every code
+xbos dump vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=14 $ fourteen source units, 88 uA, above idn - iup at every code
 xcc bx dump sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pf, puts the buffer's bandwidth below its output pole
 xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ 3.5 pf, 3.1 pf at the low cap corner, holds dump while a pair switches
 

@@ -14,7 +14,7 @@ PORTS = "vdd vss ib up dn hold vmid trim0 trim1 trim2 out".split()
 PITCH = 0.5      # met1 track pitch inside a row
 GAP = 0.9        # diffusion gap between columns, room for the gate contact
 BUS = 0.6        # met2 spine pitch east of the rows
-UNIT = 1.05      # sink unit width
+UNIT = 1.16      # sink unit width
 SOURCE = 0.29    # diffusion beyond a gate: contact and its enclosures
 
 # inside a region the switching nets take the tracks nearest to the contacts, the up gate's output first,
@@ -47,7 +47,7 @@ SINK_ORDER = "DCCCCCRCC2CCRCC1CCRCC2CCRC0CRCC2CCRCC1CCRCC2CCRCCCCCD"
 # up mirror in two tiers, each column a source unit under its cascode: C output, R up reference,
 # M sink reference feed. the second tier swaps R and M to cross-couple them. O columns east of
 # the dummies hold two units each of the dump buffer's pull-up.
-UP_ORDER = ("DCCCCRMMRCCCCDOOO", "DCCCCMRRMCCCCDOOO")
+UP_ORDER = ("DCCCCRMMRCCCCDOOOO", "DCCCCMRRMCCCCDOOO")
 
 # top plate, bottom plate, capm side, south-west corner of the met3 plate, y of its met4 lane
 MIMS = [
@@ -302,7 +302,7 @@ def sink(code):
     if code == "C":
         return Column(code, "n", w, ["vss", "nt", "dnc"], ["vbn", "vbnc"])
     if code == "R":
-        # the reference units are 1 um wide against 1.05 um in the sink, on the same pitch
+        # the reference units are 1 um wide against 1.16 um in the sink, on the same pitch
         column = Column(code, "n", [1.0, 1.0], ["vss", "na", "vbn"], ["vbn", "vbnc"])
         column.width = UNIT
         return column
@@ -321,43 +321,43 @@ def single(kind, width, low, gate, high, length=None, lvt=False):
 
 
 # hold and trim polarity, trim gates
-STATIC_P = [tap("vdd", "p"), single("p", 1, "vdd", "hold", "holdb", 0.15)]
-STATIC_P += [single("p", 1, "vdd", f"trim{k}", f"trimb{k}", 0.15) for k in range(3)]
-STATIC_P += [single("p", 1, "vbnc", f"trimb{k}", f"gate{k}", 0.15) for k in range(3)]
-STATIC_N = [single("n", 0.5, "vss", "hold", "holdb", 0.15)]
-STATIC_N += [single("n", 0.5, "vss", f"trim{k}", f"trimb{k}", 0.15) for k in range(3)]
-STATIC_N += [single("n", 0.5, "vbnc", f"trim{k}", f"gate{k}", 0.15) for k in range(3)]
-STATIC_N += [single("n", 0.5, "vss", f"trimb{k}", f"gate{k}", 0.15) for k in range(3)]
+STATIC_P = [tap("vdd", "p"), single("p", 1, "vdd", "hold", "holdb")]
+STATIC_P += [single("p", 1, "vdd", f"trim{k}", f"trimb{k}") for k in range(3)]
+STATIC_P += [single("p", 1, "vbnc", f"trimb{k}", f"gate{k}") for k in range(3)]
+STATIC_N = [single("n", 0.5, "vss", "hold", "holdb")]
+STATIC_N += [single("n", 0.5, "vss", f"trim{k}", f"trimb{k}") for k in range(3)]
+STATIC_N += [single("n", 0.5, "vbnc", f"trim{k}", f"gate{k}") for k in range(3)]
+STATIC_N += [single("n", 0.5, "vss", f"trimb{k}", f"gate{k}") for k in range(3)]
 STATIC_N += [tap("vss", "n")]
 
 # up and down drive, each chain in its own row from its input to its pair and the hold switch at the
 # east end. the devices are single columns, oriented so that each switching net keeps one track.
 UP_N = [
     tap("vss", "n"),
-    single("n", 2, "gups0", "holdb", "vss", 0.15), single("n", 1, "gups0", "up", "upb", 0.15),
-    single("n", 0.5, "vss", "upb", "upa", 0.15), single("n", 0.5, "upt", "vdd", "upb", 0.15),
-    single("n", 2, "vss", "upa", "upout", 0.15), single("n", 2, "vss", "upt", "updump", 0.15),
+    single("n", 2, "gups0", "holdb", "vss"), single("n", 1, "gups0", "up", "upb"),
+    single("n", 0.5, "vss", "upb", "upa"), single("n", 0.5, "upt", "vdd", "upb"),
+    single("n", 2, "vss", "upa", "upout"), single("n", 2, "vss", "upt", "updump"),
 ]
 UP_P = [
-    single("p", 1, "vdd", "holdb", "upb", 0.15), single("p", 1.5, "vdd", "up", "upb", 0.15),
-    single("p", 1, "vdd", "upb", "upa", 0.15), single("p", 1, "upt", "vss", "upb", 0.15),
-    single("p", 1, "vdd", "upa", "upout"), single("p", 1, "vdd", "upt", "updump"),
-    single("p", 6, "upc", "updump", "dump", 0.15), single("p", 6, "upc", "upout", "out", 0.15),
-    single("p", 4, "vmid", "holdb", "out", 0.15),
+    single("p", 1, "vdd", "holdb", "upb"), single("p", 1.5, "vdd", "up", "upb"),
+    single("p", 1, "vdd", "upb", "upa"), single("p", 1, "upt", "vss", "upb"),
+    single("p", 4, "vdd", "upa", "upout"), single("p", 4, "vdd", "upt", "updump"),
+    single("p", 6, "upc", "updump", "dump"), single("p", 6, "upc", "upout", "out"),
+    single("p", 4, "vmid", "holdb", "out"),
     tap("vdd", "p"),
 ]
 DOWN_P = [
     tap("vdd", "p"),
-    single("p", 2, "vdd", "dn", "dna", 0.15), single("p", 1, "dnt", "vss", "dn", 0.15),
-    single("p", 6, "dno0", "dna", "vdd", 0.15), single("p", 6, "dno0", "hold", "dnout", 0.15),
-    single("p", 1, "vdd", "holdb", "dndump", 0.15), single("p", 2, "vdd", "dnt", "dndump", 0.15),
+    single("p", 2, "vdd", "dn", "dna"), single("p", 1, "dnt", "vss", "dn"),
+    single("p", 6, "dno0", "dna", "vdd"), single("p", 6, "dno0", "hold", "dnout"),
+    single("p", 1, "vdd", "holdb", "dndump"), single("p", 3, "vdd", "dnt", "dndump"),
 ]
 DOWN_N = [
-    single("n", 1, "vss", "dn", "dna", 0.15), single("n", 0.5, "dnt", "vdd", "dn", 0.15),
-    single("n", 0.5, "vss", "hold", "dnout", 0.15), single("n", 0.5, "vss", "dna", "dnout"),
-    single("n", 1, "ddn0", "holdb", "vss", 0.15), single("n", 0.5, "ddn0", "dnt", "dndump"),
-    single("n", 3, "dnc", "dndump", "dump", 0.15), single("n", 3, "dnc", "dnout", "out", 0.15),
-    single("n", 2, "vmid", "hold", "out", 0.15),
+    single("n", 1, "vss", "dn", "dna"), single("n", 0.5, "dnt", "vdd", "dn"),
+    single("n", 0.5, "vss", "hold", "dnout"), single("n", 1.5, "vss", "dna", "dnout"),
+    single("n", 2, "ddn0", "holdb", "vss"), single("n", 2, "ddn0", "dnt", "dndump"),
+    single("n", 3, "dnc", "dndump", "dump"), single("n", 3, "dnc", "dnout", "out"),
+    single("n", 2, "vmid", "hold", "out"),
     tap("vss", "n"),
 ]
 
@@ -407,8 +407,8 @@ def main(path):
 
     # sink array, down and up drive
     sink_row = Row(res_tracks["vbn"] + 2.0, [0.5, 0.5], [[tap("vss", "n")] + [sink(c) for c in SINK_ORDER] + [tap("vss", "n")]])
-    down = Row(sink_row.y1 + 4.5, [0.3], [STATIC_P, STATIC_N], [DOWN_P, DOWN_N])
-    up = Row(down.y1 + 5.5, [0.3], [], [UP_N, UP_P])
+    down = Row(sink_row.y1 + 4.5, [0.15], [STATIC_P, STATIC_N], [DOWN_P, DOWN_N])
+    up = Row(down.y1 + 5.5, [0.15], [], [UP_N, UP_P])
     tiers = []
     y = up.y1 + 5.0
     for order in UP_ORDER:
