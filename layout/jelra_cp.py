@@ -51,7 +51,7 @@ UP_ORDER = ("DCCCCRMMRCCCCDOOOO", "DCCCCMRRMCCCCDOOO")
 
 # top plate, bottom plate, capm side, south-west corner of the met3 plate, y of its met4 lane
 MIMS = [
-    ("vbn", "vss", 40, 0.0, 0.0, 45.5), ("vbnc", "vss", 20, 43.0, 20.0, 44.6), ("dump", "vss", 42, 76.0, 0.0, None),
+    ("vbn", "vss", 40, 0.0, 0.0, 45.5), ("vbnc", "vss", 20, 43.0, 20.0, 44.6), ("dump", "vss", 42, 80.0, 0.0, None),
     ("vbp", "vdd", 40, 0.0, 62.7, 46.4), ("ib", "vdd", 20, 43.0, 66.0, 47.3), ("bx", "dump", 32, 66.0, 66.0, None),
 ]
 
