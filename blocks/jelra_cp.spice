@@ -14,9 +14,9 @@ xitrim2p trimb2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 * up gate
 * this nand is the one inversion between the detector and the up pair, so its delay is t_inv and the
 * down mirror ratio depends on it. resize it only together with the ratio.
-xgupn0 upb up gups0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ t_inv into the two stage inputs
-xgupn1 gups0 holdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static gate, wide so the stack is set by xgupn0
-xgupp0 upb up vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ rising upb as fast as the falling one
+xgupn0 upb up gups0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ t_inv into the two stage inputs, about 15 ps
+xgupn1 gups0 holdb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ static gate, wide so the stack is set by xgupn0
+xgupp0 upb up vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ rising upb as fast as the falling one
 xgupp1 upb holdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, minimum size, only holds the pair on dump
 
 * up pair drive
@@ -32,11 +32,13 @@ xudn updump upt vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 xudp updump upt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rises as fast as xudn falls
 
 * down pair drive
-* the same two stages as the up pair, the last ones gated by hold so that hold steers the sink to dump.
-xdai dna dn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ first stage, out side
-xdaip dna dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ first stage, out side
-xdtn dnt vdd dn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pass gate, matches the first inverter
-xdtp dnt vss dn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass gate, matches the first inverter
+* the same two stages as the up pair, the last ones gated by hold so that hold steers the sink to dump. the
+* first stage is weaker than the up pair's, because the pmos pair moves its current later than the nmos pair
+* and that lag would add to t_inv, by a share that grows at ff.
+xdai dna dn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ first stage, out side, half the up pair's
+xdaip dna dn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ first stage, out side
+xdtn dnt vdd dn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass gate, minimum, matches the first inverter
+xdtp dnt vss dn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass gate, minimum, matches the first inverter
 xdop0 dno0 dna vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ nor, series pull-up as strong as the pull-down
 xdop1 dnout hold dno0 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ nor, series pull-up as strong as the pull-down
 xdon0 dnout dna vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ falls as fast as the nor rises
@@ -57,34 +59,35 @@ xrp vbp ib vss sky130_fd_pr__res_high_po w=0.69 l=20 $ about 0.2 V at 25 uA keep
 xmpmc pc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=4 $ 25 uA into the sink reference
 xmpmk vbnc ib pc vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=4 $ same units as the up reference
 xrn vbnc vbn vss sky130_fd_pr__res_high_po w=0.69 l=12 $ about 0.15 V at 25 uA keeps the sink device saturated
-xmncr vbn vbnc na vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 $ same units as the sink cascode
-xmnref na vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 $ eight units, 25 uA near 0.15 V overdrive
+xmncr vbn vbnc na vss sky130_fd_pr__nfet_01v8 w=1.21 l=0.5 ad=0.3509 as=0.3509 pd=3 ps=3 m=8 $ same units as the sink cascode
+xmnref na vbn vss vss sky130_fd_pr__nfet_01v8 w=1.21 l=0.5 ad=0.3509 as=0.3509 pd=3 ps=3 m=8 $ eight units, 25 uA near 0.15 V overdrive
 
 * up source, always on
 xmpcs pt vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=16 $ four times the reference, 100 uA
 xmpcas upc ib pt vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=16 $ four times the reference cascode
 
 * down sink, always on
-* the unit width (1.16 um against 1 um in the reference) sets idn/iup at 0.9 V
-xmncs nt vbn vss vss sky130_fd_pr__nfet_01v8 w=1.16 l=0.5 ad=0.3364 as=0.3364 pd=2.9 ps=2.9 m=36 $ 36 units, 0.9 of idn
-xmncas dnc vbnc nt vss sky130_fd_pr__nfet_01v8 w=1.16 l=0.5 ad=0.3364 as=0.3364 pd=2.9 ps=2.9 m=36 $ 36 units, 0.9 of idn
+* the sink and its reference share one unit, so idn/iup is set by the count (35 against 8 fed with iup/4) and does
+* not drift with the corner's width offset. a leg unit is 1.18 um, 2.5 percent of idn at code 4.
+xmncs nt vbn vss vss sky130_fd_pr__nfet_01v8 w=1.21 l=0.5 ad=0.3509 as=0.3509 pd=3 ps=3 m=35 $ 35 units, 0.9 of idn at code 4
+xmncas dnc vbnc nt vss sky130_fd_pr__nfet_01v8 w=1.21 l=0.5 ad=0.3509 as=0.3509 pd=3 ps=3 m=35 $ 35 units, 0.9 of idn at code 4
 
 * trim legs, each on or off with its bit and steered with the sink
 xtl0n vbnc trim0 gate0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum size
 xtl0p vbnc trimb0 gate0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, minimum size
 xmlo0 gate0 trimb0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ grounds the leg cascode when the bit is low
-xmls0 lt0 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.16 l=0.5 ad=0.3364 as=0.3364 pd=2.9 ps=2.9 $ one unit, 2.5 percent of idn
-xmlc0 dnc gate0 lt0 vss sky130_fd_pr__nfet_01v8 w=1.16 l=0.5 ad=0.3364 as=0.3364 pd=2.9 ps=2.9 $ one unit, 2.5 percent of idn
+xmls0 lt0 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.18 l=0.5 ad=0.3422 as=0.3422 pd=2.94 ps=2.94 $ one unit, 2.5 percent of idn
+xmlc0 dnc gate0 lt0 vss sky130_fd_pr__nfet_01v8 w=1.18 l=0.5 ad=0.3422 as=0.3422 pd=2.94 ps=2.94 $ one unit, 2.5 percent of idn
 xtl1n vbnc trim1 gate1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum size
 xtl1p vbnc trimb1 gate1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, minimum size
 xmlo1 gate1 trimb1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ grounds the leg cascode when the bit is low
-xmls1 lt1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.16 l=0.5 ad=0.3364 as=0.3364 pd=2.9 ps=2.9 m=2 $ two units, 5 percent of idn
-xmlc1 dnc gate1 lt1 vss sky130_fd_pr__nfet_01v8 w=1.16 l=0.5 ad=0.3364 as=0.3364 pd=2.9 ps=2.9 m=2 $ two units, 5 percent of idn
+xmls1 lt1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.18 l=0.5 ad=0.3422 as=0.3422 pd=2.94 ps=2.94 m=2 $ two units, 5 percent of idn
+xmlc1 dnc gate1 lt1 vss sky130_fd_pr__nfet_01v8 w=1.18 l=0.5 ad=0.3422 as=0.3422 pd=2.94 ps=2.94 m=2 $ two units, 5 percent of idn
 xtl2n vbnc trim2 gate2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum size
 xtl2p vbnc trimb2 gate2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, minimum size
 xmlo2 gate2 trimb2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ grounds the leg cascode when the bit is low
-xmls2 lt2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.16 l=0.5 ad=0.3364 as=0.3364 pd=2.9 ps=2.9 m=4 $ four units, 10 percent of idn
-xmlc2 dnc gate2 lt2 vss sky130_fd_pr__nfet_01v8 w=1.16 l=0.5 ad=0.3364 as=0.3364 pd=2.9 ps=2.9 m=4 $ four units, 10 percent of idn
+xmls2 lt2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.18 l=0.5 ad=0.3422 as=0.3422 pd=2.94 ps=2.94 m=4 $ four units, 10 percent of idn
+xmlc2 dnc gate2 lt2 vss sky130_fd_pr__nfet_01v8 w=1.18 l=0.5 ad=0.3422 as=0.3422 pd=2.94 ps=2.94 m=4 $ four units, 10 percent of idn
 
 * steering pairs
 xsuo out upout upc vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 20 mV at 100 uA keeps the source cascode saturated at 1.45 V
@@ -98,7 +101,7 @@ xsdd dump dndump dnc vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6
 * through mirrors, because near the top of the window its drains sit above the level the output stage needs.
 xbna bna dump bnt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, conducts from about 0.55 V at ss cold
 xbnb bnb out bnt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xbna
-xbnt bnt vbn vss vss sky130_fd_pr__nfet_01v8 w=1.16 l=0.5 ad=0.3364 as=0.3364 pd=2.9 ps=2.9 m=2 $ two sink units, about 7 uA
+xbnt bnt vbn vss vss sky130_fd_pr__nfet_01v8 w=1.21 l=0.5 ad=0.3509 as=0.3509 pd=3 ps=3 m=2 $ two sink units, about 6 uA
 xbla bna bna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, keeps the pair's drains above its sources at 1.45 V
 xblb bnb bnb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xbla
 xbca bx bna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copies the dump side into the summing node

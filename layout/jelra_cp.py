@@ -14,7 +14,8 @@ PORTS = "vdd vss ib up dn hold vmid trim0 trim1 trim2 out".split()
 PITCH = 0.5      # met1 track pitch inside a row
 GAP = 0.9        # diffusion gap between columns, room for the gate contact
 BUS = 0.6        # met2 spine pitch east of the rows
-UNIT = 1.16      # sink unit width
+UNIT = 1.21      # sink and reference unit width
+LEG = 1.18       # trim leg unit width, on the same pitch
 SOURCE = 0.29    # diffusion beyond a gate: contact and its enclosures
 
 # inside a region the switching nets take the tracks nearest to the contacts, the up gate's output first,
@@ -40,9 +41,10 @@ WEST = ["gate0", "gate1", "gate2", "trim0", "trim1", "trim2", "holdb", "hold"]
 INPUTS = ["dn", "up"]
 
 # sink columns west to east: D dummy, C sink unit, R reference unit, 0 1 2 trim leg units.
-# each column stacks a mirror unit under its cascode. the order is mirrored about the one leg 0
-# unit, so the sink, reference and every leg share one centroid.
-SINK_ORDER = "DCCCCCRCC2CCRCC1CCRCC2CCRC0CRCC2CCRCC1CCRCC2CCRCCCCCD"
+# each column stacks a mirror unit under its cascode. the order is mirrored about the axis between
+# the middle two columns, one sink unit and the one leg 0 unit, so the reference and legs 1 and 2
+# share the axis exactly, the sink lies 1/70 of a pitch from it and leg 0 half a pitch.
+SINK_ORDER = "DCCCCRCC2CCRCC1CCRCC2CCRCC0CRCC2CCRCC1CCRCC2CCRCCCCD"
 
 # up mirror in two tiers, each column a source unit under its cascode: C output, R up reference,
 # M sink reference feed. the second tier swaps R and M to cross-couple them. O columns east of
@@ -302,11 +304,10 @@ def sink(code):
     if code == "C":
         return Column(code, "n", w, ["vss", "nt", "dnc"], ["vbn", "vbnc"])
     if code == "R":
-        # the reference units are 1 um wide against 1.16 um in the sink, on the same pitch
-        column = Column(code, "n", [1.0, 1.0], ["vss", "na", "vbn"], ["vbn", "vbnc"])
-        column.width = UNIT
-        return column
-    return Column(code, "n", w, ["vss", f"lt{code}", "dnc"], ["vbn", f"gate{code}"])
+        return Column(code, "n", w, ["vss", "na", "vbn"], ["vbn", "vbnc"])
+    column = Column(code, "n", [LEG, LEG], ["vss", f"lt{code}", "dnc"], ["vbn", f"gate{code}"])
+    column.width = UNIT
+    return column
 
 
 def source(code):
@@ -334,12 +335,12 @@ STATIC_N += [tap("vss", "n")]
 # east end. the devices are single columns, oriented so that each switching net keeps one track.
 UP_N = [
     tap("vss", "n"),
-    single("n", 2, "gups0", "holdb", "vss"), single("n", 1, "gups0", "up", "upb"),
+    single("n", 4, "gups0", "holdb", "vss"), single("n", 2, "gups0", "up", "upb"),
     single("n", 0.5, "vss", "upb", "upa"), single("n", 0.5, "upt", "vdd", "upb"),
     single("n", 2, "vss", "upa", "upout"), single("n", 2, "vss", "upt", "updump"),
 ]
 UP_P = [
-    single("p", 1, "vdd", "holdb", "upb"), single("p", 1.5, "vdd", "up", "upb"),
+    single("p", 1, "vdd", "holdb", "upb"), single("p", 3, "vdd", "up", "upb"),
     single("p", 1, "vdd", "upb", "upa"), single("p", 1, "upt", "vss", "upb"),
     single("p", 4, "vdd", "upa", "upout"), single("p", 4, "vdd", "upt", "updump"),
     single("p", 6, "upc", "updump", "dump"), single("p", 6, "upc", "upout", "out"),
@@ -348,12 +349,12 @@ UP_P = [
 ]
 DOWN_P = [
     tap("vdd", "p"),
-    single("p", 2, "vdd", "dn", "dna"), single("p", 1, "dnt", "vss", "dn"),
+    single("p", 1, "vdd", "dn", "dna"), single("p", 0.42, "dnt", "vss", "dn"),
     single("p", 6, "dno0", "dna", "vdd"), single("p", 6, "dno0", "hold", "dnout"),
     single("p", 1, "vdd", "holdb", "dndump"), single("p", 3, "vdd", "dnt", "dndump"),
 ]
 DOWN_N = [
-    single("n", 1, "vss", "dn", "dna"), single("n", 0.5, "dnt", "vdd", "dn"),
+    single("n", 0.5, "vss", "dn", "dna"), single("n", 0.42, "dnt", "vdd", "dn"),
     single("n", 0.5, "vss", "hold", "dnout"), single("n", 1.5, "vss", "dna", "dnout"),
     single("n", 2, "ddn0", "holdb", "vss"), single("n", 2, "ddn0", "dnt", "dndump"),
     single("n", 3, "dnc", "dndump", "dump"), single("n", 3, "dnc", "dnout", "out"),
