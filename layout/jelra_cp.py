@@ -13,7 +13,7 @@ PORTS = "vdd vss ib up dn hold vmid trim0 trim1 trim2 out".split()
 
 PITCH = 0.5      # met1 track pitch inside a row
 GAP = 0.9        # diffusion gap between columns, room for the gate contact
-BUS = 0.6        # met2 spine pitch east of the rows
+BUS = 0.6        # met2 spine pitch in the buses
 UNIT = 1.21      # sink and reference unit width
 LEG = 1.18       # trim leg unit width, on the same pitch
 SOURCE = 0.29    # diffusion beyond a gate: contact and its enclosures
@@ -51,7 +51,7 @@ SINK_ORDER = "DCCCCRCC2CCRCC1CCRCC2CCRCC0CRCC2CCRCC1CCRCC2CCRCCCCD"
 # the dummies hold two units each of the dump buffer's pull-up.
 UP_ORDER = ("DCCCCRMMRCCCCDOOOO", "DCCCCMRRMCCCCDOOO")
 
-# top plate, bottom plate, capm side, south-west corner of the met3 plate, y of its met4 lane
+# top plate, bottom plate, capm side, south-west corner of its met3, y of its met4 lane (none: straight east)
 MIMS = [
     ("vbn", "vss", 40, 0.0, 0.0, 45.5), ("vbnc", "vss", 20, 43.0, 20.0, 44.6), ("dump", "vss", 42, 80.0, 0.0, None),
     ("vbp", "vdd", 40, 0.0, 62.7, 46.4), ("ib", "vdd", 20, 43.0, 66.0, 47.3), ("bx", "dump", 32, 66.0, 66.0, None),
