@@ -14,9 +14,9 @@ xitrim2p trimb2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 * up gate
 * this nand is the one inversion between the detector and the up pair, so its delay is t_inv and the
 * down mirror ratio depends on it. resize it only together with the ratio.
-xgupn0 upb up gups0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ t_inv into the two stage inputs, about 15 ps
-xgupn1 gups0 holdb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ static gate, wide so the stack is set by xgupn0
-xgupp0 upb up vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ rising upb as fast as the falling one
+xgupn0 upb up gups0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ t_inv into the two stage inputs, about 30 ps
+xgupn1 gups0 holdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static gate, wide so the stack is set by xgupn0
+xgupp0 upb up vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ rising upb as fast as the falling one
 xgupp1 upb holdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, minimum size, only holds the pair on dump
 
 * up pair drive
@@ -67,27 +67,28 @@ xmpcs pt vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 
 xmpcas upc ib pt vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=16 $ four times the reference cascode
 
 * down sink, always on
-* the sink and its reference share one unit, so idn/iup is set by the count (35 against 8 fed with iup/4) and does
-* not drift with the corner's width offset. a leg unit is 1.18 um, 2.5 percent of idn at code 4.
-xmncs nt vbn vss vss sky130_fd_pr__nfet_01v8 w=1.21 l=0.5 ad=0.3509 as=0.3509 pd=3 ps=3 m=35 $ 35 units, 0.9 of idn at code 4
-xmncas dnc vbnc nt vss sky130_fd_pr__nfet_01v8 w=1.21 l=0.5 ad=0.3509 as=0.3509 pd=3 ps=3 m=35 $ 35 units, 0.9 of idn at code 4
+* the sink and its reference units are one size within a model bin, so idn/iup follows the count (38 against 8 fed
+* with iup/4) and the width ratio 1.225/1.21 sets the last percent. a leg unit is 1.29 um, 2.5 percent of idn at
+* code 4. units of 1.0 and 1.16 um sat in two model bins, and the ratio drifted 2.5 percent over corners.
+xmncs nt vbn vss vss sky130_fd_pr__nfet_01v8 w=1.225 l=0.5 ad=0.3553 as=0.3553 pd=3.03 ps=3.03 m=38 $ 38 units, 0.9 of idn at code 4
+xmncas dnc vbnc nt vss sky130_fd_pr__nfet_01v8 w=1.225 l=0.5 ad=0.3553 as=0.3553 pd=3.03 ps=3.03 m=38 $ 38 units, 0.9 of idn at code 4
 
 * trim legs, each on or off with its bit and steered with the sink
 xtl0n vbnc trim0 gate0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum size
 xtl0p vbnc trimb0 gate0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, minimum size
 xmlo0 gate0 trimb0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ grounds the leg cascode when the bit is low
-xmls0 lt0 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.18 l=0.5 ad=0.3422 as=0.3422 pd=2.94 ps=2.94 $ one unit, 2.5 percent of idn
-xmlc0 dnc gate0 lt0 vss sky130_fd_pr__nfet_01v8 w=1.18 l=0.5 ad=0.3422 as=0.3422 pd=2.94 ps=2.94 $ one unit, 2.5 percent of idn
+xmls0 lt0 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.29 l=0.5 ad=0.3741 as=0.3741 pd=3.16 ps=3.16 $ one unit, 2.5 percent of idn
+xmlc0 dnc gate0 lt0 vss sky130_fd_pr__nfet_01v8 w=1.29 l=0.5 ad=0.3741 as=0.3741 pd=3.16 ps=3.16 $ one unit, 2.5 percent of idn
 xtl1n vbnc trim1 gate1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum size
 xtl1p vbnc trimb1 gate1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, minimum size
 xmlo1 gate1 trimb1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ grounds the leg cascode when the bit is low
-xmls1 lt1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.18 l=0.5 ad=0.3422 as=0.3422 pd=2.94 ps=2.94 m=2 $ two units, 5 percent of idn
-xmlc1 dnc gate1 lt1 vss sky130_fd_pr__nfet_01v8 w=1.18 l=0.5 ad=0.3422 as=0.3422 pd=2.94 ps=2.94 m=2 $ two units, 5 percent of idn
+xmls1 lt1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.29 l=0.5 ad=0.3741 as=0.3741 pd=3.16 ps=3.16 m=2 $ two units, 5 percent of idn
+xmlc1 dnc gate1 lt1 vss sky130_fd_pr__nfet_01v8 w=1.29 l=0.5 ad=0.3741 as=0.3741 pd=3.16 ps=3.16 m=2 $ two units, 5 percent of idn
 xtl2n vbnc trim2 gate2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum size
 xtl2p vbnc trimb2 gate2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, minimum size
 xmlo2 gate2 trimb2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ grounds the leg cascode when the bit is low
-xmls2 lt2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.18 l=0.5 ad=0.3422 as=0.3422 pd=2.94 ps=2.94 m=4 $ four units, 10 percent of idn
-xmlc2 dnc gate2 lt2 vss sky130_fd_pr__nfet_01v8 w=1.18 l=0.5 ad=0.3422 as=0.3422 pd=2.94 ps=2.94 m=4 $ four units, 10 percent of idn
+xmls2 lt2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.29 l=0.5 ad=0.3741 as=0.3741 pd=3.16 ps=3.16 m=4 $ four units, 10 percent of idn
+xmlc2 dnc gate2 lt2 vss sky130_fd_pr__nfet_01v8 w=1.29 l=0.5 ad=0.3741 as=0.3741 pd=3.16 ps=3.16 m=4 $ four units, 10 percent of idn
 
 * steering pairs
 xsuo out upout upc vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 20 mV at 100 uA keeps the source cascode saturated at 1.45 V

@@ -14,8 +14,9 @@ PORTS = "vdd vss ib up dn hold vmid trim0 trim1 trim2 out".split()
 PITCH = 0.5      # met1 track pitch inside a row
 GAP = 0.9        # diffusion gap between columns, room for the gate contact
 BUS = 0.6        # met2 spine pitch in the buses
-UNIT = 1.21      # sink and reference unit width
-LEG = 1.18       # trim leg unit width, on the same pitch
+SINK = 1.225     # sink unit width
+REFERENCE = 1.21 # sink reference and buffer tail unit width
+LEG = 1.29       # trim leg unit width, the widest, so it sets the sink array's pitch
 SOURCE = 0.29    # diffusion beyond a gate: contact and its enclosures
 
 # inside a region the switching nets take the tracks nearest to the contacts, the up gate's output first,
@@ -41,10 +42,10 @@ WEST = ["gate0", "gate1", "gate2", "trim0", "trim1", "trim2", "holdb", "hold"]
 INPUTS = ["dn", "up"]
 
 # sink columns west to east: D dummy, C sink unit, R reference unit, 0 1 2 trim leg units.
-# each column stacks a mirror unit under its cascode. the order is mirrored about the axis between
-# the middle two columns, one sink unit and the one leg 0 unit, so the reference and legs 1 and 2
-# share the axis exactly, the sink lies 1/70 of a pitch from it and leg 0 half a pitch.
-SINK_ORDER = "DCCCCRCC2CCRCC1CCRCC2CCRCC0CRCC2CCRCC1CCRCC2CCRCCCCD"
+# each column stacks a mirror unit under its cascode. the order is mirrored about the middle
+# column, the one leg 0 unit, so every group has its centroid on that axis. the reference units
+# stand 6 or 7 columns apart over the whole array.
+SINK_ORDER = "DCCCRCCC2CCRCC1CCRCC2CCCRCC0CCRCCC2CCRCC1CCRCC2CCCRCCCD"
 
 # up mirror in two tiers, each column a source unit under its cascode: C output, R up reference,
 # M sink reference feed. the second tier swaps R and M to cross-couple them. O columns east of
@@ -298,15 +299,15 @@ class Row:
 
 
 def sink(code):
-    w = [UNIT, UNIT]
     if code == "D":
-        return Column(code, "n", w, ["vss"] * 3, ["vss"] * 2)
-    if code == "C":
-        return Column(code, "n", w, ["vss", "nt", "dnc"], ["vbn", "vbnc"])
-    if code == "R":
-        return Column(code, "n", w, ["vss", "na", "vbn"], ["vbn", "vbnc"])
-    column = Column(code, "n", [LEG, LEG], ["vss", f"lt{code}", "dnc"], ["vbn", f"gate{code}"])
-    column.width = UNIT
+        column = Column(code, "n", [SINK, SINK], ["vss"] * 3, ["vss"] * 2)
+    elif code == "C":
+        column = Column(code, "n", [SINK, SINK], ["vss", "nt", "dnc"], ["vbn", "vbnc"])
+    elif code == "R":
+        column = Column(code, "n", [REFERENCE, REFERENCE], ["vss", "na", "vbn"], ["vbn", "vbnc"])
+    else:
+        column = Column(code, "n", [LEG, LEG], ["vss", f"lt{code}", "dnc"], ["vbn", f"gate{code}"])
+    column.width = LEG
     return column
 
 
@@ -332,17 +333,21 @@ STATIC_N += [single("n", 0.5, "vss", f"trimb{k}", f"gate{k}") for k in range(3)]
 STATIC_N += [tap("vss", "n")]
 
 # up and down drive, each chain in its own row from its input to its pair and the hold switch at the
-# east end. the devices are single columns, oriented so that each switching net keeps one track.
-UP_N = [
+# east end. the devices are single columns, oriented so that each switching net keeps one track. the
+# up row alternates nmos and pmos groups by stage, so that upb, upt and upa each stay within two or
+# three neighbouring groups instead of crossing the second stage.
+UP_FIRST_N = [
     tap("vss", "n"),
-    single("n", 4, "gups0", "holdb", "vss"), single("n", 2, "gups0", "up", "upb"),
+    single("n", 2, "gups0", "holdb", "vss"), single("n", 1, "gups0", "up", "upb"),
     single("n", 0.5, "vss", "upb", "upa"), single("n", 0.5, "upt", "vdd", "upb"),
-    single("n", 2, "vss", "upa", "upout"), single("n", 2, "vss", "upt", "updump"),
 ]
-UP_P = [
-    single("p", 1, "vdd", "holdb", "upb"), single("p", 3, "vdd", "up", "upb"),
+UP_FIRST_P = [
+    single("p", 1, "vdd", "holdb", "upb"), single("p", 1.5, "vdd", "up", "upb"),
     single("p", 1, "vdd", "upb", "upa"), single("p", 1, "upt", "vss", "upb"),
-    single("p", 4, "vdd", "upa", "upout"), single("p", 4, "vdd", "upt", "updump"),
+]
+UP_SECOND_N = [single("n", 2, "vss", "upt", "updump"), single("n", 2, "vss", "upa", "upout")]
+UP_SECOND_P = [
+    single("p", 4, "vdd", "upt", "updump"), single("p", 4, "vdd", "upa", "upout"),
     single("p", 6, "upc", "updump", "dump"), single("p", 6, "upc", "upout", "out"),
     single("p", 4, "vmid", "holdb", "out"),
     tap("vdd", "p"),
@@ -369,7 +374,7 @@ BUFFER_N = [
     single("n", 20, "vss", "bx", "dump", 0.5),
     single("n", 1, "vss", "bm", "bx"), single("n", 1, "vss", "bm", "bm"),
     single("n", 1, "vss", "bpa", "bpa"), single("n", 1, "vss", "bpa", "bx"),
-    single("n", UNIT, "vss", "vbn", "bnt", 0.5), single("n", UNIT, "vss", "vbn", "bnt", 0.5),
+    single("n", REFERENCE, "vss", "vbn", "bnt", 0.5), single("n", REFERENCE, "vss", "vbn", "bnt", 0.5),
     single("n", 2, "bnt", "dump", "bna", 0.5, lvt=True), single("n", 2, "bnt", "out", "bnb", 0.5, lvt=True),
 ]
 BUFFER_P = [
@@ -409,7 +414,7 @@ def main(path):
     # sink array, down and up drive
     sink_row = Row(res_tracks["vbn"] + 2.0, [0.5, 0.5], [[tap("vss", "n")] + [sink(c) for c in SINK_ORDER] + [tap("vss", "n")]])
     down = Row(sink_row.y1 + 4.5, [0.15], [STATIC_P, STATIC_N], [DOWN_P, DOWN_N])
-    up = Row(down.y1 + 5.5, [0.15], [], [UP_N, UP_P])
+    up = Row(down.y1 + 5.5, [0.15], [], [UP_FIRST_N, UP_FIRST_P, UP_SECOND_N, UP_SECOND_P])
     tiers = []
     y = up.y1 + 5.0
     for order in UP_ORDER:
@@ -436,10 +441,12 @@ def main(path):
     spine_x.update({net: -1.5 - BUS * i for i, net in enumerate(WEST) if net in spine_set})
     chains = min(group[0].x for row in (down, up) for group in row.groups[row.east:])
     spine_x.update({net: chains - 1.2 - 0.8 * i for i, net in enumerate(INPUTS)})
-    jumper_x = {}
+    # a jumper stands where its tracks overlap, or else at the nearer end of the gap between them
+    ends = {}
     for net, y, x0, x1, owner in tracks:
         if net not in spine_set and len(owners[net]) > 1:
-            jumper_x[net] = max(jumper_x.get(net, x1), x1)
+            ends.setdefault(net, []).append((x0, x1))
+    jumper_x = {net: max(min(x1 for x0, x1 in spans), max(x0 for x0, x1 in spans)) for net, spans in ends.items()}
     reach = {net: [] for net in spine_x}
     jumps = {}
     for net, y, x0, x1, owner in tracks:
@@ -448,9 +455,9 @@ def main(path):
             reach[net].append(y)
             stack(spine_x[net], y, "met1", "met2")
         elif net in jumper_x:
-            x1 = jumper_x[net]
+            x0, x1 = min(x0, jumper_x[net]), max(x1, jumper_x[net])
             jumps.setdefault(net, []).append(y)
-            stack(x1, y, "met1", "met2")
+            stack(jumper_x[net], y, "met1", "met2")
         if net in spine_x or net in jumper_x:
             rect("met1", x0 - 0.16, y - 0.16, x1 + 0.16, y + 0.16)
         else:
