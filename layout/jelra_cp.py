@@ -334,8 +334,8 @@ STATIC_N += [tap("vss", "n")]
 
 # up and down drive, each chain in its own row from its input to its pair and the hold switch at the
 # east end. the devices are single columns, oriented so that each switching net keeps one track. the
-# up row alternates nmos and pmos groups by stage, so that upb, upt and upa each stay within two or
-# three neighbouring groups instead of crossing the second stage.
+# up row has an nmos and a pmos group for each stage, which keeps upb off the second stage and
+# shortens upt.
 UP_FIRST_N = [
     tap("vss", "n"),
     single("n", 2, "gups0", "holdb", "vss"), single("n", 1, "gups0", "up", "upb"),
@@ -441,7 +441,7 @@ def main(path):
     spine_x.update({net: -1.5 - BUS * i for i, net in enumerate(WEST) if net in spine_set})
     chains = min(group[0].x for row in (down, up) for group in row.groups[row.east:])
     spine_x.update({net: chains - 1.2 - 0.8 * i for i, net in enumerate(INPUTS)})
-    # a jumper stands where its tracks overlap, or else at the nearer end of the gap between them
+    # a jumper stands at the east end of the overlap of its tracks, or where the eastern one begins
     ends = {}
     for net, y, x0, x1, owner in tracks:
         if net not in spine_set and len(owners[net]) > 1:
