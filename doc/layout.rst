@@ -3,7 +3,7 @@ Layout of the detector and the pump
 
 The detector (``jelra_pfd``) and the ratioed pump with its trim (``jelra_cp``) are the drawn cells of JELRA. Each is drawn by one klayout.db script, ``layout/jelra_pfd.py`` and ``layout/jelra_cp.py``, which places the kit's layers as plain shapes at coordinates written in the script and wires them on fixed tracks. ``make layout`` runs both with ``$PYTHON_EXE`` and writes ``build/layout/jelra_pfd.gds`` and ``build/layout/jelra_cp.gds``, which are never committed. ``layout/plot.py`` draws the pictures in this note from the GDS (run it with a Python that has matplotlib).
 
-Both cells are signed off in the configuration ``signoff/jelra_pump.toml`` (kind analog): DRC in the kit's KLayout deck and in Magic's full rules, LVS by Magic extraction and netgen against ``blocks/jelra_pfd.spice`` and ``blocks/jelra_cp.spice``, and a capacitance-only extraction. The same layout keys stand in ``signoff/jelra.toml``, so the pump, detector, model, loop and spur benches all simulate the extracted netlists. There each cell's ``extracted`` key names ``build/merged/CELL.spice``, which ``make netlists`` writes from Magic's extraction (``signoff extract signoff/jelra_pump.toml CELL``) with ``python3 -m jelra.netlist``. That script merges the transistors that share all four nets, model, w and l into one instance with m units, with their junction areas and perimeters averaged so that the sums stay, and keeps every capacitor as Magic wrote it. The pump's 237 extracted transistors, its 12 dummy units included, become 82 instances, and the detector has no parallel transistors. signoff checks the merged netlist against the schematic before each run, as it does Magic's. ``signoff/jelra_pump.toml`` and the configurations of the make targets simulate Magic's netlist as written. The paired runs behind the merge are in ``doc/simulator_options.rst``. The estimated wire loads ``cw*`` were removed from both schematics when they were drawn.
+Both cells are signed off in the configuration ``signoff/jelra_pump.toml`` (kind analog): DRC in the kit's KLayout deck and in Magic's full rules, LVS by Magic extraction and netgen against ``blocks/jelra_pfd.spice`` and ``blocks/jelra_cp.spice``, and a capacitance-only extraction. The same layout keys stand in ``signoff/jelra.toml``, so the pump, detector, model, loop and spur benches all simulate the extracted netlists. There each cell's ``extracted`` key names ``build/merged/CELL.spice``, which ``make netlists`` writes from Magic's extraction (``signoff extract signoff/jelra_pump.toml CELL``) with ``python3 -m jelra.netlist``. That script merges the transistors that share all four nets, model, w and l into one instance with m units, with their junction areas and perimeters averaged so that the sums stay, and keeps every capacitor as Magic wrote it. The pump's 243 extracted transistors, its 12 dummy units included, become 82 instances, and the detector has no parallel transistors. signoff checks the merged netlist against the schematic before each run, as it does Magic's. ``signoff/jelra_pump.toml`` and the configurations of the make targets simulate Magic's netlist as written. The paired runs behind the merge are in ``doc/simulator_options.rst``. The estimated wire loads ``cw*`` were removed from both schematics when they were drawn.
 
 Detector
 --------
@@ -29,15 +29,15 @@ From south to north the current-steered pump has the two bias resistors, the sin
    * - ``hold``, ``trim0``, ``trim1``, ``trim2``
      - south edge, west bus
    * - ``up``, ``dn``
-     - south edge, at x = 66.9 µm (``up``) and 67.7 µm (``dn``)
+     - south edge, at x = 69.8 µm (``up``) and 70.6 µm (``dn``)
 
-Each drive row holds one chain, from its input at the west end to its steering pair and its device of the hold switch at the east end, next to the east bus. The up row has the t_inv NAND, the inverter and the pass gate, the two output stages and the PMOS pair, and the down row the same stages of the NMOS pair, with the hold and trim inverters, the trim gates and their grounding switches at its west end. Every device is one column, oriented so that each switching net has one track, except ``upt`` and ``dnt``, which join two tracks with a short met2 jumper. Within a region the switching nets take the tracks nearest to the contacts (``upb`` first), the quiet nets come next and the steered nodes lie furthest away, and each li strip runs only from its contact to its track. The two devices of each pair stand side by side in one orientation.
+Each drive row holds one chain, from its input at the west end to its steering pair and its device of the hold switch at the east end, next to the east bus. The up row has four groups by stage: the NMOS devices of the t_inv NAND, the inverter and the pass gate, then their PMOS devices, then the NMOS devices of the two output stages, and last their PMOS devices with the PMOS pair. ``upb`` then stays within the first two groups instead of running over the second stage, and ``upt`` is shorter as well. The down row has the same stages of the NMOS pair in one PMOS and one NMOS group, with the hold and trim inverters, the trim gates and their grounding switches at its west end. Every device is one column, oriented so that each switching net has one track, except ``upt`` and ``dnt``, which join two tracks with a short met2 jumper where the two tracks overlap. Within a region the switching nets take the tracks nearest to the contacts (``upb`` first), the quiet nets come next and the steered nodes lie furthest away, and each li strip runs only from its contact to its track. The two devices of each pair stand side by side in one orientation.
 
-The sink array is a matching problem first. Its 52 columns each stack a mirror unit under its cascode, all of one orientation, in the order
+The sink array is a matching problem first. Its 55 columns each stack a mirror unit under its cascode, all of one orientation, in the order
 
-``DCCCCRCC2CCRCC1CCRCC2CCRCC0CRCC2CCRCC1CCRCC2CCRCCCCD``
+``DCCCRCCC2CCRCC1CCRCC2CCCRCC0CCRCCC2CCRCC1CCRCC2CCCRCCCD``
 
-where ``D`` is a dummy tied to vss, ``C`` a unit of the sink, ``R`` a unit of the sink reference and ``0``, ``1``, ``2`` the units of the trim legs. The sink has 35 units and leg 0 one, so the order is mirrored about the axis between the middle two columns, a sink unit and the leg 0 unit. The reference and legs 1 and 2 then have their centroid on the axis, the sink 1/70 of a pitch and leg 0 half a pitch from it, and the reference units lie inside the array. Every unit of a trim leg has the same contacts and gate stub and differs from the others only in its place along the leg's track. The sink and its reference share one 1.21 µm unit, so the unit count sets Idn/Iup, and the 1.18 µm leg units stand on the same pitch.
+where ``D`` is a dummy tied to vss, ``C`` a unit of the sink, ``R`` a unit of the sink reference and ``0``, ``1``, ``2`` the units of the trim legs. The sink has 38 units, the reference 8 and leg 0 one, so the order is mirrored about the middle column, which holds the leg 0 unit. The sink, the reference and every leg then have their centroid exactly on that axis, and the reference units stand 6 or 7 columns apart over the whole array. Every unit of a trim leg has the same contacts and gate stub and differs from the others only in its place along the leg's track. The sink units are 1.225 µm wide and the reference units 1.21 µm, so the unit count and the width ratio set Idn/Iup. The 1.29 µm leg units are the widest and set the pitch of 2.19 µm, and every unit is centred in its column.
 
 The up array has two tiers of 18 and 17 columns, ``DCCCCRMMRCCCCDOOOO`` and ``DCCCCMRRMCCCCDOOO``. ``C``, ``R`` and ``M`` are a source unit under its cascode for the up source, the up reference and the feed of the sink reference, and the second tier swaps ``R`` and ``M`` so that both groups are cross-coupled. Each ``O`` column, east of the dummies, holds two of the fourteen units of the buffer's pull-up ``xbos``.
 
@@ -80,7 +80,7 @@ The plates stand in a south and a north band. Each top plate reaches its spine o
 Sizes and checks
 ----------------
 
-The figures below come from the whole ``signoff run signoff/jelra_pump.toml`` of commit b3a0196, which ended SIGNOFF PASS, and from the extracted netlists that it writes (capacitance only).
+The figures below come from the whole ``signoff run signoff/jelra_pump.toml -j 2`` of commit 8819f13, which ended SIGNOFF PASS, and from the extracted netlists that it writes (capacitance only).
 
 .. list-table:: Drawn cells
    :header-rows: 1
@@ -100,11 +100,11 @@ The figures below come from the whole ``signoff run signoff/jelra_pump.toml`` of
    * - ``jelra_cp``
      - 142.0 × 104.5 µm
      - 14,841 µm²
-     - 1945 fF
+     - 1949 fF
      - no violation (KLayout deck and Magic)
      - 87 devices and 11 ports match
 
-Most of the wiring capacitance lies on the supplies and the plates (764 fF between vdd and vss in the pump). On signal nets the extracted capacitance is:
+Most of the wiring capacitance lies on the supplies and the plates (762 fF between vdd and vss in the pump). On signal nets the extracted capacitance is:
 
 .. list-table:: Extracted capacitance of signal nets (fF)
    :header-rows: 1
@@ -119,28 +119,28 @@ Most of the wiring capacitance lies on the supplies and the plates (764 fF betwe
      - 129.5
      - none
    * - ``upc``, ``dnc`` (common nodes of the pairs)
-     - 61.7, 31.0
+     - 61.7, 31.5
      - none
    * - ``up`` at the pump, ``dn`` at the pump
-     - 11.4, 11.0
+     - 9.9, 10.7
      - none
    * - ``upb`` (t_inv NAND output)
-     - 4.1
+     - 2.6
      - none
    * - ``upa``, ``upt``, ``dna``, ``dnt`` (first stages)
-     - 4.5, 6.8, 5.9, 8.0
+     - 4.7, 4.0, 5.8, 7.2
      - none
    * - ``upout``, ``updump``, ``dnout``, ``dndump`` (pair gates)
-     - 6.6, 6.3, 7.6, 6.7
+     - 5.0, 5.3, 7.6, 6.7
      - none
    * - ``bx`` (buffer summing node)
      - 32.1
      - none
    * - ``pt``, ``nt`` (mirror inner nodes)
-     - 88.0, 44.5
+     - 88.0, 49.1
      - none
    * - ``vbn``, ``vbp``, ``vbnc``, ``ib``
-     - 159, 213, 189, 140
+     - 162, 213, 191, 140
      - none
    * - ``up``, ``dn`` at the detector
      - 2.5, 2.9
@@ -152,14 +152,14 @@ Most of the wiring capacitance lies on the supplies and the plates (764 fF betwe
      - 10.0 to 12.9
      - none
 
-The coupling from all switching nets of the pump together is 0.54 fF to ``out``, 0.52 fF to ``dump``, 0.13 fF to ``upc`` and 0.26 fF to ``dnc``. ``up`` and ``dn`` couple by 1.9 fF inside the pump. Antenna rules and density rules are not run.
+The coupling from all switching nets of the pump together is 0.53 fF to ``out``, 0.50 fF to ``dump``, 0.12 fF to ``upc`` and 0.25 fF to ``dnc``. ``up`` and ``dn`` couple by 1.9 fF inside the pump. Antenna rules and density rules are not run.
 
 What extraction moved
 ---------------------
 
 The detector's internal nodes carry 5 to 13 fF of wiring, most of it coupling between neighbouring stubs and channel tracks, which is about equal to the gate loads that the schematic's sizes were chosen for. The first drawing of the detector therefore ran at about twice its schematic delay, and the inner nodes of the switched pump drawn before gained 40 to 90 fF. The detector and the switched pump were then resized for their drawn loads (``doc/pfd.rst``, ``doc/ratioed_pump.rst``).
 
-The t_inv NAND of the steered pump is small (a pull-up of 1.5 µm in the first draft and 3 µm in the third), so a few femtofarads on ``upb``, and on ``upt`` behind the pass gate, move t_inv and with it the ratio target. The trim bench (``signoff sim signoff/jelra.toml trim --corner tt``, t_inv taken as the NAND's delay from ``up`` to ``upb``) gave:
+The t_inv NAND of the steered pump is small (a pull-up of 1.5 µm in the first draft, 3 µm in the third and 1.5 µm again in the fourth), so a few femtofarads on ``upb``, and on ``upt`` behind the pass gate, move t_inv and with it the ratio target. The trim bench (``signoff sim signoff/jelra.toml trim --corner tt``, t_inv taken as the NAND's delay from ``up`` to ``upb``) gave:
 
 .. list-table:: Trim bench ``trim`` at tt, steered pump
    :header-rows: 1
@@ -167,40 +167,40 @@ The t_inv NAND of the steered pump is small (a pull-up of 1.5 µm in the first d
    * - Figure
      - First draft, schematic
      - First draft, first drawing (61801fa)
-     - Third draft, schematic
-     - Third draft, drawn (b3a0196)
+     - Fourth draft, schematic
+     - Fourth draft, drawn (8819f13)
    * - wiring on ``upb``
      - none
      - 40.6 fF
      - none
-     - 4.1 fF
+     - 2.6 fF
    * - t_PFD
      - 311.1 ps
      - 293.1 ps
      - 309.6 ps
-     - 306.0 ps
+     - 306.5 ps
    * - t_inv
      - 39.5 ps
      - 190.3 ps
-     - 29.6 ps
-     - 41.9 ps
+     - 41.6 ps
+     - 57.0 ps
    * - target 1 + 2·t_inv/t_PFD
      - 1.254
      - 2.298
-     - 1.191
-     - 1.274
+     - 1.268
+     - 1.372
    * - Idn/Iup at code 4
      - 1.328
      - 1.328
-     - 1.216
-     - 1.216
+     - 1.341
+     - 1.341
    * - best trim code, its error in trim steps
      - 2, +0.25
      - 7, −24.4
-     - 3, −0.18
-     - 6, +0.09
+     - 2, +0.17
+     - 5, +0.09
 
-All four runs use the extracted detector, and the schematic columns come from a scratch copy of ``signoff/jelra.toml`` without the pump's layout key. The third draft has one 1.21 µm unit for the sink and its reference, a larger NAND and a weaker first down stage. Idn/Iup does not depend on the wiring, so the row ``pump_ratio`` (code 4 within ±0.5 trim steps of the target) reads −1.90 steps on the drawn pump. In the whole ``jelra_pump`` run of b3a0196 the best code is 6 at +0.15 steps at ss (t_inv 54.1 ps, t_PFD 398.8 ps) and 6 at −0.06 steps at ff (33.0 ps, 235.5 ps).
+All four runs use the extracted detector, and the schematic columns come from a scratch copy of ``signoff/jelra.toml`` without the pump's layout key. The fourth draft has 38 sink units of 1.225 µm on 8 reference units of 1.21 µm, 1.29 µm leg units and a NAND of half the third draft's size. Idn/Iup does not depend on the wiring, so the row ``pump_ratio`` (code 4 within ±0.5 trim steps of the target) reads −0.91 steps on the drawn pump and +2.18 steps on the schematic. With the up row of 8819f13 redrawn in two groups, as for the third draft (``upb`` 3.6 fF, ``upt`` 5.7 fF, against 2.6 and 4.0 fF), the same bench gave t_inv = 59.6 ps and code 5 at −0.41 steps. In the whole ``jelra_pump`` run of 8819f13 the best code is 5 at +0.09 steps at tt (t_inv 57.0 ps, t_PFD 306.5 ps), 5 at +0.38 steps at ss (72.9 ps, 399.5 ps) and 6 at +0.19 steps at ff (47.0 ps, 236.0 ps).
 
 For the switched pump drawn before (layouts up to commit 5721735) the pump bench gave:
 
@@ -266,4 +266,4 @@ Design failures
 Planted layout fault
 --------------------
 
-``tests/faults/layout_trim_leg_via.patch`` leaves out the contact from the first unit of trim leg 2 to the leg's middle track (``lt2``), so that unit's mirror drain and cascode source are cut from the leg. ``signoff/jelra_pump.toml`` plants it with ``make -B layout`` and expects ``lvs`` to fail. In the run of b3a0196 LVS found 43 NMOS devices in the layout against 41 in the schematic (parallel ones counted as one).
+``tests/faults/layout_trim_leg_via.patch`` leaves out the contact from the first unit of trim leg 2 to the leg's middle track (``lt2``), so that unit's mirror drain and cascode source are cut from the leg. ``signoff/jelra_pump.toml`` plants it with ``make -B layout`` and expects ``lvs`` to fail. In the run of 8819f13 LVS found 43 NMOS devices in the layout against 41 in the schematic (parallel ones counted as one).
