@@ -7,25 +7,56 @@ LAYERS = {
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20), "polyres": (66, 13),
-    "met2.label": (69, 5), "met2.pin": (69, 16),
+    "lvtn": (125, 44), "met2.label": (69, 5), "met2.pin": (69, 16),
 }
 PORTS = "vdd vss ib up dn hold vmid trim0 trim1 trim2 out".split()
 
 PITCH = 0.5      # met1 track pitch inside a row
 GAP = 0.9        # diffusion gap between columns, room for the gate contact
-BUS = 0.6        # met2 spine pitch east of the rows
-UNIT = 1.05      # sink unit width
+BUS = 0.6        # met2 spine pitch in the buses
+SINK = 1.225     # sink unit width
+REFERENCE = 1.21 # sink reference and buffer tail unit width
+LEG = 1.29       # trim leg unit width, the widest, so it sets the sink array's pitch
 SOURCE = 0.29    # diffusion beyond a gate: contact and its enclosures
-SWITCHED = ["dn", "up"]   # detector outputs: a free track either side, spines last in the bus
+
+# inside a region the switching nets take the tracks nearest to the contacts, the up gate's output first,
+# and the steered nodes the furthest, with quiet nets between them
+STEERED = ["out", "dump", "upc", "dnc"]
+SWITCHED = ["upb", "upt", "dnt", "upa", "dna", "up", "dn", "upout", "updump", "dnout", "dndump", "dno0", "gups0", "ddn0"]
+
+
+def order(nets, level):
+    steered = [net for net in nets if net in STEERED]
+    quiet = [net for net in nets if net not in STEERED and net not in SWITCHED]
+    switched = sorted((net for net in nets if net in SWITCHED), key=SWITCHED.index)
+    if level and switched:
+        return switched + quiet + steered
+    return steered + quiet + switched[::-1]
+
+
+# met2 spines in two buses, listed outwards from the rows. the steered nodes and the supplies run east,
+# next to the pairs, and the static controls west. up and dn come down to the south edge just west of
+# the inputs of their drive chains, so that no switching net crosses a pair.
+EAST = ["vdd", "upc", "out", "dump", "dnc", "vss", "vbp", "ib", "vbnc", "vbn", "pt", "pb", "pc", "bx", "vmid"]
+WEST = ["gate0", "gate1", "gate2", "trim0", "trim1", "trim2", "holdb", "hold"]
+INPUTS = ["dn", "up"]
 
 # sink columns west to east: D dummy, C sink unit, R reference unit, 0 1 2 trim leg units.
-# each column stacks hold, switch, mirror and cascode units. the order is mirrored about the
-# one leg 0 unit, so the sink, reference and every leg share one centroid.
-SINK_ORDER = "DCCCCCRCC2CCRCC1CCRCC2CCRC0CRCC2CCRCC1CCRCC2CCRCCCCCD"
+# each column stacks a mirror unit under its cascode. the order is mirrored about the middle
+# column, the one leg 0 unit, so every group has its centroid on that axis. the reference units
+# stand 6 or 7 columns apart over the whole array.
+SINK_ORDER = "DCCCRCCC2CCRCC1CCRCC2CCCRCC0CCRCCC2CCRCC1CCRCC2CCCRCCCD"
 
-# up mirror in two tiers, each column a source unit under its cascode: C output, R up
-# reference, M sink reference feed. the second tier swaps R and M to cross-couple them.
-UP_ORDER = ("DCCCCRMMRCCCCD", "DCCCCMRRMCCCCD")
+# up mirror in two tiers, each column a source unit under its cascode: C output, R up reference,
+# M sink reference feed. the second tier swaps R and M to cross-couple them. O columns east of
+# the dummies hold two units each of the dump buffer's pull-up.
+UP_ORDER = ("DCCCCRMMRCCCCDOOOO", "DCCCCMRRMCCCCDOOO")
+
+# top plate, bottom plate, capm side, south-west corner of its met3, y of its met4 lane (none: straight east)
+MIMS = [
+    ("vbn", "vss", 40, 0.0, 0.0, 45.5), ("vbnc", "vss", 20, 43.0, 20.0, 44.6), ("dump", "vss", 42, 80.0, 0.0, None),
+    ("vbp", "vdd", 40, 0.0, 62.7, 46.4), ("ib", "vdd", 20, 43.0, 66.0, 47.3), ("bx", "dump", 32, 66.0, 66.0, None),
+]
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -99,8 +130,9 @@ def band(x0, x1, y, kind, tracks):
 
 
 class Column:
-    def __init__(self, code, kind, widths, nodes, gates):
+    def __init__(self, code, kind, widths, nodes, gates, lengths=None, lvt=False):
         self.code, self.kind, self.widths, self.nodes, self.gates = code, kind, widths, nodes, gates
+        self.lengths, self.lvt = lengths, lvt
         self.width = max(widths) if widths else 0.5
 
 
@@ -110,11 +142,14 @@ def tap(net, kind):
 
 # a row is columns of stacked devices. every diffusion node and gate meets its net on a met1
 # track that runs over the diffusion region it belongs to (gates: the region above them).
+# a column may have shorter gates than its row, and its diffusion then starts at its own gate.
 class Row:
-    def __init__(self, y, lengths, groups):
+    def __init__(self, y, lengths, groups, east=()):
         self.contacts = {}
         self.lengths = lengths
-        self.groups = groups
+        self.groups = list(groups) + list(east)
+        self.east = len(groups) if east else None
+        groups = self.groups
         levels = len(lengths)
         self.nets = [[] for _ in range(levels + 1)]
         for group in groups:
@@ -136,10 +171,14 @@ class Row:
         cursor = y
         self.y0 = y
         for level, nets in enumerate(self.nets):
+            nets = order(nets, level)
             cursor += 0.35 - PITCH
             self.track_y.append({})
             for index, net in enumerate(nets):
-                cursor += PITCH * (2 if net in SWITCHED or index and nets[index - 1] in SWITCHED else 1)
+                # a free track between two switching nets, and where the kind of net changes
+                kinds = [(name in STEERED) - (name in SWITCHED) for name in nets[index - 1:index + 1]]
+                spaced = index and (kinds[0] != kinds[1] or net in SWITCHED)
+                cursor += PITCH * (2 if spaced else 1)
                 self.track_y[-1][net] = cursor
             cursor += 0.5 if level < levels else 0.35
             if level < levels:
@@ -151,14 +190,22 @@ class Row:
         if net not in self.nets[level]:
             self.nets[level].append(net)
 
-    def region(self, level):
-        bottom = self.gate_y[level - 1] + self.lengths[level - 1] if level else self.y0
+    def length(self, column, level):
+        return column.lengths[level] if column.lengths else self.lengths[level]
+
+    def region(self, level, column):
+        bottom = self.gate_y[level - 1] + self.length(column, level - 1) if level else self.y0
         ceiling = self.gate_y[level] if level < len(self.gate_y) else self.y1
         return bottom, ceiling
 
-    def place(self, x):
+    def width(self, groups):
+        return sum(column.width + GAP for group in groups for column in group) + 0.8 * len(groups) - GAP - 0.8
+
+    def place(self, x, right=None):
         self.x0 = x
-        for group in self.groups:
+        for number, group in enumerate(self.groups):
+            if number == self.east and right is not None:
+                x = right - self.width(self.groups[number:])
             for column in group:
                 column.x = x
                 x += column.width + GAP
@@ -167,6 +214,7 @@ class Row:
         return self.x1
 
     def draw(self, tracks):
+        previous_well = None
         for group in self.groups:
             kind = group[-1].kind
             reach = 1.5 if kind == "p" and len(self.groups) > 1 else 0.8
@@ -176,7 +224,10 @@ class Row:
             rect(implant, left, self.y0 - 0.125, right, self.y1 + 0.125)
             x0, x1 = group[0].x, group[-1].x + group[-1].width
             if kind == "p":
-                rect("nwell", x0 - 0.3, self.y0 - reach - 0.55, x1 + 0.3, self.y1 + reach + 0.55)
+                # neighbouring pmos groups share one well
+                west = previous_well if previous_well is not None else x0 - 0.3
+                rect("nwell", west, self.y0 - reach - 0.55, x1 + 0.3, self.y1 + reach + 0.55)
+            previous_well = x1 + 0.3 if kind == "p" else None
             for y in (self.y0 - reach, self.y1 + reach):
                 band(x0, x1, y, kind, tracks)
             for column in group:
@@ -184,6 +235,12 @@ class Row:
                     self.draw_tap(column, reach)
                 else:
                     self.draw_column(column, tracks)
+
+            # the low-threshold devices of a group stand together under one lvtn shape
+            lvt = [column for column in group if column.lvt]
+            if lvt:
+                rect("lvtn", lvt[0].x - 0.3, self.y0 - 0.2, lvt[-1].x + lvt[-1].width + 0.3, self.y1 + 0.2)
+
         for (level, net), xs in self.contacts.items():
             tracks.append((net, self.track_y[level][net], min(xs) - 0.3, max(xs) + 0.3, self))
 
@@ -205,7 +262,7 @@ class Row:
 
         # gates and their contacts, each taken up to its track in the region above
         for level, net in enumerate(column.gates):
-            y0, length, width = self.gate_y[level], self.lengths[level], column.widths[level]
+            y0, length, width = self.gate_y[level], self.length(column, level), column.widths[level]
             centred("diff", centre, width, y0, y0 + length)
             rect("poly", snap(centre - width / 2) - 0.13, y0, head, y0 + length)
             middle = y0 + length / 2
@@ -221,7 +278,7 @@ class Row:
         # diffusion nodes: one contact row beside each gate, so the junctions stay as small as in the
         # schematic, and li from there to the node's track
         for level, net in enumerate(column.nodes):
-            bottom, ceiling = self.region(level)
+            bottom, ceiling = self.region(level, column)
             parts = []
             if level:
                 parts.append((bottom, bottom + SOURCE, column.widths[level - 1]))
@@ -233,49 +290,100 @@ class Row:
             for y0, y1, width in parts:
                 centred("diff", centre, width, y0, y1)
                 licons(snap(centre - width / 2), y0, snap(centre - width / 2) + width, y1, 0.06, 0.06)
-            rect("li", centre - 0.165, bottom + 0.06, centre + 0.165, ceiling - 0.06)
-            square("mcon", centre, self.track_y[level][net], 0.17)
+            track = self.track_y[level][net]
+            low = min([track - 0.085] + [y0 + 0.06 for y0, y1, width in parts])
+            high = max([track + 0.085] + [y1 - 0.06 for y0, y1, width in parts])
+            rect("li", centre - 0.165, low, centre + 0.165, high)
+            square("mcon", centre, track, 0.17)
             self.contacts.setdefault((level, net), []).append(centre)
 
 
 def sink(code):
-    w = [0.5, 0.5, UNIT, UNIT]
     if code == "D":
-        return Column(code, "n", w, ["vss"] * 5, ["vss"] * 4)
-    if code == "C":
-        return Column(code, "n", w, ["vss", "nh", "ns", "nt", "out"], ["holdb", "dn", "vbn", "vbnc"])
-    if code == "R":
-        # the reference units are 1 um wide against 1.05 um in the sink, on the same pitch
-        column = Column(code, "n", [0.5, 0.5, 1.0, 1.0], ["vss", "nc", "nb", "na", "vbn"], ["vdd", "vdd", "vbn", "vbnc"])
-        column.width = UNIT
-        return column
-    return Column(code, "n", w, ["vss", f"lh{code}", f"ls{code}", f"lt{code}", "out"], ["holdb", "dn", "vbn", f"gate{code}"])
+        column = Column(code, "n", [SINK, SINK], ["vss"] * 3, ["vss"] * 2)
+    elif code == "C":
+        column = Column(code, "n", [SINK, SINK], ["vss", "nt", "dnc"], ["vbn", "vbnc"])
+    elif code == "R":
+        column = Column(code, "n", [REFERENCE, REFERENCE], ["vss", "na", "vbn"], ["vbn", "vbnc"])
+    else:
+        column = Column(code, "n", [LEG, LEG], ["vss", f"lt{code}", "dnc"], ["vbn", f"gate{code}"])
+    column.width = LEG
+    return column
 
 
 def source(code):
-    w = [6, 6]
-    nodes = {"D": ["vdd"] * 3, "C": ["ps", "pt", "out"], "R": ["pa", "pb", "vbp"], "M": ["pc", "pd", "vbnc"]}[code]
-    return Column(code, "p", w, nodes, ["vdd"] * 2 if code == "D" else ["vbp", "ib"])
+    nodes = {"D": ["vdd"] * 3, "C": ["vdd", "pt", "upc"], "R": ["vdd", "pb", "vbp"], "M": ["vdd", "pc", "vbnc"],
+             "O": ["vdd", "dump", "vdd"]}[code]
+    gates = {"D": ["vdd"] * 2, "O": ["vbp"] * 2}.get(code, ["vbp", "ib"])
+    return Column(code, "p", [6, 6], nodes, gates)
 
 
-def single(kind, width, low, gate, high):
-    return Column("S", kind, [width], [low, high], [gate])
+def single(kind, width, low, gate, high, length=None, lvt=False):
+    return Column("S", kind, [width], [low, high], [gate], None if length is None else [length], lvt)
 
 
-MISC_N = [tap("vss", "n"), single("n", 0.5, "vss", "hold", "holdb")]
-MISC_N += [single("n", 0.5, "vss", f"trim{k}", f"trimb{k}") for k in range(3)]
-MISC_N += [single("n", 0.5, "vbnc", f"trim{k}", f"gate{k}") for k in range(3)]
-MISC_N += [single("n", 0.5, "vss", f"trimb{k}", f"gate{k}") for k in range(3)]
-MISC_N += [single("n", 2, "vmid", "hold", "out")]
-MISC_P = [tap("vdd", "p"), single("p", 1, "vdd", "hold", "holdb")]
-MISC_P += [single("p", 1, "vdd", f"trim{k}", f"trimb{k}") for k in range(3)]
-MISC_P += [single("p", 1, "vbnc", f"trimb{k}", f"gate{k}") for k in range(3)]
-MISC_P += [single("p", 4, "vmid", "holdb", "out"), single("p", 4, "vdd", "vss", "pa"), single("p", 4, "vdd", "vss", "pc")]
+# hold and trim polarity, trim gates
+STATIC_P = [tap("vdd", "p"), single("p", 1, "vdd", "hold", "holdb")]
+STATIC_P += [single("p", 1, "vdd", f"trim{k}", f"trimb{k}") for k in range(3)]
+STATIC_P += [single("p", 1, "vbnc", f"trimb{k}", f"gate{k}") for k in range(3)]
+STATIC_N = [single("n", 0.5, "vss", "hold", "holdb")]
+STATIC_N += [single("n", 0.5, "vss", f"trim{k}", f"trimb{k}") for k in range(3)]
+STATIC_N += [single("n", 0.5, "vbnc", f"trim{k}", f"gate{k}") for k in range(3)]
+STATIC_N += [single("n", 0.5, "vss", f"trimb{k}", f"gate{k}") for k in range(3)]
+STATIC_N += [tap("vss", "n")]
 
-# the up switch and its nand sit at the east end, next to each other and close to the up spine
-MISC_P += [Column("S", "p", [5.335] * 3, ["vdd", "ps", "vdd", "ps"], ["upb"] * 3)]
-MISC_P += [Column("S", "p", [17, 1], ["vdd", "upb", "vdd"], ["up", "holdb"])]
-MISC_UP = [Column("S", "n", [14, 8], ["vss", "gups0", "upb"], ["holdb", "up"]), tap("vss", "n")]
+# up and down drive, each chain in its own row from its input to its pair and the hold switch at the
+# east end. the devices are single columns, oriented so that each switching net keeps one track. the
+# up row has an nmos and a pmos group for each stage, which keeps upb off the second stage and
+# shortens upt.
+UP_FIRST_N = [
+    tap("vss", "n"),
+    single("n", 2, "gups0", "holdb", "vss"), single("n", 1, "gups0", "up", "upb"),
+    single("n", 0.5, "vss", "upb", "upa"), single("n", 0.5, "upt", "vdd", "upb"),
+]
+UP_FIRST_P = [
+    single("p", 1, "vdd", "holdb", "upb"), single("p", 1.5, "vdd", "up", "upb"),
+    single("p", 1, "vdd", "upb", "upa"), single("p", 1, "upt", "vss", "upb"),
+]
+UP_SECOND_N = [single("n", 2, "vss", "upt", "updump"), single("n", 2, "vss", "upa", "upout")]
+UP_SECOND_P = [
+    single("p", 4, "vdd", "upt", "updump"), single("p", 4, "vdd", "upa", "upout"),
+    single("p", 6, "upc", "updump", "dump"), single("p", 6, "upc", "upout", "out"),
+    single("p", 4, "vmid", "holdb", "out"),
+    tap("vdd", "p"),
+]
+DOWN_P = [
+    tap("vdd", "p"),
+    single("p", 1, "vdd", "dn", "dna"), single("p", 0.42, "dnt", "vss", "dn"),
+    single("p", 6, "dno0", "dna", "vdd"), single("p", 6, "dno0", "hold", "dnout"),
+    single("p", 1, "vdd", "holdb", "dndump"), single("p", 3, "vdd", "dnt", "dndump"),
+]
+DOWN_N = [
+    single("n", 0.5, "vss", "dn", "dna"), single("n", 0.42, "dnt", "vdd", "dn"),
+    single("n", 0.5, "vss", "hold", "dnout"), single("n", 1.5, "vss", "dna", "dnout"),
+    single("n", 2, "ddn0", "holdb", "vss"), single("n", 2, "ddn0", "dnt", "dndump"),
+    single("n", 3, "dnc", "dndump", "dump"), single("n", 3, "dnc", "dnout", "out"),
+    single("n", 2, "vmid", "hold", "out"),
+    tap("vss", "n"),
+]
+
+# dump buffer: the turn-around mirrors and the output device, the tail units and the lvt input
+# pairs, the pmos tail and the lvt pairs and mirrors
+BUFFER_N = [
+    tap("vss", "n"),
+    single("n", 20, "vss", "bx", "dump", 0.5),
+    single("n", 1, "vss", "bm", "bx"), single("n", 1, "vss", "bm", "bm"),
+    single("n", 1, "vss", "bpa", "bpa"), single("n", 1, "vss", "bpa", "bx"),
+    single("n", REFERENCE, "vss", "vbn", "bnt", 0.5), single("n", REFERENCE, "vss", "vbn", "bnt", 0.5),
+    single("n", 2, "bnt", "dump", "bna", 0.5, lvt=True), single("n", 2, "bnt", "out", "bnb", 0.5, lvt=True),
+]
+BUFFER_P = [
+    tap("vdd", "p"),
+    single("p", 6, "vdd", "vbp", "bpt", 0.5),
+    single("p", 4, "bpt", "dump", "bpa", 0.5, lvt=True), single("p", 4, "bpt", "out", "bx", 0.5, lvt=True),
+    single("p", 4, "vdd", "bna", "bx", 0.5, lvt=True), single("p", 4, "vdd", "bna", "bna", 0.5, lvt=True),
+    single("p", 4, "vdd", "bnb", "bnb", 0.5, lvt=True), single("p", 4, "vdd", "bnb", "bm", 0.5, lvt=True),
+]
 
 
 def resistor(x, y, length, west, east, tracks):
@@ -303,81 +411,116 @@ def main(path):
     for net, y in res_tracks.items():
         tracks.append((net, y, 0.0, 45.0, "resistors"))
 
-    # sink array, switches and logic, source tiers
-    sink_row = Row(res_tracks["vbn"] + 2.0, [0.15, 0.15, 0.5, 0.5], [[tap("vss", "n")] + [sink(c) for c in SINK_ORDER] + [tap("vss", "n")]])
-    misc = Row(sink_row.y1 + 3.9, [0.15] * 3, [MISC_N, MISC_P, MISC_UP])
+    # sink array, down and up drive
+    sink_row = Row(res_tracks["vbn"] + 2.0, [0.5, 0.5], [[tap("vss", "n")] + [sink(c) for c in SINK_ORDER] + [tap("vss", "n")]])
+    down = Row(sink_row.y1 + 4.5, [0.15], [STATIC_P, STATIC_N], [DOWN_P, DOWN_N])
+    up = Row(down.y1 + 5.5, [0.15], [], [UP_FIRST_N, UP_FIRST_P, UP_SECOND_N, UP_SECOND_P])
     tiers = []
-    y = misc.y1 + 3.9
+    y = up.y1 + 5.0
     for order in UP_ORDER:
         tiers.append(Row(y, [0.5, 0.5], [[tap("vdd", "p")] + [source(c) for c in order] + [tap("vdd", "p")]]))
         y = tiers[-1].y1 + 3.2
-    rows = [sink_row, misc] + tiers
+    buffer = Row(tiers[-1].y1 + 5.0, [1.0], [BUFFER_N, BUFFER_P])
+    rows = [up, down, sink_row] + tiers + [buffer]
     right = max(row.place(0.0) for row in rows)
     for row in rows:
+        row.place(0.0, right)
         row.draw(tracks)
     rect("nwell", -0.3, tiers[0].y0 - 1.35, tiers[-1].x1 + 0.3, tiers[-1].y1 + 1.35)
-    rect("nwell", MISC_P[0].x - 0.3, misc.y1, MISC_P[-1].x + MISC_P[-1].width + 0.3, tiers[0].y0)
-    height = tiers[-1].y1 + 1.35
+    height = max([buffer.y1 + 2.05] + [y0 + size + 1.8 for plate, rail, size, x0, y0, lane in MIMS])
 
-    # met2 spines east of the rows for nets that leave their row, a jumper for one that only changes track
+    # met2 spines for nets that leave their row, a jumper for one that only changes track
     owners = {}
     for net, y, x0, x1, owner in tracks:
         owners.setdefault(net, []).append(owner)
-    # top plate, bottom plate, side, south-west corner, via3 row (default: along the north edge)
-    mims = [("vbn", "vss", 40, 0.0, 0.0, 23.4), ("vbp", "vdd", 40, 43.1, 23.1, None),
-            ("vbnc", "vss", 20, 43.1, 0.0, None), ("ib", "vdd", 20, 0.0, 43.1, 44.3)]
-    spine_nets = sorted(n for n in owners if n not in PORTS and (len(set(owners[n])) > 1 or n in [m[0] for m in mims]))
-    spine_nets = [n for n in PORTS if n not in SWITCHED] + spine_nets + SWITCHED
-    jumper_x = {}
+    spine_set = {n for n in owners if n in PORTS or len(set(owners[n])) > 1 or n in [m[0] for m in MIMS]}
+    missing = spine_set - set(EAST) - set(WEST) - set(INPUTS)
+    if missing:
+        raise SystemExit(f"no spine place for {sorted(missing)}")
+    spine_x = {net: right + 1.5 + BUS * i for i, net in enumerate(EAST) if net in spine_set}
+    spine_x.update({net: -1.5 - BUS * i for i, net in enumerate(WEST) if net in spine_set})
+    chains = min(group[0].x for row in (down, up) for group in row.groups[row.east:])
+    spine_x.update({net: chains - 1.2 - 0.8 * i for i, net in enumerate(INPUTS)})
+    # a jumper stands at the east end of the overlap of its tracks, or where the eastern one begins
+    ends = {}
     for net, y, x0, x1, owner in tracks:
-        if net not in spine_nets and len(owners[net]) > 1:
-            jumper_x[net] = max(jumper_x.get(net, x1), x1)
-    bus = right + 1.5
-    spine_x = {net: bus + BUS * i for i, net in enumerate(spine_nets)}
-    reach = {net: [] for net in spine_nets}
+        if net not in spine_set and len(owners[net]) > 1:
+            ends.setdefault(net, []).append((x0, x1))
+    jumper_x = {net: max(min(x1 for x0, x1 in spans), max(x0 for x0, x1 in spans)) for net, spans in ends.items()}
+    reach = {net: [] for net in spine_x}
     jumps = {}
     for net, y, x0, x1, owner in tracks:
         if net in spine_x:
-            x1 = spine_x[net]
+            x0, x1 = min(x0, spine_x[net]), max(x1, spine_x[net])
             reach[net].append(y)
+            stack(spine_x[net], y, "met1", "met2")
         elif net in jumper_x:
-            x1 = jumper_x[net]
+            x0, x1 = min(x0, jumper_x[net]), max(x1, jumper_x[net])
             jumps.setdefault(net, []).append(y)
+            stack(jumper_x[net], y, "met1", "met2")
         if net in spine_x or net in jumper_x:
-            stack(x1, y, "met1", "met2")
-            rect("met1", x0, y - 0.16, x1 + 0.16, y + 0.16)
+            rect("met1", x0 - 0.16, y - 0.16, x1 + 0.16, y + 0.16)
         else:
             rect("met1", x0, y - 0.115, x1, y + 0.115)
+    blocked = [(spine_x[net], 0.0, max(reach[net])) for net in INPUTS]
     for net, ys in jumps.items():
         rect("met2", jumper_x[net] - 0.16, min(ys) - 0.16, jumper_x[net] + 0.16, max(ys) + 0.16)
+        blocked.append((jumper_x[net], min(ys), max(ys)))
 
-    # decoupling over the arrays. the bottom plate drops to its rail tracks from a skirt outside the
-    # capm, since via2 may not sit under it, and the top plate runs east on met4 to its spine.
-    for plate, rail, size, x0, y0, bar in mims:
+    # capacitors over the rows, in two bands with a channel between them. a top plate leaves on met4 into
+    # the channel and runs east there to its spine. the plates further east take the lanes nearer to their
+    # band, so no lane crosses another plate's riser. the east plate of each band runs straight east.
+    for plate, rail, size, x0, y0, lane in MIMS:
         cx0, cy0 = x0 + 0.9, y0 + 0.9
         rect("met3", x0, y0, cx0 + size + 0.9, cy0 + size + 0.9)
         rect("capm", cx0, cy0, cx0 + size, cy0 + size)
-        bar = cy0 + size - 0.5 if bar is None else bar
+        if lane is None:
+            bar = lane = cy0 + size - 0.5
+        else:
+            bar = cy0 + size - 0.5 if lane > cy0 else cy0 + 0.5
         for i in range(int((size - 0.5) / 0.5)):
             square("via3", cx0 + 0.45 + 0.5 * i, bar, 0.2)
-        rect("met4", cx0 + 0.2, bar - 0.25, spine_x[plate] + 0.25, bar + 0.25)
-        stack(spine_x[plate], bar, "met2", "met4")
-        reach[plate].append(bar)
+        rect("met4", cx0 + 0.2, bar - 0.25, cx0 + size - 0.2, bar + 0.25)
+        riser = cx0 + size - 0.5
+        rect("met4", riser - 0.25, min(bar, lane) - 0.25, riser + 0.25, max(bar, lane) + 0.25)
+        rect("met4", riser - 0.25, lane - 0.25, spine_x[plate] + 0.25, lane + 0.25)
+        stack(spine_x[plate], lane, "met2", "met4")
+        reach[plate].append(lane)
+
+        # the bottom plate meets its rail tracks from the skirt outside the capm, since via2 may not sit
+        # under it, wherever the stack's met2 clears the jumpers
+        if rail == "dump":
+            middle = cy0 + size / 2
+            rect("met3", cx0 + size, middle - 0.25, spine_x[rail] + 0.25, middle + 0.25)
+            stack(spine_x[rail], middle, "met2", "met3")
+            reach[rail].append(middle)
+            continue
+        drops = 0
         for x in (x0 + 0.45, cx0 + size + 0.45):
             for net, y, t0, t1, owner in tracks:
-                if net == rail and t0 < x < t1 and cy0 + 0.3 < y < cy0 + size - 0.3:
+                clear = all(abs(x - bx) > 0.7 or y < b0 - 0.7 or y > b1 + 0.7 for bx, b0, b1 in blocked)
+                if net == rail and t0 < x - 0.2 and x + 0.2 < t1 and cy0 + 0.3 < y < cy0 + size - 0.3 and clear:
                     stack(x, y, "met1", "met3")
+                    drops += 1
+        if not drops:
+            raise SystemExit(f"the {plate} capacitor meets no {rail} track")
 
+    # ports: the east bus ends at the north edge, the others at the south edge
     for net, x in spine_x.items():
-        low, high = min(reach[net]), max(reach[net])
-        if net in PORTS:
+        low, high = min(reach[net]) - 0.16, max(reach[net]) + 0.16
+        if net in PORTS and x > right:
             high = height
-        rect("met2", x - 0.16, low - 0.16, x + 0.16, high + 0.16)
-        if net in PORTS:
-            rect("met2.pin", x - 0.16, high - 0.5, x + 0.16, high + 0.16)
-            top.shapes(index["met2.label"]).insert(db.Text(net, db.Trans(grid(x), grid(high - 0.2))))
+            rect("met2.pin", x - 0.16, high - 0.5, x + 0.16, high)
+            top.shapes(index["met2.label"]).insert(db.Text(net, db.Trans(grid(x), grid(high - 0.25))))
+        elif net in PORTS:
+            low = 0.0
+            rect("met2.pin", x - 0.16, low, x + 0.16, low + 0.5)
+            top.shapes(index["met2.label"]).insert(db.Text(net, db.Trans(grid(x), grid(low + 0.25))))
+        rect("met2", x - 0.16, low, x + 0.16, high)
 
     layout.write(path)
+    box = top.dbbox()
+    print(f"jelra_cp {box.width():.2f} x {box.height():.2f} um")
 
 
 if __name__ == "__main__":
