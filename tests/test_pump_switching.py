@@ -88,10 +88,13 @@ def test_an_off_current_raises_the_half_level():
     assert found == pytest.approx((70e-12, 64e-12), abs=0.05e-12)
 
 
-def test_each_lag_is_counted_from_its_own_logic_edge():
+def test_the_detector_skew_counts_in_t_inv():
+    # DN's logic pulse 15 ps late: its lags behind its own edges stay, and t_inv loses the skew at both edges
     found = lags_of(record(down_delay=15e-12))
     assert found["down"] == pytest.approx((30e-12, 36e-12), abs=0.05e-12)
-    assert found["t_inv"] == pytest.approx(34e-12, abs=0.05e-12)
+    assert found["t_inv_start"] == pytest.approx(25e-12, abs=0.05e-12)
+    assert found["t_inv_reset"] == pytest.approx(13e-12, abs=0.05e-12)
+    assert found["t_inv"] == pytest.approx(19e-12, abs=0.05e-12)
 
 
 def test_settled_switching_reads_the_last_cycle_and_the_gate():

@@ -797,7 +797,7 @@ def test_schematic_down_mirror_is_narrowed():
         assert float(after[name]["pd"]) == pytest.approx(float(before[name]["pd"]) - 2 * 0.2 * width, rel=1e-5)
     for name in others:
         assert after[name]["w"] == before[name]["w"]
-    assert re.search(r"(?m)^xmncas .* m=35 \$", changed)
+    assert re.search(r"(?m)^xmncas .* m=38 \$", changed)
 
 
 def test_flat_renamed_pump_gives_the_same_units():

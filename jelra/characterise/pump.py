@@ -198,14 +198,18 @@ def half_current_lags(time, current, logic, level, full, after, quiet=QUIET, gap
 
 def switch_lags(time, up_current, down_current, up, down, level, full, after):
     """The half-way lags of UP's and DN's currents behind their own logic edges on the first pulse pair after
-    `after`, and t_inv at the start edge, at the reset edge and their mean. full = (Iup, Idn) is static."""
-    up_rise, _ = pulse(time, up, level, after)
-    down_rise, _ = pulse(time, down, level, after)
+    `after`, and t_inv at the start edge, at the reset edge and their mean. full = (Iup, Idn) is static.
+
+    t_inv is the time from DN's half-way instant to UP's at each edge, so the detector's own skew between its
+    outputs counts in it, as it counts in the ripple's first moment."""
+    up_rise, up_fall = pulse(time, up, level, after)
+    down_rise, down_fall = pulse(time, down, level, after)
     if abs(up_rise - down_rise) > QUIET:
         raise ValueError(f"UP and DN rise {abs(up_rise - down_rise) * 1e12:.0f} ps apart, not on the same edge")
     up_lags = half_current_lags(time, up_current, up, level, full[0], after)
     down_lags = half_current_lags(time, down_current, down, level, full[1], after)
-    start, reset = up_lags[0] - down_lags[0], up_lags[1] - down_lags[1]
+    start = (up_rise + up_lags[0]) - (down_rise + down_lags[0])
+    reset = (up_fall + up_lags[1]) - (down_fall + down_lags[1])
     return {"up": up_lags, "down": down_lags, "t_inv_start": start, "t_inv_reset": reset,
             "t_inv": (start + reset) / 2}
 
