@@ -14,39 +14,39 @@ xitrim2p trimb2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 * up gate
 * this nand is the one inversion between the detector and the up pair, so its delay is t_inv and the
 * down mirror ratio depends on it. resize it only together with the ratio.
-xgupn0 upb up gups0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ t_inv into the two stage inputs, about 30 ps
-xgupn1 gups0 holdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static gate, wide so the stack is set by xgupn0
-xgupp0 upb up vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ rising upb as fast as the falling one
+xgupn0 upb up gups0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ t_inv into the two stage inputs, about 30 ps
+xgupn1 gups0 holdb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ static gate, wide so the stack is set by xgupn0
+xgupp0 upb up vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ rising upb as fast as the falling one
 xgupp1 upb holdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, minimum size, only holds the pair on dump
 
 * up pair drive
 * both outputs take two stages, an inverter or an always-on transmission gate and then a gate, so they switch
 * together and their gate kicks on upc cancel. a slow edge on either side left a tail of current in out.
-xuai upa upb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ first stage, out side
-xuaip upa upb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ first stage, out side
-xutn upt vdd upb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pass gate, matches the first inverter
-xutp upt vss upb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass gate, matches the first inverter
-xuon upout upa vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ even edges into the out device's gate
-xuop upout upa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rises as fast as xuon falls
-xudn updump upt vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ even edges into the dump device's gate
-xudp updump upt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rises as fast as xudn falls
+xuai upa upb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ first stage, out side
+xuaip upa upb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ first stage, out side
+xutn upt vdd upb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pass gate, matches the first inverter
+xutp upt vss upb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pass gate, matches the first inverter
+xuon upout upa vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ even edges into the out device's gate
+xuop upout upa vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ rises as fast as xuon falls
+xudn updump upt vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ even edges into the dump device's gate
+xudp updump upt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ rises as fast as xudn falls
 
 * down pair drive
 * the same two stages as the up pair, the last ones gated by hold so that hold steers the sink to dump. the
-* first stage is weaker than the up pair's, because the pmos pair moves its current later than the nmos pair
-* and that lag would add to t_inv, by a share that grows at ff.
-xdai dna dn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ first stage, out side, half the up pair's
-xdaip dna dn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ first stage, out side
-xdtn dnt vdd dn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass gate, minimum, matches the first inverter
-xdtp dnt vss dn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass gate, minimum, matches the first inverter
-xdop0 dno0 dna vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ nor, series pull-up as strong as the pull-down
-xdop1 dnout hold dno0 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ nor, series pull-up as strong as the pull-down
+* first stage is half the up pair's, because the pmos pair moves its current later than the nmos pair and that
+* lag would add to t_inv.
+xdai dna dn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ first stage, out side, half the up pair's
+xdaip dna dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ first stage, out side
+xdtn dnt vdd dn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass gate, half the up pair's
+xdtp dnt vss dn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pass gate, half the up pair's
+xdop0 dno0 dna vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ nor, series pull-up, turns the out device on as the nand turns the dump device off
+xdop1 dnout hold dno0 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ nor, series pull-up, turns the out device on as the nand turns the dump device off
 xdon0 dnout dna vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ falls as fast as the nor rises
 xdon1 dnout hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, holds the out device off
-xddp0 dndump dnt vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ nand, as strong as the series pull-down
+xddp0 dndump dnt vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ nand pull-up, weak, so the sink leaves out as late after dn falls as it came after dn rose
 xddp1 dndump holdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, holds the dump device on
-xddn0 dndump dnt ddn0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ falls as fast as xddp0 rises
-xddn1 ddn0 holdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static gate, as wide as xddn0
+xddn0 dndump dnt ddn0 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ turns the dump device off as the nor turns the out device on
+xddn1 ddn0 holdb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ static gate, as wide as xddn0
 
 * up reference
 * mirror arrays are whole unit devices repeated with m, because the kit model does not scale
@@ -68,31 +68,31 @@ xmpcas upc ib pt vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 
 
 * down sink, always on
 * the sink and its reference units are one size within a model bin, so idn/iup follows the count (38 against 8 fed
-* with iup/4) and the width ratio 1.225/1.21 sets the last percent. a leg unit is 1.29 um, 2.5 percent of idn at
+* with iup/4) and the width ratio 1.255/1.21 sets the last percent. a leg unit is 1.32 um, 2.5 percent of idn at
 * code 4. units of 1.0 and 1.16 um sat in two model bins, and the ratio drifted 2.5 percent over corners.
-xmncs nt vbn vss vss sky130_fd_pr__nfet_01v8 w=1.225 l=0.5 ad=0.3553 as=0.3553 pd=3.03 ps=3.03 m=38 $ 38 units, 0.9 of idn at code 4
-xmncas dnc vbnc nt vss sky130_fd_pr__nfet_01v8 w=1.225 l=0.5 ad=0.3553 as=0.3553 pd=3.03 ps=3.03 m=38 $ 38 units, 0.9 of idn at code 4
+xmncs nt vbn vss vss sky130_fd_pr__nfet_01v8 w=1.255 l=0.5 ad=0.364 as=0.364 pd=3.09 ps=3.09 m=38 $ 38 units, 0.9 of idn at code 4
+xmncas dnc vbnc nt vss sky130_fd_pr__nfet_01v8 w=1.255 l=0.5 ad=0.364 as=0.364 pd=3.09 ps=3.09 m=38 $ 38 units, 0.9 of idn at code 4
 
 * trim legs, each on or off with its bit and steered with the sink
 xtl0n vbnc trim0 gate0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum size
 xtl0p vbnc trimb0 gate0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, minimum size
 xmlo0 gate0 trimb0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ grounds the leg cascode when the bit is low
-xmls0 lt0 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.29 l=0.5 ad=0.3741 as=0.3741 pd=3.16 ps=3.16 $ one unit, 2.5 percent of idn
-xmlc0 dnc gate0 lt0 vss sky130_fd_pr__nfet_01v8 w=1.29 l=0.5 ad=0.3741 as=0.3741 pd=3.16 ps=3.16 $ one unit, 2.5 percent of idn
+xmls0 lt0 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.32 l=0.5 ad=0.3828 as=0.3828 pd=3.22 ps=3.22 $ one unit, 2.5 percent of idn
+xmlc0 dnc gate0 lt0 vss sky130_fd_pr__nfet_01v8 w=1.32 l=0.5 ad=0.3828 as=0.3828 pd=3.22 ps=3.22 $ one unit, 2.5 percent of idn
 xtl1n vbnc trim1 gate1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum size
 xtl1p vbnc trimb1 gate1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, minimum size
 xmlo1 gate1 trimb1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ grounds the leg cascode when the bit is low
-xmls1 lt1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.29 l=0.5 ad=0.3741 as=0.3741 pd=3.16 ps=3.16 m=2 $ two units, 5 percent of idn
-xmlc1 dnc gate1 lt1 vss sky130_fd_pr__nfet_01v8 w=1.29 l=0.5 ad=0.3741 as=0.3741 pd=3.16 ps=3.16 m=2 $ two units, 5 percent of idn
+xmls1 lt1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.32 l=0.5 ad=0.3828 as=0.3828 pd=3.22 ps=3.22 m=2 $ two units, 5 percent of idn
+xmlc1 dnc gate1 lt1 vss sky130_fd_pr__nfet_01v8 w=1.32 l=0.5 ad=0.3828 as=0.3828 pd=3.22 ps=3.22 m=2 $ two units, 5 percent of idn
 xtl2n vbnc trim2 gate2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum size
 xtl2p vbnc trimb2 gate2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, minimum size
 xmlo2 gate2 trimb2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ grounds the leg cascode when the bit is low
-xmls2 lt2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.29 l=0.5 ad=0.3741 as=0.3741 pd=3.16 ps=3.16 m=4 $ four units, 10 percent of idn
-xmlc2 dnc gate2 lt2 vss sky130_fd_pr__nfet_01v8 w=1.29 l=0.5 ad=0.3741 as=0.3741 pd=3.16 ps=3.16 m=4 $ four units, 10 percent of idn
+xmls2 lt2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.32 l=0.5 ad=0.3828 as=0.3828 pd=3.22 ps=3.22 m=4 $ four units, 10 percent of idn
+xmlc2 dnc gate2 lt2 vss sky130_fd_pr__nfet_01v8 w=1.32 l=0.5 ad=0.3828 as=0.3828 pd=3.22 ps=3.22 m=4 $ four units, 10 percent of idn
 
 * steering pairs
-xsuo out upout upc vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 20 mV at 100 uA keeps the source cascode saturated at 1.45 V
-xsud dump updump upc vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches xsuo, so upc does not move between sides
+xsuo out upout upc vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ about 30 mV at 100 uA leaves the source and its cascode their headroom at 1.45 V and 1.71 V
+xsud dump updump upc vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches xsuo, so upc does not move between sides
 xsdo out dnout dnc vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 20 mV at 130 uA keeps the sink cascode saturated at 0.35 V
 xsdd dump dndump dnc vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches xsdo, so dnc does not move between sides
 

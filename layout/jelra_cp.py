@@ -14,9 +14,9 @@ PORTS = "vdd vss ib up dn hold vmid trim0 trim1 trim2 out".split()
 PITCH = 0.5      # met1 track pitch inside a row
 GAP = 0.9        # diffusion gap between columns, room for the gate contact
 BUS = 0.6        # met2 spine pitch in the buses
-SINK = 1.225     # sink unit width
+SINK = 1.255     # sink unit width
 REFERENCE = 1.21 # sink reference and buffer tail unit width
-LEG = 1.29       # trim leg unit width, the widest, so it sets the sink array's pitch
+LEG = 1.32       # trim leg unit width, the widest, so it sets the sink array's pitch
 SOURCE = 0.29    # diffusion beyond a gate: contact and its enclosures
 
 # inside a region the switching nets take the tracks nearest to the contacts, the up gate's output first,
@@ -35,11 +35,11 @@ def order(nets, level):
 
 
 # met2 spines in two buses, listed outwards from the rows. the steered nodes and the supplies run east,
-# next to the pairs, and the static controls west. up and dn come down to the south edge just west of
-# the inputs of their drive chains, so that no switching net crosses a pair.
+# next to the pairs, and the static controls west. up and dn come up from the south edge into their own
+# drive rows, so that no switching net crosses a pair.
 EAST = ["vdd", "upc", "out", "dump", "dnc", "vss", "vbp", "ib", "vbnc", "vbn", "pt", "pb", "pc", "bx", "vmid"]
 WEST = ["gate0", "gate1", "gate2", "trim0", "trim1", "trim2", "holdb", "hold"]
-INPUTS = ["dn", "up"]
+INPUTS = ["dn", "up"]  # down row, up row
 
 # sink columns west to east: D dummy, C sink unit, R reference unit, 0 1 2 trim leg units.
 # each column stacks a mirror unit under its cascode. the order is mirrored about the middle
@@ -130,10 +130,15 @@ def band(x0, x1, y, kind, tracks):
 
 
 class Column:
-    def __init__(self, code, kind, widths, nodes, gates, lengths=None, lvt=False):
+    def __init__(self, code, kind, widths, nodes, gates, lengths=None, lvt=False, west=False):
         self.code, self.kind, self.widths, self.nodes, self.gates = code, kind, widths, nodes, gates
-        self.lengths, self.lvt = lengths, lvt
+        self.lengths, self.lvt, self.west = lengths, lvt, west
         self.width = max(widths) if widths else 0.5
+
+
+# a gate contact on the west side needs a gap of its own after one on the east side
+def turned(previous, column):
+    return column.west and previous is not None and previous.code != "T" and not previous.west
 
 
 def tap(net, kind):
@@ -199,14 +204,17 @@ class Row:
         return bottom, ceiling
 
     def width(self, groups):
-        return sum(column.width + GAP for group in groups for column in group) + 0.8 * len(groups) - GAP - 0.8
+        extra = sum(GAP for group in groups for previous, column in zip(group, group[1:]) if turned(previous, column))
+        return sum(column.width + GAP for group in groups for column in group) + 0.8 * len(groups) - GAP - 0.8 + extra
 
     def place(self, x, right=None):
         self.x0 = x
         for number, group in enumerate(self.groups):
             if number == self.east and right is not None:
                 x = right - self.width(self.groups[number:])
-            for column in group:
+            for previous, column in zip([None] + group, group):
+                if turned(previous, column):
+                    x += GAP
                 column.x = x
                 x += column.width + GAP
             x += 0.8
@@ -257,14 +265,17 @@ class Row:
 
     def draw_column(self, column, tracks):
         centre = snap(column.x + column.width / 2)
-        head = column.x + column.width + 0.36
+        head = column.x - 0.36 if column.west else column.x + column.width + 0.36
         gates = len(column.gates)
 
         # gates and their contacts, each taken up to its track in the region above
         for level, net in enumerate(column.gates):
             y0, length, width = self.gate_y[level], self.length(column, level), column.widths[level]
             centred("diff", centre, width, y0, y0 + length)
-            rect("poly", snap(centre - width / 2) - 0.13, y0, head, y0 + length)
+            if column.west:
+                rect("poly", head, y0, snap(centre - width / 2) + width + 0.13, y0 + length)
+            else:
+                rect("poly", snap(centre - width / 2) - 0.13, y0, head, y0 + length)
             middle = y0 + length / 2
             rect("poly", head - 0.165, middle - 0.135, head + 0.165, middle + 0.135)
             square("licon", head, middle, 0.17)
@@ -318,8 +329,8 @@ def source(code):
     return Column(code, "p", [6, 6], nodes, gates)
 
 
-def single(kind, width, low, gate, high, length=None, lvt=False):
-    return Column("S", kind, [width], [low, high], [gate], None if length is None else [length], lvt)
+def single(kind, width, low, gate, high, length=None, lvt=False, west=False):
+    return Column("S", kind, [width], [low, high], [gate], None if length is None else [length], lvt, west)
 
 
 # hold and trim polarity, trim gates
@@ -333,37 +344,40 @@ STATIC_N += [single("n", 0.5, "vss", f"trimb{k}", f"gate{k}") for k in range(3)]
 STATIC_N += [tap("vss", "n")]
 
 # up and down drive, each chain in its own row from its input to its pair and the hold switch at the
-# east end. the devices are single columns, oriented so that each switching net keeps one track. the
-# up row has an nmos and a pmos group for each stage, which keeps upb off the second stage and
-# shortens upt.
+# east end. the devices are single columns, oriented so that each switching net keeps one track. each
+# row has an nmos and a pmos group for each stage, which keeps the first stage's outputs off the second
+# stage and shortens upt and dnt. a device marked west takes its gate contact on the west side, where
+# the net that drives it arrives, so that the track ends at the device instead of crossing it.
 UP_FIRST_N = [
     tap("vss", "n"),
-    single("n", 2, "gups0", "holdb", "vss"), single("n", 1, "gups0", "up", "upb"),
-    single("n", 0.5, "vss", "upb", "upa"), single("n", 0.5, "upt", "vdd", "upb"),
+    single("n", 4, "gups0", "holdb", "vss"), single("n", 2, "gups0", "up", "upb"),
+    single("n", 2, "vss", "upb", "upa"), single("n", 2, "upt", "vdd", "upb"),
 ]
 UP_FIRST_P = [
-    single("p", 1, "vdd", "holdb", "upb"), single("p", 1.5, "vdd", "up", "upb"),
-    single("p", 1, "vdd", "upb", "upa"), single("p", 1, "upt", "vss", "upb"),
+    single("p", 3, "vdd", "up", "upb", west=True), single("p", 1, "vdd", "holdb", "upb"),
+    single("p", 4, "upt", "vss", "upb"), single("p", 4, "vdd", "upb", "upa", west=True),
 ]
-UP_SECOND_N = [single("n", 2, "vss", "upt", "updump"), single("n", 2, "vss", "upa", "upout")]
+UP_SECOND_N = [single("n", 4, "vss", "upt", "updump", west=True), single("n", 4, "vss", "upa", "upout", west=True)]
 UP_SECOND_P = [
-    single("p", 4, "vdd", "upt", "updump"), single("p", 4, "vdd", "upa", "upout"),
-    single("p", 6, "upc", "updump", "dump"), single("p", 6, "upc", "upout", "out"),
-    single("p", 4, "vmid", "holdb", "out"),
+    single("p", 8, "vdd", "upt", "updump", west=True), single("p", 8, "vdd", "upa", "upout", west=True),
+    single("p", 16, "upc", "updump", "dump", west=True), single("p", 16, "upc", "upout", "out", west=True),
+    single("p", 4, "vmid", "holdb", "out", west=True),
     tap("vdd", "p"),
 ]
-DOWN_P = [
+DOWN_FIRST_P = [
     tap("vdd", "p"),
-    single("p", 1, "vdd", "dn", "dna"), single("p", 0.42, "dnt", "vss", "dn"),
-    single("p", 6, "dno0", "dna", "vdd"), single("p", 6, "dno0", "hold", "dnout"),
-    single("p", 1, "vdd", "holdb", "dndump"), single("p", 3, "vdd", "dnt", "dndump"),
+    single("p", 2, "vdd", "dn", "dna"), single("p", 2, "dnt", "vss", "dn"),
 ]
-DOWN_N = [
-    single("n", 0.5, "vss", "dn", "dna"), single("n", 0.42, "dnt", "vdd", "dn"),
-    single("n", 0.5, "vss", "hold", "dnout"), single("n", 1.5, "vss", "dna", "dnout"),
-    single("n", 2, "ddn0", "holdb", "vss"), single("n", 2, "ddn0", "dnt", "dndump"),
-    single("n", 3, "dnc", "dndump", "dump"), single("n", 3, "dnc", "dnout", "out"),
-    single("n", 2, "vmid", "hold", "out"),
+DOWN_FIRST_N = [single("n", 1, "vss", "dn", "dna"), single("n", 1, "dnt", "vdd", "dn")]
+DOWN_SECOND_P = [
+    single("p", 10, "dno0", "dna", "vdd"), single("p", 10, "dno0", "hold", "dnout"),
+    single("p", 1, "vdd", "holdb", "dndump"), single("p", 1.5, "vdd", "dnt", "dndump"),
+]
+DOWN_SECOND_N = [
+    single("n", 1.5, "vss", "dna", "dnout", west=True), single("n", 0.5, "vss", "hold", "dnout", west=True),
+    single("n", 3, "ddn0", "dnt", "dndump", west=True), single("n", 3, "ddn0", "holdb", "vss", west=True),
+    single("n", 3, "dnc", "dndump", "dump", west=True), single("n", 3, "dnc", "dnout", "out", west=True),
+    single("n", 2, "vmid", "hold", "out", west=True),
     tap("vss", "n"),
 ]
 
@@ -413,7 +427,7 @@ def main(path):
 
     # sink array, down and up drive
     sink_row = Row(res_tracks["vbn"] + 2.0, [0.5, 0.5], [[tap("vss", "n")] + [sink(c) for c in SINK_ORDER] + [tap("vss", "n")]])
-    down = Row(sink_row.y1 + 4.5, [0.15], [STATIC_P, STATIC_N], [DOWN_P, DOWN_N])
+    down = Row(sink_row.y1 + 4.5, [0.15], [STATIC_P, STATIC_N], [DOWN_FIRST_P, DOWN_FIRST_N, DOWN_SECOND_P, DOWN_SECOND_N])
     up = Row(down.y1 + 5.5, [0.15], [], [UP_FIRST_N, UP_FIRST_P, UP_SECOND_N, UP_SECOND_P])
     tiers = []
     y = up.y1 + 5.0
@@ -439,8 +453,16 @@ def main(path):
         raise SystemExit(f"no spine place for {sorted(missing)}")
     spine_x = {net: right + 1.5 + BUS * i for i, net in enumerate(EAST) if net in spine_set}
     spine_x.update({net: -1.5 - BUS * i for i, net in enumerate(WEST) if net in spine_set})
-    chains = min(group[0].x for row in (down, up) for group in row.groups[row.east:])
-    spine_x.update({net: chains - 1.2 - 0.8 * i for i, net in enumerate(INPUTS)})
+
+    # an input rises at its first contact, or beside the plates where that lies under one, because a
+    # plate's met3 over the spine couples it to a rail
+    for net, row in zip(INPUTS, (down, up)):
+        first = min(x for (level, name), xs in row.contacts.items() if name == net for x in xs)
+        reach_y = max(ys[net] for ys in row.track_y if net in ys)
+        plates = [(x0 - 0.6, x0 + size + 2.4) for plate, rail, size, x0, y0, lane in MIMS if y0 < reach_y]
+        edges = [first] + [edge for plate in plates for edge in plate]
+        spine_x[net] = min((x for x in edges if not any(a < x < b for a, b in plates)), key=lambda x: abs(x - first))
+
     # a jumper stands at the east end of the overlap of its tracks, or where the eastern one begins
     ends = {}
     for net, y, x0, x1, owner in tracks:
