@@ -286,7 +286,7 @@ The loop of commit dba389e, in which every bench fits its own corner, was read a
 Drawn detector and pump
 -----------------------
 
-These findings came from the layout checks and from runs of the pump, detector, spur and loop benches on the extracted netlists of the drawn detector and pump.
+These findings came from the layout checks and from runs of the pump, detector, spur and loop benches on the extracted netlists of the drawn detector and pump. They are numbered after those of the review of the flow and drive landings.
 
 .. list-table::
    :header-rows: 1
@@ -297,27 +297,27 @@ These findings came from the layout checks and from runs of the pump, detector, 
      - Severity
      - Fix, or reason for none
      - Test or run
-   * - 46
+   * - 55
      - The detector's sizes and delay MIMs were chosen on bare gates, and its drawing put 5 to 13 fF of wiring on every internal node, so the extracted t_PFD was 535 ps at tt, ``wide`` rose in lock and at ss DN never fired.
      - high
      - The reset loop, the output gates and the ``dn`` inverter are sized for the drawn wiring, and the delay MIMs are removed.
      - Benches ``pfd`` and ``pfd_divider`` at every corner on the extracted detector and pump, rows ``pfd_wide_quiet`` and ``divider_pulse``.
-   * - 47
+   * - 56
      - On the drawn pump t_inv grew from 41 to 53 ps and the static offset moved past the pump bench's lag range, so the ratio set on the schematic no longer matched 1 + 2·t_inv/t_PFD.
      - high
      - The t_inv NAND is sized for its drawn load and the sink unit is recentred on the drawn detector (1.05 µm).
      - Row ``pump_ratio`` at tt and ``pump_trim_reach`` at every corner on the extracted cells.
-   * - 48
+   * - 57
      - A slip in the order of the trim ports in the pump's subcircuit line keeps LVS clean, because the ports match by name, while every instance then wires the trim bits in reverse.
      - medium
      - The extracted netlist takes the schematic's port order, so the trim bench sees the slip in both configurations.
      - Fault ``cp_trim_port_order`` (``tests/faults``) must fail row ``pump_ratio``.
-   * - 49
+   * - 58
      - A missing contact in one unit of a trim leg leaves the leg short of a unit while every other check of the drawn pump passes.
      - medium
      - Every unit of a leg is drawn by the same lines of the layout script.
      - Fault ``layout_trim_leg_via`` in ``signoff/jelra_pump.toml`` must fail ``lvs``.
-   * - 50
+   * - 59
      - The spur bench held the pump at the start to keep the detector's power-up state off vctrl, but hold ties vctrl to vmid and so moved the lock point, and the loop's slow mode (about 59 reference cycles) outlasted the run.
      - medium
      - The detector starts idle by initial conditions on its latch nets, vctrl keeps its preset, and an 88-cycle lead-in precedes the two measured blocks.

@@ -633,7 +633,7 @@ def test_search_runs_every_code_from_known_balances(monkeypatch):
     results, runs = fake_search(monkeypatch, SPURS, BALANCES)
     assert sorted(results) == list(range(8))
     assert [code for code, *_ in runs] == [4, 3, 5, 2, 6, 1, 7, 0]
-    assert runs[0] == (4, 30.0, pytest.approx(112.5e-6))
+    assert runs[0] == (4, spur.FIRST_DELAY * 1e12, pytest.approx(112.5e-6))
     assert runs[1] == (3, 5.0, pytest.approx(111.25e-6))
     assert runs[2] == (5, 45.0, pytest.approx(113.75e-6))
     # on the line through the two nearest known codes
@@ -645,7 +645,7 @@ def test_search_runs_every_code_from_known_balances(monkeypatch):
 def test_search_of_one_code(monkeypatch):
     results, runs = fake_search(monkeypatch, {4: -49.9}, BALANCES, first=(4,), codes=(4,))
     assert sorted(results) == [4]
-    assert runs == [(4, 30.0, pytest.approx(112.5e-6))]
+    assert runs == [(4, spur.FIRST_DELAY * 1e12, pytest.approx(112.5e-6))]
 
 
 # figures of every code

@@ -23,9 +23,9 @@ WORKERS = 2
 # balance with vctrl held: a settling point, then held points moved by the deck until the charge meets the load
 SETTLE_CYCLES = 20
 POINT_CYCLES = 4
-# the drawn pump balances from about 10 ps (ff) to 60 ps (ss) late at code 4, and about 20 ps later a code
-FIRST_DELAY = 30e-12
-CODE_STEP = 20e-12
+# the drawn steered pump balances from about 95 ps (ff) to 170 ps (ss) late at code 4, and about 14 ps later a code
+FIRST_DELAY = 130e-12
+CODE_STEP = 14e-12
 BALANCE_STEPS = 3
 MOVE_LIMIT = 60e-12
 GAIN_SPAN = 2e-12
@@ -34,9 +34,10 @@ SKEW_BOUND = 0.5e-12
 # a held point is taken as the balance within BALANCE_AIM of the load's charge, about what the linear scan of
 # earlier forms of the bench left at its balance (0.02 to 0.12 fC at tt). On the last move the deck takes the
 # bound less DECK_CHARGE_SLACK, since its meas integ and the trapezoid of the written record differ by up to
-# 0.1 fC a cycle (ss), and the record must then read the point within the bound, well inside the 1 fC drift bound
+# 0.1 fC a cycle on the source-switched pump (ss) and 0.15 fC on the steered one (ss), and the record must then
+# read the point within the bound, well inside the 1 fC drift bound
 BALANCE_CHARGE_BOUND = 0.25e-15
-DECK_CHARGE_SLACK = 0.1e-15
+DECK_CHARGE_SLACK = 0.14e-15
 BALANCE_AIM = 0.1e-15
 ECHO_TOLERANCE = 1e-5
 
