@@ -634,8 +634,8 @@ def test_search_runs_every_code_from_known_balances(monkeypatch):
     assert sorted(results) == list(range(8))
     assert [code for code, *_ in runs] == [4, 3, 5, 2, 6, 1, 7, 0]
     assert runs[0] == (4, spur.FIRST_DELAY * 1e12, pytest.approx(112.5e-6))
-    assert runs[1] == (3, 5.0, pytest.approx(111.25e-6))
-    assert runs[2] == (5, 45.0, pytest.approx(113.75e-6))
+    assert runs[1] == (3, BALANCES[4] * 1e12 - spur.CODE_STEP * 1e12, pytest.approx(111.25e-6))
+    assert runs[2] == (5, BALANCES[4] * 1e12 + spur.CODE_STEP * 1e12, pytest.approx(113.75e-6))
     # on the line through the two nearest known codes
     assert runs[3][:2] == (2, -15.0)
     assert runs[4][:2] == (6, 65.0)
