@@ -37,7 +37,9 @@ SETTLE_CYCLES = 20
 POINT_CYCLES = 4
 CHANGE_CYCLES = 20
 PSS_BOUND = 0.1e-15
-MAX_STEP = 20e-12
+# a 20 ps cap let the steered pump's net charge scatter by 0.12 fC from cycle to cycle at ff; at 10 ps it
+# stays within 0.15 fC of a 5 ps run (doc/simulator_options.rst)
+MAX_STEP = 10e-12
 CHARGE_TOLERANCE = 1e-16
 VCTRL_RAMP = 0.2e-9
 
