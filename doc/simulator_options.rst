@@ -156,3 +156,40 @@ commit df7fd5d with that start, read:
 
 Both spur runs still failed the drift bound from the idle start, which the bench's longer free stretch mends
 (``doc/ratioed_pump.rst``).
+
+Step cap of the pump decks
+--------------------------
+
+The pump's periodic, hold and dump decks and the spur bench's code runs cap the time step at ``MAX_STEP`` of
+``jelra.characterise.pump``. On the source-switched pump the cap was 20 ps. On the steered pump, whose currents
+carry short spikes as the steering pairs hand over, that cap let the net charge of single cycles scatter: the pump
+bench at ff stopped on a change of 0.121 fC between the last two cycles of a lag (90 ps), where the cycles read
+−0.935, −0.809 and −0.930 fC, and the spur bench at ss and ff stopped on its record check. The periodic deck of that
+ff run (extracted detector and steered pump, 1.255 µm sink units) was run again with caps of 10 and 5 ps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cap
+     - Largest change between a lag's last two cycles
+     - Balance lag (interpolated)
+     - Time points
+     - Wall time
+   * - 20 ps
+     - 0.121 fC
+     - about 96.5 ps
+     - not kept
+     - not kept
+   * - 10 ps
+     - 0.012 fC
+     - 96.0 ps
+     - 51,053
+     - 74 s
+   * - 5 ps
+     - 0.012 fC
+     - 94.9 ps
+     - 86,673
+     - 103 s
+
+At 10 ps each lag's charge lies within 0.15 fC of the 5 ps run and moves steadily from cycle to cycle, so the cap
+is 10 ps. This tightens the runs rather than speeding them.
