@@ -161,12 +161,12 @@ The drawn detector and pump and the loop around them were read with the pump and
      - The drawn pump's ripple is a 22 mV dip of vctrl at each pulse and a climb back over the cycle, set by the charge on the source-switched mirrors' inner nodes, so the trim moves the spur by 0.5 dB and its best code is 7, the end of the range.
      - high
      - Steer the currents: mirrors always on, each current switched between out and a dump node held at vctrl by a unity-gain buffer, the trim legs the same.
-     - Open, the current-steered pump is not built (pending ``spur-trim``). To be covered by the pump's tail charge and the spur at every code.
+     - Closed. The steered pump (``doc/ratioed_pump.rst``) is covered by row ``pump_tail`` (charge into out between pulses within ±1 fC), and by the spur bench at every code with rows ``spur_budget``, ``trim_balance_inside`` and ``spur_trim_authority`` at every corner on the extracted pump.
    * - 25
      - A plain complementary follower for the dump node has no working input pair around vmid at ss, −40 °C and 1.71 V, so V(dump) − V(out) reaches hundreds of mV and lock is never declared.
      - high
      - Input devices that cover the tuning window (lvt or native, or two followers), with V(dump) − V(out) within ±20 mV from 0.35 to 1.45 V.
-     - Open, with the current-steered pump. To be covered by the pump bench at 0.35, 0.9 and 1.45 V at every corner and at ss −40 °C 1.71 V.
+     - Closed. The dump buffer has lvt NMOS and PMOS input pairs, the NMOS pair reaching the summing node through mirrors. Row ``pump_dump_tracking`` holds the switch-in error within ±20 mV at 0.35, 0.9 and 1.45 V at every corner. The pump bench at ss −40 °C 1.71 V ran once outside CI (``make/crossings_pump.toml``, ``doc/ratioed_pump.rst``).
    * - 26
      - At ss ``jelra_ckbuf`` loses its low level from 5.0 to 6.0 GHz, so a band search that visits a band above 5 GHz reads it slow on dropped edges, climbs to the top band and sets error. No row gates it.
      - high
@@ -181,7 +181,7 @@ The drawn detector and pump and the loop around them were read with the pump and
      - The divider's pulse at ss peaks at 1.35 to 1.42 V and the detector missed it with 100 fF on fb beyond the 30 fF route estimate, so the drive margin is under four times the estimate.
      - medium
      - Widen the pulse or strengthen its driver so that the detector works with 90 fF on fb.
-     - Open (pending ``fb-drive``). To be covered by bench ``pfd_divider`` with 30 and 90 fF at every corner.
+     - Closed. Bench ``pfd_divider`` runs a second divider copy with 90 fF on fb at every corner (row ``divider_pulse_loaded``).
    * - 29
      - The trim bench keys the divider's pulse shape by corner name and the tuning keys its band guess the same way, so no crossing of the specification's ranges can run on them.
      - medium
@@ -283,6 +283,66 @@ The loop of commit dba389e, in which every bench fits its own corner, was read a
      - Open. It is to be built with the datasheet, which is not written yet (pending ``datasheet``). Bench ``vco`` prints the pushing (MHz/V) at the lock point at every corner and bench ``div23`` the delay against supply, the datasheet gives both, and the model takes the pushing for a supply-step case.
      - To be covered by benches ``vco`` and ``div23`` and by a model run with a supply step.
 
+Review of the flow and drive landings
+-------------------------------------
+
+The landed main of commit 5721735 was read and run: a whole ``.ci/run`` on a clean clone with an empty HOME, alone on an 8-core machine (``jelra`` and ``jelra_pump`` SIGNOFF PASS, 9,665 CPU s, 1,878 s), and cases on scratch copies. A reader with no part in the plan worked the revised plan for the steered pump through by arithmetic (findings 51 to 54).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 46
+     - The settling run stepped 17 cycles after track, while the phase error still fell 0.6 ps a cycle from a 28 ps swing after the release, so ``agreement_pct`` (12.96 % at tt) measured the run's start and not the model.
+     - medium
+     - The step waits for the first reference edge after lock at which the least-squares slope of the last 16 phase errors is under 0.1 ps a cycle, at most 200 cycles, and the bench fails when the error strays more than 30 ps from the offset between the release and the step (finding 54). On the steered pump the release leaves no swing.
+     - Bench ``loop`` prints ``settle_pre_step_drift_ps`` and ``settle_pre_step_excursion_ps`` at every corner (``doc/loop.rst``), row ``model_agreement``.
+   * - 47
+     - The driver's tails follow the beta multiplier, 35.0 µA at ss −40 °C 1.71 V and 71.1 µA at ff 125 °C 1.71 V, so the swing at the pins is 372 mV a side at the cold crossing.
+     - medium
+     - Open, to be built with the crossing repairs: ``ib_cml`` as a voltage over res_high_po of the loads' width, the swing judged on bench ``drive`` with the real bias.
+     - To be covered by a row on the single-ended swing at the pins at every corner and bench ``drive`` at both crossings.
+   * - 48
+     - The routed logic misses setup by 0.278 ns at ss −40 °C 1.60 V, because the flow repairs the hot slow view alone and sky130hd at 1.60 V is slower cold.
+     - high
+     - Open, to be built with the crossing repairs: the flow repairs three views and its bench judges the worst.
+     - To be covered by rows ``flow_setup`` and ``flow_hold`` over three views.
+   * - 49
+     - The power margin at tt fell to 10.5 % (32.2 mW) when the converter driver's edges were sped up, and the budget still gave the driver 10 mW.
+     - low
+     - The budget row is rewritten and every new circuit states its current. The steered pump's idle power is printed by the pump bench (``cp_static_power_uw``).
+     - Row ``power``. The datasheet's power table is not written yet (pending ``datasheet``).
+   * - 50
+     - The ten-cycle runs reached the switch with vctrl 8.1, 22.5 and 0.0 mV below its preset (tt, ss, ff).
+     - low
+     - None needed, since the correction is the difference of two runs whose decks are equal up to the switch. The figure is recorded on the steered pump.
+     - Bench ``loop`` prints ``n31_plus_vctrl_switch_mv`` at every corner (``doc/loop.rst``).
+   * - 51
+     - In the steered pump the dump node sags while UP is steered to out and DN still sinks from it, and at DN's switch-in the pair's common node draws that sag from out, so the charge gain falls by the common node's capacitance over the dump capacitance, and with 1 pF the bandwidth falls under 1.2 MHz.
+     - high
+     - ``xcdump`` is 3.5 pF of MIM (3.1 pF at the low cap corner). The switch-in error is judged in periodic steady state, and the charge gain is printed against Iup.
+     - Rows ``pump_dump_tracking`` and ``pump_charge_gain`` at every corner, row ``bandwidth``.
+   * - 52
+     - In a steering pair the current moves only when both gates have switched. With one gate on ``up`` and the other on its inverse the lag between the currents is no longer t_inv, and the balance falls about three trim steps low.
+     - high
+     - Each pair is driven by two two-stage paths, an inverter and a gate or an always-on pass gate and a gate, so its two gates move together. UP's paths follow the NAND and DN's have no extra inversion. t_inv is measured as the lag between the half-way points of UP's and DN's currents into out.
+     - Rows ``pump_ratio`` and ``pump_trim_reach`` with t_inv so measured, row ``trim_balance_inside``.
+   * - 53
+     - "Best code inside the range with both neighbours at least 3 dB above it" fails on an ideal pump whenever the balance lies more than 0.41 of a step from the nearest code.
+     - medium
+     - The trim is judged by the signed first moment: it changes sign between codes 1 and 6, the spur at codes 0 and 7 lies at least 6 dB above the best code's, and the best code's spur is at most −60 dBc.
+     - Rows ``trim_balance_inside``, ``spur_trim_authority`` and ``spur_budget`` of the spur bench at every corner.
+   * - 54
+     - The step test of finding 46 tests only the slope, which is zero at the undershoot of a release swing, and a 300 ps swing would leave 55 ps at tt on the step.
+     - low
+     - The bench fails when the excursion between release and step exceeds 30 ps. The loop bench's budget is 20 CPU minutes a corner.
+     - Bench ``loop`` at every corner.
+
 Drawn detector and pump
 -----------------------
 
@@ -305,7 +365,7 @@ These findings came from the layout checks and from runs of the pump, detector, 
    * - 56
      - On the drawn pump t_inv grew from 41 to 53 ps and the static offset moved past the pump bench's lag range, so the ratio set on the schematic no longer matched 1 + 2·t_inv/t_PFD.
      - high
-     - The t_inv NAND is sized for its drawn load and the sink unit is recentred on the drawn detector (1.05 µm).
+     - The t_inv NAND is sized for its drawn load and the sink unit is recentred on the drawn detector (1.05 µm). The steered pump's drive stages are sized for their drawn wiring, and its sink units are recentred on the drawn t_inv at tt.
      - Row ``pump_ratio`` at tt and ``pump_trim_reach`` at every corner on the extracted cells.
    * - 57
      - A slip in the order of the trim ports in the pump's subcircuit line keeps LVS clean, because the ports match by name, while every instance then wires the trim bits in reverse.
