@@ -17,7 +17,7 @@ Pump
 
 .. image:: layout_jelra_cp.png
 
-From south to north the current-steered pump has the two bias resistors, the sink array, the down drive row, the up drive row, the two tiers of the up array and the dump buffer. Each row has a met1 track for each of its nets over the diffusion. The nets that leave a row run on met2 spines in two buses. The supplies, the biases and the steered nodes (``out``, ``dump``, ``upc``, ``dnc``) run along the east edge, the static controls (``hold``, ``holdb``, ``trim0`` to ``trim2`` and the leg gates ``gate0`` to ``gate2``) along the west edge. ``up`` and ``dn`` come up from the south edge on their own met2 lines, just west of the drive rows.
+From south to north the current-steered pump has the two bias resistors, the sink array, the down drive row, the up drive row, the two tiers of the up array and the dump buffer. Each row has a met1 track for each of its nets over the diffusion. The nets that leave a row run on met2 spines in two buses. The supplies, the biases and the steered nodes (``out``, ``dump``, ``upc``, ``dnc``) run along the east edge, the static controls (``hold``, ``holdb``, ``trim0`` to ``trim2`` and the leg gates ``gate0`` to ``gate2``) along the west edge. ``up`` and ``dn`` come up from the south edge on their own met2 lines into their own drive rows. Each rises at its first contact in its row, or beside the south band of plates where that contact lies under a plate, because the plate's met3 over the line would couple it to a rail. ``up`` therefore runs in the 1.2 µm gap between ``xcbn`` and ``xcbnc``.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -29,15 +29,15 @@ From south to north the current-steered pump has the two bias resistors, the sin
    * - ``hold``, ``trim0``, ``trim1``, ``trim2``
      - south edge, west bus
    * - ``up``, ``dn``
-     - south edge, at x = 69.8 µm (``up``) and 70.6 µm (``dn``)
+     - south edge, at x = 42.4 µm (``up``) and 67.3 µm (``dn``)
 
-Each drive row holds one chain, from its input at the west end to its steering pair and its device of the hold switch at the east end, next to the east bus. The up row has four groups by stage: the NMOS devices of the t_inv NAND, the inverter and the pass gate, then their PMOS devices, then the NMOS devices of the two output stages, and last their PMOS devices with the PMOS pair. ``upb`` then stays within the first two groups instead of running over the second stage, and ``upt`` is shorter as well. The down row has the same stages of the NMOS pair in one PMOS and one NMOS group, with the hold and trim inverters, the trim gates and their grounding switches at its west end. Every device is one column, oriented so that each switching net has one track, except ``upt`` and ``dnt``, which join two tracks with a short met2 jumper where the two tracks overlap. Within a region the switching nets take the tracks nearest to the contacts (``upb`` first), the quiet nets come next and the steered nodes lie furthest away, and each li strip runs only from its contact to its track. The two devices of each pair stand side by side in one orientation.
+Each drive row holds one chain, from its input at the west end to its steering pair and its device of the hold switch at the east end, next to the east bus. Each row has four groups by stage, an NMOS and a PMOS group for the first stage (in the up row the t_inv NAND, the inverter and the pass gate) and then the same for the second stage. At each stage the group of the pair's own type comes second, so the pair stands at the east end of its row. ``upb`` then stays within the first two groups instead of running over the second stage, and ``dn`` stays within the first two groups of the down row. The hold and trim inverters, the trim gates and their grounding switches stand at the west end of the down row. Every device is one column, oriented so that each switching net has one track, except ``upt`` and ``dnt``, which join two tracks with a short met2 jumper. A device whose gate is driven from the west takes its gate contact on its west side (the second stage and the pair of the up row, the NMOS second stage and the pair of the down row, and ``xgupp0`` and ``xuaip``), so that the drive track ends at the device instead of crossing it. This saves about 17 µm of track on each of ``upout`` and ``updump``, whose pair devices are 16 µm wide. Within a region the switching nets take the tracks nearest to the contacts (``upb`` first), the quiet nets come next and the steered nodes lie furthest away, and each li strip runs only from its contact to its track. The two devices of each pair stand side by side in one orientation.
 
 The sink array is a matching problem first. Its 55 columns each stack a mirror unit under its cascode, all of one orientation, in the order
 
 ``DCCCRCCC2CCRCC1CCRCC2CCCRCC0CCRCCC2CCRCC1CCRCC2CCCRCCCD``
 
-where ``D`` is a dummy tied to vss, ``C`` a unit of the sink, ``R`` a unit of the sink reference and ``0``, ``1``, ``2`` the units of the trim legs. The sink has 38 units, the reference 8 and leg 0 one, so the order is mirrored about the middle column, which holds the leg 0 unit. The sink, the reference and every leg then have their centroid exactly on that axis, and the reference units stand 6 or 7 columns apart over the whole array. Every unit of a trim leg has the same contacts and gate stub and differs from the others only in its place along the leg's track. The sink units are 1.225 µm wide and the reference units 1.21 µm, so the unit count and the width ratio set Idn/Iup. The 1.29 µm leg units are the widest and set the pitch of 2.19 µm, and every unit is centred in its column.
+where ``D`` is a dummy tied to vss, ``C`` a unit of the sink, ``R`` a unit of the sink reference and ``0``, ``1``, ``2`` the units of the trim legs. The sink has 38 units, the reference 8 and leg 0 one, so the order is mirrored about the middle column, which holds the leg 0 unit. The sink, the reference and every leg then have their centroid exactly on that axis, and the reference units stand 6 or 7 columns apart over the whole array. Every unit of a trim leg has the same contacts and gate stub and differs from the others only in its place along the leg's track. The sink units are 1.255 µm wide and the reference units 1.21 µm, so the unit count and the width ratio set Idn/Iup. The 1.32 µm leg units are the widest and set the pitch of 2.22 µm, and every unit is centred in its column.
 
 The up array has two tiers of 18 and 17 columns, ``DCCCCRMMRCCCCDOOOO`` and ``DCCCCMRRMCCCCDOOO``. ``C``, ``R`` and ``M`` are a source unit under its cascode for the up source, the up reference and the feed of the sink reference, and the second tier swaps ``R`` and ``M`` so that both groups are cross-coupled. Each ``O`` column, east of the dummies, holds two of the fourteen units of the buffer's pull-up ``xbos``.
 
@@ -80,7 +80,7 @@ The plates stand in a south and a north band. Each top plate reaches its spine o
 Sizes and checks
 ----------------
 
-The figures below come from the whole ``signoff run signoff/jelra_pump.toml -j 2`` of commit 8819f13, which ended SIGNOFF PASS, and from the extracted netlists that it writes (capacitance only).
+The figures below come from the whole ``signoff run signoff/jelra_pump.toml -j 2`` of commit 2f3d70e and from the extracted netlists that it writes (capacitance only). DRC, LVS, extraction and both planted faults passed in that run, and it ended SIGNOFF FAIL on the row ``pump_trim_reach`` alone, because the ratio has not been retuned for the drawn t_inv (see below).
 
 .. list-table:: Drawn cells
    :header-rows: 1
@@ -100,11 +100,11 @@ The figures below come from the whole ``signoff run signoff/jelra_pump.toml -j 2
    * - ``jelra_cp``
      - 142.0 × 104.5 µm
      - 14,841 µm²
-     - 1949 fF
+     - 2095 fF
      - no violation (KLayout deck and Magic)
      - 87 devices and 11 ports match
 
-Most of the wiring capacitance lies on the supplies and the plates (762 fF between vdd and vss in the pump). On signal nets the extracted capacitance is:
+Most of the wiring capacitance lies on the supplies and the plates (888 fF between vdd and vss in the pump). On signal nets the extracted capacitance is:
 
 .. list-table:: Extracted capacitance of signal nets (fF)
    :header-rows: 1
@@ -113,34 +113,34 @@ Most of the wiring capacitance lies on the supplies and the plates (762 fF betwe
      - Capacitance
      - Schematic estimate before drawing
    * - ``out`` (pump output, vctrl)
-     - 41.0
+     - 42.9
      - none
    * - ``dump`` (most of it the bottom plate of ``xcc``)
-     - 129.5
+     - 132.6
      - none
    * - ``upc``, ``dnc`` (common nodes of the pairs)
-     - 61.7, 31.5
+     - 66.1, 31.8
      - none
    * - ``up`` at the pump, ``dn`` at the pump
-     - 9.9, 10.7
+     - 11.0, 6.2
      - none
    * - ``upb`` (t_inv NAND output)
-     - 2.6
+     - 4.4
      - none
    * - ``upa``, ``upt``, ``dna``, ``dnt`` (first stages)
-     - 4.7, 4.0, 5.8, 7.2
+     - 6.6, 5.6, 6.5, 7.2
      - none
    * - ``upout``, ``updump``, ``dnout``, ``dndump`` (pair gates)
-     - 5.0, 5.3, 7.6, 6.7
+     - 6.9, 6.6, 7.5, 5.5
      - none
    * - ``bx`` (buffer summing node)
      - 32.1
      - none
    * - ``pt``, ``nt`` (mirror inner nodes)
-     - 88.0, 49.1
+     - 88.0, 49.5
      - none
    * - ``vbn``, ``vbp``, ``vbnc``, ``ib``
-     - 162, 213, 191, 140
+     - 163, 213, 191, 140
      - none
    * - ``up``, ``dn`` at the detector
      - 2.5, 2.9
@@ -152,14 +152,14 @@ Most of the wiring capacitance lies on the supplies and the plates (762 fF betwe
      - 10.0 to 12.9
      - none
 
-The coupling from all switching nets of the pump together is 0.53 fF to ``out``, 0.50 fF to ``dump``, 0.12 fF to ``upc`` and 0.25 fF to ``dnc``. ``up`` and ``dn`` couple by 1.9 fF inside the pump. Antenna rules and density rules are not run.
+The coupling from all switching nets of the pump together is 0.24 fF to ``out``, 0.44 fF to ``dump``, 0.30 fF to ``upc`` and 0.26 fF to ``dnc``. ``up`` and ``dn`` rise 25 µm apart, and the extraction has no capacitor between them inside the pump. Antenna rules and density rules are not run.
 
 What extraction moved
 ---------------------
 
 The detector's internal nodes carry 5 to 13 fF of wiring, most of it coupling between neighbouring stubs and channel tracks, which is about equal to the gate loads that the schematic's sizes were chosen for. The first drawing of the detector therefore ran at about twice its schematic delay, and the inner nodes of the switched pump drawn before gained 40 to 90 fF. The detector and the switched pump were then resized for their drawn loads (``doc/pfd.rst``, ``doc/ratioed_pump.rst``).
 
-The t_inv NAND of the steered pump is small (a pull-up of 1.5 µm in the first draft, 3 µm in the third and 1.5 µm again in the fourth), so a few femtofarads on ``upb``, and on ``upt`` behind the pass gate, move t_inv and with it the ratio target. The trim bench (``signoff sim signoff/jelra.toml trim --corner tt``, t_inv taken as the NAND's delay from ``up`` to ``upb``) gave:
+The t_inv NAND of the steered pump is small (a pull-up of 1.5 µm in the first draft, 3 µm in the third, 1.5 µm in the fourth and 3 µm again in the fifth), so a few femtofarads on ``upb``, and on ``upt`` behind the pass gate, move t_inv and with it the ratio target. The trim bench (``signoff sim signoff/jelra.toml trim --corner tt``, t_inv taken as the NAND's delay from ``up`` to ``upb``) gave:
 
 .. list-table:: Trim bench ``trim`` at tt, steered pump
    :header-rows: 1
@@ -167,40 +167,51 @@ The t_inv NAND of the steered pump is small (a pull-up of 1.5 µm in the first d
    * - Figure
      - First draft, schematic
      - First draft, first drawing (61801fa)
-     - Fourth draft, schematic
      - Fourth draft, drawn (8819f13)
+     - Fifth draft, schematic
+     - Fifth draft, drawn (2f3d70e)
    * - wiring on ``upb``
      - none
      - 40.6 fF
-     - none
      - 2.6 fF
+     - none
+     - 4.4 fF
    * - t_PFD
      - 311.1 ps
      - 293.1 ps
-     - 309.6 ps
      - 306.5 ps
+     - 310.6 ps
+     - 307.1 ps
    * - t_inv
      - 39.5 ps
      - 190.3 ps
-     - 41.6 ps
      - 57.0 ps
+     - 59.5 ps
+     - 75.0 ps
    * - target 1 + 2·t_inv/t_PFD
      - 1.254
      - 2.298
-     - 1.268
      - 1.372
+     - 1.383
+     - 1.488
    * - Idn/Iup at code 4
      - 1.328
      - 1.328
      - 1.341
-     - 1.341
+     - 1.380
+     - 1.380
    * - best trim code, its error in trim steps
      - 2, +0.25
      - 7, −24.4
-     - 2, +0.17
      - 5, +0.09
+     - 4, −0.10
+     - 7, −0.12
 
-All four runs use the extracted detector, and the schematic columns come from a scratch copy of ``signoff/jelra.toml`` without the pump's layout key. The fourth draft has 38 sink units of 1.225 µm on 8 reference units of 1.21 µm, 1.29 µm leg units and a NAND of half the third draft's size. Idn/Iup does not depend on the wiring, so the row ``pump_ratio`` (code 4 within ±0.5 trim steps of the target) reads −0.91 steps on the drawn pump and +2.18 steps on the schematic. With the up row of 8819f13 redrawn in two groups, as for the third draft (``upb`` 3.6 fF, ``upt`` 5.7 fF, against 2.6 and 4.0 fF), the same bench gave t_inv = 59.6 ps and code 5 at −0.41 steps. In the whole ``jelra_pump`` run of 8819f13 the best code is 5 at +0.09 steps at tt (t_inv 57.0 ps, t_PFD 306.5 ps), 5 at +0.38 steps at ss (72.9 ps, 399.5 ps) and 6 at +0.19 steps at ff (47.0 ps, 236.0 ps).
+All runs use the extracted detector, and the schematic columns come from a scratch copy of ``signoff/jelra.toml`` without the pump's layout key. The drawn columns of the fourth and fifth drafts are the tt runs of the whole ``jelra_pump`` runs of their commits. The fourth draft had 38 sink units of 1.225 µm on 8 reference units of 1.21 µm, 1.29 µm leg units and a NAND of half the third draft's size, and its schematic gave t_inv = 41.6 ps and code 2 at +0.17 steps. The fifth draft has a 16 µm up pair, up and down drive stages two to four times as wide, the NAND of the third draft, 38 sink units of 1.255 µm and 1.32 µm leg units.
+
+On both drafts the drawn pump adds about 15 ps to t_inv at tt. For the fifth draft the trim bench of ``signoff/jelra.toml`` at tt on 2f3d70e gave t_inv = 75.0 ps on the merged pump netlist, 68.1 ps with the capacitors of ``up`` (11.0 fF) taken out of it and 64.4 ps with those of ``upb`` and ``upt`` (10.0 fF) taken out (scratch configurations). Idn/Iup does not depend on the wiring, so the row ``pump_ratio`` of ``signoff/jelra.toml`` (code 4 within ±0.5 trim steps of the target) reads −3.14 steps on the drawn pump and −0.10 steps on the schematic at tt.
+
+In the whole ``jelra_pump`` run of 2f3d70e the best code is 7, the top of the range, at every corner: −0.12 steps at tt (t_inv 75.0 ps, t_PFD 307.1 ps), +0.32 steps at ss (96.1 ps, 400.2 ps) and −1.10 steps at ff (60.7 ps, 236.0 ps). The row ``pump_trim_reach`` (±0.5 steps) therefore fails at ff, where the target of 1.514 lies above the ratio of code 7 (1.474). On the schematic the bench gave code 5 at +0.08 steps at ff (t_inv 48.1 ps, t_PFD 238.7 ps). The ratio has not been retuned for the drawn t_inv. In the whole run of 8819f13 (fourth draft) the best code was 5 at +0.09 steps at tt, 5 at +0.38 steps at ss (t_inv 72.9 ps, t_PFD 399.5 ps) and 6 at +0.19 steps at ff (47.0 ps, 236.0 ps).
 
 For the switched pump drawn before (layouts up to commit 5721735) the pump bench gave:
 
@@ -266,4 +277,4 @@ Design failures
 Planted layout fault
 --------------------
 
-``tests/faults/layout_trim_leg_via.patch`` leaves out the contact from the first unit of trim leg 2 to the leg's middle track (``lt2``), so that unit's mirror drain and cascode source are cut from the leg. ``signoff/jelra_pump.toml`` plants it with ``make -B layout`` and expects ``lvs`` to fail. In the run of 8819f13 LVS found 43 NMOS devices in the layout against 41 in the schematic (parallel ones counted as one).
+``tests/faults/layout_trim_leg_via.patch`` leaves out the contact from the first unit of trim leg 2 to the leg's middle track (``lt2``), so that unit's mirror drain and cascode source are cut from the leg. ``signoff/jelra_pump.toml`` plants it with ``make -B layout`` and expects ``lvs`` to fail. In the run of 2f3d70e LVS found 43 NMOS devices in the layout against 41 in the schematic (parallel ones counted as one).
