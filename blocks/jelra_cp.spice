@@ -68,27 +68,27 @@ xmpcas upc ib pt vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 
 
 * down sink, always on
 * the sink and its reference units are one size within a model bin, so idn/iup follows the count (38 against 8 fed
-* with iup/4) and the width ratio 1.276/1.21 sets the last percent. a leg unit is 1.342 um, 2.5 percent of idn at
+* with iup/4) and the width ratio 1.264/1.21 sets the last percent. a leg unit is 1.33 um, 2.5 percent of idn at
 * code 4. units of 1.0 and 1.16 um sat in two model bins, and the ratio drifted 2.5 percent over corners.
-xmncs nt vbn vss vss sky130_fd_pr__nfet_01v8 w=1.276 l=0.5 ad=0.37 as=0.37 pd=3.132 ps=3.132 m=38 $ 38 units, 0.9 of idn at code 4
-xmncas dnc vbnc nt vss sky130_fd_pr__nfet_01v8 w=1.276 l=0.5 ad=0.37 as=0.37 pd=3.132 ps=3.132 m=38 $ 38 units, 0.9 of idn at code 4
+xmncs nt vbn vss vss sky130_fd_pr__nfet_01v8 w=1.264 l=0.5 ad=0.3666 as=0.3666 pd=3.108 ps=3.108 m=38 $ 38 units, 0.9 of idn at code 4
+xmncas dnc vbnc nt vss sky130_fd_pr__nfet_01v8 w=1.264 l=0.5 ad=0.3666 as=0.3666 pd=3.108 ps=3.108 m=38 $ 38 units, 0.9 of idn at code 4
 
 * trim legs, each on or off with its bit and steered with the sink
 xtl0n vbnc trim0 gate0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum size
 xtl0p vbnc trimb0 gate0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, minimum size
 xmlo0 gate0 trimb0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ grounds the leg cascode when the bit is low
-xmls0 lt0 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.342 l=0.5 ad=0.3892 as=0.3892 pd=3.264 ps=3.264 $ one unit, 2.5 percent of idn
-xmlc0 dnc gate0 lt0 vss sky130_fd_pr__nfet_01v8 w=1.342 l=0.5 ad=0.3892 as=0.3892 pd=3.264 ps=3.264 $ one unit, 2.5 percent of idn
+xmls0 lt0 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.5 ad=0.3857 as=0.3857 pd=3.24 ps=3.24 $ one unit, 2.5 percent of idn
+xmlc0 dnc gate0 lt0 vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.5 ad=0.3857 as=0.3857 pd=3.24 ps=3.24 $ one unit, 2.5 percent of idn
 xtl1n vbnc trim1 gate1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum size
 xtl1p vbnc trimb1 gate1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, minimum size
 xmlo1 gate1 trimb1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ grounds the leg cascode when the bit is low
-xmls1 lt1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.342 l=0.5 ad=0.3892 as=0.3892 pd=3.264 ps=3.264 m=2 $ two units, 5 percent of idn
-xmlc1 dnc gate1 lt1 vss sky130_fd_pr__nfet_01v8 w=1.342 l=0.5 ad=0.3892 as=0.3892 pd=3.264 ps=3.264 m=2 $ two units, 5 percent of idn
+xmls1 lt1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.5 ad=0.3857 as=0.3857 pd=3.24 ps=3.24 m=2 $ two units, 5 percent of idn
+xmlc1 dnc gate1 lt1 vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.5 ad=0.3857 as=0.3857 pd=3.24 ps=3.24 m=2 $ two units, 5 percent of idn
 xtl2n vbnc trim2 gate2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum size
 xtl2p vbnc trimb2 gate2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, minimum size
 xmlo2 gate2 trimb2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ grounds the leg cascode when the bit is low
-xmls2 lt2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.342 l=0.5 ad=0.3892 as=0.3892 pd=3.264 ps=3.264 m=4 $ four units, 10 percent of idn
-xmlc2 dnc gate2 lt2 vss sky130_fd_pr__nfet_01v8 w=1.342 l=0.5 ad=0.3892 as=0.3892 pd=3.264 ps=3.264 m=4 $ four units, 10 percent of idn
+xmls2 lt2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.5 ad=0.3857 as=0.3857 pd=3.24 ps=3.24 m=4 $ four units, 10 percent of idn
+xmlc2 dnc gate2 lt2 vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.5 ad=0.3857 as=0.3857 pd=3.24 ps=3.24 m=4 $ four units, 10 percent of idn
 
 * steering pairs
 xsuo out upout upc vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ about 30 mV at 100 uA leaves the source and its cascode their headroom at 1.45 V and 1.71 V

@@ -14,9 +14,9 @@ PORTS = "vdd vss ib up dn hold vmid trim0 trim1 trim2 out".split()
 PITCH = 0.5      # met1 track pitch inside a row
 GAP = 0.9        # diffusion gap between columns, room for the gate contact
 BUS = 0.6        # met2 spine pitch in the buses
-SINK = 1.276     # sink unit width
+SINK = 1.264     # sink unit width
 REFERENCE = 1.21 # sink reference and buffer tail unit width
-LEG = 1.342      # trim leg unit width, the widest, so it sets the sink array's pitch
+LEG = 1.33       # trim leg unit width, the widest, so it sets the sink array's pitch
 SOURCE = 0.29    # diffusion beyond a gate: contact and its enclosures
 
 # inside a region the switching nets take the tracks nearest to the contacts, the up gate's output first,
