@@ -236,7 +236,7 @@ def test_plan_of_a_code():
 def test_balance_script_moves_the_reference_by_the_excess_over_the_gain():
     scheduled = Plan(30e-12)
     script = balance_script(scheduled, -0.28e-15, 0.115e-3, 1.8)
-    assert script.count("meas tran charge") == spur.BALANCE_STEPS + 1
+    assert script.count("find v(counted)") == 2 * (spur.BALANCE_STEPS + 1)
     assert "let excess0 = charge0 / 2 - -2.800000e-16" in script
     assert "let delay0 = 3.000000e-11" in script
     assert "let move = -excess0 / gain" in script
@@ -250,7 +250,9 @@ def test_balance_script_moves_the_reference_by_the_excess_over_the_gain():
     moved = script.index("alter @vref[pulse]", first)
     assert script.index(f"stop when time > {scheduled.move(0):.6e}", first) < moved
     window = scheduled.charge_window(1)
-    assert script.index(f"meas tran charge1 integ i(vsense) from={window[0]:.6e} to={window[1]:.6e}") > moved
+    assert script.index(f"meas tran counted_from1 find v(counted) at={window[0]:.6e}") > moved
+    assert script.index(f"meas tran counted_to1 find v(counted) at={window[1]:.6e}") > moved
+    assert "let charge1 = (counted_to1 - counted_from1) * 1e-12" in script
 
     # the aim before the last step, the bound less the slack on it
     assert script.count(f"le {spur.BALANCE_AIM:.3e}") == spur.BALANCE_STEPS
@@ -843,3 +845,10 @@ def test_garbled_width_fails():
     assert "w=wide" in text
     with pytest.raises(ValueError):
         spur_matched.narrowed(text, 0.8)
+
+
+def test_window_charge_counts_the_capacitor_in_femtocoulombs_per_millivolt():
+    lines = spur.window_charge(2, 1e-9, 3e-9)
+    assert lines[0] == "meas tran counted_from2 find v(counted) at=1.000000e-09"
+    assert lines[1] == "meas tran counted_to2 find v(counted) at=3.000000e-09"
+    assert lines[2] == "let charge2 = (counted_to2 - counted_from2) * 1e-12"

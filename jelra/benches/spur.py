@@ -40,6 +40,8 @@ BALANCE_CHARGE_BOUND = 0.25e-15
 DECK_CHARGE_SLACK = 0.14e-15
 BALANCE_AIM = 0.1e-15
 ECHO_TOLERANCE = 1e-5
+# the deck counts the charge through vsense on a capacitor, 1 mV a femtocoulomb
+COUNTER_FARAD = 1e-12
 
 # open loop at the balance
 # the filter's inner mode, started by the release, decays by about a quarter a cycle; at ff 4 free cycles left
@@ -257,6 +259,15 @@ def accepted(plan_, index, target):
             f"let finish_at = {plan_.stop(index):.6e}", "end"]
 
 
+def window_charge(index, start, stop):
+    """Control lines that set charge{index}, the charge through vsense between two times, from the counting
+    capacitor's voltage. meas integ of i(vsense) read the steered pump's cycles 0.3 fC off the trapezoid of the
+    written record, while the capacitor integrates on the simulator's own time points."""
+    return [f"meas tran counted_from{index} find v(counted) at={start:.6e}",
+            f"meas tran counted_to{index} find v(counted) at={stop:.6e}",
+            f"let charge{index} = (counted_to{index} - counted_from{index}) * {COUNTER_FARAD:.0e}"]
+
+
 def balance_script(plan_, target, gain, vdd):
     """Control lines of the balance search. The settling point's excess charge over target is read, and the
     reference is moved by the excess over the charge gain (the secant of the last two points from the second move
@@ -266,7 +277,7 @@ def balance_script(plan_, target, gain, vdd):
     window = plan_.charge_window(0)
     lines = [f"stop when time > {window[1]:.6e}",
              f"tran 1p {plan_.stop(plan_.steps):.6e} 0 {pump.MAX_STEP:.3e}",
-             f"meas tran charge0 integ i(vsense) from={window[0]:.6e} to={window[1]:.6e}",
+             *window_charge(0, *window),
              f"let excess0 = charge0 / 2 - {target:.6e}",
              f"let delay0 = {plan_.delay:.6e}", "let found = 0"]
     lines += accepted(plan_, 0, target)
@@ -288,7 +299,7 @@ def balance_script(plan_, target, gain, vdd):
                   "delete all", f"stop when time > {plan_.move(index - 1):.6e}", "resume",
                   f"alter @vref[pulse] = [ 0 {vdd} $&start {edge:.3e} {edge:.3e} {width:.6e} {PERIOD:.6e} ]",
                   "delete all", f"stop when time > {stop:.6e}", "resume",
-                  f"meas tran charge{index} integ i(vsense) from={start:.6e} to={stop:.6e}",
+                  *window_charge(index, start, stop),
                   f"let excess{index} = charge{index} / 2 - {target:.6e}"]
         lines += accepted(plan_, index, target) + ["end"]
     lines += ["echo balance_found $&found", "if found eq 1",
@@ -316,6 +327,7 @@ def code_deck(corner, shape, code, tuning, load, delay, gain):
         "xrefo refo 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4\n",
         "xwide wide 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3\n",
         "vsense out vctrl 0\n",
+        f"fcount 0 counted vsense 1\nccount counted 0 {COUNTER_FARAD:.0e}\nrcount counted 0 1e9\n",
         "xlpf vctrl 0 jelra_lpf\n",
         f"ctune vctrl 0 {tuning.ctune:.5e}\n",
         f"iload vctrl 0 {load:.5e}\n",
@@ -323,9 +335,9 @@ def code_deck(corner, shape, code, tuning, load, delay, gain):
         "shold vctrl held release 0 heldswitch\n",
         f".model heldswitch sw vt={vdd / 2:.3f} vh=0 ron={SWITCH_OHM:g} roff=1e12\n",
         f"vrelease release 0 dc {vdd}\n",
-        f".ic v(vctrl)={tuning.vtune:.5f} v(xlpf.nz)={tuning.vtune:.5f} {spice.detector_idle(vdd)}\n",
+        f".ic v(vctrl)={tuning.vtune:.5f} v(xlpf.nz)={tuning.vtune:.5f} v(counted)=0 {spice.detector_idle(vdd)}\n",
         ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n",
-        f"save {' '.join(CODE_NAMES[1:])}\n",
+        f"save {' '.join(CODE_NAMES[1:])} v(counted)\n",
         balance_script(plan_, load * PERIOD, gain, vdd), ".endc\n"])
 
 
