@@ -5,7 +5,7 @@ import pytest
 
 from jelra import spice
 from jelra.characterise.pump import (LOCK_DELAYS, LOCK_STEP, PERIOD, REFERENCE_LAG, START, WIDER_STEP, charge,
-                                     charge_gain, cycle_charges, edge_times, edges, feedback_pulse, feedback_source, finer_delays,
+                                     cycle_charges, edge_times, local_gain, edges, feedback_pulse, feedback_source, finer_delays,
                                      inverter_delay, millivolts, overlap, periodic, pss_step, pulse, pulse_width,
                                      ratio_error_steps, ratio_target, best_trim, realised_delays, schedule,
                                      settling_residual, simplify, source_resistance, spread_pct, static_deck, SWEEP_RAMP,
@@ -238,25 +238,32 @@ def test_pss_step_needs_two_finite_cycles():
         pss_step([1e-15, np.nan])
 
 
-def test_charge_gain_takes_the_segment_of_the_crossing():
-    delays = [-40e-12, 0.0, 40e-12]
-    charges = [-126e-6 * 40e-12 - 0.5e-15, -0.5e-15, 100e-6 * 40e-12 - 0.5e-15]
-    assert charge_gain(delays, charges, 5e-12) == pytest.approx(100e-6, rel=1e-9)
-    assert charge_gain(delays, charges, -5e-12) == pytest.approx(126e-6, rel=1e-9)
-    assert charge_gain(delays, charges, 40e-12) == pytest.approx(100e-6, rel=1e-9)
+def test_local_gain_fits_the_runs_near_the_balance():
+    delays = np.arange(-60e-12, 61e-12, 15e-12)
+    charges = 100e-6 * delays - 0.5e-15
+    assert local_gain(delays, charges, 5e-12) == pytest.approx(100e-6, rel=1e-9)
+    # a steeper slope far from the balance stays out of the fit
+    steep = np.where(delays < -40e-12, 126e-6 * delays, charges)
+    assert local_gain(delays, steep, 5e-12) == pytest.approx(100e-6, rel=1e-9)
 
 
-def test_charge_gain_keeps_a_falling_sign():
-    assert charge_gain([0.0, 10e-12], [1e-15, 0.0], 5e-12) == pytest.approx(-100e-6, rel=1e-9)
+def test_local_gain_averages_out_the_scatter_of_single_cycles():
+    delays = np.arange(-30e-12, 31e-12, 15e-12)
+    scatter = np.array([0.03, -0.03, 0.03, -0.03, 0.03]) * 1e-15
+    fitted = local_gain(delays, 100e-6 * delays + scatter, 0.0)
+    assert fitted == pytest.approx(100e-6, rel=0.01)
+    assert local_gain(delays, -100e-6 * delays, 0.0) == pytest.approx(-100e-6, rel=1e-9)
 
 
-def test_charge_gain_rejects_bad_input():
+def test_local_gain_rejects_bad_input():
     with pytest.raises(ValueError):
-        charge_gain([0.0, 10e-12], [0.0, 1e-15], 20e-12)
+        local_gain([0.0, 15e-12, 30e-12], [0.0, 1e-15, 2e-15], 100e-12)
     with pytest.raises(ValueError):
-        charge_gain([10e-12, 0.0], [0.0, 1e-15], 5e-12)
+        local_gain([0.0, 15e-12], [0.0, 1e-15], 5e-12)
     with pytest.raises(ValueError):
-        charge_gain([0.0, 10e-12], [0.0, np.nan], 5e-12)
+        local_gain([0.0, 15e-12, 30e-12], [0.0, np.nan, 2e-15], 15e-12)
+    with pytest.raises(ValueError):
+        local_gain([0.0, 15e-12, 30e-12], [0.0, 1e-15, 2e-15], np.nan)
 
 
 def test_source_resistance_of_a_divider():

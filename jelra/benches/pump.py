@@ -8,9 +8,9 @@ import numpy as np
 from jelra import spice
 from jelra.characterise.pump import (DUMP_NODES, DUMP_POINT_CYCLES, DUMP_SETTLE, DUMP_SETTLE_CYCLES, DUMP_VCTRLS,
                                      HOLD_CYCLES, LOCK_DELAYS, LOCK_POINT_CYCLES, LOCK_SETTLE_CYCLES, LOCK_STEP, NAMES,
-                                     NOMINAL_CODE, PERIOD, PSS_BOUND, REPORTED_CYCLES, VMID, best_trim, charge_gain,
+                                     NOMINAL_CODE, PERIOD, PSS_BOUND, REPORTED_CYCLES, VMID, best_trim,
                                      charge_gain_error_pct, cycle_charges, edge_times, feedback_shape, finer_delays,
-                                     hold_deck, millivolts, missing_nodes, periodic, pulse_width, ratio_error_steps,
+                                     hold_deck, local_gain, millivolts, missing_nodes, periodic, pulse_width, ratio_error_steps,
                                      ratio_target, settling_residual, spread_pct, static, switching, wider_delays,
                                      worst, zero_crossing)
 
@@ -37,7 +37,7 @@ def main():
         hold_leak = cycle_charges(held["time"], held["i(vout)"], HOLD_CYCLES, 1)[0] / PERIOD
 
         # lags beyond the lock delays where the charge keeps one sign over them, then LOCK_STEP apart inside the
-        # segment that brackets its zero, so the gain is read on a short segment at every balance
+        # segment that brackets its zero, so the gain is fitted over close lags at every balance
         scheduled = np.array(LOCK_DELAYS)
         lags = result["lag"]
         charges = result["charge"][NOMINAL_CODE]
@@ -57,7 +57,7 @@ def main():
             print(f"note: the lock delays did not bracket the charge's zero {LOCK_STEP * 1e12:.0f} ps apart; "
                   f"{len(added)} lags from {added[0] * 1e12:.1f} to {added[-1] * 1e12:.1f} ps were added")
         offset = zero_crossing(lags, charges)
-        gain = charge_gain(lags, charges, offset)
+        gain = local_gain(lags, charges, offset)
         gain_error = charge_gain_error_pct(gain, currents["iup"])
         history = result["settle"][NOMINAL_CODE]
         aligned = result["skew"]

@@ -52,6 +52,8 @@ VCTRLS = (0.5, 0.9, 1.3)
 # change of the down mirror 55, 71 and 85 ps, which the lags from 30 to 165 ps cover 15 ps apart
 LOCK_DELAYS = (30e-12, 45e-12, 60e-12, 75e-12, 90e-12, 105e-12, 120e-12, 135e-12, 150e-12, 165e-12)
 LOCK_STEP = 15e-12
+# the charge gain is fitted over the lags this close to the balance
+GAIN_SPAN = 30e-12
 LOCK_POINT_CYCLES = 3
 # where the charge keeps one sign over the lock delays, the lag is stepped beyond them on the side of the crossing
 WIDER_STEP = 50e-12
@@ -323,20 +325,19 @@ def finer_delays(delays, charges, step=LOCK_STEP):
     return [float(low + (high - low) * k / count) for k in range(1, count)]
 
 
-def charge_gain(delays, charges, at):
-    """Slope of the net charge against feedback delay on the segment that holds a given delay."""
-    delays = np.asarray(delays, dtype=float)
-    charges = np.asarray(charges, dtype=float)
-    if delays.ndim != 1 or delays.shape != charges.shape or delays.size < 2:
-        raise ValueError("delays and charges must be one-dimensional, of equal length, two or more")
-    if not (np.all(np.isfinite(delays)) and np.all(np.isfinite(charges)) and np.isfinite(at)):
-        raise ValueError("a delay or a charge is not finite")
-    if np.any(np.diff(delays) <= 0):
-        raise ValueError("delays must increase")
-    if not delays[0] <= at <= delays[-1]:
-        raise ValueError(f"{at:.3e} s is outside the delays run")
-    k = min(int(np.searchsorted(delays, at, side="right")) - 1, delays.size - 2)
-    return float((charges[k + 1] - charges[k]) / (delays[k + 1] - delays[k]))
+def local_gain(delays, charges, at, span=GAIN_SPAN):
+    """Least-squares slope of the net charge against delay over the runs within span of a given delay, three or
+    more. A single segment 15 ps long carries the cycles' scatter of a few hundredths of a femtocoulomb, about 5 %
+    of the slope."""
+    delays, charges = delays_and_charges(delays, charges)
+    if not (np.isfinite(at) and span > 0):
+        raise ValueError("the delay and the span must be finite, the span positive")
+    near = np.abs(delays - at) <= span
+    if np.count_nonzero(near) < 3:
+        raise ValueError(f"fewer than three runs lie within {span * 1e12:.0f} ps of {at * 1e12:.1f} ps")
+    if np.ptp(delays[near]) == 0:
+        raise ValueError("the runs near the balance share one delay")
+    return float(np.polyfit(delays[near], charges[near], 1)[0])
 
 
 def charge_gain_error_pct(gain, iup):
