@@ -939,7 +939,10 @@ def characterise(corner, folder, delays=DELAYS, vctrls=VCTRLS, codes=(NOMINAL_CO
             grid[int(np.flatnonzero(vctrls == vctrl)[0]), int(np.flatnonzero(delays == delay)[0])] = value
         table[code] = grid
     row = int(np.argmin(np.abs(vctrls - VMID)))
-    offset = zero_crossing(delays + skew, table[NOMINAL_CODE][row])
+    # delays that the charge does not cross zero over leave the offset open; the callers run wider ones
+    charges = table[NOMINAL_CODE][row]
+    crosses = np.count_nonzero(np.sign(charges[:-1]) != np.sign(charges[1:])) == 1
+    offset = zero_crossing(delays + skew, charges) if crosses else float("nan")
     return PumpFit(t_pfd=result["t_pfd"], t_inv=result["t_gate"], iup=currents["iup"],
                    idn={code: currents[f"idn_code{code}"] for code in codes}, delays=delays + skew, vctrls=vctrls,
                    charge=table, offset=offset, vmid_ohm=currents["vmid_ohm"],
@@ -948,5 +951,8 @@ def characterise(corner, folder, delays=DELAYS, vctrls=VCTRLS, codes=(NOMINAL_CO
 
 def static_offset(corner, folder):
     """Feedback lag in seconds at which the pump's net charge per cycle is zero in periodic steady state."""
-    return characterise(corner, folder, delays=LOCK_DELAYS, vctrls=(VMID,), codes=(NOMINAL_CODE,),
-                        each=LOCK_POINT_CYCLES).offset
+    offset = characterise(corner, folder, delays=LOCK_DELAYS, vctrls=(VMID,), codes=(NOMINAL_CODE,),
+                          each=LOCK_POINT_CYCLES).offset
+    if not np.isfinite(offset):
+        raise ValueError("the net charge does not cross zero over the lock delays")
+    return offset
