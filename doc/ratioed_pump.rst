@@ -26,10 +26,10 @@ where t_inv is the lag of the up current behind the down current for the same lo
      - detector UP, active high
    * - ``dn``
      - input
-     - detector DN, active high, drives the sink switches directly
+     - detector DN, active high, drives the down pair's stages directly
    * - ``hold``
      - input
-     - high connects ``out`` to ``vmid`` and turns both switches off
+     - high connects ``out`` to ``vmid`` and steers both currents to ``dump``
    * - ``vmid``
      - input
      - mid-supply voltage from ``jelra_bias``
@@ -43,23 +43,27 @@ where t_inv is the lag of the up current behind the down current for the same lo
 Circuit
 -------
 
-The 25 µA from ``ib`` flows through a self-biased cascode PMOS reference (``xmpref`` under ``xmpcr``). A res_high_po resistor between the two gates (``xrp``) sets the cascode gate about 0.2 V below the source gate, which holds the source device just in saturation. A second copy of the reference feeds 25 µA into the NMOS reference (``xmnref`` under ``xmncr``), built the same way with ``xrn``. Each reference carries replicas of the switches that sit in series with the output devices, so the reference and the output devices see the same source voltage.
+The pump is current-steered. Its up source and down sink conduct all the time, and each current is switched between ``out`` and an internal node ``dump`` by a pair of devices (``xsuo`` and ``xsud`` for the up current, ``xsdo`` and ``xsdd`` for the down current). A buffer holds ``dump`` at the voltage of ``out``, so the mirrors' drains stay where they are whichever way a current flows, and no charge stored on the mirrors reaches ``out`` between pulses. ``dump`` carries 3.5 pF of MIM (``xcdump``, 3.1 pF at the low cap corner), because the pair's common node takes the sag of ``dump`` into ``out`` at each switch-in.
 
-The up source is a cascoded PMOS mirror at four times the reference (100 µA), switched at its source by ``xmpsw``. The down sink is a cascoded NMOS mirror switched at its source by ``xmnsw`` and, in series, by the hold switch ``xmnhold``. Switching at the source keeps the switch edges away from ``out`` behind the cascode. The UP gate ``xgup`` is a NAND of ``up`` and the inverted ``hold``, so when hold is low it is the one inversion on the up side, and its output ``upb`` drives the PMOS switch. DN drives the NMOS switch gates directly.
+The 25 µA from ``ib`` flows through a self-biased cascode PMOS reference (``xmpref`` under ``xmpcr``). A res_high_po resistor between the two gates (``xrp``) sets the cascode gate about 0.2 V below the source gate, which holds the source device just in saturation. A second copy of the reference feeds 25 µA into the NMOS reference (``xmnref`` under ``xmncr``), built the same way with ``xrn``. The up source is a cascoded PMOS mirror of 16 units at four times the reference (100 µA) with its drains on ``upc``. The down sink is a cascoded NMOS mirror of 38 units with the trim legs, all with their drains on ``dnc``.
+
+Each pair is driven by two paths of two stages, one an inverter and a gate, the other an always-on pass gate and a gate, so that its two gates move together and the current moves when the logic edge does. The up paths follow ``xgup``, a NAND of ``up`` and the inverted ``hold``, which is the one inversion of the up side and whose delay is the t_inv of the letter. The down paths take ``dn`` directly and end in a NOR and a NAND with ``hold``, so that hold steers the sink to ``dump``. The down paths' first stages are half the size of the up paths', because the PMOS pair moves its current later than the NMOS pair, and that lag would otherwise add to t_inv.
+
+The dump buffer is a two-stage amplifier with the input pair and its mirror on ``dump`` and ``out``. Its input stage has an lvt NMOS pair and an lvt PMOS pair, so that at ss, −40 °C and 1.71 V one of them conducts at every vctrl from 0.35 to 1.45 V. The PMOS pair feeds the summing node ``bx`` through an NMOS mirror, and the NMOS pair through PMOS mirrors and a turn-around, because near the top of the window its drains sit above the level that the output stage needs. The output stage is an NMOS device under 14 source units (88 µA), which covers Idn − Iup at every code, with a 2 pF Miller capacitor. V(dump) − V(out) lies within 3 to 6 mV of zero at the switch-in instants (Dump tracking below).
 
 Every mirror array is built from identical unit devices repeated with ``m``. A single device with many fingers (``nf``) does not scale linearly in the kit model, and at 4, 36 and 1 fingers the per-finger current differed by up to 20%, which would have set the ratio and the trim steps by accident.
 
 Width ratio
 -----------
 
-The sink reference holds 8 units of 1 µm by 0.5 µm. The output sink holds 36 units of 1.05 µm by 0.5 µm, and the trim legs hold 1, 2 and 4 more units of the same size. At code 4 (main array and the 4-unit leg) the output carries 40 units, so the geometric ratio is Idn/Iup = 40 × 1.05 / (8 × 4) = 1.3125. The unit width was chosen from the pump bench so that the measured ratio at ``out`` = 0.9 V at tt equals the target computed from the measured t_inv and t_PFD of the drawn detector and pump (see Drawn pump). Every sink unit has its own switch unit and hold unit (0.5 µm by 0.15 µm), so the drop across the switches, and with it the step size, does not change with the code.
+The sink reference holds 8 units of 1.21 µm by 0.5 µm, fed with Iup/4. The output sink holds 38 units of 1.264 µm by 0.5 µm, and the trim legs hold 1, 2 and 4 units of 1.33 µm. At code 4 (main array and the 4-unit leg) the geometric ratio is Idn/Iup = (38 × 1.264 + 4 × 1.33) / (8 × 1.21 × 4) = 1.378. The sink and its reference units lie in one bin of the kit's model, so the ratio follows the count and drifts by under 0.6 % over corners. Units of 1.0 µm against 1.16 µm, as a draft had them, sat in two bins, and the ratio then moved by 2.5 % between tt and ff. The sink unit was chosen so that the ratio at ``out`` = 0.9 V at tt lies within half a trim step of the target from the measured t_inv and t_PFD of the drawn detector and pump, and so that the moment's balance lies inside codes 1 to 6 at every corner (Reference spur).
 
 Trim
 ----
 
 The legs add 1, 2 and 4 units, each 2.5% of Idn at code 4. A leg is switched by its cascode gate, which a transmission gate connects to ``vbnc`` when the bit is high and an NMOS grounds when the bit is low. The gate lines are static, so the switching of the legs adds nothing to the charge of a pulse.
 
-.. list-table:: Ratio against trim code (bench ``pump``, tt, detector and pump extracted)
+.. list-table:: Ratio against trim code (bench ``trim`` of ``signoff/jelra.toml``, tt, ideal bias, detector and pump extracted)
    :header-rows: 1
 
    * - Code
@@ -72,23 +76,14 @@ The legs add 1, 2 and 4 units, each 2.5% of Idn at code 4. A leg is switched by 
      - 6
      - 7
    * - Idn/Iup
-     - 1.2025
-     - 1.2359
-     - 1.2693
-     - 1.3027
-     - 1.3362
-     - 1.3696
-     - 1.4030
-     - 1.4364
-   * - Change from code 4
-     - −10.0%
-     - −7.5%
-     - −5.0%
-     - −2.5%
-     - 0
-     - +2.5%
-     - +5.0%
-     - +7.5%
+     - 1.2531
+     - 1.2881
+     - 1.3230
+     - 1.3580
+     - 1.3929
+     - 1.4278
+     - 1.4628
+     - 1.4977
 
 Measurement
 -----------
@@ -102,7 +97,7 @@ Each lag is placed on the 50% crossings at the two detector pins and is read bac
 * Iup and Idn come from operating points with ``up`` or ``dn`` held high, at each trim code.
 * The net charge of a cycle is the charge into ``out`` over one reference period centred on the reference edge. It is positive when it raises vctrl.
 * The static offset is the feedback lag at which the net charge in periodic steady state is zero, interpolated between the two lags that bracket it. It is positive when ``fb`` lags ``ref``. The bench runs lags from 30 to 165 ps in 15 ps steps. Where the charge keeps one sign over them, a second periodic run steps the lag 50 to 300 ps beyond them on the side where the charge must cross zero (``wider_delays``), and the bench fails if it still finds no crossing. Where the two lags that bracket the zero lie more than 15 ps apart, after the wider run too, a further run fills that segment at 15 ps or less (``finer_delays``), so the charge gain is read on a short segment.
-* The charge gain is the slope of the net charge against lag on that bracketing segment.
+* The charge gain is the least-squares slope of the net charge against lag over the runs within 30 ps of the static offset, three or more. A single 15 ps segment carried about 5 % of scatter from the cycles.
 * The source resistance of ``vmid`` is the change of ``vmid`` between two operating points with ±0.5 µA pushed into it, divided by 1 µA. The hold path connects vctrl to this source.
 * The hold leakage is the mean current into ``out`` over the fourth cycle with ``hold`` high and ``fb`` 1 ns late. In that run the pump's ``vmid`` pin is fed from a source at the voltage of ``out``, so the figure is the pump's own leakage and not the error of ``vmid``.
 * The spread of each current is its largest change over ``out`` = 0.35 to 1.45 V at code 4, in percent of its value at 0.9 V.
@@ -179,7 +174,7 @@ The steered pump keeps its mirrors on and switches each current between ``out`` 
 Current-based timing
 ~~~~~~~~~~~~~~~~~~~~
 
-t_inv is taken from the currents. A run holds two copies of the pump on one detector with aligned inputs, at code 4. Copy A takes ``up`` from the detector with its ``dn`` pin low, and copy B takes ``dn`` with its ``up`` pin low, so each detector output drives one pump input as in the loop. Each copy has its own source at 0.9 V on ``out``, so the current of copy A's source is the up current alone and that of copy B's the down current alone. For each current, the half-way instant is where it crosses the mean of its off level and its static value at 0.9 V (from the bench's operating points). The off level is its mean over the 0.5 ns that end 0.1 ns before its logic edge. Each current's lag is its half-way instant less the vdd/2 crossing of its own input pin, at the start edge and at the reset edge. t_inv at an edge is the up lag less the down lag, and ``t_inv_ps`` is the mean of the two edges.
+t_inv is taken from the currents. A run holds two copies of the pump on one detector with aligned inputs, at code 4. Copy A takes ``up`` from the detector with its ``dn`` pin low, and copy B takes ``dn`` with its ``up`` pin low, so each detector output drives one pump input as in the loop. Each copy has its own source at 0.9 V on ``out``, so the current of copy A's source is the up current alone and that of copy B's the down current alone. For each current, the half-way instant is where it crosses the mean of its off level and its static value at 0.9 V (from the bench's operating points). The off level is its mean over the 0.5 ns that end 0.1 ns before its logic edge. Each current's lag is its half-way instant less the vdd/2 crossing of its own input pin, at the start edge and at the reset edge. t_inv at an edge is the time from the down current's half-way instant to the up current's, so the detector's own skew between its outputs (about 5 ps at the start edge and 20 ps at the reset edge at tt) counts in it, as it counts in the ripple's first moment. ``t_inv_ps`` is the mean of the two edges.
 
 .. list-table:: Figures of the current-based timing
    :header-rows: 1
