@@ -392,14 +392,14 @@ def _loglog(frequency, known, values):
 
 def pump_deck(corner, band, harmonics):
     """Pump output current noise with UP and DN on at vctrl 0.9 V, once with jelra_bias and once with a
-    noiseless reference, and the short-circuit noise current of jelra_lpf."""
+    noiseless reference of the same current, and the short-circuit noise current of jelra_lpf."""
     trims = {f"trim{bit}": corner.vdd * ((pump.NOMINAL_CODE >> bit) & 1) for bit in range(3)}
     low, high = band
     lines = [f"* jelra pump, bias and filter noise at {corner.name}", corner.preamble(), pump.bias_lines(corner),
              f"vup up 0 {corner.vdd}", f"vdn dn 0 {corner.vdd}", "vhold hold 0 0",
              *(f"v{name} {name} 0 {value}" for name, value in trims.items()),
              f"vout out 0 {VCTRL}", "hsense sense 0 vout 1",
-             "xcp vdd 0 ib up dn hold vmid trim0 trim1 trim2 out jelra_cp",
+             "vibsense ibpump ib 0", "xcp vdd 0 ibpump up dn hold vmid trim0 trim1 trim2 out jelra_cp",
              f"iref ibalone 0 {PUMP_REFERENCE}", f"vmidalone midalone 0 {VCTRL}",
              f"voutalone outalone 0 {VCTRL}", "hsensealone sensealone 0 voutalone 1",
              "xcpalone vdd 0 ibalone up dn hold midalone trim0 trim1 trim2 outalone jelra_cp",
@@ -412,7 +412,11 @@ def pump_deck(corner, band, harmonics):
         lines += [f"iref{name} ib{name} 0 {PUMP_REFERENCE}", f"vmid{name} mid{name} 0 {VCTRL}",
                   f"vout{name} out{name} 0 {source}",
                   f"xcp{name} vdd 0 ib{name} {up} {down} hold mid{name} trim0 trim1 trim2 out{name} jelra_cp"]
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    # the noiseless references carry the bias cell's own current at the corner, or the difference of the two
+    # runs would hold the change of the pump current with it and not the bias's noise
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "op", "let reference = i(vibsense)", "print reference",
+              *(f"alter {source} dc = $&reference" for source in ("iref", "irefbuffer", "irefon", "irefoff"))]
     for name in ("sense", "sensealone"):
         lines += [f"noise v({name}) vinput dec 10 {low / 2:.3e} {high * 2:.3e}", "setplot noise1",
                   f"wrdata {name}_band.txt onoise_spectrum", "destroy all",
