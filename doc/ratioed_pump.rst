@@ -85,6 +85,154 @@ The legs add 1, 2 and 4 units, each 2.5% of Idn at code 4. A leg is switched by 
      - 1.4628
      - 1.4977
 
+Figures of the steered pump
+---------------------------
+
+The figures below come from ``signoff sim`` of ``signoff/jelra.toml`` on the tree that was run by the whole CI run named in the README, detector and pump extracted, the other cells schematic.
+
+.. list-table:: Pump and trim benches (extracted detector and pump)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - t_PFD (trim bench)
+     - 307.1 ps
+     - 400.2 ps
+     - 236.0 ps
+   * - t_inv from the currents, start and reset edges (trim bench)
+     - 61.9 ps (36.1, 87.6)
+     - 77.8 ps (47.4, 108.2)
+     - 52.0 ps (25.2, 78.8)
+   * - NAND gate delay ``t_gate_ps``
+     - 75.0 ps
+     - 96.1 ps
+     - 60.7 ps
+   * - target 1 + 2·t_inv/t_PFD, ratio at code 4
+     - 1.403, 1.393
+     - 1.389, 1.398
+     - 1.441, 1.388
+   * - best code, its error in trim steps (rows ``pump_ratio`` at tt, ``pump_trim_reach``)
+     - 4, −0.29
+     - 4, +0.36
+     - 6, +0.29
+   * - static offset at code 4 (pump bench)
+     - 138.6 ps
+     - about 188 ps
+     - 99.0 ps
+   * - charge gain against Iup (row ``pump_charge_gain``)
+     - −0.66 %
+     - −6.0 %, unmet
+     - +1.83 %
+   * - tail charge between pulses (row ``pump_tail``)
+     - −0.091 fC
+     - −0.118 fC
+     - −0.097 fC
+   * - worst V(dump) − V(out) at a switch-in (row ``pump_dump_tracking``)
+     - −4.88 mV
+     - −6.02 mV
+     - −4.03 mV
+   * - change of Iup and Idn over 0.35 to 1.45 V
+     - 0.41 %, 0.93 %
+     - 2.59 %, 1.59 %
+     - 0.17 %, 0.68 %
+   * - hold leakage
+     - 0.20 nA
+     - 0.24 nA
+     - 0.10 nA
+   * - pump alone, idle (``cp_static_power_uw``), and detector and pump over a cycle
+     - 481 µW, 947 µW
+     - not printed here
+     - 634 µW, 1136 µW
+
+The sag of ``dump`` while one current is on ``out`` and the other still on ``dump`` is taken into ``out`` at the next switch-in, and the charge gain at tt lies within 1 % of Iup. At ss the slope falls from 0.091 to 0.080 fC/ps between lags of 30 and 165 ps, and at the ss balance, the latest of the three corners, it reads 6 % under Iup. The cause of that fall has not been traced, and the row stands in ``signoff/pending``.
+
+.. list-table:: Spur and signed first moment at every code (bench ``spur``, extracted detector and pump)
+   :header-rows: 1
+
+   * - Code
+     - tt spur (dBc)
+     - tt moment (fC·ps)
+     - ss spur (dBc)
+     - ss moment (fC·ps)
+     - ff spur (dBc)
+     - ff moment (fC·ps)
+   * - 0
+     - −81.38
+     - 754
+     - −82.10
+     - 287
+     - −81.57
+     - 939
+   * - 1
+     - −83.78
+     - 595
+     - −86.19
+     - 114
+     - −83.28
+     - 749
+   * - 2
+     - −87.26
+     - 391
+     - −93.34
+     - −82
+     - −85.55
+     - 557
+   * - 3
+     - −93.40
+     - 155
+     - −91.02
+     - −298
+     - −88.67
+     - 377
+   * - 4
+     - −109.74
+     - −39
+     - −84.34
+     - −520
+     - −94.11
+     - 201
+   * - 5
+     - −90.66
+     - −296
+     - −80.11
+     - −789
+     - −103.57
+     - 53
+   * - 6
+     - −84.99
+     - −484
+     - −77.08
+     - −1010
+     - −94.26
+     - −172
+   * - 7
+     - −81.36
+     - −700
+     - −74.71
+     - −1225
+     - −88.00
+     - −447
+   * - balance position (row ``trim_balance_inside``)
+     - 3.80
+     -
+     - 1.58
+     -
+     - 5.23
+     -
+   * - end codes above the best (row ``spur_trim_authority``)
+     - 28.4 dB
+     -
+     - 11.2 dB
+     -
+     - 15.6 dB
+     -
+
+One trim step moves the moment by 150 to 275 fC·ps, as the plan estimated (about 180 fC·ps). The moment's balance moves from code 1.6 at ss to 5.2 at ff, a spread of 3.6 codes, while the ratio's target moves 2.3 codes between the same corners. The best code's spur lies 34 to 48 dB under the −60 dBc of row ``spur_budget``, so the floor that no code moves is far below it, and the spur at the best code is set by how close a code comes to the balance.
+
+With the pump narrowed to Idn = Iup at code 4 (``make spur-matched``, outside CI, on Magic's netlist of the drawn cells) the spur reads −73.92 dBc at tt and −72.11 dBc at ss, against −109.74 dBc for the ratioed pump at code 4 at tt and −93.34 dBc at the best code at ss. The letter finds −66.7 and −62.8 dBc (ratioed and matched), 3.9 dB apart. Here the ratio buys far more, because a steered pump with matched currents leaves the whole moment of a 2·t_inv lag, while the letter's pumps keep ripple from switching and mismatch that no ratio removes.
+
 Measurement
 -----------
 
@@ -593,6 +741,8 @@ The default call (lags −100, −50, 0, 50 and 150 ps, vctrl 0.5, 0.9 and 1.3 V
 Results
 -------
 
+This section and those after it up to Design failures describe the source-switched pump that the steered pump replaced, and their figures are that pump's.
+
 All figures in this section come from ``signoff sim`` of bench ``pump`` at each corner, on the schematic (transistor netlists of ``jelra_bias``, ``jelra_pfd``, ``jelra_cp`` and ``jelra_div23``), before the cells were drawn, with the earlier NAND and 1.0152 µm sink units. The figures of the drawn cells are in Drawn pump. The target ratio and the error are computed at each corner from that corner's t_inv and t_PFD.
 
 .. list-table:: Pump bench, schematic
@@ -704,8 +854,11 @@ The letter sizes the down mirror from square-law currents with channel-length mo
 * The width ratio is not computed from equation 8. The kit devices at 0.5 µm length are far from square law at these overdrives, so the unit width was set against the simulated Idn/Iup at 0.9 V instead.
 * Both mirrors are cascoded, which removes the λ·V_DS terms of equations 5 to 7. Only the width ratio is left to set, and the currents hold within 2.2% over the tuning window at every corner, where the letter's simple mirrors would not.
 * The ratio is set in the unit width of arrays of whole devices, not in the finger count, because the kit model does not scale fingers linearly.
-* The ratio is set at typical only, and a 3-bit trim on the down mirror takes up the spread of t_inv/t_PFD over corners, which moves the target between 1.238 (ff) and 1.266 (tt).
-* The letter takes t_inv and t_PFD from a transistor simulation as fixed numbers. Here they are measured at every corner with the bias block and the mirrors in place, and the loop uses the measured static offset because the current tails above move it far from 2·t_inv.
+* The ratio is set at typical only, and a 3-bit trim on the down mirror takes up the spread of t_inv/t_PFD over corners, which moves the target between 1.389 (ss) and 1.441 (ff).
+* The letter takes t_inv and t_PFD from a transistor simulation as fixed numbers. Here they are measured at every corner with the bias block and the mirrors in place, and the loop uses the measured static offset.
+* t_inv is the lag between the half-way points of the up and down currents into ``out``, not the gate delay of the inverter. The steering pairs and their drive stages add their own lags, the PMOS pair's more than the NMOS pair's, and the detector's outputs are skewed by about 5 ps at the start and 20 ps at the reset. The lag is larger at the reset edge than at the start edge at every corner (87.6 against 36.1 ps at tt).
+* The ratio's target and the moment's balance do not coincide. The balance lies 0.2 codes under the target at tt, 2.4 codes under it at ss and 0.8 codes under it at ff, because the currents' start and reset lags differ and the currents are not rectangular. The sink is sized so that both lie inside the trim range.
+* The pump is steered, not switched at the mirrors' sources as in the letter's figure 1, so the mirrors' inner nodes keep their charge and the ripple is set by the timing of the currents alone.
 
 Hold
 ----
