@@ -229,7 +229,7 @@ The sag of ``dump`` while one current is on ``out`` and the other still on ``dum
      - 15.6 dB
      -
 
-One trim step moves the moment by 150 to 275 fC·ps, as the plan estimated (about 180 fC·ps). The moment's balance moves from code 1.6 at ss to 5.2 at ff, a spread of 3.6 codes, while the ratio's target moves 2.3 codes between the same corners. The best code's spur lies 34 to 48 dB under the −60 dBc of row ``spur_budget``, so the floor that no code moves is far below it, and the spur at the best code is set by how close a code comes to the balance.
+One trim step moves the moment by 150 to 275 fC·ps, as the plan estimated (about 180 fC·ps). The moment's balance moves from code 1.6 at ss to 5.2 at ff, a spread of 3.6 codes, while the ratio's target moves 1.8 codes between the same corners (4.3, 3.7 and 5.5 at tt, ss and ff). The best code's spur lies 34 to 48 dB under the −60 dBc of row ``spur_budget``, so the floor that no code moves is far below it, and the spur at the best code is set by how close a code comes to the balance.
 
 With the pump narrowed to Idn = Iup at code 4 (``make spur-matched``, outside CI, on Magic's netlist of the drawn cells) the spur reads −73.92 dBc at tt and −72.11 dBc at ss, against −109.74 dBc for the ratioed pump at code 4 at tt and −93.34 dBc at the best code at ss. The letter finds −66.7 and −62.8 dBc (ratioed and matched), 3.9 dB apart. Here the ratio buys far more, because a steered pump with matched currents leaves the whole moment of a 2·t_inv lag, while the letter's pumps keep ripple from switching and mismatch that no ratio removes.
 
@@ -857,7 +857,7 @@ The letter sizes the down mirror from square-law currents with channel-length mo
 * The ratio is set at typical only, and a 3-bit trim on the down mirror takes up the spread of t_inv/t_PFD over corners, which moves the target between 1.389 (ss) and 1.441 (ff).
 * The letter takes t_inv and t_PFD from a transistor simulation as fixed numbers. Here they are measured at every corner with the bias block and the mirrors in place, and the loop uses the measured static offset.
 * t_inv is the lag between the half-way points of the up and down currents into ``out``, not the gate delay of the inverter. The steering pairs and their drive stages add their own lags, the PMOS pair's more than the NMOS pair's, and the detector's outputs are skewed by about 5 ps at the start and 20 ps at the reset. The lag is larger at the reset edge than at the start edge at every corner (87.6 against 36.1 ps at tt).
-* The ratio's target and the moment's balance do not coincide. The balance lies 0.2 codes under the target at tt, 2.4 codes under it at ss and 0.8 codes under it at ff, because the currents' start and reset lags differ and the currents are not rectangular. The sink is sized so that both lie inside the trim range.
+* The ratio's target and the moment's balance do not coincide. The balance lies 0.5 codes under the target at tt, 2.2 codes under it at ss and 0.3 codes under it at ff, because the currents' start and reset lags differ and the currents are not rectangular. The sink is sized so that both lie inside the trim range.
 * The pump is steered, not switched at the mirrors' sources as in the letter's figure 1, so the mirrors' inner nodes keep their charge and the ripple is set by the timing of the currents alone.
 
 Hold
