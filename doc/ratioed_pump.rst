@@ -1752,3 +1752,27 @@ Design failures
    * - In the whole CI run of commit 0fffc39 the model bench's pump table at ss still changed by 0.150 fC a cycle after a vctrl step, over the 0.1 fC bound, and the offset at ss (+61.5 ps) lay beyond the lags of −30 to 45 ps.
      - Ten cycles a point were too few for the drawn cells at ss, whose slow settling was not traced further, and the drawn cells moved the balance point later at ss.
      - Each point of the periodic table is held for 20 cycles in place of 10, and the lags near lock run from −30 to 90 ps.
+   * - On a draft of the steered pump Idn/Iup moved by +2 % at ss and −2.5 % at ff against tt.
+     - The sink units (1.16 µm) and its reference units (1.0 µm) sat in two bins of the kit's model, whose parameters track differently over corners.
+     - The sink and its reference use units of one bin (1.264 and 1.21 µm), so the ratio follows the count, within 0.6 % over corners.
+   * - On the first drawing of the steered pump the trim bench stopped, because the currents reached half-way only 250 ps after their logic edges, near the end of the pulses.
+     - The drive stages had been sized on the schematic, and the drawn wiring (4 to 8 fF on each drive net) slowed the minimum-size first stages.
+     - The stages are sized for their drawn wiring, about four times wider in the first stages.
+   * - Iup fell 5.2 % between 0.35 and 1.45 V at ss on the draft with a 6 µm up pair (row ``pump_compliance_up``).
+     - At 1.45 V and 1.71 V the pair's device on ``out`` dropped 75 mV, and the source and its cascode lost their headroom.
+     - The up pair is 16 µm wide (about 30 mV), and Iup moves 2.6 % at ss.
+   * - The pump bench at ff stopped on a 0.121 fC change between two cycles of a lag, and the spur bench stopped on its record check at ss and ff.
+     - A 20 ps step cap let the steered pump's net charge scatter from cycle to cycle.
+     - The pump decks are capped at 10 ps (``doc/simulator_options.rst``).
+   * - The spur bench at tt stopped because the deck accepted a balance that the record read 0.305 fC off the load.
+     - ``meas integ`` of the pump current read the steered pump's cycles about 0.28 fC under the trapezoid of the written record.
+     - The deck counts the charge on a capacitor behind the pump's current sense, as the record's trapezoid does.
+   * - The pump bench's charge gain read −7.05 % at tt and +9.27 % at ss.
+     - It was the slope of one 15 ps segment, which carries the cycles' scatter of a few hundredths of a femtocoulomb.
+     - The charge gain is the least-squares slope over the lags within 30 ps of the balance (−0.66 % at tt).
+   * - The model bench at ss stopped in the noise budget with a bias share of zero.
+     - The noiseless reference of the comparison run carried 25 µA while jelra_bias gives the pump 19.7 µA at ss, so the run with the bias had less noise.
+     - The noiseless references take the bias cell's own current at the corner.
+   * - The model bench at ss stopped on a pump table whose charge kept one sign over the lock lags.
+     - The table computed its offset before the fit could run wider lags.
+     - A table whose charge keeps one sign leaves the offset open, and the fit runs wider lags (the ss balance lies near 188 ps).
