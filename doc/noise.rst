@@ -29,7 +29,9 @@ A ``.noise`` summary at 1 MHz with ``outp`` at its peak gives each device's shar
 Pump, bias and filter
 ---------------------
 
-``.noise`` of ``jelra_cp`` with UP and DN both on, hold low, trim code 4 and the output held at vctrl = 0.9 V gives the output current noise. It runs once with the reference from ``jelra_bias`` and once with a noiseless 25 µA reference, and the difference is the bias's share. The pump conducts only while UP and DN are high, so its noise is weighted by the window of duty d = t_PFD/T_ref. Slow noise passes with d², and the wideband noise at the first 40 harmonics of the reference folds down with the window's Fourier weights (d − d² in all for white noise). t_PFD is the overlap of UP and DN in a short run of ``jelra_pfd``, ``jelra_cp`` and ``jelra_bias`` with the feedback 5 ps late (306.2 ps at tt, d = 0.049). The pump's current noise becomes reference phase noise through 2π/Icp.
+``.noise`` of ``jelra_cp`` with UP and DN both on, hold low, trim code 4 and the output held at vctrl = 0.9 V gives the output current noise. It runs once with the reference from ``jelra_bias`` and once with a noiseless reference of the same current, which an operating point of the same deck reads from the bias cell, and the difference is the bias's share. The pump conducts only while UP and DN are high, so its noise is weighted by the window of duty d = t_PFD/T_ref. Slow noise passes with d², and the wideband noise at the first 40 harmonics of the reference folds down with the window's Fourier weights (d − d² in all for white noise). t_PFD is the overlap of UP and DN in a short run of ``jelra_pfd``, ``jelra_cp`` and ``jelra_bias`` with the feedback 5 ps late (306.2 ps at tt, d = 0.049). The pump's current noise becomes reference phase noise through 2π/Icp.
+
+The steered pump moves the dump buffer's noise into ``out`` at each switch-in: a pair's common node goes from the level of ``dump`` to that of ``out``, and takes the difference times its capacitance from ``out``. The same deck runs ``.noise`` of ``dump`` on a pump at the lock bias with both currents on ``dump`` and ``out`` held, and an ``.ac`` point at 1 MHz on ``out`` with both pairs steered to ``out`` and to ``dump`` gives the capacitance that the pairs add to ``out`` (106 fF at tt, 144 fF at ss and 134 fF at ff on the extracted pump). The charge of each cycle is that capacitance times the error, so its current noise at low offsets is (C·f_ref)² times the noise density of ``dump``, since the buffer's bandwidth lies well under f_ref/2. It reaches the output as the pump's own noise does, and the budget lists it as ``dump``: 0.117, 0.215 and 0.100 ps at tt, ss and ff (bench ``model``, extracted detector and pump, an estimate), against 0.331, 0.371 and 0.257 ps from the pump's current noise.
 
 R1 is the kit's ``res_high_po``, whose noise model at these conditions is thermal only. ``.noise`` of ``jelra_lpf`` with vctrl held gives the short-circuit noise current of the R1 and C1 branch at 100 MHz, 4kT/R1 (0.934 pA/√Hz at tt), and R1 times it is the resistor's noise voltage.
 
