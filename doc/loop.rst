@@ -175,8 +175,6 @@ The loop bench with the step after the drift test (commit a893eed, ``signoff sim
 
 The bench of commit 5721735, which stepped at the first edge after lock, ran at tt on the same machine before these runs, with less load beside it. Its step came 17 cycles after the release with the error 24.9 ps above the offset and still falling 0.85 ps a cycle, and ``agreement_pct`` read 12.96 %. Its ``cpu_s`` was 526 s (fit 107 s, settling run 193 s, ten-cycle runs 110 and 108 s). The settling run at tt waited 65 cycles more and took 55 s more CPU. The whole CI run of commit 16cf1e8 read 13.0, 11.7 and 11.1 % at tt, ss and ff in that form.
 
-The swing after the release comes from the pump. A copy of each corner's settling deck from the runs above, with a 0 V source in series with the pump's output, was run without the step to 0.9 µs through ``signoff sim`` on a configuration kept outside the repository. Over the first cycle after the release the pump took 49.7, 39.0 and 55.4 fC from vctrl at tt, ss and ff, and over the second 11.3, 6.9 and 7.6 fC, against 0.07 to 0.18 fC a cycle once the loop had settled. Most of the first cycle's charge (37.4, 33.2 and 24.9 fC) flowed 1 to 2.5 ns after the reference edge, after the detector's pulses. C1 fell by 1.80, 1.24 and 2.05 mV, the oscillator slowed, and the phase error rose to 27.5, 23.0 and 22.7 ps above the offset 10 or 11 cycles after the release before the loop brought it back on its slow mode. The pump is held from before the last reference edge until the release, so its first pulses after the hold carry that charge. Where it flows inside the pump was not traced.
-
 On the current-steered pump the release leaves no swing. The steered pump keeps its mirrors on and holds its currents on ``dump`` while held, so nothing stored in it reaches vctrl at the release. The drift test passes at the first edge after lock, 17 cycles after the release, at every corner.
 
 .. list-table:: Settling run and ten-cycle runs on the steered pump (bench ``loop``, ``signoff sim`` on the tree of the whole CI run named in the README, detector and pump extracted)
@@ -229,7 +227,9 @@ On the current-steered pump the release leaves no swing. The steered pump keeps 
 
 vctrl still reaches the ten-cycle runs' switch below its preset (7.9, 17.7 and 1.6 mV at tt, ss and ff), from the pump's net charge while the lead-in feeds the detector its own feedback and from the oscillator's vtune input current, both through R1. The correction is the difference of two runs whose decks are equal up to the switch, so this cancels in it.
 
-The paragraphs that follow describe the source-switched pump that the steered pump replaced. The drift test also passes where the swing turns. At ss and ff the slope of the 16 errors before an edge fell from +0.27 and +0.22 ps a cycle to +0.040 and −0.014 ps a cycle at cycles 44 and 43, where the error was still 18.9 and 17.7 ps above the offset. The step therefore came 21 and 20 cycles after the release with most of the swing still on it, and ``agreement_pct`` read 10.3 and 10.1 %. At tt the slope went from +0.157 to −0.107 ps a cycle at the turn, 0.007 ps a cycle outside the bound, and the step came only at cycle 105. The excursions of 23 to 27.5 ps lie inside the 30 ps bound. In the runs without the step the slope stays below the bound from cycle 105 at tt, 94 at ss and 110 at ff on, with the error 1.6, 2.8 and 0.8 ps from the offset there. No rule that steps there was run.
+The two paragraphs that follow describe the source-switched pump that the steered pump replaced. The swing after the release comes from the pump. A copy of each corner's settling deck from the runs above, with a 0 V source in series with the pump's output, was run without the step to 0.9 µs through ``signoff sim`` on a configuration kept outside the repository. Over the first cycle after the release the pump took 49.7, 39.0 and 55.4 fC from vctrl at tt, ss and ff, and over the second 11.3, 6.9 and 7.6 fC, against 0.07 to 0.18 fC a cycle once the loop had settled. Most of the first cycle's charge (37.4, 33.2 and 24.9 fC) flowed 1 to 2.5 ns after the reference edge, after the detector's pulses. C1 fell by 1.80, 1.24 and 2.05 mV, the oscillator slowed, and the phase error rose to 27.5, 23.0 and 22.7 ps above the offset 10 or 11 cycles after the release before the loop brought it back on its slow mode. The pump is held from before the last reference edge until the release, so its first pulses after the hold carry that charge. Where it flows inside the pump was not traced.
+
+The drift test also passes where the swing turns. At ss and ff the slope of the 16 errors before an edge fell from +0.27 and +0.22 ps a cycle to +0.040 and −0.014 ps a cycle at cycles 44 and 43, where the error was still 18.9 and 17.7 ps above the offset. The step therefore came 21 and 20 cycles after the release with most of the swing still on it, and ``agreement_pct`` read 10.3 and 10.1 %. At tt the slope went from +0.157 to −0.107 ps a cycle at the turn, 0.007 ps a cycle outside the bound, and the step came only at cycle 105. The excursions of 23 to 27.5 ps lie inside the 30 ps bound. In the runs without the step the slope stays below the bound from cycle 105 at tt, 94 at ss and 110 at ff on, with the error 1.6, 2.8 and 0.8 ps from the offset there. No rule that steps there was run.
 
 The N = 31 runs reach their switch with vctrl 8.09 and 22.47 mV below its preset at tt and ss and 0.03 mV above it at ff, averaged over the period before the switch edge. Both runs of a corner read the same, because their decks are equal up to the switch, so the offset cancels in the correction.
 
