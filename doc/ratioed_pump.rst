@@ -229,6 +229,10 @@ The sag of ``dump`` while one current is on ``out`` and the other still on ``dum
      - 15.6 dB
      -
 
+.. image:: ripple_tt.png
+
+vctrl over the last reference cycle of the spur bench's code 4 run at tt, less its mean, on the extracted source-switched pump of commit 5721735 and on the extracted steered pump. The source-switched pump dips 22 mV at each pulse and climbs back over the cycle. The steered pump leaves a doublet of a few millivolts within 0.5 ns of its pulses and nothing between them. The picture is made by ``python3 -m jelra.plot_ripple LABEL RUN LABEL RUN doc/ripple_tt.png`` from the two runs' ``code4/run0`` folders.
+
 One trim step moves the moment by 150 to 275 fC·ps, as the plan estimated (about 180 fC·ps). The moment's balance moves from code 1.6 at ss to 5.2 at ff, a spread of 3.6 codes, while the ratio's target moves 1.8 codes between the same corners (4.3, 3.7 and 5.5 at tt, ss and ff). The best code's spur lies 34 to 48 dB under the −60 dBc of row ``spur_budget``, so the floor that no code moves is far below it, and the spur at the best code is set by how close a code comes to the balance.
 
 With the pump narrowed to Idn = Iup at code 4 (``make spur-matched``, outside CI, on Magic's netlist of the drawn cells) the spur reads −73.92, −72.11 and −75.44 dBc at tt, ss and ff, against −109.74, −84.34 and −94.11 dBc for the ratioed pump at code 4 and −109.74, −93.34 and −103.57 dBc at the best code. The letter finds −66.7 and −62.8 dBc (ratioed and matched), 3.9 dB apart. Here the ratio buys far more, because a steered pump with matched currents leaves the whole moment of a 2·t_inv lag, while the letter's pumps keep ripple from switching and mismatch that no ratio removes.
