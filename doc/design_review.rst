@@ -166,7 +166,7 @@ The drawn detector and pump and the loop around them were read with the pump and
      - A plain complementary follower for the dump node has no working input pair around vmid at ss, −40 °C and 1.71 V, so V(dump) − V(out) reaches hundreds of mV and lock is never declared.
      - high
      - Input devices that cover the tuning window (lvt or native, or two followers), with V(dump) − V(out) within ±20 mV from 0.35 to 1.45 V.
-     - Closed. The dump buffer has lvt NMOS and PMOS input pairs, the NMOS pair reaching the summing node through mirrors. Row ``pump_dump_tracking`` holds the switch-in error within ±20 mV at 0.35, 0.9 and 1.45 V at every corner. The pump bench at ss −40 °C 1.71 V ran once outside CI (``make/crossings_pump.toml``, ``doc/ratioed_pump.rst``).
+     - Closed. The dump buffer has lvt NMOS and PMOS input pairs, the NMOS pair reaching the summing node through mirrors. Row ``pump_dump_tracking`` holds the switch-in error within ±20 mV at 0.35, 0.9 and 1.45 V at every corner, and at ff 125 °C 1.71 V it read −14.4 mV (``make/crossings_pump.toml``, outside CI). The pump bench at ss −40 °C 1.71 V was started once and did not finish, so that crossing is not covered on the drawn pump (``doc/ratioed_pump.rst``).
    * - 26
      - At ss ``jelra_ckbuf`` loses its low level from 5.0 to 6.0 GHz, so a band search that visits a band above 5 GHz reads it slow on dropped edges, climbs to the top band and sets error. No row gates it.
      - high
