@@ -177,7 +177,7 @@ The bench of commit 5721735, which stepped at the first edge after lock, ran at 
 
 On the current-steered pump the release leaves no swing. The steered pump keeps its mirrors on and holds its currents on ``dump`` while held, so nothing stored in it reaches vctrl at the release. The drift test passes at the first edge after lock, 17 cycles after the release, at every corner.
 
-.. list-table:: Settling run and ten-cycle runs on the steered pump (bench ``loop``, ``signoff sim`` on the tree of the whole CI run named in the README, detector and pump extracted)
+.. list-table:: Settling run and ten-cycle runs on the steered pump (bench ``loop``, ``signoff sim`` on the tree of commit 34b2241 before its whole CI run, detector and pump extracted; the CI run gave the same figures but ``cpu_s``)
    :header-rows: 1
 
    * - Figure

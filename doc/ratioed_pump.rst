@@ -88,7 +88,7 @@ The legs add 1, 2 and 4 units, each 2.5% of Idn at code 4. A leg is switched by 
 Figures of the steered pump
 ---------------------------
 
-The figures below come from ``signoff sim`` of ``signoff/jelra.toml`` on the tree that was run by the whole CI run named in the README, detector and pump extracted, the other cells schematic.
+The figures below are those of the whole CI run of commit 34b2241 (``.ci/run`` on a clean clone, detector and pump extracted, the other cells schematic), which gave the same figures as the ``signoff sim`` runs of each bench made on that tree beforehand.
 
 .. list-table:: Pump and trim benches (extracted detector and pump)
    :header-rows: 1
@@ -1622,7 +1622,7 @@ Crossings
 ---------
 
 
-On the steered pump the pump bench ran once at ff, 125 °C, 1.71 V with resistors and capacitors low (``signoff sim make/crossings_pump.toml pump --corner ff_hot``, Magic's netlist of the drawn cells, the tree of the whole CI run named in the README). The hold leakage reads 0.33 nA against the 20 nA of ``pump_hold_leak`` at the limits file's corners and the source-switched pump's 107.7 nA there. t_inv is 67.5 ps, the offset 131.6 ps, the charge gain +0.22 % of Iup, the tail −0.117 fC, Iup and Idn move 3.77 % and 1.93 % over the window, and V(dump) − V(out) at the switch-ins reads −13.5 and −14.4 mV at 0.35 V, −3.1 and −2.9 mV at 0.9 V and −1.6 and −1.2 mV at 1.45 V. The same bench at ss, −40 °C, 1.71 V did not finish: its run of two pump copies had taken 10.8 CPU minutes, against about 20 s at the limits corners, when it was stopped, and that crossing has no figure on the steered pump.
+On the steered pump the pump bench ran once at ff, 125 °C, 1.71 V with resistors and capacitors low (``signoff sim make/crossings_pump.toml pump --corner ff_hot``, Magic's netlist of the drawn cells, on the tree of commit 34b2241). The hold leakage reads 0.33 nA against the 20 nA of ``pump_hold_leak`` at the limits file's corners and the source-switched pump's 107.7 nA there. t_inv is 67.5 ps, the offset 131.6 ps, the charge gain +0.22 % of Iup, the tail −0.117 fC, Iup and Idn move 3.77 % and 1.93 % over the window, and V(dump) − V(out) at the switch-ins reads −13.5 and −14.4 mV at 0.35 V, −3.1 and −2.9 mV at 0.9 V and −1.6 and −1.2 mV at 1.45 V. The same bench at ss, −40 °C, 1.71 V did not finish: its run of two pump copies had taken 10.8 CPU minutes, against about 20 s at the limits corners, when it was stopped, and that crossing has no figure on the steered pump.
 
 The trim and pump benches were run once at two crossings of the specification's ranges: ss at 1.71 V and −40 °C, and ff at 1.71 V and 125 °C, with the passives of the ss and ff corners (high and low). ``make/crossings_pump.toml`` holds the library, cells, layouts and the two benches of ``signoff/jelra.toml`` with these two corners (``ss_cold`` and ``ff_hot``), so the detector and pump are extracted from the drawn cells. The runs were ``signoff sim CONFIG trim --corner ss_cold,ff_hot -j 2`` and the same for bench ``pump``, at commit be58e48, from a copy of that file outside the repository. Each bench ran both crossings side by side, the pump bench in 267 s of wall time.
 
