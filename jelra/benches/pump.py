@@ -10,9 +10,9 @@ from jelra.characterise.pump import (DUMP_NODES, DUMP_POINT_CYCLES, DUMP_SETTLE,
                                      HOLD_CYCLES, LOCK_DELAYS, LOCK_POINT_CYCLES, LOCK_SETTLE_CYCLES, LOCK_STEP, NAMES,
                                      NOMINAL_CODE, PERIOD, PSS_BOUND, REPORTED_CYCLES, VMID, best_trim,
                                      charge_gain_error_pct, cycle_charges, edge_times, feedback_shape, finer_delays,
-                                     hold_deck, local_gain, millivolts, missing_nodes, periodic, pulse_width, ratio_error_steps,
-                                     ratio_target, settling_residual, spread_pct, static, switching, wider_delays,
-                                     worst, zero_crossing)
+                                     hold_deck, local_gain, millivolts, missing_nodes, periodic, pulse_width,
+                                     ratio_error_steps, ratio_target, settling_residual, spread_pct, static, switching,
+                                     wider_delays, worst, zero_crossing)
 
 
 def main():
