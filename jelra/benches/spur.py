@@ -33,9 +33,9 @@ SCAN_ROUNDS = 3
 SKEW_BOUND = 0.5e-12
 # a held point is taken as the balance within BALANCE_AIM of the load's charge, about what the linear scan of
 # earlier forms of the bench left at its balance (0.02 to 0.12 fC at tt). On the last move the deck takes the
-# bound less DECK_CHARGE_SLACK, since its meas integ and the trapezoid of the written record differ by up to
-# 0.1 fC a cycle on the source-switched pump (ss) and 0.15 fC on the steered one (ss), and the record must then
-# read the point within the bound, well inside the 1 fC drift bound
+# bound less DECK_CHARGE_SLACK. meas integ of the pump current read up to 0.1 fC a cycle off the written record's
+# trapezoid on the source-switched pump and about 0.28 fC on the steered one, so the deck now counts the charge on
+# a capacitor (window_charge), and the slack keeps its acceptance well inside the record's bound
 BALANCE_CHARGE_BOUND = 0.25e-15
 DECK_CHARGE_SLACK = 0.14e-15
 BALANCE_AIM = 0.1e-15
