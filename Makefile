@@ -7,7 +7,7 @@ LOCK_DIR := $(LOCK_OUT)/spec/lock/tt
 LAYOUTS := $(patsubst layout/%.py,build/layout/%.gds,$(wildcard layout/jelra_*.py))
 MERGED := $(patsubst layout/%.py,build/merged/%.spice,$(wildcard layout/jelra_*.py))
 
-.PHONY: setup layout netlists test lock spur-matched bench flow flow-gates loop-step clean
+.PHONY: setup layout netlists test lock spur-matched bench flow flow-gates loop-step crossings-chain clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -57,3 +57,7 @@ clean:
 
 loop-step: setup layout
 	signoff sim make/loop_runs.toml step --corner ss -j 1 --out build/signoff/loop_step_ss
+
+# the clock chain bench at the crossings of the supply and temperature ranges, outside the sign-off
+crossings-chain: setup
+	signoff sim make/crossings_chain.toml chain -j $(shell nproc) --out build/signoff/crossings_chain
