@@ -117,9 +117,12 @@ def count_deck(corner, band, vtune, divide):
     return f"""* jelra clock chain at {corner.name}, N = {divide}, band {band}, vtune {vtune:.4f} V
 {corner.preamble('jelra_coil.spice', 'converter_clock_load.spice', 'jelra_divider.spice')}
 vdd vdd 0 {{vdd}}
-vbuf vbuf 0 {{vdd}}
 ven en 0 {{vdd}}
 {sources}
+
+* The buffer's supply rises over the first nanosecond. With it at vdd the operating point of the buffer, biased at its
+* trip points, and the divider found no solution at some cold crossings, and the transient fell back to a slow start.
+vbuf vbuf 0 pwl(0 0 1n {{vdd}})
 vtune vtune 0 dc {vtune:.5f}
 ikick outp 0 pwl(0 0 10p 200u 100p 200u 110p 0)
 
