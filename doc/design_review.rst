@@ -382,3 +382,21 @@ These findings came from the layout checks and from runs of the pump, detector, 
      - medium
      - The detector starts idle by initial conditions on its latch nets, vctrl keeps its preset, and an 88-cycle lead-in precedes the two measured blocks.
      - Bench ``spur`` fails unless two successive blocks agree within 2 % in ripple and 2 ps in phase.
+
+Crossings
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 60
+     - At ss, 1.71 V and −40 to 27 °C the standard devices of ``jelra_ckbuf`` sat in weak inversion at their trip points, so the chain miscounted or stopped.
+     - high
+     - lvt NMOS, wider first stages, 19 kΩ bias strips.
+     - Row ``chain_divides``, ``make crossings-chain``.

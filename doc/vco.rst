@@ -221,7 +221,9 @@ The ``vtune`` input capacitance at mid-tune (``ctune_pf``) is 0.91 pF at tt, 0.7
 Clock buffer
 ------------
 
-``jelra_ckbuf`` couples ``inp`` through a 60 fF MIM capacitor into an inverter (1.5/0.15 µm NMOS, 3/0.15 µm PMOS) biased at its own trip point by a 95 kΩ ``res_high_po`` from output to input. A second inverter of the same size is coupled and self-biased in the same way, through 40 fF and 95 kΩ. Two DC-coupled inverters (2 and 4 µm, then 4 and 8 µm) drive ``ck``, so ``ck`` is in phase with ``inp``. ``inn`` drives an exact copy of the first two stages, so both tank nodes see the same load. The 20 µA on ``ib`` ends in a diode-connected PMOS, because the self-biased inverters need no reference. The buffer draws 1.57 mW at tt, within its 2 mW budget.
+``jelra_ckbuf`` couples ``inp`` through a 60 fF MIM capacitor into an inverter (3/0.15 µm ``nfet_01v8_lvt``, 6/0.15 µm ``pfet_01v8``) biased at its own trip point by a 19 kΩ ``res_high_po`` from output to input. A second inverter of the same size is coupled and self-biased in the same way, through 40 fF and 19 kΩ. Two DC-coupled inverters of the same devices and ratio (2 and 4 µm, then 4 and 8 µm) drive ``ck``, so ``ck`` is in phase with ``inp``. ``inn`` drives an exact copy of the first two stages, so both tank nodes see the same load. The 20 µA on ``ib`` ends in a diode-connected PMOS, because the self-biased inverters need no reference.
+
+A self-biased inverter is only as fast as the overdrive that its two devices have at the trip point, which is the supply less the two thresholds. With standard devices at ss, 1.71 V and −40 °C the kit model's thresholds at the operating point of a lone self-biased inverter are 0.81 V (NMOS) and 0.91 V (PMOS), more than the supply together, so both devices sit in weak inversion and each stage had a gain near one at 4.8 GHz. The lvt NMOS brings its threshold there to 0.69 V. The wider first stages and the short bias strips (the 95 kΩ strips of the first design added their own capacitance to both nodes of each stage) raise the gain over the fixed node capacitance. The buffer draws 1.94 mW at tt at the lock point of 4.80 GHz (bench ``chain``), against 1.55 mW for the standard-device design.
 
 Testbench
 ---------
@@ -598,3 +600,6 @@ Design failures
    * - The bias noise reaching the tail set the oscillator's jitter at 2.49 ps at tt, and the total estimate of 2.51 ps missed the specification's 1.5 ps (noise budget at tt, estimate).
      - The tail gate sat on ``ib`` with 800 fF, a pole of tens of MHz, so the 50 times mirrored noise of ``jelra_bias`` reached the tail unfiltered around the loop bandwidth, where the large mean impulse sensitivity turns it into phase noise.
      - A 150 kΩ and 3.6 pF low-pass (230 kHz at tt) between the diode and the tail gate, with ``xmef`` to pull the filtered gate up with ``en``. The estimate is now 0.92 ps in total and 0.87 ps from the oscillator. The tail current settles 3.75 µs (tt) to 4.56 µs (ss) after ``en``.
+   * - At ss, 1.71 V and −40 °C (and at 0 °C) the chain gave no whole feedback period after 16 ns at either lock point, and at 27 °C it counted 46 tank cycles where N = 31 needs 31 (bench ``chain`` at commit dd42d6e, ``make crossings-chain``).
+     - Standard NMOS and PMOS thresholds added up to more than the supply there, so every self-biased stage sat in weak inversion at its trip point, and with the capacitance of its 95 kΩ bias strips each stage had a gain near one at 4.8 GHz.
+     - lvt NMOS in every inverter, the first two stages doubled to 3/6 µm and bias strips of 19 kΩ. Runs from sine sources at ss −40 °C showed that the lvt NMOS alone failed with 0.40 V a side at 4.96 GHz, and the doubled stages alone failed at 5.3 GHz, while the three together divided to 0.22 V a side at 4.96 GHz. The buffer draws about 0.4 mW more at tt.

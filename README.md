@@ -41,6 +41,7 @@ Every figure below comes from the whole `.ci/run` of commit 34b2241 on a clean c
 | Hold leakage | ≤ 20 nA | 0.20 nA | 0.24 nA | 0.10 nA | bench `pump` |
 | Detector overlap pulse t_PFD | | 296.7 ps | 383.9 ps | 230.9 ps | bench `pfd` |
 | `wide` with feedback 500 ps late, 80 ps late | 1, 0 | 1, 0 | 1, 0 | 1, 0 | bench `pfd` |
+| Tank cycles in every feedback period, `jelra_ckbuf` into the whole divider at the lock points of N = 30 and 31 | exactly N (project row) | exact | exact | exact | bench `chain` |
 | One UP and one DN pulse a cycle with the divider's pulse, and with 90 fF on fb (fb's peak) | 1, 1 | 1, 1 (1.79 V) | 1, 1 (1.60 V) | 1, 1 (1.91 V) | bench `pfd_divider` |
 | Lowest and highest frequency reached | ≤ 4.80, ≥ 4.96 GHz | 4.465, 5.353 | 4.363, 5.298 | 4.548, 5.357 | bench `vco` |
 | Smallest overlap of adjacent bands | > 0 % of a step | 149 | 109 | 179 | bench `vco` |
@@ -83,6 +84,7 @@ The tools are those of this machine kind: ngspice 45, OpenVAF, Verilator and Ica
 | `make layout` | the GDS of the drawn cells into `build/layout/`, from `layout/jelra_pfd.py` and `layout/jelra_cp.py` with `$PYTHON_EXE` |
 | `make netlists` | the drawn cells' extracted netlists with parallel transistors merged, into `build/merged/`, which `signoff/jelra.toml` simulates (`doc/layout.rst`); run it after every change of a drawn cell before `signoff run` or `signoff sim` on that configuration (`make test` and `make bench` do) |
 | `make test` | the layouts, the project's tests (pytest) and `signoff run` on every configuration in `signoff/` (`jelra.toml`, and `jelra_pump.toml` for the drawn cells); `.ci/run` calls it and prints its own CPU time (`ci cpu time`, user and system time of itself and its children) and wall time at the end |
+| `make crossings-chain` | the chain bench (`jelra_ckbuf` from the running tank into the whole divider) at fourteen crossings of 1.71 and 1.89 V, −40 and 125 °C on tt, ss and ff transistors, with ss at 0 and 27 °C and passives against transistors (`make/crossings_chain.toml`), recorded in `doc/divider.rst` |
 | `make spur-matched` | the spur bench with the down mirror at Idn = Iup, at tt, ss and ff (`make/spur_matched.toml`), recorded in `doc/ratioed_pump.rst` |
 | `make bench BENCH=vco CORNER=ss` | one bench at one corner, through `signoff sim` |
 | `make flow` | the control logic through the stock OpenROAD flow for sky130hd into `build/flow` (`flow/run.sh`), and the flow bench's figures |
@@ -98,7 +100,7 @@ The tools are those of this machine kind: ngspice 45, OpenVAF, Verilator and Ica
 | `rtl/` | the control logic, its d_cosim wrapper and its reset testbench |
 | `jelra/` | Python: the command benches (`jelra/benches`), the block characterisation beneath them (`jelra/characterise`: oscillator tuning and lock points, the pump's static currents, feedback pulse and charge per cycle), waveform measurements (`jelra/measure`), the fitted model (`jelra/model`), the noise budget, the logic build, the loop equations, the ngspice runner |
 | `model/` | the Verilog-A oscillators of the model, of the settling run and of `make lock`'s ideal-clock run, and the typical fit that the logic bench uses |
-| `make/` | the configurations of `make lock`, `make spur-matched`, `make loop-step` and the pump's crossings |
+| `make/` | the configurations of `make lock`, `make spur-matched`, `make loop-step`, `make crossings-chain` and the pump's crossings |
 | `flow/` | the OpenROAD flow script of the control logic, its configuration and SDC, the static timing script and the gate-level logic bench |
 | `layout/` | the klayout.db scripts of the drawn cells and the script that draws their pictures |
 | `signoff/` | the sign-off configurations (`jelra.toml`, and `jelra_pump.toml` for the drawn cells), the locked limits copies and the pending list |
