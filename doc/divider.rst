@@ -190,103 +190,88 @@ Clock from jelra_ckbuf
 
 The speed figure above belongs to the divider alone, clocked by a trapezoid source. Bench ``chain`` (``jelra/benches/chain.py``) clocks the whole ``jelra_divider`` from ``jelra_ckbuf`` on the running tank, wired as in ``jelra_pll``: ``jelra_bias``, ``jelra_vco`` with ``jelra_coil``, the buffer on ``outp`` and ``outn``, the divider with ``p`` set for N, ``jelra_cml`` into ``converter_clock_load``, the detector's input inverter on ``fb`` and 5 fF on ``fbclk``. It first finds the lock points of 4.80 and 4.96 GHz at the corner. A bank guess from codes 0 and 15 at mid-tune picks each band, two fixed points of that band at 0.6 and 1.2 V give the ``vtune`` of the target by a straight line, and a band whose line misses the window gives way to its neighbour. Each count run then holds ``vtune`` at that point for 42 ns with a 4 ps step cap. The buffer's supply rises over the first nanosecond, because the operating point of the whole chain with the buffer at its trip points did not converge at some cold crossings. The bench counts the rising zero crossings of ``outp − outn`` between successive rising edges of ``fb`` (an edge must pass 20 % and then 80 % of ``vdd``) in every feedback period that starts after 16 ns, and ``ok_30`` and ``ok_31`` are 1 when there are three periods or more and each holds exactly N tank cycles. ``exact_ok``, the smaller of the two, is judged by row ``chain_divides`` at tt, ss and ff. ``ck_low_v`` and ``ck_high_v`` are the highest low level and the lowest high level of ``ck`` over the tank cycles after 16 ns, and ``ckbuf_power_mw`` the buffer's supply power there. The run takes about 200 CPU seconds a corner, three quarters of it in the two count runs.
 
-``make crossings-chain`` runs the bench at the crossings of the supply and temperature ranges outside the sign-off (``make/crossings_chain.toml``). The table gives its results on the schematic. The buffer before the present one is the design with standard devices, 1.5/3 µm first stages and 95 kΩ bias strips, run at commit dd42d6e. The present buffer was run with the bench of commit f3e5086. Levels and power are those of the present buffer at N = 30.
+``make crossings-chain`` runs the bench at the crossings of the supply and temperature ranges outside the sign-off (``make/crossings_chain.toml``). The table gives its results on the schematic. The runs used the bench of commit f3e5086. Levels are the worse of N = 30 and 31, and the power is that at N = 30.
 
 .. list-table:: Bench ``chain`` at the crossings, schematic
    :header-rows: 1
 
    * - Corner
      - Bands, 4.80 and 4.96 GHz
-     - Buffer before
-     - Present buffer
+     - Result
      - ``ck`` levels (V)
      - Buffer power (mW)
    * - ss, 1.71 V, −40 °C
      - 10, 7
-     - fails
      - exact
      - −0.05 to 1.54
      - 1.43
    * - ss, 1.71 V, 0 °C
      - 9, 6
-     - fails
      - exact
      - −0.04 to 1.57
      - 1.51
    * - ss, 1.71 V, 27 °C
      - 9, 6
-     - fails
      - exact
      - −0.04 to 1.59
      - 1.55
    * - ss, 1.89 V, −40 °C
      - 10, 7
      - exact
-     - exact
      - −0.05 to 1.85
      - 1.98
    * - ss, 1.89 V, 125 °C
      - 6, 3
-     - exact
      - exact
      - −0.02 to 1.83
      - 2.23
    * - tt, 1.71 V, −40 °C
      - 11, 8
      - exact
-     - exact
      - −0.05 to 1.65
      - 1.59
    * - tt, 1.71 V, 125 °C
      - 7, 4
-     - exact
      - exact
      - −0.01 to 1.65
      - 1.84
    * - tt, 1.89 V, −40 °C
      - 10, 7
      - exact
-     - exact
      - −0.04 to 1.90
      - 2.10
    * - tt, 1.89 V, 125 °C
      - 6, 3
-     - exact
      - exact
      - −0.02 to 1.86
      - 2.42
    * - ff, 1.71 V, −40 °C
      - 11, 8
      - exact
-     - exact
      - −0.04 to 1.71
      - 1.71
    * - ff, 1.71 V, 125 °C
      - 8, 4
-     - exact
      - exact
      - −0.02 to 1.67
      - 2.05
    * - ff, 1.89 V, 125 °C
      - 7, 3
      - exact
-     - exact
      - −0.02 to 1.88
      - 2.71
    * - ss, 1.71 V, −40 °C, passives low
      - 15, 12
-     - exact
      - exact
      - −0.05 to 1.54
      - 1.49
    * - ff, 1.71 V, 125 °C, passives high
      - 4, 1
      - exact
-     - exact
      - −0.02 to 1.67
      - 2.05
 
-The buffer before failed at ss, 1.71 V from −40 to 27 °C. At −40 and 0 °C no whole feedback period came after 16 ns at either lock point, and at 27 °C the chain counted 46 tank cycles in each period at N = 31. The present buffer divides exactly at every crossing.
+The chain divides exactly at every crossing. The buffer's design with standard devices failed at ss, 1.71 V from −40 to 27 °C (``doc/vco.rst``, Design failures).
 
 Above the lock points the divider sets the limit at ss. With sine sources of 0.35 V a side on the tank nodes, in runs outside the sign-off, the present buffer and the whole chain at N = 31 divided exactly at 5.3 GHz at ss, 1.71 V, both at 125 °C and at −40 °C. At 5.8 GHz (125 °C, 0.35 and 0.45 V a side) and at 5.55 GHz (−40 °C, 0.45 V) the chain divided by 30 while ``ck`` swung from 0.05 V or below to 1.42 V or above, so the chain clocked by the buffer does not yet reach 1.1 times the top band at ss.
 

@@ -228,7 +228,7 @@ A self-biased inverter is only as fast as the overdrive that its two devices hav
 Testbench
 ---------
 
-``jelra/benches/vco.py`` (bench ``vco``) runs ``jelra_bias``, ``jelra_vco`` with ``jelra_coil``, ``jelra_ckbuf`` and ``jelra_cml`` into ``converter_clock_load``, each on its own supply source. The first ``jelra_div23`` cell loads ``ck``, with ``p`` and ``modin`` low so that it divides by 2. Without that cell in the netlist the bench loads ``ck`` with 15 fF and an inverter of 2/0.15 and 1/0.15 µm instead. A 200 µA, 100 ps current pulse into ``outp`` starts the oscillator. At ss the coupling networks of the clock buffer settle until about 11 ns after the start, and ``ck`` misses edges until then.
+``jelra/benches/vco.py`` (bench ``vco``) runs ``jelra_bias``, ``jelra_vco`` with ``jelra_coil``, ``jelra_ckbuf`` and ``jelra_cml`` into ``converter_clock_load``, each on its own supply source. The first ``jelra_div23`` cell loads ``ck``, with ``p`` and ``modin`` low so that it divides by 2. Without that cell in the netlist the bench loads ``ck`` with 15 fF and an inverter of 2/0.15 and 1/0.15 µm instead. A 200 µA, 100 ps current pulse into ``outp`` starts the oscillator. ``ck`` follows the tank from the start of the ramp at every corner, but for one edge while the tank starts.
 
 For each of the 16 codes, in one ngspice process, ``vtune`` rests at 0.15 V for 2.5 ns and then ramps to 1.58 V in 27.5 ns, with a 4 ps step cap. At tt the oscillator reaches 90% of its amplitude within 1.6 ns at code 0 and 2.7 ns at code 15, before ``vtune`` enters the window at 6.35 ns. Frequency is taken from the rising zero crossings of ``outp − outn`` in blocks of three cycles, with ``vtune`` at the middle of each block.
 
@@ -271,7 +271,7 @@ The tuning table goes to ``vco_tuning.csv`` in the run folder (code, ``vtune``, 
 Results
 -------
 
-Every figure below is from the schematic (transistor netlist with junction areas and the ``cw*`` wire loads), with the first ``jelra_div23`` cell as the load of ``ck``. Each column was run with ``signoff sim signoff/jelra.toml vco --corner tt`` (``ss``, ``ff``) on the kit's corner files as signoff lists them.
+Every figure below is from the schematic (transistor netlist with junction areas and the ``cw*`` wire loads), with the first ``jelra_div23`` cell as the load of ``ck``. Every column comes from bench ``vco`` in the whole CI run of commit 4eba7cd on a clean clone, on the kit's corner files as signoff lists them.
 
 .. list-table:: Bench ``vco``, schematic, ``signoff sim`` at each corner
    :header-rows: 1
@@ -283,106 +283,106 @@ Every figure below is from the schematic (transistor netlist with junction areas
      - ff
    * - ``f_low_ghz``
      - GHz
-     - 4.475
-     - 4.375
-     - 4.557
+     - 4.464
+     - 4.362
+     - 4.547
    * - ``f_high_ghz``
      - GHz
-     - 5.371
-     - 5.315
-     - 5.373
+     - 5.352
+     - 5.297
+     - 5.356
    * - ``step_mhz``
      - MHz
-     - 50.1
-     - 54.4
-     - 44.8
+     - 49.7
+     - 54.1
+     - 44.4
    * - ``overlap_min_pct``
      - %
-     - 148.4
-     - 108.7
-     - 178.5
+     - 148.8
+     - 109.0
+     - 179.2
    * - ``reach_min_mhz``
      - MHz
-     - 56.2
-     - 52.2
-     - 55.7
+     - 55.9
+     - 52.3
+     - 55.4
    * - ``kvco_min``
      - MHz/V
-     - 103.2
-     - 91.8
-     - 100.9
+     - 102.2
+     - 92.1
+     - 101.4
    * - ``kvco_max``
      - MHz/V
-     - 162.9
-     - 150.7
-     - 165.1
+     - 162.3
+     - 148.7
+     - 162.8
    * - ``kvco_lock_min``
      - MHz/V
-     - 119.6
-     - 112.8
-     - 111.7
+     - 118.4
+     - 112.1
+     - 114.9
    * - ``kvco_lock_max``
      - MHz/V
-     - 141.6
-     - 136.7
-     - 139.7
+     - 140.6
+     - 134.4
+     - 140.6
    * - ``kvco_lock_480``
      - MHz/V
-     - 122.9
-     - 120.7
-     - 121.8
+     - 122.7
+     - 118.7
+     - 122.5
    * - ``kvco_lock_496``
      - MHz/V
-     - 132.9
-     - 131.1
-     - 132.4
+     - 140.3
+     - 132.2
+     - 136.1
    * - ``ctune_pf``
      - pF
-     - 0.907
-     - 0.730
+     - 0.906
+     - 0.729
      - 1.123
    * - ``power_mw``
      - mW
-     - 7.866
-     - 6.422
-     - 9.127
+     - 7.882
+     - 6.424
+     - 9.143
    * - ``ckbuf_power_mw``
      - mW
-     - 1.569
-     - 1.133
-     - 1.786
+     - 1.965
+     - 1.686
+     - 2.263
    * - ``ramp_lag_mv``
      - mV
-     - 83.2
-     - 78.7
-     - 88.7
+     - 83.1
+     - 79.1
+     - 88.4
    * - ``ramp_error_mhz``
      - MHz
-     - 0.225
-     - 0.487
-     - 0.598
+     - 0.172
+     - 0.492
+     - 0.559
    * - ``ck_missed``
      - count
      - 1
-     - 15
+     - 1
      - 1
    * - ``ck_swing_pct``
      - %
-     - 100.4
-     - 91.3
-     - 105.1
+     - 102.1
+     - 92.5
+     - 105.7
    * - lock codes, 4.80 and 4.96 GHz
      - code, V
-     - 9 at 0.93 V and 6 at 1.02 V
-     - 7 at 0.73 V and 5 at 1.10 V
-     - 10 at 0.83 V and 7 at 1.06 V
+     - 9 at 1.04 V and 5 at 0.74 V
+     - 7 at 0.85 V and 4 at 0.76 V
+     - 10 at 0.93 V and 6 at 0.82 V
    * - ``cpu_s``
      - s
-     - 468
-     - 410
-     - 476
+     - 391
+     - 357
+     - 380
 
-Every row of bench ``vco`` is met at tt, ss and ff. Every band reaches more than its ±(half step + one count), adjacent bands overlap by at least 108% of a step, and 4.80 and 4.96 GHz lie inside the range at each corner. Over the reach of the bands that hold 4.80 and 4.96 GHz, Kvco stays within 111.7 to 141.6 MHz/V. Over all 16 bands it spans 92 to 165 MHz/V, because at a fixed capacitance slope it follows the cube of the frequency. The columns come from the design with the tail filter. Against the runs before it, no row's figure moved by more than 1%, and the band table and the tuning curves below are those of the earlier run at tt. The missed ``ck`` edges at ss all fall in the first 11 ns after the start, while the buffer's coupling networks settle. The runs took 410 to 476 CPU seconds a corner on a shared machine.
+Every row of bench ``vco`` is met at tt, ss and ff. Every band reaches more than its ±(half step + one count), adjacent bands overlap by at least 109% of a step, and 4.80 and 4.96 GHz lie inside the range at each corner. Over the reach of the bands that hold 4.80 and 4.96 GHz, Kvco stays within 112.1 to 140.6 MHz/V. Over all 16 bands it spans 92 to 163 MHz/V, because at a fixed capacitance slope it follows the cube of the frequency. The band table and the tuning curves below are those of an earlier run at tt. The present clock buffer moved the lock point of 4.80 GHz at tt by 10 mV of ``vtune`` (bench ``chain``). ``ck`` misses one edge at each corner while the tank starts. The runs took 357 to 391 CPU seconds a corner.
 
 .. figure:: tuning_curves.png
 
@@ -600,6 +600,6 @@ Design failures
    * - The bias noise reaching the tail set the oscillator's jitter at 2.49 ps at tt, and the total estimate of 2.51 ps missed the specification's 1.5 ps (noise budget at tt, estimate).
      - The tail gate sat on ``ib`` with 800 fF, a pole of tens of MHz, so the 50 times mirrored noise of ``jelra_bias`` reached the tail unfiltered around the loop bandwidth, where the large mean impulse sensitivity turns it into phase noise.
      - A 150 kΩ and 3.6 pF low-pass (230 kHz at tt) between the diode and the tail gate, with ``xmef`` to pull the filtered gate up with ``en``. The estimate is now 0.92 ps in total and 0.87 ps from the oscillator. The tail current settles 3.75 µs (tt) to 4.56 µs (ss) after ``en``.
-   * - At ss, 1.71 V and −40 °C (and at 0 °C) the chain gave no whole feedback period after 16 ns at either lock point, and at 27 °C it counted 46 tank cycles where N = 31 needs 31 (bench ``chain`` at commit dd42d6e, ``make crossings-chain``).
+   * - At ss, 1.71 V and −40 °C (and at 0 °C) the chain gave no whole feedback period after 16 ns at either lock point, and at 27 °C it counted 46 tank cycles where N = 31 needs 31 (bench ``chain`` at commit dd42d6e, ``make crossings-chain``). The other eleven crossings and tt, ss and ff divided exactly.
      - Standard NMOS and PMOS thresholds added up to more than the supply there, so every self-biased stage sat in weak inversion at its trip point, and with the capacitance of its 95 kΩ bias strips each stage had a gain near one at 4.8 GHz.
      - lvt NMOS in every inverter, the first two stages doubled to 3/6 µm and bias strips of 19 kΩ. Runs from sine sources at ss −40 °C showed that the lvt NMOS alone failed with 0.40 V a side at 4.96 GHz, and the doubled stages alone failed at 5.3 GHz, while the three together divided to 0.22 V a side at 4.96 GHz. The buffer draws about 0.4 mW more at tt.
