@@ -6,13 +6,13 @@
 xpib ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA diode, keeps the sink in saturation
 
 * input coupling
-* Every inverter takes an lvt NMOS. With standard NMOS and PMOS the overdrive at the trip point fell to about 0.15 V at ss, 1.71 V and -40 C, each stage gave a gain near one at 4.8 GHz, and ck never reached the divider's levels.
 xcinp inp ap sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ 60 fF, three times the inverter input
 xcinn inn an sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ matches xcinp
 xrfp ap dp vss sky130_fd_pr__res_high_po w=0.35 l=20 $ about 19 kohm; a longer strip loads both nodes with its own capacitance
 xrfn an dn vss sky130_fd_pr__res_high_po w=0.35 l=20 $ matches xrfp
 
 * first stage and its dummy
+* Every inverter takes an lvt NMOS. With standard devices the two thresholds add up to more than the supply at ss, 1.71 V and -40 C, so each stage sat in weak inversion at its trip point with a gain near one at 4.8 GHz, and ck never reached the divider's levels.
 xn1p dp ap vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gain at 5 GHz over the fixed node capacitance
 xp1p dp ap vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twice the NMOS, as in the driver, so the trip points match
 xn1n dn an vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches xn1p
