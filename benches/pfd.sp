@@ -39,7 +39,7 @@ xfw fbw source delay=500p
 xw vdd refw fbw refow upw dnw widew outw vmid stage
 
 .ic v(outa)={vdd/2} v(outc)={vdd/2} v(outw)={vdd/2}
-.tran 1p 26n 0 5p
+.tran 1p 18n 0 5p
 
 .control
 set num_threads=1
@@ -56,8 +56,9 @@ let t_pfd_ps = 1e12 * (min(upfall, dnfall) - max(uprise, dnrise))
 print t_pfd_ps
 
 * wide register, after the second sampling edge, which clears the flag set at power-up
-meas tran widelow min v(widew) from=12.5n to=26n
-meas tran cleanhigh max v(widec) from=12.5n to=26n
+* the window spans the third sampling edge, ref falling at 16.6 ns
+meas tran widelow min v(widew) from=12.5n to=18n
+meas tran cleanhigh max v(widec) from=12.5n to=18n
 let wide_on_wide = widelow gt half
 let wide_on_clean = cleanhigh gt half
 print wide_on_wide

@@ -53,13 +53,13 @@ xrl refl source delay={refdelayl}
 xl vdd refl fbl refol upl dnl widel outl vmid stage
 
 .ic v(outa)={vdd/2} v(outd)={vdd/2} v(outl)={vdd/2}
-.tran 1p 26n 0 5p
+.tran 1p 20n 0 5p
 
 .control
 set num_threads=1
 
 * short run to place the reference on the divider's second edge
-tran 1p 14n 0 5p
+tran 1p 7n 0 5p
 let half = mean(v(vdd)) / 2
 meas tran refpin when v(refd)=half rise=1
 meas tran fbpin when v(fbd)=half rise=2
@@ -84,7 +84,7 @@ let t_pfd_ps = 1e12 * (min(upfall, dnfall) - max(uprise, dnrise))
 print t_pfd_ps
 
 * each divider copy: its pulse at the detector pin and whether it ends before the reset, second aligned cycle, and
-* one up and one dn pulse a cycle, each ended by the reset, after the first aligned cycle
+* one up and one dn pulse a cycle, each ended by the reset, in the second and third aligned cycles
 let points = length(time)
 let last = points - 1
 let before = points - 2

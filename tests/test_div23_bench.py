@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from jelra.benches.div23 import cycle_counts, divides_by, high_times, highest_pass, rise_time, rising_edges
+from jelra.benches.div23 import (cycle_counts, divides_by, fine_points, fine_search, high_times, highest_pass, narrow,
+                                 probes, rise_time, rising_edges)
 
 VDD = 1.8
 PERIOD = 200e-12
@@ -137,3 +138,54 @@ def test_high_time_of_a_garbled_record_fails():
         high_times(time, broken, VDD)
     with pytest.raises(ValueError):
         high_times(time, pulses(time, [1e-9], 1e-9), 0)
+
+
+def linear_scan(grid, threshold):
+    """f_max of the former fine sweep, which ran every point of the grid."""
+    return highest_pass({frequency: frequency <= threshold for frequency in grid})
+
+
+@pytest.mark.parametrize("low, high", [(7.0, 8.0), (6.0, 6.5), (5.5, 5.8), (5.0, 5.5)])
+def test_fine_search_agrees_with_the_full_fine_sweep(low, high):
+    grid = fine_points(low, high)
+    for threshold in [low] + grid:
+        visited = []
+
+        def simulate(points):
+            visited.append(list(points))
+            return {point: point <= threshold for point in points}
+
+        results = {low: True, high: False, **fine_search(grid, simulate)}
+        assert highest_pass(results) == linear_scan([low] + grid + [high], threshold)
+        assert sum(len(points) for points in visited) <= 5
+        assert len(visited) <= 3
+        assert all(len(points) <= 2 for points in visited)
+
+
+def test_fine_grid_between_two_coarse_points():
+    assert fine_points(7.0, 8.0) == pytest.approx([7.1, 7.2, 7.3, 7.4, 7.5, 7.6, 7.7, 7.8, 7.9])
+    assert fine_points(5.5, 5.8) == pytest.approx([5.6, 5.7])
+    assert fine_points(6.0, 6.1) == []
+
+
+def test_probes_split_into_thirds():
+    grid = fine_points(7.0, 8.0)
+    assert probes(grid) == [7.4, 7.7]
+    assert probes([6.1]) == [6.1]
+    assert probes([]) == []
+
+
+def test_narrow_keeps_the_open_points_in_either_order():
+    grid = fine_points(7.0, 8.0)
+    results = {7.4: True, 7.7: False}
+    assert narrow(grid, results) == [7.5, 7.6]
+    assert narrow(grid, dict(reversed(list(results.items())))) == [7.5, 7.6]
+    assert narrow(grid, {7.4: False, 7.7: False}) == [7.1, 7.2, 7.3]
+    assert narrow(grid, {7.4: True, 7.7: True}) == [7.8, 7.9]
+
+
+def test_fine_search_without_a_verdict_fails():
+    with pytest.raises(ValueError):
+        fine_search([7.1, 7.2, 7.3], lambda points: {})
+    with pytest.raises(ValueError):
+        fine_search([7.1, 7.2, 7.3], lambda points: {points[0]: True})

@@ -16,6 +16,11 @@ def pulse_count_lines():
     return text[start:text.index(".endc", start)]
 
 
+def bench_run_line():
+    """The .tran line of the pfd_divider bench, so that the harness counts over the bench's own window."""
+    return re.search(r"(?m)^\.tran .*$", (ROOT / "benches" / "pfd_divider.sp").read_text())[0]
+
+
 def pwl(starts, widths, edge=20e-12, high=VDD):
     points = [(0.0, 0.0)]
     for start, width in zip(starts, widths):
@@ -40,7 +45,7 @@ vvdd vdd 0 {VDD}
 {copy_sources("d", fb, up, dn)}
 {copy_sources("l", *(loaded or (fb, up, dn)), peak=peak)}
 .options method=trap
-.tran 1p 26n 0 5p
+{bench_run_line()}
 .control
 set num_threads=1
 run
@@ -69,9 +74,9 @@ def clean():
 
 def test_clean_pulses_pass(tmp_path):
     figures = run(tmp_path, *clean())
-    assert figures["ref_edges_d"] == pytest.approx(3)
-    assert figures["up_pulses_d"] == pytest.approx(3)
-    assert figures["dn_pulses_d"] == pytest.approx(3)
+    assert figures["ref_edges_d"] == pytest.approx(2)
+    assert figures["up_pulses_d"] == pytest.approx(2)
+    assert figures["dn_pulses_d"] == pytest.approx(2)
     assert figures["up_width_ps_d"] == pytest.approx(420, abs=3)
     assert figures["dn_width_ps_d"] == pytest.approx(420, abs=3)
     assert figures["fb_pulse_ps_d"] == pytest.approx(320, abs=3)
@@ -83,7 +88,7 @@ def test_a_second_dn_pulse_fails(tmp_path):
     fb, up, dn = clean()
     dn = (dn[0][:3] + [14e-9] + dn[0][3:], dn[1] + [0.40e-9])
     figures = run(tmp_path, fb, up, dn)
-    assert figures["dn_pulses_d"] == pytest.approx(4)
+    assert figures["dn_pulses_d"] == pytest.approx(3)
     assert figures["divider_pulse_ok"] == 0
 
 
@@ -95,7 +100,7 @@ def test_a_pulse_that_outlasts_the_reset_fails(tmp_path, longer):
     else:
         dn = (dn[0], [5.40e-9, 0.40e-9, 0.40e-9, 1.0e-9, 0.40e-9])
     figures = run(tmp_path, fb, up, dn)
-    assert figures[f"{longer}_width_ps_d"] == pytest.approx((420 * 2 + 1020) / 3, abs=3)
+    assert figures[f"{longer}_width_ps_d"] == pytest.approx((420 + 1020) / 2, abs=3)
     assert figures["divider_pulse_ok"] == 0
 
 
@@ -119,7 +124,7 @@ def test_the_loaded_copy_is_judged_on_its_own(tmp_path):
     fb, up, dn = clean()
     extra = (dn[0][:3] + [14e-9] + dn[0][3:], dn[1] + [0.40e-9])
     figures = run(tmp_path, fb, up, dn, loaded=(fb, up, extra))
-    assert figures["dn_pulses_l"] == pytest.approx(4)
+    assert figures["dn_pulses_l"] == pytest.approx(3)
     assert figures["divider_pulse_ok_l"] == 0
     assert figures["divider_pulse_ok_d"] == figures["divider_pulse_ok"] == 1
     figures = run(tmp_path, fb, up, extra, loaded=(fb, up, dn))

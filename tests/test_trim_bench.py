@@ -393,6 +393,53 @@ def test_measure_runs_the_divider_onto_the_reference(monkeypatch, corner, tmp_pa
     assert result["cpu"] == pytest.approx(6.0)
 
 
+def drifting_timing(settles_at):
+    """A run whose detector still drifts 2 ps a cycle unless it holds `settles_at` cycles or more."""
+    stops = []
+
+    def fake(deck, folder, name):
+        folder.mkdir(parents=True, exist_ok=True)
+        if name == "phase":
+            time, ref, fb = divider_record(steady=START + LAG + PERIOD, stray=1.2e-9)
+            write_record(folder / "phase.dat", {"time": time, "v(ref)": ref, "v(fb)": fb})
+        elif name == "timing":
+            stop = float(re.search(r"\.tran 1p (\S+)", deck)[1])
+            cycles = round((stop - START) / PERIOD + 0.5)
+            stops.append(cycles)
+            growth = 0.0 if cycles >= settles_at else 2e-12
+            write_record(folder / "timing.dat", record(cycles=cycles, growth=growth, feedback=345e-12))
+        return STATIC, 2.0
+
+    return fake, stops
+
+
+def test_measure_lengthens_a_run_that_has_not_settled(monkeypatch, corner, tmp_path):
+    fake, stops = drifting_timing(settles_at=trim.MAX_CYCLES)
+    monkeypatch.setattr(trim.spice, "run", fake)
+    result = trim.measure(corner, tmp_path)
+    assert stops == [trim.CYCLES, trim.MAX_CYCLES]
+    assert result["cycles"] == trim.MAX_CYCLES
+    assert result["cpu"] == pytest.approx(8.0)
+
+
+def test_measure_stops_early_once_settled(monkeypatch, corner, tmp_path):
+    fake, stops = drifting_timing(settles_at=trim.CYCLES)
+    monkeypatch.setattr(trim.spice, "run", fake)
+    assert trim.measure(corner, tmp_path)["cycles"] == trim.CYCLES
+    assert stops == [trim.CYCLES]
+
+
+def test_main_fails_when_the_longest_run_has_not_settled(monkeypatch, capsys, corner):
+    fake, stops = drifting_timing(settles_at=trim.MAX_CYCLES + 1)
+    monkeypatch.setattr(trim.spice, "Corner", lambda: corner)
+    monkeypatch.setattr(trim.spice, "run", fake)
+    with pytest.raises(SystemExit) as stop:
+        trim.main([])
+    assert stop.value.code == 1
+    assert stops == [trim.CYCLES, trim.MAX_CYCLES]
+    assert "still changes" in capsys.readouterr().err
+
+
 def test_main_fails_on_a_missing_or_garbled_divider_record(monkeypatch, capsys, corner):
     monkeypatch.setattr(trim.spice, "Corner", lambda: corner)
     monkeypatch.setattr(trim.spice, "run", lambda deck, folder, name: (STATIC, 1.0))

@@ -11,9 +11,9 @@ LOCK_FREQUENCY = 4.96e9
 POWER_FREQUENCY = 4.8e9
 COARSE_GRID = [3.0, 4.0, 5.0, 5.5, 5.8, 6.0, 6.5, 7.0, 8.0]
 FINE_STEP = 0.1
-SETTLE_CYCLES = 10
-SWEEP_PERIODS = 6
-CHAIN_PERIODS = 8
+SETTLE_CYCLES = 6
+SWEEP_PERIODS = 3
+CHAIN_PERIODS = 4
 
 # input clock: trapezoid edges behind the output resistance and route of the jelra_ckbuf driver
 EDGE = 25e-12
@@ -182,9 +182,12 @@ def sweep(corner, frequencies, name):
     return results, seconds
 
 
+DETECTOR_BUFFER = ("xl{0} load{0} fb{0} drive drive sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
+                   "xn{0} load{0} fb{0} 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58")
+
+
 def chain_deck(corner):
     stop = (CHAIN_PERIODS + 2.3) * 31 / LOCK_FREQUENCY
-    power_stop = 3.3 * 30 / POWER_FREQUENCY
     return f"""* div23 chain
 {corner.preamble("jelra_divider.spice")}
 .param f={LOCK_FREQUENCY}
@@ -196,10 +199,8 @@ xa supplya 0 clocka 0 drive drive drive fba fbclka jelra_divider
 xb supplyb 0 clockb drive drive drive drive fbb fbclkb jelra_divider
 
 * detector input buffers
-xla loada fba drive drive sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xna loada fba 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xlb loadb fbb drive drive sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnb loadb fbb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+{DETECTOR_BUFFER.format("a")}
+{DETECTOR_BUFFER.format("b")}
 
 * counter clock pins of the logic
 ckca fbclka 0 5f
@@ -211,9 +212,26 @@ set wr_singlescale
 set wr_vecnames
 tran 5p {stop:.4e}
 wrdata chain v(clocka) v(fba) v(clockb) v(fbb) v(fbclka) v(fbclkb)
-alterparam f={POWER_FREQUENCY}
-reset
-tran 5p {power_stop:.4e}
+.endc
+"""
+
+
+def power_deck(corner):
+    """The divider at N = 30 alone, since the copy at N = 31 shares no node with it but the ideal sources."""
+    stop = 3.3 * 30 / POWER_FREQUENCY
+    return f"""* div23 power
+{corner.preamble("jelra_divider.spice")}
+.param f={POWER_FREQUENCY}
+vdr drive 0 {corner.vdd}
+vda supplya 0 {corner.vdd}
+{clock_source(corner.vdd, "f")}
+xa supplya 0 clocka 0 drive drive drive fba fbclka jelra_divider
+{DETECTOR_BUFFER.format("a")}
+ckca fbclka 0 5f
+.options method=trap
+.control
+set num_threads=1
+tran 5p {stop:.4e}
 meas tran start when v(fba)={corner.vdd / 2} rise=2
 meas tran finish when v(fba)={corner.vdd / 2} rise=3
 meas tran supply_current avg i(vda) from=start to=finish
@@ -223,29 +241,73 @@ print divider_power
 """
 
 
+def fine_points(low, high, step=FINE_STEP):
+    """Points on the fine grid strictly between a passing `low` and a failing `high`."""
+    points = np.round(np.arange(low + step, high - step / 2, step), 2)
+    return [float(point) for point in points]
+
+
+def probes(candidates):
+    """Up to two candidates that split the list into thirds, for one round of the fine search."""
+    if len(candidates) <= 2:
+        return list(candidates)
+    third = len(candidates) / 3
+    return sorted({candidates[int(third)], candidates[int(2 * third)]})
+
+
+def narrow(candidates, results):
+    """Candidates still open once `results` are known, with pass below fail assumed between two grid points."""
+    passed = [frequency for frequency in candidates if results.get(frequency) is True]
+    failed = [frequency for frequency in candidates if results.get(frequency) is False]
+    low = max(passed, default=-np.inf)
+    high = min(failed, default=np.inf)
+    return [frequency for frequency in candidates if low < frequency < high]
+
+
+def fine_search(candidates, simulate):
+    """Pass or fail of the fine points that a search over `candidates` visits; simulate(points) returns a dict of
+    pass or fail for each point of one round."""
+    results = {}
+    while candidates:
+        points = probes(candidates)
+        found = simulate(points)
+        if any(point not in found for point in points):
+            raise ValueError(f"the fine sweep gave no verdict for some of {points}")
+        results.update({point: bool(found[point]) for point in points})
+        candidates = narrow(candidates, results)
+    return results
+
+
 def main():
     corner = Corner()
     log = open(corner.folder / "div23.txt", "w")
     cpu = 0.0
 
-    # coarse sweep, then fine steps above the last coarse pass
+    # coarse sweep, then a search on the fine grid between the last coarse pass and the next point
     coarse, seconds = sweep(corner, COARSE_GRID, "sweep_coarse")
     cpu += seconds
     passed = highest_pass(coarse)
     results = dict(coarse)
     above = [frequency for frequency in COARSE_GRID if frequency > passed]
-    if passed and above:
-        fine = list(np.round(np.arange(passed + FINE_STEP, above[0] - FINE_STEP / 2, FINE_STEP), 2))
-        if fine:
-            found, seconds = sweep(corner, fine, "sweep_fine")
-            cpu += seconds
-            results.update(found)
+    candidates = fine_points(passed, above[0]) if passed and above else []
+    rounds = []
+
+    # each round simulates up to two points in one deck, so the model load is paid once a round
+    def simulate(points):
+        found, seconds = sweep(corner, points, f"sweep_fine{len(rounds) + 1}")
+        rounds.append(seconds)
+        return found
+
+    results.update(fine_search(candidates, simulate))
+    cpu += sum(rounds)
     for frequency in sorted(results):
         print(f"{frequency:.2f} GHz divides {int(results[frequency])}", file=log)
     f_max = highest_pass(results)
 
     # whole chain at the lock frequency, then power
-    text, seconds = run(chain_deck(corner), corner.folder, "chain")
+    _, seconds = run(chain_deck(corner), corner.folder, "chain")
+    cpu += seconds
+    text, seconds = run(power_deck(corner), corner.folder, "power")
     cpu += seconds
     power = measures(text, ["divider_power"])["divider_power"]
     data = read_wrdata(corner.folder / "chain", ["time", "v(clocka)", "v(fba)", "v(clockb)", "v(fbb)",

@@ -29,8 +29,10 @@ PHASE_STOP = START + 2.25 * PERIOD
 STEADY_BOUND = 1e-12
 
 # on the first schematic of the steered pump the up current's start lag still moved 0.53 ps from the third
-# cycle to the fourth at ss, and it settles by about half its change each cycle
-CYCLES = 7
+# cycle to the fourth at ss, and it settles by about half its change each cycle. The run is therefore repeated
+# with two more cycles, up to MAX_CYCLES, while the last two cycles still differ by more than SETTLE_BOUND.
+CYCLES = 5
+MAX_CYCLES = 7
 SKEW_BOUND = 1e-12
 SETTLE_BOUND = 0.5e-12
 CODES = tuple(range(8))
@@ -164,6 +166,10 @@ def aligned_timing(data, level, cycle, full):
     return timing
 
 
+class Unsettled(ValueError):
+    pass
+
+
 def settled_timing(data, level, full, cycles=CYCLES):
     """Timing of the last cycle, after checking that the inputs are aligned and the last two cycles agree."""
     if cycles < 2:
@@ -174,7 +180,7 @@ def settled_timing(data, level, full, cycles=CYCLES):
         raise ValueError(f"fb and ref are {last['skew'] * 1e12:.2f} ps apart at the detector pins")
     change = max(abs(last[name] - before[name]) for name in ("t_pfd", "t_inv_start", "t_inv_reset", "t_gate"))
     if change > SETTLE_BOUND:
-        raise ValueError(f"the detector timing still changes by {change * 1e12:.2f} ps a cycle")
+        raise Unsettled(f"the detector timing still changes by {change * 1e12:.2f} ps a cycle")
     return {**last, "change": change}
 
 
@@ -207,9 +213,20 @@ def measure(corner, folder, reference=None):
 
     # one aligned cycle ahead of the two that are compared
     cycles = max(CYCLES, first + 3)
-    _, timing_cpu = spice.run(timing_deck(corner, reference, parents, delay, cycles), folder / "timing", "timing")
-    data = spice.read_wrdata(folder / "timing" / "timing.dat", NAMES)
-    timing = settled_timing(data, level, (currents["iup"], currents[f"idn_code{NOMINAL_CODE}"]), cycles)
+    limit = max(MAX_CYCLES, first + 3)
+    full = (currents["iup"], currents[f"idn_code{NOMINAL_CODE}"])
+    timing_cpu = 0.0
+    while True:
+        _, seconds = spice.run(timing_deck(corner, reference, parents, delay, cycles), folder / "timing", "timing")
+        timing_cpu += seconds
+        data = spice.read_wrdata(folder / "timing" / "timing.dat", NAMES)
+        try:
+            timing = settled_timing(data, level, full, cycles)
+            break
+        except Unsettled:
+            if cycles >= limit:
+                raise
+            cycles = min(cycles + 2, limit)
     shape = feedback_pulse(data["time"], data["v(fb)"], corner.vdd, PERIOD)
 
     idn = {code: currents[f"idn_code{code}"] for code in CODES}
