@@ -128,16 +128,16 @@ Bench
 
 The command bench ``div23`` (``jelra/benches/div23.py``) runs the schematic of ``jelra_div23`` from ``$SIGNOFF_NETLIST`` and includes ``blocks/jelra_divider.spice``. The input clock comes from a trapezoid source with 25 ps edges behind 50 Ω and 10 fF of route, one source resistor for each circuit under test.
 
-``f_max_ghz`` comes from two cells of the chain, the second loading the first and driving a third as its own load. The request of the first cell comes from the second cell, whose ``modin`` is high, so the pair divides by 4 with p0 low and by 5 with p0 high, and both are simulated together. A coarse sweep (3.0, 4.0, 5.0, 5.5, 5.8, 6.0, 6.5, 7.0 and 8.0 GHz) is followed by 0.1 GHz steps above the last pass. A point passes when six output periods after the first ten input cycles hold exactly 4 and 5 input edges, and ``f_max_ghz`` is the highest point below the first failure.
+``f_max_ghz`` comes from two cells of the chain, the second loading the first and driving a third as its own load. The request of the first cell comes from the second cell, whose ``modin`` is high, so the pair divides by 4 with p0 low and by 5 with p0 high, and both are simulated together. A coarse sweep (3.0, 4.0, 5.0, 5.5, 5.8, 6.0, 6.5, 7.0 and 8.0 GHz) is followed by a search on the 0.1 GHz grid between the last pass and the next coarse point. Each round of the search simulates, in one deck, the points at the thirds of those still open, at most two, and a pass below a failure closes the points beyond them. Like the coarse sweep, the search assumes that the pair does not pass again above a failure within one coarse step. It then gives the same ``f_max_ghz`` as a run of every grid point, from at most five points in three decks instead of up to nine in one. A point passes when three output periods after the first six input cycles hold exactly 4 and 5 input edges, and ``f_max_ghz`` is the highest point below the first failure. Each point runs for 30 input cycles with a print step of a fortieth of a cycle.
 
-``n30_ok`` and ``n31_ok`` come from two whole dividers at 4.96 GHz with p = 1110 and 1111, each ``fb`` loaded by a 1/0.5 µm inverter as the detector's input buffer and each ``fbclk`` by 5 fF. A figure is 1 when the last eight ``fb`` periods each hold exactly 30 or 31 input edges. ``power_mw`` is the supply power of the divider with p = 1110 at 4.8 GHz, averaged over one ``fb`` period after the first, and ``fb_rise_ps`` is the mean 10% to 90% rise time of ``fb`` at 4.96 GHz. ``fbclk_high_ns`` is the shortest time at or above half the supply of any complete ``fbclk`` pulse at N = 30 or 31, after the first ``fb`` edge. ``cpu_s`` is the ngspice CPU time of the bench. The edge counts and ``fbclk`` pulses of each run are written to ``div23.txt`` in the run folder.
+``n30_ok`` and ``n31_ok`` come from two whole dividers at 4.96 GHz with p = 1110 and 1111, each ``fb`` loaded by a 1/0.5 µm inverter as the detector's input buffer and each ``fbclk`` by 5 fF. The run lasts 6.3 periods of N = 31, and a figure is 1 when the last four ``fb`` periods each hold exactly 30 or 31 input edges. ``power_mw`` is the supply power of the divider with p = 1110 at 4.8 GHz, simulated alone in a deck of its own and averaged over one ``fb`` period after the first, and ``fb_rise_ps`` is the mean 10% to 90% rise time of ``fb`` at 4.96 GHz. ``fbclk_high_ns`` is the shortest time at or above half the supply of any complete ``fbclk`` pulse at N = 30 or 31, after the first ``fb`` edge. ``cpu_s`` is the ngspice CPU time of the bench. The edge counts and ``fbclk`` pulses of each run are written to ``div23.txt`` in the run folder.
 
 Edges are counted at half the supply with hysteresis, so a pulse must pass both 20% and 80% of the supply to count.
 
 Results
 -------
 
-The table gives the figures of ``signoff sim signoff/jelra.toml div23 --corner CORNER`` at the three corners of the signoff configuration. All of them come from the schematic (transistor netlist).
+The table gives the figures of ``signoff sim signoff/jelra.toml div23 --corner CORNER`` at the three corners of the signoff configuration, on the tree of commit ca9851a. All of them come from the schematic (transistor netlist).
 
 .. list-table:: div23 bench, schematic
    :header-rows: 1
@@ -179,11 +179,46 @@ The table gives the figures of ``signoff sim signoff/jelra.toml div23 --corner C
      - 4.416
    * - ``cpu_s``
      -
-     - 148.9
-     - 200.6
-     - 170.8
+     - 154.1
+     - 150.1
+     - 138.9
 
-At ss the pair divides correctly up to 6.0 GHz and fails from 6.1 GHz. In runs outside signoff with the same source, the divide-by-4 mode was the first to fail near 6.0 GHz while divide-by-5 still held, so the toggle loop now sets the limit and the modulus path has margin. At tt and ff every point of the sweep passes, up to 8.0 GHz. The bench takes 2.5 to 3.5 CPU minutes a corner. Mismatch, supply noise, jitter and layout have not been simulated.
+At ss the pair divides correctly up to 6.0 GHz and fails from 6.1 GHz. In runs outside signoff with the same source, the divide-by-4 mode was the first to fail near 6.0 GHz while divide-by-5 still held, so the toggle loop now sets the limit and the modulus path has margin. At tt and ff every point of the sweep passes, up to 8.0 GHz. The bench takes about 2.5 CPU minutes a corner with 10 to 12 other ngspice processes on the machine. Mismatch, supply noise, jitter and layout have not been simulated.
+
+Run length
+----------
+
+The bench used to run 49 input cycles at each sweep point (10 settling cycles and six counted periods), every fine point in one deck, and a chain run of 10.3 periods of N = 31 with the last eight judged, followed in the same deck by the power run with both dividers. Before the runs were shortened, the records of the CI run of commit 4eba7cd were cut to the new lengths and judged with the new counts. Every sweep point of that run gave the same verdict at every corner, with and without the fault ``divider_swallow_clocked``, and the cut chain records gave the same ``n30_ok``, ``n31_ok``, ``fbclk_high_ns`` and ``fb_rise_ps``. A failing point miscounts from its first periods (5, 4, 5, 4 in the divide-by-5 mode at 7.7 GHz with the fault at tt), so three counted periods are enough to catch it. The power run holds only the divider at N = 30, because the copy at N = 31 shares no node with it except the ideal sources.
+
+.. list-table:: CPU of the div23 bench (``cpu_s``, s), schematic
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - ss
+     - ff
+   * - former bench, CI run of commit 4eba7cd, 8 cores busy
+     - 181.0
+     - 232.8
+     - 206.2
+   * - former bench, tree of commit ca9851a with the former ``div23.py``, 10 to 12 other ngspice processes
+     - 231.9
+     -
+     -
+   * - present bench, commit ca9851a, 10 to 12 other ngspice processes
+     - 154.1
+     - 150.1
+     - 138.9
+   * - former bench with ``divider_swallow_clocked``, CI run of commit 4eba7cd
+     - 452.4
+     - 344.7
+     - 343.2
+   * - present bench, ``divider_swallow_clocked`` applied to commit ca9851a
+     - 183.7
+     - 162.5
+     - 167.2
+
+Every figure of the present bench at tt, ss and ff equals that of the CI run. With the fault, ``f_max_ghz`` is 7.60, 5.70 and 8.00 at tt, ss and ff as before, so row ``divider_speed`` still fails at ss, and ``fb_rise_ps`` at ss reads 95.7 against 95.8 ps because fewer edges enter the mean. The fine search at ss took 6.2 and 6.3 GHz in its first round and 6.1 GHz in its second, against four points in one deck before. With the fault at tt it took 7.4 and 7.7 GHz, then 7.5 and 7.6 GHz, against nine points before.
 
 Clock from jelra_ckbuf
 ----------------------

@@ -61,9 +61,9 @@ Testbenches
 
 Two decks test the extracted detector, and signoff runs them side by side. In both, every copy of ``jelra_pfd`` is loaded by the extracted ``jelra_cp`` at code 4 with a 25 µA source on ``ib`` and a 5 pF MIM capacitor on ``out``, and every source-driven input takes a 160 MHz pulse source with 50 ps edges behind 50 Ω and 100 fF.
 
-``pfd`` (``benches/pfd.sp``) drives three copies from these sources, with ``fb`` aligned in the first, 80 ps late in the second and 500 ps late in the third. ``t_pfd_ps`` is the overlap of UP and DN on the third edge with aligned inputs, found as the first pulse after 13 ns because the drawn detector powers up with UP high. ``wide_on_wide`` is 1 if ``wide`` stays high from 12.5 to 26 ns with the 500 ps error, and ``wide_on_clean`` is 1 if ``wide`` is high at any time in that window with the 80 ps error. The window starts after the second sampling edge, which clears the flag that the drawn detector sets at power-up. ``refo_delay_ps`` runs from ``ref`` to ``refo`` at half the supply. The deck gates the rows ``pfd_wide_fires`` and ``pfd_wide_quiet``, and since it holds no schematic part, signoff judges them on the extracted netlists alone.
+``pfd`` (``benches/pfd.sp``) drives three copies from these sources, with ``fb`` aligned in the first, 80 ps late in the second and 500 ps late in the third. ``t_pfd_ps`` is the overlap of UP and DN on the third edge with aligned inputs, found as the first pulse after 13 ns because the drawn detector powers up with UP high. ``wide_on_wide`` is 1 if ``wide`` stays high from 12.5 to 18 ns with the 500 ps error, and ``wide_on_clean`` is 1 if ``wide`` is high at any time in that window with the 80 ps error. The window starts after the second sampling edge, which clears the flag that the drawn detector sets at power-up, and it spans the third sampling edge (the falling reference at 16.6 ns), so ``wide_on_wide`` holds only if ``wide`` stays asserted across a new sample. The run ends at 18 ns. ``refo_delay_ps`` runs from ``ref`` to ``refo`` at half the supply. The deck gates the rows ``pfd_wide_fires`` and ``pfd_wide_quiet``, and since it holds no schematic part, signoff judges them on the extracted netlists alone.
 
-``pfd_divider`` (``benches/pfd_divider.sp``) takes ``fb`` for one copy from a whole ``jelra_divider`` (``blocks/jelra_divider.spice``) at N = 31, clocked at 4.96 GHz by a trapezoid source with 25 ps edges behind 50 Ω and 10 fF, so the pulse has the shape and the drive of the divider's output stage. A first run of 14 ns finds the divider's second ``fb`` edge (``fbpin``) and the first reference edge (``refpin``), and the reference source is then delayed so that its edges cross half the supply together with ``fb`` at the detector pins. The 26 ns run that follows gives the figures. ``fb_pulse_ps`` is the width of ``fb`` at half the supply at the detector pin in the second aligned cycle, and ``fb_ends_first`` is 1 when ``fb`` falls there before both UP and DN do. From 1 ns after the first aligned edge to the end of the run, ``ref_edges``, ``up_pulses`` and ``dn_pulses`` count the rising edges of the reference, UP and DN, and ``up_width_ps`` and ``dn_width_ps`` are the mean widths of the UP and DN pulses. ``divider_pulse_ok`` is 1 when UP and DN each give exactly one pulse for every reference edge (at least two), each mean width stays under t_PFD + 100 ps, so every pulse is ended by the reset, and the ``fb`` pulse was measured. The counting lines are tested against hand-made waveforms in ``tests/test_pfd_bench.py``. The deck gates the row ``divider_pulse``, which is judged on the schematic of ``jelra_div23`` because that cell has no layout. A second copy of the divider, with a clock source and a reference of its own, drives its ``fb`` with 60 fF more, 90 fF with its own route estimate, which is three times that estimate. Every figure of the divider's pulse is printed for each copy, with the suffix ``_d`` for the product's load and ``_l`` for the loaded copy, and ``fb_peak_v`` is the peak of ``fb`` at the detector pin during the pulse of the second aligned cycle. ``divider_pulse_ok`` repeats ``divider_pulse_ok_d`` for the row ``divider_pulse``, and ``divider_pulse_ok_l`` gates the row ``divider_pulse_loaded``.
+``pfd_divider`` (``benches/pfd_divider.sp``) takes ``fb`` for one copy from a whole ``jelra_divider`` (``blocks/jelra_divider.spice``) at N = 31, clocked at 4.96 GHz by a trapezoid source with 25 ps edges behind 50 Ω and 10 fF, so the pulse has the shape and the drive of the divider's output stage. A first run of 7 ns finds the divider's second ``fb`` edge (``fbpin``, 5.3 to 5.6 ns) and the first reference edge (``refpin``), and the reference source is then delayed so that its edges cross half the supply together with ``fb`` at the detector pins. The 20 ns run that follows gives the figures. ``fb_pulse_ps`` is the width of ``fb`` at half the supply at the detector pin in the second aligned cycle, and ``fb_ends_first`` is 1 when ``fb`` falls there before both UP and DN do. From 1 ns after the first aligned edge to the end of the run, ``ref_edges``, ``up_pulses`` and ``dn_pulses`` count the rising edges of the reference, UP and DN, and ``up_width_ps`` and ``dn_width_ps`` are the mean widths of the UP and DN pulses. That window holds the second and third aligned cycles (reference edges near 11.7 and 17.9 ns), and the last pulse ends more than 1 ns before the run does at every corner. ``divider_pulse_ok`` is 1 when UP and DN each give exactly one pulse for every reference edge (at least two), each mean width stays under t_PFD + 100 ps, so every pulse is ended by the reset, and the ``fb`` pulse was measured. The counting lines are tested against hand-made waveforms in ``tests/test_pfd_bench.py``. The deck gates the row ``divider_pulse``, which is judged on the schematic of ``jelra_div23`` because that cell has no layout. A second copy of the divider, with a clock source and a reference of its own, drives its ``fb`` with 60 fF more, 90 fF with its own route estimate, which is three times that estimate. Every figure of the divider's pulse is printed for each copy, with the suffix ``_d`` for the product's load and ``_l`` for the loaded copy, and ``fb_peak_v`` is the peak of ``fb`` at the detector pin during the pulse of the second aligned cycle. ``divider_pulse_ok`` repeats ``divider_pulse_ok_d`` for the row ``divider_pulse``, and ``divider_pulse_ok_l`` gates the row ``divider_pulse_loaded``.
 
 The t_PFD of that limit comes from a second copy in ``pfd_divider``, driven by aligned sources like the first copy of ``pfd`` and measured in the same way. The overlap of the divider-fed copy is not used, because the slower edge of the divider's pulse makes it a few picoseconds longer (298.2 against 295.2 ps at tt in the scratch runs under Detector wiring), which would loosen the limit.
 
@@ -149,6 +149,74 @@ Until the split, a single deck held all four copies and the divider, so every co
      - 270 + 312 / 766
 
 Each cell gives the figure of the split deck before the slash and that of the single deck after it. All six runs of the split decks and the three of the single deck used ``signoff sim signoff/jelra.toml BENCH --corner C`` on the tree of commit 4890a73, the single deck as committed there. The single deck gave exactly the figures of the CI run of commit 17d3eb1. CPU is the user time of each ``signoff sim`` command, summed over both split decks. The machine ran 3 to 9 other ngspice processes at the same time, so the wall times (4.4 to 4.6 minutes for ``pfd``, 5.2 to 5.5 minutes for ``pfd_divider`` and 12.5 to 13.0 minutes for the single deck) are only a rough guide.
+
+Both decks were later shortened. ``pfd`` ended at 26 ns with the ``wide`` window from 12.5 to 26 ns, and ``pfd_divider`` ran 14 ns to place the reference and 26 ns for the figures, so it counted three aligned cycles. The first aligned cycle lies near 5.4 ns, which leaves no room to shorten the placement run further. The table compares the runs of the present decks (``signoff sim`` on the tree of commit ca9851a, detector and pump extracted, divider schematic) with the CI run of commit 4eba7cd, which used the former decks on the same cells.
+
+.. list-table:: Present decks against the former ones, extracted detector and pump
+   :header-rows: 1
+
+   * - Figure
+     - Deck
+     - tt
+     - ss
+     - ff
+   * - ``wide_on_wide``, ``wide_on_clean``
+     - pfd
+     - 1, 0 as before
+     - 1, 0 as before
+     - 1, 0 as before
+   * - least ``wide`` with the 500 ps error (V)
+     - pfd
+     - 1.7956 as before
+     - 1.7054 as before
+     - 1.8858 as before
+   * - t_pfd_ps, ``refo_delay_ps``
+     - pfd
+     - 296.66, 265.35 as before
+     - 383.94, 351.19 as before
+     - 230.85, 204.90 as before
+   * - ``divider_pulse_ok``, ``divider_pulse_ok_l``
+     - pfd_divider
+     - 1, 1 as before
+     - 1, 1 as before
+     - 1, 1 as before
+   * - ``ref_edges``, ``up_pulses``, ``dn_pulses``, each copy
+     - pfd_divider
+     - 2 (3 before)
+     - 2 (3 before)
+     - 2 (3 before)
+   * - ``up_width_ps_d``
+     - pfd_divider
+     - 337.42 as before
+     - 433.23 as before
+     - 265.92 (266.09)
+   * - other pulse figures
+     - pfd_divider
+     - as before
+     - as before
+     - as before
+   * - CPU, former deck (s)
+     - pfd
+     - 127.1
+     -
+     -
+   * - CPU, present deck (s)
+     - pfd
+     - 93.3
+     - 91.4
+     - 98.8
+   * - CPU, former deck (s)
+     - pfd_divider
+     - 353.6
+     -
+     -
+   * - CPU, present deck (s)
+     - pfd_divider
+     - 245.3
+     - 239.1
+     - 262.9
+
+CPU is the user time of the ``signoff sim`` command. The former decks were run at tt on the same tree with the files of commit 0079a4a, because deck benches print no CPU figure and the CI logs hold none. The two ``pfd`` runs at tt ran side by side, and the two ``pfd_divider`` runs at tt about ten minutes apart. From these two runs, about 18 s of a ``pfd`` run does not scale with its length (model load and operating point), so a run 31 % shorter saves 27 % of the CPU. The machine ran 6 to 12 other ngspice processes, and the same deck can take up to about 30 % more CPU in a busier hour, so only runs made side by side compare closely. At tt the smallest ``wide`` with the 500 ps error now falls at the third sampling edge (16.7 ns) instead of the fourth (22.9 ns), at the same level.
 
 Results
 -------

@@ -344,9 +344,57 @@ t_inv is taken from the currents. A run holds two copies of the pump on one dete
    * - ``switching_change_ps``, ``timing_change_ps``
      - largest change of a lag between the last two cycles (pump bench, trim bench)
 
-The pump bench runs the pair on two ``jelra_bias`` cells for eight reference cycles, with ``fb`` from the divider's pulse shape and the periodic runs' settings (20 ps step cap, ``chgtol`` 0.1 fC). The trim bench runs it in its timing run, on ideal bias and the divider, for seven cycles or more. Each bench reads the last cycle and fails when a lag changed by more than 0.5 ps from the cycle before. It also fails when a current does not pass half-way while its input is high, is not on as its input falls, or moves by less than half its static value. The tail window of ``tail_fc`` starts 0.2 ns after the later of the two currents has fallen half-way, each placed by its reset lag.
+The pump bench runs the pair on two ``jelra_bias`` cells for eight reference cycles, with ``fb`` from the divider's pulse shape and the periodic runs' settings (20 ps step cap, ``chgtol`` 0.1 fC). The trim bench runs it in its timing run, on ideal bias and the divider, for five cycles. Each bench reads the last cycle and fails when a lag changed by more than 0.5 ps from the cycle before, except that the trim bench first repeats a five-cycle run with seven cycles. It also fails when a current does not pass half-way while its input is high, is not on as its input falls, or moves by less than half its static value. The tail window of ``tail_fc`` starts 0.2 ns after the later of the two currents has fallen half-way, each placed by its reset lag.
 
 On a first schematic of the steered pump (1.05 µm sink units and pair drivers with slow turn-off edges, called the first schematic below) the up current's start lag moved 0.53 ps from the third cycle of the trim bench's timing run to the fourth at ss, and it settled by about half its change each cycle, so the timing run was lengthened from four cycles to seven. A copy of the pump bench's tt run of the pair with a 4 ps step cap gave t_inv 66.09 ps against 66.21 ps with the 20 ps cap, and every lag within 1.1 ps, at 20.8 s of ngspice CPU against 9.7 s (steered pump schematic, scratch configuration described below).
+
+On the present cells the timing settles sooner, and the timing run starts with five cycles. The table compares the two lengths (``signoff sim signoff/jelra.toml trim``, detector and pump extracted, divider schematic). The seven-cycle runs used ``jelra/benches/trim.py`` of commit 0079a4a on the tree of commit ca9851a, side by side with the five-cycle runs of commit ca9851a.
+
+.. list-table:: Trim bench, seven against five cycles in the timing run (extracted detector and pump)
+   :header-rows: 1
+
+   * - Figure
+     - tt, 7 cycles
+     - tt, 5 cycles
+     - ss, 7 cycles
+     - ss, 5 cycles
+   * - ``timing_change_ps``
+     - 0.040
+     - 0.011
+     - 0.081
+     - 0.277
+   * - ``t_inv_ps`` (start, reset)
+     - 61.88 (36.23, 87.54)
+     - 61.85 (36.15, 87.54)
+     - 77.81 (47.51, 108.11)
+     - 77.94 (47.76, 108.12)
+   * - ``t_pfd_ps``
+     - 307.14
+     - 307.14
+     - 400.22
+     - 400.22
+   * - ``ratio_target``
+     - 1.4030
+     - 1.4027
+     - 1.3888
+     - 1.3895
+   * - ``ratio_error_steps`` at code 4
+     - −0.289
+     - −0.282
+     - 0.364
+     - 0.346
+   * - ``trim_code``
+     - 4
+     - 4
+     - 4
+     - 4
+   * - ``cpu_s``
+     - 225.8
+     - 167.7
+     - 220.9
+     - 164.1
+
+Every other figure is the same in both runs of a corner, and the seven-cycle run at tt gave exactly the figures of the CI run of commit 4eba7cd. At ss the start lag of the up current still falls by 0.43 ps and then 0.28 ps from the second aligned cycle to the fourth, so the five-cycle reading lies 0.018 trim steps nearer zero than the seven-cycle one. At tt the two readings differ by 0.007 steps. The runs of each corner ran side by side, with 10 to 12 other ngspice processes on the machine. In ``signoff/jelra_pump.toml`` (bench ``pump``, drawn cells with their wiring capacitance) the five-cycle bench of commit ca9851a gave ``trim_error_steps`` = 0.346 at ss (code 4) and 0.296 at ff (code 6), and ``trim_rising`` = 1 at both, so rows ``pump_trim_reach`` and ``pump_trim_rising`` are met there (``cpu_s`` 246.5 and 278.8). That configuration was not run at tt, and no seven-cycle run of it was made.
 
 On the source-switched pump both benches fail, because the half-way points do not exist inside the pulses. In a run of the pump bench at tt on the extracted cells of commit 5721735, with the pair run added, the up current into ``out`` reached 27 µA of its 99.6 µA while ``up`` was high, and the down current flowed mostly after ``dn`` had fallen.
 
