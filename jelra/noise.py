@@ -17,14 +17,16 @@ FREF = 160e6
 BAND = (10e3, 40e6)
 POINTS = 121
 
-# oscillator kicks
-KICKS = 20
+# oscillator kicks. Ten kicks a tenth of a cycle apart leave one degree of freedom over the four harmonics,
+# and every other kick of a twenty-kick run moved the oscillator's jitter by under 1 %.
+KICKS = 10
 KICK_SPACING = 4
 KICK_CHARGE = 10e-15
 KICK_EDGE = 1e-12
 KICK_SETTLE = 2
 ISF_SETTLE = 3e-9
-ISF_STEP = 1e-12
+# a 2 ps cap moved the oscillator's jitter by 0.1 % against 1 ps (doc/simulator_options.rst)
+ISF_STEP = 2e-12
 HARMONICS = 4
 
 # frozen cycle

@@ -3,7 +3,9 @@ import math
 import numpy as np
 import pytest
 
+from jelra.characterise import pump
 from jelra.characterise.pump import PumpFit
+from jelra.model import fitting
 from jelra.model.fitting import (Fit, Tank, charge_zero, durations, filter_admittance, fit_filter, fit_pump_curve, fit_tank,
                                  point_sweeps, pump_table, vctrl_scaled)
 
@@ -213,3 +215,50 @@ def test_point_sweeps_sort_the_static_points():
     assert vctrl_scaled((0.5, 1.3), sweeps["down"], 65e-6) == pytest.approx([60e-6, 70e-6], rel=1e-9)
     with pytest.raises(KeyError):
         point_sweeps({"iup_at": {0.9: 100e-6}})
+
+
+def fake_periodic(calls, slope=0.1e-3, zero=190e-12, skew=-0.3e-12, step=0.01e-15):
+    """pump.periodic with a linear charge curve that crosses zero at `zero`, recording each call."""
+    def periodic(corner, folder, shape, points, codes, settle, each, start):
+        calls.append({"points": points, "settle": settle, "each": each, "start": start})
+        delays = np.array([delay for _, delay in points]) + skew
+        return {"cpu": 10.0, "charge": {codes[0]: slope * (delays - zero)}, "step": {codes[0]: step},
+                "t_pfd": 300e-12 + start[1], "t_gate": 45e-12, "skew": skew}
+    return periodic
+
+
+CURRENTS = {"iup": 100e-6, "idn_code4": 130e-6, "vmid_ohm": 2e3}
+
+
+def test_near_balance_settles_briefly_and_keeps_its_table(monkeypatch):
+    calls = []
+    monkeypatch.setattr(fitting.pump, "periodic", fake_periodic(calls, zero=100e-12))
+    near = fitting.near_balance(None, "/nonexistent", CURRENTS, ((0.0,), 1.0))
+    assert len(calls) == 1
+    assert calls[0]["settle"] == fitting.BALANCE_SETTLE < pump.SETTLE_CYCLES
+    assert calls[0]["start"] == (0.9, 0.0) and calls[0]["each"] == pump.LOCK_POINT_CYCLES
+    assert [delay for _, delay in calls[0]["points"]] == pytest.approx(pump.LOCK_DELAYS)
+    assert near.delays == pytest.approx(np.array(pump.LOCK_DELAYS) - 0.3e-12)
+    assert charge_zero(near.delays, near.charge[4][0]) == pytest.approx((100e-12, 0.1e-3))
+    assert near.t_pfd == pytest.approx(300e-12) and near.cpu_s == pytest.approx(10.0)
+
+
+def test_near_balance_runs_only_the_added_delays_and_joins_them(monkeypatch):
+    calls = []
+    monkeypatch.setattr(fitting.pump, "periodic", fake_periodic(calls, zero=190e-12))
+    near = fitting.near_balance(None, "/nonexistent", CURRENTS, ((0.0,), 1.0))
+    assert len(calls) == 2
+    added = [delay for _, delay in calls[1]["points"]]
+    assert added == pytest.approx([165e-12 + 50e-12 * k for k in range(1, 7)])
+    assert calls[1]["start"] == (0.9, pytest.approx(215e-12))
+    assert near.delays.size == len(pump.LOCK_DELAYS) + 6 and np.all(np.diff(near.delays) > 0)
+    assert near.charge[4].shape == (1, near.delays.size)
+    assert charge_zero(near.delays, near.charge[4][0]) == pytest.approx((190e-12, 0.1e-3))
+    # the detector timing is that of the first run, settled at 0 ps
+    assert near.t_pfd == pytest.approx(300e-12) and near.cpu_s == pytest.approx(20.0)
+
+
+def test_near_balance_fails_out_of_steady_state(monkeypatch):
+    monkeypatch.setattr(fitting.pump, "periodic", fake_periodic([], zero=100e-12, step=0.2e-15))
+    with pytest.raises(ValueError, match="still changes"):
+        fitting.near_balance(None, "/nonexistent", CURRENTS, ((0.0,), 1.0))

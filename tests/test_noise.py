@@ -158,6 +158,23 @@ def test_phase_steps_recover_sensitivity_sign_and_scale():
     assert noise.fourier_value(coefficients, np.array([0.7]))[0] == pytest.approx(0.65e12, rel=0.01)
 
 
+def test_the_budget_kick_count_recovers_four_harmonics():
+    # second and fourth harmonics of unequal size, so a fit of fewer harmonics or a swapped sine and cosine shows
+    def sensitivity(phase):
+        return 1e12 * (-0.12 + 0.36 * np.cos(phase) - 0.26 * np.sin(phase) + 0.07 * np.cos(2 * phase)
+                       + 0.03 * np.sin(4 * phase))
+
+    edges, shift, kicks, phases, period = synthetic_record(sensitivity, count=noise.KICKS)
+    assert kicks.size == noise.KICKS >= 2 * noise.HARMONICS + 1
+    found = noise.phase_steps(edges, shift, kicks, period) / 10e-15
+    coefficients = noise.fourier_fit(phases, found)
+    assert coefficients * 1e-12 == pytest.approx([-0.12, 0.36, -0.26, 0.07, 0, 0, 0, 0, 0.03], abs=0.005)
+    grid = np.linspace(0, 2 * np.pi, 64, endpoint=False)
+    assert noise.fourier_value(coefficients, grid) == pytest.approx(sensitivity(grid), abs=0.01e12)
+    with pytest.raises(noise.NoiseError):
+        noise.fourier_fit(phases[:2 * noise.HARMONICS], found[:2 * noise.HARMONICS])
+
+
 def test_a_late_edge_reads_as_a_phase_lag():
     edges, shift, kicks, phases, period = synthetic_record(lambda phase: np.full_like(phase, 1e12))
     assert np.all(noise.phase_steps(edges, shift, kicks, period) > 0)

@@ -21,6 +21,10 @@ TRIM_CODE = pump.NOMINAL_CODE
 # the drawn pump's inner nodes load vctrl above some 5 MHz at ss
 FILTER_BAND = (1e5, 5e6)
 
+# the charge at the settling delay comes within 0.05 fC of its last value in ten cycles at every corner, and
+# the first delay of the table follows with three cycles of its own
+BALANCE_SETTLE = 10
+
 
 @dataclass
 class Tank:
@@ -297,21 +301,48 @@ def point_sweeps(currents):
     return sweeps
 
 
+def balance_table(corner, folder, delays, currents, shaped, start=0.0, settle=BALANCE_SETTLE):
+    """The periodic table at vmid and the trim code over the given delays, after `settle` cycles at the start
+    delay, on which the detector timing is read."""
+    delays = increasing("delays", delays, 2)
+    points = [(VMID, float(delay)) for delay in delays]
+    result = pump.periodic(corner, Path(folder) / "periodic", shaped[0], points, (TRIM_CODE,), settle=settle,
+                           each=pump.LOCK_POINT_CYCLES, start=(VMID, start))
+    step = max(result["step"].values())
+    if step > pump.PSS_BOUND:
+        raise ValueError(f"the net charge still changes by {step * 1e15:.3f} fC a cycle")
+    return pump.PumpFit(t_pfd=result["t_pfd"], t_inv=result["t_gate"], iup=currents["iup"],
+                        idn={TRIM_CODE: currents[f"idn_code{TRIM_CODE}"]}, delays=delays + result["skew"],
+                        vctrls=np.array([VMID]), charge={TRIM_CODE: np.array([result["charge"][TRIM_CODE]])},
+                        offset=float("nan"), vmid_ohm=currents["vmid_ohm"], cpu_s=result["cpu"], pss_step=step)
+
+
 def near_balance(corner, folder, currents, shaped):
-    """The periodic table at vmid over the lock delays, run again with more delays where the charge keeps one
-    sign over them or where the lags that bracket its zero lie further apart than the lock step."""
-    near = pump.characterise(corner, folder, delays=pump.LOCK_DELAYS, vctrls=(VMID,), codes=(TRIM_CODE,),
-                             currents=currents, shaped=shaped, each=pump.LOCK_POINT_CYCLES)
+    """The periodic table at vmid over the lock delays, with more delays where the charge keeps one sign over
+    them or where the lags that bracket its zero lie further apart than the lock step.
+
+    The added delays run on their own, settled at the first of them, and join the table; the detector timing
+    stays that of the first run.
+    """
+    near = balance_table(corner, folder, pump.LOCK_DELAYS, currents, shaped)
     charges = near.charge[TRIM_CODE][0]
     more = pump.wider_delays(near.delays, charges) or pump.finer_delays(near.delays, charges)
     if not more:
         return near
+
     # the table's delays carry the skew at the detector pins, which must come off before they are asked for again
-    delays = np.sort(np.concatenate([pump.LOCK_DELAYS, np.asarray(more) - (near.delays[0] - pump.LOCK_DELAYS[0])]))
-    again = pump.characterise(corner, Path(folder) / "more", delays=delays, vctrls=(VMID,), codes=(TRIM_CODE,),
-                              currents=currents, shaped=shaped, each=pump.LOCK_POINT_CYCLES)
-    again.cpu_s += near.cpu_s
-    return again
+    skew = near.delays[0] - pump.LOCK_DELAYS[0]
+    asked = np.sort(np.asarray(more) - skew)
+    added = balance_table(corner, Path(folder) / "more", asked, currents, shaped, start=asked[0])
+    delays = np.concatenate([near.delays, added.delays])
+    order = np.argsort(delays)
+    if np.any(np.diff(delays[order]) <= 0):
+        raise ValueError("the added delays repeat a delay of the table")
+    near.delays = delays[order]
+    near.charge = {TRIM_CODE: np.concatenate([charges, added.charge[TRIM_CODE][0]])[order][None, :]}
+    near.cpu_s += added.cpu_s
+    near.pss_step = max(near.pss_step, added.pss_step)
+    return near
 
 
 def fit(corner, folder, table, details, ctune_code):

@@ -19,7 +19,8 @@ COARSE_STEP = 40e-12
 
 START_PHASE = -0.25
 RELEASE = 20e-9
-COLD_START_RUN = 21e-6
+# the lock time is the end of the first good window, so the run need reach only just past the 20 us limit
+COLD_START_RUN = 20.1e-6
 
 
 def files(header=None, netlist=None):
