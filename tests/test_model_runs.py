@@ -168,3 +168,25 @@ def test_truncated_raw_fails(tmp_path):
     (tmp_path / "text.raw").write_text("Title: case\nValues:\n0 0\n")
     with pytest.raises(spice.SimulationError):
         deck.read_raw(tmp_path / "text.raw")
+
+
+def test_cold_start_deck_stops_once_the_lock_flag_has_held(tmp_path):
+    from dataclasses import replace
+
+    from jelra.model import typical_fit
+
+    fit = typical_fit()
+    run = deck.Run(reference=deck.Reference(), stop=1e-6, fine_step=10e-12, coarse_step=40e-12, vctrl=0.0,
+                   registers=deck.register_vectors([], 1e-6), library=tmp_path / "logic.so", name="early",
+                   lock_hold=3e-6)
+    text = deck.build(fit, run, tmp_path, "header.spice", "netlist.spice")
+    assert "rise_delay=3.0000e-06" in text and "inertial_delay=true" in text
+    assert "alockheld dlock dlockheld lock_filter" in text
+    control = text.split(".control")[1]
+    assert control.index("stop when v(lockstop) > 0.5") < control.index("tran ")
+    assert "lockstop" not in deck.build(fit, replace(run, lock_hold=None), tmp_path, "header.spice", "netlist.spice")
+    with pytest.raises(ValueError):
+        deck.build(fit, replace(run, lock_hold=0.0), tmp_path, "header.spice", "netlist.spice")
+    with pytest.raises(ValueError):
+        deck.build(fit, replace(run, registers=None, library=None, presets=deck.Presets(band=9)), tmp_path,
+                   "header.spice", "netlist.spice")

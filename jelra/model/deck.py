@@ -80,7 +80,8 @@ class Presets:
 
 @dataclass
 class Run:
-    """One model transient. Either presets or registers (d_source lines over REGISTER_BITS, with the logic)."""
+    """One model transient. Either presets or registers (d_source lines over REGISTER_BITS, with the logic).
+    With lock_hold the run ends once the logic's lock flag has stayed high that long."""
     reference: Reference
     stop: float
     fine_step: float
@@ -92,6 +93,7 @@ class Run:
     cycles: float = 0.0
     name: str = "model"
     extra: list = field(default_factory=list)
+    lock_hold: float | None = None
 
 
 def register_vectors(writes, stop, release=20e-9, hold_time=PERIOD):
@@ -238,6 +240,14 @@ def build(fit, run, folder, header, netlist):
                     f"aregisters [{' '.join(f'd{name}' for name in REGISTER_BITS)}] register_source\n"
                     + logic.instance("logic", run.library, inputs, [f"d{name}" for name in PROBES]))
 
+    early = ""
+    if run.lock_hold is not None:
+        if run.library is None or not run.lock_hold > 0:
+            raise ValueError("an early stop needs the logic and a positive hold time")
+        early = (f".model lock_filter d_buffer(rise_delay={run.lock_hold:.4e} fall_delay={BRIDGE:.1e} "
+                 "inertial_delay=true)\nalockheld dlock dlockheld lock_filter\n"
+                 "alockstop [dlockheld] [lockstop] unit_bridge\n")
+
     return f"""* jelra behavioural loop, {fit.corner}
 .include "{header}"
 .include "{netlist}"
@@ -267,15 +277,15 @@ acontrols [dhold den dtrim0 dtrim1 dtrim2] [holdlevel enlevel t0 t1 t2] unit_bri
 xlpf vctrl 0 jelra_lpf
 
 {chr(10).join(run.extra)}
-{models(fit, run)}
+{early}{models(fit, run)}
 .ic v(cycles)={run.cycles:.6f} v(vctrl)={run.vctrl:.5f} v(xlpf.nz)={run.vctrl:.5f}
 
 .control
 set num_threads=1
 set filetype=binary
 pre_osdi jelra_vco.osdi
-save v(cycles) v(vctrl)
-tran {run.fine_step:.3e} {run.stop:.6e} 0 {max(run.fine_step, run.coarse_step):.3e}
+save v(cycles) v(vctrl){' v(lockstop)' if early else ''}
+{'stop when v(lockstop) > 0.5' + chr(10) if early else ''}tran {run.fine_step:.3e} {run.stop:.6e} 0 {max(run.fine_step, run.coarse_step):.3e}
 rusage totcputime
 write {run.name}.raw v(cycles) v(vctrl)
 eprvcd {' '.join(['dfb', 'dref', 'dwide', 'dhold', 'den'] + ([f'd{name}' for name in PROBES if name not in ('hold', 'en')] if run.library else []))} > {run.name}.vcd

@@ -21,6 +21,9 @@ START_PHASE = -0.25
 RELEASE = 20e-9
 # the lock time is the end of the first good window, so the run need reach only just past the 20 us limit
 COLD_START_RUN = 20.1e-6
+# a cold start ends once the logic's lock flag has held this long. In the CI runs of 4eba7cd the lock criterion
+# was met at most 1.65 us after the flag rose.
+LOCK_HOLD = 3e-6
 
 
 def files(header=None, netlist=None):
@@ -101,24 +104,29 @@ class ColdStart:
 
 
 def cold_start(fit, folder, n, library, stop=COLD_START_RUN, fine_step=FINE_STEP, coarse_step=COARSE_STEP,
-               header=None, netlist=None):
+               header=None, netlist=None, lock_hold=LOCK_HOLD):
     """Reset released at RELEASE with the filter discharged, the logic's own sequence and band search, and for N
-    other than the reset value a write of the divider program during the bias wait."""
+    other than the reset value a write of the divider program during the bias wait. The run ends `stop` after
+    the release, or earlier once the logic's lock flag has held for lock_hold."""
     header, netlist = files(header, netlist)
     writes = [] if n == 30 else [(RELEASE + 4 * deck.PERIOD + deck.PERIOD / 2, 0, 0x20 | (n - 16))]
     registers = deck.register_vectors(writes, RELEASE + stop, release=RELEASE)
     reference = deck.Reference(start=2e-9)
     run = deck.Run(reference=reference, stop=RELEASE + stop, fine_step=fine_step, coarse_step=coarse_step, vctrl=0.0,
                    registers=registers,
-                   library=library, cycles=START_PHASE, name=f"cold_start_{n}")
+                   library=library, cycles=START_PHASE, name=f"cold_start_{n}", lock_hold=lock_hold)
     analog, digital, cpu = deck.simulate(fit, run, folder, header, netlist)
 
-    ends = run.stop
+    ends = float(analog["time"][-1])
+    if ends > run.stop * (1 + 1e-9) or ends < RELEASE:
+        raise spice.SimulationError(f"the cold start record ends at {ends * 1e6:.3f} us")
     program = deck.bus_value(digital, "dp", 4, ends)
     if program != n - 16:
         raise spice.SimulationError(f"the logic ran the divider at N = {16 + program}, not {n}")
     band = deck.bus_value(digital, "dband", 4, ends)
-    errors, rebuilt = phase_errors(analog, digital, reference.edges(run.stop))
+
+    # a reference edge within half a period of the end has no feedback edge yet
+    errors, rebuilt = phase_errors(analog, digital, reference.edges(ends - deck.PERIOD / 2))
     found = lock_time(errors.ref, rebuilt)
     late = analog["time"] >= ends - LOCK_CYCLES * deck.PERIOD
     return ColdStart(lock_time=None if found is None else found - RELEASE, band=band,
