@@ -250,12 +250,22 @@ def test_near_balance_runs_only_the_added_delays_and_joins_them(monkeypatch):
     assert len(calls) == 2
     added = [delay for _, delay in calls[1]["points"]]
     assert added == pytest.approx([165e-12 + 50e-12 * k for k in range(1, 7)])
-    assert calls[1]["start"] == (0.9, pytest.approx(215e-12))
+    # settled at the last lock delay, so the first added delay follows a step from it
+    assert calls[1]["start"] == (0.9, pytest.approx(165e-12))
     assert near.delays.size == len(pump.LOCK_DELAYS) + 6 and np.all(np.diff(near.delays) > 0)
     assert near.charge[4].shape == (1, near.delays.size)
     assert charge_zero(near.delays, near.charge[4][0]) == pytest.approx((190e-12, 0.1e-3))
     # the detector timing is that of the first run, settled at 0 ps
     assert near.t_pfd == pytest.approx(300e-12) and near.cpu_s == pytest.approx(20.0)
+
+
+def test_near_balance_settles_below_the_table_at_zero(monkeypatch):
+    calls = []
+    monkeypatch.setattr(fitting.pump, "periodic", fake_periodic(calls, zero=-100e-12))
+    near = fitting.near_balance(None, "/nonexistent", CURRENTS, ((0.0,), 1.0))
+    assert [delay for _, delay in calls[1]["points"]] == pytest.approx([30e-12 - 50e-12 * k for k in range(6, 0, -1)])
+    assert calls[1]["start"] == (0.9, 0.0)
+    assert charge_zero(near.delays, near.charge[4][0]) == pytest.approx((-100e-12, 0.1e-3))
 
 
 def test_near_balance_fails_out_of_steady_state(monkeypatch):

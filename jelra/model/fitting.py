@@ -321,8 +321,7 @@ def near_balance(corner, folder, currents, shaped):
     """The periodic table at vmid over the lock delays, with more delays where the charge keeps one sign over
     them or where the lags that bracket its zero lie further apart than the lock step.
 
-    The added delays run on their own, settled at the first of them, and join the table; the detector timing
-    stays that of the first run.
+    The added delays run on their own and join the table, and the detector timing stays that of the first run.
     """
     near = balance_table(corner, folder, pump.LOCK_DELAYS, currents, shaped)
     charges = near.charge[TRIM_CODE][0]
@@ -333,7 +332,13 @@ def near_balance(corner, folder, currents, shaped):
     # the table's delays carry the skew at the detector pins, which must come off before they are asked for again
     skew = near.delays[0] - pump.LOCK_DELAYS[0]
     asked = np.sort(np.asarray(more) - skew)
-    added = balance_table(corner, Path(folder) / "more", asked, currents, shaped, start=asked[0])
+
+    # Each added delay gets three cycles after a step from the delay below it, as in one run of the whole table,
+    # so the added run settles at the table's delay below the first added one, or at 0 ps where none lies below.
+    # Settled for ten cycles at 215 ps in place of three after 165 ps, the charge at ss read 0.10 fC higher.
+    below = near.delays[near.delays < asked[0] + skew]
+    start = float(below[-1] - skew) if below.size else 0.0
+    added = balance_table(corner, Path(folder) / "more", asked, currents, shaped, start=start)
     delays = np.concatenate([near.delays, added.delays])
     order = np.argsort(delays)
     if np.any(np.diff(delays[order]) <= 0):

@@ -22,7 +22,7 @@ RELEASE = 20e-9
 # the lock time is the end of the first good window, so the run need reach only just past the 20 us limit
 COLD_START_RUN = 20.1e-6
 # a cold start ends once the logic's lock flag has held this long. In the CI runs of 4eba7cd the lock criterion
-# was met at most 1.65 us after the flag rose.
+# was met at most 1.67 us after the flag rose.
 LOCK_HOLD = 3e-6
 
 
