@@ -108,7 +108,8 @@ Runs
        phase error (feedback minus reference, positive when the feedback lags).
    * - ``cold_start(fit, folder, n, library)``
      - vctrl and the filter discharged, the logic's reset released at 20 ns, and for N = 31 a write of
-       ctrl = 0x2F during the bias wait; 21 µs from release
+       ctrl = 0x2F during the bias wait; the run ends once the logic's lock flag has held for 3 µs, and
+       20.1 µs from release at the latest
    * - ``deck.build`` and ``deck.simulate``
      - a run with fixed presets (band, N, trim, hold, enable) or with the logic and caller-supplied register
        vectors, a reference with a phase step and a frequency change at given times; the logic's outputs are
@@ -122,7 +123,17 @@ digital edges.
 
 cold_start_us runs from the reset release to the first reference edge from which every window of the last
 32 cycles, to the end of the run, shows one feedback edge for each reference edge and a phase-error spread below
-10 ps (the loop bench's lock criterion).
+10 ps (the loop bench's lock criterion). The lock time is the end of the first good window, so a run that ends
+20.1 µs after the release shows every lock by the 20 µs limit.
+
+A cold start stops early once the logic has declared lock and held it for 3 µs. The deck passes ``lock`` through a
+``d_buffer`` with an inertial rise delay of 3 µs to an analog node, and ``stop when`` ends the transient as that
+node rises, so a flag that falls again within 3 µs does not stop the run. In the whole CI run of commit 4eba7cd the
+criterion was met 0.08 to 1.67 µs after the flag rose in the six cold starts, and the record then runs on for 1.33 µs
+at the least. Reference edges within half a period of the record's end are left out of the criterion, because
+their feedback edges are not yet in the record. On the fit of a model bench run at tt on commit 0079a4a, the cold
+start at N = 30 stopped at 18.79 µs with 796,819 time points in place of 1,025,219 at 21 µs and locked at
+15.8445 µs in band 9 as before, and the one at N = 31 locked at 16.3570 µs in band 5 as before.
 
 Characterisation
 ----------------
@@ -137,13 +148,33 @@ is taken from three fixed points of the middle code swept. The vco bench runs tw
 the removal of the lag. These are not run here, because no figure of these benches reads them. Without them the
 tuning at tt took 105 s in place of 116 s (the pair of runs below).
 
-The pump's charge table is taken near balance only, at 0.9 V and trim code 4. After 20 settling cycles at 0 ps it
-runs seven feedback delays (−30 ps, and 0 to 75 ps in 15 ps steps). Each delay is held for three cycles and read as
-the mean of its last two. The drawn pump balances 12 to 62 ps late over the corners, inside the delays that are
-15 ps apart, so Icp and the offset come from two delays 15 ps apart. The table is run again in two cases.
-Where the charge keeps one sign over the seven delays, six more delays 50 ps apart are added on the side of the
-crossing. Where the two delays that bracket the zero lie more than 15 ps apart (a zero between −30 and 0 ps), that
-segment is filled at 15 ps.
+The search codes stay in the model bench's sweep, because the cold start follows the tank fit closely. A fit of the
+lock bands and their neighbours alone (six codes at tt) moved the bandwidth at N = 30 by −0.25 % and the phase
+margin by 0.02°, but the cold start at N = 30 locked 0.45 µs later, at 16.29 µs against 15.84 µs. That run was the
+model bench at tt on a working tree of commit 0079a4a with the lean sweep and the short pump settling below, whose
+pump fit agreed with the former one within 0.01 %, and the reference is the whole CI run of commit 4eba7cd.
+
+The pump's charge table is taken near balance only, at 0.9 V and trim code 4. After 10 settling cycles at 0 ps it
+runs ten feedback delays, 30 to 165 ps in 15 ps steps (``LOCK_DELAYS`` of ``jelra.characterise.pump``). Each delay
+is held for three cycles and read as the mean of its last two. From t_inv on, DN lies inside UP, so the delays below
+t_inv alone set the current of DN alone. The table is extended in two cases. Where the charge keeps one sign over
+the ten delays, six more delays 50 ps apart are added on the side of the crossing. Where the two delays that bracket
+the zero lie more than 15 ps apart, that segment is filled at 15 ps. The added delays run by themselves and join the
+table, while the detector timing stays that of the first run. Their run settles for 10 cycles at the table's delay
+below the first added one, or at 0 ps where none lies below, so that each added delay follows a step from its
+neighbour as in one run of the whole table. The drawn pump balances at 99, 139 and 190 ps at ff, tt and ss, so the
+six added delays run at ss.
+
+The table's values carry a slow part of the pump's history, so the added run does not give exactly what one run
+of all sixteen delays gave. At ss the charge at 215 ps read 1.943 fC in one run of the whole table (whole CI run of
+commit 4eba7cd), 1.976 fC three cycles after a step from 165 ps settled for 10 cycles, and 2.048 fC settled for 10
+cycles at 215 ps itself. Icp at ss, the slope between 165 and 215 ps, therefore moves from 76.76 to 77.42 µA
+(+0.87 %) and the static offset from 189.41 to 189.20 ps. Settled at 215 ps, Icp had risen by 2.7 %.
+
+Ten settling cycles are enough. In the tables of the model bench in the whole CI run of commit 4eba7cd, which
+settled for 20 cycles, the charge at 0 ps came within 0.043 fC of its last value by the tenth cycle at ss and within
+0.001 fC at tt and ff, and it decays by about a quarter a cycle after that. The first delay of the table then runs
+its own three cycles.
 
 Iup and Idn at the other vctrl of the model's table (0.5 and 1.3 V) come from operating points of the static run.
 At tt these take 5 s in place of the 75 s of the DC sweeps. The pump bench keeps the sweeps, because its
@@ -598,6 +629,143 @@ An earlier fit took 435 to 461 s for the pump alone, because its charge table ra
 The table near balance at 0.9 V with the static sweeps for the other vctrl halved that, and the lean fit halves it
 again. The noise budget takes its lock point from the bench's own sweep and no longer sweeps three codes of its own
 (292 s at tt before).
+
+Four cuts shorten the bench's runs. The pump table settles for 10 cycles in place of 20, and where it is extended
+(at ss) only the added delays run again. The noise budget kicks the oscillator 10 times at a 2 ps step cap in place
+of 20 times at 1 ps (``doc/noise.rst``). A cold start ends once the logic's lock flag has held for 3 µs, and 20.1 µs
+after the release at the latest, in place of 21 µs. The table below compares the model bench in the whole CI run of
+commit 4eba7cd, with eight cores busy, against one run at each corner of ``signoff sim signoff/jelra.toml model``:
+tt on commit 1fc7958, and ss and ff on commit 2063b46, which differs from it only in the added delays' settling, and
+tt runs no added delays. Every figure comes from the model with the detector and pump extracted and the other cells
+schematic, and the jitter is an estimate.
+
+The lean runs shared the machine with other sessions at a load of about twelve, so their CPU seconds are inflated
+against the CI run's. The tuning curves, the logic build and the filter runs did not change, and the ratio of their
+CPU to the CI run's gives that load. The time points do not depend on the load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, CI
+     - tt, lean
+     - ss, CI
+     - ss, lean
+     - ff, CI
+     - ff, lean
+   * - Bandwidth, N = 30 and 31 (MHz)
+     - 1.4669, 1.6312
+     - 1.4669, 1.6312
+     - 1.3852, 1.4846
+     - 1.3969, 1.4974
+     - 1.7437, 1.8371
+     - 1.7437, 1.8371
+   * - Phase margin, N = 30 and 31 (deg)
+     - 64.493, 65.072
+     - 64.493, 65.072
+     - 67.250, 67.400
+     - 67.273, 67.412
+     - 61.457, 61.852
+     - 61.457, 61.852
+   * - Cold start to lock, N = 30 and 31 (µs)
+     - 15.8445, 16.3570
+     - 15.8570, 16.3570
+     - 16.9133, 16.9258
+     - 16.9258, 16.9445
+     - 16.3633, 15.9258
+     - 16.3570, 15.9070
+   * - Integrated jitter, N = 30 (ps rms, estimate)
+     - 1.0957
+     - 1.1104
+     - 0.6694
+     - 0.6609
+     - 1.6214
+     - 1.6476
+   * - Icp (µA), static offset (ps)
+     - 92.189, 138.603
+     - 92.189, 138.604
+     - 76.756, 189.405
+     - 77.420, 189.196
+     - 125.889, 98.964
+     - 125.889, 98.963
+   * - Time points of the pump's periodic runs
+     - 40,585
+     - 32,395
+     - 89,987
+     - 51,746
+     - 41,148
+     - 32,899
+   * - Time points of the two cold starts
+     - 2,050,459
+     - 1,549,520
+     - 2,044,692
+     - 1,511,684
+     - 2,044,801
+     - 1,540,217
+   * - Time points of the two kicked runs
+     - 41,128
+     - 12,294
+     - 41,128
+     - 12,294
+     - 41,128
+     - 12,294
+   * - CPU of the tuning curves, unchanged (s)
+     - 231
+     - 345
+     - 161
+     - 241
+     - 258
+     - 348
+   * - CPU of the pump fit (s)
+     - 216
+     - 288
+     - 428
+     - 358
+     - 251
+     - 264
+   * - CPU of the cold starts (s)
+     - 103
+     - 113
+     - 107
+     - 89
+     - 97
+     - 100
+   * - CPU of the noise budget (s)
+     - 160
+     - 106
+     - 135
+     - 92
+     - 135
+     - 122
+   * - CPU of the bench, cpu_s (s)
+     - 725
+     - 875
+     - 848
+     - 802
+     - 759
+     - 855
+   * - CPU of the unchanged parts against the CI run
+     - 1.00
+     - 1.49
+     - 1.00
+     - 1.48
+     - 1.00
+     - 1.34
+   * - cpu_s divided by that ratio (s)
+     - 725
+     - 587
+     - 848
+     - 541
+     - 759
+     - 638
+
+Against the CI run, the bench's CPU falls by 19 % at tt, 36 % at ss and 16 % at ff once the load is taken out. The
+pump fit and the noise budget take most of the cut. The rows' figures move as follows. At tt and ff the bandwidth
+and phase margin are unchanged, and at ss they rise by 0.85 % and 0.03° with Icp (above). The cold starts lock up
+to three reference cycles (0.02 µs) from where they did. The jitter moves by +1.3 % at tt (1.0957 to 1.1104 ps),
+−1.3 % at ss and +1.6 % at ff, almost all of it from the ten kicks. The planted fault ``model_filter_c1`` reads its
+phase margin from the filter fit, which did not change, so it still fails ``phase_margin`` (31.6 to 42.0° at the
+three corners in the CI run). The fault was not run again.
 
 Planted fault
 -------------

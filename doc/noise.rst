@@ -13,7 +13,35 @@ The tuning curves of three neighbouring codes (``jelra.benches.vco.tuning``, cod
 Impulse sensitivity
 ~~~~~~~~~~~~~~~~~~~
 
-A current source puts 20 charge kicks of 10 fC (2 ps trapezoids) into ``outp``, the first at 3 ns and each following one 4 + 1/20 cycles later, so the kicks walk once through the cycle. The same run is made with −10 fC, and half the difference of the rising zero crossings of ``outp − outn`` in the two runs is the edge shift. Any drift of the free-running oscillator is common to both runs and cancels, and so does the even-order part of the response. After each kick the shift settles as the amplitude recovers. Each kick is fitted as a step plus a decaying transient, with one decay ratio a cycle for all kicks and the first two edges after a kick left out. The phase step per unit charge at the kick's phase is the impulse sensitivity of ``outp`` (rad/C). A Fourier series of four harmonics is fitted to the 20 points. ``outn`` has the same sensitivity half a cycle later. The kicked runs use the trapezoidal method with a 1 ps step cap, about 208 steps a cycle. A pair of six-kick runs at a 2 ps cap moved the sensitivity by up to 0.03 rad/pC and the period by 0.05 ps, so the coarser step is not used.
+A current source puts 10 charge kicks of 10 fC (2 ps trapezoids) into ``outp``, the first at 3 ns and each following one 4 + 1/10 cycles later, so the kicks walk once through the cycle. The same run is made with −10 fC, and half the difference of the rising zero crossings of ``outp − outn`` in the two runs is the edge shift. Any drift of the free-running oscillator is common to both runs and cancels, and so does the even-order part of the response. After each kick the shift settles as the amplitude recovers. Each kick is fitted as a step plus a decaying transient, with one decay ratio a cycle for all kicks and the first two edges after a kick left out. The phase step per unit charge at the kick's phase is the impulse sensitivity of ``outp`` (rad/C). A Fourier series of four harmonics (nine coefficients) is fitted to the 10 points. ``outn`` has the same sensitivity half a cycle later. The kicked runs use the trapezoidal method with a 2 ps step cap, about 104 steps a cycle.
+
+Both the kick count and the step cap were checked against the former runs of 20 kicks at a 1 ps cap. Every other kick of the 20-kick runs of the model bench at tt, ss and ff (whole CI run of commit 4eba7cd, detector and pump extracted) lies on the phases of a 10-kick run, and a fit to either half moved the oscillator's jitter by at most 0.8 % at tt and 0.2 % at ss and ff. The kicked runs themselves were then made at tt on the lock point of that run (code 9, vtune 1.0435 V) and the netlists of commit 0079a4a, schematic oscillator, with the loop and the 12 frozen spectra of the same CI run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kicks, step cap
+     - Oscillator jitter (ps, estimate)
+     - Sensitivity rms, mean (rad/pC)
+     - Period (ps)
+     - CPU of the two runs (s)
+   * - 20, 1 ps (model bench)
+     - 1.0318
+     - 0.3408, −0.1190
+     - 208.12
+     - 115 (loaded)
+   * - 10, 1 ps
+     - 1.0477
+     - 0.3443, −0.1222
+     - 208.06
+     - 99.3
+   * - 10, 2 ps
+     - 1.0488
+     - 0.3413, −0.1215
+     - 208.11
+     - 53.5
+
+The 2 ps cap moves single points of the sensitivity by up to 0.034 rad/pC and the fitted curve by up to 0.012 rad/pC against a peak of 0.58 rad/pC, as an earlier pair of six-kick runs had shown. The jitter, which is what the budget reports, moves by 0.1 %, so the coarser cap is used. The CPU figures of the 10-kick runs were read side by side under a load of about twelve processes.
 
 At tt the sensitivity has an rms of 0.341 rad/pC and a mean of −0.119 rad/pC. The large mean is a frequency shift of the tank under a constant current into one node. It was checked outside the bench by a pair of runs of the same circuit at the lock point with a constant +20 µA and −20 µA into ``outp``, which lowered the frequency by 377.7 kHz for +20 µA, or −0.1186 rad/pC.
 
@@ -67,7 +95,7 @@ G is the open-loop gain of ``Loop.open_loop``. The jitter of each source and of 
 Budget at tt
 ------------
 
-The figures below come from one run of ``budget`` as ``python3 -m jelra.noise`` runs it, a command bench at tt through ``signoff sim``, with every leaf block as schematic and the design loop values above in the loop model. Kvco at the lock point (code 9, vtune 0.931 V, 4.805 GHz) came out at 122.8 MHz/V. The run took 290 CPU seconds: 134 for the three tuning curves, 128 for the two kicked runs, and 28 for the rest. The column before the tail filter comes from a run of the same budget on the earlier ``jelra_vco``, given the lock point (code 9, vtune 0.930 V) instead of the sweep. A caller that already has the tuning curves at the corner can pass the lock band and vtune (``lock=(code, vtune)``), which saves the sweep.
+The figures below come from one run of ``budget`` as ``python3 -m jelra.noise`` runs it, a command bench at tt through ``signoff sim``, with every leaf block as schematic and the design loop values above in the loop model. Kvco at the lock point (code 9, vtune 0.931 V, 4.805 GHz) came out at 122.8 MHz/V. The run took 290 CPU seconds: 134 for the three tuning curves, 128 for the two kicked runs, and 28 for the rest. That run kicked the oscillator 20 times at a 1 ps step cap. The column before the tail filter comes from a run of the same budget on the earlier ``jelra_vco``, given the lock point (code 9, vtune 0.930 V) instead of the sweep. A caller that already has the tuning curves at the corner can pass the lock band and vtune (``lock=(code, vtune)``), which saves the sweep.
 
 .. list-table:: Integrated jitter, 10 kHz to 40 MHz, estimates
    :header-rows: 1

@@ -193,3 +193,40 @@ ff run (extracted detector and steered pump, 1.255 µm sink units) was run again
 
 At 10 ps each lag's charge lies within 0.15 fC of the 5 ps run and moves steadily from cycle to cycle, so the cap
 is 10 ps. This tightens the runs rather than speeding them.
+
+Step cap of the kicked oscillator runs
+--------------------------------------
+
+The two kicked oscillator runs of the noise budget (``ISF_STEP`` of ``jelra.noise``) cap the time step at 2 ps, in
+place of 1 ps. The pair below was run at tt on the netlists that the model bench wrote on commit 0079a4a (detector and
+pump extracted, the oscillator on its schematic), with 10 kicks at the lock point of the model bench at tt in the
+whole CI run of commit 4eba7cd (code 9, vtune 1.0435 V). The jitter is the oscillator's share of the budget through
+the loop and with the 12 frozen spectra of that CI run, and it is an estimate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 1 ps cap
+     - 2 ps cap
+   * - Oscillator jitter, 10 kHz to 40 MHz (ps)
+     - 1.0477
+     - 1.0488
+   * - Sensitivity rms and mean (rad/pC)
+     - 0.3443, −0.1222
+     - 0.3413, −0.1215
+   * - Largest change of a single kick's sensitivity (rad/pC)
+     -
+     - 0.034
+   * - Largest change of the fitted sensitivity over the cycle (rad/pC, peak 0.58)
+     -
+     - 0.012
+   * - Period (ps)
+     - 208.060
+     - 208.107
+   * - CPU of the two runs (s)
+     - 99.3
+     - 53.5
+
+The coarser cap moves single points of the sensitivity as an earlier six-kick pair had shown (``doc/noise.rst``),
+but the jitter by only 0.1 %.
