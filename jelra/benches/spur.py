@@ -568,15 +568,65 @@ def measure_code(setting, code, delay, gain, rounds=SCAN_ROUNDS):
     raise ValueError(f"code {code}: no balance within {rounds} runs")
 
 
+def run_batch(setting, pool, batch, results):
+    """Codes run side by side, each from the balances known before the batch; results gains theirs."""
+    balances = {code: result.balance for code, result in results.items()}
+    starts = {code: first_guess(code, balances, setting.idn, setting.iup) for code in batch}
+    jobs = {code: pool.submit(measure_code, setting, code, *starts[code]) for code in batch}
+    for code, job in jobs.items():
+        results[code] = job.result()
+
+
 def search(setting, pool, first=(NOMINAL_CODE,), codes=CODES, width=1):
     """Spur and moment at every code, in the batches of `batches`."""
     results = {}
     for batch in batches(codes, first, width):
-        balances = {code: result.balance for code, result in results.items()}
-        starts = {code: first_guess(code, balances, setting.idn, setting.iup) for code in batch}
-        jobs = {code: pool.submit(measure_code, setting, code, *starts[code]) for code in batch}
-        for code, job in jobs.items():
-            results[code] = job.result()
+        run_batch(setting, pool, batch, results)
+    return results
+
+
+def next_codes(moments, codes=CODES):
+    """Codes still to run, in the order to run them, until two adjacent codes bracket the moment's sign change.
+
+    The end codes come first. The known codes of opposite moment nearest each other then give the sign change on
+    their line, and the codes on either side of it follow, the nearer first. When the known moments do not fall or
+    rise steadily with the code, or keep one sign from end to end, every code left follows, nearest a known code
+    first, so that the crossing is judged on every code as before.
+    """
+    codes = sorted(codes)
+    if not moments or not set(moments) <= set(codes):
+        raise ValueError(f"moments of the codes {sorted(moments)} are not among the codes {codes}")
+    missing = [code for code in codes if code not in moments]
+    if not missing:
+        return []
+    ends = [code for code in (codes[0], codes[-1]) if code not in moments]
+    if ends:
+        return ends
+
+    known = sorted(moments)
+    values = edges.series("moments", [moments[code] for code in known], 2)
+    steps = np.diff(values)
+    if not (np.all(steps < 0) or np.all(steps > 0)) or values[0] * values[-1] > 0:
+        return sorted(missing, key=lambda code: (min(abs(code - other) for other in known), code))
+    if np.any(values == 0):
+        return []
+
+    index = int(np.flatnonzero(values[:-1] * values[1:] < 0)[0])
+    low, high = known[index], known[index + 1]
+    if high - low == 1:
+        return []
+    position = low + values[index] * (high - low) / (values[index] - values[index + 1])
+    around = {int(np.floor(position)), int(np.ceil(position))}
+    return sorted((code for code in around if low < code < high), key=lambda code: (abs(code - position), code))
+
+
+def trim_search(setting, pool, first=NOMINAL_CODE, codes=CODES, width=1):
+    """Spur and moment at the first code alone, then at the codes of `next_codes`, up to width side by side."""
+    results = {}
+    batch = [first]
+    while batch:
+        run_batch(setting, pool, batch, results)
+        batch = next_codes({code: result.moment for code, result in results.items()}, codes)[:width]
     return results
 
 
@@ -635,13 +685,14 @@ def figures_of(setting, results):
     ends = [results[code].spur_dbc for code in (CODES[0], CODES[-1]) if code in results]
     if len(ends) == 2:
         figures["spur_end_rise_db"] = min(ends) - results[best].spur_dbc
+    figures["codes_run"] = len(results)
     figures["drift_fc_max"] = max(abs(result.drift) for result in results.values()) * 1e15
     figures["pss_step_fc"] = max(result.balance.step for result in results.values()) * 1e15
     return figures
 
 
 def balance_figures(results):
-    """balance_position and balance_code from the moments of every code, and the note lines that go with them."""
+    """balance_position and balance_code from the moments of the codes run, and the note lines that go with them."""
     crossing = moment_crossing({code: result.moment for code, result in results.items()})
     figures = {"balance_position": crossing.position, "balance_code": crossing.code}
     notes = []
@@ -667,7 +718,7 @@ def main():
     folder = corner.folder
     with ProcessPoolExecutor(max_workers=workers()) as pool:
         setting, shared_cpu = prepare(corner, folder, pool)
-        results = search(setting, pool, width=workers())
+        results = trim_search(setting, pool, width=workers())
 
     figures = figures_of(setting, results)
     figures["cpu_s_shared"] = shared_cpu

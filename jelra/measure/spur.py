@@ -126,19 +126,21 @@ class Crossing:
 
 
 def moment_crossing(moments):
-    """Where the moment changes sign over consecutive trim codes.
+    """Where the moment changes sign over the trim codes given.
 
-    Between two codes of opposite sign the position is interpolated on their line. A code whose moment is exactly
-    zero is itself a crossing. More than one crossing fails. Without a crossing the position is extrapolated on the
-    line through the end code of the smaller moment and its neighbour, and it must then lie outside the codes.
+    Between two adjacent codes of opposite sign the position is interpolated on their line. A code whose moment is
+    exactly zero is itself a crossing. More than one crossing fails, and so does a sign change between two codes
+    with a code missing between them. Without a crossing the position is extrapolated on the line through the end
+    code of the smaller moment and its neighbour, which must both be given, and it must then lie outside the codes.
+    Codes away from the crossing may be missing.
     """
     if not moments:
         raise ValueError("no moment given")
     if not all(isinstance(code, (int, np.integer)) for code in moments):
         raise ValueError("a trim code is not an integer")
     codes = sorted(int(code) for code in moments)
-    if len(codes) < 2 or codes != list(range(codes[0], codes[-1] + 1)):
-        raise ValueError(f"the moments cover the codes {codes}, not a run of two or more")
+    if len(codes) < 2:
+        raise ValueError(f"the moments cover the codes {codes}, fewer than two")
     values = series("moments", [moments[code] for code in codes], 2)
 
     # crossings
@@ -148,13 +150,17 @@ def moment_crossing(moments):
             positions.append((float(codes[index]), index, index))
         elif index + 1 < values.size and value * values[index + 1] < 0:
             following = values[index + 1]
-            positions.append((codes[index] + value / (value - following), index, index + 1))
+            step = codes[index + 1] - codes[index]
+            positions.append((codes[index] + value * step / (value - following), index, index + 1))
     if len(positions) > 1:
         listed = ", ".join(f"{position:.2f}" for position, *_ in positions)
         raise ValueError(f"the moment changes sign {len(positions)} times, near codes {listed}")
 
     if positions:
         position, low, high = positions[0]
+        if codes[high] - codes[low] > 1:
+            raise ValueError(f"the moment changes sign between codes {codes[low]} and {codes[high]}, "
+                             "with the codes between them missing")
         falling = bool(values[low] > values[high]) if low != high else _falls(values, low)
         return Crossing(position=position, code=_nearest(position, codes), extrapolated=False, falling=falling,
                         ends=(codes[low], codes[high]))
@@ -164,6 +170,8 @@ def moment_crossing(moments):
         inner, outer = 1, 0
     else:
         inner, outer = values.size - 2, values.size - 1
+    if abs(codes[inner] - codes[outer]) != 1:
+        raise ValueError(f"the moment keeps one sign, and the codes next to end code {codes[outer]} are missing")
     near, far = values[outer], values[inner]
     if near == far:
         raise ValueError("the moment is equal at the two end codes nearest its sign change")
@@ -171,9 +179,9 @@ def moment_crossing(moments):
     if codes[0] <= position <= codes[-1]:
         raise ValueError(f"the moment keeps one sign, but its end codes extrapolate to {position:.2f}, "
                          "inside the codes")
-    ends = tuple(sorted((codes[inner], codes[outer])))
+    low, high = sorted((inner, outer))
     return Crossing(position=float(position), code=_nearest(position, codes), extrapolated=True,
-                    falling=bool(values[ends[0] - codes[0]] > values[ends[1] - codes[0]]), ends=ends)
+                    falling=bool(values[low] > values[high]), ends=(codes[low], codes[high]))
 
 
 def _nearest(position, codes):
