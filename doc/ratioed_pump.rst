@@ -902,7 +902,7 @@ Every input of the run is measured by the bench at its corner.
 
 The vtune current needs a settled tank. Its mean over whole tank cycles starts near −10 µA after the tank starts and decays with a time constant of about 5 ns, because the varactor gates take their DC level through their 10 kΩ bias resistors and that charge leaves through the wells. The bench splits the cycle means from 6 ns on into three equal blocks and takes the final value from their geometric decay, and it fails when the blocks move by more than 20 nA without such a decay. At tt this gives −8 nA. A 40 ns run of the same deck (scratch, tt) had block means of −54 nA around 29 ns and +3 nA around 39 ns, and the same extrapolation from 20 ns on gave −0.4 nA. The 0.6 µA once quoted for the vtune input was a reading over the first nanoseconds after start-up. At −8 nA the oscillator draws 0.05 fC a cycle.
 
-Each trim code is one transient of 38 to 50 cycles.
+Each trim code is one transient of 52 to 64 cycles.
 
 .. list-table:: Transient of one code
    :header-rows: 1
@@ -924,7 +924,7 @@ Each trim code is one transient of 38 to 50 cycles.
      - released
      - balance
    * - Free
-     - 10
+     - 24
      - free, filter zero and vctrl as left by the hold
      - balance
    * - Window
@@ -936,7 +936,7 @@ While vctrl is held, the net charge of a point is the mean of its last two cycle
 
 The bench reads the charges again from the written record and fails when the record puts the point taken more than 0.25 fC from the oscillator's charge, well inside the drift bound, when any point changes by more than 0.1 fC between its last two cycles, when the deck's echoes of its points are missing, repeated or out of order, or when the lag at the detector pins over the window differs from the balance by more than 0.5 ps. A run that finds no balance in three moves stops there, and the code is run again from the line through the two points nearest the oscillator's charge, at most three runs.
 
-The nominal code settles at 30 ps, because the drawn pump balances between about 10 ps (ff) and 60 ps (ss) late. A code with one known code settles 20 ps a code from its balance, about the step between codes 3 and 7 at tt, and a code with two known codes settles on the line through them. The earlier guess from one code, (Idn(code) − Idn(known))·t_PFD/gain, fell short by about 13 ps a code at tt. Every code starts with the mean of Iup and its own Idn as the gain, since the slope lies between Idn on the lead side and Iup on the lag side (Static offset). The slope between two held points a few picoseconds apart scattered from 0.09 to 0.14 fC/ps at tt (run of commit e1d3cf9, which started each code from its nearest known code's slope) and was a worse start.
+The nominal code settles at 130 ps, because the drawn steered pump balances at code 4 between about 95 ps (ff) and 190 ps (ss) late. A code with one known code settles 14 ps a code from its balance, and a code with two known codes settles on the line through the two known codes nearest it. The earlier guess from one code, (Idn(code) − Idn(known))·t_PFD/gain, fell short by about 13 ps a code at tt. Every code starts with the mean of Iup and its own Idn as the gain, since the slope lies between Idn on the lead side and Iup on the lag side (Static offset). The slope between two held points a few picoseconds apart scattered from 0.09 to 0.14 fC/ps at tt (run of commit e1d3cf9, which started each code from its nearest known code's slope) and was a worse start.
 
 The 0.1 fC aim is about what the earlier linear scan left at its balance. In the run of that form at commit dba389e (tt), the cycles held at the balance before the release read 0.02 to 0.12 fC below the oscillator's charge, because the scan interpolated linearly over 10 to 30 ps. The balance lags of the two forms can therefore differ by about 1 ps.
 
@@ -944,7 +944,96 @@ Holding vctrl keeps the first cycle's 30 fC of operating-point charge and the sl
 
 Over the window the straight line through the eight cycle means of vctrl is removed before the transform. A line fitted to the samples would take a slope from the ripple's sawtooth shape. The bench fails when the line's slope times a period times C1 + C2 exceeds 1 fC a cycle, because a wrong balance would otherwise hide in the removed line. The spur comes from ``jelra.measure.spur.reference_spur``, the Hamming-window FFT of the detrended vctrl over the eight whole cycles, as 20·log10(Kvco·A1/(2·fref)) with A1 the fundamental of the ripple.
 
-The bench runs every code from 0 to 7. Code 4 runs first and alone, and the others follow two side by side, 3 and 5, then 2 and 6, then 1 and 7, and last 0, so that each code starts on the line through the balances of the two known codes nearest it.
+The bench runs only the codes that its figures need. Code 4 runs first and alone, then codes 0 and 7 side by side. The line through the two known codes of opposite moment nearest each other then places the sign change, and the unknown codes on either side of it run next, two side by side and the nearer first when both are unknown. The search ends when two adjacent codes carry opposite moments or a code carries a moment of exactly zero. Where the moment is monotonic this takes four or five codes of the eight.
+
+When the known moments do not fall or rise steadily with the code, or when codes 0 and 7 carry moments of the same sign, the bench runs every code left, nearest a known code first, and judges the crossing on all eight as below. The best code is the lowest spur among the codes run. The spur falls towards the moment's balance, so the lowest spur lies in the bracket, but a code outside it that the bench did not run is not compared.
+
+The search was compared with the run of every code in the CI run of commit 4eba7cd, whose circuits and bench code match commit 0079a4a. The runs of the search are ``signoff sim signoff/jelra.toml spur --corner X`` at commit 20a1bb9. In both the detector and pump are extracted and the other blocks are on their schematics. Time points are the rows written by the code runs, and they do not depend on the machine's load.
+
+.. list-table:: Every code (4eba7cd) against the bracket search (20a1bb9), bench ``spur``, detector and pump extracted
+   :header-rows: 1
+
+   * - Figure
+     - tt, every code
+     - tt, search
+     - ss, every code
+     - ss, search
+     - ff, every code
+     - ff, search
+   * - codes run
+     - 0 to 7
+     - 4, 0, 7, 3
+     - 0 to 7
+     - 4, 0, 7, 2, 1
+     - 0 to 7
+     - 4, 0, 7, 5, 6
+   * - ``trim_code``
+     - 4
+     - 4
+     - 2
+     - 2
+     - 5
+     - 5
+   * - ``spur_dbc`` (dBc)
+     - −111.318
+     - −111.318
+     - −93.110
+     - −94.187
+     - −112.120
+     - −115.621
+   * - ``balance_position``
+     - 3.890
+     - 3.880
+     - 1.663
+     - 1.804
+     - 5.122
+     - 5.065
+   * - ``balance_code``
+     - 4
+     - 4
+     - 2
+     - 2
+     - 5
+     - 5
+   * - ``spur_end_rise_db`` (dB)
+     - 29.66
+     - 29.66
+     - 11.13
+     - 11.95
+     - 23.96
+     - 27.56
+   * - ``drift_fc_max`` (fC)
+     - 0.42
+     - 0.36
+     - 0.38
+     - 0.45
+     - 0.22
+     - 0.24
+   * - time points of the code runs
+     - 349,363
+     - 177,740
+     - 332,513
+     - 213,381
+     - 358,940
+     - 233,928
+   * - ``cpu_s`` (s)
+     - 1901
+     - 1434
+     - 1759
+     - 1830
+     - 2091
+     - 1841
+   * - ``cpu_s`` at the CPU a time point of the run of every code (s)
+     - 1901
+     - 1061
+     - 1759
+     - 1206
+     - 2091
+     - 1441
+
+Both sets of runs were made on a fully loaded machine, and the search's runs under a heavier load. The code runs took 4.90, 4.64 and 5.20 ms of CPU a time point at tt, ss and ff in the run of every code, against 6.59, 7.35 and 6.85 ms in the search's. Code 4 at ss ran the same transient in both, 45,796 time points, in 200 s and then 313 s. The last row therefore counts the search's time points at the first run's rate and adds its shared runs, and it gives 44 % less CPU at tt and 31 % less at ss and at ff.
+
+Where a code starts from the same delay in both runs, as codes 4 and 7 at tt and code 4 at ss, its figures agree to every digit. Elsewhere the figures move with the point that the deck accepts, which can lie anywhere within 0.1 fC of the oscillator's charge. The moment of a code moves by 500 to 680 fC·ps for each femtocoulomb of that remaining excess (codes 0, 1 and 2 at ss and codes 0 and 3 at tt, from the two runs), so the aim alone leaves about ±60 fC·ps on each code's moment, or ±0.3 of a code on ``balance_position`` at ss. At ss the search accepted codes 0, 1 and 2 at +0.087, +0.090 and +0.085 fC, against −0.004, +0.036 and +0.046 fC in the run of every code. The moments of codes 1 and 2 taken back to zero excess at 600 fC·ps per femtocoulomb put ``balance_position`` at 1.55 in the search and 1.54 in the run of every code. Code 0 at ss started 12.8 ps late from the single known code and was accepted after one move at the edge of the aim, and codes 1 and 2 started on its line. Code 7 at ss took two moves from 11 ps early, and codes 0 and 7 at ff two moves each from 16 ps early and 9 ps late, which added 13,300 time points at ff. At ff code 5 was accepted at +0.013 fC against +0.035 fC, its moment read 13 fC·ps against 26 fC·ps, and its spur 3.5 dB lower, which ``spur_end_rise_db`` follows. A code this near the balance has its spur set by how close it comes.
 
 .. list-table:: Figures of bench ``spur``
    :header-rows: 1
@@ -958,7 +1047,9 @@ The bench runs every code from 0 to 7. Code 4 runs first and alone, and the othe
    * - ``vtune_current_na``, ``c1_c2_pf``
      - settled vtune current (positive into the oscillator) and C1 + C2 of the filter
    * - ``spur_dbc_code{K}``, ``balance_lag_ps_code{K}``, ``drift_fc_code{K}``
-     - spur, balance lag at the detector pins and drift charge a cycle of every code
+     - spur, balance lag at the detector pins and drift charge a cycle of every code run
+   * - ``codes_run``
+     - number of codes run
    * - ``moment_fc_ps_code{K}``, ``moment_vctrl_fc_ps_code{K}``
      - signed first moment of the pump current about the reference edge, from the current and from vctrl
    * - ``balance_position``, ``balance_code``
@@ -968,7 +1059,7 @@ The bench runs every code from 0 to 7. Code 4 runs first and alone, and the othe
    * - ``drift_fc_max``, ``pss_step_fc``
      - largest drift and largest change between the last two cycles of a held point
    * - ``cpu_s``, ``cpu_s_shared``, ``cpu_s_code{K}``
-     - ngspice CPU of every run of the bench, of the runs that every code shares, and of each code
+     - ngspice CPU of every run of the bench, of the runs that every code shares, and of each code run
 
 Signed first moment
 ~~~~~~~~~~~~~~~~~~~
@@ -983,7 +1074,7 @@ It differs from ∫ τ·i(τ) dτ by the third-order term (ω²/6)·∫ τ³·i(
 
 ``jelra.measure.spur.current_moment`` integrates i(vsense), the current from the pump's ``out`` into vctrl, over the eight cycles of the window on the simulator's own time steps, and takes the phase from the vdd/2 crossings of ``ref`` at the detector pin. The weight is periodic, so the window need not be centred on the edges and a constant current adds nothing. ``vctrl_moment`` gives the same quantity from vctrl, with the drift line removed, as the fundamental of vctrl times the admittance of the vctrl node at fref. That admittance is the filter's, from an AC run of ``jelra_lpf`` at 160 MHz, plus jω times the oscillator's vtune capacitance, which is what the deck puts on vctrl. The bench prints both, and ``moment_fc_ps_code{K}`` is the figure.
 
-``balance_position`` is the crossing of the moment between the two codes of opposite sign, interpolated linearly, and ``balance_code`` is the code nearest it. A code whose moment is exactly zero is itself the crossing, and a moment that changes sign more than once fails the bench. When the moment keeps one sign over codes 0 to 7, the position is extrapolated on the line through the end code of smaller magnitude and its neighbour, ``balance_code`` is the code nearest that position, and a ``note:`` line says so. An extrapolation that lands inside the codes fails the bench, because it would read as a balance that the moments do not show. A ``note:`` line also reports a moment that rises with the code across the crossing. No row judges these figures yet.
+``balance_position`` is the crossing of the moment between the two adjacent codes of opposite sign, interpolated linearly, and ``balance_code`` is the code nearest it. A sign change between two codes run with a code between them not run fails the bench. A code whose moment is exactly zero is itself the crossing, and a moment that changes sign more than once fails the bench. When the moment keeps one sign over codes 0 to 7, the position is extrapolated on the line through the end code of smaller magnitude and its neighbour, ``balance_code`` is the code nearest that position, and a ``note:`` line says so. An extrapolation that lands inside the codes fails the bench, because it would read as a balance that the moments do not show. A ``note:`` line also reports a moment that rises with the code across the crossing. Row ``trim_balance_inside`` judges ``balance_position``.
 
 The runs below are ``signoff sim signoff/jelra.toml spur --corner X`` with the detector and pump extracted from the drawn source-switched pump and the other blocks on their schematics, tt at commit 1c21b20 and ss and ff at commit e72f870, whose bench differs only in the wording of the note.
 

@@ -10,7 +10,8 @@ from jelra.benches import spur, spur_matched
 from jelra.benches.spur import (FREF, PERIOD, Balance, CodeResult, Plan, Ripple, analyse, balance_figures,
                                 balance_script, batches, best_code, code_deck, cycle_currents, drift_faults, echoed,
                                 expected_delay, extrapolated, figures_of, filter_capacitance, first_guess,
-                                placed_points, record_until, remove_drift, search, settled_current)
+                                next_codes, placed_points, record_until, remove_drift, search, settled_current,
+                                trim_search)
 from jelra.measure.spur import ripple_amplitude, spur_dbc
 
 BLOCKS = Path(__file__).resolve().parent.parent / "blocks"
@@ -650,6 +651,129 @@ def test_search_of_one_code(monkeypatch):
     assert runs == [(4, spur.FIRST_DELAY * 1e12, pytest.approx(112.5e-6))]
 
 
+# codes run
+
+TT = [766.9, 612.2, 407.6, 170.5, -21.0, -274.1, -464.9, -682.0]
+SS = [301.4, 131.0, -66.7, -280.7, -499.0, -768.1, -990.1, -1205.5]
+FF = [900.4, 714.7, 530.8, 364.5, 192.8, 26.4, -189.5, -466.2]
+
+
+def table(values, codes):
+    return {code: values[code] for code in codes}
+
+
+def test_end_codes_follow_the_nominal_code():
+    assert next_codes({4: -21.0}) == [0, 7]
+    assert next_codes({4: -21.0, 7: -682.0}) == [0]
+
+
+def test_codes_on_either_side_of_the_sign_change_nearer_first():
+    assert next_codes(table(TT, (0, 4, 7))) == [3]
+    assert next_codes(table(SS, (0, 4, 7))) == [2, 1]
+    assert next_codes(table(FF, (0, 4, 7))) == [5]
+    assert next_codes(table(FF, (0, 4, 5, 7))) == [6]
+
+
+def test_rising_moment_is_bracketed_the_same_way():
+    rising = [-value for value in SS]
+    assert next_codes(table(rising, (0, 4, 7))) == [2, 1]
+    assert next_codes(table(rising, (0, 1, 4, 7))) == [2]
+
+
+def test_adjacent_codes_of_opposite_sign_or_a_zero_end_the_search():
+    assert next_codes(table(TT, (0, 3, 4, 7))) == []
+    assert next_codes(table(SS, (0, 1, 2, 4, 7))) == []
+    assert next_codes({0: 500.0, 3: 0.0, 4: -100.0, 7: -600.0}) == []
+    assert next_codes(table(TT, range(8))) == []
+
+
+def test_unbracketed_moment_runs_every_code_nearest_the_known_first():
+    above = [1500.0 - 150.0 * code for code in range(8)]
+    assert next_codes(table(above, (0, 4, 7))) == [1, 3, 5, 6, 2]
+    below = [-value for value in above]
+    assert next_codes(table(below, (0, 4, 7))) == [1, 3, 5, 6, 2]
+
+
+def test_moment_that_turns_runs_every_code():
+    turning = {0: 700.0, 4: -300.0, 7: -100.0}
+    assert next_codes(turning) == [1, 3, 5, 6, 2]
+    assert next_codes({0: 700.0, 3: -50.0, 4: 20.0, 7: -600.0}) == [1, 2, 5, 6]
+
+
+def test_garbled_moments_fail_the_choice():
+    with pytest.raises(ValueError):
+        next_codes({})
+    with pytest.raises(ValueError):
+        next_codes({8: 100.0})
+    with pytest.raises(ValueError):
+        next_codes({0: 700.0, 4: float("nan"), 7: -600.0})
+    with pytest.raises(ValueError):
+        next_codes({0: 700.0, 4: "ten", 7: -600.0})
+
+
+def fake_trim_search(monkeypatch, moments, spurs=SPURS, width=2):
+    """trim_search over tables of moments and spurs; returns the results and the batches in the order run."""
+    runs = []
+
+    def measure(setting, code, delay, gain):
+        runs.append((code, round(delay * 1e12, 6)))
+        return CodeResult(spur_dbc=spurs[code], amplitude=1e-3, drift=0.0, balance=known(BALANCES[code]), lag=0.0,
+                          net_charge=0.0, cpu=100.0, moment=moments[code] * 1e-27,
+                          vctrl_moment=moments[code] * 1e-27)
+
+    monkeypatch.setattr(spur, "measure_code", measure)
+    idn = {code: 125e-6 + 2.5e-6 * (code - 4) for code in range(8)}
+    setting = SimpleNamespace(idn=idn, iup=100e-6)
+    return trim_search(setting, InlinePool(), width=width), runs
+
+
+def test_trim_search_runs_the_bracket_from_known_balances(monkeypatch):
+    results, runs = fake_trim_search(monkeypatch, TT)
+    assert [code for code, _ in runs] == [4, 0, 7, 3]
+    assert sorted(results) == [0, 3, 4, 7]
+    assert runs[0] == (4, spur.FIRST_DELAY * 1e12)
+    assert runs[1] == (0, pytest.approx(BALANCES[4] * 1e12 - 4 * spur.CODE_STEP * 1e12))
+    assert runs[2] == (7, pytest.approx(BALANCES[4] * 1e12 + 3 * spur.CODE_STEP * 1e12))
+    # code 3 on the line through codes 4 and 0
+    assert runs[3] == (3, pytest.approx(BALANCES[3] * 1e12))
+    figures, _ = balance_figures(results)
+    assert figures["balance_position"] == pytest.approx(3 + 170.5 / 191.5)
+
+
+def test_trim_search_one_code_at_a_time(monkeypatch):
+    _, runs = fake_trim_search(monkeypatch, FF, width=1)
+    assert [code for code, _ in runs] == [4, 0, 7, 5, 6]
+    _, runs = fake_trim_search(monkeypatch, SS, width=1)
+    assert [code for code, _ in runs] == [4, 0, 7, 2, 1]
+
+
+def test_trim_search_of_a_moment_of_one_sign_runs_every_code(monkeypatch):
+    results, runs = fake_trim_search(monkeypatch, [2000.0 - 150.0 * code for code in range(8)])
+    assert [code for code, _ in runs] == [4, 0, 7, 1, 3, 2, 5, 6]
+    assert sorted(results) == list(range(8))
+    figures, notes = balance_figures(results)
+    assert figures["balance_position"] == pytest.approx(2000.0 / 150.0) and len(notes) == 1
+
+
+def test_trim_search_of_a_wavy_moment_runs_every_code_and_fails(monkeypatch):
+    wavy = [300.0 * np.cos(code) for code in range(8)]
+    results, _ = fake_trim_search(monkeypatch, wavy)
+    assert sorted(results) == list(range(8))
+    with pytest.raises(ValueError, match="sign"):
+        balance_figures(results)
+
+
+def test_best_code_is_the_lowest_spur_of_the_codes_run(monkeypatch):
+    # code 2 would be lower, but the bracket is codes 3 and 4
+    spurs = {**SPURS, 2: -60.0}
+    results, _ = fake_trim_search(monkeypatch, TT, spurs)
+    figures = figures_of(figure_setting(), results)
+    assert figures["trim_code"] == 3 and figures["spur_dbc"] == -58.0
+    assert figures["spur_end_rise_db"] == pytest.approx(10.0)
+    assert figures["codes_run"] == 4
+    assert "spur_dbc_code2" not in figures
+
+
 # figures of every code
 
 def coded(spurs, moments):
@@ -721,9 +845,17 @@ def test_balance_of_two_sign_changes_or_a_missing_code_fails():
     wavy = {code: 300.0 * np.cos(code) for code in range(8)}
     with pytest.raises(ValueError, match="sign"):
         balance_figures(coded(SPURS, wavy))
-    gappy = {code: SPURS[code] for code in (0, 1, 3, 4, 5, 6, 7)}
+    gappy = {code: SPURS[code] for code in (0, 1, 2, 4, 5, 6, 7)}
     with pytest.raises(ValueError, match="codes"):
         balance_figures(coded(gappy, {code: 630.0 - 180.0 * code for code in range(8)}))
+
+
+def test_balance_of_the_codes_run_around_the_crossing():
+    partial = {code: SPURS[code] for code in (0, 3, 4, 7)}
+    figures, notes = balance_figures(coded(partial, {code: 630.0 - 180.0 * code for code in range(8)}))
+    assert figures["balance_position"] == pytest.approx(3.5)
+    assert figures["balance_code"] == 4
+    assert notes == []
 
 
 # filter

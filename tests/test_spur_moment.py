@@ -270,6 +270,38 @@ def test_two_sign_changes_fail():
         moment_crossing(moments([500, 0.0, 0.0, -200]))
 
 
+def test_crossing_between_adjacent_codes_of_a_partial_table():
+    # the codes the bench runs at tt: nominal, ends and the bracket
+    crossing = moment_crossing({4: -21.0, 0: 767.0, 7: -682.0, 3: 170.5})
+    assert crossing.position == pytest.approx(3 + 170.5 / 191.5)
+    assert crossing.code == 4 and crossing.ends == (3, 4) and crossing.falling
+    rising = moment_crossing({0: -900.0, 5: -60.0, 6: 140.0, 7: 400.0})
+    assert rising.position == pytest.approx(5.3)
+    assert rising.code == 5 and not rising.falling
+
+
+def test_zero_moment_of_a_partial_table_falls_by_its_known_neighbours():
+    crossing = moment_crossing({0: 700.0, 3: 0.0, 7: -500.0})
+    assert crossing.position == 3.0 and crossing.code == 3 and crossing.falling
+    assert not moment_crossing({0: -700.0, 3: 0.0, 7: 500.0}).falling
+
+
+def test_sign_change_across_a_missing_code_fails():
+    with pytest.raises(ValueError, match="missing"):
+        moment_crossing({0: 767.0, 4: -21.0, 7: -682.0})
+    with pytest.raises(ValueError, match="missing"):
+        moment_crossing({0: 767.0, 2: 400.0, 4: -21.0, 7: -682.0})
+
+
+def test_one_sign_needs_the_neighbour_of_the_smaller_end():
+    with pytest.raises(ValueError, match="missing"):
+        moment_crossing({0: 1500.0, 4: 700.0, 7: 200.0})
+    # the larger end's neighbour may be missing
+    crossing = moment_crossing({0: 1500.0, 4: 700.0, 6: 350.0, 7: 200.0})
+    assert crossing.extrapolated and crossing.position == pytest.approx(7 + 200 / 150)
+    assert crossing.ends == (6, 7)
+
+
 def test_missing_or_garbled_moments_fail():
     with pytest.raises(ValueError):
         moment_crossing({})

@@ -23,7 +23,7 @@ WORKERS = 2
 # balance with vctrl held: a settling point, then held points moved by the deck until the charge meets the load
 SETTLE_CYCLES = 20
 POINT_CYCLES = 4
-# the drawn steered pump balances from about 95 ps (ff) to 170 ps (ss) late at code 4, and about 14 ps later a code
+# the drawn steered pump balances from about 95 ps (ff) to 190 ps (ss) late at code 4, and 10 to 18 ps later a code
 FIRST_DELAY = 130e-12
 CODE_STEP = 14e-12
 BALANCE_STEPS = 3
