@@ -1,7 +1,7 @@
 * buffer bench
 .include "blocks/jelra_coil.spice"
 .include "blocks/converter_clock_load.spice"
-.param start=14n
+.param start=8n
 
 * supply and controls, band code 8
 vsupply vdd 0 {vdd}
@@ -24,7 +24,7 @@ xload outp outn 0 converter_clock_load
 ikick 0 tankp pulse(0 100u 50p 10p 10p 50p 1)
 
 .options method=trap
-.tran 2p 16.5n 0 2p
+.tran 4p 10.6n 0 4p
 
 * ten cycles after the oscillator and the input coupling have settled
 .meas tran rise1 when v(xload.clkp)=v(xload.clkn) rise=1 td=start

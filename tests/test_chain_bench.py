@@ -3,8 +3,9 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from jelra.benches.chain import (clock_levels, count_deck, divides_exactly, period_counts, tank_frequency, tune_for,
+from jelra.benches.chain import (clock_levels, count_deck, divides_exactly, period_counts, retune, tank_frequency,
                                  worst_levels)
+from jelra.characterise.oscillator import gain_guess
 
 VDD = 1.71
 PERIOD = 1 / 4.8e9
@@ -112,18 +113,18 @@ def test_worst_levels_in_both_orders():
         worst_levels([(np.nan, 1.6)])
 
 
-def test_tuning_to_the_target():
-    line = {0.6: 4.74e9, 1.2: 4.86e9}
-    assert tune_for(line, 4.80e9) == pytest.approx(0.9, abs=2e-3)
-    assert tune_for(line, 4.76e9) == pytest.approx(0.7, abs=2e-3)
-    assert tune_for(line, 4.95e9) is None
-    assert tune_for(line, 4.60e9) is None
-    curve = {0.6: 4.74e9, 0.9: 4.78e9, 1.2: 4.81e9}
-    assert 0.9 < tune_for(curve, 4.79e9) < 1.2
+def test_retuning_to_the_target_in_both_directions():
+    gain = gain_guess(4.80e9)
+    assert gain == pytest.approx(122e6)
+    assert retune(0.9, 4.78e9, 4.80e9) == pytest.approx(0.9 + 20e6 / gain)
+    assert retune(0.9, 4.82e9, 4.80e9) == pytest.approx(0.9 - 20e6 / gain)
+    assert retune(1.0, 4.80e9, 4.80e9) == pytest.approx(1.0)
+    assert retune(1.4, 4.70e9, 4.80e9) is None
+    assert retune(0.4, 4.90e9, 4.80e9) is None
     with pytest.raises(ValueError):
-        tune_for({0.6: 4.86e9, 1.2: 4.74e9}, 4.8e9)
+        retune(0.9, np.nan, 4.80e9)
     with pytest.raises(ValueError):
-        tune_for({0.6: 4.8e9}, 4.8e9)
+        retune(0.9, 0.0, 4.80e9)
 
 
 def test_program_bits_of_the_chain():
@@ -136,3 +137,39 @@ def test_program_bits_of_the_chain():
     for divide in (15, 32):
         with pytest.raises(ValueError):
             count_deck(corner, 5, 0.9, divide)
+
+
+def lock_search(monkeypatch, bias):
+    import io
+    from jelra.benches import chain
+    from jelra.characterise import oscillator
+    guess = oscillator.fit_guess({0: 5.27e9, 15: 4.52e9})
+    runs = []
+
+    def fixed_points(corner, folder, points, hold=oscillator.HOLD):
+        runs.append(points)
+        return {(band, vtune): guess.frequency(band) + bias + gain_guess(guess.frequency(band)) * (vtune - 0.9)
+                for band, voltages in points.items() for vtune in voltages}, 1.0
+    monkeypatch.setattr(oscillator, "fixed_points", fixed_points)
+    found, _ = chain.lock_points(None, "unused", guess, io.StringIO())
+    rounds = len(runs)
+    frequency = {divide: fixed_points(None, None, {band: (vtune,)})[0][(band, vtune)]
+                 for divide, (band, vtune) in found.items()}
+    return guess, found, frequency, rounds
+
+
+@pytest.mark.parametrize("bias", [-4e6, 4e6])
+def test_lock_points_land_near_the_targets_in_one_run(monkeypatch, bias):
+    guess, found, frequency, rounds = lock_search(monkeypatch, bias)
+    assert rounds == 1
+    for divide in (30, 31):
+        assert found[divide][0] == guess.band(divide * 160e6)
+        assert frequency[divide] == pytest.approx(divide * 160e6, abs=1e6)
+
+
+def test_a_band_out_of_reach_gives_way_to_its_neighbour(monkeypatch):
+    guess, found, frequency, rounds = lock_search(monkeypatch, -60e6)
+    assert rounds == 2
+    assert found[30][0] == guess.band(4.80e9) - 1 and found[31][0] == guess.band(4.96e9)
+    for divide in (30, 31):
+        assert frequency[divide] == pytest.approx(divide * 160e6, abs=2e6)

@@ -224,3 +224,58 @@ def test_injection_solves_the_coupling_nodes():
     assert base + response @ currents == pytest.approx([1.27, 1.24], abs=1e-12)
     with pytest.raises(ValueError):
         injection(base, np.zeros((2, 2)), (1.27, 1.24))
+
+
+def bank(bias=0.0, gain_scale=1.0):
+    """A bank whose frequency at mid-tune is 1/sqrt(a + b code) and whose Kvco goes as f^3, with an error against
+    the guess that fits it exactly."""
+    from jelra.characterise import oscillator
+    guess = oscillator.fit_guess({0: 5.27e9, 15: 4.52e9})
+
+    def frequency(band, vtune):
+        middle = guess.frequency(band) + bias
+        return middle + gain_scale * oscillator.gain_guess(middle) * (vtune - oscillator.VMID)
+    return guess, frequency
+
+
+def search(monkeypatch, frequency, guess, target, offset=0.0):
+    import io
+    from jelra.benches import drive
+    runs = []
+
+    def run_point(corner, folder, band, vtune):
+        runs.append((band, vtune))
+        return {}, frequency(band, vtune), 1.0
+    monkeypatch.setattr(drive, "run_point", run_point)
+    return drive.find_lock(None, "unused", guess, target, io.StringIO(), offset), runs
+
+
+@pytest.mark.parametrize("target", [4.80e9, 4.96e9])
+def test_lock_search_lands_in_one_run_on_an_exact_guess(monkeypatch, target):
+    guess, frequency = bank()
+    (band, vtune, _, found, _, offset), runs = search(monkeypatch, frequency, guess, target)
+    assert band == guess.band(target) and len(runs) == 1
+    assert abs(found - target) <= 1e6 and abs(offset) < 0.5e6
+
+
+@pytest.mark.parametrize("bias", [-5e6, 5e6])
+def test_lock_search_corrects_a_guess_that_is_off_in_either_sign(monkeypatch, bias):
+    guess, frequency = bank(bias, gain_scale=0.9)
+    target = guess.frequency(9) + 5e6
+    (band, vtune, _, found, _, offset), runs = search(monkeypatch, frequency, guess, target)
+    assert band == 9 and len(runs) == 2 and abs(found - target) <= 1e6
+    assert offset == pytest.approx(bias, abs=1.5e6)
+
+
+@pytest.mark.parametrize("bias, move", [(-10e6, -1), (50e6, 1)])
+def test_lock_search_takes_the_neighbour_of_a_band_half_a_step_off(monkeypatch, bias, move):
+    guess, frequency = bank(bias)
+    (band, _, _, found, _, _), runs = search(monkeypatch, frequency, guess, 4.80e9)
+    assert runs[0][0] == guess.band(4.80e9) and band == guess.band(4.80e9) + move
+    assert abs(found - 4.80e9) <= 1e6
+
+
+def test_lock_search_out_of_reach_fails(monkeypatch):
+    guess, frequency = bank()
+    with pytest.raises(ValueError, match="not reached"):
+        search(monkeypatch, lambda band, vtune: 4.0e9, guess, 4.80e9)

@@ -265,3 +265,22 @@ def test_fixed_plan_without_verify_runs_the_lag_points_alone():
     assert fixed_plan([6], verify=True) == (6, {6: (0.55, 0.9, 1.25)})
     with pytest.raises(ValueError):
         fixed_plan([])
+
+
+def test_gain_guess_goes_as_the_cube_of_the_frequency():
+    from jelra.characterise.oscillator import gain_guess
+    assert gain_guess(4.8e9) == pytest.approx(122e6)
+    assert gain_guess(4.96e9) / gain_guess(4.8e9) == pytest.approx((4.96 / 4.8) ** 3)
+
+
+def test_first_tune_moves_towards_the_target_and_stays_in_the_window():
+    from jelra.characterise.oscillator import VMAX, VMID, VMIN, first_tune, fit_guess, gain_guess
+    guess = fit_guess({0: 5.25e9, 15: 4.50e9})
+    band = guess.band(4.80e9)
+    below = guess.frequency(band) < 4.80e9
+    vtune = first_tune(guess, band, 4.80e9)
+    assert (vtune > VMID) == below
+    assert vtune == pytest.approx(VMID + (4.80e9 - guess.frequency(band)) / gain_guess(4.80e9))
+    assert first_tune(guess, band, 4.80e9, offset=10e6) == pytest.approx(vtune - 10e6 / gain_guess(4.80e9))
+    assert first_tune(guess, 0, 4.80e9) == VMIN
+    assert first_tune(guess, 15, 4.96e9) == VMAX

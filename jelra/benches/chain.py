@@ -22,7 +22,6 @@ MAX_STEP = oscillator.MAX_STEP
 
 # lock search on the oscillator alone, then one count run at the point found
 GUESS_CODES = (0, 15)
-TUNE_VOLTAGES = (0.6, 1.2)
 TOLERANCE = 20e6
 MAX_BANDS = 3
 
@@ -92,18 +91,13 @@ def tank_frequency(time, tank, settle=SETTLE):
     return (cycles.size - 1) / (cycles[-1] - cycles[0])
 
 
-def tune_for(points, target, low=oscillator.VMIN, high=oscillator.VMAX):
-    """vtune at which a band reaches the target, from a line through {vtune: frequency} of two points or a
-    quadratic through three or more. Returns None when the band does not reach the target inside the window."""
-    voltages = series("vtune", sorted(points), 2)
-    frequencies = series("frequency", [points[voltage] for voltage in sorted(points)], 2)
-    if np.any(np.diff(frequencies) <= 0):
-        raise ValueError("the band's frequency does not rise with vtune")
-    grid = np.linspace(low, high, 1101)
-    curve = np.polyval(np.polyfit(voltages, frequencies, min(2, voltages.size - 1)), grid)
-    if np.any(np.diff(curve) <= 0) or not curve[0] <= target <= curve[-1]:
-        return None
-    return float(np.interp(target, curve, grid))
+def retune(start, frequency, target):
+    """vtune that brings a band from frequency at start to the target along the expected gain, or None when that
+    lies outside the window."""
+    if not np.isfinite(frequency) or frequency <= 0:
+        raise ValueError("a fixed point needs a finite positive frequency")
+    vtune = start + (target - frequency) / oscillator.gain_guess(target)
+    return vtune if oscillator.VMIN <= vtune <= oscillator.VMAX else None
 
 
 # decks
@@ -156,33 +150,41 @@ wrdata count.txt vd v(ck) v(fb) ibuffer
 
 
 def lock_points(corner, folder, guess, log):
-    """{N: (band, vtune)} at which the oscillator reaches N x FREF, and the CPU seconds it took. The bands of
-    every N are tuned in one run, and a band that misses its target gives way to its neighbour."""
+    """{N: (band, vtune)} at which the oscillator reaches N x FREF, and the CPU seconds it took. Each band gets one
+    fixed point at the vtune that the guess gives, all in one run, and a band that can't reach its target inside
+    the window gives way to its neighbour."""
     bands = {divide: guess.band(divide * FREF) for divide in DIVIDES}
+    offsets = {divide: 0.0 for divide in DIVIDES}
     tried = {divide: set() for divide in DIVIDES}
     found, cpu = {}, 0.0
     for index in range(MAX_BANDS):
-        wanted = {bands[divide] for divide in DIVIDES if divide not in found}
-        if not wanted:
+        pending = [divide for divide in DIVIDES if divide not in found]
+        if not pending:
             break
+        starts = {divide: round(oscillator.first_tune(guess, bands[divide], divide * FREF, offsets[divide]), 3)
+                  for divide in pending}
+        plan = {}
+        for divide in pending:
+            plan.setdefault(bands[divide], set()).add(starts[divide])
         points, seconds = oscillator.fixed_points(corner, Path(folder) / f"round{index}",
-                                                  {band: TUNE_VOLTAGES for band in sorted(wanted)})
+                                                  {band: tuple(sorted(voltages)) for band, voltages in plan.items()},
+                                                  oscillator.SHORT_HOLD)
         cpu += seconds
-        for divide in DIVIDES:
-            if divide in found:
-                continue
-            band, target = bands[divide], divide * FREF
+        for divide in pending:
+            band, start, target = bands[divide], starts[divide], divide * FREF
             tried[divide].add(band)
-            curve = {voltage: points[(band, voltage)] for voltage in TUNE_VOLTAGES}
-            log.write(f"N = {divide} band {band}: " + ", ".join(f"{voltage} V {value / 1e9:.4f} GHz"
-                                                             for voltage, value in curve.items()) + "\n")
-            vtune = tune_for(curve, target)
+            frequency = points[(band, start)]
+            vtune = retune(start, frequency, target)
+            log.write(f"N = {divide} band {band}: {start} V {frequency / 1e9:.4f} GHz, "
+                      + (f"vtune {vtune:.4f} V\n" if vtune is not None else "target outside the window\n"))
             if vtune is not None:
                 found[divide] = (band, vtune)
                 continue
 
             # a higher code lowers the frequency
-            band += 1 if min(curve.values()) > target else -1
+            offsets[divide] = (frequency + oscillator.gain_guess(frequency) * (oscillator.VMID - start)
+                               - guess.frequency(band))
+            band += 1 if frequency > target else -1
             if band in tried[divide] or not 0 <= band <= oscillator.TOP_CODE:
                 raise ValueError(f"no band reaches {target / 1e9:.2f} GHz inside the window")
             bands[divide] = band
@@ -216,7 +218,7 @@ def main():
     folder = corner.folder
     figures, cpu = {}, 0.0
     with open(folder / "chain_points.log", "w") as log:
-        guess, seconds = oscillator.bank_guess(corner, folder / "guess", GUESS_CODES)
+        guess, seconds = oscillator.bank_guess(corner, folder / "guess", GUESS_CODES, oscillator.SHORT_HOLD)
         cpu += seconds
         points, seconds = lock_points(corner, folder / "tune", guess, log)
         cpu += seconds

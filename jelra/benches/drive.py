@@ -17,8 +17,8 @@ STOP = 20e-9
 MAX_STEP = oscillator.MAX_STEP  # a fiftieth of the period at 5 GHz
 
 # lock search
+GUESS_CODES = (0, 15)
 TOLERANCE = 1e6
-KVCO_GUESS = 120e6
 MAX_RUNS = 6
 
 # edge and slew
@@ -288,37 +288,41 @@ def run_point(corner, folder, band, vtune):
     return columns, frequency(columns["time"][window], columns["vd"][window]), seconds
 
 
-def find_lock(corner, folder, guess, target, log):
-    """Lock band and vtune of the target at the corner, and the transient there."""
+def find_lock(corner, folder, guess, target, log, offset=0.0):
+    """Lock band and vtune of the target at the corner, the transient there, its tank frequency, the CPU seconds
+    and how far the band at mid-tune lies above the guess. offset is that distance as found for another target."""
     band = guess.band(target)
     visited, points, cpu = set(), [], 0.0
-    vtune = oscillator.VMID
+    vtune = oscillator.first_tune(guess, band, target, offset)
     for index in range(MAX_RUNS):
         columns, found, seconds = run_point(corner, Path(folder) / f"run{index}", band, vtune)
         cpu += seconds
         log.write(f"{target / 1e9:.2f} GHz run {index}: band {band} vtune {vtune:.4f} V "
                   f"tank {found / 1e9:.5f} GHz\n")
+
         # a band more than half a step off at mid-tune gives way to its neighbour, which reaches the target nearer
         # mid-tune
-        if vtune == oscillator.VMID and not points:
+        if not points:
             visited.add(band)
+            middle = found + oscillator.gain_guess(found) * (oscillator.VMID - vtune)
             step = guess.frequency(band - 0.5) - guess.frequency(band + 0.5)
-            neighbour = band + 1 if found > target else band - 1
-            if abs(found - target) > step / 2 and 0 <= neighbour <= oscillator.TOP_CODE and neighbour not in visited:
+            neighbour = band + 1 if middle > target else band - 1
+            if abs(middle - target) > step / 2 and 0 <= neighbour <= oscillator.TOP_CODE and neighbour not in visited:
+                vtune = oscillator.first_tune(guess, neighbour, target, middle - guess.frequency(band))
                 band = neighbour
                 continue
+
         points.append((vtune, found))
         if abs(found - target) <= TOLERANCE:
-            return band, vtune, columns, found, cpu
+            middle = found + oscillator.gain_guess(found) * (oscillator.VMID - vtune)
+            return band, vtune, columns, found, cpu, middle - guess.frequency(band)
+        gain = oscillator.gain_guess(found)
         if len(points) >= 2 and points[-1][1] != points[-2][1]:
             (v0, f0), (v1, f1) = points[-2], points[-1]
-            gain = (f1 - f0) / (v1 - v0)
-            if gain <= 0:
-                gain = KVCO_GUESS
-        else:
-            gain = KVCO_GUESS
+            if (f1 - f0) / (v1 - v0) > 0:
+                gain = (f1 - f0) / (v1 - v0)
         vtune = float(np.clip(vtune + (target - found) / gain, oscillator.VMIN, oscillator.VMAX))
-        if points and vtune == points[-1][0]:
+        if vtune == points[-1][0]:
             break
     raise ValueError(f"{target / 1e9:.2f} GHz not reached within {TOLERANCE / 1e6:.0f} MHz in band {band} "
                      f"after {len(points)} runs")
@@ -403,11 +407,12 @@ def main():
     folder = corner.folder
     figures, cpu = {}, 0.0
     with open(folder / "drive_points.log", "w") as log:
-        guess, seconds = oscillator.bank_guess(corner, folder / "guess")
+        guess, seconds = oscillator.bank_guess(corner, folder / "guess", GUESS_CODES, oscillator.SHORT_HOLD)
         cpu += seconds
-        response = None
+        response, offset = None, 0.0
         for label, target in TARGETS.items():
-            band, vtune, columns, found, seconds = find_lock(corner, folder / f"lock_{label}", guess, target, log)
+            band, vtune, columns, found, seconds, offset = find_lock(corner, folder / f"lock_{label}", guess, target,
+                                                                     log, offset)
             cpu += seconds
             transient = drive_figures(columns)
             if response is None:

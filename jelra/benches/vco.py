@@ -7,8 +7,8 @@ import sys
 import numpy as np
 
 from jelra import spice
-from jelra.characterise.oscillator import (CODES, COUNT_CYCLES, SETTLE, TARGETS, VMAX, VMID, VMIN, lock_gain,
-                                           rising_crossings, slope, tune_capacitance, tuning)
+from jelra.characterise.oscillator import (CODES, COUNT_CYCLES, FAST_RAMP, SETTLE, TARGETS, VMAX, VMID, VMIN,
+                                           lock_gain, rising_crossings, slope, tune_capacitance, tuning)
 
 
 
@@ -91,7 +91,7 @@ def main():
     folder = corner.folder
     details = {}
     try:
-        table = tuning(corner, folder, CODES, details)
+        table = tuning(corner, folder, CODES, details, ramp=FAST_RAMP)
         figures = band_figures(table)
 
         # supply and vtune load at the band nearest mid-range

@@ -9,15 +9,17 @@ from jelra import spice
 from jelra.measure.edges import crossings
 
 VMIN, VMID, VMAX = 0.35, 0.9, 1.45
-RAMP_START, RAMP_STOP = 0.15, 1.58
 SETTLE = 2.5e-9
-RAMP = 27.5e-9
 MAX_STEP = 4e-12
 CYCLES = 3
 SPAN = 0.12
 CODES = tuple(range(16))
 TARGETS = (4.80e9, 4.96e9)
 COUNT_CYCLES = 256
+
+# fixed points: the frequency between start and stop of a run at a held vtune
+HOLD = (6e-9, 14e-9)
+SHORT_HOLD = (5e-9, 10e-9)
 CHECK_VOLTAGES = (0.55, 0.9, 1.25)
 VERIFY_VOLTAGES = (0.7, 1.1)
 
@@ -27,6 +29,20 @@ def rising_crossings(time, signal):
     if np.size(time) < 3:
         raise ValueError("a tank waveform needs at least three samples")
     return crossings(time, signal, 0.0)
+
+
+@dataclass(frozen=True)
+class Ramp:
+    start: float
+    stop: float
+    seconds: float
+    checks: tuple = CHECK_VOLTAGES
+
+
+# The fast ramp lags 90 to 140 mV, more at the top, so it stops higher and its lag is measured nearer the ends of
+# the window, where the lag is held at its last measured value.
+SLOW_RAMP = Ramp(0.15, 1.58, 27.5e-9)
+FAST_RAMP = Ramp(0.12, 1.72, 17e-9, (0.45, 0.9, 1.35))
 
 
 def frequency_trace(time, signal, control, cycles=CYCLES):
@@ -181,10 +197,11 @@ def code_changes(corner, code):
     return "\n".join(f"alter vb{index} dc = {corner.vdd * ((code >> index) & 1)}" for index in range(4))
 
 
-def sweep_deck(corner, codes):
-    ramp = f"vtune vtune 0 pwl(0 {RAMP_START} {SETTLE:.3e} {RAMP_START} {SETTLE + RAMP:.3e} {RAMP_STOP})"
+def sweep_deck(corner, codes, ramp=SLOW_RAMP):
+    source = (f"vtune vtune 0 pwl(0 {ramp.start} {SETTLE:.3e} {ramp.start} {SETTLE + ramp.seconds:.3e} "
+              f"{ramp.stop})")
     runs = [f"""{code_changes(corner, code)}
-tran 4p {SETTLE + RAMP:.4e} 0 {MAX_STEP:.1e}
+tran 4p {SETTLE + ramp.seconds:.4e} 0 {MAX_STEP:.1e}
 let vd = v(outp) - v(outn)
 let ivco = -i(vvco)
 let ibuffer = -i(vbuf)
@@ -192,13 +209,13 @@ let itune = -i(vtune)
 wrdata code{code}.txt vd v(vtune) v(ck) ivco ibuffer itune
 destroy all
 reset""" for code in codes]
-    return f"* jelra vco tuning at {corner.name}\n" + circuit(corner, ramp) + "\n".join(runs) + "\n.endc\n"
+    return f"* jelra vco tuning at {corner.name}\n" + circuit(corner, source) + "\n".join(runs) + "\n.endc\n"
 
 
-def fixed_deck(corner, points):
+def fixed_deck(corner, points, hold=HOLD):
     runs = [f"""{code_changes(corner, code)}
 alter vtune dc = {voltage}
-tran 4p 14n 0 {MAX_STEP:.1e}
+tran 4p {hold[1]:.4e} 0 {MAX_STEP:.1e}
 let vd = v(outp) - v(outn)
 wrdata fixed_{code}_{int(round(voltage * 1000))}.txt vd v(vtune)
 destroy all
@@ -207,27 +224,27 @@ reset""" for code, voltages in points.items() for voltage in voltages]
             + "\n".join(runs) + "\n.endc\n")
 
 
-def tuning(corner, folder, codes=CODES, details=None, verify=True):
+def tuning(corner, folder, codes=CODES, details=None, verify=True, ramp=SLOW_RAMP):
     """Tuning curve of each code at the corner: {code: (vtune, frequency in Hz)} over the window.
 
     The ramp's lag is measured at fixed points of the middle code and removed from every curve. With verify set,
     two more codes get a fixed point each, which only check that removal.
     """
     codes = list(codes)
-    log, seconds = spice.run(sweep_deck(corner, codes), folder, "vco_tuning")
+    log, seconds = spice.run(sweep_deck(corner, codes, ramp), folder, "vco_tuning")
     raw = {}
     for code in codes:
         columns = spice.read_wrdata(f"{folder}/code{code}.txt",
                                     ["time", "vd", "v(vtune)", "v(ck)", "ivco", "ibuffer", "itune"])
         time = columns["time"]
-        ramp = time >= SETTLE
-        raw[code] = frequency_trace(time[ramp], columns["vd"][ramp], columns["v(vtune)"][ramp])
+        running = time >= SETTLE
+        raw[code] = frequency_trace(time[running], columns["vd"][running], columns["v(vtune)"][running])
         if details is not None:
             details[code] = columns
 
-    check_code, points = fixed_plan(codes, verify)
+    check_code, points = fixed_plan(codes, verify, ramp.checks)
     found, more = fixed_points(corner, folder, points)
-    checks = {voltage: found[(check_code, voltage)] for voltage in CHECK_VOLTAGES}
+    checks = {voltage: found[(check_code, voltage)] for voltage in ramp.checks}
     voltages, lags = lag_offsets(*raw[check_code], checks)
     table = {code: curve(remove_lag(raw[code][0], voltages, lags), raw[code][1]) for code in codes}
     if details is not None:
@@ -238,28 +255,32 @@ def tuning(corner, folder, codes=CODES, details=None, verify=True):
     return table
 
 
-def fixed_plan(codes, verify=True):
+def fixed_plan(codes, verify=True, checks=CHECK_VOLTAGES):
     """The code whose fixed points measure the ramp's lag, and the fixed points {code: voltages} to run."""
     codes = list(codes)
     if not codes:
         raise ValueError("no codes to tune")
     check_code = codes[len(codes) // 2]
-    points = {check_code: CHECK_VOLTAGES}
+    points = {check_code: tuple(checks)}
     if verify and len(codes) >= 3:
         points |= {code: (voltage,) for code, voltage in zip((codes[2], codes[-3]), VERIFY_VOLTAGES)
                    if code != check_code}
     return check_code, points
 
 
-def fixed_points(corner, folder, points):
-    """Frequency at fixed control voltages, {(code, voltage): Hz}, and the CPU seconds it took."""
-    log, seconds = spice.run(fixed_deck(corner, points), folder, "vco_fixed")
+def fixed_points(corner, folder, points, hold=HOLD):
+    """Frequency at fixed control voltages, {(code, voltage): Hz}, and the CPU seconds it took.
+
+    hold gives the start and stop of the measurement in each run. The frequency still falls by about 0.3 MHz/ns
+    at 10 ns, so SHORT_HOLD reads about 1 MHz above HOLD and serves only searches that check their result later.
+    """
+    log, seconds = spice.run(fixed_deck(corner, points, hold), folder, "vco_fixed")
     found = {}
     for code, voltages in points.items():
         for voltage in voltages:
             columns = spice.read_wrdata(f"{folder}/fixed_{code}_{int(round(voltage * 1000))}.txt",
                                         ["time", "vd", "v(vtune)"])
-            late = columns["time"] >= 6e-9
+            late = columns["time"] >= hold[0]
             edges = rising_crossings(columns["time"][late], columns["vd"][late])
             found[(code, voltage)] = (edges.size - 1) / (edges[-1] - edges[0])
     return found, seconds
@@ -293,6 +314,8 @@ FREF = 160e6
 FIT_SPAN = 0.3
 GUESS_CODES = (0, 8, 15)
 TOP_CODE = 15
+KVCO_GUESS = 122e6
+KVCO_FREQUENCY = 4.8e9
 
 
 @dataclass
@@ -372,10 +395,21 @@ def fit_guess(points):
     return BankGuess(float(intercept), float(per_code))
 
 
-def bank_guess(corner, folder, codes=GUESS_CODES):
+def bank_guess(corner, folder, codes=GUESS_CODES, hold=HOLD):
     """BankGuess of the corner from fixed points at mid-tune, and the CPU seconds it took."""
-    found, seconds = fixed_points(corner, folder, {code: (VMID,) for code in codes})
+    found, seconds = fixed_points(corner, folder, {code: (VMID,) for code in codes}, hold)
     return fit_guess({code: found[(code, VMID)] for code in codes}), seconds
+
+
+def gain_guess(frequency):
+    """Kvco expected at a frequency. With the varactors' dC/dV alike in every band, Kvco goes as f^3."""
+    return KVCO_GUESS * (frequency / KVCO_FREQUENCY) ** 3
+
+
+def first_tune(guess, band, target, offset=0.0):
+    """vtune at which the guess, moved up by offset, puts the band on the target, held to the window."""
+    middle = guess.frequency(band) + offset
+    return float(np.clip(VMID + (target - middle) / gain_guess(target), VMIN, VMAX))
 
 
 def bracketed(table, band):
