@@ -37,12 +37,15 @@ class Ramp:
     stop: float
     seconds: float
     checks: tuple = CHECK_VOLTAGES
+    kick: float = 200e-6
 
 
 # The fast ramp lags 90 to 140 mV, more at the top, so it stops higher and its lag is measured nearer the ends of
-# the window, where the lag is held at its last measured value.
+# the window, where the lag is held at its last measured value. It enters the window near 5 ns, where code 15 at
+# ss had reached only three quarters of its amplitude from the 200 uA kick and read 16 MHz low at 0.35 V, so its
+# kick is ten times larger.
 SLOW_RAMP = Ramp(0.15, 1.58, 27.5e-9)
-FAST_RAMP = Ramp(0.12, 1.72, 17e-9, (0.45, 0.9, 1.35))
+FAST_RAMP = Ramp(0.12, 1.72, 17e-9, (0.45, 0.9, 1.35), 2e-3)
 
 
 def frequency_trace(time, signal, control, cycles=CYCLES):
@@ -169,7 +172,7 @@ def bits(code):
     return "\n".join(f"vb{index} b{index} 0 {{vdd*{(code >> index) & 1}}}" for index in range(4))
 
 
-def circuit(corner, tune):
+def circuit(corner, tune, kick=200e-6):
     return f"""{corner.preamble('jelra_coil.spice', 'converter_clock_load.spice')}
 vvco vvco 0 {{vdd}}
 vbuf vbuf 0 {{vdd}}
@@ -177,7 +180,7 @@ vbias vbias 0 {{vdd}}
 ven en 0 {{vdd}}
 {bits(0)}
 {tune}
-ikick outp 0 pwl(0 0 10p 200u 100p 200u 110p 0)
+ikick outp 0 pwl(0 0 10p {kick:.4g} 100p {kick:.4g} 110p 0)
 
 xvco vvco 0 ibvco en vtune b0 b1 b2 b3 outp outn jelra_vco
 xcoil outp outn 0 jelra_coil
@@ -209,7 +212,7 @@ let itune = -i(vtune)
 wrdata code{code}.txt vd v(vtune) v(ck) ivco ibuffer itune
 destroy all
 reset""" for code in codes]
-    return f"* jelra vco tuning at {corner.name}\n" + circuit(corner, source) + "\n".join(runs) + "\n.endc\n"
+    return f"* jelra vco tuning at {corner.name}\n" + circuit(corner, source, ramp.kick) + "\n".join(runs) + "\n.endc\n"
 
 
 def fixed_deck(corner, points, hold=HOLD):
