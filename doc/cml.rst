@@ -88,7 +88,7 @@ Testbenches
 
 ``benches/cml.sp`` (bench ``cml``) drives the cell with a differential 4.8 GHz sine of 1.2 V peak-to-peak on each side around 0.9 V, through 50 Ω and 40 fF per side as the tank would. It measures from 16 ns, because the abrupt start of the sine leaves a differential step on the coupling capacitors that decays with about 4.5 ns. A 50 µA sink on ``ib`` stands in for ``jelra_bias``, and ``converter_clock_load`` is the load. The bench prints the single-ended peak-to-peak swing at the converter input (``swing_mv``, the mean of the two sides), the duty cycle of ``clkp − clkn`` at the converter input (``duty_pct``) and the supply power of the cell including the 50 µA reference (``power_mw``).
 
-``benches/buffer.sp`` (bench ``buffer``) runs ``jelra_bias``, ``jelra_vco`` with ``jelra_coil``, ``jelra_ckbuf`` and ``jelra_cml`` into ``converter_clock_load`` at band code 8 and ``vtune`` = 0.9 V, so the tank carries both of its real loads. A 20 kΩ resistor to ``vdd`` stands in for the pump reference input, and 30 fF on ``ck`` for the first divider cell. A 100 µA, 50 ps current pulse into one tank node starts the oscillator. The bench prints ``duty_pct`` over ten cycles after 14 ns. The tank amplitude settles within 6 ns at ss, and in the worst ss sample the duty cycle moves by less than 0.002% between measurements that start at 6 ns and at 20 ns. The later start leaves room for an oscillator that starts more slowly. The deck sets no seed and no mismatch switch, because signoff draws the mismatch samples for the locked ``duty_cycle`` row.
+``benches/buffer.sp`` (bench ``buffer``) runs ``jelra_bias``, ``jelra_vco`` with ``jelra_coil``, ``jelra_ckbuf`` and ``jelra_cml`` into ``converter_clock_load`` at band code 8 and ``vtune`` = 0.9 V, so the tank carries both of its real loads. A 20 kΩ resistor to ``vdd`` stands in for the pump reference input, and 30 fF on ``ck`` for the first divider cell. A 100 µA, 50 ps current pulse into one tank node starts the oscillator. The bench prints ``duty_pct`` over ten cycles after 8 ns, from a 10.6 ns transient with a 4 ps step cap. The tank amplitude settles within 6 ns at ss, and in the worst ss sample the duty cycle moves by less than 0.002% between measurements that start at 6 ns and at 20 ns. In the 12 mismatch samples at tt, the duty cycle read from 8 ns lies within 0.011% of that read from 14 ns, where the bench used to start (``doc/simulator_options.rst``, Step cap of the buffer deck). The deck sets no seed and no mismatch switch, because signoff draws the mismatch samples for the locked ``duty_cycle`` row.
 
 Both benches take the duty cycle from the ten rising and ten falling zero crossings of the differential voltage after the start time. The mean high time is divided by the mean period over the same ten cycles, and the fraction is folded into one period so that the result does not depend on which edge comes first.
 
@@ -119,21 +119,35 @@ Every figure below is from the schematic (transistor netlist with junction areas
 
 The ``cml_swing`` row (400 to 600 mV a side) is met at every corner, with 24 mV to spare at ff and 44 mV at ss. The cell's power rose by 12.4 mW at tt (8.00 to 20.45 mW), and the supply power in lock at tt rose from 19.8 to 32.2 mW against the 36 mW limit (the ten-cycle runs of the loop bench from another divider state, ``make/loop_runs.toml`` bench ``divider_state`` at tt on commit 8ecdb3b, 32.16 mW).
 
-.. list-table:: Bench ``buffer``, oscillator at code 8 and 0.9 V, 12 mismatch samples a corner, present sizes
+.. list-table:: Bench ``buffer``, oscillator at code 8 and 0.9 V, 12 mismatch samples a corner, present sizes, schematic, present deck (commit aab8c65) and the former deck in the whole CI run of commit 4eba7cd
    :header-rows: 1
 
    * - Corner
-     - ``duty_pct``, 12 mismatch samples
+     - ``duty_pct``, present deck
      - Sigma
+     - ``duty_pct``, former deck
+     - Sigma
+     - Analysis seconds of the 12 samples, present and former
    * - tt
-     - 49.73 to 50.26
-     - 0.16
+     - 49.85 to 50.27
+     - 0.15
+     - 49.84 to 50.26
+     - 0.15
+     - 142 and 247
    * - ss
-     - 49.68 to 50.30
-     - 0.19
+     - 49.81 to 50.32
+     - 0.20
+     - 49.82 to 50.32
+     - 0.20
+     - 168 and 278
    * - ff
-     - 49.77 to 50.22
-     - 0.14
+     - 49.86 to 50.24
+     - 0.13
+     - 49.86 to 50.25
+     - 0.13
+     - 282 and 296
+
+Each sample of the present deck lies within 0.01 % of the same sample of the former deck. The analysis seconds were read under different loads. The former deck ran beside seven busy cores, the present one beside about ten other processes, and its run at ff came during the heaviest load.
 
 The specification's limit on the duty cycle is 47% to 53% under mismatch at every corner, and the design aims at 48.5% to 51.5%. These figures depend on ``jelra_vco``, ``jelra_ckbuf`` and ``jelra_bias`` as well, and must be run again whenever one of them changes. With nominal devices the duty cycle at the converter pins is 50.00% at every corner and both lock frequencies (bench ``drive`` below).
 
@@ -247,7 +261,7 @@ Bench ``drive`` (``jelra/benches/drive.py``) is a command bench that runs at eve
 Lock points
 ~~~~~~~~~~~
 
-The bench finds its own lock band and ``vtune`` for 4.80 and 4.96 GHz at its corner. The band comes from the project's bank guess (``oscillator.bank_guess``), which runs fixed points of codes 0, 8 and 15 at mid-tune and takes 1/f² as a straight line in the code. Where that band at mid-tune lies more than half a band step from the target, its neighbour on the target's side is taken, because the neighbour reaches the target nearer mid-tune. This is the rule of ``oscillator.lock_point``. Secant steps in ``vtune`` then repeat the bench's own transient at fixed ``vtune`` until the tank frequency, measured over the same window as the figures, is within 1 MHz of the target. Two or three runs a frequency are needed. The runs are logged in ``drive_points.log`` in the run folder.
+The bench finds its own lock band and ``vtune`` for 4.80 and 4.96 GHz at its corner. The band comes from a bank guess (``oscillator.bank_guess``) from fixed points of codes 0 and 15 at mid-tune, each measured from 5 to 10 ns (``oscillator.SHORT_HOLD``), which takes 1/f² as a straight line in the code. The first run of a frequency holds ``vtune`` where the guess puts that band on the target, with Kvco taken as 122 MHz/V at 4.80 GHz and scaled by the cube of the frequency (``oscillator.gain_guess``). For 4.96 GHz the guess is first moved by the distance between the guess and the band found for 4.80 GHz at mid-tune. Where the band at mid-tune, reckoned from the first run along that gain, lies more than half a band step from the target, its neighbour on the target's side is taken, because the neighbour reaches the target nearer mid-tune. This is the rule of ``oscillator.lock_point``. Secant steps in ``vtune`` then repeat the bench's own transient at fixed ``vtune`` until the tank frequency, measured over the same window as the figures, is within 1 MHz of the target. One or two runs a frequency are needed. The runs are logged in ``drive_points.log`` in the run folder.
 
 Measurements
 ~~~~~~~~~~~~
@@ -487,7 +501,37 @@ The tables below come from ``signoff sim signoff/jelra.toml drive --corner tt`` 
      - 50.3
      - 71.3
 
-The three rows (``drive_swing``, ``drive_edge`` and ``drive_jitter``) are met at every corner. The slowest edge is 36.2 ps at ss and 4.80 GHz, against the limit of 40 ps. The edge time follows the period, which makes 4.80 GHz the harder of the two frequencies. The bench takes 50 to 71 ngspice CPU seconds a corner against the 180 s allowed. Of these, the bank guess takes about 15 s, each frequency two or three 20 ns runs of about 7 s, and the DC points and the two noise runs a few seconds. The lock ``vtune`` at tt is about 0.1 V higher than with the earlier sizes, because the wider first pair loads the tank with more capacitance.
+The three rows (``drive_swing``, ``drive_edge`` and ``drive_jitter``) are met at every corner. The slowest edge is 36.2 ps at ss and 4.80 GHz, against the limit of 40 ps. The edge time follows the period, which makes 4.80 GHz the harder of the two frequencies. The bench took 50 to 71 ngspice CPU seconds a corner on a quiet machine with the former lock search, and 224 to 260 s in the whole CI run of commit 4eba7cd, where eight cores were busy. The present search (commit aab8c65) takes a 20 ns guess and three or four 20 ns runs a corner, against a 42 ns guess and five runs. The DC points and the two noise runs take a few seconds. The lock ``vtune`` at tt is about 0.1 V higher than with the earlier sizes, because the wider first pair loads the tank with more capacitance.
+
+.. list-table:: Bench ``drive``, former lock search (whole CI run of commit 4eba7cd) and present search (commit aab8c65, one corner at a time beside about ten other processes), schematic
+   :header-rows: 1
+
+   * - Corner
+     - Transient simulated
+     - ``swing_diff_mv``
+     - ``edge_ps``
+     - ``jitter_fs``
+     - CPU seconds
+   * - tt
+     - 142 and 80 ns
+     - 960.81 and 960.79
+     - 32.051 and 32.063
+     - 23.248 and 23.224
+     - 251 and 82
+   * - ss
+     - 142 and 100 ns
+     - 1078.22 and 1078.35
+     - 36.217 and 36.231
+     - 27.767 and 27.770
+     - 224 and 114
+   * - ff
+     - 142 and 100 ns
+     - 850.39 and 850.39
+     - 28.303 and 28.291
+     - 23.051 and 23.049
+     - 260 and 135
+
+The lock ``vtune`` moved by at most 5 mV, within the 1 MHz tolerance of the search, and the other figures by at most 0.1 %. The CPU seconds of the two columns were read under different loads.
 
 Bench ``vco`` was run with the present cell (``signoff sim signoff/jelra.toml vco --corner CORNER``, cell of commit 27a68cb) and meets all its rows at tt, ss and ff, in 174 to 203 CPU seconds a corner. Its figures moved by at most 1.8 % against the README's table of commit e83441e, which has the earlier cell.
 

@@ -188,7 +188,7 @@ At ss the pair divides correctly up to 6.0 GHz and fails from 6.1 GHz. In runs o
 Clock from jelra_ckbuf
 ----------------------
 
-The speed figure above belongs to the divider alone, clocked by a trapezoid source. Bench ``chain`` (``jelra/benches/chain.py``) clocks the whole ``jelra_divider`` from ``jelra_ckbuf`` on the running tank, wired as in ``jelra_pll``: ``jelra_bias``, ``jelra_vco`` with ``jelra_coil``, the buffer on ``outp`` and ``outn``, the divider with ``p`` set for N, ``jelra_cml`` into ``converter_clock_load``, the detector's input inverter on ``fb`` and 5 fF on ``fbclk``. It first finds the lock points of 4.80 and 4.96 GHz at the corner. A bank guess from codes 0 and 15 at mid-tune picks each band, two fixed points of that band at 0.6 and 1.2 V give the ``vtune`` of the target by a straight line, and a band whose line misses the window gives way to its neighbour. Each count run then holds ``vtune`` at that point for 42 ns with a 4 ps step cap. The buffer's supply rises over the first nanosecond, because the operating point of the whole chain with the buffer at its trip points did not converge at some cold crossings. The bench counts the rising zero crossings of ``outp − outn`` between successive rising edges of ``fb`` (an edge must pass 20 % and then 80 % of ``vdd``) in every feedback period that starts after 16 ns, and ``ok_30`` and ``ok_31`` are 1 when there are three periods or more and each holds exactly N tank cycles. ``exact_ok``, the smaller of the two, is judged by row ``chain_divides`` at tt, ss and ff. ``ck_low_v`` and ``ck_high_v`` are the highest low level and the lowest high level of ``ck`` over the tank cycles after 16 ns, and ``ckbuf_power_mw`` the buffer's supply power there. The run takes about 200 CPU seconds a corner, three quarters of it in the two count runs.
+The speed figure above belongs to the divider alone, clocked by a trapezoid source. Bench ``chain`` (``jelra/benches/chain.py``) clocks the whole ``jelra_divider`` from ``jelra_ckbuf`` on the running tank, wired as in ``jelra_pll``: ``jelra_bias``, ``jelra_vco`` with ``jelra_coil``, the buffer on ``outp`` and ``outn``, the divider with ``p`` set for N, ``jelra_cml`` into ``converter_clock_load``, the detector's input inverter on ``fb`` and 5 fF on ``fbclk``. It first finds the lock points of 4.80 and 4.96 GHz at the corner. A bank guess from codes 0 and 15 at mid-tune, each measured from 5 to 10 ns, picks each band. One fixed point of each band, at the ``vtune`` where the guess puts it on the target and measured over the same 5 to 10 ns, is then moved to the target along the expected Kvco (122 MHz/V at 4.80 GHz, scaled by the cube of the frequency). A band whose ``vtune`` would fall outside the window gives way to its neighbour. The count run is then 2 to 3 MHz under the target, because the tank frequency still falls slowly after 10 ns, and the bench fails a count run more than 20 MHz from it. Each count run then holds ``vtune`` at that point for 42 ns with a 4 ps step cap. The buffer's supply rises over the first nanosecond, because the operating point of the whole chain with the buffer at its trip points did not converge at some cold crossings. The bench counts the rising zero crossings of ``outp − outn`` between successive rising edges of ``fb`` (an edge must pass 20 % and then 80 % of ``vdd``) in every feedback period that starts after 16 ns, and ``ok_30`` and ``ok_31`` are 1 when there are three periods or more and each holds exactly N tank cycles. ``exact_ok``, the smaller of the two, is judged by row ``chain_divides`` at tt, ss and ff. ``ck_low_v`` and ``ck_high_v`` are the highest low level and the lowest high level of ``ck`` over the tank cycles after 16 ns, and ``ckbuf_power_mw`` the buffer's supply power there. The two count runs take three quarters of the bench's CPU time and the lock search the rest. At tt the bench took 234 CPU seconds against 281 s for the former search with two fixed points a band (0.6 and 1.2 V) and a guess held from 6 to 14 ns, both run through ``signoff sim`` under a load of about ten processes (commit aab8c65 and the tree of commit 0079a4a). Both gave 30 30 30 and 31 31 31 tank cycles a period.
 
 ``make crossings-chain`` runs the bench at the crossings of the supply and temperature ranges outside the sign-off (``make/crossings_chain.toml``). The table gives its results on the schematic. The runs used the bench of commit f3e5086. Levels are the worse of N = 30 and 31, and the power is that at N = 30.
 

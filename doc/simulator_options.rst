@@ -193,3 +193,27 @@ ff run (extracted detector and steered pump, 1.255 µm sink units) was run again
 
 At 10 ps each lag's charge lies within 0.15 fC of the 5 ps run and moves steadily from cycle to cycle, so the cap
 is 10 ps. This tightens the runs rather than speeding them.
+
+Step cap of the buffer deck
+---------------------------
+
+``benches/buffer.sp`` caps the time step at 4 ps, as the oscillator's other decks do, where it had 2 ps. The pair
+below is the deck's 12 mismatch samples at tt through ``signoff sim`` at both caps, run one after the other under
+a similar load (about ten other ngspice processes on eight cores). The first pair is the former 16.5 ns run with
+duty cycles read from 8, 10, 12 and 14 ns, the second the present 10.6 ns run that reads from 8 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - 2 ps against 4 ps
+     - Analysis time of the 12 samples, 2 and 4 ps
+   * - former deck, 16.5 ns
+     - every sample's duty cycle within 0.011 % at every start time, and within 0.005 % but for one sample at 14 ns
+     - 444 and 201 s
+   * - present deck, 10.6 ns, from 8 ns
+     - every sample's duty cycle within 0.002 %; 49.845 to 50.267 % at both caps
+     - 283 and 142 s
+
+The 4 ps cap raises the oscillator's period by 0.09 % (206.85 against 207.04 ps with nominal devices at tt), which
+is the trapezoidal rule's frequency error at 50 steps a cycle. The duty cycle does not depend on it.

@@ -230,9 +230,11 @@ Testbench
 
 ``jelra/benches/vco.py`` (bench ``vco``) runs ``jelra_bias``, ``jelra_vco`` with ``jelra_coil``, ``jelra_ckbuf`` and ``jelra_cml`` into ``converter_clock_load``, each on its own supply source. The first ``jelra_div23`` cell loads ``ck``, with ``p`` and ``modin`` low so that it divides by 2. Without that cell in the netlist the bench loads ``ck`` with 15 fF and an inverter of 2/0.15 and 1/0.15 µm instead. A 200 µA, 100 ps current pulse into ``outp`` starts the oscillator. ``ck`` follows the tank from the start of the ramp at every corner, but for one edge while the tank starts.
 
-For each of the 16 codes, in one ngspice process, ``vtune`` rests at 0.15 V for 2.5 ns and then ramps to 1.58 V in 27.5 ns, with a 4 ps step cap. At tt the oscillator reaches 90% of its amplitude within 1.6 ns at code 0 and 2.7 ns at code 15, before ``vtune`` enters the window at 6.35 ns. Frequency is taken from the rising zero crossings of ``outp − outn`` in blocks of three cycles, with ``vtune`` at the middle of each block.
+For each of the 16 codes, in one ngspice process, ``vtune`` rests at 0.12 V for 2.5 ns and then ramps to 1.72 V in 17 ns (94 mV/ns), with a 4 ps step cap (``FAST_RAMP``). The current pulse that starts the oscillator is 2 mA in this sweep, because the ramp reaches the window near 5 ns. With the 200 µA pulse of the other decks, code 15 at ss had three quarters of its amplitude there and read 16 MHz low at 0.35 V. Frequency is taken from the rising zero crossings of ``outp − outn`` in blocks of three cycles, with ``vtune`` at the middle of each block.
 
-The ramp runs ahead of the static curve, because the varactor gates follow ``vtune`` through their bias resistors. The bench therefore measures the middle code at fixed ``vtune`` of 0.55, 0.9 and 1.25 V (14 ns each, counted after 6 ns) and subtracts the lag that it finds, interpolated in ``vtune``, from every curve. The lag is 76 to 82 mV at tt. Two more fixed points (code 2 at 0.7 V, code 13 at 1.1 V) check the correction, and their largest difference from the corrected curves is printed as ``ramp_error_mhz``.
+The ramp runs ahead of the static curve, because the varactor gates follow ``vtune`` through their bias resistors. The bench therefore measures the middle code at fixed ``vtune`` of 0.45, 0.9 and 1.35 V (14 ns each, counted after 6 ns) and subtracts the lag that it finds, interpolated in ``vtune``, from every curve. Below 0.45 V and above 1.35 V the lag is held at its value there. The lag grows along the ramp, from 89 to 133 mV at tt, because it is still building when the ramp enters the window. Two more fixed points (code 2 at 0.7 V, code 13 at 1.1 V) check the correction, and their largest difference from the corrected curves is printed as ``ramp_error_mhz``.
+
+``oscillator.lock_table``, which gives the loop, model and spur benches their lock bands, keeps the slower ramp of 27.5 ns from 0.15 to 1.58 V with its lag measured at 0.55, 0.9 and 1.25 V (``SLOW_RAMP``), so their fits are unchanged. Bench ``vco`` used that ramp until the faster one, which takes 19.5 ns of transient a code against 30 ns, and 382 ns for the whole bench against 550 ns.
 
 The figures follow from the corrected curves over the window 0.35 to 1.45 V.
 
@@ -271,7 +273,7 @@ The tuning table goes to ``vco_tuning.csv`` in the run folder (code, ``vtune``, 
 Results
 -------
 
-Every figure below is from the schematic (transistor netlist with junction areas and the ``cw*`` wire loads), with the first ``jelra_div23`` cell as the load of ``ck``. Every column comes from bench ``vco`` in the whole CI run of commit 4eba7cd on a clean clone, on the kit's corner files as signoff lists them.
+Every figure below is from the schematic (transistor netlist with junction areas and the ``cw*`` wire loads), with the first ``jelra_div23`` cell as the load of ``ck``. Every column comes from bench ``vco`` on commit ab2994d (``FAST_RAMP``), run through ``signoff sim`` one corner at a time beside about ten other processes, on the kit's corner files as signoff lists them.
 
 .. list-table:: Bench ``vco``, schematic, ``signoff sim`` at each corner
    :header-rows: 1
@@ -283,14 +285,14 @@ Every figure below is from the schematic (transistor netlist with junction areas
      - ff
    * - ``f_low_ghz``
      - GHz
-     - 4.464
-     - 4.362
+     - 4.463
+     - 4.361
      - 4.547
    * - ``f_high_ghz``
      - GHz
-     - 5.352
-     - 5.297
-     - 5.356
+     - 5.351
+     - 5.296
+     - 5.355
    * - ``step_mhz``
      - MHz
      - 49.7
@@ -298,69 +300,69 @@ Every figure below is from the schematic (transistor netlist with junction areas
      - 44.4
    * - ``overlap_min_pct``
      - %
-     - 148.8
-     - 109.0
-     - 179.2
+     - 149.0
+     - 110.6
+     - 178.7
    * - ``reach_min_mhz``
      - MHz
-     - 55.9
-     - 52.3
-     - 55.4
+     - 57.0
+     - 51.7
+     - 55.7
    * - ``kvco_min``
      - MHz/V
-     - 102.2
-     - 92.1
-     - 101.4
+     - 101.2
+     - 96.2
+     - 104.7
    * - ``kvco_max``
      - MHz/V
-     - 162.3
-     - 148.7
-     - 162.8
+     - 164.1
+     - 150.0
+     - 161.4
    * - ``kvco_lock_min``
      - MHz/V
-     - 118.4
-     - 112.1
-     - 114.9
+     - 117.3
+     - 110.8
+     - 119.4
    * - ``kvco_lock_max``
      - MHz/V
-     - 140.6
-     - 134.4
-     - 140.6
+     - 142.3
+     - 132.9
+     - 137.6
    * - ``kvco_lock_480``
      - MHz/V
-     - 122.7
-     - 118.7
-     - 122.5
+     - 122.1
+     - 118.5
+     - 120.6
    * - ``kvco_lock_496``
      - MHz/V
-     - 140.3
-     - 132.2
-     - 136.1
+     - 141.2
+     - 132.4
+     - 131.5
    * - ``ctune_pf``
      - pF
-     - 0.906
-     - 0.729
-     - 1.123
+     - 0.878
+     - 0.709
+     - 1.088
    * - ``power_mw``
      - mW
-     - 7.882
-     - 6.424
-     - 9.143
+     - 7.846
+     - 6.412
+     - 9.098
    * - ``ckbuf_power_mw``
      - mW
-     - 1.965
-     - 1.686
-     - 2.263
+     - 1.966
+     - 1.691
+     - 2.262
    * - ``ramp_lag_mv``
      - mV
-     - 83.1
-     - 79.1
-     - 88.4
+     - 133.2
+     - 131.5
+     - 135.9
    * - ``ramp_error_mhz``
      - MHz
-     - 0.172
-     - 0.492
-     - 0.559
+     - 0.533
+     - 0.718
+     - 0.594
    * - ``ck_missed``
      - count
      - 1
@@ -368,21 +370,63 @@ Every figure below is from the schematic (transistor netlist with junction areas
      - 1
    * - ``ck_swing_pct``
      - %
-     - 102.1
+     - 102.2
      - 92.5
      - 105.7
    * - lock codes, 4.80 and 4.96 GHz
      - code, V
      - 9 at 1.04 V and 5 at 0.74 V
-     - 7 at 0.85 V and 4 at 0.76 V
+     - 7 at 0.84 V and 4 at 0.75 V
      - 10 at 0.93 V and 6 at 0.82 V
    * - ``cpu_s``
      - s
-     - 391
-     - 357
-     - 380
+     - 342
+     - 343
+     - 368
 
-Every row of bench ``vco`` is met at tt, ss and ff. Every band reaches more than its ±(half step + one count), adjacent bands overlap by at least 109% of a step, and 4.80 and 4.96 GHz lie inside the range at each corner. Over the reach of the bands that hold 4.80 and 4.96 GHz, Kvco stays within 112.1 to 140.6 MHz/V. Over all 16 bands it spans 92 to 163 MHz/V, because at a fixed capacitance slope it follows the cube of the frequency. The band table and the tuning curves below are those of an earlier run at tt. The present clock buffer moved the lock point of 4.80 GHz at tt by 10 mV of ``vtune`` (bench ``chain``). ``ck`` misses one edge at each corner while the tank starts. The runs took 357 to 391 CPU seconds a corner.
+Every row of bench ``vco`` is met at tt, ss and ff. Every band reaches more than its ±(half step + one count), adjacent bands overlap by at least 110% of a step, and 4.80 and 4.96 GHz lie inside the range at each corner. Over the reach of the bands that hold 4.80 and 4.96 GHz, Kvco stays within 110.8 to 142.3 MHz/V. Over all 16 bands it spans 96 to 164 MHz/V, because at a fixed capacitance slope it follows the cube of the frequency. The band table and the tuning curves below are those of an earlier run at tt. The present clock buffer moved the lock point of 4.80 GHz at tt by 10 mV of ``vtune`` (bench ``chain``). ``ck`` misses one edge at each corner while the tank starts.
+
+.. list-table:: Bench ``vco``, the 27.5 ns ramp (whole CI run of commit 4eba7cd) and the 17 ns ramp (commit ab2994d), schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``f_low_ghz``
+     - 4.4638 and 4.4631
+     - 4.3618 and 4.3606
+     - 4.5468 and 4.5466
+   * - ``f_high_ghz``
+     - 5.3517 and 5.3512
+     - 5.2966 and 5.2962
+     - 5.3558 and 5.3551
+   * - ``overlap_min_pct``
+     - 148.8 and 149.0
+     - 109.0 and 110.6
+     - 179.2 and 178.7
+   * - ``reach_min_mhz``
+     - 55.9 and 57.0
+     - 52.3 and 51.7
+     - 55.4 and 55.7
+   * - ``kvco_lock_min``
+     - 118.4 and 117.4
+     - 112.1 and 110.8
+     - 114.9 and 119.4
+   * - ``kvco_lock_max``
+     - 140.6 and 142.3
+     - 134.4 and 132.9
+     - 140.6 and 137.6
+   * - lock ``vtune`` at 4.80 and 4.96 GHz (V)
+     - 1.044, 0.743 and 1.039, 0.739
+     - 0.848, 0.757 and 0.843, 0.752
+     - 0.931, 0.817 and 0.931, 0.816
+   * - ``cpu_s``
+     - 391 and 342
+     - 357 and 343
+     - 380 and 368
+
+The lock codes are the same at every corner. The lock ``vtune`` moved by 5.3 mV at most and the band edges by at most 1.2 MHz. Kvco over the lock bands moved by at most 1.7 MHz/V at tt and ss and by 4.5 and 3.0 MHz/V at ff, where both ends came closer to the middle. ``ctune_pf`` reads 2.6 to 3.1 % lower and ``ramp_error_mhz`` is 0.53 to 0.72 MHz against 0.17 to 0.56 MHz. The loop and model benches take ``ctune`` from the 27.5 ns ramp of ``lock_table``. The faster ramp simulates 382 ns a corner against 550 ns. The CPU seconds of the two runs were read under different loads.
 
 .. figure:: tuning_curves.png
 
@@ -576,6 +620,9 @@ Design failures
    * - The ramp read up to 15 MHz below fixed-``vtune`` points, and Kvco fell at the bottom of the window.
      - The taps of a 90 kΩ ladder and the gate resistors carried the varactor charge during the ramp, and the ramp began inside the window before the gates had reached their steady lag.
      - Ladder of 9 kΩ, gate resistors of 5 kΩ and a ramp that starts at 0.15 V, which left 5 to 10 MHz. The bench now measures the lag at fixed points and removes it.
+   * - The 17 ns ramp read ``f_low_ghz`` 16 MHz low at ss (4.346 against 4.362 GHz with the 27.5 ns ramp), at code 15 and 0.35 V.
+     - The faster ramp reaches the window near 5 ns, where code 15 at ss had about three quarters of its amplitude from the 200 µA start pulse.
+     - A 2 mA start pulse in the sweep, after which ``f_low_ghz`` read 4.361 GHz at ss.
    * - The bench powered ``jelra_cml`` from a node without a source, so the converter buffer loaded the tank while switched off.
      - A stand-in supply line was dropped when the real cell replaced the stand-in capacitors.
      - The bench gives ``jelra_cml`` its own supply source. Every figure in this note comes from runs after the fix.
