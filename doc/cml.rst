@@ -531,7 +531,7 @@ The three rows (``drive_swing``, ``drive_edge`` and ``drive_jitter``) are met at
      - 23.051 and 23.049
      - 260 and 135
 
-The lock ``vtune`` moved by at most 5 mV, within the 1 MHz tolerance of the search, and the other figures by at most 0.1 %. The CPU seconds of the two columns were read under different loads.
+The lock ``vtune`` moved by at most 5 mV, within the 1 MHz tolerance of the search, and the other figures by at most 0.1 %. The CPU seconds of the two columns were read under different loads. Run at tt one after the other beside five to eight other processes, the tree of commit 0079a4a took 165 s and commit aab8c65 100 s.
 
 Bench ``vco`` was run with the present cell (``signoff sim signoff/jelra.toml vco --corner CORNER``, cell of commit 27a68cb) and meets all its rows at tt, ss and ff, in 174 to 203 CPU seconds a corner. Its figures moved by at most 1.8 % against the README's table of commit e83441e, which has the earlier cell.
 

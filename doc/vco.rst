@@ -234,7 +234,7 @@ For each of the 16 codes, in one ngspice process, ``vtune`` rests at 0.12 V for 
 
 The ramp runs ahead of the static curve, because the varactor gates follow ``vtune`` through their bias resistors. The bench therefore measures the middle code at fixed ``vtune`` of 0.45, 0.9 and 1.35 V (14 ns each, counted after 6 ns) and subtracts the lag that it finds, interpolated in ``vtune``, from every curve. Below 0.45 V and above 1.35 V the lag is held at its value there. The lag grows along the ramp, from 89 to 133 mV at tt, because it is still building when the ramp enters the window. Two more fixed points (code 2 at 0.7 V, code 13 at 1.1 V) check the correction, and their largest difference from the corrected curves is printed as ``ramp_error_mhz``.
 
-``oscillator.lock_table``, which gives the loop, model and spur benches their lock bands, keeps the slower ramp of 27.5 ns from 0.15 to 1.58 V with its lag measured at 0.55, 0.9 and 1.25 V (``SLOW_RAMP``), so their fits are unchanged. Bench ``vco`` used that ramp until the faster one, which takes 19.5 ns of transient a code against 30 ns, and 382 ns for the whole bench against 550 ns.
+``oscillator.lock_table``, which gives the loop, model and spur benches their lock bands, keeps the slower ramp of 27.5 ns from 0.15 to 1.58 V with its lag measured at 0.55, 0.9 and 1.25 V (``SLOW_RAMP``), so their fits are unchanged. The faster ramp of bench ``vco`` takes 19.5 ns of transient a code against 30 ns for the slower one, so the bench simulates 382 ns a corner against 550 ns.
 
 The figures follow from the corrected curves over the window 0.35 to 1.45 V.
 
@@ -426,7 +426,7 @@ Every row of bench ``vco`` is met at tt, ss and ff. Every band reaches more than
      - 357 and 343
      - 380 and 368
 
-The lock codes are the same at every corner. The lock ``vtune`` moved by 5.3 mV at most and the band edges by at most 1.2 MHz. Kvco over the lock bands moved by at most 1.7 MHz/V at tt and ss and by 4.5 and 3.0 MHz/V at ff, where both ends came closer to the middle. ``ctune_pf`` reads 2.6 to 3.1 % lower and ``ramp_error_mhz`` is 0.53 to 0.72 MHz against 0.17 to 0.56 MHz. The loop and model benches take ``ctune`` from the 27.5 ns ramp of ``lock_table``. The faster ramp simulates 382 ns a corner against 550 ns. The CPU seconds of the two runs were read under different loads.
+The lock codes are the same at every corner. The lock ``vtune`` moved by 5.3 mV at most and the band edges by at most 1.2 MHz. Kvco over the lock bands moved by at most 1.7 MHz/V at tt and ss and by 4.5 and 3.0 MHz/V at ff, where both ends came closer to the middle. ``ctune_pf`` reads 2.6 to 3.1 % lower and ``ramp_error_mhz`` is 0.53 to 0.72 MHz against 0.17 to 0.56 MHz. The loop and model benches take ``ctune`` from the 27.5 ns ramp of ``lock_table``. The faster ramp simulates 382 ns a corner against 550 ns. The CPU seconds of the two columns were read under different loads. Run through ``signoff sim`` at tt beside five to eight other processes, one after the other, the tree of commit 0079a4a took 514 s and commit ab2994d 342 s, with the figures of the table.
 
 .. figure:: tuning_curves.png
 
