@@ -27,7 +27,7 @@ Ten cycles on transistors
 
 The loop at N = 31 starts from the lock band and vtune of the tuning table. During a 20 ns lead-in the detector is fed its own feedback, so the pump stays balanced while the oscillator and the divider start once the divider gives feedback edges. Until then the detector keeps the state of the operating point, and from another state of the divider UP stayed on for 16 ns and vctrl rose 0.53 V before the switch. The pump is therefore held from 0.1 ns until a quarter period after the divider's second feedback edge. The pump's ``hold`` input gates UP and DN off and also ties vctrl to vmid through about 1 kΩ, and vmid sets the pump current through the bias servo (Icp follows the voltage across rb). Pulling vctrl to vmid would lose the preset, and moving vmid to the preset would change Icp by up to 30 % and leave it recovering with vmid's 30 ns time constant through the ten cycles. During the hold vctrl is therefore held at its preset by a source behind 1 Ω and vmid at its own level by a 100 nF capacitor behind 1 Ω, which charges to vmid at the operating point because hold rises only after it. Both are let go through 1 GΩ once hold has fallen. The reference source is then a voltage copy of fb (a unity-gain voltage-controlled source behind the reference's 50 Ω and 100 fF), which draws no current from fb, so fb carries only the product's load (the detector input and the 30 fF route) before and after the switch and its edges keep their timing. The logic's outputs are held by constant levels, which is what the logic gives in lock.
 
-Each of the two runs is one deck and one transient (``ten_deck``). The control section stops at fb low, fb high, fb low and fb high again, which is the second feedback edge, releases the hold a quarter period later and prints both times. A divider that gives no two feedback edges within 20 ns fails the run. The lead-in stops at 20 ns, or a period after the release if that is later, finds the last feedback edge before it and runs on for two and a quarter periods; the last feedback edge by then, two periods after that edge, is the switch edge, which the run prints. The detector's reference input then moves from the copy of fb to a 160 MHz pulse source whose first edge comes one period after the switch edge, less the offset, plus or minus δ = 50 ps, and the run ends eleven periods after the switch edge. The two decks are the same up to the switch, so the two lead-ins are the same transient, and the bench checks that both runs switched at the same edge to 1 fs. Tests run the deck's control section on ideal sources and check the hold (vctrl and vmid kept within 0.5 mV while vctrl is pulled 0.2 V away and a switch ties it to vmid, and free after the release), a late second edge, a divider without feedback edges, the switch edge, the first reference edge at a period less the offset plus δ after it, for either sign of δ, and the end of the run. The count at N = 30 is the divider bench's (row ``divider_ratio_30``).
+Each of the two runs is one deck and one transient (``ten_deck``). The control section stops at fb low, fb high, fb low and fb high again, which is the second feedback edge, releases the hold a quarter period later and prints both times. A divider that gives no two feedback edges within 20 ns fails the run. The lead-in stops at 20 ns, or a period after the release if that is later, finds the last feedback edge before it and runs on for two and a quarter periods; the last feedback edge by then, two periods after that edge, is the switch edge, which the run prints. The detector's reference input then moves from the copy of fb to a 160 MHz pulse source whose first edge comes one period after the switch edge, less the offset, plus or minus δ = 50 ps. The run ends half a period and two edges after the tenth pulse edge, because the figures read no feedback edge later than half a period after the tenth reference edge, and the bench fails a record that ends sooner. The two decks are the same up to the switch, so the two lead-ins are the same transient, and the bench checks that both runs switched at the same edge to 1 fs. Tests run the deck's control section on ideal sources and check the hold (vctrl and vmid kept within 0.5 mV while vctrl is pulled 0.2 V away and a switch ties it to vmid, and free after the release), a late second edge, a divider without feedback edges, the switch edge, the first reference edge at a period less the offset plus δ after it, for either sign of δ, and the end of the run. A known record checks the counts, the first error, the C1 change and the power, and a record that ends early fails. The count at N = 30 is the divider bench's (row ``divider_ratio_30``).
 
 Until commit aaf6387 the two runs shared one lead-in through ngspice's ``snsave`` and ``snload``. After ``snload`` the devices no longer carry the deck's temperature, so at ss (125 °C) and ff (−40 °C) the runs from the snapshot went on with other device currents than the lead-in, and the form was dropped (Simulation settings and Design failures). It saved about 50 s of CPU a corner.
 
@@ -613,15 +613,15 @@ At ss the clock period after the restart read 204 to 210 ps against 201.6 ps in 
      - Pair
      - Result
    * - ten cycles
-     - default sparse solver, 4 ps step cap (about 50 steps of the 4.8 GHz cycle)
-     - none; the 4 ps cap is the whole-loop runs' cap since the first loop
-     - the former snapshot form's pair of commit 5873729 at tt only (C1 change −1.0369 against −1.0357 mV) did not show the fault at ss and ff (table above)
+     - default sparse solver, 8 ps step cap (about 25 steps of the 4.96 GHz cycle)
+     - the same N = 31 decks at 4 ps, tt (``doc/simulator_options.rst``, Step caps of the loop bench)
+     - counts equal, C1 correction −1.5317 against −1.5381 mV, power 32.997 against 32.976 mW, half the time points; the tank runs 0.4 % slow against the 4 ps tuning sweep, in both runs alike
    * - settling
-     - 20 ps step cap
-     - the same settling run at a 5 ps step cap, tt, with the logic's outputs held by constant levels and 0.15 µs after the step
-     - phase errors within 4.5 ps of each other during the start-up transient (about 100 ps deep) and within 2.5 ps over the first 0.15 µs after the step; 181 s of CPU at 20 ps for 0.78 µs simulated against 679 s at 5 ps
+     - 60 ps step cap
+     - the same deck at 20 and 40 ps, tt (``doc/simulator_options.rst``, Step caps of the loop bench)
+     - ``settle_error_ps`` −4.06 against −3.21 ps, ``agreement_pct`` 4.19 against 4.25 %, the run 20 cycles shorter on the drift criterion, 35 % fewer time points
 
-A 40 ps cap was tried on the settling run to shorten the sign-off, against the 20 ps run of the whole CI run of commit 17d3eb1 at tt (the same deck and extracted cells, ``signoff sim`` environment, nothing else changed). It gave a mean error of 20.3 ps against 19.4 ps and a spread of 5.6 ps against 4.3 ps over the last 32 cycles and took 1254 s of CPU against 1713 s within the loaded CI run and about 1135 s alone, so it saved little, and the 20 ps cap was kept. The spur bench's code 4 run at tt with the same 40 ps cap read −50.794 dBc against −50.813 dBc at 20 ps, for 166 s of CPU against 246 s, but its settled mean phase error moved from 27.4 to 37.6 ps, so the spur bench also keeps 20 ps.
+A 40 ps cap was tried on the settling run to shorten the sign-off, against the 20 ps run of the whole CI run of commit 17d3eb1 at tt (the same deck and extracted cells, ``signoff sim`` environment, nothing else changed). It gave a mean error of 20.3 ps against 19.4 ps and a spread of 5.6 ps against 4.3 ps over the last 32 cycles and took 1254 s of CPU against 1713 s within the loaded CI run and about 1135 s alone, so it saved little, and the 20 ps cap was kept. The spur bench's code 4 run at tt with the same 40 ps cap read −50.794 dBc against −50.813 dBc at 20 ps, for 166 s of CPU against 246 s, but its settled mean phase error moved from 27.4 to 37.6 ps, so the spur bench also keeps 20 ps. The 20 ps cap was kept until the pairs on the present deck, in which 40 and 60 ps moved the settled error by about 1 ps (``doc/simulator_options.rst``).
 
 Design failures
 ---------------

@@ -2,9 +2,9 @@ Simulator options
 =================
 
 Every run uses ngspice's trap integration at its default tolerances and no device bypass. An option that speeds a
-run is used only after a paired run at default settings has shown it harmless. This page lists the KLU pairs and
-those of the merged extraction; the loop bench's earlier pairs (the snapshot form, the step caps) are under
-Simulation settings in ``doc/loop.rst``.
+run is used only after a paired run at default settings has shown it harmless. This page lists the KLU pairs,
+those of the merged extraction and the step caps of the pump decks and the loop bench. The loop bench's earlier
+pairs (the snapshot form, the former step caps) are under Simulation settings in ``doc/loop.rst``.
 
 KLU
 ---
@@ -193,3 +193,111 @@ ff run (extracted detector and steered pump, 1.255 µm sink units) was run again
 
 At 10 ps each lag's charge lies within 0.15 fC of the 5 ps run and moves steadily from cycle to cycle, so the cap
 is 10 ps. This tightens the runs rather than speeding them.
+
+Step caps of the loop bench
+---------------------------
+
+The loop bench's ten-cycle runs cap the time step at 8 ps (``TEN_MAX_STEP``) and its settling run at 60 ps
+(``SETTLE_MAX_STEP``), against 4 and 20 ps before. Each cap was paired at tt with the same deck at the former cap.
+The decks at the former caps are those of the whole CI run of commit 4eba7cd (``.ci/run``, detector and pump
+extracted, the other blocks on their schematics, the settling run's oscillator and dividers behavioural), and the
+decks at the new caps differ from them in the cap alone. The bench's own fit gave the same tunings, offset and cap
+in every run, so the decks match to every digit.
+
+At 4 ps nearly every time point of a ten-cycle run lies on the cap, so the run's cost follows the cap. At 8 ps
+trap integration runs the tank 0.4 % slower than at 4 ps, where the oscillator's tuning sweep was taken (clock
+period 202.47 against 201.70 ps before the switch). The feedback therefore falls behind the reference by about
+25 ps more in every cycle, and in both runs alike. The correction is the difference of the two runs, and the
+difference of their phase errors stays within 0.06 ps of that of the 4 ps runs over all ten cycles. The count and
+power are unchanged. The pair was run on the former end of the run, eleven periods after the switch edge.
+
+.. list-table:: Ten-cycle runs at tt, N = 31, 4 ps against 8 ps
+   :header-rows: 1
+
+   * - Figure
+     - 4 ps
+     - 8 ps
+   * - time points of the +δ run
+     - 24,064
+     - 12,068
+   * - ``ck`` edges between feedback edges, both runs
+     - exactly 31 in every interval
+     - exactly 31 in every interval
+   * - ``n31_correction_mv``
+     - −1.5381
+     - −1.5317
+   * - ``power_mw``
+     - 32.976
+     - 32.997
+   * - phase error at the first and tenth reference edge, +δ run
+     - 91.6 and 124.0 ps
+     - 115.5 and 340.0 ps
+   * - phase error of the +δ run less the −δ run, first and tenth edge
+     - −100.0 and −77.3 ps
+     - −100.0 and −77.4 ps
+   * - ``n31_plus_vctrl_switch_mv``, ``n31_vctrl_hold_mv``
+     - −1.92 and 2.43
+     - −2.97 and 2.44
+   * - CPU of the +δ run, the two runs side by side
+     - 548.6 s
+     - 310.5 s
+
+The settling run spends 58 % of its time points on the 20 ps cap, between the detector's edges, where the filter
+and the behavioural oscillator change slowly. The 40 ps run was the deck of the CI run with its cap changed, and
+the 60 ps run is the bench itself (``signoff sim signoff/jelra.toml loop --corner tt`` on the tree of this change).
+The runs at 40 and 60 ps ended 20 cycles earlier than at 20 ps, because the second drift, which lies within
+0.2 ps of its 3 ps bound in every run, passed five chunks sooner.
+
+.. list-table:: Settling run at tt, 20, 40 and 60 ps
+   :header-rows: 1
+
+   * - Figure
+     - 20 ps
+     - 40 ps
+     - 60 ps
+   * - time points
+     - 133,571
+     - 94,346
+     - 86,224
+   * - reference moved at the release, lock
+     - 19.447 ps, 246.086 ns
+     - 19.486 ps, 246.083 ns
+     - 20.030 ps, 246.083 ns
+   * - step, cycles after the release
+     - 17
+     - 17
+     - 17
+   * - ``settle_pre_step_excursion_ps``
+     - −0.66
+     - +0.74
+     - −0.83
+   * - end, cycles after the step
+     - 2.1093 µs, 296
+     - 1.9843 µs, 276
+     - 1.9843 µs, 276
+   * - ``settle_error_ps`` (±20 ps), spread over the last 32 cycles
+     - −3.21, 1.72 ps
+     - −4.23, 2.29 ps
+     - −4.06, 2.44 ps
+   * - drifts of the last two 32-cycle means (3 ps)
+     - 1.51 and 2.85 ps
+     - 2.52 and 2.97 ps
+     - 2.54 and 2.97 ps
+   * - ``settle_record_difference_fs``
+     - 0.049
+     - 0.050
+     - 0.050
+   * - ``agreement_pct`` (at most 20 %)
+     - 4.25
+     - not run
+     - 4.19
+   * - CPU
+     - 946 s
+     - 884 s
+     - 733 s
+
+The CPU figures were read under different loads. The 20 ps figure comes from the CI run with every core busy. The
+40 ps run went beside the two ten-cycle pairs above at a load average of about 12 on 8 cores, where the 4 ps
+ten-cycle deck took 549 s against 423 s in the CI run. In the 60 ps bench the unchanged fit took 590 s against
+390 s in the CI run. The time points are the figure to compare. The 60 ps run took 86,224 points against the
+125,590 that the 20 ps run took up to the same end, 31 % fewer, and 35 % fewer than the whole 20 ps run.

@@ -49,6 +49,45 @@ def test_runs_switched_at_different_edges_fail():
         loop.ten_cycles(run([N] * 11, -0.9e-3, switch=40.13e-9), run([N] * 11, 0.8e-3, switch=40.14e-9))
 
 
+def square(time, first, period, high, ramp=10e-12):
+    phase = np.mod(time - first, period)
+    wave = VDD * (np.clip(phase / ramp, 0, 1) - np.clip((phase - high) / ramp, 0, 1))
+    return np.where(time < first, 0.0, wave)
+
+
+def ten_record(start, lag, end):
+    """The probes of a ten-cycle run: reference edges from a period after start less 100 ps, feedback lag later,
+    N clock edges a feedback period, C1 falling 1 mV over ten periods from start and 10 mA drawn."""
+    time = np.arange(0, end, 1e-12)
+    first_ref = start + PERIOD - 100e-12
+    clock = PERIOD / N
+    return {"time": time, "v(ref)": square(time, first_ref, PERIOD, PERIOD / 2),
+            "v(fb)": square(time, first_ref + lag - 4 * PERIOD, PERIOD, PERIOD / 2),
+            "v(xpll.ck)": square(time, first_ref + lag + clock / 3 - 4 * PERIOD, clock, clock / 2, 2e-12),
+            "v(xpll.xlpf.nz)": 0.9 - 1e-3 * np.clip((time - start) / (10 * PERIOD), 0, None),
+            "i(vsupply)": np.full(time.size, -10e-3)}
+
+
+def test_ten_cycle_figures_known_answer():
+    start = 20e-9
+    window = start + 10 * PERIOD - 100e-12
+    figures = loop.ten_cycle_figures(ten_record(start, 120e-12, window + PERIOD / 2 + 0.2e-9), start, VDD, "plus")
+    assert figures["counts"].tolist() == [N] * 10
+    assert figures["first_error"] == pytest.approx(120e-12, abs=0.1e-12)
+    assert figures["charge_v"] == pytest.approx(-1e-3 * (10 * PERIOD - 95e-12) / (10 * PERIOD), rel=1e-6)
+    assert figures["power"] == pytest.approx(VDD * 10e-3, rel=1e-6)
+    assert figures["ref"][-1] == pytest.approx(window + 5e-12, abs=0.1e-12)
+
+
+def test_ten_cycle_figures_refuse_a_record_that_ends_early():
+    start = 20e-9
+    window = start + 10 * PERIOD - 100e-12
+    with pytest.raises(spice.SimulationError, match="record ends"):
+        loop.ten_cycle_figures(ten_record(start, 120e-12, window + PERIOD / 2 - 0.5e-9), start, VDD, "plus")
+    with pytest.raises(spice.SimulationError, match="reference edges"):
+        loop.ten_cycle_figures(ten_record(start, 120e-12, window - PERIOD), start, VDD, "plus")
+
+
 # the ten-cycle deck's hold and switch on ideal sources
 
 PROBES = "v(ref) v(fb) v(vctrl) v(xpll.vmid) v(hold)"
@@ -104,7 +143,10 @@ def test_the_reference_follows_the_switch_edge_by_a_period_less_the_offset(tmp_p
     assert after.size >= loop.TEN_CYCLES
     assert after[0] - switch == pytest.approx(PERIOD - offset + shift, abs=2e-12)
     assert np.diff(after) == pytest.approx([PERIOD] * (after.size - 1), abs=1e-12)
-    assert data["time"][-1] == pytest.approx(switch + (loop.TEN_CYCLES + 1) * PERIOD, abs=5e-12)
+    # the pulse crosses mid-supply half an edge and the source's own delay after its start
+    start = after[0] - loop.EDGE / 2 - loop.SOURCE_DELAY
+    assert data["time"][-1] == pytest.approx(start + (loop.TEN_CYCLES - 1) * PERIOD + loop.TEN_END, abs=5e-12)
+    assert data["time"][-1] > after[loop.TEN_CYCLES - 1] + PERIOD / 2
 
 
 def test_the_hold_keeps_vctrl_and_vmid_until_after_the_second_feedback_edge(tmp_path):

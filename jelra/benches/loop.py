@@ -31,7 +31,7 @@ MODEL = spice.ROOT / "model" / "jelra_phase_feedback.va"
 
 # settling run
 SETTLE_START = 2e-9
-SETTLE_MAX_STEP = 20e-12
+SETTLE_MAX_STEP = 60e-12
 LOCK_CAP_CYCLES = 200
 SETTLE_CHUNK = 4
 SETTLE_TAIL = 1.2
@@ -63,7 +63,12 @@ TEN_DIVIDE = 31
 TEN_CYCLES = 10
 TEN_LEAD = 20e-9
 TEN_DELTA = 50e-12
-TEN_MAX_STEP = 4e-12
+# 25 steps of the 4.96 GHz cycle, half the usual 50. Trap then runs the tank 0.4 % slower than the 4 ps tuning
+# sweep, so fb falls behind by about 25 ps a cycle in both runs alike, and the correction, their difference, is
+# unchanged (pairs in doc/simulator_options.rst).
+TEN_MAX_STEP = 8e-12
+# the figures read feedback edges up to half a period after the tenth reference edge, and nothing later
+TEN_END = PERIOD / 2 + 2 * EDGE
 TEN_PROBES = "v(ref) v(fb) v(xpll.ck) v(vctrl) v(xpll.xlpf.nz) i(vsupply)"
 HOLD_RISE = 100e-12
 HOLD_AFTER = PERIOD / 4
@@ -195,7 +200,7 @@ def divider_state_lines(state):
 
 def ten_stop():
     """The analysis' final time, which every run stops short of: the lead-in ends at most a period and a quarter
-    past TEN_LEAD, the switch edge lies at most two periods and a quarter after that, and the run ends
+    past TEN_LEAD, the switch edge lies at most two periods and a quarter after that, and the run ends less than
     TEN_CYCLES + 1 periods after it."""
     return TEN_LEAD + (TEN_CYCLES + 6) * PERIOD
 
@@ -219,7 +224,7 @@ def ten_deck(circuit, vdd, offset, shift):
     on for two and a quarter periods from that edge; the last feedback edge by then, two periods after it, is the
     switch edge. The detector's reference input then
     moves from the copy of fb to a 160 MHz pulse whose first edge comes one period after the switch edge, less the
-    offset, plus shift, and the run ends TEN_CYCLES + 1 periods after the switch edge. Up to the switch the decks
+    offset, plus shift, and the run ends TEN_END after the last of TEN_CYCLES pulse edges. Up to the switch the decks
     of the two runs are the same, so both switch at the same edge. A run whose divider gives no two feedback edges
     before TEN_LEAD prints no hold edge and stops.
     """
@@ -272,7 +277,7 @@ if hold_end lt {TEN_LEAD:.4e}
   meas tran switchedge when v(fb)={level} rise=last
   let switch_edge = switchedge
   let start = switchedge + {placement:.15e}
-  let endtime = switchedge + {(TEN_CYCLES + 1) * PERIOD:.6e}
+  let endtime = start + {(TEN_CYCLES - 1) * PERIOD + TEN_END:.6e}
   print switch_edge
   alter rrefsource r=1e9
   alter rrefpulse r=1
@@ -302,6 +307,9 @@ def ten_cycle_figures(data, start, vdd, name):
     if ref.size < TEN_CYCLES:
         raise spice.SimulationError(f"{name}: {ref.size} reference edges after the switch, {TEN_CYCLES} needed")
     window = ref[TEN_CYCLES - 1]
+    if time[-1] < window + PERIOD / 2:
+        raise spice.SimulationError(f"{name}: the record ends {(window + PERIOD / 2 - time[-1]) * 1e12:.0f} ps "
+                                    f"before half a period after the last reference edge")
     counts = edges.clock_counts(fb[fb <= window + PERIOD / 2], clock)
     nz = data["v(xpll.xlpf.nz)"]
     span = (time >= start) & (time <= window)
