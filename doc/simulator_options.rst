@@ -206,8 +206,8 @@ in every run, so the decks match to every digit.
 
 At 4 ps nearly every time point of a ten-cycle run lies on the cap, so the run's cost follows the cap. At 8 ps
 trap integration runs the tank 0.4 % slower than at 4 ps, where the oscillator's tuning sweep was taken (clock
-period 202.47 against 201.70 ps before the switch). The feedback therefore falls behind the reference by about
-25 ps more in every cycle, and in both runs alike. The correction is the difference of the two runs, and the
+period 202.47 against 201.70 ps before the switch). The feedback therefore falls behind the reference by 18
+to 24 ps more in each cycle, and in both runs alike. The correction is the difference of the two runs, and the
 difference of their phase errors stays within 0.06 ps of that of the 4 ps runs over all ten cycles. The count and
 power are unchanged. The pair was run on the former end of the run, eleven periods after the switch edge.
 

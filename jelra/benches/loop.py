@@ -64,7 +64,7 @@ TEN_CYCLES = 10
 TEN_LEAD = 20e-9
 TEN_DELTA = 50e-12
 # 25 steps of the 4.96 GHz cycle, half the usual 50. Trap then runs the tank 0.4 % slower than the 4 ps tuning
-# sweep, so fb falls behind by about 25 ps a cycle in both runs alike, and the correction, their difference, is
+# sweep, so fb falls behind by about 20 ps a cycle in both runs alike, and the correction, their difference, is
 # unchanged (pairs in doc/simulator_options.rst).
 TEN_MAX_STEP = 8e-12
 # the figures read feedback edges up to half a period after the tenth reference edge, and nothing later
