@@ -107,7 +107,7 @@ Each figure carries its run in ``summary.txt`` in the run folder, together with 
 Results
 -------
 
-The bench with the 60 ps settling cap, the 8 ps ten-cycle cap and the shorter ten-cycle runs (``signoff sim signoff/jelra.toml loop --corner CORNER -j 1`` on the tree of that change, detector and pump extracted, the other transistor blocks on their schematics) locked at tt and ss. The CI run of commit 4eba7cd ran the same circuits at the former caps. Its CPU was read with every core busy, and these runs shared the machine with other benches, so the fit, which did not change, took 1.51 and 1.26 times the CI run's CPU. The time points compare the runs more closely than the CPU does. ff was not run on that tree.
+The bench with the 60 ps settling cap, the 8 ps ten-cycle cap and the shorter ten-cycle runs (``signoff sim signoff/jelra.toml loop --corner CORNER -j 1`` on the tree of that change, detector and pump extracted, the other transistor blocks on their schematics) locked at tt, ss and ff. The CI run of commit 4eba7cd ran the same circuits at the former caps. Its CPU was read with every core busy, and these runs shared the machine with other benches, so the fit, which did not change, took 1.51, 1.26 and 1.47 times the CI run's CPU. The time points compare the runs more closely than the CPU does.
 
 .. list-table::
    :header-rows: 1
@@ -117,7 +117,11 @@ The bench with the 60 ps settling cap, the 8 ps ten-cycle cap and the shorter te
      - tt, 60 and 8 ps
      - ss, CI run
      - ss, 60 and 8 ps
+     - ff, CI run
+     - ff, 60 and 8 ps
    * - ``locked``
+     - 1
+     - 1
      - 1
      - 1
      - 1
@@ -127,43 +131,59 @@ The bench with the 60 ps settling cap, the 8 ps ten-cycle cap and the shorter te
      - −4.06, 2.44 ps
      - −5.39, 1.56 ps
      - −5.74, 2.46 ps
+     - −1.51, 0.58 ps
+     - −1.92, 0.15 ps
    * - end of the settling run, cycles after the step
      - 296
      - 276
      - 304
      - 292
+     - 268
+     - 268
    * - ``agreement_pct`` (at most 20 %)
      - 4.25
      - 4.19
      - 4.83
      - 4.90
+     - 1.70
+     - 1.58
    * - ``ck`` edges between feedback edges, ``n31_correction_mv``
      - exactly 31, −1.538
      - exactly 31, −1.532
      - exactly 31, −1.014
      - exactly 31, −1.009
+     - exactly 31, −2.335
+     - exactly 31, −2.300
    * - ``power_mw`` (at most 36 mW at tt)
      - 32.976
      - 32.997
      - 29.539
      - 29.555
+     - 36.582
+     - 36.608
    * - time points: settling run, +δ ten-cycle run
      - 133,571, 24,064
      - 86,224, 11,675
      - 129,400, 24,901
      - 85,026, 12,085
+     - 127,179, 24,038
+     - 86,334, 11,837
    * - CPU: fit, settling run, ten cycles +δ and −δ, model
      - 390, 946, 423 and 414, 30 s
      - 590, 733, 321 and 325, 16 s
      - 569, 918, 528 and 515, 32 s
      - 715, 787, 373 and 369, 28 s
+     - 390, 901, 448 and 432, 29 s
+     - 572, 724, 325 and 320, 25 s
    * - ``cpu_s``
      - 2202 s
      - 1984 s
      - 2562 s
      - 2271 s
+     - 2199 s
+     - 1966 s
 
-At the CI run's cost a time point, the settling run and the ten-cycle runs would take about 611 and 406 s at tt and 603 and 506 s at ss, so ``cpu_s`` would read about 1440 and 1710 s, 35 and 33 % below the CI run.
+At the CI run's cost a time point, the settling run and the ten-cycle runs would take about 611 and 406 s at tt, 603 and 506 s at ss and 612 and 433 s at ff, so ``cpu_s`` would read about 1440, 1710 and 1460 s, 35, 33 and 33 % below the CI run. ``power_mw`` is judged at tt alone.
 
 The loop bench with the step after the drift test (commit a893eed, ``signoff sim signoff/jelra.toml loop --corner CORNER``, detector and pump extracted, the other transistor blocks on their schematics, the settling run's oscillator and dividers behavioural) locked at every corner. ss and ff ran side by side and tt alone, while other benches held the machine at a load average of 6 to 10, so the CPU times may read high. A run of tt on the tree before that commit gave the same figures to every printed digit.
 
