@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from jelra import spice
-from jelra.characterise.pump import (LOCK_DELAYS, LOCK_STEP, PERIOD, REFERENCE_LAG, START, WIDER_STEP, charge,
+from jelra.characterise.pump import (DIVIDER_STOP, LOCK_DELAYS, LOCK_STEP, PERIOD, REFERENCE_LAG, SHAPE_STOP, START,
+                                     WIDER_STEP, charge, divider_deck,
                                      cycle_charges, edge_times, local_gain, edges, feedback_pulse, feedback_source, finer_delays,
                                      inverter_delay, millivolts, overlap, periodic, pss_step, pulse, pulse_width,
                                      ratio_error_steps, ratio_target, best_trim, realised_delays, schedule,
@@ -336,6 +337,35 @@ def test_feedback_pulse_rejects_a_changing_or_missing_pulse():
     garbled[5000] = np.nan
     with pytest.raises(ValueError):
         feedback_pulse(time, garbled, VDD, PERIOD)
+
+
+def divider_train(time, second):
+    """A start-up pulse 340 ps wide at 0.6 ns, then 346 ps pulses a reference period apart from `second`."""
+    steady = [second + k * PERIOD for k in range(4)]
+    return np.maximum(pulse_train(time, [0.6e-9], 340e-12), pulse_train(time, steady, 346e-12))
+
+
+def test_shape_up_to_the_shape_stop_is_the_whole_run_shape():
+    time = np.linspace(0, DIVIDER_STOP, 40001)
+    voltage = divider_train(time, 5.17e-9)
+    whole = feedback_pulse(time, voltage, VDD, PERIOD)
+    short = feedback_pulse(time[time <= SHAPE_STOP], voltage[time <= SHAPE_STOP], VDD, PERIOD)
+    grid = np.linspace(-0.2e-9, 0.6e-9, 801)
+    assert np.interp(grid, *short) == pytest.approx(np.interp(grid, *whole), abs=1e-6)
+    assert pulse_width(short, VDD) == pytest.approx(346e-12, abs=0.5e-12)
+
+
+def test_shape_stop_before_the_third_pulse_fails():
+    time = np.linspace(0, SHAPE_STOP, 28001)
+    with pytest.raises(ValueError):
+        feedback_pulse(time, divider_train(time, 6.2e-9), VDD, PERIOD)
+
+
+def test_divider_deck_stops_where_asked():
+    corner = spice.Corner({"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice",
+                           "SIGNOFF_DIR": "run", "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"})
+    assert f".tran 1p {DIVIDER_STOP:.4e} " in divider_deck(corner)
+    assert f".tran 1p {SHAPE_STOP:.4e} " in divider_deck(corner, SHAPE_STOP)
 
 
 def test_pulse_width_needs_one_falling_edge():

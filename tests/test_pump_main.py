@@ -6,7 +6,9 @@ import pytest
 
 from jelra import spice
 from jelra.benches import pump as bench
-from jelra.characterise.pump import DUMP_VCTRLS, LOCK_DELAYS, LOCK_STEP, PERIOD, START, WIDER_STEP
+from jelra.characterise.pump import (DUMP_POINT_CYCLES, DUMP_SETTLE_CYCLES, DUMP_VCTRLS, LOCK_DELAYS,
+                                     LOCK_POINT_CYCLES, LOCK_SETTLE_CYCLES, LOCK_STEP, PERIOD, SHAPE_STOP, START,
+                                     WIDER_STEP)
 
 CASES = Path(__file__).parent / "cases"
 SKEW = 0.5e-12
@@ -24,12 +26,14 @@ class Runs:
         self.calls = []
         self.dump_change = dump_change
         self.balance = balance
+        self.stop = None
 
     def static(self, corner, folder, sweeps=True, points=()):
         values = {f"idn_code{code}": 1e-4 * (1.18 + 0.0328 * code) for code in range(8)}
         return {**values, "iup": 1e-4, "vmid_ohm": 14880.0, "cp_power": 450e-6, "cpu": 1.0}
 
-    def shape(self, corner, folder):
+    def shape(self, corner, folder, stop=None):
+        self.stop = stop
         offsets = np.array([-0.2e-9, -0.04e-9, 0.04e-9, 0.30e-9, 0.38e-9, 0.6e-9])
         return (offsets, np.array([0.0, 0.0, 1.8, 1.8, 0.0, 0.0])), 2.0
 
@@ -38,7 +42,8 @@ class Runs:
         return dict(SWITCHED)
 
     def periodic(self, corner, folder, shape, points, codes, settle, each, resets=None, dump=False, start=None):
-        self.calls.append({"points": list(points), "resets": resets, "dump": dump, "start": start})
+        self.calls.append({"points": list(points), "resets": resets, "dump": dump, "start": start, "settle": settle,
+                           "each": each})
         lag = np.array([delay for _, delay in points]) + SKEW
         history = (0.0 - self.balance) * GAIN * np.ones(settle)
         result = {"cpu": 10.0, "lag": lag, "charge": {4: (lag - self.balance) * GAIN}, "settle": {4: history},
@@ -148,3 +153,14 @@ def test_balance_beyond_the_lock_delays_is_bracketed_finely(monkeypatch, tmp_pat
     assert [delay for _, delay in wider["points"]][0] == pytest.approx(LOCK_DELAYS[-1] + WIDER_STEP)
     steps = np.diff([LOCK_DELAYS[-1]] + [delay for _, delay in finer["points"]] + [LOCK_DELAYS[-1] + WIDER_STEP])
     assert np.all(steps <= LOCK_STEP + 1e-15) and len(dumps) == len(DUMP_VCTRLS)
+
+
+def test_runs_take_the_bench_lengths(monkeypatch, tmp_path, capsys, runs):
+    use_netlist(monkeypatch, tmp_path, (CASES / "pump_cells_steered.spice").read_text())
+    bench.main()
+    found = figures(capsys.readouterr().out)
+    assert runs.stop == SHAPE_STOP
+    lock, *dumps = runs.calls
+    assert (lock["settle"], lock["each"]) == (LOCK_SETTLE_CYCLES, LOCK_POINT_CYCLES)
+    assert all((call["settle"], call["each"]) == (DUMP_SETTLE_CYCLES, DUMP_POINT_CYCLES) for call in dumps)
+    assert f"offset_cycle{LOCK_SETTLE_CYCLES - 1}_ps" in found and f"offset_cycle{LOCK_SETTLE_CYCLES}_ps" not in found

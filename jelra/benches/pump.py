@@ -8,7 +8,7 @@ import numpy as np
 from jelra import spice
 from jelra.characterise.pump import (DUMP_NODES, DUMP_POINT_CYCLES, DUMP_SETTLE, DUMP_SETTLE_CYCLES, DUMP_VCTRLS,
                                      HOLD_CYCLES, LOCK_DELAYS, LOCK_POINT_CYCLES, LOCK_SETTLE_CYCLES, LOCK_STEP, NAMES,
-                                     NOMINAL_CODE, PERIOD, PSS_BOUND, REPORTED_CYCLES, VMID, best_trim,
+                                     NOMINAL_CODE, PERIOD, PSS_BOUND, REPORTED_CYCLES, SHAPE_STOP, VMID, best_trim,
                                      charge_gain_error_pct, cycle_charges, edge_times, feedback_shape, finer_delays,
                                      hold_deck, local_gain, millivolts, missing_nodes, periodic, pulse_width,
                                      ratio_error_steps, ratio_target, settling_residual, spread_pct, static, switching,
@@ -24,7 +24,7 @@ def main():
         currents = static(corner, folder / "static")
         down = spice.read_wrdata(folder / "static" / "sweep_dn.dat", ["vsweep", "idn"])
         up = spice.read_wrdata(folder / "static" / "sweep_up.dat", ["vsweep", "iup"])
-        shape, divider_cpu = feedback_shape(corner, folder / "divider")
+        shape, divider_cpu = feedback_shape(corner, folder / "divider", SHAPE_STOP)
         full = currents["iup"], currents[f"idn_code{NOMINAL_CODE}"]
         switched = switching(corner, folder / "switching", shape, full)
 

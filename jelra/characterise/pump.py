@@ -26,6 +26,9 @@ SWEEP_STEPS = 240
 # feedback from the divider at N = 30, loaded by the detector
 DIVIDER_N = 30
 DIVIDER_STOP = 20e-9
+# the divider's second and third pulses agree within 0.1 uV at every corner, so the pump bench stops after the
+# third. With its pulses 0.9 ns later the third would not fit, and feedback_pulse rejects the start-up pulse.
+SHAPE_STOP = 14e-9
 DIVIDER_STEP = 4e-12
 CLOCK_EDGE = 40e-12
 SHAPE_TOLERANCE = 5e-3
@@ -58,16 +61,18 @@ LOCK_POINT_CYCLES = 3
 # where the charge keeps one sign over the lock delays, the lag is stepped beyond them on the side of the crossing
 WIDER_STEP = 50e-12
 WIDER_POINTS = 6
-LOCK_SETTLE_CYCLES = 32
+# the aligned charge of cycle 15 lies within 0.005 fC of cycle 31's at ss, and within 0.001 fC at tt and ff
+LOCK_SETTLE_CYCLES = 16
 # the tail window starts this long after the later current has turned off, about four edges
 TAIL_GUARD = 0.2e-9
-REPORTED_CYCLES = (2, 3, 6, 12, 20, LOCK_SETTLE_CYCLES - 1)
+REPORTED_CYCLES = (2, 3, 6, 12, LOCK_SETTLE_CYCLES - 1)
 HOLD_DELAY = 1e-9
 HOLD_CYCLES = 3
 
 # two pump copies on one detector with aligned inputs, the currents' lags read on the last two cycles. On the
-# first schematic of the steered pump the up current's start lag settled by about half its change each cycle.
-SWITCH_CYCLES = 8
+# first schematic of the steered pump the up current's start lag settled by about half its change each cycle. On the
+# extracted pump the lags of the last two of six cycles differ by less than 0.1 ps at every corner.
+SWITCH_CYCLES = 6
 SWITCH_SETTLE = 0.5e-12
 # the off level of a current is its mean over QUIET that ends QUIET_GAP before its logic edge crosses mid-supply
 QUIET = 0.5e-9
@@ -75,10 +80,11 @@ QUIET_GAP = 0.1e-9
 
 # dump tracking at the balance lag. The dump node follows a step of vctrl over tens of cycles (about 43 mV a
 # cycle after 0.35 to 1.45 V on the first schematic of the steered pump, tt), so each vctrl runs alone from its
-# own operating point, at the balance lag throughout.
+# own operating point, at the balance lag throughout. The switch-in errors of its twelfth cycle lie within 0.3 mV of
+# those of the 24th, and the largest of them within 0.07 mV, at every corner of the extracted pump.
 DUMP_VCTRLS = (VLOW, VMID, VHIGH)
 DUMP_NODES = ("dump", "upout", "dnout")
-DUMP_SETTLE_CYCLES = SETTLE_CYCLES
+DUMP_SETTLE_CYCLES = 8
 DUMP_POINT_CYCLES = 4
 DUMP_SETTLE = 1e-3
 
@@ -656,7 +662,7 @@ def static(corner, folder, sweeps=True, points=()):
     return values
 
 
-def divider_deck(corner):
+def divider_deck(corner, stop=DIVIDER_STOP):
     """The divider at N = 30 from a 4.8 GHz clock, its fb loaded by a detector."""
     vdd = corner.vdd
     cycle = PERIOD / DIVIDER_N
@@ -671,12 +677,12 @@ def divider_deck(corner):
         "xpfd vdd 0 ref fb refo up dn wide jelra_pfd\n",
         f".ic {spice.detector_idle(vdd)}\n",
         ".options method=trap\n",
-        f".tran 1p {DIVIDER_STOP:.4e} 0 {DIVIDER_STEP:.3e}\n",
+        f".tran 1p {stop:.4e} 0 {DIVIDER_STEP:.3e}\n",
         ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata divider.dat v(fb)\n.endc\n"])
 
 
-def feedback_shape(corner, folder):
-    _, cpu = spice.run(divider_deck(corner), folder, "divider")
+def feedback_shape(corner, folder, stop=DIVIDER_STOP):
+    _, cpu = spice.run(divider_deck(corner, stop), folder, "divider")
     data = spice.read_wrdata(folder / "divider.dat", ["time", "v(fb)"])
     return feedback_pulse(data["time"], data["v(fb)"], corner.vdd, PERIOD), cpu
 
