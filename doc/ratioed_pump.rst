@@ -148,6 +148,8 @@ The figures below are those of the whole CI run of commit 34b2241 (``.ci/run`` o
 
 The sag of ``dump`` while one current is on ``out`` and the other still on ``dump`` is taken into ``out`` at the next switch-in, and the charge gain at tt lies within 1 % of Iup. At ss the slope falls from 0.091 to 0.080 fC/ps between lags of 30 and 165 ps, and at the ss balance, the latest of the three corners, it reads 6 % under Iup. The cause of that fall has not been traced, and the row stands in ``signoff/pending``.
 
+At ss the gain is fitted over five lags from three runs: 164.7 ps from the lock run, 177.2 to 202.2 ps from the finer run and 214.7 ps from the wider run. The finer and wider runs step from the aligned point straight to their first lag, and the charges of these lags still changed by 0.012 to 0.047 fC between their last two cycles, against 0.006 fC at 164.7 ps. The slopes of the four segments read 0.059, 0.081, 0.086 and 0.061 fC/ps, and the finer run's three lags alone give 0.0835 fC/ps, 5.9 % above Iup (whole CI run of commit 4eba7cd). Part of the −6.0 % may therefore come from how each lag was reached rather than from the pump. This was not pursued, and the bench keeps the same schedule so that the figure stays comparable.
+
 .. list-table:: Spur and signed first moment at every code (bench ``spur``, extracted detector and pump)
    :header-rows: 1
 
@@ -240,7 +242,7 @@ With the pump narrowed to Idn = Iup at code 4 (``make spur-matched``, outside CI
 Measurement
 -----------
 
-The pump bench (``python3 -m jelra.benches.pump``, bench ``pump``) runs the detector, the pump and ``jelra_bias`` together, with ``out`` held by a source whose current is the pump output. ``ref`` comes from a 160 MHz square wave with 50 ps edges behind 50 Ω and 100 fF. ``fb`` is the pulse that the divider gives at the same corner. A short run of ``jelra_divider`` at N = 30, clocked at 4.8 GHz through 50 Ω with 40 ps edges and with a ``jelra_pfd`` on its ``fb`` output, is run first. The last of its pulses that follows the previous one by exactly a reference period is taken as the shape, reduced to the samples that keep it within 5 mV, and replayed once a reference cycle through 50 Ω into the detector's ``fb`` pin. The shape therefore follows the divider's design at every run. At tt the pulse is 346 ps wide at vdd/2, with a 78 ps rise and a 56 ps fall (10 to 90%).
+The pump bench (``python3 -m jelra.benches.pump``, bench ``pump``) runs the detector, the pump and ``jelra_bias`` together, with ``out`` held by a source whose current is the pump output. ``ref`` comes from a 160 MHz square wave with 50 ps edges behind 50 Ω and 100 fF. ``fb`` is the pulse that the divider gives at the same corner. A short run of ``jelra_divider`` at N = 30, clocked at 4.8 GHz through 50 Ω with 40 ps edges and with a ``jelra_pfd`` on its ``fb`` output, is run first. The last of its pulses that follows the previous one by exactly a reference period is taken as the shape, reduced to the samples that keep it within 5 mV, and replayed once a reference cycle through 50 Ω into the detector's ``fb`` pin. The pump bench stops that run at 14 ns, after the divider's third pulse, while the model fit and the spur bench run it to 20 ns. In the whole CI run of commit 4eba7cd the second and third pulses agreed within 0.1 µV at every corner. The shape therefore follows the divider's design at every run. At tt the pulse is 346 ps wide at vdd/2, with a 78 ps rise and a 56 ps fall (10 to 90%).
 
 Each lag is placed on the 50% crossings at the two detector pins and is read back from the run. The pump's ``vmid`` pin is connected to the bias cell's ``vmid`` as in the loop.
 
@@ -259,7 +261,7 @@ Periodic steady state
 
 The bias lines of the pump (``ib``, the mirror gates ``vbp`` and ``vbn``, the cascode gate ``vbnc``) start from the operating point with both switches off. Every pulse kicks them through the gate capacitance of the switched mirrors, and their mean moves to a new level over about five reference cycles at tt and ff and about eight at ss (``vbnc`` rises by 14 mV at tt). The net charge a cycle follows them, so a reading on an early cycle is not the loop's.
 
-The bench therefore runs one transient. It first holds the aligned point (lag 0, vctrl 0.9 V) for 32 cycles, and then steps the lag from cycle to cycle of the same run, three cycles at each lag (four before commit 57ac67c, doc/model.rst gives the pair). The value of a point is the mean net charge of its last two cycles. A point counts as settled when its net charge changes by less than 0.1 fC between those two cycles, and the figure ``pss_step_fc`` is the largest such change over all points of the run. The bench fails when it exceeds the bound. The bound sits above the scatter that the time steps leave on single cycles (up to about 0.07 fC, seen once in 100 cycles at tt) and is 0.8 ps of lag near lock. The slow drift is judged on the settling run. Its change over the last four cycles, against the change over the four before, gives the decay a cycle, and the geometric sum of what is still to come is printed as ``pss_residual_ps``, the part of the offset that the run has not reached.
+The bench therefore runs one transient. It first holds the aligned point (lag 0, vctrl 0.9 V) for 16 cycles, and then steps the lag from cycle to cycle of the same run, three cycles at each lag (four before commit 57ac67c, doc/model.rst gives the pair). The value of a point is the mean net charge of its last two cycles. A point counts as settled when its net charge changes by less than 0.1 fC between those two cycles, and the figure ``pss_step_fc`` is the largest such change over all points of the run. The bench fails when it exceeds the bound. The bound sits above the scatter that the time steps leave on single cycles (up to about 0.07 fC, seen once in 100 cycles at tt) and is 0.8 ps of lag near lock. The slow drift is judged on the settling run. Its change over the last four cycles, against the change over the four before, gives the decay a cycle, and the geometric sum of what is still to come is printed as ``pss_residual_ps``, the part of the offset that the run has not reached.
 
 .. list-table:: Convergence of the offset with the settling run (bench ``pump``, schematic)
    :header-rows: 1
@@ -301,7 +303,7 @@ The bench therefore runs one transient. It first holds the aligned point (lag 0,
      - 0.32
      - 0.00
 
-The offset of each cycle is the lag at which the line through that cycle's net charge at lag 0 with the steady-state charge gain crosses zero. The whole record, cycle by cycle, is written to ``convergence.txt`` in the bench's run folder. The offset moves by 6.7 ps at tt and 8.1 ps at ss between the third cycle, which the earlier bench read, and the steady state. A rerun of the bench at tt printed ``pss_residual_ps`` = 0.01 with the same figures otherwise. The ss and ff residuals were computed from those runs' convergence records with the bench's ``settling_residual``, which those runs predate.
+The offset of each cycle is the lag at which the line through that cycle's net charge at lag 0 with the steady-state charge gain crosses zero. The whole record, cycle by cycle, is written to ``convergence.txt`` in the bench's run folder. The offset moves by 6.7 ps at tt and 8.1 ps at ss between the third cycle, which the earlier bench read, and the steady state. A rerun of the bench at tt printed ``pss_residual_ps`` = 0.01 with the same figures otherwise. The ss and ff residuals were computed from those runs' convergence records with the bench's ``settling_residual``, which those runs predate. Those runs held the aligned point for 32 cycles. The bench now holds it for 16 (see Run lengths) and prints the offset of cycles 2, 3, 6, 12 and 15.
 
 Charge between pulses
 ---------------------
@@ -344,7 +346,7 @@ t_inv is taken from the currents. A run holds two copies of the pump on one dete
    * - ``switching_change_ps``, ``timing_change_ps``
      - largest change of a lag between the last two cycles (pump bench, trim bench)
 
-The pump bench runs the pair on two ``jelra_bias`` cells for eight reference cycles, with ``fb`` from the divider's pulse shape and the periodic runs' settings (20 ps step cap, ``chgtol`` 0.1 fC). The trim bench runs it in its timing run, on ideal bias and the divider, for seven cycles or more. Each bench reads the last cycle and fails when a lag changed by more than 0.5 ps from the cycle before. It also fails when a current does not pass half-way while its input is high, is not on as its input falls, or moves by less than half its static value. The tail window of ``tail_fc`` starts 0.2 ns after the later of the two currents has fallen half-way, each placed by its reset lag.
+The pump bench runs the pair on two ``jelra_bias`` cells for six reference cycles, with ``fb`` from the divider's pulse shape and the periodic runs' settings (10 ps step cap, ``chgtol`` 0.1 fC). The trim bench runs it in its timing run, on ideal bias and the divider, for seven cycles or more. Each bench reads the last cycle and fails when a lag changed by more than 0.5 ps from the cycle before. It also fails when a current does not pass half-way while its input is high, is not on as its input falls, or moves by less than half its static value. The tail window of ``tail_fc`` starts 0.2 ns after the later of the two currents has fallen half-way, each placed by its reset lag.
 
 On a first schematic of the steered pump (1.05 µm sink units and pair drivers with slow turn-off edges, called the first schematic below) the up current's start lag moved 0.53 ps from the third cycle of the trim bench's timing run to the fourth at ss, and it settled by about half its change each cycle, so the timing run was lengthened from four cycles to seven. A copy of the pump bench's tt run of the pair with a 4 ps step cap gave t_inv 66.09 ps against 66.21 ps with the 20 ps cap, and every lag within 1.1 ps, at 20.8 s of ngspice CPU against 9.7 s (steered pump schematic, scratch configuration described below).
 
@@ -353,12 +355,121 @@ On the source-switched pump both benches fail, because the half-way points do no
 Dump tracking
 ~~~~~~~~~~~~~
 
-The switch-in error is V(dump) − V(out) at the instants at which a current is switched into ``out``, taken as the vdd/2 crossings of ``upout`` falling and ``dnout`` rising, in the last cycle of a periodic run. The pump bench runs it at vctrl 0.35, 0.9 and 1.45 V, one run each, started from the operating point at that vctrl and held at the balance lag (the static offset, less the skew of the pins) for 24 cycles, 20 to settle and 4 to read. The dump node follows a step of vctrl only over tens of cycles (about 43 mV a cycle upwards after 0.35 to 1.45 V on the first schematic of the steered pump at tt), so the three points are not run in one transient. The bench prints each error as ``dump_error_mv_0350_up`` and so on, and the worst by magnitude, with its sign, as ``dump_tracking_mv``, which row ``pump_dump_tracking`` holds within ±20 mV. It fails when an error changed by more than 1 mV from the cycle before, or the net charge of a run by more than 0.1 fC. When the configured ``jelra_cp`` has no ``dump``, ``upout`` or ``dnout`` node, the bench prints its other figures and fails with that message, and prints no dump figure.
+The switch-in error is V(dump) − V(out) at the instants at which a current is switched into ``out``, taken as the vdd/2 crossings of ``upout`` falling and ``dnout`` rising, in the last cycle of a periodic run. The pump bench runs it at vctrl 0.35, 0.9 and 1.45 V, one run each, started from the operating point at that vctrl and held at the balance lag (the static offset, less the skew of the pins) for 12 cycles, 8 to settle and 4 to read. The dump node follows a step of vctrl only over tens of cycles (about 43 mV a cycle upwards after 0.35 to 1.45 V on the first schematic of the steered pump at tt), so the three points are not run in one transient. The bench prints each error as ``dump_error_mv_0350_up`` and so on, and the worst by magnitude, with its sign, as ``dump_tracking_mv``, which row ``pump_dump_tracking`` holds within ±20 mV. It fails when an error changed by more than 1 mV from the cycle before, or the net charge of a run by more than 0.1 fC. When the configured ``jelra_cp`` has no ``dump``, ``upout`` or ``dnout`` node, the bench prints its other figures and fails with that message, and prints no dump figure.
 
 Charge gain and power
 ~~~~~~~~~~~~~~~~~~~~~
 
 ``charge_gain_error_pct`` is the charge gain at the balance (the slope of the net charge a cycle against lag on the bracketing segment) less Iup at 0.9 V, in percent of Iup. Row ``pump_charge_gain`` holds it within ±5 %. ``cp_static_power_uw`` is the pump's supply power at code 4 with ``up``, ``dn`` and ``hold`` low, from an operating point of the bench's static deck in which the pump has its own supply. ``pfd_cp_power_uw`` remains the detector's and pump's power over a cycle of the aligned settling run.
+
+Run lengths
+~~~~~~~~~~~
+
+Each run of the bench lasts as long as its own figures need to settle. The lengths below were chosen by reading the records of the whole CI run of commit 4eba7cd (detector and pump extracted), which ran the former lengths, at the shorter ones.
+
+.. list-table:: Run lengths of the pump bench
+   :header-rows: 1
+
+   * - Run
+     - Length
+     - Former length
+     - Largest difference in the run of commit 4eba7cd between the two lengths
+   * - divider
+     - 14 ns
+     - 20 ns
+     - 0.1 µV in the pulse shape
+   * - pump pair
+     - 6 cycles
+     - 8 cycles
+     - 0.05 ps in t_inv; the lags of the last two cycles differ by 0.094 ps at most (ss)
+   * - aligned settling of the lock, wider and finer runs
+     - 16 cycles
+     - 32 cycles
+     - 0.005 fC in the net charge of the last settling cycle at ss, 0.001 fC at tt and ff
+   * - each dump run
+     - 12 cycles, 8 to settle and 4 to read
+     - 24 cycles, 20 and 4
+     - 0.25 mV in a switch-in error (ss, 1.45 V), 0.07 mV in the worst of a corner
+
+The lock run keeps its ten lags of three cycles each, in rising order, and the hold run and the static sweeps keep their lengths. After the step from the aligned point the charge of every lag still drifts by 0.005 to 0.008 fC a cycle, which adds about 1 % to the charge gain at tt. Fewer cycles a lag, or another order of the lags, would therefore move the gain by more than its scatter.
+
+The bench was run at every corner with the present lengths through ``signoff sim`` (tree of commit 0079a4a with the present run lengths, detector and pump extracted) and compared with the whole CI run of commit 4eba7cd, whose circuits and bench code are those of 0079a4a. At every corner the net charge of every lag of the lock run is the same within 0.001 fC, and within 0.0013 fC in the wider and finer runs at ss. Reruns of the former bench at every corner gave every printed figure of the CI run but CPU.
+
+.. list-table:: Judged figures with the former and the present run lengths (bench ``pump``, extracted detector and pump)
+   :header-rows: 1
+
+   * - Figure (row)
+     - tt, former
+     - tt
+     - ss, former
+     - ss
+     - ff, former
+     - ff
+   * - ``pss_step_fc`` (``pump_periodic_steady_state``)
+     - 0.0078
+     - 0.0078
+     - 0.0083
+     - 0.0085
+     - 0.0118
+     - 0.0118
+   * - ``hold_leak_na`` (``pump_hold_leak``)
+     - 0.2020
+     - 0.2020
+     - 0.2409
+     - 0.2409
+     - 0.1032
+     - 0.1032
+   * - ``iup_spread_pct``, ``idn_spread_pct`` (``pump_compliance_up``, ``_down``)
+     - 0.409, 0.930
+     - 0.409, 0.930
+     - 2.592, 1.593
+     - 2.592, 1.593
+     - 0.166, 0.675
+     - 0.166, 0.675
+   * - ``dump_tracking_mv`` (``pump_dump_tracking``)
+     - −4.88
+     - −4.83
+     - −6.02
+     - −5.95
+     - −4.03
+     - −4.02
+   * - ``charge_gain_error_pct`` (``pump_charge_gain``)
+     - −0.66
+     - −0.66
+     - −6.00
+     - −5.99
+     - 1.83
+     - 1.83
+   * - ``tail_fc`` (``pump_tail``)
+     - −0.0914
+     - −0.0912
+     - −0.1179
+     - −0.1183
+     - −0.0973
+     - −0.0973
+   * - ``static_offset_ps``
+     - 138.60
+     - 138.60
+     - 191.35
+     - 191.37
+     - 98.96
+     - 98.96
+   * - ``cpu_s``, CI run of commit 4eba7cd (eight busy cores)
+     - 1059.1
+     -
+     - 1527.6
+     -
+     - 1173.9
+     -
+   * - ``cpu_s``, former and present bench run side by side
+     - 879.1
+     - 556.0
+     - 1149.0
+     - 719.7
+     - 836.8
+     - 584.0
+
+The pairs of CPU figures were read on a shared machine, each pair run side by side under a load of five to twelve processes, the ff pair overlapping for only a part of its runs. They give 37 % less CPU at tt and ss and 30 % less at ff. Other runs of the present bench read 814.5 s at ss and 632.0 s at ff under a heavier load. ``pss_residual_ps`` reads 0.14 ps at ss against −0.01 ps before, because the aligned charge still moves by about 0.003 fC a cycle at cycle 15. The lags that follow do not show it, as their charges above show. The dump errors move most, because the dump node still creeps towards its level after twelve cycles (``dump_change_mv`` 0.050 mV at ss against 0.006 mV after 24 cycles), well inside the 1 mV bound of the bench and the ±20 mV of the row.
 
 Figures on the steered pump's schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -603,7 +714,7 @@ The excess of the charge gain comes from the detector. In the lock runs of this 
 Simulator settings
 ------------------
 
-The periodic runs cap the time step at 20 ps and set the charge tolerance ``chgtol`` to 0.1 fC, with the other tolerances at their defaults and ``method=trap``. Device bypass is never used. The default ``chgtol`` of 10 fC is larger than the whole charge that a switch edge moves on the small internal nodes, so it leaves the steps at the edges to the other tolerances. The settings were chosen from paired runs against the 5 ps cap and default tolerances that the bench used before. The first set held the aligned point at tt for 30 cycles.
+The periodic runs cap the time step at ``MAX_STEP`` (20 ps in the pairs below, 10 ps since the steered pump, as ``doc/simulator_options.rst`` gives) and set the charge tolerance ``chgtol`` to 0.1 fC, with the other tolerances at their defaults and ``method=trap``. Device bypass is never used. The default ``chgtol`` of 10 fC is larger than the whole charge that a switch edge moves on the small internal nodes, so it leaves the steps at the edges to the other tolerances. The settings were chosen from paired runs against the 5 ps cap and default tolerances that the bench used before. The first set held the aligned point at tt for 30 cycles.
 
 .. list-table:: Net charge on the 30th cycle at lag 0 (tt, schematic, an earlier settling deck of the same circuit with a 380 ps feedback pulse)
    :header-rows: 1
