@@ -249,7 +249,7 @@ model, and the jitter is an estimate.
 With the lean fit the cold start at N = 31 locks two reference cycles earlier. Of the 110 s of the lean pump fit,
 the periodic table takes 92 s (120 s before), the divider's pulse 12 s and the static run 5 s (79 s before).
 
-The pump bench takes the same seven delays and three cycles a delay after its own 32 settling cycles. The table
+In those runs the pump bench took the same seven delays and three cycles a delay after its own 32 settling cycles. The table
 below is one run of the pump bench at tt on each commit.
 
 .. list-table::
