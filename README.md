@@ -20,44 +20,44 @@ The detector (`jelra_pfd`) and the current-steered pump with its trim (`jelra_cp
 
 The corners are those of the limits file: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low). Model figures come from the behavioural loop fitted at that corner on the oscillator, pump and filter runs that the bench itself makes at that corner (`doc/model.rst`), and the jitter is an estimate. Rows that have no figure yet, and the one row that is missed, stand in `signoff/pending`.
 
-Every figure below comes from the whole `.ci/run` of commit 4eba7cd on a clean clone (empty HOME, alone on an 8-core machine), read from its bench logs and reports, except the trim reach and the trim bench's t_PFD and t_inv at ss and ff, which come from `signoff run signoff/jelra_pump.toml` on a clean clone of the next commit, and the matched-pump spur, which `make spur-matched` gave outside CI on the tree of commit 34b2241 (`doc/ratioed_pump.rst`). The detector and the pump are extracted in every bench that uses them, and the other cells are schematic. Every bench fits what it uses at its own corner, and no result is stored between runs. For `jelra` the run met 47 of 48 rows (`pump_charge_gain` missed at ss and listed in `signoff/pending`). Three of its four faults were caught, and the fourth, `cp_trim_port_order`, and both rows of `jelra_pump` gave no value, because the trim bench ran past its 5-minute time-out on that machine, whose cores ran it 2.2 times slower than those of the run of commit 34b2241. The next commit raised that time-out to 20 minutes, and `jelra_pump` then passed whole (SIGNOFF PASS). The run took 8087 s of wall time and 32,128 CPU seconds (`ci cpu time`), past the 120 minutes and the 12,000 CPU seconds on that machine (`loop-time` in `signoff/pending`). The jitter and the power at ss and ff are printed and not judged, because their rows hold at typical.
+Every figure below comes from the whole `.ci/run` of commit 0c63464 on a clean clone (empty HOME, alone on an 8-core machine), read from its bench logs and reports, except the matched-pump spur, which `make spur-matched` gave outside CI on the tree of commit 34b2241 (`doc/ratioed_pump.rst`). The detector and the pump are extracted in every bench that uses them, and the other cells are schematic. Every bench fits what it uses at its own corner, and no result is stored between runs. For `jelra` the run met 47 of 48 rows (`pump_charge_gain` missed at ss and listed in `signoff/pending`) and caught all four faults, and `jelra_pump` passed whole (SIGNOFF PASS). The spur bench runs the nominal code, codes 0 and 7 and the codes that bracket the sign change of the pump current's first moment (four codes at tt, five at ss and ff), so the best code is the best of those. The run took 5568 s of wall time and 28,030 CPU seconds (`ci cpu time`), which is past the 12,000 CPU seconds on that machine (`loop-time` in `signoff/pending`). The jitter and the power at ss and ff are printed and not judged, because their rows hold at typical.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Reference spur, best trim code | ≤ −42 dBc (−45 dBc at tt, stretch) | −111.32 (code 4) | −93.11 (code 2) | −112.12 (code 5) | bench `spur` (open loop) |
+| Reference spur, best trim code | ≤ −42 dBc (−45 dBc at tt, stretch) | −111.32 (code 4) | −94.19 (code 2) | −115.62 (code 5) | bench `spur` (open loop) |
 | Spur at the nominal code 4 | | −111.32 | −84.69 | −93.95 | bench `spur` |
 | Spur with a matched pump (Idn = Iup), code 4 | | −73.92 | −72.11 | −75.44 | `make spur-matched`, outside CI, tree of commit 34b2241 |
-| Spur at the best code | ≤ −60 dBc (project row) | −111.32 | −93.11 | −112.12 | bench `spur` |
-| Trim code at which the pump current's first moment changes sign | 1 to 6 (project row) | 3.89 | 1.66 | 5.12 | bench `spur` |
-| Spur at codes 0 and 7 above the best code's, the smaller | ≥ 6 dB (project row) | 29.66 | 11.13 | 23.96 | bench `spur` |
-| Trim reach: best code and its error in trim steps | ±0.5 | 4, −0.289 | 4, +0.364 | 6, +0.290 | `jelra_pump` bench `pump` (trim bench), extracted cells alone |
-| Idn/Iup at code 4 against 1 + 2·t_inv/t_PFD, in trim steps | ±0.5 at tt (project row) | −0.289 | | | bench `trim`, ideal bias |
-| t_PFD, t_inv from the currents | | 307.1, 61.9 ps | 400.2, 77.8 ps | 236.0, 52.0 ps | bench `trim` |
+| Spur at the best code | ≤ −60 dBc (project row) | −111.32 | −94.19 | −115.62 | bench `spur` |
+| Trim code at which the pump current's first moment changes sign | 1 to 6 (project row) | 3.88 | 1.80 | 5.07 | bench `spur` |
+| Spur at codes 0 and 7 above the best code's, the smaller | ≥ 6 dB (project row) | 29.66 | 11.95 | 27.56 | bench `spur` |
+| Trim reach: best code and its error in trim steps | ±0.5 | 4, −0.282 | 4, +0.346 | 6, +0.296 | `jelra_pump` bench `pump` (trim bench), extracted cells alone |
+| Idn/Iup at code 4 against 1 + 2·t_inv/t_PFD, in trim steps | ±0.5 at tt (project row) | −0.282 | | | bench `trim`, ideal bias |
+| t_PFD, t_inv from the currents | | 307.1, 61.85 ps | 400.2, 77.9 ps | 236.0, 52.0 ps | bench `trim` |
 | Static offset at code 4 | | +138.6 ps | +191.4 ps | +99.0 ps | bench `pump` |
 | Charge into vctrl between the pulses and the next reference edge | ±1 fC (project row) | −0.091 | −0.118 | −0.097 | bench `pump` |
-| V(dump) − V(out) at the switch-ins, at 0.35, 0.9 and 1.45 V, worst | ±20 mV (project row) | −4.88 | −6.02 | −4.03 | bench `pump` |
-| Charge gain at the balance against Iup | ±5 % (project row) | −0.66 % | −6.0 % (missed, pending) | +1.83 % | bench `pump` |
+| V(dump) − V(out) at the switch-ins, at 0.35, 0.9 and 1.45 V, worst | ±20 mV (project row) | −4.83 | −5.95 | −4.02 | bench `pump` |
+| Charge gain at the balance against Iup | ±5 % (project row) | −0.66 % | −5.99 % (missed, pending) | +1.83 % | bench `pump` |
 | Change of Iup and Idn over vctrl 0.35 to 1.45 V | ≤ 5 % | 0.41, 0.93 % | 2.59, 1.59 % | 0.17, 0.68 % | bench `pump` |
 | Hold leakage | ≤ 20 nA | 0.20 nA | 0.24 nA | 0.10 nA | bench `pump` |
 | Detector overlap pulse t_PFD | | 296.7 ps | 383.9 ps | 230.9 ps | bench `pfd` |
 | `wide` with feedback 500 ps late, 80 ps late | 1, 0 | 1, 0 | 1, 0 | 1, 0 | bench `pfd` |
 | Tank cycles in every feedback period, `jelra_ckbuf` into the whole divider at the lock points of N = 30 and 31 | exactly N (project row) | exact | exact | exact | bench `chain` |
 | One UP and one DN pulse a cycle with the divider's pulse, and with 90 fF on fb (fb's peak) | 1, 1 | 1, 1 (1.79 V) | 1, 1 (1.60 V) | 1, 1 (1.91 V) | bench `pfd_divider` |
-| Lowest and highest frequency reached | ≤ 4.80, ≥ 4.96 GHz | 4.464, 5.352 | 4.362, 5.297 | 4.547, 5.356 | bench `vco` |
-| Smallest overlap of adjacent bands | > 0 % of a step | 149 | 109 | 179 | bench `vco` |
-| Kvco over the reach of the lock bands | 100 to 150 MHz/V (project row) | 118.4 to 140.6 | 112.1 to 134.4 | 114.9 to 140.6 | bench `vco` |
-| Duty cycle at the converter input, 12 mismatch samples | 50 ± 3 % | within 49.82 to 50.32 over the three corners | | | bench `buffer` |
+| Lowest and highest frequency reached | ≤ 4.80, ≥ 4.96 GHz | 4.463, 5.351 | 4.361, 5.296 | 4.547, 5.355 | bench `vco` |
+| Smallest overlap of adjacent bands | > 0 % of a step | 149 | 111 | 179 | bench `vco` |
+| Kvco over the reach of the lock bands | 100 to 150 MHz/V (project row) | 117.4 to 142.3 | 110.8 to 132.9 | 119.4 to 137.6 | bench `vco` |
+| Duty cycle at the converter input, 12 mismatch samples | 50 ± 3 % | within 49.81 to 50.32 over the three corners | | | bench `buffer` |
 | Differential swing at the converter pins, 4.80 and 4.96 GHz | ≥ 0.6 V (project row) | 961 mV | 1078 mV | 850 mV | bench `drive` |
 | 20 to 80 % edge at the converter pins | ≤ 40 ps (project row) | 32.1 | 36.2 | 28.3 | bench `drive` |
-| Jitter added by the converter clock driver, 10 kHz to f/2 | ≤ 100 fs (project row) | 23.2 fs (estimate) | 27.8 fs (estimate) | 23.1 fs (estimate) | bench `drive` |
-| Bandwidth (−3 dB), N = 30 and 31 | 1.2 to 2.4 MHz | 1.47 to 1.63 | 1.39 to 1.48 | 1.74 to 1.84 | bench `model` |
+| Jitter added by the converter clock driver, 10 kHz to f/2 | ≤ 100 fs (project row) | 23.2 fs (estimate) | 27.8 fs (estimate) | 23.0 fs (estimate) | bench `drive` |
+| Bandwidth (−3 dB), N = 30 and 31 | 1.2 to 2.4 MHz | 1.47 to 1.63 | 1.40 to 1.50 | 1.74 to 1.84 | bench `model` |
 | Phase margin, N = 30 and 31 | ≥ 55° | 64.5 to 65.1 | 67.3 to 67.4 | 61.5 to 61.9 | bench `model` |
-| Cold start to lock, N = 30 and 31 | ≤ 20 µs | 15.8 to 16.4 | 16.9 | 15.9 to 16.4 | bench `model`, with the logic |
-| Integrated jitter, 10 kHz to 40 MHz | ≤ 1.5 ps at tt | 1.10 (estimate) | 0.67 (estimate, not judged) | 1.62 (estimate, not judged) | bench `model`, noise budget |
+| Cold start to lock, N = 30 and 31 | ≤ 20 µs | 15.9 to 16.4 | 16.9 | 15.9 to 16.4 | bench `model`, with the logic |
+| Integrated jitter, 10 kHz to 40 MHz | ≤ 1.5 ps at tt | 1.11 (estimate) | 0.66 (estimate, not judged) | 1.65 (estimate, not judged) | bench `model`, noise budget |
 | Lock on transistors, 200 ps reference step | locked | locked | locked | locked | bench `loop`, settling run and ten-cycle runs |
-| Settled error less the pump's static offset | ±20 ps (project row) | −3.21 | −5.39 | −1.51 | bench `loop`, settling run |
-| Model against transistors on the step | ≤ 20 % | 4.25 | 4.83 | 1.70 | bench `loop`, settling run and model |
-| Drift of the phase error at the step, cycles from the release | < 0.1 ps a cycle | −0.085, 17 | −0.026, 17 | −0.067, 17 | bench `loop`, settling run |
+| Settled error less the pump's static offset | ±20 ps (project row) | −3.69 | −5.38 | −1.92 | bench `loop`, settling run |
+| Model against transistors on the step | ≤ 20 % | 4.26 | 5.04 | 1.58 | bench `loop`, settling run and model |
+| Drift of the phase error at the step, cycles from the release | < 0.1 ps a cycle | −0.047, 17 | −0.073, 17 | −0.062, 17 | bench `loop`, settling run |
 | Supply power in lock | ≤ 36 mW at tt | 32.98 | 29.54 (not judged) | 36.58 (not judged) | bench `loop`, ten-cycle runs at N = 31 |
 | Logic routed by the stock OpenROAD flow: violations, worst setup and hold slack (slow and fast Liberty, 5 % derate) | 0, ≥ 0, ≥ 0 | 0, 0.343 ns, 0.109 ns | | | bench `flow` |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | bench `logic` (model, Icarus and Verilator) |
@@ -66,7 +66,7 @@ Every figure below comes from the whole `.ci/run` of commit 4eba7cd on a clean c
 
 The picture shows vctrl over one reference cycle of the spur bench's code 4 run at tt, less its mean, on the extracted source-switched pump of commit 5721735 and on the extracted steered pump (`python3 -m jelra.plot_ripple`, `doc/ratioed_pump.rst`). The tuning curves are in `doc/vco.rst`.
 
-The steered pump balances with the feedback 99 to 191 ps late, close to 2·t_inv, where the source-switched pump balanced 12 to 62 ps late. Its trim moves the spur by 30 dB at tt, against 0.5 dB before, and the first moment of its current changes sign inside the trim range at every corner, so a calibration from the ripple has a sign change to find. The charge gain at ss reads 6 % under Iup at a balance 191 ps late, and the cause of its fall with the lag is not traced (`signoff/pending`). Of the jitter estimate at tt, the oscillator gives 1.03 ps, the pump 0.33 ps and the dump buffer's noise, moved into vctrl at each switch-in, 0.12 ps (`doc/noise.rst`).
+The steered pump balances with the feedback 99 to 191 ps late, close to 2·t_inv, where the source-switched pump balanced 12 to 62 ps late. Its trim moves the spur by 30 dB at tt, against 0.5 dB before, and the first moment of its current changes sign inside the trim range at every corner, so a calibration from the ripple has a sign change to find. The charge gain at ss reads 6 % under Iup at a balance 191 ps late, and the cause of its fall with the lag is not traced (`signoff/pending`). Of the jitter estimate at tt, the oscillator gives 1.05 ps, the pump 0.33 ps and the dump buffer's noise, moved into vctrl at each switch-in, 0.12 ps (`doc/noise.rst`).
 
 ![Routed control logic](doc/layout_jelra_logic.png)
 
