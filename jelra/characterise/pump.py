@@ -902,7 +902,7 @@ def table_points(delays, vctrls):
 
 
 def characterise(corner, folder, delays=DELAYS, vctrls=VCTRLS, codes=(NOMINAL_CODE,), currents=None, shaped=None,
-                 each=POINT_CYCLES):
+                 each=POINT_CYCLES, settle=SETTLE_CYCLES, start=(VMID, 0.0)):
     """Net charge per reference cycle into vctrl in periodic steady state, over feedback delay, vctrl and code.
 
     currents and shaped take the static run and the feedback shape with its cpu time where the caller has them
@@ -930,7 +930,7 @@ def characterise(corner, folder, delays=DELAYS, vctrls=VCTRLS, codes=(NOMINAL_CO
     else:
         shape = shaped[0]
     points = table_points(delays, vctrls)
-    result = periodic(corner, folder / "periodic", shape, points, codes, each=each)
+    result = periodic(corner, folder / "periodic", shape, points, codes, settle=settle, each=each, start=start)
 
     step = max(result["step"].values())
     if step > PSS_BOUND:

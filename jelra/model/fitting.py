@@ -304,17 +304,8 @@ def point_sweeps(currents):
 def balance_table(corner, folder, delays, currents, shaped, start=0.0, settle=BALANCE_SETTLE):
     """The periodic table at vmid and the trim code over the given delays, after `settle` cycles at the start
     delay, on which the detector timing is read."""
-    delays = increasing("delays", delays, 2)
-    points = [(VMID, float(delay)) for delay in delays]
-    result = pump.periodic(corner, Path(folder) / "periodic", shaped[0], points, (TRIM_CODE,), settle=settle,
-                           each=pump.LOCK_POINT_CYCLES, start=(VMID, start))
-    step = max(result["step"].values())
-    if step > pump.PSS_BOUND:
-        raise ValueError(f"the net charge still changes by {step * 1e15:.3f} fC a cycle")
-    return pump.PumpFit(t_pfd=result["t_pfd"], t_inv=result["t_gate"], iup=currents["iup"],
-                        idn={TRIM_CODE: currents[f"idn_code{TRIM_CODE}"]}, delays=delays + result["skew"],
-                        vctrls=np.array([VMID]), charge={TRIM_CODE: np.array([result["charge"][TRIM_CODE]])},
-                        offset=float("nan"), vmid_ohm=currents["vmid_ohm"], cpu_s=result["cpu"], pss_step=step)
+    return pump.characterise(corner, folder, delays=delays, vctrls=(VMID,), codes=(TRIM_CODE,), currents=currents,
+                             shaped=shaped, each=pump.LOCK_POINT_CYCLES, settle=settle, start=(VMID, start))
 
 
 def near_balance(corner, folder, currents, shaped):
