@@ -284,3 +284,11 @@ def test_first_tune_moves_towards_the_target_and_stays_in_the_window():
     assert first_tune(guess, band, 4.80e9, offset=10e6) == pytest.approx(vtune - 10e6 / gain_guess(4.80e9))
     assert first_tune(guess, 0, 4.80e9) == VMIN
     assert first_tune(guess, 15, 4.96e9) == VMAX
+
+
+def test_at_mid_tune_carries_a_frequency_along_the_expected_gain():
+    from jelra.characterise.oscillator import VMID, at_mid_tune, gain_guess
+
+    assert at_mid_tune(4.8e9, VMID) == 4.8e9
+    assert at_mid_tune(4.8e9, VMID + 0.2) == pytest.approx(4.8e9 - 0.2 * gain_guess(4.8e9))
+    assert at_mid_tune(4.8e9, VMID - 0.2) == pytest.approx(4.8e9 + 0.2 * gain_guess(4.8e9))

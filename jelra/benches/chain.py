@@ -182,8 +182,7 @@ def lock_points(corner, folder, guess, log):
                 continue
 
             # a higher code lowers the frequency
-            offsets[divide] = (frequency + oscillator.gain_guess(frequency) * (oscillator.VMID - start)
-                               - guess.frequency(band))
+            offsets[divide] = oscillator.at_mid_tune(frequency, start) - guess.frequency(band)
             band += 1 if frequency > target else -1
             if band in tried[divide] or not 0 <= band <= oscillator.TOP_CODE:
                 raise ValueError(f"no band reaches {target / 1e9:.2f} GHz inside the window")

@@ -304,7 +304,7 @@ def find_lock(corner, folder, guess, target, log, offset=0.0):
         # mid-tune
         if not points:
             visited.add(band)
-            middle = found + oscillator.gain_guess(found) * (oscillator.VMID - vtune)
+            middle = oscillator.at_mid_tune(found, vtune)
             step = guess.frequency(band - 0.5) - guess.frequency(band + 0.5)
             neighbour = band + 1 if middle > target else band - 1
             if abs(middle - target) > step / 2 and 0 <= neighbour <= oscillator.TOP_CODE and neighbour not in visited:
@@ -314,7 +314,7 @@ def find_lock(corner, folder, guess, target, log, offset=0.0):
 
         points.append((vtune, found))
         if abs(found - target) <= TOLERANCE:
-            middle = found + oscillator.gain_guess(found) * (oscillator.VMID - vtune)
+            middle = oscillator.at_mid_tune(found, vtune)
             return band, vtune, columns, found, cpu, middle - guess.frequency(band)
         gain = oscillator.gain_guess(found)
         if len(points) >= 2 and points[-1][1] != points[-2][1]:

@@ -409,6 +409,11 @@ def gain_guess(frequency):
     return KVCO_GUESS * (frequency / KVCO_FREQUENCY) ** 3
 
 
+def at_mid_tune(frequency, vtune):
+    """A band's frequency at vmid, carried from the one found at vtune along the expected gain."""
+    return frequency + gain_guess(frequency) * (VMID - vtune)
+
+
 def first_tune(guess, band, target, offset=0.0):
     """vtune at which the guess, moved up by offset, puts the band on the target, held to the window."""
     middle = guess.frequency(band) + offset
