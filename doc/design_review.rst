@@ -400,3 +400,8 @@ Crossings
      - high
      - lvt NMOS, wider first stages, 19 kΩ bias strips.
      - Row ``chain_divides``, ``make crossings-chain``.
+   * - 61
+     - Drift of the open-loop spur runs hides the best code's spur; a held band loses lock over temperature; off bank switches exceed 1.8 V gate to drain.
+     - medium
+     - None; stated in the README and ``doc/logic.rst``, ``doc/vco.rst``.
+     - None run.

@@ -205,6 +205,10 @@ returns to hold and band search, when either of the following occurs:
 - the fbclk edges in a 128-cycle window differ from 128 by 2 or more. A window starts when lock is declared, so
   the pull-in before lock never counts against it.
 
+The band is chosen at the temperature of the band search and then held. A band chosen at one end of the
+temperature range does not reach the target at the other, so a temperature change of that size after lock loses
+lock, and the loop searches and locks again as after a cold start. The converter clock is not locked meanwhile.
+
 Clock-domain crossing
 ---------------------
 

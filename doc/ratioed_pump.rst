@@ -235,9 +235,11 @@ At ss the gain is fitted over five lags from three runs: 164.7 ps from the lock 
 
 vctrl over the last reference cycle of the spur bench's code 4 run at tt, less its mean, on the extracted source-switched pump of commit 5721735 and on the extracted steered pump. The source-switched pump dips 22 mV at each pulse and climbs back over the cycle. The steered pump leaves a doublet of a few millivolts within 0.5 ns of its pulses and nothing between them. The picture is made by ``python3 -m jelra.plot_ripple LABEL RUN LABEL RUN doc/ripple_tt.png`` from the two runs' ``code4/run0`` folders.
 
-One trim step moves the moment by 150 to 275 fC·ps, as the plan estimated (about 180 fC·ps). The moment's balance moves from code 1.6 at ss to 5.2 at ff, a spread of 3.6 codes, while the ratio's target moves 1.8 codes between the same corners (4.3, 3.7 and 5.5 at tt, ss and ff). The best code's spur lies 34 to 48 dB under the −60 dBc of row ``spur_budget``, so the floor that no code moves is far below it, and the spur at the best code is set by how close a code comes to the balance.
+One trim step moves the moment by 150 to 275 fC·ps, as the plan estimated (about 180 fC·ps). The moment's balance moves from code 1.6 at ss to 5.2 at ff, a spread of 3.6 codes, while the ratio's target moves 1.8 codes between the same corners (4.3, 3.7 and 5.5 at tt, ss and ff).
 
-With the pump narrowed to Idn = Iup at code 4 (``make spur-matched``, outside CI, on Magic's netlist of the drawn cells) the spur reads −73.92, −72.11 and −75.44 dBc at tt, ss and ff, against −109.74, −84.34 and −94.11 dBc for the ratioed pump at code 4 and −109.74, −93.34 and −103.57 dBc at the best code. The letter finds −66.7 and −62.8 dBc (ratioed and matched), 3.9 dB apart. Here the ratio buys far more, because a steered pump with matched currents leaves the whole moment of a 2·t_inv lag, while the letter's pumps keep ripple from switching and mismatch that no ratio removes.
+The open-loop runs drift by up to 0.4 fC a cycle (``drift_fc``), and near the code where the first moment changes sign that charge moves the 160 MHz ripple by more than a code does, so the best code's figure and the spread between codes are not resolved. That applies to the best code's spur and the end codes above it in the table above, and to the figures of rows ``spur_budget`` and ``spur_trim_authority``. Rows ``spur`` (−42 dBc) and ``spur_budget`` (−60 dBc) are met at every code of the table, the highest of which reads −74.71 dBc (code 7 at ss).
+
+With the pump narrowed to Idn = Iup at code 4 (``make spur-matched``, outside CI, on Magic's netlist of the drawn cells) the spur reads −73.92, −72.11 and −75.44 dBc at tt, ss and ff. Every code of the ratioed pump in the table above lies below these, by 7.4, 2.6 and 6.1 dB at least (codes 7, 7 and 0). How far below them the ratioed pump lies at its balance is not resolved by the open-loop runs. The letter finds −66.7 and −62.8 dBc (ratioed and matched), 3.9 dB apart. A steered pump with matched currents leaves the whole moment of a 2·t_inv lag, while the letter's pumps keep ripple from switching and mismatch that no ratio removes.
 
 Measurement
 -----------
@@ -1192,7 +1194,7 @@ The search was compared with the run of every code in the CI run of commit 4eba7
 
 Both sets of runs were made on a fully loaded machine, and the search's runs under a heavier load. The code runs took 4.90, 4.64 and 5.20 ms of CPU a time point at tt, ss and ff in the run of every code, against 6.59, 7.35 and 6.85 ms in the search's. Code 4 at ss ran the same transient in both, 45,796 time points, in 200 s and then 313 s. The last row therefore counts the search's time points at the first run's rate and adds its shared runs, and it gives 44 % less CPU at tt and 31 % less at ss and at ff.
 
-Where a code starts from the same delay in both runs, as codes 4 and 7 at tt and code 4 at ss, its figures agree to every digit. Elsewhere the figures move with the point that the deck accepts, which can lie anywhere within 0.1 fC of the oscillator's charge. The moment of a code moves by 500 to 680 fC·ps for each femtocoulomb of that remaining excess (codes 0, 1 and 2 at ss and codes 0 and 3 at tt, from the two runs), so the aim alone leaves about ±60 fC·ps on each code's moment, or ±0.3 of a code on ``balance_position`` at ss. At ss the search accepted codes 0, 1 and 2 at +0.087, +0.090 and +0.085 fC, against −0.004, +0.036 and +0.046 fC in the run of every code. The moments of codes 1 and 2 taken back to zero excess at 600 fC·ps per femtocoulomb put ``balance_position`` at 1.55 in the search and 1.54 in the run of every code. Code 0 at ss started 12.8 ps late from the single known code and was accepted after one move at the edge of the aim, and codes 1 and 2 started on its line. Code 7 at ss took two moves from 11 ps early, and codes 0 and 7 at ff two moves each from 16 ps early and 9 ps late, which added 13,300 time points at ff. At ff code 5 was accepted at +0.013 fC against +0.035 fC, its moment read 13 fC·ps against 26 fC·ps, and its spur 3.5 dB lower, which ``spur_end_rise_db`` follows. A code this near the balance has its spur set by how close it comes.
+Where a code starts from the same delay in both runs, as codes 4 and 7 at tt and code 4 at ss, its figures agree to every digit. Elsewhere the figures move with the point that the deck accepts, which can lie anywhere within 0.1 fC of the oscillator's charge. The moment of a code moves by 500 to 680 fC·ps for each femtocoulomb of that remaining excess (codes 0, 1 and 2 at ss and codes 0 and 3 at tt, from the two runs), so the aim alone leaves about ±60 fC·ps on each code's moment, or ±0.3 of a code on ``balance_position`` at ss. At ss the search accepted codes 0, 1 and 2 at +0.087, +0.090 and +0.085 fC, against −0.004, +0.036 and +0.046 fC in the run of every code. The moments of codes 1 and 2 taken back to zero excess at 600 fC·ps per femtocoulomb put ``balance_position`` at 1.55 in the search and 1.54 in the run of every code. Code 0 at ss started 12.8 ps late from the single known code and was accepted after one move at the edge of the aim, and codes 1 and 2 started on its line. Code 7 at ss took two moves from 11 ps early, and codes 0 and 7 at ff two moves each from 16 ps early and 9 ps late, which added 13,300 time points at ff. At ff code 5 was accepted at +0.013 fC against +0.035 fC, its moment read 13 fC·ps against 26 fC·ps, and its spur 3.5 dB lower, which ``spur_end_rise_db`` follows. A code this near the balance has its spur set by how close it comes, and by the drift after the release, which leaves its figure unresolved (Figures of the steered pump).
 
 .. list-table:: Figures of bench ``spur``
    :header-rows: 1

@@ -180,7 +180,7 @@ The sequencer waits 160 refo cycles for the bias and then 640 for the oscillator
 Band bank
 ---------
 
-Each bit is a MIM capacitor from each tank node to its own switch node, with an NMOS switch between the two switch nodes. The least significant bit has 5 × 5 µm capacitors and an 8/0.15 µm switch, and the higher bits scale the capacitor area and the switch width by 2, 4 and 8. Two inverters per bit make the switch gate and its complement. The complement feeds 48 kΩ ``res_high_po`` resistors on both switch nodes, so that an off switch has its drains at ``vdd`` (junctions reverse biased, gate 1.8 V below them) and an on switch has them at ground with the full gate drive. The switch on-resistance against the unit gives a Q near 25, which costs little because the bank holds at most a quarter of the tank capacitance.
+Each bit is a MIM capacitor from each tank node to its own switch node, with an NMOS switch between the two switch nodes. The least significant bit has 5 × 5 µm capacitors and an 8/0.15 µm switch, and the higher bits scale the capacitor area and the switch width by 2, 4 and 8. Two inverters per bit make the switch gate and its complement. The complement feeds 48 kΩ ``res_high_po`` resistors on both switch nodes, so that an off switch has its drains at ``vdd`` (junctions reverse biased) and an on switch has them at ground with the full gate drive. With a bank bit off, the switch's drains sit at ``vdd`` and follow the tank swing through the bank capacitors, so the gate-drain voltage of an off switch exceeds ``vdd`` by up to the tank's single-ended swing, beyond the 1.8 V rating of ``nfet_01v8``. The switch on-resistance against the unit gives a Q near 25, which costs little because the bank holds at most a quarter of the tank capacitance.
 
 Binary weights give equal steps of capacitance and so unequal steps of frequency, from 62 MHz at the top of the range to 42 MHz at the bottom, with a mean of 50.1 MHz at tt.
 

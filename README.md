@@ -20,16 +20,17 @@ The detector (`jelra_pfd`) and the current-steered pump with its trim (`jelra_cp
 
 The corners are those of the limits file: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low). Model figures come from the behavioural loop fitted at that corner on the oscillator, pump and filter runs that the bench itself makes at that corner (`doc/model.rst`), and the jitter is an estimate. Rows that have no figure yet, and the one row that is missed, stand in `signoff/pending`.
 
-Every figure below comes from the whole `.ci/run` of commit 0c63464 on a clean clone (empty HOME, alone on an 8-core machine), read from its bench logs and reports, except the matched-pump spur, which `make spur-matched` gave outside CI on the tree of commit 34b2241 (`doc/ratioed_pump.rst`). The detector and the pump are extracted in every bench that uses them, and the other cells are schematic. Every bench fits what it uses at its own corner, and no result is stored between runs. For `jelra` the run met 47 of 48 rows (`pump_charge_gain` missed at ss and listed in `signoff/pending`) and caught all four faults, and `jelra_pump` passed whole (SIGNOFF PASS). The spur bench runs the nominal code, codes 0 and 7 and the codes that bracket the sign change of the pump current's first moment (four codes at tt, five at ss and ff), so the best code is the best of those. The run took 5568 s of wall time and 28,030 CPU seconds (`ci cpu time`), which is past the 12,000 CPU seconds on that machine (`loop-time` in `signoff/pending`). The jitter and the power at ss and ff are printed and not judged, because their rows hold at typical.
+Every figure below comes from the whole `.ci/run` of commit c285b11 on a clean clone (empty HOME, alone on an 8-core machine), read from its bench logs and reports, except the matched-pump spur, which `make spur-matched` gave outside CI on the tree of commit 34b2241 (`doc/ratioed_pump.rst`). The detector and the pump are extracted in every bench that uses them, and the other cells are schematic. Every bench fits what it uses at its own corner, and no result is stored between runs. For `jelra` the run met 47 of 48 rows (`pump_charge_gain` missed at ss and listed in `signoff/pending`) and caught all four faults, and `jelra_pump` passed whole (SIGNOFF PASS). The spur bench runs the nominal code, codes 0 and 7 and the codes that bracket the sign change of the pump current's first moment (four codes at tt, five at ss and ff), so the best code is the best of those. These runs are open loop, and after the release vctrl drifts by up to 0.36, 0.45 and 0.24 fC a cycle at tt, ss and ff (`drift_fc_max`). Near the code where the first moment changes sign that charge moves the 160 MHz ripple by more than a code does, so the best code's figure and the spread between codes are not resolved. The spur rows are met at every code that ran, the highest of which reads −74.85 dBc (code 7 at ss). The run took 2679 s of wall time and 13,920 CPU seconds (`ci cpu time`), which is past the 12,000 CPU seconds on that machine (`loop-time` in `signoff/pending`). The jitter and the power at ss and ff are printed and not judged, because their rows hold at typical.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Reference spur, best trim code | ≤ −42 dBc (−45 dBc at tt, stretch) | −111.32 (code 4) | −94.19 (code 2) | −115.62 (code 5) | bench `spur` (open loop) |
-| Spur at the nominal code 4 | | −111.32 | −84.69 | −93.95 | bench `spur` |
+| Reference spur, best trim code | ≤ −42 dBc (−45 dBc at tt, stretch) | −111.32 (code 4, not resolved) | −94.19 (code 2, not resolved) | −115.62 (code 5, not resolved) | bench `spur` (open loop) |
+| Highest spur of the codes run | | −81.17 (code 0) | −74.85 (code 7) | −81.57 (code 0) | bench `spur` (open loop) |
+| Spur at the nominal code 4 | | −111.32 (not resolved) | −84.69 | −93.95 | bench `spur` |
 | Spur with a matched pump (Idn = Iup), code 4 | | −73.92 | −72.11 | −75.44 | `make spur-matched`, outside CI, tree of commit 34b2241 |
-| Spur at the best code | ≤ −60 dBc (project row) | −111.32 | −94.19 | −115.62 | bench `spur` |
+| Spur at the best code | ≤ −60 dBc (project row) | −111.32 (not resolved) | −94.19 (not resolved) | −115.62 (not resolved) | bench `spur` |
 | Trim code at which the pump current's first moment changes sign | 1 to 6 (project row) | 3.88 | 1.80 | 5.07 | bench `spur` |
-| Spur at codes 0 and 7 above the best code's, the smaller | ≥ 6 dB (project row) | 29.66 | 11.95 | 27.56 | bench `spur` |
+| Spur at codes 0 and 7 above the best code's, the smaller | ≥ 6 dB (project row) | 29.66 (not resolved) | 11.95 (not resolved) | 27.56 (not resolved) | bench `spur` |
 | Trim reach: best code and its error in trim steps | ±0.5 | 4, −0.282 | 4, +0.346 | 6, +0.296 | `jelra_pump` bench `pump` (trim bench), extracted cells alone |
 | Idn/Iup at code 4 against 1 + 2·t_inv/t_PFD, in trim steps | ±0.5 at tt (project row) | −0.282 | | | bench `trim`, ideal bias |
 | t_PFD, t_inv from the currents | | 307.1, 61.85 ps | 400.2, 77.9 ps | 236.0, 52.0 ps | bench `trim` |
@@ -66,7 +67,7 @@ Every figure below comes from the whole `.ci/run` of commit 0c63464 on a clean c
 
 The picture shows vctrl over one reference cycle of the spur bench's code 4 run at tt, less its mean, on the extracted source-switched pump of commit 5721735 and on the extracted steered pump (`python3 -m jelra.plot_ripple`, `doc/ratioed_pump.rst`). The tuning curves are in `doc/vco.rst`.
 
-The steered pump balances with the feedback 99 to 191 ps late, close to 2·t_inv, where the source-switched pump balanced 12 to 62 ps late. Its trim moves the spur by 30 dB at tt, against 0.5 dB before, and the first moment of its current changes sign inside the trim range at every corner, so a calibration from the ripple has a sign change to find. The charge gain at ss reads 6 % under Iup at a balance 191 ps late, and the cause of its fall with the lag is not traced (`signoff/pending`). Of the jitter estimate at tt, the oscillator gives 1.05 ps, the pump 0.33 ps and the dump buffer's noise, moved into vctrl at each switch-in, 0.12 ps (`doc/noise.rst`).
+The steered pump balances with the feedback 99 to 191 ps late, close to 2·t_inv, where the source-switched pump balanced 12 to 62 ps late. The first moment of its current changes sign inside the trim range at every corner, so a calibration from the ripple has a sign change to find, where the trim of the source-switched pump moved the spur by 0.5 dB. The charge gain at ss reads 6 % under Iup at a balance 191 ps late, and the cause of its fall with the lag is not traced (`signoff/pending`). Of the jitter estimate at tt, the oscillator gives 1.05 ps, the pump 0.33 ps and the dump buffer's noise, moved into vctrl at each switch-in, 0.12 ps (`doc/noise.rst`).
 
 ![Routed control logic](doc/layout_jelra_logic.png)
 
