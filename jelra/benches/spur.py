@@ -1,7 +1,6 @@
 """Spur bench: the detector, pump, trim, filter and bias on transistors in open loop at the lock point for N = 30,
 with the reference spur taken from the vctrl ripple at each trim code."""
 
-import os
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
@@ -18,7 +17,9 @@ PERIOD = pump.PERIOD
 DIVIDE = 30
 NOMINAL_CODE = pump.NOMINAL_CODE
 CODES = tuple(range(8))
-WORKERS = 2
+# codes of a batch start from the same known balances; they run one after another, because side-by-side runs
+# beside the other benches of a sign-off load the machine past its cores and every run then takes more CPU time
+BATCH = 2
 
 # balance with vctrl held: a settling point, then held points moved by the deck until the charge meets the load
 SETTLE_CYCLES = 20
@@ -525,13 +526,8 @@ def best_code(spurs):
     return min(spurs, key=lambda code: (spurs[code], code))
 
 
-def workers():
-    """Side-by-side runs: at most WORKERS, and no more than the processors this process may use."""
-    return max(1, min(WORKERS, len(os.sched_getaffinity(0))))
-
-
 def batches(codes=CODES, first=(NOMINAL_CODE,), width=1):
-    """Codes in the order run, side by side in batches of up to width: the first codes alone, since the others start
+    """Codes in the order run, in batches of up to width: the first codes alone, since the others start
     from their balances, then the rest nearest the nominal code first, lower code first at equal distance."""
     codes, first = list(codes), list(first)
     if not first or len(set(codes)) != len(codes) or not set(first) <= set(codes):
@@ -569,7 +565,7 @@ def measure_code(setting, code, delay, gain, rounds=SCAN_ROUNDS):
 
 
 def run_batch(setting, pool, batch, results):
-    """Codes run side by side, each from the balances known before the batch; results gains theirs."""
+    """The codes of a batch, each from the balances known before the batch; results gains theirs."""
     balances = {code: result.balance for code, result in results.items()}
     starts = {code: first_guess(code, balances, setting.idn, setting.iup) for code in batch}
     jobs = {code: pool.submit(measure_code, setting, code, *starts[code]) for code in batch}
@@ -621,7 +617,7 @@ def next_codes(moments, codes=CODES):
 
 
 def trim_search(setting, pool, first=NOMINAL_CODE, codes=CODES, width=1):
-    """Spur and moment at the first code alone, then at the codes of `next_codes`, up to width side by side."""
+    """Spur and moment at the first code alone, then at the codes of `next_codes`, up to width a batch."""
     results = {}
     batch = [first]
     while batch:
@@ -716,9 +712,9 @@ def drift_faults(results, bound=DRIFT_BOUND):
 def main():
     corner = spice.Corner()
     folder = corner.folder
-    with ProcessPoolExecutor(max_workers=workers()) as pool:
+    with ProcessPoolExecutor(max_workers=1) as pool:
         setting, shared_cpu = prepare(corner, folder, pool)
-        results = trim_search(setting, pool, width=workers())
+        results = trim_search(setting, pool, width=BATCH)
 
     figures = figures_of(setting, results)
     figures["cpu_s_shared"] = shared_cpu
