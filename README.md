@@ -20,7 +20,7 @@ The detector (`jelra_pfd`) and the current-steered pump with its trim (`jelra_cp
 
 The corners are those of the limits file: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low). Model figures come from the behavioural loop fitted at that corner on the oscillator, pump and filter runs that the bench itself makes at that corner (`doc/model.rst`), and the jitter is an estimate. Rows that have no figure yet, and the one row that is missed, stand in `signoff/pending`.
 
-Every figure below comes from the whole `.ci/run` of commit c285b11 on a clean clone (empty HOME, alone on an 8-core machine), read from its bench logs and reports, except the matched-pump spur, which `make spur-matched` gave outside CI on the tree of commit 34b2241 (`doc/ratioed_pump.rst`). The detector and the pump are extracted in every bench that uses them, and the other cells are schematic. Every bench fits what it uses at its own corner, and no result is stored between runs. For `jelra` the run met 47 of 48 rows (`pump_charge_gain` missed at ss and listed in `signoff/pending`) and caught all four faults, and `jelra_pump` passed whole (SIGNOFF PASS). The spur bench runs the nominal code, codes 0 and 7 and the codes that bracket the sign change of the pump current's first moment (four codes at tt, five at ss and ff), so the best code is the best of those. These runs are open loop, and after the release vctrl drifts by up to 0.36, 0.45 and 0.24 fC a cycle at tt, ss and ff (`drift_fc_max`). Near the code where the first moment changes sign that charge moves the 160 MHz ripple by more than a code does, so the best code's figure and the spread between codes are not resolved. The spur rows are met at every code that ran, the highest of which reads −74.85 dBc (code 7 at ss). The run took 2679 s of wall time and 13,920 CPU seconds (`ci cpu time`), which is past the 12,000 CPU seconds on that machine (`loop-time` in `signoff/pending`). The jitter and the power at ss and ff are printed and not judged, because their rows hold at typical.
+Every figure below comes from the whole `.ci/run` of commit cec47a4 on a clean clone (empty HOME, alone on an 8-core machine), which printed the same figures as that of commit c285b11, read from its bench logs and reports, except the matched-pump spur, which `make spur-matched` gave outside CI on the tree of commit 34b2241 (`doc/ratioed_pump.rst`). The detector and the pump are extracted in every bench that uses them, and the other cells are schematic. Every bench fits what it uses at its own corner, and no result is stored between runs. For `jelra` the run met 47 of 48 rows (`pump_charge_gain` missed at ss and listed in `signoff/pending`) and caught all four faults, and `jelra_pump` passed whole (SIGNOFF PASS). The spur bench runs the nominal code, codes 0 and 7 and the codes that bracket the sign change of the pump current's first moment (four codes at tt, five at ss and ff), so the best code is the best of those. These runs are open loop, and after the release vctrl drifts by up to 0.36, 0.45 and 0.24 fC a cycle at tt, ss and ff (`drift_fc_max`). Near the code where the first moment changes sign that charge moves the 160 MHz ripple by more than a code does, so the best code's figure and the spread between codes are not resolved. The spur rows are met at every code that ran, the highest of which reads −74.85 dBc (code 7 at ss). The run took 11,113 CPU seconds (`ci cpu time`) and 2266 s of wall time, past the 30 minutes aimed at (`loop-time` in `signoff/pending`). The jitter and the power at ss and ff are printed and not judged, because their rows hold at typical.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
