@@ -615,7 +615,7 @@ Simulation settings
 
 Every run uses trap integration at ngspice's default tolerances and no device bypass. An option that speeds a run is used only after a paired run at default settings has shown it harmless, and the pairs are listed here. The settling run uses the KLU solver after its pair (``doc/simulator_options.rst``).
 
-The fit, the settling run, the two ten-cycle runs and the model step run one after another in one worker. Side by side, three ngspice processes a corner beside the other benches of a sign-off kept about 13 processes runnable on the eight cores of the CI machine, and every run then took more CPU time. Copies of the trim bench at tt took 49 s of CPU alone, 57 s on average with four at once, 62 s with eight and 77 s with fourteen on eight cores (scratch runs on the tree of commit c285b11). In the whole CI run of commit 2089766 the bench printed the same figures as in that of commit c285b11, and its ``cpu_s`` read 959, 1084 and 972 s at tt, ss and ff against 1312, 1469 and 1415 s.
+The fit, the settling run, the two ten-cycle runs and the model step run one after another (``jelra.spice.WORKERS``), as do the spur bench's codes. Side by side, three ngspice processes a corner beside the other benches of a sign-off kept about 13 processes runnable on the eight cores of the CI machine, and every run then took more CPU time. Copies of the trim bench at tt took 49 s of CPU alone, 57 s on average with four at once, 62 s with eight and 77 s with fourteen on eight cores (scratch runs on the tree of commit c285b11). In the whole CI run of commit 2089766 the bench printed the same figures as in that of commit c285b11, and its ``cpu_s`` read 959, 1084 and 972 s at tt, ss and ff against 1312, 1469 and 1415 s.
 
 The ten-cycle runs use the default sparse solver; the former runs used KLU after a pair of their own (N = 30, +δ, C1 change 0.114460 against 0.114459 mV, 295 s against 351 s of CPU) on older blocks, and that pair was not repeated on the present ones.
 

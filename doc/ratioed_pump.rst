@@ -1105,7 +1105,7 @@ Holding vctrl keeps the first cycle's 30 fC of operating-point charge and the sl
 
 Over the window the straight line through the eight cycle means of vctrl is removed before the transform. A line fitted to the samples would take a slope from the ripple's sawtooth shape. The bench fails when the line's slope times a period times C1 + C2 exceeds 1 fC a cycle, because a wrong balance would otherwise hide in the removed line. The spur comes from ``jelra.measure.spur.reference_spur``, the Hamming-window FFT of the detrended vctrl over the eight whole cycles, as 20·log10(Kvco·A1/(2·fref)) with A1 the fundamental of the ripple.
 
-The bench runs only the codes that its figures need. Code 4 runs first and alone, then codes 0 and 7 as one batch. The line through the two known codes of opposite moment nearest each other then places the sign change, and the unknown codes on either side of it run next, two to a batch and the nearer first when both are unknown. The search ends when two adjacent codes carry opposite moments or a code carries a moment of exactly zero. Where the moment is monotonic this takes four or five codes of the eight. The codes of a batch start from the balances known before it, and they run one after another in one worker, because side-by-side runs beside the other benches of a sign-off load the machine past its cores and every run then takes more CPU time.
+The bench runs only the codes that its figures need. Code 4 runs first and alone, then codes 0 and 7 as one batch. The line through the two known codes of opposite moment nearest each other then places the sign change, and the unknown codes on either side of it run next, two to a batch and the nearer first when both are unknown. The search ends when two adjacent codes carry opposite moments or a code carries a moment of exactly zero. Where the moment is monotonic this takes four or five codes of the eight. The codes of a batch start from the balances known before it, and they run one after another (``jelra.spice.WORKERS``, ``doc/loop.rst``, Simulation settings).
 
 When the known moments do not fall or rise steadily with the code, or when codes 0 and 7 carry moments of the same sign, the bench runs every code left, nearest a known code first, and judges the crossing on all eight as below. The best code is the lowest spur among the codes run. The spur falls towards the moment's balance, so the lowest spur lies in the bracket, but a code outside it that the bench did not run is not compared.
 

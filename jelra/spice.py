@@ -21,6 +21,10 @@ PUMP_SOLVER = "klu"
 # finds moves with the corner and with the form of the netlist: at ss one extraction started with UP asserted and
 # another with wide set. Every transient with the detector starts it idle, in the state that tt finds: both pulse
 # latches and both of their followers reset, the long-pulse flag set and the wide register clear.
+# One ngspice run at a time in a bench. A sign-off already runs one bench a core, and a bench's side-by-side runs
+# load the machine past its cores, where every run takes more CPU time (doc/loop.rst, Simulation settings).
+WORKERS = 1
+
 DETECTOR_IDLE = (("ua", 0), ("uc", 0), ("da", 0), ("dc", 0), ("flag", 1), ("m2", 1), ("s1", 1))
 
 

@@ -1082,11 +1082,9 @@ def main():
     cap, within = fitted_cap(fit, tuning[DIVIDE])
     record("characterisation", {"settle_cap_cycles": cap, "equations_settled_cycles": within})
 
-    # one worker, each job counting its own children's cpu time; the model starts once the settling run has placed
-    # its step. Side-by-side runs beside the other benches of a sign-off load the machine past its cores, and every
-    # run then takes more CPU time.
+    # each job counts its own children's cpu time; the model starts once the settling run has placed its step
     cpu = sum(fit.cpu.values())
-    with ProcessPoolExecutor(max_workers=1) as pool:
+    with ProcessPoolExecutor(max_workers=spice.WORKERS) as pool:
         settling = pool.submit(settle, corner, folder / "settle", tuning[30], offset, cap)
         band, vtune = tuning[TEN_DIVIDE].band, tuning[TEN_DIVIDE].vtune
         runs = {shift: pool.submit(ten_run, corner, folder / "ten", band, vtune, offset, shift)

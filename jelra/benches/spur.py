@@ -17,8 +17,7 @@ PERIOD = pump.PERIOD
 DIVIDE = 30
 NOMINAL_CODE = pump.NOMINAL_CODE
 CODES = tuple(range(8))
-# codes of a batch start from the same known balances; they run one after another, because side-by-side runs
-# beside the other benches of a sign-off load the machine past its cores and every run then takes more CPU time
+# the codes of a batch start from the same known balances
 BATCH = 2
 
 # balance with vctrl held: a settling point, then held points moved by the deck until the charge meets the load
@@ -712,7 +711,7 @@ def drift_faults(results, bound=DRIFT_BOUND):
 def main():
     corner = spice.Corner()
     folder = corner.folder
-    with ProcessPoolExecutor(max_workers=1) as pool:
+    with ProcessPoolExecutor(max_workers=spice.WORKERS) as pool:
         setting, shared_cpu = prepare(corner, folder, pool)
         results = trim_search(setting, pool, width=BATCH)
 

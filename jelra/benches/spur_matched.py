@@ -191,7 +191,7 @@ def main():
     variant, ratio, devices, factor, match_cpu = matched_corner(corner, folder / "matched")
 
     # the oscillator is the same in both netlists, so the lock point is taken on the configured one
-    with ProcessPoolExecutor(max_workers=1) as pool:
+    with ProcessPoolExecutor(max_workers=spice.WORKERS) as pool:
         setting, shared_cpu = spur.prepare(variant, folder, pool, lock=corner)
         results = spur.search(setting, pool, first=(pump.NOMINAL_CODE,), codes=(pump.NOMINAL_CODE,))
 
