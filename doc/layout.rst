@@ -3,7 +3,7 @@ Layout of the detector and the pump
 
 The detector (``jelra_pfd``) and the ratioed pump with its trim (``jelra_cp``) are the drawn cells of JELRA. Each is drawn by one klayout.db script, ``layout/jelra_pfd.py`` and ``layout/jelra_cp.py``, which places the kit's layers as plain shapes at coordinates written in the script and wires them on fixed tracks. ``make layout`` runs both with ``$PYTHON_EXE`` and writes ``build/layout/jelra_pfd.gds`` and ``build/layout/jelra_cp.gds``, which are never committed. ``layout/plot.py`` draws the pictures in this note from the GDS (run it with a Python that has matplotlib).
 
-Both cells are signed off in the configuration ``signoff/jelra_pump.toml`` (kind analog): DRC in the kit's KLayout deck and in Magic's full rules, LVS by Magic extraction and netgen against ``blocks/jelra_pfd.spice`` and ``blocks/jelra_cp.spice``, and a capacitance-only extraction. The same layout keys stand in ``signoff/jelra.toml``, so the pump, detector, model, loop and spur benches all simulate the extracted netlists. There each cell's ``extracted`` key names ``build/merged/CELL.spice``, which ``make netlists`` writes from Magic's extraction (``signoff extract signoff/jelra_pump.toml CELL``) with ``python3 -m jelra.netlist``. That script merges the transistors that share all four nets, model, w and l into one instance with m units, with their junction areas and perimeters averaged so that the sums stay, and keeps every capacitor as Magic wrote it. The pump's 243 extracted transistors, its 12 dummy units included, become 82 instances, and the detector has no parallel transistors. signoff checks the merged netlist against the schematic before each run, as it does Magic's. ``signoff/jelra_pump.toml`` and the configurations of the make targets simulate Magic's netlist as written. The paired runs behind the merge are in ``doc/simulator_options.rst``. The estimated wire loads ``cw*`` were removed from both schematics when they were drawn.
+Both cells are signed off in the configuration ``signoff/jelra_pump.toml`` (kind analog): DRC in the kit's KLayout deck and in Magic's full rules, LVS by Magic extraction and netgen against ``blocks/jelra_pfd.spice`` and ``blocks/jelra_cp.spice``, and a capacitance-only extraction. The kit's KLayout deck has no rule for the enclosure of diffusion and tap by nsdm and psdm (nsd.5a and psd.5a, 0.125 µm); ``tests/test_layout_implants.py`` checks it on the GDS of both cells, which meet it. The same layout keys stand in ``signoff/jelra.toml``, so the pump, detector, model, loop and spur benches all simulate the extracted netlists. There each cell's ``extracted`` key names ``build/merged/CELL.spice``, which ``make netlists`` writes from Magic's extraction (``signoff extract signoff/jelra_pump.toml CELL``) with ``python3 -m jelra.netlist``. That script merges the transistors that share all four nets, model, w and l into one instance with m units, with their junction areas and perimeters averaged so that the sums stay, and keeps every capacitor as Magic wrote it. The pump's 243 extracted transistors, its 12 dummy units included, become 82 instances, and the detector has no parallel transistors. signoff checks the merged netlist against the schematic before each run, as it does Magic's. ``signoff/jelra_pump.toml`` and the configurations of the make targets simulate Magic's netlist as written. The paired runs behind the merge are in ``doc/simulator_options.rst``. The estimated wire loads ``cw*`` were removed from both schematics when they were drawn.
 
 Detector
 --------
@@ -270,6 +270,9 @@ Design failures
    * - A vbp plate placed from the cell height overlapped the vbnc plate and shorted vdd, vss and ib; n and p tap rails of the logic row shared one y.
      - Coordinates computed from other shapes rather than written.
      - Fixed positions for the decoupling MIMs, offset tap rails; found by LVS.
+   * - The rail taps of the detector lay 0.095 µm inside their psdm and nsdm along their long edges, against 0.125 µm in nsd.5a and psd.5a; signoff's DRC passed it.
+     - The implant around each tap was written as a fixed height, not as the tap's half height plus the rule.
+     - Implant drawn from the tap's half height plus 0.125 µm, and ``tests/test_layout_implants.py``, since the kit's KLayout deck holds no such rule.
    * - Tall diffusions first gave ``out``, ``ps`` and ``pt`` junctions up to 13 times the schematic's.
      - One contact row for a whole diffusion column.
      - One contact row beside each gate, so each junction has its schematic area.

@@ -58,6 +58,7 @@ SPARE_PITCH = 1.0
 TRACK_PITCH = 0.46
 N_BOTTOM = 0.85       # south edge of every nfet
 RAIL = 0.6
+TAP_HALF = 0.205     # half height of the rail taps
 
 
 def read_schematic():
@@ -187,8 +188,8 @@ def main(out):
 
     # rails and taps
     for yc, implant in ((tap_y["n"], "psdm"), (tap_y["p"], "nsdm")):
-        d.box("tap", 0.25, yc - 0.205, width - 0.25, yc + 0.205)
-        d.box(implant, 0.025, yc - 0.3, width - 0.025, yc + 0.3)
+        d.box("tap", 0.25, yc - TAP_HALF, width - 0.25, yc + TAP_HALF)
+        d.box(implant, 0.025, yc - TAP_HALF - 0.125, width - 0.025, yc + TAP_HALF + 0.125)  # nsd.5a, psd.5a: 0.125 around the tap
         d.box("li", 0.25, yc - 0.15, width - 0.25, yc + 0.15)
         for i in range(int((width - 0.9) / 0.34)):
             d.square("licon", 0.45 + 0.34 * i, yc, 0.085)

@@ -16,7 +16,7 @@ Every analog block is a hand-written SPICE subcircuit on the SKY130 kit's device
 
 ## Results
 
-The detector (`jelra_pfd`) and the current-steered pump with its trim (`jelra_cp`) are drawn (`layout/`, `doc/layout.rst`), and every bench that uses them simulates their extracted netlists (capacitance only, with parallel transistors merged in `signoff/jelra.toml`, `doc/simulator_options.rst`). Both cells pass DRC in the kit's KLayout deck and in Magic's full rules and match their schematics in LVS. The detector is 109.5 × 19.3 µm (2112 µm², 322 fF of wiring) and the pump 142.0 × 104.5 µm (14,841 µm², 2096 fF of wiring, most of it on the supplies, the decoupling plates and the 3.5 pF dump capacitor). The pump keeps its mirrors on and steers each current between vctrl and a dump node that a buffer holds at vctrl, so no charge reaches vctrl between pulses (`doc/ratioed_pump.rst`).
+The detector (`jelra_pfd`) and the current-steered pump with its trim (`jelra_cp`) are drawn (`layout/`, `doc/layout.rst`), and every bench that uses them simulates their extracted netlists (capacitance only, with parallel transistors merged in `signoff/jelra.toml`, `doc/simulator_options.rst`). Both cells pass DRC in the kit's KLayout deck and in Magic's full rules and match their schematics in LVS. The kit's KLayout deck has no rule for the enclosure of diffusion and tap by nsdm and psdm (nsd.5a, psd.5a: 0.125 µm), so `tests/test_layout_implants.py` checks it in both drawn cells, which meet it. The detector is 109.5 × 19.3 µm (2112 µm², 322 fF of wiring) and the pump 142.0 × 104.5 µm (14,841 µm², 2096 fF of wiring, most of it on the supplies, the decoupling plates and the 3.5 pF dump capacitor). The pump keeps its mirrors on and steers each current between vctrl and a dump node that a buffer holds at vctrl, so no charge reaches vctrl between pulses (`doc/ratioed_pump.rst`).
 
 The corners are those of the limits file: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low). Model figures come from the behavioural loop fitted at that corner on the oscillator, pump and filter runs that the bench itself makes at that corner (`doc/model.rst`), and the jitter is an estimate. Rows that have no figure yet, and the one row that is missed, stand in `signoff/pending`.
 
