@@ -59,6 +59,7 @@ TRACK_PITCH = 0.46
 N_BOTTOM = 0.85       # south edge of every nfet
 RAIL = 0.6
 TAP_HALF = 0.205     # half height of the rail taps
+IMPLANT = 0.125      # nsd.5a, psd.5a: implant past diffusion and tap
 
 
 def read_schematic():
@@ -119,7 +120,7 @@ def transistor(d, x, device, flip, inner, rail_y, stubs):
 
     d.box("diff", x - 0.145, y0, x + 2 * GATE + 0.145, y1)
     if kind == "p":
-        d.box("psdm", x - 0.3, y0 + 0.125, x + DEVICE_PITCH - 0.3, y1 - 0.125)
+        d.box("psdm", x - 0.3, y0 + IMPLANT, x + DEVICE_PITCH - 0.3, y1 - IMPLANT)
 
     # gate, contacted beyond the channel end that faces the tracks
     gx = x + GATE
@@ -189,7 +190,7 @@ def main(out):
     # rails and taps
     for yc, implant in ((tap_y["n"], "psdm"), (tap_y["p"], "nsdm")):
         d.box("tap", 0.25, yc - TAP_HALF, width - 0.25, yc + TAP_HALF)
-        d.box(implant, 0.025, yc - TAP_HALF - 0.125, width - 0.025, yc + TAP_HALF + 0.125)  # nsd.5a, psd.5a: 0.125 around the tap
+        d.box(implant, 0.025, yc - TAP_HALF - IMPLANT, width - 0.025, yc + TAP_HALF + IMPLANT)
         d.box("li", 0.25, yc - 0.15, width - 0.25, yc + 0.15)
         for i in range(int((width - 0.9) / 0.34)):
             d.square("licon", 0.45 + 0.34 * i, yc, 0.085)
@@ -197,7 +198,7 @@ def main(out):
             d.square("mcon", 0.45 + 0.38 * i, yc, 0.085)
     d.box("met1", 0, 0, width, RAIL)
     d.box("met1", 0, top - RAIL, width, top)
-    d.box("nsdm", 0.075, N_BOTTOM - 0.125, width - 0.075, N_BOTTOM + nmax + 0.125)
+    d.box("nsdm", 0.075, N_BOTTOM - IMPLANT, width - 0.075, N_BOTTOM + nmax + IMPLANT)
     d.box("nwell", 0, p_bottom - 0.6, width, top)
     for net, yc in (("vss", RAIL / 2), ("vdd", top - RAIL / 2)):
         d.box("met1.pin", 0.1, yc - 0.2, 0.9, yc + 0.2)

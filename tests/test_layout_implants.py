@@ -19,11 +19,10 @@ def implant_misses(layout):
         return db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
 
     active = (region("diff") + region("tap")).merged()
-    misses = {}
+    misses = {"uncovered": 0}
     for rule, implant in (("nsd.5a", region("nsdm")), ("psd.5a", region("psdm"))):
         touched = active.interacting(implant)
         misses[rule] = implant.enclosing_check(touched, ENCLOSURE_NM).count()
-        misses.setdefault("uncovered", 0)
         misses["uncovered"] += (touched - implant).count()
     return misses
 
@@ -36,14 +35,14 @@ def read_gds(path):
     return layout
 
 
-def tap_in_implant(implant, below, left=0.225):
-    """A 10 x 0.41 um tap in an implant that reaches `below` um past its long edges and `left` um past its ends."""
+def tap_in_implant(implant, below, ends=0.225):
+    """A 10 x 0.41 um tap in an implant that reaches `below` um past its long edges and `ends` um past its ends."""
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("top")
     um = lambda v: round(v * 1000)
     cell.shapes(layout.layer(*LAYERS["tap"])).insert(db.Box(0, 0, um(10), um(0.41)))
-    cell.shapes(layout.layer(*LAYERS[implant])).insert(db.Box(um(-left), um(-below), um(10 + left), um(0.41 + below)))
+    cell.shapes(layout.layer(*LAYERS[implant])).insert(db.Box(um(-ends), um(-below), um(10 + ends), um(0.41 + below)))
     return layout
 
 
@@ -58,7 +57,7 @@ def test_short_enclosure_is_found_on_both_long_edges(below):
 
 
 def test_short_enclosure_at_the_ends_only():
-    assert implant_misses(tap_in_implant("nsdm", 0.2, left=0.1)) == {"nsd.5a": 2, "psd.5a": 0, "uncovered": 0}
+    assert implant_misses(tap_in_implant("nsdm", 0.2, ends=0.1)) == {"nsd.5a": 2, "psd.5a": 0, "uncovered": 0}
 
 
 def test_tap_sticking_out_of_its_implant_is_found():
